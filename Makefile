@@ -1,0 +1,54 @@
+# dovetail-bias: every target sets itself up (venv from pyproject.toml, tool and kit check).
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.deps-stamp
+RUN := PYTHONPATH=$(CURDIR) $(PY)
+BLOCK ?= core
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup characterize test spec analysis bench mc corners clean help
+all: characterize
+
+help:
+	@echo "make characterize   characterise what exists, print the spec table, write the datasheet"
+	@echo "make test           all tests (what CI runs)"
+	@echo "make spec BLOCK=b   one block's spec rows; non-zero exit if any row fails or is unmeasured"
+	@echo "make analysis       hand analysis as code -> reports/analysis.md"
+	@echo "make bench          harness speed benchmark -> reports/benchmark.md"
+	@echo "make mc             500-sample mismatch Monte Carlo"
+	@echo "make corners        all corners x temperatures x supplies"
+
+$(STAMP): pyproject.toml
+	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	@deps=$$($(PYTHON) -c 'import tomllib;print(" ".join(tomllib.load(open("pyproject.toml","rb"))["project"]["dependencies"]))'); \
+	  echo "installing into $(VENV): $$deps"; $(PY) -m pip install -q $$deps
+	@touch $@
+
+setup: $(STAMP)
+	@$(RUN) -m dovetail.env
+
+characterize: setup
+	$(RUN) -m dovetail.characterize
+
+test: setup
+	$(RUN) -m pytest -q -p no:cacheprovider tests
+
+spec: setup
+	$(RUN) -m dovetail.spec $(BLOCK)
+
+analysis: setup
+	$(RUN) -m dovetail.analysis.report
+
+bench: setup
+	$(RUN) -m dovetail.benchmark
+
+mc: setup
+	$(RUN) -m dovetail.characterize --mc 500
+
+corners: setup
+	$(RUN) -m dovetail.characterize --full
+
+clean:
+	rm -rf build

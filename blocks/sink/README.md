@@ -1,0 +1,1 @@
+# sink — see ../README.md

@@ -1,0 +1,1 @@
+# tile — see ../README.md
