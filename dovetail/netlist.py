@@ -5,7 +5,7 @@
 Runs `xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o OUTDIR FILE.sch`
 (plus `--tcl "set lvs_netlist 1"` for an LVS netlist, which writes a real `.subckt` with `*.PININFO`
 instead of a commented-out top cell).  Output goes under build/netlists/<sim|lvs>/ unless `outdir` is
-given.  A stale netlist is removed first, so a netlist that xschem failed to write is never mistaken for
+given.  A netlist without any element line is an error.  A stale netlist is removed first, so a netlist that xschem failed to write is never mistaken for
 a fresh one.  Raises NetlistError when xschem is missing, fails, or writes no netlist.
 """
 from __future__ import annotations
@@ -58,6 +58,10 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     if not out.is_file() or out.stat().st_size == 0:
         raise NetlistError(f"xschem wrote no netlist {out} for {sch}:\n{msg[-2000:]}")
     text = out.read_text(errors="replace")
+    elements = [l for l in text.splitlines() if l.strip() and l.lstrip()[0] not in "*.+"]
+    if not elements:
+        raise NetlistError(f"xschem wrote an empty netlist {out} for {sch} (unreadable schematic or no "
+                           f"instances):\n{msg[-2000:]}")
     if lvs and not any(l.lower().startswith(".subckt") for l in text.splitlines()):
         raise NetlistError(f"LVS netlist {out} has no .subckt (lvs_netlist not honoured)")
     return out

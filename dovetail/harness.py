@@ -1,0 +1,568 @@
+"""Characterisation harness: run a block's bench over corners x supplies x temperatures, or Monte Carlo.
+
+How a bench plugs in
+====================
+A bench is a `Bench` object.  The harness writes the deck; the bench gives the pieces:
+
+    from dovetail.harness import Bench, run_grid, run_mc
+
+    bench = Bench(
+        block="core", name="vref",
+        circuit=lambda view: CIRCUIT_TEXT,   # netlist body for a view ("schematic", later "extracted");
+                                             # a plain string is used for every view.  No .lib, no .control.
+        measure='''op
+                   keep vref = v(ref)
+                   keep idd = -i(VDD)
+                   dc temp -40 125 5
+                   meas dc vmax max v(ref)
+                   meas dc vmin min v(ref)
+                   keep vspan = vmax - vmin''', # ngspice control lines run at EVERY point.  `keep NAME = EXPR`
+                                             # (harness macro) records output NAME right away, in the
+                                             # current plot: use it whenever a later analysis follows,
+                                             # since ngspice only sees the current plot's vectors.
+                                             # Outputs not kept are read at the end of the lines (they
+                                             # must then be scalars visible from the last plot).
+                                             # A callable measure(cond) -> str gets cond = {corner, vdd,
+                                             # temp, view}; in a string {vdd} {temp} {corner} {view} are
+                                             # substituted.
+        outputs=("vref", "idd", "vspan"),    # lowercase identifiers without "__"
+        supply="VDD",                        # V source whose dc value the harness sets to each supply
+                                             # (None: the bench handles the supply itself, e.g. via {vdd})
+        setup="",                            # control lines run once after the circuit is loaded
+        derive=None,                         # optional derive(points) -> {figure: float}: per corner (grid)
+                                             # or per sample (MC) over that group's points, e.g. a TC.
+                                             # points = [{"corner","vdd","temp","view","values":{...}}]
+                                             # Raise measures.MeasureError to fail a sample.
+        waves={"vt": "v(ref)"},              # optional: vectors written per point (wrdata) and handed,
+                                             # as {name: (x, y)} (y complex for ac), to
+        post=lambda cond, w: {"tc": tc_box_ppm(*w["vt"])},   # post(cond, waves) -> extra figures
+        specs=(("vref", 0.55, 0.65),),       # (figure, lo, hi) for yield; None = no limit on that side
+    )
+
+    grid = run_grid(bench)                    # 5 corners x (1.0, 1.2, 1.3) V x (-40, 27, 125) C, schematic
+    grid.value("vref", corner="ss", vdd=1.2, temp=125)
+    mc = run_mc(bench, n=40, corner="tt")     # mismatch MC (the kit's <corner>_mm), seeds 1..40
+    mc.yield_["yield"], mc.samples[0]["figures"]
+
+Functions
+    run_grid(bench, corners=CORNERS, vdds=VDDS, temps=TEMPS, views=("schematic",), workers=None,
+             run=None, progress=True, keep=False) -> GridResult     (.points, .value(), .select(), .derived)
+    run_mc(bench, n=40, corner="tt", vdds=(1.2,), temps=(27,), view="schematic", seeds=None, seed0=1,
+           specs=None, workers=None, run=None, progress=True, chunks=None, keep=False) -> MCResult
+                                              (.samples, .seeds, .yield_, .figure(name))
+    read_wrdata(path) -> (x, y)               one vector written by `wrdata`
+    keep=True leaves the run folders under build/runs/<block>/<bench>/ (they are kept on failure anyway).
+    yield_of(samples, specs) -> {"total","passed","failed","yield","fails_by_spec"}
+    load_results(block, bench, run) -> dict   (the JSON written by a run)
+
+Each point runs, in one ngspice process: `destroy all`, `unlet` of the outputs, `alter SUPPLY dc=V`,
+`option temp=T`, then the measure lines; in MC the vector `dvt_seed` holds the sample's seed.
+
+Speed rule: the kit load costs ~3 s per ngspice start, so one ngspice process runs a whole corner
+(every supply x temperature point, `alter` + `option temp=`), and an MC chunk runs many seeds in a
+control-script `while` loop (`setseed N`, `reset`).  Decks/chunks run in parallel over `workers`
+(default os.cpu_count(), or $DOVETAIL_WORKERS) with a one-line progress display on stderr.
+
+Results: one JSON per run at build/results/<block>/<bench>/<run>.json (run defaults to
+"grid_<view>" or "mc_<corner>_<view>"), written to a temporary file and renamed only when the run
+completed, so a crashed run never replaces the last good file.
+
+Failures: a grid deck that fails or leaves a figure unprinted raises SimError naming block, bench,
+corner, vdd, temp and seed (None in a grid).  In MC, a sample that did not converge, printed no
+figure, or whose derive() raised is a FAILED sample (counted against yield, never skipped); an ngspice
+process that crashes or times out raises SimError (naming the chunk's first unfinished seed) and writes
+nothing.  An unknown corner raises KitError before anything runs.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Sequence
+
+from . import BUILD
+from .kit import CORNERS, KitError, lib_section, model_header
+from .sim import SimError, run_deck
+
+VDDS = (1.0, 1.2, 1.3)
+TEMPS = (-40.0, 27.0, 125.0)
+RESULTS = BUILD / "results"
+
+Spec = tuple  # (name, lo | None, hi | None)
+
+_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+_KEEP = re.compile(r"^keep\s+([A-Za-z]\w*)\s*=\s*(.+)$", re.I)
+
+
+@dataclass
+class Bench:
+    block: str
+    name: str
+    circuit: str | Callable[[str], str]
+    measure: str | Callable[[dict], str]
+    outputs: Sequence[str]
+    supply: str | None = "VDD"
+    setup: str = ""
+    derive: Callable[[list[dict]], dict] | None = None
+    specs: Sequence[Spec] = ()
+    waves: dict | None = None     # {name: ngspice vector expression} exported per point with wrdata
+    post: Callable[[dict, dict], dict] | None = None   # post(cond, {name: (x, y)}) -> {figure: float}
+    use_kit: bool = True          # False: ideal-element bench, no model library (corner is only a label)
+    timeout_per_point: float = 20.0
+
+    def __post_init__(self):
+        self.outputs = tuple(self.outputs)
+        if not self.outputs:
+            raise ValueError(f"bench {self.block}/{self.name} declares no outputs")
+        self.waves = dict(self.waves or {})
+        for o in list(self.outputs) + list(self.waves):
+            if not _NAME.match(o) or "__" in o:
+                raise ValueError(f"bench {self.block}/{self.name}: output name {o!r} must be a lowercase "
+                                 "identifier without '__'")
+
+    def circuit_text(self, view: str) -> str:
+        text = self.circuit(view) if callable(self.circuit) else self.circuit
+        if not text:
+            raise SimError(f"bench has no circuit for view {view!r}", {"block": self.block, "bench": self.name})
+        return text
+
+    def measure_text(self, cond: dict) -> str:
+        if callable(self.measure):
+            return self.measure(dict(cond))
+        text = self.measure
+        for k in ("vdd", "temp", "corner", "view"):
+            text = text.replace("{" + k + "}", str(cond[k]))
+        return text
+
+
+# ----------------------------------------------------------------------------------------- utilities
+
+def default_workers() -> int:
+    env = os.environ.get("DOVETAIL_WORKERS")
+    if env:
+        return max(1, int(env))
+    return os.cpu_count() or 1
+
+
+def _check_corners(corners, mismatch=False):
+    for c in corners:
+        if c not in CORNERS:
+            raise KitError(f"unknown corner {c!r}: expected one of {', '.join(CORNERS)}")
+        lib_section(c, mismatch)
+
+
+def _ctx(bench: Bench, corner, vdd, temp, seed=None, view=None) -> dict:
+    ctx = {"block": bench.block, "bench": bench.name, "corner": corner, "vdd": vdd, "temp": temp, "seed": seed}
+    if view is not None:
+        ctx["view"] = view
+    return ctx
+
+
+class Progress:
+    """One-line progress display on stderr (thread safe)."""
+
+    def __init__(self, label: str, total: int, unit: str, enabled: bool = True):
+        self.label, self.total, self.unit, self.enabled = label, total, unit, enabled
+        self.done = 0
+        self.t0 = time.monotonic()
+        self.lock = threading.Lock()
+        self._show()
+
+    def _show(self, end=""):
+        if not self.enabled:
+            return
+        el = time.monotonic() - self.t0
+        self.last = time.monotonic()
+        sys.stderr.write(f"\r{self.label}: {self.done}/{self.total} {self.unit}  {el:6.1f} s  " + end)
+        sys.stderr.flush()
+
+    def add(self, k: int):
+        with self.lock:
+            self.done += k
+            if self.done >= self.total or time.monotonic() - getattr(self, "last", 0) > 0.2:
+                self._show()
+
+    def close(self):
+        self._show("\n")
+
+
+def _write_json_atomic(path: Path, data: dict):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=path.name + ".", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            json.dump(data, f, indent=1, default=_jsonable)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+def _jsonable(x):
+    try:
+        return float(x)
+    except Exception:
+        return str(x)
+
+
+
+def results_path(block: str, bench: str, run: str) -> Path:
+    return RESULTS / block / bench / f"{run}.json"
+
+
+def load_results(block: str, bench: str, run: str) -> dict:
+    return json.loads(results_path(block, bench, run).read_text())
+
+
+def _run(bench: Bench, deck: str, name: str, timeout: float, ctx: dict, keep: bool):
+    base = BUILD / "runs" / bench.block / bench.name
+    base.mkdir(parents=True, exist_ok=True)
+    wd = Path(tempfile.mkdtemp(prefix=name + "_", dir=base))
+    res = run_deck(deck, name=name, workdir=wd, timeout=timeout, context=ctx, strict=False)
+    return res
+
+
+def _point_block(bench: Bench, cond: dict, tag: str, ftag: str) -> list[str]:
+    """Control lines for one point; `tag` is appended to each output's printed name, `ftag` names the
+    point's wave files."""
+    lines = ["destroy all", "unlet " + " ".join(bench.outputs)]
+    if bench.supply:
+        lines.append(f"alter {bench.supply} dc={cond['vdd']}")
+    lines.append(f"option temp={cond['temp']}")
+    kept = set()
+    for l in bench.measure_text(cond).splitlines():
+        l = l.strip()
+        if not l:
+            continue
+        m = _KEEP.match(l)
+        if m:
+            o = m.group(1).lower()
+            if o not in bench.outputs:
+                raise ValueError(f"bench {bench.block}/{bench.name}: 'keep {o}' is not a declared output")
+            kept.add(o)
+            lines += [f"let {o} = {m.group(2)}", f"let {o}{tag} = {o}", f"print {o}{tag}"]
+        else:
+            lines.append(l)
+    for o in bench.outputs:
+        if o not in kept:
+            lines.append(f"let {o}{tag} = {o}")
+            lines.append(f"print {o}{tag}")
+    for w, expr in bench.waves.items():
+        lines.append(f"wrdata {_wave_file(ftag, w)} {expr}")
+    return lines
+
+
+def _log_errors(log: str, n: int = 12) -> str:
+    errs = [l.strip() for l in log.splitlines() if re.search(r"error|warning from checkvalid|failed", l, re.I)]
+    return "\n".join(errs[:n]) or "\n".join(log.strip().splitlines()[-10:])
+
+
+def _wave_file(ftag: str, name: str) -> str:
+    return f"dvt_w{ftag}__{name}.dat"
+
+
+def read_wrdata(path: str | Path):
+    """Read one vector written by `wrdata FILE VEC`: returns (x, y), y complex when the file has 3 columns."""
+    import numpy as np
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] == 2:
+        return a[:, 0], a[:, 1]
+    if a.shape[1] == 3:
+        return a[:, 0], a[:, 1] + 1j * a[:, 2]
+    raise ValueError(f"{path}: expected 2 or 3 columns from wrdata of one vector, found {a.shape[1]}")
+
+
+def _post(bench: Bench, cond: dict, workdir: Path, ftag: str) -> dict:
+    """Read the point's waves and run bench.post; raises on a missing wave or a measure error."""
+    if not bench.waves and bench.post is None:
+        return {}
+    waves = {}
+    for w in bench.waves:
+        f = workdir / _wave_file(ftag, w)
+        if not f.is_file():
+            raise FileNotFoundError(f"wave {w!r} was not written ({f.name})")
+        waves[w] = read_wrdata(f)
+    if bench.post is None:
+        return {}
+    out = bench.post(dict(cond), waves)
+    return {k: float(v) for k, v in out.items()}
+
+
+def _deck_head(bench: Bench, corner: str, view: str, mismatch: bool, title: str) -> list[str]:
+    out = [f"* dovetail {bench.block}/{bench.name} {title} corner={corner} view={view}"]
+    if bench.use_kit:
+        out.append(model_header(corner, mismatch=mismatch).rstrip())
+    out.append(bench.circuit_text(view).rstrip())
+    return out
+
+
+# ------------------------------------------------------------------------------------------ grid
+
+@dataclass
+class GridResult:
+    block: str
+    bench: str
+    points: list[dict]
+    derived: dict = field(default_factory=dict)     # {(corner, view): {figure: value}}
+    path: Path | None = None
+    elapsed_s: float = 0.0
+
+    def value(self, name: str, corner: str, vdd: float, temp: float, view: str = "schematic") -> float:
+        for p in self.points:
+            if (p["corner"], p["view"]) == (corner, view) and math.isclose(p["vdd"], vdd) \
+                    and math.isclose(p["temp"], temp):
+                return p["values"][name]
+        raise KeyError(f"no point corner={corner} vdd={vdd} temp={temp} view={view}")
+
+    def select(self, **match) -> list[dict]:
+        return [p for p in self.points if all(p[k] == v for k, v in match.items())]
+
+
+def grid_deck(bench: Bench, corner: str, view: str, points: list[dict]) -> str:
+    lines = _deck_head(bench, corner, view, False, "grid")
+    lines += [".control", "set numdgt=12"]
+    lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
+    for j, cond in enumerate(points):
+        lines += _point_block(bench, cond, f"__p{j}", f"__p{j}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _grid_job(bench, corner, view, points, keep):
+    deck = grid_deck(bench, corner, view, points)
+    timeout = 60 + bench.timeout_per_point * len(points)
+    vdds = sorted({p["vdd"] for p in points})
+    temps = sorted({p["temp"] for p in points})
+    ctx = _ctx(bench, corner, vdds, temps, None, view)
+    res = _run(bench, deck, f"grid_{corner}_{view}", timeout, ctx, keep)
+    out = []
+    for j, cond in enumerate(points):
+        vals = {}
+        for o in bench.outputs:
+            v = res.values.get(f"{o}__p{j}")
+            if v is None or not math.isfinite(v):
+                raise SimError(f"point printed no figure {o!r} (run folder {res.workdir}):\n"
+                               + _log_errors(res.log),
+                               _ctx(bench, corner, cond["vdd"], cond["temp"], None, view), res.log)
+            vals[o] = v
+        try:
+            vals.update(_post(bench, cond, res.workdir, f"__p{j}"))
+        except Exception as e:
+            raise SimError(f"post-processing failed: {type(e).__name__}: {e} (run folder {res.workdir})",
+                           _ctx(bench, corner, cond["vdd"], cond["temp"], None, view), res.log) from e
+        out.append({**cond, "values": vals})
+    if not keep:
+        shutil.rmtree(res.workdir, ignore_errors=True)
+    return out
+
+
+def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[float] = VDDS,
+             temps: Sequence[float] = TEMPS, views: Sequence[str] = ("schematic",), workers: int | None = None,
+             run: str | None = None, progress: bool = True, keep: bool = False) -> GridResult:
+    """Run `bench` at every corner x vdd x temp x view: one ngspice process per (corner, view)."""
+    corners = tuple(corners)
+    if bench.use_kit:
+        _check_corners(corners)
+    workers = workers or default_workers()
+    jobs = []
+    for view in views:
+        for c in corners:
+            pts = [{"corner": c, "vdd": float(v), "temp": float(t), "view": view} for v in vdds for t in temps]
+            jobs.append((c, view, pts))
+    total = sum(len(j[2]) for j in jobs)
+    prog = Progress(f"{bench.block}/{bench.name} grid", total, "points", progress)
+    t0 = time.monotonic()
+    points: list[dict] = []
+    try:
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            futs = {ex.submit(_grid_job, bench, c, view, pts, keep): (c, view) for c, view, pts in jobs}
+            for f in as_completed(futs):
+                got = f.result()
+                points += got
+                prog.add(len(got))
+    finally:
+        prog.close()
+    order = {(c, v): i for i, (c, v, _) in enumerate(jobs)}
+    points.sort(key=lambda p: (order[(p["corner"], p["view"])], p["vdd"], p["temp"]))
+    derived = {}
+    if bench.derive:
+        for c, view, _ in jobs:
+            grp = [p for p in points if p["corner"] == c and p["view"] == view]
+            derived[(c, view)] = bench.derive(grp)
+    el = time.monotonic() - t0
+    run = run or ("grid_" + "_".join(views))
+    path = results_path(bench.block, bench.name, run)
+    _write_json_atomic(path, {
+        "kind": "grid", "block": bench.block, "bench": bench.name, "run": run,
+        "created": time.strftime("%Y-%m-%dT%H:%M:%S"), "elapsed_s": el, "workers": workers,
+        "corners": list(corners), "vdds": list(map(float, vdds)), "temps": list(map(float, temps)),
+        "views": list(views), "outputs": list(bench.outputs), "points": points,
+        "derived": [{"corner": c, "view": v, "figures": d} for (c, v), d in derived.items()],
+    })
+    return GridResult(bench.block, bench.name, points, derived, path, el)
+
+
+# ------------------------------------------------------------------------------------ Monte Carlo
+
+@dataclass
+class MCResult:
+    block: str
+    bench: str
+    corner: str
+    seeds: list[int]
+    samples: list[dict]          # {"seed", "ok", "error", "points", "figures"}
+    yield_: dict
+    path: Path | None = None
+    elapsed_s: float = 0.0
+
+    def figure(self, name: str) -> list[float | None]:
+        """The figure per sample (None where the sample failed), in seed order."""
+        return [s["figures"].get(name) if s["ok"] else None for s in self.samples]
+
+
+def mc_deck(bench: Bench, corner: str, view: str, seeds: Sequence[int], conds: list[dict]) -> str:
+    lines = _deck_head(bench, corner, view, bench.use_kit, "mc")
+    lines += [".control", "set numdgt=12"]
+    # a trailing 0 keeps a one-seed chunk a vector (ngspice cannot index a scalar); never used as a seed
+    lines.append("compose dvt_seeds values " + " ".join(str(int(s)) for s in seeds) + " 0")
+    lines += ["let dvt_i = 0", f"while dvt_i < {len(seeds)}",
+              "setplot const", "let dvt_seed = dvt_seeds[dvt_i]", 'set dvt_s = "$&dvt_seed"',
+              "setseed $&dvt_seed", "reset"]
+    lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
+    for j, cond in enumerate(conds):
+        lines += _point_block(bench, cond, f"__p{j}__s$&dvt_seed", f"__p{j}__s{{$dvt_s}}")
+    lines += ["setplot const", "let dvt_done = dvt_seed", "print dvt_done", "let dvt_i = dvt_i + 1", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _mc_job(bench, corner, view, seeds, conds, keep):
+    deck = mc_deck(bench, corner, view, seeds, conds)
+    timeout = 60 + bench.timeout_per_point * len(conds) * len(seeds)
+    c0 = conds[0]
+    ctx = _ctx(bench, corner, c0["vdd"] if len(conds) == 1 else [c["vdd"] for c in conds],
+               c0["temp"] if len(conds) == 1 else [c["temp"] for c in conds], list(seeds), view)
+    try:
+        res = _run(bench, deck, f"mc_{corner}_{view}_s{seeds[0]}", timeout, ctx, keep)
+    except SimError as e:
+        # name the first seed of the chunk that did not finish
+        done = {int(float(m)) for m in re.findall(r"^\s*dvt_done\s*=\s*(\S+)", e.log, re.M)}
+        first = next((s for s in seeds if s not in done), seeds[0])
+        e.context["seed"] = first
+        e.context["chunk_seeds"] = f"{seeds[0]}..{seeds[-1]}"
+        raise SimError(str(e).split(" [")[0], e.context, e.log) from None
+    samples = []
+    for s in seeds:
+        pts, missing = [], []
+        for j, cond in enumerate(conds):
+            vals = {}
+            for o in bench.outputs:
+                v = res.values.get(f"{o}__p{j}__s{s}")
+                if v is None or not math.isfinite(v):
+                    missing.append(f"{o}@vdd={cond['vdd']},temp={cond['temp']}")
+                else:
+                    vals[o] = v
+            if not any(m.endswith(f"@vdd={cond['vdd']},temp={cond['temp']}") for m in missing):
+                try:
+                    vals.update(_post(bench, cond, res.workdir, f"__p{j}__s{s}"))
+                except Exception as e:
+                    missing.append(f"post@vdd={cond['vdd']},temp={cond['temp']} ({type(e).__name__}: {e})")
+            pts.append({**cond, "values": vals})
+        samples.append(_finish_sample(bench, s, pts, missing))
+    if not keep:
+        shutil.rmtree(res.workdir, ignore_errors=True)
+    return samples
+
+
+def _finish_sample(bench, seed, pts, missing) -> dict:
+    s = {"seed": int(seed), "ok": not missing, "error": None, "points": pts, "figures": {}}
+    if missing:
+        s["error"] = "no figure printed (simulation failed or measure found nothing): " + ", ".join(missing)
+        return s
+    figs = {}
+    if len(pts) == 1:
+        figs.update(pts[0]["values"])
+    if bench.derive:
+        try:
+            figs.update(bench.derive(pts))
+        except Exception as e:  # MeasureError and any derive bug: the sample fails, never skipped
+            s["ok"], s["error"] = False, f"derive failed: {type(e).__name__}: {e}"
+    s["figures"] = figs
+    return s
+
+
+def yield_of(samples: Sequence[dict], specs: Sequence[Spec]) -> dict:
+    """Count samples inside all spec limits.  A failed sample, or one missing a spec'd figure, fails."""
+    fails_by = {name: 0 for name, _, _ in specs}
+    fails_by["<simulation>"] = 0
+    passed = 0
+    for s in samples:
+        if not s.get("ok"):
+            fails_by["<simulation>"] += 1
+            continue
+        good = True
+        for name, lo, hi in specs:
+            v = s["figures"].get(name)
+            if v is None or not math.isfinite(v) or (lo is not None and v < lo) or (hi is not None and v > hi):
+                fails_by[name] += 1
+                good = False
+        passed += good
+    n = len(samples)
+    return {"total": n, "passed": passed, "failed": n - passed, "yield": passed / n if n else 0.0,
+            "fails_by_spec": fails_by, "specs": [list(s) for s in specs]}
+
+
+def run_mc(bench: Bench, n: int = 40, corner: str = "tt", vdds: Sequence[float] = (1.2,),
+           temps: Sequence[float] = (27.0,), view: str = "schematic", seeds: Sequence[int] | None = None,
+           seed0: int = 1, specs: Sequence[Spec] | None = None, workers: int | None = None,
+           run: str | None = None, progress: bool = True, chunks: int | None = None,
+           keep: bool = False) -> MCResult:
+    """Mismatch Monte Carlo at one corner: each sample (seed) runs every vdd x temp point."""
+    if bench.use_kit:
+        _check_corners([corner], mismatch=True)
+    seeds = [int(s) for s in (seeds if seeds is not None else range(seed0, seed0 + n))]
+    if not seeds or min(seeds) < 1:
+        raise ValueError("MC seeds must be >= 1 (ngspice seed 0 does not repeat)")
+    if len(set(seeds)) != len(seeds):
+        raise ValueError("MC seeds must be distinct")
+    specs = list(bench.specs if specs is None else specs)
+    workers = workers or default_workers()
+    nchunks = max(1, min(len(seeds), chunks or workers))
+    size = math.ceil(len(seeds) / nchunks)
+    parts = [seeds[i:i + size] for i in range(0, len(seeds), size)]
+    conds = [{"corner": corner, "vdd": float(v), "temp": float(t), "view": view} for v in vdds for t in temps]
+    prog = Progress(f"{bench.block}/{bench.name} mc {corner}", len(seeds), "samples", progress)
+    t0 = time.monotonic()
+    got: dict[int, dict] = {}
+    try:
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            futs = [ex.submit(_mc_job, bench, corner, view, p, conds, keep) for p in parts]
+            for f in as_completed(futs):
+                res = f.result()
+                for s in res:
+                    got[s["seed"]] = s
+                prog.add(len(res))
+    finally:
+        prog.close()
+    samples = [got[s] for s in seeds]
+    y = yield_of(samples, specs)
+    el = time.monotonic() - t0
+    run = run or f"mc_{corner}_{view}"
+    path = results_path(bench.block, bench.name, run)
+    _write_json_atomic(path, {
+        "kind": "mc", "block": bench.block, "bench": bench.name, "run": run,
+        "created": time.strftime("%Y-%m-%dT%H:%M:%S"), "elapsed_s": el, "workers": workers,
+        "corner": corner, "mismatch_section": f"{corner}_mm" if bench.use_kit else None, "view": view,
+        "vdds": list(map(float, vdds)), "temps": list(map(float, temps)), "seeds": seeds,
+        "outputs": list(bench.outputs), "yield": y, "samples": samples,
+    })
+    return MCResult(bench.block, bench.name, corner, seeds, samples, y, path, el)
