@@ -1,0 +1,65 @@
+"""Part (e): the kit's pnp V_BE(T) and xhigh_po R(T), and the guard that the resistor TC treatment is on."""
+import numpy as np
+import pytest
+
+from dovetail import kit
+from dovetail.analysis import kitchecks as kc
+
+
+def test_pnp_vbe_plausible():
+    p = kc.pnp_summary("tt")
+    assert 0.6 < p["vbe_27"] < 0.8
+    assert -2.2e-3 < p["dvbe_dT_27"] < -1.5e-3
+    assert -2.2e-3 < p["dvbe_dT_chord"] < -1.5e-3
+    # V_BE falls monotonically over -40..125 C
+    assert np.all(np.diff(kc.pnp_bench("tt")["vbe_unit"]) < 0)
+
+
+def test_pnp_m_makes_parallel_devices():
+    p = kc.pnp_summary("tt")
+    # m=8 at 8x current and 8 instances at 8x current both give the unit's V_BE
+    assert p["vbe_op_m8"] == pytest.approx(p["vbe_op_unit"], abs=1e-5)
+    assert p["vbe_op_8inst"] == pytest.approx(p["vbe_op_unit"], abs=1e-5)
+
+
+def test_kit_sheet_and_tc_read():
+    assert kc.kit_sheet_rs("tt") == pytest.approx(2000.0)
+    tc1, tc2 = kc.kit_body_tc("tt")
+    assert tc1 == pytest.approx(-2.47e-3) and tc2 == pytest.approx(2.7e-6)
+
+
+def test_res_rt_matches_model_card_with_treatment():
+    s = kc.res_summary("tt", res_tc=True)
+    assert s["max_rel_err_vs_card"] < 1e-3          # measured R(T)/R(27) vs tc1/tc2 of the card
+    assert 7.2e3 < s["r_per_um"] < 7.5e3
+
+
+def test_guard_treatment_in_effect():
+    """Fails if the default header stops applying the card's TC (raw ngspice 45 drops it)."""
+    s = kc.res_summary("tt")                        # default header
+    assert s["ratio_m40_125"] > 1.3                 # card: about 1.50
+    assert s["tc_avg_ppm"] < -2000
+
+
+def test_raw_kit_has_no_card_tc():
+    """The guard is meaningful: without the treatment the strip's R(T) is nearly flat."""
+    s = kc.res_summary("tt", res_tc=False)
+    assert abs(s["tc_avg_ppm"]) < 200                # measured about -1 ppm/K here (flow-facts: +65)
+    assert abs(s["ratio_m40_125"] - 1) < 0.05
+    assert s["max_rel_err_vs_card"] > 0.2
+
+
+def test_default_header_includes_generated_model():
+    path = kit.res_tc_model()
+    hdr = kit.model_header("tt")
+    first = hdr.splitlines()[0]
+    assert first == f".include {path}"
+    assert hdr.index(".include") < hdr.index(".lib ")
+    text = path.read_text()
+    assert "temper" in text and ".subckt sky130_fd_pr__res_xhigh_po_0p35" in text
+    t1, t2 = kit.res_tc_from_kit()["resbody"]
+    assert t1 in text and t2 in text
+    assert kit.model_header("tt", res_tc=False).count(".include") == 0
+    # in the run, the kit's own definition of the wrapper was the one ignored
+    log = kc.res_bench("tt", True)["log"]
+    assert "redefinition of .subckt sky130_fd_pr__res_xhigh_po_0p35, ignored" in log

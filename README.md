@@ -1,12 +1,72 @@
 # dovetail-bias
 
 ```
-make characterize   # set-up + characterise the tile, print the spec table (measured | limit | brief), write reports/datasheet.md
-make test           # set-up + all tests (what .ci/run runs)
+make characterize   # characterise the tile, print the spec table (measured | limit | brief), write reports/datasheet.md
+make test           # all tests: spec checker, harness and measures, hand analysis, kit-model checks (what .ci/run runs)
 ```
 
-Both commands create `.venv` from `pyproject.toml` (numpy, scipy, spicelib, pytest, matplotlib) when it is
-missing and check that ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT/sky130A` are present,
-stopping with a message that names whatever is missing.
+Both commands set themselves up on a fresh machine: they create `.venv` from `pyproject.toml` (numpy,
+scipy, spicelib, pytest, matplotlib) when it is missing, and check that ngspice, xschem, magic, netgen,
+klayout and `$PDK_ROOT/sky130A` are there, stopping with a message that names whatever is missing
+(`python -m dovetail.env`). `.ci/run` runs `make test`; a pytest run that collects no tests fails.
 
-(README in progress; see sections below.)
+A bias tile for low-speed photoreceiver test front ends on SKY130, modelled on Appendix B and Section 4.3
+of `../shared/seeds/000_4e85810a2f721b1b.txt`: a current-mode (Banba) sub-1 V bandgap core (Vref ~0.5 V),
+a two-stage Miller op-amp, a start-up circuit, eight 10 uA degenerated mirror outputs and a DC
+photocurrent sink, from a 1.2 V rail (spec over VDD 1.0-1.3 V, -40 to 125 C, corners tt ss ff sf fs).
+
+## Other targets
+
+| command | what it does |
+|---|---|
+| `make spec BLOCK=core` | one line per spec row of the block: parameter, condition, measured, limit, brief's figure, margin, PASS/FAIL; writes `build/spec/<block>.json`; exits non-zero when any row fails **or has no measurement** |
+| `make analysis` | hand analysis as code (runs its own small benches) and writes `reports/analysis.md` |
+| `make bench` | harness speed benchmark (serial vs parallel grid and 200-sample MC) -> `reports/benchmark.md` |
+| `make mc` | characterisation with the 500-sample mismatch Monte Carlo |
+| `make corners` | characterisation over all corners x temperatures x supplies |
+
+Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
+
+## Layout
+
+| path | content |
+|---|---|
+| `spec/spec.toml` | the specification table: every brief row, the brief's figure, the limit in force, conditions, blocks, at most one revision (milestone 1) |
+| `blocks/<block>/` | one folder per block (`core`, `amp`, `startup`, `mirrors`, `sink`, `tile`): schematic, symbol, benches, layout script, `characterize.py` |
+| `dovetail/kit.py` | kit paths, corner names, the model header of every deck (with the xhigh_po TC treatment below) |
+| `dovetail/sim.py` | run one ngspice deck through spicelib, read the figures it prints |
+| `dovetail/harness.py` | benches over corner x VDD x temperature grids and mismatch Monte Carlo, in parallel, results under `build/results/` |
+| `dovetail/measures.py` | box TC, line regulation, PSRR, noise density, loop gain/PM (Tian probe), settling, overshoot/damping, mirror error, supply current |
+| `dovetail/netlist.py` | netlists from xschem schematics by command |
+| `dovetail/spec.py` | the spec table loader and checker (`make spec`) |
+| `dovetail/characterize.py` | `make characterize`: runs each block's `characterize.py`, prints the table, writes the datasheet |
+| `dovetail/analysis/` | hand analysis (`make analysis`): thesis check, Banba equations and sizes, headroom, budgets, kit-model checks |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `build/` | everything generated (netlists, runs, results, GDS, extraction): ignored by git |
+
+## Resistor temperature coefficient (res_xhigh_po)
+
+In the kit's combined library (`libs.tech/combined`, which every bench uses because it loads several
+times faster) the body of `sky130_fd_pr__res_xhigh_po` is a behavioural resistor (`r={...v()...}`), and
+ngspice 45 drops the `tc1`/`tc2` of its `.model resbody` card: a strip then shows almost no temperature
+coefficient, where the card says tc1 = -1.47e-3 - 5e-7 * R_sheet (about -2.5e-3/K) and tc2 = 2.7e-6/K^2.
+Silently inheriting a TC-free resistor would make every absolute current (branch currents, the eight
+10 uA outputs, the sink's set point) and the curvature optimum of the core wrong by tens of percent over
+-40..125 C, while Vref itself (a resistor ratio) would look unchanged.
+
+Treatment: `dovetail.kit.model_header()` puts, before the kit's `.lib`, a copy of the kit's own xhigh_po
+subcircuit generated at run time into `build/models/xhigh_po_tc.spice` (nothing of the kit is committed).
+In that copy the body and head resistances are multiplied by `1 + tc1 (T-25) + tc2 (T-25)^2`, with tc1/tc2
+read from the kit's model cards, through ngspice's `temper`; the model cards are neutralised so nothing is
+counted twice; mismatch, voltage coefficients and parasitic capacitances stay the kit's. ngspice keeps the
+first definition of a subcircuit name, so the copy (and the width wrappers `_0p35` ... `_5p73` that point
+to it) replace the kit's. The kit-model tests check that the measured R(T) of a strip follows the card's
+tc1/tc2 and fail if the treatment is not in effect. Note: `libs.tech/ngspice` gives a different slope
+(about -1100 ppm/K, see `../shared/notes/flow-facts.md`); we follow the combined library's own card,
+which is the model the rest of each bench uses.
+
+## Status
+
+Milestone 1 (issue 2): skeleton, spec table, hand analysis as code. Milestone harness (issue 3): in place.
+No block is drawn yet, so `make characterize` prints every row as NO MEASUREMENT, and `make spec` fails,
+as it must.
