@@ -55,7 +55,7 @@ Silently inheriting a TC-free resistor would make every absolute current (branch
 -40..125 C, while Vref itself (a resistor ratio) would look unchanged.
 
 Treatment: `dovetail.kit.model_header()` puts, before the kit's `.lib`, a copy of the kit's own xhigh_po
-subcircuit generated at run time into `build/models/xhigh_po_tc.spice` (nothing of the kit is committed).
+subcircuit generated at run time into `~/.cache/dovetail-bias/models/xhigh_po_tc.spice` (or `$DOVETAIL_MODEL_DIR`; outside the repository, and nothing of the kit is committed).
 In that copy the body and head resistances are multiplied by `1 + tc1 (T-25) + tc2 (T-25)^2`, with tc1/tc2
 read from the kit's model cards, through ngspice's `temper`; the model cards are neutralised so nothing is
 counted twice; mismatch, voltage coefficients and parasitic capacitances stay the kit's. ngspice keeps the
@@ -64,6 +64,25 @@ to it) replace the kit's. The kit-model tests check that the measured R(T) of a 
 tc1/tc2 and fail if the treatment is not in effect. Note: `libs.tech/ngspice` gives a different slope
 (about -1100 ppm/K, see `../shared/notes/flow-facts.md`); we follow the combined library's own card,
 which is the model the rest of each bench uses.
+
+Two facts measured here differ from `../shared/notes/flow-facts.md` (the tests in
+`tests/test_kit_models.py` hold our figures): the raw combined kit gives an essentially flat strip
+(about -1 ppm/K at 0.1 V across a 30 um strip, not +65 ppm/K), and `m=` on `res_xhigh_po_0p35` stops
+ngspice ("Undefined parameter [m]") under our header instead of being silently ignored. Draw parallel
+or series strips as separate instances.
+
+## Hand analysis and the spec table (milestone 1)
+
+`make analysis` writes `reports/analysis.md`: (a) the thesis's equation (B.1) recomputed with the numbers
+of Appendix B.1.2, read from the seed file; (b) the Banba core solved from V_BE(T) and dV_BE/dT measured
+on the kit's pnp_05v5 and checked against an ngspice operating point with an ideal amplifier; (c) headroom
+at 1.0 V and -40 C on every corner; (d) budgets, a sizing search and (d3) the final verdict per spec row;
+(e) kit-model checks. Section (d3) decides revisions: no row of the brief was shown impossible for a
+reasonable design within 0.04 mm2 and 10 uA, so **no limit is revised**; rows it marks "at risk" (Vref
+spread, line regulation, noise, area) are design work for the block issues, not reasons to loosen a
+limit. Rows added at milestone 1 (amplifier gain and offset, start-up off current, sink settling, output
+current over temperature) carry their reason in `spec/spec.toml`. `tests/cases/spec_limits_m1.json`
+pins every limit: after milestone 1 a changed limit fails the tests.
 
 ## Status
 
