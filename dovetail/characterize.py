@@ -80,7 +80,7 @@ def main(argv=None) -> int:
           f"Generated {datetime.date.today()}; mode: {mode}. {summary}.", "",
           "| " + " | ".join(("parameter", "condition", "measured", "limit", "brief's figure", "margin", "result")) + " |",
           "|---|---|---|---|---|---|---|"]
-    md += ["| " + line + " |" for line in text.splitlines()[1:]]
+    md += ["| " + " | ".join(c.replace("|", "/") for c in line.split(" | ")) + " |" for line in text.splitlines()[1:]]
     DATASHEET.write_text("\n".join(md) + "\n")
     print(f"datasheet written: {DATASHEET.relative_to(ROOT)}")
     return 1 if errors else 0

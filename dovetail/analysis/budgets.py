@@ -495,6 +495,77 @@ def mirror_mc(d: dict, n: int = 60, cells=MIR_CELLS) -> dict:
     return out
 
 
+# --- lower-V_SG first-stage loads: CM window at VDD 1.0 V with the lvt pair on the emitters (5 corners x -40/125 C),
+# load offset (tt_mm MC) and 1 kHz noise (tt); inputs on a pnp emitter fed with the design's PTAT current
+PAIR_LOAD = (80.0, 20.0)          # nfet_01v8_lvt pair of CHOSEN_AMP
+TAIL_LOAD = (40.0, 4.0)
+LOAD_VARIANTS = {  # name: (pair, tail, load (W, L), I_tail A)
+    "load16x1": (PAIR_LOAD, TAIL_LOAD, (16.0, 1.0), 1e-6),       # the (d3) reference load
+    "load20x0.5": (PAIR_LOAD, TAIL_LOAD, (20.0, 0.5), 1e-6),
+    "load40x0.5": (PAIR_LOAD, TAIL_LOAD, (40.0, 0.5), 1e-6),
+    "load80x0.5": (PAIR_LOAD, TAIL_LOAD, (80.0, 0.5), 1e-6),
+    "load80x1": (PAIR_LOAD, TAIL_LOAD, (80.0, 1.0), 1e-6),
+    "load80x0.35": (PAIR_LOAD, TAIL_LOAD, (80.0, 0.35), 1e-6),
+    "load80x1_it0.5": (PAIR_LOAD, TAIL_LOAD, (80.0, 1.0), 0.5e-6),
+}
+LOAD_TEMPS = (hd.T_COLD, hd.T_HOT)
+
+
+def load_deck(corner: str, d: dict, variants=LOAD_VARIANTS) -> str:
+    """One kit load: per variant a 5T stage (two mirror-image copies: the difference of their outputs is
+    the differential gain), a pnp emitter at the PTAT current I_ptat T/T0, temperatures looped in .control."""
+    L = [f"* 5T stage CM window with low-V_SG loads, {corner}", model_header(corner).rstrip(),
+         f"vdd vdd 0 {hd.VDD_MIN}", "vcm cm 0 0.5", "ep ip cm cm 0 0", f"vp inp ip {DV_AMP}", f"vn inn ip {-DV_AMP}",
+         f"xq 0 0 e {hd.PNP}", f"bq vdd e i = {d['I_ptat']:.6g} * (temper + 273.15) / 300.15"]
+    vecs = ["v(e)"]
+    for j, (pair, tail, load, it) in enumerate(variants.values()):
+        L += hd._dev(f"t{j}d", f"tg{j}", f"tg{j}", "0", "0", hd.N, tail) + [f"it{j} vdd tg{j} {it}"]
+        for s, (a, b) in enumerate((("inp", "inn"), ("inn", "inp"))):
+            t = f"s{j}{s}"
+            L += hd._dev(f"{t}t", f"{t}tl", f"tg{j}", "0", "0", hd.N, tail) + [f"v{t}i {t}src {t}tl 0"]
+            L += hd._dev(f"{t}p1", f"{t}d1", a, f"{t}src", "0", hd.N, pair)
+            L += hd._dev(f"{t}p2", f"{t}o", b, f"{t}src", "0", hd.N, pair)
+            L += hd._dev(f"{t}l1", f"{t}d1", f"{t}d1", "vdd", "vdd", hd.P, load)
+            L += hd._dev(f"{t}l2", f"{t}o", f"{t}d1", "vdd", "vdd", hd.P, load)
+        vecs += [f"v(s{j}1o)", f"v(s{j}0o)", f"i(vs{j}0i)", f"v(s{j}0d1)"]
+    C = [".control", "set wr_singlescale"]
+    for k, t in enumerate(LOAD_TEMPS):
+        C += [f"option temp = {t:g}", "dc vcm 0.2 1.0 0.005", f"wrdata load{k}.dat " + " ".join(vecs)]
+    C += [".endc", ".end"]
+    return "\n".join(L + C) + "\n"
+
+
+def _cm_window(vcm, gain, itail, it) -> tuple[float, float, int]:
+    ok = (np.abs(itail) >= 0.9 * it) & (gain >= 0.5 * gain.max())
+    k0 = int(np.argmax(np.where(ok, gain, -np.inf)))
+    lo = hi = k0
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(ok) - 1 and ok[hi + 1]:
+        hi += 1
+    return float(vcm[lo]), float(vcm[hi]), k0
+
+
+def load_bench(corner: str, d: dict | None = None, variants=LOAD_VARIANTS) -> dict:
+    """Per variant and temperature: CM window (tail >= 90 % of I_tail, gain >= half peak), the emitter voltage
+    vin, margins lo = vin - window_lo, hi = window_hi - vin, and the balanced load V_SG."""
+    d = d or hd.core_design()
+    r = run_deck(load_deck(corner, d, variants), "budget_load",
+                 context=dict(bench="low-V_SG load CM window", corner=corner))
+    out = {n: {} for n in variants}
+    for k, t in enumerate(LOAD_TEMPS):
+        a = np.loadtxt(r.workdir / f"load{k}.dat")
+        vcm, vin = a[:, 0], float(a[0, 1])
+        for j, (n, (_, _, _, it)) in enumerate(variants.items()):
+            vo1, vo0, itl, vd1 = (a[:, 2 + 4 * j + m] for m in range(4))   # singlescale: x, then one column each
+            gain = (vo0 - vo1) / (2 * DV_AMP)
+            lo, hi, k0 = _cm_window(vcm, gain, itl, it)
+            kin = int(np.argmin(np.abs(vcm - vin)))
+            out[n][t] = dict(lo=lo, hi=hi, vin=vin, m_lo=vin - lo, m_hi=hi - vin, gain_peak=float(gain.max()),
+                             vsg_load=hd.VDD_MIN - float(vd1[kin]))
+    return out
+
+
 def analyse(n_mc: int = 100, hr: dict | None = None) -> dict:
     d = hd.core_design()
     hr = hr if hr is not None else hd.analyse(design=d)

@@ -5,7 +5,7 @@ Generated 2026-12-16; mode: {'mc': 40, 'full': False, 'seed0': 1}. 0/22 rows pas
 | parameter | condition | measured | limit | brief's figure | margin | result |
 |---|---|---|---|---|---|---|
 | Vref, nominal | tt, 27 C, VDD 1.2 V | - | 0.49 .. 0.51 V | near 0.5 V | - | NO MEASUREMENT: no bench measured this row |
-| Vref untrimmed 3-sigma spread | mismatch MC at each corner, 27 C, VDD 1.2 V: worst |mean +- 3 sigma - 0.5 V| / 0.5 V | - | <= 2 % | within +-2 % | - | NO MEASUREMENT: no bench measured this row |
+| Vref untrimmed 3-sigma spread | mismatch MC at each corner, 27 C, VDD 1.2 V: worst abs(mean +- 3 sigma - Vref(tt)) / Vref(tt), i.e. process shift and mismatch together, untrimmed | - | <= 2 % | within +-2 % | - | NO MEASUREMENT: no bench measured this row |
 | Vref temperature coefficient (box method) | -40 to 125 C, worst over corners and VDD | - | <= 60 ppm/C | at most 60 ppm/C | - | NO MEASUREMENT: no bench measured this row |
 | Vref line regulation | VDD 1.0 to 1.3 V, worst over corners and temperatures | - | <= 5 mV/V | at most 5 mV/V | - | NO MEASUREMENT: no bench measured this row |
 | Vref PSRR at DC | worst over corners, VDD and temperatures | - | >= 50 dB | at least 50 dB at DC | - | NO MEASUREMENT: no bench measured this row |
@@ -22,7 +22,7 @@ Generated 2026-12-16; mode: {'mc': 40, 'full': False, 'seed0': 1}. 0/22 rows pas
 | tile area (layout bounding box) | Magic layout of the joined tile | - | <= 0.04 mm2 | at most 0.04 mm2 | - | NO MEASUREMENT: no bench measured this row |
 | Monte Carlo yield against every row measured by the MC bench | VDD 1.0 V, ss, -40 C, fixed seeds (40 in CI, 500 in make mc) | - | >= 95 % | at least 95 % | - | NO MEASUREMENT: no bench measured this row |
 | op-amp open-loop DC gain | in the core's operating point, worst over corners, VDD, temperatures | - | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | - | NO MEASUREMENT: no bench measured this row |
-| op-amp input offset, 3 sigma | mismatch MC, tt, 27 C, VDD 1.2 V | - | -3 .. 3 mV | (added) from the Vref spread budget | - | NO MEASUREMENT: no bench measured this row |
+| op-amp input offset, 3 sigma | mismatch MC, tt, 27 C, VDD 1.2 V | - | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | - | NO MEASUREMENT: no bench measured this row |
 | start-up branch current once disconnected | steady state, worst over corners, VDD, temperatures | - | <= 100 nA | (added) the start-up disconnects itself | - | NO MEASUREMENT: no bench measured this row |
 | sink settling to within 1 mV after a 0-to-300 uA step | worst over corners, VDD, temperatures | - | <= 50 us | (added) low-speed front end: well below the 1 kHz-class signal band | - | NO MEASUREMENT: no bench measured this row |
-| bias output current over temperature, supply and corner | each of the eight outputs at 0.6 V, worst over corners, VDD, temperatures | - | 8 .. 12 uA | (added) eight 10 uA outputs | - | NO MEASUREMENT: no bench measured this row |
+| bias output current over temperature, supply and corner | each of the eight outputs at 0.6 V, worst over corners, VDD, temperatures | - | 9 .. 11 uA | (added) eight 10 uA outputs | - | NO MEASUREMENT: no bench measured this row |
