@@ -87,3 +87,24 @@ def test_mirror_mc_pelgrom(design):
     m = bd.mirror_mc(design, n=30)
     assert m["256x16"]["s_i"] < m["128x8"]["s_i"]
     assert 6 < m["128x8"]["avt_mv_um"] < 16
+
+
+def test_low_vsg_load_opens_cm_window(design):
+    # chosen first-stage load vs the (d3) reference 16x1, 5 corners x -40/125 C at VDD 1.0 V, inputs on the emitter
+    from concurrent.futures import ThreadPoolExecutor
+    v = {n: bd.LOAD_VARIANTS[n] for n in ("load16x1", bd.CHOSEN_LOAD)}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fs = ex.submit(bd.load_small_signal, 40, v)
+        lb = dict(zip(hd.CORNERS, ex.map(lambda c: bd.load_bench(c, design, v), hd.CORNERS)))
+        ss = fs.result()
+    for c, r in lb.items():
+        for t, x in r[bd.CHOSEN_LOAD].items():
+            assert x["m_hi"] > 0 and x["m_lo"] > 0, (c, t, x)
+            assert 0.45 < x["vin"] < 0.85
+    assert lb["sf"]["load16x1"][hd.T_COLD]["m_hi"] < 0          # the (d3) failure is reproduced
+    s = bd.load_summary(lb, ss, v)
+    assert s[bd.CHOSEN_LOAD]["m_hi"] > s["load16x1"]["m_hi"]
+    for n in v:
+        assert 0.5 < ss[n]["ratio"] < 1.3 and 1e-4 < ss[n]["sigma_vsg"] < 1e-2
+        assert 1e-8 < ss[n]["vn"] < 1e-6
+    assert any("Chosen for the CM window" in x for x in bd.load_report(lb, ss, 1.18e-3, v))

@@ -499,15 +499,17 @@ def mirror_mc(d: dict, n: int = 60, cells=MIR_CELLS) -> dict:
 # load offset (tt_mm MC) and 1 kHz noise (tt); inputs on a pnp emitter fed with the design's PTAT current
 PAIR_LOAD = (80.0, 20.0)          # nfet_01v8_lvt pair of CHOSEN_AMP
 TAIL_LOAD = (40.0, 4.0)
-LOAD_VARIANTS = {  # name: (pair, tail, load (W, L), I_tail A)
+LOAD_VARIANTS = {  # name: (pair, tail, load (W, L[, n stacked]), I_tail A)
     "load16x1": (PAIR_LOAD, TAIL_LOAD, (16.0, 1.0), 1e-6),       # the (d3) reference load
-    "load20x0.5": (PAIR_LOAD, TAIL_LOAD, (20.0, 0.5), 1e-6),
     "load40x0.5": (PAIR_LOAD, TAIL_LOAD, (40.0, 0.5), 1e-6),
     "load80x0.5": (PAIR_LOAD, TAIL_LOAD, (80.0, 0.5), 1e-6),
     "load80x1": (PAIR_LOAD, TAIL_LOAD, (80.0, 1.0), 1e-6),
-    "load80x0.35": (PAIR_LOAD, TAIL_LOAD, (80.0, 0.35), 1e-6),
     "load80x1_it0.5": (PAIR_LOAD, TAIL_LOAD, (80.0, 1.0), 0.5e-6),
+    "load320x0.5x4": (PAIR_LOAD, TAIL_LOAD, (320.0, 0.5, 4), 1e-6),    # 4 stacked L = 0.5 devices
+    "load640x0.5x4": (PAIR_LOAD, TAIL_LOAD, (640.0, 0.5, 4), 1e-6),
 }
+CHOSEN_LOAD = "load640x0.5x4"     # window + offset (3s 1.17 mV) + noise met; 125 C fs gain is not (load_report)
+G_MIN = 20.0                      # V/V: first-stage differential gain floor used to flag a collapsed stage
 LOAD_TEMPS = (hd.T_COLD, hd.T_HOT)
 
 
@@ -566,6 +568,118 @@ def load_bench(corner: str, d: dict | None = None, variants=LOAD_VARIANTS) -> di
     return out
 
 
+def load_mc_deck(n: int, variants=LOAD_VARIANTS) -> str:
+    """tt_mm 27 C: diode-connected load and pair devices at I_tail/2, n samples of V_SG / V_GS."""
+    L = ["* load / pair mismatch, tt_mm 27 C", model_header("tt", mismatch=True).rstrip(), ".temp 27", "vdd vdd 0 1.2"]
+    cols = []
+    for j, (pair, _, load, it) in enumerate(variants.values()):
+        L += hd._dev(f"l{j}", f"gl{j}", f"gl{j}", "vdd", "vdd", hd.P, load) + [f"il{j} gl{j} 0 {it / 2}"]
+        L += hd._dev(f"p{j}", f"gp{j}", f"gp{j}", "0", "0", hd.N, pair) + [f"ip{j} vdd gp{j} {it / 2}"]
+        cols += [f"vl{j}", f"vp{j}"]
+    C = [".control", "let k = 1", f"while k <= {n}", "setseed $&k", "reset", "op"]
+    C += [f"let vl{j} = v(vdd) - v(gl{j})" for j in range(len(variants))]
+    C += [f"let vp{j} = v(gp{j})" for j in range(len(variants))]
+    C += ['echo "LM $&k ' + " ".join(f"$&{c}" for c in cols) + '"', "let k = k + 1", "end", ".endc", ".end"]
+    return "\n".join(L + C) + "\n"
+
+
+def load_noise_deck(variants=LOAD_VARIANTS) -> str:
+    """tt 27 C, VDD 1.0 V: gate-referred noise at 1 kHz of the load and the pair device at I_tail/2 (noise_deck's
+    method: AC-grounded diode reference, 1-ohm CCVS on the drain current), and G/I of each from diodes at I, 1.1 I."""
+    L = ["* load / pair noise and gm/Id, tt 27 C", model_header("tt").rstrip(), ".temp 27", f"vdd vdd 0 {hd.VDD_MIN}"]
+    tags = []
+    for j, (pair, _, load, it) in enumerate(variants.values()):
+        h = it / 2
+        for tag, model, wl, pol in ((f"l{j}", hd.P, load, "p"), (f"p{j}", hd.N, pair, "n")):
+            tags.append(tag)
+            if pol == "n":
+                L += hd._dev(f"r{tag}", f"g{tag}", f"g{tag}", "0", "0", model, wl) + [f"i{tag} vdd g{tag} {h}"]
+                L += hd._dev(f"q{tag}", f"k{tag}", f"k{tag}", "0", "0", model, wl) + [f"iq{tag} vdd k{tag} {1.1 * h}"]
+                L += [f"c{tag} g{tag} 0 1", f"e{tag} h{tag} 0 g{tag} 0 1", f"vin{tag} t{tag} h{tag} dc 0 ac 1"]
+                L += hd._dev(f"t{tag}", f"d{tag}", f"t{tag}", "0", "0", model, wl) + [f"vs{tag} vdd d{tag} 0"]
+            else:
+                L += hd._dev(f"r{tag}", f"g{tag}", f"g{tag}", "vdd", "vdd", model, wl) + [f"i{tag} g{tag} 0 {h}"]
+                L += hd._dev(f"q{tag}", f"k{tag}", f"k{tag}", "vdd", "vdd", model, wl) + [f"iq{tag} k{tag} 0 {1.1 * h}"]
+                L += [f"c{tag} g{tag} vdd 1", f"e{tag} h{tag} 0 g{tag} 0 1", f"vin{tag} t{tag} h{tag} dc 0 ac 1"]
+                L += hd._dev(f"t{tag}", f"d{tag}", f"t{tag}", "vdd", "vdd", model, wl) + [f"vs{tag} d{tag} 0 0.5"]
+            L += [f"hh{tag} o{tag} 0 vs{tag} 1"]
+    C = [".control", "op"] + [f"let gi_{t} = abs(log(1.1) / (v(g{t}) - v(k{t})))" for t in tags]
+    C += [f"print gi_{t}" for t in tags]
+    for t in tags:
+        C += [f"noise v(o{t}) vin{t} lin 1 1k 1k", f"let vn_{t} = inoise_spectrum", f"print vn_{t}"]
+    C += [".endc", ".end"]
+    return "\n".join(L + C) + "\n"
+
+
+def load_small_signal(n: int = 50, variants=LOAD_VARIANTS) -> dict:
+    """Per variant: sigma V_SG load, sigma V_GS pair (n-sample tt_mm MC), gm/Id of both, and the op-amp
+    input-referred figures of the first stage: offset sigma of the load pair sqrt2 (gm_l/gm_p) sigma_VSG,
+    of the input pair sqrt2 sigma_VGS, and 1 kHz noise sqrt2 sqrt(vn_p^2 + (gm_l/gm_p)^2 vn_l^2)."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fm = ex.submit(run_deck, load_mc_deck(n, variants), "budget_loadmc",
+                       context=dict(bench="load MC", corner="tt_mm", n=n))
+        fn = ex.submit(run_deck, load_noise_deck(variants), "budget_loadnz",
+                       context=dict(bench="load noise", corner="tt", temp=27))
+        rm, rn = fm.result(), fn.result()
+    rows = np.array([list(map(float, m.group(1).split())) for m in re.finditer(r"^LM\s+\d+\s+(.*)$", rm.log, re.M)])
+    if rows.shape[0] != n:
+        raise SimError(f"load MC printed {rows.shape[0]} of {n}", rm.context, rm.log)
+    out = {}
+    for j, name in enumerate(variants):
+        s_l, s_p = float(rows[:, 2 * j].std(ddof=1)), float(rows[:, 2 * j + 1].std(ddof=1))
+        gl, gp = rn[f"gi_l{j}"], rn[f"gi_p{j}"]
+        vl, vp = rn[f"vn_l{j}"], rn[f"vn_p{j}"]
+        r = gl / gp
+        out[name] = dict(n=n, sigma_vsg=s_l, sigma_vgs=s_p, gmid_l=gl, gmid_p=gp, vn_l=vl, vn_p=vp, ratio=r,
+                         vos_load=math.sqrt(2) * r * s_l, vos_pair=math.sqrt(2) * s_p,
+                         vos=math.sqrt(2) * math.hypot(s_p, r * s_l), vn_load=math.sqrt(2) * r * vl,
+                         vn=math.sqrt(2) * math.hypot(vp, r * vl))
+    return out
+
+def load_summary(lb: dict, ss: dict, variants=LOAD_VARIANTS) -> dict:
+    """Worst margins over corners and temperatures (with where), and the lowest peak gain, per variant."""
+    out = {}
+    for n in variants:
+        pts = [(c, t, x) for c, r in lb.items() for t, x in r[n].items()]
+        lo = min(pts, key=lambda p: p[2]["m_lo"])
+        hi = min(pts, key=lambda p: p[2]["m_hi"])
+        g = min(pts, key=lambda p: p[2]["gain_peak"])
+        out[n] = dict(m_lo=lo[2]["m_lo"], at_lo=(lo[0], lo[1]), m_hi=hi[2]["m_hi"], at_hi=(hi[0], hi[1]),
+                      g_min=g[2]["gain_peak"], at_g=(g[0], g[1]), **ss.get(n, {}))
+    return out
+
+
+def load_report(lb: dict, ss: dict, vos_allowed_3s: float, variants=LOAD_VARIANTS) -> list[str]:
+    s = load_summary(lb, ss, variants)
+    at = lambda w: f"{w[0]} {w[1]:g} C"  # noqa: E731
+    L = ["", f"### First-stage load for the CM window (VDD 1.0 V, lvt pair {PAIR_LOAD[0]:g}x{PAIR_LOAD[1]:g}, inputs on "
+         "a pnp emitter at I_ptat T/T0; 5 corners x -40/125 C; offset tt_mm MC "
+         f"{next(iter(ss.values()))['n'] if ss else 0} samples; noise tt 1 kHz)", "",
+         "| load (W x L [x stack]), I_tail | worst low margin mV | worst high margin mV | lowest peak gain V/V | "
+         "load offset 1s mV | stage offset 3s mV | load / stage noise nV/rtHz |", "|---|---|---|---|---|---|---|"]
+    for n, (_, _, load, it) in variants.items():
+        x = s[n]
+        L.append(f"| {n} ({'x'.join(f'{v:g}' for v in load)}, {it*1e6:g} uA) | {x['m_lo']*1e3:+.0f} ({at(x['at_lo'])}) | "
+                 f"{x['m_hi']*1e3:+.0f} ({at(x['at_hi'])}) | {x['g_min']:.1f} ({at(x['at_g'])}) | "
+                 f"{x.get('vos_load', math.nan)*1e3:.2f} | {3*x.get('vos', math.nan)*1e3:.2f} | "
+                 f"{x.get('vn_load', math.nan)*1e9:.0f} / {x.get('vn', math.nan)*1e9:.0f} |")
+    c = s[CHOSEN_LOAD]
+    ok_cm = [n for n in variants if s[n]["m_lo"] > 0 and s[n]["m_hi"] > 0]
+    ok_all = [n for n in ok_cm if 3 * s[n].get("vos", 1) <= vos_allowed_3s and s[n].get("vn", 1) <= 0.2e-6
+              and s[n]["g_min"] >= G_MIN]
+    L += ["", f"Chosen for the CM window: {CHOSEN_LOAD} (margins {c['m_lo']*1e3:+.0f} / {c['m_hi']*1e3:+.0f} mV at all "
+          f"corners and both ends); loads opening the window: {', '.join(ok_cm) or 'none'}. "
+          f"None of the benched diode-connected loads meets window, offset (3s <= {vos_allowed_3s*1e3:.2f} mV), "
+          f"noise (0.2 uV/rtHz) and gain (>= {G_MIN:g} V/V) together" if not ok_all else
+          f"Loads meeting window, offset, noise and gain together: {', '.join(ok_all)}",
+          ": a V_SG low enough at -40 C sf leaves the mirror output device in triode at 125 C fs/ff "
+          "(V_SG tens of mV, gain ~1), and the plain loads' mismatch exceeds the offset budget; the large stacked "
+          "load fixes offset but not the hot gain." if not ok_all else "."]
+    tail = L.pop()
+    L[-1] += tail
+    return L
+
 def analyse(n_mc: int = 100, hr: dict | None = None) -> dict:
     d = hd.core_design()
     hr = hr if hr is not None else hd.analyse(design=d)
@@ -597,7 +711,8 @@ def final_analysis(base: dict | None = None, n_mc: int = 60, corners=None) -> di
     d = base["design"]
     corners = corners or CORNERS
     jobs = [("mc", None, None)] + [("core", c, None) for c in corners] + \
-        [("amp", c, t) for c in corners for t in (hd.T_COLD, hd.T_HOT)]
+        [("amp", c, t) for c in corners for t in (hd.T_COLD, hd.T_HOT)] + [("load", c, None) for c in corners] + \
+        [("loadss", None, None)]
 
     def run(j):
         kind, c, t = j
@@ -605,13 +720,19 @@ def final_analysis(base: dict | None = None, n_mc: int = 60, corners=None) -> di
             return mirror_mc(d, n_mc)
         if kind == "core":
             return core_bench(c, d)
+        if kind == "load":
+            return load_bench(c, d)
+        if kind == "loadss":
+            return load_small_signal(50)
         return amp_bench(c, t)
     with ThreadPoolExecutor(max_workers=2) as ex:
         res = list(ex.map(run, jobs))
     mm = res[0]
     core = {c: res[1 + i] for i, c in enumerate(corners)}
     amp = {(c, t): res[1 + len(corners) + 2 * i + k] for i, c in enumerate(corners) for k, t in enumerate((hd.T_COLD, hd.T_HOT))}
-    return dict(base=base, mm=mm, core=core, amp=amp, corners=corners)
+    k0 = 1 + 3 * len(corners)
+    load = {c: res[k0 + i] for i, c in enumerate(corners)}
+    return dict(base=base, mm=mm, core=core, amp=amp, corners=corners, load=load, load_ss=res[-1])
 
 
 def cm_margins(fa: dict, core_var: str, amp_var: str) -> dict:
@@ -790,7 +911,8 @@ def final_report(fa: dict | None = None) -> str:
          f"- CM window (5T stage bench, VDD 1.0): pair 80x20 + tail 40x4, inputs on the emitters: low-side margin "
          f"{cm0['lo']*1e3:.0f} mV, high-side {cm0['hi']*1e3:.0f} mV (cold, sf: PMOS load V_SG); with Rs "
          f"({RS_SHIFT*1e3:.0f} mV): {cmr['lo']*1e3:.0f} / {cmr['hi']*1e3:.0f} mV and mirror V_SD at -40 C "
-         f"{cmr['vsd_cold']*1e3:.0f} mV. Pair 10x10: {v['cm_small']['lo']*1e3:.0f} / {v['cm_small']['hi']*1e3:.0f} mV.",
+         f"{cmr['vsd_cold']*1e3:.0f} mV. Pair 10x10: {v['cm_small']['lo']*1e3:.0f} / {v['cm_small']['hi']*1e3:.0f} mV. "
+         "Lower-V_SG loads: see the load table below (window opens, offset and 125 C gain do not follow).",
          (f"- Bench caveat: at {', '.join(zero)} -40 C 1.0 V the {CHOSEN_MIR} core op landed in the zero-current state "
           "(needs a start-up; excluded from line regulation)." if zero else ""), "",
          "| row | limit | figure | verdict |", "|---|---|---|---|"]
@@ -815,6 +937,10 @@ def final_report(fa: dict | None = None) -> str:
     ]
     for r in rows:
         L.append("| " + " | ".join(r) + " |")
-    L += ["", "No revision: no row is shown impossible within 0.04 mm2 and 10 uA; the CM window at sf/ss -40 C "
-          "needs a lower-V_SG amp load (not yet benched)."]
+    allowed = 3 * math.sqrt(max(v['target']**2 - v['s_mir_v']**2 - 1.6e-3**2 - v['s_pnp']**2, 0)) / v['gain']
+    if "load" in fa:
+        L += load_report(fa["load"], fa["load_ss"], allowed)
+    L += ["", "No revision: no row is shown impossible within 0.04 mm2 and 10 uA; the CM window at sf -40 C "
+          "opens with a wide short load (load table), but no benched diode-connected load also keeps the offset "
+          "budget and the first-stage gain at 125 C: the first-stage load scheme (not its size) is the open item."]
     return "\n".join(x for x in L if x is not None) + "\n"

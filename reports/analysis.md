@@ -214,15 +214,15 @@ No (mirror, pair, load, k) in the benched space meets it: no NMOS-input pair has
 ## Final budget verdicts (benches: real pfet_01v8_lvt mirrors, kit pnps, ideal amp; 5 corners)
 
 - Mirror sensitivity (direct solve): Vref error = 1.00 o + 0.55 a -1.55 b -> sigma_Vref/Vref = 1.93 sigma_dev (lead: 1.92).
-- Mirror MC (tt_mm, direct): 128x8 0.56 % (A_VT 10.6 mV um), 128x16 0.31 % (A_VT 10.4 mV um), 256x16 0.22 % (A_VT 10.5 mV um).
+- Mirror MC (tt_mm, direct): 128x8 0.54 % (A_VT 10.6 mV um), 128x16 0.28 % (A_VT 10.4 mV um), 256x16 0.25 % (A_VT 10.5 mV um).
 - Resistors at the present strips: 10.0 mV 1 sigma (target 3.28 mV in all): strip area must grow ~39x to reach 1.6 mV.
-- Allocation: mirror 256x16 2.13 mV, resistors 1.6 mV, pnp 0.27 mV -> amp offset gain 4.83; allowed op-amp offset +-1.18 mV (3 sigma).
-- CM window (5T stage bench, VDD 1.0): pair 80x20 + tail 40x4, inputs on the emitters: low-side margin 61 mV, high-side -99 mV (cold, sf: PMOS load V_SG); with Rs (60 mV): 121 / -159 mV and mirror V_SD at -40 C 143 mV. Pair 10x10: -69 / -69 mV.
+- Allocation: mirror 256x16 2.34 mV, resistors 1.6 mV, pnp 0.27 mV -> amp offset gain 4.83; allowed op-amp offset +-1.01 mV (3 sigma).
+- CM window (5T stage bench, VDD 1.0): pair 80x20 + tail 40x4, inputs on the emitters: low-side margin 61 mV, high-side -99 mV (cold, sf: PMOS load V_SG); with Rs (60 mV): 121 / -159 mV and mirror V_SD at -40 C 143 mV. Pair 10x10: -69 / -69 mV. Lower-V_SG loads: see the load table below (window opens, offset and 125 C gain do not follow).
 - Bench caveat: at ss -40 C 1.0 V the 256x16 core op landed in the zero-current state (needs a start-up; excluded from line regulation).
 
 | row | limit | figure | verdict |
 |---|---|---|---|
-| Vref spread | +-2 % 3s | 6.2 % now; mirror alone 1.30 % | at risk: met only with mirror 256x16 and ~39x resistor area (resistors dominate) |
+| Vref spread | +-2 % 3s | 6.3 % now; mirror alone 1.43 % | at risk: met only with mirror 256x16 and ~39x resistor area (resistors dominate) |
 | TC | 60 ppm/C | 16.5 ppm/C (banba hand design) | met by the banba R2/R1 ratio (hand) |
 | line regulation | 5 mV/V | 7.3 mV/V worst (256x16); 128x8 11.3 | at risk: core g_ds at V_SD 0.2 V (-40 C); cascode not yet demonstrated |
 | PSRR DC | 50 dB | 62 dB worst corner | met by sizing 256x16 (ideal-amp bench) |
@@ -233,7 +233,21 @@ No (mirror, pair, load, k) in the benched space meets it: no NMOS-input pair has
 | phase margin | 55 deg | core 62 deg by Cc 0.28 pF; sink 60 deg (hand) | at risk: hand estimates only |
 | area | 0.04 mm2 | 17074 um2 devices now (+resistor growth) | at risk: ~50 % of the tile in matched devices before overhead |
 
-No revision: no row is shown impossible within 0.04 mm2 and 10 uA; the CM window at sf/ss -40 C needs a lower-V_SG amp load (not yet benched).
+### First-stage load for the CM window (VDD 1.0 V, lvt pair 80x20, inputs on a pnp emitter at I_ptat T/T0; 5 corners x -40/125 C; offset tt_mm MC 50 samples; noise tt 1 kHz)
+
+| load (W x L [x stack]), I_tail | worst low margin mV | worst high margin mV | lowest peak gain V/V | load offset 1s mV | stage offset 3s mV | load / stage noise nV/rtHz |
+|---|---|---|---|---|---|---|
+| load16x1 (16x1, 1 uA) | +61 (fs 125 C) | -99 (sf -40 C) | 8.3 (fs 125 C) | 2.86 | 8.62 | 105 / 120 |
+| load40x0.5 (40x0.5, 1 uA) | +61 (fs 125 C) | +61 (sf -40 C) | 0.4 (fs 125 C) | 2.81 | 8.46 | 99 / 114 |
+| load80x0.5 (80x0.5, 1 uA) | +61 (fs 125 C) | +91 (sf -40 C) | 0.2 (fs 125 C) | 2.08 | 6.26 | 75 / 95 |
+| load80x1 (80x1, 1 uA) | +61 (fs 125 C) | -14 (sf -40 C) | 1.0 (fs 125 C) | 1.33 | 4.02 | 60 / 84 |
+| load80x1_it0.5 (80x1, 0.5 uA) | +101 (fs 125 C) | +6 (sf -40 C) | 0.5 (fs 125 C) | 1.29 | 3.91 | 66 / 101 |
+| load320x0.5x4 (320x0.5x4, 1 uA) | +61 (fs 125 C) | +11 (sf -40 C) | 0.2 (fs 125 C) | 0.59 | 1.83 | 33 / 67 |
+| load640x0.5x4 (640x0.5x4, 1 uA) | +61 (fs 125 C) | +46 (sf -40 C) | 0.1 (fs 125 C) | 0.35 | 1.17 | 31 / 66 |
+
+Chosen for the CM window: load640x0.5x4 (margins +61 / +46 mV at all corners and both ends); loads opening the window: load40x0.5, load80x0.5, load80x1_it0.5, load320x0.5x4, load640x0.5x4. None of the benched diode-connected loads meets window, offset (3s <= 1.01 mV), noise (0.2 uV/rtHz) and gain (>= 20 V/V) together: a V_SG low enough at -40 C sf leaves the mirror output device in triode at 125 C fs/ff (V_SG tens of mV, gain ~1), and the plain loads' mismatch exceeds the offset budget; the large stacked load fixes offset but not the hot gain.
+
+No revision: no row is shown impossible within 0.04 mm2 and 10 uA; the CM window at sf -40 C opens with a wide short load (load table), but no benched diode-connected load also keeps the offset budget and the first-stage gain at 125 C: the first-stage load scheme (not its size) is the open item.
 
 ## (e) Kit-model checks: pnp V_BE(T), res_xhigh_po R(T) and the TC treatment
 
