@@ -111,6 +111,8 @@ def main(argv=None) -> int:
         same_mc &= [s["figures"] for s in m1.samples] == [s["figures"] for s in mp.samples]
         mc_rows.append((w, tmp, mp))
 
+    t_load = _kit_load_time()
+    probe = _scaling_probe(b, sorted({1, 2, max(2, workers // 2), workers}))
     npts = len(g1.points)
     lines = [
         "# Harness benchmark",
@@ -140,12 +142,18 @@ def main(argv=None) -> int:
         f"Same figures serial and parallel: grid {'yes' if same_grid else 'NO'}, MC {'yes' if same_mc else 'NO'}. "
         f"MC yield against the case's (loose) specs: {y['passed']}/{y['total']}.",
         "",
-        "Notes. The kit load (~3.5 s per ngspice process) is paid once per process, so the grid cannot run "
-        "faster than one corner deck: its speed-up is capped at 5 (the number of corner decks) whatever the "
-        "core count. Independent ngspice processes do not scale linearly on every machine: measured here "
-        "with the same 25-seed deck, 1-3 copies side by side took 6.4 s each, 4 copies 8.6 s, 6 copies "
-        "15.7 s and 8 copies 25 s (single-threaded ngspice, same work), i.e. this host gives about 3-4 "
-        "cores' worth of ngspice throughput. Set DOVETAIL_WORKERS to the best count of the machine.",
+        f"Notes. Measured kit load: {t_load:.2f} s per ngspice process (an empty deck with the tt header); it is "
+        "paid once per process, so the grid cannot run faster than one corner deck: its speed-up is capped "
+        "at 5 (the number of corner decks) whatever the core count.",
+        "",
+        "Host scaling probe: k identical single-process MC decks (25 samples each) started side by side; "
+        "if the host scaled perfectly each copy would take as long as one alone.",
+        "",
+        "| copies side by side | wall time (s) | time per copy / time alone |",
+        "| --- | --- | --- |",
+    ] + [f"| {k} | {t:.2f} | {t / probe[0][1]:.2f} |" for k, t in probe] + [
+        "",
+        "Set DOVETAIL_WORKERS to the best count of the machine when the probe shows the host saturating.",
         "",
     ]
     out = a.out
@@ -154,6 +162,29 @@ def main(argv=None) -> int:
         f.write("\n".join(lines))
     print("\n".join(lines))
     return 0 if (same_grid and same_mc) else 1
+
+
+def _kit_load_time() -> float:
+    from .kit import model_header
+    from .sim import run_deck
+    t0 = time.monotonic()
+    run_deck("* kit load\n" + model_header("tt") + "V1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(a)\nprint x\n.endc\n.end\n",
+             name="kitload", context={"bench": "kit load"})
+    return time.monotonic() - t0
+
+
+def _scaling_probe(b, counts) -> list[tuple[int, float]]:
+    """Wall time of k identical one-process MC decks run side by side, for each k in counts."""
+    from concurrent.futures import ThreadPoolExecutor
+    out = []
+    for k in counts:
+        t0 = time.monotonic()
+        with ThreadPoolExecutor(k) as ex:
+            list(ex.map(lambda i: run_mc(b, n=25, vdds=MC_VDDS, temps=MC_TEMPS, workers=1, chunks=1,
+                                         run=f"bench_probe_{k}_{i}", progress=False), range(k)))
+        out.append((k, time.monotonic() - t0))
+        print(f"probe {k} side by side: {out[-1][1]:.2f} s", file=sys.stderr)
+    return out
 
 
 if __name__ == "__main__":
