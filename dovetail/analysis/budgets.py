@@ -424,20 +424,26 @@ AMP_VARIANTS = {  # pair (W, L), tail (W, L), load (W, L)
 DV_AMP = 50e-6
 
 
+def _five_t(j: int, pair, tail, load, it: float) -> list[str]:
+    """Variant j of the 5T first stage, twice (inputs swapped: s{j}0 / s{j}1), with its tail mirror."""
+    L = hd._dev(f"t{j}d", f"tg{j}", f"tg{j}", "0", "0", hd.N, tail) + [f"it{j} vdd tg{j} {it}"]
+    for s, (a, b) in enumerate((("inp", "inn"), ("inn", "inp"))):
+        t = f"s{j}{s}"
+        L += hd._dev(f"{t}t", f"{t}tl", f"tg{j}", "0", "0", hd.N, tail) + [f"v{t}i {t}src {t}tl 0"]
+        L += hd._dev(f"{t}p1", f"{t}d1", a, f"{t}src", "0", hd.N, pair)
+        L += hd._dev(f"{t}p2", f"{t}o", b, f"{t}src", "0", hd.N, pair)
+        L += hd._dev(f"{t}l1", f"{t}d1", f"{t}d1", "vdd", "vdd", hd.P, load)
+        L += hd._dev(f"{t}l2", f"{t}o", f"{t}d1", "vdd", "vdd", hd.P, load)
+    return L
+
+
 def amp_deck(corner: str, temp: float, sz: hd.Sizing = hd.SIZES, variants=AMP_VARIANTS) -> str:
     it = sz.i_tail
     L = [f"* 5T stage CM window, {corner} {temp} C", model_header(corner).rstrip(), f".temp {temp}",
          f"vdd vdd 0 {hd.VDD_MIN}", "vcm cm 0 0.5", f"ep ip cm cm 0 0", f"vp inp ip {DV_AMP}", f"vn inn ip {-DV_AMP}"]
     vecs = []
     for j, (pair, tail, load) in enumerate(variants.values()):
-        L += hd._dev(f"t{j}d", f"tg{j}", f"tg{j}", "0", "0", hd.N, tail) + [f"it{j} vdd tg{j} {it}"]
-        for s, (a, b) in enumerate((("inp", "inn"), ("inn", "inp"))):
-            t = f"s{j}{s}"
-            L += hd._dev(f"{t}t", f"{t}tl", f"tg{j}", "0", "0", hd.N, tail) + [f"v{t}i {t}src {t}tl 0"]
-            L += hd._dev(f"{t}p1", f"{t}d1", a, f"{t}src", "0", hd.N, pair)
-            L += hd._dev(f"{t}p2", f"{t}o", b, f"{t}src", "0", hd.N, pair)
-            L += hd._dev(f"{t}l1", f"{t}d1", f"{t}d1", "vdd", "vdd", hd.P, load)
-            L += hd._dev(f"{t}l2", f"{t}o", f"{t}d1", "vdd", "vdd", hd.P, load)
+        L += _five_t(j, pair, tail, load, it)
         vecs += [f"v(s{j}1o)", f"v(s{j}0o)", f"i(vs{j}0i)"]
     C = [".control", "set wr_singlescale", "dc vcm 0.2 1.0 0.005", "wrdata amp.dat " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L + C) + "\n"
@@ -521,14 +527,7 @@ def load_deck(corner: str, d: dict, variants=LOAD_VARIANTS) -> str:
          f"xq 0 0 e {hd.PNP}", f"bq vdd e i = {d['I_ptat']:.6g} * (temper + 273.15) / 300.15"]
     vecs = ["v(e)"]
     for j, (pair, tail, load, it) in enumerate(variants.values()):
-        L += hd._dev(f"t{j}d", f"tg{j}", f"tg{j}", "0", "0", hd.N, tail) + [f"it{j} vdd tg{j} {it}"]
-        for s, (a, b) in enumerate((("inp", "inn"), ("inn", "inp"))):
-            t = f"s{j}{s}"
-            L += hd._dev(f"{t}t", f"{t}tl", f"tg{j}", "0", "0", hd.N, tail) + [f"v{t}i {t}src {t}tl 0"]
-            L += hd._dev(f"{t}p1", f"{t}d1", a, f"{t}src", "0", hd.N, pair)
-            L += hd._dev(f"{t}p2", f"{t}o", b, f"{t}src", "0", hd.N, pair)
-            L += hd._dev(f"{t}l1", f"{t}d1", f"{t}d1", "vdd", "vdd", hd.P, load)
-            L += hd._dev(f"{t}l2", f"{t}o", f"{t}d1", "vdd", "vdd", hd.P, load)
+        L += _five_t(j, pair, tail, load, it)
         vecs += [f"v(s{j}1o)", f"v(s{j}0o)", f"i(vs{j}0i)", f"v(s{j}0d1)"]
     C = [".control", "set wr_singlescale"]
     for k, t in enumerate(LOAD_TEMPS):
