@@ -459,14 +459,10 @@ def amp_bench(corner: str, temp: float, sz: hd.Sizing = hd.SIZES, variants=AMP_V
     out = {}
     for j, n in enumerate(variants):
         gain = (a[:, 2 + 3 * j] - a[:, 1 + 3 * j]) / (2 * DV_AMP)
-        ok = (np.abs(a[:, 3 + 3 * j]) >= 0.9 * sz.i_tail) & (gain >= 0.5 * gain.max())
-        k0 = int(np.argmax(np.where(ok, gain, -np.inf)))
-        lo = hi = k0
-        while lo > 0 and ok[lo - 1]:
-            lo -= 1
-        while hi < len(ok) - 1 and ok[hi + 1]:
-            hi += 1
-        out[n] = dict(lo=float(vcm[lo]), hi=float(vcm[hi]), gain_peak=float(gain.max()), ok=bool(ok.any()))
+        itail = a[:, 3 + 3 * j]
+        lo, hi, _ = _cm_window(vcm, gain, itail, sz.i_tail)
+        ok = bool(((np.abs(itail) >= 0.9 * sz.i_tail) & (gain >= 0.5 * gain.max())).any())
+        out[n] = dict(lo=lo, hi=hi, gain_peak=float(gain.max()), ok=ok)
     return out
 
 
