@@ -1,6 +1,8 @@
-"""Harness benchmark: `python -m dovetail.benchmark [--mc N] [--workers W]` -> reports/benchmark.md.
+"""Harness benchmark: `python -m dovetail.benchmark [--mc N] [--workers W] [--ci]` -> reports/benchmark.md.
 
-Times, serially (1 worker) and in parallel (all cores, or --workers):
+Times, in one run, the kit load with the full combined library and with the trimmed per-section library
+(dovetail.kit.trimmed_lib), then with each library, serially (1 worker) and in parallel (2, 4, all
+cores; the full library only at 1 and all):
   * the 5-corner x 3-supply x 3-temperature grid of a small kit test case, one ngspice process per
     corner either way (that is the harness's normal schedule; serial runs the five decks one by one);
   * a mismatch Monte Carlo of N samples (default 200) x 9 points: serially as ONE ngspice process
@@ -79,10 +81,28 @@ def _derive(points):
                                                        [p["values"]["vout"] for p in at27])}
 
 
+class _lib:
+    """Context: run with the kit's full library (full=True) or the trimmed one (DOVETAIL_FULL_LIB)."""
+
+    def __init__(self, full: bool):
+        self.full = full
+
+    def __enter__(self):
+        self.old = os.environ.get("DOVETAIL_FULL_LIB")
+        os.environ["DOVETAIL_FULL_LIB"] = "1" if self.full else "0"
+
+    def __exit__(self, *exc):
+        if self.old is None:
+            os.environ.pop("DOVETAIL_FULL_LIB", None)
+        else:
+            os.environ["DOVETAIL_FULL_LIB"] = self.old
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--mc", type=int, default=200, help="Monte Carlo samples (default 200)")
     ap.add_argument("--workers", type=int, default=None, help="parallel workers (default: all cores)")
+    ap.add_argument("--ci", action="store_true", help="also time the test suite (what .ci/run runs)")
     ap.add_argument("--out", default=str(ROOT / "reports" / "benchmark.md"))
     a = ap.parse_args(argv)
     cores = os.cpu_count() or 1
@@ -90,6 +110,7 @@ def main(argv=None) -> int:
     b = case_bench()
     b.derive = _derive
     b.specs = (("vout_tc_ppm", None, 20000), ("vout_line_mv_v", None, 1000))
+    scan = sorted({1, 2, 4, workers})
 
     def timed(label, fn):
         t0 = time.monotonic()
@@ -98,75 +119,131 @@ def main(argv=None) -> int:
         print(f"{label}: {dt:.2f} s", file=sys.stderr)
         return r, dt
 
-    g1, tg1 = timed("grid serial", lambda: run_grid(b, workers=1, run="bench_grid_serial"))
-    gp, tgp = timed("grid parallel", lambda: run_grid(b, workers=workers, run="bench_grid_parallel"))
-    same_grid = [p["values"] for p in g1.points] == [p["values"] for p in gp.points]
-    m1, tm1 = timed("mc serial", lambda: run_mc(b, n=a.mc, vdds=MC_VDDS, temps=MC_TEMPS, workers=1, chunks=1,
-                                                    run="bench_mc_serial"))
-    scan = sorted({w for w in (2, 4, workers) if 1 < w <= max(workers, 2)})
-    mc_rows, same_mc = [], True
-    for w in scan:
-        mp, tmp = timed(f"mc {w} workers", lambda: run_mc(b, n=a.mc, vdds=MC_VDDS, temps=MC_TEMPS, workers=w,
-                                                             run=f"bench_mc_{w}w"))
-        same_mc &= [s["figures"] for s in m1.samples] == [s["figures"] for s in mp.samples]
-        mc_rows.append((w, tmp, mp))
+    loads = {}
+    for full in (True, False):
+        with _lib(full):
+            ts = sorted(_kit_load_time() for _ in range(3))
+        loads[full] = ts[1]
+        print(f"kit load {'full' if full else 'trimmed'}: median {ts[1]:.2f} s", file=sys.stderr)
 
-    t_load = _kit_load_time()
+    rows, ref_grid, ref_mc, same = [], {}, {}, True
+    for full in (True, False):
+        lib = "full" if full else "trimmed"
+        with _lib(full):
+            for w in ((1, workers) if full else scan):
+                g, tg = timed(f"grid {lib} {w}w", lambda: run_grid(b, workers=w, run=f"bench_grid_{lib}_{w}w",
+                                                                  progress=False))
+                rows.append(("grid", lib, w, tg, len(g.points)))
+                vals = [p["values"] for p in g.points]
+                ref_grid.setdefault(lib, vals)
+                same &= vals == ref_grid["full"] or _close(vals, ref_grid["full"])
+            for w in ((1, workers) if full else scan):
+                m, tm = timed(f"mc {lib} {w}w", lambda: run_mc(b, n=a.mc, vdds=MC_VDDS, temps=MC_TEMPS, workers=w,
+                                                               chunks=None if w > 1 else 1,
+                                                               run=f"bench_mc_{lib}_{w}w", progress=False))
+                rows.append(("mc", lib, w, tm, a.mc))
+                figs = [s["figures"] for s in m.samples]
+                ref_mc.setdefault(lib, figs)
+                same &= _close(figs, ref_mc["full"])
+                y = m.yield_
     probe = _scaling_probe(b, sorted({1, 2, max(2, workers // 2), workers}))
-    npts = len(g1.points)
+    ci = _time_tests() if a.ci else None
+
+    def t(kind, lib, w):
+        return next(r[3] for r in rows if r[0] == kind and r[1] == lib and r[2] == w)
+
     lines = [
         "# Harness benchmark",
         "",
-        f"Written by `python -m dovetail.benchmark` on {time.strftime('%Y-%m-%d %H:%M')}.",
+        f"Written by `python -m dovetail.benchmark{' --ci' if a.ci else ''}` on {time.strftime('%Y-%m-%d %H:%M')}, "
+        "all figures from this one run.",
         f"Machine: {platform.machine()}, {cores} cores (os.cpu_count); {_ngspice_version()}.",
         "",
-        "Test case: nfet_01v8_lvt diode fed by an xhigh_po resistor, pfet_01v8_lvt mirror into 20k||1p; "
-        "per point: op, `dc temp` -40..125 C (34 points), ac 10 Hz..1 GHz.",
-        "Serial grid = the five corner decks one after another; serial MC = one ngspice process for all "
-        "seeds (one kit load, the best serial schedule). Parallel MC = one chunk of seeds per worker. "
-        "Each MC sample runs the 3 VDD x 3 T points (as a block's per-sample TC/line figures need).",
+        "## Kit load: full combined library vs trimmed per-section library",
         "",
-        "| run | workers | time (s) | speed-up vs 1 worker | speed-up / workers | throughput |",
-        "| --- | --- | --- | --- | --- | --- |",
-        f"| grid 5 corners x 3 VDD x 3 T ({npts} points) | 1 | {tg1:.2f} | 1.00 | 1.00 | {npts / tg1:.1f} points/s |",
-        f"| grid 5 corners x 3 VDD x 3 T ({npts} points) | {workers} | {tgp:.2f} | {tg1 / tgp:.2f} | "
-        f"{tg1 / tgp / workers:.2f} | {npts / tgp:.1f} points/s |",
-        f"| MC tt_mm, {a.mc} samples x 9 points | 1 | {tm1:.2f} | 1.00 | 1.00 | {a.mc / tm1:.1f} samples/s |",
+        "An empty deck with the tt header (xhigh_po TC copy + library section), median of 3 ngspice starts.",
+        "",
+        "| library | load (s) |",
+        "| --- | --- |",
+        f"| full `libs.tech/combined/sky130.lib.spice` tt (DOVETAIL_FULL_LIB=1) | {loads[True]:.2f} |",
+        f"| trimmed (`dovetail.kit.trimmed_lib`, default) | {loads[False]:.2f} |",
+        f"| **speed-up** | **{loads[True] / loads[False]:.1f}x** |",
+        "",
+        "## Grid and Monte Carlo",
+        "",
+        "Test case: nfet_01v8_lvt diode fed by an xhigh_po resistor, pfet_01v8_lvt mirror into 20k||1p; "
+        "per point: op, `dc temp` -40..125 C (34 points), ac 10 Hz..1 GHz. Grid = 5 corner decks x 3 VDD x 3 T "
+        "(one ngspice process per corner). MC = tt_mm, each sample at 3 VDD x 3 T; 1 worker = one ngspice "
+        "process for all seeds; W workers = one chunk of seeds per worker. Speed-up is against 1 worker "
+        "with the same library.",
+        "",
+        "| run | library | workers | time (s) | speed-up | speed-up / workers | vs full, same workers |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for w, tmp, _ in mc_rows:
-        lines.append(f"| MC tt_mm, {a.mc} samples x 9 points | {w} | {tmp:.2f} | {tm1 / tmp:.2f} | "
-                     f"{tm1 / tmp / w:.2f} | {a.mc / tmp:.1f} samples/s |")
-    y = mc_rows[-1][2].yield_ if mc_rows else m1.yield_
+    for kind, lib, w, tt, n in rows:
+        sp = t(kind, lib, 1) / tt
+        full_same = next((r[3] for r in rows if r[0] == kind and r[1] == "full" and r[2] == w), None)
+        vs = f"{full_same / tt:.1f}x" if (lib == "trimmed" and full_same) else ""
+        label = f"grid ({n} points)" if kind == "grid" else f"MC {n} samples x 9 points"
+        lines.append(f"| {label} | {lib} | {w} | {tt:.2f} | {sp:.2f} | {sp / w:.2f} | {vs} |")
+    mc_sp = t("mc", "trimmed", 1) / t("mc", "trimmed", workers)
     lines += [
         "",
-        f"Same figures serial and parallel: grid {'yes' if same_grid else 'NO'}, MC {'yes' if same_mc else 'NO'}. "
+        f"Same figures full vs trimmed and serial vs parallel (rel. 1e-6): {'yes' if same else 'NO'}. "
         f"MC yield against the case's (loose) specs: {y['passed']}/{y['total']}.",
         "",
-        f"Notes. Measured kit load: {t_load:.2f} s per ngspice process (an empty deck with the tt header); it is "
-        "paid once per process, so the grid cannot run faster than one corner deck: its speed-up is capped "
-        "at 5 (the number of corner decks) whatever the core count.",
+        f"Monte Carlo speed-up at {workers} workers (trimmed): {mc_sp:.2f} = {mc_sp / workers:.2f} x workers "
+        f"(goal 0.7 x workers: {'met' if mc_sp >= 0.7 * workers else 'NOT met, see the probe below'}).",
         "",
-        "Host scaling probe: k identical single-process MC decks (25 samples each) started side by side; "
-        "if the host scaled perfectly each copy would take as long as one alone.",
+        "## Host scaling probe (trimmed library)",
+        "",
+        "k identical single-process MC decks (25 samples each) started side by side; if the host scaled "
+        "perfectly each copy would take as long as one alone.",
         "",
         "| copies side by side | wall time (s) | time per copy / time alone |",
         "| --- | --- | --- |",
-    ] + [f"| {k} | {t:.2f} | {t / probe[0][1]:.2f} |" for k, t in probe] + [
+    ] + [f"| {k} | {tp:.2f} | {tp / probe[0][1]:.2f} |" for k, tp in probe] + [
         "",
         "Set DOVETAIL_WORKERS to the best count of the machine when the probe shows the host saturating.",
         "",
     ]
+    if ci is not None:
+        lines += ["## CI time", "",
+                  f"Test suite (`pytest tests`, what `make test` and `.ci/run` run) in this run: {ci[0]:.0f} s "
+                  f"({ci[1]}).", ""]
     out = a.out
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out, "w") as f:
         f.write("\n".join(lines))
     print("\n".join(lines))
-    return 0 if (same_grid and same_mc) else 1
+    return 0 if same else 1
+
+
+def _close(a, b, rel=1e-6) -> bool:
+    if len(a) != len(b):
+        return False
+    for x, y in zip(a, b):
+        if set(x) != set(y):
+            return False
+        for k in x:
+            u, v = x[k], y[k]
+            if not (u == v or abs(u - v) <= rel * max(abs(u), abs(v))):
+                return False
+    return True
+
+
+def _time_tests() -> tuple[float, str]:
+    t0 = time.monotonic()
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], cwd=ROOT,
+                       capture_output=True, text=True)
+    tail = (p.stdout.strip().splitlines() or ["?"])[-1]
+    return time.monotonic() - t0, tail
 
 
 def _kit_load_time() -> float:
     from .kit import model_header
     from .sim import run_deck
+    model_header("tt")                      # generate the trimmed copy outside the timing
     t0 = time.monotonic()
     run_deck("* kit load\n" + model_header("tt") + "V1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(a)\nprint x\n.endc\n.end\n",
              name="kitload", context={"bench": "kit load"})

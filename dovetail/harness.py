@@ -58,7 +58,8 @@ Functions
 Each point runs, in one ngspice process: `destroy all`, `unlet` of the outputs, `alter SUPPLY dc=V`,
 `option temp=T`, then the measure lines; in MC the vector `dvt_seed` holds the sample's seed.
 
-Speed rule: the kit load costs ~3 s per ngspice start, so one ngspice process runs a whole corner
+Speed rule: each ngspice start loads the kit (about 0.2 s with the trimmed per-section library that
+dovetail.kit writes by default, 4-5 s with the full combined library under DOVETAIL_FULL_LIB=1), so one ngspice process runs a whole corner
 (every supply x temperature point, `alter` + `option temp=`), and an MC chunk runs many seeds in a
 control-script `while` loop (`setseed N`, `reset`).  Decks/chunks run in parallel over `workers`
 (default os.cpu_count(), or $DOVETAIL_WORKERS) with a one-line progress display on stderr.
@@ -90,7 +91,7 @@ from pathlib import Path
 from typing import Callable, Sequence
 
 from . import BUILD
-from .kit import CORNERS, KitError, lib_section, model_header
+from .kit import ALL_CORNERS, CORNERS, KitError, lib_section, model_header
 from .sim import SimError, run_deck
 
 VDDS = (1.0, 1.2, 1.3)
@@ -155,8 +156,8 @@ def default_workers() -> int:
 
 def _check_corners(corners, mismatch=False):
     for c in corners:
-        if c not in CORNERS:
-            raise KitError(f"unknown corner {c!r}: expected one of {', '.join(CORNERS)}")
+        if c not in ALL_CORNERS:
+            raise KitError(f"unknown corner {c!r}: expected one of {', '.join(ALL_CORNERS)}")
         lib_section(c, mismatch)
 
 

@@ -12,13 +12,24 @@ kit's.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import threading
 from pathlib import Path
 
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = ("tt", "ss", "ff", "sf", "fs")           # process corners of the spec
+RES_CORNERS = ("ll", "hh", "hl", "lh")              # tt FETs, xhigh_po sheet and caps low/high (information)
+ALL_CORNERS = CORNERS + RES_CORNERS
+# Every kit device the tile instantiates (our own list of what we draw, not a list of kit files): the
+# trimmed libraries keep the kit files that define these and what they reference.
+DEVICES = (
+    "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__res_xhigh_po",
+    "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_1p41",
+    "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__cap_mim_m3_1",
+)
 
 
 class KitError(RuntimeError):
@@ -47,9 +58,13 @@ def spiceinit() -> Path:
 
 
 def lib_section(corner: str, mismatch: bool = False) -> str:
-    if corner not in CORNERS:
-        raise KitError(f"unknown corner {corner!r}: expected one of {', '.join(CORNERS)}")
-    sec = corner + ("_mm" if mismatch else "")
+    """Section name of the combined library for a corner (tt..fs, ll..lh; `mc` = process Monte Carlo)."""
+    if corner == "mc" and not mismatch:
+        sec = "mc"
+    elif corner in ALL_CORNERS:
+        sec = corner + ("_mm" if mismatch else "")
+    else:
+        raise KitError(f"unknown corner {corner!r}: expected one of {', '.join(ALL_CORNERS)} or mc")
     text = combined_lib().read_text()
     if not re.search(rf"^\.lib\s+{sec}\s*$", text, re.M):
         raise KitError(f"model section {sec!r} not found in {combined_lib()}")
@@ -156,11 +171,180 @@ def model_dir() -> Path:
     return d
 
 
-def model_header(corner: str, mismatch: bool = False, res_tc: bool = True) -> str:
-    """Lines that load the kit for one corner: the xhigh_po TC copy first, then the combined library."""
+def full_lib_requested() -> bool:
+    return os.environ.get("DOVETAIL_FULL_LIB", "") not in ("", "0")
+
+
+def model_header(corner: str, mismatch: bool = False, res_tc: bool = True, full: bool | None = None) -> str:
+    """Lines that load the kit for one corner: the xhigh_po TC copy first, then the library section.
+
+    By default the section comes from the trimmed per-section library (trimmed_lib()); full=True, or
+    DOVETAIL_FULL_LIB=1 in the environment, loads the kit's combined library instead (cross-check)."""
     sec = lib_section(corner, mismatch)
+    if full is None:
+        full = full_lib_requested()
     lines = []
     if res_tc:
         lines.append(f".include {res_tc_model()}")
-    lines.append(f".lib {combined_lib()} {sec}")
+    lines.append(f".lib {combined_lib() if full else trimmed_lib(sec)} {sec}")
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------ trimmed libraries
+#
+# The combined library's sections each set a few `.param` switches and include (1) parameter files,
+# (2) the `continuous/models_*` files and (3) legacy discrete models (`corners/...`, `rescap/res_*`)
+# that none of our devices uses but that cost ~95 % of the 4 s parse.  trimmed_lib(sec) writes, from the
+# section's own text, a library holding its `.param` lines, its parameter files, and only those model
+# files that define a device in DEVICES or something such a device references (a closure over
+# .subckt/.model names); legacy `rescap/*` files are followed only for the model files they include
+# (the xhigh_po width wrappers live in one).  A cache key (kit file sizes/mtimes, our device list, this
+# generator's version) in the file's first lines triggers regeneration when the kit changes.
+
+_TRIM_VERSION = "2"
+_INCLUDE = re.compile(r"""^\.include\s+["']?([^"'\s]+)["']?""", re.I)
+_DEF = re.compile(r"^\s*\.(subckt|model)\s+(\S+)", re.I | re.M)
+_trim_lock = threading.Lock()
+
+
+def section_text(sec: str) -> str:
+    text = combined_lib().read_text()
+    m = re.search(rf"^\.lib\s+{re.escape(sec)}\s*$(.*?)^\.endl\b", text, re.M | re.S)
+    if not m:
+        raise KitError(f"model section {sec!r} not found in {combined_lib()}")
+    return m.group(1)
+
+
+def _defined(path: Path) -> dict[str, str]:
+    """{name: body} of every .subckt and .model in a kit file (model bins .0 .1 ... folded to their stem)."""
+    text = path.read_text(errors="replace")
+    out: dict[str, str] = {}
+    for m in re.finditer(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b", text, re.M | re.S | re.I):
+        out[m.group(1).lower()] = m.group(0)
+    for m in re.finditer(r"^\s*\.model\s+(\S+)[^\n]*(?:\n\+[^\n]*)*", text, re.M | re.I):
+        out.setdefault(re.sub(r"\.\d+$", "", m.group(1).lower()), m.group(0))
+    return out
+
+
+def _section_plan(sec: str) -> dict:
+    """Classify the section's lines; follow rescap includes to the model files they pull in."""
+    base = combined_lib().parent
+    params, param_files, model_files, legacy = [], [], [], []
+    for raw in section_text(sec).splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.lower().startswith(".param"):
+            params.append(line)
+            continue
+        m = _INCLUDE.match(line)
+        if not m:
+            raise KitError(f"section {sec}: unexpected statement {line!r}: the trimmed library cannot mirror it")
+        rel = m.group(1)
+        path = (base / rel).resolve()
+        if rel.startswith("continuous/models_"):
+            model_files.append(path)
+        elif rel.startswith("continuous/parameters_") or rel.startswith("parameters/"):
+            param_files.append(path)
+        else:                                   # legacy: keep only the model files it includes
+            legacy.append(path)
+            if rel.startswith("rescap/"):
+                for l2 in path.read_text(errors="replace").splitlines():
+                    m2 = _INCLUDE.match(l2.strip())
+                    if m2:
+                        model_files.append((path.parent / m2.group(1)).resolve())
+    return dict(params=params, param_files=param_files, model_files=model_files, legacy=legacy)
+
+
+def _closure(model_files: list[Path], sec: str) -> tuple[list[Path], set[str]]:
+    defs = {f: _defined(f) for f in model_files}
+    where: dict[str, Path] = {}
+    for f in model_files:                      # first definition wins, as in ngspice
+        for n in defs[f]:
+            where.setdefault(n, f)
+    need, todo = set(), [d.lower() for d in DEVICES]
+    while todo:
+        n = todo.pop()
+        if n in need:
+            continue
+        if n not in where:      # the section itself lacks it (e.g. `mc` has no xhigh_po width wrappers):
+            continue            # not listed, so check_deck_devices() names it if a deck uses it
+        need.add(n)
+        for tok in set(re.findall(r"[a-z_][\w]*", defs[where[n]][n].lower())):
+            if tok in where and tok not in need:
+                todo.append(tok)
+    keep = [f for f in model_files
+            if any(where.get(n) == f for n in need)
+            or (not defs[f] and f.parent.name == "continuous")]   # continuous/models_global: pure .param
+    return keep, need
+
+
+def _trim_key(sec: str, plan: dict) -> str:
+    files = [combined_lib()] + plan["param_files"] + plan["model_files"] + plan["legacy"]
+    stamp = ";".join(f"{f}:{f.stat().st_size}:{f.stat().st_mtime_ns}" for f in files)
+    return hashlib.sha256(f"{_TRIM_VERSION}|{sec}|{','.join(DEVICES)}|{stamp}".encode()).hexdigest()[:16]
+
+
+def trimmed_lib(sec: str) -> Path:
+    """Write (when missing or stale) and return the trimmed library holding section `sec`."""
+    plan = _section_plan(sec)
+    key = _trim_key(sec, plan)
+    out = model_dir() / "trimmed" / f"{sec}.lib.spice"
+    tag = f"* dovetail-trim-key {key}"
+    with _trim_lock:
+        if out.is_file() and out.read_text(errors="replace").splitlines()[1:2] == [tag]:
+            return out
+        keep, need = _closure(plan["model_files"], sec)
+        lines = [f"* Trimmed copy of section {sec} of {combined_lib()} (generated by dovetail.kit; do not edit)",
+                 tag,
+                 "* devices: " + " ".join(sorted(need)),
+                 f".lib {sec}", *plan["params"],
+                 *[f".include {f}" for f in plan["param_files"]],
+                 *[f".include {f}" for f in keep],
+                 f".endl {sec}", ""]
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+        tmp.write_text("\n".join(lines))
+        tmp.replace(out)
+    return out
+
+
+def trimmed_devices(path: Path) -> set[str]:
+    """Device names a trimmed library provides (its `* devices:` line)."""
+    for line in Path(path).read_text(errors="replace").splitlines()[:4]:
+        if line.startswith("* devices:"):
+            return set(line.split(":", 1)[1].split())
+    raise KitError(f"{path} is not a trimmed library (no devices line)")
+
+
+def check_deck_devices(deck: str) -> None:
+    """Raise KitError naming device and section when a deck that loads a trimmed library instantiates a
+    kit device (sky130_fd_pr__*) that the library does not provide.  Never falls back silently."""
+    libs = []
+    for m in re.finditer(r"^\s*\.lib\s+(\S+)\s+(\S+)", deck, re.M | re.I):
+        p = Path(m.group(1))
+        if p.parent.name == "trimmed" and p.is_file():
+            libs.append((p, m.group(2)))
+    if not libs:
+        return
+    joined = re.sub(r"\n\+", " ", deck)
+    used = set()
+    for line in joined.splitlines():
+        s = line.strip()
+        if s[:1].lower() != "x":
+            continue
+        toks = [t for t in s.split() if "=" not in t]
+        if len(toks) >= 2 and toks[-1].lower().startswith("sky130_fd_pr__"):
+            used.add(toks[-1].lower())
+    extra = set()
+    for inc in re.findall(r"^\s*\.include\s+\"?(\S+?)\"?\s*$", deck, re.M | re.I):  # the TC copy etc.
+        pi = Path(inc)
+        if pi.is_file() and pi.parent == model_dir():
+            extra |= {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", pi.read_text(), re.M | re.I)}
+    for path, sec in libs:
+        have = trimmed_devices(path) | extra
+        missing = sorted(used - have)
+        if missing:
+            raise KitError(f"device {', '.join(missing)} is not in the trimmed library of section {sec} "
+                           f"({path}); add it to dovetail.kit.DEVICES (or run with DOVETAIL_FULL_LIB=1 to "
+                           f"cross-check with the kit's full library)")

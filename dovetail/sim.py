@@ -18,7 +18,7 @@ from pathlib import Path
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import BUILD
-from .kit import spiceinit
+from .kit import check_deck_devices, spiceinit
 
 # spicelib defaults to ngspice's LTspice compatibility ("kiltpsa"); the kit is written for the
 # spinit's own mode (hs a), which .spiceinit in the run folder sets.
@@ -66,6 +66,7 @@ def run_deck(deck: str, name: str = "deck", workdir: Path | None = None, timeout
     With strict=False a non-convergence message in the log does not raise: decks that run many points
     (harness loops, Monte Carlo) check each point's printed figures themselves."""
     context = dict(context or {})
+    check_deck_devices(deck)          # a kit device missing from a trimmed library is an error, never a fall-back
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH", context)
     if workdir is None:
