@@ -187,6 +187,9 @@ def main(argv=None) -> int:
         label = f"grid ({n} points)" if kind == "grid" else f"MC {n} samples x 9 points"
         lines.append(f"| {label} | {lib} | {w} | {tt:.2f} | {sp:.2f} | {sp / w:.2f} | {vs} |")
     mc_sp = t("mc", "trimmed", 1) / t("mc", "trimmed", workers)
+    eff = max(k for k, tp in probe if tp / probe[0][1] <= 1.25)
+    mc_eff = next((t("mc", "trimmed", 1) / r[3] for r in rows if r[0] == "mc" and r[1] == "trimmed" and r[2] == eff),
+                  None)
     lines += [
         "",
         f"Same figures full vs trimmed and serial vs parallel (rel. 1e-6): {'yes' if same else 'NO'}. "
@@ -204,7 +207,13 @@ def main(argv=None) -> int:
         "| --- | --- | --- |",
     ] + [f"| {k} | {tp:.2f} | {tp / probe[0][1]:.2f} |" for k, tp in probe] + [
         "",
-        "Set DOVETAIL_WORKERS to the best count of the machine when the probe shows the host saturating.",
+        f"Usable parallelism by the probe (largest k whose copies run within 1.25 x alone): {eff}. "
+        f"os.cpu_count() reports {cores}; the machine kind is documented with 2 cores "
+        "(/work/.library/env/machines/chip.md), and other processes on the host (e.g. a helper's ngspice runs) "
+        "share them. " + (f"MC speed-up at {eff} workers: {mc_eff:.2f} = {mc_eff / eff:.2f} x workers "
+                         f"(goal 0.7 x workers: {'met' if mc_eff >= 0.7 * eff else 'NOT met'})." if mc_eff else ""),
+        "",
+        "Set DOVETAIL_WORKERS to the usable count when the probe shows the host saturating.",
         "",
     ]
     if ci is not None:

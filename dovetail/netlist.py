@@ -14,8 +14,28 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import BUILD
+import re
+
+from . import BUILD, ROOT
 from .kit import pdk_root
+
+BLOCKS_DIR = ROOT / "blocks"    # on xschem's library path: a block's symbol is `<block>/<block>.sym`
+_RES_M = re.compile(r"^(X\S+\s.*\bsky130_fd_pr__res_xhigh_po_\w+\b.*?)\s+m=(\S+)\s*$", re.I)
+
+
+def _fix_resistor_m(text: str, where: Path) -> str:
+    """The kit's xhigh_po symbols print `mult=1 m=1`; ngspice stops on `m=` under the TC copy of the
+    resistor ("Undefined parameter [m]", README).  m=1 is a no-op and is dropped; any other m is an error
+    (parallel strips are drawn as separate instances)."""
+    out = []
+    for line in text.splitlines():
+        m = _RES_M.match(line)
+        if m:
+            if m.group(2) != "1" or re.search(r"\bmult=(?!1\b)", line):
+                raise NetlistError(f"{where}: xhigh_po strip with m/mult != 1 (draw parallel strips): {line}")
+            line = m.group(1)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 class NetlistError(RuntimeError):
@@ -44,8 +64,10 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     if out.exists():
         out.unlink()
     cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "-o", str(outdir)]
+    tcl = f"append XSCHEM_LIBRARY_PATH :{BLOCKS_DIR}"
     if lvs:
-        cmd += ["--tcl", "set lvs_netlist 1"]
+        tcl = "set lvs_netlist 1; " + tcl
+    cmd += ["--tcl", tcl]
     cmd.append(str(sch))
     try:
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=sch.parent,
@@ -64,4 +86,13 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
                            f"instances):\n{msg[-2000:]}")
     if lvs and not any(l.lower().startswith(".subckt") for l in text.splitlines()):
         raise NetlistError(f"LVS netlist {out} has no .subckt (lvs_netlist not honoured)")
+    fixed = _fix_resistor_m(text, sch)
+    if fixed != text:
+        out.write_text(fixed)
     return out
+
+
+def block_netlist(block: str, lvs: bool = True) -> Path:
+    """Netlist blocks/<block>/<block>.sch (a .subckt with its sub-blocks) under build/netlists/."""
+    return netlist(BLOCKS_DIR / block / f"{block}.sch", outdir=BUILD / "netlists" / ("lvs" if lvs else "sim") / block,
+                   lvs=lvs)

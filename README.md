@@ -44,10 +44,36 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `build/` | everything generated (netlists, runs, results, GDS, extraction): ignored by git |
 
+## Model library: trimmed per section (issue 6)
+
+Every bench loads the kit through `dovetail.kit.model_header(corner, mismatch)`, which by default points at
+a **trimmed library** that `dovetail.kit.trimmed_lib(section)` writes at run time into
+`~/.cache/dovetail-bias/models/trimmed/<section>.lib.spice` (beside the xhigh_po TC copy; outside the
+repository). It is built from the kit's own section text in `libs.tech/combined/sky130.lib.spice`, for
+tt ss ff sf fs, their `_mm` forms, ll hh hl lh (and `_mm`) and `mc`: the section's `.param` switches and
+parameter files verbatim, and of its model files only those that define a device in `dovetail.kit.DEVICES`
+(the kit devices the tile draws) or something such a device references (a closure over `.subckt`/`.model`
+names). The legacy discrete includes (`corners/*`, `specialized_cells`, `rescap/res_*` parameter blocks)
+are dropped; a `rescap/*` file is followed only to the model file it includes (the xhigh_po width
+wrappers). A cache key (sizes and mtimes of the kit files, the device list, the generator version)
+regenerates the file when the kit changes. A deck that instantiates a `sky130_fd_pr__*` device the trimmed
+library lacks stops with a `KitError` naming the device and the section (checked in `dovetail.sim.run_deck`).
+
+`DOVETAIL_FULL_LIB=1` switches every bench back to the kit's full `.lib` (cross-check).
+`tests/test_trimmed_lib.py` runs `tests/cases/all_devices.cir` (nfet/pfet_01v8_lvt, nfet_03v3_nvt,
+pnp_05v5, xhigh_po of all five widths, cap_mim_m3_1; op, a temperature sweep, an ac point) through both
+libraries on the five corners and on tt_mm with a fixed seed and requires equal figures to 1e-6.
+Load time and speed-ups: `make bench` (`reports/benchmark.md`; `--ci` adds the test-suite time). Measured
+there in one run: kit load 4.28 s full vs 0.12 s trimmed (35x); the test suite went from 243 s (the CI
+record of the landing before this change) to 45 s. This host gives about 2 usable cores although
+`nproc` says 8 (the scaling probe in the report); set `DOVETAIL_WORKERS=2` here.
+
+Kit fact measured here: `nfet_03v3_nvt` has model bins only for L = 0.5 .. 0.908 um ("could not find a
+valid modelname" at L = 1 um).
+
 ## Resistor temperature coefficient (res_xhigh_po)
 
-In the kit's combined library (`libs.tech/combined`, which every bench uses because it loads several
-times faster) the body of `sky130_fd_pr__res_xhigh_po` is a behavioural resistor (`r={...v()...}`), and
+In the kit's combined library (`libs.tech/combined`, whose sections every bench uses, trimmed as above) the body of `sky130_fd_pr__res_xhigh_po` is a behavioural resistor (`r={...v()...}`), and
 ngspice 45 drops the `tc1`/`tc2` of its `.model resbody` card: a strip then shows almost no temperature
 coefficient, where the card says tc1 = -1.47e-3 - 5e-7 * R_sheet (about -2.5e-3/K) and tc2 = 2.7e-6/K^2.
 Silently inheriting a TC-free resistor would make every absolute current (branch currents, the eight

@@ -1,31 +1,56 @@
 # Harness benchmark
 
-Written by `python -m dovetail.benchmark` on 2026-12-16 02:59.
+Written by `python -m dovetail.benchmark --ci` on 2026-12-16 04:50, all figures from this one run.
 Machine: x86_64, 8 cores (os.cpu_count); ngspice-45 : Circuit level simulation program.
 
-Test case: nfet_01v8_lvt diode fed by an xhigh_po resistor, pfet_01v8_lvt mirror into 20k||1p; per point: op, `dc temp` -40..125 C (34 points), ac 10 Hz..1 GHz.
-Serial grid = the five corner decks one after another; serial MC = one ngspice process for all seeds (one kit load, the best serial schedule). Parallel MC = one chunk of seeds per worker. Each MC sample runs the 3 VDD x 3 T points (as a block's per-sample TC/line figures need).
+## Kit load: full combined library vs trimmed per-section library
 
-| run | workers | time (s) | speed-up vs 1 worker | speed-up / workers | throughput |
-| --- | --- | --- | --- | --- | --- |
-| grid 5 corners x 3 VDD x 3 T (45 points) | 1 | 29.05 | 1.00 | 1.00 | 1.5 points/s |
-| grid 5 corners x 3 VDD x 3 T (45 points) | 8 | 6.51 | 4.47 | 0.56 | 6.9 points/s |
-| MC tt_mm, 200 samples x 9 points | 1 | 30.03 | 1.00 | 1.00 | 6.7 samples/s |
-| MC tt_mm, 200 samples x 9 points | 2 | 17.33 | 1.73 | 0.87 | 11.5 samples/s |
-| MC tt_mm, 200 samples x 9 points | 4 | 14.87 | 2.02 | 0.50 | 13.5 samples/s |
-| MC tt_mm, 200 samples x 9 points | 8 | 39.08 | 0.77 | 0.10 | 5.1 samples/s |
+An empty deck with the tt header (xhigh_po TC copy + library section), median of 3 ngspice starts.
 
-Same figures serial and parallel: grid yes, MC yes. MC yield against the case's (loose) specs: 200/200.
+| library | load (s) |
+| --- | --- |
+| full `libs.tech/combined/sky130.lib.spice` tt (DOVETAIL_FULL_LIB=1) | 4.28 |
+| trimmed (`dovetail.kit.trimmed_lib`, default) | 0.12 |
+| **speed-up** | **36.4x** |
 
-Notes. Measured kit load: 5.61 s per ngspice process (an empty deck with the tt header); it is paid once per process, so the grid cannot run faster than one corner deck: its speed-up is capped at 5 (the number of corner decks) whatever the core count.
+## Grid and Monte Carlo
 
-Host scaling probe: k identical single-process MC decks (25 samples each) started side by side; if the host scaled perfectly each copy would take as long as one alone.
+Test case: nfet_01v8_lvt diode fed by an xhigh_po resistor, pfet_01v8_lvt mirror into 20k||1p; per point: op, `dc temp` -40..125 C (34 points), ac 10 Hz..1 GHz. Grid = 5 corner decks x 3 VDD x 3 T (one ngspice process per corner). MC = tt_mm, each sample at 3 VDD x 3 T; 1 worker = one ngspice process for all seeds; W workers = one chunk of seeds per worker. Speed-up is against 1 worker with the same library.
+
+| run | library | workers | time (s) | speed-up | speed-up / workers | vs full, same workers |
+| --- | --- | --- | --- | --- | --- | --- |
+| grid (45 points) | full | 1 | 21.06 | 1.00 | 1.00 |  |
+| grid (45 points) | full | 8 | 4.80 | 4.39 | 0.55 |  |
+| MC 200 samples x 9 points | full | 1 | 23.46 | 1.00 | 1.00 |  |
+| MC 200 samples x 9 points | full | 8 | 23.59 | 0.99 | 0.12 |  |
+| grid (45 points) | trimmed | 1 | 1.10 | 1.00 | 1.00 | 19.1x |
+| grid (45 points) | trimmed | 2 | 0.67 | 1.63 | 0.82 |  |
+| grid (45 points) | trimmed | 4 | 0.47 | 2.36 | 0.59 |  |
+| grid (45 points) | trimmed | 8 | 0.41 | 2.66 | 0.33 | 11.6x |
+| MC 200 samples x 9 points | trimmed | 1 | 16.61 | 1.00 | 1.00 | 1.4x |
+| MC 200 samples x 9 points | trimmed | 2 | 8.55 | 1.94 | 0.97 |  |
+| MC 200 samples x 9 points | trimmed | 4 | 7.71 | 2.15 | 0.54 |  |
+| MC 200 samples x 9 points | trimmed | 8 | 15.79 | 1.05 | 0.13 | 1.5x |
+
+Same figures full vs trimmed and serial vs parallel (rel. 1e-6): yes. MC yield against the case's (loose) specs: 200/200.
+
+Monte Carlo speed-up at 8 workers (trimmed): 1.05 = 0.13 x workers (goal 0.7 x workers: NOT met, see the probe below).
+
+## Host scaling probe (trimmed library)
+
+k identical single-process MC decks (25 samples each) started side by side; if the host scaled perfectly each copy would take as long as one alone.
 
 | copies side by side | wall time (s) | time per copy / time alone |
 | --- | --- | --- |
-| 1 | 8.77 | 1.00 |
-| 2 | 8.55 | 0.97 |
-| 4 | 8.66 | 0.99 |
-| 8 | 27.91 | 3.18 |
+| 1 | 2.09 | 1.00 |
+| 2 | 2.17 | 1.03 |
+| 4 | 3.82 | 1.83 |
+| 8 | 13.97 | 6.67 |
 
-Set DOVETAIL_WORKERS to the best count of the machine when the probe shows the host saturating.
+Usable parallelism by the probe (largest k whose copies run within 1.25 x alone): 2. os.cpu_count() reports 8; the machine kind is documented with 2 cores (/work/.library/env/machines/chip.md), and other processes on the host (e.g. a helper's ngspice runs) share them. MC speed-up at 2 workers: 1.94 = 0.97 x workers (goal 0.7 x workers: met).
+
+Set DOVETAIL_WORKERS to the usable count when the probe shows the host saturating.
+
+## CI time
+
+Test suite (`pytest tests`, what `make test` and `.ci/run` run) in this run: 45 s (94 passed in 45.09s).
