@@ -42,7 +42,7 @@ analysis: setup
 	$(RUN) -m dovetail.analysis.report
 
 bench: setup
-	$(RUN) -m dovetail.benchmark
+	$(RUN) -m dovetail.benchmark --ci
 
 mc: setup
 	$(RUN) -m dovetail.characterize --mc 500
