@@ -12,6 +12,8 @@ the layout flow (an error until that exists).  The bench text is the same for bo
 from __future__ import annotations
 
 import functools
+import re
+import threading
 from pathlib import Path
 
 from . import BUILD, ROOT
@@ -22,8 +24,16 @@ from .sim import SimError
 VIEWS = ("schematic", "extracted")
 
 
-@functools.lru_cache(maxsize=None)
+_lock = threading.Lock()
+
+
 def dut_netlist(block: str, view: str) -> Path:
+    with _lock:                 # harness threads: netlist once per process and view
+        return _dut_netlist(block, view)
+
+
+@functools.lru_cache(maxsize=None)
+def _dut_netlist(block: str, view: str) -> Path:
     if view == "schematic":
         return block_netlist(block, lvs=True)
     if view == "extracted":
@@ -40,9 +50,44 @@ def bench_files(block: str, name: str) -> tuple[Path, Path]:
     return d / f"tb_{name}.spice", d / f"tb_{name}.ctl"
 
 
-def load(block: str, name: str, outputs, dut_block: str | None = None, **kw) -> Bench:
-    """Bench `name` of `block`; the DUT is `dut_block` (default: the block itself)."""
-    cir, ctl = bench_files(block, name)
+def _symbol_pins(sub: str) -> list[str]:
+    """Pin order of blocks/<sub>/<sub>.sym (the order xschem prints an instance's nodes in)."""
+    sym = ROOT / "blocks" / sub / f"{sub}.sym"
+    return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+)", sym.read_text(), re.M)
+
+
+def tian_split(text: str, sub: str, inst: str, pin: str) -> str:
+    """Insert a Tian probe at pin `pin` of instance `inst` inside .subckt `sub`: the instance's node N on
+    that pin is renamed N_tian (driver side) and `Vi_tian N N_tian 0` (+ on the load side) and
+    `Ii_tian 0 N 0` are added.  Bench-side surgery on a netlist copy: the block itself is not changed."""
+    m = re.search(rf"^\.subckt\s+{re.escape(sub)}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"tian probe: .subckt {sub} not found", {"block": sub})
+    body = m.group(0)
+    lines = body.splitlines()
+    hit = [i for i, l in enumerate(lines) if l.split() and l.split()[0].lower() == inst.lower()]
+    if len(hit) != 1:
+        raise SimError(f"tian probe: instance {inst} not found once in {sub}", {"block": sub})
+    toks = lines[hit[0]].split()
+    model = [t for t in toks[1:] if "=" not in t][-1]
+    pins = _symbol_pins(model)
+    nodes = [t for t in toks[1:] if "=" not in t][:-1]
+    if pin not in pins or len(pins) != len(nodes):
+        raise SimError(f"tian probe: pin {pin} of {model} not matched ({pins} vs {nodes})", {"block": sub})
+    k = pins.index(pin)
+    node = nodes[k]
+    toks[1 + k] = node + "_tian"
+    lines[hit[0]] = " ".join(toks)
+    lines[-1:-1] = [f"Vi_tian {node} {node}_tian dc 0 ac 0", f"Ii_tian 0 {node} dc 0 ac 0"]
+    return text[:m.start()] + "\n".join(lines) + text[m.end():]
+
+
+def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None, **kw) -> Bench:
+    """Bench `name` of `block` (tb_<name>.spice with tb_<ctl or name>.ctl); the DUT is `dut_block`
+    (default: the block itself)."""
+    cir, _ = bench_files(block, name)
+    _, ctl = bench_files(block, ctl or name)
+    bench_name = ctl.stem
     for f in (cir, ctl):
         if not f.is_file():
             raise FileNotFoundError(f"bench file missing: {f}")
@@ -50,8 +95,19 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, **kw) -> 
     if "{DUT}" not in circuit_text:
         raise ValueError(f"{cir} has no `.include {{DUT}}` line")
     dblock = dut_block or block
+    tian = re.findall(r"^\*@tian\s+(\S+)\s+(\S+)\s+(\S+)\s*$", circuit_text, re.M)
 
     def circuit(view: str) -> str:
-        return circuit_text.replace("{DUT}", str(dut_netlist(dblock, view)))
+        net = dut_netlist(dblock, view)
+        if tian:
+            text = net.read_text()
+            for sub, inst, pin in tian:
+                text = tian_split(text, sub, inst, pin)
+            out = net.with_name(net.stem + f"_tian_{bench_name}.spice")
+            with _lock:
+                if not out.is_file() or out.read_text() != text:
+                    out.write_text(text)
+            net = out
+        return circuit_text.replace("{DUT}", str(net))
 
-    return Bench(block=block, name=name, circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)
+    return Bench(block=block, name=ctl.stem[3:], circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)

@@ -1,0 +1,81 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p0 lab=inp}
+C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=inn}
+C {devices/opin.sym} -400 80 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=VSS}
+C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=PB}
+C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=NB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT W=4.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=40.0 L=10.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=40.0 L=10.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MF1 W=42.667 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MF2 W=42.667 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MC1 W=10.0 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MC2 W=10.0 L=1.0 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN1 W=4.0 L=20.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MN2 W=4.0 L=20.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l33 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MPC W=0.5 L=1.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MNPC W=1.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l41 sig_type=std_logic lab=PC}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MN3 W=8.0 L=20.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l45 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l46 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP3 W=42.667 L=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l49 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l50 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CC model=cap_mim_m3_1 W=30.0 L=30.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 170 0 0 {name=l53 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l54 sig_type=std_logic lab=X}

@@ -1,0 +1,150 @@
+"""Core (Banba bandgap with its amplifier): which benches run where, and which spec rows they feed.
+
+Benches (files in this folder, the same for every view and corner):
+  tb_core.spice + tb_core.ctl     op: Vref, supply current, core nodes            -> vref_nom, vref_tc_box,
+                                                                                     vref_line_reg, core_current
+  tb_core.spice + tb_core_ac.ctl  PSRR (ac on VDD), noise at Vref, Tian loop probe -> psrr_dc, psrr_1meg,
+                                                                                     noise_1k, pm_core
+  tb_core.spice + tb_core.ctl     mismatch MC, 27 C, 1.2 V, per corner             -> vref_spread_3s
+Every operating point is checked for physics (branch current 1..10 uA, Vref 0.3..0.7 V): a point in the
+zero state or at an absurd voltage is a failed point, never a figure.
+"""
+from __future__ import annotations
+
+import math
+import statistics
+
+from dovetail import blockbench as bb
+from dovetail import measures as M
+from dovetail.harness import run_grid, run_mc
+from dovetail.sim import SimError
+
+TEMPS_TC = (-40.0, -25.0, -10.0, 5.0, 20.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0)
+TEMPS_AC = (-40.0, 27.0, 125.0)
+VDDS = (1.0, 1.2, 1.3)
+CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
+ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+OP_OUT = ("vref", "idd", "va", "vb", "vpg")
+
+
+def physical(v: dict) -> str | None:
+    if not (1e-6 <= v["idd"] <= 20e-6):
+        return f"supply current {v['idd'] * 1e6:.3g} uA: not the working point (zero state or absurd)"
+    if not (0.3 <= v["vref"] <= 0.7):
+        return f"Vref {v['vref']:.4g} V out of the physical range"
+    return None
+
+
+def op_bench():
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core")
+
+
+def _post_ac(cond, w):
+    T = M.tian_loop_gain(w["tv1"][1], w["ti1"][1], w["tv2"][1], w["ti2"][1])
+    m = M.loop_metrics(w["tv1"][0], T)
+    return {"noise_1k": M.noise_density_at(w["nz"][0], w["nz"][1], 1e3) * 1e6, "pm": m["pm_deg"],
+            "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
+
+
+def ac_bench():
+    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg"),
+                   waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
+                          "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
+
+
+def _worst(points, key, fn=max, pick=None):
+    pts = [p for p in points if (pick is None or pick(p))]
+    best = fn(pts, key=lambda p: key(p))
+    return best, key(best)
+
+
+def _entry(value, bench, p, **extra):
+    e = {"value": float(value), "bench": bench, "corner": p.get("corner"), "vdd": p.get("vdd"),
+         "temp": p.get("temp"), "seed": p.get("seed"), "view": p.get("view", "schematic")}
+    e.update(extra)
+    return e
+
+
+def measure(mode: dict, view: str = "schematic") -> dict:
+    corners = ALL_CORNERS if mode.get("full") else CI_CORNERS
+    rows: dict = {}
+    g = run_grid(op_bench(), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,))
+    bad = [(p, physical(p["values"])) for p in g.points if physical(p["values"])]
+    if bad:
+        p, why = bad[0]
+        err = f"{len(bad)} of {len(g.points)} operating points not physical, first {p['corner']} " \
+              f"{p['vdd']} V {p['temp']} C: {why}"
+        for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
+            rows[r] = {"error": err, "bench": "core", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
+    else:
+        p0 = next(p for p in g.points if p["corner"] == "tt" and p["vdd"] == 1.2 and p["temp"] == 27.0)
+        rows["vref_nom"] = _entry(p0["values"]["vref"], "core", p0)
+        tcs = []
+        for c in corners:
+            for v in VDDS:
+                pts = sorted((p for p in g.points if p["corner"] == c and p["vdd"] == v), key=lambda p: p["temp"])
+                tcs.append((M.tc_box_ppm([p["temp"] for p in pts], [p["values"]["vref"] for p in pts]),
+                            {"corner": c, "vdd": v, "temp": None}))
+        tc, where = max(tcs, key=lambda x: x[0])
+        rows["vref_tc_box"] = _entry(tc, "core", where)
+        lrs = []
+        for c in corners:
+            for t in TEMPS_TC:
+                pts = sorted((p for p in g.points if p["corner"] == c and p["temp"] == t), key=lambda p: p["vdd"])
+                lrs.append((M.line_regulation_mv_per_v([p["vdd"] for p in pts], [p["values"]["vref"] for p in pts]),
+                            {"corner": c, "vdd": None, "temp": t}))
+        lr, where = max(lrs, key=lambda x: abs(x[0]))
+        rows["vref_line_reg"] = _entry(abs(lr), "core", where)
+        p, i = _worst(g.points, lambda p: p["values"]["idd"])
+        rows["core_current"] = _entry(i * 1e6, "core", p)
+
+    try:
+        a = run_grid(ac_bench(), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,))
+    except SimError as e:           # a point without a working core (no loop gain) fails these rows
+        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+            rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
+        a = None
+    if a is not None:
+        _ac_rows(a, rows)
+    _spread(mode, corners, view, rows)
+    return rows
+
+
+def _ac_rows(a, rows):
+    p, v = _worst(a.points, lambda p: p["values"]["psrr_dc"], min)
+    rows["psrr_dc"] = _entry(v, "core_ac", p)
+    p, v = _worst(a.points, lambda p: p["values"]["psrr_1meg"], min)
+    rows["psrr_1meg"] = _entry(v, "core_ac", p)
+    p, v = _worst(a.points, lambda p: p["values"]["noise_1k"], max,
+                  pick=lambda p: p["vdd"] == 1.2 and p["temp"] in (27.0, 125.0))
+    rows["noise_1k"] = _entry(v, "core_ac", p)
+    p, v = _worst(a.points, lambda p: p["values"]["pm"], min)
+    rows["pm_core"] = _entry(v, "core_ac", p)
+
+
+def _spread(mode, corners, view, rows):
+    # Vref spread: mismatch MC at each corner, 27 C, 1.2 V; process shift and mismatch together
+    vtt = rows.get("vref_nom", {}).get("value")
+    spreads = []
+    for c in corners:
+        mc = run_mc(op_bench(), n=mode.get("mc", 40), corner=c, vdds=(1.2,), temps=(27.0,), view=view,
+                    seed0=mode.get("seed0", 1))
+        vals = []
+        for s in mc.samples:
+            pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None
+            if pv is None or physical(pv):
+                vals = None          # a failed sample fails the row: nothing is skipped
+                break
+            vals.append(pv["vref"])
+        if vals is None or vtt is None:
+            spreads.append((math.inf, c))
+            continue
+        mu, sd = statistics.fmean(vals), statistics.stdev(vals)
+        spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c))
+    sp, c = max(spreads)
+    if math.isfinite(sp):
+        rows["vref_spread_3s"] = _entry(sp, "core MC", {"corner": c, "vdd": 1.2, "temp": 27.0},
+                                        samples=mode.get("mc", 40), seed0=mode.get("seed0", 1))
+    else:
+        rows["vref_spread_3s"] = {"error": f"a Monte Carlo sample failed or left the working point at {c}",
+                                  "bench": "core MC", "corner": c}

@@ -1,0 +1,6 @@
+op
+keep vref = v(vref)
+keep idd = -i(vdd)
+keep va = v(xdut.a)
+keep vb = v(xdut.b)
+keep vpg = v(pg)

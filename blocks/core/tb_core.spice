@@ -1,0 +1,13 @@
+* tb_core: the Banba core with its amplifier from VDD; Vref loaded by 1 pF.
+* Runs on every view (schematic / extracted) and corner; the harness sets VDD and the temperature.
+* Loop probe (Tian, without breaking the DC loop): the harness splits the amplifier output pin of
+* instance XAMP from the mirror-gate net PG inside the DUT and inserts a 0 V source (Vi_tian, + on the
+* load side PG) and a 0 A current source into PG (Ii_tian); see dovetail.blockbench.
+*@tian core XAMP out
+.include {DUT}
+VDD vdd 0 1.2 ac 0
+Xdut vref pg nb vdd 0 core
+CL vref 0 1p
+* no start-up yet (issue 8): the bench guides the solver to the working point; every figure is checked
+* for a physical operating point (branch current, node voltages) by the characterisation
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45

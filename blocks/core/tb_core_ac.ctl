@@ -1,0 +1,19 @@
+alter vdd ac=1
+ac dec 10 1 100meg
+meas ac sg_dc find vdb(vref) at=1
+meas ac sg_1meg find vdb(vref) at=1meg
+keep psrr_dc = -sg_dc
+keep psrr_1meg = -sg_1meg
+noise v(vref) vdd dec 10 100 10k 1
+setplot previous
+set np = "$curplot"
+alter vdd ac=0
+alter @v.xdut.vi_tian[acmag]=1
+ac dec 20 10 1g
+set tp = "$curplot"
+let v1 = v(pg)
+let i1 = i(v.xdut.vi_tian)
+alter @v.xdut.vi_tian[acmag]=0
+alter @i.xdut.ii_tian[acmag]=1
+ac dec 20 10 1g
+alter @i.xdut.ii_tian[acmag]=0

@@ -1,0 +1,64 @@
+"""Block netlists come from the schematics by command and hold kit devices and our own cells only."""
+import re
+
+import pytest
+
+from dovetail import blockbench as bb
+from dovetail.netlist import NetlistError, _fix_resistor_m, block_netlist
+
+OUR_CELLS = {"core", "amp"}
+DRAWN = ("core", "amp")
+
+
+def elements(text):
+    text = re.sub(r"\n\+", " ", text)
+    return [l.strip() for l in text.splitlines() if l.strip() and l.strip()[0] not in "*.+"]
+
+
+@pytest.mark.parametrize("block", DRAWN)
+def test_no_ideal_element(block):
+    els = elements(block_netlist(block).read_text())
+    assert els, "empty netlist"
+    for l in els:
+        assert l[0] in "xX", f"{block}: element that is not a kit device or our cell: {l}"
+        model = [t for t in l.split() if "=" not in t][-1]
+        assert model.startswith("sky130_fd_pr__") or model in OUR_CELLS, f"{block}: {l}"
+
+
+def test_ideal_scan_can_fail():
+    """The scan above catches a vcvs / ideal source if one is drawn (planted on a copy of the text)."""
+    els = elements("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=1 L=1\nE1 a 0 b 0 10\nV1 b 0 1\n")
+    bad = [l for l in els if l[0] not in "xX"]
+    assert len(bad) == 2
+
+
+def test_core_pins_and_amp_instance():
+    text = block_netlist("core").read_text()
+    assert re.search(r"^\.subckt core VREF PG NB VDD VSS\s*$", text, re.M)
+    assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
+    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
+    # 1:8 pnp as nine unit instances
+    assert len(re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W3p40L3p40", text, re.M)) == 9
+
+
+def test_resistor_strips_one_size():
+    text = block_netlist("core").read_text()
+    strips = re.findall(r"^XR\S*\s.*(sky130_fd_pr__res_xhigh_po_\w+)\s+L=(\S+)", text, re.M)
+    assert len(strips) > 10 and len(set(strips)) == 1, set(strips)
+
+
+def test_resistor_m_fix():
+    assert _fix_resistor_m("XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2 mult=1 m=1\n", "t") == \
+        "XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2 mult=1\n"
+    with pytest.raises(NetlistError):
+        _fix_resistor_m("XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2 mult=1 m=2\n", "t")
+
+
+def test_tian_split():
+    net = ".subckt core VREF PG NB VDD VSS\nXAMP B A PG NB PG VDD VSS amp\nXM1 a PG VDD VDD x\n.ends\n"
+    out = bb.tian_split(net, "core", "XAMP", "out")
+    assert "XAMP B A PG NB PG_tian VDD VSS amp" in out       # only the output pin moves; PB stays on PG
+    assert "Vi_tian PG PG_tian dc 0 ac 0" in out and "Ii_tian 0 PG dc 0 ac 0" in out
+    assert "XM1 a PG VDD VDD x" in out
+    with pytest.raises(Exception):
+        bb.tian_split(net, "core", "XNONE", "out")
