@@ -18,6 +18,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT
 from .harness import Bench
+from . import netlist as netlist_mod
 from .netlist import block_netlist
 from .sim import SimError
 
@@ -27,15 +28,15 @@ VIEWS = ("schematic", "extracted")
 _lock = threading.Lock()
 
 
-def dut_netlist(block: str, view: str) -> Path:
+def dut_netlist(block: str, view: str, blocks_dir: Path | None = None) -> Path:
     with _lock:                 # harness threads: netlist once per process and view
-        return _dut_netlist(block, view)
+        return _dut_netlist(block, view, blocks_dir)
 
 
 @functools.lru_cache(maxsize=None)
-def _dut_netlist(block: str, view: str) -> Path:
+def _dut_netlist(block: str, view: str, blocks_dir: Path | None) -> Path:
     if view == "schematic":
-        return block_netlist(block, lvs=True)
+        return block_netlist(block, lvs=True, blocks_dir=blocks_dir)
     if view == "extracted":
         p = BUILD / "extract" / block / f"{block}.spice"
         if not p.is_file():
@@ -46,13 +47,13 @@ def _dut_netlist(block: str, view: str) -> Path:
 
 
 def bench_files(block: str, name: str) -> tuple[Path, Path]:
-    d = ROOT / "blocks" / block
+    d = netlist_mod.BLOCKS_DIR / block
     return d / f"tb_{name}.spice", d / f"tb_{name}.ctl"
 
 
 def _symbol_pins(sub: str) -> list[str]:
     """Pin order of blocks/<sub>/<sub>.sym (the order xschem prints an instance's nodes in)."""
-    sym = ROOT / "blocks" / sub / f"{sub}.sym"
+    sym = netlist_mod.BLOCKS_DIR / sub / f"{sub}.sym"
     return re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+)", sym.read_text(), re.M)
 
 
@@ -82,7 +83,8 @@ def tian_split(text: str, sub: str, inst: str, pin: str) -> str:
     return text[:m.start()] + "\n".join(lines) + text[m.end():]
 
 
-def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None, **kw) -> Bench:
+def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None,
+         blocks_dir: Path | None = None, **kw) -> Bench:
     """Bench `name` of `block` (tb_<name>.spice with tb_<ctl or name>.ctl); the DUT is `dut_block`
     (default: the block itself)."""
     cir, _ = bench_files(block, name)
@@ -98,7 +100,7 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str 
     tian = re.findall(r"^\*@tian\s+(\S+)\s+(\S+)\s+(\S+)\s*$", circuit_text, re.M)
 
     def circuit(view: str) -> str:
-        net = dut_netlist(dblock, view)
+        net = dut_netlist(dblock, view, blocks_dir)
         if tian:
             text = net.read_text()
             for sub, inst, pin in tian:

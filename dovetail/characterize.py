@@ -14,7 +14,9 @@ import datetime
 import importlib.util
 import json
 import sys
+import time
 import traceback
+from pathlib import Path
 
 from . import BLOCKS, ROOT, spec
 
@@ -31,14 +33,38 @@ def _load_block(block: str):
     return mod
 
 
-def run(mode: dict) -> tuple[dict, list[str]]:
+def block_report(block: str, mode: dict, elapsed: float) -> Path:
+    """blocks/<block>/report.md: the block's rows with measured figure, worst point, limit and margin."""
+    verdicts = spec.check(block)
+    lines = [f"# {block}: generated report (`make spec BLOCK={block}` / `make characterize`; do not edit)", "",
+             f"Generated {datetime.datetime.now():%Y-%m-%d %H:%M}; mode {mode}; run time {elapsed:.0f} s. "
+             "Each figure is the worst over the corners, supplies and temperatures run (the point is named); "
+             "an ERROR row says why no figure could be measured.", "",
+             "| row | measured | worst at | limit | brief | margin | result |", "|---|---|---|---|---|---|---|"]
+    for v in verdicts:
+        r = v.row
+        where = ", ".join(f"{k}={x}" for k, x in v.where.items() if x is not None and k != "bench")
+        val = "-" if v.value is None else f"{v.value:.4g} {r.unit}".strip()
+        mar = "-" if v.margin is None else f"{v.margin:+.3g}"
+        res = v.status + (f": {v.note[:160]}" if v.note else "")
+        lines.append(f"| {r.id} | {val} | {where} | {r.limit_text()} | {r.brief} | {mar} | {res} |".replace("\n", " "))
+    n = sum(v.passed for v in verdicts)
+    lines += ["", f"{n}/{len(verdicts)} rows pass.", ""]
+    out = ROOT / "blocks" / block / "report.md"
+    out.write_text("\n".join(lines))
+    return out
+
+
+def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
     measured, errors = {}, []
-    for b in BLOCKS:
+    for b in blocks:
         mod = _load_block(b)
         if mod is None:
             print(f"[{b}] no characterisation yet", file=sys.stderr)
             continue
         print(f"[{b}] characterising ...", file=sys.stderr)
+        (spec.MEASURED / f"{b}.json").unlink(missing_ok=True)     # never check a stale figure
+        t0 = time.monotonic()
         try:
             rows = mod.measure(mode)
         except Exception as e:  # a crashed block fails its rows, and says why
@@ -51,6 +77,7 @@ def run(mode: dict) -> tuple[dict, list[str]]:
         tmp.write_text(json.dumps({"block": b, "mode": mode, "rows": rows}, indent=1))
         tmp.replace(out)
         measured[b] = rows
+        print(f"[{b}] report: {block_report(b, mode, time.monotonic() - t0).relative_to(ROOT)}", file=sys.stderr)
     return measured, errors
 
 
@@ -58,9 +85,16 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--mc", type=int, default=None, help="mismatch MC samples (default: the table's CI count)")
     ap.add_argument("--full", action="store_true", help="all corners x temperatures x supplies")
+    ap.add_argument("--block", action="append", choices=BLOCKS,
+                    help="characterise only this block (repeatable); no datasheet is written")
     a = ap.parse_args(argv)
     meta, rows = spec.load()
     mode = {"mc": a.mc or meta.get("mc_samples_ci", 40), "full": a.full, "seed0": meta.get("mc_seed0", 1)}
+    if a.block:
+        _, errors = run(mode, a.block)
+        for e in errors:
+            print("ERROR " + e, file=sys.stderr)
+        return 1 if errors else 0
     _, errors = run(mode)
     # one verdict per row: the figure of the first block (in BLOCKS order) that measured it
     verdicts = []

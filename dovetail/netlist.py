@@ -10,6 +10,7 @@ a fresh one.  Raises NetlistError when xschem is missing, fails, or writes no ne
 """
 from __future__ import annotations
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,7 +20,9 @@ import re
 from . import BUILD, ROOT
 from .kit import pdk_root
 
-BLOCKS_DIR = ROOT / "blocks"    # on xschem's library path: a block's symbol is `<block>/<block>.sym`
+# on xschem's library path: a block's symbol is `<block>/<block>.sym`.  DOVETAIL_BLOCKS_DIR points the flow at
+# a copy of the blocks tree (planted-fault tests edit a copy, never the sources).
+BLOCKS_DIR = Path(os.environ.get("DOVETAIL_BLOCKS_DIR") or ROOT / "blocks")
 _RES_M = re.compile(r"^(X\S+\s.*\bsky130_fd_pr__res_xhigh_po_\w+\b.*?)\s+m=(\S+)\s*$", re.I)
 
 
@@ -49,7 +52,8 @@ def xschemrc() -> Path:
     return rc
 
 
-def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False, timeout: float = 120) -> Path:
+def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False, timeout: float = 120,
+            blocks_dir: Path | None = None) -> Path:
     """Netlist `sch` with xschem; return the path of the .spice file it wrote."""
     sch = Path(sch).resolve()
     if not sch.is_file():
@@ -64,7 +68,7 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     if out.exists():
         out.unlink()
     cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(xschemrc()), "-o", str(outdir)]
-    tcl = f"append XSCHEM_LIBRARY_PATH :{BLOCKS_DIR}"
+    tcl = f"append XSCHEM_LIBRARY_PATH :{blocks_dir or BLOCKS_DIR}"
     if lvs:
         tcl = "set lvs_netlist 1; " + tcl
     cmd += ["--tcl", tcl]
@@ -92,7 +96,9 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     return out
 
 
-def block_netlist(block: str, lvs: bool = True) -> Path:
-    """Netlist blocks/<block>/<block>.sch (a .subckt with its sub-blocks) under build/netlists/."""
-    return netlist(BLOCKS_DIR / block / f"{block}.sch", outdir=BUILD / "netlists" / ("lvs" if lvs else "sim") / block,
-                   lvs=lvs)
+def block_netlist(block: str, lvs: bool = True, blocks_dir: Path | None = None) -> Path:
+    """Netlist <blocks>/<block>/<block>.sch (a .subckt with its sub-blocks) under build/netlists/."""
+    bd = Path(blocks_dir or BLOCKS_DIR)
+    tag = "" if bd == BLOCKS_DIR else "_" + bd.parent.name
+    return netlist(bd / block / f"{block}.sch", outdir=BUILD / "netlists" / ("lvs" if lvs else "sim") / (block + tag),
+                   lvs=lvs, blocks_dir=bd)

@@ -35,8 +35,8 @@ def physical(v: dict) -> str | None:
     return None
 
 
-def op_bench():
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core")
+def op_bench(blocks_dir=None):
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir)
 
 
 def _post_ac(cond, w):
@@ -46,8 +46,8 @@ def _post_ac(cond, w):
             "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
 
 
-def ac_bench():
-    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg"),
+def ac_bench(blocks_dir=None):
+    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg"), blocks_dir=blocks_dir,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 
@@ -65,10 +65,26 @@ def _entry(value, bench, p, **extra):
     return e
 
 
-def measure(mode: dict, view: str = "schematic") -> dict:
+def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = ALL_CORNERS if mode.get("full") else CI_CORNERS
+    rows = op_rows(corners, view, blocks_dir)
+    try:
+        a = run_grid(ac_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,))
+    except SimError as e:           # a point without a working core (no loop gain) fails these rows
+        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+            rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
+        a = None
+    if a is not None:
+        _ac_rows(a, rows)
+    _spread(mode, corners, view, rows, blocks_dir)
+    return rows
+
+
+def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
+    """vref_nom, vref_tc_box, vref_line_reg, core_current from the op grid (13 temperatures x 3 VDD)."""
     rows: dict = {}
-    g = run_grid(op_bench(), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,))
+    g = run_grid(op_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,),
+                 run=None if blocks_dir is None else "grid_fault")
     bad = [(p, physical(p["values"])) for p in g.points if physical(p["values"])]
     if bad:
         p, why = bad[0]
@@ -97,16 +113,6 @@ def measure(mode: dict, view: str = "schematic") -> dict:
         rows["vref_line_reg"] = _entry(abs(lr), "core", where)
         p, i = _worst(g.points, lambda p: p["values"]["idd"])
         rows["core_current"] = _entry(i * 1e6, "core", p)
-
-    try:
-        a = run_grid(ac_bench(), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,))
-    except SimError as e:           # a point without a working core (no loop gain) fails these rows
-        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
-            rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
-        a = None
-    if a is not None:
-        _ac_rows(a, rows)
-    _spread(mode, corners, view, rows)
     return rows
 
 
@@ -122,12 +128,12 @@ def _ac_rows(a, rows):
     rows["pm_core"] = _entry(v, "core_ac", p)
 
 
-def _spread(mode, corners, view, rows):
+def _spread(mode, corners, view, rows, blocks_dir=None):
     # Vref spread: mismatch MC at each corner, 27 C, 1.2 V; process shift and mismatch together
     vtt = rows.get("vref_nom", {}).get("value")
     spreads = []
     for c in corners:
-        mc = run_mc(op_bench(), n=mode.get("mc", 40), corner=c, vdds=(1.2,), temps=(27.0,), view=view,
+        mc = run_mc(op_bench(blocks_dir), n=mode.get("mc", 40), corner=c, vdds=(1.2,), temps=(27.0,), view=view,
                     seed0=mode.get("seed0", 1))
         vals = []
         for s in mc.samples:
