@@ -24,7 +24,7 @@ TEMPS_AC = (-40.0, 27.0, 125.0)
 VDDS = (1.0, 1.2, 1.3)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-OP_OUT = ("vref", "idd", "va", "vb", "vpg")
+OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid")
 
 
 def physical(v: dict) -> str | None:
@@ -47,7 +47,7 @@ def _post_ac(cond, w):
 
 
 def ac_bench(blocks_dir=None):
-    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg"), blocks_dir=blocks_dir,
+    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db"), blocks_dir=blocks_dir,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 

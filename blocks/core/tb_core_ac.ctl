@@ -11,6 +11,9 @@ alter vdd ac=0
 alter @v.xdut.vi_tian[acmag]=1
 ac dec 20 10 1g
 set tp = "$curplot"
+meas ac ag_lo find vdb(xdut.pg_tian) at=10
+meas ac ad_lo find vdb(xdut.b, xdut.a) at=10
+keep amp_gain_db = ag_lo - ad_lo
 let v1 = v(pg)
 let i1 = i(v.xdut.vi_tian)
 alter @v.xdut.vi_tian[acmag]=0
