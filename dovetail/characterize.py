@@ -50,6 +50,14 @@ def block_report(block: str, mode: dict, elapsed: float) -> Path:
         lines.append(f"| {r.id} | {val} | {where} | {r.limit_text()} | {r.brief} | {mar} | {res} |".replace("\n", " "))
     n = sum(v.passed for v in verdicts)
     lines += ["", f"{n}/{len(verdicts)} rows pass.", ""]
+    info = {k: e for k, e in spec.load_measured(block).items() if k.startswith("info_")}
+    if info:
+        lines += ["Information (not a row of this block):", ""]
+        for k, e in info.items():
+            where = ", ".join(f"{x}={e[x]}" for x in ("corner", "vdd", "temp", "samples", "seed0") if x in e)
+            lines.append(f"- {e.get('what', k)}: {e.get('value', e.get('error')):.4g} {e.get('unit', '')} ({where})"
+                         + (f"; failures: {e['fails']}" if e.get("fails") else ""))
+        lines.append("")
     out = ROOT / "blocks" / block / "report.md"
     out.write_text("\n".join(lines))
     return out

@@ -77,7 +77,34 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     if a is not None:
         _ac_rows(a, rows)
     _spread(mode, corners, view, rows, blocks_dir)
+    _yield(mode, view, rows, blocks_dir)
     return rows
+
+
+def _yield(mode, view, rows, blocks_dir=None):
+    """Information for the tile's mc_yield row: the 40-sample (CI) mismatch MC at VDD 1.0 V, ss, -40 C.
+    A sample passes when it reaches the working point, draws <= 10 uA and its Vref is within the
+    +-2 % band of the spread row around Vref(tt, 27 C, 1.2 V)."""
+    vtt = rows.get("vref_nom", {}).get("value")
+    n = mode.get("mc", 40)
+    mc = run_mc(op_bench(blocks_dir), n=n, corner="ss", vdds=(1.0,), temps=(-40.0,), view=view,
+                seed0=mode.get("seed0", 1))
+    ok, why = 0, {}
+    for s in mc.samples:
+        pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None
+        bad = "failed" if pv is None else physical(pv)
+        if not bad and pv["idd"] > 10e-6:
+            bad = "core current > 10 uA"
+        if not bad and (vtt is None or abs(pv["vref"] - vtt) > 0.02 * vtt):
+            bad = "Vref outside +-2 % of Vref(tt)"
+        if bad:
+            why[bad.split(":")[0]] = why.get(bad.split(":")[0], 0) + 1
+        else:
+            ok += 1
+    rows["info_core_mc_yield"] = {"value": 100.0 * ok / n, "bench": "core MC", "corner": "ss", "vdd": 1.0,
+                                  "temp": -40.0, "samples": n, "seed0": mode.get("seed0", 1), "fails": why,
+                                  "unit": "%", "what": "core MC yield (working point, <= 10 uA, Vref within "
+                                                       "+-2 % of Vref(tt)); feeds the tile's mc_yield row"}
 
 
 def op_rows(corners, view="schematic", blocks_dir=None) -> dict:

@@ -71,6 +71,19 @@ record of the landing before this change) to 45 s. This host gives about 2 usabl
 Kit fact measured here: `nfet_03v3_nvt` has model bins only for L = 0.5 .. 0.908 um ("could not find a
 valid modelname" at L = 1 um).
 
+## Blocks, benches and views
+
+Each block folder holds its schematic and symbol (`<block>.sch`, `<block>.sym`, xschem), its benches
+(`tb_<name>.spice` with `.include {DUT}` where the device under test goes, and one or more ngspice control
+files `tb_<name>.ctl`), `characterize.py` (which benches run where and which rows they feed) and a generated
+`report.md` (every row: worst figure, where it was measured, limit, margin). `dovetail.blockbench` turns a
+bench's files into a harness bench: `{DUT}` is the xschem netlist of the schematic made by command (view
+`schematic`) or the extracted netlist (view `extracted`, from the layout issues); the bench text is the
+same for every view and corner. A loop probe is declared in the bench file (`*@tian core XAMP out`): the
+harness inserts the Tian probe at that pin on a copy of the netlist, so the block itself carries no probe.
+`make spec BLOCK=core` characterises the block (all five corners; `FAST=1`: tt, ss, ff) and checks its rows.
+A check scans block netlists for anything but kit devices and our own cells (`tests/test_blocks.py`).
+
 ## Resistor temperature coefficient (res_xhigh_po)
 
 In the kit's combined library (`libs.tech/combined`, whose sections every bench uses, trimmed as above) the body of `sky130_fd_pr__res_xhigh_po` is a behavioural resistor (`r={...v()...}`), and
