@@ -113,3 +113,42 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str 
         return circuit_text.replace("{DUT}", str(net))
 
     return Bench(block=block, name=ctl.stem[3:], circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)
+
+
+_MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_\w+)\b(.*)$", re.I)
+
+
+def gate_sources(text: str, top: str) -> tuple[str, list[dict]]:
+    """Bench-side copy of a netlist with a 0 V source in series with every MOS gate (for linear
+    sensitivities to each device's threshold): returns the text and, per device, the ngspice name of its
+    source seen from instance `xdut` of `top`, its type (n/p) and its W, L (um)."""
+    subs = {m.group(1).lower(): m for m in re.finditer(r"^\.subckt\s+(\S+)\s.*?^\.ends\b", text, re.M | re.S | re.I)}
+    if top.lower() not in subs:
+        raise SimError(f"gate sources: .subckt {top} not found", {"block": top})
+    paths = {top.lower(): "xdut"}
+    for line in subs[top.lower()].group(0).splitlines():       # one level of our own cells under the top
+        toks = line.split()
+        if toks and toks[0][0] in "xX":
+            model = [t for t in toks[1:] if "=" not in t][-1].lower()
+            if model in subs and model != top.lower():
+                paths[model] = f"xdut.{toks[0].lower()}"
+    devices, out = [], text
+    for sub, path in paths.items():
+        m = subs[sub]
+        body = m.group(0)
+        new_lines = []
+        for line in body.splitlines():
+            mm = _MOS.match(line)
+            if mm:
+                inst, d, g, s, b, model, kind, rest = mm.groups()
+                w = float(re.search(r"\bW=([\d.eE+-]+)", rest, re.I).group(1))
+                l = float(re.search(r"\bL=([\d.eE+-]+)", rest, re.I).group(1))
+                nf = re.search(r"\bnf=(\d+)", rest, re.I)
+                src = f"vs_{inst.lower()}"
+                new_lines += [f"{inst} {d} {g}_{src} {s} {b} {model}{rest}", f"{src} {g}_{src} {g} 0"]
+                devices.append({"source": f"v.{path}.{src}", "device": f"{path}.{inst.lower()}", "type": kind.lower(),
+                                "w": w, "l": l, "nf": int(nf.group(1)) if nf else 1})
+            else:
+                new_lines.append(line)
+        out = out.replace(body, "\n".join(new_lines))
+    return out, devices

@@ -57,6 +57,12 @@ def block_report(block: str, mode: dict, elapsed: float) -> Path:
             where = ", ".join(f"{x}={e[x]}" for x in ("corner", "vdd", "temp", "samples", "seed0") if x in e)
             lines.append(f"- {e.get('what', k)}: {e.get('value', e.get('error')):.4g} {e.get('unit', '')} ({where})"
                          + (f"; failures: {e['fails']}" if e.get("fails") else ""))
+            if e.get("table"):
+                cols = list(e["table"][0])
+                lines += ["", "| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+                lines += ["| " + " | ".join(f"{r[c]:.3g}" if isinstance(r[c], float) else str(r[c]) for c in cols)
+                          + " |" for r in e["table"]]
+                lines.append("")
         lines.append("")
     out = ROOT / "blocks" / block / "report.md"
     out.write_text("\n".join(lines))

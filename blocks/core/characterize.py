@@ -78,6 +78,10 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         _ac_rows(a, rows)
     _spread(mode, corners, view, rows, blocks_dir)
     _yield(mode, view, rows, blocks_dir)
+    try:
+        rows["info_core_sensitivity"] = sensitivity(view, blocks_dir, seed0=mode.get("seed0", 1))
+    except SimError as e:
+        rows["info_core_sensitivity"] = {"value": math.nan, "what": f"sensitivity failed: {e}"}
     return rows
 
 
@@ -181,3 +185,46 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
     else:
         rows["vref_spread_3s"] = {"error": f"a Monte Carlo sample failed or left the working point at {c}",
                                   "bench": "core MC", "corner": c}
+
+
+def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
+    """Which devices dominate the Vref spread: linear sensitivity of Vref to each FET's gate (1 mV in a
+    series gate source, tb_core_sens.ctl) times that device's sigma(V_T) = A_VT / sqrt(W L), with A_VT
+    measured on the kit (tb_avt, tt_mm MC).  Returns an information entry with a table."""
+    import re as _re
+    from pathlib import Path as _P
+    from dovetail.kit import model_header
+    from dovetail.sim import run_deck
+
+    avt = run_mc(bb.load("core", "avt", outputs=("vgn", "vgp"), blocks_dir=blocks_dir), n=n_avt, corner="tt",
+                 vdds=(1.2,), temps=(27.0,), view=view, seed0=seed0, progress=False)
+    a_vt = {}
+    for k, key in (("n", "vgn"), ("p", "vgp")):
+        vals = [s["points"][0]["values"][key] for s in avt.samples if s["ok"]]
+        a_vt[k] = statistics.stdev(vals) * 1e3 * 10.0          # mV um (10 x 10 um device)
+    net = bb.dut_netlist("core", view, blocks_dir)
+    text, devs = bb.gate_sources(net.read_text(), "core")
+    gnet = net.with_name(net.stem + "_gatesens.spice")
+    gnet.write_text(text)
+    cir, ctl = bb.bench_files("core", "core")
+    _, sctl = bb.bench_files("core", "core_sens")
+    deck = ("* core gate sensitivities\n" + model_header("tt") + cir.read_text().replace("{DUT}", str(gnet))
+            .replace("*@tian", "* (no probe)") + "\n.control\noption temp=27\n" +
+            sctl.read_text().replace("{DEVICES}", " ".join(d["source"] for d in devs)) + "\n.endc\n.end\n")
+    log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}).log
+    vr = [float(x) for x in _re.findall(r"^v\(vref\)\s*=\s*(\S+)", log, _re.M)]
+    vd = [float(x) for x in _re.findall(r"^v\(xdut\.b\)-v\(xdut\.a\)\s*=\s*(\S+)", log, _re.M)]
+    if len(vr) != len(devs) + 1 or len(vd) != len(devs) + 1:
+        raise SimError(f"sensitivity run printed {len(vr)} Vref values for {len(devs)} devices", {"bench": "core_sens"})
+    table = []
+    for i, d in enumerate(devs):
+        sig = a_vt[d["type"]] / math.sqrt(d["w"] * d["l"])        # mV
+        table.append({"device": d["device"], "W": d["w"], "L": d["l"], "sigma_vt_mv": sig,
+                      "vref_mv_per_sigma": (vr[i + 1] - vr[0]) / 1e-3 * sig,
+                      "vid_mv_per_sigma": (vd[i + 1] - vd[0]) / 1e-3 * sig})
+    table.sort(key=lambda r: -abs(r["vref_mv_per_sigma"]))
+    rss = math.sqrt(sum(r["vref_mv_per_sigma"] ** 2 for r in table))
+    return {"value": rss, "unit": "mV", "corner": "tt", "vdd": 1.2, "temp": 27.0, "samples": n_avt,
+            "what": f"Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: "
+                    f"nfet_01v8_lvt {a_vt['n']:.2f}, pfet_01v8_lvt {a_vt['p']:.2f} mV um)",
+            "table": table}

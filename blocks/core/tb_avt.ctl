@@ -1,0 +1,3 @@
+op
+keep vgn = v(gn)
+keep vgp = v(vdd) - v(gp)
