@@ -34,7 +34,7 @@ def test_ideal_scan_can_fail():
 
 def test_core_pins_and_amp_instance():
     text = block_netlist("core").read_text()
-    assert re.search(r"^\.subckt core VREF PG NB VDD VSS\s*$", text, re.M)
+    assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
     assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
     # 1:8 pnp as nine unit instances

@@ -12,6 +12,7 @@ import importlib.util
 import statistics
 from pathlib import Path
 
+from dovetail import blockbench as bb
 from dovetail.harness import run_grid, run_mc
 from dovetail.sim import SimError
 
@@ -29,8 +30,10 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
+    rows.update(alone(corners, view, blocks_dir))
     n = mode.get("mc", 40)
     mc = run_mc(core.op_bench(blocks_dir), n=n, corner="tt", vdds=(1.2,), temps=(27.0,), view=view,
+                run=f"mc_offset_tt_{view}",
                 seed0=mode.get("seed0", 1))
     vals = []
     for s in mc.samples:
@@ -49,3 +52,37 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         rows["amp_offset_3s"] = core._entry(val, "core MC (in place)", {"corner": "tt", "vdd": 1.2, "temp": 27.0},
                                             samples=n, seed0=mode.get("seed0", 1), mean_mv=mu, sigma_mv=sd)
     return rows
+
+
+ALONE_OUT = ("vos_sys", "gain_db", "gbw", "cm_lo", "cm_hi", "out_lo", "out_hi")
+
+
+def alone(corners, view="schematic", blocks_dir=None) -> dict:
+    """The amplifier alone (tb_amp): open-loop gain, unity-gain frequency, input CM range and output swing
+    (levels where the gain stays >= 60 dB), with the core's load and bias lines (bias currents at their
+    tt 27 C values), over the corners, VDD and -40/27/125 C: information, worst case and where."""
+    b = bb.load("amp", "amp", outputs=ALONE_OUT, blocks_dir=blocks_dir)
+    try:
+        g = run_grid(b, corners=corners, vdds=core.VDDS, temps=core.TEMPS_AC, views=(view,))
+    except SimError as e:
+        return {"info_amp_alone": {"value": float("nan"), "what": f"amplifier alone: bench failed: {e}"}}
+    pts = g.points
+    table = []
+    for label, key, fn, unit in (("open-loop gain, lowest", "gain_db", min, "dB"),
+                                 ("unity-gain frequency, lowest", "gbw", min, "Hz"),
+                                 ("input CM range, highest low edge", "cm_lo", max, "V"),
+                                 ("input CM range, lowest high edge", "cm_hi", min, "V"),
+                                 ("output swing, highest low edge", "out_lo", max, "V"),
+                                 ("output swing, lowest high edge", "out_hi", min, "V"),
+                                 ("systematic input offset, largest", "vos_sys", lambda p, key: max(p, key=key), "V")):
+        if key == "vos_sys":
+            p = max(pts, key=lambda q: abs(q["values"][key]))
+        else:
+            p = fn(pts, key=lambda q: q["values"][key])
+        table.append({"figure": label, "value": p["values"][key], "unit": unit, "corner": p["corner"],
+                      "vdd": p["vdd"], "temp": p["temp"]})
+    gmin = min(q["values"]["gain_db"] for q in pts)
+    return {"info_amp_alone": {"value": gmin, "unit": "dB", "samples": len(pts),
+                               "what": "amplifier alone (tb_amp, open loop, core load and bias): lowest gain; "
+                                       "the table gives every figure's worst case (CM range and swing on a "
+                                       "25 mV grid where the gain stays >= 60 dB)", "table": table}}

@@ -92,6 +92,7 @@ def _yield(mode, view, rows, blocks_dir=None):
     vtt = rows.get("vref_nom", {}).get("value")
     n = mode.get("mc", 40)
     mc = run_mc(op_bench(blocks_dir), n=n, corner="ss", vdds=(1.0,), temps=(-40.0,), view=view,
+                run=f"mc_yield_ss_{view}",
                 seed0=mode.get("seed0", 1))
     ok, why = 0, {}
     for s in mc.samples:
@@ -165,6 +166,7 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
     spreads = []
     for c in corners:
         mc = run_mc(op_bench(blocks_dir), n=mode.get("mc", 40), corner=c, vdds=(1.2,), temps=(27.0,), view=view,
+                    run=f"mc_spread_{c}_{view}",
                     seed0=mode.get("seed0", 1))
         vals = []
         for s in mc.samples:

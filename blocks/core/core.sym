@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 120 -60 120 -60 -10 {}
-T {core: Banba bandgap} -30 125 0 0 0.3 0.3 {}
+P 4 5 -60 -10 60 -10 60 140 -60 140 -60 -10 {}
+T {core: Banba bandgap} -30 145 0 0 0.3 0.3 {}
 T {@name} -30 -30 0 0 0.3 0.3 {}
 L 7 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=VREF dir=out}
@@ -19,8 +19,11 @@ L 7 60 50 80 50 {}
 B 5 77.5 47.5 82.5 52.5 {name=NB dir=out}
 T {NB} 55 44 0 1 0.2 0.2 {}
 L 7 60 70 80 70 {}
-B 5 77.5 67.5 82.5 72.5 {name=VDD dir=inout}
-T {VDD} 55 64 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=PB dir=out}
+T {PB} 55 64 0 1 0.2 0.2 {}
 L 7 60 90 80 90 {}
-B 5 77.5 87.5 82.5 92.5 {name=VSS dir=inout}
-T {VSS} 55 84 0 1 0.2 0.2 {}
+B 5 77.5 87.5 82.5 92.5 {name=VDD dir=inout}
+T {VDD} 55 84 0 1 0.2 0.2 {}
+L 7 60 110 80 110 {}
+B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
+T {VSS} 55 104 0 1 0.2 0.2 {}

@@ -1,3 +1,15 @@
+* operating point with a retry ladder: the xhigh_po strings admit unphysical DC solutions (e.g. V(A) =
+* -13864 V at ss 1.0 V 5 C) that the default gmin path can land in; a point that is still unphysical after
+* the ladder is reported as such by the characterisation (never used as a figure)
+op
+if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
+  option gminsteps=20
+  op
+end
+if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
+  option gmin=1e-15
+  op
+end
 alter vdd ac=1
 ac dec 10 1 100meg
 meas ac sg_dc find vdb(vref) at=1
