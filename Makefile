@@ -8,7 +8,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 BLOCK ?= core
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterize test spec analysis bench mc corners clean help
+.PHONY: all setup characterize test spec analysis bench mc corners tradeoff clean help
 all: characterize
 
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make bench          harness speed benchmark -> reports/benchmark.md"
 	@echo "make mc             500-sample mismatch Monte Carlo"
 	@echo "make corners        all corners x temperatures x supplies"
+	@echo "make tradeoff       core: area vs spread, line regulation (blocks/core/tradeoff.md)"
 
 $(STAMP): pyproject.toml
 	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -52,6 +53,9 @@ mc: setup
 
 corners: setup
 	$(RUN) -m dovetail.characterize --full
+
+tradeoff: setup
+	$(RUN) blocks/core/tradeoff.py
 
 clean:
 	rm -rf build

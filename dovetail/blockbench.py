@@ -26,6 +26,14 @@ VIEWS = ("schematic", "extracted")
 
 
 _lock = threading.Lock()
+MEMO: dict = {}     # results shared between blocks' characterisations in one process (e.g. core and amp)
+
+
+def memo(key, fn):
+    """fn() once per process for `key` (a tuple naming the bench, corners, view and blocks tree)."""
+    if key not in MEMO:
+        MEMO[key] = fn()
+    return MEMO[key]
 
 
 def dut_netlist(block: str, view: str, blocks_dir: Path | None = None) -> Path:

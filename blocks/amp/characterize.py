@@ -25,16 +25,14 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = core.ALL_CORNERS if mode.get("full") else core.CI_CORNERS
     rows = {}
     try:
-        a = run_grid(core.ac_bench(blocks_dir), corners=corners, vdds=core.VDDS, temps=core.TEMPS_AC, views=(view,))
+        a = core.ac_grid(corners, view, blocks_dir)
         p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
         rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
     rows.update(alone(corners, view, blocks_dir))
     n = mode.get("mc", 40)
-    mc = run_mc(core.op_bench(blocks_dir), n=n, corner="tt", vdds=(1.2,), temps=(27.0,), view=view,
-                run=f"mc_offset_tt_{view}",
-                seed0=mode.get("seed0", 1))
+    mc = core.spread_mc("tt", n, mode.get("seed0", 1), view, blocks_dir)
     vals = []
     for s in mc.samples:
         pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import math
 import statistics
+from pathlib import Path
 
 from dovetail import blockbench as bb
 from dovetail import measures as M
@@ -24,7 +25,7 @@ TEMPS_AC = (-40.0, 27.0, 125.0)
 VDDS = (1.0, 1.2, 1.3)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid")
+OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid", "vdrift", "idrift")
 
 
 def physical(v: dict) -> str | None:
@@ -32,6 +33,8 @@ def physical(v: dict) -> str | None:
         return f"supply current {v['idd'] * 1e6:.3g} uA: not the working point (zero state or absurd)"
     if not (0.3 <= v["vref"] <= 0.7):
         return f"Vref {v['vref']:.4g} V out of the physical range"
+    if "vdrift" in v and (abs(v["vdrift"]) > 20e-6 or abs(v["idrift"]) > 0.01 * v["idd"]):
+        return f"not settled: Vref moved {v['vdrift'] * 1e6:.3g} uV, current {v['idrift'] * 1e9:.3g} nA in the last 0.1 ms"
     return None
 
 
@@ -47,7 +50,7 @@ def _post_ac(cond, w):
 
 
 def ac_bench(blocks_dir=None):
-    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db"), blocks_dir=blocks_dir,
+    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 
@@ -69,7 +72,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = ALL_CORNERS if mode.get("full") else CI_CORNERS
     rows = op_rows(corners, view, blocks_dir)
     try:
-        a = run_grid(ac_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,))
+        a = ac_grid(corners, view, blocks_dir)
     except SimError as e:           # a point without a working core (no loop gain) fails these rows
         for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
             rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
@@ -112,11 +115,29 @@ def _yield(mode, view, rows, blocks_dir=None):
                                                        "+-2 % of Vref(tt)); feeds the tile's mc_yield row"}
 
 
+def ac_grid(corners, view="schematic", blocks_dir=None):
+    """The ac bench over corners x VDD x (-40, 27, 125) C (shared by the core's and the amp's rows)."""
+    return bb.memo(("core_ac", tuple(corners), view, str(blocks_dir)),
+                   lambda: run_grid(ac_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,)))
+
+
+def spread_mc(corner, n, seed0, view="schematic", blocks_dir=None):
+    """Mismatch MC of the op bench at one corner, 27 C, 1.2 V (shared by the spread and offset rows)."""
+    return bb.memo(("core_mc", corner, n, seed0, view, str(blocks_dir)),
+                   lambda: run_mc(op_bench(blocks_dir), n=n, corner=corner, vdds=(1.2,), temps=(27.0,), view=view,
+                                  run=f"mc_spread_{corner}_{view}", seed0=seed0))
+
+
 def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
     """vref_nom, vref_tc_box, vref_line_reg, core_current from the op grid (13 temperatures x 3 VDD)."""
     rows: dict = {}
-    g = run_grid(op_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,),
-                 run=None if blocks_dir is None else "grid_fault")
+    try:
+        g = run_grid(op_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,),
+                     run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}")
+    except SimError as e:
+        for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
+            rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core", **e.context}
+        return rows
     bad = [(p, physical(p["values"])) for p in g.points if physical(p["values"])]
     if bad:
         p, why = bad[0]
@@ -149,6 +170,14 @@ def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
 
 
 def _ac_rows(a, rows):
+    bad = [p for p in a.points if not (0.3 <= p["values"]["vref_op"] <= 0.7 and 0.3 <= p["values"]["va_op"] <= 1.0)]
+    if bad:
+        p = bad[0]
+        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+            rows[r] = {"error": f"{len(bad)} ac points at an unphysical operating point, first {p['corner']} "
+                                f"{p['vdd']} V {p['temp']} C (Vref {p['values']['vref_op']:.4g} V)",
+                       "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
+        return
     p, v = _worst(a.points, lambda p: p["values"]["psrr_dc"], min)
     rows["psrr_dc"] = _entry(v, "core_ac", p)
     p, v = _worst(a.points, lambda p: p["values"]["psrr_1meg"], min)
@@ -165,9 +194,7 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
     vtt = rows.get("vref_nom", {}).get("value")
     spreads = []
     for c in corners:
-        mc = run_mc(op_bench(blocks_dir), n=mode.get("mc", 40), corner=c, vdds=(1.2,), temps=(27.0,), view=view,
-                    run=f"mc_spread_{c}_{view}",
-                    seed0=mode.get("seed0", 1))
+        mc = spread_mc(c, mode.get("mc", 40), mode.get("seed0", 1), view, blocks_dir)
         vals = []
         for s in mc.samples:
             pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None

@@ -1,18 +1,19 @@
-* operating point with a retry ladder: the xhigh_po strings admit unphysical DC solutions (e.g. V(A) =
-* -13864 V at ss 1.0 V 5 C) that the default gmin path can land in; a point that is still unphysical after
-* the ladder is reported as such by the characterisation (never used as a figure)
-op
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
-  option gminsteps=20
-  op
-end
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
-  option gmin=1e-15
-  op
-end
-keep vref = v(vref)
-keep idd = -i(vdd)
-keep va = v(xdut.a)
-keep vb = v(xdut.b)
-keep vpg = v(pg)
-keep vid = v(xdut.b) - v(xdut.a)
+* The DC figures come from a power-up transient, not from a DC operating point: the xhigh_po strings
+* admit unphysical DC solutions (e.g. V(A) = -13864 V at ss 1.0 V 5 C, or no convergence at all) that
+* the op's gmin/source stepping can land in, while the transient follows the physical trajectory from
+* 0 V (VDD ramps 0 -> VDD in 10 us; the bench kick plays the start-up) and settles for 290 us (the drift over the last 0.1 ms is kept and checked; the supply current is the mean over
+* the last 50 us).
+alter @vdd[pwl] = [ 0 0 10u {vdd} ]
+tran 2u 300u
+meas tran v_early find v(vref) at=0.2m
+meas tran i_early avg i(vdd) from=0.15m to=0.2m
+meas tran i_late avg i(vdd) from=0.25m to=0.3m
+let nlast = length(v(vref)) - 1
+keep vdrift = v(vref)[nlast] - v_early
+keep idrift = i_early - i_late
+keep vref = v(vref)[nlast]
+keep idd = -i_late
+keep va = v(xdut.a)[nlast]
+keep vb = v(xdut.b)[nlast]
+keep vpg = v(pg)[nlast]
+keep vid = v(xdut.b)[nlast] - v(xdut.a)[nlast]

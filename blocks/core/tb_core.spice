@@ -5,7 +5,7 @@
 * load side PG) and a 0 A current source into PG (Ii_tian); see dovetail.blockbench.
 *@tian core XAMP out
 .include {DUT}
-VDD vdd 0 1.2 ac 0
+VDD vdd 0 dc 1.2 ac 0 pwl(0 0 10u 1.2)
 Xdut vref pg nb pb vdd 0 core
 CL vref 0 1p
 * No start-up yet (issue 8). Bench-only kick: pulls PG down only while the voltage across R1 is below

@@ -6,10 +6,8 @@ if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
   option gminsteps=20
   op
 end
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
-  option gmin=1e-15
-  op
-end
+keep vref_op = v(vref)
+keep va_op = v(xdut.a)
 alter vdd ac=1
 ac dec 10 1 100meg
 meas ac sg_dc find vdb(vref) at=1
@@ -23,9 +21,9 @@ alter vdd ac=0
 alter @v.xdut.vi_tian[acmag]=1
 ac dec 20 10 1g
 set tp = "$curplot"
-meas ac ag_lo find vdb(xdut.pg_tian) at=10
-meas ac ad_lo find vdb(xdut.b, xdut.a) at=10
-keep amp_gain_db = ag_lo - ad_lo
+let again = db(v(xdut.pg_tian) / (v(xdut.b) - v(xdut.a)))
+meas ac ag_lo find again at=10
+keep amp_gain_db = ag_lo
 let v1 = v(pg)
 let i1 = i(v.xdut.vi_tian)
 alter @v.xdut.vi_tian[acmag]=0

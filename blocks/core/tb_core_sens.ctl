@@ -8,10 +8,6 @@ if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
   option gminsteps=20
   op
 end
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
-  option gmin=1e-15
-  op
-end
 print v(vref)
 print v(xdut.b)-v(xdut.a)
 foreach dev {DEVICES}

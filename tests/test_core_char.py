@@ -1,0 +1,38 @@
+"""Short form of the core and amplifier characterisation (what CI runs): tt and the two process extremes
+(ss, ff) x 1.0/1.2/1.3 V x -40..125 C, the 40-sample fixed-seed Monte Carlo.  Every row of the two blocks
+gets a finite figure measured at a physical operating point (no ERROR, no missing row); the verdicts
+against the limits are what `make spec BLOCK=core` / `BLOCK=amp` print, and the block reports hold them."""
+import math
+
+import pytest
+
+from dovetail import ROOT, characterize, spec
+
+CORE_ROWS = ("vref_nom", "vref_spread_3s", "vref_tc_box", "vref_line_reg", "psrr_dc", "psrr_1meg",
+             "noise_1k", "core_current", "pm_core")
+AMP_ROWS = ("amp_gain", "amp_offset_3s")
+
+
+@pytest.fixture(scope="module")
+def measured():
+    meta, _ = spec.load()
+    mode = {"mc": meta["mc_samples_ci"], "full": False, "seed0": meta["mc_seed0"]}
+    got, errors = characterize.run(mode, ("core", "amp"))
+    assert not errors, errors
+    return got
+
+
+@pytest.mark.parametrize("block,row", [("core", r) for r in CORE_ROWS] + [("amp", r) for r in AMP_ROWS])
+def test_row_measured(measured, block, row):
+    e = measured[block].get(row)
+    assert e is not None, f"{block}: no figure for {row}"
+    assert "error" not in e, f"{block}/{row}: {e.get('error')}"
+    assert math.isfinite(e["value"]), (row, e)
+    assert e.get("corner") or row.endswith("_3s"), e
+
+
+def test_reports_written(measured):
+    for b in ("core", "amp"):
+        text = (ROOT / "blocks" / b / "report.md").read_text()
+        for r in spec.rows_for(b, spec.load()[1]):
+            assert r.id in text
