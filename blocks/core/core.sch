@@ -390,156 +390,148 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 1400 0 0 {name=R2b_40 L=14.0 model=r
 C {devices/lab_pin.sym} 2000 1430 0 0 {name=l283 sig_type=std_logic lab=R2b_40}
 C {devices/lab_pin.sym} 2000 1370 0 0 {name=l284 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 1400 0 0 {name=l285 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1400 0 0 {name=R3a_0 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1430 0 0 {name=l286 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2200 1370 0 0 {name=l287 sig_type=std_logic lab=R3a_1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1400 0 0 {name=R3b_0 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1430 0 0 {name=l286 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2200 1370 0 0 {name=l287 sig_type=std_logic lab=R3b_1}
 C {devices/lab_pin.sym} 2180 1400 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1600 0 0 {name=R3a_1 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l289 sig_type=std_logic lab=R3a_1}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l290 sig_type=std_logic lab=R3a_2}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1600 0 0 {name=R3b_1 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l289 sig_type=std_logic lab=R3b_1}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l290 sig_type=std_logic lab=R3b_2}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l291 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1600 0 0 {name=R3a_2 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l292 sig_type=std_logic lab=R3a_2}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l293 sig_type=std_logic lab=R3a_3}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1600 0 0 {name=R3b_2 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1630 0 0 {name=l292 sig_type=std_logic lab=R3b_2}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l293 sig_type=std_logic lab=R3b_3}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l294 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1600 0 0 {name=R3a_3 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l295 sig_type=std_logic lab=R3a_3}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l296 sig_type=std_logic lab=R3a_4}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1600 0 0 {name=R3b_3 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l295 sig_type=std_logic lab=R3b_3}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l296 sig_type=std_logic lab=R3b_4}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l297 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1600 0 0 {name=R3a_4 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l298 sig_type=std_logic lab=R3a_4}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l299 sig_type=std_logic lab=R3a_5}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1600 0 0 {name=R3b_4 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1630 0 0 {name=l298 sig_type=std_logic lab=R3b_4}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l299 sig_type=std_logic lab=R3b_5}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l300 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1600 0 0 {name=R3a_5 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=R3a_5}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l302 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1600 0 0 {name=R3b_5 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l301 sig_type=std_logic lab=R3b_5}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l302 sig_type=std_logic lab=R3b_6}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l303 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1600 0 0 {name=R3b_0 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 1630 0 0 {name=l304 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l305 sig_type=std_logic lab=R3b_1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1600 0 0 {name=R3b_6 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l304 sig_type=std_logic lab=R3b_6}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l305 sig_type=std_logic lab=R3b_7}
 C {devices/lab_pin.sym} 980 1600 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 1600 0 0 {name=R3b_1 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l307 sig_type=std_logic lab=R3b_1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l308 sig_type=std_logic lab=R3b_2}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 1600 0 0 {name=R3b_7 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l307 sig_type=std_logic lab=R3b_7}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l308 sig_type=std_logic lab=R3b_8}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l309 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 1600 0 0 {name=R3b_2 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1630 0 0 {name=l310 sig_type=std_logic lab=R3b_2}
-C {devices/lab_pin.sym} 1400 1570 0 0 {name=l311 sig_type=std_logic lab=R3b_3}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 1600 0 0 {name=R3b_8 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1630 0 0 {name=l310 sig_type=std_logic lab=R3b_8}
+C {devices/lab_pin.sym} 1400 1570 0 0 {name=l311 sig_type=std_logic lab=R3b_9}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l312 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1600 1600 0 0 {name=R3b_3 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1630 0 0 {name=l313 sig_type=std_logic lab=R3b_3}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l314 sig_type=std_logic lab=R3b_4}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1600 1600 0 0 {name=R3b_9 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1630 0 0 {name=l313 sig_type=std_logic lab=R3b_9}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l314 sig_type=std_logic lab=R3b_10}
 C {devices/lab_pin.sym} 1580 1600 0 0 {name=l315 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 1600 0 0 {name=R3b_4 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1630 0 0 {name=l316 sig_type=std_logic lab=R3b_4}
-C {devices/lab_pin.sym} 1800 1570 0 0 {name=l317 sig_type=std_logic lab=R3b_5}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 1600 0 0 {name=R3b_10 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1630 0 0 {name=l316 sig_type=std_logic lab=R3b_10}
+C {devices/lab_pin.sym} 1800 1570 0 0 {name=l317 sig_type=std_logic lab=R3b_11}
 C {devices/lab_pin.sym} 1780 1600 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 1600 0 0 {name=R3b_5 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1630 0 0 {name=l319 sig_type=std_logic lab=R3b_5}
-C {devices/lab_pin.sym} 2000 1570 0 0 {name=l320 sig_type=std_logic lab=R3b_6}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 1600 0 0 {name=R3b_11 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l319 sig_type=std_logic lab=R3b_11}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l320 sig_type=std_logic lab=R3b_12}
 C {devices/lab_pin.sym} 1980 1600 0 0 {name=l321 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1600 0 0 {name=R3b_6 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1630 0 0 {name=l322 sig_type=std_logic lab=R3b_6}
-C {devices/lab_pin.sym} 2200 1570 0 0 {name=l323 sig_type=std_logic lab=R3b_7}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1600 0 0 {name=R3b_12 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1630 0 0 {name=l322 sig_type=std_logic lab=R3b_12}
+C {devices/lab_pin.sym} 2200 1570 0 0 {name=l323 sig_type=std_logic lab=R3b_13}
 C {devices/lab_pin.sym} 2180 1600 0 0 {name=l324 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1800 0 0 {name=R3b_7 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l325 sig_type=std_logic lab=R3b_7}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l326 sig_type=std_logic lab=R3b_8}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1800 0 0 {name=R3b_13 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l325 sig_type=std_logic lab=R3b_13}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l326 sig_type=std_logic lab=R3b_14}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l327 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1800 0 0 {name=R3b_8 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1830 0 0 {name=l328 sig_type=std_logic lab=R3b_8}
-C {devices/lab_pin.sym} 200 1770 0 0 {name=l329 sig_type=std_logic lab=R3b_9}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1800 0 0 {name=R3b_14 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1830 0 0 {name=l328 sig_type=std_logic lab=R3b_14}
+C {devices/lab_pin.sym} 200 1770 0 0 {name=l329 sig_type=std_logic lab=R3b_15}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l330 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1800 0 0 {name=R3b_9 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1830 0 0 {name=l331 sig_type=std_logic lab=R3b_9}
-C {devices/lab_pin.sym} 400 1770 0 0 {name=l332 sig_type=std_logic lab=R3b_10}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1800 0 0 {name=R3b_15 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l331 sig_type=std_logic lab=R3b_15}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l332 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l333 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1800 0 0 {name=R3b_10 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1830 0 0 {name=l334 sig_type=std_logic lab=R3b_10}
-C {devices/lab_pin.sym} 600 1770 0 0 {name=l335 sig_type=std_logic lab=R3b_11}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l336 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1800 0 0 {name=R3b_11 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l337 sig_type=std_logic lab=R3b_11}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l338 sig_type=std_logic lab=R3b_12}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l339 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1800 0 0 {name=R3b_12 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 1830 0 0 {name=l340 sig_type=std_logic lab=R3b_12}
-C {devices/lab_pin.sym} 1000 1770 0 0 {name=l341 sig_type=std_logic lab=R3b_13}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 1800 0 0 {name=R3b_13 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1830 0 0 {name=l343 sig_type=std_logic lab=R3b_13}
-C {devices/lab_pin.sym} 1200 1770 0 0 {name=l344 sig_type=std_logic lab=R3b_14}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l345 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 1800 0 0 {name=R3b_14 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1830 0 0 {name=l346 sig_type=std_logic lab=R3b_14}
-C {devices/lab_pin.sym} 1400 1770 0 0 {name=l347 sig_type=std_logic lab=R3b_15}
-C {devices/lab_pin.sym} 1380 1800 0 0 {name=l348 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1600 1800 0 0 {name=R3b_15 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1830 0 0 {name=l349 sig_type=std_logic lab=R3b_15}
-C {devices/lab_pin.sym} 1600 1770 0 0 {name=l350 sig_type=std_logic lab=R3b_16}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l351 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 1800 0 0 {name=R3b_16 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1830 0 0 {name=l352 sig_type=std_logic lab=R3b_16}
-C {devices/lab_pin.sym} 1800 1770 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l354 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MA_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1770 0 0 {name=l355 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l356 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2020 1830 0 0 {name=l357 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 1800 0 0 {name=l358 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1800 0 0 {name=MA_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 1770 0 0 {name=l359 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 2180 1800 0 0 {name=l360 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2220 1830 0 0 {name=l361 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2220 1800 0 0 {name=l362 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MB_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l363 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l364 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l365 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l366 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2000 0 0 {name=MB_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 1970 0 0 {name=l367 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 180 2000 0 0 {name=l368 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 220 2030 0 0 {name=l369 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 2000 0 0 {name=l370 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2000 0 0 {name=MO_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 1970 0 0 {name=l371 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l372 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 420 2030 0 0 {name=l373 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 2000 0 0 {name=l374 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=MO_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1970 0 0 {name=l375 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l376 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 620 2030 0 0 {name=l377 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 2000 0 0 {name=l378 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=MPN W=32 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1970 0 0 {name=l379 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l380 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 820 2030 0 0 {name=l381 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 2000 0 0 {name=l382 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2000 0 0 {name=MNB W=2.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 1970 0 0 {name=l383 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 980 2000 0 0 {name=l384 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1020 2030 0 0 {name=l385 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 2000 0 0 {name=l386 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=CT model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l387 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l388 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2000 0 0 {name=MNPB W=2.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 1970 0 0 {name=l389 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1380 2000 0 0 {name=l390 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1420 2030 0 0 {name=l391 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 2000 0 0 {name=l392 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2000 0 0 {name=MPB W=42.7 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1970 0 0 {name=l393 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1580 2000 0 0 {name=l394 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1620 2030 0 0 {name=l395 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 2000 0 0 {name=l396 sig_type=std_logic lab=VDD}
-C {amp/amp.sym} 1800 2000 0 0 {name=XAMP}
-C {devices/lab_pin.sym} 1720 2010 0 0 {name=l397 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 1720 2030 0 0 {name=l398 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1880 2010 0 0 {name=l399 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1880 2030 0 0 {name=l400 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1880 2050 0 0 {name=l401 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 2050 0 0 {name=l402 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1720 2070 0 0 {name=l403 sig_type=std_logic lab=NB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1800 0 0 {name=MA_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=l334 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l335 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=l336 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l337 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MA_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l338 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l339 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l340 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l341 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1800 0 0 {name=MB_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1770 0 0 {name=l342 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l343 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1020 1830 0 0 {name=l344 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 1800 0 0 {name=l345 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1800 0 0 {name=MB_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l346 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l347 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l348 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l349 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1800 0 0 {name=MO_0 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1770 0 0 {name=l350 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l351 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1420 1830 0 0 {name=l352 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1800 0 0 {name=l353 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MO_1 W=96 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1770 0 0 {name=l354 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l355 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1620 1830 0 0 {name=l356 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 1800 0 0 {name=l357 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1800 0 0 {name=MOC W=96 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1770 0 0 {name=l358 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l359 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1820 1830 0 0 {name=l360 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1820 1800 0 0 {name=l361 sig_type=std_logic lab=OD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MRA W=2.3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1770 0 0 {name=l362 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l363 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2020 1830 0 0 {name=l364 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 2020 1800 0 0 {name=l365 sig_type=std_logic lab=A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1800 0 0 {name=MRB W=2.3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 1770 0 0 {name=l366 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2180 1800 0 0 {name=l367 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2220 1830 0 0 {name=l368 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2220 1800 0 0 {name=l369 sig_type=std_logic lab=B}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MNS W=1 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l370 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l371 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l372 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l373 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2000 0 0 {name=MPN W=32 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1970 0 0 {name=l374 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l375 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 220 2030 0 0 {name=l376 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l377 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2000 0 0 {name=MNB W=2.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1970 0 0 {name=l378 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l379 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 420 2030 0 0 {name=l380 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 2000 0 0 {name=l381 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=CT model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1970 0 0 {name=l382 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 600 2030 0 0 {name=l383 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2000 0 0 {name=MNPB W=2.0 L=8.0 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1970 0 0 {name=l384 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l385 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 820 2030 0 0 {name=l386 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 2000 0 0 {name=l387 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2000 0 0 {name=MPB W=42.7 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1970 0 0 {name=l388 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 980 2000 0 0 {name=l389 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1020 2030 0 0 {name=l390 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l391 sig_type=std_logic lab=VDD}
+C {amp/amp.sym} 1200 2000 0 0 {name=XAMP}
+C {devices/lab_pin.sym} 1120 2010 0 0 {name=l392 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1120 2030 0 0 {name=l393 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1280 2010 0 0 {name=l394 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1280 2030 0 0 {name=l395 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 2050 0 0 {name=l396 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 2050 0 0 {name=l397 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1120 2070 0 0 {name=l398 sig_type=std_logic lab=NB}

@@ -13,4 +13,4 @@ CL vref 0 1p
 * V(B) - V(BQ) = dV_BE > 40 mV and the kick is exactly zero.  Every figure is also checked for a
 * physical operating point by the characterisation.
 Bkick pg 0 I=2e-6*max(0, 1-(v(xdut.b)-v(xdut.bq))/0.02)
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5 v(xdut.out)=0.7
+.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5
