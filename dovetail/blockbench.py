@@ -153,7 +153,7 @@ def gate_sources(text: str, top: str) -> tuple[str, list[dict]]:
                 l = float(re.search(r"\bL=([\d.eE+-]+)", rest, re.I).group(1))
                 nf = re.search(r"\bnf=(\d+)", rest, re.I)
                 src = f"vs_{inst.lower()}"
-                new_lines += [f"{inst} {d} {g}_{src} {s} {b} {model}{rest}", f"{src} {g}_{src} {g} 0"]
+                new_lines += [f"{inst} {d} {g}_{src} {s} {b} {model}{rest}", f"{src} {g}_{src} {g} dc 0 pwl(0 0 1 0)"]
                 devices.append({"source": f"v.{path}.{src}", "device": f"{path}.{inst.lower()}", "type": kind.lower(),
                                 "w": w, "l": l, "nf": int(nf.group(1)) if nf else 1})
             else:

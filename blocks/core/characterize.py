@@ -216,6 +216,12 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
                                   "bench": "core MC", "corner": c}
 
 
+def _per_device(ctl: str, sources) -> str:
+    head, rest = ctl.split("*begin-per-device\n", 1)
+    block, tail = rest.split("*end-per-device\n", 1)
+    return head + "".join(block.replace("{DEV}", s) for s in sources) + tail
+
+
 def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     """Which devices dominate the Vref spread: linear sensitivity of Vref to each FET's gate (1 mV in a
     series gate source, tb_core_sens.ctl) times that device's sigma(V_T) = A_VT / sqrt(W L), with A_VT
@@ -239,18 +245,18 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     _, sctl = bb.bench_files("core", "core_sens")
     deck = ("* core gate sensitivities\n" + model_header("tt") + cir.read_text().replace("{DUT}", str(gnet))
             .replace("*@tian", "* (no probe)") + "\n.control\noption temp=27\n" +
-            sctl.read_text().replace("{DEVICES}", " ".join(d["source"] for d in devs)) + "\n.endc\n.end\n")
+            _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
     log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}).log
-    vr = [float(x) for x in _re.findall(r"^v\(vref\)\s*=\s*(\S+)", log, _re.M)]
-    vd = [float(x) for x in _re.findall(r"^v\(xdut\.b\)-v\(xdut\.a\)\s*=\s*(\S+)", log, _re.M)]
-    if len(vr) != len(devs) + 1 or len(vd) != len(devs) + 1:
+    vr = [float(x) for x in _re.findall(r"^vr\s*=\s*(\S+)", log, _re.M)]
+    vd = [float(x) for x in _re.findall(r"^vd\s*=\s*(\S+)", log, _re.M)]
+    if len(vr) != len(devs) or len(vd) != len(devs):
         raise SimError(f"sensitivity run printed {len(vr)} Vref values for {len(devs)} devices", {"bench": "core_sens"})
     table = []
     for i, d in enumerate(devs):
         sig = a_vt[d["type"]] / math.sqrt(d["w"] * d["l"])        # mV
         table.append({"device": d["device"], "W": d["w"], "L": d["l"], "sigma_vt_mv": sig,
-                      "vref_mv_per_sigma": (vr[i + 1] - vr[0]) / 1e-3 * sig,
-                      "vid_mv_per_sigma": (vd[i + 1] - vd[0]) / 1e-3 * sig})
+                      "vref_mv_per_sigma": vr[i] / 1e-3 * sig,
+                      "vid_mv_per_sigma": vd[i] / 1e-3 * sig})
     table.sort(key=lambda r: -abs(r["vref_mv_per_sigma"]))
     rss = math.sqrt(sum(r["vref_mv_per_sigma"] ** 2 for r in table))
     return {"value": rss, "unit": "mV", "corner": "tt", "vdd": 1.2, "temp": 27.0, "samples": n_avt,

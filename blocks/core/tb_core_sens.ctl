@@ -1,19 +1,20 @@
-* linear sensitivity of Vref (and of the amplifier's input difference) to each MOS gate: 1 mV in the
-* series gate source of one device at a time ({DEVICES} is the list of those sources)
-* operating point with a retry ladder: the xhigh_po strings admit unphysical DC solutions (e.g. V(A) =
-* -13864 V at ss 1.0 V 5 C) that the default gmin path can land in; a point that is still unphysical after
-* the ladder is reported as such by the characterisation (never used as a figure)
-op
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
-  option gminsteps=20
-  op
-end
-print v(vref)
-print v(xdut.b)-v(xdut.a)
-foreach dev {DEVICES}
-  alter $dev dc=1m
-  op
-  print v(vref)
-  print v(xdut.b)-v(xdut.a)
-  alter $dev dc=0
-end
+* linear sensitivity of Vref (and of the amplifier's input difference) to each MOS gate: 1 mV stepped
+* into the series gate source of one device at a time, inside one transient that first powers the core
+* up (VDD 0 -> 1.2 V in 10 us) and lets it settle for 590 us, so that the step starts from the working
+* state (the DC op can land in unphysical solutions, and a fresh power-up per device could land in
+* another state).  Sensitivity = Vref(1.2 ms) - Vref(600 us).  The block between the markers is
+* repeated once per gate source, {DEV} replaced by its name (ngspice does not substitute inside @...[]).
+alter @vdd[pwl] = [ 0 0 10u 1.2 ]
+*begin-per-device
+alter @{DEV}[pwl] = [ 0 0 600u 0 610u 1m ]
+tran 2u 1200u
+meas tran vr0 find v(vref) at=600u
+let vdw = v(xdut.b) - v(xdut.a)
+meas tran vd0 find vdw at=600u
+let nl = length(v(vref)) - 1
+let vr = v(vref)[nl] - vr0
+let vd = vdw[nl] - vd0
+print vr
+print vd
+alter @{DEV}[pwl] = [ 0 0 1 0 ]
+*end-per-device

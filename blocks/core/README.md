@@ -1,13 +1,28 @@
-# core: Banba current-mode bandgap with its two-stage amplifier (work in progress, issue 7)
+# core: Banba current-mode bandgap with its two-stage amplifier (issue 7, not signed off)
 
-- `core.sch` / `core.sym`: pins VREF, PG (PMOS mirror gate line), NB (NMOS bias), VDD, VSS. 1:8 pnp_05v5
-  as nine unit instances, res_xhigh_po as equal unit strips of one width and length, pfet_01v8_lvt
-  mirrors, the amplifier as an instance of `blocks/amp` biased from the core (PB = PG, NB).
-- Benches: `tb_core.spice` (the circuit, `.include {DUT}` = the schematic or extracted netlist) with
-  `tb_core.ctl` (op) and `tb_core_ac.ctl` (PSRR, noise, Tian loop probe inserted by
-  `dovetail.blockbench.tian_split` at the amplifier's output pin, on a copy of the netlist).
-- `characterize.py`: which benches run where and which rows they feed; every operating point is checked
-  for physics (a zero-state or absurd point fails the row, it is never a figure).
+`core.sch` / `core.sym` (pins VREF, PG, NB, PB, VDD, VSS), drawn from kit devices only:
 
-Status: the sizes drawn are an intermediate design point; with no start-up yet (issue 8) the core falls
-into its low-current state at some corners (see the issue-7 note). Not signed off.
+- **pnp:** 1:8 pnp_05v5_W3p40L3p40 as nine unit instances: Q1 (1 unit) at node A, Q2 (8 units) at BQ.
+- **Resistors:** res_xhigh_po_1p41 strips, all l = 14 um (about 20.7 kohm each): R1 4 strips (B to BQ),
+  R2a and R2b 41 strips each (A and B to VSS), R3b 16 strips (VREF to VSS).
+- **Mirror:** pfet_01v8_lvt, two 96/12 devices per branch (MA, MB, MO), gates on PG.
+- **Output cascode:** MOC 96/4 sits between MO and VREF. Its gate GC is made by replica PMOS diodes
+  MRA and MRB (2.3/4) from A and B, pulled down by MNS (nfet_01v8_lvt 1/8 on NB). MO's drain therefore
+  tracks V_A over temperature and corner, so the three mirror devices see the same V_SD. The earlier
+  resistor-tap output failed line regulation and PSRR at DC for lack of this.
+- **Bias lines:** NB (MPN 32/12 on PG into the MNB diode 2/8) and PB (MNPB 2/8 into the MPB diode
+  42.7/20). PB biases the amplifier's fold sources and its second-stage load, so that PG carries only the
+  mirror gates.
+- **Amplifier:** instance XAMP of `blocks/amp`, with inp = B, inn = A and out = PG.
+- **VREF filter:** cap_mim_m3_1, 80 x 80 um.
+
+Benches: `tb_core.spice` (`.include {DUT}`) with
+- `tb_core.ctl`: the DC figures from a power-up transient, with settling checked;
+- `tb_core_ac.ctl`: PSRR, noise, and the Tian loop probe inserted at XAMP's output pin;
+- `tb_core_sens.ctl`: gate sensitivities;
+
+plus `tb_avt.spice/.ctl`, the kit's A_VT measured. `characterize.py` says which bench feeds which row.
+`report.md` is generated; `tradeoff.py` (`make tradeoff`) writes `tradeoff.md`.
+
+There is no start-up yet (issue 8). The benches use a bench-only kick that is exactly zero in the working
+state.
