@@ -2,6 +2,7 @@
 
 Benches are the core's (blocks/core/tb_core.spice with tb_core.ctl / tb_core_ac.ctl, DUT = the core,
 whose amplifier is the instance XAMP of this block):
+  pm_core        phase margin of the core loop the amplifier closes (Tian probe, same run as the core's)
   amp_gain       low-frequency gain v(out)/v(inp - inn) from the Tian run, worst over corners, VDD, T
   amp_offset_3s  the input difference v(inp) - v(inn) the loop settles at (systematic + mismatch):
                  |mean| + 3 sigma over the 40-sample (CI) tt mismatch Monte Carlo, 27 C, 1.2 V
@@ -28,6 +29,9 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         a = core.ac_grid(corners, view, blocks_dir)
         p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
         rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
+        loop = {}
+        core._ac_rows(a, loop)          # the core loop's phase margin is also this block's row
+        rows["pm_core"] = loop["pm_core"]
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
     rows.update(alone(corners, view, blocks_dir))

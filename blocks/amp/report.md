@@ -1,6 +1,6 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-16 06:26; mode {'mc': 40, 'full': False, 'seed0': 1}; run time 54 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 06:44; mode {'mc': 40, 'full': False, 'seed0': 1}; run time 55 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|

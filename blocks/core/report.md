@@ -1,6 +1,6 @@
 # core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
 
-Generated 2026-12-16 06:25; mode {'mc': 40, 'full': False, 'seed0': 1}; run time 427 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 06:43; mode {'mc': 40, 'full': False, 'seed0': 1}; run time 606 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
@@ -20,41 +20,41 @@ Generated 2026-12-16 06:25; mode {'mc': 40, 'full': False, 'seed0': 1}; run time
 Information (not a row of this block):
 
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 75 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1); failures: {'Vref outside +-2 % of Vref(tt)': 8, 'Vref 0.9677 V out of the physical range': 1, 'supply current -3.51e+03 uA': 1}
-- Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: nfet_01v8_lvt 5.63, pfet_01v8_lvt 9.84 mV um): 4137 mV (corner=tt, vdd=1.2, temp=27.0, samples=200)
+- Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: nfet_01v8_lvt 5.63, pfet_01v8_lvt 9.84 mV um): 4.177 mV (corner=tt, vdd=1.2, temp=27.0, samples=200)
 
 | device | W | L | sigma_vt_mv | vref_mv_per_sigma | vid_mv_per_sigma |
 |---|---|---|---|---|---|
-| xdut.xamp.xmn3 | 8 | 2 | 1.41 | 4.14e+03 | 4.47e+03 |
-| xdut.xmb_0 | 96 | 12 | 0.29 | 1.85 | -1.48e-05 |
-| xdut.xmb_1 | 96 | 12 | 0.29 | 1.85 | -1.48e-05 |
+| xdut.xmb_0 | 96 | 12 | 0.29 | 1.85 | -7.18e-06 |
+| xdut.xmb_1 | 96 | 12 | 0.29 | 1.85 | -7.18e-06 |
 | xdut.xamp.xmf1 | 53.3 | 20 | 0.301 | 1.17 | 0.222 |
 | xdut.xamp.xmf2 | 53.3 | 20 | 0.301 | -1.17 | -0.221 |
-| xdut.xmo_0 | 96 | 12 | 0.29 | -1.14 | 0 |
-| xdut.xmo_1 | 96 | 12 | 0.29 | -1.14 | 0 |
-| xdut.xmra | 2.3 | 4 | 3.24 | 1.01 | -6.49e-06 |
-| xdut.xmrb | 2.3 | 4 | 3.24 | -0.962 | 6.49e-06 |
+| xdut.xmo_0 | 96 | 12 | 0.29 | -1.14 | 7.48e-06 |
+| xdut.xmo_1 | 96 | 12 | 0.29 | -1.14 | 7.48e-06 |
+| xdut.xmra | 2.3 | 4 | 3.24 | 1.01 | 7.77e-05 |
+| xdut.xmrb | 2.3 | 4 | 3.24 | -0.962 | 8.98e-05 |
 | xdut.xamp.xm2 | 60 | 20 | 0.163 | -0.862 | -0.163 |
 | xdut.xamp.xm1 | 60 | 20 | 0.163 | 0.86 | 0.163 |
-| xdut.xma_0 | 96 | 12 | 0.29 | -0.666 | 8.7e-07 |
-| xdut.xma_1 | 96 | 12 | 0.29 | -0.666 | 8.7e-07 |
-| xdut.xmns | 1 | 8 | 1.99 | 0.654 | -7.96e-06 |
-| xdut.xmnb | 2 | 8 | 1.41 | -0.453 | 0.000113 |
+| xdut.xma_0 | 96 | 12 | 0.29 | -0.666 | 8.54e-06 |
+| xdut.xma_1 | 96 | 12 | 0.29 | -0.666 | 8.54e-06 |
+| xdut.xmns | 1 | 8 | 1.99 | 0.654 | 4.42e-05 |
+| xdut.xmnb | 2 | 8 | 1.41 | -0.453 | 0.000149 |
 | xdut.xamp.xmn2_0 | 4 | 20 | 0.629 | -0.171 | -0.0322 |
 | xdut.xamp.xmn2_1 | 4 | 20 | 0.629 | -0.171 | -0.0322 |
 | xdut.xamp.xmn2_2 | 4 | 20 | 0.629 | -0.171 | -0.0322 |
 | xdut.xamp.xmn2_3 | 4 | 20 | 0.629 | -0.171 | -0.0322 |
-| xdut.xamp.xmn1_0 | 4 | 20 | 0.629 | 0.169 | 0.0319 |
-| xdut.xamp.xmn1_1 | 4 | 20 | 0.629 | 0.169 | 0.0319 |
-| xdut.xamp.xmn1_2 | 4 | 20 | 0.629 | 0.169 | 0.0319 |
-| xdut.xamp.xmn1_3 | 4 | 20 | 0.629 | 0.169 | 0.0319 |
-| xdut.xmpn | 32 | 12 | 0.502 | -0.155 | 3.82e-05 |
-| xdut.xamp.xmc1 | 20 | 2 | 1.56 | 0.0509 | 0.00961 |
-| xdut.xamp.xmc2 | 20 | 2 | 1.56 | -0.0509 | -0.00961 |
-| xdut.xmnpb | 2 | 8 | 1.41 | -0.0283 | -0.00535 |
-| xdut.xamp.xmt | 4 | 8 | 0.995 | 0.022 | 0.00414 |
-| xdut.xmoc | 96 | 4 | 0.502 | -0.00879 | 0 |
-| xdut.xmpb | 42.7 | 20 | 0.337 | -0.00633 | -0.00119 |
-| xdut.xamp.xmp3 | 75 | 10 | 0.359 | 0.00223 | 0.000423 |
-| xdut.xamp.xmpc | 0.5 | 12 | 4.02 | 0 | -1.61e-05 |
-| xdut.xamp.xmnpc | 1 | 8 | 1.99 | 0 | -2.39e-05 |
+| xdut.xamp.xmn1_0 | 4 | 20 | 0.629 | 0.169 | 0.032 |
+| xdut.xamp.xmn1_1 | 4 | 20 | 0.629 | 0.169 | 0.032 |
+| xdut.xamp.xmn1_2 | 4 | 20 | 0.629 | 0.169 | 0.032 |
+| xdut.xamp.xmn1_3 | 4 | 20 | 0.629 | 0.169 | 0.032 |
+| xdut.xmpn | 32 | 12 | 0.502 | -0.155 | 5.14e-05 |
+| xdut.xamp.xmc1 | 20 | 2 | 1.56 | 0.0509 | 0.00965 |
+| xdut.xamp.xmc2 | 20 | 2 | 1.56 | -0.0509 | -0.00957 |
+| xdut.xmnpb | 2 | 8 | 1.41 | -0.0283 | -0.00532 |
+| xdut.xamp.xmt | 4 | 8 | 0.995 | 0.022 | 0.00417 |
+| xdut.xamp.xmn3 | 8 | 2 | 1.41 | 0.0127 | 0.00243 |
+| xdut.xmoc | 96 | 4 | 0.502 | -0.00877 | 1.3e-05 |
+| xdut.xmpb | 42.7 | 20 | 0.337 | -0.00632 | -0.00119 |
+| xdut.xamp.xmp3 | 75 | 10 | 0.359 | 0.00224 | 0.000432 |
+| xdut.xamp.xmnpc | 1 | 8 | 1.99 | -9.49e-05 | 2.78e-05 |
+| xdut.xamp.xmpc | 0.5 | 12 | 4.02 | -2.47e-05 | 8.77e-05 |
 
