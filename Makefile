@@ -39,7 +39,7 @@ test: setup
 # make spec BLOCK=b: characterise the block (all five corners; FAST=1 for tt and the two extremes) and
 # check its rows; non-zero exit if any row fails or is unmeasured.
 spec: setup
-	$(RUN) -m dovetail.characterize --block $(BLOCK) $(if $(FAST),,--full) || true
+	$(RUN) -m dovetail.characterize --block $(BLOCK) $(if $(FAST),--ci,--full) || true
 	$(RUN) -m dovetail.spec $(BLOCK)
 
 analysis: setup

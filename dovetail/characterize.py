@@ -99,11 +99,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--mc", type=int, default=None, help="mismatch MC samples (default: the table's CI count)")
     ap.add_argument("--full", action="store_true", help="all corners x temperatures x supplies")
+    ap.add_argument("--ci", action="store_true", help="short form: tt and the two process extremes (ss, ff)")
     ap.add_argument("--block", action="append", choices=BLOCKS,
                     help="characterise only this block (repeatable); no datasheet is written")
     a = ap.parse_args(argv)
     meta, rows = spec.load()
-    mode = {"mc": a.mc or meta.get("mc_samples_ci", 40), "full": a.full, "seed0": meta.get("mc_seed0", 1)}
+    mode = {"mc": a.mc or meta.get("mc_samples_ci", 40), "full": a.full, "ci": a.ci, "seed0": meta.get("mc_seed0", 1)}
     if a.block:
         _, errors = run(mode, a.block)
         for e in errors:

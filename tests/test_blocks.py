@@ -15,21 +15,27 @@ def elements(text):
     return [l.strip() for l in text.splitlines() if l.strip() and l.strip()[0] not in "*.+"]
 
 
+def foreign_elements(text):
+    """Element lines that are neither a kit device (sky130_fd_pr__*) nor one of our cells."""
+    bad = []
+    for l in elements(text):
+        model = [t for t in l.split() if "=" not in t][-1] if l[0] in "xX" else None
+        if model is None or not (model.startswith("sky130_fd_pr__") or model in OUR_CELLS):
+            bad.append(l)
+    return bad
+
+
 @pytest.mark.parametrize("block", DRAWN)
 def test_no_ideal_element(block):
-    els = elements(block_netlist(block).read_text())
-    assert els, "empty netlist"
-    for l in els:
-        assert l[0] in "xX", f"{block}: element that is not a kit device or our cell: {l}"
-        model = [t for t in l.split() if "=" not in t][-1]
-        assert model.startswith("sky130_fd_pr__") or model in OUR_CELLS, f"{block}: {l}"
+    text = block_netlist(block).read_text()
+    assert elements(text), "empty netlist"
+    assert foreign_elements(text) == [], block
 
 
 def test_ideal_scan_can_fail():
-    """The scan above catches a vcvs / ideal source if one is drawn (planted on a copy of the text)."""
-    els = elements("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=1 L=1\nE1 a 0 b 0 10\nV1 b 0 1\n")
-    bad = [l for l in els if l[0] not in "xX"]
-    assert len(bad) == 2
+    """The same scan catches a vcvs, an ideal source and a foreign subcircuit planted in the core's netlist."""
+    text = block_netlist("core").read_text().replace(".ends", "E1 a 0 b 0 10\nV1 b 0 1\nX9 a b idealamp\n.ends", 1)
+    assert len(foreign_elements(text)) == 3
 
 
 def test_core_pins_and_amp_instance():

@@ -18,7 +18,7 @@ AMP_ROWS = ("amp_gain", "amp_offset_3s")
 @pytest.fixture(scope="module")
 def measured():
     meta, _ = spec.load()
-    mode = {"mc": meta["mc_samples_ci"], "full": False, "seed0": meta["mc_seed0"]}
+    mode = {"mc": meta["mc_samples_ci"], "full": False, "ci": True, "seed0": meta["mc_seed0"]}
     got, errors = characterize.run(mode, ("core", "amp"))
     assert not errors, errors
     return got

@@ -23,7 +23,7 @@ _s.loader.exec_module(core)
 
 
 def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
-    corners = core.ALL_CORNERS if mode.get("full") else core.CI_CORNERS
+    corners = core.CI_CORNERS if mode.get("ci") else core.ALL_CORNERS
     rows = {}
     try:
         a = core.ac_grid(corners, view, blocks_dir)

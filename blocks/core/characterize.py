@@ -61,6 +61,17 @@ def _worst(points, key, fn=max, pick=None):
     return best, key(best)
 
 
+def _worst_curve(points, corners, fixed, values, sweep, measure):
+    """Worst |measure(sweep, Vref)| over corners x `fixed` values (e.g. TC per corner and VDD)."""
+    out = []
+    for c in corners:
+        for x in values:
+            pts = sorted((p for p in points if p["corner"] == c and p[fixed] == x), key=lambda p: p[sweep])
+            where = {"corner": c, "vdd": None, "temp": None, fixed: x}
+            out.append((measure([p[sweep] for p in pts], [p["values"]["vref"] for p in pts]), where))
+    return max(out, key=lambda r: abs(r[0]))
+
+
 def _entry(value, bench, p, **extra):
     e = {"value": float(value), "bench": bench, "corner": p.get("corner"), "vdd": p.get("vdd"),
          "temp": p.get("temp"), "seed": p.get("seed"), "view": p.get("view", "schematic")}
@@ -69,7 +80,7 @@ def _entry(value, bench, p, **extra):
 
 
 def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
-    corners = ALL_CORNERS if mode.get("full") else CI_CORNERS
+    corners = CI_CORNERS if mode.get("ci") else ALL_CORNERS
     rows = op_rows(corners, view, blocks_dir)
     try:
         a = ac_grid(corners, view, blocks_dir)
@@ -148,21 +159,9 @@ def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
     else:
         p0 = next(p for p in g.points if p["corner"] == "tt" and p["vdd"] == 1.2 and p["temp"] == 27.0)
         rows["vref_nom"] = _entry(p0["values"]["vref"], "core", p0)
-        tcs = []
-        for c in corners:
-            for v in VDDS:
-                pts = sorted((p for p in g.points if p["corner"] == c and p["vdd"] == v), key=lambda p: p["temp"])
-                tcs.append((M.tc_box_ppm([p["temp"] for p in pts], [p["values"]["vref"] for p in pts]),
-                            {"corner": c, "vdd": v, "temp": None}))
-        tc, where = max(tcs, key=lambda x: x[0])
+        tc, where = _worst_curve(g.points, corners, "vdd", VDDS, "temp", M.tc_box_ppm)
         rows["vref_tc_box"] = _entry(tc, "core", where)
-        lrs = []
-        for c in corners:
-            for t in TEMPS_TC:
-                pts = sorted((p for p in g.points if p["corner"] == c and p["temp"] == t), key=lambda p: p["vdd"])
-                lrs.append((M.line_regulation_mv_per_v([p["vdd"] for p in pts], [p["values"]["vref"] for p in pts]),
-                            {"corner": c, "vdd": None, "temp": t}))
-        lr, where = max(lrs, key=lambda x: abs(x[0]))
+        lr, where = _worst_curve(g.points, corners, "temp", TEMPS_TC, "vdd", M.line_regulation_mv_per_v)
         rows["vref_line_reg"] = _entry(abs(lr), "core", where)
         p, i = _worst(g.points, lambda p: p["values"]["idd"])
         rows["core_current"] = _entry(i * 1e6, "core", p)

@@ -63,10 +63,9 @@ library lacks stops with a `KitError` naming the device and the section (checked
 `tests/test_trimmed_lib.py` runs `tests/cases/all_devices.cir` (nfet/pfet_01v8_lvt, nfet_03v3_nvt,
 pnp_05v5, xhigh_po of all five widths, cap_mim_m3_1; op, a temperature sweep, an ac point) through both
 libraries on the five corners and on tt_mm with a fixed seed and requires equal figures to 1e-6.
-Load time and speed-ups: `make bench` (`reports/benchmark.md`; `--ci` adds the test-suite time). Measured
-there in one run: kit load 4.28 s full vs 0.12 s trimmed (35x); the test suite went from 243 s (the CI
-record of the landing before this change) to 45 s. This host gives about 2 usable cores although
-`nproc` says 8 (the scaling probe in the report); set `DOVETAIL_WORKERS=2` here.
+Load time and speed-ups: `make bench` (`reports/benchmark.md`; `--ci` adds the test-suite time), all
+figures from one run. Its scaling probe shows how many cores the host really gives (`nproc` may say more);
+set `DOVETAIL_WORKERS` to that count.
 
 Kit fact measured here: `nfet_03v3_nvt` has model bins only for L = 0.5 .. 0.908 um ("could not find a
 valid modelname" at L = 1 um).
@@ -81,7 +80,7 @@ bench's files into a harness bench: `{DUT}` is the xschem netlist of the schemat
 `schematic`) or the extracted netlist (view `extracted`, from the layout issues); the bench text is the
 same for every view and corner. A loop probe is declared in the bench file (`*@tian core XAMP out`): the
 harness inserts the Tian probe at that pin on a copy of the netlist, so the block itself carries no probe.
-`make spec BLOCK=core` characterises the block (all five corners; `FAST=1`: tt, ss, ff) and checks its rows.
+`make spec BLOCK=core` characterises the block (all five corners; `FAST=1`: tt, ss, ff, the short form CI runs) and checks its rows.
 A check scans block netlists for anything but kit devices and our own cells (`tests/test_blocks.py`).
 
 ## Resistor temperature coefficient (res_xhigh_po)
@@ -132,10 +131,9 @@ pins every limit: after milestone 1 a changed limit fails the tests.
   tt/ss/ff) or by `make characterize`.
   - At tt/ss/ff these core rows pass: Vref, TC, line regulation, PSRR at DC and at 1 MHz, core current
     and loop phase margin.
-  - Still failing: noise at 1 kHz (about 1.15 uV/rtHz against 1), amplifier offset (about 1.4 mV at
-    3 sigma against 1), and the Vref spread. About 4.3 mV at 1 sigma from the gate sensitivities, roughly
-    2.6 % at 3 sigma; a mismatch sample can also power up into a false state, which makes the row an
-    error.
+  - Still failing (figures and worst corners in the reports): noise at 1 kHz, amplifier offset, and
+    the Vref spread (a mismatch sample can power up into a false state, which makes the row an error;
+    the report's sensitivity table names the devices that dominate).
   - The start-up is still missing (issue 8).
 - Until the rows pass, `make spec BLOCK=core` exits non-zero. CI (`make test`) runs the short
-  characterisation and requires a measured figure, or a stated failure condition, for every row.
+  characterisation (tt, ss, ff; `make characterize` and `make spec` run all five corners) and requires a measured figure, or a stated failure condition, for every row.
