@@ -40,7 +40,7 @@ foreach vk 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.3
     end
   end
 end
-alter vset dc = 0.72
+alter vset dc = 0.60
 keep cm_lo = $cm_lo
 keep cm_hi = $cm_hi
 keep out_lo = $out_lo

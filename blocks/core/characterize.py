@@ -39,7 +39,7 @@ def physical(v: dict) -> str | None:
 
 
 def op_bench(blocks_dir=None):
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir)
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, timeout_per_point=60.0)
 
 
 def _post_ac(cond, w):
@@ -51,6 +51,7 @@ def _post_ac(cond, w):
 
 def ac_bench(blocks_dir=None):
     return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
+                   timeout_per_point=90.0,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 
@@ -92,6 +93,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         _ac_rows(a, rows)
     _spread(mode, corners, view, rows, blocks_dir)
     _yield(mode, view, rows, blocks_dir)
+    rows["info_pnp_noise"] = pnp_noise(corners, view, blocks_dir)
     try:
         rows["info_core_sensitivity"] = sensitivity(view, blocks_dir, seed0=mode.get("seed0", 1))
     except SimError as e:
@@ -139,11 +141,11 @@ def spread_mc(corner, n, seed0, view="schematic", blocks_dir=None):
                                   run=f"mc_spread_{corner}_{view}", seed0=seed0))
 
 
-def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
+def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
     """vref_nom, vref_tc_box, vref_line_reg, core_current from the op grid (13 temperatures x 3 VDD)."""
     rows: dict = {}
     try:
-        g = run_grid(op_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_TC, views=(view,),
+        g = run_grid(op_bench(blocks_dir), corners=corners, vdds=vdds, temps=TEMPS_TC, views=(view,),
                      run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}")
     except SimError as e:
         for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
@@ -159,10 +161,11 @@ def op_rows(corners, view="schematic", blocks_dir=None) -> dict:
     else:
         p0 = next(p for p in g.points if p["corner"] == "tt" and p["vdd"] == 1.2 and p["temp"] == 27.0)
         rows["vref_nom"] = _entry(p0["values"]["vref"], "core", p0)
-        tc, where = _worst_curve(g.points, corners, "vdd", VDDS, "temp", M.tc_box_ppm)
+        tc, where = _worst_curve(g.points, corners, "vdd", vdds, "temp", M.tc_box_ppm)
         rows["vref_tc_box"] = _entry(tc, "core", where)
-        lr, where = _worst_curve(g.points, corners, "temp", TEMPS_TC, "vdd", M.line_regulation_mv_per_v)
-        rows["vref_line_reg"] = _entry(abs(lr), "core", where)
+        if len(vdds) > 1:               # (a one-supply run, e.g. the R1 fault test, has no line regulation)
+            lr, where = _worst_curve(g.points, corners, "temp", TEMPS_TC, "vdd", M.line_regulation_mv_per_v)
+            rows["vref_line_reg"] = _entry(abs(lr), "core", where)
         p, i = _worst(g.points, lambda p: p["values"]["idd"])
         rows["core_current"] = _entry(i * 1e6, "core", p)
     return rows
@@ -215,10 +218,26 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
                                   "bench": "core MC", "corner": c}
 
 
+SENS_T0, SENS_TW = 400e-6, 150e-6     # settle after power-up; one device's pulse window
+
+
 def _per_device(ctl: str, sources) -> str:
-    head, rest = ctl.split("*begin-per-device\n", 1)
-    block, tail = rest.split("*end-per-device\n", 1)
-    return head + "".join(block.replace("{DEV}", s) for s in sources) + tail
+    """Repeat every *begin-per-device .. *end-per-device block once per gate source, with that device's
+    pulse window; {TEND} is the end of the last window plus one quiet window (settling check)."""
+    out = ctl
+    while "*begin-per-device\n" in out:
+        head, rest = out.split("*begin-per-device\n", 1)
+        block, tail = rest.split("*end-per-device\n", 1)
+        reps = []
+        for k, s in enumerate(sources):
+            t0 = SENS_T0 + k * SENS_TW
+            t1 = t0 + SENS_TW * 0.9
+            reps.append(block.replace("{DEV}", s).replace("{T0}", f"{t0:.6g}").replace("{T0P}", f"{t0 + 1e-6:.6g}")
+                        .replace("{T1}", f"{t1:.6g}").replace("{T1P}", f"{t1 + 1e-6:.6g}"))
+        out = head + "".join(reps) + tail
+    tq0 = SENS_T0 + len(sources) * SENS_TW
+    return (out.replace("{TQ0}", f"{tq0 + SENS_TW / 2:.6g}").replace("{TEND}", f"{tq0 + SENS_TW:.6g}")
+            .replace("{TSTART}", f"{SENS_T0:.6g}").replace("{TW}", f"{SENS_TW:.6g}"))
 
 
 def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
@@ -245,11 +264,14 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     deck = ("* core gate sensitivities\n" + model_header("tt") + cir.read_text().replace("{DUT}", str(gnet))
             .replace("*@tian", "* (no probe)") + "\n.control\noption temp=27\n" +
             _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
-    log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}).log
+    log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}, timeout=1200).log
     vr = [float(x) for x in _re.findall(r"^vr\s*=\s*(\S+)", log, _re.M)]
     vd = [float(x) for x in _re.findall(r"^vd\s*=\s*(\S+)", log, _re.M)]
     if len(vr) != len(devs) or len(vd) != len(devs):
         raise SimError(f"sensitivity run printed {len(vr)} Vref values for {len(devs)} devices", {"bench": "core_sens"})
+    quiet = [float(x) for x in _re.findall(r"^vquiet\s*=\s*(\S+)", log, _re.M)]
+    if len(quiet) != 1 or abs(quiet[0]) > 2e-6:
+        raise SimError(f"sensitivity run: Vref not settled after the last pulse (drift {quiet})", {"bench": "core_sens"})
     table = []
     for i, d in enumerate(devs):
         sig = a_vt[d["type"]] / math.sqrt(d["w"] * d["l"])        # mV
@@ -262,3 +284,33 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
             "what": f"Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: "
                     f"nfet_01v8_lvt {a_vt['n']:.2f}, pfet_01v8_lvt {a_vt['p']:.2f} mV um)",
             "table": table}
+
+
+PNP_MULT = (("1x", 1.0), ("1p5x", 1.5), ("2x", 2.0), ("3x", 3.0))
+
+
+def pnp_noise(corners, view="schematic", blocks_dir=None) -> dict:
+    """The floor under noise_1k: the kit pnp's own V_BE noise at 1 kHz (tb_pnp_noise), Q1 (one unit) and
+    Q2 (eight units) at 1x .. 3x the core's Q1 current, at the noise row's temperatures (27, 125 C).  The
+    difference V_BE noise (root sum of squares) reaches Vref multiplied by about R3/R1."""
+    outs = [f"nq{q}_{t}" for t, _ in PNP_MULT for q in (1, 2)]
+    try:
+        g = run_grid(bb.load("core", "pnp_noise", outputs=outs, blocks_dir=blocks_dir), corners=corners,
+                     vdds=(1.2,), temps=(27.0, 125.0), views=(view,))
+    except SimError as e:
+        return {"value": math.nan, "what": f"pnp noise bench failed: {e}"}
+    table = []
+    for p in g.points:
+        v = p["values"]
+        for t, k in PNP_MULT:
+            table.append({"corner": p["corner"], "temp": p["temp"], "current": f"{k:g} x 0.7 uA",
+                          "q1_nv": v[f"nq1_{t}"], "q2_nv": v[f"nq2_{t}"],
+                          "dvbe_nv": math.hypot(v[f"nq1_{t}"], v[f"nq2_{t}"])})
+    worst = max((r for r in table if r["current"].startswith("1 ")), key=lambda r: r["dvbe_nv"])
+    table.sort(key=lambda r: (-r["dvbe_nv"] if r["current"].startswith("1 ") else 0))
+    return {"value": worst["dvbe_nv"], "unit": "nV/rtHz", "corner": worst["corner"], "vdd": 1.2, "temp": worst["temp"],
+            "what": "pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's "
+                    "current (tb_pnp_noise; Vref sees it times about R3/R1 = 4), worst corner; the table gives "
+                    "1x..3x the current (noise falls only as about I^-0.37, while the core current limit is 10 uA)",
+            "table": [r for r in table if r["corner"] == worst["corner"] and r["temp"] == worst["temp"]]}
+

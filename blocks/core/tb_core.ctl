@@ -4,7 +4,7 @@
 * 0 V (VDD ramps 0 -> VDD in 10 us; the bench kick plays the start-up) and settles for 590 us (the drift over the last 0.1 ms is kept and checked; the supply current is the mean over
 * the last 50 us).
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-tran 2u 600u
+tran 2u 600u uic
 meas tran v_early find v(vref) at=0.5m
 meas tran i_early avg i(vdd) from=0.45m to=0.5m
 meas tran i_late avg i(vdd) from=0.55m to=0.6m

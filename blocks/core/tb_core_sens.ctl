@@ -1,20 +1,27 @@
-* linear sensitivity of Vref (and of the amplifier's input difference) to each MOS gate: 1 mV stepped
-* into the series gate source of one device at a time, inside one transient that first powers the core
-* up (VDD 0 -> 1.2 V in 10 us) and lets it settle for 590 us, so that the step starts from the working
-* state (the DC op can land in unphysical solutions, and a fresh power-up per device could land in
-* another state).  Sensitivity = Vref(1.2 ms) - Vref(600 us).  The block between the markers is
-* repeated once per gate source, {DEV} replaced by its name (ngspice does not substitute inside @...[]).
+* linear sensitivity of Vref (and of the amplifier's input difference) to each MOS gate, all devices in ONE
+* transient: the core powers up from zero (uic; VDD 0 -> 1.2 V in 10 us) and settles until {TSTART}; then
+* each device in turn gets a 1 mV pulse in its series gate source, {TW} long, in its own window ({T0} to
+* {T1}); sensitivity = Vref at the end of the pulse - Vref just before it (the loop has settled well within
+* the window: the settling tail is checked by the characterisation from the last window's drift).
+* The blocks between the markers are repeated once per gate source, {DEV}, {T0}, {T0P}, {T1}, {T1P}
+* replaced (ngspice does not substitute variables inside @...[]).
 alter @vdd[pwl] = [ 0 0 10u 1.2 ]
 *begin-per-device
-alter @{DEV}[pwl] = [ 0 0 600u 0 610u 1m ]
-tran 2u 1200u
-meas tran vr0 find v(vref) at=600u
+alter @{DEV}[pwl] = [ 0 0 {T0} 0 {T0P} 1m {T1} 1m {T1P} 0 ]
+*end-per-device
+tran 1u {TEND} uic
 let vdw = v(xdut.b) - v(xdut.a)
-meas tran vd0 find vdw at=600u
-let nl = length(v(vref)) - 1
-let vr = v(vref)[nl] - vr0
-let vd = vdw[nl] - vd0
+*begin-per-device
+meas tran vr0 find v(vref) at={T0}
+meas tran vr1 find v(vref) at={T1}
+meas tran vd0 find vdw at={T0}
+meas tran vd1 find vdw at={T1}
+let vr = vr1 - vr0
+let vd = vd1 - vd0
 print vr
 print vd
-alter @{DEV}[pwl] = [ 0 0 1 0 ]
 *end-per-device
+meas tran vq0 find v(vref) at={TQ0}
+meas tran vq1 find v(vref) at={TEND}
+let vquiet = vq1 - vq0
+print vquiet
