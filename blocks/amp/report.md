@@ -1,27 +1,16 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-16 06:50; mode {'mc': 40, 'full': False, 'seed0': 1}; run time 180 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 09:51; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 240 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
-| pm_core | 70.89 deg | corner=ff, vdd=1.3, temp=-40.0, view=schematic | >= 55 deg | at least 55 deg | +15.9 | PASS |
+| pm_core | 74.9 deg | corner=ss, vdd=1.0, temp=-40.0, view=schematic | >= 55 deg | at least 55 deg | +19.9 | PASS |
 | pm_sink | - |  | >= 55 deg | at least 55 deg | - | NO MEASUREMENT: no bench measured this row |
-| amp_gain | 73.59 dB | corner=ss, vdd=1.0, temp=-40.0, view=schematic | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +13.6 | PASS |
-| amp_offset_3s | -1.397 mV | corner=tt, vdd=1.2, temp=27.0, view=schematic | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.397 | FAIL |
+| amp_gain | 73.88 dB | corner=ff, vdd=1.2, temp=-40.0, view=schematic | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +13.9 | PASS |
+| amp_offset_3s | -1.066 mV | corner=tt, vdd=1.2, temp=27.0, view=schematic | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.0665 | FAIL |
 
 2/4 rows pass.
 
 Information (not a row of this block):
 
-- amplifier alone (tb_amp, open loop, core load and bias): lowest gain; the table gives every figure's worst case (CM range and swing on a 25 mV grid where the gain stays >= 60 dB): 72.07 dB (samples=27)
-
-| figure | value | unit | corner | vdd | temp |
-|---|---|---|---|---|---|
-| open-loop gain, lowest | 72.1 | dB | ff | 1 | 125 |
-| unity-gain frequency, lowest | 3.24e+04 | Hz | ff | 1.3 | 125 |
-| input CM range, highest low edge | 0.4 | V | tt | 1 | -40 |
-| input CM range, lowest high edge | 0.9 | V | ff | 1 | 125 |
-| output swing, highest low edge | 0.075 | V | tt | 1 | 125 |
-| output swing, lowest high edge | 0.925 | V | tt | 1 | 125 |
-| systematic input offset, largest | -0.000142 | V | ff | 1 | 125 |
-
+- amplifier alone: bench failed: ngspice timed out after 240.0 s on /tmp/ci/main/build/runs/amp/amp/grid_ss_schematic_5jyot0xu/grid_ss_schematic.sp [block=amp, bench=amp, corner=ss, vdd=[1.0, 1.2, 1.3], temp=[-40.0, 27.0, 125.0], seed=None, view=schematic]: nan  ()
