@@ -303,14 +303,13 @@ def pnp_noise(corners, view="schematic", blocks_dir=None) -> dict:
     for p in g.points:
         v = p["values"]
         for t, k in PNP_MULT:
-            table.append({"corner": p["corner"], "temp": p["temp"], "current": f"{k:g} x 0.7 uA",
+            table.append({"corner": p["corner"], "temp": p["temp"], "current_x": k,
                           "q1_nv": v[f"nq1_{t}"], "q2_nv": v[f"nq2_{t}"],
                           "dvbe_nv": math.hypot(v[f"nq1_{t}"], v[f"nq2_{t}"])})
-    worst = max((r for r in table if r["current"].startswith("1 ")), key=lambda r: r["dvbe_nv"])
-    table.sort(key=lambda r: (-r["dvbe_nv"] if r["current"].startswith("1 ") else 0))
+    worst = max((r for r in table if r["current_x"] == 1.0), key=lambda r: r["dvbe_nv"])
     return {"value": worst["dvbe_nv"], "unit": "nV/rtHz", "corner": worst["corner"], "vdd": 1.2, "temp": worst["temp"],
             "what": "pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's "
-                    "current (tb_pnp_noise; Vref sees it times about R3/R1 = 4), worst corner; the table gives "
-                    "1x..3x the current (noise falls only as about I^-0.37, while the core current limit is 10 uA)",
+                    "Q1 current (0.7 uA, tb_pnp_noise; Vref sees it times about R3/R1), worst corner; the table "
+                    "gives the same at 1x..3x that current at the worst corner and temperature",
             "table": [r for r in table if r["corner"] == worst["corner"] and r["temp"] == worst["temp"]]}
 

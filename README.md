@@ -131,18 +131,18 @@ pins every limit: after milestone 1 a changed limit fails the tests.
   tt/ss/ff) or by `make characterize`.
   - This session's redesign (see `blocks/core/README.md`, `blocks/amp/README.md`): source degeneration of
     the core mirror and of the amplifier's PB devices with xhigh_po strips, R1 and R3 as parallel strings
-    (four times / twice the area), a larger input pair, half the replica-diode current, a faster fold
+    (four times the area each), a larger input pair, half the replica-diode current, a faster fold
     branch. Two exploratory tt Monte Carlo runs outside the flow (not reproduced by a make target), one
     with the kit's resistor mismatch switched off and one with the FET mismatch switched off, showed that the strips' own mismatch (4.64 %.um / sqrt(W L) in the kit) had become as
     large as the FETs' once the mirror was degenerated: the strips' area is what bought the spread.
-  - The Vref spread row now passes with a thin margin, and the core MC yield (ss, 1.0 V, -40 C) is 100 %.
-  - Still failing: noise at 1 kHz, which is set by the kit pnp's flicker noise (kf 4.9e-11, af 1.3:
-    tb_pnp_noise measures 200 nV/rtHz difference V_BE noise at ff 27 C, about 0.8 uV at Vref, falling only
-    as I^-0.37), so it cannot be met within the 10 uA core current with this pnp; and PSRR at DC at
-    ff, 1.0 V, -40 C (49 dB, not loop-gain limited: 71 dB loop gain there); the amplifier offset row
-    misses by a few percent (|mean| + 3 sigma just over 1 mV).
-  - CI (`.ci/run` on a clean clone, this machine, 2 usable cores) took 36 minutes with this design: the
-    ~300 behavioural xhigh_po strips make every transient and operating point several times slower.
+  - The Vref spread row now passes (thin margin) and the core MC yield information reaches its target;
+    figures and worst corners are in the block reports.
+  - Still failing (see the reports): noise at 1 kHz, whose floor is the kit pnp's own flicker noise
+    (the report's `tb_pnp_noise` table: the difference V_BE noise, which Vref sees times about R3/R1,
+    and how slowly it falls with current); PSRR at DC at one cold, low-supply corner (not loop-gain
+    limited: the ac bench's loop gain there is large); and the amplifier offset row, narrowly.
+  - CI (`.ci/run` on a clean clone, this machine, 2 usable cores) takes several times longer than before
+    (about 36 min in the last run): the ~300 behavioural xhigh_po strips slow every transient and op.
   - The start-up is still missing (issue 8). The power-up benches now start from zero (`uic`), which
     showed a slew-limited plateau of some 0.1-0.4 ms at cold corners; the start-up issue must also meet
     the 20 us start-up row against it.

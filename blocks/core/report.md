@@ -1,6 +1,6 @@
 # core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
 
-Generated 2026-12-16 09:47; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 1492 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 10:03; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 1426 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
@@ -20,15 +20,6 @@ Generated 2026-12-16 09:47; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 
 Information (not a row of this block):
 
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
-- pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's current (tb_pnp_noise; Vref sees it times about R3/R1 = 4), worst corner; the table gives 1x..3x the current (noise falls only as about I^-0.37, while the core current limit is 10 uA): 199.5 nV/rtHz (corner=ff, vdd=1.2, temp=27.0)
-
-| corner | temp | current | q1_nv | q2_nv | dvbe_nv |
-|---|---|---|---|---|---|
-| ff | 27 | 1 x 0.7 uA | 158 | 122 | 199 |
-| ff | 27 | 1.5 x 0.7 uA | 136 | 104 | 172 |
-| ff | 27 | 2 x 0.7 uA | 123 | 93.4 | 154 |
-| ff | 27 | 3 x 0.7 uA | 106 | 80.2 | 133 |
-
 - Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: nfet_01v8_lvt 5.63, pfet_01v8_lvt 9.84 mV um): 2.359 mV (corner=tt, vdd=1.2, temp=27.0, samples=200)
 
 | device | W | L | sigma_vt_mv | vref_mv_per_sigma | vid_mv_per_sigma |
@@ -66,4 +57,13 @@ Information (not a row of this block):
 | xdut.xamp.xmn3 | 8 | 2 | 1.41 | 0.0221 | 0.00408 |
 | xdut.xamp.xmnpc | 1 | 8 | 1.99 | 0.000995 | 0.000117 |
 | xdut.xmnb | 2 | 8 | 1.41 | 0.000282 | 0.0266 |
+
+- pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's Q1 current (0.7 uA, tb_pnp_noise; Vref sees it times about R3/R1), worst corner; the table gives the same at 1x..3x that current at the worst corner and temperature: 199.5 nV/rtHz (corner=ff, vdd=1.2, temp=27.0)
+
+| corner | temp | current_x | q1_nv | q2_nv | dvbe_nv |
+|---|---|---|---|---|---|
+| ff | 27 | 1 | 158 | 122 | 199 |
+| ff | 27 | 1.5 | 136 | 104 | 172 |
+| ff | 27 | 2 | 123 | 93.4 | 154 |
+| ff | 27 | 3 | 106 | 80.2 | 133 |
 
