@@ -370,7 +370,8 @@ def _grid_job(bench, corner, view, points, keep):
 def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[float] = VDDS,
              temps: Sequence[float] = TEMPS, views: Sequence[str] = ("schematic",), workers: int | None = None,
              run: str | None = None, progress: bool = True, keep: bool = False) -> GridResult:
-    """Run `bench` at every corner x vdd x temp x view: one ngspice process per (corner, view)."""
+    """Run `bench` at every corner x vdd x temp x view: one ngspice process per (corner, view), or per share
+    of its points when there are fewer (corner, view) pairs than workers."""
     corners = tuple(corners)
     if bench.use_kit:
         _check_corners(corners)
@@ -380,6 +381,13 @@ def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[floa
         for c in corners:
             pts = [{"corner": c, "vdd": float(v), "temp": float(t), "view": view} for v in vdds for t in temps]
             jobs.append((c, view, pts))
+    groups = list(jobs)
+    if len(jobs) < workers:
+        # fewer decks than workers: split each corner's points over several ngspice processes
+        k = math.ceil(workers / len(jobs))
+        # contiguous shares: one supply's temperatures together, so the slow cold points spread over shares
+        jobs = [(c, view, pts[i * len(pts) // n:(i + 1) * len(pts) // n])
+                for c, view, pts in groups for n in (min(k, len(pts)),) for i in range(n)]
     total = sum(len(j[2]) for j in jobs)
     prog = Progress(f"{bench.block}/{bench.name} grid", total, "points", progress)
     t0 = time.monotonic()
@@ -393,11 +401,11 @@ def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[floa
                 prog.add(len(got))
     finally:
         prog.close()
-    order = {(c, v): i for i, (c, v, _) in enumerate(jobs)}
+    order = {(c, v): i for i, (c, v, _) in enumerate(groups)}
     points.sort(key=lambda p: (order[(p["corner"], p["view"])], p["vdd"], p["temp"]))
     derived = {}
     if bench.derive:
-        for c, view, _ in jobs:
+        for c, view, _ in groups:
             grp = [p for p in points if p["corner"] == c and p["view"] == view]
             derived[(c, view)] = bench.derive(grp)
     el = time.monotonic() - t0

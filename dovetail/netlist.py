@@ -41,6 +41,24 @@ def _fix_resistor_m(text: str, where: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+_PNP_M = re.compile(r"^(X\S+\s.*\bsky130_fd_pr__pnp_05v5_\w+\b.*?\bm=(\d+))\s*$", re.I)
+
+
+def _pnp_mult(text: str) -> str:
+    """The kit's pnp symbol prints `m=@m mult=@m` in its simulation format but only `m=@m` in its LVS
+    format.  The kit's pnp subcircuit divides its mismatch sigma by sqrt(mult) (m parallel devices), so
+    without mult an m=36 unit would draw one unscaled mismatch value for 36 devices.  mult=m is added,
+    as the kit's own simulation format does; netgen's setup deletes `mult` for bipolars, so LVS is
+    unchanged."""
+    out = []
+    for line in text.splitlines():
+        m = _PNP_M.match(line)
+        if m and "mult=" not in line:
+            line = f"{m.group(1)} mult={m.group(2)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 class NetlistError(RuntimeError):
     pass
 
@@ -90,7 +108,7 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
                            f"instances):\n{msg[-2000:]}")
     if lvs and not any(l.lower().startswith(".subckt") for l in text.splitlines()):
         raise NetlistError(f"LVS netlist {out} has no .subckt (lvs_netlist not honoured)")
-    fixed = _fix_resistor_m(text, sch)
+    fixed = _pnp_mult(_fix_resistor_m(text, sch))
     if fixed != text:
         out.write_text(fixed)
     return out

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from dovetail import blockbench as bb
-from dovetail.netlist import NetlistError, _fix_resistor_m, block_netlist
+from dovetail.netlist import NetlistError, _fix_resistor_m, _pnp_mult, block_netlist
 
 OUR_CELLS = {"core", "amp"}
 DRAWN = ("core", "amp")
@@ -43,8 +43,9 @@ def test_core_pins_and_amp_instance():
     assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
     assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
-    # 1:8 pnp as nine unit instances
-    assert len(re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W3p40L3p40", text, re.M)) == 9
+    # 1:8 pnp as nine equal unit instances, the kit's mult = m on each
+    units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W3p40L3p40 m=(\d+) mult=(\d+)\s*$", text, re.M)
+    assert len(units) == 9 and set(units) == {("1", "1")}, units
 
 
 def test_resistor_strips_one_size():
@@ -58,6 +59,12 @@ def test_resistor_m_fix():
         "XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2 mult=1\n"
     with pytest.raises(NetlistError):
         _fix_resistor_m("XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 L=2 mult=1 m=2\n", "t")
+
+
+def test_pnp_mult_added():
+    """The LVS-format pnp line gets the kit's mult (mismatch sigma / sqrt(m)); other lines are untouched."""
+    assert _pnp_mult("XQ1 0 0 e sky130_fd_pr__pnp_05v5_W0p68L0p68 m=36\nXM1 d g s b x m=2\n") == \
+        "XQ1 0 0 e sky130_fd_pr__pnp_05v5_W0p68L0p68 m=36 mult=36\nXM1 d g s b x m=2\n"
 
 
 def test_tian_split():

@@ -63,3 +63,16 @@ def test_default_header_includes_generated_model():
     # in the run, the kit's own definition of the wrapper was the one ignored
     log = kc.res_bench("tt", True)["log"]
     assert "redefinition of .subckt sky130_fd_pr__res_xhigh_po_0p35, ignored" in log
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 125.0])
+def test_strip_thermal_noise_is_4ktr(temp_c):
+    """With the treatment a strip's noise density is 4kTR of its own resistance (the noise twin)."""
+    n = kc.res_noise("tt", True, temp_c)
+    assert n["ratio"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_raw_kit_strip_has_no_noise():
+    """The twin is needed: without it ngspice gives the behavioural strip no noise at all."""
+    n = kc.res_noise("tt", False, 27.0)
+    assert n["ratio"] < 0.1

@@ -160,6 +160,26 @@ def res_bench(corner: str = "tt", res_tc: bool = True) -> dict:
             "log": r.log}
 
 
+def res_noise_deck(corner: str = "tt", res_tc: bool = True, temp_c: float = 27.0) -> str:
+    """One 1.41 x 14 um strip fed by a small bench current: its resistance (op) and its noise density at 1 kHz."""
+    return "\n".join([f"* xhigh_po_1p41 thermal noise bench, corner {corner}, res_tc={res_tc}",
+                      kit.model_header(corner, res_tc=res_tc).rstrip(),
+                      "in 0 rn dc 1u ac 1", "xrn rn 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=14",
+                      ".control", f"option temp={temp_c}", "op", "let rdc = v(rn)/1u", "print rdc",
+                      "noise v(rn) in lin 3 900 1.1k", "setplot previous", "let vn = onoise_spectrum[1]",
+                      "print vn", ".endc", ".end"]) + "\n"
+
+
+@lru_cache(maxsize=None)
+def res_noise(corner: str = "tt", res_tc: bool = True, temp_c: float = 27.0) -> dict:
+    """A strip's measured noise density against 4kTR of its measured resistance (ratio 1 = right)."""
+    ctx = {"block": "analysis", "bench": "res_noise", "corner": corner, "res_tc": res_tc, "temp": temp_c}
+    r = run_deck(res_noise_deck(corner, res_tc, temp_c), "res_noise", context=ctx)
+    k_b = 1.380649e-23
+    due = math.sqrt(4 * k_b * (temp_c + 273.15) * r["rdc"])
+    return {"r": r["rdc"], "vn": r["vn"], "vn_4ktr": due, "ratio": r["vn"] / due}
+
+
 def strip_length(r_target: float, corner: str = "tt") -> float:
     """Length (um) of one xhigh_po_0p35 strip of resistance r_target at 27 C (linear fit of the bench)."""
     b = res_bench(corner)

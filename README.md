@@ -109,6 +109,14 @@ Two facts measured here differ from `../shared/notes/flow-facts.md` (the tests i
 ngspice ("Undefined parameter [m]") under our header instead of being silently ignored. Draw parallel
 or series strips as separate instances.
 
+Thermal noise: ngspice gives a resistor whose value is an expression (of `v()`, or of `temper` alone)
+no noise at all; measured here, a 20.7 kohm strip showed 0 nV/rtHz where 18.5 nV/rtHz is due, so every
+noise figure before this fix left out every strip (the core's R1, R2, R3 and all degeneration strips).
+The TC copy therefore gives each strip a noise-only twin: a plain resistor of the strip's value (body
+and heads, the body's tc1/tc2 as instance coefficients) shorted by a 0 V source whose short-circuit noise
+current a unity current-controlled source copies across the body. No DC current flows in it; the kit-model
+tests check that a strip's noise density is 4kTR.
+
 ## Hand analysis and the spec table (milestone 1)
 
 `make analysis` writes `reports/analysis.md`: (a) the thesis's equation (B.1) recomputed with the numbers
@@ -137,12 +145,20 @@ pins every limit: after milestone 1 a changed limit fails the tests.
     large as the FETs' once the mirror was degenerated: the strips' area is what bought the spread.
   - The Vref spread row now passes (thin margin) and the core MC yield information reaches its target;
     figures and worst corners are in the block reports.
+  - The strips' thermal noise is now in every noise figure (see "Resistor temperature coefficient":
+    ngspice gave the behavioural strips none), which raises `noise_1k` by about 0.1 uV/rtHz.
   - Still failing (see the reports): noise at 1 kHz, whose floor is the kit pnp's own flicker noise
     (the report's `tb_pnp_noise` table: the difference V_BE noise, which Vref sees times about R3/R1,
     and how slowly it falls with current); PSRR at DC at one cold, low-supply corner (not loop-gain
     limited: the ac bench's loop gain there is large); and the amplifier offset row, narrowly.
   - CI (`.ci/run` on a clean clone, this machine, 2 usable cores) takes several times longer than before
     (about 36 min in the last run): the ~300 behavioural xhigh_po strips slow every transient and op.
+  - A redesign that meets noise, PSRR at DC and offset in its operating point is on the local branch
+    `wip/issue7-w0p68` (not on main; its commit message lists what is still open): pnp units of 36
+    pnp_05v5_W0p68L0p68 (the kit's AF 1.61 against 1.30 for W3p40: about 6x less flicker at these base
+    currents, and 28 mV less V_BE at -40 C for the mirror's V_SD), a larger amplifier pair. Its power-up
+    transients are not yet robust (time-step failures at some ss 1.0 V points; an amplifier first-stage
+    latch with the tail above 0.7 of the fold currents), so it has not replaced the design on main.
   - The start-up is still missing (issue 8). The power-up benches now start from zero (`uic`), which
     showed a slew-limited plateau of some 0.1-0.4 ms at cold corners; the start-up issue must also meet
     the 20 us start-up row against it.
