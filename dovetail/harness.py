@@ -119,6 +119,7 @@ class Bench:
     post: Callable[[dict, dict], dict] | None = None   # post(cond, {name: (x, y)}) -> {figure: float}
     use_kit: bool = True          # False: ideal-element bench, no model library (corner is only a label)
     timeout_per_point: float = 20.0
+    noise: bool = False           # True: load the xhigh_po copy whose strips carry thermal noise (noise benches)
 
     def __post_init__(self):
         self.outputs = tuple(self.outputs)
@@ -302,7 +303,7 @@ def _post(bench: Bench, cond: dict, workdir: Path, ftag: str) -> dict:
 def _deck_head(bench: Bench, corner: str, view: str, mismatch: bool, title: str) -> list[str]:
     out = [f"* dovetail {bench.block}/{bench.name} {title} corner={corner} view={view}"]
     if bench.use_kit:
-        out.append(model_header(corner, mismatch=mismatch).rstrip())
+        out.append(model_header(corner, mismatch=mismatch, noise=bench.noise).rstrip())
     out.append(bench.circuit_text(view).rstrip())
     return out
 

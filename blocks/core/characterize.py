@@ -51,7 +51,7 @@ def _post_ac(cond, w):
 
 def ac_bench(blocks_dir=None):
     return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
-                   timeout_per_point=90.0,
+                   timeout_per_point=90.0, noise=True,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 
@@ -295,7 +295,7 @@ def pnp_noise(corners, view="schematic", blocks_dir=None) -> dict:
     difference V_BE noise (root sum of squares) reaches Vref multiplied by about R3/R1."""
     outs = [f"nq{q}_{t}" for t, _ in PNP_MULT for q in (1, 2)]
     try:
-        g = run_grid(bb.load("core", "pnp_noise", outputs=outs, blocks_dir=blocks_dir), corners=corners,
+        g = run_grid(bb.load("core", "pnp_noise", outputs=outs, blocks_dir=blocks_dir, noise=True), corners=corners,
                      vdds=(1.2,), temps=(27.0, 125.0), views=(view,))
     except SimError as e:
         return {"value": math.nan, "what": f"pnp noise bench failed: {e}"}

@@ -82,7 +82,7 @@ def noise_deck(design: dict, sz: hd.Sizing = hd.SIZES) -> str:
     CCVS, and `noise` refers the output to the gate source."""
     h = sz.i_tail / 2
     D = hd._dev
-    L = ["* device noise at 1 kHz, tt 27 C", model_header("tt").rstrip(), ".temp 27", "vdd vdd 0 1.2"]
+    L = ["* device noise at 1 kHz, tt 27 C", model_header("tt", noise=True).rstrip(), ".temp 27", "vdd vdd 0 1.2"]
     specs = [("a", hd.N, sz.pair_lvt, h, "n"), ("b", hd.NAT, sz.pair_nat, h, "n"),
              ("c", hd.P, sz.load, h, "p"), ("d", hd.P, sz.mirror, design["I_unit"], "p")]
     for tag, model, wl, i, pol in specs:

@@ -163,7 +163,7 @@ def res_bench(corner: str = "tt", res_tc: bool = True) -> dict:
 def res_noise_deck(corner: str = "tt", res_tc: bool = True, temp_c: float = 27.0) -> str:
     """One 1.41 x 14 um strip fed by a small bench current: its resistance (op) and its noise density at 1 kHz."""
     return "\n".join([f"* xhigh_po_1p41 thermal noise bench, corner {corner}, res_tc={res_tc}",
-                      kit.model_header(corner, res_tc=res_tc).rstrip(),
+                      kit.model_header(corner, res_tc=res_tc, noise=True).rstrip(),
                       "in 0 rn dc 1u ac 1", "xrn rn 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=14",
                       ".control", f"option temp={temp_c}", "op", "let rdc = v(rn)/1u", "print rdc",
                       "noise v(rn) in lin 3 900 1.1k", "setplot previous", "let vn = onoise_spectrum[1]",

@@ -112,10 +112,13 @@ or series strips as separate instances.
 Thermal noise: ngspice gives a resistor whose value is an expression (of `v()`, or of `temper` alone)
 no noise at all; measured here, a 20.7 kohm strip showed 0 nV/rtHz where 18.5 nV/rtHz is due, so every
 noise figure before this fix left out every strip (the core's R1, R2, R3 and all degeneration strips).
-The TC copy therefore gives each strip a noise-only twin: a plain resistor of the strip's value (body
-and heads, the body's tc1/tc2 as instance coefficients) shorted by a 0 V source whose short-circuit noise
-current a unity current-controlled source copies across the body. No DC current flows in it; the kit-model
-tests check that a strip's noise density is 4kTR.
+A second TC copy (`xhigh_po_tc_noise.spice`, loaded by benches that declare `noise=True`: the core's ac
+bench, the pnp-noise bench, the device-noise budget) therefore gives each strip a noise-only twin: a plain
+resistor of the strip's value (body and heads, the body's tc1/tc2 as instance coefficients) shorted by a
+0 V source whose short-circuit noise current a unity current-controlled source copies across the body. No
+DC current flows in it; the kit-model tests check that a strip's noise density is 4kTR. The transient and
+DC benches keep the plain copy: with the twins in every deck, one power-up transient (ff, 1.2 V, -25 C)
+and one Monte Carlo sample ended in an absurd solution (38 mA) that they never reached without them.
 
 ## Hand analysis and the spec table (milestone 1)
 
