@@ -1,6 +1,6 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-16 09:51; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 240 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 15:04; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 240 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
@@ -13,4 +13,4 @@ Generated 2026-12-16 09:51; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 
 
 Information (not a row of this block):
 
-- amplifier alone: bench failed: ngspice timed out after 240.0 s on /tmp/ci/main/build/runs/amp/amp/grid_ss_schematic_5jyot0xu/grid_ss_schematic.sp [block=amp, bench=amp, corner=ss, vdd=[1.0, 1.2, 1.3], temp=[-40.0, 27.0, 125.0], seed=None, view=schematic]: nan  ()
+- amplifier alone: bench failed: ngspice timed out after 120.0 s on /tmp/ci/main/build/runs/amp/amp/grid_tt_schematic_cizaolps/grid_tt_schematic.sp [block=amp, bench=amp, corner=tt, vdd=[1.3], temp=[-40.0, 27.0, 125.0], seed=None, view=schematic]: nan  ()

@@ -1,6 +1,6 @@
 # core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
 
-Generated 2026-12-16 10:03; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 1426 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 15:00; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 1328 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
@@ -10,7 +10,7 @@ Generated 2026-12-16 10:03; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 
 | vref_line_reg | 0.5484 mV/V | corner=ff, temp=125.0, view=schematic | <= 5 mV/V | at most 5 mV/V | +4.45 | PASS |
 | psrr_dc | 49.05 dB | corner=ff, vdd=1.0, temp=-40.0, view=schematic | >= 50 dB | at least 50 dB at DC | -0.949 | FAIL |
 | psrr_1meg | 32.59 dB | corner=ss, vdd=1.3, temp=125.0, view=schematic | >= 20 dB | at least 20 dB at 1 MHz | +12.6 | PASS |
-| noise_1k | 1.07 uV/rtHz | corner=ff, vdd=1.2, temp=27.0, view=schematic | <= 1 uV/rtHz | at most 1 uV/sqrt(Hz) at 1 kHz | -0.0701 | FAIL |
+| noise_1k | 1.125 uV/rtHz | corner=ff, vdd=1.2, temp=27.0, view=schematic | <= 1 uV/rtHz | at most 1 uV/sqrt(Hz) at 1 kHz | -0.125 | FAIL |
 | core_current | 8.505 uA | corner=ff, vdd=1.3, temp=125.0, view=schematic | <= 10 uA | at most 10 uA | +1.5 | PASS |
 | pm_core | 74.9 deg | corner=ss, vdd=1.0, temp=-40.0, view=schematic | >= 55 deg | at least 55 deg | +19.9 | PASS |
 | startup_time | - |  | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | - | NO MEASUREMENT: no bench measured this row |
@@ -20,6 +20,15 @@ Generated 2026-12-16 10:03; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 
 Information (not a row of this block):
 
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
+- pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's Q1 current (0.7 uA, tb_pnp_noise; Vref sees it times about R3/R1), worst corner; the table gives the same at 1x..3x that current at the worst corner and temperature: 199.5 nV/rtHz (corner=ff, vdd=1.2, temp=27.0)
+
+| corner | temp | current_x | q1_nv | q2_nv | dvbe_nv |
+|---|---|---|---|---|---|
+| ff | 27 | 1 | 158 | 122 | 199 |
+| ff | 27 | 1.5 | 136 | 104 | 172 |
+| ff | 27 | 2 | 123 | 93.4 | 154 |
+| ff | 27 | 3 | 106 | 80.2 | 133 |
+
 - Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: nfet_01v8_lvt 5.63, pfet_01v8_lvt 9.84 mV um): 2.359 mV (corner=tt, vdd=1.2, temp=27.0, samples=200)
 
 | device | W | L | sigma_vt_mv | vref_mv_per_sigma | vid_mv_per_sigma |
@@ -57,13 +66,4 @@ Information (not a row of this block):
 | xdut.xamp.xmn3 | 8 | 2 | 1.41 | 0.0221 | 0.00408 |
 | xdut.xamp.xmnpc | 1 | 8 | 1.99 | 0.000995 | 0.000117 |
 | xdut.xmnb | 2 | 8 | 1.41 | 0.000282 | 0.0266 |
-
-- pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's Q1 current (0.7 uA, tb_pnp_noise; Vref sees it times about R3/R1), worst corner; the table gives the same at 1x..3x that current at the worst corner and temperature: 199.5 nV/rtHz (corner=ff, vdd=1.2, temp=27.0)
-
-| corner | temp | current_x | q1_nv | q2_nv | dvbe_nv |
-|---|---|---|---|---|---|
-| ff | 27 | 1 | 158 | 122 | 199 |
-| ff | 27 | 1.5 | 136 | 104 | 172 |
-| ff | 27 | 2 | 123 | 93.4 | 154 |
-| ff | 27 | 3 | 106 | 80.2 | 133 |
 
