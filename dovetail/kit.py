@@ -26,7 +26,7 @@ ALL_CORNERS = CORNERS + RES_CORNERS
 # trimmed libraries keep the kit files that define these and what they reference.
 DEVICES = (
     "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
-    "sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__res_xhigh_po",
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__res_xhigh_po",
     "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_1p41",
     "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__cap_mim_m3_1",
 )
@@ -159,9 +159,8 @@ def res_tc_model(noise: bool = False) -> Path:
     # Only noise benches load it: the twin changes no DC or ac figure, but its 2 extra elements per strip
     # moved a power-up transient into an absurd solution (ff, 1.2 V, -25 C: 38 mA) that it never reached
     # without them, so the transient and DC benches keep the plain copy.
-    new, n_twin = re.subn(r"^(rbody\s+t1\s+t2\s.*\n)", lambda m: m.group(1) + twin, new, flags=re.M)
-    if not noise:
-        new = new.replace(twin, "")
+    new, n_twin = re.subn(r"^(rbody\s+t1\s+t2\s.*\n)", lambda m: m.group(1) + (twin if noise else ""),
+                          new, flags=re.M)
     if n_twin != 1:
         raise KitError("the kit's xhigh_po subcircuit changed shape: cannot add the strip's thermal noise")
     # the tc is now in the expression: neutral model cards so that nothing counts it twice

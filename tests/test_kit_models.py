@@ -76,3 +76,16 @@ def test_raw_kit_strip_has_no_noise():
     """The twin is needed: without it ngspice gives the behavioural strip no noise at all."""
     n = kc.res_noise("tt", False, 27.0)
     assert n["ratio"] < 0.1
+
+
+def test_noise_copy_only_where_declared():
+    """Transient/DC decks load the plain copy; the core's noise benches declare the copy with strip noise."""
+    import importlib.util
+    from pathlib import Path
+    assert "fnoise" not in kit.res_tc_model(False).read_text()
+    assert "fnoise" in kit.res_tc_model(True).read_text()
+    spec = importlib.util.spec_from_file_location(
+        "core_char", Path(__file__).resolve().parent.parent / "blocks" / "core" / "characterize.py")
+    cc = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cc)
+    assert cc.ac_bench().noise and not cc.op_bench().noise

@@ -149,19 +149,13 @@ pins every limit: after milestone 1 a changed limit fails the tests.
   - The Vref spread row now passes (thin margin) and the core MC yield information reaches its target;
     figures and worst corners are in the block reports.
   - The strips' thermal noise is now in every noise figure (see "Resistor temperature coefficient":
-    ngspice gave the behavioural strips none), which raises `noise_1k` by about 0.1 uV/rtHz.
+    ngspice gave the behavioural strips none); the figure in the core report includes it.
   - Still failing (see the reports): noise at 1 kHz, whose floor is the kit pnp's own flicker noise
     (the report's `tb_pnp_noise` table: the difference V_BE noise, which Vref sees times about R3/R1,
     and how slowly it falls with current); PSRR at DC at one cold, low-supply corner (not loop-gain
     limited: the ac bench's loop gain there is large); and the amplifier offset row, narrowly.
-  - CI (`.ci/run` on a clean clone, this machine, 2 usable cores) takes several times longer than before
-    (about 36 min in the last run): the ~300 behavioural xhigh_po strips slow every transient and op.
-  - A redesign that meets noise, PSRR at DC and offset in its operating point is on the local branch
-    `wip/issue7-w0p68` (not on main; its commit message lists what is still open): pnp units of 36
-    pnp_05v5_W0p68L0p68 (the kit's AF 1.61 against 1.30 for W3p40: about 6x less flicker at these base
-    currents, and 28 mV less V_BE at -40 C for the mirror's V_SD), a larger amplifier pair. Its power-up
-    transients are not yet robust (time-step failures at some ss 1.0 V points; an amplifier first-stage
-    latch with the tail above 0.7 of the fold currents), so it has not replaced the design on main.
+  - CI (`.ci/run` on a clean clone) takes several times longer than before the redesign (measured times
+    are in the issue notes): the ~300 behavioural xhigh_po strips slow every transient and op.
   - The start-up is still missing (issue 8). The power-up benches now start from zero (`uic`), which
     showed a slew-limited plateau of some 0.1-0.4 ms at cold corners; the start-up issue must also meet
     the 20 us start-up row against it.
