@@ -118,7 +118,10 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str 
                 if not out.is_file() or out.read_text() != text:
                     out.write_text(text)
             net = out
-        return circuit_text.replace("{DUT}", str(net))
+        text = circuit_text.replace("{DUT}", str(net))
+        # a bench that joins blocks (e.g. the start-up with the core it starts) names the others as
+        # {DUT:<block>}: the same view of that block's netlist
+        return re.sub(r"\{DUT:(\w+)\}", lambda m: str(dut_netlist(m.group(1), view, blocks_dir)), text)
 
     return Bench(block=block, name=ctl.stem[3:], circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)
 

@@ -1,0 +1,23 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -10 60 -10 60 60 -60 60 -60 -10 {}
+T {start-up} -30 65 0 0 0.3 0.3 {}
+T {@name} -30 -30 0 0 0.3 0.3 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VREF dir=in}
+T {VREF} -55 4 0 0 0.2 0.2 {}
+L 7 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=PG dir=out}
+T {PG} 55 4 0 1 0.2 0.2 {}
+L 7 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=VDD dir=inout}
+T {VDD} 55 24 0 1 0.2 0.2 {}
+L 7 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout}
+T {VSS} 55 44 0 1 0.2 0.2 {}
