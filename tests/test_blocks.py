@@ -6,8 +6,8 @@ import pytest
 from dovetail import blockbench as bb
 from dovetail.netlist import NetlistError, _fix_resistor_m, _pnp_mult, block_netlist
 
-OUR_CELLS = {"core", "amp"}
-DRAWN = ("core", "amp")
+OUR_CELLS = {"core", "amp", "startup"}
+DRAWN = ("core", "amp", "startup")
 
 
 def elements(text):

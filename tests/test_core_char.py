@@ -11,32 +11,35 @@ import pytest
 from dovetail import ROOT, characterize, spec
 
 CORE_ROWS = ("vref_nom", "vref_spread_3s", "vref_tc_box", "vref_line_reg", "psrr_dc", "psrr_1meg",
-             "noise_1k", "core_current", "pm_core")
+             "noise_1k", "core_current", "pm_core", "startup_time")
 AMP_ROWS = ("amp_gain", "amp_offset_3s")
+STARTUP_ROWS = ("startup_time", "startup_off_current")
 
 
 @pytest.fixture(scope="module")
 def measured():
     meta, _ = spec.load()
     mode = {"mc": meta["mc_samples_ci"], "full": False, "ci": True, "seed0": meta["mc_seed0"]}
-    got, errors = characterize.run(mode, ("core", "amp"))
+    got, errors = characterize.run(mode, ("core", "amp", "startup"))
     assert not errors, errors
     return got
 
 
-@pytest.mark.parametrize("block,row", [("core", r) for r in CORE_ROWS] + [("amp", r) for r in AMP_ROWS])
+@pytest.mark.parametrize("block,row", [("core", r) for r in CORE_ROWS] + [("amp", r) for r in AMP_ROWS]
+                         + [("startup", r) for r in STARTUP_ROWS])
 def test_row_measured(measured, block, row):
     e = measured[block].get(row)
     assert e is not None, f"{block}: no figure for {row}"
     assert e.get("corner"), e
     if "error" in e:
-        assert "working point" in e["error"] or "not physical" in e["error"] or "unphysical" in e["error"], e
+        assert any(w in e["error"] for w in ("working point", "not physical", "unphysical", "did not start",
+                                             "samples failed")), e
     else:
         assert math.isfinite(e["value"]), (row, e)
 
 
 def test_reports_written(measured):
-    for b in ("core", "amp"):
+    for b in ("core", "amp", "startup"):
         text = (ROOT / "blocks" / b / "report.md").read_text()
         for r in spec.rows_for(b, spec.load()[1]):
             assert r.id in text

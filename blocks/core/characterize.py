@@ -6,6 +6,8 @@ Benches (files in this folder, the same for every view and corner):
   tb_core.spice + tb_core_ac.ctl  PSRR (ac on VDD), noise at Vref, Tian loop probe -> psrr_dc, psrr_1meg,
                                                                                      noise_1k, pm_core
   tb_core.spice + tb_core.ctl     mismatch MC, 27 C, 1.2 V, per corner             -> vref_spread_3s
+  blocks/startup tb_startup       the core with its start-up from a 10 us ramp      -> startup_time
+Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
 Every operating point is checked for physics (branch current 1..10 uA, Vref 0.3..0.7 V): a point in the
 zero state or at an absurd voltage is a failed point, never a figure.
 """
@@ -26,6 +28,16 @@ VDDS = (1.0, 1.2, 1.3)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid", "vdrift", "idrift")
+
+
+def _startup():
+    """blocks/startup/characterize.py (its ramp grid is memoised: the start-up block reuses this run)."""
+    import importlib.util
+    f = Path(__file__).parent.parent / "startup" / "characterize.py"
+    sp = importlib.util.spec_from_file_location("startup_characterize", f)
+    m = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(m)
+    return m
 
 
 def physical(v: dict) -> str | None:
@@ -93,6 +105,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         _ac_rows(a, rows)
     _spread(mode, corners, view, rows, blocks_dir)
     _yield(mode, view, rows, blocks_dir)
+    rows["startup_time"] = _startup().ramp_rows(corners, view, blocks_dir)["startup_time"]
     rows["info_pnp_noise"] = pnp_noise(corners, view, blocks_dir)
     try:
         rows["info_core_sensitivity"] = sensitivity(view, blocks_dir, seed0=mode.get("seed0", 1))

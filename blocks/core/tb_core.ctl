@@ -1,7 +1,7 @@
 * The DC figures come from a power-up transient, not from a DC operating point: the xhigh_po strings
 * admit unphysical DC solutions (e.g. V(A) = -13864 V at ss 1.0 V 5 C, or no convergence at all) that
 * the op's gmin/source stepping can land in, while the transient follows the physical trajectory from
-* 0 V (VDD ramps 0 -> VDD in 10 us; the bench kick plays the start-up) and settles for 590 us (the drift over the last 0.1 ms is kept and checked; the supply current is the mean over
+* 0 V (VDD ramps 0 -> VDD in 10 us; the start-up cell starts the core) and settles for 590 us (the drift over the last 0.1 ms is kept and checked; the supply current is the mean over
 * the last 50 us).
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
 tran 2u 600u uic

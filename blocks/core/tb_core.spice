@@ -8,9 +8,10 @@
 VDD vdd 0 dc 1.2 ac 0 pwl(0 0 10u 1.2)
 Xdut vref pg nb pb vdd 0 core
 CL vref 0 1p
-* No start-up yet (issue 8). Bench-only kick: pulls PG down only while the voltage across R1 is below
-* 20 mV (the zero-current and the "pnp-off" states, where V(B) = V(BQ)); in the working state
-* V(B) - V(BQ) = dV_BE > 40 mV and the kick is exactly zero.  Every figure is also checked for a
-* physical operating point by the characterisation.
-Bkick pg 0 I=2e-6*max(0, 1-(v(xdut.b)-v(xdut.bq))/0.02)
+* The core is started by its start-up (blocks/startup, the tile's start-up cell; {DUT:startup} is the
+* same view of its netlist). Once the core runs the start-up is off (its branch current is a few tens of
+* nA and is part of the measured supply current). Every figure is also checked for a physical operating
+* point by the characterisation.
+.include {DUT:startup}
+Xsu vref pg vdd 0 startup
 .nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5

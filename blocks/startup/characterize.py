@@ -98,9 +98,10 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
     rows["startup_time"] = _entry(p["values"]["t_settle"], "startup", p, points=len(g.points))
     p = max(g.points, key=lambda p: p["values"]["ioff"])
     rows["startup_off_current"] = _entry(p["values"]["ioff"] * 1e9, "startup", p)
+    worst = max(q["values"]["t_settle"] for q in g.points)
     rows["info_startup_table"] = {
-        "value": p["values"]["t_settle"], "what": "10 us ramp, every point: settling time after the ramp (us), "
-        "off current (nA)", "unit": "us",
+        "value": worst, "what": "10 us ramp, every point (the figure: the slowest settling): settling time "
+        "after the ramp (us), off current (nA)", "unit": "us",
         "table": [{"corner": q["corner"], "vdd": q["vdd"], "temp": q["temp"], "vref": q["values"]["vfin"],
                    "t_settle_us": q["values"]["t_settle"], "ioff_na": q["values"]["ioff"] * 1e9,
                    "idd_ua": q["values"]["idd"] * 1e6} for q in g.points]}

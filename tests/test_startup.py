@@ -1,0 +1,74 @@
+"""Start-up (issue 8): the settling measure, the joined bench, and the planted fault: the kick device's
+gate left unconnected on a copy of the start-up schematic leaves the core at zero, and the start-up's
+spec check fails on startup_time (and startup_off_current) with "did not start"."""
+import importlib.util
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from dovetail import ROOT, spec
+from dovetail import blockbench as bb
+
+
+def _char():
+    s = importlib.util.spec_from_file_location("startup_char", ROOT / "blocks" / "startup" / "characterize.py")
+    m = importlib.util.module_from_spec(s)
+    s.loader.exec_module(m)
+    return m
+
+
+@pytest.fixture(scope="module")
+def rows_table():
+    return {r.id: r for r in spec.load()[1]}
+
+
+def test_settle_time():
+    m = _char()
+    t = np.linspace(0, 100e-6, 1001)
+    v = 0.5 * (1 - np.exp(-t / 10e-6))              # 1 % band reached at 10 us * ln(100) = 46.05 us
+    assert m.settle_time(t, v, 10e-6) == pytest.approx(46.05e-6 - 10e-6, abs=0.2e-6)
+    assert m.settle_time(t, np.full_like(t, 0.5), 10e-6) == 0.0
+    v2 = v.copy()
+    v2[900] = 0.7                                    # a late excursion counts
+    assert m.settle_time(t, v2, 10e-6) == pytest.approx(t[901] - 10e-6)
+
+
+def test_joined_bench_includes_both_blocks():
+    text = _char().bench("startup").circuit_text("schematic")
+    assert "{DUT" not in text
+    assert re.search(r"^\.include \S+/startup\.spice$", text, re.M)
+    assert re.search(r"^\.include \S+/core\.spice$", text, re.M)
+
+
+def plant_open_gate(blocks_dir):
+    """Disconnect MK's gate (the device that pulls PG) from KX: its gate pin gets a net of its own."""
+    sch = blocks_dir / "startup" / "startup.sch"
+    text = sch.read_text()
+    m = re.search(r"name=MK W=.*\n(?:C \{devices/lab_pin.sym\}.*\n)*", text)
+    assert m, "no MK in startup.sch"
+    block = m.group(0)
+    new_block, n = re.subn(r"(C \{devices/lab_pin.sym\} 180 300 0 0 \{name=\w+ sig_type=std_logic lab=)KX\}",
+                           r"\1MK_GATE_OPEN}", block)
+    assert n == 1, "MK's gate pin not found"
+    sch.write_text(text.replace(block, new_block))
+
+
+def test_open_gate_fault_caught(tmp_path, rows_table):
+    copy = tmp_path / "blocks"
+    shutil.copytree(ROOT / "blocks", copy)
+    plant_open_gate(copy)
+    from dovetail.netlist import block_netlist
+    net = block_netlist("startup", blocks_dir=copy).read_text()
+    assert re.search(r"^XMK PG MK_GATE_OPEN VSS VSS ", net, re.M), "fault not in the netlist"
+    got = _char().ramp_rows(("tt",), blocks_dir=copy, vdds=(1.2,), temps=(27.0,))
+    v = spec.check_row(rows_table["startup_time"], got.get("startup_time"))
+    assert v.status in ("FAIL", "ERROR") and "did not start" in v.note, v
+    assert spec.check_row(rows_table["startup_off_current"], got.get("startup_off_current")).status != "PASS"
+
+
+def test_starts_without_fault():
+    got = _char().ramp_rows(("tt",), vdds=(1.2,), temps=(27.0,))
+    assert "error" not in got["startup_time"], got["startup_time"]
+    assert got["startup_time"]["value"] >= 0.0

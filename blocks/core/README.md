@@ -35,5 +35,6 @@ Benches: `tb_core.spice` (`.include {DUT}`) with
 plus `tb_avt.spice/.ctl`, the kit's A_VT measured. `characterize.py` says which bench feeds which row.
 `report.md` is generated; `tradeoff.py` (`make tradeoff`) writes `tradeoff.md`.
 
-There is no start-up yet (issue 8). The benches use a bench-only kick that is exactly zero in the working
-state.
+Every core bench includes the start-up cell (`blocks/startup`) beside the core, as the tile will; the
+bench-only kick of earlier sessions is gone. `startup_time` is measured by the start-up block's ramp bench
+(the same run feeds the core's row).
