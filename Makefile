@@ -8,7 +8,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 BLOCK ?= core
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterize test spec analysis bench mc corners tradeoff clean help
+.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area clean help
 all: characterize
 
 help:
@@ -20,6 +20,8 @@ help:
 	@echo "make mc             500-sample mismatch Monte Carlo"
 	@echo "make corners        all corners x temperatures x supplies"
 	@echo "make tradeoff       core: area vs spread, line regulation (blocks/core/tradeoff.md)"
+	@echo "make tradeoff-area  core: drawn area vs Vref spread (blocks/core/tradeoff_area.md)"
+	@echo "make area           drawn device area per block (reports/area.md)"
 
 $(STAMP): pyproject.toml
 	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -56,6 +58,12 @@ corners: setup
 
 tradeoff: setup
 	$(RUN) blocks/core/tradeoff.py
+
+tradeoff-area: setup
+	$(RUN) blocks/core/tradeoff.py --area
+
+area: setup
+	$(RUN) -m dovetail.area
 
 clean:
 	rm -rf build

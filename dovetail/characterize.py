@@ -57,6 +57,8 @@ def block_report(block: str, mode: dict, elapsed: float) -> Path:
             where = ", ".join(f"{x}={e[x]}" for x in ("corner", "vdd", "temp", "samples", "seed0") if x in e)
             lines.append(f"- {e.get('what', k)}: {e.get('value', e.get('error')):.4g} {e.get('unit', '')} ({where})"
                          + (f"; failures: {e['fails']}" if e.get("fails") else ""))
+            if e.get("image"):          # a plot the block's characterisation wrote beside its report
+                lines += ["", f"![{k}]({e['image']})", ""]
             if e.get("table"):
                 cols = list(e["table"][0])
                 lines += ["", "| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]

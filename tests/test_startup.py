@@ -35,6 +35,21 @@ def test_settle_time():
     assert m.settle_time(t, v2, 10e-6) == pytest.approx(t[901] - 10e-6)
 
 
+def test_diagnose():
+    m = _char()
+    t = np.linspace(0, 100e-6, 1001)
+    vref = np.where(t < 10e-6, 0.0, 0.5 + 0.3 * np.exp(-(t - 10e-6) / 5e-6))   # over-run to 0.8 V
+    ik = np.where(t < 25e-6, 1e-6, 1e-9)                                          # kick on until 25 us
+    pg = 0.6 - 0.2 * np.exp(-t / 20e-6)
+    pb = np.full_like(t, 0.55)
+    d = m.diagnose(t, vref, pg, pb, ik, 10e-6)
+    assert d["vmax"] == pytest.approx(0.8)
+    assert d["t_release"] == pytest.approx(24.9 - 10, abs=0.11)
+    assert d["pg_min"] == pytest.approx(0.6 - 0.2 * np.exp(-0.5), abs=1e-3)
+    assert d["pb_fin"] == pytest.approx(0.55)
+    assert m.diagnose(t, vref, pg, pb, np.zeros_like(t), 10e-6)["t_release"] == 0.0
+
+
 def test_joined_bench_includes_both_blocks():
     text = _char().bench("startup").circuit_text("schematic")
     assert "{DUT" not in text

@@ -14,9 +14,11 @@ and the supply current is 1..20 uA; otherwise startup_time has no figure and the
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
 import numpy as np
 
+from dovetail import BUILD
 from dovetail import blockbench as bb
 from dovetail.harness import run_grid, run_mc
 from dovetail.sim import SimError
@@ -51,10 +53,34 @@ def started(v: dict) -> str | None:
     return None
 
 
+WAVES = {"vr": "v(vref)", "pg": "v(pg)", "pb": "v(pb)", "ik": "i(vk)"}
+WAVE_DIR = BUILD / "waves" / "startup"
+
+
+def diagnose(t, vref, pg, pb, ik, t_from: float) -> dict:
+    """How the start-up went (figures, all after t_from, the end of the ramp): the Vref peak (over-run above
+    its final value), the last time the kick still drew more than 0.1 uA from PG (the release), and the lowest
+    PG and PB (how far the kick and the amplifier pulled the mirror and the PMOS bias lines)."""
+    t, vref, pg, pb, ik = (np.asarray(x, float) for x in (t, vref, pg, pb, ik))
+    after = t >= t_from
+    on = np.nonzero((np.abs(ik) > 0.1e-6) & after)[0]
+    return {"vmax": float(vref[after].max()), "t_release": float(t[on[-1]] - t_from) * 1e6 if len(on) else 0.0,
+            "pg_min": float(pg[after].min()), "pb_min": float(pb[after].min()),
+            "pg_fin": float(pg[-1]), "pb_fin": float(pb[-1])}
+
+
 def _post(name):
     def post(cond, w):
         t, v = w["vr"]
-        return {"t_settle": settle_time(t, v, RAMP_END[name]) * 1e6}
+        out = {"t_settle": settle_time(t, v, RAMP_END[name]) * 1e6}
+        out.update(diagnose(t, v, w["pg"][1], w["pb"][1], w["ik"][1], RAMP_END[name]))
+        # the waves, thinned, for the report's plots (build/, never committed)
+        WAVE_DIR.mkdir(parents=True, exist_ok=True)
+        tag = "_".join(str(cond.get(k)) for k in ("corner", "vdd", "temp", "seed", "view"))
+        k = max(1, len(t) // 2000)
+        np.savez(WAVE_DIR / f"{name}_{tag}.npz", t=t[::k], vref=v[::k], pg=w["pg"][1][::k], pb=w["pb"][1][::k],
+                 ik=w["ik"][1][::k])
+        return out
     return post
 
 
@@ -63,7 +89,7 @@ def bench(ctl="startup", blocks_dir=None, timeout=240.0):
             "startup_brownout": ("vfin", "vbefore", "vdrift", "idd"),
             "startup_slow": ("vfin", "vdrift", "idd")}[ctl]
     return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, timeout_per_point=timeout,
-                   waves={"vr": "v(vref)"}, post=_post(ctl))
+                   waves=dict(WAVES), post=_post(ctl))
 
 
 def _entry(value, benchname, p, **extra):
@@ -103,9 +129,51 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
         "value": worst, "what": "10 us ramp, every point (the figure: the slowest settling): settling time "
         "after the ramp (us), off current (nA)", "unit": "us",
         "table": [{"corner": q["corner"], "vdd": q["vdd"], "temp": q["temp"], "vref": q["values"]["vfin"],
-                   "t_settle_us": q["values"]["t_settle"], "ioff_na": q["values"]["ioff"] * 1e9,
+                   "t_settle_us": q["values"]["t_settle"], "vref_peak": q["values"]["vmax"],
+                   "kick_release_us": q["values"]["t_release"], "pg_min": q["values"]["pg_min"],
+                   "pg_final": q["values"]["pg_fin"], "pb_min": q["values"]["pb_min"],
+                   "pb_final": q["values"]["pb_fin"], "ioff_na": q["values"]["ioff"] * 1e9,
                    "idd_ua": q["values"]["idd"] * 1e6} for q in g.points]}
+    if blocks_dir is not None or len(g.points) < 2:
+        return rows                 # a fault copy or a one-point check: the committed plot stays the flow's
+    try:
+        rows["info_startup_plot"] = plot_points(g.points, view)
+    except Exception as e:          # a plot never hides or replaces a figure
+        rows["info_startup_plot"] = {"value": math.nan, "what": f"start-up plot not written: {e}"}
     return rows
+
+
+def plot_points(points, view) -> dict:
+    """blocks/startup/startup_ramp.png: Vref, PG, PB and the kick current of the slowest point and of tt,
+    1.2 V, 27 C (from the waves the ramp bench wrote)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    slow = max(points, key=lambda p: p["values"]["t_settle"])
+    picks = [slow] + [p for p in points if (p["corner"], p["vdd"], p["temp"]) == ("tt", 1.2, 27.0) and p is not slow]
+    fig, axs = plt.subplots(len(picks), 1, figsize=(8, 3.2 * len(picks)), squeeze=False)
+    for ax, p in zip(axs[:, 0], picks):
+        tag = "_".join(str(p.get(k)) for k in ("corner", "vdd", "temp", "seed", "view"))
+        d = np.load(WAVE_DIR / f"startup_{tag}.npz")
+        t = d["t"] * 1e6
+        for k in ("vref", "pg", "pb"):
+            ax.plot(t, d[k], label=f"V({k.upper()})")
+        ax.plot(t, d["ik"] * 1e6, "--", label="kick current (uA)")
+        ax.axvline(10, color="grey", lw=0.5)
+        ax.axvline(30, color="red", lw=0.5)
+        ax.set_title(f"{p['corner']} {p['vdd']} V {p['temp']:g} C ({view}): settled "
+                     f"{p['values']['t_settle']:.3g} us after the ramp (limit: red line)", fontsize=9)
+        ax.set_xlim(0, min(t[-1], 400))
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7, ncol=4)
+    axs[-1, 0].set_xlabel("time (us)")
+    fig.tight_layout()
+    out = Path(__file__).parent / "startup_ramp.png"
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return {"value": slow["values"]["t_settle"], "unit": "us", "what": f"start-up transients (slowest point "
+            f"and tt 1.2 V 27 C; the figure: the slowest settling)", "image": out.name, "corner": slow["corner"], "vdd": slow["vdd"],
+            "temp": slow["temp"]}
 
 
 def _info(ctl, corners, view, blocks_dir, what):
