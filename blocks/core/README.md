@@ -5,8 +5,7 @@
 - **pnp:** 1:8 as nine unit instances, each unit 36 pnp_05v5_W0p68L0p68 in parallel (`m=36`): Q1 (1 unit) at
   node A, Q2 (8 units) at BQ. The small device has the kit's AF 1.61 against 1.30 for W3p40L3p40 (same kf), so
   its V_BE flicker noise at the core's current is several times lower (`tb_pnp_noise`): with nine W3p40L3p40
-  units the pnps alone set `noise_1k` above its limit. The 36 devices per unit also lower V_BE (by about
-  28 mV at -40 C), which gives the mirror more V_SD at 1.0 V.
+  units the pnps alone set `noise_1k` above its limit. The 36 devices per unit also lower V_BE, which gives the mirror more V_SD at 1.0 V.
 - **Resistors:** res_xhigh_po_1p41 strips, all l = 14 um (about 20.7 kohm each): R1 two parallel strings
   of 8 (4 strips' worth, 16 strips of area: its mismatch is multiplied by R3/R1 into Vref), R2a and R2b
   43 strips each (A and B to VSS), R3 two parallel strings of 34 (VREF to VSS; 17 strips' worth, 68 strips
