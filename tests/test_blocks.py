@@ -43,9 +43,9 @@ def test_core_pins_and_amp_instance():
     assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
     assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
-    # 1:8 pnp as nine equal unit instances (each 36 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
-    units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
-    assert len(units) == 9 and set(units) == {("36", "36")}, units
+    # 1:8 pnp as nine equal unit instances, the kit's mult = m on each
+    units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W3p40L3p40 m=(\d+) mult=(\d+)\s*$", text, re.M)
+    assert len(units) == 9 and set(units) == {("1", "1")}, units
 
 
 def test_resistor_strips_one_size():

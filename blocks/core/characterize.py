@@ -63,7 +63,10 @@ def _post_ac(cond, w):
 
 def ac_bench(blocks_dir=None):
     return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
-                   timeout_per_point=90.0, noise=True,
+                   # an op at 1.0 V takes 30-90 s alone (gmin stepping fails, source stepping converges) and the
+                   # ac bench's grid runs three temperatures per job with more jobs than cores: 90 s per point
+                   # timed out in CI (tt, 1.0 V) once the start-up cell joined the bench
+                   timeout_per_point=240.0, noise=True,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 

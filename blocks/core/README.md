@@ -2,17 +2,14 @@
 
 `core.sch` / `core.sym` (pins VREF, PG, NB, PB, VDD, VSS), drawn from kit devices only:
 
-- **pnp:** 1:8 as nine unit instances, each unit 36 pnp_05v5_W0p68L0p68 in parallel (`m=36`): Q1 (1 unit) at
-  node A, Q2 (8 units) at BQ. The small device has the kit's AF 1.61 against 1.30 for W3p40L3p40 (same kf), so
-  its V_BE flicker noise at the core's current is several times lower (`tb_pnp_noise`): with nine W3p40L3p40
-  units the pnps alone set `noise_1k` above its limit. The 36 devices per unit also lower V_BE, which gives the mirror more V_SD at 1.0 V.
+- **pnp:** 1:8 pnp_05v5_W3p40L3p40 as nine unit instances: Q1 (1 unit) at node A, Q2 (8 units) at BQ.
 - **Resistors:** res_xhigh_po_1p41 strips, all l = 14 um (about 20.7 kohm each): R1 two parallel strings
   of 8 (4 strips' worth, 16 strips of area: its mismatch is multiplied by R3/R1 into Vref), R2a and R2b
-  43 strips each (A and B to VSS), R3 two parallel strings of 34 (VREF to VSS; 17 strips' worth, 68 strips
-  of area); R2 and R3 were re-centred for the lower V_BE of the W0p68L0p68 units (Vref and its TC).
+  41 strips each (A and B to VSS), R3 two parallel strings of 32 and 33 (VREF to VSS; 16.25 strips' worth,
+  65 strips of area).
 - **Mirror:** pfet_01v8_lvt, two 96/12 devices per branch (MA, MB, MO), gates on PG, each branch's
   sources degenerated to VDD by three parallel strings of 6 strips (2 strips' worth, about 60 mV at tt;
-  since Vref = I R3, the drop is Vref x 2/17 at every corner and temperature; 3 strips' worth left the
+  since Vref = I R3, the drop is Vref x 2/16.25 at every corner and temperature; 3 strips' worth left the
   mirror too little V_SD at ss, 1.0 V, -40 C). The degeneration trades
   the mirror's threshold mismatch (gm/Id about 16/V) for the strips' much smaller mismatch per area.
 - **Output cascode:** MOC 96/4 sits between MO and VREF. Its gate GC is made by replica PMOS diodes

@@ -4,10 +4,10 @@ The matched devices (core mirror MA/MB/MO, bias mirrors MPN/MPB; amplifier pair 
 
 | variant | core+amp without MIM (um2) | + sink amp (um2) | share of tile limit | MIM core+amp (um2) | Vref sigma (mV) | 3 sigma (% of Vref) |
 |---|---|---|---|---|---|---|
-| as drawn | 22299 | 30863 | 77 % | 16400 | 2.73 | 1.65 |
-| matched devices x0.5 | 14328 | 18996 | 47 % | 16400 | 3.31 | 1.99 |
-| matched devices x0.25 | 10344 | 13065 | 33 % | 16400 | 4.22 | 2.54 |
+| as drawn | 22115 | 30679 | 77 % | 16400 | 2.77 | 1.68 |
+| matched devices x0.5 | 14144 | 18812 | 47 % | 16400 | 3.36 | 2.04 |
+| matched devices x0.25 | 10160 | 12881 | 32 % | 16400 | nan | nan |
 
 A Vref spread of nan means a Monte Carlo sample did not reach a physical working point (counted as failed, never dropped).
 
-Run time 317 s.
+Run time 435 s.
