@@ -56,7 +56,12 @@ def op_bench(blocks_dir=None):
 
 def _post_ac(cond, w):
     T = M.tian_loop_gain(w["tv1"][1], w["ti1"][1], w["tv2"][1], w["ti2"][1])
-    m = M.loop_metrics(w["tv1"][0], T)
+    try:
+        m = M.loop_metrics(w["tv1"][0], T)
+    except M.MeasureError:
+        # e.g. the op in the zero state (no loop to probe): _ac_rows reports the point's operating point as
+        # unphysical; a physical point with no loop metrics is reported as a failed probe, never a figure
+        m = {"pm_deg": math.nan, "ugf_hz": math.nan, "dc_gain_db": math.nan}
     return {"noise_1k": M.noise_density_at(w["nz"][0], w["nz"][1], 1e3) * 1e6, "pm": m["pm_deg"],
             "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
 
@@ -203,6 +208,13 @@ def _ac_rows(a, rows):
     p, v = _worst(a.points, lambda p: p["values"]["noise_1k"], max,
                   pick=lambda p: p["vdd"] == 1.2 and p["temp"] in (27.0, 125.0))
     rows["noise_1k"] = _entry(v, "core_ac", p)
+    nan = [p for p in a.points if math.isnan(p["values"]["pm"])]
+    if nan:
+        p = nan[0]
+        rows["pm_core"] = {"error": f"loop probe failed at {len(nan)} ac points, first {p['corner']} {p['vdd']} V "
+                                    f"{p['temp']} C", "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"],
+                           "temp": p["temp"]}
+        return
     p, v = _worst(a.points, lambda p: p["values"]["pm"], min)
     rows["pm_core"] = _entry(v, "core_ac", p)
 
