@@ -97,7 +97,10 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     except subprocess.TimeoutExpired:
         raise NetlistError(f"xschem timed out after {timeout} s netlisting {sch}")
     msg = (proc.stdout + proc.stderr).strip()
-    if proc.returncode != 0:
+    # xschem exits with 10 when the schematic has a net on one pin only (it still writes the netlist). That is
+    # an error for every drawn block; only a planted open-gate fault (tests) sets DOVETAIL_ALLOW_OPEN_NETS=1.
+    open_ok = proc.returncode == 10 and os.environ.get("DOVETAIL_ALLOW_OPEN_NETS") == "1"
+    if proc.returncode != 0 and not open_ok:
         raise NetlistError(f"xschem failed (exit {proc.returncode}) on {sch}:\n{msg[-2000:]}")
     if not out.is_file() or out.stat().st_size == 0:
         raise NetlistError(f"xschem wrote no netlist {out} for {sch}:\n{msg[-2000:]}")
