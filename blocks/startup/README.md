@@ -31,8 +31,10 @@ and kick):
 - `tb_startup_slow.ctl`: a 1 ms ramp (information).
 
 A point counts as started only if Vref ends within 0.3..0.7 V, settled, at a supply current of 1..20 uA.
-Planted fault (`tests/test_startup.py`): MK's gate left unconnected on a copy of the schematic leaves the
-core at zero, and `startup_time` fails with "did not start".
+Planted fault (`tests/test_startup.py`): MK's gate left unconnected on a copy of the schematic. Issue 8 wants
+it to leave the core at zero, so that `startup_time` fails with "did not start". Measured instead: the core
+still starts without the kick, late (several hundred us at tt, 1.2 V, 27 C). The test is therefore a strict
+xfail with that reason until the design makes the kick necessary and startup_time passes without the fault.
 
 `report.md` is generated (`make spec BLOCK=startup`), with `startup_ramp.png` (Vref, PG, PB and the kick
 current of the slowest point and of tt, 1.2 V, 27 C). Its table carries, per point, what the start-up did:
