@@ -140,8 +140,8 @@ pins every limit: after milestone 1 a changed limit fails the tests.
 - Milestone 1 (issue 2) and the harness (issue 3): in place.
 - Issue 6, the trimmed model library: done. See "Model library" above and `reports/benchmark.md`.
 - Issue 8, the start-up: the cell is drawn (`blocks/startup/README.md`) and sits beside the core in every
-  core bench; its ramp, brown-out, slow-ramp and Monte Carlo benches and the open-gate fault test are in
-  place. It starts the core at every point run, but `startup_time` fails: the core loop's own
+  core bench; its ramp, brown-out, slow-ramp and Monte Carlo benches are in place; the open-gate fault
+  test is a strict xfail (measured: the core still starts without the kick, late). It starts the core at every point run, but `startup_time` fails: the core loop's own
   large-signal recovery after the kick takes far longer than 20 us. The start-up report carries, per point,
   the over-run, the kick's release and the PG/PB levels, and a plot; `blocks/startup/README.md` says which
   mechanisms were found and which variants were tried.
