@@ -59,11 +59,8 @@ def scaled_copy(dest: Path, changes: dict) -> tuple[Path, float]:
         if n == 0:
             raise RuntimeError(f"no device matched {pat} in {sch}")
         sch.write_text(text)
-    area = 0.0
-    for block in ("core", "amp"):
-        for w, l in re.findall(r"name=M\S* W=([\d.]+) L=([\d.]+)", (dest / block / f"{block}.sch").read_text()):
-            area += float(w) * float(l)
-    return dest, area
+    # FET gate area of the core with its amplifier instance, from the copy's netlist (dovetail.area)
+    return dest, area_mod.block_area("core", dest)["mos"]
 
 
 def spread_tt(blocks_dir, n=40) -> tuple[float, float]:
@@ -94,7 +91,7 @@ def area_main() -> int:
              "| Vref sigma (mV) | 3 sigma (% of Vref) |", "|---|---|---|---|---|---|---|"]
     for i, (label, k) in enumerate(AREA_VARIANTS):
         changes = {} if k == 1.0 else {b: (pat, k) for b, pat in MATCHED.items()}
-        bd, _ = scaled_copy(BUILD / "tradeoff" / f"a{i}" / "blocks", changes)
+        bd, _ = scaled_copy(BUILD / "tradeoff" / f"a{i}" / "blocks", changes)  # areas below, all classes
         c, a = area_mod.block_area("core", bd), area_mod.block_area("amp", bd)
         core_nomim = c["mos"] + c["xhigh_po"] + c["pnp"]
         both = core_nomim + a["mos"] + a["xhigh_po"] + a["pnp"]
