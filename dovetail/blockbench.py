@@ -91,6 +91,24 @@ def tian_split(text: str, sub: str, inst: str, pin: str) -> str:
     return text[:m.start()] + "\n".join(lines) + text[m.end():]
 
 
+_DUT_REF = re.compile(r"\{DUT:([^{}]*)\}")
+
+
+def join_duts(text: str, view: str, blocks_dir: Path | None = None) -> str:
+    """A bench that joins blocks (e.g. the start-up with the core it starts) names the others as
+    {DUT:<block>}: every such name is replaced by the path of the same view of that block's netlist.
+    Used by load() and by any code that builds a deck from a bench file itself (e.g. the core's
+    sensitivity run).  Raises SimError for a name that is not a block of the tree (no
+    <blocks>/<block>/<block>.sch), before anything is netlisted."""
+    bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
+    names = _DUT_REF.findall(text)
+    for name in names:
+        if not re.fullmatch(r"\w+", name) or not (bd / name / f"{name}.sch").is_file():
+            raise SimError(f"bench names {{DUT:{name}}}, which is not a block with a schematic in {bd}",
+                           {"block": name, "view": view})
+    return _DUT_REF.sub(lambda m: str(dut_netlist(m.group(1), view, blocks_dir)), text)
+
+
 def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None,
          blocks_dir: Path | None = None, **kw) -> Bench:
     """Bench `name` of `block` (tb_<name>.spice with tb_<ctl or name>.ctl); the DUT is `dut_block`
@@ -118,10 +136,7 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str 
                 if not out.is_file() or out.read_text() != text:
                     out.write_text(text)
             net = out
-        text = circuit_text.replace("{DUT}", str(net))
-        # a bench that joins blocks (e.g. the start-up with the core it starts) names the others as
-        # {DUT:<block>}: the same view of that block's netlist
-        return re.sub(r"\{DUT:(\w+)\}", lambda m: str(dut_netlist(m.group(1), view, blocks_dir)), text)
+        return join_duts(circuit_text.replace("{DUT}", str(net)), view, blocks_dir)
 
     return Bench(block=block, name=ctl.stem[3:], circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)
 

@@ -26,7 +26,7 @@ ALL_CORNERS = CORNERS + RES_CORNERS
 # trimmed libraries keep the kit files that define these and what they reference.
 DEVICES = (
     "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_03v3_nvt",
-    "sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__res_xhigh_po",
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40", "sky130_fd_pr__pnp_05v5_W0p68L0p68", "sky130_fd_pr__res_xhigh_po",
     "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_1p41",
     "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__cap_mim_m3_1",
 )

@@ -43,9 +43,9 @@ def test_core_pins_and_amp_instance():
     assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
     assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
-    # 1:8 pnp as nine equal unit instances, the kit's mult = m on each
-    units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W3p40L3p40 m=(\d+) mult=(\d+)\s*$", text, re.M)
-    assert len(units) == 9 and set(units) == {("1", "1")}, units
+    # 1:8 pnp as nine equal unit instances (each 36 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
+    units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
+    assert len(units) == 9 and set(units) == {("36", "36")}, units
 
 
 def test_resistor_strips_one_size():
@@ -75,3 +75,36 @@ def test_tian_split():
     assert "XM1 a PG VDD VDD x" in out
     with pytest.raises(Exception):
         bb.tian_split(net, "core", "XNONE", "out")
+
+
+def test_join_duts_replaces_every_block_name():
+    """{DUT:<block>} (a bench that joins blocks) becomes that block's netlist, every occurrence; the
+    plain {DUT} is left to the caller."""
+    text = ".include {DUT}\n.include {DUT:startup}\n.include {DUT:core}\n* again {DUT:startup}\n"
+    out = bb.join_duts(text, "schematic")
+    assert "{DUT:" not in out
+    assert out.count(str(bb.dut_netlist("startup", "schematic"))) == 2
+    assert re.search(r"^\.include \S+/core\.spice$", out, re.M)
+    assert out.startswith(".include {DUT}\n")
+
+
+@pytest.mark.parametrize("name", ["nosuch", "mirrors", "co-re", ""])
+def test_join_duts_fails_on_missing_block(name):
+    """A name that is not a drawn block (no folder, a folder without a schematic, not a name) is an
+    error, never left in the deck for ngspice to report as a missing include."""
+    with pytest.raises(bb.SimError, match="not a block"):
+        bb.join_duts(f".include {{DUT:{name}}}\n", "schematic")
+
+
+
+def test_gate_sources_reach_the_amplifier():
+    """The core's gate-sensitivity copy puts a source on every MOS gate of the core and of its amplifier
+    instance XAMP (one level of our own cells), named as seen from the bench's instance xdut."""
+    text = block_netlist("core").read_text()
+    subs = dict(re.findall(r"^\.subckt\s+(\S+)\s.*?$(.*?)^\.ends", text, re.M | re.S))
+    mos = {k: len(re.findall(r"^X\S+\s.*sky130_fd_pr__[np]fet_", body, re.M)) for k, body in subs.items()}
+    out, devs = bb.gate_sources(text, "core")
+    names = [d["device"] for d in devs]
+    assert len(names) == mos["core"] + mos["amp"] and mos["amp"] > 0, (mos, len(names))
+    assert sum(n.startswith("xdut.xamp.") for n in names) == mos["amp"]
+    assert all(d["source"].startswith("v.xdut.") for d in devs)

@@ -92,3 +92,63 @@ def test_starts_without_fault():
     got = _char().ramp_rows(("tt",), vdds=(1.2,), temps=(27.0,))
     assert "error" not in got["startup_time"], got["startup_time"]
     assert got["startup_time"]["value"] >= 0.0
+
+
+def _dc_values(**over):
+    """tb_startup_dc outputs for one condition (n = 1) of both copies: a working point unless overridden."""
+    m = _char()
+    base = {"vr": 0.492, "vr0": 0.4921, "pg": 0.24, "nb": 0.56, "pb": 0.21, "va": 0.7876, "vb": 0.7875,
+            "id": 5.47e-6, "id0": 5.47e-6}
+    v = {f"{c}1_{q}": base[q] for c in "as" for q in m.DC_QTY}
+    v["t1_ok"] = 1.0
+    v.update(over)
+    return m, v
+
+
+def test_dc_state_classes():
+    """The state names of the degenerate-state table, each reachable, on made-up figures at VDD 1.0 V."""
+    m, v = _dc_values()
+    assert m.dc_state(v, "a", 1, 1.0) == "working"
+    _, v = _dc_values(a1_vr=1e-4, a1_vr0=1e-4, a1_id=2e-9, a1_id0=2e-9, a1_pg=0.99)
+    assert m.dc_state(v, "a", 1, 1.0) == "zero"
+    assert m.dc_state(v, "s", 1, 1.0) == "working"          # the other copy is read from its own outputs
+    _, v = _dc_values(a1_vr=0.068, a1_vr0=0.068, a1_id=0.77e-6, a1_id0=0.77e-6, a1_va=0.176, a1_vb=0.176)
+    assert m.dc_state(v, "a", 1, 1.0) == "false low"
+    _, v = _dc_values(a1_vb=0.80)                             # amplifier inputs 12 mV apart: not in control
+    assert m.dc_state(v, "a", 1, 1.0) == "false"
+    _, v = _dc_values(a1_pg=-3.2)                             # an absurd node is never a state
+    assert m.dc_state(v, "a", 1, 1.0) == "non-physical"
+    _, v = _dc_values(a1_id=-2e-6, a1_id0=-2e-6)
+    assert m.dc_state(v, "a", 1, 1.0) == "non-physical"
+    _, v = _dc_values(a1_vr0=0.47)                            # Vref still moving: not yet a state
+    assert m.dc_state(v, "a", 1, 1.0) == "working (moving)"
+    _, v = _dc_values(t1_ok=0.0)
+    assert m.dc_state(v, "a", 1, 1.0) == "failed"
+
+
+def test_dc_degenerate_state_cold():
+    """tb_startup_dc at the cold slow point (ss, 1.0 V, -40 C), PG held at VDD then let go: the core alone stays
+    in a low-current state (measured on 2026-12-16: not zero but a false low state, Vref about 70 mV, 0.8 uA,
+    amplifier inputs at about 0.18 V), and the same core with its start-up reaches the working point."""
+    m = _char()
+    n = 1                                       # condition 1: PG held at VDD
+    assert m.DC_ICS[n - 1][0] == "PG at VDD"
+    v = m.dc_point(n, "ss", 1.0, -40.0)
+    alone, with_su = m.dc_state(v, "a", n, 1.0), m.dc_state(v, "s", n, 1.0)
+    assert alone in ("zero", "false low"), (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
+    assert v["a1_id"] < 0.2 * v["s1_id"], "the core alone's state is not a low-current one"
+    assert with_su == "working", (with_su, {k: x for k, x in v.items() if k.startswith("s1_")})
+
+
+def test_dc_stairs():
+    """The stairs of the staircase supply are found from the VDD wave; a stair whose Vref still moves at its end
+    is flagged."""
+    m = _char()
+    t = np.arange(0, 981e-6, 1e-6)
+    vdd = np.interp(t, [0, 10e-6, 420e-6, 421e-6, 500e-6, 501e-6, 580e-6],
+                    [0, 1.3, 1.3, 1.2, 1.2, 1.1, 1.1])
+    vref = np.where(t < 501e-6, 0.49, 0.49 - 0.2 * (t - 501e-6) / 479e-6)        # drifts on the last stair
+    st = m.dc_stairs(t, vdd, vref)
+    assert [round(s[0], 3) for s in st] == [1.3, 1.2, 1.1]
+    assert [s[2] for s in st] == [False, False, True]
+    assert st[0][1] == pytest.approx(0.49) and st[2][1] == pytest.approx(0.29, abs=1e-3)

@@ -35,7 +35,7 @@ def results():
         return dict(zip(jobs, ex.map(_run, jobs)))
 
 
-NAMES = ("vn", "vq", "ve", "vp", "vr", "vc", "idd", "tn_hot", "te_cold", "te_hot", "tr_hot", "tp_cold",
+NAMES = ("vn", "vq", "ve", "vp", "vr", "vc", "idd", "vqs", "tn_hot", "te_cold", "te_hot", "tr_hot", "tp_cold",
          "ac_c", "ac_p")
 
 

@@ -49,42 +49,42 @@ C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MN1_0 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MN1_1 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l33 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l35 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MN1_2 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l39 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=MN1_3 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l41 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l43 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MN2_0 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l45 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l46 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l47 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN2_1 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l49 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l51 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MN2_2 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l53 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l54 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l55 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=MN2_3 W=4 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l57 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l58 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l59 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MPC W=0.5 L=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l61 sig_type=std_logic lab=PC}
@@ -237,3 +237,243 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1230 0 0 {name=RSP3_4 L=14.0 model=re
 C {devices/lab_pin.sym} 400 1260 0 0 {name=l172 sig_type=std_logic lab=RSP3_4}
 C {devices/lab_pin.sym} 400 1200 0 0 {name=l173 sig_type=std_logic lab=SP3}
 C {devices/lab_pin.sym} 380 1230 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1600 0 0 {name=RSSN1_0 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l1174 sig_type=std_logic lab=SN1}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l1175 sig_type=std_logic lab=RSSN1_1}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l1176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1600 0 0 {name=RSSN1_1 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1630 0 0 {name=l1177 sig_type=std_logic lab=RSSN1_1}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l1178 sig_type=std_logic lab=RSSN1_2}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l1179 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1600 0 0 {name=RSSN1_2 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l1180 sig_type=std_logic lab=RSSN1_2}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l1181 sig_type=std_logic lab=RSSN1_3}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l1182 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1600 0 0 {name=RSSN1_3 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1630 0 0 {name=l1183 sig_type=std_logic lab=RSSN1_3}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=l1184 sig_type=std_logic lab=RSSN1_4}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l1185 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1600 0 0 {name=RSSN1_4 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l1186 sig_type=std_logic lab=RSSN1_4}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l1187 sig_type=std_logic lab=RSSN1_5}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l1188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1600 0 0 {name=RSSN1_5 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l1189 sig_type=std_logic lab=RSSN1_5}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l1190 sig_type=std_logic lab=RSSN1_6}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l1191 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 1600 0 0 {name=RSSN1_6 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l1192 sig_type=std_logic lab=RSSN1_6}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l1193 sig_type=std_logic lab=RSSN1_7}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l1194 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 1600 0 0 {name=RSSN1_7 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1630 0 0 {name=l1195 sig_type=std_logic lab=RSSN1_7}
+C {devices/lab_pin.sym} 1400 1570 0 0 {name=l1196 sig_type=std_logic lab=RSSN1_8}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l1197 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1600 1600 0 0 {name=RSSN1_8 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1630 0 0 {name=l1198 sig_type=std_logic lab=RSSN1_8}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l1199 sig_type=std_logic lab=RSSN1_9}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l1200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 1600 0 0 {name=RSSN1_9 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1630 0 0 {name=l1201 sig_type=std_logic lab=RSSN1_9}
+C {devices/lab_pin.sym} 1800 1570 0 0 {name=l1202 sig_type=std_logic lab=RSSN1_10}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 1600 0 0 {name=RSSN1_10 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l1204 sig_type=std_logic lab=RSSN1_10}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l1205 sig_type=std_logic lab=RSSN1_11}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l1206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1600 0 0 {name=RSSN1_11 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1630 0 0 {name=l1207 sig_type=std_logic lab=RSSN1_11}
+C {devices/lab_pin.sym} 2200 1570 0 0 {name=l1208 sig_type=std_logic lab=RSSN1_12}
+C {devices/lab_pin.sym} 2180 1600 0 0 {name=l1209 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 1600 0 0 {name=RSSN1_12 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1630 0 0 {name=l1210 sig_type=std_logic lab=RSSN1_12}
+C {devices/lab_pin.sym} 2400 1570 0 0 {name=l1211 sig_type=std_logic lab=RSSN1_13}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=l1212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2600 1600 0 0 {name=RSSN1_13 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 1630 0 0 {name=l1213 sig_type=std_logic lab=RSSN1_13}
+C {devices/lab_pin.sym} 2600 1570 0 0 {name=l1214 sig_type=std_logic lab=RSSN1_14}
+C {devices/lab_pin.sym} 2580 1600 0 0 {name=l1215 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2800 1600 0 0 {name=RSSN1_14 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1630 0 0 {name=l1216 sig_type=std_logic lab=RSSN1_14}
+C {devices/lab_pin.sym} 2800 1570 0 0 {name=l1217 sig_type=std_logic lab=RSSN1_15}
+C {devices/lab_pin.sym} 2780 1600 0 0 {name=l1218 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3000 1600 0 0 {name=RSSN1_15 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 1630 0 0 {name=l1219 sig_type=std_logic lab=RSSN1_15}
+C {devices/lab_pin.sym} 3000 1570 0 0 {name=l1220 sig_type=std_logic lab=RSSN1_16}
+C {devices/lab_pin.sym} 2980 1600 0 0 {name=l1221 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3200 1600 0 0 {name=RSSN1_16 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 1630 0 0 {name=l1222 sig_type=std_logic lab=RSSN1_16}
+C {devices/lab_pin.sym} 3200 1570 0 0 {name=l1223 sig_type=std_logic lab=RSSN1_17}
+C {devices/lab_pin.sym} 3180 1600 0 0 {name=l1224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 1600 0 0 {name=RSSN1_17 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 1630 0 0 {name=l1225 sig_type=std_logic lab=RSSN1_17}
+C {devices/lab_pin.sym} 3400 1570 0 0 {name=l1226 sig_type=std_logic lab=RSSN1_18}
+C {devices/lab_pin.sym} 3380 1600 0 0 {name=l1227 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3600 1600 0 0 {name=RSSN1_18 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 1630 0 0 {name=l1228 sig_type=std_logic lab=RSSN1_18}
+C {devices/lab_pin.sym} 3600 1570 0 0 {name=l1229 sig_type=std_logic lab=RSSN1_19}
+C {devices/lab_pin.sym} 3580 1600 0 0 {name=l1230 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3800 1600 0 0 {name=RSSN1_19 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3800 1630 0 0 {name=l1231 sig_type=std_logic lab=RSSN1_19}
+C {devices/lab_pin.sym} 3800 1570 0 0 {name=l1232 sig_type=std_logic lab=RSSN1_20}
+C {devices/lab_pin.sym} 3780 1600 0 0 {name=l1233 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4000 1600 0 0 {name=RSSN1_20 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 1630 0 0 {name=l1234 sig_type=std_logic lab=RSSN1_20}
+C {devices/lab_pin.sym} 4000 1570 0 0 {name=l1235 sig_type=std_logic lab=RSSN1_21}
+C {devices/lab_pin.sym} 3980 1600 0 0 {name=l1236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4200 1600 0 0 {name=RSSN1_21 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 1630 0 0 {name=l1237 sig_type=std_logic lab=RSSN1_21}
+C {devices/lab_pin.sym} 4200 1570 0 0 {name=l1238 sig_type=std_logic lab=RSSN1_22}
+C {devices/lab_pin.sym} 4180 1600 0 0 {name=l1239 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4400 1600 0 0 {name=RSSN1_22 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 1630 0 0 {name=l1240 sig_type=std_logic lab=RSSN1_22}
+C {devices/lab_pin.sym} 4400 1570 0 0 {name=l1241 sig_type=std_logic lab=RSSN1_23}
+C {devices/lab_pin.sym} 4380 1600 0 0 {name=l1242 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4600 1600 0 0 {name=RSSN1_23 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 1630 0 0 {name=l1243 sig_type=std_logic lab=RSSN1_23}
+C {devices/lab_pin.sym} 4600 1570 0 0 {name=l1244 sig_type=std_logic lab=RSSN1_24}
+C {devices/lab_pin.sym} 4580 1600 0 0 {name=l1245 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4800 1600 0 0 {name=RSSN1_24 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4800 1630 0 0 {name=l1246 sig_type=std_logic lab=RSSN1_24}
+C {devices/lab_pin.sym} 4800 1570 0 0 {name=l1247 sig_type=std_logic lab=RSSN1_25}
+C {devices/lab_pin.sym} 4780 1600 0 0 {name=l1248 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5000 1600 0 0 {name=RSSN1_25 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5000 1630 0 0 {name=l1249 sig_type=std_logic lab=RSSN1_25}
+C {devices/lab_pin.sym} 5000 1570 0 0 {name=l1250 sig_type=std_logic lab=RSSN1_26}
+C {devices/lab_pin.sym} 4980 1600 0 0 {name=l1251 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5200 1600 0 0 {name=RSSN1_26 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5200 1630 0 0 {name=l1252 sig_type=std_logic lab=RSSN1_26}
+C {devices/lab_pin.sym} 5200 1570 0 0 {name=l1253 sig_type=std_logic lab=RSSN1_27}
+C {devices/lab_pin.sym} 5180 1600 0 0 {name=l1254 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5400 1600 0 0 {name=RSSN1_27 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5400 1630 0 0 {name=l1255 sig_type=std_logic lab=RSSN1_27}
+C {devices/lab_pin.sym} 5400 1570 0 0 {name=l1256 sig_type=std_logic lab=RSSN1_28}
+C {devices/lab_pin.sym} 5380 1600 0 0 {name=l1257 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5600 1600 0 0 {name=RSSN1_28 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5600 1630 0 0 {name=l1258 sig_type=std_logic lab=RSSN1_28}
+C {devices/lab_pin.sym} 5600 1570 0 0 {name=l1259 sig_type=std_logic lab=RSSN1_29}
+C {devices/lab_pin.sym} 5580 1600 0 0 {name=l1260 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5800 1600 0 0 {name=RSSN1_29 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 1630 0 0 {name=l1261 sig_type=std_logic lab=RSSN1_29}
+C {devices/lab_pin.sym} 5800 1570 0 0 {name=l1262 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5780 1600 0 0 {name=l1263 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1800 0 0 {name=RSSN2_0 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l1264 sig_type=std_logic lab=SN2}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l1265 sig_type=std_logic lab=RSSN2_1}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l1266 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 200 1800 0 0 {name=RSSN2_1 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1830 0 0 {name=l1267 sig_type=std_logic lab=RSSN2_1}
+C {devices/lab_pin.sym} 200 1770 0 0 {name=l1268 sig_type=std_logic lab=RSSN2_2}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l1269 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 400 1800 0 0 {name=RSSN2_2 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1830 0 0 {name=l1270 sig_type=std_logic lab=RSSN2_2}
+C {devices/lab_pin.sym} 400 1770 0 0 {name=l1271 sig_type=std_logic lab=RSSN2_3}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l1272 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 600 1800 0 0 {name=RSSN2_3 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1830 0 0 {name=l1273 sig_type=std_logic lab=RSSN2_3}
+C {devices/lab_pin.sym} 600 1770 0 0 {name=l1274 sig_type=std_logic lab=RSSN2_4}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l1275 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 800 1800 0 0 {name=RSSN2_4 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1830 0 0 {name=l1276 sig_type=std_logic lab=RSSN2_4}
+C {devices/lab_pin.sym} 800 1770 0 0 {name=l1277 sig_type=std_logic lab=RSSN2_5}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l1278 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1000 1800 0 0 {name=RSSN2_5 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1830 0 0 {name=l1279 sig_type=std_logic lab=RSSN2_5}
+C {devices/lab_pin.sym} 1000 1770 0 0 {name=l1280 sig_type=std_logic lab=RSSN2_6}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l1281 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1200 1800 0 0 {name=RSSN2_6 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=l1282 sig_type=std_logic lab=RSSN2_6}
+C {devices/lab_pin.sym} 1200 1770 0 0 {name=l1283 sig_type=std_logic lab=RSSN2_7}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l1284 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1400 1800 0 0 {name=RSSN2_7 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l1285 sig_type=std_logic lab=RSSN2_7}
+C {devices/lab_pin.sym} 1400 1770 0 0 {name=l1286 sig_type=std_logic lab=RSSN2_8}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l1287 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1600 1800 0 0 {name=RSSN2_8 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1830 0 0 {name=l1288 sig_type=std_logic lab=RSSN2_8}
+C {devices/lab_pin.sym} 1600 1770 0 0 {name=l1289 sig_type=std_logic lab=RSSN2_9}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l1290 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 1800 0 0 {name=RSSN2_9 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1830 0 0 {name=l1291 sig_type=std_logic lab=RSSN2_9}
+C {devices/lab_pin.sym} 1800 1770 0 0 {name=l1292 sig_type=std_logic lab=RSSN2_10}
+C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1293 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 1800 0 0 {name=RSSN2_10 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1830 0 0 {name=l1294 sig_type=std_logic lab=RSSN2_10}
+C {devices/lab_pin.sym} 2000 1770 0 0 {name=l1295 sig_type=std_logic lab=RSSN2_11}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l1296 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2200 1800 0 0 {name=RSSN2_11 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1830 0 0 {name=l1297 sig_type=std_logic lab=RSSN2_11}
+C {devices/lab_pin.sym} 2200 1770 0 0 {name=l1298 sig_type=std_logic lab=RSSN2_12}
+C {devices/lab_pin.sym} 2180 1800 0 0 {name=l1299 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 1800 0 0 {name=RSSN2_12 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1830 0 0 {name=l1300 sig_type=std_logic lab=RSSN2_12}
+C {devices/lab_pin.sym} 2400 1770 0 0 {name=l1301 sig_type=std_logic lab=RSSN2_13}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l1302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2600 1800 0 0 {name=RSSN2_13 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 1830 0 0 {name=l1303 sig_type=std_logic lab=RSSN2_13}
+C {devices/lab_pin.sym} 2600 1770 0 0 {name=l1304 sig_type=std_logic lab=RSSN2_14}
+C {devices/lab_pin.sym} 2580 1800 0 0 {name=l1305 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2800 1800 0 0 {name=RSSN2_14 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 1830 0 0 {name=l1306 sig_type=std_logic lab=RSSN2_14}
+C {devices/lab_pin.sym} 2800 1770 0 0 {name=l1307 sig_type=std_logic lab=RSSN2_15}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l1308 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3000 1800 0 0 {name=RSSN2_15 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 1830 0 0 {name=l1309 sig_type=std_logic lab=RSSN2_15}
+C {devices/lab_pin.sym} 3000 1770 0 0 {name=l1310 sig_type=std_logic lab=RSSN2_16}
+C {devices/lab_pin.sym} 2980 1800 0 0 {name=l1311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3200 1800 0 0 {name=RSSN2_16 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 1830 0 0 {name=l1312 sig_type=std_logic lab=RSSN2_16}
+C {devices/lab_pin.sym} 3200 1770 0 0 {name=l1313 sig_type=std_logic lab=RSSN2_17}
+C {devices/lab_pin.sym} 3180 1800 0 0 {name=l1314 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3400 1800 0 0 {name=RSSN2_17 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 1830 0 0 {name=l1315 sig_type=std_logic lab=RSSN2_17}
+C {devices/lab_pin.sym} 3400 1770 0 0 {name=l1316 sig_type=std_logic lab=RSSN2_18}
+C {devices/lab_pin.sym} 3380 1800 0 0 {name=l1317 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3600 1800 0 0 {name=RSSN2_18 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 1830 0 0 {name=l1318 sig_type=std_logic lab=RSSN2_18}
+C {devices/lab_pin.sym} 3600 1770 0 0 {name=l1319 sig_type=std_logic lab=RSSN2_19}
+C {devices/lab_pin.sym} 3580 1800 0 0 {name=l1320 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 3800 1800 0 0 {name=RSSN2_19 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3800 1830 0 0 {name=l1321 sig_type=std_logic lab=RSSN2_19}
+C {devices/lab_pin.sym} 3800 1770 0 0 {name=l1322 sig_type=std_logic lab=RSSN2_20}
+C {devices/lab_pin.sym} 3780 1800 0 0 {name=l1323 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4000 1800 0 0 {name=RSSN2_20 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 1830 0 0 {name=l1324 sig_type=std_logic lab=RSSN2_20}
+C {devices/lab_pin.sym} 4000 1770 0 0 {name=l1325 sig_type=std_logic lab=RSSN2_21}
+C {devices/lab_pin.sym} 3980 1800 0 0 {name=l1326 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4200 1800 0 0 {name=RSSN2_21 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 1830 0 0 {name=l1327 sig_type=std_logic lab=RSSN2_21}
+C {devices/lab_pin.sym} 4200 1770 0 0 {name=l1328 sig_type=std_logic lab=RSSN2_22}
+C {devices/lab_pin.sym} 4180 1800 0 0 {name=l1329 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4400 1800 0 0 {name=RSSN2_22 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4400 1830 0 0 {name=l1330 sig_type=std_logic lab=RSSN2_22}
+C {devices/lab_pin.sym} 4400 1770 0 0 {name=l1331 sig_type=std_logic lab=RSSN2_23}
+C {devices/lab_pin.sym} 4380 1800 0 0 {name=l1332 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4600 1800 0 0 {name=RSSN2_23 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4600 1830 0 0 {name=l1333 sig_type=std_logic lab=RSSN2_23}
+C {devices/lab_pin.sym} 4600 1770 0 0 {name=l1334 sig_type=std_logic lab=RSSN2_24}
+C {devices/lab_pin.sym} 4580 1800 0 0 {name=l1335 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 4800 1800 0 0 {name=RSSN2_24 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4800 1830 0 0 {name=l1336 sig_type=std_logic lab=RSSN2_24}
+C {devices/lab_pin.sym} 4800 1770 0 0 {name=l1337 sig_type=std_logic lab=RSSN2_25}
+C {devices/lab_pin.sym} 4780 1800 0 0 {name=l1338 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5000 1800 0 0 {name=RSSN2_25 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5000 1830 0 0 {name=l1339 sig_type=std_logic lab=RSSN2_25}
+C {devices/lab_pin.sym} 5000 1770 0 0 {name=l1340 sig_type=std_logic lab=RSSN2_26}
+C {devices/lab_pin.sym} 4980 1800 0 0 {name=l1341 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5200 1800 0 0 {name=RSSN2_26 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5200 1830 0 0 {name=l1342 sig_type=std_logic lab=RSSN2_26}
+C {devices/lab_pin.sym} 5200 1770 0 0 {name=l1343 sig_type=std_logic lab=RSSN2_27}
+C {devices/lab_pin.sym} 5180 1800 0 0 {name=l1344 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5400 1800 0 0 {name=RSSN2_27 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5400 1830 0 0 {name=l1345 sig_type=std_logic lab=RSSN2_27}
+C {devices/lab_pin.sym} 5400 1770 0 0 {name=l1346 sig_type=std_logic lab=RSSN2_28}
+C {devices/lab_pin.sym} 5380 1800 0 0 {name=l1347 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5600 1800 0 0 {name=RSSN2_28 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5600 1830 0 0 {name=l1348 sig_type=std_logic lab=RSSN2_28}
+C {devices/lab_pin.sym} 5600 1770 0 0 {name=l1349 sig_type=std_logic lab=RSSN2_29}
+C {devices/lab_pin.sym} 5580 1800 0 0 {name=l1350 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 5800 1800 0 0 {name=RSSN2_29 L=14.0 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5800 1830 0 0 {name=l1351 sig_type=std_logic lab=RSSN2_29}
+C {devices/lab_pin.sym} 5800 1770 0 0 {name=l1352 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5780 1800 0 0 {name=l1353 sig_type=std_logic lab=VSS}

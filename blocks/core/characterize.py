@@ -67,7 +67,7 @@ def _post_ac(cond, w):
 
 
 def ac_bench(blocks_dir=None):
-    return bb.load("core", "core", ctl="core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
+    return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
                    # an op at 1.0 V takes 30-90 s alone (gmin stepping fails, source stepping converges) and the
                    # ac bench's grid runs three temperatures per job with more jobs than cores: 90 s per point
                    # timed out in CI (tt, 1.0 V) once the start-up cell joined the bench
@@ -289,7 +289,9 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     gnet.write_text(text)
     cir, ctl = bb.bench_files("core", "core")
     _, sctl = bb.bench_files("core", "core_sens")
-    deck = ("* core gate sensitivities\n" + model_header("tt") + cir.read_text().replace("{DUT}", str(gnet))
+    # the bench joins the start-up ({DUT:startup}): the same substitution as every bench load()s
+    circuit = bb.join_duts(cir.read_text().replace("{DUT}", str(gnet)), view, blocks_dir)
+    deck = ("* core gate sensitivities\n" + model_header("tt") + circuit
             .replace("*@tian", "* (no probe)") + "\n.control\noption temp=27\n" +
             _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
     log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}, timeout=1200).log

@@ -14,6 +14,6 @@ CL vref 0 1p
 * point by the characterisation.
 .include {DUT:startup}
 Xsu vref pg vdd 0 startup
-* Op guess (the ac bench's op; the transient benches start from zero): the working state, with the start-up's
-* sense node KX low (start-up off). Without KX the op at ss, 1.2 V, -40 C landed in the zero state.
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5 v(xsu.kx)=0
+* No .nodeset here: under `tran ... uic` ngspice starts the nodes it names from the nodeset values, not from
+* zero (measured: Vref 0.496 V at t = 0), so the power-up benches would not start from zero. The ac bench's op
+* guess lives in tb_core_ac.spice.

@@ -8,6 +8,11 @@ DUT: this block's start-up together with the core it starts (tb_startup.spice in
                                               -40 C: a sample that does not start fails startup_time
   tb_startup.spice + tb_startup_brownout.ctl  VDD to 0.5 V for 10 us and back: must recover (information)
   tb_startup.spice + tb_startup_slow.ctl      1 ms ramp (information)
+  tb_startup_dc.spice + tb_startup_dc.ctl     the core's degenerate states: the core alone and the core with
+                                              its start-up from held initial conditions, ss/ff x 1.0/1.3 V x
+                                              -40/125 C (information, with a plot blocks/startup/
+                                              startup_dc.png; full mode only: 40 runs of 20-120 s, 11 min
+                                              with 3 workers on a loaded 8-core machine)
 A point counts as started only when Vref ends in 0.3..0.7 V, settled (drift < 20 uV over the last 50 us)
 and the supply current is 1..20 uA; otherwise startup_time has no figure and the row fails with the point.
 """
@@ -212,6 +217,204 @@ def mc_rows(mode, view="schematic", blocks_dir=None) -> dict:
     return {"info_startup_mc": e}
 
 
+# ------------------------------------------------------------------ degenerate states (issue 8)
+
+DC_ICS = (("PG at VDD", "PG held at VDD: the zero state, the amplifier's output railed high"),
+          ("PG at VDD/2", "PG held at VDD/2"),
+          ("PG at 0", "PG held at 0: the amplifier's output railed low"),
+          ("Vref at 0.05 V", "Vref held at 0.05 V"),
+          ("none", "no node held: the plain power-up from 0 V"))
+DC_QTY = ("vr", "vr0", "pg", "nb", "pb", "va", "vb", "id", "id0")
+DC_CORNERS, DC_VDDS, DC_TEMPS = ("ss", "ff"), (1.0, 1.3), (-40.0, 125.0)
+DC_T_STATE = 420e-6                 # the state is read at 420 us; at 1.3 V the supply then steps down in stairs
+
+
+def dc_stairs(t, vdd, vref, t_from=DC_T_STATE, window=20e-6, tol=1e-3):
+    """Settled points of a staircase supply: for the level at t_from and each later stair (found from the VDD
+    wave: a stair ends where VDD next moves by more than 10 mV), VDD and Vref at its end, and whether Vref
+    still moved by more than `tol` over the stair's last `window` (not settled)."""
+    t, vdd, vref = (np.asarray(x, float) for x in (t, vdd, vref))
+    ends = [i for i in range(1, len(t) - 1) if t[i] >= t_from - 1e-9 and abs(vdd[i + 1] - vdd[i]) > 0.01
+            and abs(vdd[i] - vdd[i - 1]) <= 0.01]
+    if len(t) and t[-1] > t_from:
+        ends.append(len(t) - 1)
+    out = []
+    for i in ends:
+        v0 = np.interp(t[i] - window, t, vref)
+        out.append((float(vdd[i]), float(vref[i]), bool(abs(vref[i] - v0) > tol)))
+    return out
+
+
+def _dc_post(n):
+    def post(cond, w):
+        """Keep condition n's settled stairs (Vref of both copies against VDD) for the report's plot."""
+        WAVE_DIR.mkdir(parents=True, exist_ok=True)
+        tag = "_".join(str(cond.get(k)) for k in ("corner", "vdd", "temp", "view"))
+        arrays = {}
+        t, vdd = w[f"r{n}d"]
+        if len(np.atleast_1d(t)) >= 10:                 # (a failed transient leaves no points)
+            for c in "as":
+                st = dc_stairs(t, vdd, w[f"r{n}{c}"][1])
+                arrays[f"vdd{c}"] = np.array([s[0] for s in st])
+                arrays[f"vref{c}"] = np.array([s[1] for s in st])
+                arrays[f"moving{c}"] = np.array([s[2] for s in st], dtype=bool)
+        np.savez(WAVE_DIR / f"startup_dc_{tag}_ic{n}.npz", **arrays)
+        return {}
+    return post
+
+
+def dc_bench(n: int, blocks_dir=None):
+    """tb_startup_dc for initial condition n alone (the control file's loop cut to n): one ngspice process per
+    condition and point, so that a transient that crawls (twice in about 80 runs of a condition: the step shrinking without
+    end, with no way to bound it inside ngspice) costs only its own cell of the table (300 s, then "run
+    failed").  One condition takes 20-120 s (420 us; 980 us at 1.3 V) on a loaded machine."""
+    b = bb.load("startup", "startup_dc", outputs=[f"{c}{n}_{q}" for c in "as" for q in DC_QTY] + [f"t{n}_ok"],
+                ctl="startup_dc", blocks_dir=blocks_dir, timeout_per_point=300.0,
+                waves={f"r{n}{k}": f"{{$tr{n}}}.r{k}" for k in "das"}, post=_dc_post(n))
+    loop = "foreach icn " + " ".join(str(k) for k in range(1, len(DC_ICS) + 1))
+    if loop not in b.measure:
+        raise ValueError(f"tb_startup_dc.ctl has no `{loop}` line")
+    b.measure = b.measure.replace(loop, f"foreach icn {n}")
+    return b
+
+
+def dc_state(v: dict, copy: str, n: int, vdd: float) -> str:
+    """The state copy `copy` (a: core alone, s: with the start-up) of condition n ended in, at 420 us:
+    failed (the transient did not run to its end), non-physical (a node outside the rails by more than 50 mV
+    or a supply current outside -0.1..100 uA: never a state), working (Vref 0.3..0.7 V, supply current
+    1..20 uA, amplifier inputs within 5 mV), zero (supply current below 0.1 uA and Vref below 50 mV), false
+    low (anything else physical with Vref below 0.3 V) or false; "(moving)" when Vref moved more than 1 mV
+    or the current more than 2 % (and 5 nA) over the last 50 us: not settled, so not yet a state."""
+    if not v[f"t{n}_ok"]:
+        return "failed"
+    g = {q: v[f"{copy}{n}_{q}"] for q in DC_QTY}
+    if any(not (-0.05 <= g[q] <= vdd + 0.05) for q in ("vr", "vr0", "pg", "nb", "pb", "va", "vb")) \
+            or not (-0.1e-6 <= g["id"] <= 100e-6):
+        return "non-physical"
+    if 0.3 <= g["vr"] <= 0.7 and 1e-6 <= g["id"] <= 20e-6 and abs(g["va"] - g["vb"]) <= 5e-3:
+        s = "working"
+    elif g["id"] < 0.1e-6 and g["vr"] < 0.05:
+        s = "zero"
+    elif g["vr"] < 0.3:
+        s = "false low"
+    else:
+        s = "false"
+    if abs(g["vr"] - g["vr0"]) > 1e-3 or abs(g["id"] - g["id0"]) > max(0.02 * abs(g["id"]), 5e-9):
+        s += " (moving)"
+    return s
+
+
+def dc_point(n: int, corner: str, vdd: float, temp: float, view="schematic", blocks_dir=None) -> dict:
+    """Outputs of tb_startup_dc for condition n at one point (raises SimError when the run fails)."""
+    g = run_grid(dc_bench(n, blocks_dir), corners=(corner,), vdds=(vdd,), temps=(temp,), views=(view,), workers=1,
+                 progress=False, run=f"startup_dc_ic{n}_{corner}_{vdd}_{temp}_{view}"
+                 + ("" if blocks_dir is None else "_fault"))
+    return g.points[0]["values"]
+
+
+def dc_rows(corners=DC_CORNERS, view="schematic", blocks_dir=None, vdds=DC_VDDS, temps=DC_TEMPS,
+            plot=True) -> dict:
+    """info_startup_dc: per point and initial condition, the state the core alone and the core with its
+    start-up reach (tb_startup_dc); the figure: in how many cases the start-up did NOT end in the working
+    point (0 is the aim; a failed run counts); with the plot of Vref against VDD stepped down from each state."""
+    from concurrent.futures import ThreadPoolExecutor
+    from dovetail.harness import Progress, default_workers
+    jobs = [(n, c, v, t) for c in corners for v in vdds for t in temps for n in range(1, len(DC_ICS) + 1)]
+    got: dict = {}
+    prog = Progress("startup/startup_dc", len(jobs), "conditions")
+
+    def one(job):
+        try:
+            got[job] = dc_point(*job, view=view, blocks_dir=blocks_dir)
+        except SimError as e:
+            got[job] = str(e).splitlines()[0][:160]
+        prog.add(1)
+
+    try:
+        with ThreadPoolExecutor(max_workers=default_workers()) as ex:
+            list(ex.map(one, jobs))
+    finally:
+        prog.close()
+    table = []
+    for (n, c, v, t) in jobs:
+        row = {"corner": c, "vdd": v, "temp": t, "initial": DC_ICS[n - 1][0]}
+        vals = got[(n, c, v, t)]
+        for k, label in (("a", "alone"), ("s", "startup")):
+            if isinstance(vals, str):
+                row.update({f"vref_{label}": math.nan, f"idd_ua_{label}": math.nan, f"pg_{label}": math.nan,
+                            f"state_{label}": f"run failed: {vals}"})
+            else:
+                row.update({f"vref_{label}": vals[f"{k}{n}_vr"], f"idd_ua_{label}": vals[f"{k}{n}_id"] * 1e6,
+                            f"pg_{label}": vals[f"{k}{n}_pg"], f"state_{label}": dc_state(vals, k, n, v)})
+        table.append(row)
+    bad = [r for r in table if r["state_startup"] != "working"]
+    degenerate = sorted({r["state_alone"] for r in table if r["state_alone"] != "working"})
+    e = {"value": float(len(bad)), "unit": "cases", "samples": len(table), "table": table,
+         "what": "degenerate states (tb_startup_dc; transients from held initial conditions, the state read 400 us "
+                 "after release; the plot: VDD then stepped down in settled stairs): the core alone reaches "
+                 + (", ".join(degenerate) or "only the working point")
+                 + "; the figure: cases in which the core WITH its start-up did not end in the working point"
+                 + (f" (first: {bad[0]['corner']} {bad[0]['vdd']} V {bad[0]['temp']} C from {bad[0]['initial']}: "
+                    f"{bad[0]['state_startup']})" if bad else "")}
+    if plot and blocks_dir is None:
+        try:
+            e["image"] = plot_dc(table, view)
+        except Exception as ex:          # a plot never hides or replaces a figure
+            e["what"] += f" (plot not written: {ex})"
+    return {"info_startup_dc": e}
+
+
+def plot_dc(table, view, out: Path | None = None) -> str:
+    """blocks/startup/startup_dc.png: Vref against VDD from each initial condition's state, stepped down in
+    settled 0.1 V stairs (a hollow marker: Vref still moving at the stair's end), core alone (solid) and with
+    the start-up (dashed), at the cold and hot extremes (the runs at the highest VDD); and, as x (alone) and
+    + (with the start-up), the state each condition reaches when it starts at a lower VDD (the other runs):
+    where those differ from the stepped-down curve, the core has more than one state at that VDD."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    top = max(r["vdd"] for r in table)
+    panels = sorted({(r["corner"], r["temp"]) for r in table if r["vdd"] == top})
+    ncol = 2
+    nrow = math.ceil(len(panels) / ncol)
+    fig, axs = plt.subplots(nrow, ncol, figsize=(10, 3.8 * nrow), squeeze=False)
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for ax, (corner, temp) in zip(axs.flat, panels):
+        for n, (name, _) in enumerate(DC_ICS, 1):
+            row = next(r for r in table if (r["corner"], r["vdd"], r["temp"], r["initial"]) == (corner, top, temp, name))
+            f = WAVE_DIR / f"startup_dc_{corner}_{top}_{temp}_{view}_ic{n}.npz"
+            if not f.is_file() or row["state_alone"].startswith("run failed"):
+                continue
+            d = np.load(f)
+            col = colors[n % len(colors)]
+            for c, ls, mk, label in (("a", "-", "o", "alone"), ("s", "--", "s", "startup")):
+                if f"vdd{c}" not in d:
+                    continue
+                x, y, mv = d[f"vdd{c}"], d[f"vref{c}"], d[f"moving{c}"]
+                who = "alone" if c == "a" else "with start-up"
+                ax.plot(x, y, ls, color=col, lw=1.0, label=f"{name}, {who}: {row[f'state_{label}']}")
+                ax.plot(x[~mv], y[~mv], mk, color=col, ms=4, ls="none")
+                ax.plot(x[mv], y[mv], mk, color=col, ms=4, ls="none", mfc="none")
+            for r in table:
+                if (r["corner"], r["temp"], r["initial"]) == (corner, temp, name) and r["vdd"] != top:
+                    ax.plot([r["vdd"]], [r["vref_alone"]], "x", color=col, ms=7)
+                    ax.plot([r["vdd"]], [r["vref_startup"]], "+", color=col, ms=9)
+        ax.set_title(f"{corner} {temp:g} C ({view}): Vref from each state, VDD stepped down", fontsize=9)
+        ax.set_xlabel("VDD (V)")
+        ax.set_ylabel("Vref (V)")
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=5.5, ncol=2, loc="best", framealpha=0.6)
+    for ax in list(axs.flat)[len(panels):]:
+        ax.axis("off")
+    fig.suptitle("lines: VDD stepped down from the state at the top in 80 us stairs (hollow: still moving); "
+                 "x / +: the state reached when starting at that VDD (alone / with the start-up)", fontsize=8)
+    fig.tight_layout()
+    out = out or Path(__file__).parent / "startup_dc.png"
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return out.name
+
+
 def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = CI_CORNERS if mode.get("ci") else ALL_CORNERS
     rows = ramp_rows(corners, view, blocks_dir)
@@ -224,4 +427,9 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
                                   "brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns")
     rows["info_slow_ramp"] = _info("startup_slow", corners, view, blocks_dir,
                                    "1 ms supply ramp: settling time after the ramp ends")
+    if mode.get("full"):
+        rows.update(dc_rows(view=view, blocks_dir=blocks_dir))
+    else:       # 40 runs of 20-120 s (11 min with 3 workers): too slow for the CI run
+        rows["info_startup_dc"] = {"value": math.nan, "what": "degenerate states (tb_startup_dc): run in the "
+                                                              "full mode only (make spec BLOCK=startup, or make corners)"}
     return rows

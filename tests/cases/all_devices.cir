@@ -11,6 +11,8 @@ Rl r2 0 100k
 XMN n1 n1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XMNV q1 q1 0 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9
 XQ 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQs 0 0 e1s sky130_fd_pr__pnp_05v5_W0p68L0p68 m=36
+Iqs 0 e1s 2u
 * pfet_01v8_lvt diode pulled down by an nfet mirror of XMN
 XMM p2 n1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XMP p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
@@ -25,7 +27,8 @@ let vp = v(p2)
 let vr = v(r2)
 let vc = v(p1)
 let idd = -i(VDD)
-print vn vq ve vp vr vc idd
+let vqs = v(e1s)
+print vn vq ve vp vr vc idd vqs
 dc temp -40 125 55
 let tn_hot = v(n1)[3]
 let te_cold = v(e1)[0]

@@ -4,11 +4,11 @@ Counted per device class, bodies only: MOS gate area W*L*m, xhigh_po strip body 
 
 | block | MOS gate (um2) | xhigh_po bodies (um2) | pnp emitters (um2) | sum without MIM (um2) | MIM (um2) |
 |---|---|---|---|---|---|
-| core | 16543 | 5468 | 104 | 22115 | 16400 |
-| amp | 7932 | 632 | 0 | 8564 | 10000 |
+| core | 16543 | 6791 | 150 | 23483 | 16400 |
+| amp | 7932 | 1816 | 0 | 9748 | 10000 |
 | startup | 81 | 0 | 0 | 81 | 900 |
 
 The core's figures include its amplifier instance. The tile's area limit is 40000 um2 (`tile_area`) for all five blocks with their spacing and routing.
 
-- core with its amplifier, without MIM: 22115 um2 = 55 % of the tile limit; with MIM side by side: 38515 um2 = 96 %.
-- the sink's amplifier is an instance of the same cell (issue 10): another 8564 um2 without MIM; core + a second amplifier, without MIM: 30679 um2 = 77 % of the limit, before the mirrors, the start-up, spacing, wells, guard rings and routing.
+- core with its amplifier, without MIM: 23483 um2 = 59 % of the tile limit; with MIM side by side: 39883 um2 = 100 %.
+- the sink's amplifier is an instance of the same cell (issue 10): another 9748 um2 without MIM; core + a second amplifier, without MIM: 33231 um2 = 83 % of the limit, before the mirrors, the start-up, spacing, wells, guard rings and routing.

@@ -2,11 +2,16 @@
 
 `core.sch` / `core.sym` (pins VREF, PG, NB, PB, VDD, VSS), drawn from kit devices only:
 
-- **pnp:** 1:8 pnp_05v5_W3p40L3p40 as nine unit instances: Q1 (1 unit) at node A, Q2 (8 units) at BQ.
+- **pnp:** 1:8 as nine unit instances, each unit 36 pnp_05v5_W0p68L0p68 in parallel (`m=36`): Q1 (1 unit) at
+  node A, Q2 (8 units) at BQ. The small device has the kit's AF 1.61 against 1.30 for W3p40L3p40 (same kf), so
+  its V_BE flicker noise at the core's current is several times lower (`tb_pnp_noise`): with nine W3p40L3p40
+  units the pnps alone set `noise_1k` above its limit. The 36 devices per unit also lower V_BE (by about
+  28 mV at -40 C), which gives the mirror more V_SD at 1.0 V and halves Vref's sensitivity to VDD there
+  (PSRR at DC at ff, 1.0 V, -40 C went from 49 to 58 dB).
 - **Resistors:** res_xhigh_po_1p41 strips, all l = 14 um (about 20.7 kohm each): R1 two parallel strings
   of 8 (4 strips' worth, 16 strips of area: its mismatch is multiplied by R3/R1 into Vref), R2a and R2b
-  41 strips each (A and B to VSS), R3 two parallel strings of 32 and 33 (VREF to VSS; 16.25 strips' worth,
-  65 strips of area).
+  43 strips each (A and B to VSS), R3 two parallel strings of 34 (VREF to VSS; 17 strips' worth,
+  68 strips of area): re-centred for the smaller V_BE.
 - **Mirror:** pfet_01v8_lvt, two 96/12 devices per branch (MA, MB, MO), gates on PG, each branch's
   sources degenerated to VDD by three parallel strings of 6 strips (2 strips' worth, about 60 mV at tt;
   since Vref = I R3, the drop is Vref x 2/16.25 at every corner and temperature; 3 strips' worth left the
@@ -24,10 +29,13 @@
 - **Amplifier:** instance XAMP of `blocks/amp`, with inp = B, inn = A and out = PG.
 - **VREF filter:** cap_mim_m3_1, 80 x 80 um.
 
-Benches: `tb_core.spice` (`.include {DUT}`) with
+Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` ngspice starts the nodes a
+`.nodeset` names from its values, so the power-up benches would not start from zero) with
 - `tb_core.ctl`: the DC figures from a power-up transient from zero (`uic`: no DC operating point first;
   with ~300 strips the DC op at full VDD could hang a Monte Carlo sample for many minutes), settling checked;
-- `tb_core_ac.ctl`: PSRR, noise, and the Tian loop probe inserted at XAMP's output pin;
+- `tb_core_ac.spice` + `tb_core_ac.ctl`: the same circuit line for line (a test holds them equal) plus the op
+  guess (`.nodeset`, the working state with the start-up off); PSRR, noise, and the Tian loop probe inserted at
+  XAMP's output pin;
 - `tb_core_sens.ctl`: gate sensitivities, every device's 1 mV gate pulse in its own window of one transient;
 - `tb_pnp_noise.spice/.ctl`: the kit pnp's own V_BE noise at 1 kHz (Q1, Q2) at 1x..3x the core current:
   the flicker floor under `noise_1k`;

@@ -4,10 +4,10 @@ The matched devices (core mirror MA/MB/MO, bias mirrors MPN/MPB; amplifier pair 
 
 | variant | core+amp without MIM (um2) | + sink amp (um2) | share of tile limit | MIM core+amp (um2) | Vref sigma (mV) | 3 sigma (% of Vref) |
 |---|---|---|---|---|---|---|
-| as drawn | 22115 | 30679 | 77 % | 16400 | 2.77 | 1.68 |
-| matched devices x0.5 | 14144 | 18812 | 47 % | 16400 | 3.36 | 2.04 |
-| matched devices x0.25 | 10160 | 12881 | 32 % | 16400 | nan | nan |
+| as drawn | 23483 | 33231 | 83 % | 16400 | 2.59 | 1.56 |
+| matched devices x0.5 | 15512 | 21365 | 53 % | 16400 | 3.08 | 1.86 |
+| matched devices x0.25 | 11528 | 15434 | 39 % | 16400 | 3.89 | 2.34 |
 
 A Vref spread of nan means a Monte Carlo sample did not reach a physical working point (counted as failed, never dropped).
 
-Run time 435 s.
+Run time 407 s.

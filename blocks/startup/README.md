@@ -39,8 +39,18 @@ xfail with that reason until the design makes the kick necessary and startup_tim
 `report.md` is generated (`make spec BLOCK=startup`), with `startup_ramp.png` (Vref, PG, PB and the kick
 current of the slowest point and of tt, 1.2 V, 27 C). Its table carries, per point, what the start-up did:
 the Vref peak after the ramp (over-run), when the kick let go of PG, and the lowest and final PG and PB.
-Not done yet (issue 8): `startup_time` (see below), the DC sweeps of the core's degenerate operating points
-from several initial conditions, and the layout version of the fault.
+Degenerate operating points (`tb_startup_dc.spice` / `.ctl`, information entry `info_startup_dc` with
+`startup_dc.png`, full mode only: about 11 min with 3 workers): two copies of the core on one supply, one
+alone and one with the start-up; a node is held (PG at VDD, at VDD/2, at 0; Vref at 0.05 V; or a plain
+power-up), released, and the state read 400 us later (working / zero / false low / non-physical, "moving" if
+not settled), at ss and ff, 1.0 and 1.3 V, -40 and 125 C. Why transients and not `op`/`dc`: at ss, 1.0 V,
+-40 C an `op` from the zero-state guess failed after 440 s, an `op` from the settled state converged to an
+unphysical point, and a `dc` sweep of VDD stepped gmin at every point and jumped between branches (the
+`.ctl` header has the details). Measured: with the start-up, every condition ends at the working point; the
+core alone ends in a false low state at ss, 1.0 V, -40 C (Vref about 70 mV, under 1 uA, the amplifier's
+inputs at 0.18 V, below its input range) and starts by itself at the other points; PG held at VDD and
+released never stayed in a zero-current state. `tests/test_startup.py` runs the cold point.
+Not done yet (issue 8): `startup_time` (see below) and the layout version of the fault.
 
 ## Why `startup_time` fails (session of 2026-12-16)
 
@@ -80,3 +90,50 @@ holds PB at 0.05 V, MP3 then out-pulls the PG kick and the core crawls; kick str
 kick of L 8-12: 24-37 / > 200 / 33-70. No sizing of the start-up alone
 meets 20 us at all three points: the next step is the amplifier's large-signal behaviour at power-up (the
 PB line's speed, X's initial state, a tail that cannot outrun the fold sources) together with the kick.
+
+## Second round of diagnosis (session of 2026-12-16, evening)
+
+Scratch runs again (netlist copies edited outside the flow, the same model header, ramp bench as
+`tb_startup.spice`, 400 us). Settling after the ramp at tt 1.2 V 27 C / ss 1.0 V -40 C / ff 1.3 V -40 C, us;
+the design as drawn gives 56 / 279 / 64 in these runs (the flow's 500 us bench gives 176 us at ss -40 C: the
+final value is taken at a different time). Loop figures from a Tian probe of the same copies.
+
+What the operating point of the drawn amplifier shows (tt, 1.2 V, 27 C): tail 0.53 uA, each fold source
+0.365 uA, so each cascode branch carries 0.10 uA. The folded-cascode first stage can therefore deliver only
+2 x 0.10 = 0.2 uA into the 20 pF Miller capacitor when it slews (10 mV/us), and the output stage pulls PG up
+with MP3's 0.83 uA into about 60 pF of mirror gate (14 mV/us). Both limits are an order of magnitude too slow
+for a 0.3-0.5 V excursion of PG in 20 us.
+
+| variant (scratch) | tt | ss -40 | ff -40 | what happened |
+|---|---|---|---|---|
+| fold sources 92/20 with 2 x 15 strips (cascode branch 0.27 uA) + 13 strips under each NMOS mirror half | 45 | 275 | 52 | recovery from the over-run in ~5 us instead of ~25 us; the over-run itself and the ss false state unchanged |
+| + Vref capacitor 57 x 57 um | 40 | 267 | 46 | Vref's own time constant halves; PSRR at 1 MHz 28 dB (limit 20) |
+| + PG pre-bias (switch to a replica PMOS diode fed from a resistor) | 48 | stuck | 55 | at ss -40 C the replica current (VDD - V_SG)/R is far too small: PG held at 0.37 V, core in its false state |
+| + bounded pull on PB (16 strips to VSS while KX is high) | hung | 63 | 43 | no over-run at ss -40 C (peak 0.496 V) but PB held 0.12 V low, MP3 too strong: Vref crawls |
+| + tail from the PB line (replica of the fold source) | 50 | 274 | osc. | the whole first stage waits for PB; ff -40 C relaxation oscillation |
+| + 20 pF MIM from PB to VSS (PB comes up from below) | 61 | 340 | 88 | no first-stage collapse, but the over-biased MP3 then drives PG past its final value: undershoot into the false state |
+| + MP3 on its own fast bias line (diode 25/10, 15 strips, from NB) | 40 | 264 | 46 | |
+| + MN3's source through an NB-gated limiter (16/8) | 48 | 266 | 50 | PG follows VDD during the ramp (no over-run from MN3), but the kick then over-pulls PG |
+| Miller capacitor to the fold node F2 (cascode compensation) | osc. | osc. | osc. | Tian PM -24 / 52 / -3 deg: would need its own design |
+| hold-off capacitor 15 x 15 um, kick 0.42/20 | 42 | 176 | 48 | faster re-arm out of the false state |
+| no hold-off capacitor | 42 | osc. | 48 | relaxation oscillation at ss -40 C (Vref 0.1-0.45 V) |
+
+The mechanisms, in order:
+1. **X follows PG at power-up.** Through the Miller capacitor the first stage's output X follows PG as PG rises
+   with VDD; MN3 turns on at X of about 0.45 V and holds PG there while VDD keeps rising, so the mirror turns
+   on hard during the ramp itself (Vref peaks near VDD - 0.15 V at every point, also at 125 C where the kick
+   never acts). Limiting MN3 to a multiple of the NB current removes this, and then the kick alone
+   over-pulls PG because the Vref sense lags PG by R3 x CT.
+2. **The PB line is slow both ways.** About 35 pF of PMOS gate (fold sources, MP3, MPB) behind a degenerated
+   diode (16 strips): time constant about 13 us. PB high starves the fold sources (first-stage collapse);
+   PB low over-drives MP3 (undershoot). Either error outlasts the 20 us window.
+3. **Undershoot lands in the Banba core's own low state.** After an over-run the loop overshoots PG above its
+   final value; at ss -40 C the pnps then turn off, A = B (only R2 loads them), the amplifier's input pair
+   is below its common-mode range, and the core stays there until the start-up re-arms. A fast re-arm
+   (small hold-off capacitor) turns the sequence into a relaxation oscillation.
+
+What would meet 20 us, from these runs: a start-up that brings PG, X and PB near their final values together
+(a replica needs a start-up current that does not depend on VDD - V_SG, which the tile does not have
+before the core runs), or an amplifier whose output stage cannot pull PG before its bias exists and whose
+PMOS bias line is several times faster (more current in MPB/MNPB: the core-current row has about 1.4 uA
+left at ff 1.3 V 125 C). Neither was finished in this session; the block as drawn is unchanged.
