@@ -1,52 +1,53 @@
 # startup: generated report (`make spec BLOCK=startup` / `make characterize`; do not edit)
 
-Generated 2026-12-16 19:08; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 387 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-16 23:39; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 286 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
-| startup_time | 176.3 us | corner=ss, vdd=1.0, temp=-40.0, view=schematic | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | -156 | FAIL |
+| startup_time | 283.3 us | corner=ss, vdd=1.0, temp=-40.0, view=schematic | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | -263 | FAIL |
 | startup_off_current | 63.32 nA | corner=ff, vdd=1.3, temp=-40.0, view=schematic | <= 100 nA | (added) the start-up disconnects itself | +36.7 | PASS |
 
 1/2 rows pass.
 
 Information (not a row of this block):
 
-- 10 us ramp, every point (the figure: the slowest settling): settling time after the ramp (us), off current (nA): 176.3 us ()
+- 10 us ramp, every point (the figure: the slowest settling): settling time after the ramp (us), off current (nA): 283.3 us ()
 
 | corner | vdd | temp | vref | t_settle_us | vref_peak | kick_release_us | pg_min | pg_final | pb_min | pb_final | ioff_na | idd_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | -40 | 0.493 | 129 | 0.86 | 109 | 0.0711 | 0.318 | 0.216 | 0.287 | 13.3 | 5.52 |
-| tt | 1 | 27 | 0.495 | 56.2 | 0.854 | 3.34 | 0.171 | 0.439 | 0.339 | 0.402 | 16.7 | 6.57 |
-| tt | 1 | 125 | 0.495 | 41.3 | 0.846 | 0.775 | 0.277 | 0.599 | 0.386 | 0.555 | 21.7 | 8.43 |
-| tt | 1.2 | -40 | 0.493 | 70.2 | 1.06 | 2.34 | 0.117 | 0.519 | 0.334 | 0.484 | 32.8 | 5.58 |
-| tt | 1.2 | 27 | 0.495 | 55.9 | 1.05 | 1.06 | 0.198 | 0.64 | 0.39 | 0.598 | 34.5 | 6.62 |
-| tt | 1.2 | 125 | 0.495 | 43.7 | 1.04 | 0 | 0.379 | 0.8 | 0.395 | 0.753 | 38.2 | 8.48 |
-| tt | 1.3 | -40 | 0.493 | 71.1 | 1.15 | 0.773 | 0.21 | 0.62 | 0.428 | 0.582 | 47 | 5.62 |
-| tt | 1.3 | 27 | 0.495 | 55.9 | 1.13 | 0.426 | 0.261 | 0.74 | 0.386 | 0.697 | 46.7 | 6.65 |
-| tt | 1.3 | 125 | 0.495 | 44.8 | 1.15 | 0 | 0.428 | 0.9 | 0.399 | 0.851 | 48.8 | 8.51 |
-| ss | 1 | -40 | 0.492 | 176 | 0.854 | 158 | 0.0283 | 0.238 | 0.169 | 0.21 | 7.55 | 5.47 |
-| ss | 1 | 27 | 0.494 | 94.6 | 0.853 | 5.32 | 0.126 | 0.359 | 0.288 | 0.324 | 10.7 | 6.52 |
-| ss | 1 | 125 | 0.494 | 41 | 0.843 | 1.97 | 0.208 | 0.519 | 0.376 | 0.478 | 15.1 | 8.38 |
-| ss | 1.2 | -40 | 0.492 | 99.4 | 1.06 | 3.61 | 0.0812 | 0.439 | 0.286 | 0.406 | 21.8 | 5.53 |
-| ss | 1.2 | 27 | 0.494 | 58.4 | 1.05 | 2.05 | 0.172 | 0.559 | 0.394 | 0.52 | 24.3 | 6.57 |
-| ss | 1.2 | 125 | 0.495 | 43.9 | 1.03 | 0.506 | 0.254 | 0.72 | 0.389 | 0.675 | 28.5 | 8.43 |
-| ss | 1.3 | -40 | 0.492 | 74.6 | 1.15 | 2.11 | 0.12 | 0.539 | 0.36 | 0.504 | 32.7 | 5.56 |
-| ss | 1.3 | 27 | 0.494 | 57.9 | 1.14 | 1.33 | 0.191 | 0.659 | 0.41 | 0.619 | 33.9 | 6.6 |
-| ss | 1.3 | 125 | 0.495 | 44.6 | 1.14 | 0 | 0.317 | 0.82 | 0.4 | 0.774 | 37.1 | 8.46 |
-| ff | 1 | -40 | 0.493 | 85.5 | 0.86 | 4.06 | 0.13 | 0.399 | 0.273 | 0.365 | 20.5 | 5.57 |
-| ff | 1 | 27 | 0.495 | 54 | 0.856 | 1.83 | 0.207 | 0.519 | 0.37 | 0.479 | 24 | 6.61 |
-| ff | 1 | 125 | 0.496 | 39.7 | 0.851 | 0 | 0.382 | 0.679 | 0.418 | 0.633 | 28.9 | 8.48 |
-| ff | 1.2 | -40 | 0.493 | 67.2 | 1.06 | 0.968 | 0.213 | 0.6 | 0.409 | 0.561 | 45.5 | 5.63 |
-| ff | 1.2 | 27 | 0.495 | 54.6 | 1.04 | 0.349 | 0.268 | 0.72 | 0.368 | 0.676 | 46 | 6.67 |
-| ff | 1.2 | 125 | 0.496 | 43 | 1.05 | 0 | 0.441 | 0.879 | 0.419 | 0.83 | 48.7 | 8.53 |
-| ff | 1.3 | -40 | 0.493 | 64 | 1.15 | 0.669 | 0.177 | 0.7 | 0.407 | 0.659 | 63.3 | 5.67 |
-| ff | 1.3 | 27 | 0.495 | 54.1 | 1.15 | 0 | 0.318 | 0.82 | 0.363 | 0.774 | 60.9 | 6.71 |
-| ff | 1.3 | 125 | 0.496 | 44.5 | 1.15 | 0 | 0.456 | 0.98 | 0.423 | 0.928 | 61.4 | 8.57 |
+| tt | 1 | -40 | 0.496 | 159 | 0.871 | 137 | 0.0679 | 0.323 | 0.22 | 0.293 | 13.3 | 5.32 |
+| tt | 1 | 27 | 0.499 | 55.2 | 0.864 | 3.27 | 0.164 | 0.444 | 0.339 | 0.408 | 16.7 | 6.33 |
+| tt | 1 | 125 | 0.497 | 40.5 | 0.854 | 0.665 | 0.272 | 0.606 | 0.386 | 0.563 | 21.7 | 8.08 |
+| tt | 1.2 | -40 | 0.496 | 69.2 | 1.07 | 2.29 | 0.11 | 0.524 | 0.336 | 0.489 | 32.8 | 5.37 |
+| tt | 1.2 | 27 | 0.499 | 55.7 | 1.06 | 1.05 | 0.193 | 0.645 | 0.39 | 0.604 | 34.5 | 6.38 |
+| tt | 1.2 | 125 | 0.497 | 43.8 | 1.05 | 0 | 0.387 | 0.806 | 0.406 | 0.76 | 38.2 | 8.14 |
+| tt | 1.3 | -40 | 0.496 | 70.3 | 1.16 | 0.97 | 0.181 | 0.624 | 0.422 | 0.587 | 47 | 5.41 |
+| tt | 1.3 | 27 | 0.499 | 54.9 | 1.14 | 0.252 | 0.273 | 0.745 | 0.389 | 0.703 | 46.7 | 6.41 |
+| tt | 1.3 | 125 | 0.497 | 44.8 | 1.15 | 0 | 0.43 | 0.906 | 0.42 | 0.859 | 48.8 | 8.17 |
+| ss | 1 | -40 | 0.496 | 283 | 0.866 | 257 | 0.0307 | 0.243 | 0.178 | 0.216 | 7.55 | 5.27 |
+| ss | 1 | 27 | 0.498 | 89.2 | 0.862 | 5.6 | 0.123 | 0.364 | 0.29 | 0.33 | 10.7 | 6.28 |
+| ss | 1 | 125 | 0.495 | 40.3 | 0.851 | 1.94 | 0.205 | 0.526 | 0.376 | 0.485 | 15.1 | 8.02 |
+| ss | 1.2 | -40 | 0.496 | 97.1 | 1.07 | 3.44 | 0.0804 | 0.443 | 0.29 | 0.411 | 21.8 | 5.33 |
+| ss | 1.2 | 27 | 0.498 | 56.2 | 1.06 | 1.93 | 0.176 | 0.564 | 0.398 | 0.526 | 24.3 | 6.33 |
+| ss | 1.2 | 125 | 0.495 | 43.2 | 1.04 | 0.576 | 0.256 | 0.726 | 0.395 | 0.682 | 28.5 | 8.07 |
+| ss | 1.3 | -40 | 0.496 | 71.7 | 1.17 | 2.41 | 0.0817 | 0.544 | 0.34 | 0.509 | 32.7 | 5.36 |
+| ss | 1.3 | 27 | 0.498 | 56 | 1.15 | 1.3 | 0.175 | 0.665 | 0.41 | 0.625 | 33.9 | 6.36 |
+| ss | 1.3 | 125 | 0.495 | 44 | 1.14 | 0 | 0.319 | 0.826 | 0.411 | 0.781 | 37.1 | 8.1 |
+| ff | 1 | -40 | 0.497 | 86.5 | 0.872 | 3.56 | 0.128 | 0.404 | 0.28 | 0.371 | 20.5 | 5.36 |
+| ff | 1 | 27 | 0.499 | 53.4 | 0.865 | 1.81 | 0.198 | 0.524 | 0.37 | 0.485 | 24 | 6.37 |
+| ff | 1 | 125 | 0.497 | 39.8 | 0.859 | 0 | 0.381 | 0.685 | 0.419 | 0.64 | 28.9 | 8.13 |
+| ff | 1.2 | -40 | 0.497 | 66 | 1.07 | 1.2 | 0.184 | 0.604 | 0.401 | 0.567 | 45.5 | 5.42 |
+| ff | 1.2 | 27 | 0.499 | 53.4 | 1.05 | 0.321 | 0.263 | 0.725 | 0.369 | 0.682 | 46 | 6.43 |
+| ff | 1.2 | 125 | 0.497 | 43.7 | 1.06 | 0 | 0.441 | 0.886 | 0.437 | 0.837 | 48.7 | 8.19 |
+| ff | 1.3 | -40 | 0.497 | 64.7 | 1.15 | 0.254 | 0.245 | 0.705 | 0.403 | 0.665 | 63.3 | 5.46 |
+| ff | 1.3 | 27 | 0.499 | 53.2 | 1.15 | 0 | 0.319 | 0.825 | 0.365 | 0.78 | 60.9 | 6.47 |
+| ff | 1.3 | 125 | 0.498 | 46.7 | 1.15 | 0 | 0.457 | 0.986 | 0.454 | 0.936 | 61.4 | 8.22 |
 
-- start-up transients (slowest point and tt 1.2 V 27 C; the figure: the slowest settling): 176.3 us (corner=ss, vdd=1.0, temp=-40.0)
+- start-up transients (slowest point and tt 1.2 V 27 C; the figure: the slowest settling): 283.3 us (corner=ss, vdd=1.0, temp=-40.0)
 
 ![info_startup_plot](startup_ramp.png)
 
-- start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point; slowest settling 298 us (seed 4): 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
-- brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns; all 12 points recovered: 64.07 us (corner=ss, vdd=1.0, temp=-40.0)
-- 1 ms supply ramp: settling time after the ramp ends; all 12 points recovered: 15 us (corner=ff, vdd=1.3, temp=-40.0)
+- start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point; slowest settling 312.9 us (seed 10): 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
+- brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns; all 12 points recovered: 68.18 us (corner=ss, vdd=1.0, temp=-40.0)
+- 1 ms supply ramp: settling time after the ramp ends; all 12 points recovered: 15 us (corner=tt, vdd=1.3, temp=-40.0)
+- degenerate states (tb_startup_dc): run in the full mode only (make spec BLOCK=startup, or make corners): nan  ()
