@@ -63,7 +63,9 @@ def alone(corners, view="schematic", blocks_dir=None) -> dict:
     """The amplifier alone (tb_amp): open-loop gain, unity-gain frequency, input CM range and output swing
     (levels where the gain stays >= 60 dB), with the core's load and bias lines (bias currents at their
     tt 27 C values), over the corners, VDD and -40/27/125 C: information, worst case and where."""
-    b = bb.load("amp", "amp", outputs=ALONE_OUT, blocks_dir=blocks_dir)
+    # one job = one corner and VDD at three temperatures: 29 s alone at tt 1.0 V (measured 2026-12-16 on an idle
+    # machine), but more than the default 120 s in the clean-clone CI run, where nine such jobs share the cores
+    b = bb.load("amp", "amp", outputs=ALONE_OUT, blocks_dir=blocks_dir, timeout_per_point=100.0)
     try:
         g = run_grid(b, corners=corners, vdds=core.VDDS, temps=core.TEMPS_AC, views=(view,))
     except SimError as e:
