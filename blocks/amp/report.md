@@ -1,6 +1,6 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-16 23:34; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 120 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 00:23; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 140 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
@@ -13,4 +13,15 @@ Generated 2026-12-16 23:34; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 
 
 Information (not a row of this block):
 
-- amplifier alone: bench failed: ngspice timed out after 120.0 s on /tmp/ci/main/build/runs/amp/amp/grid_tt_schematic_2o0xsug9/grid_tt_schematic.sp [block=amp, bench=amp, corner=tt, vdd=[1.0], temp=[-40.0, 27.0, 125.0], seed=None, view=schematic]: nan  ()
+- amplifier alone (tb_amp, open loop, core load and bias): lowest gain; the table gives every figure's worst case (CM range and swing on a 25 mV grid where the gain stays >= 60 dB): 72.59 dB (samples=27)
+
+| figure | value | unit | corner | vdd | temp |
+|---|---|---|---|---|---|
+| open-loop gain, lowest | 72.6 | dB | ff | 1 | 125 |
+| unity-gain frequency, lowest | 3.37e+04 | Hz | ff | 1.3 | 125 |
+| input CM range, highest low edge | 0.4 | V | ss | 1 | -40 |
+| input CM range, lowest high edge | 0.95 | V | ff | 1 | 125 |
+| output swing, highest low edge | 0.075 | V | tt | 1 | 125 |
+| output swing, lowest high edge | 0.925 | V | tt | 1 | 125 |
+| systematic input offset, largest | 7.29e-05 | V | ff | 1 | -40 |
+

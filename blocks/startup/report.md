@@ -1,6 +1,6 @@
 # startup: generated report (`make spec BLOCK=startup` / `make characterize`; do not edit)
 
-Generated 2026-12-16 23:39; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 286 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 00:28; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 321 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | brief | margin | result |
 |---|---|---|---|---|---|---|
