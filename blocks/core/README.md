@@ -6,8 +6,8 @@
   node A, Q2 (8 units) at BQ. The small device has the kit's AF 1.61 against 1.30 for W3p40L3p40 (same kf), so
   its V_BE flicker noise at the core's current is several times lower (`tb_pnp_noise`): with nine W3p40L3p40
   units the pnps alone set `noise_1k` above its limit. The 36 devices per unit also lower V_BE (by about
-  28 mV at -40 C), which gives the mirror more V_SD at 1.0 V and halves Vref's sensitivity to VDD there
-  (PSRR at DC at ff, 1.0 V, -40 C went from 49 to 58 dB).
+  28 mV at -40 C), which gives the mirror more V_SD at 1.0 V and lowers Vref's sensitivity to VDD there
+  (`psrr_dc` in `report.md`).
 - **Resistors:** res_xhigh_po_1p41 strips, all l = 14 um (about 20.7 kohm each): R1 two parallel strings
   of 8 (4 strips' worth, 16 strips of area: its mismatch is multiplied by R3/R1 into Vref), R2a and R2b
   43 strips each (A and B to VSS), R3 two parallel strings of 34 (VREF to VSS; 17 strips' worth,

@@ -46,10 +46,10 @@ power-up), released, and the state read 400 us later (working / zero / false low
 not settled), at ss and ff, 1.0 and 1.3 V, -40 and 125 C. Why transients and not `op`/`dc`: at ss, 1.0 V,
 -40 C an `op` from the zero-state guess failed after 440 s, an `op` from the settled state converged to an
 unphysical point, and a `dc` sweep of VDD stepped gmin at every point and jumped between branches (the
-`.ctl` header has the details). Measured: with the start-up, every condition ends at the working point; the
-core alone ends in a false low state at ss, 1.0 V, -40 C (Vref about 70 mV, under 1 uA, the amplifier's
-inputs at 0.18 V, below its input range) and starts by itself at the other points; PG held at VDD and
-released never stayed in a zero-current state. `tests/test_startup.py` runs the cold point.
+`.ctl` header has the details). The table and `startup_dc.png` come from `make spec BLOCK=startup` (full
+mode); they are not in the committed report, which is the CI short form. `tests/test_startup.py` runs the cold
+point (ss, 1.0 V, -40 C) in CI: the core alone must end in a low-current state (zero or false low) and the
+core with its start-up at the working point.
 Not done yet (issue 8): `startup_time` (see below) and the layout version of the fault.
 
 ## Why `startup_time` fails (session of 2026-12-16)
