@@ -137,3 +137,41 @@ What would meet 20 us, from these runs: a start-up that brings PG, X and PB near
 before the core runs), or an amplifier whose output stage cannot pull PG before its bias exists and whose
 PMOS bias line is several times faster (more current in MPB/MNPB: the core-current row has about 1.4 uA
 left at ff 1.3 V 125 C). Neither was finished in this session; the block as drawn is unchanged.
+
+## Third round (session of 2026-12-17): what the stall is, and a direction that halves it
+
+Scratch runs again (netlist copies edited outside the flow, same model header and ramp as `tb_startup.spice`,
+three points: tt 1.2 V 27 C, ss 1.0 V -40 C, ff 1.3 V -40 C). The figures are in that session's closing note
+(`issues stops`), not here: nothing below is a signed-off figure, and the block as drawn is unchanged.
+
+What the internal nodes of the amplifier show during the 20-30 us "stall" after the over-run (tt):
+- **The folded-cascode first stage collapses because its tail outruns its fold sources.** As drawn the tail
+  carries about 0.50 uA and each fold source about 0.35 uA, so even at the working point one fold node
+  collapses under full steering; at power-up PB starts at VDD (fold sources off) while NB is already up, and
+  both fold nodes F1/F2 and the tail node sit near 0.1 V with the cascodes MC1/MC2 off: X is not driven at
+  all, whatever the input. A folded cascode needs I_fold > I_tail per side under every transient.
+- **The PB line is slow because of what it drives, not what feeds it.** About 33 pF of PMOS gate (fold sources
+  64/20 x 2, MP3 75/10, MPB 42.7/20) pulled down by MNPB's 0.24 uA. A short diode (MPB 21.4/5, same W/L)
+  with MNPB doubled was the single most effective change; MP3 on its own small bias line (a 1/3 replica with
+  15 strips, fed from NB) stopped a fast PB from over-driving the second stage.
+- **The Banba core's false low state is a continuum.** With the pnps off (ss, -40 C, Vref about 0.2 V),
+  A = B = I R2 for any current, so the amplifier sees no input and holds where its offset leaves it.
+  One strip less in R2b (42 vs 43) gives B about 2 % below A in that state, and the loop then climbs out by
+  itself; at the working point it moves Vref by about +2 % (R3 would have to be re-centred).
+- **Sensing Vref lags by R3 x CT.** A start-up that senses the mirror current directly (a PMOS on PG into a
+  weak NMOS-stack sink, inverted) releases the kick within about 1 us of the core conducting, but a current
+  threshold cannot separate the false state (about 40 % of the working current at ss -40 C) from the
+  working point at every corner, so it must be combined with the R2b offset above.
+- **Kicking X instead of PG.** Pulling PG down drags X down through the Miller capacitor, and the first
+  stage then has to slew X back by 0.2-0.3 V at a few mV/us. Pulling X up (a weak PMOS from VDD gated by the
+  sense node) turns the core on through the amplifier's own output device, so X and PG stay consistent.
+- **CT.** With 80 x 80 um on VREF (R3 CT about 4.5 us) Vref alone needs about 21 us to discharge from an
+  over-run to within 1 %: the limit cannot be met with that capacitor and any over-run. 45 x 45 um was used
+  in the scratch runs (its PSRR at 1 MHz not measured yet).
+
+All of these together (short PB diode, separate MP3 line, CT 45 x 45, R2b 42 strips, PG-current sense with
+an X kick and no PG kick) roughly halved the settling at ss -40 C and brought tt close to the limit, but
+ss 1.0 V -40 C still needs about three times 20 us: X climbs slowly from the level where the sense releases
+(MN3's threshold is highest there). Still to do before this becomes the drawn design: a release threshold
+that tracks MN3's gate voltage (or a faster first stage under large input), R3 re-centred, and every core
+and amplifier row (offset, spread, PM, current, PSRR) re-measured, since each change above touches them.
