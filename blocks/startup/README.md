@@ -170,7 +170,7 @@ What the internal nodes of the amplifier show during the 20-30 us "stall" after 
   in the scratch runs (its PSRR at 1 MHz not measured yet).
 
 All of these together (short PB diode, separate MP3 line, CT 45 x 45, R2b 42 strips, PG-current sense with
-an X kick and no PG kick) roughly halved the settling at ss -40 C and brought tt close to the limit, but
+an X kick and no PG kick) cut the settling at ss -40 C to about a quarter and brought tt close to the limit, but
 ss 1.0 V -40 C still needs about three times 20 us: X climbs slowly from the level where the sense releases
 (MN3's threshold is highest there). Still to do before this becomes the drawn design: a release threshold
 that tracks MN3's gate voltage (or a faster first stage under large input), R3 re-centred, and every core
