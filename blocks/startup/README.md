@@ -169,6 +169,18 @@ What the internal nodes of the amplifier show during the 20-30 us "stall" after 
   over-run to within 1 %: the limit cannot be met with that capacitor and any over-run. 45 x 45 um was used
   in the scratch runs (its PSRR at 1 MHz not measured yet).
 
+**The Miller capacitor's charge is what the settling waits for.** At the working point X - PG is negative at
+tt and ff (X, MN3's gate, sits below PG) and positive at ss, 1.0 V, -40 C; at power-up it starts at zero.
+The first stage must move 20 pF through that difference with its slewing current. In every variant above the
+last 15-20 us of the settling track this recharge: X stays put, PG walks. For a sub-threshold input pair the
+slew rate is about 2 pi (2 n V_T) x UGF, so the recharge takes about dV / (2 pi x 0.068 V x UGF), i.e. about
+0.6 / UGF for a 0.27 V change: about 16 us at the loop's 40 kHz. UGF is bounded by the output pole, MN3's
+gm into PG's roughly 60 pF of mirror gate (set by the mirror area that `vref_spread_3s` needs), and raising
+MN3's and the first stage's current enough to double it would exceed the 10 uA `core_current` row. What is
+left: a start-up that sets the capacitor's charge (X near its working level relative to PG, e.g. from a
+replica of MN3) before releasing, or a first stage whose slewing current is decoupled from its gm
+(degenerated pair) within the current budget, or less PG capacitance traded against spread.
+
 All of these together (short PB diode, separate MP3 line, CT 45 x 45, R2b 42 strips, PG-current sense with
 an X kick and no PG kick) cut the settling at ss -40 C to about a quarter and brought tt close to the limit, but
 ss 1.0 V -40 C still needs about three times 20 us: X climbs slowly from the level where the sense releases
