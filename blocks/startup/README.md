@@ -181,6 +181,17 @@ left: a start-up that sets the capacitor's charge (X near its working level rela
 replica of MN3) before releasing, or a first stage whose slewing current is decoupled from its gm
 (degenerated pair) within the current budget, or less PG capacitance traded against spread.
 
+**An output stage that makes X track PG.** With a PMOS gain device (gate X, source VDD, sized at the
+mirror's current density) and an NMOS sink on PG in place of MN3/MP3, X and PG are both VDD minus a PMOS
+V_SG, so their difference at the working point is small and of one sign at every corner tried. The
+power-up's X = PG is then already nearly the right charge on the Miller capacitor, and the output stage can
+no longer clamp PG low during the ramp (the over-run vanished in the scratch runs). But a sink mirrored from
+NB is local positive feedback (more core current, more NB, more sink, PG lower): its right-half-plane pole
+sits near 16 kHz by hand estimate, below the loop's UGF, and the loop rang with a period of about 20 us
+until the Miller capacitor was enlarged, which slows it again. The sink needs a current that does not follow
+the core's within the loop bandwidth (a filtered NB, or a line that falls as the core current rises), and the
+loop then needs its phase margin measured and re-compensated, before this output stage can be drawn.
+
 All of these together (short PB diode, separate MP3 line, CT 45 x 45, R2b 42 strips, PG-current sense with
 an X kick and no PG kick) cut the settling at ss -40 C to about a quarter and brought tt close to the limit, but
 ss 1.0 V -40 C still needs about three times 20 us: X climbs slowly from the level where the sense releases
