@@ -188,7 +188,8 @@ power-up's X = PG is then already nearly the right charge on the Miller capacito
 no longer clamp PG low during the ramp (the over-run vanished in the scratch runs). But a sink mirrored from
 NB is local positive feedback (more core current, more NB, more sink, PG lower): its right-half-plane pole
 sits near 16 kHz by hand estimate, below the loop's UGF, and the loop rang with a period of about 20 us
-until the Miller capacitor was enlarged, which slows it again. The sink needs a current that does not follow
+until the Miller capacitor was enlarged, which slows it again. A Tian probe of the scratch copies confirmed
+it: with the sink's gate on a fixed bench source instead of NB the phase margin rose by about 30 deg. The sink needs a current that does not follow
 the core's within the loop bandwidth (a filtered NB, or a line that falls as the core current rises), and the
 loop then needs its phase margin measured and re-compensated, before this output stage can be drawn.
 
