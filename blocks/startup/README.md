@@ -138,64 +138,64 @@ before the core runs), or an amplifier whose output stage cannot pull PG before 
 PMOS bias line is several times faster (more current in MPB/MNPB: the core-current row has about 1.4 uA
 left at ff 1.3 V 125 C). Neither was finished in this session; the block as drawn is unchanged.
 
-## Third round (session of 2026-12-17): what the stall is, and a direction that halves it
+## Third round (session of 2026-12-17): what the settling waits for, and two directions
 
-Scratch runs again (netlist copies edited outside the flow, same model header and ramp as `tb_startup.spice`,
-three points: tt 1.2 V 27 C, ss 1.0 V -40 C, ff 1.3 V -40 C). The figures are in that session's closing note
-(`issues stops`), not here: nothing below is a signed-off figure, and the block as drawn is unchanged.
+Scratch runs again: netlist copies edited outside the flow, with the same model header and ramp as
+`tb_startup.spice`, at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.3 V -40 C. Every measured figure of this round
+is in that session's closing note (`issues stops`), not here. Nothing below is a signed-off figure, and the
+block as drawn is unchanged. Sizes named below are drawn values or the variants' values.
 
-What the internal nodes of the amplifier show during the 20-30 us "stall" after the over-run (tt):
-- **The folded-cascode first stage collapses because its tail outruns its fold sources.** As drawn the tail
-  carries about 0.50 uA and each fold source about 0.35 uA, so even at the working point one fold node
-  collapses under full steering; at power-up PB starts at VDD (fold sources off) while NB is already up, and
-  both fold nodes F1/F2 and the tail node sit near 0.1 V with the cascodes MC1/MC2 off: X is not driven at
-  all, whatever the input. A folded cascode needs I_fold > I_tail per side under every transient.
-- **The PB line is slow because of what it drives, not what feeds it.** About 33 pF of PMOS gate (fold sources
-  64/20 x 2, MP3 75/10, MPB 42.7/20) pulled down by MNPB's 0.24 uA. A short diode (MPB 21.4/5, same W/L)
-  with MNPB doubled was the single most effective change; MP3 on its own small bias line (a 1/3 replica with
-  15 strips, fed from NB) stopped a fast PB from over-driving the second stage.
-- **The Banba core's false low state is a continuum.** With the pnps off (ss, -40 C, Vref about 0.2 V),
-  A = B = I R2 for any current, so the amplifier sees no input and holds where its offset leaves it.
-  One strip less in R2b (42 vs 43) gives B about 2 % below A in that state, and the loop then climbs out by
-  itself; at the working point it moves Vref by about +2 % (R3 would have to be re-centred).
+What the amplifier's internal nodes show after the ramp:
+- **The folded-cascode first stage collapses because its tail outruns its fold sources.** As drawn, the tail
+  current is larger than each fold source's, so one fold node collapses under full steering even at the
+  working point. At power-up PB starts at VDD (fold sources off) while NB is already up. Both fold nodes and
+  the tail node then sit near VSS with the cascodes off, so X is not driven at all. A folded cascode needs
+  I_fold > I_tail per side under every transient.
+- **The PB line is slow because of what it drives.** It carries the gates of the fold sources (64/20 x 2),
+  MP3 (75/10) and MPB (42.7/20), fed by MNPB's fraction of a uA. A short diode (MPB 21.4/5, same W/L) with
+  MNPB doubled was the single most effective change. MP3 on its own small bias line stopped a fast PB from
+  over-driving the second stage.
+- **The Banba core's false low state is a continuum.** With the pnps off (ss, -40 C), A = B = I R2 for any
+  current, so the amplifier sees no input. One strip less in R2b makes B sit below A in that state, and the
+  loop climbs out by itself. At the working point this moves Vref up, so R3 would have to be re-centred.
 - **Sensing Vref lags by R3 x CT.** A start-up that senses the mirror current directly (a PMOS on PG into a
-  weak NMOS-stack sink, inverted) releases the kick within about 1 us of the core conducting, but a current
-  threshold cannot separate the false state (about 40 % of the working current at ss -40 C) from the
-  working point at every corner, so it must be combined with the R2b offset above.
-- **Kicking X instead of PG.** Pulling PG down drags X down through the Miller capacitor, and the first
-  stage then has to slew X back by 0.2-0.3 V at a few mV/us. Pulling X up (a weak PMOS from VDD gated by the
-  sense node) turns the core on through the amplifier's own output device, so X and PG stay consistent.
-- **CT.** With 80 x 80 um on VREF (R3 CT about 4.5 us) Vref alone needs about 21 us to discharge from an
-  over-run to within 1 %: the limit cannot be met with that capacitor and any over-run. 45 x 45 um was used
-  in the scratch runs (its PSRR at 1 MHz not measured yet).
+  weak NMOS-stack sink, inverted) lets go as soon as the core conducts. But a current threshold cannot
+  separate the false state from the working point at every corner, so it needs the R2b offset too.
+- **Kick X, not PG.** Pulling PG down drags X down through the Miller capacitor, and the first stage then
+  has to slew X back. Pulling X up (a weak PMOS gated by the sense node) turns the core on through the
+  amplifier's own output device.
+- **CT.** Vref's own time constant R3 x CT (80 x 80 um as drawn) alone takes a large part of 20 us to recover
+  from an over-run. The scratch runs used 45 x 45 um; PSRR at 1 MHz with it is not measured.
 
-**The Miller capacitor's charge is what the settling waits for.** At the working point X - PG is negative at
-tt and ff (X, MN3's gate, sits below PG) and positive at ss, 1.0 V, -40 C; at power-up it starts at zero.
-The first stage must move 20 pF through that difference with its slewing current. In every variant above the
-last 15-20 us of the settling track this recharge: X stays put, PG walks. For a sub-threshold input pair the
-slew rate is about 2 pi (2 n V_T) x UGF, so the recharge takes about dV / (2 pi x 0.068 V x UGF), i.e. about
-0.6 / UGF for a 0.27 V change: about 16 us at the loop's 40 kHz. UGF is bounded by the output pole, MN3's
-gm into PG's roughly 60 pF of mirror gate (set by the mirror area that `vref_spread_3s` needs), and raising
-MN3's and the first stage's current enough to double it would exceed the 10 uA `core_current` row. What is
-left: a start-up that sets the capacitor's charge (X near its working level relative to PG, e.g. from a
-replica of MN3) before releasing, or a first stage whose slewing current is decoupled from its gm
-(degenerated pair) within the current budget, or less PG capacitance traded against spread.
+**The Miller capacitor's charge is what the settling waits for.**
+- X - PG at the working point is negative at tt and ff and positive at ss, 1.0 V, -40 C, a few tenths of a
+  volt either way. At power-up it starts at zero.
+- The first stage has to move the 20 pF through that difference with its slewing current. In the best
+  variants of the drawn output stage, the end of the settling tracks this recharge: X stays put while PG
+  walks.
+- For a sub-threshold input pair the slew rate is about 2 pi (2 n V_T) x UGF. The recharge therefore takes
+  about dV / (2 pi x 0.068 V x UGF), which is of the order of the 20 us limit at the loop's UGF.
+- UGF is bounded by the output pole: MN3's gm into PG's mirror-gate capacitance, which the mirror area for
+  `vref_spread_3s` sets. Raising MN3's and the first stage's currents enough to double UGF would, by hand
+  estimate, exceed the 10 uA `core_current` row.
+- What is left:
+  - a start-up that sets the capacitor's charge (X near its working level) before it lets go;
+  - a first stage whose slewing current is decoupled from its gm (a degenerated pair), within the current
+    budget;
+  - less PG capacitance, traded against spread;
+  - the output stage below.
 
-**An output stage that makes X track PG.** With a PMOS gain device (gate X, source VDD, sized at the
-mirror's current density) and an NMOS sink on PG in place of MN3/MP3, X and PG are both VDD minus a PMOS
-V_SG, so their difference at the working point is small and of one sign at every corner tried. The
-power-up's X = PG is then already nearly the right charge on the Miller capacitor, and the output stage can
-no longer clamp PG low during the ramp (the over-run vanished in the scratch runs). But a sink mirrored from
-NB is local positive feedback (more core current, more NB, more sink, PG lower): its right-half-plane pole
-sits near 16 kHz by hand estimate, below the loop's UGF, and the loop rang with a period of about 20 us
-until the Miller capacitor was enlarged, which slows it again. A Tian probe of the scratch copies confirmed
-it: with the sink's gate on a fixed bench source instead of NB the phase margin rose by about 30 deg. The sink needs a current that does not follow
-the core's within the loop bandwidth (a filtered NB, or a line that falls as the core current rises), and the
-loop then needs its phase margin measured and re-compensated, before this output stage can be drawn.
+**An output stage that makes X track PG.**
+- The idea: a PMOS gain device (gate X, source VDD) and an NMOS sink on PG, in place of MN3/MP3. X and PG are
+  then both VDD minus a PMOS V_SG.
+- What it gave: their difference at the working point was small and of one sign at the three points, and
+  the ramp over-run vanished.
+- The problem: a sink mirrored from NB is local positive feedback (more core current, more NB, more sink, PG
+  lower). The loop rang. A Tian probe of the scratch copies, with the sink's gate on a fixed bench source
+  for diagnosis, put the cost at tens of degrees of phase margin.
+- Before it can be drawn, the sink needs a current that does not follow the core's within the loop
+  bandwidth, for example a filtered NB bypassed by the start-up. Then the loop needs its phase margin
+  measured and re-compensated.
 
-All of these together (short PB diode, separate MP3 line, CT 45 x 45, R2b 42 strips, PG-current sense with
-an X kick and no PG kick) cut the settling at ss -40 C to about a quarter and brought tt close to the limit, but
-ss 1.0 V -40 C still needs about three times 20 us: X climbs slowly from the level where the sense releases
-(MN3's threshold is highest there). Still to do before this becomes the drawn design: a release threshold
-that tracks MN3's gate voltage (or a faster first stage under large input), R3 re-centred, and every core
-and amplifier row (offset, spread, PM, current, PSRR) re-measured, since each change above touches them.
+Still to do before either direction becomes the drawn design: R3 re-centred, and every core and amplifier row
+re-measured (offset, spread, PM, current, PSRR), since each change above touches them.
