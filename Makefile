@@ -13,7 +13,7 @@ all: characterize
 
 help:
 	@echo "make characterize   characterise what exists, print the spec table, write the datasheet"
-	@echo "make test           all tests (what CI runs)"
+	@echo "make test           all tests (what CI runs), then the one list of what is not met"
 	@echo "make spec BLOCK=b   one block's spec rows; non-zero exit if any row fails or is unmeasured"
 	@echo "make analysis       hand analysis as code -> reports/analysis.md"
 	@echo "make bench          harness speed benchmark -> reports/benchmark.md"
@@ -35,8 +35,10 @@ setup: $(STAMP)
 characterize: setup
 	$(RUN) -m dovetail.characterize
 
+# make test ends with the one list of what is not met (rows, views, planted faults), whatever pytest's verdict
 test: setup
-	$(RUN) -m pytest -q -p no:cacheprovider tests
+	@rc=0; $(RUN) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	  $(RUN) -m dovetail.unmet || rc=1; exit $$rc
 
 # make spec BLOCK=b: characterise the block (all five corners; FAST=1 for tt and the two extremes) and
 # check its rows; non-zero exit if any row fails or is unmeasured.

@@ -7,7 +7,8 @@
 
 The view decides what {DUT} is: "schematic" = the xschem netlist of blocks/<block>/<block>.sch made by
 command (dovetail.netlist.block_netlist); "extracted" = build/extract/<block>/<block>.spice written by
-the layout flow (an error until that exists).  The bench text is the same for both.
+the layout flow (`make pex BLOCK=b`: R+C extraction of the layout, wrapped in the schematic's port order; an
+error until that exists).  The bench text is the same for both.
 """
 from __future__ import annotations
 
@@ -23,6 +24,10 @@ from .netlist import block_netlist
 from .sim import SimError
 
 VIEWS = ("schematic", "extracted")
+# The view a bench runs on is the view of its device under test ({DUT}); the blocks it is joined with
+# ({DUT:<block>}, e.g. the core beside the start-up it is started by) stay at their schematic, so an extracted
+# figure tells what the block's own layout changes.  Reports say which view each joined block had.
+JOINED_VIEW = {"schematic": "schematic", "extracted": "schematic"}
 
 
 _lock = threading.Lock()
@@ -96,7 +101,7 @@ _DUT_REF = re.compile(r"\{DUT:([^{}]*)\}")
 
 def join_duts(text: str, view: str, blocks_dir: Path | None = None) -> str:
     """A bench that joins blocks (e.g. the start-up with the core it starts) names the others as
-    {DUT:<block>}: every such name is replaced by the path of the same view of that block's netlist.
+    {DUT:<block>}: every such name is replaced by the path of that block's netlist at JOINED_VIEW[view].
     Used by load() and by any code that builds a deck from a bench file itself (e.g. the core's
     sensitivity run).  Raises SimError for a name that is not a block of the tree (no
     <blocks>/<block>/<block>.sch), before anything is netlisted."""
@@ -106,7 +111,7 @@ def join_duts(text: str, view: str, blocks_dir: Path | None = None) -> str:
         if not re.fullmatch(r"\w+", name) or not (bd / name / f"{name}.sch").is_file():
             raise SimError(f"bench names {{DUT:{name}}}, which is not a block with a schematic in {bd}",
                            {"block": name, "view": view})
-    return _DUT_REF.sub(lambda m: str(dut_netlist(m.group(1), view, blocks_dir)), text)
+    return _DUT_REF.sub(lambda m: str(dut_netlist(m.group(1), JOINED_VIEW[view], blocks_dir)), text)
 
 
 def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None,

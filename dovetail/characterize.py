@@ -18,7 +18,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import BLOCKS, ROOT, spec
+from . import BLOCKS, BUILD, ROOT, spec
 
 DATASHEET = ROOT / "reports" / "datasheet.md"
 
@@ -33,23 +33,49 @@ def _load_block(block: str):
     return mod
 
 
-def block_report(block: str, mode: dict, elapsed: float) -> Path:
-    """blocks/<block>/report.md: the block's rows with measured figure, worst point, limit and margin."""
+def extracted_netlist(block: str) -> Path:
+    """The extracted view the layout flow writes (`make pex BLOCK=b`)."""
+    return BUILD / "extract" / block / f"{block}.spice"
+
+
+def _cell(v) -> tuple[str, str, str, str]:
+    """(measured, worst at, margin, result) of one verdict for the report's table."""
+    r = v.row
+    where = ", ".join(f"{k}={x}" for k, x in v.where.items() if x is not None and k not in ("bench", "view"))
+    val = "-" if v.value is None else f"{v.value:.4g} {r.unit}".strip()
+    mar = "-" if v.margin is None else f"{v.margin:+.3g}"
+    res = v.status + (f": {v.note[:160]}" if v.note else "")
+    return val, where, mar, res
+
+
+def block_report(block: str, mode: dict, elapsed: float, views: dict | None = None) -> Path:
+    """blocks/<block>/report.md: the block's rows with measured figure, worst point, limit and margin; with an
+    extracted view (views = {"extracted": note}) the extracted figures stand beside the schematic ones."""
+    views = views or {}
     verdicts = spec.check(block)
+    ext = spec.check(block, spec.load_measured(block, view="extracted")) if "extracted" in views else None
     lines = [f"# {block}: generated report (`make spec BLOCK={block}` / `make characterize`; do not edit)", "",
              f"Generated {datetime.datetime.now():%Y-%m-%d %H:%M}; mode {mode}; run time {elapsed:.0f} s. "
              "Each figure is the worst over the corners, supplies and temperatures run (the point is named); "
-             "an ERROR row says why no figure could be measured.", "",
-             "| row | measured | worst at | limit | brief | margin | result |", "|---|---|---|---|---|---|---|"]
-    for v in verdicts:
-        r = v.row
-        where = ", ".join(f"{k}={x}" for k, x in v.where.items() if x is not None and k != "bench")
-        val = "-" if v.value is None else f"{v.value:.4g} {r.unit}".strip()
-        mar = "-" if v.margin is None else f"{v.margin:+.3g}"
-        res = v.status + (f": {v.note[:160]}" if v.note else "")
-        lines.append(f"| {r.id} | {val} | {where} | {r.limit_text()} | {r.brief} | {mar} | {res} |".replace("\n", " "))
+             "an ERROR row says why no figure could be measured.", ""]
+    if ext is None:
+        lines += ["| row | measured | worst at | limit | specified | margin | result |", "|---|---|---|---|---|---|---|"]
+        for v in verdicts:
+            val, where, mar, res = _cell(v)
+            lines.append(f"| {v.row.id} | {val} | {where} | {v.row.limit_text()} | {v.row.brief} | {mar} | {res} |"
+                         .replace("\n", " "))
+    else:
+        lines += [f"Extracted view: {views['extracted']}", "",
+                  "| row | schematic | worst at | extracted | worst at | limit | margin sch / ext | result sch / ext |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for v, x in zip(verdicts, ext):
+            val, where, mar, res = _cell(v)
+            xval, xwhere, xmar, xres = _cell(x)
+            lines.append(f"| {v.row.id} | {val} | {where} | {xval} | {xwhere} | {v.row.limit_text()} | {mar} / {xmar} "
+                         f"| {res} / {xres} |".replace("\n", " "))
     n = sum(v.passed for v in verdicts)
-    lines += ["", f"{n}/{len(verdicts)} rows pass.", ""]
+    lines += ["", f"{n}/{len(verdicts)} rows pass (schematic)"
+              + (f"; {sum(x.passed for x in ext)}/{len(ext)} (extracted)." if ext is not None else "."), ""]
     info = {k: e for k, e in spec.load_measured(block).items() if k.startswith("info_")}
     if info:
         lines += ["Information (not a row of this block):", ""]
@@ -71,7 +97,17 @@ def block_report(block: str, mode: dict, elapsed: float) -> Path:
     return out
 
 
+def _write(block: str, view: str, mode: dict, rows: dict) -> None:
+    out = spec.measured_file(block, view)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"block": block, "view": view, "mode": mode, "rows": rows}, indent=1))
+    tmp.replace(out)
+
+
 def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
+    """Characterise each block's schematic view and, where the layout flow has written the block's extracted
+    view and the block's characterize.py has measure_extracted(mode), the extracted view too."""
     measured, errors = {}, []
     for b in blocks:
         mod = _load_block(b)
@@ -79,7 +115,8 @@ def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
             print(f"[{b}] no characterisation yet", file=sys.stderr)
             continue
         print(f"[{b}] characterising ...", file=sys.stderr)
-        (spec.MEASURED / f"{b}.json").unlink(missing_ok=True)     # never check a stale figure
+        for view in ("schematic", "extracted"):
+            spec.measured_file(b, view).unlink(missing_ok=True)     # never check a stale figure
         t0 = time.monotonic()
         try:
             rows = mod.measure(mode)
@@ -87,13 +124,23 @@ def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
             errors.append(f"{b}: {e}")
             traceback.print_exc()
             continue
-        out = spec.MEASURED / f"{b}.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        tmp = out.with_suffix(".tmp")
-        tmp.write_text(json.dumps({"block": b, "mode": mode, "rows": rows}, indent=1))
-        tmp.replace(out)
+        _write(b, "schematic", mode, rows)
         measured[b] = rows
-        print(f"[{b}] report: {block_report(b, mode, time.monotonic() - t0).relative_to(ROOT)}", file=sys.stderr)
+        views = {}
+        if hasattr(mod, "measure_extracted") and extracted_netlist(b).is_file():
+            print(f"[{b}] characterising the extracted view ...", file=sys.stderr)
+            try:
+                xrows = mod.measure_extracted(mode)
+            except Exception as e:
+                errors.append(f"{b} (extracted): {e}")
+                traceback.print_exc()
+                xrows = None
+            if xrows is not None:
+                _write(b, "extracted", mode, xrows)
+                measured[b + ".extracted"] = xrows
+                views["extracted"] = getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist")
+        print(f"[{b}] report: {block_report(b, mode, time.monotonic() - t0, views).relative_to(ROOT)}",
+              file=sys.stderr)
     return measured, errors
 
 
@@ -129,7 +176,7 @@ def main(argv=None) -> int:
     DATASHEET.parent.mkdir(parents=True, exist_ok=True)
     md = ["# dovetail-bias datasheet (generated by `make characterize`; do not edit)", "",
           f"Generated {datetime.date.today()}; mode: {mode}. {summary}.", "",
-          "| " + " | ".join(("parameter", "condition", "measured", "limit", "brief's figure", "margin", "result")) + " |",
+          "| " + " | ".join(("parameter", "condition", "measured", "limit", "specified", "margin", "result")) + " |",
           "|---|---|---|---|---|---|---|"]
     md += ["| " + " | ".join(c.replace("|", "/") for c in line.split(" | ")) + " |" for line in text.splitlines()[1:]]
     DATASHEET.write_text("\n".join(md) + "\n")

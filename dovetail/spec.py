@@ -119,8 +119,13 @@ def rows_for(block: str, rows: list[Row]) -> list[Row]:
     return [r for r in rows if block in r.blocks]
 
 
-def load_measured(block: str, folder: Path = MEASURED) -> dict:
-    f = Path(folder) / f"{block}.json"
+def measured_file(block: str, view: str = "schematic", folder: Path = MEASURED) -> Path:
+    """build/measured/<block>.json (schematic view) or <block>.<view>.json (e.g. extracted)."""
+    return Path(folder) / (f"{block}.json" if view == "schematic" else f"{block}.{view}.json")
+
+
+def load_measured(block: str, folder: Path = MEASURED, view: str = "schematic") -> dict:
+    f = measured_file(block, view, folder)
     if not f.exists():
         return {}
     try:
@@ -159,7 +164,7 @@ def _fmt(v: float | None, unit: str) -> str:
 
 
 def table(verdicts: list[Verdict]) -> str:
-    head = ("parameter", "condition", "measured", "limit", "brief's figure", "margin", "result")
+    head = ("parameter", "condition", "measured", "limit", "specified", "margin", "result")
     lines = [" | ".join(head)]
     for v in verdicts:
         r = v.row

@@ -1,6 +1,6 @@
-"""Start-up (issue 8): the settling measure, the joined bench, and the planted fault: the kick device's
-gate left unconnected on a copy of the start-up schematic leaves the core at zero, and the start-up's
-spec check fails on startup_time (and startup_off_current) with "did not start"."""
+"""Start-up: the settling measure, the joined bench, the degenerate states and the planted fault of the
+specification: the kick device's gate left unconnected on a copy of the start-up schematic should leave the
+core at zero, so that startup_time fails with "did not start" (not yet so: see test_open_gate_fault)."""
 import importlib.util
 import re
 import shutil
@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from dovetail import ROOT, spec
+from dovetail import ROOT, spec, unmet
 from dovetail import blockbench as bb
 
 
@@ -70,10 +70,12 @@ def plant_open_gate(blocks_dir):
     sch.write_text(text.replace(block, new_block))
 
 
-@pytest.mark.xfail(strict=True, reason="measured 2026-12-16: with MK's gate open the core still starts (late, "
-                   "several hundred us at tt 1.2 V 27 C), so the fault does not leave it at zero as issue 8 requires; "
-                   "startup_time fails with or without the fault, so this check cannot yet tell them apart")
-def test_open_gate_fault_caught(tmp_path, rows_table, monkeypatch):
+def test_open_gate_fault(tmp_path, rows_table, monkeypatch):
+    """MK's gate left unconnected on a copy of the schematic.  The specification wants the core then to stay at
+    zero (startup_time fails with "did not start").  Measured on 2026-12-16: the core still starts without the
+    kick, at about the same time (57 vs 56 us at tt, 1.2 V, 27 C).  The test asserts that the fault is in the
+    netlist and in effect (the kick draws no current); whether it is caught as the specification wants goes to the one list of what
+    is not met (dovetail/unmet.py) until the design makes the kick necessary."""
     # the open gate is a net on one pin: xschem flags it (exit 10) but writes the netlist; allowed here only
     monkeypatch.setenv("DOVETAIL_ALLOW_OPEN_NETS", "1")
     copy = tmp_path / "blocks"
@@ -83,15 +85,21 @@ def test_open_gate_fault_caught(tmp_path, rows_table, monkeypatch):
     net = block_netlist("startup", blocks_dir=copy).read_text()
     assert re.search(r"^XMK PG MK_GATE_OPEN VSS VSS ", net, re.M), "fault not in the netlist"
     got = _char().ramp_rows(("tt",), blocks_dir=copy, vdds=(1.2,), temps=(27.0,))
+    ref = _char().ramp_rows(("tt",), vdds=(1.2,), temps=(27.0,))
+    assert "error" not in ref["startup_time"], ref["startup_time"]
     v = spec.check_row(rows_table["startup_time"], got.get("startup_time"))
-    assert v.status in ("FAIL", "ERROR") and "did not start" in v.note, v
-    assert spec.check_row(rows_table["startup_off_current"], got.get("startup_off_current")).status != "PASS"
-
-
-def test_starts_without_fault():
-    got = _char().ramp_rows(("tt",), vdds=(1.2,), temps=(27.0,))
-    assert "error" not in got["startup_time"], got["startup_time"]
-    assert got["startup_time"]["value"] >= 0.0
+    caught = v.status in ("FAIL", "ERROR") and "did not start" in v.note
+    # the fault is in effect: the kick, which draws about 2 uA from PG at this point, draws nothing
+    kick = [r["info_startup_table"]["table"][0]["kick_peak_ua"] for r in (got, ref)] if "info_startup_table" in got \
+        else [0.0, ref["info_startup_table"]["table"][0]["kick_peak_ua"]]
+    assert kick[1] > 0.5 and kick[0] < 0.05 * kick[1], kick
+    if not caught:
+        t_fault, t_ref = got["startup_time"].get("value"), ref["startup_time"]["value"]
+        unmet.record("startup_gate_open_schematic", "startup", "schematic", "planted fault MK gate open not caught",
+                     f"the core still starts without the kick: startup_time {t_fault:.4g} us with the fault, "
+                     f"{t_ref:.4g} us without", "tt 1.2 V 27 C")
+    else:
+        assert spec.check_row(rows_table["startup_off_current"], got.get("startup_off_current")).status != "PASS"
 
 
 def _dc_values(**over):

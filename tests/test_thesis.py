@@ -5,9 +5,14 @@ import pytest
 
 from dovetail.analysis import thesis
 
-pytestmark = pytest.mark.skipif(not thesis.SEED.is_file(), reason="seed text not available")
 
-# (number as written, seed line where it stands) -- found with grep -n
+def test_document_found_by_title():
+    assert thesis.seed_file().name.startswith("broadband-circuits")
+    with pytest.raises(FileNotFoundError, match="not in"):
+        thesis.seed_file("No Such Title")
+
+
+# (number as written, line of the document's text where it stands) -- found with grep -n
 CITED = {"R1": ("R_1 = 1074", 1438), "R2": ("R_2 = 2148", 1438), "ratio": ("13:1", 1438),
          "vref": ("V_{ref} = 1.085", 1438), "eq_B1": ("2V_T \\frac{R_2}{R_1} \\ln", 1420)}
 
@@ -15,8 +20,8 @@ CITED = {"R1": ("R_1 = 1074", 1438), "R2": ("R_2 = 2148", 1438), "ratio": ("13:1
 @pytest.mark.parametrize("key", sorted(CITED))
 def test_cited_lines_hold_the_numbers(key):
     text, line = CITED[key]
-    lines = thesis.SEED.read_text(encoding="utf-8").splitlines()
-    assert text in lines[line - 1], f"seed line {line} does not contain {text!r}"
+    lines = thesis.seed_file().read_text(encoding="utf-8").splitlines()
+    assert text in lines[line - 1], f"line {line} does not contain {text!r}"
     assert thesis.SOURCE_LINES[key] == line
 
 

@@ -1,7 +1,7 @@
 """Start-up: which benches run where, and which spec rows they feed.
 
 DUT: this block's start-up together with the core it starts (tb_startup.spice includes both netlists,
-{DUT} = startup, {DUT:core} = core, the same view of each).
+{DUT} = startup, {DUT:core} = core; the core stays at its schematic when the start-up runs extracted).
   tb_startup.spice + tb_startup.ctl           ramp 0 -> VDD in 10 us, corners x VDD 1.0/1.2/1.3 x -40/27/125 C
                                               -> startup_time, startup_off_current
   tb_startup.spice + tb_startup.ctl           the same ramp on the 40-sample (CI) mismatch MC at ss, 1.0 V,
@@ -13,6 +13,8 @@ DUT: this block's start-up together with the core it starts (tb_startup.spice in
                                               -40/125 C (information, with a plot blocks/startup/
                                               startup_dc.png; full mode only: 40 runs of 20-120 s, 11 min
                                               with 3 workers on a loaded 8-core machine)
+  tb_startup.spice + tb_startup.ctl           the extracted view (measure_extracted, when `make pex` has run):
+                                              the same ramp grid -> startup_time, startup_off_current
 A point counts as started only when Vref ends in 0.3..0.7 V, settled (drift < 20 uV over the last 50 us)
 and the supply current is 1..20 uA; otherwise startup_time has no figure and the row fails with the point.
 """
@@ -65,23 +67,25 @@ WAVE_DIR = BUILD / "waves" / "startup"
 def diagnose(t, vref, pg, pb, ik, t_from: float) -> dict:
     """How the start-up went (figures, all after t_from, the end of the ramp): the Vref peak (over-run above
     its final value), the last time the kick still drew more than 0.1 uA from PG (the release), and the lowest
-    PG and PB (how far the kick and the amplifier pulled the mirror and the PMOS bias lines)."""
+    PG and PB (how far the kick and the amplifier pulled the mirror and the PMOS bias lines); ik_peak is the largest
+kick current of the whole run, ramp included."""
     t, vref, pg, pb, ik = (np.asarray(x, float) for x in (t, vref, pg, pb, ik))
     after = t >= t_from
     on = np.nonzero((np.abs(ik) > 0.1e-6) & after)[0]
     return {"vmax": float(vref[after].max()), "t_release": float(t[on[-1]] - t_from) * 1e6 if len(on) else 0.0,
+            "ik_peak": float(np.abs(ik).max()),
             "pg_min": float(pg[after].min()), "pb_min": float(pb[after].min()),
             "pg_fin": float(pg[-1]), "pb_fin": float(pb[-1])}
 
 
-def _post(name):
+def _post(name, suffix=""):
     def post(cond, w):
         t, v = w["vr"]
         out = {"t_settle": settle_time(t, v, RAMP_END[name]) * 1e6}
         out.update(diagnose(t, v, w["pg"][1], w["pb"][1], w["ik"][1], RAMP_END[name]))
         # the waves, thinned, for the report's plots (build/, never committed)
         WAVE_DIR.mkdir(parents=True, exist_ok=True)
-        tag = "_".join(str(cond.get(k)) for k in ("corner", "vdd", "temp", "seed", "view"))
+        tag = "_".join(str(cond.get(k)) for k in ("corner", "vdd", "temp", "seed", "view")) + suffix
         k = max(1, len(t) // 2000)
         np.savez(WAVE_DIR / f"{name}_{tag}.npz", t=t[::k], vref=v[::k], pg=w["pg"][1][::k], pb=w["pb"][1][::k],
                  ik=w["ik"][1][::k])
@@ -94,7 +98,7 @@ def bench(ctl="startup", blocks_dir=None, timeout=240.0):
             "startup_brownout": ("vfin", "vbefore", "vdrift", "idd"),
             "startup_slow": ("vfin", "vdrift", "idd")}[ctl]
     return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, timeout_per_point=timeout,
-                   waves=dict(WAVES), post=_post(ctl))
+                   waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
 def _entry(value, benchname, p, **extra):
@@ -135,7 +139,7 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
         "after the ramp (us), off current (nA)", "unit": "us",
         "table": [{"corner": q["corner"], "vdd": q["vdd"], "temp": q["temp"], "vref": q["values"]["vfin"],
                    "t_settle_us": q["values"]["t_settle"], "vref_peak": q["values"]["vmax"],
-                   "kick_release_us": q["values"]["t_release"], "pg_min": q["values"]["pg_min"],
+                   "kick_release_us": q["values"]["t_release"], "kick_peak_ua": q["values"]["ik_peak"] * 1e6, "pg_min": q["values"]["pg_min"],
                    "pg_final": q["values"]["pg_fin"], "pb_min": q["values"]["pb_min"],
                    "pb_final": q["values"]["pb_fin"], "ioff_na": q["values"]["ioff"] * 1e9,
                    "idd_ua": q["values"]["idd"] * 1e6} for q in g.points]}
@@ -433,3 +437,16 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         rows["info_startup_dc"] = {"value": math.nan, "what": "degenerate states (tb_startup_dc): run in the "
                                                               "full mode only (make spec BLOCK=startup, or make corners)"}
     return rows
+
+
+EXTRACTED_NOTE = ("the start-up's layout (R+C extraction, `make pex BLOCK=startup`) beside the core's schematic "
+                  "(the core has no layout yet); the 10 us ramp over the same corners, supplies and temperatures as "
+                  "the schematic column (CI: tt, ss, ff). The Monte Carlo, brown-out and slow-ramp benches run on the "
+                  "schematic only.")
+
+
+def measure_extracted(mode: dict) -> dict:
+    """startup_time and startup_off_current of the extracted start-up (tb_startup.spice, the same bench text)."""
+    corners = CI_CORNERS if mode.get("ci") else ALL_CORNERS
+    rows = ramp_rows(corners, view="extracted")
+    return {k: v for k, v in rows.items() if k in ("startup_time", "startup_off_current")}

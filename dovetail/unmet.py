@@ -1,0 +1,227 @@
+"""The one list of what is not met: `make test` prints it at its end (`python -m dovetail.unmet`).
+
+It holds
+- every spec row, per block and view, that fails or has no measurement in this run (the best figure and where),
+- every block or view not built yet: per block its schematic, symbol, layout, DRC, LVS and extracted view;
+  the tile adds LEF, Verilog-A and the datasheet,
+- every planted fault of the specification (spec/faults.toml) not built yet, whose test failed, or whose
+  test did not run in this session,
+- what a test recorded as not met although the test itself passed (build/unmet/*.json; e.g. a planted fault
+  that was measured but not caught, because the design does not yet make it catchable).
+It is empty only when all of these are built and met.
+
+Where each fact comes from (all written during the run, under build/):
+  build/measured/<block>.json, <block>.extracted.json   the characterisation (dovetail.characterize.run)
+  build/layout/<block>/<block>.gds                      the layout script (make layout)
+  build/flow/<block>/<step>.json  {"ok": bool, ...}     DRC and LVS verdicts (dovetail.flow)
+  build/extract/<block>/<block>.spice                   the extracted view (make pex)
+  build/test_outcomes.json {nodeid: outcome}            the pytest session (tests/conftest.py)
+"""
+from __future__ import annotations
+
+import argparse
+import ast
+import json
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import BLOCKS, BUILD, ROOT, spec
+
+BLOCK_VIEWS = ("schematic", "symbol", "layout", "drc", "lvs", "extracted")
+TILE_VIEWS = ("lef", "verilog-a", "datasheet")
+FAULTS = ROOT / "spec" / "faults.toml"
+OUTCOMES = BUILD / "test_outcomes.json"
+RECORDED = BUILD / "unmet"
+LIST_FILE = BUILD / "unmet.md"
+
+
+@dataclass(frozen=True)
+class Item:
+    kind: str       # row | view | fault | recorded
+    block: str
+    view: str
+    item: str
+    best: str
+    where: str
+
+    def line(self) -> str:
+        return f"{self.kind:8s} {self.block:8s} {self.view:10s} {self.item}: {self.best}" + \
+            (f" [{self.where}]" if self.where else "")
+
+
+def _flow_ok(build: Path, block: str, step: str) -> tuple[bool, str]:
+    f = build / "flow" / block / f"{step}.json"
+    if not f.is_file():
+        return False, "not run in this session"
+    try:
+        d = json.loads(f.read_text())
+    except json.JSONDecodeError:
+        return False, f"{f.name} unreadable"
+    return bool(d.get("ok")), str(d.get("reason", ""))
+
+
+def view_status(block: str, view: str, root: Path = ROOT, build: Path = BUILD) -> tuple[bool, str]:
+    """(built, what is missing) of one view of a block."""
+    bd = root / "blocks" / block
+    if view == "schematic":
+        return (bd / f"{block}.sch").is_file(), f"no blocks/{block}/{block}.sch"
+    if view == "symbol":
+        return (bd / f"{block}.sym").is_file(), f"no blocks/{block}/{block}.sym"
+    if view == "layout":
+        if not (bd / f"{block}.tcl").is_file() and not (bd / f"{block}_layout.py").is_file():
+            return False, f"no layout script blocks/{block}/{block}.tcl"
+        return (build / "layout" / block / f"{block}.gds").is_file(), "layout not built in this session"
+    if view in ("drc", "lvs"):
+        if not (bd / f"{block}.tcl").is_file() and not (bd / f"{block}_layout.py").is_file():
+            return False, "no layout"
+        ok, why = _flow_ok(build, block, view)
+        return ok, why or f"{view} not clean"
+    if view == "extracted":
+        if not (build / "extract" / block / f"{block}.spice").is_file():
+            return False, "not extracted in this session"
+        if not spec.measured_file(block, "extracted", build / "measured").is_file():
+            return False, "extracted but not re-simulated"
+        return True, ""
+    if view == "lef":
+        return (build / "lef" / f"{block}.lef").is_file(), "no LEF"
+    if view == "verilog-a":
+        return (bd / f"{block}.va").is_file(), f"no blocks/{block}/{block}.va"
+    if view == "datasheet":
+        ok = spec.measured_file(block, "schematic", build / "measured").is_file() and \
+            (root / "reports" / "datasheet.md").is_file()
+        return ok, "the tile is not characterised"
+    raise ValueError(f"unknown view {view!r}")
+
+
+def _fmt_value(v: spec.Verdict) -> str:
+    if v.value is None:
+        return v.status + (f" ({v.note[:140]})" if v.note else "")
+    return f"{v.value:.4g} {v.row.unit} against {v.row.limit_text()} ({v.status})"
+
+
+def row_items(rows: list, root: Path = ROOT, build: Path = BUILD) -> list[Item]:
+    out = []
+    for b in BLOCKS:
+        brows = spec.rows_for(b, rows)
+        if not brows:
+            continue
+        for view in ("schematic", "extracted"):
+            built, why = view_status(b, view, root, build)
+            if not built:
+                out.append(Item("row", b, view, f"{len(brows)} rows unmeasured",
+                                "waiting for the view: " + ", ".join(r.id for r in brows), why))
+                continue
+            f = spec.measured_file(b, view, build / "measured")
+            measured = spec.load_measured(b, build / "measured", view) if f.is_file() else {}
+            if view == "extracted":      # an extracted bench feeds only the rows it names
+                brows_v = [r for r in brows if r.id in measured] or brows
+                rest = [r for r in brows if r not in brows_v]
+                if rest:
+                    out.append(Item("row", b, view, f"{len(rest)} rows without an extracted bench",
+                                    ", ".join(r.id for r in rest), ""))
+            else:
+                brows_v = brows
+            for v in spec.check(b, measured, brows_v):
+                if not v.passed:
+                    where = ", ".join(f"{k}={x}" for k, x in v.where.items() if x is not None)
+                    out.append(Item("row", b, view, v.row.id, _fmt_value(v), where or
+                                    ("not characterised in this session" if not f.is_file() else "")))
+    return out
+
+
+def view_items(root: Path = ROOT, build: Path = BUILD) -> list[Item]:
+    out = []
+    for b in BLOCKS:
+        for view in BLOCK_VIEWS + (TILE_VIEWS if b == "tile" else ()):
+            built, why = view_status(b, view, root, build)
+            if not built:
+                out.append(Item("view", b, view, "not built", why, ""))
+    return out
+
+
+def _test_defined(nodeid: str, root: Path) -> bool:
+    path, _, func = nodeid.partition("::")
+    f = root / path
+    if not func or not f.is_file():
+        return False
+    tree = ast.parse(f.read_text())
+    return any(isinstance(n, ast.FunctionDef) and n.name == func for n in tree.body)
+
+
+def _outcome(nodeid: str, outcomes: dict) -> str | None:
+    got = [o for k, o in outcomes.items() if k == nodeid or k.startswith(nodeid + "[")]
+    if not got:
+        return None
+    return "passed" if all(o == "passed" for o in got) else next(o for o in got if o != "passed")
+
+
+def fault_items(outcomes: dict | None, root: Path = ROOT, faults: Path | None = None) -> list[Item]:
+    data = tomllib.loads((faults or root / "spec" / "faults.toml").read_text())
+    out, ids = [], set()
+    for f in data.get("fault", []):
+        ids.add(f["id"])
+        test = f.get("test", "")
+        what = f"{f['fault']} -> {f['check']}"
+        if not test:
+            out.append(Item("fault", f["block"], f["view"], f["id"], "not built", what))
+        elif not _test_defined(test, root):
+            out.append(Item("fault", f["block"], f["view"], f["id"], f"its test {test} does not exist", what))
+        elif outcomes is not None:
+            o = _outcome(test, outcomes)
+            if o is None:
+                out.append(Item("fault", f["block"], f["view"], f["id"], "its test did not run in this session", test))
+            elif o != "passed":
+                out.append(Item("fault", f["block"], f["view"], f["id"], f"its test {o}", test))
+    for g in data.get("generic", []):
+        for b in g["blocks"]:
+            for name, fault, check in g["faults"]:
+                if f"{b}_{name}" not in ids:
+                    out.append(Item("fault", b, "layout", f"{b}_{name}", "not built", f"{fault} -> {check}"))
+    return out
+
+
+def recorded_items(folder: Path = RECORDED) -> list[Item]:
+    out = []
+    for f in sorted(Path(folder).glob("*.json")) if Path(folder).is_dir() else []:
+        d = json.loads(f.read_text())
+        out.append(Item("recorded", d["block"], d["view"], d["item"], d["best"], d.get("where", "")))
+    return out
+
+
+def record(key: str, block: str, view: str, item: str, best: str, where: str = "", folder: Path = RECORDED) -> Path:
+    """A test's note that something it measured is not met yet (it stands in the list)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    f = folder / f"{key}.json"
+    f.write_text(json.dumps({"block": block, "view": view, "item": item, "best": best, "where": where}))
+    return f
+
+
+def collect(outcomes: dict | None = None, root: Path = ROOT, build: Path = BUILD) -> list[Item]:
+    _, rows = spec.load(root / "spec" / "spec.toml")
+    return (row_items(rows, root, build) + view_items(root, build) + fault_items(outcomes, root)
+            + recorded_items(build / "unmet"))
+
+
+def render(items: list[Item]) -> str:
+    if not items:
+        return "NOT MET: nothing (every row, view and planted fault is built and met)\n"
+    head = f"NOT MET ({len(items)}): kind, block, view, item: best figure or state [where]"
+    return "\n".join([head, "-" * len(head)] + [i.line() for i in items]) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="print the one list of what is not met")
+    ap.parse_args(argv)
+    outcomes = json.loads(OUTCOMES.read_text()) if OUTCOMES.is_file() else None
+    text = render(collect(outcomes))
+    LIST_FILE.parent.mkdir(parents=True, exist_ok=True)
+    LIST_FILE.write_text(text)
+    print("\n" + text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+"""The one list of what is not met (dovetail/unmet.py), on a made-up tree: every kind of entry appears when its
+cause is planted and disappears when it is removed; a row just inside its limit leaves the list and one just
+outside stays; of several rows, blocks or faults exactly the failing one is listed."""
+import json
+import shutil
+
+import pytest
+
+from dovetail import BLOCKS, ROOT, spec, unmet
+
+
+def _tree(tmp_path):
+    """A copy of the spec table and faults, every block with every view built, every row measured inside its
+    limit, every fault with a test that exists and passed: the list must be empty."""
+    root, build = tmp_path / "root", tmp_path / "root" / "build"
+    (root / "spec").mkdir(parents=True)
+    shutil.copy(ROOT / "spec" / "spec.toml", root / "spec" / "spec.toml")
+    _, rows = spec.load(root / "spec" / "spec.toml")
+    for b in BLOCKS:
+        bd = root / "blocks" / b
+        bd.mkdir(parents=True)
+        for ext in ("sch", "sym", "tcl", "va"):
+            (bd / f"{b}.{ext}").write_text("x")
+        for sub, name in (("layout/" + b, f"{b}.gds"), ("extract/" + b, f"{b}.spice"), ("lef", f"{b}.lef")):
+            (build / sub).mkdir(parents=True, exist_ok=True)
+            (build / sub / name).write_text("x")
+        for step in ("drc", "lvs"):
+            (build / "flow" / b).mkdir(parents=True, exist_ok=True)
+            (build / "flow" / b / f"{step}.json").write_text(json.dumps({"ok": True}))
+        good = {r.id: {"value": r.lo if r.lo is not None else r.hi, "corner": "tt"} for r in spec.rows_for(b, rows)}
+        for view in ("schematic", "extracted"):
+            f = spec.measured_file(b, view, build / "measured")
+            f.parent.mkdir(parents=True, exist_ok=True)
+            f.write_text(json.dumps({"rows": good}))
+    (root / "reports").mkdir()
+    (root / "reports" / "datasheet.md").write_text("x")
+    (root / "tests").mkdir()
+    (root / "tests" / "test_x.py").write_text("def test_a():\n    pass\n\ndef test_b():\n    pass\n")
+    (root / "spec" / "faults.toml").write_text(
+        '[[fault]]\nid = "fa"\nblock = "startup"\nview = "layout"\nfault = "f"\ncheck = "LVS"\n'
+        'test = "tests/test_x.py::test_a"\n\n'
+        '[[fault]]\nid = "fb"\nblock = "core"\nview = "layout"\nfault = "g"\ncheck = "DRC"\n'
+        'test = "tests/test_x.py::test_b"\n')
+    outcomes = {"tests/test_x.py::test_a": "passed", "tests/test_x.py::test_b[p1]": "passed"}
+    return root, build, outcomes
+
+
+def _collect(root, build, outcomes):
+    return unmet.collect(outcomes, root, build)
+
+
+def test_empty_when_all_built_and_met(tmp_path):
+    root, build, out = _tree(tmp_path)
+    assert _collect(root, build, out) == []
+    assert unmet.render([]).startswith("NOT MET: nothing")
+
+
+@pytest.mark.parametrize("side", ["lo", "hi"])
+def test_row_just_past_its_limit_is_listed(tmp_path, side):
+    root, build, out = _tree(tmp_path)
+    _, rows = spec.load(root / "spec" / "spec.toml")
+    row = next(r for r in spec.rows_for("core", rows) if getattr(r, side) is not None)
+    f = spec.measured_file("core", "schematic", build / "measured")
+    d = json.loads(f.read_text())
+    step = 1e-6 * max(1.0, abs(getattr(row, side)))
+    d["rows"][row.id]["value"] = getattr(row, side) + (step if side == "hi" else -step)
+    f.write_text(json.dumps(d))
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.view, i.item) for i in items] == [("row", "core", "schematic", row.id)]
+    assert "FAIL" in items[0].best
+
+
+def test_row_missing_or_error_in_one_view(tmp_path):
+    root, build, out = _tree(tmp_path)
+    f = spec.measured_file("startup", "extracted", build / "measured")
+    d = json.loads(f.read_text())
+    d["rows"]["startup_time"] = {"error": "did not start", "corner": "ss"}
+    f.write_text(json.dumps(d))
+    items = _collect(root, build, out)
+    assert [(i.block, i.view, i.item) for i in items] == [("startup", "extracted", "startup_time")]
+    assert "ERROR" in items[0].best and "corner=ss" in items[0].where
+
+
+def test_extracted_rows_without_a_bench_are_listed(tmp_path):
+    root, build, out = _tree(tmp_path)
+    f = spec.measured_file("core", "extracted", build / "measured")
+    d = json.loads(f.read_text())
+    del d["rows"]["psrr_dc"]
+    f.write_text(json.dumps(d))
+    items = _collect(root, build, out)
+    assert len(items) == 1 and "psrr_dc" in items[0].best and items[0].view == "extracted"
+
+
+@pytest.mark.parametrize("view,remove", [
+    ("schematic", "blocks/sink/sink.sch"), ("symbol", "blocks/sink/sink.sym"),
+    ("layout", "build/layout/sink/sink.gds"), ("extracted", "build/extract/sink/sink.spice"),
+    ("lef", "build/lef/tile.lef"), ("verilog-a", "blocks/tile/tile.va")])
+def test_one_view_missing_is_listed(tmp_path, view, remove):
+    root, build, out = _tree(tmp_path)
+    (root / remove).unlink()
+    items = _collect(root, build, out)
+    views = [(i.kind, i.block, i.view) for i in items if i.kind == "view"]
+    assert views == [("view", remove.split("/")[-2] if "lef" not in remove else "tile", view)]
+
+
+@pytest.mark.parametrize("step", ["drc", "lvs"])
+def test_drc_or_lvs_not_clean_is_listed(tmp_path, step):
+    root, build, out = _tree(tmp_path)
+    (build / "flow" / "amp" / f"{step}.json").write_text(json.dumps({"ok": False, "reason": "1 error"}))
+    items = _collect(root, build, out)
+    assert [(i.block, i.view, i.best) for i in items] == [("amp", step, "1 error")]
+
+
+def test_faults_not_built_failed_or_not_run(tmp_path):
+    root, build, out = _tree(tmp_path)
+    ft = root / "spec" / "faults.toml"
+    ft.write_text(ft.read_text() + '\n[[fault]]\nid = "fc"\nblock = "amp"\nview = "layout"\nfault = "h"\n'
+                  'check = "LVS"\ntest = ""\n')
+    assert [(i.kind, i.item, i.best) for i in _collect(root, build, out)] == [("fault", "fc", "not built")]
+    ft.write_text(ft.read_text().replace('test = ""', 'test = "tests/test_x.py::test_nope"'))
+    assert "does not exist" in _collect(root, build, out)[0].best
+    ft.write_text(ft.read_text().replace("test_nope", "test_a"))
+    assert _collect(root, build, out) == []
+    bad = dict(out, **{"tests/test_x.py::test_b[p2]": "failed"})
+    items = _collect(root, build, bad)
+    assert [(i.item, i.best) for i in items] == [("fb", "its test failed")]
+    items = _collect(root, build, {"tests/test_x.py::test_a": "passed"})
+    assert [(i.item, i.best) for i in items] == [("fb", "its test did not run in this session")]
+
+
+def test_generic_layout_faults_stand_until_built(tmp_path):
+    root, build, out = _tree(tmp_path)
+    ft = root / "spec" / "faults.toml"
+    ft.write_text(ft.read_text() + '\n[[generic]]\nblocks = ["amp", "sink"]\nfaults = [["net_opened", "o", "LVS"]]\n'
+                  '\n[[fault]]\nid = "sink_net_opened"\nblock = "sink"\nview = "layout"\nfault = "o"\ncheck = "LVS"\n'
+                  'test = "tests/test_x.py::test_a"\n')
+    assert [(i.item, i.best) for i in _collect(root, build, out)] == [("amp_net_opened", "not built")]
+
+
+def test_recorded_entries(tmp_path):
+    root, build, out = _tree(tmp_path)
+    unmet.record("k", "startup", "schematic", "fault not caught", "starts anyway", "tt", folder=build / "unmet")
+    items = _collect(root, build, out)
+    assert [(i.kind, i.item, i.best) for i in items] == [("recorded", "fault not caught", "starts anyway")]
+
+
+def test_project_faults_file_names_tests_that_exist():
+    """Every built fault of the project's own registry names a test function that exists."""
+    items = unmet.fault_items(None)
+    assert not [i for i in items if "does not exist" in i.best], items

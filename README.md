@@ -11,7 +11,7 @@ klayout and `$PDK_ROOT/sky130A` are there, stopping with a message that names wh
 (`python -m dovetail.env`). `.ci/run` runs `make test`; a pytest run that collects no tests fails.
 
 A bias tile for low-speed photoreceiver test front ends on SKY130, modelled on Appendix B and Section 4.3
-of `../shared/seeds/000_4e85810a2f721b1b.txt`: a current-mode (Banba) sub-1 V bandgap core (Vref ~0.5 V),
+of the thesis "Broadband Circuits for High-Speed Short Reach Optical Transceivers": a current-mode (Banba) sub-1 V bandgap core (Vref ~0.5 V),
 a two-stage Miller op-amp, a start-up circuit, eight 10 uA degenerated mirror outputs and a DC
 photocurrent sink, from a 1.2 V rail (spec over VDD 1.0-1.3 V, -40 to 125 C, corners tt ss ff sf fs).
 

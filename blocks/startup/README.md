@@ -1,4 +1,4 @@
-# startup: the core's start-up (issue 8, in progress)
+# startup: the core's start-up
 
 `startup.sch` / `startup.sym` (pins VREF, PG, VDD, VSS), kit devices only:
 
@@ -31,10 +31,13 @@ and kick):
 - `tb_startup_slow.ctl`: a 1 ms ramp (information).
 
 A point counts as started only if Vref ends within 0.3..0.7 V, settled, at a supply current of 1..20 uA.
-Planted fault (`tests/test_startup.py`): MK's gate left unconnected on a copy of the schematic. Issue 8 wants
-it to leave the core at zero, so that `startup_time` fails with "did not start". Measured instead: the core
-still starts without the kick, late (several hundred us at tt, 1.2 V, 27 C). The test is therefore a strict
-xfail with that reason until the design makes the kick necessary and startup_time passes without the fault.
+Planted fault in the schematic (`tests/test_startup.py::test_open_gate_fault`): MK's gate left unconnected on
+a copy of the schematic. The specification wants the core then to stay at zero, so that `startup_time` fails
+with "did not start". Measured instead: the kick draws no current (about 2 uA without the fault), yet the core
+starts at about the same time (the test prints both; at tt, 1.2 V, 27 C about 57 us against 56 us). The test
+asserts that the fault is in effect; that it is not caught stands in the one list of what is not met
+(`make test` prints it) until the design makes the kick necessary. The layout versions of the faults are
+below (Layout and sign-off).
 
 `report.md` is generated (`make spec BLOCK=startup`), with `startup_ramp.png` (Vref, PG, PB and the kick
 current of the slowest point and of tt, 1.2 V, 27 C). Its table carries, per point, what the start-up did:
@@ -50,7 +53,7 @@ unphysical point, and a `dc` sweep of VDD stepped gmin at every point and jumped
 mode); they are not in the committed report, which is the CI short form. `tests/test_startup.py` runs the cold
 point (ss, 1.0 V, -40 C) in CI: the core alone must end in a low-current state (zero or false low) and the
 core with its start-up at the working point.
-Not done yet (issue 8): `startup_time` (see below) and the layout version of the fault.
+Not done yet: `startup_time` (see below).
 
 ## Why `startup_time` fails (session of 2026-12-16)
 
