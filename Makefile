@@ -8,7 +8,8 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 BLOCK ?= core
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area clean help
+.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area clean help \
+	layout drc lvs pex signoff
 all: characterize
 
 help:
@@ -22,6 +23,11 @@ help:
 	@echo "make tradeoff       core: area vs spread, line regulation (blocks/core/tradeoff.md)"
 	@echo "make tradeoff-area  core: drawn area vs Vref spread (blocks/core/tradeoff_area.md)"
 	@echo "make area           drawn device area per block (reports/area.md)"
+	@echo "make layout BLOCK=b  run blocks/b/b.tcl in Magic -> build/layout/b (b.mag, b.gds, b.marks)"
+	@echo "make drc BLOCK=b     Magic drc(full) and the kit's KLayout deck -> build/drc/b/summary"
+	@echo "make lvs BLOCK=b     Magic extraction vs the xschem netlist, netgen -> build/lvs/b/report.txt"
+	@echo "make pex BLOCK=b     R+C and C-only extraction -> build/extract/b/b.spice, b_c.spice"
+	@echo "make signoff BLOCK=b layout, drc, lvs, pex, extracted benches; step times build/flow/b/times.json"
 
 $(STAMP): pyproject.toml
 	@test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -66,6 +72,23 @@ tradeoff-area: setup
 
 area: setup
 	$(RUN) -m dovetail.area
+
+# sign-off flow of one block (dovetail/flow.py; Magic/netgen/KLayout scripts in flow/); each exits non-zero
+# with a one-line reason when its check fails.  drc, lvs and pex read the layout in build/layout/$(BLOCK).
+layout: setup
+	$(RUN) -m dovetail.flow layout --block $(BLOCK)
+
+drc: setup
+	$(RUN) -m dovetail.flow drc --block $(BLOCK)
+
+lvs: setup
+	$(RUN) -m dovetail.flow lvs --block $(BLOCK)
+
+pex: setup
+	$(RUN) -m dovetail.flow pex --block $(BLOCK)
+
+signoff: setup
+	$(RUN) -m dovetail.flow signoff --block $(BLOCK)
 
 clean:
 	rm -rf build

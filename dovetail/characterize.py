@@ -105,29 +105,37 @@ def _write(block: str, view: str, mode: dict, rows: dict) -> None:
     tmp.replace(out)
 
 
-def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
+def fresh_extracted(block: str) -> bool:
+    """The extracted figures exist and were measured on the extracted netlist now in build/ (not on an older one)."""
+    f, net = spec.measured_file(block, "extracted"), extracted_netlist(block)
+    return f.is_file() and net.is_file() and f.stat().st_mtime >= net.stat().st_mtime
+
+
+def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted")) -> tuple[dict, list[str]]:
     """Characterise each block's schematic view and, where the layout flow has written the block's extracted
-    view and the block's characterize.py has measure_extracted(mode), the extracted view too."""
+    view and the block's characterize.py has measure_extracted(mode), the extracted view too (`views` picks;
+    `make signoff` runs the extracted one after extraction).  The report shows every view measured on the
+    netlists now in build/."""
     measured, errors = {}, []
     for b in blocks:
         mod = _load_block(b)
         if mod is None:
             print(f"[{b}] no characterisation yet", file=sys.stderr)
             continue
-        print(f"[{b}] characterising ...", file=sys.stderr)
-        for view in ("schematic", "extracted"):
+        for view in views:
             spec.measured_file(b, view).unlink(missing_ok=True)     # never check a stale figure
         t0 = time.monotonic()
-        try:
-            rows = mod.measure(mode)
-        except Exception as e:  # a crashed block fails its rows, and says why
-            errors.append(f"{b}: {e}")
-            traceback.print_exc()
-            continue
-        _write(b, "schematic", mode, rows)
-        measured[b] = rows
-        views = {}
-        if hasattr(mod, "measure_extracted") and extracted_netlist(b).is_file():
+        if "schematic" in views:
+            print(f"[{b}] characterising ...", file=sys.stderr)
+            try:
+                rows = mod.measure(mode)
+            except Exception as e:  # a crashed block fails its rows, and says why
+                errors.append(f"{b}: {e}")
+                traceback.print_exc()
+                continue
+            _write(b, "schematic", mode, rows)
+            measured[b] = rows
+        if "extracted" in views and hasattr(mod, "measure_extracted") and extracted_netlist(b).is_file():
             print(f"[{b}] characterising the extracted view ...", file=sys.stderr)
             try:
                 xrows = mod.measure_extracted(mode)
@@ -138,9 +146,11 @@ def run(mode: dict, blocks=BLOCKS) -> tuple[dict, list[str]]:
             if xrows is not None:
                 _write(b, "extracted", mode, xrows)
                 measured[b + ".extracted"] = xrows
-                views["extracted"] = getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist")
-        print(f"[{b}] report: {block_report(b, mode, time.monotonic() - t0, views).relative_to(ROOT)}",
-              file=sys.stderr)
+        shown = {"extracted": getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist")} \
+            if fresh_extracted(b) else {}
+        if spec.measured_file(b, "schematic").is_file():
+            print(f"[{b}] report: {block_report(b, mode, time.monotonic() - t0, shown).relative_to(ROOT)}",
+                  file=sys.stderr)
     return measured, errors
 
 
@@ -151,11 +161,14 @@ def main(argv=None) -> int:
     ap.add_argument("--ci", action="store_true", help="short form: tt and the two process extremes (ss, ff)")
     ap.add_argument("--block", action="append", choices=BLOCKS,
                     help="characterise only this block (repeatable); no datasheet is written")
+    ap.add_argument("--view", action="append", choices=("schematic", "extracted"),
+                    help="only this view (repeatable; default both, the extracted one where `make pex` wrote it)")
     a = ap.parse_args(argv)
     meta, rows = spec.load()
     mode = {"mc": a.mc or meta.get("mc_samples_ci", 40), "full": a.full, "ci": a.ci, "seed0": meta.get("mc_seed0", 1)}
+    views = tuple(a.view or ("schematic", "extracted"))
     if a.block:
-        _, errors = run(mode, a.block)
+        _, errors = run(mode, a.block, views)
         for e in errors:
             print("ERROR " + e, file=sys.stderr)
         return 1 if errors else 0

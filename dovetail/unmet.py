@@ -79,10 +79,12 @@ def view_status(block: str, view: str, root: Path = ROOT, build: Path = BUILD) -
         ok, why = _flow_ok(build, block, view)
         return ok, why or f"{view} not clean"
     if view == "extracted":
-        if not (build / "extract" / block / f"{block}.spice").is_file():
+        net = build / "extract" / block / f"{block}.spice"
+        if not net.is_file():
             return False, "not extracted in this session"
-        if not spec.measured_file(block, "extracted", build / "measured").is_file():
-            return False, "extracted but not re-simulated"
+        f = spec.measured_file(block, "extracted", build / "measured")
+        if not f.is_file() or f.stat().st_mtime < net.stat().st_mtime:
+            return False, "extracted but not re-simulated on this extraction"
         return True, ""
     if view == "lef":
         return (build / "lef" / f"{block}.lef").is_file(), "no LEF"

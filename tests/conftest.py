@@ -1,12 +1,20 @@
-"""Session bookkeeping for the one list of what is not met (dovetail/unmet.py): what tests record is cleared at
-the start, and every test's outcome is written to build/test_outcomes.json at the end, so that the list can say
-which planted faults' tests ran and passed in this session.  `make test` prints the list after pytest."""
+"""Session fixtures and bookkeeping.
+
+- The one list of what is not met (dovetail/unmet.py): what tests record is cleared at the start, and every
+  test's outcome is written to build/test_outcomes.json at the end, so that the list can say which planted
+  faults' tests ran and passed in this session.  `make test` prints the list after pytest.
+- `signed_off`: `make signoff` (layout, DRC, LVS, PEX, extracted benches) of every block with a layout, once
+  per session."""
 import json
 import shutil
+import time
 
-from dovetail import unmet
+import pytest
+
+from dovetail import flow, unmet
 
 _OUTCOMES: dict[str, str] = {}
+SIGNED_OFF = ("startup",)      # blocks with a layout script
 
 
 def pytest_sessionstart(session):
@@ -24,3 +32,18 @@ def pytest_runtest_logreport(report):
 def pytest_sessionfinish(session, exitstatus):
     unmet.OUTCOMES.parent.mkdir(parents=True, exist_ok=True)
     unmet.OUTCOMES.write_text(json.dumps(_OUTCOMES, indent=0))
+
+
+@pytest.fixture(scope="session")
+def signed_off():
+    """`make signoff` of every block with a layout, once per session: layout, DRC, LVS, PEX and the extracted
+    benches (verdicts recorded in build/flow/<block>/ for the unmet list); the kit must be untouched by all of
+    it.  Each step's Result is returned by name."""
+    t0 = time.time()
+    got = {}
+    for b in SIGNED_OFF:
+        res = flow.signoff(b)
+        got[b] = {"signoff": res, **{k: res.results.get(k) for k in ("layout", "drc", "lvs", "pex", "characterize")}}
+    yield got
+    changed = flow.kit_changed_since(t0)
+    assert not changed, f"the flow wrote into the kit: {changed[:5]}"

@@ -17,10 +17,13 @@ STARTUP_ROWS = ("startup_time", "startup_off_current")
 
 
 @pytest.fixture(scope="module")
-def measured():
+def measured(signed_off):
+    """The short form of the three blocks' schematics; the start-up's extracted view was characterised by the
+    session's sign-off (tests/conftest.py), and the reports show both views."""
+    assert signed_off["startup"]["signoff"].ok, signed_off["startup"]["signoff"].reason
     meta, _ = spec.load()
     mode = {"mc": meta["mc_samples_ci"], "full": False, "ci": True, "seed0": meta["mc_seed0"]}
-    got, errors = characterize.run(mode, ("core", "amp", "startup"))
+    got, errors = characterize.run(mode, ("core", "amp", "startup"), views=("schematic",))
     assert not errors, errors
     return got
 
@@ -43,3 +46,18 @@ def test_reports_written(measured):
         text = (ROOT / "blocks" / b / "report.md").read_text()
         for r in spec.rows_for(b, spec.load()[1]):
             assert r.id in text
+
+
+@pytest.mark.parametrize("row", STARTUP_ROWS)
+def test_startup_extracted_rows_measured(measured, row):
+    """The extracted start-up (beside the core's schematic) gets a figure or a stated failure for each of its rows,
+    and the report carries both views side by side."""
+    e = spec.load_measured("startup", view="extracted").get(row)
+    assert characterize.fresh_extracted("startup")
+    assert e is not None and e.get("view") == "extracted", e
+    if "error" in e:
+        assert "did not start" in e["error"] or "working point" in e["error"], e
+    else:
+        assert math.isfinite(e["value"]), e
+    text = (ROOT / "blocks" / "startup" / "report.md").read_text()
+    assert "| extracted |" in text and "Extracted view:" in text

@@ -143,8 +143,8 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
                    "pg_final": q["values"]["pg_fin"], "pb_min": q["values"]["pb_min"],
                    "pb_final": q["values"]["pb_fin"], "ioff_na": q["values"]["ioff"] * 1e9,
                    "idd_ua": q["values"]["idd"] * 1e6} for q in g.points]}
-    if blocks_dir is not None or len(g.points) < 2:
-        return rows                 # a fault copy or a one-point check: the committed plot stays the flow's
+    if blocks_dir is not None or len(g.points) < 2 or view != "schematic":
+        return rows                 # a fault copy, a one-point check or the extracted view: the plot is the schematic's
     try:
         rows["info_startup_plot"] = plot_points(g.points, view)
     except Exception as e:          # a plot never hides or replaces a figure

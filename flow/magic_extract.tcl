@@ -1,0 +1,55 @@
+# Magic extraction of one cell in its own Magic process (dovetail.flow drives it).
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic_extract.tcl
+#
+# Environment: FLOW_CELL, FLOW_LAYOUT_DIR (folder of FLOW_CELL.mag), FLOW_EXT_DIR (where every .ext goes:
+# `extract path` is set before `extract all`, so kit cells' .ext never land beside the kit's .mag),
+# FLOW_OUT (the SPICE file to write), FLOW_MODE:
+#   lvs   hierarchical netlist for netgen: extract all; ext2spice lvs
+#   c     parasitic capacitances only: ext2spice cthresh 0; subcircuit top on
+#   rc    R and C on a flattened copy (FLOW_CELL_flat, never saved): extract do resistance;
+#         extract all; extresist all; ext2spice extresist on; cthresh 0; subcircuit top on
+# Nothing is saved: only .ext/.res.ext/.sim/.nodes files in FLOW_EXT_DIR and FLOW_OUT are written.
+# Prints "FLOW: done" at the end, "FLOW: error ..." on a Tcl error.
+proc flow_main {} {
+    global env
+    set cell $env(FLOW_CELL)
+    set ext $env(FLOW_EXT_DIR)
+    set mode $env(FLOW_MODE)
+    file mkdir $ext
+    cd $env(FLOW_LAYOUT_DIR)
+    if {![file exists $cell.mag]} { error "no $cell.mag in $env(FLOW_LAYOUT_DIR)" }
+    load $cell -silent
+    select top cell
+    expand
+    if {$mode eq "rc"} {
+        flatten ${cell}_flat
+        load ${cell}_flat
+        select top cell
+        extract path $ext
+        extract do resistance
+        extract all
+        extresist all
+        ext2spice extresist on
+        ext2spice cthresh 0
+        ext2spice subcircuit top on
+    } elseif {$mode eq "c"} {
+        extract path $ext
+        extract all
+        ext2spice cthresh 0
+        ext2spice subcircuit top on
+    } elseif {$mode eq "lvs"} {
+        extract path $ext
+        extract all
+        ext2spice lvs
+    } else {
+        error "unknown FLOW_MODE $mode"
+    }
+    ext2spice -p $ext -o $env(FLOW_OUT)
+}
+if {[catch flow_main err]} {
+    puts "FLOW: error [string map {"\n" " "} $err]"
+} else {
+    puts "FLOW: done"
+}
+quit -noprompt

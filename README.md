@@ -1,8 +1,8 @@
 # dovetail-bias
 
 ```
-make characterize   # characterise the tile, print the spec table (measured | limit | brief), write reports/datasheet.md
-make test           # all tests: spec checker, harness and measures, hand analysis, kit-model checks (what .ci/run runs)
+make characterize   # characterise the tile, print the spec table (measured | limit | specified), write reports/datasheet.md
+make test           # all tests (what .ci/run runs), ending with the one list of what is not met
 ```
 
 Both commands set themselves up on a fresh machine: they create `.venv` from `pyproject.toml` (numpy,
@@ -19,7 +19,8 @@ photocurrent sink, from a 1.2 V rail (spec over VDD 1.0-1.3 V, -40 to 125 C, cor
 
 | command | what it does |
 |---|---|
-| `make spec BLOCK=core` | one line per spec row of the block: parameter, condition, measured, limit, brief's figure, margin, PASS/FAIL; writes `build/spec/<block>.json`; exits non-zero when any row fails **or has no measurement** |
+| `make layout\|drc\|lvs\|pex\|signoff BLOCK=b` | the sign-off flow (see "Layout and sign-off"); each step exits non-zero with a one-line reason when it misses; `signoff` runs them all, then the extracted benches |
+| `make spec BLOCK=core` | one line per spec row of the block: parameter, condition, measured, limit, specified figure, margin, PASS/FAIL; writes `build/spec/<block>.json`; exits non-zero when any row fails **or has no measurement** |
 | `make analysis` | hand analysis as code (runs its own small benches) and writes `reports/analysis.md` |
 | `make bench` | harness speed benchmark (serial vs parallel grid and 200-sample MC) -> `reports/benchmark.md` |
 | `make mc` | characterisation with the 500-sample mismatch Monte Carlo |
@@ -33,7 +34,7 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 
 | path | content |
 |---|---|
-| `spec/spec.toml` | the specification table: every brief row, the brief's figure, the limit in force, conditions, blocks, at most one revision (milestone 1) |
+| `spec/spec.toml` | the specification table: every specified row, its specified figure, the limit in force, conditions, blocks, at most one revision (milestone 1) |
 | `blocks/<block>/` | one folder per block (`core`, `amp`, `startup`, `mirrors`, `sink`, `tile`): schematic, symbol, benches, layout script, `characterize.py` |
 | `dovetail/kit.py` | kit paths, corner names, the model header of every deck (with the xhigh_po TC treatment below) |
 | `dovetail/sim.py` | run one ngspice deck through spicelib, read the figures it prints |
@@ -42,9 +43,54 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 | `dovetail/netlist.py` | netlists from xschem schematics by command |
 | `dovetail/spec.py` | the spec table loader and checker (`make spec`) |
 | `dovetail/characterize.py` | `make characterize`: runs each block's `characterize.py`, prints the table, writes the datasheet |
+| `dovetail/flow.py`, `flow/` | the sign-off flow (layout, DRC, LVS, extraction, planted faults) for every block; Magic Tcl and the shared layout procs |
+| `dovetail/unmet.py`, `spec/faults.toml` | the one list of what is not met, and the planted faults of the specification |
+| `dovetail/area.py` | `make area`: generator footprints per block |
 | `dovetail/analysis/` | hand analysis (`make analysis`): thesis check, Banba equations and sizes, headroom, budgets, kit-model checks |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `build/` | everything generated (netlists, runs, results, GDS, extraction): ignored by git |
+
+## Layout and sign-off
+
+One flow serves every block (`dovetail/flow.py`, Tcl in `flow/`); everything it writes lies under `build/`
+and nothing under `$PDK_ROOT` (every step compares the kit's files before and after, and fails if one changed).
+
+| step | what runs | clean means |
+|---|---|---|
+| `make layout BLOCK=b` | `blocks/<b>/<b>.tcl` in Magic (batch), drawing from the kit's generators with the procs of `flow/layout_lib.tcl`; writes `build/layout/<b>/` (`.mag`, `.gds`, `<b>.marks`) | both files written fresh |
+| `make drc BLOCK=b` | Magic `drc(full)` (`drc list count total`) and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on, in separate processes | 0 in both; a deck that did not run or cannot be read fails |
+| `make lvs BLOCK=b` | Magic extraction (`extract path` into `build/`) against the xschem `lvs_netlist 1` netlist, netgen with the kit's setup | "Circuits match uniquely.", no "Property errors were found.", pins matched, no netgen error, no black box of our own cells; a missing report fails (netgen exits 0 on every failure) |
+| `make pex BLOCK=b` | C-only, and R+C on a flattened copy; both wrapped as `.subckt <b>` in the schematic's port order (substrate tied to VSS) into `build/extract/<b>/`; both loaded in ngspice | the two agree on devices and connectivity and load in ngspice |
+| `make signoff BLOCK=b` | the four steps, then the extracted benches (`characterize --block b --ci --view extracted`) | every step clean |
+
+The `extracted` view of a bench (`dovetail.blockbench`) is `build/extract/<b>/<b>.spice` (R+C); blocks the bench
+is joined with stay at their schematic (the start-up's ramp bench: the extracted start-up beside the core's
+schematic). Block reports show the schematic and extracted figures side by side. Verdicts are written to
+`build/flow/<b>/<step>.json` and step times to `build/flow/<b>/times.json`.
+
+The layout script also writes `<b>.marks`: the pins' metal, and the places where the planted faults go (a gate
+cut, a pin-to-pin short, an internal net's metal). `tests/test_signoff.py` plants each fault on a copy of the
+layout (`dovetail.flow.plant`, `flow/magic_fault.tcl`) and asserts the check that catches it: a net opened
+and two pins shorted fail LVS, a pin label moved to another net fails LVS's pin matching, a device W changed
+by 1.5 % is an LVS property error while 0.5 % passes (the kit's setup compares W and L to 1 %), and two met1
+shapes 0.005 um closer than the met1 spacing rule fail both DRC decks on that rule alone, while at the rule
+they pass both. In CI the sign-off of every block with a layout runs once per session, before the
+characterisation (`tests/conftest.py`), so that the extracted view is characterised in the same run.
+
+MIM over devices: rule capm.10 (the MIM outline must not straddle n-well, diffusion, tap, poly, li or met1
+edges) is checked by neither deck; layout scripts keep it by construction (`ll::rect` and `ll::mim_keepout` in
+`flow/layout_lib.tcl` refuse a shape that is neither wholly inside the MIM outline shrunk by a keep-out band
+nor wholly outside it grown by the band; nets leave from under the MIM on met2).
+
+## One list of what is not met
+
+`make test` ends by printing one list (`python -m dovetail.unmet`, also written to `build/unmet.md`): every
+spec row that fails or has no measurement, per block and view, with its best figure and where; every block or
+view not built yet (schematic, symbol, layout, DRC, LVS, extracted; the tile adds LEF, Verilog-A and the
+datasheet); every planted fault of `spec/faults.toml` that is not built, whose test failed or did not run in
+the session; and what a test measured but could not yet count as met (`build/unmet/`, e.g. the start-up's
+open-gate fault, which the core survives). It is empty only when all of these are built and met. Nothing is
+skipped or xfailed in the tests.
 
 ## Model library: trimmed per section (issue 6)
 
@@ -128,7 +174,7 @@ and one Monte Carlo sample ended in an absurd solution (38 mA) that they never r
 of Appendix B.1.2, read from the seed file; (b) the Banba core solved from V_BE(T) and dV_BE/dT measured
 on the kit's pnp_05v5 and checked against an ngspice operating point with an ideal amplifier; (c) headroom
 at 1.0 V and -40 C on every corner; (d) budgets, a sizing search and (d3) the final verdict per spec row;
-(e) kit-model checks. Section (d3) decides revisions: no row of the brief was shown impossible for a
+(e) kit-model checks. Section (d3) decides revisions: no row of the specification was shown impossible for a
 reasonable design within 0.04 mm2 and 10 uA, so **no limit is revised**; rows it marks "at risk" (Vref
 spread, line regulation, noise, area) are design work for the block issues, not reasons to loosen a
 limit. Rows added at milestone 1 (amplifier gain and offset, start-up off current, sink settling, output
@@ -142,8 +188,9 @@ pins every limit: after milestone 1 a changed limit fails the tests.
 - Issue 8, the start-up: the cell is drawn (`blocks/startup/README.md`) and sits beside the core in every
   core bench; its ramp, brown-out, slow-ramp and Monte Carlo benches are in place, and a DC bench
   (`tb_startup_dc`) shows the core's degenerate operating points from several initial conditions, without and
-  with the start-up. The open-gate fault test is a strict xfail (measured: the core still starts without the
-  kick, late). It starts the core at every point run, but `startup_time` fails: the loop's own large-signal
+  with the start-up. The open-gate fault is planted and measured (the core still starts without the kick:
+  a row of the unmet list). The cell's layout (`blocks/startup/startup.tcl`) is signed off in CI: DRC 0 in
+  both decks, LVS clean with sizes, extracted and re-simulated beside the core's schematic. It starts the core at every point run, but `startup_time` fails: the loop's own large-signal
   recovery after power-up takes far longer than 20 us. `blocks/startup/README.md` lists the mechanisms
   found and every variant tried, with what each measured.
 - Issue 7, the core and its amplifier: drawn and characterised, **not signed off** while `startup_time`

@@ -55,6 +55,29 @@ point (ss, 1.0 V, -40 C) in CI: the core alone must end in a low-current state (
 core with its start-up at the working point.
 Not done yet: `startup_time` (see below).
 
+## Layout and sign-off
+
+`startup.tcl` (Magic Tcl, `make layout BLOCK=startup`) draws the cell from the kit's generators and routes it
+with the shared procs of `flow/layout_lib.tcl`; it writes only into `build/layout/startup/`.
+- CX, the 30 x 30 um MIM (top plate met4 = KX, bottom plate met3 = VDD, as the schematic's c0/c1), covers the
+  whole cell; under it the pull-up stack MU0..MU7 (one generated cell placed eight times in a column, one
+  n-well and tap ring on VDD), MS and MK with p-tap rings on VSS. capm.10 is kept by construction: every
+  device lies inside the MIM outline shrunk by a 0.3 um band, every li/met1 shape goes through `ll::rect`,
+  which stops the script on a shape that is neither wholly inside the shrunk outline nor wholly outside the
+  grown one, and the nets leave from under the MIM on met2 only.
+- A band below the MIM holds the four pins on met1 at the bottom edge (VDD, VSS, PG, VREF from left to right,
+  port classes and uses set), and the via stacks up to the MIM plates.
+- `startup.marks` names the pins' metal, a short piece of the KX-to-MK-gate wire (`cut mk_gate`), the corridor
+  between the VREF and PG pins (`short vref_pg`) and a piece of KX's metal, for the planted faults.
+
+The sign-off (`make signoff BLOCK=startup`, and in CI once per session): DRC 0 in Magic drc(full) and in the
+KLayout deck, LVS clean with sizes, C-only and R+C extraction, and the ramp bench on the extracted start-up
+beside the core's schematic (`report.md`, side by side). The planted layout faults (MK's gate cut, VREF
+shorted to PG, the VREF label moved onto KX, MS's W at +1.5 % and +0.5 %, a met1 spacing one grid step below
+the rule and at it) are in `tests/test_signoff.py`. Whether the extracted core stays at zero with MK's gate cut
+in the layout is not built: the schematic version shows the core starts without the kick, so it stands in
+the unmet list until the design makes the kick necessary. The layout's bounding box is in `reports/area.md`.
+
 ## Why `startup_time` fails (session of 2026-12-16)
 
 The start-up starts the core at every point and every Monte Carlo sample, but settles in 40-180 us where
