@@ -26,7 +26,7 @@ def read(name: str) -> str:
 # ----------------------------------------------------------------------------------------- netgen
 
 def test_netgen_clean_report_passes():
-    v = flow.parse_netgen(read("netgen_clean.txt"), read("netgen_clean.log"), top="devstart")
+    v = flow.parse_netgen(read("netgen_clean.txt"), read("netgen_clean_console.txt"), top="devstart")
     assert v["ok"], v["reason"]
     assert v["final"] == "Circuits match uniquely."
     assert v["property_errors"] == [] and v["black_boxes"] == [] and not v["pins_failed"]
@@ -72,7 +72,7 @@ def test_netgen_empty_cell_of_ours_fails_despite_unique_match():
     """Layout cell sub1 empty, schematic sub1 with a device: netgen ends 'Circuits match uniquely.' (both
     sides' sub1 become black boxes of the same pins).  The reader fails it, from the report alone
     ('disconnected node') and from the console ('contains no devices')."""
-    rep, log = read("netgen_blackbox.txt"), read("netgen_blackbox.log")
+    rep, log = read("netgen_blackbox.txt"), read("netgen_blackbox_console.txt")
     assert re.search(r"^Final result: Circuits match uniquely\.", rep, re.M)
     for v in (flow.parse_netgen(rep, log, top="top"), flow.parse_netgen(rep, "", top="top")):
         assert not v["ok"]
@@ -82,7 +82,7 @@ def test_netgen_empty_cell_of_ours_fails_despite_unique_match():
 
 
 def test_netgen_undefined_cell_of_ours_fails():
-    v = flow.parse_netgen(read("netgen_undefined.txt"), read("netgen_undefined.log"), top="top")
+    v = flow.parse_netgen(read("netgen_undefined.txt"), read("netgen_undefined_console.txt"), top="top")
     assert not v["ok"] and "sub1" in v["black_boxes"]
 
 

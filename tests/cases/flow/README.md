@@ -7,13 +7,13 @@ LVS clean) and on copies of it with planted faults.  Paths inside the logs were 
 
 | file | what made it |
 |---|---|
-| netgen_clean.txt / .log | LVS of devstart against its xschem LVS netlist: report and console |
+| netgen_clean.txt / _console.txt | LVS of devstart against its xschem LVS netlist: report and console |
 | netgen_within_tolerance.txt | MS re-generated with W 2.01 (x1.005): clean, netgen's 1 % tolerance |
 | netgen_property.txt | MS with W 2.03 (x1.015): "Circuits match uniquely." then "Property errors were found." |
 | netgen_pins.txt | the `short vref_pg` box painted: "Top level cell failed pin matching." |
 | netgen_nomatch.txt | the `cut mk_gate` box erased: "Netlists do not match." |
-| netgen_blackbox.txt / .log | blackbox_lay.spice against blackbox_sch.spice: cell sub1 empty in the layout netlist, one device in the schematic; netgen still ends "Circuits match uniquely." |
-| netgen_undefined.txt / .log | the same with sub1 undefined in the layout netlist (netgen makes a placeholder) |
+| netgen_blackbox.txt / _console.txt | blackbox_lay.spice against blackbox_sch.spice: cell sub1 empty in the layout netlist, one device in the schematic; netgen still ends "Circuits match uniquely." |
+| netgen_undefined.txt / _console.txt | the same with sub1 undefined in the layout netlist (netgen makes a placeholder) |
 | lyrdb_clean.lyrdb | KLayout sky130A_mr.drc (feol, beol, offgrid) on devstart: rules declared, no item |
 | lyrdb_m1_spacing.lyrdb | two 1 x 1 um met1 rectangles 0.135 um apart beside the cell: one m1.2 item |
 | lyrdb_multi.lyrdb | two such pairs and a 0.1 um wide met2 strip: m1.2 x2, m2.1 x1 |
