@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-TOOLS = ("ngspice", "xschem", "magic", "netgen", "klayout")
+TOOLS = ("ngspice", "xschem", "magic", "netgen", "klayout", "tclsh")
 
 
 def missing() -> list[str]:
@@ -18,7 +18,7 @@ def missing() -> list[str]:
         kit = Path(root) / "sky130A"
         for rel in ("", "libs.tech/combined/sky130.lib.spice", "libs.tech/ngspice/spinit",
                     "libs.tech/xschem/xschemrc", "libs.tech/magic/sky130A.magicrc",
-                    "libs.tech/netgen/sky130A_setup.tcl"):
+                    "libs.tech/netgen/sky130A_setup.tcl", "libs.tech/klayout/drc/sky130A_mr.drc"):
             if not (kit / rel).exists():
                 out.append(f"{kit / rel} (kit file missing)")
     return out

@@ -48,6 +48,7 @@ from pathlib import Path
 
 from . import BLOCKS, BUILD, ROOT
 from . import netlist as netlist_mod
+from .kit import KitError, pdk_root
 
 FLOW_DIR = ROOT / "flow"
 HANG_GUARD = 600            # s; a hang guard for one EDA tool run (each takes seconds here)
@@ -96,13 +97,11 @@ class Result:
 # --------------------------------------------------------------------------------------------- kit, tools
 
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FlowError("PDK_ROOT is not set: the sky130A kit cannot be found")
-    kit = Path(root) / "sky130A"
-    if not kit.is_dir():
-        raise FlowError(f"kit not found: {kit} (PDK_ROOT={root})")
-    return kit
+    """$PDK_ROOT/sky130A (dovetail.kit.pdk_root), its errors as a FlowError."""
+    try:
+        return pdk_root()
+    except KitError as e:
+        raise FlowError(str(e)) from e
 
 
 def _kit_file(*rel: str) -> Path:

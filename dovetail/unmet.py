@@ -219,6 +219,10 @@ def main(argv=None) -> int:
     ap.parse_args(argv)
     outcomes = json.loads(OUTCOMES.read_text()) if OUTCOMES.is_file() else None
     text = render(collect(outcomes))
+    for f in sorted((BUILD / "flow").glob("*/times.json")):
+        times = json.loads(f.read_text())
+        text += f"sign-off of {f.parent.name}, seconds per step: " + \
+            ", ".join(f"{k} {v:.1f}" for k, v in times.items()) + "\n"
     LIST_FILE.parent.mkdir(parents=True, exist_ok=True)
     LIST_FILE.write_text(text)
     print("\n" + text, end="")
