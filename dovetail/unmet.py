@@ -79,6 +79,8 @@ def view_status(block: str, view: str, root: Path = ROOT, build: Path = BUILD) -
         ok, why = _flow_ok(build, block, view)
         return ok, why or f"{view} not clean"
     if view == "extracted":
+        if not (bd / f"{block}.tcl").is_file() and not (bd / f"{block}_layout.py").is_file():
+            return False, "no layout"
         net = build / "extract" / block / f"{block}.spice"
         if not net.is_file():
             return False, "not extracted in this session"
