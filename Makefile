@@ -42,9 +42,12 @@ characterize: setup
 	$(RUN) -m dovetail.characterize
 
 # make test ends with the one list of what is not met (rows, views, planted faults), whatever pytest's verdict
+# and fails if the tests changed the working tree (everything they write lies under build/).
 test: setup
+	@$(RUN) -m dovetail.cleantree snapshot build/tree_before_test.json
 	@rc=0; $(RUN) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
-	  $(RUN) -m dovetail.unmet || rc=1; exit $$rc
+	  $(RUN) -m dovetail.unmet || rc=1; \
+	  $(RUN) -m dovetail.cleantree check build/tree_before_test.json || rc=1; exit $$rc
 
 # make spec BLOCK=b: characterise the block (all five corners; FAST=1 for tt and the two extremes) and
 # check its rows; non-zero exit if any row fails or is unmeasured.

@@ -71,11 +71,12 @@ completed, so a crashed run never replaces the last good file.
 Failures: a grid deck that fails or leaves a figure unprinted raises SimError naming block, bench,
 corner, vdd, temp and seed (None in a grid).  In MC, a sample that did not converge, printed no
 figure, or whose derive() raised is a FAILED sample (counted against yield, never skipped); an ngspice
-process that crashes or times out raises SimError (naming the chunk's first unfinished seed) and writes
+process that crashes or hits its count raises SimError (naming the chunk's first unfinished seed) and writes
 nothing.  An unknown corner raises KitError before anything runs.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import os
@@ -92,7 +93,7 @@ from typing import Callable, Sequence
 
 from . import BUILD
 from .kit import ALL_CORNERS, CORNERS, KitError, lib_section, model_header
-from .sim import SimError, run_deck
+from .sim import MAX_POINTS, SimError, count_hits, run_deck
 
 VDDS = (1.0, 1.2, 1.3)
 TEMPS = (-40.0, 27.0, 125.0)
@@ -118,7 +119,15 @@ class Bench:
     waves: dict | None = None     # {name: ngspice vector expression} exported per point with wrdata
     post: Callable[[dict, dict], dict] | None = None   # post(cond, {name: (x, y)}) -> {figure: float}
     use_kit: bool = True          # False: ideal-element bench, no model library (corner is only a label)
-    timeout_per_point: float = 20.0
+    max_points: int = MAX_POINTS  # accepted points per analysis (time points, sweep points): the run's count
+    state_dir: Path | None = None # grid runs: where the measure's `state` line writes each point's final
+                                  # node voltages as a .nodeset file (None: `state` writes nothing)
+    nodeset: Callable[[dict], Path | None] | None = None   # nodeset(cond) -> a .nodeset file for that point
+                                  # (another bench's state): each point then runs in its own deck with it
+    absurd: Callable[[dict], str | None] | None = None     # absurd(values) -> why a grid point's figures are
+                                  # not a physical solution, or None
+    retry: Callable[[str], str] | None = None  # the second method: retry(measure_text) -> measure text; every
+                                  # absurd grid point runs once more, alone, by it; both runs are recorded
     noise: bool = False           # True: load the xhigh_po copy whose strips carry thermal noise (noise benches)
 
     def __post_init__(self):
@@ -226,18 +235,36 @@ def load_results(block: str, bench: str, run: str) -> dict:
     return json.loads(results_path(block, bench, run).read_text())
 
 
-def _run(bench: Bench, deck: str, name: str, timeout: float, ctx: dict, keep: bool):
+_AT = re.compile(r"^dvt_at\s+p(\d+)\s+s(\S+)\s*$", re.M)
+
+
+def _count_hit(bench: Bench, log: str, conds: list[dict], corner: str, view: str) -> SimError | None:
+    """The error for the first point (and seed) whose analysis hit the bench's count, or None."""
+    hits = [m.start() for m in re.finditer(r"condition met:\s*stop\s+after", log, re.I)]
+    if not hits:
+        return None
+    at = [m for m in _AT.finditer(log) if m.start() < hits[0]]
+    j, seed = (int(at[-1].group(1)), at[-1].group(2)) if at else (0, "-")
+    cond = conds[j] if j < len(conds) else conds[0]
+    seed = None if seed == "-" else int(float(seed))
+    return SimError(f"ngspice hit its count: more than {count_hits(log)[0]} accepted points in one analysis "
+                    f"(the bench's max_points); the point's figures are not used",
+                    _ctx(bench, corner, cond["vdd"], cond["temp"], seed, view), log)
+
+
+def _run(bench: Bench, deck: str, name: str, ctx: dict, keep: bool):
     base = BUILD / "runs" / bench.block / bench.name
     base.mkdir(parents=True, exist_ok=True)
     wd = Path(tempfile.mkdtemp(prefix=name + "_", dir=base))
-    res = run_deck(deck, name=name, workdir=wd, timeout=timeout, context=ctx, strict=False)
+    res = run_deck(deck, name=name, workdir=wd, max_points=bench.max_points, context=ctx, strict=False)
     return res
 
 
-def _point_block(bench: Bench, cond: dict, tag: str, ftag: str) -> list[str]:
+def _point_block(bench: Bench, cond: dict, tag: str, ftag: str, j: int = 0, seed: str = "-",
+                 states: bool = False) -> list[str]:
     """Control lines for one point; `tag` is appended to each output's printed name, `ftag` names the
-    point's wave files."""
-    lines = ["destroy all", "unlet " + " ".join(bench.outputs)]
+    point's wave files; the marker `dvt_at p<j> s<seed>` names the point in the log (count hits)."""
+    lines = [f"echo dvt_at p{j} s{seed}", "destroy all", "unlet " + " ".join(bench.outputs)]
     if bench.supply:
         lines.append(f"alter {bench.supply} dc={cond['vdd']}")
     lines.append(f"option temp={cond['temp']}")
@@ -245,6 +272,10 @@ def _point_block(bench: Bench, cond: dict, tag: str, ftag: str) -> list[str]:
     for l in bench.measure_text(cond).splitlines():
         l = l.strip()
         if not l:
+            continue
+        if l.lower() == "state":        # the current plot's final node voltages, for another bench's op
+            if states:
+                lines += ["set filetype=ascii", f"write {_wave_file(ftag, 'state')}.raw", "set filetype=binary"]
             continue
         m = _KEEP.match(l)
         if m:
@@ -300,12 +331,56 @@ def _post(bench: Bench, cond: dict, workdir: Path, ftag: str) -> dict:
     return {k: float(v) for k, v in out.items()}
 
 
-def _deck_head(bench: Bench, corner: str, view: str, mismatch: bool, title: str) -> list[str]:
+def _deck_head(bench: Bench, corner: str, view: str, mismatch: bool, title: str, nodeset: Path | None = None) -> list[str]:
     out = [f"* dovetail {bench.block}/{bench.name} {title} corner={corner} view={view}"]
     if bench.use_kit:
         out.append(model_header(corner, mismatch=mismatch, noise=bench.noise).rstrip())
     out.append(bench.circuit_text(view).rstrip())
+    if nodeset is not None:
+        out.append(f"* the op starts from another bench's settled state at this point\n.include {nodeset}")
     return out
+
+
+# ------------------------------------------------------------------------ states shared between benches
+
+def state_file(state_dir: Path, cond: dict) -> Path:
+    """Where a point's final node voltages are kept (.nodeset lines), by corner, view, supply, temperature."""
+    return Path(state_dir) / f"{cond['view']}_{cond['corner']}_{float(cond['vdd']):g}_{float(cond['temp']):g}.nodeset"
+
+
+def raw_final_state(path: Path) -> dict[str, float]:
+    """The last point's node voltages of an ascii rawfile written by ngspice's `write`: {node: volts} for every
+    circuit node (device-internal nodes, named with '#', and branch currents left out)."""
+    text = Path(path).read_text(errors="replace")
+    if "Values:\n" not in text or "Variables:\n" not in text:
+        raise ValueError(f"{path}: not an ascii rawfile")
+    head, vals = text.split("Values:\n", 1)
+    names = []
+    for line in head.split("Variables:\n", 1)[1].splitlines():
+        f = line.split()
+        if len(f) >= 3 and f[0].isdigit():
+            names.append((f[1], f[2]))
+    toks = vals.split()
+    if len(toks) < len(names) + 1:
+        raise ValueError(f"{path}: no complete point")
+    last = toks[-len(names):]
+    out = {}
+    for (name, kind), v in zip(names, last):
+        if kind == "voltage" and name.lower().startswith("v(") and name.endswith(")") and "#" not in name:
+            out[name[2:-1]] = float(v.split(",")[0])
+    if not out:
+        raise ValueError(f"{path}: no node voltage")
+    return out
+
+
+def write_nodeset(path: Path, state: dict[str, float]) -> Path:
+    lines = [f"* settled node voltages ({len(state)} nodes), written by dovetail.harness", ".nodeset"]
+    lines += [f"+ v({n})={v:.10g}" for n, v in sorted(state.items())]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    os.replace(tmp, path)
+    return path
 
 
 # ------------------------------------------------------------------------------------------ grid
@@ -331,22 +406,29 @@ class GridResult:
 
 
 def grid_deck(bench: Bench, corner: str, view: str, points: list[dict]) -> str:
-    lines = _deck_head(bench, corner, view, False, "grid")
+    ns = None
+    if bench.nodeset is not None:
+        if len(points) != 1:
+            raise ValueError(f"bench {bench.block}/{bench.name}: a nodeset deck runs one point")
+        ns = bench.nodeset(dict(points[0]))
+    lines = _deck_head(bench, corner, view, False, "grid", ns)
     lines += [".control", "set numdgt=12"]
     lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
     for j, cond in enumerate(points):
-        lines += _point_block(bench, cond, f"__p{j}", f"__p{j}")
+        lines += _point_block(bench, cond, f"__p{j}", f"__p{j}", j, states=bench.state_dir is not None)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def _grid_job(bench, corner, view, points, keep):
     deck = grid_deck(bench, corner, view, points)
-    timeout = 60 + bench.timeout_per_point * len(points)
     vdds = sorted({p["vdd"] for p in points})
     temps = sorted({p["temp"] for p in points})
     ctx = _ctx(bench, corner, vdds, temps, None, view)
-    res = _run(bench, deck, f"grid_{corner}_{view}", timeout, ctx, keep)
+    res = _run(bench, deck, f"grid_{corner}_{view}", ctx, keep)
+    hit = _count_hit(bench, res.log, points, corner, view)
+    if hit is not None:
+        raise hit
     out = []
     for j, cond in enumerate(points):
         vals = {}
@@ -362,10 +444,50 @@ def _grid_job(bench, corner, view, points, keep):
         except Exception as e:
             raise SimError(f"post-processing failed: {type(e).__name__}: {e} (run folder {res.workdir})",
                            _ctx(bench, corner, cond["vdd"], cond["temp"], None, view), res.log) from e
+        if bench.state_dir is not None:
+            raw = res.workdir / (_wave_file(f"__p{j}", "state") + ".raw")
+            if raw.is_file():
+                write_nodeset(state_file(bench.state_dir, cond), raw_final_state(raw))
+                raw.unlink()
         out.append({**cond, "values": vals})
     if not keep:
         shutil.rmtree(res.workdir, ignore_errors=True)
     return out
+
+
+def _second_method(bench: Bench, points: list[dict], workers: int, keep: bool) -> None:
+    """Re-run every absurd point once, alone, by the bench's second method; both runs are recorded in the
+    point (`tries`), and the point's values become the second run's (still absurd if that is too)."""
+    if bench.absurd is None or bench.retry is None:
+        return
+    again = [(p, why) for p in points for why in (bench.absurd(p["values"]),) if why]
+    if not again:
+        return
+    meas = bench.measure
+
+    def second(cond):
+        text = meas(dict(cond)) if callable(meas) else bench.measure_text(cond)
+        new = bench.retry(text)
+        if new == text:
+            raise ValueError(f"bench {bench.block}/{bench.name}: its second method changes nothing")
+        return new
+    alt = dataclasses.replace(bench, measure=second, absurd=None, retry=None, state_dir=None)
+
+    def job(p):
+        try:
+            got = _grid_job(alt, p["corner"], p["view"], [{k: p[k] for k in ("corner", "vdd", "temp", "view")}],
+                            keep)
+            return got[0]["values"], None
+        except SimError as e:
+            return None, str(e).splitlines()[0][:300]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        results = list(ex.map(job, [p for p, _ in again]))
+    for (p, why), (vals, err) in zip(again, results):
+        second_why = err or (bench.absurd(vals) if vals is not None else "no figure")
+        p["tries"] = [{"method": "first", "values": p["values"], "absurd": why},
+                      {"method": "second", "values": vals, "absurd": second_why, "error": err}]
+        if vals is not None:
+            p["values"] = vals
 
 
 def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[float] = VDDS,
@@ -383,7 +505,10 @@ def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[floa
             pts = [{"corner": c, "vdd": float(v), "temp": float(t), "view": view} for v in vdds for t in temps]
             jobs.append((c, view, pts))
     groups = list(jobs)
-    if len(jobs) < workers:
+    if bench.nodeset is not None:
+        # each point starts from its own state: one deck per point
+        jobs = [(c, view, [p]) for c, view, pts in groups for p in pts]
+    elif len(jobs) < workers:
         # fewer decks than workers: split each corner's points over several ngspice processes
         k = math.ceil(workers / len(jobs))
         # contiguous shares: one supply's temperatures together, so the slow cold points spread over shares
@@ -404,6 +529,7 @@ def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[floa
         prog.close()
     order = {(c, v): i for i, (c, v, _) in enumerate(groups)}
     points.sort(key=lambda p: (order[(p["corner"], p["view"])], p["vdd"], p["temp"]))
+    _second_method(bench, points, workers, keep)
     derived = {}
     if bench.derive:
         for c, view, _ in groups:
@@ -450,19 +576,18 @@ def mc_deck(bench: Bench, corner: str, view: str, seeds: Sequence[int], conds: l
               "setseed $&dvt_seed", "reset"]
     lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
     for j, cond in enumerate(conds):
-        lines += _point_block(bench, cond, f"__p{j}__s$&dvt_seed", f"__p{j}__s{{$dvt_s}}")
+        lines += _point_block(bench, cond, f"__p{j}__s$&dvt_seed", f"__p{j}__s{{$dvt_s}}", j, "$dvt_s")
     lines += ["setplot const", "let dvt_done = dvt_seed", "print dvt_done", "let dvt_i = dvt_i + 1", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def _mc_job(bench, corner, view, seeds, conds, keep):
     deck = mc_deck(bench, corner, view, seeds, conds)
-    timeout = 60 + bench.timeout_per_point * len(conds) * len(seeds)
     c0 = conds[0]
     ctx = _ctx(bench, corner, c0["vdd"] if len(conds) == 1 else [c["vdd"] for c in conds],
                c0["temp"] if len(conds) == 1 else [c["temp"] for c in conds], list(seeds), view)
     try:
-        res = _run(bench, deck, f"mc_{corner}_{view}_s{seeds[0]}", timeout, ctx, keep)
+        res = _run(bench, deck, f"mc_{corner}_{view}_s{seeds[0]}", ctx, keep)
     except SimError as e:
         # name the first seed of the chunk that did not finish
         done = {int(float(m)) for m in re.findall(r"^\s*dvt_done\s*=\s*(\S+)", e.log, re.M)}
@@ -470,6 +595,9 @@ def _mc_job(bench, corner, view, seeds, conds, keep):
         e.context["seed"] = first
         e.context["chunk_seeds"] = f"{seeds[0]}..{seeds[-1]}"
         raise SimError(str(e).split(" [")[0], e.context, e.log) from None
+    hit = _count_hit(bench, res.log, conds, corner, view)
+    if hit is not None:                 # a count hit is the bench's error, never a failed sample
+        raise hit
     samples = []
     for s in seeds:
         pts, missing = [], []

@@ -19,7 +19,7 @@ from . import BLOCKS, BUILD, ROOT
 
 SPEC_FILE = ROOT / "spec" / "spec.toml"
 MEASURED = BUILD / "measured"
-REQUIRED = ("id", "brief_row", "parameter", "blocks", "condition", "unit", "brief")
+REQUIRED = ("id", "spec_row", "parameter", "blocks", "condition", "unit", "target")
 
 
 class SpecError(ValueError):
@@ -29,12 +29,12 @@ class SpecError(ValueError):
 @dataclass
 class Row:
     id: str
-    brief_row: int
+    spec_row: int          # the specification's numbered row (1..12); 0: a row added at milestone 1
     parameter: str
     blocks: list[str]
     condition: str
     unit: str
-    brief: str
+    target: str            # the specification's own figure, printed beside the limit
     lo: float | None = None
     hi: float | None = None
     revision: dict | None = None
@@ -95,13 +95,13 @@ def parse_rows(data: dict) -> list[Row]:
         if rev is not None:
             if not isinstance(rev, dict):
                 raise SpecError(f"spec row {r['id']}: more than one revision (at most one is allowed)")
-            for k in ("reason", "analysis_figure", "milestone", "brief_lo", "brief_hi"):
+            for k in ("reason", "analysis_figure", "milestone", "target_lo", "target_hi"):
                 if k not in rev:
                     raise SpecError(f"spec row {r['id']}: revision lacks {k!r}")
             if rev["milestone"] != 1:
                 raise SpecError(f"spec row {r['id']}: a limit may be revised only at milestone 1")
-        rows.append(Row(r["id"], int(r["brief_row"]), r["parameter"], list(r["blocks"]), r["condition"],
-                        r["unit"], r["brief"], lo, hi, rev))
+        rows.append(Row(r["id"], int(r["spec_row"]), r["parameter"], list(r["blocks"]), r["condition"],
+                        r["unit"], r["target"], lo, hi, rev))
     return rows
 
 
@@ -164,14 +164,14 @@ def _fmt(v: float | None, unit: str) -> str:
 
 
 def table(verdicts: list[Verdict]) -> str:
-    head = ("parameter", "condition", "measured", "limit", "specified", "margin", "result")
+    head = ("parameter", "condition", "measured", "limit", "target", "margin", "result")
     lines = [" | ".join(head)]
     for v in verdicts:
         r = v.row
         where = ", ".join(f"{k}={x}" for k, x in v.where.items())
         cond = r.condition + (f" [measured at {where}]" if where else "")
         limit = r.limit_text() + (" (revised at M1)" if r.revision else "")
-        lines.append(" | ".join((r.parameter, cond, _fmt(v.value, r.unit), limit, r.brief,
+        lines.append(" | ".join((r.parameter, cond, _fmt(v.value, r.unit), limit, r.target,
                                  _fmt(v.margin, r.unit), v.status + (f": {v.note}" if v.note else ""))))
     return "\n".join(lines)
 
@@ -180,7 +180,7 @@ def write_json(block: str, verdicts: list[Verdict], out_dir: Path = BUILD / "spe
     out_dir.mkdir(parents=True, exist_ok=True)
     out = out_dir / f"{block}.json"
     rows = [{"id": v.row.id, "parameter": v.row.parameter, "condition": v.row.condition, "unit": v.row.unit,
-             "measured": v.value, "lo": v.row.lo, "hi": v.row.hi, "brief": v.row.brief,
+             "measured": v.value, "lo": v.row.lo, "hi": v.row.hi, "target": v.row.target,
              "margin": v.margin, "status": v.status, "where": v.where, "note": v.note,
              "revision": v.row.revision} for v in verdicts]
     tmp = out.with_suffix(".tmp")

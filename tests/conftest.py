@@ -3,15 +3,22 @@
 - The one list of what is not met (dovetail/unmet.py): what tests record is cleared at the start, and every
   test's outcome is written to build/test_outcomes.json at the end, so that the list can say which planted
   faults' tests ran and passed in this session.  `make test` prints the list after pytest.
+- Reports: DOVETAIL_REPORTS points the generated block reports and plots at build/reports (a clean clone stays
+  clean after `make test`; tests/test_clean_tree.py checks it).
 - `signed_off`: `make signoff` (layout, DRC, LVS, PEX, extracted benches) of every block with a layout, once
   per session."""
 import json
+import os
 import shutil
 import time
 
 import pytest
 
-from dovetail import flow, unmet
+from dovetail import BUILD, flow, unmet
+
+# `make test` leaves a clean clone clean: the block reports and plots the tests generate go under build/
+# (dovetail.characterize.report_dir); the committed ones change only through `make characterize`/`make spec`.
+os.environ["DOVETAIL_REPORTS"] = str(BUILD / "reports")
 
 _OUTCOMES: dict[str, str] = {}
 SIGNED_OFF = ("startup",)      # blocks with a layout script
@@ -22,7 +29,12 @@ def pytest_sessionstart(session):
     unmet.OUTCOMES.unlink(missing_ok=True)
 
 
+_DURATIONS: dict[str, float] = {}
+DURATIONS = BUILD / "test_durations.json"     # seconds per test (setup + call + teardown), for make bench's stages
+
+
 def pytest_runtest_logreport(report):
+    _DURATIONS[report.nodeid] = _DURATIONS.get(report.nodeid, 0.0) + float(report.duration)
     if report.when == "call" or report.outcome != "passed":
         prev = _OUTCOMES.get(report.nodeid)
         if prev is None or prev == "passed":
@@ -32,6 +44,8 @@ def pytest_runtest_logreport(report):
 def pytest_sessionfinish(session, exitstatus):
     unmet.OUTCOMES.parent.mkdir(parents=True, exist_ok=True)
     unmet.OUTCOMES.write_text(json.dumps(_OUTCOMES, indent=0))
+    DURATIONS.write_text(json.dumps({"workers": os.environ.get("DOVETAIL_WORKERS") or str(os.cpu_count()),
+                                     "tests": _DURATIONS}, indent=0))
 
 
 @pytest.fixture(scope="session")

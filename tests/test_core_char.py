@@ -43,7 +43,7 @@ def test_row_measured(measured, block, row):
 
 def test_reports_written(measured):
     for b in ("core", "amp", "startup"):
-        text = (ROOT / "blocks" / b / "report.md").read_text()
+        text = (characterize.report_dir(b) / "report.md").read_text()
         for r in spec.rows_for(b, spec.load()[1]):
             assert r.id in text
 
@@ -59,5 +59,5 @@ def test_startup_extracted_rows_measured(measured, row):
         assert "did not start" in e["error"] or "working point" in e["error"], e
     else:
         assert math.isfinite(e["value"]), e
-    text = (ROOT / "blocks" / "startup" / "report.md").read_text()
+    text = (characterize.report_dir("startup") / "report.md").read_text()
     assert "| extracted |" in text and "Extracted view:" in text

@@ -30,7 +30,7 @@ A, F1, F2 = 100.0, 1e3, 1e5
 @pytest.fixture(scope="module")
 def sim(tmp_path_factory):
     wd = tmp_path_factory.mktemp("ideal_cases")
-    res = run_deck((CASES / "ideal_cases.cir").read_text(), "ideal_cases", workdir=wd, timeout=60)
+    res = run_deck((CASES / "ideal_cases.cir").read_text(), "ideal_cases", workdir=wd)
 
     def load(name, complex_cols=False):
         a = np.loadtxt(wd / name, ndmin=2)

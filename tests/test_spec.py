@@ -1,4 +1,5 @@
-"""The spec table and its checker: every brief row present, and a row out of limit, NaN or unmeasured fails."""
+"""The spec table and its checker: every numbered row of the specification present, every limit and the global
+conditions pinned by value, and a row out of limit, NaN or unmeasured fails."""
 import json
 import math
 import subprocess
@@ -9,40 +10,103 @@ import pytest
 
 from dovetail import ROOT, spec
 
-BRIEF_ROWS = {1: "Vref", 2: "temperature coefficient", 3: "line regulation", 4: "PSRR", 5: "noise",
-              6: "current", 7: "mirror", 8: "phase margin", 9: "start-up", 10: "sink",
-              11: "area", 12: "yield"}
+SPEC_ROWS = {1: "Vref", 2: "temperature coefficient", 3: "line regulation", 4: "PSRR", 5: "noise",
+             6: "current", 7: "mirror", 8: "phase margin", 9: "start-up", 10: "sink",
+             11: "area", 12: "yield"}
+
+# The limits fixed at milestone 1, by value: {row id: [lo, hi]} (None: no limit on that side), written once
+# by tests/cases/pin_spec.py; and the table's global conditions ([meta]).  Nothing else of the table is pinned:
+# a reworded condition or a renamed descriptive field needs no new pin, a changed limit or condition fails.
+PINNED_LIMITS = ROOT / "tests" / "cases" / "spec_limits_m1.json"
+PINNED_META = {"vdd": [1.0, 1.2, 1.3], "temps": [-40, 27, 125], "corners": ["tt", "ss", "ff", "sf", "fs"],
+               "mc_samples_ci": 40, "mc_samples_full": 500, "mc_seed0": 1}
 
 
-def test_all_twelve_brief_rows_with_brief_figures():
+def pin_mismatches(meta: dict, rows: list, limits: dict, pinned_meta: dict) -> list[str]:
+    """Every difference between the table (meta, rows) and the pinned limits and conditions."""
+    out = []
+    now = {r.id: [r.lo, r.hi] for r in rows}
+    for rid, lims in limits.items():
+        if rid not in now:
+            out.append(f"spec row {rid} dropped")
+        elif now[rid] != lims:
+            out.append(f"limit of {rid} changed after milestone 1: {lims} -> {now[rid]}")
+    out += [f"spec row {rid} is not pinned (a row added after milestone 1?)" for rid in now if rid not in limits]
+    for k in sorted(set(pinned_meta) | set(meta)):
+        if meta.get(k) != pinned_meta.get(k):
+            out.append(f"[meta] {k} changed: {pinned_meta.get(k)!r} -> {meta.get(k)!r}")
+    return out
+
+
+def test_all_twelve_spec_rows_with_target_figures():
     _, rows = spec.load()
-    for n, word in BRIEF_ROWS.items():
-        mine = [r for r in rows if r.brief_row == n]
-        assert mine, f"brief row {n} ({word}) missing from the spec table"
-        assert all(r.brief.strip() for r in mine)
-        assert any(word.lower() in (r.parameter + " " + r.brief).lower() for r in mine), (n, word)
+    for n, word in SPEC_ROWS.items():
+        mine = [r for r in rows if r.spec_row == n]
+        assert mine, f"row {n} of the specification ({word}) missing from the spec table"
+        assert all(r.target.strip() for r in mine)
+        assert any(word.lower() in (r.parameter + " " + r.target).lower() for r in mine), (n, word)
+    assert {r.spec_row for r in rows} <= set(SPEC_ROWS) | {0}
 
 
 def test_limits_pinned_at_milestone_1():
-    """After milestone 1 a limit never changes: the table must equal the pinned copy."""
-    pinned = json.loads((ROOT / "tests" / "cases" / "spec_limits_m1.json").read_text())
-    _, rows = spec.load()
-    now = {r.id: [r.lo, r.hi] for r in rows}
-    for rid, lims in pinned.items():
-        assert rid in now, f"spec row {rid} dropped"
-        assert now[rid] == lims, f"limit of {rid} changed after milestone 1: {lims} -> {now[rid]}"
+    """After milestone 1 a limit never changes: every row's id, lo and hi and the [meta] conditions equal the
+    pinned values (no digest: a renamed or reworded descriptive field does not touch the pin)."""
+    meta, rows = spec.load()
+    limits = json.loads(PINNED_LIMITS.read_text())
+    assert len(limits) == 22 and all(isinstance(v, list) and len(v) == 2 for v in limits.values())
+    assert pin_mismatches(meta, rows, limits, PINNED_META) == []
 
 
-def test_revisions_carry_reason_and_brief_limit():
+def _mutated_table(tmp_path, edit):
+    """A copy of spec/spec.toml with one text edit, loaded."""
+    text = (ROOT / "spec" / "spec.toml").read_text()
+    new = edit(text)
+    assert new != text, "the planted edit did not apply"
+    f = tmp_path / "spec.toml"
+    f.write_text(new)
+    return spec.load(f)
+
+
+@pytest.mark.parametrize("edit,expect", [
+    (lambda t: t.replace("lo = 0.490\n", "lo = 0.48995\n", 1), "limit of vref_nom changed"),   # 1e-4 of the limit
+    (lambda t: t.replace("hi = 0.04\n", "hi = 0.040004\n", 1), "limit of tile_area changed"),
+    (lambda t: t.replace("lo = -5.0\n", "", 1), "limit of mirror_error_3s changed"),      # a side removed...
+    (lambda t: t.replace('target = "(added) the start-up disconnects itself"\nhi = 100.0\n',
+                         'target = "(added) the start-up disconnects itself"\nlo = 0.0\nhi = 100.0\n', 1),
+     "limit of startup_off_current changed"),                                               # ...or added
+    (lambda t: t[:t.index('[[row]]\nid = "mc_yield"')] + t[t.index("# ------", t.index('id = "mc_yield"')):],
+     "spec row mc_yield dropped"),
+    (lambda t: t.replace('id = "amp_gain"', 'id = "amp_gain_dc"', 1), "spec row amp_gain dropped"),
+    (lambda t: t.replace("mc_samples_ci = 40", "mc_samples_ci = 39", 1), "[meta] mc_samples_ci changed"),
+    (lambda t: t.replace('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "ss", "ff"]', 1),
+     "[meta] corners changed"),
+    (lambda t: t.replace("temps = [-40, 27, 125]", "temps = [-40, 27, 120]", 1), "[meta] temps changed"),
+    (lambda t: t.replace("mc_seed0 = 1", "mc_seed0 = 2", 1), "[meta] mc_seed0 changed"),
+])
+def test_pin_catches_a_planted_change(tmp_path, edit, expect):
+    """The pin's comparison can fail: a limit moved by one part in 10^4, a side removed or added, a row dropped
+    or renamed, a global condition changed, each on a copy of the table."""
+    meta, rows = _mutated_table(tmp_path, edit)
+    got = pin_mismatches(meta, rows, json.loads(PINNED_LIMITS.read_text()), PINNED_META)
+    assert any(expect in m for m in got), got
+
+
+def test_pin_ignores_descriptive_fields(tmp_path):
+    """A reworded condition or target figure leaves the pin satisfied (the pin is by value, not a digest)."""
+    meta, rows = _mutated_table(tmp_path, lambda t: t.replace('target = "near 0.5 V"', 'target = "about 0.5 V"')
+                                .replace('condition = "tt, 27 C, VDD 1.2 V"', 'condition = "tt, 27 C, 1.2 V"'))
+    assert pin_mismatches(meta, rows, json.loads(PINNED_LIMITS.read_text()), PINNED_META) == []
+
+
+def test_no_limit_revised():
+    """Milestone 1 revised no limit (the hand analysis, reports/analysis.md section (d3)), and a revision can only
+    be made at milestone 1: the table holds none.  (What a revision must carry is tested on planted rows below.)"""
     _, rows = spec.load()
-    for r in rows:
-        if r.revision:
-            assert len(r.revision["reason"]) > 40
-            assert r.revision["milestone"] == 1
+    assert [r.id for r in rows if r.revision] == []
 
 
 def _row(**kw):
-    base = dict(id="x", brief_row=1, parameter="p", blocks=["core"], condition="c", unit="V", brief="b")
+    base = dict(id="x", spec_row=1, parameter="p", blocks=["core"], condition="c", unit="V", target="b")
     base.update(kw)
     return base
 
@@ -73,7 +137,8 @@ def test_bench_error_fails():
 @pytest.mark.parametrize("bad", [
     {"lo": None, "hi": None}, {"hi": "ten"}, {"lo": 2.0, "hi": 1.0}, {"hi": float("nan")},
     {"hi": 1.0, "blocks": ["nonsuch"]}, {"hi": 1.0, "revision": [{}, {}]},
-    {"hi": 1.0, "revision": {"reason": "r", "analysis_figure": "f", "milestone": 2, "brief_lo": None, "brief_hi": 1}},
+    {"hi": 1.0, "revision": {"reason": "r", "analysis_figure": "f", "milestone": 2, "target_lo": 0.0, "target_hi": 1}},
+    {"hi": 1.0, "revision": {"reason": "r", "analysis_figure": "f", "milestone": 1, "target_hi": 1}},
 ])
 def test_malformed_rows_rejected(bad):
     r = _row(**{k: v for k, v in bad.items() if v is not None})
@@ -81,11 +146,18 @@ def test_malformed_rows_rejected(bad):
         spec.parse_rows({"row": [r]})
 
 
-def test_missing_field_rejected():
+@pytest.mark.parametrize("name", spec.REQUIRED)
+def test_missing_field_rejected(name):
     r = _row(hi=1.0)
-    del r["brief"]
-    with pytest.raises(spec.SpecError, match="brief"):
+    del r[name]
+    with pytest.raises(spec.SpecError, match=name):
         spec.parse_rows({"row": [r]})
+
+
+def test_well_formed_revision_accepted():
+    """The malformed-revision cases above fail for their own reason: the same revision, well formed, parses."""
+    rev = {"reason": "r", "analysis_figure": "f", "milestone": 1, "target_lo": 0.0, "target_hi": 1}
+    assert spec.parse_rows({"row": [_row(hi=1.0, revision=rev)]})[0].revision == rev
 
 
 def _run_cli(tmp_path, block, measured):

@@ -27,26 +27,30 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     rows = {}
     try:
         a = core.ac_grid(corners, view, blocks_dir)
-        p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
-        rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
         loop = {}
         core._ac_rows(a, loop)          # the core loop's phase margin is also this block's row
         rows["pm_core"] = loop["pm_core"]
+        if "error" in loop["psrr_dc"]:  # an ac point off the working point: its gain is no figure either
+            rows["amp_gain"] = dict(loop["psrr_dc"], bench="core_ac (in place)")
+        else:
+            p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
+            rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
     rows.update(alone(corners, view, blocks_dir))
     n = mode.get("mc", 40)
     mc = core.spread_mc("tt", n, mode.get("seed0", 1), view, blocks_dir)
-    vals = []
-    for s in mc.samples:
+    vals, why = [], "a Monte Carlo sample failed or left the working point"
+    if len(mc.samples) != n:            # a short run is not the specified sample count
+        vals, why = None, f"{len(mc.samples)} of {n} Monte Carlo samples ran"
+    for s in (mc.samples if vals is not None else ()):
         pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None
         if pv is None or core.physical(pv):
             vals = None
             break
         vals.append(pv["vid"] * 1e3)
     if vals is None:
-        rows["amp_offset_3s"] = {"error": "a Monte Carlo sample failed or left the working point",
-                                 "bench": "core MC", "corner": "tt"}
+        rows["amp_offset_3s"] = {"error": why, "bench": "core MC", "corner": "tt"}
     else:
         mu, sd = statistics.fmean(vals), statistics.stdev(vals)
         # signed figure for a two-sided limit: the side of the mean, magnitude |mean| + 3 sigma
@@ -63,9 +67,7 @@ def alone(corners, view="schematic", blocks_dir=None) -> dict:
     """The amplifier alone (tb_amp): open-loop gain, unity-gain frequency, input CM range and output swing
     (levels where the gain stays >= 60 dB), with the core's load and bias lines (bias currents at their
     tt 27 C values), over the corners, VDD and -40/27/125 C: information, worst case and where."""
-    # one job = one corner and VDD at three temperatures: 29 s alone at tt 1.0 V (measured 2026-12-16 on an idle
-    # machine), but more than the default 120 s in the clean-clone CI run, where nine such jobs share the cores
-    b = bb.load("amp", "amp", outputs=ALONE_OUT, blocks_dir=blocks_dir, timeout_per_point=100.0)
+    b = bb.load("amp", "amp", outputs=ALONE_OUT, blocks_dir=blocks_dir)
     try:
         g = run_grid(b, corners=corners, vdds=core.VDDS, temps=core.TEMPS_AC, views=(view,))
     except SimError as e:

@@ -50,8 +50,35 @@ def physical(v: dict) -> str | None:
     return None
 
 
-def op_bench(blocks_dir=None):
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, timeout_per_point=60.0)
+def _states(blocks_dir=None) -> Path:
+    """Where the op grid keeps each point's settled node voltages (one tree per blocks folder)."""
+    from dovetail.harness import RESULTS
+    return RESULTS / "core" / "core" / "states" / ("main" if blocks_dir is None else Path(blocks_dir).parent.name)
+
+
+def _smaller_step(measure: str) -> str:
+    """The op bench's second method: the same power-up with a 4x smaller maximum time step."""
+    new = measure.replace("tran 2u 600u", "tran 0.5u 600u")
+    if new == measure:
+        raise ValueError("tb_core.ctl: no `tran 2u 600u` line for the second method")
+    return new
+
+
+def op_bench(blocks_dir=None, states=False):
+    """The power-up op bench; with states=True each grid point also keeps its settled node voltages.  A grid
+    point whose figures are not physical (physical()) runs once more with a 4x smaller time step; both runs
+    are recorded in the grid's results."""
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir,
+                   state_dir=_states(blocks_dir) if states else None, absurd=physical, retry=_smaller_step)
+
+
+def op_grid(corners, view="schematic", blocks_dir=None, vdds=VDDS):
+    """The op grid (13 temperatures x VDD) over the corners, run once per process (the ac grid's ops start
+    from its settled states)."""
+    return bb.memo(("core_op", tuple(corners), view, str(blocks_dir), tuple(vdds)),
+                   lambda: run_grid(op_bench(blocks_dir, states=True), corners=corners, vdds=vdds, temps=TEMPS_TC,
+                                    views=(view,),
+                                    run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}"))
 
 
 def _post_ac(cond, w):
@@ -66,12 +93,21 @@ def _post_ac(cond, w):
             "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
 
 
+def _nodeset(blocks_dir=None):
+    from dovetail.harness import state_file
+
+    def at(cond):
+        f = state_file(_states(blocks_dir), cond)
+        return f if f.is_file() else None
+    return at
+
+
 def ac_bench(blocks_dir=None):
+    """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
+    which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
+    source stepping and could land in the zero state."""
     return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
-                   # an op at 1.0 V takes 30-90 s alone (gmin stepping fails, source stepping converges) and the
-                   # ac bench's grid runs three temperatures per job with more jobs than cores: 90 s per point
-                   # timed out in CI (tt, 1.0 V) once the start-up cell joined the bench
-                   timeout_per_point=240.0, noise=True,
+                   noise=True, nodeset=_nodeset(blocks_dir),
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 
@@ -128,6 +164,12 @@ def _yield(mode, view, rows, blocks_dir=None):
     +-2 % band of the spread row around Vref(tt, 27 C, 1.2 V)."""
     vtt = rows.get("vref_nom", {}).get("value")
     n = mode.get("mc", 40)
+    if vtt is None:
+        rows["info_core_mc_yield"] = {"value": math.nan, "bench": "core MC", "corner": "ss", "vdd": 1.0,
+                                      "temp": -40.0, "samples": n, "unit": "%",
+                                      "what": "core MC yield: not run, Vref(tt, 27 C, 1.2 V) was not measured "
+                                              "(the band is relative to it)"}
+        return
     mc = run_mc(op_bench(blocks_dir), n=n, corner="ss", vdds=(1.0,), temps=(-40.0,), view=view,
                 run=f"mc_yield_ss_{view}",
                 seed0=mode.get("seed0", 1))
@@ -151,8 +193,13 @@ def _yield(mode, view, rows, blocks_dir=None):
 
 def ac_grid(corners, view="schematic", blocks_dir=None):
     """The ac bench over corners x VDD x (-40, 27, 125) C (shared by the core's and the amp's rows)."""
-    return bb.memo(("core_ac", tuple(corners), view, str(blocks_dir)),
-                   lambda: run_grid(ac_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,)))
+    def run():
+        try:
+            op_grid(corners, view, blocks_dir)      # the settled states the ac ops start from
+        except SimError:
+            pass                                    # points without a state start from the bench's guess
+        return run_grid(ac_bench(blocks_dir), corners=corners, vdds=VDDS, temps=TEMPS_AC, views=(view,))
+    return bb.memo(("core_ac", tuple(corners), view, str(blocks_dir)), run)
 
 
 def spread_mc(corner, n, seed0, view="schematic", blocks_dir=None):
@@ -166,8 +213,7 @@ def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
     """vref_nom, vref_tc_box, vref_line_reg, core_current from the op grid (13 temperatures x 3 VDD)."""
     rows: dict = {}
     try:
-        g = run_grid(op_bench(blocks_dir), corners=corners, vdds=vdds, temps=TEMPS_TC, views=(view,),
-                     run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}")
+        g = op_grid(corners, view, blocks_dir, vdds)
     except SimError as e:
         for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
             rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core", **e.context}
@@ -177,6 +223,9 @@ def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
         p, why = bad[0]
         err = f"{len(bad)} of {len(g.points)} operating points not physical, first {p['corner']} " \
               f"{p['vdd']} V {p['temp']} C: {why}"
+        if p.get("tries"):
+            first = p["tries"][0]["absurd"]
+            err += f" (both methods: first run {first}; again with a 4x smaller time step: {p['tries'][1]['absurd']})"
         for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
             rows[r] = {"error": err, "bench": "core", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
     else:
@@ -224,7 +273,11 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
     vtt = rows.get("vref_nom", {}).get("value")
     spreads = []
     for c in corners:
-        mc = spread_mc(c, mode.get("mc", 40), mode.get("seed0", 1), view, blocks_dir)
+        n = mode.get("mc", 40)
+        mc = spread_mc(c, n, mode.get("seed0", 1), view, blocks_dir)
+        if len(mc.samples) != n:            # a short run is not the specified sample count
+            spreads.append((math.inf, c, f"{len(mc.samples)} of {n} Monte Carlo samples ran"))
+            continue
         vals = []
         for s in mc.samples:
             pv = s["points"][0]["values"] if s["ok"] and s.get("points") else None
@@ -232,45 +285,48 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
                 vals = None          # a failed sample fails the row: nothing is skipped
                 break
             vals.append(pv["vref"])
-        if vals is None or vtt is None:
-            spreads.append((math.inf, c))
+        if vals is None:
+            spreads.append((math.inf, c, f"a Monte Carlo sample failed or left the working point at {c}"))
+            continue
+        if vtt is None:
+            spreads.append((math.inf, "tt", "Vref(tt, 27 C, 1.2 V) was not measured (vref_nom has no figure)"))
             continue
         mu, sd = statistics.fmean(vals), statistics.stdev(vals)
-        spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c))
-    sp, c = max(spreads)
+        spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c, ""))
+    sp, c, why = max(spreads, key=lambda s: s[0])
     if math.isfinite(sp):
         rows["vref_spread_3s"] = _entry(sp, "core MC", {"corner": c, "vdd": 1.2, "temp": 27.0},
                                         samples=mode.get("mc", 40), seed0=mode.get("seed0", 1))
     else:
-        rows["vref_spread_3s"] = {"error": f"a Monte Carlo sample failed or left the working point at {c}",
-                                  "bench": "core MC", "corner": c}
-
-
-SENS_T0, SENS_TW = 400e-6, 150e-6     # settle after power-up; one device's pulse window
+        rows["vref_spread_3s"] = {"error": why, "bench": "core MC", "corner": c}
 
 
 def _per_device(ctl: str, sources) -> str:
-    """Repeat every *begin-per-device .. *end-per-device block once per gate source, with that device's
-    pulse window; {TEND} is the end of the last window plus one quiet window (settling check)."""
+    """Repeat every *begin-per-device .. *end-per-device block once per gate source, {DEV} replaced."""
     out = ctl
     while "*begin-per-device\n" in out:
         head, rest = out.split("*begin-per-device\n", 1)
         block, tail = rest.split("*end-per-device\n", 1)
-        reps = []
-        for k, s in enumerate(sources):
-            t0 = SENS_T0 + k * SENS_TW
-            t1 = t0 + SENS_TW * 0.9
-            reps.append(block.replace("{DEV}", s).replace("{T0}", f"{t0:.6g}").replace("{T0P}", f"{t0 + 1e-6:.6g}")
-                        .replace("{T1}", f"{t1:.6g}").replace("{T1P}", f"{t1 + 1e-6:.6g}"))
-        out = head + "".join(reps) + tail
-    tq0 = SENS_T0 + len(sources) * SENS_TW
-    return (out.replace("{TQ0}", f"{tq0 + SENS_TW / 2:.6g}").replace("{TEND}", f"{tq0 + SENS_TW:.6g}")
-            .replace("{TSTART}", f"{SENS_T0:.6g}").replace("{TW}", f"{SENS_TW:.6g}"))
+        out = head + "".join(block.replace("{DEV}", s) for s in sources) + tail
+    return out
+
+
+def _tt_state(view="schematic", blocks_dir=None) -> Path:
+    """The settled node voltages of tt, 1.2 V, 27 C (the op grid's; run for that point alone if missing)."""
+    from dovetail.harness import state_file
+    cond = {"view": view, "corner": "tt", "vdd": 1.2, "temp": 27.0}
+    f = state_file(_states(blocks_dir), cond)
+    if not f.is_file():
+        run_grid(op_bench(blocks_dir, states=True), corners=("tt",), vdds=(1.2,), temps=(27.0,), views=(view,),
+                 run=f"grid_state_tt_{view}", progress=False)
+    if not f.is_file():
+        raise SimError("no settled state of tt, 1.2 V, 27 C for the sensitivity ops", {"bench": "core_sens"})
+    return f
 
 
 def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     """Which devices dominate the Vref spread: linear sensitivity of Vref to each FET's gate (1 mV in a
-    series gate source, tb_core_sens.ctl) times that device's sigma(V_T) = A_VT / sqrt(W L), with A_VT
+    series gate source, DC ops from the settled tt state, tb_core_sens.ctl) times that device's sigma(V_T) = A_VT / sqrt(W L), with A_VT
     measured on the kit (tb_avt, tt_mm MC).  Returns an information entry with a table."""
     import re as _re
     from pathlib import Path as _P
@@ -292,16 +348,22 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     # the bench joins the start-up ({DUT:startup}): the same substitution as every bench load()s
     circuit = bb.join_duts(cir.read_text().replace("{DUT}", str(gnet)), view, blocks_dir)
     deck = ("* core gate sensitivities\n" + model_header("tt") + circuit
-            .replace("*@tian", "* (no probe)") + "\n.control\noption temp=27\n" +
-            _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
-    log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}, timeout=1200).log
-    vr = [float(x) for x in _re.findall(r"^vr\s*=\s*(\S+)", log, _re.M)]
-    vd = [float(x) for x in _re.findall(r"^vd\s*=\s*(\S+)", log, _re.M)]
+            .replace("*@tian", "* (no probe)") + f"\n.include {_tt_state(view, blocks_dir)}\n.control\noption temp=27\n"
+            + _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
+    log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}).log
+
+    def got(name):
+        return [float(x) for x in _re.findall(rf"^{name}\s*=\s*(\S+)", log, _re.M)]
+    (vb,), (db,) = got("vbase") or [math.nan], got("dbase") or [math.nan]
+    if not 0.3 <= vb <= 0.7:
+        raise SimError(f"sensitivity ops: the base op is not the working point (Vref {vb:.4g} V)", {"bench": "core_sens"})
+    vr = [v - vb for v in got("vr")]
+    vd = [v - db for v in got("vd")]
     if len(vr) != len(devs) or len(vd) != len(devs):
         raise SimError(f"sensitivity run printed {len(vr)} Vref values for {len(devs)} devices", {"bench": "core_sens"})
-    quiet = [float(x) for x in _re.findall(r"^vquiet\s*=\s*(\S+)", log, _re.M)]
-    if len(quiet) != 1 or abs(quiet[0]) > 2e-6:
-        raise SimError(f"sensitivity run: Vref not settled after the last pulse (drift {quiet})", {"bench": "core_sens"})
+    again = got("vagain")
+    if len(again) != 1 or abs(again[0] - vb) > 1e-7:
+        raise SimError(f"sensitivity ops: the base op repeated gives {again} V, not {vb:.7g} V", {"bench": "core_sens"})
     table = []
     for i, d in enumerate(devs):
         sig = a_vt[d["type"]] / math.sqrt(d["w"] * d["l"])        # mV

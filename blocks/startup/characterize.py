@@ -93,11 +93,11 @@ def _post(name, suffix=""):
     return post
 
 
-def bench(ctl="startup", blocks_dir=None, timeout=240.0):
+def bench(ctl="startup", blocks_dir=None):
     outs = {"startup": ("vfin", "vdrift", "ioff", "idd"),
             "startup_brownout": ("vfin", "vbefore", "vdrift", "idd"),
             "startup_slow": ("vfin", "vdrift", "idd")}[ctl]
-    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, timeout_per_point=timeout,
+    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir,
                    waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
@@ -177,7 +177,8 @@ def plot_points(points, view) -> dict:
         ax.legend(fontsize=7, ncol=4)
     axs[-1, 0].set_xlabel("time (us)")
     fig.tight_layout()
-    out = Path(__file__).parent / "startup_ramp.png"
+    from dovetail.characterize import report_dir
+    out = report_dir("startup") / "startup_ramp.png"
     fig.savefig(out, dpi=80)
     plt.close(fig)
     return {"value": slow["values"]["t_settle"], "unit": "us", "what": f"start-up transients (slowest point "
@@ -187,7 +188,7 @@ def plot_points(points, view) -> dict:
 
 def _info(ctl, corners, view, blocks_dir, what):
     try:
-        g = run_grid(bench(ctl, blocks_dir, timeout=400.0), corners=corners, vdds=(1.0, 1.3), temps=(-40.0, 125.0),
+        g = run_grid(bench(ctl, blocks_dir), corners=corners, vdds=(1.0, 1.3), temps=(-40.0, 125.0),
                      views=(view,), run=f"{ctl}_{view}")
     except SimError as e:
         return {"value": math.nan, "what": f"{what}: bench failed: {str(e).splitlines()[0][:200]}"}
@@ -214,6 +215,8 @@ def mc_rows(mode, view="schematic", blocks_dir=None) -> dict:
             fails[why.split(":")[0]] = fails.get(why.split(":")[0], 0) + 1
         elif worst is None or pv["t_settle"] > worst[1]:
             worst = (s["seed"], pv["t_settle"])
+    if len(mc.samples) < n:             # a sample that never ran counts as failed, never as a pass
+        fails["did not run"] = n - len(mc.samples)
     e = {"value": 100.0 * (n - sum(fails.values())) / n, "unit": "%", "bench": "startup MC", "corner": "ss",
          "vdd": 1.0, "temp": -40.0, "samples": n, "seed0": mode.get("seed0", 1), "fails": fails,
          "what": "start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point"
@@ -273,7 +276,7 @@ def dc_bench(n: int, blocks_dir=None):
     end, with no way to bound it inside ngspice) costs only its own cell of the table (300 s, then "run
     failed").  One condition takes 20-120 s (420 us; 980 us at 1.3 V) on a loaded machine."""
     b = bb.load("startup", "startup_dc", outputs=[f"{c}{n}_{q}" for c in "as" for q in DC_QTY] + [f"t{n}_ok"],
-                ctl="startup_dc", blocks_dir=blocks_dir, timeout_per_point=300.0,
+                ctl="startup_dc", blocks_dir=blocks_dir,
                 waves={f"r{n}{k}": f"{{$tr{n}}}.r{k}" for k in "das"}, post=_dc_post(n))
     loop = "foreach icn " + " ".join(str(k) for k in range(1, len(DC_ICS) + 1))
     if loop not in b.measure:
@@ -413,7 +416,8 @@ def plot_dc(table, view, out: Path | None = None) -> str:
     fig.suptitle("lines: VDD stepped down from the state at the top in 80 us stairs (hollow: still moving); "
                  "x / +: the state reached when starting at that VDD (alone / with the start-up)", fontsize=8)
     fig.tight_layout()
-    out = out or Path(__file__).parent / "startup_dc.png"
+    from dovetail.characterize import report_dir
+    out = out or report_dir("startup") / "startup_dc.png"
     fig.savefig(out, dpi=80)
     plt.close(fig)
     return out.name

@@ -13,7 +13,7 @@ All resistors are the same xhigh_po_0p35 strips, so their TC cancels in Vref (no
 Vref over -40..125 C: R2/R1 = -[V_BE1(125) - V_BE1(-40)] / [dV_BE(125) - dV_BE(-40)], the chord
 (box-method) condition, with V_BE1(T) and dV_BE(T) MEASURED by dovetail.analysis.kitchecks.pnp_bench on
 the kit's pnp_05v5 at tt, biased the way the core biases them: emitter current x(T) = x0 (T/T0) /
-(R(T)/R(T0)) (PTAT over the resistor's card TC).  With the brief's textbook form dV_BE = VT ln 8 the ratio
+(R(T)/R(T0)) (PTAT over the resistor's card TC).  With the specification's textbook form dV_BE = VT ln 8 the ratio
 is -dV_BE1/dT / ((k/q) ln 8); both are reported.
 
 Unit current I_unit = the branch current (3 branches -> 3 I_unit in the core; budget 10 uA with the amp).

@@ -392,7 +392,7 @@ def core_deck(corner: str, d: dict, variants=CORE_VARIANTS) -> str:
 
 
 def core_bench(corner: str, d: dict, variants=CORE_VARIANTS) -> dict:
-    r = run_deck(core_deck(corner, d, variants), "budget_core", timeout=90,
+    r = run_deck(core_deck(corner, d, variants), "budget_core",
                  context=dict(bench="core with real mirrors", corner=corner))
     names = list(variants)
     out = {n: dict(op={}, psrr={}) for n in names}

@@ -1,7 +1,7 @@
 # dovetail-bias
 
 ```
-make characterize   # characterise the tile, print the spec table (measured | limit | specified), write reports/datasheet.md
+make characterize   # characterise the tile, print the spec table (measured | limit | target), write reports/datasheet.md
 make test           # all tests (what .ci/run runs), ending with the one list of what is not met
 ```
 
@@ -20,7 +20,7 @@ photocurrent sink, from a 1.2 V rail (spec over VDD 1.0-1.3 V, -40 to 125 C, cor
 | command | what it does |
 |---|---|
 | `make layout\|drc\|lvs\|pex\|signoff BLOCK=b` | the sign-off flow (see "Layout and sign-off"); each step exits non-zero with a one-line reason when it misses; `signoff` runs them all, then the extracted benches |
-| `make spec BLOCK=core` | one line per spec row of the block: parameter, condition, measured, limit, specified figure, margin, PASS/FAIL; writes `build/spec/<block>.json`; exits non-zero when any row fails **or has no measurement** |
+| `make spec BLOCK=core` | one line per spec row of the block: parameter, condition, measured, limit, target (the specification's own figure), margin, PASS/FAIL; writes `build/spec/<block>.json`; exits non-zero when any row fails **or has no measurement** |
 | `make analysis` | hand analysis as code (runs its own small benches) and writes `reports/analysis.md` |
 | `make bench` | harness speed benchmark (serial vs parallel grid and 200-sample MC) -> `reports/benchmark.md` |
 | `make mc` | characterisation with the 500-sample mismatch Monte Carlo |
@@ -34,7 +34,7 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 
 | path | content |
 |---|---|
-| `spec/spec.toml` | the specification table: every specified row, its specified figure, the limit in force, conditions, blocks, at most one revision (milestone 1) |
+| `spec/spec.toml` | the specification table: every row of the specification (`spec_row`: its numbered row), its target figure (`target`), the limit in force, conditions, blocks, at most one revision (milestone 1) |
 | `blocks/<block>/` | one folder per block (`core`, `amp`, `startup`, `mirrors`, `sink`, `tile`): schematic, symbol, benches, layout script, `characterize.py` |
 | `dovetail/kit.py` | kit paths, corner names, the model header of every deck (with the xhigh_po TC treatment below) |
 | `dovetail/sim.py` | run one ngspice deck through spicelib, read the figures it prints |
@@ -142,9 +142,12 @@ Silently inheriting a TC-free resistor would make every absolute current (branch
 
 Treatment: `dovetail.kit.model_header()` puts, before the kit's `.lib`, a copy of the kit's own xhigh_po
 subcircuit generated at run time into `~/.cache/dovetail-bias/models/xhigh_po_tc.spice` (or `$DOVETAIL_MODEL_DIR`; outside the repository, and nothing of the kit is committed).
-In that copy the body and head resistances are multiplied by `1 + tc1 (T-25) + tc2 (T-25)^2`, with tc1/tc2
-read from the kit's model cards, through ngspice's `temper`; the model cards are neutralised so nothing is
-counted twice; mismatch, voltage coefficients and parasitic capacitances stay the kit's. ngspice keeps the
+In that copy the body resistance is multiplied by `1 + tc1 (T-25) + tc2 (T-25)^2`, with tc1/tc2 read from
+the kit's body card, through ngspice's `temper`, and that card is neutralised so nothing is counted twice.
+The heads stay the kit's linear resistors (`r = {rhead}`, a constant once parsed), whose card's tc1/tc2
+ngspice applies itself: measured on a 0.35 x 0.5 um strip at -40, 27 and 125 C, equal to 12 digits to
+the heads' tc written through `temper`, and a linear resistor costs far less per Newton iteration than a
+behavioural one (the strips' loads are most of every core bench's run time). Mismatch, voltage coefficients and parasitic capacitances stay the kit's. ngspice keeps the
 first definition of a subcircuit name, so the copy (and the width wrappers `_0p35` ... `_5p73` that point
 to it) replace the kit's. The kit-model tests check that the measured R(T) of a strip follows the card's
 tc1/tc2 and fail if the treatment is not in effect. Note: `libs.tech/ngspice` gives a different slope
@@ -161,10 +164,11 @@ Thermal noise: ngspice gives a resistor whose value is an expression (of `v()`, 
 no noise at all; measured here, a 20.7 kohm strip showed 0 nV/rtHz where 18.5 nV/rtHz is due, so every
 noise figure before this fix left out every strip (the core's R1, R2, R3 and all degeneration strips).
 A second TC copy (`xhigh_po_tc_noise.spice`, loaded by benches that declare `noise=True`: the core's ac
-bench, the pnp-noise bench, the device-noise budget) therefore gives each strip a noise-only twin: a plain
-resistor of the strip's value (body and heads, the body's tc1/tc2 as instance coefficients) shorted by a
-0 V source whose short-circuit noise current a unity current-controlled source copies across the body. No
-DC current flows in it; the kit-model tests check that a strip's noise density is 4kTR. The transient and
+bench, the pnp-noise bench, the device-noise budget) therefore gives each strip's body a noise-only twin: a
+plain resistor of the body's value (the body's tc1/tc2 as instance coefficients) shorted by a 0 V source
+whose short-circuit noise current a unity current-controlled source copies across the body; the linear
+heads carry their own noise. No DC current flows in the twin; the kit-model tests check that a strip's
+noise density is 4kTR. The transient and
 DC benches keep the plain copy: with the twins in every deck, one power-up transient (ff, 1.2 V, -25 C)
 and one Monte Carlo sample ended in an absurd solution (38 mA) that they never reached without them.
 
@@ -179,7 +183,13 @@ reasonable design within 0.04 mm2 and 10 uA, so **no limit is revised**; rows it
 spread, line regulation, noise, area) are design work for the block issues, not reasons to loosen a
 limit. Rows added at milestone 1 (amplifier gain and offset, start-up off current, sink settling, output
 current over temperature) carry their reason in `spec/spec.toml`. `tests/cases/spec_limits_m1.json`
-pins every limit: after milestone 1 a changed limit fails the tests.
+pins every row's id and limits by value, and `tests/test_spec.py` the table's global conditions (`[meta]`):
+after milestone 1 a changed limit, a dropped row or a changed condition fails the tests; a reworded
+description does not. `tests/test_spec_gates.py` gates every row one part in 10^4 past and inside each of its limits
+and checks each kind of verdict that is not a pass; `tests/test_worst_case.py` feeds the blocks' aggregation
+over corners, supplies, temperatures and Monte Carlo samples planted result sets with one bad point;
+`tests/test_bench_conditions.py` holds the corners, supplies, temperatures, sample counts and seed that the
+characterisation runs against the table.
 
 ## Status
 

@@ -36,7 +36,7 @@ Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` 
 - `tb_core_ac.spice` + `tb_core_ac.ctl`: the same circuit line for line (a test holds them equal) plus the op
   guess (`.nodeset`, the working state with the start-up off); PSRR, noise, and the Tian loop probe inserted at
   XAMP's output pin;
-- `tb_core_sens.ctl`: gate sensitivities, every device's 1 mV gate pulse in its own window of one transient;
+- `tb_core_sens.ctl`: gate sensitivities, one DC op per device with 1 mV in its gate, from the settled tt state;
 - `tb_pnp_noise.spice/.ctl`: the kit pnp's own V_BE noise at 1 kHz (Q1, Q2) at 1x..3x the core current:
   the flicker floor under `noise_1k`;
 
