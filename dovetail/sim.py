@@ -6,8 +6,10 @@ returns the scalars by name; a deck that fails, hits its count or prints no figu
 the context (block, bench, corner, supply, temperature, seed) it was given.
 
 Runs are bounded by counts, never by seconds (`bound_deck`, applied to every deck):
-- Newton iterations: `.options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10` (ngspice's own defaults,
-  written out so that every deck states them);
+- Newton iterations: `.options itl1=100 itl2=50 itl4=10` (ngspice 45's own defaults, written out so that every
+  deck states them; gmin and source stepping keep ngspice's default dynamic schemes: `gminsteps=10` would
+  switch to the spice3 ladder, which failed on the amplifier bench and fell through to a transient op of
+  many minutes);
 - accepted points per analysis (transient time points, dc and ac sweep points): `stop after N` at the top of
   the control script (N = `max_points`, default MAX_POINTS); ngspice then interrupts the analysis and
   prints "condition met: stop after N", which `run_deck` turns into a SimError naming the count;
@@ -41,8 +43,9 @@ _SCALAR = re.compile(r"^\s*([A-Za-z_][\w.\[\]#()-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.
 
 
 HANG_GUARD_S = 3600.0      # per ngspice process: a hang guard only (the longest normal deck takes minutes)
-MAX_POINTS = 100_000       # accepted points per analysis unless a bench states its own count
-ITL_OPTIONS = ".options itl1=100 itl2=50 itl4=10 gminsteps=10 srcsteps=10"
+MAX_POINTS = 20_000        # accepted points per analysis unless a bench states its own count (the longest
+                           # normal transient here, the start-up's 1 ms dc-state run, takes about 2000)
+ITL_OPTIONS = ".options itl1=100 itl2=50 itl4=10"
 COUNT_HIT = re.compile(r"condition met:\s*stop\s+after\s+(\d+)", re.I)
 
 os.environ["OMP_NUM_THREADS"] = "1"        # inherited by every ngspice this process starts

@@ -68,7 +68,9 @@ def op_bench(blocks_dir=None, states=False):
     """The power-up op bench; with states=True each grid point also keeps its settled node voltages.  A grid
     point whose figures are not physical (physical()) runs once more with a 4x smaller time step; both runs
     are recorded in the grid's results."""
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir,
+    # the power-up takes 330-350 accepted points (tt, ss 1.0 V -40 C, ff 1.3 V 125 C), 4x that with the
+    # second method's step: 5000 is the count
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, max_points=5000,
                    state_dir=_states(blocks_dir) if states else None, absurd=physical, retry=_smaller_step)
 
 

@@ -97,7 +97,8 @@ def bench(ctl="startup", blocks_dir=None):
     outs = {"startup": ("vfin", "vdrift", "ioff", "idd"),
             "startup_brownout": ("vfin", "vbefore", "vdrift", "idd"),
             "startup_slow": ("vfin", "vdrift", "idd")}[ctl]
-    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir,
+    # accepted points (ss 1.0 V -40 C): ramp 540, brown-out 870, slow ramp 770: 10000 is the count
+    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, max_points=10000,
                    waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
@@ -272,11 +273,11 @@ def _dc_post(n):
 
 def dc_bench(n: int, blocks_dir=None):
     """tb_startup_dc for initial condition n alone (the control file's loop cut to n): one ngspice process per
-    condition and point, so that a transient that crawls (twice in about 80 runs of a condition: the step shrinking without
-    end, with no way to bound it inside ngspice) costs only its own cell of the table (300 s, then "run
-    failed").  One condition takes 20-120 s (420 us; 980 us at 1.3 V) on a loaded machine."""
+    condition and point, so that a transient that crawls (twice in about 80 runs of a condition: the step shrinking
+    without end) costs only its own cell of the table: it stops at its count (10000 accepted points, several
+    times a normal run's 420 us or 980 us at 1.3 V) and the cell says "run failed" with the count named."""
     b = bb.load("startup", "startup_dc", outputs=[f"{c}{n}_{q}" for c in "as" for q in DC_QTY] + [f"t{n}_ok"],
-                ctl="startup_dc", blocks_dir=blocks_dir,
+                ctl="startup_dc", blocks_dir=blocks_dir, max_points=10000,
                 waves={f"r{n}{k}": f"{{$tr{n}}}.r{k}" for k in "das"}, post=_dc_post(n))
     loop = "foreach icn " + " ".join(str(k) for k in range(1, len(DC_ICS) + 1))
     if loop not in b.measure:

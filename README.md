@@ -6,9 +6,37 @@ make test           # all tests (what .ci/run runs), ending with the one list of
 ```
 
 Both commands set themselves up on a fresh machine: they create `.venv` from `pyproject.toml` (numpy,
-scipy, spicelib, pytest, matplotlib) when it is missing, and check that ngspice, xschem, magic, netgen,
-klayout and `$PDK_ROOT/sky130A` are there, stopping with a message that names whatever is missing
-(`python -m dovetail.env`). `.ci/run` runs `make test`; a pytest run that collects no tests fails.
+scipy, spicelib, pytest, matplotlib, pinned to the versions tested) when it is missing, and check that
+ngspice, xschem, magic, netgen, klayout and `$PDK_ROOT/sky130A` are there, stopping with a message that
+names whatever is missing (`python -m dovetail.env`). `.ci/run` installs the Debian packages of the EDA tools
+the machine lacks (the sky130A kit and Magic have none: it stops naming them), runs `make test` (it passes with an
+empty HOME), and ends by printing the CPU work of the run (user + sys) beside its limit of 100
+CPU-minutes (a failure past it) and the wall time; a pytest run that collects no tests fails.
+
+How long, and what each needs (clean clone, this machine kind: 2 cores): `make test` CI_TIME_2;
+with 8 workers on an idle 8-thread host CI_TIME_8 (stage times in `reports/benchmark.md`, "CI stages").
+`make characterize` (all five corners, the 40-sample Monte Carlo) CHAR_TIME. `make test` leaves the working
+tree as it found it (everything lands under `build/`; it fails if a tracked file changed).
+
+## Runs bounded by counts, not seconds
+
+Every ngspice deck (`dovetail.sim.bound_deck`) states ngspice's iteration limits (`.options itl1=100 itl2=50
+itl4=10`, its defaults written out; gmin and source stepping keep their default dynamic schemes) and a count of accepted points per analysis
+(`stop after N` at the top of the control script and again after each `reset`: transient time points, dc
+and ac sweep points). A run that hits its count is an error naming the bench, corner, supply, temperature
+and seed of the point that hit it (the harness marks each point in the log). Benches state their own count
+from what a normal run takes (the core's power-up 330-350 points: 5000; the start-up's ramps 540-870:
+10000; the default 20000). ngspice runs one thread each (`set num_threads=1`; the binary links OpenMP and
+would spin a second one), one run folder per deck, fixed seeds. The only limit in seconds is a hang guard of
+one hour per ngspice process, far above any normal deck. What made CI cheap without cutting a corner,
+supply, temperature or sample: the ac bench's operating points start from the op grid's settled states (a
+`.nodeset` of every node, kept by the op bench's `state` line), which converge in a few Newton iterations
+where the op from a few guessed nodes took minutes and could land in the zero state; the xhigh_po heads
+stay linear resistors (see "Resistor temperature coefficient"); the gate sensitivities are DC ops from the
+settled state instead of one long transient. A grid point whose figures are absurd (the core's
+`physical()` check) runs once more, alone, by a second method (the power-up with a 4x smaller time step);
+both runs are recorded in the results, and only if both fail is the point an error, whose message names
+both.
 
 A bias tile for low-speed photoreceiver test front ends on SKY130, modelled on Appendix B and Section 4.3
 of the thesis "Broadband Circuits for High-Speed Short Reach Optical Transceivers": a current-mode (Banba) sub-1 V bandgap core (Vref ~0.5 V),
