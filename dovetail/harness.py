@@ -463,15 +463,7 @@ def _second_method(bench: Bench, points: list[dict], workers: int, keep: bool) -
     again = [(p, why) for p in points for why in (bench.absurd(p["values"]),) if why]
     if not again:
         return
-    meas = bench.measure
-
-    def second(cond):
-        text = meas(dict(cond)) if callable(meas) else bench.measure_text(cond)
-        new = bench.retry(text)
-        if new == text:
-            raise ValueError(f"bench {bench.block}/{bench.name}: its second method changes nothing")
-        return new
-    alt = dataclasses.replace(bench, measure=second, absurd=None, retry=None, state_dir=None)
+    alt = _alt_bench(bench)
 
     def job(p):
         try:
@@ -488,6 +480,52 @@ def _second_method(bench: Bench, points: list[dict], workers: int, keep: bool) -
                       {"method": "second", "values": vals, "absurd": second_why, "error": err}]
         if vals is not None:
             p["values"] = vals
+
+
+def _alt_bench(bench: Bench) -> Bench:
+    meas = bench.measure
+
+    def second(cond):
+        text = meas(dict(cond)) if callable(meas) else bench.measure_text(cond)
+        new = bench.retry(text)
+        if new == text:
+            raise ValueError(f"bench {bench.block}/{bench.name}: its second method changes nothing")
+        return new
+    # the second method starts from the bench's own circuit: no other bench's state
+    return dataclasses.replace(bench, measure=second, absurd=None, retry=None, state_dir=None, nodeset=None)
+
+
+def _second_method_mc(bench: Bench, corner: str, view: str, samples: list[dict], conds: list[dict], workers: int,
+                      keep: bool) -> None:
+    """A Monte Carlo sample with an absurd point runs once more, alone and with the same seed, by the bench's
+    second method; both runs are recorded (`tries`) and the sample becomes the second run's."""
+    if bench.absurd is None or bench.retry is None:
+        return
+    again = []
+    for i, s in enumerate(samples):
+        why = next((w for p in s.get("points", []) if p.get("values") and len(p["values"]) >= len(bench.outputs)
+                    for w in (bench.absurd(p["values"]),) if w), None)
+        if s["ok"] and why:
+            again.append((i, why))
+    if not again:
+        return
+    alt = _alt_bench(bench)
+
+    def job(i):
+        try:
+            return _mc_job(alt, corner, view, [samples[i]["seed"]], conds, keep)[0], None
+        except SimError as e:
+            return None, str(e).splitlines()[0][:300]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        results = list(ex.map(job, [i for i, _ in again]))
+    for (i, why), (s2, err) in zip(again, results):
+        first = samples[i]
+        why2 = err or next((w for p in s2["points"] if p.get("values") and len(p["values"]) >= len(bench.outputs)
+                            for w in (bench.absurd(p["values"]),) if w), None) or (None if s2["ok"] else s2["error"])
+        new = dict(s2 if s2 is not None else first)
+        new["tries"] = [{"method": "first", "points": first["points"], "absurd": why},
+                        {"method": "second", "points": s2["points"] if s2 else None, "absurd": why2, "error": err}]
+        samples[i] = new
 
 
 def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[float] = VDDS,
@@ -567,7 +605,12 @@ class MCResult:
 
 
 def mc_deck(bench: Bench, corner: str, view: str, seeds: Sequence[int], conds: list[dict]) -> str:
-    lines = _deck_head(bench, corner, view, bench.use_kit, "mc")
+    ns = None
+    if bench.nodeset is not None:
+        if len({(c["vdd"], c["temp"]) for c in conds}) != 1:
+            raise ValueError(f"bench {bench.block}/{bench.name}: a nodeset Monte Carlo deck runs one point per sample")
+        ns = bench.nodeset(dict(conds[0]))
+    lines = _deck_head(bench, corner, view, bench.use_kit, "mc", ns)
     lines += [".control", "set numdgt=12"]
     # a trailing 0 keeps a one-seed chunk a vector (ngspice cannot index a scalar); never used as a seed
     lines.append("compose dvt_seeds values " + " ".join(str(int(s)) for s in seeds) + " 0")
@@ -692,6 +735,7 @@ def run_mc(bench: Bench, n: int = 40, corner: str = "tt", vdds: Sequence[float] 
     finally:
         prog.close()
     samples = [got[s] for s in seeds]
+    _second_method_mc(bench, corner, view, samples, conds, workers, keep)
     y = yield_of(samples, specs)
     el = time.monotonic() - t0
     run = run or f"mc_{corner}_{view}"

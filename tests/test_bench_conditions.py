@@ -195,18 +195,20 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
         return ("mc", bench, at["corner"], (at["vdd"],), (at["temp"],), view, n, s0)
 
     if block == "core":
-        return ([g("core", k, c.vdd, SWEEP),                  # vref_nom, vref_tc_box, vref_line_reg, core_current
+        return ([g("core", k, c.vdd, (27.0,)),                # the power-up states every DC op starts from
+                 g("core_dc", k, c.vdd, SWEEP),               # vref_nom, vref_tc_box, vref_line_reg, core_current
                  g("core_ac", k, c.vdd, c.temps)]             # psrr_dc, psrr_1meg, noise_1k, pm_core
-                + [m("core", {**c.spread, "corner": x}) for x in k]                  # vref_spread_3s
-                + [m("core", c.yield_),                                              # mc_yield (the core's share)
+                + [m("core_dc", {**c.spread, "corner": x}) for x in k]               # vref_spread_3s
+                + [m("core_dc", c.yield_),                                           # mc_yield (the core's share)
                    g("startup", k, c.vdd, c.temps),                                  # startup_time
                    g("pnp_noise", k, (c.noise["vdd"],), c.noise["temps"]),           # beside noise_1k
                    ("sensitivity", view, s0)])                                       # information
     if block == "amp":
-        return [g("core", k, c.vdd, SWEEP),                   # the settled states the ac ops start from
+        return [g("core", k, c.vdd, (27.0,)),                 # the power-up states every DC op starts from
+                g("core_dc", k, c.vdd, SWEEP),                # the settled states the ac ops start from
                 g("core_ac", k, c.vdd, c.temps),                                     # amp_gain, pm_core
                 g("amp", k, c.vdd, c.temps),                                         # the amplifier alone
-                m("core", c.offset)]                                                 # amp_offset_3s
+                m("core_dc", c.offset)]                                              # amp_offset_3s
     if block == "startup" and view == "extracted":
         return [g("startup", k, c.vdd, c.temps)]
     if block == "startup":
@@ -369,6 +371,7 @@ def test_unreadable_condition_fails():
 
 def _core_yield(core, monkeypatch, **over):
     rec = Recorder()
+    monkeypatch.setattr(core, "powerup_states", lambda *a, **k: None)
     monkeypatch.setattr(core, "op_bench", lambda blocks_dir=None, **k: SimpleNamespace(name="core", outputs=()))
 
     def run_mc(bench, n, corner, vdds, temps, view, run, seed0):

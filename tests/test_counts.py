@@ -216,3 +216,18 @@ def test_absurd_both_ways_stays_absurd(results_dir):
 def test_second_method_that_changes_nothing_is_an_error(results_dir):
     with pytest.raises(ValueError, match="changes nothing"):
         run_grid(_retry_bench(lambda m: m), corners=("tt",), vdds=(1.3,), temps=(27.0,), workers=1, progress=False)
+
+
+def test_absurd_mc_sample_re_run_with_its_seed(results_dir):
+    """A Monte Carlo sample whose point is absurd by the first method runs again, alone, with its own seed, by the
+    second; the others are untouched and both runs of the absurd one are recorded."""
+    b = Bench("test", "retry_mc", circuit="VDD vdd 0 1.2\nR1 vdd 0 1k\n",
+              measure="op\nlet xv = v(vdd) * 1 + (dvt_seed = 3) * 5", outputs=("xv",), use_kit=False,
+              absurd=lambda v: f"xv {v['xv']:g} above 2" if v["xv"] > 2 else None,
+              retry=lambda m: m.replace("* 5", "* 0"))
+    mc = run_mc(b, n=4, corner="tt", workers=2, progress=False)
+    assert [s["seed"] for s in mc.samples] == [1, 2, 3, 4]
+    assert [round(s["figures"]["xv"], 3) for s in mc.samples] == [1.2] * 4
+    (s3,) = [s for s in mc.samples if s.get("tries")]
+    assert s3["seed"] == 3 and "above 2" in s3["tries"][0]["absurd"] and s3["tries"][1]["absurd"] is None
+    assert mc.yield_["passed"] == 4

@@ -30,7 +30,8 @@ A, F1, F2 = 100.0, 1e3, 1e5
 @pytest.fixture(scope="module")
 def sim(tmp_path_factory):
     wd = tmp_path_factory.mktemp("ideal_cases")
-    res = run_deck((CASES / "ideal_cases.cir").read_text(), "ideal_cases", workdir=wd)
+    # its transient (tran 2n 60u 0 2n) takes 30000 accepted points: the count is 100000
+    res = run_deck((CASES / "ideal_cases.cir").read_text(), "ideal_cases", workdir=wd, max_points=100_000)
 
     def load(name, complex_cols=False):
         a = np.loadtxt(wd / name, ndmin=2)

@@ -115,6 +115,7 @@ MID = ("ss", 1.2, 65.0)         # a point in the middle of the op grid (neither 
 def op_rows(core, monkeypatch, **kw):
     g = grid(CI, VDDS, core.TEMPS_TC, OP, **kw)
     assert g.points[0]["corner"] == "tt" and g.points[-1]["corner"] == "ff"
+    monkeypatch.setattr(core, "powerup_states", lambda *a, **k: None)
     monkeypatch.setattr(core, "op_bench", lambda blocks_dir=None, **k: "op bench")
     monkeypatch.setattr(core, "run_grid", lambda *a, **k: g)
     monkeypatch.setattr(bb, "MEMO", {})             # the op grid is memoised per process: a fresh planted grid
@@ -327,6 +328,7 @@ def test_spread_39_of_40_samples_is_not_a_full_run(core, monkeypatch):
 # ------------------------------------------------------------------------------------------ core MC yield
 
 def core_yield(core, monkeypatch, values, n=40, ok=None, n_mode=40):
+    monkeypatch.setattr(core, "powerup_states", lambda *a, **k: None)
     monkeypatch.setattr(core, "op_bench", lambda blocks_dir=None, **k: "op bench")
     monkeypatch.setattr(core, "run_mc", lambda bench, n, corner, vdds, temps, view, run, seed0:
                         mc(corner, vdds[0], temps[0], values, n=n_sim, seed0=seed0, ok=ok))
@@ -508,7 +510,7 @@ def test_harness_mc_never_hands_back_fewer_samples_than_seeds(monkeypatch):
     """What keeps 39 of 40 samples from reaching the aggregation above in a real run: run_mc returns one sample
     per seed or raises (a chunk that loses a sample is an error, never a shorter run)."""
     from dovetail import harness
-    bench = SimpleNamespace(block="planted", name="planted", use_kit=False, specs=(), outputs=())
+    bench = SimpleNamespace(block="planted", name="planted", use_kit=False, specs=(), outputs=(), absurd=None, retry=None)
 
     def job(bench, corner, view, seeds, conds, keep):
         return [{"seed": s, "ok": True, "error": None, "points": [], "figures": {}} for s in seeds if s != 17]

@@ -50,37 +50,70 @@ def physical(v: dict) -> str | None:
     return None
 
 
-def _states(blocks_dir=None) -> Path:
-    """Where the op grid keeps each point's settled node voltages (one tree per blocks folder)."""
+def _states(blocks_dir=None, kind="powerup") -> Path:
+    """Where settled node voltages are kept (one tree per blocks folder): `powerup` = the power-up transients at
+    27 C (the start of every DC op), `dc` = the DC ops of the op grid (the start of the ac ops)."""
     from dovetail.harness import RESULTS
-    return RESULTS / "core" / "core" / "states" / ("main" if blocks_dir is None else Path(blocks_dir).parent.name)
+    return RESULTS / "core" / "core" / "states" / ("main" if blocks_dir is None else Path(blocks_dir).parent.name) / kind
 
 
-def _smaller_step(measure: str) -> str:
-    """The op bench's second method: the same power-up with a 4x smaller maximum time step."""
-    new = measure.replace("tran 2u 600u", "tran 0.5u 600u")
-    if new == measure:
-        raise ValueError("tb_core.ctl: no `tran 2u 600u` line for the second method")
-    return new
+def powerup_bench(blocks_dir=None, states=False):
+    """The power-up from zero (tb_core.ctl: VDD ramps in 10 us, 600 us settling); with states=True each grid point
+    keeps its settled node voltages."""
+    # the power-up takes 330-350 accepted points (tt, ss 1.0 V -40 C, ff 1.3 V 125 C): 5000 is the count
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, max_points=5000,
+                   state_dir=_states(blocks_dir) if states else None)
+
+
+def _powerup_text(_measure: str) -> str:
+    """The DC op bench's second method: the power-up transient from zero (tb_core.ctl)."""
+    return bb.bench_files("core", "core")[1].read_text()
+
+
+def _from_powerup(blocks_dir=None):
+    """nodeset(cond) for the DC op: the power-up state at the same corner, view and supply, 27 C."""
+    from dovetail.harness import state_file
+
+    def at(cond):
+        f = state_file(_states(blocks_dir), {**cond, "temp": 27.0})
+        return f if f.is_file() else None
+    return at
 
 
 def op_bench(blocks_dir=None, states=False):
-    """The power-up op bench; with states=True each grid point also keeps its settled node voltages.  A grid
-    point whose figures are not physical (physical()) runs once more with a 4x smaller time step; both runs
-    are recorded in the grid's results."""
-    # the power-up takes 330-350 accepted points (tt, ss 1.0 V -40 C, ff 1.3 V 125 C), 4x that with the
-    # second method's step: 5000 is the count
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, max_points=5000,
-                   state_dir=_states(blocks_dir) if states else None, absurd=physical, retry=_smaller_step)
+    """The DC op bench (tb_core_dc.ctl) started from the power-up state (powerup_states() must have run for its
+    corners and supplies); with states=True each grid point keeps its node voltages for the ac bench.  A point
+    or Monte Carlo sample whose figures are not physical (physical()) runs once more by the power-up transient
+    from zero; both runs are recorded."""
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core_dc", blocks_dir=blocks_dir, max_points=5000,
+                   nodeset=_from_powerup(blocks_dir), state_dir=_states(blocks_dir, "dc") if states else None,
+                   absurd=physical, retry=_powerup_text)
+
+
+_POWERED: set = set()       # (corner, vdd, view, blocks_dir) whose power-up state this process has written
+
+
+def powerup_states(corners, view="schematic", blocks_dir=None, vdds=VDDS):
+    """The power-up at 27 C of every (corner, supply) not yet run in this process: the settled states every DC op
+    starts from (a state left by an earlier process is never used: the schematic may have changed since)."""
+    todo_c = [c for c in corners if any((c, v, view, str(blocks_dir)) not in _POWERED for v in vdds)]
+    todo_v = [v for v in vdds if any((c, v, view, str(blocks_dir)) not in _POWERED for c in corners)]
+    if not todo_c:
+        return None
+    g = run_grid(powerup_bench(blocks_dir, states=True), corners=todo_c, vdds=todo_v, temps=(27.0,), views=(view,),
+                 run=f"powerup_{view}" if blocks_dir is None else f"powerup_{Path(blocks_dir).parent.name}")
+    _POWERED.update((c, v, view, str(blocks_dir)) for c in todo_c for v in todo_v)
+    return g
 
 
 def op_grid(corners, view="schematic", blocks_dir=None, vdds=VDDS):
-    """The op grid (13 temperatures x VDD) over the corners, run once per process (the ac grid's ops start
-    from its settled states)."""
-    return bb.memo(("core_op", tuple(corners), view, str(blocks_dir), tuple(vdds)),
-                   lambda: run_grid(op_bench(blocks_dir, states=True), corners=corners, vdds=vdds, temps=TEMPS_TC,
-                                    views=(view,),
-                                    run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}"))
+    """The op grid (13 temperatures x VDD) over the corners, by DC ops from the power-up states, run once per
+    process (the ac grid's ops start from its states)."""
+    def run():
+        powerup_states(corners, view, blocks_dir, vdds)
+        return run_grid(op_bench(blocks_dir, states=True), corners=corners, vdds=vdds, temps=TEMPS_TC, views=(view,),
+                        run=None if blocks_dir is None else f"grid_{Path(blocks_dir).parent.name}")
+    return bb.memo(("core_op", tuple(corners), view, str(blocks_dir), tuple(vdds)), run)
 
 
 def _post_ac(cond, w):
@@ -99,7 +132,7 @@ def _nodeset(blocks_dir=None):
     from dovetail.harness import state_file
 
     def at(cond):
-        f = state_file(_states(blocks_dir), cond)
+        f = state_file(_states(blocks_dir, "dc"), cond)
         return f if f.is_file() else None
     return at
 
@@ -172,6 +205,7 @@ def _yield(mode, view, rows, blocks_dir=None):
                                       "what": "core MC yield: not run, Vref(tt, 27 C, 1.2 V) was not measured "
                                               "(the band is relative to it)"}
         return
+    powerup_states(("ss",), view, blocks_dir, (1.0,))
     mc = run_mc(op_bench(blocks_dir), n=n, corner="ss", vdds=(1.0,), temps=(-40.0,), view=view,
                 run=f"mc_yield_ss_{view}",
                 seed0=mode.get("seed0", 1))
@@ -206,9 +240,11 @@ def ac_grid(corners, view="schematic", blocks_dir=None):
 
 def spread_mc(corner, n, seed0, view="schematic", blocks_dir=None):
     """Mismatch MC of the op bench at one corner, 27 C, 1.2 V (shared by the spread and offset rows)."""
-    return bb.memo(("core_mc", corner, n, seed0, view, str(blocks_dir)),
-                   lambda: run_mc(op_bench(blocks_dir), n=n, corner=corner, vdds=(1.2,), temps=(27.0,), view=view,
-                                  run=f"mc_spread_{corner}_{view}", seed0=seed0))
+    def run():
+        powerup_states((corner,), view, blocks_dir, (1.2,))
+        return run_mc(op_bench(blocks_dir), n=n, corner=corner, vdds=(1.2,), temps=(27.0,), view=view,
+                      run=f"mc_spread_{corner}_{view}", seed0=seed0)
+    return bb.memo(("core_mc", corner, n, seed0, view, str(blocks_dir)), run)
 
 
 def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
@@ -319,8 +355,7 @@ def _tt_state(view="schematic", blocks_dir=None) -> Path:
     cond = {"view": view, "corner": "tt", "vdd": 1.2, "temp": 27.0}
     f = state_file(_states(blocks_dir), cond)
     if not f.is_file():
-        run_grid(op_bench(blocks_dir, states=True), corners=("tt",), vdds=(1.2,), temps=(27.0,), views=(view,),
-                 run=f"grid_state_tt_{view}", progress=False)
+        powerup_states(("tt",), view, blocks_dir, (1.2,))
     if not f.is_file():
         raise SimError("no settled state of tt, 1.2 V, 27 C for the sensitivity ops", {"bench": "core_sens"})
     return f

@@ -1,0 +1,17 @@
+* DC operating point of the core at each supply and temperature, started from the settled state of its own
+* power-up at the same corner and supply at 27 C (tb_core.ctl's `state`: a .nodeset of every node, which the
+* harness includes).  From that start Newton converges in a few iterations; from a few guessed nodes the op took
+* minutes of gmin and source stepping and could land in the zero state or an absurd solution (the xhigh_po
+* strings admit them).  A point whose figures are not physical runs again by the second method: the power-up
+* transient from zero at that point (tb_core.ctl, no nodeset), and both runs are recorded.
+* `state` keeps this op's node voltages for the ac bench's op at the same point.
+op
+state
+keep vref = v(vref)
+keep idd = -i(vdd)
+keep va = v(xdut.a)
+keep vb = v(xdut.b)
+keep vpg = v(pg)
+keep vid = v(xdut.b) - v(xdut.a)
+keep vdrift = 0
+keep idrift = 0

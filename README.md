@@ -120,7 +120,7 @@ the session; and what a test measured but could not yet count as met (`build/unm
 open-gate fault, which the core survives). It is empty only when all of these are built and met. Nothing is
 skipped or xfailed in the tests.
 
-## Model library: trimmed per section (issue 6)
+## Model library: trimmed per section
 
 Every bench loads the kit through `dovetail.kit.model_header(corner, mismatch)`, which by default points at
 a **trimmed library** that `dovetail.kit.trimmed_lib(section)` writes at run time into
@@ -153,7 +153,7 @@ Each block folder holds its schematic and symbol (`<block>.sch`, `<block>.sym`, 
 files `tb_<name>.ctl`), `characterize.py` (which benches run where and which rows they feed) and a generated
 `report.md` (every row: worst figure, where it was measured, limit, margin). `dovetail.blockbench` turns a
 bench's files into a harness bench: `{DUT}` is the xschem netlist of the schematic made by command (view
-`schematic`) or the extracted netlist (view `extracted`, from the layout issues); the bench text is the
+`schematic`) or the extracted netlist (view `extracted`, from the block's layout); the bench text is the
 same for every view and corner. A loop probe is declared in the bench file (`*@tian core XAMP out`): the
 harness inserts the Tian probe at that pin on a copy of the netlist, so the block itself carries no probe.
 `make spec BLOCK=core` characterises the block (all five corners; `FAST=1`: tt, ss, ff, the short form CI runs) and checks its rows.
@@ -208,7 +208,7 @@ on the kit's pnp_05v5 and checked against an ngspice operating point with an ide
 at 1.0 V and -40 C on every corner; (d) budgets, a sizing search and (d3) the final verdict per spec row;
 (e) kit-model checks. Section (d3) decides revisions: no row of the specification was shown impossible for a
 reasonable design within 0.04 mm2 and 10 uA, so **no limit is revised**; rows it marks "at risk" (Vref
-spread, line regulation, noise, area) are design work for the block issues, not reasons to loosen a
+spread, line regulation, noise, area) are design work on the blocks, not reasons to loosen a
 limit. Rows added at milestone 1 (amplifier gain and offset, start-up off current, sink settling, output
 current over temperature) carry their reason in `spec/spec.toml`. `tests/cases/spec_limits_m1.json`
 pins every row's id and limits by value, and `tests/test_spec.py` the table's global conditions (`[meta]`):
@@ -221,39 +221,30 @@ characterisation runs against the table.
 
 ## Status
 
-- Milestone 1 (issue 2) and the harness (issue 3): in place.
-- Issue 6, the trimmed model library: done. See "Model library" above and `reports/benchmark.md`.
-- Issue 8, the start-up: the cell is drawn (`blocks/startup/README.md`) and sits beside the core in every
-  core bench; its ramp, brown-out, slow-ramp and Monte Carlo benches are in place, and a DC bench
-  (`tb_startup_dc`) shows the core's degenerate operating points from several initial conditions, without and
-  with the start-up. The open-gate fault is planted and measured (the core still starts without the kick:
-  a row of the unmet list). The cell's layout (`blocks/startup/startup.tcl`) is signed off in CI: DRC 0 in
-  both decks, LVS clean with sizes, extracted and re-simulated beside the core's schematic. It starts the core at every point run, but `startup_time` fails: the loop's own large-signal
-  recovery after power-up takes far longer than 20 us. `blocks/startup/README.md` lists the mechanisms
-  found and every variant tried, with what each measured.
-- Issue 7, the core and its amplifier: drawn and characterised, **not signed off** while `startup_time`
-  fails (and `pm_sink` waits for the sink, issue 10). Every other core and amplifier row passes in the
-  short characterisation; the figures are in `blocks/core/report.md` and `blocks/amp/report.md`, generated
-  by `make spec BLOCK=core` (FAST=1 for tt/ss/ff) or by `make characterize`.
+- The specification table and the harness are in place; the trimmed model library (see "Model library" and
+  `reports/benchmark.md`).
+- Start-up: the cell is drawn (`blocks/startup/README.md`) and sits beside the core in every core bench; its
+  ramp, brown-out, slow-ramp and Monte Carlo benches are in place, and a DC bench (`tb_startup_dc`) shows the
+  core's degenerate operating points from several initial conditions, without and with the start-up. The
+  open-gate fault is planted and measured (the core still starts without the kick: a row of the unmet list).
+  The cell's layout (`blocks/startup/startup.tcl`) is signed off in CI: DRC 0 in both decks, LVS clean with
+  sizes, extracted and re-simulated beside the core's schematic. It starts the core at every point run, but
+  `startup_time` fails: the loop's own large-signal recovery after power-up takes far longer than 20 us.
+  `blocks/startup/README.md` lists the mechanisms found and every variant tried, with what each measured.
+- Core and amplifier: drawn and characterised, **not signed off** while `startup_time` fails (and `pm_sink`
+  waits for the sink). Every other core and amplifier row passes in the short characterisation; the figures
+  are in `blocks/core/report.md` and `blocks/amp/report.md`, generated by `make spec BLOCK=core` (FAST=1 for
+  tt/ss/ff) or by `make characterize`. The devices as sized do not fit the tile (`reports/area.md`).
   - pnp units: 36 x pnp_05v5_W0p68L0p68 each (the kit gives the small device a larger flicker exponent AF:
-    `noise_1k`; the lower V_BE also gives the mirror V_SD at 1.0 V: PSRR at DC). An earlier attempt at this
-    was withdrawn after a clean-clone CI run found a failed Monte Carlo sample; the cause was the bench, not
-    the circuit: `tb_core.spice` carried the ac bench's `.nodeset`, and ngspice starts a `tran ... uic` from
-    the nodeset values, so the power-up benches did not start from zero. The op guess now lives only in
-    `tb_core_ac.spice`; `tests/test_benches.py` fails if a `uic` bench's circuit sets an initial state.
+    `noise_1k`; the lower V_BE also gives the mirror V_SD at 1.0 V: PSRR at DC). The power-up benches start
+    from zero: `tests/test_benches.py` fails if a `uic` bench's circuit sets an initial state (ngspice starts
+    a `tran ... uic` from .nodeset values).
   - Amplifier: the NMOS mirror under the folded cascode is degenerated by xhigh_po strips (`amp_offset_3s`).
   - Area: `make area` (`reports/area.md`) draws every device of each block's netlist with the kit's Magic
-    generator (MOS in fingers of at most 10 um, one xhigh_po strip per instance, pnp units as one array, MIM
-    as units of at most 30 x 30 um) and sums the bounding boxes per class, beside the bare bodies (1.6x-6.5x
-    smaller per block) and the layout's bounding box where one exists;
-    `make tradeoff-area` (`blocks/core/tradeoff_area.md`) scales the matched devices of the core and its
-    amplifier and measures the Vref spread each area gives. Together they show how little room the spread
-    leaves inside the tile's area limit once the sink's amplifier (the same cell) is counted.
-  - Earlier redesign (see `blocks/core/README.md`, `blocks/amp/README.md`): source degeneration of
-    the core mirror and of the amplifier's PB devices with xhigh_po strips, R1 and R3 as parallel strings,
-    a larger input pair, half the replica-diode current, a faster fold branch.
+    generator and sums the bounding boxes per class, beside the bare bodies and the layout's bounding box
+    where one exists; `make tradeoff-area` (`blocks/core/tradeoff_area.md`) scales the matched devices of the
+    core and its amplifier and measures the Vref spread each area gives.
   - The strips' thermal noise is in every noise figure (see "Resistor temperature coefficient").
-  - CI (`.ci/run` on a clean clone) runs the short characterisation of core, amplifier and start-up; the
-    ~300 behavioural xhigh_po strips make every transient and op slow (times are in the issue notes).
 - Until the rows pass, `make spec BLOCK=core` exits non-zero. CI (`make test`) runs the short
-  characterisation (tt, ss, ff; `make characterize` and `make spec` run all five corners) and requires a measured figure, or a stated failure condition, for every row.
+  characterisation (tt, ss, ff; `make characterize` and `make spec` run all five corners) and requires a
+  measured figure, or a stated failure condition, for every row.
