@@ -61,3 +61,17 @@ def signed_off():
     yield got
     changed = flow.kit_changed_since(t0)
     assert not changed, f"the flow wrote into the kit: {changed[:5]}"
+
+
+@pytest.fixture
+def isolated_blocks(monkeypatch):
+    """For tests that drive a block's characterize.py with planted or recorded harness results: a fresh bench
+    memo (planted grids never reach a real characterisation in the same process), and the committed plots and
+    reports untouched."""
+    from dovetail import ROOT
+    from dovetail import blockbench as bb
+    monkeypatch.setattr(bb, "MEMO", {})
+    watched = sorted(ROOT.glob("blocks/*/*.png")) + sorted(ROOT.glob("blocks/*/report.md"))
+    before = {f: f.stat().st_mtime_ns for f in watched}
+    yield
+    assert {f: f.stat().st_mtime_ns for f in watched} == before, "a test wrote into blocks/"

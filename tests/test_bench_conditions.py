@@ -13,7 +13,6 @@ current and Vref band, the amplifier bench's 60 dB, the start-up's ramp and 1 % 
 rows' limits and conditions; the table's own limits are pinned by value in tests/test_spec.py.
 Extraction: the flow extracts with the kit's one (nominal) RC style: no corner is selected.
 """
-import importlib.util
 import inspect
 import re
 import threading
@@ -108,21 +107,11 @@ class Recorder:
 
 
 def _load(block):
-    s = importlib.util.spec_from_file_location(f"conditions_{block}", ROOT / "blocks" / block / "characterize.py")
-    m = importlib.util.module_from_spec(s)
-    s.loader.exec_module(m)
-    return m
+    """A fresh copy of the block's characterize.py (dovetail.characterize's loader)."""
+    return characterize._load_block(block)
 
 
-@pytest.fixture(autouse=True)
-def _isolated(monkeypatch):
-    """A fresh bench memo (recorded grids never reach a real characterisation in the same process), and the
-    committed plots and reports untouched."""
-    monkeypatch.setattr(bb, "MEMO", {})
-    watched = sorted(ROOT.glob("blocks/*/*.png")) + sorted(ROOT.glob("blocks/*/report.md"))
-    before = {f: f.stat().st_mtime_ns for f in watched}
-    yield
-    assert {f: f.stat().st_mtime_ns for f in watched} == before, "a test wrote into blocks/"
+pytestmark = pytest.mark.usefixtures("isolated_blocks")    # tests/conftest.py
 
 
 @pytest.fixture
@@ -195,7 +184,7 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
         return ("mc", bench, at["corner"], (at["vdd"],), (at["temp"],), view, n, s0)
 
     if block == "core":
-        return ([g("core", k, c.vdd, (27.0,)),                # the power-up states every DC op starts from
+        return ([g("core", k, c.vdd, (27.0, -40.0)),          # the power-up states every DC op starts from
                  g("core_dc", k, c.vdd, SWEEP),               # vref_nom, vref_tc_box, vref_line_reg, core_current
                  g("core_ac", k, c.vdd, c.temps)]             # psrr_dc, psrr_1meg, noise_1k, pm_core
                 + [m("core_dc", {**c.spread, "corner": x}) for x in k]               # vref_spread_3s
@@ -204,7 +193,7 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                    g("pnp_noise", k, (c.noise["vdd"],), c.noise["temps"]),           # beside noise_1k
                    ("sensitivity", view, s0)])                                       # information
     if block == "amp":
-        return [g("core", k, c.vdd, (27.0,)),                 # the power-up states every DC op starts from
+        return [g("core", k, c.vdd, (27.0, -40.0)),           # the power-up states every DC op starts from
                 g("core_dc", k, c.vdd, SWEEP),                # the settled states the ac ops start from
                 g("core_ac", k, c.vdd, c.temps),                                     # amp_gain, pm_core
                 g("amp", k, c.vdd, c.temps),                                         # the amplifier alone

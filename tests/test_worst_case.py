@@ -16,14 +16,13 @@ every point passes the row passes and names its worst point (min for a lo row, m
 planted in the middle of the set, never first or last.
 
 """
-import importlib.util
 import math
 import statistics
 from types import SimpleNamespace
 
 import pytest
 
-from dovetail import ROOT, spec
+from dovetail import ROOT, characterize, spec
 from dovetail import blockbench as bb
 from dovetail import measures as M
 
@@ -34,21 +33,11 @@ TEMPS = (-40.0, 27.0, 125.0)
 
 
 def _load(block):
-    s = importlib.util.spec_from_file_location(f"worst_case_{block}", ROOT / "blocks" / block / "characterize.py")
-    m = importlib.util.module_from_spec(s)
-    s.loader.exec_module(m)
-    return m
+    """A fresh copy of the block's characterize.py (dovetail.characterize's loader)."""
+    return characterize._load_block(block)
 
 
-@pytest.fixture(autouse=True)
-def _isolated(monkeypatch):
-    """A fresh bench memo (planted grids never reach a real characterisation in the same process), and the
-    committed plots and reports untouched."""
-    monkeypatch.setattr(bb, "MEMO", {})
-    watched = sorted(ROOT.glob("blocks/*/*.png")) + sorted(ROOT.glob("blocks/*/report.md"))
-    before = {f: f.stat().st_mtime_ns for f in watched}
-    yield
-    assert {f: f.stat().st_mtime_ns for f in watched} == before, "a test wrote into blocks/"
+pytestmark = pytest.mark.usefixtures("isolated_blocks")    # tests/conftest.py
 
 
 @pytest.fixture(scope="module")

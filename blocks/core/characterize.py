@@ -1,15 +1,21 @@
 """Core (Banba bandgap with its amplifier): which benches run where, and which spec rows they feed.
 
 Benches (files in this folder, the same for every view and corner):
-  tb_core.spice + tb_core.ctl     op: Vref, supply current, core nodes            -> vref_nom, vref_tc_box,
+  tb_core.spice + tb_core.ctl     power-up from zero at 27 and -40 C, per corner and supply: the settled state (every
+                                  node) that the DC ops start from; also every DC op's second method
+  tb_core.spice + tb_core_dc.ctl  op from that state: Vref, supply current, core nodes at 13 temperatures
+                                                                                  -> vref_nom, vref_tc_box,
                                                                                      vref_line_reg, core_current
-  tb_core.spice + tb_core_ac.ctl  PSRR (ac on VDD), noise at Vref, Tian loop probe -> psrr_dc, psrr_1meg,
+  tb_core.spice + tb_core_ac.ctl  op from the DC op's state, then PSRR (ac on VDD), noise at Vref, Tian loop
+                                  probe                                           -> psrr_dc, psrr_1meg,
                                                                                      noise_1k, pm_core
-  tb_core.spice + tb_core.ctl     mismatch MC, 27 C, 1.2 V, per corner             -> vref_spread_3s
-  blocks/startup tb_startup       the core with its start-up from a 10 us ramp      -> startup_time
+  tb_core.spice + tb_core_dc.ctl  mismatch MC, 27 C, 1.2 V, per corner (each sample from the state)
+                                                                                  -> vref_spread_3s
+  blocks/startup tb_startup       the core with its start-up from a 10 us ramp    -> startup_time
 Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
-Every operating point is checked for physics (branch current 1..10 uA, Vref 0.3..0.7 V): a point in the
-zero state or at an absurd voltage is a failed point, never a figure.
+Every operating point is checked for physics (branch current 1..20 uA, Vref 0.3..0.7 V, settled): a point in
+the zero state or at an absurd voltage runs once more by the power-up from zero; if that fails too it is a
+failed point, never a figure.
 """
 from __future__ import annotations
 
@@ -70,12 +76,18 @@ def _powerup_text(_measure: str) -> str:
     return bb.bench_files("core", "core")[1].read_text()
 
 
+POWERUP_TEMPS = (27.0, -40.0)   # the power-up states the DC ops start from: Newton from the 27 C state fails at
+                                # -40 C (gmin stepping, 15-60 s per op), from the -40 C state it converges at once
+
+
 def _from_powerup(blocks_dir=None):
-    """nodeset(cond) for the DC op: the power-up state at the same corner, view and supply, 27 C."""
+    """nodeset(cond) for the DC op: the power-up state at the same corner, view and supply, at the power-up
+    temperature nearest the op's."""
     from dovetail.harness import state_file
 
     def at(cond):
-        f = state_file(_states(blocks_dir), {**cond, "temp": 27.0})
+        t = min(POWERUP_TEMPS, key=lambda x: abs(x - float(cond["temp"])))
+        f = state_file(_states(blocks_dir), {**cond, "temp": t})
         return f if f.is_file() else None
     return at
 
@@ -90,17 +102,18 @@ def op_bench(blocks_dir=None, states=False):
                    absurd=physical, retry=_powerup_text)
 
 
-_POWERED: set = set()       # (corner, vdd, view, blocks_dir) whose power-up state this process has written
+_POWERED: set = set()       # (corner, vdd, view, blocks_dir) whose power-up states this process has written
 
 
 def powerup_states(corners, view="schematic", blocks_dir=None, vdds=VDDS):
-    """The power-up at 27 C of every (corner, supply) not yet run in this process: the settled states every DC op
-    starts from (a state left by an earlier process is never used: the schematic may have changed since)."""
+    """The power-up at POWERUP_TEMPS of every (corner, supply) not yet run in this process: the settled states
+    every DC op starts from (a state left by an earlier process is never used: the schematic may have changed)."""
     todo_c = [c for c in corners if any((c, v, view, str(blocks_dir)) not in _POWERED for v in vdds)]
     todo_v = [v for v in vdds if any((c, v, view, str(blocks_dir)) not in _POWERED for c in corners)]
     if not todo_c:
         return None
-    g = run_grid(powerup_bench(blocks_dir, states=True), corners=todo_c, vdds=todo_v, temps=(27.0,), views=(view,),
+    g = run_grid(powerup_bench(blocks_dir, states=True), corners=todo_c, vdds=todo_v, temps=POWERUP_TEMPS,
+                 views=(view,),
                  run=f"powerup_{view}" if blocks_dir is None else f"powerup_{Path(blocks_dir).parent.name}")
     _POWERED.update((c, v, view, str(blocks_dir)) for c in todo_c for v in todo_v)
     return g

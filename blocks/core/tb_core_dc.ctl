@@ -1,5 +1,5 @@
 * DC operating point of the core at each supply and temperature, started from the settled state of its own
-* power-up at the same corner and supply at 27 C (tb_core.ctl's `state`: a .nodeset of every node, which the
+* power-up at the same corner and supply at the nearer of 27 and -40 C (tb_core.ctl's `state`: a .nodeset of every node, which the
 * harness includes).  From that start Newton converges in a few iterations; from a few guessed nodes the op took
 * minutes of gmin and source stepping and could land in the zero state or an absurd solution (the xhigh_po
 * strings admit them).  A point whose figures are not physical runs again by the second method: the power-up

@@ -31,11 +31,18 @@
 
 Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` ngspice starts the nodes a
 `.nodeset` names from its values, so the power-up benches would not start from zero) with
-- `tb_core.ctl`: the DC figures from a power-up transient from zero (`uic`: no DC operating point first;
-  with ~300 strips the DC op at full VDD could hang a Monte Carlo sample for many minutes), settling checked;
+- `tb_core.ctl`: a power-up transient from zero (`uic`: no DC operating point first; with ~300 strips the DC
+  op from a few guessed nodes took minutes and could land in the zero state or an absurd solution), run at
+  27 and -40 C per corner and supply; its `state` line keeps every node's settled voltage;
+- `tb_core_dc.ctl`: the DC figures (op rows, Monte Carlo samples) from an op that starts from that state (a
+  `.nodeset` of every node: a few Newton iterations); a point that is not physical runs once more by the
+  power-up from zero, and both runs are recorded. Measured at tt, 1.2 V: the DC op and the settled transient
+  agree within 0.1 uV at 27 C; at 50-80 C the transient, which passes its 20 uV settling check, is still 40-53
+  uV short of the DC op;
 - `tb_core_ac.spice` + `tb_core_ac.ctl`: the same circuit line for line (a test holds them equal) plus the op
-  guess (`.nodeset`, the working state with the start-up off); PSRR, noise, and the Tian loop probe inserted at
-  XAMP's output pin;
+  guess (`.nodeset`, the working state with the start-up off; the DC op's full state at the same point, when
+  there, is included after it and takes over); PSRR, noise, and the Tian loop probe inserted at XAMP's output
+  pin;
 - `tb_core_sens.ctl`: gate sensitivities, one DC op per device with 1 mV in its gate, from the settled tt state;
 - `tb_pnp_noise.spice/.ctl`: the kit pnp's own V_BE noise at 1 kHz (Q1, Q2) at 1x..3x the core current:
   the flicker floor under `noise_1k`;
