@@ -102,7 +102,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--mc", type=int, default=200, help="Monte Carlo samples (default 200)")
     ap.add_argument("--workers", type=int, default=None, help="parallel workers (default: all cores)")
-    ap.add_argument("--ci", action="store_true", help="also time the test suite (what .ci/run runs)")
+    ap.add_argument("--ci", action="store_true", help="(kept for make bench; the CI stage times come from "
+                    "python -m dovetail.cistages on clean-clone runs)")
     ap.add_argument("--out", default=str(ROOT / "reports" / "benchmark.md"))
     a = ap.parse_args(argv)
     cores = os.cpu_count() or 1
@@ -147,7 +148,6 @@ def main(argv=None) -> int:
                 same &= _close(figs, ref_mc["full"])
                 y = m.yield_
     probe = _scaling_probe(b, sorted({1, 2, max(2, workers // 2), workers}))
-    ci = _time_tests() if a.ci else None
 
     def t(kind, lib, w):
         return next(r[3] for r in rows if r[0] == kind and r[1] == lib and r[2] == w)
@@ -216,12 +216,13 @@ def main(argv=None) -> int:
         "Set DOVETAIL_WORKERS to the usable count when the probe shows the host saturating.",
         "",
     ]
-    if ci is not None:
-        lines += ["## CI time", "",
-                  f"Test suite (`pytest tests`, what `make test` and `.ci/run` run) in this run: {ci[0]:.0f} s "
-                  f"({ci[1]}).", ""]
     out = a.out
     os.makedirs(os.path.dirname(out), exist_ok=True)
+    # the CI stage times (dovetail.cistages, from clean-clone runs of .ci/run) stay as they are
+    from .cistages import BEGIN, END
+    old = open(out).read() if os.path.isfile(out) else ""
+    if BEGIN in old and END in old:
+        lines += ["", old[old.index(BEGIN):old.index(END) + len(END)], ""]
     with open(out, "w") as f:
         f.write("\n".join(lines))
     print("\n".join(lines))
@@ -239,14 +240,6 @@ def _close(a, b, rel=1e-6) -> bool:
             if not (u == v or abs(u - v) <= rel * max(abs(u), abs(v))):
                 return False
     return True
-
-
-def _time_tests() -> tuple[float, str]:
-    t0 = time.monotonic()
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"], cwd=ROOT,
-                       capture_output=True, text=True)
-    tail = (p.stdout.strip().splitlines() or ["?"])[-1]
-    return time.monotonic() - t0, tail
 
 
 def _kit_load_time() -> float:

@@ -84,7 +84,7 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     runs = {}
     for a in argv:
-        label, _, path = a.partition("=")
+        label, _, path = a.rpartition("=")
         if not path:
             print(__doc__, file=sys.stderr)
             return 2

@@ -68,10 +68,23 @@ Results: one JSON per run at build/results/<block>/<bench>/<run>.json (run defau
 "grid_<view>" or "mc_<corner>_<view>"), written to a temporary file and renamed only when the run
 completed, so a crashed run never replaces the last good file.
 
+Counts, not seconds: every deck is bounded by dovetail.sim.bound_deck (iteration options, `stop after
+Bench.max_points` accepted points per analysis); each point's block starts with `echo dvt_at p<j> s<seed>`, so
+a count hit raises SimError naming the bench, corner, supply, temperature and seed of the point that hit it.
+
+States shared between benches: a measure line `state` (when Bench.state_dir is set, in grids) keeps the
+point's final node voltages as a .nodeset file (state_file()); a bench with Bench.nodeset(cond) -> file runs
+each point in its own deck with that file included, so its op starts from the other bench's settled state.
+
+Second method: a bench with Bench.absurd(values) -> why and Bench.retry(measure) -> measure re-runs every
+grid point or Monte Carlo sample (same seed) whose figures are absurd once, alone, by the second method
+(without any nodeset); both runs are kept in the point or sample (`tries`), and its figures become the
+second run's.
+
 Failures: a grid deck that fails or leaves a figure unprinted raises SimError naming block, bench,
 corner, vdd, temp and seed (None in a grid).  In MC, a sample that did not converge, printed no
 figure, or whose derive() raised is a FAILED sample (counted against yield, never skipped); an ngspice
-process that crashes or hits its count raises SimError (naming the chunk's first unfinished seed) and writes
+process that crashes or hits its count raises SimError (naming the seed) and writes
 nothing.  An unknown corner raises KitError before anything runs.
 """
 from __future__ import annotations

@@ -5,6 +5,10 @@
 * strings admit them).  A point whose figures are not physical runs again by the second method: the power-up
 * transient from zero at that point (tb_core.ctl, no nodeset), and both runs are recorded.
 * `state` keeps this op's node voltages for the ac bench's op at the same point.
+* reltol 1e-6: with ngspice's default (1e-3, about 0.5 mV on Vref) Newton from another temperature's state
+* stops short; measured at tt 1.0 V 110 C: 0.4970952 V, against the power-up transient's 0.4974936 V; with
+* 1e-5 or 1e-6 0.4974954 V, at no extra cost.
+option reltol=1e-6
 op
 state
 keep vref = v(vref)

@@ -13,8 +13,11 @@ the machine lacks (the sky130A kit and Magic have none: it stops naming them), r
 empty HOME), and ends by printing the CPU work of the run (user + sys) beside its limit of 100
 CPU-minutes (a failure past it) and the wall time; a pytest run that collects no tests fails.
 
-How long, and what each needs (clean clone, this machine kind: 2 cores): `make test` CI_TIME_2;
-with 8 workers on an idle 8-thread host CI_TIME_8 (stage times in `reports/benchmark.md`, "CI stages").
+How long, and what each needs (measured on clean clones with an empty HOME; stage times in
+`reports/benchmark.md`, "CI stages", written by `python -m dovetail.cistages LABEL=CLONE ...`): `make test`
+on 2 cores (`taskset -c 0,1`, `DOVETAIL_WORKERS=2`, the machine kind's size) 44.8 min wall and 71 CPU-minutes;
+with 8 workers on an idle 8-vCPU host 20.4 min and 80 CPU-minutes. Besides the tools and the kit it needs
+the Python packages of `pyproject.toml` (from PyPI) and leaves about 21 MB under `build/`.
 `make characterize` (all five corners, the 40-sample Monte Carlo) CHAR_TIME. `make test` leaves the working
 tree as it found it (everything lands under `build/`; it fails if a tracked file changed).
 

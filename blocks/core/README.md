@@ -36,9 +36,10 @@ Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` 
   27 and -40 C per corner and supply; its `state` line keeps every node's settled voltage;
 - `tb_core_dc.ctl`: the DC figures (op rows, Monte Carlo samples) from an op that starts from that state (a
   `.nodeset` of every node: a few Newton iterations); a point that is not physical runs once more by the
-  power-up from zero, and both runs are recorded. Measured at tt, 1.2 V: the DC op and the settled transient
-  agree within 0.1 uV at 27 C; at 50-80 C the transient, which passes its 20 uV settling check, is still 40-53
-  uV short of the DC op;
+  power-up from zero, and both runs are recorded. The op runs at reltol 1e-6: with ngspice's default (1e-3)
+  Newton from another temperature's state stopped up to 0.4 mV short (tt, 1.0 V, 110 C). Measured at tt and
+  ss, 1.0 and 1.3 V, six temperatures from -25 to 110 C: the DC op and the settled power-up transient agree
+  within 1.8 uV (`tests/test_core_dc.py` holds one point to 5 uV, and fails with the default reltol);
 - `tb_core_ac.spice` + `tb_core_ac.ctl`: the same circuit line for line (a test holds them equal) plus the op
   guess (`.nodeset`, the working state with the start-up off; the DC op's full state at the same point, when
   there, is included after it and takes over); PSRR, noise, and the Tian loop probe inserted at XAMP's output
