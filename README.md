@@ -18,7 +18,9 @@ How long, and what each needs (measured on clean clones with an empty HOME; stag
 on 2 cores (`taskset -c 0,1`, `DOVETAIL_WORKERS=2`, the machine kind's size) 44.8 min wall and 71 CPU-minutes;
 with 8 workers on an idle 8-vCPU host 20.4 min and 80 CPU-minutes. Besides the tools and the kit it needs
 the Python packages of `pyproject.toml` (from PyPI) and leaves about 21 MB under `build/`.
-`make characterize` (all five corners, the 40-sample Monte Carlo) CHAR_TIME. `make test` leaves the working
+`make characterize` (all five corners, the 40-sample Monte Carlo, both views of the start-up; it needs the
+start-up's extraction from `make signoff BLOCK=startup` for the extracted view) 16.7 min wall and 95
+CPU-minutes with 8 workers on the same host. `make test` leaves the working
 tree as it found it (everything lands under `build/`; it fails if a tracked file changed).
 
 ## Runs bounded by counts, not seconds

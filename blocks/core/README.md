@@ -1,4 +1,4 @@
-# core: Banba current-mode bandgap with its two-stage amplifier (issue 7, not signed off)
+# core: Banba current-mode bandgap with its two-stage amplifier (not signed off)
 
 `core.sch` / `core.sym` (pins VREF, PG, NB, PB, VDD, VSS), drawn from kit devices only:
 
@@ -54,3 +54,11 @@ plus `tb_avt.spice/.ctl`, the kit's A_VT measured. `characterize.py` says which 
 Every core bench includes the start-up cell (`blocks/startup`) beside the core, as the tile will; the
 bench-only kick of earlier sessions is gone. `startup_time` is measured by the start-up block's ramp bench
 (the same run feeds the core's row).
+
+Rows not met (`report.md`, five corners): `startup_time` (283 us at ss, 1.0 V, -40 C against 20 us) and
+`vref_spread_3s`: 2.26 % at sf against 2 % (40 samples, seeds 1..40; 1.97 % at ff in CI's tt/ss/ff form). The
+spread moved when the xhigh_po heads became linear resistors: the Monte Carlo draws of the same seeds changed
+(the random numbers are taken in another order as the netlist expands), with the same distribution; sigma of
+Vref went from 2.59 to 3.01 mV at each corner with these 40 seeds, within the -18 %/+29 % 95 % interval of a
+40-sample sigma. Either figure leaves no margin: the spread is design work (area split of the mirror and the
+resistors, `reports/analysis.md` (d3)).

@@ -1,12 +1,12 @@
 # startup: generated report (`make spec BLOCK=startup` / `make characterize`; do not edit)
 
-Generated 2026-12-17 07:03; mode {'mc': 40, 'full': False, 'ci': True, 'seed0': 1}; run time 136 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 11:31; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 504 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 Extracted view: the start-up's layout (R+C extraction, `make pex BLOCK=startup`) beside the core's schematic (the core has no layout yet); the 10 us ramp over the same corners, supplies and temperatures as the schematic column (CI: tt, ss, ff). The Monte Carlo, brown-out and slow-ramp benches run on the schematic only.
 
 | row | schematic | worst at | extracted | worst at | limit | margin sch / ext | result sch / ext |
 |---|---|---|---|---|---|---|---|
-| startup_time | 283.3 us | corner=ss, vdd=1.0, temp=-40.0 | 289.4 us | corner=ss, vdd=1.0, temp=-40.0 | <= 20 us | -263 / -269 | FAIL / FAIL |
+| startup_time | 283.3 us | corner=ss, vdd=1.0, temp=-40.0 | 291.5 us | corner=ss, vdd=1.0, temp=-40.0 | <= 20 us | -263 / -271 | FAIL / FAIL |
 | startup_off_current | 63.32 nA | corner=ff, vdd=1.3, temp=-40.0 | 63.22 nA | corner=ff, vdd=1.3, temp=-40.0 | <= 100 nA | +36.7 / +36.8 | PASS / PASS |
 
 1/2 rows pass (schematic); 1/2 (extracted).
@@ -22,34 +22,52 @@ Information (not a row of this block):
 | tt | 1 | 125 | 0.497 | 40.5 | 0.854 | 0.665 | 0.966 | 0.272 | 0.606 | 0.386 | 0.563 | 21.7 | 8.08 |
 | tt | 1.2 | -40 | 0.496 | 69.2 | 1.07 | 2.29 | 2.85 | 0.11 | 0.524 | 0.336 | 0.489 | 32.8 | 5.37 |
 | tt | 1.2 | 27 | 0.499 | 55.7 | 1.06 | 1.05 | 2.11 | 0.193 | 0.645 | 0.39 | 0.604 | 34.5 | 6.38 |
-| tt | 1.2 | 125 | 0.497 | 43.8 | 1.05 | 0 | 1.11 | 0.387 | 0.806 | 0.406 | 0.76 | 38.2 | 8.14 |
-| tt | 1.3 | -40 | 0.496 | 70.3 | 1.16 | 0.97 | 3.19 | 0.181 | 0.624 | 0.422 | 0.587 | 47 | 5.41 |
+| tt | 1.2 | 125 | 0.497 | 44 | 1.05 | 0 | 1.11 | 0.387 | 0.806 | 0.406 | 0.76 | 38.2 | 8.14 |
+| tt | 1.3 | -40 | 0.496 | 70.2 | 1.16 | 0.97 | 3.19 | 0.181 | 0.624 | 0.422 | 0.587 | 47 | 5.41 |
 | tt | 1.3 | 27 | 0.499 | 54.9 | 1.14 | 0.252 | 2.23 | 0.273 | 0.745 | 0.389 | 0.703 | 46.7 | 6.41 |
 | tt | 1.3 | 125 | 0.497 | 44.8 | 1.15 | 0 | 1.18 | 0.43 | 0.906 | 0.42 | 0.859 | 48.8 | 8.17 |
 | ss | 1 | -40 | 0.496 | 283 | 0.866 | 257 | 1.34 | 0.0307 | 0.243 | 0.178 | 0.216 | 7.55 | 5.27 |
 | ss | 1 | 27 | 0.498 | 89.2 | 0.862 | 5.6 | 1.1 | 0.123 | 0.364 | 0.29 | 0.33 | 10.7 | 6.28 |
-| ss | 1 | 125 | 0.495 | 40.3 | 0.851 | 1.94 | 0.856 | 0.205 | 0.526 | 0.376 | 0.485 | 15.1 | 8.02 |
+| ss | 1 | 125 | 0.495 | 40.3 | 0.851 | 1.93 | 0.856 | 0.206 | 0.526 | 0.376 | 0.485 | 15.1 | 8.02 |
 | ss | 1.2 | -40 | 0.496 | 97.1 | 1.07 | 3.44 | 2.47 | 0.0804 | 0.443 | 0.29 | 0.411 | 21.8 | 5.33 |
 | ss | 1.2 | 27 | 0.498 | 56.2 | 1.06 | 1.93 | 1.87 | 0.176 | 0.564 | 0.398 | 0.526 | 24.3 | 6.33 |
 | ss | 1.2 | 125 | 0.495 | 43.2 | 1.04 | 0.576 | 1.27 | 0.256 | 0.726 | 0.395 | 0.682 | 28.5 | 8.07 |
 | ss | 1.3 | -40 | 0.496 | 71.7 | 1.17 | 2.41 | 3.01 | 0.0817 | 0.544 | 0.34 | 0.509 | 32.7 | 5.36 |
 | ss | 1.3 | 27 | 0.498 | 56 | 1.15 | 1.3 | 2.21 | 0.175 | 0.665 | 0.41 | 0.625 | 33.9 | 6.36 |
-| ss | 1.3 | 125 | 0.495 | 44 | 1.14 | 0 | 1.34 | 0.319 | 0.826 | 0.411 | 0.781 | 37.1 | 8.1 |
+| ss | 1.3 | 125 | 0.495 | 43.9 | 1.14 | 0 | 1.34 | 0.316 | 0.826 | 0.411 | 0.781 | 37.1 | 8.1 |
 | ff | 1 | -40 | 0.497 | 86.5 | 0.872 | 3.56 | 1.93 | 0.128 | 0.404 | 0.28 | 0.371 | 20.5 | 5.36 |
 | ff | 1 | 27 | 0.499 | 53.4 | 0.865 | 1.81 | 1.52 | 0.198 | 0.524 | 0.37 | 0.485 | 24 | 6.37 |
 | ff | 1 | 125 | 0.497 | 39.8 | 0.859 | 0 | 0.636 | 0.381 | 0.685 | 0.419 | 0.64 | 28.9 | 8.13 |
 | ff | 1.2 | -40 | 0.497 | 66 | 1.07 | 1.2 | 3.12 | 0.184 | 0.604 | 0.401 | 0.567 | 45.5 | 5.42 |
-| ff | 1.2 | 27 | 0.499 | 53.4 | 1.05 | 0.321 | 2.15 | 0.263 | 0.725 | 0.369 | 0.682 | 46 | 6.43 |
+| ff | 1.2 | 27 | 0.499 | 53.5 | 1.05 | 0.392 | 2.15 | 0.255 | 0.725 | 0.364 | 0.682 | 46 | 6.43 |
 | ff | 1.2 | 125 | 0.497 | 43.7 | 1.06 | 0 | 0.798 | 0.441 | 0.886 | 0.437 | 0.837 | 48.7 | 8.19 |
 | ff | 1.3 | -40 | 0.497 | 64.7 | 1.15 | 0.254 | 3.19 | 0.245 | 0.705 | 0.403 | 0.665 | 63.3 | 5.46 |
 | ff | 1.3 | 27 | 0.499 | 53.2 | 1.15 | 0 | 2.25 | 0.319 | 0.825 | 0.365 | 0.78 | 60.9 | 6.47 |
 | ff | 1.3 | 125 | 0.498 | 46.7 | 1.15 | 0 | 0.849 | 0.457 | 0.986 | 0.454 | 0.936 | 61.4 | 8.22 |
+| sf | 1 | -40 | 0.494 | 268 | 0.864 | 236 | 1.97 | -0.000856 | 0.19 | 0.142 | 0.164 | 6.08 | 5.24 |
+| sf | 1 | 27 | 0.496 | 96 | 0.869 | 5.17 | 1.52 | 0.052 | 0.311 | 0.226 | 0.278 | 9.64 | 6.26 |
+| sf | 1 | 125 | 0.493 | 41.6 | 0.857 | 1.84 | 1.09 | 0.143 | 0.474 | 0.326 | 0.434 | 14.7 | 7.99 |
+| sf | 1.2 | -40 | 0.494 | 104 | 1.07 | 2.58 | 2.91 | 0.046 | 0.391 | 0.253 | 0.359 | 20.2 | 5.31 |
+| sf | 1.2 | 27 | 0.496 | 57.9 | 1.06 | 2.01 | 2.28 | 0.0924 | 0.512 | 0.335 | 0.474 | 23.6 | 6.32 |
+| sf | 1.2 | 125 | 0.493 | 42.6 | 1.04 | 0.575 | 1.49 | 0.188 | 0.674 | 0.339 | 0.631 | 28.6 | 8.05 |
+| sf | 1.3 | -40 | 0.494 | 74 | 1.17 | 2.08 | 3.32 | 0.029 | 0.491 | 0.292 | 0.457 | 31.2 | 5.35 |
+| sf | 1.3 | 27 | 0.496 | 57.5 | 1.16 | 1.06 | 2.58 | 0.129 | 0.612 | 0.363 | 0.573 | 33.5 | 6.35 |
+| sf | 1.3 | 125 | 0.493 | 43.5 | 1.14 | 0 | 1.53 | 0.252 | 0.774 | 0.348 | 0.729 | 37.6 | 8.07 |
+| fs | 1 | -40 | 0.497 | 82.5 | 0.86 | 4.15 | 1.28 | 0.207 | 0.462 | 0.353 | 0.428 | 21.7 | 5.35 |
+| fs | 1 | 27 | 0.499 | 49.9 | 0.854 | 1.82 | 1.05 | 0.289 | 0.582 | 0.428 | 0.542 | 24.6 | 6.36 |
+| fs | 1 | 125 | 0.497 | 35.2 | 0.85 | 0 | 0.374 | 0.47 | 0.743 | 0.538 | 0.697 | 28.9 | 8.12 |
+| fs | 1.2 | -40 | 0.497 | 65.2 | 1.06 | 1.61 | 2.51 | 0.247 | 0.662 | 0.454 | 0.624 | 45.3 | 5.42 |
+| fs | 1.2 | 27 | 0.499 | 52.9 | 1.05 | 0.335 | 1.79 | 0.351 | 0.783 | 0.42 | 0.739 | 45.5 | 6.42 |
+| fs | 1.2 | 125 | 0.497 | 40.8 | 1.04 | 0 | 0.471 | 0.546 | 0.943 | 0.59 | 0.894 | 47.7 | 8.17 |
+| fs | 1.3 | -40 | 0.497 | 64.9 | 1.14 | 0.504 | 3 | 0.328 | 0.763 | 0.451 | 0.722 | 62 | 5.45 |
+| fs | 1.3 | 27 | 0.499 | 52.9 | 1.15 | 0 | 1.86 | 0.4 | 0.883 | 0.412 | 0.837 | 59.5 | 6.45 |
+| fs | 1.3 | 125 | 0.497 | 42.8 | 1.14 | 0 | 0.534 | 0.572 | 1.04 | 0.612 | 0.993 | 59.7 | 8.2 |
 
 - start-up transients (slowest point and tt 1.2 V 27 C; the figure: the slowest settling): 283.3 us (corner=ss, vdd=1.0, temp=-40.0)
 
 ![info_startup_plot](startup_ramp.png)
 
-- start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point; slowest settling 312.9 us (seed 10): 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
-- brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns; all 12 points recovered: 68.18 us (corner=ss, vdd=1.0, temp=-40.0)
-- 1 ms supply ramp: settling time after the ramp ends; all 12 points recovered: 15 us (corner=tt, vdd=1.3, temp=-40.0)
+- start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point; slowest settling 299.9 us (seed 4): 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
+- brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns; all 20 points recovered: 77.75 us (corner=sf, vdd=1.0, temp=-40.0)
+- 1 ms supply ramp: settling time after the ramp ends; all 20 points recovered: 15 us (corner=tt, vdd=1.3, temp=-40.0)
 - degenerate states (tb_startup_dc): run in the full mode only (make spec BLOCK=startup, or make corners): nan  ()
