@@ -208,8 +208,8 @@ def main(argv=None) -> int:
     ] + [f"| {k} | {tp:.2f} | {tp / probe[0][1]:.2f} |" for k, tp in probe] + [
         "",
         f"Usable parallelism by the probe (largest k whose copies run within 1.25 x alone): {eff}. "
-        f"os.cpu_count() reports {cores}; the machine kind is documented with 2 cores "
-        "(/work/.library/env/machines/chip.md), and other processes on the host (e.g. a helper's ngspice runs) "
+        f"os.cpu_count() reports {cores}; the machine kind is documented with 2 cores, "
+        "and other processes on the host (e.g. other simulations) "
         "share them. " + (f"MC speed-up at {eff} workers: {mc_eff:.2f} = {mc_eff / eff:.2f} x workers "
                          f"(goal 0.7 x workers: {'met' if mc_eff >= 0.7 * eff else 'NOT met'})." if mc_eff else ""),
         "",

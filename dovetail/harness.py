@@ -106,7 +106,7 @@ from typing import Callable, Sequence
 
 from . import BUILD
 from .kit import ALL_CORNERS, CORNERS, KitError, lib_section, model_header
-from .sim import MAX_POINTS, SimError, count_hits, run_deck
+from .sim import COUNT_HIT, MAX_POINTS, SimError, run_deck
 
 VDDS = (1.0, 1.2, 1.3)
 TEMPS = (-40.0, 27.0, 125.0)
@@ -253,14 +253,14 @@ _AT = re.compile(r"^dvt_at\s+p(\d+)\s+s(\S+)\s*$", re.M)
 
 def _count_hit(bench: Bench, log: str, conds: list[dict], corner: str, view: str) -> SimError | None:
     """The error for the first point (and seed) whose analysis hit the bench's count, or None."""
-    hits = [m.start() for m in re.finditer(r"condition met:\s*stop\s+after", log, re.I)]
-    if not hits:
+    hit = COUNT_HIT.search(log)
+    if hit is None:
         return None
-    at = [m for m in _AT.finditer(log) if m.start() < hits[0]]
+    at = [m for m in _AT.finditer(log) if m.start() < hit.start()]
     j, seed = (int(at[-1].group(1)), at[-1].group(2)) if at else (0, "-")
     cond = conds[j] if j < len(conds) else conds[0]
     seed = None if seed == "-" else int(float(seed))
-    return SimError(f"ngspice hit its count: more than {count_hits(log)[0]} accepted points in one analysis "
+    return SimError(f"ngspice hit its count: more than {hit.group(1)} accepted points in one analysis "
                     f"(the bench's max_points); the point's figures are not used",
                     _ctx(bench, corner, cond["vdd"], cond["temp"], seed, view), log)
 
@@ -457,11 +457,12 @@ def _grid_job(bench, corner, view, points, keep):
         except Exception as e:
             raise SimError(f"post-processing failed: {type(e).__name__}: {e} (run folder {res.workdir})",
                            _ctx(bench, corner, cond["vdd"], cond["temp"], None, view), res.log) from e
-        if bench.state_dir is not None:
+        if bench.state_dir is not None:     # an absurd point leaves no state (nor an older one) to start from
             raw = res.workdir / (_wave_file(f"__p{j}", "state") + ".raw")
-            if raw.is_file():
+            state_file(bench.state_dir, cond).unlink(missing_ok=True)
+            if raw.is_file() and not (bench.absurd and bench.absurd(vals)):
                 write_nodeset(state_file(bench.state_dir, cond), raw_final_state(raw))
-                raw.unlink()
+            raw.unlink(missing_ok=True)
         out.append({**cond, "values": vals})
     if not keep:
         shutil.rmtree(res.workdir, ignore_errors=True)
@@ -508,18 +509,19 @@ def _alt_bench(bench: Bench) -> Bench:
     return dataclasses.replace(bench, measure=second, absurd=None, retry=None, state_dir=None, nodeset=None)
 
 
+def _sample_absurd(bench: Bench, sample: dict) -> str | None:
+    """Why the first of a sample's complete points is absurd, or None."""
+    return next((w for p in sample.get("points", []) if len(p.get("values", {})) >= len(bench.outputs)
+                 for w in (bench.absurd(p["values"]),) if w), None)
+
+
 def _second_method_mc(bench: Bench, corner: str, view: str, samples: list[dict], conds: list[dict], workers: int,
                       keep: bool) -> None:
     """A Monte Carlo sample with an absurd point runs once more, alone and with the same seed, by the bench's
     second method; both runs are recorded (`tries`) and the sample becomes the second run's."""
     if bench.absurd is None or bench.retry is None:
         return
-    again = []
-    for i, s in enumerate(samples):
-        why = next((w for p in s.get("points", []) if p.get("values") and len(p["values"]) >= len(bench.outputs)
-                    for w in (bench.absurd(p["values"]),) if w), None)
-        if s["ok"] and why:
-            again.append((i, why))
+    again = [(i, why) for i, s in enumerate(samples) for why in (_sample_absurd(bench, s),) if s["ok"] and why]
     if not again:
         return
     alt = _alt_bench(bench)
@@ -533,8 +535,7 @@ def _second_method_mc(bench: Bench, corner: str, view: str, samples: list[dict],
         results = list(ex.map(job, [i for i, _ in again]))
     for (i, why), (s2, err) in zip(again, results):
         first = samples[i]
-        why2 = err or next((w for p in s2["points"] if p.get("values") and len(p["values"]) >= len(bench.outputs)
-                            for w in (bench.absurd(p["values"]),) if w), None) or (None if s2["ok"] else s2["error"])
+        why2 = err or _sample_absurd(bench, s2) or (None if s2["ok"] else s2["error"])
         new = dict(s2 if s2 is not None else first)
         new["tries"] = [{"method": "first", "points": first["points"], "absurd": why},
                         {"method": "second", "points": s2["points"] if s2 else None, "absurd": why2, "error": err}]

@@ -231,3 +231,18 @@ def test_absurd_mc_sample_re_run_with_its_seed(results_dir):
     (s3,) = [s for s in mc.samples if s.get("tries")]
     assert s3["seed"] == 3 and "above 2" in s3["tries"][0]["absurd"] and s3["tries"][1]["absurd"] is None
     assert mc.yield_["passed"] == 4
+
+
+def test_absurd_point_leaves_no_state(results_dir, tmp_path):
+    """A point whose figures are absurd keeps no settled state for another bench (and removes an older one); the
+    point beside it keeps its own."""
+    sd = tmp_path / "states"
+    stale = H.state_file(sd, {"view": "schematic", "corner": "tt", "vdd": 1.3, "temp": 27.0})
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* older state\n")
+    b = Bench("test", "latch_absurd", circuit=LATCH, use_kit=False, state_dir=sd, outputs=("xs",),
+              measure="tran 10n 20u 0 10n uic\nstate\nlet xs = v(x)[length(time)-1] + v(vdd)[0] - 1.2",
+              absurd=lambda v: "planted" if v["xs"] > 0.05 else None, retry=lambda m: m + "\n* second")
+    run_grid(b, corners=("tt",), vdds=(1.2, 1.3), temps=(27.0,), workers=1, progress=False)
+    assert H.state_file(sd, {"view": "schematic", "corner": "tt", "vdd": 1.2, "temp": 27.0}).is_file()
+    assert not stale.exists()

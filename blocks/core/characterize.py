@@ -80,14 +80,14 @@ POWERUP_TEMPS = (27.0, -40.0)   # the power-up states the DC ops start from: New
                                 # -40 C (gmin stepping, 15-60 s per op), from the -40 C state it converges at once
 
 
-def _from_powerup(blocks_dir=None):
-    """nodeset(cond) for the DC op: the power-up state at the same corner, view and supply, at the power-up
-    temperature nearest the op's."""
+def _state_at(blocks_dir=None, kind="powerup", temps=None):
+    """nodeset(cond) -> the kept state of `kind` at the same corner, view and supply, and at the same temperature
+    (temps None) or the nearest of `temps`; None where there is none."""
     from dovetail.harness import state_file
 
     def at(cond):
-        t = min(POWERUP_TEMPS, key=lambda x: abs(x - float(cond["temp"])))
-        f = state_file(_states(blocks_dir), {**cond, "temp": t})
+        t = float(cond["temp"]) if temps is None else min(temps, key=lambda x: abs(x - float(cond["temp"])))
+        f = state_file(_states(blocks_dir, kind), {**cond, "temp": t})
         return f if f.is_file() else None
     return at
 
@@ -98,7 +98,8 @@ def op_bench(blocks_dir=None, states=False):
     or Monte Carlo sample whose figures are not physical (physical()) runs once more by the power-up transient
     from zero; both runs are recorded."""
     return bb.load("core", "core", outputs=OP_OUT, ctl="core_dc", blocks_dir=blocks_dir, max_points=5000,
-                   nodeset=_from_powerup(blocks_dir), state_dir=_states(blocks_dir, "dc") if states else None,
+                   nodeset=_state_at(blocks_dir, "powerup", POWERUP_TEMPS),
+                   state_dir=_states(blocks_dir, "dc") if states else None,
                    absurd=physical, retry=_powerup_text)
 
 
@@ -141,21 +142,12 @@ def _post_ac(cond, w):
             "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
 
 
-def _nodeset(blocks_dir=None):
-    from dovetail.harness import state_file
-
-    def at(cond):
-        f = state_file(_states(blocks_dir, "dc"), cond)
-        return f if f.is_file() else None
-    return at
-
-
 def ac_bench(blocks_dir=None):
     """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
     which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
     source stepping and could land in the zero state."""
     return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
-                   noise=True, nodeset=_nodeset(blocks_dir),
+                   noise=True, nodeset=_state_at(blocks_dir, "dc"),
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
 

@@ -64,6 +64,7 @@ def scaled_copy(dest: Path, changes: dict) -> tuple[Path, float]:
 
 
 def spread_tt(blocks_dir, n=40) -> tuple[float, float]:
+    core.powerup_states(("tt",), blocks_dir=blocks_dir, vdds=(1.2,))      # the state each sample's op starts from
     mc = run_mc(core.op_bench(blocks_dir), n=n, corner="tt", vdds=(1.2,), temps=(27.0,),
                 run=f"mc_tradeoff_{blocks_dir.parent.name}", progress=False)
     vals = []

@@ -65,7 +65,7 @@ def _fallback_design() -> dict:
 def core_design() -> dict:
     """banba.design() when it exists (the real interface), else the marked fallback."""
     try:
-        from . import banba  # noqa: WPS433 (optional sibling, written by another helper)
+        from . import banba  # noqa: WPS433 (sibling module, imported where it is used)
     except ImportError:
         return _fallback_design()
     d = dict(banba.design())

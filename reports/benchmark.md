@@ -47,7 +47,7 @@ k identical single-process MC decks (25 samples each) started side by side; if t
 | 4 | 3.82 | 1.83 |
 | 8 | 13.97 | 6.67 |
 
-Usable parallelism by the probe (largest k whose copies run within 1.25 x alone): 2. os.cpu_count() reports 8; the machine kind is documented with 2 cores (/work/.library/env/machines/chip.md), and other processes on the host (e.g. a helper's ngspice runs) share them. MC speed-up at 2 workers: 1.94 = 0.97 x workers (goal 0.7 x workers: met).
+Usable parallelism by the probe (largest k whose copies run within 1.25 x alone): 2. os.cpu_count() reports 8; the machine kind is documented with 2 cores, and other processes on the host (e.g. other simulations) share them. MC speed-up at 2 workers: 1.94 = 0.97 x workers (goal 0.7 x workers: met).
 
 Set DOVETAIL_WORKERS to the usable count when the probe shows the host saturating.
 
