@@ -26,7 +26,14 @@ table of boxes and a GDS of the devices under build/area/; KLayout reads the GDS
 of the parameter set and the mtimes of the kit's Magic tech file and generator script, so a re-run is instant.
 Magic saves no cell (it writes only the table and the GDS, under build/area/), so nothing is written into the kit.
 Where a layout exists (build/layout/<block>/<block>.gds or .mag) its bounding box is reported beside the sum.
-`make area` writes reports/area.md.
+
+Our own cells may carry size parameters (defaults on their .subckt line, instance values over them, devices
+sized by names or simple arithmetic of them): they are evaluated before bodies and generator calls are made
+(see "parameters" below).  A cell netlisted alone takes its defaults from its symbol's template (`cell_netlist`).
+
+`make area` writes reports/area.md, ending with the tile's floorplan budget (`dovetail.floorplan`,
+blocks/tile/floorplan.toml: every generator call of the blocks and of the planned device lists measured in the
+same run), and exits non-zero when a block is over its line or the lines exceed the tile limit.
 """
 from __future__ import annotations
 
@@ -46,7 +53,7 @@ from pathlib import Path
 
 from . import BUILD, ROOT
 from .kit import pdk_root
-from .netlist import block_netlist
+from .netlist import BLOCKS_DIR, block_netlist
 from . import spec
 
 CLASSES = ("mos", "xhigh_po", "mim", "pnp")
@@ -58,7 +65,8 @@ AREA_DIR = BUILD / "area"
 LAYOUT_DIR = BUILD / "layout"
 MAGIC_TIMEOUT_S = 1800                       # hang guard only (a cold run takes about a second)
 _VERSION = "1"                               # part of the cache key: change when the measure changes
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", re.S | re.M | re.I)
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", re.S | re.M | re.I)
+SIZE_KEYS = ("w", "l", "nf", "m")             # device parameters a footprint needs: must evaluate to numbers
 
 
 class AreaError(RuntimeError):
@@ -126,37 +134,194 @@ def device_area(line: str) -> tuple[str, float] | None:
     return "pnp", _um(g.group(1)) * _um(g.group(2)) * m
 
 
+# ----------------------------------------------------------------------------------------------- parameters
+#
+# Our own cells may carry size parameters: xschem writes their defaults on the .subckt line
+# (`.subckt amp inp inn ... VSS WIN=96 LIN=20`), devices use them (`... L=LIN W=WIN`) and instances override them
+# (`XAMP ... amp WIN=24 LIN=10`).  A value is a number, a parameter name or a simple arithmetic expression of them
+# (+ - * / **, parentheses, min/max/abs/sqrt), bare or in quotes or braces ('WIN/2', {2*LIN}).  Names are
+# case-insensitive, as in SPICE.  Instance values override the cell's defaults; a default may use the cell's
+# parameters before it; `.param` lines (top level: everywhere; in a body: that cell) add to the context.  An
+# instance parameter the cell does not declare is an error, and so is a size (W, L, nf, m) that does not evaluate.
+
+_PARAM_TOKEN = re.compile(r"""([A-Za-z_][\w.$]*)\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{}]+)""")
+_WORD = re.compile(r"""'[^']*'|"[^"]*"|\{[^}]*\}|\S+""")
+
+
+class ParamError(ValueError):
+    pass
+
+
+def split_line(line: str) -> tuple[list[str], list[tuple[str, str]]]:
+    """(positional words, [(key, value text)]) of one netlist line; a quoted or braced value keeps its spaces."""
+    pos, params, i, s = [], [], 0, line.strip()
+    while i < len(s):
+        if s[i].isspace():
+            i += 1
+            continue
+        m = _PARAM_TOKEN.match(s, i)
+        if m:
+            params.append((m.group(1), m.group(2)))
+        else:
+            m = _WORD.match(s, i)
+            pos.append(m.group(0))
+        i = m.end()
+    return pos, params
+
+
+_FUNCS = {"min": min, "max": max, "abs": abs, "sqrt": math.sqrt}
+
+
+def evaluate(text: str, ctx: dict[str, float]) -> float:
+    """A parameter value (number, name or simple arithmetic of them; bare, quoted or braced) in context `ctx`
+    (lower-case names).  ParamError names what is unknown or not allowed."""
+    import ast
+    import operator as op
+    src = text.strip()
+    if len(src) >= 2 and (src[0], src[-1]) in (("'", "'"), ('"', '"'), ("{", "}")):
+        src = src[1:-1].strip()
+    src = src.replace("^", "**")
+    try:
+        tree = ast.parse(src, mode="eval")
+    except SyntaxError:
+        raise ParamError(f"cannot read {text!r} as a number or an arithmetic expression") from None
+    ops = {ast.Add: op.add, ast.Sub: op.sub, ast.Mult: op.mul, ast.Div: op.truediv, ast.Pow: op.pow}
+
+    def ev(n):
+        if isinstance(n, ast.Expression):
+            return ev(n.body)
+        if isinstance(n, ast.Constant) and isinstance(n.value, (int, float)) and not isinstance(n.value, bool):
+            return float(n.value)
+        if isinstance(n, ast.Name):
+            if n.id.lower() not in ctx:
+                raise ParamError(f"unknown parameter {n.id!r} in {text!r}")
+            return float(ctx[n.id.lower()])
+        if isinstance(n, ast.BinOp) and type(n.op) in ops:
+            try:
+                return float(ops[type(n.op)](ev(n.left), ev(n.right)))
+            except ZeroDivisionError:
+                raise ParamError(f"division by zero in {text!r}") from None
+        if isinstance(n, ast.UnaryOp) and isinstance(n.op, (ast.UAdd, ast.USub)):
+            v = ev(n.operand)
+            return -v if isinstance(n.op, ast.USub) else v
+        if (isinstance(n, ast.Call) and isinstance(n.func, ast.Name) and n.func.id.lower() in _FUNCS
+                and not n.keywords and n.args):
+            return float(_FUNCS[n.func.id.lower()](*(ev(a) for a in n.args)))
+        raise ParamError(f"not a simple arithmetic expression: {text!r}")
+
+    return ev(tree)
+
+
+def resolve(line: str, ctx: dict[str, float]) -> str:
+    """The line with every parameter value evaluated in `ctx` (numbers written out); a value that does not evaluate
+    stays as written, except a size (W, L, nf, m), which is an error naming the line."""
+    pos, params = split_line(line)
+    out = []
+    for k, v in params:
+        try:
+            out.append(f"{k}={evaluate(v, ctx):.12g}")
+        except ParamError as e:
+            if k.lower() in SIZE_KEYS:
+                raise ParamError(f"{e} (in `{line.strip()}`)") from None
+            out.append(f"{k}={v}")
+    return " ".join(pos + out)
+
+
+@dataclass
+class Cell:
+    """One .subckt: pins, parameter defaults (in order, as written) and body text."""
+    name: str
+    pins: list
+    defaults: list          # [(lower-case name, value text)]
+    body: str
+
+    def context(self, overrides: dict[str, float], outer: dict[str, float], where: str = "") -> dict[str, float]:
+        """Parameter values of one instance: `overrides` (already numbers) over the defaults, defaults evaluated in
+        order; an override the cell does not declare is an error."""
+        declared = [k for k, _ in self.defaults]
+        unknown = sorted(set(overrides) - set(declared))
+        if unknown:
+            raise ParamError(f"unknown parameter{'s' if len(unknown) > 1 else ''} {', '.join(unknown)} of cell "
+                             f"{self.name} (it declares: {', '.join(declared) or 'none'})" + (f" in `{where}`" if where else ""))
+        ctx = dict(outer)
+        for k, v in self.defaults:
+            ctx[k] = overrides[k] if k in overrides else evaluate(v, ctx)
+        return ctx
+
+
+def _join_continuations(text: str) -> str:
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
+def cells(text: str) -> dict[str, Cell]:
+    """Every .subckt of a netlist by lower-case name, with its pins and parameter defaults."""
+    out = {}
+    for m in _SUBCKT.finditer(_join_continuations(text)):
+        pos, params = split_line(m.group(2))
+        pos = [t for t in pos if t.lower() != "params:"]
+        out[m.group(1).lower()] = Cell(m.group(1), pos, [(k.lower(), v) for k, v in params], m.group(3))
+    return out
+
+
 def _bodies(text: str) -> dict[str, str]:
-    return {m.group(1).lower(): m.group(2) for m in _SUBCKT.finditer(text)}
+    return {k: c.body for k, c in cells(text).items()}
 
 
-def _device_lines(text: str, top: str):
-    """Every kit-device line below .subckt `top`, our own cells expanded: yields (instance path, line, multiplicity),
-    the multiplicity being the product of the m of the cell instances above the line."""
-    bodies = _bodies(text)
-    if top.lower() not in bodies:
+def global_params(text: str) -> dict[str, float]:
+    """`.param` values written outside any .subckt."""
+    outside = _SUBCKT.sub("", _join_continuations(text))
+    ctx: dict[str, float] = {}
+    for line in outside.splitlines():
+        s = line.strip()
+        if s.lower().startswith(".param"):
+            for k, v in split_line(s[6:])[1]:
+                ctx[k.lower()] = evaluate(v, ctx)
+    return ctx
+
+
+def _device_lines(text: str, top: str, overrides: dict[str, float] | None = None):
+    """Every kit-device line below .subckt `top`, our own cells expanded and parameters evaluated: yields (instance
+    path, resolved line, multiplicity), the multiplicity being the product of the m of the cell instances above the
+    line.  `overrides` are instance values for `top`'s own parameters."""
+    cs = cells(text)
+    if top.lower() not in cs:
         raise ValueError(f"no .subckt {top} in the netlist")
+    glob = global_params(text)
 
-    def walk(name, path, mult, stack):
+    def walk(name, path, mult, stack, ctx):
         if name in stack:
             raise ValueError(f"recursive subckt {name}")
-        for line in bodies[name].splitlines():
+        for line in cs[name].body.splitlines():
             s = line.strip()
-            if not s or s[0] in "*.+":
+            if not s or s[0] == "*":
                 continue
-            toks = s.split()
-            if _kit_model(toks) is not None:
-                yield path, s, mult
+            if s[0] == ".":
+                if s.lower().startswith(".param"):
+                    for k, v in split_line(s[6:])[1]:
+                        ctx[k.lower()] = evaluate(v, ctx)
+                continue
+            pos, params = split_line(s)
+            if _kit_model(pos) is not None:
+                yield path, resolve(s, ctx), mult
                 continue
             if s[0] in "xX":
-                sub = [t for t in toks[1:] if "=" not in t][-1].lower()
-                if sub in bodies:
-                    k = _params(toks).get("m", 1.0)
-                    yield from walk(sub, path + (toks[0],), mult * k, stack + (name,))
+                sub = pos[-1].lower()
+                if sub in cs:
+                    vals = {}
+                    for k, v in params:
+                        try:
+                            vals[k.lower()] = evaluate(v, ctx)
+                        except ParamError as e:
+                            raise ParamError(f"{e} (in `{s}`)") from None
+                    k = vals.pop("m", 1.0)
+                    vals.pop("mult", None)
+                    child = cs[sub].context(vals, glob, s)
+                    yield from walk(sub, path + (pos[0],), mult * k, stack + (name,), child)
                     continue
                 raise ValueError(f"instance of an unknown cell: {s}")
 
-    yield from walk(top.lower(), (top.lower(),), 1.0, ())
+    top_ctx = cs[top.lower()].context({k.lower(): v for k, v in (overrides or {}).items()}, glob, f".subckt {top}")
+    yield from walk(top.lower(), (top.lower(),), 1.0, (), top_ctx)
 
 
 def subckt_areas(text: str) -> dict[str, dict[str, float]]:
@@ -171,10 +336,30 @@ def subckt_areas(text: str) -> dict[str, dict[str, float]]:
     return out
 
 
+_TEMPLATE = re.compile(r'\btemplate\s*=\s*"((?:[^"\\]|\\.)*)"', re.S)
+
+
+def cell_netlist(block: str, blocks_dir: Path | None = None) -> str:
+    """The LVS netlist text of a block, its top .subckt line carrying the cell's parameter defaults.  xschem writes
+    a cell's defaults (its symbol's template, blocks/<b>/<b>.sym) on the .subckt line only where the cell is a
+    sub-cell of the schematic netlisted; a block netlisted alone gets a bare .subckt line, so the defaults are
+    added from the symbol's template as xschem writes them for the sub-cell (`name` is no parameter)."""
+    text = block_netlist(block, lvs=True, blocks_dir=blocks_dir).read_text()
+    c = cells(text).get(block.lower())
+    sym = Path(blocks_dir or BLOCKS_DIR) / block / f"{block}.sym"
+    if c is None or c.defaults or not sym.is_file():
+        return text
+    m = _TEMPLATE.search(sym.read_text())
+    params = [(k, v) for k, v in split_line(m.group(1).replace('\\"', '"'))[1] if k.lower() != "name"] if m else []
+    if not params:
+        return text
+    head = re.compile(rf"^(\.subckt\s+{re.escape(c.name)}\b[^\n]*)$", re.M | re.I)
+    return head.sub(lambda h: h.group(1).rstrip() + " " + " ".join(f"{k}={v}" for k, v in params), text, count=1)
+
+
 def block_area(block: str, blocks_dir: Path | None = None) -> dict[str, float]:
     """Body area per class of a block (from its LVS netlist)."""
-    text = block_netlist(block, lvs=True, blocks_dir=blocks_dir).read_text()
-    return subckt_areas(text)[block.lower()]
+    return subckt_areas(cell_netlist(block, blocks_dir))[block.lower()]
 
 
 def tile_budget_um2() -> float:
@@ -505,7 +690,7 @@ def _measure_in(run: Path, calls: list[GenCall], key: str) -> dict[GenCall, Foot
         out[c] = fp
     # publish: table under the key (atomic rename), GDS beside it
     table = AREA_DIR / f"footprints-{key}.tsv"
-    rows = ["model\tparams\twidth_um\theight_um\tmagic_width_um\tmagic_height_um\tgate_um2"]
+    rows = ["model\tparams\twidth_um\theight_um\tmagic_width_um\tmagic_height_um\tgate_um2\t" + _stamp_tag()]
     rows += [f"{c.model}\t{c.args()}\t{fp.width:.4f}\t{fp.height:.4f}\t{fp.magic_width:.4f}\t"
              f"{fp.magic_height:.4f}\t{fp.gate_um2:.4f}" for c, fp in sorted(out.items())]
     os.replace(gds, AREA_DIR / f"devices-{key}.gds")
@@ -527,12 +712,37 @@ def _read_table(table: Path) -> dict[GenCall, Footprint]:
 LAST_RUN: dict = {}          # what the last measure() did: cached or not, seconds, key
 
 
+def _stamp_tag(stamp: str | None = None) -> str:
+    """The kit stamp and measure version a table was made under (its header's last field)."""
+    return f"# stamp {kit_stamp() if stamp is None else stamp} version {_VERSION}"
+
+
+def _cached_superset(uniq: list, stamp: str) -> tuple[str, dict] | None:
+    """(key, footprints) of a cached table made under the same kit stamp and version that holds every call asked
+    for (a report measures the union of the blocks and the floorplan; a subset of it needs no second run)."""
+    tag, want = _stamp_tag(stamp), set(uniq)
+    for table in sorted(AREA_DIR.glob("footprints-*.tsv")) if AREA_DIR.is_dir() else []:
+        try:
+            with table.open() as f:
+                head = f.readline().rstrip("\n")
+        except OSError:
+            continue
+        if not head.endswith(tag):
+            continue
+        got = _read_table(table)
+        if want <= set(got):
+            return table.stem.split("-", 1)[1], {c: got[c] for c in uniq}
+    return None
+
+
 def measure(calls) -> dict[GenCall, Footprint]:
-    """Footprint of every unique generator call: from the cache if the key matches, else one Magic run."""
+    """Footprint of every unique generator call: from the cache if the key matches (or a cached table made under
+    the same kit stamp holds them all), else one Magic run."""
     uniq = sorted(set(calls))
     if not uniq:
         return {}
-    key = cache_key(uniq)
+    stamp = kit_stamp()
+    key = cache_key(uniq, stamp)
     table = AREA_DIR / f"footprints-{key}.tsv"
     t0 = time.monotonic()
     if table.is_file():
@@ -540,6 +750,10 @@ def measure(calls) -> dict[GenCall, Footprint]:
         if set(out) == set(uniq):
             LAST_RUN.update(key=key, cached=True, seconds=time.monotonic() - t0, devices=len(uniq))
             return out
+    hit = _cached_superset(uniq, stamp)
+    if hit:
+        LAST_RUN.update(key=hit[0], cached=True, seconds=time.monotonic() - t0, devices=len(uniq))
+        return hit[1]
     out = _measure_uncached(uniq, key)
     LAST_RUN.update(key=key, cached=False, seconds=time.monotonic() - t0, devices=len(uniq))
     return out
@@ -593,11 +807,13 @@ class Plan:
         return list(self.calls) + list(self.arrays)
 
 
-def plan(text: str, top: str) -> Plan:
+def plan(text: str, top: str, overrides: dict[str, float] | None = None) -> Plan:
+    """Bodies and generator calls of every kit device below .subckt `top` (`overrides`: values of top's own
+    parameters, as an instance would give them)."""
     bodies, units = dict.fromkeys(CLASSES, 0.0), dict.fromkeys(CLASSES, 0.0)
     calls: dict[GenCall, float] = defaultdict(float)
     strips: dict[tuple, float] = defaultdict(float)      # (path, model, l, mult) -> strips
-    for path, line, k in _device_lines(text, top):
+    for path, line, k in _device_lines(text, top, overrides):
         call, copies = generator_call(line)
         cls, a = device_area(line)
         bodies[cls] += k * a
@@ -640,17 +856,40 @@ def _lone_pnp(plans: dict[str, Plan]) -> set[GenCall]:
     return {GenCall(c.model, (("nx", "1"), ("ny", "1"))) for p in plans.values() for c in p.calls if c.cls == "pnp"}
 
 
+def measure_tile(blocks=DRAWN, blocks_dir: Path | None = None, floor=None):
+    """(plans of the blocks' netlists, {budget line: (plan, source, notes)} of the floorplan, footprints): every
+    generator call of the drawn blocks and of the floorplan's planned lists in one measure (one Magic run for all,
+    cached under one key), the lone pnp unit included for the report's note."""
+    from . import floorplan
+    fl = floorplan.load() if floor is None else floor
+    texts = {b: cell_netlist(b, blocks_dir) for b in blocks}
+    plans = {b: plan(t, b) for b, t in texts.items()}
+    lines = floorplan.plans(fl, blocks_dir, drawn=plans, amp_text=texts.get("amp"))
+    calls = [c for p in plans.values() for c in p.all_calls()] + [c for p, _, _ in lines.values() for c in p.all_calls()]
+    return plans, lines, measure(calls + sorted(_lone_pnp(plans)))
+
+
 def measure_blocks(blocks=DRAWN, blocks_dir: Path | None = None) -> tuple[dict[str, Plan], dict[GenCall, Footprint]]:
-    """Plans of the blocks' netlists and the footprints of all their calls (one Magic run for all, cached), the
-    lone pnp unit included for the report's note."""
-    plans = {b: plan(block_netlist(b, lvs=True, blocks_dir=blocks_dir).read_text(), b) for b in blocks}
-    return plans, measure([c for p in plans.values() for c in p.all_calls()] + sorted(_lone_pnp(plans)))
+    """Plans of the blocks' netlists and the footprints of all their calls (measured with the floorplan's planned
+    lists, `measure_tile`, so that every caller shares one cached run)."""
+    plans, _, fp = measure_tile(blocks, blocks_dir)
+    return plans, fp
 
 
 def report(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: float | None = None,
            layout_dir: Path | None = None) -> str:
+    return report_and_budget(blocks, blocks_dir, budget_um2, layout_dir)[0]
+
+
+def report_and_budget(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: float | None = None,
+                      layout_dir: Path | None = None, verdict_file: Path | None = None,
+                      floorplan_file: Path | None = None):
+    """(reports/area.md text, the floorplan budget's verdict); the verdict is written to build/area/budget.json
+    (or `verdict_file`) for the one list of what is not met."""
+    from . import floorplan
     budget_um2 = tile_budget_um2() if budget_um2 is None else budget_um2
-    plans, fp = measure_blocks(blocks, blocks_dir)
+    fl = floorplan.load(floorplan_file or floorplan.FLOORPLAN)
+    plans, line_plans, fp = measure_tile(blocks, blocks_dir, fl)
     lone_pnp = _lone_pnp(plans)
     feet = {b: footprints(p, fp) for b, p in plans.items()}
     lays = {b: layout_bbox(b, layout_dir) for b in blocks}
@@ -760,22 +999,44 @@ def report(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: float | Non
               f"{c_nomim - a_nomim - feet['core']['xhigh_po'] + feet['amp']['xhigh_po'] + feet['core']['xhigh_po_arrays'] - feet['amp']['xhigh_po_arrays']:.0f} um2 "
               f"(xhigh_po {feet['core']['xhigh_po_arrays'] - feet['amp']['xhigh_po_arrays']:.0f}). The MIM may sit over the other devices (between "
               "met3 and met4), so the sum without it is the floor and the sum with it beside the devices the "
-              "ceiling; neither counts the mirrors, the sink, spacing between devices or routing."]
-    return "\n".join(L) + "\n"
+              "ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan "
+              "budget below counts them from their planned device lists, with small amplifier instances in place "
+              "of the full-size second amplifier summed here."]
+    verdict = floorplan.check(fl, floorplan.figures(fl, line_plans, fp), budget_um2)
+    floorplan.write_verdict(verdict, verdict_file or floorplan.VERDICT)
+    L += floorplan.section(fl, verdict, {b: n for b, (_, _, n) in line_plans.items() if n}, fp)
+    return "\n".join(L) + "\n", verdict
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    """`make area`: write reports/area.md, print it; exit 1 when the floorplan budget is not met (a block over its
+    line or its MIM over its share, or the lines over the tile limit)."""
+    import argparse
+    ap = argparse.ArgumentParser(description="device footprints per block and the tile's floorplan budget")
+    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "area.md")
+    ap.add_argument("--floorplan", type=Path, default=None, help="budget file (default blocks/tile/floorplan.toml)")
+    ap.add_argument("--verdict", type=Path, default=None, help="verdict file (default build/area/budget.json)")
+    a = ap.parse_args(argv)
     t0 = time.monotonic()
-    text = report()
-    out = ROOT / "reports" / "area.md"
+    text, verdict = report_and_budget(verdict_file=a.verdict, floorplan_file=a.floorplan)
+    out = a.out
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text)
     r = LAST_RUN
     how = "from the cache" if r.get("cached") else "one Magic run + KLayout"
     print(f"{r.get('devices', 0)} unique generator calls, {how} ({r.get('seconds', 0):.2f} s; key {r.get('key')}); "
-          f"make area total {time.monotonic() - t0:.2f} s; wrote {out.relative_to(ROOT)}")
+          f"make area total {time.monotonic() - t0:.2f} s; wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+    if not verdict.ok:
+        print("make area: the floorplan budget is not met: " + "; ".join(
+            [f"{v.line.block}: " + "; ".join(v.reasons) for v in verdict.failures()] +
+            ([] if verdict.sum_ok else [f"the lines add up to {verdict.total_um2:.0f} um2 > {verdict.limit_um2:.0f} um2"])),
+            file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run as dovetail.area (not __main__), so that dovetail.floorplan and this module share one GenCall class
+    from dovetail import area as _area
+    sys.exit(_area.main())

@@ -163,6 +163,13 @@ def gate_sources(text: str, top: str) -> tuple[str, list[dict]]:
             model = [t for t in toks[1:] if "=" not in t][-1].lower()
             if model in subs and model != top.lower():
                 paths[model] = f"xdut.{toks[0].lower()}"
+    from .area import _device_lines, split_line      # sizes with the cells' parameters evaluated (amp instance)
+    sizes = {}
+    for dpath, line, _k in _device_lines(text, top):
+        pos, params = split_line(line)
+        p = {k.lower(): v for k, v in params}
+        if "w" in p and "l" in p:
+            sizes[(".".join(["xdut"] + [x.lower() for x in dpath[1:]]), pos[0].lower())] = (float(p["w"]), float(p["l"]))
     devices, out = [], text
     for sub, path in paths.items():
         m = subs[sub]
@@ -172,8 +179,7 @@ def gate_sources(text: str, top: str) -> tuple[str, list[dict]]:
             mm = _MOS.match(line)
             if mm:
                 inst, d, g, s, b, model, kind, rest = mm.groups()
-                w = float(re.search(r"\bW=([\d.eE+-]+)", rest, re.I).group(1))
-                l = float(re.search(r"\bL=([\d.eE+-]+)", rest, re.I).group(1))
+                w, l = sizes[(path, inst.lower())]
                 nf = re.search(r"\bnf=(\d+)", rest, re.I)
                 src = f"vs_{inst.lower()}"
                 new_lines += [f"{inst} {d} {g}_{src} {s} {b} {model}{rest}", f"{src} {g}_{src} {g} dc 0 pwl(0 0 1 0)"]

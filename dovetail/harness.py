@@ -37,6 +37,8 @@ A bench is a `Bench` object.  The harness writes the deck; the bench gives the p
                                              # as {name: (x, y)} (y complex for ac), to
         post=lambda cond, w: {"tc": tc_box_ppm(*w["vt"])},   # post(cond, waves) -> extra figures
         specs=(("vref", 0.55, 0.65),),       # (figure, lo, hi) for yield; None = no limit on that side
+        res_tc1_scale=1.0,                   # the xhigh_po body's tc1 as a multiple of the kit's (a
+                                             # sensitivity study; give such a run its own `run` name)
     )
 
     grid = run_grid(bench)                    # 5 corners x (1.0, 1.2, 1.3) V x (-40, 27, 125) C, schematic
@@ -142,6 +144,8 @@ class Bench:
     retry: Callable[[str], str] | None = None  # the second method: retry(measure_text) -> measure text; every
                                   # absurd grid point runs once more, alone, by it; both runs are recorded
     noise: bool = False           # True: load the xhigh_po copy whose strips carry thermal noise (noise benches)
+    res_tc1_scale: float = 1.0    # the xhigh_po body's tc1 as a multiple of the kit's (dovetail.kit.res_tc_model):
+                                  # 1 for every figure of the spec; other values only in sensitivity studies
 
     def __post_init__(self):
         self.outputs = tuple(self.outputs)
@@ -347,7 +351,7 @@ def _post(bench: Bench, cond: dict, workdir: Path, ftag: str) -> dict:
 def _deck_head(bench: Bench, corner: str, view: str, mismatch: bool, title: str, nodeset: Path | None = None) -> list[str]:
     out = [f"* dovetail {bench.block}/{bench.name} {title} corner={corner} view={view}"]
     if bench.use_kit:
-        out.append(model_header(corner, mismatch=mismatch, noise=bench.noise).rstrip())
+        out.append(model_header(corner, mismatch=mismatch, noise=bench.noise, tc1_scale=bench.res_tc1_scale).rstrip())
     out.append(bench.circuit_text(view).rstrip())
     if nodeset is not None:
         out.append(f"* the op starts from another bench's settled state at this point\n.include {nodeset}")

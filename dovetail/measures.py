@@ -7,6 +7,7 @@ Every function checks its input and raises MeasureError when it cannot give a me
     line_regulation_mv_per_v(vdds, values, method="slope")  mV/V
     supply_gain_db(freqs, h, f)  /  psrr_db(freqs, h, f)     vdd->out transfer, dB (f=0: DC)
     psrr_dc_and_1mhz(freqs, h)                              (PSRR at DC, PSRR at 1 MHz), dB
+    psrr_min_db(freqs, h, f_lo, f_hi, per_decade)           (lowest PSRR over f_lo..f_hi, its frequency)
     noise_density_at(freqs, density, f=1e3)                 V/sqrt(Hz), log-f interpolation
     tian_loop_gain(v1, i1, v2, i2)                          complex loop gain from the Tian probe
     loop_metrics(freqs, T)                                  {"ugf_hz", "dc_gain", "dc_gain_db", "pm_deg"}
@@ -111,6 +112,50 @@ def psrr_db(freqs, h, f: float) -> float:
 def psrr_dc_and_1mhz(freqs, h) -> tuple[float, float]:
     """(PSRR at DC, PSRR at 1 MHz) in dB, positive for rejection."""
     return psrr_db(freqs, h, 0), psrr_db(freqs, h, 1e6)
+
+
+def psrr_min_db(freqs, h, f_lo: float = 1.0, f_hi: float = 10e6, per_decade: int = 20) -> tuple[float, float]:
+    """(lowest PSRR in dB, positive for rejection, and the frequency where it lies) over f_lo..f_hi, from the
+    supply-to-output transfer H of an ac sweep (ac 1 on the supply).
+
+    The sweep must cover f_lo..f_hi with no step wider than 1/per_decade decade there (a coarser sweep could
+    step over a narrow peak of the supply gain: MeasureError).  The lowest sample is refined by the parabola
+    through it and its two neighbours in (log f, dB), kept between those neighbours; at either end of the range
+    the sample itself is returned."""
+    fr, hh = _pair(freqs, h, "freqs", "h", 3, complex_y=True)
+    if np.any(fr <= 0) or np.any(np.diff(fr) <= 0):
+        raise MeasureError("psrr_min_db: frequencies must be positive and increasing")
+    if not (0 < f_lo < f_hi) or per_decade < 1:
+        raise MeasureError(f"psrr_min_db: bad range {f_lo:g}..{f_hi:g} Hz or density {per_decade}")
+    if fr[0] > f_lo * (1 + 1e-9) or fr[-1] < f_hi * (1 - 1e-9):
+        raise MeasureError(f"psrr_min_db: the sweep {fr[0]:g}..{fr[-1]:g} Hz does not cover {f_lo:g}..{f_hi:g} Hz")
+    inside = (fr >= f_lo * (1 - 1e-9)) & (fr <= f_hi * (1 + 1e-9))
+    f, mag = fr[inside], np.abs(hh[inside])
+    if f.size < 3:
+        raise MeasureError("psrr_min_db: fewer than 3 points in the range")
+    lf = np.log10(f)
+    step = float(np.max(np.diff(lf)))
+    if step > (1.0 + 1e-6) / per_decade:
+        raise MeasureError(f"psrr_min_db: a step of {step:.3g} decade in {f_lo:g}..{f_hi:g} Hz: fewer than "
+                           f"{per_decade} points per decade")
+    if np.any(mag <= 0):
+        raise MeasureError("psrr_min_db: |H| is zero somewhere (no coupling simulated?)")
+    psrr = -20 * np.log10(mag)
+    k = int(np.argmin(psrr))
+    if 0 < k < f.size - 1:
+        x0, x1, x2 = lf[k - 1:k + 2]
+        y0, y1, y2 = psrr[k - 1:k + 2]
+        # vertex of the parabola through the three points (unequal steps allowed)
+        d = (x0 - x1) * (x0 - x2) * (x1 - x2)
+        a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / d
+        b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / d
+        if a > 0:
+            xv = min(max(-b / (2 * a), x0), x2)
+            c = y1 - a * x1 * x1 - b * x1
+            yv = a * xv * xv + b * xv + c
+            if yv <= y1:
+                return float(yv), float(10 ** xv)
+    return float(psrr[k]), float(f[k])
 
 
 def noise_density_at(freqs, density, f: float = 1e3) -> float:

@@ -119,7 +119,7 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
 
 def block_netlist(block: str, lvs: bool = True, blocks_dir: Path | None = None) -> Path:
     """Netlist <blocks>/<block>/<block>.sch (a .subckt with its sub-blocks) under build/netlists/."""
-    bd = Path(blocks_dir or BLOCKS_DIR)
+    bd = Path(blocks_dir or BLOCKS_DIR).resolve()     # xschem runs in the schematic's folder: no relative library path
     tag = "" if bd == BLOCKS_DIR else "_" + bd.parent.name
     return netlist(bd / block / f"{block}.sch", outdir=BUILD / "netlists" / ("lvs" if lvs else "sim") / (block + tag),
                    lvs=lvs, blocks_dir=bd)

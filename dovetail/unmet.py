@@ -7,7 +7,10 @@ It holds
 - every planted fault of the specification (spec/faults.toml) not built yet, whose test failed, or whose
   test did not run in this session,
 - what a test recorded as not met although the test itself passed (build/unmet/*.json; e.g. a planted fault
-  that was measured but not caught, because the design does not yet make it catchable).
+  that was measured but not caught, because the design does not yet make it catchable),
+- every block over its line of the tile's floorplan budget (device footprints x the placement factor over the
+  budget, or its MIM over its share), and the budget lines if they add up to more than the tile limit; the
+  budget itself while it was not checked in this session.
 It is empty only when all of these are built and met.
 
 Where each fact comes from (all written during the run, under build/):
@@ -16,6 +19,7 @@ Where each fact comes from (all written during the run, under build/):
   build/flow/<block>/<step>.json  {"ok": bool, ...}     DRC and LVS verdicts (dovetail.flow)
   build/extract/<block>/<block>.spice                   the extracted view (make pex)
   build/test_outcomes.json {nodeid: outcome}            the pytest session (tests/conftest.py)
+  build/area/budget.json                                the floorplan budget (make area, dovetail.floorplan)
 """
 from __future__ import annotations
 
@@ -35,11 +39,12 @@ FAULTS = ROOT / "spec" / "faults.toml"
 OUTCOMES = BUILD / "test_outcomes.json"
 RECORDED = BUILD / "unmet"
 LIST_FILE = BUILD / "unmet.md"
+BUDGET = Path("area") / "budget.json"        # under build/: the floorplan budget's verdict (dovetail.floorplan)
 
 
 @dataclass(frozen=True)
 class Item:
-    kind: str       # row | view | fault | recorded
+    kind: str       # row | view | fault | recorded | area
     block: str
     view: str
     item: str
@@ -203,10 +208,34 @@ def record(key: str, block: str, view: str, item: str, best: str, where: str = "
     return f
 
 
+def area_items(build: Path = BUILD) -> list[Item]:
+    """Blocks over their line of the floorplan budget, and the lines' sum over the tile limit, from the verdict
+    `make area` and the area tests write (build/area/budget.json)."""
+    f = Path(build) / BUDGET
+    where = "blocks/tile/floorplan.toml; reports/area.md (make area)"
+    if not f.is_file():
+        return [Item("area", "tile", "floorplan", "floorplan budget", "not checked in this session", where)]
+    try:
+        d = json.loads(f.read_text())
+    except json.JSONDecodeError:
+        return [Item("area", "tile", "floorplan", "floorplan budget", f"{f.name} unreadable", where)]
+    out = []
+    for ln in d.get("lines", []):
+        if ln.get("ok") is False:
+            out.append(Item("area", ln["block"], ln.get("source", ""), "floorplan budget",
+                            "; ".join(ln.get("reasons", [])) or "over its line",
+                            f"{ln.get('where', '')}; its line in {where}"))
+    if not d.get("sum_ok", False):
+        out.append(Item("area", "tile", "floorplan", "floorplan budget lines",
+                        f"the lines add up to {d.get('total_um2', 0):.0f} um2, over the tile limit "
+                        f"{d.get('limit_um2', 0):.0f} um2", where))
+    return out
+
+
 def collect(outcomes: dict | None = None, root: Path = ROOT, build: Path = BUILD) -> list[Item]:
     _, rows = spec.load(root / "spec" / "spec.toml")
     return (row_items(rows, root, build) + view_items(root, build) + fault_items(outcomes, root)
-            + recorded_items(build / "unmet"))
+            + recorded_items(build / "unmet") + area_items(build))
 
 
 def render(items: list[Item]) -> str:

@@ -1,8 +1,9 @@
 """Session fixtures and bookkeeping.
 
-- The one list of what is not met (dovetail/unmet.py): what tests record is cleared at the start, and every
-  test's outcome is written to build/test_outcomes.json at the end, so that the list can say which planted
-  faults' tests ran and passed in this session.  `make test` prints the list after pytest.
+- The one list of what is not met (dovetail/unmet.py): what tests record, and the floorplan budget's verdict,
+  are cleared at the start, and every test's outcome is written to build/test_outcomes.json at the end, so that
+  the list can say which planted faults' tests ran and passed (and whether the budget was checked) in this
+  session.  `make test` prints the list after pytest.
 - Reports: DOVETAIL_REPORTS points the generated block reports and plots at build/reports (a clean clone stays
   clean after `make test`; tests/test_clean_tree.py checks it).
 - `signed_off`: `make signoff` (layout, DRC, LVS, PEX, extracted benches) of every block with a layout, once
@@ -27,6 +28,7 @@ SIGNED_OFF = ("startup",)      # blocks with a layout script
 def pytest_sessionstart(session):
     shutil.rmtree(unmet.RECORDED, ignore_errors=True)
     unmet.OUTCOMES.unlink(missing_ok=True)
+    (BUILD / unmet.BUDGET).unlink(missing_ok=True)      # the floorplan budget stands as checked in this session
 
 
 _DURATIONS: dict[str, float] = {}

@@ -177,8 +177,85 @@ def test_block_report(tmp_path):
         assert f"| {b} | mos |" in text and f"| {b} | " in text
     assert text.count("no layout yet") == len(area.DRAWN)
     assert "footprints without MIM |" in text and "40000 um2" in text
+    assert "## Floorplan budget" in text and "| **sum of the lines** |" in text
     plans, fp = area.measure_blocks()
     assert area.LAST_RUN["cached"]                                 # the report's run is reused
     c, a = (area.footprints(plans[b], fp) for b in ("core", "amp"))
     for cls in ("mos", "xhigh_po", "mim"):
         assert c[cls] > a[cls] > plans["amp"].bodies[cls], cls
+
+
+# ----------------------------------------------------------------------------------------------- cell parameters
+
+PARAMS = (CASES / "area_params.spice").read_text()
+
+
+def test_evaluate_values_and_expressions():
+    ctx = {"win": 96.0, "lin": 20.0}
+    assert area.evaluate("3", ctx) == 3
+    assert area.evaluate("WIN", ctx) == 96 and area.evaluate("win", ctx) == 96      # names are case-insensitive
+    assert area.evaluate("'WIN/2'", ctx) == 48
+    assert area.evaluate("{2*LIN}", ctx) == 40
+    assert area.evaluate("' (WIN - 6) / 3 '", ctx) == 30
+    assert area.evaluate("-2+5", ctx) == 3 and area.evaluate("2^3", ctx) == 8 and area.evaluate("max(LIN, 3)", ctx) == 20
+    with pytest.raises(area.ParamError, match="unknown parameter 'LX'"):
+        area.evaluate("LX*2", ctx)
+    with pytest.raises(area.ParamError, match="not a simple arithmetic"):
+        area.evaluate("__import__('os').getcwd()", ctx)
+    with pytest.raises(area.ParamError, match="cannot read"):
+        area.evaluate("1u", ctx)                                                    # no SPICE scale suffixes
+
+
+def test_cell_parameters_defaults_and_overrides():
+    """Instance values over the .subckt defaults; a default may use an earlier parameter (WT = WIN/2); a global
+    .param reaches into the cell (LG); m multiplies the instance."""
+    got = area.subckt_areas(PARAMS)
+    d = got["pamp"]                                   # the defaults: WIN 96, LIN 20, WT 48, NS 2
+    assert d["mos"] == pytest.approx(2 * 96 * 20 + 48 * 5 + 4 * 2)
+    assert d["xhigh_po"] == pytest.approx(1.41 * 14)
+    assert d["mim"] == pytest.approx(48 * 48)
+    xa = dict(mos=2 * 24 * 10 + 12 * 2.5 + 8, xhigh_po=1.41 * 4, mim=12 * 12)       # WIN 24 LIN 10 (WT 12)
+    xc = dict(mos=2 * 12 * 20 + 6 * 5 + 8, xhigh_po=1.41 * 14, mim=6 * 6)          # WIN 12, m=2
+    for cls in ("mos", "xhigh_po", "mim"):
+        assert got["ptop"][cls] == pytest.approx(xa[cls] + d[cls] + 2 * xc[cls]), cls
+    # the same instance values given directly to the cell
+    p = area.plan(PARAMS, "pamp", {"WIN": 24, "lin": 10})
+    assert p.bodies["mos"] == pytest.approx(xa["mos"]) and p.bodies["mim"] == pytest.approx(xa["mim"])
+
+
+def test_cell_parameters_in_generator_calls():
+    """Generator calls take the evaluated sizes: W 24 is drawn as 3 fingers of 8 um, L from LIN, the strip's l from
+    'LIN - 6', the MIM from {WIN/2}, nf from a parameter."""
+    p = area.plan(PARAMS, "ptop")
+    calls = {str(c): w for c, w in p.calls.items()}
+    assert calls["sky130_fd_pr__nfet_01v8_lvt w 8 l 10 nf 3 m 1"] == 2             # XA: XM1, XM2
+    assert calls["sky130_fd_pr__nfet_01v8_lvt w 9.6 l 20 nf 10 m 1"] == 2          # XB
+    assert calls["sky130_fd_pr__nfet_01v8_lvt w 6 l 20 nf 2 m 1"] == 4             # XC (m=2): W 12
+    assert calls["sky130_fd_pr__res_xhigh_po_1p41 l 4 nx 1"] == 1
+    assert calls["sky130_fd_pr__cap_mim_m3_1 w 24 l 24 nx 2 ny 2"] == 1            # XB: 48 x 48
+    assert calls["sky130_fd_pr__pfet_01v8_lvt w 2 l 2 nf 2 m 1"] == 4              # W 4, nf NS=2, L LG=2; XC twice
+    # strips of each cell instance stay their own array
+    assert {str(c): w for c, w in p.arrays.items()} == {"sky130_fd_pr__res_xhigh_po_1p41 l 4 nx 1": 1,
+                                                        "sky130_fd_pr__res_xhigh_po_1p41 l 14 nx 1": 3}
+
+
+def test_cell_parameter_errors():
+    bad_name = PARAMS.replace("pamp WIN=24 LIN=10", "pamp WIDE=24 LIN=10")
+    with pytest.raises(area.ParamError, match="unknown parameter wide of cell pamp"):
+        area.subckt_areas(bad_name)
+    with pytest.raises(area.ParamError, match="unknown parameter wide of cell pamp"):
+        area.plan(PARAMS, "pamp", {"wide": 3})
+    undefined = PARAMS.replace("L=LIN W=WIN nf=1 m=1\nXM2", "L=LX W=WIN nf=1 m=1\nXM2")
+    with pytest.raises(area.ParamError, match=r"unknown parameter 'LX'.*XM1"):
+        area.subckt_areas(undefined)
+    # a parameter in the instance's value is evaluated in the parent's context: ptop has no WIN
+    with pytest.raises(area.ParamError, match="unknown parameter 'WIN'"):
+        area.subckt_areas(PARAMS.replace("WIN='2*6'", "WIN='WIN*2'"))
+
+
+def test_netlists_without_parameters_unchanged():
+    """A netlist without any parameter (every block's today) gives what it gave before parameters were read."""
+    assert area.split_line("XM1 a b c d sky130_fd_pr__nfet_01v8_lvt L=2 W=3 nf=1 m=1") == (
+        ["XM1", "a", "b", "c", "d", "sky130_fd_pr__nfet_01v8_lvt"], [("L", "2"), ("W", "3"), ("nf", "1"), ("m", "1")])
+    got = area.subckt_areas(CELLS)
+    assert got["top"]["mos"] == pytest.approx(2 * (3 * 2 + 4 * 0.5 * 2))

@@ -62,7 +62,7 @@ C = table_conditions(*spec.load())
 FIGURES = {  # planted figures, inside every limit and physical check (the values matter only for running)
     "vref": 0.5, "idd": 5e-6, "va": 0.6, "vb": 0.6, "vpg": 0.5, "vid": 0.0, "vdrift": 0.0, "idrift": 0.0,
     "psrr_dc": 70.0, "psrr_1meg": 30.0, "amp_gain_db": 80.0, "vref_op": 0.5, "va_op": 0.6, "noise_1k": 0.5,
-    "pm": 65.0, "ugf": 1e6, "loop_dc_db": 80.0,
+    "pm": 65.0, "ugf": 1e6, "loop_dc_db": 80.0, "psrr_min": 10.0, "f_psrr_min": 3e4,
     "vfin": 0.5, "vbefore": 0.5, "ioff": 1e-9, "t_settle": 5.0, "vmax": 0.52, "t_release": 3.0, "ik_peak": 2e-6,
     "pg_min": 0.3, "pb_min": 0.3, "pg_fin": 0.5, "pb_fin": 0.5,
     "vos_sys": 1e-4, "gain_db": 80.0, "gbw": 1e6, "cm_lo": 0.3, "cm_hi": 0.9, "out_lo": 0.1, "out_hi": 1.0,
@@ -90,7 +90,8 @@ class Recorder:
 
     def run_grid(self, bench, corners=harness.CORNERS, vdds=harness.VDDS, temps=harness.TEMPS,
                  views=("schematic",), **kw):
-        self._add(("grid", bench.name, tuple(corners), tuple(float(v) for v in vdds), _temps(temps), tuple(views)))
+        name = bench.name + (f"@tc1x{bench.res_tc1_scale:g}" if getattr(bench, "res_tc1_scale", 1.0) != 1.0 else "")
+        self._add(("grid", name, tuple(corners), tuple(float(v) for v in vdds), _temps(temps), tuple(views)))
         vals = {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs}}
         return SimpleNamespace(points=[{"corner": c, "vdd": float(v), "temp": float(t), "view": w, "values": dict(vals)}
                                        for w in views for c in corners for v in vdds for t in temps])
@@ -129,6 +130,7 @@ def recorded(monkeypatch):
         if block == "core":
             mod = _load("core")
             mod._startup = lambda: su
+            mod.plot_psrr = lambda *a, **k: "left out"
             mod.sensitivity = lambda view="schematic", blocks_dir=None, seed0=1: \
                 rec._add(("sensitivity", view, seed0)) or {"value": 1.0}
         else:
@@ -191,7 +193,10 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                 + [m("core_dc", c.yield_),                                           # mc_yield (the core's share)
                    g("startup", k, c.vdd, c.temps),                                  # startup_time
                    g("pnp_noise", k, (c.noise["vdd"],), c.noise["temps"]),           # beside noise_1k
-                   ("sensitivity", view, s0)])                                       # information
+                   ("sensitivity", view, s0)]                                        # information
+                # information: TC with the xhigh_po body's tc1 scaled, at tt (the planted figures give every
+                # corner the same TC, so tt is also the worst); 1x is the op grid's own points
+                + [g(f"core_dc@tc1x{x:g}", ("tt",), (1.2,), SWEEP) for x in (0.75, 1.25)])
     if block == "amp":
         return [g("core", k, c.vdd, (27.0, -40.0)),           # the power-up states every DC op starts from
                 g("core_dc", k, c.vdd, SWEEP),                # the settled states the ac ops start from

@@ -39,19 +39,25 @@ def test_ideal_scan_can_fail():
 
 
 def test_core_pins_and_amp_instance():
-    text = block_netlist("core").read_text()
+    text = re.sub(r"\n\+", " ", block_netlist("core").read_text())         # continuation lines joined
     assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
-    assert re.search(r"^XAMP\s.*\samp\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
-    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS\s*$", text, re.M)
+    assert re.search(r"^XAMP\s.*\samp(\s+\w+=\S+)*\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
+    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS(\s+\w+=\S+)*\s*$", text, re.M)
     # 1:8 pnp as nine equal unit instances (each 36 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
     units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
     assert len(units) == 9 and set(units) == {("36", "36")}, units
 
 
 def test_resistor_strips_one_size():
-    text = block_netlist("core").read_text()
-    strips = re.findall(r"^XR\S*\s.*(sky130_fd_pr__res_xhigh_po_\w+)\s+L=(\S+)", text, re.M)
-    assert len(strips) > 10 and len(set(strips)) == 1, set(strips)
+    """Every strip of the core and its amplifier instance, with the instance's size parameters evaluated, is one
+    model and length (so that LVS compares every strip and one array holds them)."""
+    from dovetail.area import _device_lines, split_line
+    strips = set()
+    for _path, line, _k in _device_lines(block_netlist("core").read_text(), "core"):
+        pos, params = split_line(line)
+        if "res_xhigh_po" in line:
+            strips.add((pos[-1], float(dict((k.lower(), v) for k, v in params)["l"])))
+    assert len(strips) == 1, strips
 
 
 def test_resistor_m_fix():
@@ -108,3 +114,21 @@ def test_gate_sources_reach_the_amplifier():
     assert len(names) == mos["core"] + mos["amp"] and mos["amp"] > 0, (mos, len(names))
     assert sum(n.startswith("xdut.xamp.") for n in names) == mos["amp"]
     assert all(d["source"].startswith("v.xdut.") for d in devs)
+
+
+def test_gate_sources_take_the_instance_sizes():
+    """A device sized by the amplifier cell's parameters reports the size of the instance: the core's XAMP values
+    (the cell's defaults) and, planted, an instance value that overrides a default, while the other devices keep
+    theirs."""
+    text = block_netlist("core").read_text()
+    _, devs = bb.gate_sources(text, "core")
+    size = {d["device"]: (d["w"], d["l"]) for d in devs}
+    assert size["xdut.xamp.xm1"] == (96.0, 20.0) and size["xdut.xamp.xmf1"] == (64.0, 20.0)
+    assert size["xdut.xma_0"] == (96.0, 12.0)
+    planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=96", r"\1WPR=24", text, count=1, flags=re.M)
+    assert planted != text
+    _, devs2 = bb.gate_sources(planted, "core")
+    size2 = {d["device"]: (d["w"], d["l"]) for d in devs2}
+    assert size2["xdut.xamp.xm1"] == (24.0, 20.0) and size2["xdut.xamp.xm2"] == (24.0, 20.0)
+    assert {k: v for k, v in size2.items() if "xamp.xm1" not in k and "xamp.xm2" not in k} == \
+           {k: v for k, v in size.items() if "xamp.xm1" not in k and "xamp.xm2" not in k}

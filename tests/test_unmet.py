@@ -34,6 +34,8 @@ def _tree(tmp_path):
             f.write_text(json.dumps({"rows": good}))
     (root / "reports").mkdir()
     (root / "reports" / "datasheet.md").write_text("x")
+    (build / "area").mkdir(parents=True)
+    (build / unmet.BUDGET).write_text(json.dumps(_budget()))
     (root / "tests").mkdir()
     (root / "tests" / "test_x.py").write_text("def test_a():\n    pass\n\ndef test_b():\n    pass\n")
     (root / "spec" / "faults.toml").write_text(
@@ -43,6 +45,19 @@ def _tree(tmp_path):
         'test = "tests/test_x.py::test_b"\n')
     outcomes = {"tests/test_x.py::test_a": "passed", "tests/test_x.py::test_b[p1]": "passed"}
     return root, build, outcomes
+
+
+def _budget(**over):
+    """A floorplan verdict (dovetail.floorplan) with every line inside its budget and the sum at the limit."""
+    lines = [{"block": b, "budget_um2": v, "source": "schematic", "devices_um2": v / 2.8, "placed_um2": v / 2,
+              "mim_um2": 0.0, "mim_limit_um2": 0.8 * v, "ok": True, "reasons": [], "where": f"blocks/{b}/{b}.sch"}
+             for b, v in (("core", 15500), ("startup", 1215), ("mirrors", 6000), ("sink", 5500))]
+    lines.append({"block": "tile", "budget_um2": 11785, "source": "", "devices_um2": None, "placed_um2": None,
+                  "mim_um2": None, "mim_limit_um2": 9428, "ok": None, "reasons": [], "where": ""})
+    d = {"limit_um2": 40000, "factor": 1.4, "mim_fraction": 0.8, "total_um2": 40000, "sum_ok": True, "ok": True,
+         "lines": lines}
+    d.update(over)
+    return d
 
 
 def _collect(root, build, outcomes):
@@ -148,3 +163,30 @@ def test_project_faults_file_names_tests_that_exist():
     """Every built fault of the project's own registry names a test function that exists."""
     items = unmet.fault_items(None)
     assert not [i for i in items if "does not exist" in i.best], items
+
+
+def test_block_over_its_floorplan_line_is_listed(tmp_path):
+    """A block over its budget line stands in the list with its figure and where it comes from; the others and
+    the tile line do not."""
+    root, build, out = _tree(tmp_path)
+    d = _budget()
+    core = d["lines"][0]
+    core.update(ok=False, placed_um2=15501, reasons=["placed 15501 um2 (1.4 x 11072 um2 of device footprints) over "
+                                                     "its budget 15500 um2 by 1"])
+    d["ok"] = False
+    (build / unmet.BUDGET).write_text(json.dumps(d))
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.view, i.item) for i in items] == [("area", "core", "schematic", "floorplan budget")]
+    assert "15501 um2" in items[0].best and "blocks/core/core.sch" in items[0].where
+    assert "floorplan.toml" in items[0].where
+
+
+def test_floorplan_sum_over_the_limit_or_not_checked(tmp_path):
+    root, build, out = _tree(tmp_path)
+    (build / unmet.BUDGET).write_text(json.dumps(_budget(total_um2=40001, sum_ok=False, ok=False)))
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.item) for i in items] == [("area", "tile", "floorplan budget lines")]
+    assert "40001 um2" in items[0].best and "40000 um2" in items[0].best
+    (build / unmet.BUDGET).unlink()
+    items = _collect(root, build, out)
+    assert [(i.kind, i.best) for i in items] == [("area", "not checked in this session")]

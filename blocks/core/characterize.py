@@ -9,6 +9,11 @@ Benches (files in this folder, the same for every view and corner):
   tb_core.spice + tb_core_ac.ctl  op from the DC op's state, then PSRR (ac on VDD), noise at Vref, Tian loop
                                   probe                                           -> psrr_dc, psrr_1meg,
                                                                                      noise_1k, pm_core
+                                  the same PSRR run, 20 points per decade: its lowest value over 1 Hz..10 MHz
+                                  and where (plot psrr_sweep.png)                 -> info_psrr_sweep
+  tb_core.spice + tb_core_dc.ctl  the op at 1.2 V, 13 temperatures, with the xhigh_po body's tc1 at 0.75x and
+                                  1.25x the kit's card (dovetail.kit tc1_scale; 1x: the op grid's own points),
+                                  at tt and the corner vref_tc_box finds worst     -> info_tc_tc1
   tb_core.spice + tb_core_dc.ctl  mismatch MC, 27 C, 1.2 V, per corner (each sample from the state)
                                                                                   -> vref_spread_3s
   blocks/startup tb_startup       the core with its start-up from a 10 us ramp    -> startup_time
@@ -23,6 +28,9 @@ import math
 import statistics
 from pathlib import Path
 
+import numpy as np
+
+from dovetail import BUILD
 from dovetail import blockbench as bb
 from dovetail import measures as M
 from dovetail.harness import run_grid, run_mc
@@ -92,15 +100,18 @@ def _state_at(blocks_dir=None, kind="powerup", temps=None):
     return at
 
 
-def op_bench(blocks_dir=None, states=False):
+def op_bench(blocks_dir=None, states=False, tc1_scale=1.0):
     """The DC op bench (tb_core_dc.ctl) started from the power-up state (powerup_states() must have run for its
     corners and supplies); with states=True each grid point keeps its node voltages for the ac bench.  A point
     or Monte Carlo sample whose figures are not physical (physical()) runs once more by the power-up transient
-    from zero; both runs are recorded."""
+    from zero; both runs are recorded.  tc1_scale != 1 (the TC study, never a spec figure): the xhigh_po body's
+    tc1 is the kit's times that scale, in the ops and in their second method; such a bench keeps no state."""
+    if tc1_scale != 1.0 and states:
+        raise ValueError("a tc1-scaled op keeps no state: the ac bench starts from the kit's own model's states")
     return bb.load("core", "core", outputs=OP_OUT, ctl="core_dc", blocks_dir=blocks_dir, max_points=5000,
                    nodeset=_state_at(blocks_dir, "powerup", POWERUP_TEMPS),
                    state_dir=_states(blocks_dir, "dc") if states else None,
-                   absurd=physical, retry=_powerup_text)
+                   absurd=physical, retry=_powerup_text, res_tc1_scale=tc1_scale)
 
 
 _POWERED: set = set()       # (corner, vdd, view, blocks_dir) whose power-up states this process has written
@@ -130,7 +141,19 @@ def op_grid(corners, view="schematic", blocks_dir=None, vdds=VDDS):
     return bb.memo(("core_op", tuple(corners), view, str(blocks_dir), tuple(vdds)), run)
 
 
-def _post_ac(cond, w):
+PSRR_RANGE = (1.0, 10e6)        # Hz: the PSRR sweep's information range (the rows read 1 Hz and 1 MHz)
+PSRR_PER_DECADE = 20            # points per decade the sweep must have there (tb_core_ac.ctl: ac dec 20)
+WAVE_DIR = BUILD / "waves" / "core"
+
+
+def psrr_file(cond, blocks_dir=None) -> Path:
+    """Where the ac bench keeps a point's PSRR curve over PSRR_RANGE (build/, for the report's plot)."""
+    tree = "main" if blocks_dir is None else Path(blocks_dir).parent.name
+    return WAVE_DIR / tree / (f"psrr_{cond['view']}_{cond['corner']}_{float(cond['vdd']):g}_"
+                              f"{float(cond['temp']):g}.npz")
+
+
+def _post_ac(cond, w, blocks_dir=None):
     T = M.tian_loop_gain(w["tv1"][1], w["ti1"][1], w["tv2"][1], w["ti2"][1])
     try:
         m = M.loop_metrics(w["tv1"][0], T)
@@ -138,18 +161,33 @@ def _post_ac(cond, w):
         # e.g. the op in the zero state (no loop to probe): _ac_rows reports the point's operating point as
         # unphysical; a physical point with no loop metrics is reported as a failed probe, never a figure
         m = {"pm_deg": math.nan, "ugf_hz": math.nan, "dc_gain_db": math.nan}
-    return {"noise_1k": M.noise_density_at(w["nz"][0], w["nz"][1], 1e3) * 1e6, "pm": m["pm_deg"],
-            "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
+    out = {"noise_1k": M.noise_density_at(w["nz"][0], w["nz"][1], 1e3) * 1e6, "pm": m["pm_deg"],
+           "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
+    f, h = w["psg"]
+    try:
+        out["psrr_min"], out["f_psrr_min"] = M.psrr_min_db(f, h, *PSRR_RANGE, PSRR_PER_DECADE)
+    except M.MeasureError:          # no figure (psrr_sweep() says where), never a failed grid
+        out["psrr_min"], out["f_psrr_min"] = math.nan, math.nan
+    keep = (f >= PSRR_RANGE[0] * (1 - 1e-9)) & (f <= PSRR_RANGE[1] * (1 + 1e-9))
+    mag = np.abs(h[keep])
+    if mag.size and np.all(mag > 0):
+        dst = psrr_file(cond, blocks_dir)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        np.savez(dst, f=f[keep], psrr_db=-20 * np.log10(mag))
+    return out
 
 
 def ac_bench(blocks_dir=None):
     """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
     which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
-    source stepping and could land in the zero state."""
+    source stepping and could land in the zero state.  Each point keeps its PSRR curve (psrr_file())."""
+    # count: the longest analyses are the 161-point ac sweeps (20 per decade over 8 decades; the noise run 21):
+    # 1000 (tests/test_core_info.py holds every analysis of tb_core_ac.ctl below it)
     return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
-                   noise=True, nodeset=_state_at(blocks_dir, "dc"),
+                   noise=True, nodeset=_state_at(blocks_dir, "dc"), max_points=1000,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
-                          "nz": "{$np}.onoise_spectrum"}, post=_post_ac)
+                          "nz": "{$np}.onoise_spectrum", "psg": "{$sp}.psg"},
+                   post=lambda cond, w: _post_ac(cond, w, blocks_dir))
 
 
 def _worst(points, key, fn=max, pick=None):
@@ -189,6 +227,12 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         _ac_rows(a, rows)
     _spread(mode, corners, view, rows, blocks_dir)
     _yield(mode, view, rows, blocks_dir)
+    if a is None:
+        rows["info_psrr_sweep"] = {"value": math.nan, "bench": "core_ac",
+                                   "what": "PSRR sweep: " + rows["psrr_dc"]["error"][:200]}
+    else:
+        rows["info_psrr_sweep"] = psrr_sweep(a, view, blocks_dir)
+    rows["info_tc_tc1"] = tc_tc1(rows, corners, view, blocks_dir)
     rows["startup_time"] = _startup().ramp_rows(corners, view, blocks_dir)["startup_time"]
     rows["info_pnp_noise"] = pnp_noise(corners, view, blocks_dir)
     try:
@@ -284,8 +328,14 @@ def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
     return rows
 
 
+def _ac_physical(p) -> bool:
+    """An ac point's operating point is the working point (Vref and node A in range)."""
+    v = p["values"]
+    return 0.3 <= v["vref_op"] <= 0.7 and 0.3 <= v["va_op"] <= 1.0
+
+
 def _ac_rows(a, rows):
-    bad = [p for p in a.points if not (0.3 <= p["values"]["vref_op"] <= 0.7 and 0.3 <= p["values"]["va_op"] <= 1.0)]
+    bad = [p for p in a.points if not _ac_physical(p)]
     if bad:
         p = bad[0]
         for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
@@ -447,3 +497,175 @@ def pnp_noise(corners, view="schematic", blocks_dir=None) -> dict:
                     "gives the same at 1x..3x that current at the worst corner and temperature",
             "table": [r for r in table if r["corner"] == worst["corner"] and r["temp"] == worst["temp"]]}
 
+
+# ------------------------------------------------------------------ information: PSRR over frequency
+
+def psrr_sweep(a, view="schematic", blocks_dir=None) -> dict:
+    """info_psrr_sweep: the lowest PSRR over PSRR_RANGE (the ac bench's PSRR run at 20 points per decade, the
+    lowest sample refined by a parabola, measures.psrr_min_db) and the frequency where it lies, worst over the
+    ac grid's corners, supplies and temperatures (the point named); the table gives each corner's worst point
+    beside its PSRR at the rows' two frequencies; the plot (psrr_sweep.png beside the report) shows the curve
+    at the worst point and at tt, 1.2 V, 27 C."""
+    lo, hi = PSRR_RANGE
+    what = (f"lowest PSRR over {lo:g} Hz..{hi / 1e6:g} MHz ({PSRR_PER_DECADE} points per decade; the rows read "
+            f"only 1 Hz and 1 MHz), worst point")
+    pts = list(a.points)
+    bad = [p for p in pts if not _ac_physical(p)]
+    if bad:
+        p = bad[0]
+        return {"value": math.nan, "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
+                "what": f"{what}: {len(bad)} ac points at an unphysical operating point, first this one"}
+    nan = [p for p in pts if not math.isfinite(p["values"].get("psrr_min", math.nan))]
+    if nan:
+        p = nan[0]
+        return {"value": math.nan, "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
+                "what": f"{what}: no figure at {len(nan)} of {len(pts)} ac points (sweep too coarse or not "
+                        f"covering the range), first this one"}
+    worst = min(pts, key=lambda p: p["values"]["psrr_min"])
+    table = []
+    for c in dict.fromkeys(p["corner"] for p in pts):
+        q = min((p for p in pts if p["corner"] == c), key=lambda p: p["values"]["psrr_min"])
+        table.append({"corner": c, "vdd": q["vdd"], "temp": q["temp"], "psrr_min_db": q["values"]["psrr_min"],
+                      "f_min_khz": q["values"]["f_psrr_min"] / 1e3, "psrr_1hz_db": q["values"]["psrr_dc"],
+                      "psrr_1mhz_db": q["values"]["psrr_1meg"]})
+    f = worst["values"]["f_psrr_min"]
+    e = _entry(worst["values"]["psrr_min"], "core_ac", worst, unit="dB", f_hz=f, points=len(pts),
+               what=f"{what}, at {_hz(f)}; the table: each corner's worst point, with its PSRR at 1 Hz and 1 MHz")
+    e["table"] = table
+    if view == "schematic" and blocks_dir is None and len(pts) > 1:
+        try:
+            e["image"] = plot_psrr(worst, next((p for p in pts if (p["corner"], p["vdd"], p["temp"]) ==
+                                                ("tt", 1.2, 27.0)), None), view)
+        except Exception as x:      # a plot never hides or replaces a figure
+            e["what"] += f" (plot not written: {type(x).__name__}: {x})"
+    return e
+
+
+def _hz(f: float) -> str:
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if f >= scale:
+            return f"{f / scale:.3g} {unit}"
+    return f"{f:.3g} Hz"
+
+
+def plot_psrr(worst, typical, view="schematic") -> str:
+    """psrr_sweep.png beside the report: PSRR against frequency at the worst point and at tt, 1.2 V, 27 C (the
+    curves the ac bench kept, psrr_file()), with each curve's lowest point and the two PSRR rows' limits at
+    their frequencies.  Returns the file name."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from dovetail import spec
+    from dovetail.characterize import report_dir
+    limits = {r.id: r.lo for r in spec.load()[1] if r.id in ("psrr_dc", "psrr_1meg")}
+    fig, ax = plt.subplots(figsize=(8, 4.2))
+    picks = [(worst, "worst")] + ([(typical, "typical")] if typical is not None and typical is not worst else [])
+    for p, label in picks:
+        d = np.load(psrr_file(p))
+        v = p["values"]
+        line, = ax.semilogx(d["f"], d["psrr_db"], lw=1.4 if label == "worst" else 1.0,
+                            label=f"{p['corner']} {p['vdd']:g} V {p['temp']:g} C ({label}): lowest "
+                                  f"{v['psrr_min']:.1f} dB at {_hz(v['f_psrr_min'])}")
+        ax.plot([v["f_psrr_min"]], [v["psrr_min"]], "o", color=line.get_color(), ms=5)
+    for rid, f0, ha, dx in (("psrr_dc", PSRR_RANGE[0], "left", 6), ("psrr_1meg", 1e6, "right", -6)):
+        if limits.get(rid) is not None:
+            ax.plot([f0], [limits[rid]], "^", color="red", ms=7, clip_on=False)
+            ax.annotate(f"{rid} >= {limits[rid]:g} dB", (f0, limits[rid]), textcoords="offset points",
+                        xytext=(dx, 6), ha=ha, fontsize=7, color="red")
+    ax.axhline(0, color="grey", lw=0.6)
+    ax.set_xlim(*PSRR_RANGE)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("PSRR = -20 log10 |v(vref)/v(vdd)| (dB)")
+    ax.set_title(f"core PSRR ({view}): worst point and tt 1.2 V 27 C; red: the spec rows' limits", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    out = report_dir("core") / "psrr_sweep.png"
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return out.name
+
+
+# ------------------------------------------------------------------ information: TC against the body's tc1
+
+TC1_SCALES = (0.75, 1.0, 1.25)  # the xhigh_po body's tc1 as multiples of the kit's card value
+TC1_VDD = 1.2
+
+
+def tc1_grid(corner, scale, view="schematic", blocks_dir=None):
+    """The op at TC1_VDD and the 13 temperatures of vref_tc_box at one corner, with the xhigh_po body's tc1 at
+    `scale` times the kit's (op_bench(tc1_scale=...)), from the kit model's power-up states; memoised per
+    process, results under its own run name (tc1x<scale>_<corner>_<view>: the op grid's are untouched)."""
+    def run():
+        powerup_states((corner,), view, blocks_dir, (TC1_VDD,))
+        tree = "" if blocks_dir is None else "_" + Path(blocks_dir).parent.name
+        name = "tc1x" + f"{float(scale):g}".replace(".", "p")
+        return run_grid(op_bench(blocks_dir, tc1_scale=scale), corners=(corner,), vdds=(TC1_VDD,), temps=TEMPS_TC,
+                        views=(view,), run=f"{name}_{corner}_{view}{tree}")
+    return bb.memo(("core_tc1", corner, float(scale), view, str(blocks_dir)), run)
+
+
+def _kit_op_points(corner, view="schematic", blocks_dir=None):
+    """The points at (corner, TC1_VDD) of an op grid this process already ran (the kit's own tc1), else a run
+    of their own (tc1_grid at scale 1)."""
+    for key, g in list(bb.MEMO.items()):
+        if isinstance(key, tuple) and key[:1] == ("core_op",) and corner in key[1] and key[2] == view and key[3] == str(blocks_dir) \
+                and TC1_VDD in key[4]:
+            return [p for p in g.points if p["corner"] == corner and p["vdd"] == TC1_VDD]
+    return tc1_grid(corner, 1.0, view, blocks_dir).points
+
+
+def tc1_table(points_by_scale: dict) -> list[dict]:
+    """One row per (corner, scale): the box TC over the temperatures (the vref_tc_box method), Vref's span and
+    the temperature of its peak.  points_by_scale = {scale: op points (one or more corners, one supply)}."""
+    out = []
+    for k, pts in points_by_scale.items():
+        for c in dict.fromkeys(p["corner"] for p in pts):
+            tc, _ = _worst_curve(pts, (c,), "vdd", (TC1_VDD,), "temp", M.tc_box_ppm)
+            cur = sorted((p for p in pts if p["corner"] == c), key=lambda p: p["temp"])
+            v = [p["values"]["vref"] for p in cur]
+            out.append({"corner": c, "vdd": TC1_VDD, "tc1_x": float(k), "tc_ppm": tc,
+                        "span_mv": (max(v) - min(v)) * 1e3, "t_peak_c": cur[int(np.argmax(v))]["temp"]})
+    return sorted(out, key=lambda r: (r["corner"] != "tt", r["corner"], r["tc1_x"]))
+
+
+def tc_tc1(rows, corners, view="schematic", blocks_dir=None, scales=TC1_SCALES) -> dict:
+    """info_tc_tc1: how much the box TC rests on the resistor TC treatment: vref_tc_box's method at TC1_VDD with
+    the xhigh_po body's tc1 at each of `scales` times the kit's card value (the kit's expression, scaled in the
+    generated model copy by dovetail.kit), at tt and at the corner vref_tc_box finds worst.  Scale 1 is the op
+    grid's own points; the others run 13 DC ops per corner."""
+    row = rows.get("vref_tc_box", {})
+    what = (f"box TC at {TC1_VDD:g} V over the {len(TEMPS_TC)} temperatures (the vref_tc_box method) with the "
+            f"xhigh_po body's tc1 at " + "/".join(f"{k:g}x" for k in scales) + " the kit's card")
+    if "error" in row or "value" not in row:
+        return {"value": math.nan, "bench": "core", "corner": "tt", "vdd": TC1_VDD,
+                "what": f"{what}: not run, the op grid has no figure ({row.get('error', 'no vref_tc_box')[:160]})"}
+    picked = ["tt"] + [c for c in (row.get("corner"),) if c in corners and c != "tt"]
+    try:
+        by_scale = {k: [p for c in picked for p in (_kit_op_points(c, view, blocks_dir) if k == 1.0
+                                                       else tc1_grid(c, k, view, blocks_dir).points)]
+                    for k in scales}
+    except SimError as e:
+        return {"value": math.nan, "bench": "core", "corner": e.context.get("corner", "tt"), "vdd": TC1_VDD,
+                "what": f"{what}: {str(e).splitlines()[0][:200]}"}
+    for k, pts in by_scale.items():
+        bad = [(p, physical(p["values"])) for p in pts if physical(p["values"])]
+        if bad:
+            p, why = bad[0]
+            return {"value": math.nan, "bench": "core", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
+                    "what": f"{what}: at {k:g}x, {len(bad)} ops not physical, first {p['temp']:g} C: {why}"}
+    table = tc1_table(by_scale)
+    try:
+        from dovetail.analysis.kitchecks import kit_body_tc
+        for r in table:
+            r["tc1_ppm_per_k"] = r["tc1_x"] * kit_body_tc(r["corner"])[0] * 1e6
+    except Exception:               # the kit's value is only a label here: the copy carries the scaled expression
+        pass
+    tt = {r["tc1_x"]: r["tc_ppm"] for r in table if r["corner"] == "tt"}
+    worst = max(table, key=lambda r: r["tc_ppm"])
+    return {"value": worst["tc_ppm"], "unit": "ppm/C", "bench": "core", "corner": worst["corner"], "vdd": TC1_VDD,
+            "tc1_x": worst["tc1_x"], "tt_by_scale": tt, "corners": picked, "table": table,
+            "what": f"{what}, at tt" + (f" and at {picked[1]}, where vref_tc_box is worst" if len(picked) > 1
+                                        else ", where vref_tc_box is also worst")
+                    + "; at tt " + ", ".join(f"{k:g}x: {v:.1f}" for k, v in tt.items())
+                    + f" ppm/C; the figure: the largest of the table, at {worst['tc1_x']:g}x"}

@@ -8,12 +8,17 @@ if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
 end
 keep vref_op = v(vref)
 keep va_op = v(xdut.a)
+* PSRR: VDD ac=1, so v(vref) is the supply-to-Vref transfer.  20 points per decade: the rows read it at 1 Hz and
+* 1 MHz (both on the grid), the information entry takes its lowest PSRR over 1 Hz..10 MHz from the whole curve
+* (psg, written out per point; a supply-gain peak between the rows' two frequencies is found there)
 alter vdd ac=1
-ac dec 10 1 100meg
+ac dec 20 1 100meg
 meas ac sg_dc find vdb(vref) at=1
 meas ac sg_1meg find vdb(vref) at=1meg
 keep psrr_dc = -sg_dc
 keep psrr_1meg = -sg_1meg
+let psg = v(vref)
+set sp = "$curplot"
 noise v(vref) vdd dec 10 100 10k 1
 setplot previous
 set np = "$curplot"

@@ -45,6 +45,22 @@ MATCHED = {"core": r"M[ABO]_\d+|MPN|MPB", "amp": r"M[12]|MF[12]|MN[12]_\d+|MP3"}
 AREA_VARIANTS = (("as drawn", 1.0), ("matched devices x0.5", 0.5), ("matched devices x0.25", 0.25))
 
 
+AMP_PARAMS = {"M[12]": ("WPR", "LPR"), "MF[12]": ("WFO", "LFO"), r"MN[12]_\d+": ("WMI", "LMI"), "MP3": ("WLD", "LLD")}
+
+
+def _scale_amp(sym: Path, pat: str, f: float) -> None:
+    """Scale W and L of the amplifier's device groups named in `pat` (alternatives of AMP_PARAMS' keys) by f in the
+    cell's parameter defaults (the symbol's template, which the core's instance takes)."""
+    text = sym.read_text()
+    for group in pat.split("|"):
+        for name in AMP_PARAMS[group]:
+            text, n = re.subn(rf"(template=\"[^\"]*\b{name}=)([\d.]+)",
+                              lambda m: f"{m.group(1)}{float(m.group(2)) * f:.4g}", text)
+            if n != 1:
+                raise RuntimeError(f"parameter {name} not in the template of {sym}")
+    sym.write_text(text)
+
+
 def scaled_copy(dest: Path, changes: dict) -> tuple[Path, float]:
     """Copy blocks/ to dest and scale the named devices; return the copy and the FET gate area (um2)."""
     if dest.exists():
@@ -53,6 +69,9 @@ def scaled_copy(dest: Path, changes: dict) -> tuple[Path, float]:
     for block, (pat, k) in changes.items():
         sch = dest / block / f"{block}.sch"
         f = math.sqrt(k)
+        if block == "amp":                  # the amplifier's sizes are its cell parameters (template defaults)
+            _scale_amp(dest / "amp" / "amp.sym", pat, f)
+            continue
         text, n = re.subn(rf"(name=(?:{pat}) W=)([\d.]+)( L=)([\d.]+)",
                           lambda m: f"{m.group(1)}{float(m.group(2)) * f:.4g}{m.group(3)}{float(m.group(4)) * f:.4g}",
                           sch.read_text())

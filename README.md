@@ -31,7 +31,8 @@ itl4=10`, its defaults written out; gmin and source stepping keep their default 
 and ac sweep points). A run that hits its count is an error naming the bench, corner, supply, temperature
 and seed of the point that hit it (the harness marks each point in the log). Benches state their own count
 from what a normal run takes (the core's power-up 330-350 points: 5000; the start-up's ramps 540-870:
-10000; the default 20000). ngspice runs one thread each (`set num_threads=1`; the binary links OpenMP and
+10000; the core's ac bench, whose longest sweeps take 161 points: 1000; the default 20000; ngspice stops when
+an analysis reaches the count itself, so a count must exceed the points). ngspice runs one thread each (`set num_threads=1`; the binary links OpenMP and
 would spin a second one), one run folder per deck, fixed seeds. The only limit in seconds is a hang guard of
 one hour per ngspice process, far above any normal deck. What made CI cheap without cutting a corner,
 supply, temperature or sample: the ac bench's operating points start from the op grid's settled states (a
@@ -58,7 +59,7 @@ photocurrent sink, from a 1.2 V rail (spec over VDD 1.0-1.3 V, -40 to 125 C, cor
 | `make bench` | harness speed benchmark (serial vs parallel grid and 200-sample MC) -> `reports/benchmark.md` |
 | `make mc` | characterisation with the 500-sample mismatch Monte Carlo |
 | `make corners` | characterisation over all corners x temperatures x supplies |
-| `make area` | device footprints per block from the kit's Magic generators (every device of the schematic netlists drawn alone, GDS bounding box), beside the bare W x L bodies, the layout's bounding box where one exists, and the tile sum against `tile_area` -> `reports/area.md` (one Magic run, cached: under 3 s cold, under 1 s warm) |
+| `make area` | device footprints per block from the kit's Magic generators (every device of the schematic netlists drawn alone, GDS bounding box), beside the bare W x L bodies, the layout's bounding box where one exists, and the tile sum against `tile_area`; then the tile's floorplan budget (`blocks/tile/floorplan.toml`, `blocks/tile/README.md`): each block's line against 1.4 x its footprints and its MIM against 0.8 x the line, the planned mirrors and sink from their device lists; exits non-zero when a block is over its line or the lines exceed `tile_area` -> `reports/area.md` (one Magic run for the blocks and the planned lists, cached: about 6 s cold, under 2 s warm) |
 | `make tradeoff` / `make tradeoff-area` | core: area vs spread and line regulation / drawn area vs Vref spread -> `blocks/core/tradeoff*.md` |
 
 Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
@@ -79,6 +80,7 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 | `dovetail/flow.py`, `flow/` | the sign-off flow (layout, DRC, LVS, extraction, planted faults) for every block; Magic Tcl and the shared layout procs |
 | `dovetail/unmet.py`, `spec/faults.toml` | the one list of what is not met, and the planted faults of the specification |
 | `dovetail/area.py` | `make area`: generator footprints per block |
+| `dovetail/floorplan.py`, `blocks/tile/floorplan.toml` | the tile's floorplan budget: a line per block, the placement factor, the planned device lists of the blocks without a schematic |
 | `dovetail/analysis/` | hand analysis (`make analysis`): thesis check, Banba equations and sizes, headroom, budgets, kit-model checks |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `build/` | everything generated (netlists, runs, results, GDS, extraction): ignored by git |
@@ -121,8 +123,9 @@ nor wholly outside it grown by the band; nets leave from under the MIM on met2).
 spec row that fails or has no measurement, per block and view, with its best figure and where; every block or
 view not built yet (schematic, symbol, layout, DRC, LVS, extracted; the tile adds LEF, Verilog-A and the
 datasheet); every planted fault of `spec/faults.toml` that is not built, whose test failed or did not run in
-the session; and what a test measured but could not yet count as met (`build/unmet/`, e.g. the start-up's
-open-gate fault, which the core survives). It is empty only when all of these are built and met. Nothing is
+the session; what a test measured but could not yet count as met (`build/unmet/`, e.g. the start-up's
+open-gate fault, which the core survives); and every block over its line of the floorplan budget, with its figure
+(`build/area/budget.json`, written by `make area` and the area tests). It is empty only when all of these are built and met. Nothing is
 skipped or xfailed in the tests.
 
 ## Model library: trimmed per section
@@ -187,6 +190,12 @@ tc1/tc2 and fail if the treatment is not in effect. Note: `libs.tech/ngspice` gi
 (about -1100 ppm/K, see `../shared/notes/flow-facts.md`); we follow the combined library's own card,
 which is the model the rest of each bench uses.
 
+How much the TC rests on that card: `model_header(..., tc1_scale=k)` (a bench's `res_tc1_scale`) loads a copy
+whose body tc1 is the kit's own expression times k (`xhigh_po_tc_tc1x<k>.spice` beside the others, generated
+the same way; k = 1 is the ordinary copy, byte for byte). Only the core's information entry `info_tc_tc1` uses
+it (0.75x and 1.25x, its own run names); no figure of the specification does. `tests/test_core_info.py` checks
+the scaled expression in the copy and a strip's R(T) against the scaled card.
+
 Two facts measured here differ from `../shared/notes/flow-facts.md` (the tests in
 `tests/test_kit_models.py` hold our figures): the raw combined kit gives an essentially flat strip
 (about -1 ppm/K at 0.1 V across a 30 um strip, not +65 ppm/K), and `m=` on `res_xhigh_po_0p35` stops
@@ -248,7 +257,10 @@ characterisation runs against the table.
   - Area: `make area` (`reports/area.md`) draws every device of each block's netlist with the kit's Magic
     generator and sums the bounding boxes per class, beside the bare bodies and the layout's bounding box
     where one exists; `make tradeoff-area` (`blocks/core/tradeoff_area.md`) scales the matched devices of the
-    core and its amplifier and measures the Vref spread each area gives.
+    core and its amplifier and measures the Vref spread each area gives. The floorplan budget
+    (`blocks/tile/README.md`) gives the core with its amplifier 15,500 um2 of the tile: as sized today it needs
+    1.4 x 38,948 um2 (`tests/test_floorplan.py::test_drawn_blocks_within_budget` fails until it fits); the
+    start-up fits its 1,215 um2 line (its MIM within the 0.8 share) and the planned mirrors and sink fit theirs.
   - The strips' thermal noise is in every noise figure (see "Resistor temperature coefficient").
 - Until the rows pass, `make spec BLOCK=core` exits non-zero. CI (`make test`) runs the short
   characterisation (tt, ss, ff; `make characterize` and `make spec` run all five corners) and requires a

@@ -47,4 +47,42 @@ The tile's area limit is 40000 um2 (`tile_area`, spec/spec.toml) for all five bl
 | MIM | 32060 | 80 % |
 | footprints with MIM beside the devices | 94442 | 236 % |
 
-The core without its amplifier: 30459 um2 of footprints without MIM (MOS 11168, xhigh_po 14702, pnp 4589); with the xhigh_po strips as arrays 25165 um2 (xhigh_po 9409). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing.
+The core without its amplifier: 30459 um2 of footprints without MIM (MOS 11168, xhigh_po 14702, pnp 4589); with the xhigh_po strips as arrays 25165 um2 (xhigh_po 9409). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
+
+## Floorplan budget
+
+The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/README.md`): each block's share of the 40,000 um2 tile in placed um2. Placed area = 1.4 x the block's device footprints (the generator footprints above, xhigh_po strips of one cell instance and size as one array, pnp units as arrays, MIM apart). The MIM sits over the devices; its footprint must stay within 0.8 x the budget (the capm.10 keep-out band around the MIM outline: no n-well, diffusion, tap, poly, li or met1 edge under the MIM's edge). A block fits when both hold; `make area` exits non-zero when a block does not fit or the lines add up to more than the tile limit.
+
+| line | budget (um2) | device footprints (um2) | x 1.4 placed (um2) | margin (um2) | MIM (um2) | 0.8 x budget (um2) | MIM margin (um2) | verdict | source |
+|---|---|---|---|---|---|---|---|---|---|
+| core | 15,500 | 38,948 | 54,527 | -39,027 | 19,277 | 12,400 | -6,877 | FAIL | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
+| startup | 1,215 | 520 | 728 | 487 | 969 | 972 | 3 | PASS | blocks/startup/startup.sch (LVS netlist) |
+| mirrors | 6,000 | 4,126 | 5,777 | 223 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
+| sink | 5,500 | 2,452 | 3,433 | 2,067 | 2,656 | 4,400 | 1,744 | PASS | planned device list, blocks/tile/floorplan.toml |
+| tile | 11,785 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
+| **sum of the lines** | **40,000** | | | 0 | | | | PASS | against the tile limit 40,000 um2 (tile_area) |
+
+Not met: core: placed 54527 um2 (1.4 x 38948 um2 of device footprints) over its budget 15500 um2 by 39027; MIM 19277 um2 over 0.8 x budget = 12400 um2 by 6877.
+
+Planned device list of mirrors (no schematic yet; the assumptions are in the floorplan file):
+
+| entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
+|---|---|---|---|---|
+| XAMP | the reference generator's amplifier: forces the pnp's V_BE across R_ref (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 1,981 | 682 |
+| MO | eight 10 uA outputs, the reference device and a dummy at each end: one column of 11 devices of 18/3 um (2 fingers of 9 um) | `sky130_fd_pr__nfet_01v8_lvt w 9 l 3 nf 2 m 11` | 911 | - |
+| RO | their source degeneration: 11 strips of 2.85 x 11 um as one array (8 outputs, the reference, two dummies), 7.9 kohm each | `sky130_fd_pr__res_xhigh_po_2p85 l 11 nx 11` | 630 | - |
+| MCR | level shift above the reference device: keeps its drain inside the outputs' 0.2 V .. VDD - 0.2 V range | `sky130_fd_pr__nfet_01v8_lvt w 4 l 1 nf 1 m 1` | 17 | - |
+| MP | PMOS mirror of the reference current, 40/1 um at 10 uA: into R_ref, into the NMOS reference, and a dummy | `sky130_fd_pr__pfet_01v8_lvt w 10 l 1 nf 4 m 3` | 236 | - |
+| MPQ | the pnp's bias, 4/1 um: 1 uA, a tenth of the reference current | `sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 m 1` | 18 | - |
+| RREF | R_ref = V_BE / 10 uA: four 1.41 x 11.1 um strips in series as one array, 65.4 kohm at 27 C | `sky130_fd_pr__res_xhigh_po_1p41 l 11.1 nx 4` | 145 | - |
+| Q | the V_BE: 9 units of pnp_05v5_W0p68L0p68 as one 3 x 3 array, 1 uA | `sky130_fd_pr__pnp_05v5_W0p68L0p68 nx 3 ny 3` | 130 | - |
+| MK | trickle from the core's PB line into the pnp (keeps the reference loop out of its zero-current state) | `sky130_fd_pr__pfet_01v8_lvt w 0.42 l 20 nf 1 m 1` | 57 | - |
+
+Planned device list of sink (no schematic yet; the assumptions are in the floorplan file):
+
+| entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
+|---|---|---|---|---|
+| XAMP | the servo amplifier (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 1,981 | 682 |
+| MS | the sink device for 300 uA, 40/1 um (4 fingers of 10 um) | `sky130_fd_pr__nfet_01v8_lvt w 10 l 1 nf 4 m 1` | 81 | - |
+| CF | loop-filter capacitor: two 30 x 30 um MIM units, 3.6 pF | `sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 1` | 0 | 1,974 |
+| RF | loop-filter zero resistor: 17 strips of 0.35 x 20 um in series as one array, 2.49 Mohm | `sky130_fd_pr__res_xhigh_po_0p35 l 20 nx 17` | 390 | - |

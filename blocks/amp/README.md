@@ -17,6 +17,14 @@
 - **Compensation:** Miller cap_mim_m3_1 100 x 100 um in series with a nulling resistor of 5 xhigh_po
   strips, from out to the first-stage output X.
 
+**Size parameters.** The cell takes its sizes from its instance (`amp.sym` template; the defaults are the core's
+instance, drawn above): WPR/LPR the input pair (each device), WFO/LFO the fold sources, WMI/LMI each of the four
+NMOS-mirror units per side, WTA/LTA the tail, WCA/LCA the PMOS cascodes, WN3/LN3 and WLD/LLD the second stage and
+its load, WCC the Miller MIM side (square), LRF, LRN, LRP and LRZ the strip lengths of the fold-source, NMOS-mirror
+and MP3 degenerations and of the nulling resistor. The strip counts are the cell's structure. The sink and the
+mirrors' reference-current generator will be instances with their own values (their planned footprints are in
+`blocks/tile/floorplan.toml`); the area and sensitivity tools evaluate the parameters per instance.
+
 The bias comes from the core's NB and PB lines (self-biased). PB is a separate line, not the mirror gate,
 so the same cell can serve the sink servo.
 

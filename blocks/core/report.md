@@ -1,6 +1,6 @@
 # core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
 
-Generated 2026-12-17 11:20; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 328 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 13:46; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 641 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|
@@ -20,6 +20,30 @@ Generated 2026-12-17 11:20; mode {'mc': 40, 'full': False, 'ci': False, 'seed0':
 Information (not a row of this block):
 
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 97.5 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1); failures: {'Vref outside +-2 % of Vref(tt)': 1}
+- lowest PSRR over 1 Hz..10 MHz (20 points per decade; the rows read only 1 Hz and 1 MHz), worst point, at 41 kHz; the table: each corner's worst point, with its PSRR at 1 Hz and 1 MHz: -6.28 dB (corner=sf, vdd=1.0, temp=125.0)
+
+![info_psrr_sweep](psrr_sweep.png)
+
+
+| corner | vdd | temp | psrr_min_db | f_min_khz | psrr_1hz_db | psrr_1mhz_db |
+|---|---|---|---|---|---|---|
+| tt | 1 | 125 | -6.12 | 41 | 60.9 | 33.5 |
+| ss | 1 | 125 | -6.26 | 40.5 | 63.8 | 33.4 |
+| ff | 1 | 27 | -6.06 | 38.4 | 76 | 34.9 |
+| sf | 1 | 125 | -6.28 | 41 | 58 | 33.4 |
+| fs | 1 | 125 | -6.07 | 39.7 | 57.7 | 33.8 |
+
+- box TC at 1.2 V over the 13 temperatures (the vref_tc_box method) with the xhigh_po body's tc1 at 0.75x/1x/1.25x the kit's card, at tt and at sf, where vref_tc_box is worst; at tt 0.75x: 36.7, 1x: 32.0, 1.25x: 37.9 ppm/C; the figure: the largest of the table, at 0.75x: 50.14 ppm/C (corner=sf, vdd=1.2)
+
+| corner | vdd | tc1_x | tc_ppm | span_mv | t_peak_c | tc1_ppm_per_k |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 0.75 | 36.7 | 3.02 | 35 | -1.85e+03 |
+| tt | 1.2 | 1 | 32 | 2.63 | 50 | -2.47e+03 |
+| tt | 1.2 | 1.25 | 37.9 | 3.12 | 65 | -3.09e+03 |
+| sf | 1.2 | 0.75 | 50.1 | 4.09 | 27 | -1.85e+03 |
+| sf | 1.2 | 1 | 39.2 | 3.21 | 35 | -2.47e+03 |
+| sf | 1.2 | 1.25 | 30.3 | 2.48 | 50 | -3.09e+03 |
+
 - pnp flicker floor: difference V_BE noise at 1 kHz of Q1 (1 unit) and Q2 (8 units) at the core's Q1 current (0.7 uA, tb_pnp_noise; Vref sees it times about R3/R1), worst corner; the table gives the same at 1x..3x that current at the worst corner and temperature: 34.31 nV/rtHz (corner=sf, vdd=1.2, temp=125.0)
 
 | corner | temp | current_x | q1_nv | q2_nv | dvbe_nv |
