@@ -8,7 +8,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 BLOCK ?= core
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area clean help \
+.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area schematics clean help \
 	layout drc lvs pex signoff
 all: characterize
 
@@ -23,6 +23,7 @@ help:
 	@echo "make tradeoff       core: area vs spread, line regulation (blocks/core/tradeoff.md)"
 	@echo "make tradeoff-area  core: drawn area vs Vref spread (blocks/core/tradeoff_area.md)"
 	@echo "make area           drawn device area per block (reports/area.md)"
+	@echo "make schematics     write core.sch and amp.sch (+ amp.sym) from their size tables (core_sch.py, amp_sch.py)"
 	@echo "make layout BLOCK=b  run blocks/b/b.tcl in Magic -> build/layout/b (b.mag, b.gds, b.marks)"
 	@echo "make drc BLOCK=b     Magic drc(full) and the kit's KLayout deck -> build/drc/b/summary"
 	@echo "make lvs BLOCK=b     Magic extraction vs the xschem netlist, netgen -> build/lvs/b/report.txt"
@@ -72,6 +73,10 @@ tradeoff: setup
 
 tradeoff-area: setup
 	$(RUN) blocks/core/tradeoff.py --area
+
+schematics: setup
+	$(RUN) blocks/amp/amp_sch.py
+	$(RUN) blocks/core/core_sch.py
 
 area: setup
 	$(RUN) -m dovetail.area

@@ -29,7 +29,7 @@ Where a layout exists (build/layout/<block>/<block>.gds or .mag) its bounding bo
 
 Our own cells may carry size parameters (defaults on their .subckt line, instance values over them, devices
 sized by names or simple arithmetic of them): they are evaluated before bodies and generator calls are made
-(see "parameters" below).  A cell netlisted alone takes its defaults from its symbol's template (`cell_netlist`).
+(see "parameters" below).  A cell netlisted alone carries its defaults from its symbol's template (dovetail.netlist).
 
 `make area` writes reports/area.md, ending with the tile's floorplan budget (`dovetail.floorplan`,
 blocks/tile/floorplan.toml: every generator call of the blocks and of the planned device lists measured in the
@@ -336,25 +336,12 @@ def subckt_areas(text: str) -> dict[str, dict[str, float]]:
     return out
 
 
-_TEMPLATE = re.compile(r'\btemplate\s*=\s*"((?:[^"\\]|\\.)*)"', re.S)
 
 
 def cell_netlist(block: str, blocks_dir: Path | None = None) -> str:
-    """The LVS netlist text of a block, its top .subckt line carrying the cell's parameter defaults.  xschem writes
-    a cell's defaults (its symbol's template, blocks/<b>/<b>.sym) on the .subckt line only where the cell is a
-    sub-cell of the schematic netlisted; a block netlisted alone gets a bare .subckt line, so the defaults are
-    added from the symbol's template as xschem writes them for the sub-cell (`name` is no parameter)."""
-    text = block_netlist(block, lvs=True, blocks_dir=blocks_dir).read_text()
-    c = cells(text).get(block.lower())
-    sym = Path(blocks_dir or BLOCKS_DIR) / block / f"{block}.sym"
-    if c is None or c.defaults or not sym.is_file():
-        return text
-    m = _TEMPLATE.search(sym.read_text())
-    params = [(k, v) for k, v in split_line(m.group(1).replace('\\"', '"'))[1] if k.lower() != "name"] if m else []
-    if not params:
-        return text
-    head = re.compile(rf"^(\.subckt\s+{re.escape(c.name)}\b[^\n]*)$", re.M | re.I)
-    return head.sub(lambda h: h.group(1).rstrip() + " " + " ".join(f"{k}={v}" for k, v in params), text, count=1)
+    """The LVS netlist text of a block; a cell with size parameters carries its defaults on its top .subckt line
+    (dovetail.netlist adds them from the symbol's template when the cell is netlisted alone)."""
+    return block_netlist(block, lvs=True, blocks_dir=blocks_dir).read_text()
 
 
 def block_area(block: str, blocks_dir: Path | None = None) -> dict[str, float]:

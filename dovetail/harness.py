@@ -164,9 +164,8 @@ class Bench:
         return text
 
     def measure_text(self, cond: dict) -> str:
-        if callable(self.measure):
-            return self.measure(dict(cond))
-        text = self.measure
+        # a callable measure (e.g. a second method's control text) gets the same placeholders filled
+        text = self.measure(dict(cond)) if callable(self.measure) else self.measure
         for k in ("vdd", "temp", "corner", "view"):
             text = text.replace("{" + k + "}", str(cond[k]))
         return text

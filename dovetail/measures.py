@@ -293,3 +293,17 @@ def supply_current(i_source) -> float:
     a supply that delivers current reads negative).  Returns -i (mean over an array, e.g. a transient)."""
     a = _arr(i_source, "i_source")
     return float(-np.mean(a))
+
+
+def spread_interval_pct(mu: float, sd: float, n: int, vref_tt: float, conf: float = 0.95) -> tuple[float, float]:
+    """The confidence interval of a spread figure max(|mu +- 3 sd - vref_tt|) / vref_tt in %, from the chi-square
+    interval of a sigma estimated from n samples (n - 1 degrees of freedom); the mean is taken as known (its own
+    error, sd / sqrt(n), is a tenth of 3 sd at n = 40).  Returns (low, high)."""
+    if n < 2 or sd < 0 or vref_tt <= 0 or not 0 < conf < 1:
+        raise MeasureError(f"spread interval needs n >= 2, sd >= 0, vref_tt > 0, 0 < conf < 1 (n={n}, sd={sd})")
+    from scipy.stats import chi2
+    a = (1 - conf) / 2
+    lo_sd = sd * math.sqrt((n - 1) / chi2.ppf(1 - a, n - 1))
+    hi_sd = sd * math.sqrt((n - 1) / chi2.ppf(a, n - 1))
+    fig = lambda s: max(abs(mu + 3 * s - vref_tt), abs(mu - 3 * s - vref_tt)) / vref_tt * 100  # noqa: E731
+    return fig(lo_sd), fig(hi_sd)

@@ -41,6 +41,23 @@ def _fix_resistor_m(text: str, where: Path) -> str:
     return "\n".join(out) + "\n"
 
 
+_TEMPLATE = re.compile(r'^template="((?:[^"\\]|\\.)*)"', re.M)
+
+
+def _cell_defaults(text: str, sch: Path) -> str:
+    """A cell with size parameters (its symbol's template, e.g. the amplifier's WPR=48 ...) netlisted alone: xschem
+    writes the defaults on the .subckt line only where the cell is a sub-cell of the schematic netlisted, so the top
+    .subckt line gets them here, as xschem writes them for the sub-cell (`name` is no parameter).  A bench of the cell
+    alone then simulates its defaults instead of stopping on an undefined parameter."""
+    sym = sch.with_suffix(".sym")
+    m = _TEMPLATE.search(sym.read_text()) if sym.is_file() else None
+    params = [t for t in (m.group(1).split() if m else []) if "=" in t and not t.lower().startswith("name=")]
+    if not params:
+        return text
+    head = re.compile(rf"^(\.subckt[ \t]+{re.escape(sch.stem)}(?:[ \t]+[^=\s]+)*)[ \t]*$", re.M | re.I)
+    return head.sub(lambda h: h.group(1) + "  " + " ".join(params), text, count=1)
+
+
 _PNP_M = re.compile(r"^(X\S+\s.*\bsky130_fd_pr__pnp_05v5_\w+\b.*?\bm=(\d+))\s*$", re.I)
 
 
@@ -111,7 +128,7 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
                            f"instances):\n{msg[-2000:]}")
     if lvs and not any(l.lower().startswith(".subckt") for l in text.splitlines()):
         raise NetlistError(f"LVS netlist {out} has no .subckt (lvs_netlist not honoured)")
-    fixed = _pnp_mult(_fix_resistor_m(text, sch))
+    fixed = _cell_defaults(_pnp_mult(_fix_resistor_m(text, sch)), sch)
     if fixed != text:
         out.write_text(fixed)
     return out

@@ -43,21 +43,26 @@ def test_core_pins_and_amp_instance():
     assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp(\s+\w+=\S+)*\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
     assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS(\s+\w+=\S+)*\s*$", text, re.M)
-    # 1:8 pnp as nine equal unit instances (each 36 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
+    # 1:8 pnp as nine equal unit instances (each 16 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
     units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
-    assert len(units) == 9 and set(units) == {("36", "36")}, units
+    assert len(units) == 9 and set(units) == {("16", "16")}, units
 
 
 def test_resistor_strips_one_size():
-    """Every strip of the core and its amplifier instance, with the instance's size parameters evaluated, is one
-    model and length (so that LVS compares every strip and one array holds them)."""
+    """Every strip of the core is one unit (so that one interdigitated array holds R1, R2a, R2b, R3 and the
+    degenerations, and LVS compares every strip); the amplifier instance's degeneration strips are that unit too,
+    its nulling resistor one narrower strip.  Sizes with the instance's parameters evaluated."""
     from dovetail.area import _device_lines, split_line
-    strips = set()
-    for _path, line, _k in _device_lines(block_netlist("core").read_text(), "core"):
+    strips: dict = {}
+    for path, line, _k in _device_lines(block_netlist("core").read_text(), "core"):
         pos, params = split_line(line)
         if "res_xhigh_po" in line:
-            strips.add((pos[-1], float(dict((k.lower(), v) for k, v in params)["l"])))
-    assert len(strips) == 1, strips
+            cell = "amp" if len(path) > 1 else "core"
+            name = pos[0].upper().split("_")[0]
+            strips.setdefault((cell, name == "XRZ"), set()).add((pos[-1], float(dict((k.lower(), v) for k, v in params)["l"])))
+    unit = {("sky130_fd_pr__res_xhigh_po_0p69", 28.0)}
+    assert strips[("core", False)] == unit and strips[("amp", False)] == unit, strips
+    assert strips[("amp", True)] == {("sky130_fd_pr__res_xhigh_po_0p35", 20.0)}, strips
 
 
 def test_resistor_m_fix():
@@ -123,12 +128,29 @@ def test_gate_sources_take_the_instance_sizes():
     text = block_netlist("core").read_text()
     _, devs = bb.gate_sources(text, "core")
     size = {d["device"]: (d["w"], d["l"]) for d in devs}
-    assert size["xdut.xamp.xm1"] == (96.0, 20.0) and size["xdut.xamp.xmf1"] == (64.0, 20.0)
-    assert size["xdut.xma_0"] == (96.0, 12.0)
-    planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=96", r"\1WPR=24", text, count=1, flags=re.M)
+    assert size["xdut.xamp.xm1"] == (48.0, 10.0) and size["xdut.xamp.xmf1"] == (31.5, 14.0)
+    assert size["xdut.xma"] == (114.0, 6.0) and size["xdut.xmb"] == (96.0, 6.0)
+    planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=48", r"\1WPR=24", text, count=1, flags=re.M)
     assert planted != text
     _, devs2 = bb.gate_sources(planted, "core")
     size2 = {d["device"]: (d["w"], d["l"]) for d in devs2}
-    assert size2["xdut.xamp.xm1"] == (24.0, 20.0) and size2["xdut.xamp.xm2"] == (24.0, 20.0)
+    assert size2["xdut.xamp.xm1"] == (24.0, 10.0) and size2["xdut.xamp.xm2"] == (24.0, 10.0)
     assert {k: v for k, v in size2.items() if "xamp.xm1" not in k and "xamp.xm2" not in k} == \
            {k: v for k, v in size.items() if "xamp.xm1" not in k and "xamp.xm2" not in k}
+
+
+def test_cell_alone_carries_its_parameter_defaults(tmp_path):
+    """The amplifier netlisted alone (its own bench, its own LVS) gets the symbol template's defaults on its .subckt
+    line, as xschem writes them for the cell inside the core; the pin line below stays as it was.  Planted: a
+    symbol without a template leaves the netlist as xschem wrote it."""
+    text = block_netlist("amp").read_text()
+    head = next(l for l in text.splitlines() if l.startswith(".subckt amp"))
+    inside = re.sub(r"\n\+", " ", block_netlist("core").read_text())
+    core_head = next(l for l in inside.splitlines() if l.startswith(".subckt amp"))
+    assert head.split() == core_head.split() and "WPR=" in head
+    assert re.search(r"^\*\.PININFO inp:I inn:I out:O VDD:B VSS:B PB:I NB:I$", text, re.M)
+    from dovetail.netlist import _cell_defaults
+    bare = tmp_path / "x.sch"
+    (tmp_path / "x.sym").write_text('v {xschem version=3.4.7 file_version=1.2}\nK {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n')
+    raw = ".subckt x a b\n*.PININFO a:B b:B\n.ends\n"
+    assert _cell_defaults(raw, bare) == raw

@@ -1,7 +1,7 @@
 """The tile's floorplan budget (blocks/tile/floorplan.toml, dovetail/floorplan.py): its figures held by value against
 the specification, planted budgets one um2 past and at each limit, the planned amplifier instances evaluated on
-the real amp.sch with its own parameters, the planned lists measured with the kit's generators, the exit code of `make area`, and (apart, failing until the core is re-sized) the drawn blocks
-against their lines."""
+the real amp.sch with its own parameters, the planned lists measured with the kit's generators, the exit code of
+`make area`, and (apart) the drawn blocks against their lines, or their shortfall on the list of what is not met."""
 import re
 import tomllib
 
@@ -21,7 +21,7 @@ def _fig(block, devices, mim=0.0):
     return F.Figure(block, "schematic", float(devices), float(mim), f"planted {block}")
 
 
-BUDGETS = {"core": 15500, "startup": 1215, "mirrors": 6000, "sink": 5500, "tile": 11785}
+BUDGETS = {"core": 17500, "startup": 1215, "mirrors": 6000, "sink": 4000, "tile": 11285}
 
 
 def _fitting(fl: F.Floorplan) -> dict:
@@ -59,7 +59,7 @@ def test_budget_sum_at_and_one_past_the_limit():
     fl = _fl(BUDGETS)
     v = F.check(fl, _fitting(fl), LIMIT)
     assert v.total_um2 == 40000 and v.sum_ok and v.ok
-    over = _fl(dict(BUDGETS, tile=11786))
+    over = _fl(dict(BUDGETS, tile=11286))
     v = F.check(over, _fitting(over), LIMIT)
     assert v.total_um2 == 40001 and not v.sum_ok and not v.ok
     assert all(x.ok is not False for x in v.lines)                    # only the sum fails
@@ -208,15 +208,16 @@ def _planted_toml(tmp_path, lines: dict) -> "Path":
 
 def test_make_area_exit_code(tmp_path):
     """`make area` (dovetail.area.main) exits 0 when every line fits and the lines add up to at most the limit,
-    1 when they add up to one um2 more; the verdict file says why.  A planted floorplan without the core line
-    (the core does not fit today), the same devices measured (cached)."""
+    1 when they add up to one um2 more; the verdict file says why.  A planted floorplan without the core line (so
+    that the exit code follows the planted lines alone, whatever the core's re-sizing does), the same devices
+    measured (cached)."""
     import json
-    ok = {"startup": 1300, "mirrors": 6000, "sink": 5500, "tile": 27200}
+    ok = {"startup": 1300, "mirrors": 6000, "sink": 4000, "tile": 28700}
     args = ["--out", str(tmp_path / "area.md"), "--verdict", str(tmp_path / "budget.json")]
     assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, ok))]) == 0
     d = json.loads((tmp_path / "budget.json").read_text())
     assert d["ok"] and d["sum_ok"] and d["total_um2"] == 40000
-    assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, dict(ok, tile=27201)))]) == 1
+    assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, dict(ok, tile=28701)))]) == 1
     d = json.loads((tmp_path / "budget.json").read_text())
     assert not d["ok"] and not d["sum_ok"] and d["total_um2"] == 40001
     assert "| **sum of the lines** | **40,001** |" in (tmp_path / "area.md").read_text()
@@ -228,8 +229,8 @@ def test_make_area_exit_code(tmp_path):
 def test_drawn_blocks_fit_or_stand_on_the_unmet_list(tile):
     """Every block drawn from its schematic fits its line (footprints x 1.4 and MIM within 0.8 x the budget), or
     its shortfall stands on the one list of what is not met, with its figure: the verdict written for the list
-    names exactly the blocks over their lines (today the core with its amplifier, being re-sized).  The verdict is
-    written where the list looks for it, so that CI's closing list carries the figure."""
+    names exactly the blocks over their lines (none today: the re-sized core with its amplifier fits its line).
+    The verdict is written where the list looks for it, so that CI's closing list carries the figure."""
     fl, plans, lines, fp, v = tile
     drawn = [x for x in v.lines if x.figure.source == "schematic"]
     assert {x.line.block for x in drawn} >= {"core", "startup"}

@@ -191,3 +191,18 @@ def test_netlist_errors(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(NetlistError, match="xschem not found"):
         netlist(CASES / "divider.sch", outdir=tmp_path)
+
+
+def test_second_method_gets_the_point_conditions():
+    """A bench's second method (a callable measure, e.g. the core's power-up from zero) gets the point's supply and
+    temperature written into its control text, as a plain measure does: a `{vdd}` left in the text kept VDD at
+    0 V and the retry ended in the zero state.  Planted: the placeholder must not survive, the value must be there."""
+    ctl = "alter @vdd[pwl] = [ 0 0 10u {vdd} ]\noption temp={temp}\ntran 1u 10u uic\nlet v = v(out)"
+    first = Bench("blk", "bn", circuit=IDEAL, measure="op\nlet v = v(out)", outputs=("v",), use_kit=False,
+                  retry=lambda _text: ctl)
+    second = H._alt_bench(first)
+    text = second.measure_text({"corner": "tt", "vdd": 1.3, "temp": -40.0, "view": "schematic"})
+    assert "{vdd}" not in text and "{temp}" not in text
+    assert "[ 0 0 10u 1.3 ]" in text and "temp=-40.0" in text
+    plain = Bench("blk", "bn", circuit=IDEAL, measure=ctl, outputs=("v",), use_kit=False)
+    assert plain.measure_text({"corner": "tt", "vdd": 1.3, "temp": -40.0, "view": "schematic"}) == text

@@ -193,3 +193,20 @@ def test_settling_time_ramp(sim):
     keep = t < 8e-6                                   # window ends mid-ramp: never settles
     with pytest.raises(MeasureError, match="not within"):
         M.settling_time(t[keep], y[keep], final=1.0)
+
+
+def test_spread_interval_from_the_sigma_chi_square():
+    """The spread row's 95 % interval: a 40-sample sigma lies within about -18 % / +29 % of the true one (the
+    chi-square interval, 39 degrees of freedom), so the figure's interval is the spread at 0.82 and 1.28 sigma;
+    500 samples narrow it; the point figure lies inside; low below high (a swap fails); bad input is an error."""
+    from dovetail.measures import MeasureError, spread_interval_pct
+    vtt, mu, sd = 0.5, 0.501, 0.005
+    point = max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100
+    lo, hi = spread_interval_pct(mu, sd, 40, vtt)
+    assert lo < point < hi
+    assert lo == pytest.approx((0.001 + 3 * sd * 0.8196) / vtt * 100, rel=2e-3)
+    assert hi == pytest.approx((0.001 + 3 * sd * 1.2842) / vtt * 100, rel=2e-3)
+    lo5, hi5 = spread_interval_pct(mu, sd, 500, vtt)
+    assert lo < lo5 < point < hi5 < hi
+    with pytest.raises(MeasureError):
+        spread_interval_pct(mu, sd, 1, vtt)

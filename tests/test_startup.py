@@ -135,17 +135,21 @@ def test_dc_state_classes():
 
 
 def test_dc_degenerate_state_cold():
-    """tb_startup_dc at the cold slow point (ss, 1.0 V, -40 C), PG held at VDD then let go: the core alone stays
-    in a low-current state (measured on 2026-12-16: not zero but a false low state, Vref about 70 mV, 0.8 uA,
-    amplifier inputs at about 0.18 V), and the same core with its start-up reaches the working point."""
+    """tb_startup_dc at the cold slow point (ss, 1.0 V, -40 C), PG held at VDD then let go: the same core with its
+    start-up reaches the working point; the core alone either stays in a low-current state (the former core: a false
+    low state, Vref about 70 mV, 0.8 uA) or, as the re-sized core does from all five initial conditions, reaches the
+    same working point by itself: then its Vref must be the start-up case's (one working point, no second one)."""
     m = _char()
     n = 1                                       # condition 1: PG held at VDD
     assert m.DC_ICS[n - 1][0] == "PG at VDD"
     v = m.dc_point(n, "ss", 1.0, -40.0)
     alone, with_su = m.dc_state(v, "a", n, 1.0), m.dc_state(v, "s", n, 1.0)
-    assert alone in ("zero", "false low"), (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
-    assert v["a1_id"] < 0.2 * v["s1_id"], "the core alone's state is not a low-current one"
     assert with_su == "working", (with_su, {k: x for k, x in v.items() if k.startswith("s1_")})
+    if alone == "working":
+        assert abs(v["a1_vr"] - v["s1_vr"]) < 1e-3, (v["a1_vr"], v["s1_vr"])
+    else:
+        assert alone in ("zero", "false low"), (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
+        assert v["a1_id"] < 0.2 * v["s1_id"], "the core alone's state is not a low-current one"
 
 
 def test_dc_stairs():

@@ -51,9 +51,9 @@ def _budget(**over):
     """A floorplan verdict (dovetail.floorplan) with every line inside its budget and the sum at the limit."""
     lines = [{"block": b, "budget_um2": v, "source": "schematic", "devices_um2": v / 2.8, "placed_um2": v / 2,
               "mim_um2": 0.0, "mim_limit_um2": 0.8 * v, "ok": True, "reasons": [], "where": f"blocks/{b}/{b}.sch"}
-             for b, v in (("core", 15500), ("startup", 1215), ("mirrors", 6000), ("sink", 5500))]
-    lines.append({"block": "tile", "budget_um2": 11785, "source": "", "devices_um2": None, "placed_um2": None,
-                  "mim_um2": None, "mim_limit_um2": 9428, "ok": None, "reasons": [], "where": ""})
+             for b, v in (("core", 17500), ("startup", 1215), ("mirrors", 6000), ("sink", 4000))]
+    lines.append({"block": "tile", "budget_um2": 11285, "source": "", "devices_um2": None, "placed_um2": None,
+                  "mim_um2": None, "mim_limit_um2": 9028, "ok": None, "reasons": [], "where": ""})
     d = {"limit_um2": 40000, "factor": 1.4, "mim_fraction": 0.8, "total_um2": 40000, "sum_ok": True, "ok": True,
          "lines": lines}
     d.update(over)
@@ -171,13 +171,13 @@ def test_block_over_its_floorplan_line_is_listed(tmp_path):
     root, build, out = _tree(tmp_path)
     d = _budget()
     core = d["lines"][0]
-    core.update(ok=False, placed_um2=15501, reasons=["placed 15501 um2 (1.4 x 11072 um2 of device footprints) over "
-                                                     "its budget 15500 um2 by 1"])
+    core.update(ok=False, placed_um2=17501, reasons=["placed 17501 um2 (1.4 x 12501 um2 of device footprints) over "
+                                                     "its budget 17500 um2 by 1"])
     d["ok"] = False
     (build / unmet.BUDGET).write_text(json.dumps(d))
     items = _collect(root, build, out)
     assert [(i.kind, i.block, i.view, i.item) for i in items] == [("area", "core", "schematic", "floorplan budget")]
-    assert "15501 um2" in items[0].best and "blocks/core/core.sch" in items[0].where
+    assert "17501 um2" in items[0].best and "blocks/core/core.sch" in items[0].where
     assert "floorplan.toml" in items[0].where
 
 

@@ -369,7 +369,7 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
         n = mode.get("mc", 40)
         mc = spread_mc(c, n, mode.get("seed0", 1), view, blocks_dir)
         if len(mc.samples) != n:            # a short run is not the specified sample count
-            spreads.append((math.inf, c, f"{len(mc.samples)} of {n} Monte Carlo samples ran"))
+            spreads.append((math.inf, c, f"{len(mc.samples)} of {n} Monte Carlo samples ran", 0, 0, 0))
             continue
         vals = []
         for s in mc.samples:
@@ -379,17 +379,23 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
                 break
             vals.append(pv["vref"])
         if vals is None:
-            spreads.append((math.inf, c, f"a Monte Carlo sample failed or left the working point at {c}"))
+            spreads.append((math.inf, c, f"a Monte Carlo sample failed or left the working point at {c}", 0, 0, 0))
             continue
         if vtt is None:
-            spreads.append((math.inf, "tt", "Vref(tt, 27 C, 1.2 V) was not measured (vref_nom has no figure)"))
+            spreads.append((math.inf, "tt", "Vref(tt, 27 C, 1.2 V) was not measured (vref_nom has no figure)", 0, 0, 0))
             continue
         mu, sd = statistics.fmean(vals), statistics.stdev(vals)
-        spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c, ""))
-    sp, c, why = max(spreads, key=lambda s: s[0])
+        spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c, "", mu, sd, len(vals)))
+    sp, c, why, *stats = max(spreads, key=lambda s: s[0])
     if math.isfinite(sp):
         rows["vref_spread_3s"] = _entry(sp, "core MC", {"corner": c, "vdd": 1.2, "temp": 27.0},
                                         samples=mode.get("mc", 40), seed0=mode.get("seed0", 1))
+        mu, sd, n = stats
+        lo, hi = M.spread_interval_pct(mu, sd, n, vtt)
+        rows["info_spread_interval"] = {
+            "value": hi, "bench": "core MC", "corner": c, "vdd": 1.2, "temp": 27.0, "samples": n, "unit": "%",
+            "what": f"vref_spread_3s's 95 % interval from the chi-square interval of a {n}-sample sigma (the mean as "
+                    f"measured), at its worst corner: {lo:.2f} .. {hi:.2f} % around {sp:.2f} % (the upper end given)"}
     else:
         rows["vref_spread_3s"] = {"error": why, "bench": "core MC", "corner": c}
 

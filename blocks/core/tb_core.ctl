@@ -6,7 +6,7 @@
 * Only the last 150 us are stored (tstart 0.45 ms; the step control is the same from 0). `state` (harness)
 * keeps the final node voltages: the ac bench starts its op from them (a .nodeset of every node).
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-tran 2u 600u 0.45m uic
+tran 0.5u 600u 0.45m uic
 state
 meas tran v_early find v(vref) at=0.5m
 meas tran i_early avg i(vdd) from=0.45m to=0.5m

@@ -4,7 +4,7 @@
 * characterize.py, which finds the last time Vref is outside 1 % of its final value (startup_time is that
 * time minus the 10 us ramp).
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-tran 1u 500u uic
+tran 0.5u 500u uic
 meas tran v_early find v(vref) at=450u
 meas tran i_su avg i(vsu) from=480u to=500u
 meas tran i_k avg i(vk) from=480u to=500u

@@ -2,7 +2,7 @@
 * 800 us in all. Printed: Vref before the dip (at 300 us) and at the end, and the drift over the last
 * 50 us. characterize.py reads the wave for the recovery time after VDD is back (312 us).
 alter @vdd[pwl] = [ 0 0 10u {vdd} 300u {vdd} 301u 0.5 311u 0.5 312u {vdd} ]
-tran 1u 800u uic
+tran 0.5u 800u uic
 meas tran v_before find v(vref) at=300u
 meas tran v_early find v(vref) at=750u
 meas tran i_dd avg i(vdd) from=780u to=800u

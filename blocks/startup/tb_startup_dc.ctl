@@ -46,10 +46,10 @@ foreach icn 1 2 3 4 5
   setplot new
   if {vdd} gt 1.25
     alter @vdd[pwl] = [ 0 0 10u {vdd} 420u {vdd} 421u 1.2 500u 1.2 501u 1.1 580u 1.1 581u 1.0 660u 1.0 661u 0.9 740u 0.9 741u 0.8 820u 0.8 821u 0.7 900u 0.7 901u 0.6 980u 0.6 ]
-    tran 1u 980u uic
+    tran 0.5u 980u uic
   else
     alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-    tran 1u 420u uic
+    tran 0.5u 420u uic
   end
   set trp = "$curplot"
   set tr{$icn} = "$curplot"

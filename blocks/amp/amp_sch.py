@@ -1,0 +1,99 @@
+"""The amplifier cell's schematic (amp.sch) and its symbol's parameter list (amp.sym), written by
+`python blocks/amp/amp_sch.py` (`make schematics`); tests/test_schgen.py holds the committed files equal to this
+script's output.
+
+The cell has size parameters: every instance sets its own (the core's, and later the sink's and the mirrors'
+reference-current generator's); the .subckt line carries the defaults below, which are the core's instance.
+
+Topology (README): nfet_01v8_lvt pair into a folded cascode with degenerated PMOS fold sources on PB and a
+degenerated NMOS mirror, a second stage MN3 with the PB-biased load MP3, Miller capacitor with a nulling strip.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from dovetail.schgen import Sch  # noqa: E402
+
+# size parameters of the cell and their defaults (the core's instance); um.  Names avoid ngspice's function names
+# (`ln` is the logarithm: a parameter LN breaks every device that uses it).
+PARAMS = {
+    "WPR": 48, "LPR": 10,       # input pair M1/M2, each
+    "WFO": 31.5, "LFO": 14,     # fold sources MF1/MF2, each
+    "WMI": 8, "LMI": 10,        # NMOS mirror MN1 (diode) / MN2, each
+    "WLD": 22.5, "LLD": 5,      # second-stage load MP3 (on PB)
+    "WN3": 8, "LN3": 2,         # second stage MN3
+    "WTA": 4, "LTA": 8,         # tail MT (on NB)
+    "WCA": 10, "LCA": 1,        # PMOS cascodes MC1/MC2
+    "WCC": 56,                  # Miller capacitor, WCC x WCC um (cap_mim_m3_1)
+    "LRF": 28, "LRN": 28, "LRP": 28,   # strip length of the fold-source, NMOS-mirror and MP3 degenerations
+    "LRZ": 20,                  # nulling strip length
+}
+DEGEN = "res_xhigh_po_0p69"     # degeneration strips (about 88 kohm at l = 28)
+NULL = "res_xhigh_po_0p35"      # nulling strip (about 136 kohm at l = 20)
+N_SF = 2          # strips per fold-source degeneration (the PB devices MPB : MF : MP3 = 3 : 2 : 1 strips)
+N_SN = 5          # strips per NMOS-mirror degeneration
+N_SP3 = 1         # strips of MP3's degeneration
+PORTS = [("inp", "i"), ("inn", "i"), ("out", "o"), ("VDD", "io"), ("VSS", "io"), ("PB", "i"), ("NB", "i")]
+
+
+def build() -> Sch:
+    s = Sch(PORTS)
+    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    s.mos(n, "MT", "T", "NB", "VSS", "VSS", "WTA", "LTA")
+    s.mos(n, "M1", "F1", "inn", "T", "VSS", "WPR", "LPR")
+    s.mos(n, "M2", "F2", "inp", "T", "VSS", "WPR", "LPR")
+    s.mos(p, "MF1", "SF1", "PB", "F1", "VDD", "WFO", "LFO")
+    s.mos(p, "MF2", "SF2", "PB", "F2", "VDD", "WFO", "LFO")
+    s.string("RSF1", N_SF, "VDD", "SF1", model=DEGEN, L="LRF")
+    s.string("RSF2", N_SF, "VDD", "SF2", model=DEGEN, L="LRF")
+    s.mos(p, "MC1", "F1", "PC", "D1", "VDD", "WCA", "LCA")
+    s.mos(p, "MC2", "F2", "PC", "X", "VDD", "WCA", "LCA")
+    s.mos(n, "MN1", "D1", "D1", "SN1", "VSS", "WMI", "LMI")
+    s.mos(n, "MN2", "X", "D1", "SN2", "VSS", "WMI", "LMI")
+    s.string("RSSN1", N_SN, "SN1", "VSS", model=DEGEN, L="LRN")
+    s.string("RSSN2", N_SN, "SN2", "VSS", model=DEGEN, L="LRN")
+    s.mos(p, "MPC", "VDD", "PC", "PC", "VDD", 0.5, 12)
+    s.mos(n, "MNPC", "PC", "NB", "VSS", "VSS", 1.0, 8.0)
+    s.mos(n, "MN3", "out", "X", "VSS", "VSS", "WN3", "LN3")
+    s.mos(p, "MP3", "SP3", "PB", "out", "VDD", "WLD", "LLD")
+    s.string("RSP3", N_SP3, "VDD", "SP3", model=DEGEN, L="LRP")
+    s.mim("CC", "CZ", "X", "WCC", "WCC")
+    s.string("RZ", 1, "out", "CZ", model=NULL, L="LRZ")
+    return s
+
+
+SYM_HEAD = """v {{xschem version=3.4.7 file_version=1.2}}
+K {{type=subcircuit
+format="@name @pinlist @symname {fmt}"
+template="name=x1 {tpl}"
+}}
+V {{}}
+S {{}}
+E {{}}
+"""
+
+
+def symbol_text(old: str) -> str:
+    """amp.sym with the parameter list in its format and template; the drawing below the header is kept."""
+    fmt = " ".join(f"{k}=@{k}" for k in PARAMS)
+    tpl = " ".join(f"{k}={v}" for k, v in PARAMS.items())
+    return SYM_HEAD.format(fmt=fmt, tpl=tpl) + old.split("E {}\n", 1)[1]
+
+
+def main() -> int:
+    changed = build().write(HERE / "amp.sch")
+    sym = HERE / "amp.sym"
+    new = symbol_text(sym.read_text())
+    if sym.read_text() != new:
+        sym.write_text(new)
+        changed = True
+    print(f"amp.sch/amp.sym {'written' if changed else 'unchanged'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,89 @@
+"""The core's schematic (core.sch), written by `python blocks/core/core_sch.py` (`make schematics`) from the size
+table below; the .sch is the source that xschem netlists, and tests/test_schgen.py holds it equal to this script's
+output.
+
+Banba current-mode core (README): nine pnp units (Q1 one unit at A, Q2 eight units at BQ), R1 from B to BQ, R2a and
+R2b from A and B to VSS, the degenerated PMOS mirror MA/MB/MO on PG, the output cascode MOC whose gate GC comes from
+the replica diodes MRA/MRB, R3 from VREF to VSS with the filter capacitor CT, CPG from PG to VDD, the NB and PB bias
+lines, and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its size parameters.
+
+Every strip is one unit, UNIT; a resistor is `n_par` parallel strings of `n_ser` strips.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from dovetail.schgen import Sch  # noqa: E402
+
+UNIT = dict(model="res_xhigh_po_0p69", L=28)      # the unit strip (about 88 kohm)
+PNP = dict(model="pnp_05v5_W0p68L0p68", m=16)     # one unit = m parallel devices; Q1 1 unit, Q2 8 units
+
+SIZES = {
+    # resistors: (parallel strings, strips per string) of UNIT
+    "R1": (3, 3), "R2a": (1, 10), "R2b": (1, 10), "R3": (2, 8),
+    "RS": (4, 1),                       # degeneration of each mirror branch (SA, SB, SO from VDD): 0.25 unit
+    "RSN": (2, 3), "RSPB": (1, 3),      # the NB and PB lines' degeneration
+    # MOS (W, L) um.  MA : MB = 1.19 sets the branch-current ratio that centres the TC with the integer strip
+    # ratios; MO : MB = 0.94 centres Vref (Vref = I_O R3).
+    "MA": (114, 6), "MB": (96, 6), "MO": (90.2, 6),
+    "MOC": (84, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
+    "MPN": (8, 3), "MNB": (2, 8), "MNPB": (2, 8), "MPB": (7.5, 5),
+    "CT": 70,                           # VREF filter, CT x CT um cap_mim_m3_1
+    "CPG": 45,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
+}
+# the core's amplifier instance: its size parameters (blocks/amp/amp_sch.py PARAMS; the others keep the defaults)
+AMP = {"WCC": 56}
+PORTS = [("VDD", "io"), ("VSS", "io"), ("VREF", "o"), ("PG", "o"), ("NB", "o"), ("PB", "o")]
+LETTERS = "abcdefghijklmnopqrstuvwxyz"
+
+
+def resistor(s: Sch, name: str, top: str, bot: str, n_par: int, n_ser: int) -> None:
+    for k in range(n_par):
+        s.string(f"{name}{LETTERS[k] if n_par > 1 else ''}", n_ser, top, bot, **UNIT)
+
+
+def build(sizes=None, amp=None) -> Sch:
+    z = dict(SIZES, **(sizes or {}))
+    a = dict(AMP, **(amp or {}))
+    s = Sch(PORTS)
+    s.pnp("Q1", "A", "VSS", "VSS", **PNP)
+    for k in range(8):
+        s.pnp(f"Q2_{k}", "BQ", "VSS", "VSS", **PNP)
+    resistor(s, "R1", "B", "BQ", *z["R1"])
+    resistor(s, "R2a", "A", "VSS", *z["R2a"])
+    resistor(s, "R2b", "B", "VSS", *z["R2b"])
+    resistor(s, "R3", "VREF", "VSS", *z["R3"])
+    p, n = "pfet_01v8_lvt", "nfet_01v8_lvt"
+    for br, drain in (("A", "A"), ("B", "B"), ("O", "OD")):
+        s.mos(p, f"M{br}", f"S{br}", "PG", drain, "VDD", *z[f"M{br}"])
+        resistor(s, f"RS{br}", "VDD", f"S{br}", *z["RS"])
+    s.mos(p, "MOC", "OD", "GC", "VREF", "OD", *z["MOC"])
+    s.mos(p, "MRA", "A", "GC", "GC", "A", *z["MR"])
+    s.mos(p, "MRB", "B", "GC", "GC", "B", *z["MR"])
+    s.mos(n, "MNS", "GC", "NB", "VSS", "VSS", *z["MNS"])
+    s.mos(p, "MPN", "SN", "PG", "NB", "VDD", *z["MPN"])
+    resistor(s, "RSN", "VDD", "SN", *z["RSN"])
+    s.mos(n, "MNB", "NB", "NB", "VSS", "VSS", *z["MNB"])
+    s.mos(n, "MNPB", "PB", "NB", "VSS", "VSS", *z["MNPB"])
+    s.mos(p, "MPB", "SPB", "PB", "PB", "VDD", *z["MPB"])
+    resistor(s, "RSPB", "VDD", "SPB", *z["RSPB"])
+    s.mim("CT", "VREF", "VSS", z["CT"], z["CT"])
+    s.mim("CPG", "PG", "VDD", z["CPG"], z["CPG"])
+    s.device("amp/amp.sym", "XAMP",
+             {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS"},
+             " ".join(f"{k}={v}" for k, v in a.items()))
+    return s
+
+
+def main() -> int:
+    changed = build().write(HERE / "core.sch")
+    print(f"core.sch {'written' if changed else 'unchanged'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

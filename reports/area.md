@@ -4,22 +4,22 @@ Footprint: each kit device of the block's LVS netlist drawn alone by the kit's M
 
 Generator call per class (the finger rule):
 
-- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 9.6 l 20 nf 10 m 1`, `w 9.145 l 20 nf 7 m 1`, `w 9.6 l 12 nf 10 m 1` and 16 more.
-- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 14 nx 1`.
-- pnp: the kit's model cell, m units as one `nx a ny b` array (a x b = m, as square as m allows). Here: `nx 6 ny 6`.
-- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 25 l 25 nx 4 ny 4`, `w 26.665 l 26.665 nx 3 ny 3`, `w 30 l 30 nx 1 ny 1`.
+- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 9.5 l 6 nf 12 m 1`, `w 9.6 l 6 nf 10 m 1`, `w 9.02 l 6 nf 10 m 1` and 18 more.
+- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 28 nx 1`, `l 20 nx 1`.
+- pnp: the kit's model cell, m units as one `nx a ny b` array (a x b = m, as square as m allows). Here: `nx 4 ny 4`.
+- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 23.335 l 23.335 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2`, `w 22.5 l 22.5 nx 2 ny 2` and 1 more.
 
 ## Per block and class
 
 | block | class | devices | bodies (um2) | footprint (um2) | footprint / bodies |
 |---|---|---|---|---|---|
-| core | mos | 33 | 16543 | 21502 | 1.30 |
-| core | xhigh_po | 344 | 6791 | 20070 | 2.96 |
-| core | pnp | 324 | 150 | 4589 | 30.63 |
-| core | mim | 2 | 16400 | 19277 | 1.18 |
-| amp | mos | 19 | 7932 | 10334 | 1.30 |
-| amp | xhigh_po | 92 | 1816 | 5367 | 2.96 |
-| amp | mim | 1 | 10000 | 11815 | 1.18 |
+| core | mos | 24 | 4472 | 6233 | 1.39 |
+| core | xhigh_po | 82 | 1572 | 6165 | 3.92 |
+| core | pnp | 144 | 67 | 2063 | 30.98 |
+| core | mim | 3 | 10061 | 11849 | 1.18 |
+| amp | mos | 13 | 2196 | 3057 | 1.39 |
+| amp | xhigh_po | 16 | 297 | 1182 | 3.98 |
+| amp | mim | 1 | 3136 | 3606 | 1.15 |
 | startup | mos | 10 | 81 | 520 | 6.45 |
 | startup | mim | 1 | 900 | 969 | 1.08 |
 
@@ -27,13 +27,13 @@ Generator call per class (the finger rule):
 
 | block | footprint without MIM (um2) | MIM (um2) | footprint with MIM beside (um2) | bodies without MIM (um2) | footprint / bodies | xhigh_po as arrays: without MIM (um2) | layout bbox |
 |---|---|---|---|---|---|---|---|
-| core | 46161 | 19277 | 65438 | 23483 | 1.97 | 38948 | no layout yet |
-| amp | 15702 | 11815 | 27516 | 9748 | 1.61 | 13782 | no layout yet |
+| core | 14461 | 11849 | 26309 | 6111 | 2.37 | 11611 | no layout yet |
+| amp | 4238 | 3606 | 7845 | 2493 | 1.70 | 3733 | no layout yet |
 | startup | 520 | 969 | 1488 | 81 | 6.45 | 520 | 31.9 x 32.6 um = 1039 um2 (`build/layout/startup/startup.gds`): 0.70x the footprints with MIM beside, 2.00x without |
 
 xhigh_po strips side by side share the array's guard ring (each keeps its own heads); the column "xhigh_po as arrays" draws the strips of each cell instance and strip size as one `nx n` array. Lone devices against arrays:
-- res_xhigh_po_1p41 l 14: a lone strip 2.96 x 19.71 um = 58.3 um2 (3.0x its body 19.7 um2); in an array of 252 the pitch is 1.89 um, 37.3 um2 per strip (1.9x the body; 37.3 um2 per added strip).
-- pnp_05v5_W0p68L0p68: a lone unit 3.98 x 3.98 um = 15.8 um2; in the `nx 6 ny 6` array 14.2 um2 per unit (shared collector rings).
+- res_xhigh_po_0p69 l 28: a lone strip 2.24 x 33.71 um = 75.5 um2 (3.9x its body 19.3 um2); in an array of 66 the pitch is 1.17 um, 40.0 um2 per strip (2.1x the body; 39.4 um2 per added strip).
+- pnp_05v5_W0p68L0p68: a lone unit 3.98 x 3.98 um = 15.8 um2; in the `nx 4 ny 4` array 14.3 um2 per unit (shared collector rings).
 
 ## Tile
 
@@ -41,13 +41,13 @@ The tile's area limit is 40000 um2 (`tile_area`, spec/spec.toml) for all five bl
 
 | sum (core with its amplifier + the sink's amplifier + start-up) | um2 | % of the limit |
 |---|---|---|
-| bodies without MIM | 33312 | 83 % |
-| footprints without MIM | 62382 | 156 % |
-| footprints without MIM, xhigh_po as arrays | 53250 | 133 % |
-| MIM | 32060 | 80 % |
-| footprints with MIM beside the devices | 94442 | 236 % |
+| bodies without MIM | 8685 | 22 % |
+| footprints without MIM | 19219 | 48 % |
+| footprints without MIM, xhigh_po as arrays | 15865 | 40 % |
+| MIM | 16424 | 41 % |
+| footprints with MIM beside the devices | 35643 | 89 % |
 
-The core without its amplifier: 30459 um2 of footprints without MIM (MOS 11168, xhigh_po 14702, pnp 4589); with the xhigh_po strips as arrays 25165 um2 (xhigh_po 9409). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
+The core without its amplifier: 10222 um2 of footprints without MIM (MOS 3176, xhigh_po 4984, pnp 2063); with the xhigh_po strips as arrays 7878 um2 (xhigh_po 2639). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
 
 ## Floorplan budget
 
@@ -55,20 +55,20 @@ The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/RE
 
 | line | budget (um2) | device footprints (um2) | x 1.4 placed (um2) | margin (um2) | MIM (um2) | 0.8 x budget (um2) | MIM margin (um2) | verdict | source |
 |---|---|---|---|---|---|---|---|---|---|
-| core | 15,500 | 38,948 | 54,527 | -39,027 | 19,277 | 12,400 | -6,877 | FAIL | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
+| core | 17,500 | 11,611 | 16,256 | 1,244 | 11,849 | 14,000 | 2,151 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
 | startup | 1,215 | 520 | 728 | 487 | 969 | 972 | 3 | PASS | blocks/startup/startup.sch (LVS netlist) |
-| mirrors | 6,000 | 4,126 | 5,777 | 223 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
-| sink | 5,500 | 2,452 | 3,433 | 2,067 | 2,656 | 4,400 | 1,744 | PASS | planned device list, blocks/tile/floorplan.toml |
-| tile | 11,785 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
+| mirrors | 6,000 | 2,857 | 4,000 | 2,000 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
+| sink | 4,000 | 1,183 | 1,656 | 2,344 | 2,656 | 3,200 | 544 | PASS | planned device list, blocks/tile/floorplan.toml |
+| tile | 11,285 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
 | **sum of the lines** | **40,000** | | | 0 | | | | PASS | against the tile limit 40,000 um2 (tile_area) |
 
-Not met: core: placed 54527 um2 (1.4 x 38948 um2 of device footprints) over its budget 15500 um2 by 39027; MIM 19277 um2 over 0.8 x budget = 12400 um2 by 6877.
+Every block fits its line.
 
 Planned device list of mirrors (no schematic yet; the assumptions are in the floorplan file):
 
 | entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
 |---|---|---|---|---|
-| XAMP | the reference generator's amplifier: forces the pnp's V_BE across R_ref (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 1,981 | 682 |
+| XAMP | the reference generator's amplifier: forces the pnp's V_BE across R_ref (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 712 | 682 |
 | MO | eight 10 uA outputs, the reference device and a dummy at each end: one column of 11 devices of 18/3 um (2 fingers of 9 um) | `sky130_fd_pr__nfet_01v8_lvt w 9 l 3 nf 2 m 11` | 911 | - |
 | RO | their source degeneration: 11 strips of 2.85 x 11 um as one array (8 outputs, the reference, two dummies), 7.9 kohm each | `sky130_fd_pr__res_xhigh_po_2p85 l 11 nx 11` | 630 | - |
 | MCR | level shift above the reference device: keeps its drain inside the outputs' 0.2 V .. VDD - 0.2 V range | `sky130_fd_pr__nfet_01v8_lvt w 4 l 1 nf 1 m 1` | 17 | - |
@@ -82,7 +82,7 @@ Planned device list of sink (no schematic yet; the assumptions are in the floorp
 
 | entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
 |---|---|---|---|---|
-| XAMP | the servo amplifier (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 1,981 | 682 |
+| XAMP | the servo amplifier (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 712 | 682 |
 | MS | the sink device for 300 uA, 40/1 um (4 fingers of 10 um) | `sky130_fd_pr__nfet_01v8_lvt w 10 l 1 nf 4 m 1` | 81 | - |
 | CF | loop-filter capacitor: two 30 x 30 um MIM units, 3.6 pF | `sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 1` | 0 | 1,974 |
 | RF | loop-filter zero resistor: 17 strips of 0.35 x 20 um in series as one array, 2.49 Mohm | `sky130_fd_pr__res_xhigh_po_0p35 l 20 nx 17` | 390 | - |

@@ -51,9 +51,14 @@ not settled), at ss and ff, 1.0 and 1.3 V, -40 and 125 C. Why transients and not
 unphysical point, and a `dc` sweep of VDD stepped gmin at every point and jumped between branches (the
 `.ctl` header has the details). The table and `startup_dc.png` come from `make spec BLOCK=startup` (full
 mode); they are not in the committed report, which is the CI short form. `tests/test_startup.py` runs the cold
-point (ss, 1.0 V, -40 C) in CI: the core alone must end in a low-current state (zero or false low) and the
-core with its start-up at the working point.
-Not done yet: `startup_time` (see below).
+point (ss, 1.0 V, -40 C) in CI: the core with its start-up must reach the working point, and the core alone either
+a low-current state (zero or false low: the former core) or the same working point (the re-sized core leaves every
+one of the five initial conditions by itself at that point).
+Not done yet: `startup_time` (see below). With the core re-sized to the floorplan budget (`blocks/core/README.md`)
+the cell is unchanged and the worst ramp settles in 200 us (schematic) and 209 us (extracted start-up), at ss,
+1.0 V, -40 C, against 283 and 291 us with the former core; the rounds below were measured on the former core. The
+ramp benches now step at most 0.5 us (1 us before): with 1 us the faster core's ramp at fs, 1.2 V, -40 C jumped
+into an unphysical state (Vref 0.32 V at -2.6 mA), with 0.5 and 0.25 us it starts and settles alike.
 
 ## Layout and sign-off
 

@@ -11,16 +11,17 @@ the tile must fit, and the budget below is how each block is held to its share o
 their local routing); the lines add up to the tile limit, which the file states and which must equal the
 specification's `tile_area` (the check stops otherwise):
 
-- **core, 15,500 um2**: the Banba core with its amplifier instance. Its two MIMs (the VREF filter and the
-  amplifier's Miller capacitor) lie over the devices, between met3 and met4.
+- **core, 17,500 um2**: the Banba core with its amplifier instance. Its three MIMs (the VREF filter CT, the PG
+  capacitor CPG and the amplifier's Miller capacitor) lie over the devices, between met3 and met4.
 - **startup, 1,215 um2**: the start-up, its kick capacitor MIM over its devices (drawn and signed off today).
   The line is set by that MIM (below: 0.8 x 1,215 = 972 um2 holds its 969 um2).
 - **mirrors, 6,000 um2**: the eight 10 uA outputs with source degeneration, and the reference-current
   generator (V_BE/R) with an amplifier instance.
-- **sink, 5,500 um2**: an amplifier instance with small size parameters, the nfet_01v8_lvt sink device for
+- **sink, 4,000 um2**: an amplifier instance with small size parameters, the nfet_01v8_lvt sink device for
   300 uA, and the loop filter.
-- **tile, 11,785 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
-  the spacing between blocks and the pins (29 % of the tile). It gave the start-up's line its 115 um2.
+- **tile, 11,285 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
+  the spacing between blocks and the pins (28 % of the tile). It gave the start-up's line its 115 um2 and the
+  core's 500 um2.
 
 A block's placed area is **1.4 x the sum of its devices' generator footprints**: every kit device drawn alone by
 the kit's Magic generator with its guard ring (`make area`, `dovetail/area.py`), the xhigh_po strips of one cell
@@ -37,16 +38,26 @@ stands on the one list of what is not met with its figure):
 
 | block | what it holds | budget (um2) | today: 1.4 x footprints (um2) | today: MIM / 0.8 x budget (um2) | source |
 |---|---|---|---|---|---|
-| core | Banba core, its amplifier instance, VREF filter MIM, Miller MIM | 15,500 | 54,527 (1.4 x 38,948): over | 19,277 / 12,400: over | the schematics (LVS netlist) |
+| core | Banba core, its amplifier instance, VREF filter MIM, PG MIM, Miller MIM | 17,500 | 16,256 (1.4 x 11,611) | 11,849 / 14,000 | the schematics (LVS netlist) |
 | startup | pull-up stack, sense and kick devices, kick capacitor MIM | 1,215 | 728 (1.4 x 520) | 969 / 972 | the schematic; its layout's bounding box is 1,039 um2 |
-| mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 6,000 | 5,777 (1.4 x 4,126) | 682 / 4,800 | planned device list |
-| sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 5,500 | 3,433 (1.4 x 2,452) | 2,656 / 4,400 | planned device list |
-| tile | rails, routing channels, spacing, pins | 11,785 | no devices | - | - |
+| mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 6,000 | 4,000 (1.4 x 2,857) | 682 / 4,800 | planned device list |
+| sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 4,000 | 1,656 (1.4 x 1,183) | 2,656 / 3,200 | planned device list |
+| tile | rails, routing channels, spacing, pins | 11,285 | no devices | - | - |
 | **sum** | | **40,000** (limit 40,000) | | | |
 
-The core and its amplifier are far over their line (the devices as sized today would need 3.5x it); they are
-being re-sized, and the core stands on the one list of what is not met with its figure:
-`tests/test_floorplan.py::test_drawn_blocks_within_budget` fails while it is over.
+Every block fits its line today and `make area` exits 0 (a block over its line would stand on the one list of
+what is not met with its figure, `tests/test_floorplan.py::test_drawn_blocks_fit_or_stand_on_the_unmet_list`).
+
+Why the core's line is 17,500 um2 and the sink's 4,000 um2: the lines were 15,500 and 5,500 um2. The core's line
+was raised by 2,000 um2 and the sink's lowered by 1,500 um2, because the re-sized core with its amplifier needs
+16,256 um2 placed (1.4 x 11,611 um2 of footprints) once its PMOS mirror and bias lines keep their V_SD at
+-40 C, 1.0 V (the specification's supply rejection at DC), with 11,849 um2 of MIM within 0.8 x 17,500 =
+14,000 um2, while the sink's planned list needs 3,433 um2 placed, its MIM of 2,656 um2 within 0.8 x 4,000 =
+3,200 um2. The other 500 um2 of the core's raise come from the tile line's reserve (11,785 to 11,285 um2). The
+3,433 um2 are the sink's list over the amplifier cell as drawn before its re-sizing, from which the small
+amplifier's parameters (below) were derived; over the re-sized cell the same parameters measure 1,656 um2 placed
+(the table above; the mirrors' 4,000 um2 likewise, 5,777 um2 before). The line is set for the larger figure, and
+the sink's MIM, which the re-sizing did not change, holds it above 3,320 um2 (2,656 / 0.8) in any case.
 
 Why the start-up's line is 1,215 um2: its size is set by its one 30 x 30 um MIM unit (969 um2 of footprint), not
 by its devices (1.4 x 520 = 728 um2, which fit inside the MIM's keep-out band). Its drawn layout puts that MIM
@@ -76,9 +87,11 @@ In short:
 - **the small amplifier** (both): the core's amplifier with every xhigh_po strip 2 um long instead of 14 and
   every current-carrying device's W/L x 7, so each branch runs 7x the core amplifier's current with the same
   degeneration drops (its PB and NB copies keep their ratios to the core's bias lines over temperature), and a
-  25 x 25 um Miller MIM: it drives one small gate instead of the core's PMOS mirror. 1,981 um2 of footprints
-  against 13,782 um2 for the full-size cell; its 92 strips (1,349 um2 as one array) are most of it, and the strip
-  count, not their length, is what a parameter cannot change.
+  25 x 25 um Miller MIM: it drives one small gate instead of the core's PMOS mirror. These ratios and the
+  figures that follow are against the cell as drawn before its re-sizing (strips 14 um long): 1,981 um2 of
+  footprints against 13,782 um2 for the full-size cell; its 92 strips (1,349 um2 as one array) were most of it,
+  and the strip count, not their length, is what a parameter cannot change. Over the re-sized cell (16 strips,
+  20-28 um long) the same parameters measure 712 um2 against 3,733 um2 (158 um2 of strips as arrays).
 
 The planned amplifier instances use the cell's own size parameters (declared by amp.sch, defaults on its
 `.subckt` line from the symbol's template, which are the sizes drawn; `dovetail/area.py` evaluates numbers,
@@ -93,27 +106,27 @@ declare is an error, so a renamed parameter shows at once.
 A 200 x 200 um tile, north up; x and y in um, rounded (the budget, not a layout):
 
 ```
-  y   x: 0   5                                        130  140                         198 200
+  y   x: 0   5                                      130  145 155                      198  200
   200  +------------------------------------------------------------------------------------+
        |  VDD rail, 6 um (met4 over the whole width; straps down to each block)             |
-  194  |  +-------------------------------------------+   +--------------------+            |
-       |  | core + its amplifier, 124 x 125 = 15,500  |   | start-up 37 x 33   |            |
-       |  |  pnp arrays Q1, Q2 in the middle;         |   | (MIM over it)      |            |
-       |  |  R1 / R2 / R3 strip arrays either side;   |   +--------------------+ 161        |
-       |  |  PMOS mirror and amplifier above them;    |     channel 8 um                    |
-       |  |  VREF filter MIM and Miller MIM           |   +--------------------------+ 153  |
-       |  |  (met3/met4) over the devices             | c | sink 59 x 93 = 5,500     |      |
-       |  |                                           | h |  small amplifier, MS,    |      |
-       |  |                                           | a |  R_F strips;             |      |
-       |  |                                           | n |  C_F and Miller MIM over |      |
-   69  |  +-------------------------------------------+ n |  them                    |      |
-       |    channel 8 um: PB, NB, PG, VREF, VDD, VSS    e |                          |      |
-   61  |  +-------------------------------------------+ l +--------------------------+ 60   |
-       |  | mirrors 125 x 48 = 6,000                  | 1                                   |
-       |  |  output column MO (11 devices) and        | 0   spare 59 x 48 (ISINK and        |
-       |  |  strips RO; V_BE/R: small amplifier,      |     VREF down to the pins)          |
-       |  |  PMOS mirror, R_ref, 3 x 3 pnp            |                                     |
-   13  |  +-------------------------------------------+                                     |
+  194  |  +-----------------------------------------------+   +------------------+          |
+       |  | core + its amplifier, 140 x 125 = 17,500      |   | start-up 37 x 33 |          |
+       |  |  pnp arrays Q1, Q2 in the middle;             |   | (MIM over it)    |          |
+       |  |  R1 / R2 / R3 strip arrays either side;       |   +------------------+ 161      |
+       |  |  PMOS mirror and amplifier above them;        |     channel 8 um                |
+       |  |  VREF filter MIM CT, PG MIM CPG and the       |   +---------------------+ 153   |
+       |  |  amplifier's Miller MIM (met3/met4) over      | c | sink 40 x 100       |       |
+       |  |  the devices                                  | h |  = 4,000            |       |
+       |  |                                               | a |  small amplifier,   |       |
+       |  |                                               | n |  MS, R_F strips;    |       |
+   69  |  +-----------------------------------------------+ n |  C_F (two units     |       |
+       |    channel 8 um: PB, NB, PG, VREF, VDD, VSS        e |  stacked) and the   |       |
+   61  |  +------------------------------------------+      l |  Miller MIM over    |       |
+       |  | mirrors 125 x 48 = 6,000                 |      1 |  them               |       |
+       |  |  output column MO (11 devices) and       |      0 +---------------------+ 53    |
+       |  |  strips RO; V_BE/R: small amplifier,     |           spare 43 x 40 (ISINK and   |
+       |  |  PMOS mirror, R_ref, 3 x 3 pnp           |           VREF down to the pins)     |
+   13  |  +------------------------------------------+                                      |
        |  VSS rail, 6 um                                                                    |
     6  +--[VSS]--[IOUT1 ... IOUT8]--[VREF]---------------------------------[ISINK]--[VDD]---+
     0     pins on the south edge (met3), under the blocks they serve
@@ -122,9 +135,16 @@ A 200 x 200 um tile, north up; x and y in um, rounded (the budget, not a layout)
 The core takes the north-west corner with the start-up beside it (the start-up senses VREF and kicks PG, both
 core nets); the mirrors sit under the core (they take PB, NB from it and put their eight outputs straight onto
 the south-edge pins); the sink takes the east column, its input pin ISINK below it through the spare area. The
-tile line's 11,785 um2 is the VDD and VSS rails (2,400), the pin row (1,200), the channels between the core,
-the mirrors and the east column (3,300), the edge margins (1,300) and what the east column leaves beside the
-start-up and under the sink (3,585), which is the tile's reserve.
+west column is 140 um wide: the core 140 x 125, the 8 um channel and the mirrors 125 x 48 fill its 181 um
+between the rails (13 to 194), a 15 x 48 um strip left beside the mirrors; the 10 um channel (x 145 to 155)
+leaves the east column 43 um (x 155 to 198), which holds the start-up, an 8 um channel and the sink 40 x 100
+with 40 um under it. The tile line's 11,285 um2 is the VDD and VSS rails (2 x 200 x 6 = 2,400), the pin row
+(200 x 6 = 1,200), the channels (3,274: core to mirrors 140 x 8 = 1,120, the vertical channel 10 x 181 = 1,810,
+start-up to sink 43 x 8 = 344), the edge margins (1,467: west 5 x 181 = 905, east 2 x 181 = 362, the 1 um above
+the VSS rail 200 x 1 = 200) and the tile's reserve (2,944: the strip beside the mirrors 720, under the sink
+43 x 40 = 1,720, beside the sink 3 x 100 = 300 and beside the start-up 6 x 33 = 198, which make 2,938, and the
+6 um2 by which the start-up's 37 x 33 box rounds up its 1,215 um2): 2,400 + 1,200 + 3,274 + 1,467 + 2,944 =
+11,285.
 
 ## Why 1.4
 
