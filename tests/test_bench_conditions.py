@@ -133,6 +133,8 @@ def recorded(monkeypatch):
             mod.plot_psrr = lambda *a, **k: "left out"
             mod.sensitivity = lambda view="schematic", blocks_dir=None, seed0=1: \
                 rec._add(("sensitivity", view, seed0)) or {"value": 1.0}
+            mod.strip_mismatch = lambda view="schematic", blocks_dir=None, n=200, seed0=1: \
+                rec._add(("strip_mismatch", view, seed0)) or {"value": 1.0}
         else:
             mod = su if block == "startup" else _load(block)
         if patch:
@@ -193,7 +195,8 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                 + [m("core_dc", c.yield_),                                           # mc_yield (the core's share)
                    g("startup", k, c.vdd, c.temps),                                  # startup_time
                    g("pnp_noise", k, (c.noise["vdd"],), c.noise["temps"]),           # beside noise_1k
-                   ("sensitivity", view, s0)]                                        # information
+                   ("sensitivity", view, s0),                                        # information
+                   ("strip_mismatch", view, s0)]                                     # information
                 # information: TC with the xhigh_po body's tc1 scaled, at tt (the planted figures give every
                 # corner the same TC, so tt is also the worst); 1x is the op grid's own points
                 + [g(f"core_dc@tc1x{x:g}", ("tt",), (1.2,), SWEEP) for x in (0.75, 1.25)])

@@ -319,3 +319,22 @@ def test_real_tc_moves_with_tc1(core):
     assert abs(dv[27.0]) < 0.1 * max(abs(dv[-40.0]), abs(dv[125.0]))
     assert results_path("core", "core_dc", "tc1x1p25_tt_schematic").is_file()
     assert (main.stat().st_mtime_ns if main.is_file() else None) == before
+
+
+# ----------------------------------------------------------------------------------- xhigh_po mismatch per area
+
+def test_strip_mismatch_per_area(core):
+    """The strips' mismatch measured by the kit's MC (200 samples, tb_strip_mm) against the card's body coefficient
+    read from the kit: sigma(R)/R x sqrt(W L) of every size within 20 % of it (a 200-sample sigma lies within about
+    10 %; a strip of twice or half the area named would miss by 41 %), the smallest strip's sigma about
+    sqrt(79.8 / 7) = 3.4x the largest's, and the core's unit strip about 88 kohm."""
+    card = core.card_strip_mismatch()
+    assert card == pytest.approx(4.64, abs=0.01)
+    e = core.strip_mismatch(n=200)
+    tab = {r["strip"]: r for r in e["table"]}
+    assert set(tab) == {s[0] for s in core.STRIPS}
+    for r in tab.values():
+        assert r["sigma_x_sqrt_area_pct_um"] == pytest.approx(card, rel=0.2), r
+    ratio = tab["res_xhigh_po_0p35"]["sigma_pct"] / tab["res_xhigh_po_2p85"]["sigma_pct"]
+    assert 2.6 < ratio < 4.4, ratio
+    assert 84 < tab[core.UNIT_STRIP]["r_kohm"] < 92 and e["value"] == tab[core.UNIT_STRIP]["sigma_pct"]

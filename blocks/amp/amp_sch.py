@@ -33,7 +33,7 @@ PARAMS = {
     "LRZ": 20,                  # nulling strip length
 }
 DEGEN = "res_xhigh_po_0p69"     # degeneration strips (about 88 kohm at l = 28)
-NULL = "res_xhigh_po_0p35"      # nulling strip (about 136 kohm at l = 20)
+NULL = "res_xhigh_po_0p35"      # nulling strip (about 146 kohm at l = 20)
 N_SF = 2          # strips per fold-source degeneration (the PB devices MPB : MF : MP3 = 3 : 2 : 1 strips)
 N_SN = 5          # strips per NMOS-mirror degeneration
 N_SP3 = 1         # strips of MP3's degeneration

@@ -15,7 +15,9 @@ Benches (files in this folder, the same for every view and corner):
                                   1.25x the kit's card (dovetail.kit tc1_scale; 1x: the op grid's own points),
                                   at tt and the corner vref_tc_box finds worst     -> info_tc_tc1
   tb_core.spice + tb_core_dc.ctl  mismatch MC, 27 C, 1.2 V, per corner (each sample from the state)
-                                                                                  -> vref_spread_3s
+                                                                                  -> vref_spread_3s, and its 95 %
+                                                                                     interval info_spread_interval
+  tb_strip_mm                     mismatch MC of one xhigh_po strip per size      -> info_strip_mismatch
   blocks/startup tb_startup       the core with its start-up from a 10 us ramp    -> startup_time
 Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
 Every operating point is checked for physics (branch current 1..20 uA, Vref 0.3..0.7 V, settled): a point in
@@ -235,6 +237,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     rows["info_tc_tc1"] = tc_tc1(rows, corners, view, blocks_dir)
     rows["startup_time"] = _startup().ramp_rows(corners, view, blocks_dir)["startup_time"]
     rows["info_pnp_noise"] = pnp_noise(corners, view, blocks_dir)
+    rows["info_strip_mismatch"] = strip_mismatch(view, blocks_dir, seed0=mode.get("seed0", 1))
     try:
         rows["info_core_sensitivity"] = sensitivity(view, blocks_dir, seed0=mode.get("seed0", 1))
     except SimError as e:
@@ -473,6 +476,48 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     return {"value": rss, "unit": "mV", "corner": "tt", "vdd": 1.2, "temp": 27.0, "samples": n_avt,
             "what": f"Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: "
                     f"nfet_01v8_lvt {a_vt['n']:.2f}, pfet_01v8_lvt {a_vt['p']:.2f} mV um)",
+            "table": table}
+
+
+# tb_strip_mm: one strip of each size (model, W um, L um, output), the core's unit strip among them
+STRIPS = (("res_xhigh_po_0p35", 0.35, 20.0, "r035"), ("res_xhigh_po_0p69", 0.69, 28.0, "r069"),
+          ("res_xhigh_po_1p41", 1.41, 14.0, "r141"), ("res_xhigh_po_2p85", 2.85, 28.0, "r285"))
+UNIT_STRIP = "res_xhigh_po_0p69"
+
+
+def card_strip_mismatch() -> float:
+    """The kit card's body mismatch coefficient of res_xhigh_po, sigma(R)/R x sqrt(W L) in % um (read from the
+    kit's global model parameters, never typed here)."""
+    import re as _re
+    from dovetail.kit import combined_lib
+    text = (combined_lib().parent / "continuous" / "models_global.spice").read_text()
+    m = _re.search(r"sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*([0-9.eE+-]+)", text)
+    if m is None:
+        raise SimError("res_xhigh_po body mismatch coefficient not found in the kit's models_global", {})
+    return float(m.group(1)) * 100
+
+
+def strip_mismatch(view="schematic", blocks_dir=None, n=200, seed0=1) -> dict:
+    """res_xhigh_po mismatch per area, measured: the mismatch MC of one strip of each of four sizes at 1 uA
+    (tb_strip_mm, tt_mm): sigma(R)/R of each, and sigma(R)/R x sqrt(W L), which the card's body term makes one
+    constant (the heads add a little on short strips).  The core's strips are all the unit res_xhigh_po_0p69 x 28."""
+    mc = run_mc(bb.load("core", "strip_mm", outputs=tuple(s[3] for s in STRIPS), blocks_dir=blocks_dir), n=n,
+                corner="tt", vdds=(1.2,), temps=(27.0,), view=view, seed0=seed0, run=f"strip_mm_{view}",
+                progress=False)
+    table = []
+    for model, w, l, key in STRIPS:
+        vals = [s["points"][0]["values"][key] for s in mc.samples if s["ok"]]
+        if len(vals) != n:
+            raise SimError(f"strip mismatch MC: {len(vals)} of {n} samples ran", {"bench": "strip_mm"})
+        mu, sd = statistics.fmean(vals), statistics.stdev(vals)
+        table.append({"strip": model, "w_um": w, "l_um": l, "body_um2": w * l, "r_kohm": mu,
+                      "sigma_pct": 100 * sd / mu, "sigma_x_sqrt_area_pct_um": 100 * sd / mu * math.sqrt(w * l)})
+    unit = next(r for r in table if r["strip"] == UNIT_STRIP)
+    return {"value": unit["sigma_pct"], "unit": "%", "corner": "tt", "vdd": 1.2, "temp": 27.0, "samples": n,
+            "what": f"res_xhigh_po mismatch per area, measured ({n}-sample MC of one strip per size at 1 uA): sigma(R)/R "
+                    f"of the core's unit strip {UNIT_STRIP} x {unit['l_um']:g} um ({unit['r_kohm']:.1f} kohm); the "
+                    f"card's body coefficient is {card_strip_mismatch():.2f} % um, the table's last column the "
+                    f"measured one per size",
             "table": table}
 
 

@@ -1,6 +1,6 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-17 14:40; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 20 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 14:50; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 14 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|

@@ -11,7 +11,11 @@ about 11,600 um2 of generator footprints (x 1.4 placed against its line), its th
   or 4 W3p40L3p40 devices gave `noise_1k` 1.2-1.4 uV/rtHz. 16 devices per unit (36 before) is the area split:
   V(A) rises by about 15 mV at -40 C, which the mirror's V_SD must give (below).
 - **Resistors:** one unit strip for all of them, res_xhigh_po_0p69 l = 28 um (about 88 kohm, the body area of the
-  former 1p41 x 14 strip at 4.3x its resistance, so the same mismatch per strip). A resistor is parallel strings
+  former 1p41 x 14 strip at 4.3x its resistance, so the same mismatch per strip). Measured (`info_strip_mismatch`,
+  tb_strip_mm, 200 samples): 1.08 % per unit strip; sigma(R)/R x sqrt(W L) is 4.4-4.8 % um over four sizes from
+  0.35 x 20 to 2.85 x 28 um, against the card's body coefficient of 4.64 % um: a resistor's mismatch is set by its
+  body area alone, so the unit's width and length only trade resistance per strip against the heads' overhead
+  (the array footprint per strip is 41 um2 for 0.69 x 28 against 38 um2 for 1.41 x 14). A resistor is parallel strings
   of series strips: R1 3 x 3 (1 unit, B to BQ), R2a and R2b 10 in series (A and B to VSS), R3 two strings of 8
   (4 units, VREF to VSS). Vref = R3 (V_BE/R2 + dV_BE/R1) depends on the ratios only.
 - **Mirror:** pfet_01v8_lvt MA 114/6, MB 96/6, MO 90.2/6, gates on PG, each branch's source degenerated to VDD by

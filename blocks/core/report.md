@@ -1,6 +1,6 @@
 # core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
 
-Generated 2026-12-17 14:40; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 85 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 14:50; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 73 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|
@@ -53,6 +53,15 @@ Information (not a row of this block):
 | sf | 125 | 1.5 | 20.4 | 19.8 | 28.4 |
 | sf | 125 | 2 | 17.8 | 17.2 | 24.7 |
 | sf | 125 | 3 | 14.7 | 14.1 | 20.4 |
+
+- res_xhigh_po mismatch per area, measured (200-sample MC of one strip per size at 1 uA): sigma(R)/R of the core's unit strip res_xhigh_po_0p69 x 28 um (87.9 kohm); the card's body coefficient is 4.64 % um, the table's last column the measured one per size: 1.083 % (corner=tt, vdd=1.2, temp=27.0, samples=200)
+
+| strip | w_um | l_um | body_um2 | r_kohm | sigma_pct | sigma_x_sqrt_area_pct_um |
+|---|---|---|---|---|---|---|
+| res_xhigh_po_0p35 | 0.35 | 20 | 7 | 146 | 1.67 | 4.42 |
+| res_xhigh_po_0p69 | 0.69 | 28 | 19.3 | 87.9 | 1.08 | 4.76 |
+| res_xhigh_po_1p41 | 1.41 | 14 | 19.7 | 20.7 | 0.986 | 4.38 |
+| res_xhigh_po_2p85 | 2.85 | 28 | 79.8 | 20 | 0.516 | 4.61 |
 
 - Vref 1-sigma from FET threshold mismatch, linear sum of the devices below (A_VT measured: nfet_01v8_lvt 5.63, pfet_01v8_lvt 9.84 mV um): 4.276 mV (corner=tt, vdd=1.2, temp=27.0, samples=200)
 

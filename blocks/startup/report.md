@@ -1,12 +1,12 @@
 # startup: generated report (`make spec BLOCK=startup` / `make characterize`; do not edit)
 
-Generated 2026-12-17 14:42; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 109 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 14:52; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 100 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 Extracted view: the start-up's layout (R+C extraction, `make pex BLOCK=startup`) beside the core's schematic (the core has no layout yet); the 10 us ramp over the same corners, supplies and temperatures as the schematic column (CI: tt, ss, ff). The Monte Carlo, brown-out and slow-ramp benches run on the schematic only.
 
 | row | schematic | worst at | extracted | worst at | limit | margin sch / ext | result sch / ext |
 |---|---|---|---|---|---|---|---|
-| startup_time | 200.4 us | corner=ss, vdd=1.0, temp=-40.0 | 209.3 us | corner=ss, vdd=1.0, temp=-40.0 | <= 20 us | -180 / -189 | FAIL / FAIL |
+| startup_time | 200.4 us | corner=ss, vdd=1.0, temp=-40.0 | 208.7 us | corner=ss, vdd=1.0, temp=-40.0 | <= 20 us | -180 / -189 | FAIL / FAIL |
 | startup_off_current | 63.32 nA | corner=ff, vdd=1.3, temp=-40.0 | 63.22 nA | corner=ff, vdd=1.3, temp=-40.0 | <= 100 nA | +36.7 / +36.8 | PASS / PASS |
 
 1/2 rows pass (schematic); 1/2 (extracted).
