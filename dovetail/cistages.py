@@ -30,7 +30,9 @@ def _time_v(text: str) -> dict:
     return {"user": grab(r"User time \(seconds\): ([\d.]+)"), "sys": grab(r"System time \(seconds\): ([\d.]+)"),
             "wall": grab(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([\d:.]+)", hms),
             "verdict": (re.findall(r"^=*\s*(\d+ (?:passed|failed).*)$", text, re.M) or ["?"])[-1].strip("= "),
-            "exit": grab(r"^EXIT (\d+)", int)}
+            # the run's own "EXIT n" line, else the exit status /usr/bin/time -v reports for .ci/run
+            "exit": grab(r"^EXIT (\d+)", int) if re.search(r"^EXIT \d+", text, re.M)
+            else grab(r"^\s*Exit status: (\d+)", int)}
 
 
 def stages(clone: Path) -> dict[str, float]:

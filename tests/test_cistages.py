@@ -32,3 +32,13 @@ def test_stage_sums_and_section(tmp_path):
     cistages.write({"8 workers": a}, out)
     text2 = out.read_text()
     assert text2.count(cistages.BEGIN) == 1 and "2 cores" not in text2 and text2.startswith("# Harness benchmark\n\nabove")
+
+
+def test_exit_from_time_when_no_exit_line(tmp_path):
+    """A run.out without the run's own EXIT line takes the exit status /usr/bin/time -v reports; an EXIT line wins
+    when both are there (planted: a failing EXIT beside time's 0 must read 1)."""
+    head = "==== 9 passed in 10s ====\n\tUser time (seconds): 60.0\n\tSystem time (seconds): 1.0\n"
+    assert cistages._time_v(head + "\tExit status: 0\n")["exit"] == 0
+    assert cistages._time_v(head + "\tExit status: 2\n")["exit"] == 2
+    assert cistages._time_v(head + "\tExit status: 0\nEXIT 1\n")["exit"] == 1
+    assert cistages._time_v(head)["exit"] is None

@@ -58,39 +58,42 @@ Clean-clone runs of `.ci/run` (empty HOME, `/usr/bin/time -v`); a stage is the t
 
 | run | wall (min) | CPU user + sys (min) | pytest | exit |
 |---|---|---|---|---|
-| 8 workers, idle 8-vCPU host (commit 9b36e7b) | 20.4 | 80.1 | 775 passed in 1198.16s (0:19:58) | 0 |
-| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit ac878e0) | 44.8 | 71.0 | 775 passed in 2655.29s (0:44:15) | 0 |
+| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 077c963) | 10.3 | 15.5 | 825 passed in 592.48s (0:09:52) | 0 |
 
-| stage | 8 workers, idle 8-vCPU host (commit 9b36e7b) (s) | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit ac878e0) (s) |
-|---|---|---|
-| tests/test_core_char.py | 745 | 2009 |
-| sign-off of startup (session fixture) | 124 | 373 |
-| tests/test_startup.py | 100 | 92 |
-| tests/test_core_faults.py | 97 | 42 |
-| tests/test_sizing.py | 38 | 35 |
-| tests/test_signoff.py | 30 | 28 |
-| tests/test_trimmed_lib.py | 11 | 23 |
-| tests/test_headroom.py | 21 | 19 |
-| tests/test_area.py | 9 | 9 |
-| tests/test_banba.py | 6 | 7 |
-| tests/test_budgets.py | 4 | 5 |
-| tests/test_blocks.py | 3 | 3 |
-| tests/test_harness.py | 2 | 2 |
-| tests/test_flow.py | 1 | 1 |
-| tests/test_spec_gates.py | 1 | 1 |
-| tests/test_bench_conditions.py | 1 | 1 |
-| tests/test_kit_models.py | 1 | 1 |
-| tests/test_counts.py | 1 | 1 |
-| tests/test_spec.py | 1 | 1 |
-| tests/test_unmet.py | 1 | 0 |
-| tests/test_worst_case.py | 0 | 0 |
-| tests/test_measures.py | 0 | 0 |
-| tests/test_clean_tree.py | 0 | 0 |
-| tests/test_layout_lib.py | 0 | 0 |
-| tests/test_thesis.py | 0 | 0 |
-| tests/test_cibudget.py | 0 | 0 |
-| tests/test_cistages.py | 0 | 0 |
-| tests/test_benches.py | 0 | 0 |
-| **all tests** | **1196** | **2652** |
+| stage | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 077c963) (s) |
+|---|---|
+| tests/test_core_char.py | 369 |
+| sign-off of startup (session fixture) | 79 |
+| tests/test_sizing.py | 26 |
+| tests/test_signoff.py | 20 |
+| tests/test_startup.py | 16 |
+| tests/test_trimmed_lib.py | 15 |
+| tests/test_core_faults.py | 13 |
+| tests/test_headroom.py | 13 |
+| tests/test_core_dc.py | 10 |
+| tests/test_area.py | 6 |
+| tests/test_banba.py | 5 |
+| tests/test_budgets.py | 3 |
+| tests/test_floorplan.py | 2 |
+| tests/test_blocks.py | 2 |
+| tests/test_bench_conditions.py | 1 |
+| tests/test_harness.py | 1 |
+| tests/test_flow.py | 1 |
+| tests/test_core_info.py | 1 |
+| tests/test_unmet.py | 1 |
+| tests/test_kit_models.py | 1 |
+| tests/test_counts.py | 1 |
+| tests/test_spec.py | 0 |
+| tests/test_spec_gates.py | 0 |
+| tests/test_worst_case.py | 0 |
+| tests/test_measures.py | 0 |
+| tests/test_clean_tree.py | 0 |
+| tests/test_layout_lib.py | 0 |
+| tests/test_schgen.py | 0 |
+| tests/test_thesis.py | 0 |
+| tests/test_cistages.py | 0 |
+| tests/test_benches.py | 0 |
+| tests/test_cibudget.py | 0 |
+| **all tests** | **589** |
 
 <!-- /ci-stages -->
