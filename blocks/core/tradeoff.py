@@ -1,4 +1,4 @@
-"""Measured trade-offs of the core (issue 7): device area against Vref spread, and what moves line
+"""Measured trade-offs of the core: device area against Vref spread, and what moves line
 regulation.  `make tradeoff` -> blocks/core/tradeoff.md.  `make tradeoff-area` (--area) -> tradeoff_area.md:
 the matched devices of the core and its amplifier scaled together (area x1, x0.5, x0.25), with the drawn
 device area of each variant (dovetail.area) beside the Vref spread it gives, the 40-sample tt Monte Carlo.

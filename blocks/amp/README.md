@@ -1,4 +1,4 @@
-# amp: two-stage Miller op-amp, nfet_01v8_lvt input, folded-cascode first stage (issue 7, not signed off)
+# amp: two-stage Miller op-amp, nfet_01v8_lvt input, folded-cascode first stage (not signed off)
 
 `amp.sch` / `amp.sym`. Pins, in symbol order: inp, inn, PB, NB, out, VDD, VSS. `amp.sch` and the parameter list of
 `amp.sym` are written by `amp_sch.py` (`make schematics`); a test holds the committed files equal to its output.

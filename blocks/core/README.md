@@ -73,7 +73,7 @@ bench-only kick of earlier sessions is gone. `startup_time` is measured by the s
 (the same run feeds the core's row).
 
 Rows not met (`report.md`, five corners): `startup_time` (200 us at ss, 1.0 V, -40 C against 20 us: the start-up's
-own issue) and `vref_spread_3s` (4.0 % at sf against 2 %, 40 samples, seeds 1..40; its 95 % interval from the
+own work) and `vref_spread_3s` (4.0 % at sf against 2 %, 40 samples, seeds 1..40; its 95 % interval from the
 chi-square interval of a 40-sample sigma is in the report) with the amplifier's `amp_offset_3s` (1.45 mV against
 1 mV): the rows the re-sizing gives, below. Every other row passes at all five corners: Vref 0.502 V, TC 49 ppm/C
 (sf, 1.0 V), line regulation 0.96 mV/V, PSRR 51.1 dB at DC (fs, 1.0 V, -40 C) and 21.7 dB at 1 MHz (tt, 1.3 V,

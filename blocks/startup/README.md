@@ -4,7 +4,7 @@
 
 - **Sense:** MS (nfet_01v8_lvt 20/0.5, gate on VREF) pulls the node KX to VSS once Vref is up. Vref is
   sensed, not the amplifier's input node: sensing the input node let the loop settle in a false
-  low-current state at -40 C (issue 7's notes), and sensing the NB bias line did the same here (NB sits
+  low-current state at -40 C (an earlier round's notes), and sensing the NB bias line did the same here (NB sits
   near 0.48 V in that state too, at ss 1.0 V -40 C, with Vref at 0.07 V).
 - **Pull-up:** eight pfet_01v8_lvt 0.42/20 in series, gates on VSS, always on: the only static branch once
   the core runs (`startup_off_current`).
