@@ -230,3 +230,19 @@ What the amplifier's internal nodes show after the ramp:
 
 Still to do before either direction becomes the drawn design: R3 re-centred, and every core and amplifier row
 re-measured (offset, spread, PM, current, PSRR), since each change above touches them.
+
+## Fourth round (session of 2026-12-17, afternoon): the re-sized core, measured before any start-up change
+
+With the core re-sized to the floorplan budget (its README) and this cell unchanged, the ramp bench (`make
+characterize`, 45 points) settles in 22-37.5 us at 43 points and in 197-200 us at ss and sf, 1.0 V, -40 C. Vref
+overshoots to 1.04-1.18 V at the fast corners at 1.2-1.3 V (the over-run of the first round), which sets the 22-27 us
+points. At ss, 1.0 V, -40 C the mechanism is the first round's false state, unchanged: the kick pulls PG to 0.13 V by
+12 us, Vref reaches 0.41 V at 15 us, MS releases the kick (KX 0.01 V at 20 us), the loop then overshoots the other
+way: A falls to 0.23 V, below the amplifier's input range (0.375 V at ss, -40 C), PG freezes at 0.40 V and Vref at
+0.075 V until KX re-arms through the pull-up chain (about 0.4 V per 100 us) and a second kick starts the core at
+about 190 us. A weaker sense device (MS 2/0.5 instead of 20/0.5) leaves KX at 0.22-0.3 V after the first kick: too
+low for MK to hold the core out of the same false state (settled at 200 us as well). The re-sized core leaves the
+PG-at-VDD state by itself at that point (`tests/test_startup.py`), so the fault of an open kick gate is still not
+caught by simulation. The remaining work is the preset start-up of the specification's start-up row: the nodes it
+must preset now carry PG 4.7 pF of gates plus CPG (about 4 pF, to VDD), PB 3 pF, the Miller capacitor 6.3 pF
+(at X), GC 0.9 pF.
