@@ -87,3 +87,26 @@ def test_bench_copies_hold_the_core_sizes():
     noise = (ROOT / "blocks" / "core" / "tb_pnp_noise.spice").read_text()
     units = re.findall(r"^XQ\S+\s.*sky130_fd_pr__(\S+)\s+m=(\d+)", noise, re.M)
     assert units and {(m, int(k)) for m, k in units} == {(CORE.PNP["model"], CORE.PNP["m"])}, units
+
+
+def test_amp_bench_bias_is_the_core_op():
+    """The amplifier-alone bench's ideal bias currents (into the copies of the core's NB and PB diodes), its output
+    level (PG) and its input common mode (node A) are the core's, measured by a core op at tt, 27 C, 1.2 V
+    (tb_core_bias.ctl): currents within 3 %, levels within 15 mV.  A copied figure that drifted from the design
+    (the former core's 0.246 uA, say) fails."""
+    import importlib.util as iu
+    from dovetail import blockbench as bb
+    from dovetail.harness import run_grid
+    spec = iu.spec_from_file_location("core_characterize", ROOT / "blocks" / "core" / "characterize.py")
+    core = iu.module_from_spec(spec)
+    spec.loader.exec_module(core)
+    core.powerup_states(("tt",), vdds=(1.2,))
+    b = bb.load("core", "core", outputs=("inb", "ipb", "vpg", "va"), ctl="core_bias",
+                nodeset=core._state_at(None, "powerup", core.POWERUP_TEMPS))
+    v = run_grid(b, corners=("tt",), vdds=(1.2,), temps=(27.0,), run="core_bias", progress=False).points[0]["values"]
+    tb = (ROOT / "blocks" / "amp" / "tb_amp.spice").read_text()
+    cur = lambda name: float(re.search(rf"^{name}\s.*\bdc\s+([\d.]+)u", tb, re.M).group(1)) * 1e-6  # noqa: E731
+    par = dict(re.findall(r"(vcm|vout)=([\d.]+)", re.search(r"^\.param .*$", tb, re.M).group(0)))
+    assert cur("Inb") == pytest.approx(v["inb"], rel=0.03) and cur("Ipb") == pytest.approx(v["ipb"], rel=0.03), v
+    assert abs(float(par["vout"]) - v["vpg"]) < 0.015 and abs(float(par["vcm"]) - v["va"]) < 0.015, (par, v)
+    assert not 0.246e-6 == pytest.approx(v["inb"], rel=0.03)        # the former core's copy would fail

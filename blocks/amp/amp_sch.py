@@ -44,18 +44,19 @@ def build() -> Sch:
     s = Sch(PORTS)
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
     s.mos(n, "MT", "T", "NB", "VSS", "VSS", "WTA", "LTA")
-    s.mos(n, "M1", "F1", "inn", "T", "VSS", "WPR", "LPR")
-    s.mos(n, "M2", "F2", "inp", "T", "VSS", "WPR", "LPR")
-    s.mos(p, "MF1", "SF1", "PB", "F1", "VDD", "WFO", "LFO")
-    s.mos(p, "MF2", "SF2", "PB", "F2", "VDD", "WFO", "LFO")
-    s.string("RSF1", N_SF, "VDD", "SF1", model=DEGEN, L="LRF")
-    s.string("RSF2", N_SF, "VDD", "SF2", model=DEGEN, L="LRF")
-    s.mos(p, "MC1", "F1", "PC", "D1", "VDD", "WCA", "LCA")
-    s.mos(p, "MC2", "F2", "PC", "X", "VDD", "WCA", "LCA")
-    s.mos(n, "MN1", "D1", "D1", "SN1", "VSS", "WMI", "LMI")
-    s.mos(n, "MN2", "X", "D1", "SN2", "VSS", "WMI", "LMI")
-    s.string("RSSN1", N_SN, "SN1", "VSS", model=DEGEN, L="LRN")
-    s.string("RSSN2", N_SN, "SN2", "VSS", model=DEGEN, L="LRN")
+    sides = ((1, "inn", "D1"), (2, "inp", "X"))    # (half, pair gate, cascode drain): D1 the mirror's diode side
+    for k, g, _ in sides:
+        s.mos(n, f"M{k}", f"F{k}", g, "T", "VSS", "WPR", "LPR")
+    for k, _, _ in sides:
+        s.mos(p, f"MF{k}", f"SF{k}", "PB", f"F{k}", "VDD", "WFO", "LFO")
+    for k, _, _ in sides:
+        s.string(f"RSF{k}", N_SF, "VDD", f"SF{k}", model=DEGEN, L="LRF")
+    for k, _, d in sides:
+        s.mos(p, f"MC{k}", f"F{k}", "PC", d, "VDD", "WCA", "LCA")
+    for k, _, d in sides:
+        s.mos(n, f"MN{k}", d, "D1", f"SN{k}", "VSS", "WMI", "LMI")
+    for k, _, _ in sides:
+        s.string(f"RSSN{k}", N_SN, f"SN{k}", "VSS", model=DEGEN, L="LRN")
     s.mos(p, "MPC", "VDD", "PC", "PC", "VDD", 0.5, 12)
     s.mos(n, "MNPC", "PC", "NB", "VSS", "VSS", 1.0, 8.0)
     s.mos(n, "MN3", "out", "X", "VSS", "VSS", "WN3", "LN3")

@@ -18,6 +18,8 @@ Benches (files in this folder, the same for every view and corner):
                                                                                   -> vref_spread_3s, and its 95 %
                                                                                      interval info_spread_interval
   tb_strip_mm                     mismatch MC of one xhigh_po strip per size      -> info_strip_mismatch
+  tb_core.spice + tb_core_bias.ctl the NB/PB line currents, PG and A at tt, 27 C, 1.2 V: the amplifier-alone
+                                  bench's stand-in figures are held to them (tests/test_schgen.py)
   blocks/startup tb_startup       the core with its start-up from a 10 us ramp    -> startup_time
 Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
 Every operating point is checked for physics (branch current 1..20 uA, Vref 0.3..0.7 V, settled): a point in
