@@ -23,7 +23,7 @@ help:
 	@echo "make tradeoff       core: area vs spread, line regulation (blocks/core/tradeoff.md)"
 	@echo "make tradeoff-area  core: drawn area vs Vref spread (blocks/core/tradeoff_area.md)"
 	@echo "make area           drawn device area per block (reports/area.md)"
-	@echo "make schematics     write core.sch and amp.sch (+ amp.sym) from their size tables (core_sch.py, amp_sch.py)"
+	@echo "make schematics     write core.sch, amp.sch (+ amp.sym) and startup.sch from their size tables (*_sch.py)"
 	@echo "make layout BLOCK=b  run blocks/b/b.tcl in Magic -> build/layout/b (b.mag, b.gds, b.marks)"
 	@echo "make drc BLOCK=b     Magic drc(full) and the kit's KLayout deck -> build/drc/b/summary"
 	@echo "make lvs BLOCK=b     Magic extraction vs the xschem netlist, netgen -> build/lvs/b/report.txt"
@@ -77,6 +77,7 @@ tradeoff-area: setup
 schematics: setup
 	$(RUN) blocks/amp/amp_sch.py
 	$(RUN) blocks/core/core_sch.py
+	$(RUN) blocks/startup/startup_sch.py
 
 area: setup
 	$(RUN) -m dovetail.area

@@ -989,7 +989,11 @@ def report_and_budget(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: 
               "ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan "
               "budget below counts them from their planned device lists, with small amplifier instances in place "
               "of the full-size second amplifier summed here."]
-    verdict = floorplan.check(fl, floorplan.figures(fl, line_plans, fp), budget_um2)
+    figs = floorplan.figures(fl, line_plans, fp)
+    for b, lay in lays.items():                 # a drawn block's layout box is held to its line as well
+        if lay and b in figs:
+            figs[b].drawn_um2 = lay[0] * lay[1]
+    verdict = floorplan.check(fl, figs, budget_um2)
     floorplan.write_verdict(verdict, verdict_file or floorplan.VERDICT)
     L += floorplan.section(fl, verdict, {b: n for b, (_, _, n) in line_plans.items() if n}, fp)
     return "\n".join(L) + "\n", verdict

@@ -51,7 +51,9 @@ def _dut_netlist(block: str, view: str, blocks_dir: Path | None) -> Path:
     if view == "schematic":
         return block_netlist(block, lvs=True, blocks_dir=blocks_dir)
     if view == "extracted":
-        p = BUILD / "extract" / block / f"{block}.spice"
+        # a copy of the blocks (a layout fault planted in a test) carries its own extraction in <block>/extracted/
+        p = (Path(blocks_dir) / block / "extracted" / f"{block}.spice" if blocks_dir is not None
+             else BUILD / "extract" / block / f"{block}.spice")
         if not p.is_file():
             raise SimError(f"no extracted netlist for {block}: {p} (run the layout and extraction first)",
                            {"block": block, "view": view})

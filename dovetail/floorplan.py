@@ -101,6 +101,7 @@ class Figure:
     devices_um2: float | None = None      # generator footprints, xhigh_po and pnp as arrays, MIM apart
     mim_um2: float | None = None
     where: str = ""
+    drawn_um2: float | None = None        # the layout's bounding box, where the block is drawn
 
 
 @dataclass
@@ -146,12 +147,14 @@ class Verdict:
                 "total_um2": self.total_um2, "sum_ok": self.sum_ok, "ok": self.ok,
                 "lines": [{"block": v.line.block, "budget_um2": v.line.budget_um2, "source": v.figure.source,
                            "devices_um2": v.figure.devices_um2, "placed_um2": v.placed_um2,
-                           "mim_um2": v.figure.mim_um2, "mim_limit_um2": v.mim_limit_um2, "ok": v.ok,
+                           "mim_um2": v.figure.mim_um2, "mim_limit_um2": v.mim_limit_um2,
+                           "drawn_um2": v.figure.drawn_um2, "ok": v.ok,
                            "reasons": v.reasons, "where": v.figure.where} for v in self.lines]}
 
 
 def check(fl: Floorplan, figures: dict[str, Figure], limit_um2: float | None = None) -> Verdict:
-    """Every budget line against its figure, and the lines' sum against the tile limit.  `limit_um2` is the
+    """Every budget line against its figure (1.4 x the footprints, the MIM's share and, where the block is drawn,
+    its layout's bounding box), and the lines' sum against the tile limit.  `limit_um2` is the
     specification's tile_area (default: read from spec/spec.toml); the toml must state the same figure."""
     limit = spec_limit_um2() if limit_um2 is None else float(limit_um2)
     if abs(fl.limit_um2 - limit) > 1e-6 * limit:
@@ -171,6 +174,9 @@ def check(fl: Floorplan, figures: dict[str, Figure], limit_um2: float | None = N
         if placed > ln.budget_um2 + _TOL_UM2:
             reasons.append(f"placed {placed:.0f} um2 ({fl.factor:g} x {fig.devices_um2:.0f} um2 of device "
                            f"footprints) over its budget {ln.budget_um2:.0f} um2 by {placed - ln.budget_um2:.0f}")
+        if fig.drawn_um2 is not None and fig.drawn_um2 > ln.budget_um2 + _TOL_UM2:
+            reasons.append(f"layout bounding box {fig.drawn_um2:.0f} um2 over its budget {ln.budget_um2:.0f} um2 by "
+                           f"{fig.drawn_um2 - ln.budget_um2:.0f}")
         mim = fig.mim_um2 or 0.0
         if mim > mim_limit + _TOL_UM2:
             reasons.append(f"MIM {mim:.0f} um2 over {fl.mim_fraction:g} x budget = {mim_limit:.0f} um2 by "

@@ -12,6 +12,10 @@
 #   FLOW: done                     the script ran to its end (anything else is a failure)
 # `drc listall why` only sees error tiles under the box; tiles may lie on or just past the cell's
 # bounding box edge, so the box is the bounding box grown by 10 um on every side.
+# The check runs on a flattened copy of the cell (FLOW_CELL_flat, in memory, never saved): every rule is
+# then checked on the whole geometry, as the KLayout deck checks the GDS.  A hierarchical check would also
+# count, inside a device cell drawn without its own taps, the latch-up and well-tap rules (LU.2, LU.3,
+# nwell.4) that only the cell's surroundings can satisfy.
 proc flow_main {} {
     global env
     set cell $env(FLOW_CELL)
@@ -21,6 +25,9 @@ proc flow_main {} {
     if {[cellname list exists $cell] == 0} { error "cell $cell not loaded" }
     select top cell
     expand
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
     drc euclidean on
     drc style drc(full)
     drc check

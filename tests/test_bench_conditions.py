@@ -6,8 +6,10 @@ corners, supplies, temperatures, view) and every Monte Carlo (bench, corner, sup
 first seed) a block's measure() asks the harness for, with the harness replaced by a recorder that returns
 planted, passing figures.  The record must equal the list derived from the table: the [meta] corners,
 supplies, temperatures, sample counts and seed, and the conditions the rows name (the MC yield point, the
-spread and offset points, the noise row's points, the ramp).  The short form (CI, `--ci`) is tt and the two
-process extremes, ss and ff.  A list changed anywhere, in the code or in the table, fails: planted changes
+spread and offset points, the noise row's points, the ramp), and the start-up's step check: the ramp bench with
+its maximum step halved, run alone at each of the three slowest points of the ramp grid (the recorder plants a
+settling time that differs from point to point, so that the slowest are definite points of the grid).  The short
+form (CI, `--ci`) is tt and the two process extremes, ss and ff.  A list changed anywhere, in the code or in the table, fails: planted changes
 on both sides prove the comparison can fail.  The limits the benches carry inside (the core MC yield's
 current and Vref band, the amplifier bench's 60 dB, the start-up's ramp and 1 % band) are held against the
 rows' limits and conditions; the table's own limits are pinned by value in tests/test_spec.py.
@@ -69,6 +71,25 @@ FIGURES = {  # planted figures, inside every limit and physical check (the value
 }
 
 
+CORNER_SLOWNESS = {"ss": 4, "sf": 3, "tt": 2, "fs": 1, "ff": 0}
+
+
+def planted_settle(corner: str, vdd: float, temp: float) -> float:
+    """The planted settling time (us) of a start-up ramp at one point: a different figure at every point of the
+    table's grid, slowest at the slow corners, the lowest supply and the coldest temperature (all far inside the
+    row's limit)."""
+    return FIGURES["t_settle"] + 0.1 * CORNER_SLOWNESS[corner] + 0.1 * (1.3 - vdd) + 1e-4 * (125.0 - temp)
+
+
+STEP_POINTS = 3         # the start-up's step check: the three slowest ramp points, each again with the step halved
+
+
+def slowest_points(corners, vdds, temps, n: int = STEP_POINTS) -> list[tuple]:
+    """The n points of the ramp grid with the longest planted settling times."""
+    pts = [(c, float(v), float(t)) for c in corners for v in vdds for t in temps]
+    return sorted(pts, key=lambda p: -planted_settle(*p))[:n]
+
+
 def _temps(temps) -> tuple | str:
     """The temperatures of a call; SWEEP for a fine sweep (>= 10 points) through every table temperature with
     the table's extremes."""
@@ -93,7 +114,8 @@ class Recorder:
         name = bench.name + (f"@tc1x{bench.res_tc1_scale:g}" if getattr(bench, "res_tc1_scale", 1.0) != 1.0 else "")
         self._add(("grid", name, tuple(corners), tuple(float(v) for v in vdds), _temps(temps), tuple(views)))
         vals = {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs}}
-        return SimpleNamespace(points=[{"corner": c, "vdd": float(v), "temp": float(t), "view": w, "values": dict(vals)}
+        return SimpleNamespace(points=[{"corner": c, "vdd": float(v), "temp": float(t), "view": w,
+                                        "values": {**vals, "t_settle": planted_settle(c, float(v), float(t))}}
                                        for w in views for c in corners for v in vdds for t in temps])
 
     def run_mc(self, bench, n=40, corner="tt", vdds=(1.2,), temps=(27.0,), view="schematic", seeds=None, seed0=1,
@@ -212,6 +234,8 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
         out = [g("startup", k, c.vdd, c.temps),                                      # startup_time, off current
                m("startup", c.yield_),                                               # MC: every sample starts
                g("startup_brownout", k, *c.extremes), g("startup_slow", k, *c.extremes)]       # information
+        # startup_time's step check: the ramp bench with the step halved, alone at each of the slowest ramp points
+        out += [g("startup_half", (x,), (v,), (t,)) for x, v, t in slowest_points(k, c.vdd, c.temps)]
         if mode["full"]:    # degenerate states (information): the process extremes, extreme supplies and temps
             out += [g("startup_dc", (x,), (v,), (t,)) for x in SHORT[1:] for v in c.extremes[0]
                     for t in c.extremes[1] for _ in range(5)]
@@ -357,6 +381,45 @@ def test_comparison_fails_on_a_changed_table(monkeypatch, recorded, tmp_path, ed
     c = table_conditions(*spec.load(tmp_path / "spec.toml"))
     mode = _mode(monkeypatch, MODES[name][0])["mode"]
     assert any(mismatches(expected(b, mode, c=c), recorded(b, mode)) for b in ("core", "amp", "startup"))
+
+
+def _half_step_at_27(m):
+    run_grid = m.run_grid
+    m.run_grid = lambda b, **kw: run_grid(b, **({**kw, "temps": (27.0,)} if b.name == "startup_half" else kw))
+
+
+def _step_check_on_fastest(m):
+    step_check = m.step_check
+    m.step_check = lambda pts, *a, **k: step_check(sorted(pts, key=lambda p: p["values"]["t_settle"])[:STEP_POINTS],
+                                                   *a, **k)
+
+
+def _step_check_on(m, n):
+    step_check = m.step_check
+    m.step_check = lambda pts, *a, **k: step_check(pts, *a, **{**k, "n": n})
+
+
+@pytest.mark.parametrize("what,patch", [
+    ("step check at two points", lambda m: _step_check_on(m, STEP_POINTS - 1)),
+    ("step check at four points", lambda m: _step_check_on(m, STEP_POINTS + 1)),
+    ("step check at the fastest points", _step_check_on_fastest),
+    ("halved step at 27 C", _half_step_at_27),
+    ("no step check", lambda m: setattr(m, "step_check", lambda *a, **k: {"value": 0.0, "ok": True})),
+])
+def test_comparison_fails_on_a_planted_step_check_change(recorded, what, patch):
+    """The start-up's step check run at other points than the slowest three (fewer, more, the fastest, another
+    temperature) or not at all is caught; unchanged, the same recording matches."""
+    assert mismatches(expected("startup", CI_MODE), recorded("startup", CI_MODE)) == []
+    got = recorded("startup", CI_MODE, patch=patch)
+    assert mismatches(expected("startup", CI_MODE), got) != [], what
+
+
+def test_planted_settling_times_name_definite_points():
+    """Every point of the table's grid has its own planted settling time, and the slowest lie where the model says."""
+    pts = [(x, v, t) for x in C.corners for v in C.vdd for t in C.temps]
+    assert len({planted_settle(*p) for p in pts}) == len(pts)
+    assert slowest_points(SHORT, C.vdd, C.temps)[0] == ("ss", min(C.vdd), min(C.temps))
+    assert max(planted_settle(*p) for p in pts) < C.limits["startup_time"][1]
 
 
 def test_unreadable_condition_fails():

@@ -40,9 +40,9 @@ def test_ideal_scan_can_fail():
 
 def test_core_pins_and_amp_instance():
     text = re.sub(r"\n\+", " ", block_netlist("core").read_text())         # continuation lines joined
-    assert re.search(r"^\.subckt core VREF PG NB PB VDD VSS\s*$", text, re.M)
+    assert re.search(r"^\.subckt core VREF PG NB PB A B X GC VDD VSS\s*$", text, re.M)
     assert re.search(r"^XAMP\s.*\samp(\s+\w+=\S+)*\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
-    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS(\s+\w+=\S+)*\s*$", text, re.M)
+    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS x(\s+\w+=\S+)*\s*$", text, re.M)
     # 1:8 pnp as nine equal unit instances (each 16 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
     units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
     assert len(units) == 9 and set(units) == {("16", "16")}, units
@@ -79,9 +79,9 @@ def test_pnp_mult_added():
 
 
 def test_tian_split():
-    net = ".subckt core VREF PG NB VDD VSS\nXAMP B A PG NB PG VDD VSS amp\nXM1 a PG VDD VDD x\n.ends\n"
+    net = ".subckt core VREF PG NB VDD VSS\nXAMP B A PG NB PG VDD VSS X amp\nXM1 a PG VDD VDD x\n.ends\n"
     out = bb.tian_split(net, "core", "XAMP", "out")
-    assert "XAMP B A PG NB PG_tian VDD VSS amp" in out       # only the output pin moves; PB stays on PG
+    assert "XAMP B A PG NB PG_tian VDD VSS X amp" in out     # only the output pin moves; PB stays on PG
     assert "Vi_tian PG PG_tian dc 0 ac 0" in out and "Ii_tian 0 PG dc 0 ac 0" in out
     assert "XM1 a PG VDD VDD x" in out
     with pytest.raises(Exception):
@@ -148,7 +148,7 @@ def test_cell_alone_carries_its_parameter_defaults(tmp_path):
     inside = re.sub(r"\n\+", " ", block_netlist("core").read_text())
     core_head = next(l for l in inside.splitlines() if l.startswith(".subckt amp"))
     assert head.split() == core_head.split() and "WPR=" in head
-    assert re.search(r"^\*\.PININFO inp:I inn:I out:O VDD:B VSS:B PB:I NB:I$", text, re.M)
+    assert re.search(r"^\*\.PININFO inp:I inn:I out:O VDD:B VSS:B PB:I NB:I x:O$", text, re.M)
     from dovetail.netlist import _cell_defaults
     bare = tmp_path / "x.sch"
     (tmp_path / "x.sym").write_text('v {xschem version=3.4.7 file_version=1.2}\nK {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n')

@@ -21,7 +21,7 @@ def _fig(block, devices, mim=0.0):
     return F.Figure(block, "schematic", float(devices), float(mim), f"planted {block}")
 
 
-BUDGETS = {"core": 17500, "startup": 1215, "mirrors": 6000, "sink": 4000, "tile": 11285}
+BUDGETS = {"core": 17500, "startup": 4100, "mirrors": 6000, "sink": 3700, "tile": 8700}
 
 
 def _fitting(fl: F.Floorplan) -> dict:
@@ -59,7 +59,7 @@ def test_budget_sum_at_and_one_past_the_limit():
     fl = _fl(BUDGETS)
     v = F.check(fl, _fitting(fl), LIMIT)
     assert v.total_um2 == 40000 and v.sum_ok and v.ok
-    over = _fl(dict(BUDGETS, tile=11286))
+    over = _fl(dict(BUDGETS, tile=BUDGETS["tile"] + 1))
     v = F.check(over, _fitting(over), LIMIT)
     assert v.total_um2 == 40001 and not v.sum_ok and not v.ok
     assert all(x.ok is not False for x in v.lines)                    # only the sum fails
@@ -92,6 +92,21 @@ def test_mim_one_um2_past_its_share(block):
     assert [x.line.block for x in v.failures()] == [block]
     assert v.failures()[0].reasons == [f"MIM {0.8 * b + 1:.0f} um2 over 0.8 x budget = {0.8 * b:.0f} um2 by 1"]
     figs[block] = _fig(block, b / 1.4 / 2, 0.8 * b)
+    assert F.check(fl, figs, LIMIT).ok
+
+
+@pytest.mark.parametrize("block", ["core", "startup"])
+def test_layout_box_one_um2_past_its_line(block):
+    """A drawn block's layout bounding box = budget + 1 fails that block alone (its footprints and MIM fit);
+    = budget passes."""
+    fl = _fl(BUDGETS)
+    figs = _fitting(fl)
+    b = BUDGETS[block]
+    figs[block].drawn_um2 = b + 1
+    v = F.check(fl, figs, LIMIT)
+    assert [x.line.block for x in v.failures()] == [block]
+    assert v.failures()[0].reasons == [f"layout bounding box {b + 1:.0f} um2 over its budget {b:.0f} um2 by 1"]
+    figs[block].drawn_um2 = b
     assert F.check(fl, figs, LIMIT).ok
 
 
@@ -212,12 +227,12 @@ def test_make_area_exit_code(tmp_path):
     that the exit code follows the planted lines alone, whatever the core's re-sizing does), the same devices
     measured (cached)."""
     import json
-    ok = {"startup": 1300, "mirrors": 6000, "sink": 4000, "tile": 28700}
+    ok = {"startup": 4100, "mirrors": 6000, "sink": 4000, "tile": 25900}
     args = ["--out", str(tmp_path / "area.md"), "--verdict", str(tmp_path / "budget.json")]
     assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, ok))]) == 0
     d = json.loads((tmp_path / "budget.json").read_text())
     assert d["ok"] and d["sum_ok"] and d["total_um2"] == 40000
-    assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, dict(ok, tile=28701)))]) == 1
+    assert area.main(args + ["--floorplan", str(_planted_toml(tmp_path, dict(ok, tile=25901)))]) == 1
     d = json.loads((tmp_path / "budget.json").read_text())
     assert not d["ok"] and not d["sum_ok"] and d["total_um2"] == 40001
     assert "| **sum of the lines** | **40,001** |" in (tmp_path / "area.md").read_text()

@@ -25,13 +25,16 @@ def _load(path):
 
 CORE = _load(ROOT / "blocks" / "core" / "core_sch.py")
 AMP = _load(ROOT / "blocks" / "amp" / "amp_sch.py")
+STARTUP = _load(ROOT / "blocks" / "startup" / "startup_sch.py")
 
 
 def test_committed_schematics_are_the_generators_output():
-    """core.sch, amp.sch and amp.sym as committed are what the generators write; a size changed in the table
+    """core.sch, amp.sch, amp.sym and startup.sch as committed are what the generators write; a size changed in the table
     (planted) gives another schematic."""
     assert (ROOT / "blocks" / "core" / "core.sch").read_text() == CORE.build().text()
     assert (ROOT / "blocks" / "amp" / "amp.sch").read_text() == AMP.build().text()
+    assert (ROOT / "blocks" / "startup" / "startup.sch").read_text() == STARTUP.build().text()
+    assert STARTUP.build({"MKZ": (0.42, 8)}).text() != STARTUP.build().text()
     sym = (ROOT / "blocks" / "amp" / "amp.sym").read_text()
     assert AMP.symbol_text(sym) == sym
     assert CORE.build({"MB": (96, 6.5)}).text() != CORE.build().text()

@@ -8,7 +8,8 @@ build/flow/startup/ like `make drc|lvs|pex BLOCK=startup` would.  Each planted f
 layout in tmp_path (dovetail.flow.plant, flow/magic_fault.tcl), following the marks file that the layout
 script writes beside the .mag, and must be caught by the check named in spec/faults.toml; their verdicts
 are never recorded.  Faults:
-  1. MK's gate opened (the `cut mk_gate` box erased)                  -> LVS: netlists do not match
+  1. the kick MKZ's gate opened (the `cut mkz_gate` box erased)       -> LVS: netlists do not match; and
+     the same copy extracted and re-simulated at ss, 1.0 V, -40 C    -> spec: startup_time fails
   2. VREF shorted to PG (the `short vref_pg` box painted)             -> LVS fails
   3. VREF's pin label moved onto net KX (the `net KX` box)            -> LVS: pins fail to match
   4. MS's W x1.015 (past netgen's 1 % tolerance in the kit's setup)   -> LVS: property error only;
@@ -17,12 +18,13 @@ are never recorded.  Faults:
      spacing and nothing else; the same at exactly 0.14 um            -> both decks clean
 """
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from dovetail import BUILD, ROOT, flow
+from dovetail import BUILD, ROOT, flow, spec
 from dovetail.netlist import block_netlist
 
 BLOCK = "startup"
@@ -50,7 +52,7 @@ def test_marks_complete(built):
     pins = sorted(x["name"] for x in m if x["kind"] == "pin")
     sch_ports = flow.subckt_ports(block_netlist(BLOCK).read_text(), BLOCK)
     assert pins == sorted(sch_ports)
-    for kind, name in (("cut", "mk_gate"), ("short", "vref_pg"), ("net", "KX")):
+    for kind, name in (("cut", "mkz_gate"), ("short", "vref_pg"), ("net", "KX")):
         flow.mark(m, kind, name)
 
 
@@ -90,16 +92,43 @@ def test_pex_loads_in_ngspice(built):
     ports = flow.subckt_ports(sch, BLOCK)
     text = open(r.data["rc"]).read()
     assert flow.subckt_ports(text, BLOCK) == ports
-    # as many kit devices of each kind as the schematic draws (xschem names the model without nothing else)
-    want: dict = {}
-    for line in sch.splitlines():
-        m = re.match(r"^X\S+\s.*?\b(sky130_fd_pr__\w+)\b", line)
-        if m:
-            want[m.group(1)] = want.get(m.group(1), 0) + 1
-    got = r.data["rc_census"]["devices"]
-    assert {k: got.get(k, 0) for k in want} == want, (got, want)
+    # the schematic's kit devices, all of them: per MOS model and gate length the summed W (the layout draws wide
+    # devices as parallel fingers, so the extraction holds more, narrower devices), per other kit model the count
+    want, got = _kit_devices(sch), _kit_devices(open(r.data["rc"]).read())
+    assert want.keys() == got.keys(), (want, got)
+    for k in want:
+        assert got[k] == pytest.approx(want[k], rel=1e-6), (k, got[k], want[k])
+    assert r.data["rc_census"]["devices"] == r.data["c_census"]["devices"]
     assert r.data["rc_census"]["resistors"] > 0 and r.data["rc_census"]["capacitors"] > 0
     assert r.data["check"]["supply_current"] == pytest.approx(r.data["check_c"]["supply_current"], rel=0.05, abs=1e-12)
+
+
+def _kit_devices(text: str) -> dict:
+    """{(model, L): summed W x m} of the MOS and {model: count} of the other kit devices of a netlist."""
+    out: dict = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        m = re.match(r"^X\S+\s.*?\b(sky130_fd_pr__\w+)\b(.*)$", line)
+        if not m:
+            continue
+        model, rest = m.group(1), m.group(2)
+        p = {k.lower(): float(v) for k, v in re.findall(r"\b(\w+)=([-+0-9.eE]+)", rest)}
+        if re.search(r"[np]fet", model):
+            key = (model, round(p["l"], 4))
+            out[key] = out.get(key, 0.0) + p["w"] * p.get("m", 1.0)
+        else:
+            out[model] = out.get(model, 0) + 1
+    return out
+
+
+def test_kit_devices_reader_counts_fingers_as_width():
+    """The reader above on planted lines: two 2 um fingers equal one 4 um device; a strip counts one."""
+    sch = "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 m=1\nXR1 a b c sky130_fd_pr__res_xhigh_po_0p35 L=28 mult=1\n"
+    lay = ("X1 d g s b sky130_fd_pr__nfet_01v8_lvt ad=0.1 w=2 l=0.5\nX2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5\n"
+           "X3 a b c sky130_fd_pr__res_xhigh_po_0p35 l=28\n")
+    assert _kit_devices(sch) == _kit_devices(lay) == {("sky130_fd_pr__nfet_01v8_lvt", 0.5): 4.0,
+                                                        "sky130_fd_pr__res_xhigh_po_0p35": 1}
+    one_finger_lost = lay.replace("X2 d g s b sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5\n", "")
+    assert _kit_devices(one_finger_lost) != _kit_devices(sch)
 
 
 def test_cli_lvs_exit_code(built):
@@ -111,14 +140,42 @@ def test_cli_lvs_exit_code(built):
 
 # ----------------------------------------------------------------------------------------- faults
 
-def test_fault_mk_gate_open(built, tmp_path):
-    m = flow.mark(built["marks"], "cut", "mk_gate")
+def test_fault_mkz_gate_open(built, tmp_path):
+    m = flow.mark(built["marks"], "cut", "mkz_gate")
     d = _copy(built, tmp_path, "gate_open")
     flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
     r = _lvs(d, tmp_path, "gate_open")
     print(r.line())
     assert not r.ok
     assert r.data["verdict"]["final"] not in (None, "Circuits match uniquely.")
+
+
+def test_fault_mkz_gate_open_extracted(built, tmp_path):
+    """The same cut, extracted (R+C) and re-simulated beside the core's schematic at the cold corner (ss, 1.0 V,
+    -40 C): the core then starts only by itself, past the limit (measured 34.7 us), so startup_time fails there;
+    the signed-off extraction at the same point passes (13.4 us).  The cut leaves MKZ's gate floating, which the
+    extraction's operating-point check rejects (singular matrix), so the copy is extracted and wrapped as
+    `make pex` does but not solved for an op; the transient starts from zero (uic) and needs none."""
+    import importlib.util
+    m = flow.mark(built["marks"], "cut", "mkz_gate")
+    d = _copy(built, tmp_path, "gate_open_x")
+    flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
+    blocks = tmp_path / "blocks"
+    shutil.copytree(ROOT / "blocks", blocks)
+    ports = flow.subckt_ports(block_netlist(BLOCK, lvs=True, blocks_dir=blocks).read_text(), BLOCK)
+    raw = flow.extract(BLOCK, d, tmp_path / "x" / "rc_raw.spice", "rc", tmp_path / "x" / "ext_rc")
+    (blocks / BLOCK / "extracted").mkdir()
+    (blocks / BLOCK / "extracted" / f"{BLOCK}.spice").write_text(
+        flow.wrap_extracted(raw.read_text(), BLOCK, ports, f"{BLOCK}__rc"))
+    s = importlib.util.spec_from_file_location("startup_char_x", ROOT / "blocks" / BLOCK / "characterize.py")
+    char = importlib.util.module_from_spec(s)
+    s.loader.exec_module(char)
+    rows = {r.id: r for r in spec.load()[1]}
+    got = char.ramp_rows(("ss",), view="extracted", blocks_dir=blocks, vdds=(1.0,), temps=(-40.0,))
+    ref = char.ramp_rows(("ss",), view="extracted", vdds=(1.0,), temps=(-40.0,))
+    print("cut:", got.get("startup_time"), "signed off:", ref.get("startup_time"))
+    assert spec.check_row(rows["startup_time"], ref.get("startup_time")).status == "PASS", ref
+    assert spec.check_row(rows["startup_time"], got.get("startup_time")).status in ("FAIL", "ERROR"), got
 
 
 def test_fault_vref_pg_short(built, tmp_path):

@@ -460,11 +460,16 @@ def test_ramp_one_point_not_started(su, monkeypatch, tmp_path, bad, word):
 
 
 def startup_measure(su, monkeypatch, tmp_path, values=None, n=40, ok=None):
-    """startup.measure with planted ramp grid and MC (ss, 1.0 V, -40 C); the information benches left out."""
+    """startup.measure with planted ramp grid and MC (ss, 1.0 V, -40 C); the brown-out and the slow ramp planted as
+    recovered in 1 us (they feed the row), the step check as unmoved."""
     g = grid(CI, VDDS, TEMPS, ST)
     monkeypatch.setattr(su, "ramp_grid", lambda *a, **k: g)
     monkeypatch.setattr(su, "bench", lambda *a, **k: "startup bench")
-    monkeypatch.setattr(su, "_info", lambda *a, **k: {"value": math.nan, "what": "left out"})
+    monkeypatch.setattr(su, "_info", lambda *a, **k: {"value": 1.0, "unit": "us", "failed": 0, "points": 12,
+                                                      "what": "planted"})
+    monkeypatch.setattr(su, "step_check", lambda points, *a, **k: su.step_verdict(
+        [{"corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"], "t_settle_us": p["values"]["t_settle"],
+          "t_settle_half_us": p["values"]["t_settle"], "problem": None} for p in points[:3]]))
     monkeypatch.setattr(su, "run_mc", lambda bench, n, corner, vdds, temps, view, run, seed0:
                         mc(corner, vdds[0], temps[0], values or (lambda k: dict(ST)), n=n_sim, seed0=seed0, ok=ok))
     n_sim = n

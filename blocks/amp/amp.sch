@@ -11,6 +11,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=VSS}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=PB}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=NB}
+C {devices/opin.sym} -400 280 0 0 {name=p7 lab=x}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MT W=WTA L=LTA nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NB}
@@ -60,7 +61,7 @@ C {devices/lab_pin.sym} 1820 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MC2 W=WCA L=LCA nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l37 sig_type=std_logic lab=F2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l38 sig_type=std_logic lab=PC}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l39 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l39 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MN1 W=WMI L=LMI nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l41 sig_type=std_logic lab=D1}
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 2180 0 0 0 {name=l42 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l43 sig_type=std_logic lab=SN1}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MN2 W=WMI L=LMI nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l45 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l45 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l46 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l47 sig_type=std_logic lab=SN2}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 20 430 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MN3 W=WN3 L=LN3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l87 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l88 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l88 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MP3 W=WLD L=LLD nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,7 +139,7 @@ C {devices/lab_pin.sym} 600 370 0 0 {name=l96 sig_type=std_logic lab=SP3}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CC model=cap_mim_m3_1 W=WCC L=WCC MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l98 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l99 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l99 sig_type=std_logic lab=x}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 400 0 0 {name=RZ_0 L=LRZ model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 430 0 0 {name=l100 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=l101 sig_type=std_logic lab=CZ}

@@ -30,3 +30,6 @@ T {VDD} 55 24 0 1 0.2 0.2 {}
 L 7 60 50 80 50 {}
 B 5 77.5 47.5 82.5 52.5 {name=VSS dir=inout}
 T {VSS} 55 44 0 1 0.2 0.2 {}
+L 7 60 70 80 70 {}
+B 5 77.5 67.5 82.5 72.5 {name=x dir=out}
+T {x} 55 64 0 1 0.2 0.2 {}

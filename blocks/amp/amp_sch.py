@@ -7,6 +7,7 @@ reference-current generator's); the .subckt line carries the defaults below, whi
 
 Topology (README): nfet_01v8_lvt pair into a folded cascode with degenerated PMOS fold sources on PB and a
 degenerated NMOS mirror, a second stage MN3 with the PB-biased load MP3, Miller capacitor with a nulling strip.
+The first stage's output x is a pin: the core's start-up presets it during power-up (blocks/startup).
 """
 from __future__ import annotations
 
@@ -37,14 +38,14 @@ NULL = "res_xhigh_po_0p35"      # nulling strip (about 146 kohm at l = 20)
 N_SF = 2          # strips per fold-source degeneration (the PB devices MPB : MF : MP3 = 3 : 2 : 1 strips)
 N_SN = 5          # strips per NMOS-mirror degeneration
 N_SP3 = 1         # strips of MP3's degeneration
-PORTS = [("inp", "i"), ("inn", "i"), ("out", "o"), ("VDD", "io"), ("VSS", "io"), ("PB", "i"), ("NB", "i")]
+PORTS = [("inp", "i"), ("inn", "i"), ("out", "o"), ("VDD", "io"), ("VSS", "io"), ("PB", "i"), ("NB", "i"), ("x", "o")]
 
 
 def build() -> Sch:
     s = Sch(PORTS)
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
     s.mos(n, "MT", "T", "NB", "VSS", "VSS", "WTA", "LTA")
-    sides = ((1, "inn", "D1"), (2, "inp", "X"))    # (half, pair gate, cascode drain): D1 the mirror's diode side
+    sides = ((1, "inn", "D1"), (2, "inp", "x"))    # (half, pair gate, cascode drain): D1 the mirror's diode side
     for k, g, _ in sides:
         s.mos(n, f"M{k}", f"F{k}", g, "T", "VSS", "WPR", "LPR")
     for k, _, _ in sides:
@@ -59,10 +60,10 @@ def build() -> Sch:
         s.string(f"RSSN{k}", N_SN, f"SN{k}", "VSS", model=DEGEN, L="LRN")
     s.mos(p, "MPC", "VDD", "PC", "PC", "VDD", 0.5, 12)
     s.mos(n, "MNPC", "PC", "NB", "VSS", "VSS", 1.0, 8.0)
-    s.mos(n, "MN3", "out", "X", "VSS", "VSS", "WN3", "LN3")
+    s.mos(n, "MN3", "out", "x", "VSS", "VSS", "WN3", "LN3")
     s.mos(p, "MP3", "SP3", "PB", "out", "VDD", "WLD", "LLD")
     s.string("RSP3", N_SP3, "VDD", "SP3", model=DEGEN, L="LRP")
-    s.mim("CC", "CZ", "X", "WCC", "WCC")
+    s.mim("CC", "CZ", "x", "WCC", "WCC")
     s.string("RZ", 1, "out", "CZ", model=NULL, L="LRZ")
     return s
 

@@ -76,10 +76,10 @@ def _states(blocks_dir=None, kind="powerup") -> Path:
 
 
 def powerup_bench(blocks_dir=None, states=False):
-    """The power-up from zero (tb_core.ctl: VDD ramps in 10 us, 600 us settling); with states=True each grid point
+    """The power-up from zero (tb_core.ctl: VDD ramps in 10 us, 300 us in all); with states=True each grid point
     keeps its settled node voltages."""
-    # the power-up takes 330-350 accepted points (tt, ss 1.0 V -40 C, ff 1.3 V 125 C): 5000 is the count
-    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, max_points=5000,
+    # the power-up takes about 3100 accepted points (0.1 us step, reltol 1e-4): 10000 is the count
+    return bb.load("core", "core", outputs=OP_OUT, ctl="core", blocks_dir=blocks_dir, max_points=10000,
                    state_dir=_states(blocks_dir) if states else None)
 
 

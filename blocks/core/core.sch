@@ -10,6 +10,10 @@ C {devices/opin.sym} -400 80 0 0 {name=p2 lab=VREF}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=PG}
 C {devices/opin.sym} -400 160 0 0 {name=p4 lab=NB}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=PB}
+C {devices/opin.sym} -400 240 0 0 {name=p6 lab=A}
+C {devices/opin.sym} -400 280 0 0 {name=p7 lab=B}
+C {devices/opin.sym} -400 320 0 0 {name=p8 lab=X}
+C {devices/opin.sym} -400 360 0 0 {name=p9 lab=GC}
 C {sky130_fd_pr/pnp_05v5.sym} 0 0 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -365,17 +369,21 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1400 0 0 {name=RSPB_2 L=28 model=res_
 C {devices/lab_pin.sym} 200 1430 0 0 {name=l267 sig_type=std_logic lab=RSPB_2}
 C {devices/lab_pin.sym} 200 1370 0 0 {name=l268 sig_type=std_logic lab=SPB}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CT model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1370 0 0 {name=l270 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 400 1430 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=CPG model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1370 0 0 {name=l272 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 600 1430 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {amp/amp.sym} 800 1400 0 0 {name=XAMP WCC=56}
-C {devices/lab_pin.sym} 720 1410 0 0 {name=l274 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 720 1430 0 0 {name=l275 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 720 1450 0 0 {name=l276 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 720 1470 0 0 {name=l277 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 880 1410 0 0 {name=l278 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 880 1430 0 0 {name=l279 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 1450 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l274 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l275 sig_type=std_logic lab=VDD}
+C {amp/amp.sym} 1000 1400 0 0 {name=XAMP WCC=62}
+C {devices/lab_pin.sym} 920 1410 0 0 {name=l276 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 1430 0 0 {name=l277 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 920 1450 0 0 {name=l278 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l279 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1080 1410 0 0 {name=l280 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1080 1430 0 0 {name=l281 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 1450 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 1470 0 0 {name=l283 sig_type=std_logic lab=X}

@@ -21,6 +21,18 @@ T {NB} 55 44 0 1 0.2 0.2 {}
 L 7 60 70 80 70 {}
 B 5 77.5 67.5 82.5 72.5 {name=PB dir=out}
 T {PB} 55 64 0 1 0.2 0.2 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=A dir=out}
+T {A} -55 4 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=B dir=out}
+T {B} -55 24 0 0 0.2 0.2 {}
+L 7 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=X dir=out}
+T {X} -55 44 0 0 0.2 0.2 {}
+L 7 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=GC dir=out}
+T {GC} -55 64 0 0 0.2 0.2 {}
 L 7 60 90 80 90 {}
 B 5 77.5 87.5 82.5 92.5 {name=VDD dir=inout}
 T {VDD} 55 84 0 1 0.2 0.2 {}

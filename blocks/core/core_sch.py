@@ -5,7 +5,7 @@ output.
 Banba current-mode core (README): nine pnp units (Q1 one unit at A, Q2 eight units at BQ), R1 from B to BQ, R2a and
 R2b from A and B to VSS, the degenerated PMOS mirror MA/MB/MO on PG, the output cascode MOC whose gate GC comes from
 the replica diodes MRA/MRB, R3 from VREF to VSS with the filter capacitor CT, CPG from PG to VDD, the NB and PB bias
-lines, and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its size parameters.
+lines, CGC from GC to VDD, and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its size parameters.
 
 Every strip is one unit, UNIT; a resistor is `n_par` parallel strings of `n_ser` strips.
 """
@@ -32,12 +32,15 @@ SIZES = {
     "MA": (114, 6), "MB": (96, 6), "MO": (90.2, 6),
     "MOC": (84, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
     "MPN": (8, 3), "MNB": (2, 8), "MNPB": (2, 8), "MPB": (7.5, 5),
-    "CT": 70,                           # VREF filter, CT x CT um cap_mim_m3_1
-    "CPG": 45,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
+    "CT": 50,                           # VREF filter, CT x CT um cap_mim_m3_1 (R3 x CT sets the start-up settling)
+    "CPG": 65,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
+    "CGC": 32,                          # GC to VDD, CGC x CGC um: holds the output cascode's V_SG at high
+                                        # frequency (its gate ripple reached Vref through C_gs: PSRR at 1 MHz)
 }
 # the core's amplifier instance: its size parameters (blocks/amp/amp_sch.py PARAMS; the others keep the defaults)
-AMP = {"WCC": 56}
-PORTS = [("VDD", "io"), ("VSS", "io"), ("VREF", "o"), ("PG", "o"), ("NB", "o"), ("PB", "o")]
+AMP = {"WCC": 62}
+PORTS = [("VDD", "io"), ("VSS", "io"), ("VREF", "o"), ("PG", "o"), ("NB", "o"), ("PB", "o"), ("A", "o"), ("B", "o"),
+         ("X", "o"), ("GC", "o")]
 LETTERS = "abcdefghijklmnopqrstuvwxyz"
 
 
@@ -73,8 +76,9 @@ def build(sizes=None, amp=None) -> Sch:
     resistor(s, "RSPB", "VDD", "SPB", *z["RSPB"])
     s.mim("CT", "VREF", "VSS", z["CT"], z["CT"])
     s.mim("CPG", "PG", "VDD", z["CPG"], z["CPG"])
+    s.mim("CGC", "GC", "VDD", z["CGC"], z["CGC"])
     s.device("amp/amp.sym", "XAMP",
-             {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS"},
+             {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS", "x": "X"},
              " ".join(f"{k}={v}" for k, v in a.items()))
     return s
 

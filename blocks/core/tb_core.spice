@@ -6,14 +6,14 @@
 *@tian core XAMP out
 .include {DUT}
 VDD vdd 0 dc 1.2 ac 0 pwl(0 0 10u 1.2)
-Xdut vref pg nb pb vdd 0 core
+Xdut vref pg nb pb a b x gc vdd 0 core
 CL vref 0 1p
 * The core is started by its start-up (blocks/startup, the tile's start-up cell; {DUT:startup} is the
 * same view of its netlist). Once the core runs the start-up is off (its branch current is a few tens of
 * nA and is part of the measured supply current). Every figure is also checked for a physical operating
 * point by the characterisation.
 .include {DUT:startup}
-Xsu vref pg vdd 0 startup
+Xsu vref pg a b x gc nb pb vdd 0 startup
 * No .nodeset here: under `tran ... uic` ngspice starts the nodes it names from the nodeset values, not from
 * zero (measured: Vref 0.496 V at t = 0), so the power-up benches would not start from zero. The ac bench's op
 * guess lives in tb_core_ac.spice.

@@ -2,12 +2,12 @@
 * -13864 V at ss 1.0 V 5 C) that the default gmin path can land in; a point that is still unphysical after
 * the ladder is reported as such by the characterisation (never used as a figure)
 op
-if (v(xdut.a) < 0.3) | (v(xdut.a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
+if (v(a) < 0.3) | (v(a) > 1.0) | (v(vref) < 0.3) | (v(vref) > 0.75)
   option gminsteps=20
   op
 end
 keep vref_op = v(vref)
-keep va_op = v(xdut.a)
+keep va_op = v(a)
 * PSRR: VDD ac=1, so v(vref) is the supply-to-Vref transfer.  20 points per decade: the rows read it at 1 Hz and
 * 1 MHz (both on the grid), the information entry takes its lowest PSRR over 1 Hz..10 MHz from the whole curve
 * (psg, written out per point; a supply-gain peak between the rows' two frequencies is found there)
@@ -26,7 +26,7 @@ alter vdd ac=0
 alter @v.xdut.vi_tian[acmag]=1
 ac dec 20 10 1g
 set tp = "$curplot"
-let again = db(v(xdut.pg_tian) / (v(xdut.b) - v(xdut.a)))
+let again = db(v(xdut.pg_tian) / (v(b) - v(a)))
 meas ac ag_lo find again at=10
 keep amp_gain_db = ag_lo
 let v1 = v(pg)

@@ -7,14 +7,14 @@
 *@tian core XAMP out
 .include {DUT}
 VDD vdd 0 dc 1.2 ac 0 pwl(0 0 10u 1.2)
-Xdut vref pg nb pb vdd 0 core
+Xdut vref pg nb pb a b x gc vdd 0 core
 CL vref 0 1p
 * The core is started by its start-up (blocks/startup, the tile's start-up cell; {DUT:startup} is the
 * same view of its netlist). Once the core runs the start-up is off (its branch current is a few tens of
 * nA and is part of the measured supply current). Every figure is also checked for a physical operating
 * point by the characterisation.
 .include {DUT:startup}
-Xsu vref pg vdd 0 startup
+Xsu vref pg a b x gc nb pb vdd 0 startup
 * Op guess for the op (the working state, with the start-up's sense node KX low: without KX the op at ss,
 * 1.2 V, -40 C landed in the zero state). Only here: a .nodeset also sets the starting state of a `tran uic`.
-.nodeset v(xdut.a)=0.65 v(xdut.b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5 v(xsu.kx)=0
+.nodeset v(a)=0.65 v(b)=0.65 v(pg)=0.55 v(nb)=0.45 v(vref)=0.5 v(x)=0.44 v(xsu.kx)=0 v(xsu.kxb)=1 v(xsu.en)=0 v(xsu.d0)=0

@@ -6,4 +6,4 @@ op
 keep inb = abs(@m.xdut.xmnb.msky130_fd_pr__nfet_01v8_lvt[id])
 keep ipb = abs(@m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt[id])
 keep vpg = v(pg)
-keep va = v(xdut.a)
+keep va = v(a)

@@ -13,9 +13,9 @@ op
 state
 keep vref = v(vref)
 keep idd = -i(vdd)
-keep va = v(xdut.a)
-keep vb = v(xdut.b)
+keep va = v(a)
+keep vb = v(b)
 keep vpg = v(pg)
-keep vid = v(xdut.b) - v(xdut.a)
+keep vid = v(b) - v(a)
 keep vdrift = 0
 keep idrift = 0

@@ -9,14 +9,14 @@
 alter VDD dc=1.2
 op
 let vbase = v(vref)
-let dbase = v(xdut.b) - v(xdut.a)
+let dbase = v(b) - v(a)
 print vbase
 print dbase
 *begin-per-device
 alter @{DEV}[dc] = 1m
 op
 let vr = v(vref)
-let vd = v(xdut.b) - v(xdut.a)
+let vd = v(b) - v(a)
 print vr
 print vd
 alter @{DEV}[dc] = 0

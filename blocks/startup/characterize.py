@@ -34,7 +34,9 @@ VDDS = (1.0, 1.2, 1.3)
 TEMPS = (-40.0, 27.0, 125.0)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes, as the core's short form
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-RAMP_END = {"startup": 10e-6, "startup_brownout": 312e-6, "startup_slow": 1e-3}
+RAMP_END = {"startup": 10e-6, "startup_half": 10e-6, "startup_brownout": 312e-6, "startup_slow": 1e-3}
+STEP_TOL = 0.05                     # a figure that moves more than 5 % when the step is halved is an error
+N_STEP_CHECK = 3                    # the slowest points run again with the step halved
 
 
 def settle_time(t, v, t_from: float, tol: float = 0.01) -> float:
@@ -66,9 +68,9 @@ WAVE_DIR = BUILD / "waves" / "startup"
 
 def diagnose(t, vref, pg, pb, ik, t_from: float) -> dict:
     """How the start-up went (figures, all after t_from, the end of the ramp): the Vref peak (over-run above
-    its final value), the last time the kick still drew more than 0.1 uA from PG (the release), and the lowest
-    PG and PB (how far the kick and the amplifier pulled the mirror and the PMOS bias lines); ik_peak is the largest
-kick current of the whole run, ramp included."""
+    its final value), the last time the start-up still drew more than 0.1 uA through its PG pin (the OTA, the floor
+    and the kick together: the release), and the lowest PG and PB; ik_peak is the largest PG-pin current of the
+    whole run, ramp included."""
     t, vref, pg, pb, ik = (np.asarray(x, float) for x in (t, vref, pg, pb, ik))
     after = t >= t_from
     on = np.nonzero((np.abs(ik) > 0.1e-6) & after)[0]
@@ -94,11 +96,14 @@ def _post(name, suffix=""):
 
 
 def bench(ctl="startup", blocks_dir=None):
+    if ctl == "startup_half":
+        return half_step(bench("startup", blocks_dir))
     outs = {"startup": ("vfin", "vdrift", "ioff", "idd"),
             "startup_brownout": ("vfin", "vbefore", "vdrift", "idd"),
             "startup_slow": ("vfin", "vdrift", "idd")}[ctl]
-    # accepted points (ss 1.0 V -40 C): ramp 540, brown-out 870, slow ramp 770: 10000 is the count
-    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, max_points=10000,
+    # accepted points (ss 1.0 V -40 C, reltol 1e-4): ramp 2600 (0.1 us), halved step 5200, brown-out and slow ramp
+    # about 6000-7000: 20000 is the count
+    return bb.load("startup", "startup", outputs=outs, ctl=ctl, blocks_dir=blocks_dir, max_points=20000,
                    waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
@@ -140,7 +145,7 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
         "after the ramp (us), off current (nA)", "unit": "us",
         "table": [{"corner": q["corner"], "vdd": q["vdd"], "temp": q["temp"], "vref": q["values"]["vfin"],
                    "t_settle_us": q["values"]["t_settle"], "vref_peak": q["values"]["vmax"],
-                   "kick_release_us": q["values"]["t_release"], "kick_peak_ua": q["values"]["ik_peak"] * 1e6, "pg_min": q["values"]["pg_min"],
+                   "pg_pin_release_us": q["values"]["t_release"], "pg_pin_peak_ua": q["values"]["ik_peak"] * 1e6, "pg_min": q["values"]["pg_min"],
                    "pg_final": q["values"]["pg_fin"], "pb_min": q["values"]["pb_min"],
                    "pb_final": q["values"]["pb_fin"], "ioff_na": q["values"]["ioff"] * 1e9,
                    "idd_ua": q["values"]["idd"] * 1e6} for q in g.points]}
@@ -154,7 +159,7 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
 
 
 def plot_points(points, view) -> dict:
-    """blocks/startup/startup_ramp.png: Vref, PG, PB and the kick current of the slowest point and of tt,
+    """blocks/startup/startup_ramp.png: Vref, PG, PB and the start-up's PG-pin current of the slowest point and of tt,
     1.2 V, 27 C (from the waves the ramp bench wrote)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -168,7 +173,7 @@ def plot_points(points, view) -> dict:
         t = d["t"] * 1e6
         for k in ("vref", "pg", "pb"):
             ax.plot(t, d[k], label=f"V({k.upper()})")
-        ax.plot(t, d["ik"] * 1e6, "--", label="kick current (uA)")
+        ax.plot(t, d["ik"] * 1e6, "--", label="start-up PG-pin current (uA)")
         ax.axvline(10, color="grey", lw=0.5)
         ax.axvline(30, color="red", lw=0.5)
         ax.set_title(f"{p['corner']} {p['vdd']} V {p['temp']:g} C ({view}): settled "
@@ -201,7 +206,69 @@ def _info(ctl, corners, view, blocks_dir, what):
     e = _entry(p["values"]["t_settle"], ctl, p, unit="us", what=what + (
         f"; {len(bad)} of {len(g.points)} points FAILED, first {bad[0][0]['corner']} {bad[0][0]['vdd']} V "
         f"{bad[0][0]['temp']} C: {bad[0][1]}" if bad else f"; all {len(g.points)} points recovered"))
+    e["failed"] = len(bad)
+    e["points"] = len(g.points)
     return e
+
+
+RAMP_TRAN = "tran 0.1u 250u uic"
+
+
+def half_step(b):
+    """The ramp bench (tb_startup.ctl) with its maximum step halved: the same text but for the tran line, so that the
+    two cannot drift apart (a copy of the control file could)."""
+    import dataclasses
+    if b.measure.count(RAMP_TRAN) != 1:
+        raise ValueError(f"tb_startup.ctl has no single `{RAMP_TRAN}` line to halve")
+    return dataclasses.replace(b, name="startup_half", measure=b.measure.replace(RAMP_TRAN, "tran 0.05u 250u uic"))
+
+
+def step_check(points, view="schematic", blocks_dir=None, n=N_STEP_CHECK) -> dict:
+    """The n slowest points of the ramp grid again with the maximum step halved (half_step): the largest
+    relative change of a settling time, and whether the row's figure (the slowest settling) moves more than
+    STEP_TOL."""
+    worst = sorted(points, key=lambda p: -p["values"]["t_settle"])[:n]
+    out = []
+    for p in worst:
+        g = run_grid(bench("startup_half", blocks_dir), corners=(p["corner"],), vdds=(p["vdd"],), temps=(p["temp"],),
+                     views=(view,), run=f"half_{view}" if blocks_dir is None else "half_fault")
+        q = g.points[0]["values"]
+        why = started(q)
+        out.append({"corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"], "t_settle_us": p["values"]["t_settle"],
+                    "t_settle_half_us": q["t_settle"] if why is None else math.nan, "problem": why})
+    return step_verdict(out)
+
+
+def step_verdict(table) -> dict:
+    """The step check's figure from its table (rows with t_settle_us and t_settle_half_us): the worst relative
+    change, and the row figure's change (the slowest of either column against the slowest of the other)."""
+    rel = [abs(r["t_settle_half_us"] - r["t_settle_us"]) / max(r["t_settle_us"], 1e-9) for r in table]
+    full = max(r["t_settle_us"] for r in table)
+    half = max(r["t_settle_half_us"] for r in table)
+    fig_rel = abs(half - full) / max(full, 1e-9) if math.isfinite(half) else math.inf
+    return {"value": 100.0 * fig_rel, "unit": "%", "table": table, "worst_point_pct": 100.0 * max(rel),
+            "ok": bool(fig_rel <= STEP_TOL),
+            "what": f"the {len(table)} slowest ramp points again with the maximum step halved (0.05 us): change of "
+                    f"the row's figure (limit {100 * STEP_TOL:g} %); largest change of one point "
+                    f"{100.0 * max(rel):.3g} %"}
+
+
+def combine_time(ramp: dict, brown: dict, slow: dict, step: dict) -> dict:
+    """startup_time over the ramp grid, the brown-out and the slow ramp (the slowest of the three), failed when any
+    point of the two did not recover or when the figure moves more than STEP_TOL with the step halved."""
+    if "error" in ramp:
+        return ramp
+    for e, name in ((brown, "brown-out"), (slow, "slow ramp")):
+        if not math.isfinite(e.get("value", math.nan)) or e.get("failed"):
+            return {"error": f"{name}: {e.get('what', 'no figure')}", "bench": e.get("bench"),
+                    "corner": e.get("corner"), "vdd": e.get("vdd"), "temp": e.get("temp")}
+    if not step.get("ok"):
+        return {"error": f"the figure moved {step['value']:.3g} % with the step halved (limit {100 * STEP_TOL:g} %)",
+                "bench": "startup_half", "corner": ramp.get("corner"), "vdd": ramp.get("vdd"), "temp": ramp.get("temp")}
+    out = dict(max((ramp, brown, slow), key=lambda e: e["value"]))
+    out["what"] = (f"slowest of the 10 us ramp grid ({ramp['value']:.3g} us), the brown-out ({brown['value']:.3g} us) "
+                   f"and the 1 ms ramp ({slow['value']:.3g} us); step halved: {step['value']:.2g} %")
+    return out
 
 
 def mc_rows(mode, view="schematic", blocks_dir=None) -> dict:
@@ -274,10 +341,11 @@ def _dc_post(n):
 def dc_bench(n: int, blocks_dir=None):
     """tb_startup_dc for initial condition n alone (the control file's loop cut to n): one ngspice process per
     condition and point, so that a transient that crawls (twice in about 80 runs of a condition: the step shrinking
-    without end) costs only its own cell of the table: it stops at its count (10000 accepted points, several
-    times a normal run's 420 us or 980 us at 1.3 V) and the cell says "run failed" with the count named."""
+    without end) costs only its own cell of the table: it stops at its count (20000 accepted points, twice a
+    normal run's: with the 0.1 us step about 4300 for 420 us and 10000 for 980 us at 1.3 V) and the cell says
+    "run failed" with the count named."""
     b = bb.load("startup", "startup_dc", outputs=[f"{c}{n}_{q}" for c in "as" for q in DC_QTY] + [f"t{n}_ok"],
-                ctl="startup_dc", blocks_dir=blocks_dir, max_points=10000,
+                ctl="startup_dc", blocks_dir=blocks_dir, max_points=20000,
                 waves={f"r{n}{k}": f"{{$tr{n}}}.r{k}" for k in "das"}, post=_dc_post(n))
     loop = "foreach icn " + " ".join(str(k) for k in range(1, len(DC_ICS) + 1))
     if loop not in b.measure:
@@ -436,6 +504,14 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
                                   "brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns")
     rows["info_slow_ramp"] = _info("startup_slow", corners, view, blocks_dir,
                                    "1 ms supply ramp: settling time after the ramp ends")
+    if "error" not in rows["startup_time"]:
+        try:
+            rows["info_startup_step"] = step_check(ramp_grid(corners, view, blocks_dir).points, view, blocks_dir)
+        except SimError as e:
+            rows["info_startup_step"] = {"value": math.nan, "ok": False,
+                                         "what": f"step check failed: {str(e).splitlines()[0][:200]}"}
+        rows["startup_time"] = combine_time(rows["startup_time"], rows["info_brownout"], rows["info_slow_ramp"],
+                                            rows["info_startup_step"])
     if mode.get("full"):
         rows.update(dc_rows(view=view, blocks_dir=blocks_dir))
     else:       # 40 runs of 20-120 s (11 min with 3 workers): too slow for the CI run

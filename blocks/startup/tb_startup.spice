@@ -7,6 +7,6 @@
 VDD vdd 0 dc 1.2 pwl(0 0 10u 1.2)
 Vsu vdd vdd_su 0
 Vk pg pg_su 0
-Xsu vref pg_su vdd_su 0 startup
-Xdut vref pg nb pb vdd 0 core
+Xsu vref pg_su a b x gc nb pb vdd_su 0 startup
+Xdut vref pg nb pb a b x gc vdd 0 core
 CL vref 0 1p

@@ -10,12 +10,13 @@
 *   Vref still moved by more than 1 mV over its last 20 us).  A continuous ramp (1.3 V to 0 in 200 us) was
 *   tried first: far from quasi-static (Vref 0.2 V at 1.0 V on the ramp at ss -40 C, where the settled working
 *   point is 0.49 V: the loop's slewing, not its DC states).
-* Print step 1 us (= the largest step, ngspice's default), trapezoidal rule, as tb_startup.ctl: PG held at
-* VDD/2 at ff 1.3 V -40 C, at 2 us stalled for good at 42.03 us (steps shrinking without end on the fast edge
-* after the over-run); with gear at 2 us it ran but the copy with the start-up ended non-physical (PG -0.61 V,
-* Vref 1.15 V) where 1 us gives the working point in both copies (Vref 493.15 mV); with 4 us the same
-* condition at ss 1.3 V -40 C jumped at 93 us to a non-physical state (PG 2.17 V, supply current -4 mA, the
-* xhigh_po trap) where 1 us and 2 us reach the working point.  Each run is checked by characterize.py.
+* reltol 1e-4 and a 0.1 us maximum step, trapezoidal rule, as tb_startup.ctl: the start-up's enable switches
+* within a fraction of a microsecond, and its transients hold when the step is halved only with these.  (Larger
+* steps went wrong at the default reltol: PG held at VDD/2 at ff 1.3 V -40 C, at 2 us stalled for good at
+* 42.03 us, steps shrinking without end on the fast edge after the over-run; with gear at 2 us the copy with
+* the start-up ended non-physical (PG -0.61 V, Vref 1.15 V); with 4 us the same condition at ss 1.3 V -40 C
+* jumped at 93 us to a non-physical state (PG 2.17 V, supply current -4 mA, the xhigh_po trap).)  Each run is
+* checked by characterize.py.
 * Why transients and not DC: with ngspice 45 this core has no usable DC operating point away from its working
 * point.  Measured at ss 1.0 V -40 C: `op` from .nodeset values of the zero state ran 440 s and ended in a
 * failed transient op (gmin and source stepping off); with nodesets from a settled transient's end state it
@@ -26,6 +27,7 @@
 * Outputs, per condition n and copy (a = core alone, s = with the start-up): <c><n>_vr, _vr0 (Vref at 420
 * and 370 us), _pg, _nb, _pb, _va, _vb (V), _id, _id0 (supply current, A, over 400-420 and 350-370 us);
 * t<n>_ok = 1 when the transient ran to its end (0: every figure of that condition is 0 and means nothing).
+option reltol=1e-4
 foreach icn 1 2 3 4 5
   alter @vc1[pwl] = [ 0 0 1 0 ]
   alter @vc2[pwl] = [ 0 0 1 0 ]
@@ -46,10 +48,10 @@ foreach icn 1 2 3 4 5
   setplot new
   if {vdd} gt 1.25
     alter @vdd[pwl] = [ 0 0 10u {vdd} 420u {vdd} 421u 1.2 500u 1.2 501u 1.1 580u 1.1 581u 1.0 660u 1.0 661u 0.9 740u 0.9 741u 0.8 820u 0.8 821u 0.7 900u 0.7 901u 0.6 980u 0.6 ]
-    tran 0.5u 980u uic
+    tran 0.1u 980u uic
   else
     alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-    tran 0.5u 420u uic
+    tran 0.1u 420u uic
   end
   set trp = "$curplot"
   set tr{$icn} = "$curplot"
@@ -59,8 +61,8 @@ foreach icn 1 2 3 4 5
     meas tran m_apg find v(pg_a) at=420u
     meas tran m_anb find v(nb_a) at=420u
     meas tran m_apb find v(pb_a) at=420u
-    meas tran m_ava find v(xa.a) at=420u
-    meas tran m_avb find v(xa.b) at=420u
+    meas tran m_ava find v(a_a) at=420u
+    meas tran m_avb find v(b_a) at=420u
     meas tran m_aid avg i(va) from=400u to=420u
     meas tran m_aid0 avg i(va) from=350u to=370u
     meas tran m_svr find v(vref_s) at=420u
@@ -68,8 +70,8 @@ foreach icn 1 2 3 4 5
     meas tran m_spg find v(pg_s) at=420u
     meas tran m_snb find v(nb_s) at=420u
     meas tran m_spb find v(pb_s) at=420u
-    meas tran m_sva find v(xs.a) at=420u
-    meas tran m_svb find v(xs.b) at=420u
+    meas tran m_sva find v(a_s) at=420u
+    meas tran m_svb find v(b_s) at=420u
     meas tran m_sid avg i(vs) from=400u to=420u
     meas tran m_sid0 avg i(vs) from=350u to=370u
     let rd = v(vdd)

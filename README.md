@@ -30,8 +30,8 @@ itl4=10`, its defaults written out; gmin and source stepping keep their default 
 (`stop after N` at the top of the control script and again after each `reset`: transient time points, dc
 and ac sweep points). A run that hits its count is an error naming the bench, corner, supply, temperature
 and seed of the point that hit it (the harness marks each point in the log). Benches state their own count
-from what a normal run takes (the core's power-up 330-350 points: 5000; the start-up's ramps 540-870:
-10000; the core's ac bench, whose longest sweeps take 161 points: 1000; the default 20000; ngspice stops when
+from what a normal run takes (the core's power-up about 3,100 points: 10000; the start-up's ramps, at a 0.1 us step and reltol
+1e-4, about 2,600 and up to 7,000 for the brown-out and the 1 ms ramp: 20000; the core's ac bench, whose longest sweeps take 161 points: 1000; the default 20000; ngspice stops when
 an analysis reaches the count itself, so a count must exceed the points). ngspice runs one thread each (`set num_threads=1`; the binary links OpenMP and
 would spin a second one), one run folder per deck, fixed seeds. The only limit in seconds is a hang guard of
 one hour per ngspice process, far above any normal deck. What made CI cheap without cutting a corner,
@@ -238,19 +238,19 @@ characterisation runs against the table.
 
 - The specification table and the harness are in place; the trimmed model library (see "Model library" and
   `reports/benchmark.md`).
-- Start-up: the cell is drawn (`blocks/startup/README.md`) and sits beside the core in every core bench; its
-  ramp, brown-out, slow-ramp and Monte Carlo benches are in place, and a DC bench (`tb_startup_dc`) shows the
-  core's degenerate operating points from several initial conditions, without and with the start-up. The
-  open-gate fault is planted and measured (the core still starts without the kick: a row of the unmet list).
-  The cell's layout (`blocks/startup/startup.tcl`) is signed off in CI: DRC 0 in both decks, LVS clean with
-  sizes, extracted and re-simulated beside the core's schematic. It starts the core at every point run, but
-  `startup_time` fails: the loop's own large-signal recovery after power-up takes far longer than 20 us.
-  `blocks/startup/README.md` lists the mechanisms found and every variant tried, with what each measured.
-- Core and amplifier: re-sized to the floorplan budget and characterised, **not signed off** while
-  `startup_time` fails (and `pm_sink` waits for the sink). The schematics are written from size tables
+- Start-up: the preset start-up (`blocks/startup/README.md`) sits beside the core in every core bench; it
+  presets the core's slow nodes (PG held by an OTA at the working point, X, PB and GC) during the ramp and lets
+  go once Vref is up. `startup_time` passes at all 45 points (worst 17.2 us at sf, 1.3 V, -40 C, schematic and
+  extracted alike), with the step halved, after a brown-out and on a 1 ms ramp, and on the 40-sample Monte
+  Carlo; `startup_off_current` 76 nA (fs, 1.3 V, 125 C). Its ramp, brown-out, slow-ramp, step-check, Monte Carlo
+  and DC benches are in place; the open-gate fault (the kick MKZ) is caught in the schematic, in LVS and in the
+  extracted view. The cell's layout (`blocks/startup/startup.tcl`, 96.7 x 41.6 um) is signed off in CI: DRC 0 in
+  both decks, LVS clean with sizes, extracted and re-simulated beside the core's schematic.
+- Core and amplifier: re-sized to the floorplan budget and characterised; not laid out yet (`pm_sink` waits for
+  the sink). The schematics are written from size tables
   (`blocks/core/core_sch.py`, `blocks/amp/amp_sch.py`, `make schematics`); the amplifier cell takes size parameters
   per instance. Every core and amplifier row passes at all five corners except the untrimmed spread
-  (`vref_spread_3s` 4.0 %) and the amplifier offset that is its share (`amp_offset_3s` 1.45 mV): the rows the
+  (`vref_spread_3s` 4.1 %) and the amplifier offset that is its share (`amp_offset_3s` 1.45 mV): the rows the
   re-sizing gives, with the attempts and the measured trade-off in `blocks/core/README.md` and
   `blocks/core/tradeoff_area.md`. Figures: `blocks/core/report.md`, `blocks/amp/report.md` (`make spec BLOCK=core`,
   FAST=1 for tt/ss/ff, or `make characterize`).
@@ -261,8 +261,8 @@ characterisation runs against the table.
     generator and sums the bounding boxes per class, beside the bare bodies and the layout's bounding box
     where one exists, and holds each block to its line of the floorplan budget (`blocks/tile/README.md`): the core
     with its amplifier needs 1.4 x 11,611 = 16,256 um2 of its 17,500 um2 line (38,948 um2 of footprints before the
-    re-sizing); the start-up fits its 1,215 um2 line (its MIM within the 0.8 share) and the planned mirrors and
-    sink fit theirs. `make tradeoff-area` scales the matched devices of the core and its amplifier and measures the
+    re-sizing); the start-up's layout box (4,025 um2) fits its 4,100 um2 line, as do its 1.4 x footprints and its
+    MIM, and the planned mirrors and sink fit theirs; a drawn block's layout box is held to its line too. `make tradeoff-area` scales the matched devices of the core and its amplifier and measures the
     spread, amplifier offset and noise each area gives.
   - The strips' thermal noise is in every noise figure (see "Resistor temperature coefficient").
 - Until the rows pass, `make spec BLOCK=core` exits non-zero. CI (`make test`) runs the short

@@ -4,10 +4,10 @@ Footprint: each kit device of the block's LVS netlist drawn alone by the kit's M
 
 Generator call per class (the finger rule):
 
-- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 9.5 l 6 nf 12 m 1`, `w 9.6 l 6 nf 10 m 1`, `w 9.02 l 6 nf 10 m 1` and 18 more.
-- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 28 nx 1`, `l 20 nx 1`.
+- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 9.5 l 6 nf 12 m 1`, `w 9.6 l 6 nf 10 m 1`, `w 9.02 l 6 nf 10 m 1` and 34 more.
+- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 28 nx 1`, `l 28 nx 1`, `l 20 nx 1`.
 - pnp: the kit's model cell, m units as one `nx a ny b` array (a x b = m, as square as m allows). Here: `nx 4 ny 4`.
-- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 23.335 l 23.335 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2`, `w 22.5 l 22.5 nx 2 ny 2` and 1 more.
+- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 21.665 l 21.665 nx 3 ny 3`, `w 20.665 l 20.665 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2` and 3 more.
 
 ## Per block and class
 
@@ -16,22 +16,24 @@ Generator call per class (the finger rule):
 | core | mos | 24 | 4472 | 6233 | 1.39 |
 | core | xhigh_po | 82 | 1572 | 6165 | 3.92 |
 | core | pnp | 144 | 67 | 2063 | 30.98 |
-| core | mim | 3 | 10061 | 11849 | 1.18 |
+| core | mim | 4 | 11593 | 13993 | 1.21 |
 | amp | mos | 13 | 2196 | 3057 | 1.39 |
 | amp | xhigh_po | 16 | 297 | 1182 | 3.98 |
 | amp | mim | 1 | 3136 | 3606 | 1.15 |
-| startup | mos | 10 | 81 | 520 | 6.45 |
-| startup | mim | 1 | 900 | 969 | 1.08 |
+| startup | mos | 49 | 463 | 1751 | 3.78 |
+| startup | xhigh_po | 3 | 29 | 192 | 6.54 |
+| startup | mim | 1 | 410 | 455 | 1.11 |
 
 ## Per block
 
 | block | footprint without MIM (um2) | MIM (um2) | footprint with MIM beside (um2) | bodies without MIM (um2) | footprint / bodies | xhigh_po as arrays: without MIM (um2) | layout bbox |
 |---|---|---|---|---|---|---|---|
-| core | 14461 | 11849 | 26309 | 6111 | 2.37 | 11611 | no layout yet |
+| core | 14461 | 13993 | 28453 | 6111 | 2.37 | 11611 | no layout yet |
 | amp | 4238 | 3606 | 7845 | 2493 | 1.70 | 3733 | no layout yet |
-| startup | 520 | 969 | 1488 | 81 | 6.45 | 520 | 31.9 x 32.6 um = 1039 um2 (`build/layout/startup/startup.gds`): 0.70x the footprints with MIM beside, 2.00x without |
+| startup | 1943 | 455 | 2398 | 492 | 3.95 | 1871 | 96.7 x 41.6 um = 4025 um2 (`build/layout/startup/startup.gds`): 1.68x the footprints with MIM beside, 2.07x without |
 
 xhigh_po strips side by side share the array's guard ring (each keeps its own heads); the column "xhigh_po as arrays" draws the strips of each cell instance and strip size as one `nx n` array. Lone devices against arrays:
+- res_xhigh_po_0p35 l 28: a lone strip 1.90 x 33.71 um = 64.0 um2 (6.5x its body 9.8 um2); in an array of 3 the pitch is 0.83 um, 40.0 um2 per strip (4.1x the body; 28.0 um2 per added strip).
 - res_xhigh_po_0p69 l 28: a lone strip 2.24 x 33.71 um = 75.5 um2 (3.9x its body 19.3 um2); in an array of 66 the pitch is 1.17 um, 40.0 um2 per strip (2.1x the body; 39.4 um2 per added strip).
 - pnp_05v5_W0p68L0p68: a lone unit 3.98 x 3.98 um = 15.8 um2; in the `nx 4 ny 4` array 14.3 um2 per unit (shared collector rings).
 
@@ -41,11 +43,11 @@ The tile's area limit is 40000 um2 (`tile_area`, spec/spec.toml) for all five bl
 
 | sum (core with its amplifier + the sink's amplifier + start-up) | um2 | % of the limit |
 |---|---|---|
-| bodies without MIM | 8685 | 22 % |
-| footprints without MIM | 19219 | 48 % |
-| footprints without MIM, xhigh_po as arrays | 15865 | 40 % |
-| MIM | 16424 | 41 % |
-| footprints with MIM beside the devices | 35643 | 89 % |
+| bodies without MIM | 9096 | 23 % |
+| footprints without MIM | 20642 | 52 % |
+| footprints without MIM, xhigh_po as arrays | 17216 | 43 % |
+| MIM | 18054 | 45 % |
+| footprints with MIM beside the devices | 38697 | 97 % |
 
 The core without its amplifier: 10222 um2 of footprints without MIM (MOS 3176, xhigh_po 4984, pnp 2063); with the xhigh_po strips as arrays 7878 um2 (xhigh_po 2639). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
 
@@ -55,11 +57,11 @@ The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/RE
 
 | line | budget (um2) | device footprints (um2) | x 1.4 placed (um2) | margin (um2) | MIM (um2) | 0.8 x budget (um2) | MIM margin (um2) | verdict | source |
 |---|---|---|---|---|---|---|---|---|---|
-| core | 17,500 | 11,611 | 16,256 | 1,244 | 11,849 | 14,000 | 2,151 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
-| startup | 1,215 | 520 | 728 | 487 | 969 | 972 | 3 | PASS | blocks/startup/startup.sch (LVS netlist) |
+| core | 17,500 | 11,611 | 16,256 | 1,244 | 13,993 | 14,000 | 7 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
+| startup | 4,100 | 1,871 | 2,619 | 1,481 | 455 | 3,280 | 2,825 | PASS | blocks/startup/startup.sch (LVS netlist) |
 | mirrors | 6,000 | 2,857 | 4,000 | 2,000 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
-| sink | 4,000 | 1,183 | 1,656 | 2,344 | 2,656 | 3,200 | 544 | PASS | planned device list, blocks/tile/floorplan.toml |
-| tile | 11,285 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
+| sink | 3,700 | 1,183 | 1,656 | 2,044 | 2,656 | 2,960 | 304 | PASS | planned device list, blocks/tile/floorplan.toml |
+| tile | 8,700 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
 | **sum of the lines** | **40,000** | | | 0 | | | | PASS | against the tile limit 40,000 um2 (tile_area) |
 
 Every block fits its line.

@@ -1,13 +1,13 @@
 # amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
 
-Generated 2026-12-17 14:50; mode {'mc': 40, 'full': False, 'ci': False, 'seed0': 1}; run time 14 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Generated 2026-12-17 20:59; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; run time 151 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|
-| pm_core | 64.89 deg | corner=ss, vdd=1.2, temp=-40.0 | >= 55 deg | at least 55 deg | +9.89 | PASS |
+| pm_core | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
 | pm_sink | - |  | >= 55 deg | at least 55 deg | - | NO MEASUREMENT: no bench measured this row |
-| amp_gain | 79.95 dB | corner=fs, vdd=1.0, temp=125.0 | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +20 | PASS |
-| amp_offset_3s | 1.452 mV | corner=tt, vdd=1.2, temp=27.0 | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.452 | FAIL |
+| amp_gain | 79.25 dB | corner=fs, vdd=1.0, temp=125.0 | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +19.3 | PASS |
+| amp_offset_3s | 1.73 mV | corner=tt, vdd=1.2, temp=27.0 | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.73 | FAIL |
 
 2/4 rows pass (schematic).
 
@@ -18,7 +18,7 @@ Information (not a row of this block):
 | figure | value | unit | corner | vdd | temp |
 |---|---|---|---|---|---|
 | open-loop gain, lowest | 82.8 | dB | ff | 1 | 125 |
-| unity-gain frequency, lowest | 1.12e+05 | Hz | ff | 1.3 | 125 |
+| unity-gain frequency, lowest | 1.04e+05 | Hz | ff | 1.3 | 125 |
 | input CM range, highest low edge | 0.375 | V | ss | 1.2 | -40 |
 | input CM range, lowest high edge | 0.95 | V | ff | 1 | 125 |
 | output swing, highest low edge | 0.075 | V | sf | 1 | 27 |

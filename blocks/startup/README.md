@@ -1,47 +1,53 @@
 # startup: the core's start-up
 
-`startup.sch` / `startup.sym` (pins VREF, PG, VDD, VSS), kit devices only:
+`startup.sch` / `startup.sym` (pins VREF, PG, A, B, X, GC, NB, PB, VDD, VSS), kit devices only, written by
+`startup_sch.py` from its size table (`make schematics`; `tests/test_schgen.py` holds the committed file equal
+to the script's output). The start-up presets the core's slow nodes while it is enabled, holds them until Vref
+is up, then lets go and draws only its pull-up chain's current ("Fifth round" below has the design and how it
+was found):
 
-- **Sense:** MS (nfet_01v8_lvt 20/0.5, gate on VREF) pulls the node KX to VSS once Vref is up. Vref is
-  sensed, not the amplifier's input node: sensing the input node let the loop settle in a false
-  low-current state at -40 C (an earlier round's notes), and sensing the NB bias line did the same here (NB sits
-  near 0.48 V in that state too, at ss 1.0 V -40 C, with Vref at 0.07 V).
-- **Pull-up:** eight pfet_01v8_lvt 0.42/20 in series, gates on VSS, always on: the only static branch once
-  the core runs (`startup_off_current`).
-- **Kick:** MK (nfet_01v8_lvt 0.42/8, gate on KX) pulls the core's mirror gate line PG while KX is high. It is
-  weak on purpose: a strong kick (1/2) drove Vref to 1.15 V.
-- **Hold-off:** CX (cap_mim_m3_1 30 x 30 um, KX to VDD) lifts KX with VDD at power-up, so the kick acts
-  during the ramp, and makes the weak pull-up take tens of us to re-arm the kick after a Vref dip. Without
-  it the start-up re-fired on the loop's own undershoot and, with the core loop, formed a relaxation
-  oscillation at tt/ss, 1.0 V, -40 C (Vref cycling 0.2-0.5 V with a period of about 16 us).
-- A kick on PB (the amplifier's PMOS bias) as well was tried and dropped: it held PB near 0.05 V while KX
-  was high and the core crawled.
+- **Enable KX:** a pull-up chain of sixteen pfet_01v8_lvt 0.42/20 in series (gates on VSS, always on: the only
+  static branch once the core runs, `startup_off_current`), the hold-off MIM CX (21.6 x 19.0 um, KX to VDD),
+  which lifts KX with the supply ramp, and the Vref sense MS (nfet_01v8_lvt 60/0.5), which pulls KX low once
+  Vref is up, through MSL (a copy of the reference current) and then the latch MLT. KXB = not KX and EN = not
+  KXB switch everything else.
+- **Reference I0 and X's preset:** R0 (three xhigh_po 0.35 x 28 um strips) through the switches MPE/MPE2 into
+  the diode MR0 (node D0, an NMOS V_GS a little below X's working level); MSX joins X (the amplifier's
+  first-stage output) to D0 while enabled.
+- **PG held at the working point:** a symmetric OTA on A and B (MT, MCA/MCB, loads MLA/MLB, outputs MOB via the
+  switch MOS, and MOA/MND/MNO) drives PG until A = B; a floor on PG (MCS + MCL, a diode like the mirror device).
+- **Zero state:** Z = not A (MZP/MZN) turns on the weak kick MKZ on PG while A is below an NMOS threshold.
+- **PB and GC:** MPB2 (a copy of the core's MNPB, through MPBS) pulls the PB line down to its working level;
+  MGC holds the output cascode's gate GC at VSS while enabled.
+- Off, every node keeps a DC path (MD0, MDN, MDA, MDB clamp the OTA's and the reference's nodes).
 
-The cell sits beside the core, as it will in the tile: every core bench (`blocks/core/tb_core.spice`) and
-this block's benches include both netlists (`.include {DUT}` and `.include {DUT:core}`: the same view of
-each). The bench-only kick the core benches used before is gone.
+The cell sits beside the core, as it will in the tile: every core bench (`blocks/core/tb_core.spice`) and this
+block's benches include both netlists (`.include {DUT}` and `.include {DUT:core}`: the same view of each).
 
-Benches (`tb_startup.spice`, the core and the start-up from VDD, with 0 V ammeters on the start-up's supply
-and kick):
-- `tb_startup.ctl`: ramp 0 -> VDD in 10 us, 500 us in all: `startup_time` (last time Vref is outside 1 %
-  of its final value, minus the ramp) and `startup_off_current`, over corners x 1.0/1.2/1.3 V x -40/27/125 C,
-  and the same ramp on the 40-sample mismatch Monte Carlo at ss, 1.0 V, -40 C (a sample that does not
-  start fails `startup_time`);
-- `tb_startup_brownout.ctl`: VDD to 0.5 V for 10 us and back (information: must recover);
-- `tb_startup_slow.ctl`: a 1 ms ramp (information).
+Benches (`tb_startup.spice`: the core and the start-up from VDD, 0 V ammeters on the start-up's supply and on its
+PG pin). All step at most 0.1 us with reltol 1e-4 (at the default reltol the settling moved up to 9 % between
+0.05 and 0.025 us steps):
+- `tb_startup.ctl`: ramp 0 -> VDD in 10 us, 250 us in all: `startup_time` (the last time Vref is outside 1 % of
+  its final value, minus the ramp) and `startup_off_current` (supply and PG-pin currents of the start-up once
+  the core runs), over the five corners x 1.0/1.2/1.3 V x -40/27/125 C, and the same ramp on the 40-sample
+  mismatch Monte Carlo at ss, 1.0 V, -40 C (a sample that does not start fails `startup_time`);
+- the step check: the same bench with its maximum step halved (derived from `tb_startup.ctl`'s text) at the three
+  slowest points; a point that moves more than 5 % is an error, not a figure;
+- `tb_startup_brownout.ctl`: VDD to 0.5 V for 10 us and back, and `tb_startup_slow.ctl`: a 1 ms ramp. Both are
+  held to the same 20 us: `startup_time` is the slowest of the ramp grid, the brown-out recovery and the slow
+  ramp.
 
 A point counts as started only if Vref ends within 0.3..0.7 V, settled, at a supply current of 1..20 uA.
-Planted fault in the schematic (`tests/test_startup.py::test_open_gate_fault`): MK's gate left unconnected on
-a copy of the schematic. The specification wants the core then to stay at zero, so that `startup_time` fails
-with "did not start". Measured instead: the kick draws no current (about 2 uA without the fault), yet the core
-starts at about the same time (the test prints both; at tt, 1.2 V, 27 C about 57 us against 56 us). The test
-asserts that the fault is in effect; that it is not caught stands in the one list of what is not met
-(`make test` prints it) until the design makes the kick necessary. The layout versions of the faults are
-below (Layout and sign-off).
+Planted fault in the schematic (`tests/test_startup.py::test_open_gate_fault`): the kick MKZ's gate left
+unconnected on a copy of the schematic. At ss, 1.0 V, -40 C the core then starts only by itself, at 30 us, so
+`startup_time` fails there; the same point without the fault passes. At tt and ff the core starts by itself
+within the limit (the kick only matters at the cold corner). The layout versions of the fault are below.
 
-`report.md` is generated (`make spec BLOCK=startup`), with `startup_ramp.png` (Vref, PG, PB and the kick
-current of the slowest point and of tt, 1.2 V, 27 C). Its table carries, per point, what the start-up did:
-the Vref peak after the ramp (over-run), when the kick let go of PG, and the lowest and final PG and PB.
+`report.md` is generated (`make spec BLOCK=startup`), with `startup_ramp.png` (Vref, PG, PB and the start-up's
+PG-pin current of the slowest point and of tt, 1.2 V, 27 C). Its table carries, per point, the Vref peak after the
+ramp, the last time the start-up drew more than 0.1 uA through its PG pin (the OTA, the floor and the kick
+together) and the largest such current, and the lowest and final PG and PB.
+
 Degenerate operating points (`tb_startup_dc.spice` / `.ctl`, information entry `info_startup_dc` with
 `startup_dc.png`, full mode only: about 11 min with 3 workers): two copies of the core on one supply, one
 alone and one with the start-up; a node is held (PG at VDD, at VDD/2, at 0; Vref at 0.05 V; or a plain
@@ -50,40 +56,57 @@ not settled), at ss and ff, 1.0 and 1.3 V, -40 and 125 C. Why transients and not
 -40 C an `op` from the zero-state guess failed after 440 s, an `op` from the settled state converged to an
 unphysical point, and a `dc` sweep of VDD stepped gmin at every point and jumped between branches (the
 `.ctl` header has the details). The table and `startup_dc.png` come from `make spec BLOCK=startup` (full
-mode); they are not in the committed report, which is the CI short form. `tests/test_startup.py` runs the cold
+mode; the committed report is that form; CI writes the short form under `build/`). `tests/test_startup.py` runs the cold
 point (ss, 1.0 V, -40 C) in CI: the core with its start-up must reach the working point, and the core alone either
 a low-current state (zero or false low: the former core) or the same working point (the re-sized core leaves every
 one of the five initial conditions by itself at that point).
-Not done yet: `startup_time` (see below). With the core re-sized to the floorplan budget (`blocks/core/README.md`)
-the cell is unchanged and the worst ramp settles in 200 us (schematic) and 209 us (extracted start-up), at ss,
-1.0 V, -40 C, against 283 and 291 us with the former core; the rounds below were measured on the former core. The
-ramp benches now step at most 0.5 us (1 us before): with 1 us the faster core's ramp at fs, 1.2 V, -40 C jumped
-into an unphysical state (Vref 0.32 V at -2.6 mA), with 0.5 and 0.25 us it starts and settles alike.
+
+The rounds below record how the preset start-up was reached: the former cell (a sense, a pull-up, one kick on
+PG) settled in up to 283 us; the first four rounds measured why, the fifth built and measured this cell.
 
 ## Layout and sign-off
 
 `startup.tcl` (Magic Tcl, `make layout BLOCK=startup`) draws the cell from the kit's generators and routes it
-with the shared procs of `flow/layout_lib.tcl`; it writes only into `build/layout/startup/`.
-- CX, the 30 x 30 um MIM (top plate met4 = KX, bottom plate met3 = VDD, as the schematic's c0/c1), covers the
-  whole cell; under it the pull-up stack MU0..MU7 (one generated cell placed eight times in a column, one
-  n-well and tap ring on VDD), MS and MK with p-tap rings on VSS. capm.10 is kept by construction: every
-  device lies inside the MIM outline shrunk by a 0.3 um band, every li/met1 shape goes through `ll::rect`,
-  which stops the script on a shape that is neither wholly inside the shrunk outline nor wholly outside the
-  grown one, and the nets leave from under the MIM on met2 only.
-- A band below the MIM holds the four pins on met1 at the bottom edge (VDD, VSS, PG, VREF from left to right,
-  port classes and uses set), and the via stacks up to the MIM plates.
-- `startup.marks` names the pins' metal, a short piece of the KX-to-MK-gate wire (`cut mk_gate`), the corridor
-  between the VREF and PG pins (`short vref_pg`) and a piece of KX's metal, for the planted faults.
+with the shared procs of `flow/layout_lib.tcl` and `flow/layout_rows.tcl`; it writes only into
+`build/layout/startup/`. The cell is 96.7 x 41.6 um (4,025 um2, `reports/area.md`; the tile's budget line is
+4,100 um2). From left to right:
+- The pull-up chain MU0..MU15 (pfet 0.42/20 um, no guard ring of their own) in two single-column stacks at a
+  1.75 um pitch, neighbours joined by met1 straps that alternate left and right, one met1 spine over every
+  gate bar (VSS): stack A (MU0..MU8, the VDD end) with an n-tap strip above and below it, and stack B
+  (MU9..MU15, the KX end) under it with its own well and tap. The latch-up rule (LU.3: every p-diffusion within
+  15 um of an n-tap) is why stack A has two tap strips.
+- CX, the hold-off MIM (cap_mim_m3_1, 21.6 x 19.0 um: the schematic's W x L, chosen so that the MIM covers
+  stack A whole; top plate met4 = KX, bottom plate met3 = VDD), lies over stack A. capm.10 is kept by
+  construction: every device lies inside the MIM outline shrunk by a 0.3 um band or outside it grown by the
+  band, every li/met1 shape goes through `ll::rect`, which stops the script on a shape that straddles the band,
+  and the nets leave stack A on met2 (the chain's node between the stacks, VSS, VDD). The bottom plate reaches
+  the VDD line by a met3 tab, the top plate the KX line by a met4 strip over the MIM's upper edge.
+- R0: three 0.35 x 28 um xhigh_po strips in series (E at the first strip's foot, D0 at the last one's head).
+- The corridor: one vertical met3 line per net that joins parts (19 lines, 1 um pitch). A row's track runs
+  into the corridor and drops onto its line with a via1, a met2 jog and a via2; the parts left of the corridor
+  enter it on met2. Every crossing is recorded and checked against every other before anything is painted
+  (`lr::corridor_check`), so a collision stops the script instead of shorting two nets. The port lines run
+  down to the bottom edge, where their lower ends are the pins (met3; VREF beside PG).
+- Four rows of the other 35 devices (NMOS, PMOS, NMOS, PMOS from the bottom), each device unrotated, no guard
+  ring of its own, its gate contacts on top only; wide devices as parallel fingers of at most 4 um (MS 15 x 4,
+  MSL 6 x 4, MT 4 x 3.75, MCL 3 x 4, MR0, MNO and MOB 2 x 4; netgen adds parallel fingers' W). Each row has a
+  tap strip below it (p-tap on VSS, n-tap in the row's n-well on VDD) onto which the sources on the rail run
+  down in met1; the other terminals leave upward on met2 stubs to one met1 track per net in the channel above
+  the row (tracks shared by nets whose spans do not overlap).
+- `startup.marks` names the pins' metal, a piece of the kick MKZ's gate stub (`cut mkz_gate`), the gap between
+  the VREF and PG pins (`short vref_pg`) and a piece of the KX line, for the planted faults.
 
 The sign-off (`make signoff BLOCK=startup`, and in CI once per session): DRC 0 in Magic drc(full) and in the
 KLayout deck, LVS clean with sizes, C-only and R+C extraction, and the ramp bench on the extracted start-up
-beside the core's schematic (`report.md`, side by side). The planted layout faults (MK's gate cut, VREF
-shorted to PG, the VREF label moved onto KX, MS's W at +1.5 % and +0.5 %, a met1 spacing one grid step below
-the rule and at it) are in `tests/test_signoff.py`. Whether the extracted core stays at zero with MK's gate cut
-in the layout is not built: the schematic version shows the core starts without the kick, so it stands in
-the unmet list until the design makes the kick necessary. The layout's bounding box is in `reports/area.md`.
+beside the core's schematic (`report.md`, side by side). Magic's check runs on a flattened copy of the cell
+(`flow/magic_drc.tcl`): a device cell drawn without its own taps would otherwise count, inside itself, the
+latch-up and well-tap rules that the rows' tap strips satisfy. The planted layout faults (MKZ's gate cut, VREF
+shorted to PG, the VREF label moved onto KX, MS's W at +1.5 % and +0.5 %, a met1 spacing one grid step below the
+rule and at it) are in `tests/test_signoff.py`, and so is the same gate cut extracted and re-simulated beside the
+core's schematic at ss, 1.0 V, -40 C: the core then starts only by itself, at 34.7 us, and `startup_time` fails
+(the signed-off layout: 13.4 us at that point).
 
-## Why `startup_time` fails (session of 2026-12-16)
+## First round: why `startup_time` failed with the former cell (session of 2026-12-16)
 
 The start-up starts the core at every point and every Monte Carlo sample, but settles in 40-180 us where
 20 us is the limit. Exploratory runs (scratch decks outside the flow, with the same netlists and model
@@ -246,3 +269,102 @@ PG-at-VDD state by itself at that point (`tests/test_startup.py`), so the fault 
 caught by simulation. The remaining work is the preset start-up of the specification's start-up row: the nodes it
 must preset now carry PG 4.7 pF of gates plus CPG (about 4 pF, to VDD), PB 3 pF, the Miller capacitor 6.3 pF
 (at X), GC 0.9 pF.
+
+## Fifth round (session of 2026-12-17, evening): the preset start-up
+
+The figures under "Measured by `make spec`" come from `make spec BLOCK=startup` and `make spec BLOCK=core` (the
+project's benches and harness: all five corners, 1.0/1.2/1.3 V, -40/27/125 C, the 40-sample Monte Carlo); the
+others (the ideal holds, the capacitor trials, the open gates) from the flow's netlists (xschem) run by scratch decks
+with the flow's model header.
+
+What the settling waits for, measured on the re-sized core with ideal holds (switches to ideal sources, a bench
+bound, not a circuit):
+- With PG, X, PB and GC held at their final values through the ramp and released at its end: 5.5-14.5 us.  Holding
+  PG alone: 24-52 us; PG and X: 16-45 us; PG, X and PB: 6-24 us.  All four are needed.
+- The tolerance is one-sided: presets on the low-current side (PG up to 0.1 V high, X up to 0.15 V low, PB up to
+  0.2 V low, GC at 0) give at most 19 us; 30-50 mV on the high-current side gives 22-34 us and, at sf 1.0 V -40 C,
+  a latched state at Vref 0.9 V.
+- Vref's own R3 x CT (about 4.3 us with CT 70 x 70 um, parasitics included) is a floor: from the instant the
+  current is right, Vref needs 4.6 time constants (20 us) to reach 1 %.  At 1.0 V -40 C the core cannot carry its
+  current before the ramp's end, so no start-up meets 20 us there with CT 70 x 70 um.  CT is 50 x 50 um now (2.6 us).
+
+The cell (startup_sch.py has the sizes and the roles of every device):
+- Enable KX: the weak pull-up chain (16 x pfet 0.42/20, the only static branch), CX (21.6 x 19.0 um MIM, the
+  schematic's W x L, KX to VDD: KX rises with the ramp; it was 20 x 20 um, now the shape of the pull-up stack it
+  covers in layout), and MS (60/0.5, gate Vref) pulling KX down through MSL (a copy of the reference current)
+  and, once released, the latch MLT.  KXB and EN (two long inverters) switch everything else.
+- Reference I0: three 0p35 x 28 um strips from VDD through two stacked pfet switches into the diode MR0 (8/2, the
+  output device's length): D0 is also X's preset level.
+- The hold on PG: a symmetric OTA on A and B (tail a copy of I0) drives PG to the core's working point (A = B)
+  while enabled; a weak kick MKZ (0.42/4, gate Z = not A) acts in the zero state, where A is below an NMOS
+  threshold; the diode MCL (12/6, the mirror device's length) through MCS is PG's floor while enabled (without it
+  the kick pulled PG to VSS during the 1 ms ramp and the core latched in a high-current state, Vref 1.21 V, at ss
+  and sf, 1.3 V, -40 C).
+- X to D0 (MSX), PB helper (MPB2, a copy of MNPB on NB), GC to VSS (MGC), all while EN is high.
+- Off state: every node keeps a DC path (a switched supply for the OTA left its nodes floating and the DC op at
+  -40 C did not converge); the devices that are off with the supply across them are long (leakage at 125 C).
+
+Core changes that go with it (core_sch.py, amp_sch.py):
+- CT 50 x 50 um (was 70): Vref's time constant 2.6 us.
+- CGC 32 x 32 um from GC to VDD (new): the output cascode's gate ripple reached Vref through its C_gs; at 125 C
+  it set PSRR at 1 MHz (17.1 dB without, 24.8 dB with, CPG 45).  At -40 C PG's tracking sets it: CPG 65 x 65 um
+  (was 45).  CPG 80 x 80 um gave 23 dB but phase margin 47 deg; CGC made CPG 80 unnecessary.
+- Miller capacitor 62 x 62 um (was 56): phase margin 55.9 deg with 56, 63.6 deg with 62.  A longer nulling strip
+  (LRZ 40) lowered it (48.6 deg).
+- Tried and dropped: a degeneration strip under the amplifier's tail (it removed the high-current latch of the slow
+  ramp but cost 6 dB of PSRR at DC at fs, 1.0 V, 125 C, where A is 0.48 V); a tail at half width with a smaller Miller
+  capacitor (the spread rose to 4.6 %).
+
+Measured by `make spec` (reltol 1e-4 and a 0.1 us maximum step in the ramp, brown-out and degenerate-state benches,
+reltol 1e-4 and 0.2 us in the 1 ms ramp):
+- `startup_time`: 17.23 us at sf, 1.3 V, -40 C against 20 us, margin +2.77 us (PASS): the slowest of the 10 us ramp
+  grid (45 points, 17.23 us), the brown-out and the 1 ms ramp.  Step check (the three slowest ramp points again with
+  the step halved to 0.05 us): sf 1.3 V -40 C 17.23 -> 17.27 us, ff 1.3 V -40 C 16.45 -> 16.43 us, sf 1.3 V 27 C
+  16.19 -> 16.19 us; the row's figure moved 0.22 % (limit 5 %).  In scratch decks at the default reltol the settling
+  moved up to 9 % between 0.05 and 0.025 us steps (the enable switches within a fraction of a microsecond): the
+  benches set reltol 1e-4 (tb_startup.ctl, tb_startup_brownout.ctl, tb_startup_slow.ctl, tb_startup_dc.ctl,
+  tb_core.ctl).
+- Brown-out (0.5 V for 10 us): worst recovery 13.94 us (fs, 1.3 V, -40 C); 1 ms ramp: worst 2.10 us (sf, 1.3 V,
+  -40 C); every one of the 20 points of each recovered.
+- 40-sample Monte Carlo at ss, 1.0 V, -40 C: every sample starts (100 %), slowest 17.01 us (seed 24).
+- `startup_off_current`: 76.3 nA at fs, 1.3 V, 125 C against 100 nA, margin +23.7 nA (PASS).
+- Degenerate states (`tb_startup_dc`, 40 cases, about 580 s with 4 workers): the core with its start-up ends in the
+  working point in 39; at ss, 1.3 V, -40 C from PG held at 0 it ends in a false high-current state (Vref 1.209 V,
+  26.9 uA), where the core alone reaches the working point.  The same bench in scratch runs with 0.5 and 0.05 us
+  steps ends in the same state (1.209 V): not a step effect.  The core alone reaches the working point in every case
+  but one: ss, 1.0 V, -40 C from PG held at 0, a false low state (Vref 78 mV, 0.91 uA, still moving at 420 us).
+- Core rows (`make spec BLOCK=core`): Vref 0.502 V (tt, 1.2 V, 27 C; +8.0 mV); TC 50.6 ppm/C (sf, 1.0 V; +9.4);
+  line regulation 0.961 mV/V (ff, 125 C; +4.04); PSRR at DC 51.1 dB (fs, 1.0 V, -40 C; +1.1); PSRR at 1 MHz
+  21.6 dB (ff, 1.3 V, -40 C; +1.6); noise 0.651 uV/rtHz (ss, 1.2 V, 125 C; +0.349); current 8.77 uA (ff, 1.3 V,
+  125 C; +1.23); phase margin 63.6 deg (ss, 1.0 V, -40 C; +8.6); spread 4.13 % (sf, 1.2 V, 27 C; -2.13, fails:
+  on the unmet list as before; 95 % interval 3.46-5.20 %).  Information: the core's Monte Carlo yield at ss,
+  1.0 V, -40 C is 82.5 % (7 of 40 samples outside +-2 % of Vref(tt)); the lowest PSRR over 1 Hz-10 MHz is -4.9 dB
+  at 125 kHz (ss, 1.0 V, 125 C; -4.5 to -4.9 dB at every corner at 1.0 V, 125 C), a supply-to-Vref peak between
+  the two rows' frequencies (-0.25 dB before this round).
+- Open gates at the cold corner (ss, 1.0 V, -40 C), each on a copy of the netlist: the kick MKZ 30.2 us (the row
+  fails: caught), the reference switch MPE 61.6 us, the tail MT 23.6 us, the X switch MSX 134.7 us, the EN
+  inverter's gate: the core stays at Vref 0.063 V; the floor clamp MCL 16.4 us (not caught by the 10 us ramp: its
+  role is the slow ramp).  At tt and ff the core starts by itself (11-15 us) with any of them open.
+
+Area: the cell's device footprints are 1,871 um2 (2,619 um2 placed at 1.4x); drawn, it is 96.7 x 41.6 um =
+4,025 um2 ("Layout and sign-off"), and the tile's budget gives the start-up 4,100 um2 (`blocks/tile/README.md`:
+2,585 um2 from the tile's reserve, 300 um2 from the sink's line). The core's MIM is 13,993 um2 against its share
+of 14,000 (CGC added, CT and CPG changed).
+
+The extracted view (the start-up's layout, R+C, beside the core's schematic; `make spec BLOCK=startup`, all five
+corners): `startup_time` 17.22 us (sf, 1.3 V, -40 C), `startup_off_current` 80.0 nA (fs, 1.3 V, 125 C), both
+passing.
+
+The false high-current state from PG held at 0 (ss, 1.3 V, -40 C) is left as it is: the start-up lets go once Vref
+is up, and with PG forced low during the ramp Vref rises past its working level (to 1.2 V) with the first stage
+collapsed, so MS disables the start-up in that state. Nothing in the tile drives PG but the core and the
+start-up, and no supply ramp, brown-out or Monte Carlo sample reaches it; the way out would be in the core (fold
+sources that carry at least the tail's current, which cost 6 dB of PSRR at DC when tried as a tail strip) or a
+start-up that also stays enabled while Vref is above a window.
+
+Tests: the schematic test holds startup.sch equal to startup_sch.py's output; the open-gate test plants MKZ's gate
+open and checks that startup_time fails at the cold corner while the same point without the fault passes; the
+layout faults (tests/test_signoff.py) cut MKZ's gate in layout, caught by LVS and, extracted and re-simulated at the
+cold corner, by startup_time (34.7 us against 13.4 us for the signed-off layout). The test that holds each bench's
+run conditions against the specification's table knows the step check's runs (the ramp bench with the step halved,
+alone at each of the three slowest ramp points) and fails on a planted wrong one.

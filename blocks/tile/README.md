@@ -13,14 +13,14 @@ specification's `tile_area` (the check stops otherwise):
 
 - **core, 17,500 um2**: the Banba core with its amplifier instance. Its three MIMs (the VREF filter CT, the PG
   capacitor CPG and the amplifier's Miller capacitor) lie over the devices, between met3 and met4.
-- **startup, 1,215 um2**: the start-up, its kick capacitor MIM over its devices (drawn and signed off today).
-  The line is set by that MIM (below: 0.8 x 1,215 = 972 um2 holds its 969 um2).
+- **startup, 4,100 um2**: the preset start-up (drawn and signed off): its hold-off MIM over part of its
+  pull-up chain. The line holds the layout's bounding box, 96.7 x 41.6 um = 4,025 um2.
 - **mirrors, 6,000 um2**: the eight 10 uA outputs with source degeneration, and the reference-current
   generator (V_BE/R) with an amplifier instance.
-- **sink, 4,000 um2**: an amplifier instance with small size parameters, the nfet_01v8_lvt sink device for
+- **sink, 3,700 um2**: an amplifier instance with small size parameters, the nfet_01v8_lvt sink device for
   300 uA, and the loop filter.
-- **tile, 11,285 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
-  the spacing between blocks and the pins (28 % of the tile). It gave the start-up's line its 115 um2 and the
+- **tile, 8,700 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
+  the spacing between blocks and the pins (22 % of the tile). It gave the start-up's line 2,700 um2 and the
   core's 500 um2.
 
 A block's placed area is **1.4 x the sum of its devices' generator footprints**: every kit device drawn alone by
@@ -29,8 +29,8 @@ instance and size counted as one array (the column "xhigh_po as arrays" of the a
 one instance as one array, the MIM apart. The MIM sits over the devices; a block's **MIM footprint must stay
 within 0.8 x its budget**: the MIM outline keeps a keep-out band (rule capm.10: no n-well, diffusion, tap, poly,
 li or met1 edge may lie under the MIM's edge, and the nets leave from under it on met2; `ll::mim_keepout` of
-the layout procs enforces it), so the devices under a MIM never fill the whole block. A block fits when both
-hold.
+the layout procs enforces it), so the devices under a MIM never fill the whole block. Where a block is drawn,
+its **layout's bounding box must stay within its budget** too. A block fits when all of these hold.
 
 Figures at the time of writing (`make area` prints the current ones in `reports/area.md`, "Floorplan budget",
 and exits non-zero while a block is over its line or the lines exceed the tile limit; a block over its line
@@ -39,33 +39,36 @@ stands on the one list of what is not met with its figure):
 | block | what it holds | budget (um2) | today: 1.4 x footprints (um2) | today: MIM / 0.8 x budget (um2) | source |
 |---|---|---|---|---|---|
 | core | Banba core, its amplifier instance, VREF filter MIM, PG MIM, Miller MIM | 17,500 | 16,256 (1.4 x 11,611) | 11,849 / 14,000 | the schematics (LVS netlist) |
-| startup | pull-up stack, sense and kick devices, kick capacitor MIM | 1,215 | 728 (1.4 x 520) | 969 / 972 | the schematic; its layout's bounding box is 1,039 um2 |
+| startup | pull-up chain, enable, reference, OTA on PG, presets, hold-off MIM | 4,100 | 2,619 (1.4 x 1,871) | 455 / 3,280 | the schematic; its layout's bounding box is 4,025 um2 |
 | mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 6,000 | 4,000 (1.4 x 2,857) | 682 / 4,800 | planned device list |
-| sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 4,000 | 1,656 (1.4 x 1,183) | 2,656 / 3,200 | planned device list |
-| tile | rails, routing channels, spacing, pins | 11,285 | no devices | - | - |
+| sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 3,700 | 1,656 (1.4 x 1,183) | 2,656 / 2,960 | planned device list |
+| tile | rails, routing channels, spacing, pins | 8,700 | no devices | - | - |
 | **sum** | | **40,000** (limit 40,000) | | | |
 
 Every block fits its line today and `make area` exits 0 (a block over its line would stand on the one list of
 what is not met with its figure, `tests/test_floorplan.py::test_drawn_blocks_fit_or_stand_on_the_unmet_list`).
 
-Why the core's line is 17,500 um2 and the sink's 4,000 um2: the lines were 15,500 and 5,500 um2. The core's line
+Why the core's line is 17,500 um2 and the sink's 3,700 um2: the lines were 15,500 and 5,500 um2. The core's line
 was raised by 2,000 um2 and the sink's lowered by 1,500 um2, because the re-sized core with its amplifier needs
 16,256 um2 placed (1.4 x 11,611 um2 of footprints) once its PMOS mirror and bias lines keep their V_SD at
 -40 C, 1.0 V (the specification's supply rejection at DC), with 11,849 um2 of MIM within 0.8 x 17,500 =
 14,000 um2, while the sink's planned list needs 3,433 um2 placed, its MIM of 2,656 um2 within 0.8 x 4,000 =
-3,200 um2. The other 500 um2 of the core's raise come from the tile line's reserve (11,785 to 11,285 um2). The
+3,200 um2 (the sink later gave 300 um2 more to the start-up, below). The other 500 um2 of the core's raise come
+from the tile line's reserve (11,785 to 11,285 um2). The
 3,433 um2 are the sink's list over the amplifier cell as drawn before its re-sizing, from which the small
 amplifier's parameters (below) were derived; over the re-sized cell the same parameters measure 1,656 um2 placed
 (the table above; the mirrors' 4,000 um2 likewise, 5,777 um2 before). The line is set for the larger figure, and
 the sink's MIM, which the re-sizing did not change, holds it above 3,320 um2 (2,656 / 0.8) in any case.
 
-Why the start-up's line is 1,215 um2: its size is set by its one 30 x 30 um MIM unit (969 um2 of footprint), not
-by its devices (1.4 x 520 = 728 um2, which fit inside the MIM's keep-out band). Its drawn layout puts that MIM
-over 93 % of its 1,039 um2 bounding box, so the MIM, not the device allowance, is what its line must hold. At
-1,100 um2 the MIM missed the 0.8 share set for blocks in general by 89 um2 while the block met its line in
-layout; the line is raised to the smallest multiple of 5 um2 whose share holds the MIM (0.8 x 1,215 =
-972 um2, 3 um2 to spare) rather than the share being relaxed for one block, and the 115 um2 come from the tile
-line's reserve. The line stays above the drawn layout's 1,039 um2 bounding box.
+Why the start-up's line is 4,100 um2: the preset start-up (51 devices: a 16-device pull-up chain of 0.42/20 um
+pfets, the enable, a reference current, an OTA that holds PG, the X, PB and GC presets, the zero-state kick) is
+drawn, and its layout's bounding box is 96.7 x 41.6 um = 4,025 um2; the line holds it with 75 um2 to spare. Its
+1.4 x footprints (2,619 um2) understates it by 1.54x: the pull-up chain alone is a 21 x 31 um column, and the
+rows of small devices need a routing channel each and a corridor of met3 lines between the parts (blocks/startup,
+"Layout"). The 2,885 um2 it gained came from the tile line's reserve (2,585 um2) and from the sink's line
+(300 um2: its MIM of 2,656 um2 stays within 0.8 x 3,700 = 2,960 um2 and its placed list, 1,656 um2 over the
+re-sized amplifier and 3,433 um2 over the former one, fits). The earlier start-up was 1,039 um2 in layout on a
+1,215 um2 line; it settled in up to 283 us against the specification's 20 us.
 
 ### The planned blocks
 
@@ -106,45 +109,43 @@ declare is an error, so a renamed parameter shows at once.
 A 200 x 200 um tile, north up; x and y in um, rounded (the budget, not a layout):
 
 ```
-  y   x: 0   5                                      130  145 155                      198  200
+  y   x: 0  5                                        141  149                        198  200
   200  +------------------------------------------------------------------------------------+
        |  VDD rail, 6 um (met4 over the whole width; straps down to each block)             |
-  194  |  +-----------------------------------------------+   +------------------+          |
-       |  | core + its amplifier, 140 x 125 = 17,500      |   | start-up 37 x 33 |          |
-       |  |  pnp arrays Q1, Q2 in the middle;             |   | (MIM over it)    |          |
-       |  |  R1 / R2 / R3 strip arrays either side;       |   +------------------+ 161      |
-       |  |  PMOS mirror and amplifier above them;        |     channel 8 um                |
-       |  |  VREF filter MIM CT, PG MIM CPG and the       |   +---------------------+ 153   |
-       |  |  amplifier's Miller MIM (met3/met4) over      | c | sink 40 x 100       |       |
-       |  |  the devices                                  | h |  = 4,000            |       |
-       |  |                                               | a |  small amplifier,   |       |
-       |  |                                               | n |  MS, R_F strips;    |       |
-   69  |  +-----------------------------------------------+ n |  C_F (two units     |       |
-       |    channel 8 um: PB, NB, PG, VREF, VDD, VSS        e |  stacked) and the   |       |
-   61  |  +------------------------------------------+      l |  Miller MIM over    |       |
-       |  | mirrors 125 x 48 = 6,000                 |      1 |  them               |       |
-       |  |  output column MO (11 devices) and       |      0 +---------------------+ 53    |
-       |  |  strips RO; V_BE/R: small amplifier,     |           spare 43 x 40 (ISINK and   |
-       |  |  PMOS mirror, R_ref, 3 x 3 pnp           |           VREF down to the pins)     |
-   13  |  +------------------------------------------+                                      |
+  194  |  +------------------------------------------------+   +-----------------+ +--+     |
+       |  | core + its amplifier, 136 x 128.7 = 17,500     |   | start-up,       | |r |     |
+       |  |  pnp arrays Q1, Q2 in the middle;              | c | drawn 96.7 x    | |e |     |
+       |  |  R1 / R2 / R3 strip arrays either side;        | h | 41.6, turned    | |s |     |
+       |  |  PMOS mirror and amplifier above them;         | a | 90 deg:         | |e |     |
+       |  |  VREF filter MIM CT, PG MIM CPG and the        | n | 41.6 x 96.7     | |r |     |
+       |  |  amplifier's Miller MIM (met3/met4) over       | n |                 | |v |     |
+       |  |  the devices                                   | e +-----------------+ +--+ 97 |
+       |  |                                                | l   channel 8 um              |
+   65  |  +------------------------------------------------+   +-----------------------+ 89|
+       |    channel 8 um: PB, NB, PG, VREF, VDD, VSS         8 | sink 49 x 76.3        |   |
+   57  |  +------------------------------------------------+   |  = 3,700: small       |   |
+       |  | mirrors 136 x 44.3 = 6,000                     |   |  amplifier, MS, R_F   |   |
+       |  |  output column MO (11 devices) and strips RO;  |   |  strips; C_F and the  |   |
+       |  |  V_BE/R: small amplifier, PMOS mirror, R_ref,  |   |  Miller MIM over them |   |
+       |  |  3 x 3 pnp                                     |   |                       |   |
+   13  |  +------------------------------------------------+   +-----------------------+   |
        |  VSS rail, 6 um                                                                    |
     6  +--[VSS]--[IOUT1 ... IOUT8]--[VREF]---------------------------------[ISINK]--[VDD]---+
     0     pins on the south edge (met3), under the blocks they serve
 ```
 
-The core takes the north-west corner with the start-up beside it (the start-up senses VREF and kicks PG, both
-core nets); the mirrors sit under the core (they take PB, NB from it and put their eight outputs straight onto
-the south-edge pins); the sink takes the east column, its input pin ISINK below it through the spare area. The
-west column is 140 um wide: the core 140 x 125, the 8 um channel and the mirrors 125 x 48 fill its 181 um
-between the rails (13 to 194), a 15 x 48 um strip left beside the mirrors; the 10 um channel (x 145 to 155)
-leaves the east column 43 um (x 155 to 198), which holds the start-up, an 8 um channel and the sink 40 x 100
-with 40 um under it. The tile line's 11,285 um2 is the VDD and VSS rails (2 x 200 x 6 = 2,400), the pin row
-(200 x 6 = 1,200), the channels (3,274: core to mirrors 140 x 8 = 1,120, the vertical channel 10 x 181 = 1,810,
-start-up to sink 43 x 8 = 344), the edge margins (1,467: west 5 x 181 = 905, east 2 x 181 = 362, the 1 um above
-the VSS rail 200 x 1 = 200) and the tile's reserve (2,944: the strip beside the mirrors 720, under the sink
-43 x 40 = 1,720, beside the sink 3 x 100 = 300 and beside the start-up 6 x 33 = 198, which make 2,938, and the
-6 um2 by which the start-up's 37 x 33 box rounds up its 1,215 um2): 2,400 + 1,200 + 3,274 + 1,467 + 2,944 =
-11,285.
+The core takes the north-west corner with the start-up beside it (the start-up senses VREF and drives PG, A, B, X,
+GC and PB, all core nets); the mirrors sit under the core (they take PB, NB from it and put their eight outputs
+straight onto the south-edge pins); the sink takes the east column under the start-up, its input pin ISINK below
+it. The west column is 136 um wide: the core 136 x 128.7, the 8 um channel and the mirrors 136 x 44.3 fill its
+181 um between the rails (13 to 194); the 8 um channel (x 141 to 149) leaves the east column 49 um (x 149 to
+198), which holds the start-up turned by 90 degrees (41.6 x 96.7 um), an 8 um channel and the sink 49 x 76.3.
+The tile line's 8,700 um2 is the VDD and VSS rails (2 x 200 x 6 = 2,400), the pin row (200 x 6 = 1,200), the
+channels (2,928: core to mirrors 136 x 8 = 1,088, the vertical channel 8 x 181 = 1,448, start-up to sink
+49 x 8 = 392), the edge margins (1,467: west 5 x 181 = 905, east 2 x 181 = 362, the 1 um above the VSS rail
+200 x 1 = 200) and the tile's reserve (705: the strip beside the start-up, 7.4 x 96.7 = 716, less the 11 um2 by
+which the blocks' boxes fall short of their lines in sum): 2,400 + 1,200 + 2,928 + 1,467 + 705 = 8,700. The
+reserve is small: the next block that outgrows its line takes from another block's line, not from the tile's.
 
 ## Why 1.4
 
@@ -154,10 +155,11 @@ amplifier's internal nets) and the block's own pin band. 1.4 x the footprints is
 block, with the xhigh_po strips already counted as arrays (sharing guard rings) and the MIM over the devices;
 routing between blocks is the tile line's, not the blocks'.
 
-The one block drawn so far, the start-up, has a layout bounding box of 1,039 um2 against 520 um2 of device
-footprints and 969 um2 of MIM: 0.70x the footprints with the MIM beside them, 2.0x without. Its size is set by
-its one MIM unit, not by its devices: the MIM over the devices cost 7 % beyond the MIM's own footprint (the
-pin band and the keep-out), and the devices with their routing (1.4 x 520 = 728 um2) fit under it. So the
-start-up bounds what putting the MIM over the devices costs, and shows the device allowance is not the limit
-there; for device-dominated blocks (the core, the mirrors) 1.4 is the planning figure until their layouts give
-bounding boxes to compare, which `make area` reports beside the footprints as soon as a layout exists.
+The one block drawn so far, the start-up, has a layout bounding box of 4,025 um2 against 1,871 um2 of device
+footprints (xhigh_po as arrays) and 455 um2 of MIM: 2.15x the footprints, 1.54x the 1.4 allowance. It is a
+block of many small devices (51, most of them under 1 um2 of gate) whose nets mostly leave their row: each row
+needs its own routing channel above it and the parts are joined through a corridor of met3 lines
+(19 lines, 19 um of the 96.7 um width); its 16-device pull-up chain is a 21 x 31 um column. So 1.4 holds for
+blocks of large matched devices with local routing at best; for the core, the mirrors and the sink it stays the
+planning figure until their layouts give bounding boxes, which `make area` reports beside the footprints and
+holds to the line as soon as a layout exists.
