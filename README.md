@@ -15,12 +15,14 @@ CPU-minutes (a failure past it) and the wall time; a pytest run that collects no
 
 How long, and what each needs (measured on clean clones with an empty HOME; stage times in
 `reports/benchmark.md`, "CI stages", written by `python -m dovetail.cistages LABEL=CLONE ...`): `make test`
-on 2 cores (`taskset -c 0,1`, `DOVETAIL_WORKERS=2`, the machine kind's size) 10.3 min wall and 15.5 CPU-minutes
-with the re-sized core (44.8 min and 71 CPU-minutes before it); with 8 workers about 4.5 min. Besides the tools
+on 2 cores (`taskset -c 0,1`, `DOVETAIL_WORKERS=2`, the machine kind's size) 31.3 min wall and 48.0 CPU-minutes
+with the preset start-up (its benches step 0.1 us at reltol 1e-4; the session's sign-off, whose extracted ramps
+dominate it, takes 10 min of it); 10.3 min and 15.5 CPU-minutes before it, 44.8 min and 71 CPU-minutes before the
+core's re-sizing; with 8 workers about 14 min. Besides the tools
 and the kit it needs the Python packages of `pyproject.toml` (from PyPI) and leaves about 17 MB under `build/`.
 `make characterize` (all five corners, the 40-sample Monte Carlo, both views of the start-up; it needs the
-start-up's extraction from `make signoff BLOCK=startup` for the extracted view) about 3.5 min wall with 8
-workers (16.7 min before the re-sizing). `make test` leaves the working
+start-up's extraction from `make signoff BLOCK=startup` for the extracted view): `make spec BLOCK=startup` alone
+takes 16 min with 7 workers (its degenerate-state bench 6 min of it), `make spec BLOCK=core` 5 min with 4. `make test` leaves the working
 tree as it found it (everything lands under `build/`; it fails if a tracked file changed).
 
 ## Runs bounded by counts, not seconds

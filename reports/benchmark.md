@@ -58,42 +58,42 @@ Clean-clone runs of `.ci/run` (empty HOME, `/usr/bin/time -v`); a stage is the t
 
 | run | wall (min) | CPU user + sys (min) | pytest | exit |
 |---|---|---|---|---|
-| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 077c963) | 10.3 | 15.5 | 825 passed in 592.48s (0:09:52) | 0 |
+| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 6509efd) | 31.3 | 48.0 | 846 passed in 1843.43s (0:30:43) | 0 |
 
-| stage | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 077c963) (s) |
+| stage | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 6509efd) (s) |
 |---|---|
-| tests/test_core_char.py | 369 |
-| sign-off of startup (session fixture) | 79 |
-| tests/test_sizing.py | 26 |
-| tests/test_signoff.py | 20 |
-| tests/test_startup.py | 16 |
+| tests/test_core_char.py | 946 |
+| sign-off of startup (session fixture) | 600 |
+| tests/test_signoff.py | 87 |
+| tests/test_startup.py | 57 |
+| tests/test_core_faults.py | 28 |
+| tests/test_sizing.py | 27 |
+| tests/test_core_dc.py | 23 |
+| tests/test_headroom.py | 16 |
+| tests/test_schgen.py | 15 |
 | tests/test_trimmed_lib.py | 15 |
-| tests/test_core_faults.py | 13 |
-| tests/test_headroom.py | 13 |
-| tests/test_core_dc.py | 10 |
-| tests/test_area.py | 6 |
+| tests/test_area.py | 7 |
 | tests/test_banba.py | 5 |
 | tests/test_budgets.py | 3 |
 | tests/test_floorplan.py | 2 |
 | tests/test_blocks.py | 2 |
+| tests/test_core_info.py | 2 |
+| tests/test_harness.py | 2 |
 | tests/test_bench_conditions.py | 1 |
-| tests/test_harness.py | 1 |
 | tests/test_flow.py | 1 |
-| tests/test_core_info.py | 1 |
-| tests/test_unmet.py | 1 |
 | tests/test_kit_models.py | 1 |
 | tests/test_counts.py | 1 |
+| tests/test_spec_gates.py | 1 |
 | tests/test_spec.py | 0 |
-| tests/test_spec_gates.py | 0 |
-| tests/test_worst_case.py | 0 |
+| tests/test_unmet.py | 0 |
 | tests/test_measures.py | 0 |
-| tests/test_clean_tree.py | 0 |
+| tests/test_worst_case.py | 0 |
 | tests/test_layout_lib.py | 0 |
-| tests/test_schgen.py | 0 |
+| tests/test_clean_tree.py | 0 |
 | tests/test_thesis.py | 0 |
 | tests/test_cistages.py | 0 |
 | tests/test_benches.py | 0 |
 | tests/test_cibudget.py | 0 |
-| **all tests** | **589** |
+| **all tests** | **1841** |
 
 <!-- /ci-stages -->
