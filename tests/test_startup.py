@@ -161,6 +161,9 @@ def test_step_check_gate():
     assert not m.step_verdict([row(10.0, 10.51), row(8.0, 8.0)])["ok"]
     assert m.step_verdict([row(10.0, 9.51)])["ok"] and not m.step_verdict([row(10.0, 9.49)])["ok"]
     assert not m.step_verdict([row(10.0, float("nan"))])["ok"]
+    # one of several points without a figure with the halved step fails too, wherever it stands in the table
+    for rows in ([row(10.0, 10.0), row(8.0, float("nan"))], [row(8.0, float("nan")), row(10.0, 10.0)]):
+        assert not m.step_verdict(rows)["ok"]
     # one point moving a lot while the slowest holds still is reported, the figure is the row's
     v = m.step_verdict([row(10.0, 10.0), row(4.0, 6.0)])
     assert v["ok"] and v["worst_point_pct"] == 50.0

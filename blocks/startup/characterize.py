@@ -243,8 +243,10 @@ def step_verdict(table) -> dict:
     """The step check's figure from its table (rows with t_settle_us and t_settle_half_us): the worst relative
     change, and the row figure's change (the slowest of either column against the slowest of the other)."""
     rel = [abs(r["t_settle_half_us"] - r["t_settle_us"]) / max(r["t_settle_us"], 1e-9) for r in table]
+    rel = [x if math.isfinite(x) else math.inf for x in rel]      # a point without a figure: never a max's blind spot
     full = max(r["t_settle_us"] for r in table)
-    half = max(r["t_settle_half_us"] for r in table)
+    halves = [r["t_settle_half_us"] for r in table]
+    half = max(halves) if all(math.isfinite(h) for h in halves) else math.nan
     fig_rel = abs(half - full) / max(full, 1e-9) if math.isfinite(half) else math.inf
     return {"value": 100.0 * fig_rel, "unit": "%", "table": table, "worst_point_pct": 100.0 * max(rel),
             "ok": bool(fig_rel <= STEP_TOL),
