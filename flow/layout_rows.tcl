@@ -139,7 +139,8 @@ proc lr::tap_strip {pol x1 x2 y} {
     }
 }
 
-# Route the channel above row r, whose devices reach up to ytop.  corridor: nets that have a corridor line.
+# Route the channel above row r, whose devices reach up to ytop (a net with a corridor line, lr::line, runs its
+# track into the corridor).
 # Returns the channel's top y.
 proc lr::channel {r ytop} {
     variable stubs

@@ -231,7 +231,9 @@ proc build_startup {out t_start} {
         }
         incr r
     }
-    if {[dict size $rowof] != [llength $DEVICES]} { error "a device is in no row or in two" }
+    if {[dict size $rowof] != [llength $DEVICES] || [llength [concat {*}$ROWS]] != [llength $DEVICES]} {
+        error "a device is in no row or in two"
+    }
     dict for {net rs} $where {
         set rs [lsort -unique $rs]
         set port [expr {[lsearch -index 0 $PORTS $net] >= 0}]
