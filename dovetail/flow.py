@@ -10,23 +10,39 @@ nothing is written into $PDK_ROOT: after every tool run the flow checks that no 
 (`KitWriteError`).
 
 Steps for a block b (layout script blocks/<b>/<b>.tcl, schematic blocks/<b>/<b>.sch):
-  layout(b)  Magic runs blocks/<b>/<b>.tcl with DOVETAIL_LAYOUT_OUT=build/layout/<b>; <b>.mag and <b>.gds
-             must be written afresh (stale ones are removed first).
-  drc(b)     (1) Magic drc(full) in its own process (flow/magic_drc.tcl): `drc list count total` must be 0;
-             (2) the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid) on <b>.gds: the .lyrdb must
-             hold no item.  Per deck, per rule counts; build/drc/<b>/summary.
-  lvs(b)     Magic extraction (extract all; ext2spice lvs) against the xschem LVS netlist
-             (dovetail.netlist.block_netlist), compared by netgen with the kit's setup.  Clean = the
-             report's final result is "Circuits match uniquely.", no property error, no failed pin
-             matching, no netgen error, and no cell of ours empty or unknown on either side (netgen
-             treats such a cell as a black box and can still report a unique match: see parse_netgen).
-  pex(b)     C only (hierarchy flattened by ext2spice) and R+C on a flattened copy, each in its own
+  layout(b)  Magic sources blocks/<b>/<b>.tcl inside a guard (flow/magic_layout.tcl) with
+             DOVETAIL_LAYOUT_OUT=build/layout/<b>; the guard must print "FLOW: done" (an uncaught Tcl error
+             fails the step: Magic itself exits 0 on one), and <b>.mag and <b>.gds must be written afresh
+             (stale ones are removed first).
+  drc(b)     (1) Magic drc(full) on <b>.gds, read by a fresh Magic (flow/magic_drc.tcl): `drc list count
+             total` must be 0; (2) the kit's KLayout deck sky130A_mr.drc (feol, beol, offgrid) on <b>.gds: the
+             .lyrdb must hold no item and declare every rule of the three groups (a deck run with a group
+             switched off is no check); (3) the views: Magic loads <b>.mag and its cells and writes them as GDS
+             (flow/magic_views.tcl), which must equal <b>.gds shape by shape and label by label
+             (flow/gds_compare.py).  Per deck, per rule counts; build/drc/<b>/summary.
+  lvs(b)     Magic extraction of <b>.gds (read by a fresh Magic; extract all; ext2spice lvs) against the
+             xschem LVS netlist (dovetail.netlist.block_netlist), compared by netgen with the kit's setup.
+             Clean = the port order agrees everywhere (port_order: the symbol's pins, the netlist's
+             `.subckt` line, every positional instance in the benches; netgen matches pins by name and would
+             not see two ports swapped), the report's final result is "Circuits match uniquely.", no property
+             error (neither the sentence nor any property line), no failed pin matching, no netgen error, and
+             no cell of ours empty or unknown on either side (netgen treats such a cell as a black box and can
+             still report a unique match: see parse_netgen).
+  pex(b)     C only (hierarchy flattened by ext2spice) and R+C on a flattened copy of <b>.gds, each in its own
              Magic process; written as build/extract/<b>/<b>.spice (R+C) and <b>_c.spice, each a
              `.subckt <b>` with the schematic's port order around the extracted `<b>__rc` / `<b>__c`,
              Magic's substrate node tied to the block's ground pin.  Checked: kit devices only, and an
              ngspice `op` with the kit's combined library (tt) and the block powered at 1.2 V.
   signoff(b) layout, drc, lvs, pex, then `python -m dovetail.characterize --block <b> --ci` (which runs the
              extracted view beside the schematic one); step times in build/flow/<b>/times.json.
+
+Every Magic and KLayout run's messages are read (read_problems): a read error or warning (a cell that
+couldn't be read, a file with a format error, an unexpected end of file, any other warning but the few
+known harmless ones in MAGIC_HARMLESS / KLAYOUT_HARMLESS) fails the step it occurs in.
+
+Each verdict records the files it judged with their SHA-256 (`data["inputs"]`: the GDS, the .mag files, the
+netlists, the script that drew the layout); `stale_inputs` names those that changed since, and the unmet list
+takes a verdict whose inputs changed for no verdict.
 
 Subprocesses get a hang guard (HANG_GUARD for a tool run, CHARACTERIZE_GUARD for the characterisation),
 far above any expected run time; it is not a limit on the flow.
@@ -181,8 +197,41 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None, what: st
     return proc.returncode, text
 
 
+# Messages of a normal run that name a warning but report no problem with what was read (measured on every
+# Magic and KLayout run of the flow): Magic's start-up note on the open-file limit, its note that a GDS read
+# cannot be undone, the kit device generator's note on `snap` (three lines) and the DRC's "No errors found.";
+# the KLayout deck's own Ruby notes on the switches it defines twice.
+MAGIC_HARMLESS = (r"^WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues",
+                  r"^Warning: Calma reading is not undoable!  I hope that's OK\.$",
+                  r"^Warning:  snap setting is also changing units\.  This usage is deprecated$",
+                  r"^and may be removed in the future\.  Use \"units\" to change units, and$",
+                  r"^change units before setting snap to keep this message from appearing\.$",
+                  r"^No errors found\.$")
+KLAYOUT_HARMLESS = (r"sky130A_mr\.drc:\d+: warning: already initialized constant DRC::DRCEngine::[A-Z_]+$",
+                    r"sky130A_mr\.drc:\d+: warning: previous definition of [A-Z_]+ was here$")
+_PROBLEM = re.compile(r"(?i)error|warning|couldn't|could not|cannot|unavailable|unexpected|not found|no such file|"
+                      r"creating new cell|unknown|unreadable|invalid|failed|abort")
+
+
+def read_problems(text: str, harmless: tuple[str, ...] = MAGIC_HARMLESS) -> list[str]:
+    """The lines of a tool's messages that report an error or a warning (a cell that couldn't be read, a format
+    error, an unexpected end of file, a warning of any kind), less the known harmless lines.  Lines the flow's
+    own scripts print (`FLOW: ...`, `CMP: ...`) are the scripts' results, judged elsewhere."""
+    out = []
+    for line in (text or "").splitlines():
+        s = line.strip()
+        # words inside a path (a folder named after a test, say) are no message: paths are left out of the search
+        if not s or s.startswith(("FLOW:", "CMP:")) or not _PROBLEM.search(re.sub(r"\S*/\S*", " ", s)):
+            continue
+        if any(re.search(h, s) for h in harmless):
+            continue
+        out.append(s)
+    return out
+
+
 def run_magic(script: Path, env: dict, cwd: Path, log: Path, what: str) -> str:
-    """Magic in batch on a Tcl script of flow/; the script must end by printing `FLOW: done`."""
+    """Magic in batch on a Tcl script of flow/; the script must end by printing `FLOW: done`, and Magic must
+    report no read error or warning (read_problems)."""
     exe = _tool("magic")
     rc, text = _run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], cwd, log, env, what)
     err = re.findall(r"^FLOW: error (.*)$", text, re.M)
@@ -190,7 +239,82 @@ def run_magic(script: Path, env: dict, cwd: Path, log: Path, what: str) -> str:
         raise FlowError(f"{what}: Magic script error: {err[0]} (log {log})")
     if not re.search(r"^FLOW: done\s*$", text, re.M):
         raise FlowError(f"{what}: Magic did not finish its script (exit {rc}; log {log})")
+    bad = read_problems(text)
+    if bad:
+        raise FlowError(f"{what}: Magic reported {len(bad)} error/warning line(s): {bad[0]} (log {log})")
+    if rc != 0:
+        raise FlowError(f"{what}: Magic exited {rc} (log {log})")
     return text
+
+
+# --------------------------------------------------------------------------------------------- verdict inputs
+
+def file_digest(path: Path) -> str:
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def digests(paths) -> dict[str, str]:
+    """{absolute path: SHA-256} of the files a verdict judged (a missing file is a FlowError: a verdict
+    on a file that is not there is no verdict)."""
+    out = {}
+    for p in paths:
+        p = Path(p).resolve()
+        if not p.is_file():
+            raise FlowError(f"input of the verdict missing: {p}")
+        out[str(p)] = file_digest(p)
+    return out
+
+
+def stale_inputs(data: dict) -> list[str]:
+    """The recorded inputs of a verdict (`data["inputs"]`) that are gone or changed since it was given; a verdict
+    that records no inputs is stale as a whole."""
+    inputs = (data or {}).get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        return ["(the verdict records no inputs)"]
+    out = []
+    for path, h in inputs.items():
+        p = Path(path)
+        if not p.is_file():
+            out.append(f"{path} (gone)")
+        elif file_digest(p) != h:
+            out.append(f"{path} (changed)")
+    return out
+
+
+def layout_inputs(block: str, layout_dir: Path, blocks_dir: Path | None = None) -> list[Path]:
+    """The files a layout verdict rests on: the layout folder's GDS and .mag files, the block's layout script
+    and the shared layout procs it sources."""
+    lay = Path(layout_dir)
+    bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
+    files = [lay / f"{block}.gds"] + sorted(lay.glob("*.mag"))
+    script = bd / block / f"{block}.tcl"
+    if script.is_file():
+        files.append(script)
+        for lib in re.findall(r"\[file join \$repo flow (\S+)\]", script.read_text()):
+            if (FLOW_DIR / lib).is_file():
+                files.append(FLOW_DIR / lib)
+    return files
+
+
+def schematic_inputs(block: str, blocks_dir: Path | None = None) -> list[Path]:
+    """The block's schematic and symbol and those of the blocks it instantiates (their netlists go into its
+    LVS netlist)."""
+    bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
+    out, todo, seen = [], [block], set()
+    while todo:
+        b = todo.pop()
+        if b in seen:
+            continue
+        seen.add(b)
+        for suffix in (".sch", ".sym"):
+            f = bd / b / f"{b}{suffix}"
+            if f.is_file():
+                out.append(f)
+        sch = bd / b / f"{b}.sch"
+        if sch.is_file():
+            todo += [s for s in re.findall(r"^C \{(\w+)/\1\.sym\}", sch.read_text(), re.M) if (bd / s).is_dir()]
+    return out
 
 
 def _save(res: Result, out: Path | None = None) -> Result:
@@ -244,10 +368,11 @@ def magic_drc_verdict(d: dict) -> tuple[bool, str]:
 
 
 def drc_verdict(decks: dict) -> tuple[bool, str]:
-    """Both decks' verdict from {"magic": parsed or {"error"}, "klayout": parsed or {"error"}} (each deck's
-    dict gains "ok").  Clean only when both decks are present, ran, and found nothing."""
+    """The DRC step's verdict from {"magic": parsed or {"error"}, "klayout": parsed or {"error"}, "views": parsed
+    or {"error"}} (each dict gains "ok").  Clean only when both decks and the view check are present, ran, and
+    found nothing."""
     reasons = []
-    for deck, judge in (("magic", magic_drc_verdict), ("klayout", klayout_drc_verdict)):
+    for deck, judge in (("magic", magic_drc_verdict), ("klayout", klayout_drc_verdict), ("views", views_verdict)):
         d = decks.get(deck)
         if d is None:
             reasons.append(f"{deck}: not run")
@@ -280,7 +405,8 @@ def parse_lyrdb(text: str | None) -> dict:
         raise ParseError(f"KLayout report unreadable: {e}")
     if root.tag != "report-database":
         raise ParseError(f"not a KLayout report database (root <{root.tag}>)")
-    ncat = len(root.findall(".//categories/category"))
+    names = [_rule_of(c.findtext("name") or "") for c in root.findall(".//categories/category")]
+    ncat = len(names)
     if ncat == 0:
         raise ParseError("KLayout report declares no rule: the deck ran no check")
     items = root.find("items")
@@ -292,8 +418,43 @@ def parse_lyrdb(text: str | None) -> dict:
         mult = it.findtext("multiplicity")
         n = int(mult) if mult and mult.strip().isdigit() else 1
         rules[_rule_of(cat)] = rules.get(_rule_of(cat), 0) + n
-    return {"rules": rules, "total": sum(rules.values()), "categories": ncat,
+    return {"rules": rules, "total": sum(rules.values()), "categories": ncat, "names": sorted(set(names)),
             "top_cell": (root.findtext("top-cell") or "").strip()}
+
+
+KLAYOUT_GROUPS = ("FEOL", "BEOL", "OFFGRID")     # the deck's switches the flow turns on (feol, beol, offgrid)
+
+
+def klayout_rule_groups(deck_text: str) -> dict[str, set[str]]:
+    """The rule names (`.output("name", ...)`) the kit's KLayout deck declares under each switch the flow turns
+    on: {group: names}.  Rules inside a nested `if SEAL` or `if FLOATING_MET` (switches the flow leaves off)
+    are not expected; the deck's other nested blocks (SRAM_EXCLUDE, on by default, and `backend_flow = AL`, an
+    assignment that is always true) run.  Commented lines declare nothing."""
+    out: dict[str, set[str]] = {g: set() for g in KLAYOUT_GROUPS}
+    stack: list[str] = []
+    for line in deck_text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        m = re.match(r"^if\s+(.*?)\s*$", s)
+        if m:
+            stack.append(m.group(1))
+            continue
+        if re.match(r"^end\b", s):
+            if stack:
+                stack.pop()
+            continue
+        if not stack or stack[0] not in KLAYOUT_GROUPS or any(x in ("SEAL", "FLOATING_MET") for x in stack[1:]):
+            continue
+        for name in re.findall(r"""\.output\(\s*["']([^"']+)["']""", s):
+            out[stack[0]].add(name)
+    return out
+
+
+def klayout_rules_missing(names, groups: dict[str, set[str]]) -> dict[str, list[str]]:
+    """{group: rule names the report does not declare} for every group with a rule missing."""
+    have = set(names)
+    return {g: sorted(want - have) for g, want in groups.items() if want - have}
 
 
 def klayout_drc_verdict(d: dict) -> tuple[bool, str]:
@@ -316,7 +477,8 @@ def parse_netgen(report: str | None, log: str | None = "", top: str | None = Non
 
     Clean only when all hold:
     - a report exists and its last "Final result:" is "Circuits match uniquely.";
-    - no "Property errors were found." anywhere;
+    - no "Property errors were found." anywhere, and no property line ("w circuit1: 2.03 circuit2: 2 ...") in
+      the report (a report cut after its final result keeps those lines but loses the sentence);
     - no "failed pin matching" (a pin mismatch);
     - no netgen error (cannot find/open a cell or file, a syntax error);
     - no cell of ours is a black box: netgen turns a cell that is empty ("Circuit X contains no devices.",
@@ -353,7 +515,9 @@ def parse_netgen(report: str | None, log: str | None = "", top: str | None = Non
     out["errors"] = errs
     out["property_errors"] = [l.strip() for l in report.splitlines()
                               if re.match(r"^\s*\S+\s+circuit1:\s*\S+\s+circuit2:\s*\S+", l)]
-    props = "Property errors were found." in text
+    # the property lines themselves, not only the closing sentence: a report cut after its final result (its
+    # console lost) still holds "w circuit1: 2.03 circuit2: 2" lines
+    props = "Property errors were found." in text or bool(out["property_errors"])
     out["pins_failed"] = "failed pin matching" in text
     # a subcell that does not match is flattened into its parent and compared again there: only the final
     # result decides; how many comparisons failed on the way is kept for the record
@@ -383,7 +547,9 @@ def parse_netgen(report: str | None, log: str | None = "", top: str | None = Non
 # --------------------------------------------------------------------------------------------- layout
 
 def layout(block: str, out_dir: Path | None = None, blocks_dir: Path | None = None) -> Result:
-    """Run blocks/<block>/<block>.tcl in Magic; <block>.mag and <block>.gds must be written afresh."""
+    """Run blocks/<block>/<block>.tcl in Magic under the guard flow/magic_layout.tcl (an uncaught Tcl error
+    fails); <block>.mag and <block>.gds must be written afresh, and Magic must report no read error or warning
+    but the known harmless ones."""
     t0 = time.monotonic()
     bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
     script = bd / block / f"{block}.tcl"
@@ -396,15 +562,14 @@ def layout(block: str, out_dir: Path | None = None, blocks_dir: Path | None = No
         for p in out.iterdir():                 # stale layout files of an earlier run
             if p.is_file() and p.suffix in (".mag", ".gds", ".marks", ".ext", ".lef"):
                 p.unlink()
-        exe = _tool("magic")
         start = time.time()
-        rc, text = _run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)], ROOT,
-                        out / "layout.log", {"DOVETAIL_LAYOUT_OUT": str(out)}, f"layout of {block}")
+        run_magic(FLOW_DIR / "magic_layout.tcl", {"DOVETAIL_LAYOUT_OUT": str(out), "FLOW_SCRIPT": str(script.resolve())},
+                  ROOT, out / "layout.log", f"layout of {block}")
         missing = [f"{block}{s}" for s in (".mag", ".gds")
                    if not (out / f"{block}{s}").is_file() or (out / f"{block}{s}").stat().st_mtime < start - 1]
         if missing:
-            tail = " | ".join(l for l in text.strip().splitlines()[-3:])
-            raise FlowError(f"the layout script wrote no {', '.join(missing)} in {out} (exit {rc}): {tail}")
+            raise FlowError(f"the layout script wrote no {', '.join(missing)} in {out} (log {out / 'layout.log'})")
+        res.data["inputs"] = digests(layout_inputs(block, out, bd))
         res.ok = True
         res.data.update({"mag": str(out / f"{block}.mag"), "gds": str(out / f"{block}.gds"),
                          "marks": str(out / f"{block}.marks") if (out / f"{block}.marks").is_file() else None})
@@ -417,23 +582,34 @@ def layout(block: str, out_dir: Path | None = None, blocks_dir: Path | None = No
 # --------------------------------------------------------------------------------------------- DRC
 
 def magic_drc(block: str, layout_dir: Path, out: Path) -> dict:
-    """Magic drc(full) in its own process; parsed counts (ParseError / FlowError on failure)."""
-    need_layout(block, layout_dir)
+    """Magic drc(full) of <block>.gds, read by a fresh Magic in its own process (no .mag is read); parsed
+    counts (ParseError / FlowError on failure, a read error or warning included)."""
+    need_layout(block, layout_dir, gds=True)
     out.mkdir(parents=True, exist_ok=True)
     report = out / "magic_drc.txt"
     report.unlink(missing_ok=True)
     log = out / "magic_drc.log"
+    run = out / "magic_run"
+    shutil.rmtree(run, ignore_errors=True)
+    run.mkdir(parents=True)
     exe = _tool("magic")
     rc, text = _run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(FLOW_DIR / "magic_drc.tcl")],
-                    Path(layout_dir), log, {"FLOW_CELL": block, "FLOW_LAYOUT_DIR": str(Path(layout_dir).resolve()),
-                                            "FLOW_REPORT": str(report)}, f"Magic DRC of {block}")
+                    run, log, {"FLOW_CELL": block, "FLOW_GDS": str((Path(layout_dir) / f"{block}.gds").resolve()),
+                               "FLOW_RUN_DIR": str(run), "FLOW_REPORT": str(report)}, f"Magic DRC of {block}")
     d = parse_magic_drc(text)
+    bad = read_problems(text)
+    if bad:
+        raise ParseError(f"Magic reported {len(bad)} error/warning line(s) reading the layout: {bad[0]} (log {log})")
+    if rc != 0:
+        raise ParseError(f"Magic exited {rc} (log {log})")
     d["report"] = str(report)
     return d
 
 
 def klayout_drc(block: str, gds: Path, out: Path) -> dict:
-    """The kit's KLayout deck (feol, beol, offgrid) on the GDS; parsed items per rule."""
+    """The kit's KLayout deck (feol, beol, offgrid) on the GDS; parsed items per rule.  The report must declare
+    every rule of the three groups (klayout_rule_groups): a report of fewer rules is no check, whatever it
+    found.  A read error or warning in KLayout's messages fails."""
     deck = _kit_file("libs.tech", "klayout", "drc", "sky130A_mr.drc")
     if not Path(gds).is_file():
         raise FlowError(f"no GDS {gds}")
@@ -446,24 +622,90 @@ def klayout_drc(block: str, gds: Path, out: Path) -> dict:
                     out, out / "klayout.log", None, f"KLayout DRC of {block}")
     if rc != 0:
         raise FlowError(f"KLayout exited {rc} (log {out / 'klayout.log'})")
-    d = parse_lyrdb(rdb.read_text(errors="replace") if rdb.is_file() else None)
+    bad = read_problems(text, KLAYOUT_HARMLESS)
+    if bad:
+        raise ParseError(f"KLayout reported {len(bad)} error/warning line(s): {bad[0]} (log {out / 'klayout.log'})")
+    return judge_lyrdb(rdb.read_text(errors="replace") if rdb.is_file() else None, block, deck.read_text(), rdb)
+
+
+def judge_lyrdb(text: str | None, block: str, deck_text: str, report: Path | str = "") -> dict:
+    """A KLayout report read and held to the deck: the top cell checked is the block, and every rule of the
+    groups the flow turns on is declared (ParseError otherwise)."""
+    d = parse_lyrdb(text)
     if d["top_cell"] != block:
         raise ParseError(f"KLayout checked cell {d['top_cell']!r}, not {block}")
-    d["report"] = str(rdb)
+    missing = klayout_rules_missing(d["names"], klayout_rule_groups(deck_text))
+    if missing:
+        raise ParseError("the KLayout report lacks rules of the deck (a group switched off?): " +
+                         "; ".join(f"{g.lower()}: {len(v)} of its rules, e.g. {v[0]}" for g, v in missing.items()))
+    d["report"] = str(report)
     return d
 
 
-def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None, record: bool = True) -> Result:
-    """Both DRC decks on the block's layout.  data = {"magic": {"total", "cells", "rules", "report"} or
-    {"error"}, "klayout": {"total", "rules", "categories", "report"} or {"error"}}; ok only when both
-    decks ran and found nothing."""
+def parse_gds_compare(text: str | None) -> dict:
+    """Read what flow/gds_compare.py printed: {"layers": {"L/D": polygons in the XOR}, "texts": [lines],
+    "shapes": n}.  ParseError when it did not finish or compared nothing."""
+    if not text or not re.search(r"^CMP: done\s*$", text, re.M):
+        raise ParseError("the GDS comparison did not finish")
+    m = re.findall(r"^CMP: shapes (\d+)\s*$", text, re.M)
+    if len(m) != 1:
+        raise ParseError("the GDS comparison printed no shape count")
+    layers = {k: int(n) for k, n in re.findall(r"^CMP: layer (\d+/\d+) (\d+)\s*$", text, re.M)}
+    texts = re.findall(r"^CMP: text (.*?)\s*$", text, re.M)
+    if int(m[0]) == 0:
+        raise ParseError("the GDS comparison found no shape in the layout")
+    return {"layers": layers, "texts": texts, "shapes": int(m[0])}
+
+
+def views_verdict(d: dict) -> tuple[bool, str]:
+    if not d["layers"] and not d["texts"]:
+        return True, ""
+    parts = [f"layer {k}: {n} polygons differ" for k, n in sorted(d["layers"].items())]
+    parts += [f"label {x}" for x in d["texts"][:4]]
+    return False, "the .mag and the GDS differ: " + "; ".join(parts)
+
+
+def views_check(block: str, layout_dir: Path, out: Path) -> dict:
+    """The .mag held to the GDS: Magic loads <block>.mag and its cells (any read error or warning fails) and
+    writes them as GDS (flow/magic_views.tcl); KLayout compares that with <block>.gds (flow/gds_compare.py)."""
+    need_layout(block, layout_dir, gds=True)
+    out.mkdir(parents=True, exist_ok=True)
+    from_mag = out / f"{block}_from_mag.gds"
+    from_mag.unlink(missing_ok=True)
+    run_magic(FLOW_DIR / "magic_views.tcl", {"FLOW_CELL": block, "FLOW_LAYOUT_DIR": str(Path(layout_dir).resolve()),
+                                              "FLOW_OUT": str(from_mag)}, Path(layout_dir), out / "views_magic.log",
+              f"the .mag of {block} read and written as GDS")
+    if not from_mag.is_file():
+        raise FlowError(f"Magic wrote no {from_mag}")
+    rc, text = _run([_tool("klayout"), "-b", "-r", str(FLOW_DIR / "gds_compare.py"), "-rd", f"a={from_mag}",
+                     "-rd", f"b={(Path(layout_dir) / f'{block}.gds').resolve()}", "-rd", f"top={block}"],
+                    out, out / "views_compare.log", None, f"GDS comparison of {block}")
+    if rc != 0:
+        raise ParseError(f"the GDS comparison exited {rc} (log {out / 'views_compare.log'})")
+    bad = read_problems(text, KLAYOUT_HARMLESS)
+    if bad:
+        raise ParseError(f"KLayout reported {len(bad)} error/warning line(s) comparing: {bad[0]}")
+    return parse_gds_compare(text)
+
+
+def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None, record: bool = True,
+        blocks_dir: Path | None = None) -> Result:
+    """Both DRC decks on the block's GDS and the view check (.mag = GDS).  data = {"magic": {"total", "cells",
+    "rules", "report"} or {"error"}, "klayout": {"total", "rules", "categories", "names", "report"} or {"error"},
+    "views": {"layers", "texts", "shapes"} or {"error"}, "inputs": {path: sha256}}; ok only when all three ran
+    and found nothing."""
     t0 = time.monotonic()
     lay = Path(layout_dir or _default_layout_dir(block)).resolve()
     out = Path(out_dir or BUILD / "drc" / block).resolve()
     out.mkdir(parents=True, exist_ok=True)
     res = Result("drc", block, False, "", {"layout_dir": str(lay)})
+    try:
+        res.data["inputs"] = digests(layout_inputs(block, lay, blocks_dir))
+    except FlowError as e:
+        res.data["inputs_error"] = str(e)
     for deck, fn in (("magic", lambda: magic_drc(block, lay, out)),
-                     ("klayout", lambda: klayout_drc(block, lay / f"{block}.gds", out))):
+                     ("klayout", lambda: klayout_drc(block, lay / f"{block}.gds", out)),
+                     ("views", lambda: views_check(block, lay, out))):
         td = time.monotonic()
         try:
             res.data[deck] = fn()
@@ -472,11 +714,15 @@ def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
         res.data[deck]["seconds"] = round(time.monotonic() - td, 2)
     res.ok, res.reason = drc_verdict(res.data)
     res.seconds = time.monotonic() - t0
+    if "inputs_error" in res.data:
+        res.ok, res.reason = False, "; ".join(x for x in (res.reason, res.data["inputs_error"]) if x)
     lines = [f"DRC of {block} ({lay}): {'PASS' if res.ok else 'FAIL'}"]
-    for deck in ("magic", "klayout"):
+    for deck in ("magic", "klayout", "views"):
         d = res.data[deck]
         if "error" in d:
             lines.append(f"  {deck}: not run/unreadable: {d['error']}")
+        elif deck == "views":
+            lines.append(f"  views: .mag and GDS {'equal' if d['ok'] else 'differ'} ({d['shapes']} polygons compared)")
         else:
             lines.append(f"  {deck}: {d['total']} errors")
             lines += [f"    {n:6d}  {r}" for r, n in sorted(d["rules"].items())]
@@ -488,8 +734,9 @@ def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
 # --------------------------------------------------------------------------------------------- extraction
 
 def extract(block: str, layout_dir: Path, out_spice: Path, mode: str, ext_dir: Path) -> Path:
-    """Magic extraction in its own process (flow/magic_extract.tcl); mode lvs | c | rc."""
-    need_layout(block, layout_dir)
+    """Magic extraction of <block>.gds in its own process (flow/magic_extract.tcl: a fresh Magic reads the GDS,
+    no .mag); mode lvs | c | rc."""
+    need_layout(block, layout_dir, gds=True)
     out_spice = Path(out_spice).resolve()
     out_spice.parent.mkdir(parents=True, exist_ok=True)
     out_spice.unlink(missing_ok=True)
@@ -498,9 +745,9 @@ def extract(block: str, layout_dir: Path, out_spice: Path, mode: str, ext_dir: P
         shutil.rmtree(ext_dir)
     ext_dir.mkdir(parents=True)
     run_magic(FLOW_DIR / "magic_extract.tcl",
-              {"FLOW_CELL": block, "FLOW_LAYOUT_DIR": str(Path(layout_dir).resolve()), "FLOW_EXT_DIR": str(ext_dir),
-               "FLOW_OUT": str(out_spice), "FLOW_MODE": mode},
-              Path(layout_dir), out_spice.with_suffix(".log"), f"Magic extraction ({mode}) of {block}")
+              {"FLOW_CELL": block, "FLOW_GDS": str((Path(layout_dir) / f"{block}.gds").resolve()),
+               "FLOW_EXT_DIR": str(ext_dir), "FLOW_OUT": str(out_spice), "FLOW_MODE": mode},
+              ext_dir, out_spice.with_suffix(".log"), f"Magic extraction ({mode}) of {block}")
     if not out_spice.is_file() or not re.search(r"^\.subckt\s", out_spice.read_text(errors="replace"), re.M | re.I):
         raise FlowError(f"Magic wrote no netlist {out_spice} ({mode})")
     return out_spice
@@ -513,6 +760,72 @@ def subckt_ports(text: str, name: str) -> list[str]:
     if not m:
         raise FlowError(f".subckt {name} not found")
     return [t for t in m.group(1).split() if "=" not in t]
+
+
+def symbol_pins(block: str, blocks_dir: Path | None = None) -> list[str]:
+    """Pin order of <blocks>/<block>/<block>.sym: the order xschem writes the cell's `.subckt` line and every
+    instance of it in."""
+    sym = Path(blocks_dir or netlist_mod.BLOCKS_DIR) / block / f"{block}.sym"
+    if not sym.is_file():
+        raise FlowError(f"no symbol {sym}")
+    pins = re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\S+?)[\s}]", sym.read_text(), re.M)
+    if not pins:
+        raise FlowError(f"{sym} declares no pin")
+    return pins
+
+
+def _names_port(node: str, port: str) -> bool:
+    """A bench's node names the port it is tied to: the port's name, or the name with a suffix after `_`
+    (vdd_su, pg_s), any case; the ground node 0 names the ground pin."""
+    n, p = node.lower(), port.lower()
+    return n == p or n.startswith(p + "_") or (node == "0" and port in GROUND_PINS)
+
+
+def positional_instances(block: str, blocks_dir: Path | None = None) -> list[tuple[str, str, list[str]]]:
+    """Every instance of `block` written by position in the benches (<blocks>/*/tb_*.spice): (file, instance
+    name, nodes)."""
+    bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
+    out = []
+    for f in sorted(bd.glob("*/tb_*.spice")):
+        joined = re.sub(r"\n\+", " ", f.read_text(errors="replace"))
+        for line in joined.splitlines():
+            t = line.split()
+            if not t or t[0][0] not in "Xx":
+                continue
+            nodes = [x for x in t[1:] if "=" not in x]
+            if nodes and nodes[-1].lower() == block.lower():
+                out.append((str(f), t[0], nodes[:-1]))
+    return out
+
+
+def port_order(block: str, netlist_text: str, blocks_dir: Path | None = None,
+               extracted_text: str | None = None) -> list[str]:
+    """Where the cell's port order disagrees (empty when it agrees everywhere): the symbol's pin order is the
+    interface; the schematic netlist's `.subckt` line, the extracted view's `.subckt` line (when given) and every
+    positional instance in the benches must follow it, each instance naming its nodes after the ports
+    (_names_port).  netgen matches the top cell's pins by name, so two ports swapped in a `.subckt` line pass
+    its comparison while every positional instance is then mis-wired."""
+    pins = symbol_pins(block, blocks_dir)
+    out = []
+    for what, text in (("the schematic netlist", netlist_text), ("the extracted view", extracted_text)):
+        if text is None:
+            continue
+        try:
+            ports = subckt_ports(text, block)
+        except FlowError as e:
+            out.append(f"{what}: {e}")
+            continue
+        if ports != pins:
+            out.append(f"{what}'s .subckt line {' '.join(ports)} against the symbol's pins {' '.join(pins)}")
+    for f, inst, nodes in positional_instances(block, blocks_dir):
+        where = f"{Path(f).name} {inst}"
+        if len(nodes) != len(pins):
+            out.append(f"{where}: {len(nodes)} nodes for {len(pins)} pins")
+            continue
+        wrong = [f"{n} on {p}" for n, p in zip(nodes, pins) if not _names_port(n, p)]
+        if wrong:
+            out.append(f"{where}: " + ", ".join(wrong))
+    return out
 
 
 # --------------------------------------------------------------------------------------------- LVS
@@ -530,15 +843,20 @@ def lvs(block: str, layout_dir: Path | None = None, schematic: Path | None = Non
     report.unlink(missing_ok=True)
     try:
         sch = Path(schematic) if schematic else netlist_mod.block_netlist(block, lvs=True, blocks_dir=blocks_dir)
+        sch_text = Path(sch).read_text(errors="replace")
+        order = port_order(block, sch_text, blocks_dir)
         lay_sp = extract(block, lay, out / f"{block}_layout.spice", "lvs", out / "ext")
         setup = _kit_file("libs.tech", "netgen", "sky130A_setup.tcl")
         exe = _tool("netgen")
         rc, text = _run([exe, "-batch", "lvs", f"{lay_sp} {block}", f"{Path(sch).resolve()} {block}", str(setup),
                          str(report)], out, out / "netgen.log", None, f"netgen LVS of {block}")
         v = parse_netgen(report.read_text(errors="replace") if report.is_file() else None, text, top=block)
-        res.data.update({"verdict": v, "report": str(report), "layout_netlist": str(lay_sp),
-                         "schematic_netlist": str(sch)})
-        res.ok, res.reason = v["ok"], v["reason"]
+        res.data.update({"verdict": v, "port_order": order, "report": str(report), "layout_netlist": str(lay_sp),
+                         "schematic_netlist": str(sch),
+                         "inputs": digests([lay / f"{block}.gds", sch, lay_sp] + schematic_inputs(block, blocks_dir) +
+                                           [Path(f) for f in sorted({f for f, _, _ in positional_instances(block, blocks_dir)})])})
+        res.ok = v["ok"] and not order
+        res.reason = "; ".join(x for x in (("port order: " + "; ".join(order)) if order else "", v["reason"]) if x)
     except (FlowError, netlist_mod.NetlistError) as e:
         res.reason = str(e)
     res.seconds = time.monotonic() - t0
@@ -742,13 +1060,18 @@ def pex(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
         tmp_rc, tmp_c = out / f".{block}.spice.tmp", out / f".{block}_c.spice.tmp"
         tmp_rc.write_text(rc_text)
         tmp_c.write_text(c_text)
+        order = port_order(block, Path(sch).read_text(errors="replace"), blocks_dir, extracted_text=rc_text) + \
+            port_order(block, Path(sch).read_text(errors="replace"), blocks_dir, extracted_text=c_text)
+        if order:
+            raise FlowError("port order: " + "; ".join(dict.fromkeys(order)))
         checks = ngspice_check({"rc": tmp_rc, "c": tmp_c}, block, ports, out / "check")
         check, check_c = checks["rc"], checks["c"]
         tmp_c.replace(final_c)
         tmp_rc.replace(final_rc)
         res.ok = True
         res.data.update({"rc": str(final_rc), "c": str(final_c), "ports": ports, "rc_census": rc_census,
-                         "c_census": c_census, "check": check, "check_c": check_c})
+                         "c_census": c_census, "check": check, "check_c": check_c,
+                         "inputs": digests([lay / f"{block}.gds", sch, final_rc, final_c])})
     except (FlowError, netlist_mod.NetlistError) as e:
         res.reason = str(e)
     res.seconds = time.monotonic() - t0
@@ -870,7 +1193,7 @@ def signoff(block: str, blocks_dir: Path | None = None, echo=print) -> Result:
     lay = step(layout(block, blocks_dir=blocks_dir))
     _save(lay)
     if lay.ok:
-        step(drc(block))
+        step(drc(block, blocks_dir=blocks_dir))
         lv = step(lvs(block, blocks_dir=blocks_dir))
         if lv.ok:
             px = step(pex(block, blocks_dir=blocks_dir))

@@ -16,7 +16,9 @@ It is empty only when all of these are built and met.
 Where each fact comes from (all written during the run, under build/):
   build/measured/<block>.json, <block>.extracted.json   the characterisation (dovetail.characterize.run)
   build/layout/<block>/<block>.gds                      the layout script (make layout)
-  build/flow/<block>/<step>.json  {"ok": bool, ...}     DRC and LVS verdicts (dovetail.flow)
+  build/flow/<block>/<step>.json  {"ok": bool, ...}     DRC, LVS and PEX verdicts (dovetail.flow), each with the
+                                                        hashes of the files it judged: a verdict whose inputs
+                                                        changed since is stale, no verdict
   build/extract/<block>/<block>.spice                   the extracted view (make pex)
   build/test_outcomes.json {nodeid: outcome}            the pytest session (tests/conftest.py)
   build/area/budget.json                                the floorplan budget (make area, dovetail.floorplan)
@@ -57,6 +59,9 @@ class Item:
 
 
 def _flow_ok(build: Path, block: str, step: str) -> tuple[bool, str]:
+    """A flow verdict (build/flow/<block>/<step>.json) and why it does not stand: missing, unreadable, not clean,
+    or stale (a file it judged changed or is gone since: dovetail.flow.stale_inputs)."""
+    from .flow import stale_inputs
     f = build / "flow" / block / f"{step}.json"
     if not f.is_file():
         return False, "not run in this session"
@@ -64,7 +69,12 @@ def _flow_ok(build: Path, block: str, step: str) -> tuple[bool, str]:
         d = json.loads(f.read_text())
     except json.JSONDecodeError:
         return False, f"{f.name} unreadable"
-    return bool(d.get("ok")), str(d.get("reason", ""))
+    if not isinstance(d, dict) or not isinstance(d.get("ok"), bool):
+        return False, f"{f.name} holds no verdict"
+    stale = stale_inputs(d.get("data"))
+    if stale:
+        return False, f"stale {step} verdict: its inputs changed since ({', '.join(stale[:3])})"
+    return d["ok"], str(d.get("reason", ""))
 
 
 def view_status(block: str, view: str, root: Path = ROOT, build: Path = BUILD) -> tuple[bool, str]:
@@ -89,6 +99,9 @@ def view_status(block: str, view: str, root: Path = ROOT, build: Path = BUILD) -
         net = build / "extract" / block / f"{block}.spice"
         if not net.is_file():
             return False, "not extracted in this session"
+        ok, why = _flow_ok(build, block, "pex")
+        if not ok:
+            return False, why or "pex not clean"
         f = spec.measured_file(block, "extracted", build / "measured")
         if not f.is_file() or f.stat().st_mtime < net.stat().st_mtime:
             return False, "extracted but not re-simulated on this extraction"

@@ -2,8 +2,9 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic_drc.tcl
 #
-# Environment: FLOW_CELL (top cell), FLOW_LAYOUT_DIR (folder holding FLOW_CELL.mag), FLOW_REPORT (file
-# for the full `drc listall why` listing).  Reads only; writes nothing but FLOW_REPORT.
+# Environment: FLOW_CELL (top cell), FLOW_GDS (the block's GDS: the file that is handed over is the one
+# checked; Magic reads it in a fresh process, in the working folder FLOW_RUN_DIR, so no .mag is read),
+# FLOW_REPORT (file for the full `drc listall why` listing).  Writes nothing but FLOW_REPORT.
 #
 # Printed for the driver (one line each, prefix "FLOW:"):
 #   FLOW: drc_total N              `drc list count total` of the top cell
@@ -19,10 +20,11 @@
 proc flow_main {} {
     global env
     set cell $env(FLOW_CELL)
-    cd $env(FLOW_LAYOUT_DIR)
-    if {![file exists $cell.mag]} { error "no $cell.mag in $env(FLOW_LAYOUT_DIR)" }
+    cd $env(FLOW_RUN_DIR)
+    if {![file exists $env(FLOW_GDS)]} { error "no GDS $env(FLOW_GDS)" }
+    gds read $env(FLOW_GDS)
+    if {[cellname list exists $cell] == 0} { error "the GDS holds no cell $cell" }
     load $cell -silent
-    if {[cellname list exists $cell] == 0} { error "cell $cell not loaded" }
     select top cell
     expand
     flatten ${cell}_flat

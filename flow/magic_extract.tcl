@@ -2,8 +2,12 @@
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/magic_extract.tcl
 #
-# Environment: FLOW_CELL, FLOW_LAYOUT_DIR (folder of FLOW_CELL.mag), FLOW_EXT_DIR (where every .ext goes:
-# `extract path` is set before `extract all`, so kit cells' .ext never land beside the kit's .mag),
+# The layout is read from the block's GDS (FLOW_GDS), the file that is handed over, in a fresh Magic whose
+# working folder is FLOW_EXT_DIR: no .mag of the layout folder is read, so LVS and the extracted view judge the
+# GDS itself (a .mag that differs from it is caught by the DRC step's view check, flow/magic_views.tcl).
+#
+# Environment: FLOW_CELL, FLOW_GDS (the block's GDS), FLOW_EXT_DIR (where every .ext goes, and the working
+# folder; `extract path` is set before `extract all`, so kit cells' .ext never land beside the kit's .mag),
 # FLOW_OUT (the SPICE file to write), FLOW_MODE:
 #   lvs   hierarchical netlist for netgen: extract all; ext2spice lvs
 #   c     parasitic capacitances only: ext2spice cthresh 0; subcircuit top on
@@ -17,8 +21,10 @@ proc flow_main {} {
     set ext $env(FLOW_EXT_DIR)
     set mode $env(FLOW_MODE)
     file mkdir $ext
-    cd $env(FLOW_LAYOUT_DIR)
-    if {![file exists $cell.mag]} { error "no $cell.mag in $env(FLOW_LAYOUT_DIR)" }
+    cd $ext
+    if {![file exists $env(FLOW_GDS)]} { error "no GDS $env(FLOW_GDS)" }
+    gds read $env(FLOW_GDS)
+    if {[cellname list exists $cell] == 0} { error "the GDS holds no cell $cell" }
     load $cell -silent
     select top cell
     expand

@@ -110,6 +110,20 @@ def test_netgen_report_of_another_top_cell_fails():
     assert not flow.parse_netgen(read("netgen_clean.txt"), "", top="startup")["ok"]
 
 
+def test_netgen_report_cut_after_its_final_result_fails():
+    """The property report cut right after "Final result: Circuits match uniquely." (the sentence "Property errors
+    were found." and the console lost): its property line still fails it."""
+    text = read("netgen_property.txt")
+    cut = text[: text.index("Final result: Circuits match uniquely.") + len("Final result: Circuits match uniquely.\n")]
+    assert "Property errors were found" not in cut
+    v = flow.parse_netgen(cut, "", top="devstart")
+    assert not v["ok"] and v["property_errors"] and "property errors" in v["reason"]
+    # the clean report cut at the same place has no property line and passes
+    clean = read("netgen_clean.txt")
+    assert flow.parse_netgen(clean[: clean.index("Final result:") + len("Final result: Circuits match uniquely.\n")],
+                             "", top="devstart")["ok"]
+
+
 def test_netgen_report_without_final_result_fails():
     text = re.sub(r"^Final result:.*$", "", read("netgen_clean.txt"), flags=re.M)
     v = flow.parse_netgen(text, "", top="devstart")
@@ -157,6 +171,49 @@ def test_lyrdb_met1_spacing_only_rule_of_many():
 def test_lyrdb_several_rules_counted():
     d = flow.parse_lyrdb(read("lyrdb_multi.lyrdb"))
     assert d["rules"] == {"m1.2": 2, "m2.1": 1} and d["total"] == 3
+
+
+def _deck_text() -> str:
+    return (flow.kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+
+
+def test_klayout_rule_groups_of_the_kit_deck():
+    """The rules the deck declares under feol, beol and offgrid are exactly the categories of a report of the
+    deck run with the three switches on (the clean fixture): none more, none fewer."""
+    groups = flow.klayout_rule_groups(_deck_text())
+    assert all(groups[g] for g in flow.KLAYOUT_GROUPS)
+    assert set().union(*groups.values()) == set(flow.parse_lyrdb(read("lyrdb_clean.lyrdb"))["names"])
+    assert flow.judge_lyrdb(read("lyrdb_clean.lyrdb"), "devstart", _deck_text())["total"] == 0
+
+
+def _without_categories(text: str, names: set) -> str:
+    """Deliberate test bug: a report of the deck as if run with some of its rules switched off (their categories
+    removed, the report otherwise well formed)."""
+    out = re.sub(r"  <category>\s*<name>'?([^<']+)'?</name>.*?</category>\n",
+                 lambda m: "" if m.group(1) in names else m.group(0), text, flags=re.S)
+    assert out != text
+    return out
+
+
+@pytest.mark.parametrize("group", ["FEOL", "BEOL", "OFFGRID"])
+def test_report_with_one_group_switched_off_fails(group):
+    """A report without the rules of one group alone (feol=0, beol=0 or offgrid=0), zero items: not a pass."""
+    groups = flow.klayout_rule_groups(_deck_text())
+    text = _without_categories(read("lyrdb_clean.lyrdb"), groups[group])
+    assert flow.parse_lyrdb(text)["total"] == 0
+    with pytest.raises(flow.ParseError, match=group.lower()):
+        flow.judge_lyrdb(text, "devstart", _deck_text())
+
+
+def test_report_with_one_rule_missing_fails():
+    one = sorted(flow.klayout_rule_groups(_deck_text())["BEOL"])[0]
+    with pytest.raises(flow.ParseError, match=re.escape(one)):
+        flow.judge_lyrdb(_without_categories(read("lyrdb_clean.lyrdb"), {one}), "devstart", _deck_text())
+
+
+def test_report_of_another_cell_fails():
+    with pytest.raises(flow.ParseError, match="not startup"):
+        flow.judge_lyrdb(read("lyrdb_clean.lyrdb"), "startup", _deck_text())
 
 
 def test_lyrdb_without_rules_is_not_a_pass():
@@ -234,16 +291,86 @@ def test_magic_drc_unreadable(edit):
         flow.parse_magic_drc(text)
 
 
-def test_drc_verdict_needs_both_decks():
+CMP_EQUAL = "CMP: shapes 11391\nCMP: done\n"
+
+
+def test_drc_verdict_needs_both_decks_and_the_views():
     clean_m = flow.parse_magic_drc(read("magic_drc_clean.out"))
     clean_k = flow.parse_lyrdb(read("lyrdb_clean.lyrdb"))
     bad_k = flow.parse_lyrdb(read("lyrdb_m1_spacing.lyrdb"))
-    assert flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(clean_k)}) == (True, "")
-    ok, why = flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(bad_k)})
+    views = flow.parse_gds_compare(CMP_EQUAL)
+    assert flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(clean_k), "views": dict(views)}) == (True, "")
+    ok, why = flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(bad_k), "views": dict(views)})
     assert not ok and why == "klayout: m1.2: 1"
-    ok, why = flow.drc_verdict({"magic": dict(clean_m), "klayout": {"error": "no KLayout report"}})
+    ok, why = flow.drc_verdict({"magic": dict(clean_m), "klayout": {"error": "no KLayout report"}, "views": dict(views)})
     assert not ok and "klayout" in why
-    assert not flow.drc_verdict({"magic": dict(clean_m)})[0]
+    assert not flow.drc_verdict({"magic": dict(clean_m), "views": dict(views)})[0]
+    assert not flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(clean_k)})[0]          # views not run
+    ok, why = flow.drc_verdict({"magic": dict(clean_m), "klayout": dict(clean_k),
+                                "views": flow.parse_gds_compare("CMP: layer 68/20 1\n" + CMP_EQUAL)})
+    assert not ok and why.startswith("views: the .mag and the GDS differ: layer 68/20")
+
+
+# ----------------------------------------------------------------------------------------- the views (.mag = GDS)
+
+@pytest.mark.parametrize("extra, ok", [("", True), ("CMP: layer 68/20 1\n", False),
+                                       ("CMP: text B 68/5 VREF 1200 300\n", False),
+                                       ("CMP: layer 66/44 3\nCMP: layer 68/20 1\n", False)])
+def test_gds_compare_verdict(extra, ok):
+    """Equal views pass; one polygon or one label on one layer alone, or several layers, fail."""
+    d = flow.parse_gds_compare(extra + CMP_EQUAL)
+    assert flow.views_verdict(d)[0] is ok
+
+
+@pytest.mark.parametrize("text", [None, "", "CMP: shapes 11391\n", "CMP: done\n", "CMP: shapes 0\nCMP: done\n",
+                                  "CMP: shapes x\nCMP: done\n"])
+def test_gds_compare_unreadable_is_no_match(text):
+    """An unfinished comparison, one without a shape count, or one that found no shape is an error, never equal."""
+    with pytest.raises(flow.ParseError):
+        flow.parse_gds_compare(text)
+
+
+# ----------------------------------------------------------------------------------------- tool messages
+
+def test_read_problems_of_a_clean_run_are_none():
+    """The harmless lines of a normal run (open-file limit, GDS read note, the generator's snap note, the DRC's
+    "No errors found.") and the flow's own result lines are not problems."""
+    text = ("WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues [rlim_cur=20000]\n"
+            "Warning: Calma reading is not undoable!  I hope that's OK.\n"
+            "Warning:  snap setting is also changing units.  This usage is deprecated\n"
+            "and may be removed in the future.  Use \"units\" to change units, and\n"
+            "change units before setting snap to keep this message from appearing.\n"
+            "No errors found.\nFLOW: drc_rule 2 Metal1 spacing < 0.14um (met1.2)\nFLOW: error none\nFLOW: done\n")
+    assert flow.read_problems(text) == []
+    assert flow.read_problems(read("magic_drc_clean.out")) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Cell sky130_fd_pr__nfet_01v8_lvt_GS3GA9 couldn't be read",
+    "Cell sky130_fd_pr__nfet_01v8_lvt_GS3GA9 is unavailable.  It could not be expanded.",
+    "File startup contained format error",
+    'Error while reading cell "sky130_fd_pr__pfet_01v8_lvt_BRSYNH" (byte position 281169): Unexpected EOF.',
+    "CIF file read warning: CIF style sky130(): units rescaled by factor of 5 / 1",
+    "Creating new cell",
+    "Warning: Ports \"VREF\" and \"PG\" are electrically shorted.",
+    "Warning:  snap setting is also changing units.  This usage is deprecated and more"])
+def test_read_problems_each_message_fails(line):
+    """Each read error or warning Magic printed on a damaged layout (measured: a device .mag removed, the top
+    .mag cut to 40 %, the GDS cut to 60 %), and any other warning, among harmless lines, is found alone."""
+    text = "Using NULL graphics device.\nWarning: Calma reading is not undoable!  I hope that's OK.\n" + line + "\nFLOW: done\n"
+    assert flow.read_problems(text) == [line.strip()]
+
+
+def test_klayout_read_problems():
+    harmless = ("/opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc:53: warning: already initialized constant "
+                "DRC::DRCEngine::FEOL\n/opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc:44: warning: previous "
+                "definition of FEOL was here\n")
+    assert flow.read_problems(harmless, flow.KLAYOUT_HARMLESS) == []
+    bad = "ERROR: In sky130A_mr.drc: 'source': Unexpected end-of-file (position=281160) in Layout::read\n"
+    assert len(flow.read_problems(harmless + bad, flow.KLAYOUT_HARMLESS)) == 1
+    # a Magic harmless line is no excuse in KLayout's messages, and the other way round
+    assert flow.read_problems("Warning: Calma reading is not undoable!  I hope that's OK.\n", flow.KLAYOUT_HARMLESS)
+    assert flow.read_problems(harmless, flow.MAGIC_HARMLESS)
 
 
 # ----------------------------------------------------------------------------------------- extraction
@@ -378,3 +505,88 @@ def test_hang_guard_stops_the_whole_process_group(tmp_path):
         time.sleep(0.1)
     else:
         raise AssertionError(f"child {child} still running")
+
+
+# ----------------------------------------------------------------------------------------- port order
+
+SU_PINS = ["VREF", "PG", "A", "B", "X", "GC", "NB", "PB", "VDD", "VSS"]
+
+
+def _port_tree(tmp_path, bench_line="Xsu vref pg_su a b x gc nb pb vdd_su 0 startup"):
+    """A blocks tree holding the start-up's committed symbol and one bench instance of it."""
+    bd = tmp_path / "blocks"
+    (bd / "startup").mkdir(parents=True)
+    (bd / "startup" / "startup.sym").write_text((ROOT / "blocks" / "startup" / "startup.sym").read_text())
+    (bd / "core").mkdir()
+    (bd / "core" / "tb_x.spice").write_text(f"* bench\n.include x\n{bench_line}\nXother a b c other\n.end\n")
+    return bd
+
+
+def _subckt(ports):
+    return f"* netlist\n.subckt startup {' '.join(ports)}\nXM1 a b c d sky130_fd_pr__nfet_01v8_lvt W=1 L=1\n.ends\n"
+
+
+def _swap(ports, a, b):
+    """Deliberate test bug: two ports of a `.subckt` line swapped."""
+    out = list(ports)
+    i, j = out.index(a), out.index(b)
+    out[i], out[j] = out[j], out[i]
+    return out
+
+
+def test_port_order_agrees(tmp_path):
+    bd = _port_tree(tmp_path)
+    assert flow.symbol_pins("startup", bd) == SU_PINS
+    assert flow.port_order("startup", _subckt(SU_PINS), bd, extracted_text=_subckt(SU_PINS)) == []
+    # the committed benches of every block instantiate the start-up in its symbol's order
+    assert flow.port_order("startup", _subckt(SU_PINS)) == []
+
+
+@pytest.mark.parametrize("a, b", [("VREF", "PG"), ("VDD", "VSS"), ("A", "B")])
+@pytest.mark.parametrize("where", ["schematic", "extracted", "bench"])
+def test_port_order_two_ports_swapped_fails(tmp_path, a, b, where):
+    """Two ports swapped in the schematic netlist's `.subckt` line, in the extracted view's, or in a bench's
+    positional instance: each alone is found."""
+    swapped = _swap(SU_PINS, a, b)
+    nodes = {"VREF": "vref", "PG": "pg_su", "A": "a", "B": "b", "X": "x", "GC": "gc", "NB": "nb", "PB": "pb",
+             "VDD": "vdd_su", "VSS": "0"}
+    bench = "Xsu " + " ".join(nodes[p] for p in (swapped if where == "bench" else SU_PINS)) + " startup"
+    bd = _port_tree(tmp_path, bench)
+    got = flow.port_order("startup", _subckt(swapped if where == "schematic" else SU_PINS), bd,
+                          extracted_text=_subckt(swapped if where == "extracted" else SU_PINS))
+    assert len(got) == 1, got
+    assert {"schematic": "the schematic netlist", "extracted": "the extracted view", "bench": "tb_x.spice Xsu"}[where] in got[0]
+
+
+@pytest.mark.parametrize("line", ["Xsu vref pg_su a b x gc nb pb vdd_su startup",
+                                  "Xsu vref pg_su a b x gc nb pb vdd_su 0 extra startup"])
+def test_port_order_instance_with_a_node_missing_or_extra_fails(tmp_path, line):
+    assert len(flow.port_order("startup", _subckt(SU_PINS), _port_tree(tmp_path, line))) == 1
+
+
+def test_port_order_unreadable_inputs_fail(tmp_path):
+    """A netlist without the cell's `.subckt` line is found; a symbol that is missing or declares no pin is an
+    error, never an empty list."""
+    bd = _port_tree(tmp_path)
+    assert flow.port_order("startup", "* nothing\n", bd)
+    (bd / "startup" / "startup.sym").write_text("v {xschem version=3.4.4}\nK {type=subcircuit}\n")
+    with pytest.raises(flow.FlowError, match="no pin"):
+        flow.port_order("startup", _subckt(SU_PINS), bd)
+    (bd / "startup" / "startup.sym").unlink()
+    with pytest.raises(flow.FlowError, match="no symbol"):
+        flow.port_order("startup", _subckt(SU_PINS), bd)
+
+
+def test_verdict_inputs_and_staleness(tmp_path):
+    a, b = tmp_path / "a.gds", tmp_path / "b.tcl"
+    a.write_text("one")
+    b.write_text("two")
+    d = {"inputs": flow.digests([a, b])}
+    assert flow.stale_inputs(d) == []
+    a.write_text("one, redrawn")
+    assert flow.stale_inputs(d) == [f"{a.resolve()} (changed)"]
+    a.unlink()
+    assert flow.stale_inputs(d) == [f"{a.resolve()} (gone)"]
+    assert flow.stale_inputs({}) and flow.stale_inputs(None) and flow.stale_inputs({"inputs": {}})
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.digests([a])

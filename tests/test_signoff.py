@@ -20,6 +20,7 @@ are never recorded.  Faults:
 import re
 import shutil
 import subprocess
+from pathlib import Path
 import sys
 
 import pytest
@@ -185,8 +186,8 @@ def test_fault_vref_pg_short(built, tmp_path):
     r = _lvs(d, tmp_path, "short")
     print(r.line())
     assert not r.ok
-    v = r.data["verdict"]
-    assert v["pins_failed"] or v["final"] != "Circuits match uniquely."
+    # Magic's extraction warns of the two ports shorted, which fails the step before netgen compares
+    assert 'Ports "PG" and "VREF" are electrically shorted' in r.reason, r.reason
 
 
 def test_fault_label_moved(built, tmp_path):
@@ -240,3 +241,212 @@ def test_fault_met1_spacing(built, tmp_path, gap, caught):
     else:
         assert r.ok, r.reason
         assert magic == {} and klayout == {}
+
+
+# ----------------------------------------------------------------------------------------- damaged inputs
+# Each case damages a copy of the start-up's layout, of its netlist or of a tool's report, and the step named
+# must fail; where the case has a limit, a twin just inside it passes.
+
+KEY_DEVICES = {"startup": {"w": "MS", "l": "MSL"}}     # per signed-off block: the devices whose W and L are scaled
+
+
+def test_every_signed_off_block_has_its_size_faults():
+    """The W/L faults run on every block with a layout: a block signed off without its key devices named fails."""
+    from conftest import SIGNED_OFF
+    assert set(SIGNED_OFF) <= set(KEY_DEVICES), set(SIGNED_OFF) - set(KEY_DEVICES)
+
+
+def _scaled_lvs(built, tmp_path, name, inst, key, factor):
+    d = _copy(built, tmp_path, name)
+    info = flow.plant(BLOCK, d, [("scale", inst, key, factor, 0.005)])
+    (_, _, old, new), = info["scaled"]
+    r = _lvs(d, tmp_path, name)
+    print(f"{inst} {key} {old} -> {new} (x{new / old:.4f}): {r.line()}")
+    return old, new, r
+
+
+def test_fault_length_past_tolerance(built, tmp_path):
+    """A device's L 1.5 % past (the kit setup's tolerance is 1 %): the circuits still match uniquely and the only
+    complaint is an l property error; 0.5 % passes."""
+    inst = KEY_DEVICES[BLOCK]["l"]
+    old, new, r = _scaled_lvs(built, tmp_path, "l_past", inst, "l", 1.015)
+    assert new / old > 1.01
+    v = r.data["verdict"]
+    assert not r.ok
+    assert v["final"] == "Circuits match uniquely." and not v["pins_failed"] and not v["black_boxes"]
+    assert v["property_errors"] and all(p.startswith("l ") for p in v["property_errors"]), v["property_errors"]
+    old, new, r = _scaled_lvs(built, tmp_path, "l_within", inst, "l", 1.005)
+    assert 1.0 < new / old < 1.01
+    assert r.ok, r.reason
+
+
+def bug_swap_ports(netlist: Path, out: Path, a: str, b: str) -> Path:
+    """Deliberate test bug: a copy of the schematic's LVS netlist with ports `a` and `b` swapped in the cell's
+    `.subckt` line (the devices' connections untouched)."""
+    text = netlist.read_text()
+    ports = flow.subckt_ports(text, BLOCK)
+    i, j = ports.index(a), ports.index(b)
+    ports[i], ports[j] = ports[j], ports[i]
+    new, n = re.subn(rf"^\.subckt {BLOCK} .*$", f".subckt {BLOCK} {' '.join(ports)}", text, count=1, flags=re.M)
+    assert n == 1 and new != text
+    out.write_text(new)
+    return out
+
+
+@pytest.mark.parametrize("a, b", [("VREF", "PG"), ("VDD", "VSS"), ("A", "B")])
+def test_fault_ports_swapped_in_the_subckt_line(built, tmp_path, a, b):
+    """netgen matches pins by name and still finds the circuits equal; LVS fails on the port order, which the
+    symbol, the benches' positional instances and the extracted view all follow."""
+    d = _copy(built, tmp_path, "ports")
+    sch = bug_swap_ports(block_netlist(BLOCK), tmp_path / f"{BLOCK}_swapped.spice", a, b)
+    r = flow.lvs(BLOCK, layout_dir=d, schematic=sch, out_dir=tmp_path / "ports_lvs", record=False)
+    print(r.line())
+    assert not r.ok
+    assert r.data["verdict"]["final"] == "Circuits match uniquely."       # netgen alone would pass it
+    assert r.reason.startswith("port order: the schematic netlist's .subckt line"), r.reason
+    assert f"{a}" in r.reason and f"{b}" in r.reason
+
+
+def _gds_only(built, tmp_path, name, op):
+    """Deliberate test bug: a copy whose GDS carries a fault that its .mag does not (the fault planted in a second
+    copy, whose GDS replaces the first copy's)."""
+    clean = _copy(built, tmp_path, name)
+    faulty = _copy(built, tmp_path, name + "_src")
+    flow.plant(BLOCK, faulty, [op])
+    shutil.copy(faulty / f"{BLOCK}.gds", clean / f"{BLOCK}.gds")
+    assert (clean / f"{BLOCK}.mag").read_text() == (built["dir"] / f"{BLOCK}.mag").read_text()
+    return clean
+
+
+@pytest.mark.parametrize("kind", ["gate_open", "short"])
+def test_fault_in_the_gds_only(built, tmp_path, kind):
+    """The file handed over is the GDS: a gate opened or two pins shorted in it alone fails LVS (extraction reads
+    the GDS, not the .mag) and the DRC step's view check (.mag against GDS)."""
+    m = flow.mark(built["marks"], *{"gate_open": ("cut", "mkz_gate"), "short": ("short", "vref_pg")}[kind])
+    op = ("erase" if kind == "gate_open" else "paint", m["layer"], *m["box"])
+    d = _gds_only(built, tmp_path, kind, op)
+    r = _lvs(d, tmp_path, kind)
+    print(r.line())
+    assert not r.ok
+    if kind == "gate_open":
+        assert r.data["verdict"]["final"] == "Netlists do not match."
+    else:       # Magic's extraction of the GDS already warns of the short, which fails the step
+        assert 'Ports "PG" and "VREF" are electrically shorted' in r.reason, r.reason
+    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
+    print(r.line())
+    assert not r.ok
+    assert not r.data["views"]["ok"] and "the .mag and the GDS differ" in r.reason
+
+
+def bug_remove_device_cell(d: Path) -> str:
+    """Deliberate test bug: one generated device cell's .mag removed from a copy of the layout."""
+    cell = sorted(d.glob("sky130_fd_pr__nfet_01v8_lvt_*.mag"))[0]
+    cell.unlink()
+    return cell.stem
+
+
+def bug_cut_top_mag(d: Path) -> None:
+    """Deliberate test bug: the top cell's .mag of a copy cut to 40 % of its lines."""
+    f = d / f"{BLOCK}.mag"
+    lines = f.read_text().splitlines(keepends=True)
+    f.write_text("".join(lines[: len(lines) * 4 // 10]))
+
+
+@pytest.mark.parametrize("kind, says", [("cell_missing", "couldn't be read"), ("top_cut", "format error")])
+def test_fault_mag_unreadable(built, tmp_path, kind, says):
+    """A device cell's .mag missing, or the top .mag cut short: Magic says so, and `make drc` fails (its view
+    check reads the .mag)."""
+    d = _copy(built, tmp_path, kind)
+    bug_remove_device_cell(d) if kind == "cell_missing" else bug_cut_top_mag(d)
+    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
+    print(r.line())
+    assert not r.ok
+    assert says in r.data["views"].get("error", ""), r.data["views"]
+
+
+def test_fault_stale_verdict(built, tmp_path):
+    """Verdicts given on a copy stand while the copy is unchanged; a newer layout in their place (the kick's gate
+    opened) makes both stale, and the unmet list takes them for no verdict."""
+    from dovetail import unmet
+    d = _copy(built, tmp_path, "stale")
+    build = tmp_path / "build"
+    (build / "flow" / BLOCK).mkdir(parents=True)
+    for step, fn in (("drc", flow.drc), ("lvs", flow.lvs)):
+        r = fn(BLOCK, layout_dir=d, out_dir=tmp_path / f"stale_{step}", record=False)
+        assert r.ok, r.reason
+        flow._save(r, build / "flow" / BLOCK)
+    assert unmet.view_status(BLOCK, "drc", ROOT, build)[0] and unmet.view_status(BLOCK, "lvs", ROOT, build)[0]
+    m = flow.mark(built["marks"], "cut", "mkz_gate")
+    flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
+    for step in ("drc", "lvs"):
+        ok, why = unmet.view_status(BLOCK, step, ROOT, build)
+        print(step, why)
+        assert not ok and why.startswith(f"stale {step} verdict") and f"{BLOCK}.gds (changed)" in why
+
+
+def test_fault_netgen_report_cut_after_final_result(built, tmp_path):
+    """The report of an L 1.5 % past, cut right after its final result, with the console output lost: its property
+    line still fails LVS's reader; the 0.5 % report cut the same way passes."""
+    inst = KEY_DEVICES[BLOCK]["l"]
+    for name, factor, ok in (("cut_past", 1.015, False), ("cut_within", 1.005, True)):
+        _, _, r = _scaled_lvs(built, tmp_path, name, inst, "l", factor)
+        text = Path(r.data["report"]).read_text()
+        end = re.search(r"^Final result: .*\n", text, re.M).end()
+        cut = text[:end]
+        assert "Property errors were found" not in cut
+        v = flow.parse_netgen(cut, "", top=BLOCK)
+        assert v["ok"] is ok, v["reason"]
+
+
+def _klayout_deck(gds: Path, out: Path, feol: int, beol: int, offgrid: int) -> str:
+    """The kit's KLayout deck run on a GDS with the switches given (a damaged run when one is 0)."""
+    deck = flow.kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    out.mkdir(parents=True, exist_ok=True)
+    rdb = out / "k.lyrdb"
+    subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={BLOCK}", "-rd",
+                    f"report={rdb}", "-rd", f"feol={feol}", "-rd", f"beol={beol}", "-rd", f"offgrid={offgrid}"],
+                   cwd=out, capture_output=True, timeout=flow.HANG_GUARD, check=True)
+    return rdb.read_text()
+
+
+def test_fault_klayout_deck_with_feol_off(built, tmp_path):
+    """The deck run with feol=0 writes a well-formed report of fewer rules and no item: not a pass."""
+    d = _copy(built, tmp_path, "feol")
+    deck = (flow.kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+    text = _klayout_deck(d / f"{BLOCK}.gds", tmp_path / "feol_off", 0, 1, 1)
+    got = flow.parse_lyrdb(text)
+    print("categories with feol=0:", got["categories"], "items:", got["total"])
+    assert got["total"] == 0 and got["categories"] > 100
+    with pytest.raises(flow.ParseError, match="feol"):
+        flow.judge_lyrdb(text, BLOCK, deck)
+
+
+def test_fault_uncaught_tcl_error_in_the_layout_script(built, tmp_path):
+    """An error raised after the layout script has written its files: Magic exits 0, the layout step fails."""
+    root = tmp_path / "repo"
+    shutil.copytree(ROOT / "blocks", root / "blocks")
+    shutil.copytree(ROOT / "flow", root / "flow")
+    script = root / "blocks" / BLOCK / f"{BLOCK}.tcl"
+    script.write_text(script.read_text() + '\n# Deliberate test bug: an uncaught error once the files are written\n'
+                      'error "deliberate test bug"\n')
+    r = flow.layout(BLOCK, out_dir=tmp_path / "lay", blocks_dir=root / "blocks")
+    print(r.line())
+    assert (tmp_path / "lay" / f"{BLOCK}.gds").is_file()          # the files were written all the same
+    assert not r.ok and "deliberate test bug" in r.reason
+
+
+@pytest.mark.parametrize("script, step", [("magic_extract.tcl", "lvs"), ("magic_drc.tcl", "drc")])
+def test_fault_uncaught_tcl_error_in_a_flow_script(built, tmp_path, monkeypatch, script, step):
+    """A flow script that stops on an uncaught error (outside its own catch) fails its step."""
+    fd = tmp_path / "flow"
+    shutil.copytree(ROOT / "flow", fd)
+    f = fd / script
+    f.write_text("# Deliberate test bug: an uncaught error before the script's own guard\nerror \"deliberate test bug\"\n"
+                 + f.read_text())
+    monkeypatch.setattr(flow, "FLOW_DIR", fd)
+    d = _copy(built, tmp_path, "tcl")
+    r = (flow.lvs if step == "lvs" else flow.drc)(BLOCK, layout_dir=d, out_dir=tmp_path / f"tcl_{step}", record=False)
+    print(r.line())
+    assert not r.ok
+    if step == "drc":
+        assert "magic" in r.reason and "did not finish" in r.data["magic"]["error"]

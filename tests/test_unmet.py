@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from dovetail import BLOCKS, ROOT, spec, unmet
+from dovetail import BLOCKS, ROOT, flow, spec, unmet
 
 
 def _tree(tmp_path):
@@ -24,9 +24,11 @@ def _tree(tmp_path):
         for sub, name in (("layout/" + b, f"{b}.gds"), ("extract/" + b, f"{b}.spice"), ("lef", f"{b}.lef")):
             (build / sub).mkdir(parents=True, exist_ok=True)
             (build / sub / name).write_text("x")
-        for step in ("drc", "lvs"):
+        for step in ("drc", "lvs", "pex"):
             (build / "flow" / b).mkdir(parents=True, exist_ok=True)
-            (build / "flow" / b / f"{step}.json").write_text(json.dumps({"ok": True}))
+            gds = build / "layout" / b / f"{b}.gds"
+            (build / "flow" / b / f"{step}.json").write_text(json.dumps(
+                {"ok": True, "data": {"inputs": flow.digests([gds, bd / f"{b}.tcl"])}}))
         good = {r.id: {"value": r.lo if r.lo is not None else r.hi, "corner": "tt"} for r in spec.rows_for(b, rows)}
         for view in ("schematic", "extracted"):
             f = spec.measured_file(b, view, build / "measured")
@@ -115,15 +117,58 @@ def test_one_view_missing_is_listed(tmp_path, view, remove):
     (root / remove).unlink()
     items = _collect(root, build, out)
     views = [(i.kind, i.block, i.view) for i in items if i.kind == "view"]
-    assert views == [("view", remove.split("/")[-2] if "lef" not in remove else "tile", view)]
+    b = remove.split("/")[-2] if "lef" not in remove else "tile"
+    # the GDS is an input of the DRC, LVS and PEX verdicts: with it gone they stand no more either
+    want = [view] if view != "layout" else ["layout", "drc", "lvs", "extracted"]
+    assert views == [("view", b, v) for v in want]
 
 
 @pytest.mark.parametrize("step", ["drc", "lvs"])
 def test_drc_or_lvs_not_clean_is_listed(tmp_path, step):
     root, build, out = _tree(tmp_path)
-    (build / "flow" / "amp" / f"{step}.json").write_text(json.dumps({"ok": False, "reason": "1 error"}))
+    f = build / "flow" / "amp" / f"{step}.json"
+    f.write_text(json.dumps({**json.loads(f.read_text()), "ok": False, "reason": "1 error"}))
     items = _collect(root, build, out)
     assert [(i.block, i.view, i.best) for i in items] == [("amp", step, "1 error")]
+
+
+@pytest.mark.parametrize("step, view", [("drc", "drc"), ("lvs", "lvs"), ("pex", "extracted")])
+@pytest.mark.parametrize("change", ["gds", "script", "removed"])
+def test_stale_verdict_is_no_verdict(tmp_path, step, view, change):
+    """A clean verdict whose judged files changed since (the GDS redrawn, the layout script edited) or are gone
+    stands as not met, naming the step as stale; only the one verdict whose inputs were recorded differently is
+    listed (the files are shared, so one verdict is re-recorded on the changed file first)."""
+    root, build, out = _tree(tmp_path)
+    gds, script = build / "layout" / "amp" / "amp.gds", root / "blocks" / "amp" / "amp.tcl"
+    other = [s for s in ("drc", "lvs", "pex") if s != step]
+    target = {"gds": gds, "script": script, "removed": gds}[change]
+    if change == "removed":
+        target.unlink()
+        target.write_text("x")           # the other verdicts' own copy stays; this one judged a file now gone
+        f = build / "flow" / "amp" / f"{step}.json"
+        d = json.loads(f.read_text())
+        d["data"]["inputs"][str((build / "gone.gds").resolve())] = "0" * 64
+        f.write_text(json.dumps(d))
+    else:
+        target.write_text("a newer layout")
+        for s in other:                 # the other verdicts judged the new file
+            f = build / "flow" / "amp" / f"{s}.json"
+            f.write_text(json.dumps({"ok": True, "data": {"inputs": flow.digests([gds, script])}}))
+    items = _collect(root, build, out)
+    views = [i for i in items if i.kind == "view"]
+    assert [(i.block, i.view) for i in views] == [("amp", view)], [i.line() for i in items]
+    assert "stale" in views[0].best, views[0].line()
+    # the extracted view's rows then wait for it; nothing else is listed
+    assert all(i.kind == "view" or (i.kind, i.block, i.view) == ("row", "amp", "extracted") for i in items)
+
+
+@pytest.mark.parametrize("text", ['{"ok": true}', '{"ok": "yes", "data": {}}', '{"reason": ""}', "[1]", "{"])
+def test_verdict_without_inputs_or_unreadable_is_listed(tmp_path, text):
+    """A verdict file that records no inputs, has no boolean verdict or cannot be read is no verdict."""
+    root, build, out = _tree(tmp_path)
+    (build / "flow" / "amp" / "lvs.json").write_text(text)
+    items = _collect(root, build, out)
+    assert [(i.block, i.view) for i in items] == [("amp", "lvs")], [i.line() for i in items]
 
 
 def test_faults_not_built_failed_or_not_run(tmp_path):

@@ -1,8 +1,7 @@
 # startup.tcl -- layout of the start-up cell (blocks/startup/startup.sch) for the sky130A kit, drawn from the
 # kit's device generators and routed in li/met1/met2/met3 (met4 only to the MIM's top plate).
 #
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         blocks/startup/startup.tcl
+#   make layout BLOCK=startup       (Magic runs flow/magic_layout.tcl, which sources this script in a guard)
 #
 # Output folder: $DOVETAIL_LAYOUT_OUT, default build/layout/startup under the repository root.  Written there:
 # startup.mag, the generated device cells' .mag, startup.gds and startup.marks (pins, the kick gate's cut site,
@@ -321,9 +320,6 @@ proc build_startup {out t_start} {
      [expr {[::tcl::clock::milliseconds] - $t_start}] ms"
 }
 
-if {[catch {build_startup $out $t_start} err]} {
-    puts stderr "startup.tcl: $err"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt
+# No catch and no quit here: the flow sources this script inside its guard (flow/magic_layout.tcl), which
+# reports an error and ends Magic.
+build_startup $out $t_start
