@@ -6,7 +6,8 @@ Runs `xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o
 (plus `--tcl "set lvs_netlist 1"` for an LVS netlist, which writes a real `.subckt` with `*.PININFO`
 instead of a commented-out top cell).  Output goes under build/netlists/<sim|lvs>/ unless `outdir` is
 given.  A netlist without any element line is an error.  A stale netlist is removed first, so a netlist that xschem failed to write is never mistaken for
-a fresh one.  Raises NetlistError when xschem is missing, fails, or writes no netlist.
+a fresh one.  Raises NetlistError when xschem is missing, fails, or writes no netlist; xschem's exit 10 (a net on
+one pin only: an open net) is a failure like any other non-zero exit, though xschem still writes a netlist then.
 """
 from __future__ import annotations
 
@@ -114,10 +115,15 @@ def netlist(sch: str | Path, outdir: str | Path | None = None, lvs: bool = False
     except subprocess.TimeoutExpired:
         raise NetlistError(f"xschem timed out after {timeout} s netlisting {sch}")
     msg = (proc.stdout + proc.stderr).strip()
-    # xschem exits with 10 when the schematic has a net on one pin only (it still writes the netlist). That is
-    # an error for every drawn block; only a planted open-gate fault (tests) sets DOVETAIL_ALLOW_OPEN_NETS=1.
-    open_ok = proc.returncode == 10 and os.environ.get("DOVETAIL_ALLOW_OPEN_NETS") == "1"
-    if proc.returncode != 0 and not open_ok:
+    # xschem exits with 10 when the schematic has a net on one pin only (it still writes the netlist): an open net
+    # is an error for every schematic, as is any other non-zero exit.  A test that simulates an open net plants it
+    # on a copy of the netlist, never through the netlister.  A refused netlist is removed, so that no later reader
+    # of the folder takes it for a fresh one.
+    if proc.returncode != 0:
+        out.unlink(missing_ok=True)
+    if proc.returncode == 10:
+        raise NetlistError(f"xschem exit 10 on {sch}: a net on one pin only (an open net), refused:\n{msg[-2000:]}")
+    if proc.returncode != 0:
         raise NetlistError(f"xschem failed (exit {proc.returncode}) on {sch}:\n{msg[-2000:]}")
     if not out.is_file() or out.stat().st_size == 0:
         raise NetlistError(f"xschem wrote no netlist {out} for {sch}:\n{msg[-2000:]}")

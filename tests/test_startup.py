@@ -1,15 +1,17 @@
 """Start-up: the settling measure, the joined bench, the degenerate states and the planted fault of the
-specification: the kick device's gate left unconnected on a copy of the start-up schematic fails startup_time at
-the cold corner."""
+specification: the kick device's gate left unconnected on a copy of the start-up's netlist fails startup_time at the
+cold corner; the same open gate drawn on a copy of the schematic is refused by the netlister (xschem's exit 10)."""
 import importlib.util
 import re
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dovetail import ROOT, spec
 from dovetail import blockbench as bb
+from dovetail.netlist import NetlistError, block_netlist
 
 
 def _char():
@@ -57,8 +59,9 @@ def test_joined_bench_includes_both_blocks():
     assert re.search(r"^\.include \S+/core\.spice$", text, re.M)
 
 
-def plant_open_gate(blocks_dir):
-    """Disconnect the kick MKZ's gate from Z: its gate pin gets a net of its own (on a copy of the schematic)."""
+def bug_open_gate_schematic(blocks_dir):
+    """Deliberate test bug: the kick MKZ's gate pin gets a net of its own (MKZ_GATE_OPEN) instead of Z, on a copy of
+    the start-up schematic.  The net has one pin only, so xschem exits with 10 and the netlister refuses it."""
     sch = blocks_dir / "startup" / "startup.sch"
     text = sch.read_text()
     m = re.search(r"name=MKZ W=.*\n(?:C \{devices/lab_pin.sym\}.*\n)*", text)
@@ -70,18 +73,65 @@ def plant_open_gate(blocks_dir):
     sch.write_text(text.replace(block, new_block))
 
 
-def test_open_gate_fault(tmp_path, rows_table, monkeypatch):
-    """The kick MKZ's gate left unconnected on a copy of the schematic: at the cold corner (ss, 1.0 V, -40 C) the core
-    then starts only by itself, long after the limit (measured 30 us against 17 us with the kick), so startup_time
-    fails there; the same point without the fault passes."""
-    monkeypatch.setenv("DOVETAIL_ALLOW_OPEN_NETS", "1")
+def bug_open_gate_netlist(net, outdir):
+    """Deliberate test bug: the kick MKZ's gate node becomes a net of its own (MKZ_GATE_OPEN) instead of Z, the gate
+    left unconnected, in a copy of the start-up's netlist `net` written to `outdir` (returned).  Exactly one line
+    changes."""
+    lines = net.read_text().splitlines(keepends=True)
+    hit = [i for i, l in enumerate(lines) if re.match(r"XMKZ PG Z VSS VSS ", l)]
+    assert len(hit) == 1, f"MKZ's line not found once in {net}"
+    new = list(lines)
+    new[hit[0]] = re.sub(r"^XMKZ PG Z ", "XMKZ PG MKZ_GATE_OPEN ", lines[hit[0]])
+    assert sum(a != b for a, b in zip(lines, new)) == 1 and len(new) == len(lines)
+    out = outdir / net.name
+    outdir.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(new))
+    return out
+
+
+def test_open_gate_schematic_refused(tmp_path):
+    """The kick MKZ's gate left unconnected on a copy of the schematic: the netlist would carry a net on one pin only,
+    xschem exits with 10 and the netlister refuses the schematic (and leaves no netlist of it)."""
     copy = tmp_path / "blocks"
     shutil.copytree(ROOT / "blocks", copy)
-    plant_open_gate(copy)
-    from dovetail.netlist import block_netlist
-    net = block_netlist("startup", blocks_dir=copy).read_text()
+    out = block_netlist("startup", blocks_dir=copy)          # the unchanged copy netlists
+    bug_open_gate_schematic(copy)
+    with pytest.raises(NetlistError, match="exit 10"):
+        block_netlist("startup", blocks_dir=copy)
+    assert not out.exists(), "a refused netlist was left in its folder"
+
+
+def test_open_gate_fault(tmp_path, rows_table, monkeypatch):
+    """The kick MKZ's gate left unconnected on a copy of the start-up's netlist: at the cold corner (ss, 1.0 V,
+    -40 C) the core then starts only by itself, long after the limit (measured 30 us against 17 us with the kick), so
+    startup_time fails there; the same point without the fault passes.  The copy of the blocks is netlisted unchanged
+    and the fault planted in that netlist (the netlister refuses an open net in a schematic); the benches of the copy
+    take the patched netlist as the start-up's {DUT}."""
+    copy = (tmp_path / "blocks").resolve()
+    shutil.copytree(ROOT / "blocks", copy)
+    faulty = bug_open_gate_netlist(block_netlist("startup", blocks_dir=copy), tmp_path / "netlist_open_gate")
+    net = faulty.read_text()
     assert re.search(r"^XMKZ PG MKZ_GATE_OPEN VSS VSS ", net, re.M), "fault not in the netlist"
-    got = _char().ramp_rows(("ss",), blocks_dir=copy, vdds=(1.0,), temps=(-40.0,))
+    assert not re.search(r"^XMKZ PG Z ", net, re.M)
+
+    real = bb.block_netlist
+
+    def dut_block_netlist(block, lvs=True, blocks_dir=None):
+        if block == "startup" and blocks_dir is not None and Path(blocks_dir).resolve() == copy:
+            assert lvs, "the bench takes the start-up's LVS netlist"
+            return faulty
+        return real(block, lvs=lvs, blocks_dir=blocks_dir)
+
+    bb._dut_netlist.cache_clear()
+    try:
+        with monkeypatch.context() as mp:
+            mp.setattr(bb, "block_netlist", dut_block_netlist)
+            bench_text = _char().bench("startup", blocks_dir=copy).circuit_text("schematic")
+            assert re.search(rf"^\.include {re.escape(str(faulty))}$", bench_text, re.M), \
+                "the bench does not take the patched netlist"
+            got = _char().ramp_rows(("ss",), blocks_dir=copy, vdds=(1.0,), temps=(-40.0,))
+    finally:
+        bb._dut_netlist.cache_clear()
     ref = _char().ramp_rows(("ss",), vdds=(1.0,), temps=(-40.0,))
     assert spec.check_row(rows_table["startup_time"], ref.get("startup_time")).status == "PASS", ref["startup_time"]
     v = spec.check_row(rows_table["startup_time"], got.get("startup_time"))

@@ -38,8 +38,10 @@ PG pin). All step at most 0.1 us with reltol 1e-4 (at the default reltol the set
   ramp.
 
 A point counts as started only if Vref ends within 0.3..0.7 V, settled, at a supply current of 1..20 uA.
-Planted fault in the schematic (`tests/test_startup.py::test_open_gate_fault`): the kick MKZ's gate left
-unconnected on a copy of the schematic. At ss, 1.0 V, -40 C the core then starts only by itself, at 30 us, so
+Planted fault in the schematic view (`tests/test_startup.py::test_open_gate_fault`): the kick MKZ's gate left
+unconnected, a net of its own on MKZ's line of a copy of the start-up's netlist (the netlister refuses a schematic
+with a net on one pin only, xschem's exit 10, so the open gate drawn on a copy of the schematic is caught there:
+`test_open_gate_schematic_refused`). At ss, 1.0 V, -40 C the core then starts only by itself, at 30 us, so
 `startup_time` fails there; the same point without the fault passes. At tt and ff the core starts by itself
 within the limit (the kick only matters at the cold corner). The layout versions of the fault are below.
 
