@@ -16,6 +16,19 @@ are never recorded.  Faults:
      W x1.005 (within it)                                             -> LVS clean
   5. two met1 rectangles 0.135 um apart (met1 spacing 0.14 um)        -> both DRC decks fail on met1
      spacing and nothing else; the same at exactly 0.14 um            -> both decks clean
+Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
+  6. MSL's L x1.015                                                   -> LVS: l property error only;
+     L x1.005                                                         -> LVS clean
+  7. two ports swapped in the schematic netlist's .subckt line (VREF/PG, VDD/VSS, A/B; netgen itself still
+     matches)                                                         -> LVS: port order
+  8. the gate opened or VREF shorted to PG in the GDS only            -> LVS (it reads the GDS) and DRC (the
+     view check: .mag against GDS)
+  9. a device cell's .mag removed; the top .mag cut to 40 %           -> DRC: Magic's read error
+ 10. clean DRC/LVS verdicts beside a newer layout (gate opened)       -> unmet list: both stale
+ 11. netgen's report cut after its final result, console lost        -> LVS reader: the property line (L 1.5 %);
+     the same cut of the 0.5 % report                                 -> passes
+ 12. the KLayout deck run with feol=0                                 -> DRC: rules of the deck missing
+ 13. an uncaught Tcl error in the layout script / a flow script       -> layout / LVS, DRC
 """
 import re
 import shutil

@@ -95,24 +95,41 @@ and nothing under `$PDK_ROOT` (every step compares the kit's files before and af
 
 | step | what runs | clean means |
 |---|---|---|
-| `make layout BLOCK=b` | `blocks/<b>/<b>.tcl` in Magic (batch), drawing from the kit's generators with the procs of `flow/layout_lib.tcl`; writes `build/layout/<b>/` (`.mag`, `.gds`, `<b>.marks`) | both files written fresh |
-| `make drc BLOCK=b` | Magic `drc(full)` (`drc list count total`) and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on, in separate processes | 0 in both; a deck that did not run or cannot be read fails |
-| `make lvs BLOCK=b` | Magic extraction (`extract path` into `build/`) against the xschem `lvs_netlist 1` netlist, netgen with the kit's setup | "Circuits match uniquely.", no "Property errors were found.", pins matched, no netgen error, no black box of our own cells; a missing report fails (netgen exits 0 on every failure) |
-| `make pex BLOCK=b` | C-only, and R+C on a flattened copy; both wrapped as `.subckt <b>` in the schematic's port order (substrate tied to VSS) into `build/extract/<b>/`; both loaded in ngspice | the two agree on devices and connectivity and load in ngspice |
+| `make layout BLOCK=b` | `blocks/<b>/<b>.tcl` sourced by Magic (batch) inside a guard (`flow/magic_layout.tcl`), drawing from the kit's generators with the procs of `flow/layout_lib.tcl`; writes `build/layout/<b>/` (`.mag`, `.gds`, `<b>.marks`) | both files written fresh, the guard's "done" printed (an uncaught Tcl error fails: Magic exits 0 on one), no read error or warning of Magic |
+| `make drc BLOCK=b` | Magic `drc(full)` (`drc list count total`) on the GDS read by a fresh Magic, and the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on, in separate processes; the view check: Magic loads the `.mag` and writes it as GDS, which `flow/gds_compare.py` (KLayout) compares with the block's GDS layer by layer and label by label | 0 in both decks; the KLayout report declares every rule of the deck's feol, beol and offgrid groups (a run with a switch off is no check); the `.mag` equals the GDS; no read error or warning of Magic or KLayout; a deck that did not run or cannot be read fails |
+| `make lvs BLOCK=b` | Magic extraction of the GDS (a fresh Magic reads it; `extract path` into `build/`) against the xschem `lvs_netlist 1` netlist, netgen with the kit's setup | the port order agrees (the symbol's pin order, the netlist's `.subckt` line, every positional instance in `blocks/*/tb_*.spice`: netgen matches pins by name and passes two ports swapped); "Circuits match uniquely.", neither "Property errors were found." nor a property line in the report, pins matched, no netgen error, no black box of our own cells; a missing report fails (netgen exits 0 on every failure) |
+| `make pex BLOCK=b` | C-only, and R+C on a flattened copy, of the GDS; both wrapped as `.subckt <b>` in the schematic's port order (substrate tied to VSS) into `build/extract/<b>/`; both loaded in ngspice | the two agree on devices and connectivity, their `.subckt` lines follow the symbol, and they load in ngspice |
 | `make signoff BLOCK=b` | the four steps, then the extracted benches (`characterize --block b --ci --view extracted`) | every step clean |
 
 The `extracted` view of a bench (`dovetail.blockbench`) is `build/extract/<b>/<b>.spice` (R+C); blocks the bench
 is joined with stay at their schematic (the start-up's ramp bench: the extracted start-up beside the core's
 schematic). Block reports show the schematic and extracted figures side by side. Verdicts are written to
-`build/flow/<b>/<step>.json` and step times to `build/flow/<b>/times.json`.
+`build/flow/<b>/<step>.json` and step times to `build/flow/<b>/times.json`. Each verdict records the SHA-256 of
+the files it judged (the GDS and `.mag` files, the netlists, the layout script and the layout procs it sources,
+the schematics and symbols, the benches whose instances were checked); the unmet list takes a verdict whose
+inputs changed or are gone for no verdict ("stale").
+
+The file handed over is the GDS, and the sign-off reads it: DRC (both decks), LVS and the extractions read the
+GDS in fresh tool processes; the `.mag` is held to it by the DRC step's view check, which also reads every `.mag`
+(a cell that couldn't be read, a file with a format error fails there). Every Magic and KLayout run's messages
+are read: an error or warning fails its step, except the few harmless lines a normal run prints
+(`MAGIC_HARMLESS`, `KLAYOUT_HARMLESS` in `dovetail/flow.py`: the open-file limit note, the GDS reader's "not
+undoable" note, the kit generator's `snap` note, the DRC's "No errors found.", the deck's Ruby notes on its
+switches).
 
 The layout script also writes `<b>.marks`: the pins' metal, and the places where the planted faults go (a gate
 cut, a pin-to-pin short, an internal net's metal). `tests/test_signoff.py` plants each fault on a copy of the
 layout (`dovetail.flow.plant`, `flow/magic_fault.tcl`) and asserts the check that catches it: a net opened
-and two pins shorted fail LVS, a pin label moved to another net fails LVS's pin matching, a device W changed
-by 1.5 % is an LVS property error while 0.5 % passes (the kit's setup compares W and L to 1 %), and two met1
-shapes 0.005 um closer than the met1 spacing rule fail both DRC decks on that rule alone, while at the rule
-they pass both. In CI the sign-off of every block with a layout runs once per session, before the
+and two pins shorted fail LVS, a pin label moved to another net fails LVS's pin matching, a device's W and
+(another device's) L changed by 1.5 % are LVS property errors while 0.5 % passes (the kit's setup compares W and
+L to 1 %), and two met1 shapes 0.005 um closer than the met1 spacing rule fail both DRC decks on that rule alone,
+while at the rule they pass both. Damaged inputs, each a deliberate test bug on a copy, fail the step named: two
+ports swapped in the schematic netlist's `.subckt` line (LVS, port order; netgen alone still matches), a gate
+opened or two pins shorted in the GDS only (LVS, and DRC's view check), a device cell's `.mag` removed or the top
+`.mag` cut to 40 % (DRC: Magic's read error), clean verdicts beside a newer layout (the unmet list: stale),
+netgen's report cut after its final result with the console lost (LVS's reader: the property line), the KLayout
+deck run with feol=0 (DRC: rules missing), an uncaught Tcl error in the layout script or a flow script (layout,
+LVS, DRC). In CI the sign-off of every block with a layout runs once per session, before the
 characterisation (`tests/conftest.py`), so that the extracted view is characterised in the same run.
 
 MIM over devices: rule capm.10 (the MIM outline must not straddle n-well, diffusion, tap, poly, li or met1
