@@ -20,6 +20,7 @@ def _core_char():
 
 
 def plant_r1(blocks_dir, factor=1.25):
+    """Deliberate test bug: every R1 strip of a copy of the core's schematic made `factor` times longer."""
     sch = blocks_dir / "core" / "core.sch"
     text = sch.read_text()
     new, n = re.subn(r"(name=R1[a-z]?_\d+ L=)([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:g}", text)

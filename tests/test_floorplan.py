@@ -212,6 +212,7 @@ def test_budget_section_in_the_report(tile, tmp_path):
 
 
 def _planted_toml(tmp_path, lines: dict) -> "Path":
+    """Deliberate test bug: a copy of the floorplan budget with its lines replaced by `lines` ({block: um2})."""
     real = F.FLOORPLAN.read_text()
     head = real[:real.index("[[line]]")]
     tail = real[real.index("[planned.mirrors]"):]

@@ -141,6 +141,7 @@ def test_lyrdb_clean():
 
 
 def _with_item(text: str, rule: str, mult: int = 1) -> str:
+    """Deliberate test bug: one item of `rule` (multiplicity `mult`) added to a copy of a clean KLayout report."""
     item = (f"  <item>\n   <tags/>\n   <category>'{rule}'</category>\n   <cell>devstart</cell>\n"
             f"   <visited>false</visited>\n   <multiplicity>{mult}</multiplicity>\n  </item>\n")
     return text.replace(" <items>\n", " <items>\n" + item, 1)

@@ -463,3 +463,52 @@ def test_fault_uncaught_tcl_error_in_a_flow_script(built, tmp_path, monkeypatch,
     assert not r.ok
     if step == "drc":
         assert "magic" in r.reason and "did not finish" in r.data["magic"]["error"]
+
+
+def bug_cut(src: Path, dst: Path, fraction: float) -> Path:
+    """Deliberate test bug: a copy of a file cut to `fraction` of its bytes."""
+    data = src.read_bytes()
+    dst.write_bytes(data[: int(len(data) * fraction)])
+    return dst
+
+
+def test_fault_gds_cut_short(built, tmp_path):
+    """The GDS cut to 60 % of its bytes: Magic and KLayout report the read error, and DRC, LVS and PEX all fail."""
+    d = _copy(built, tmp_path, "gds_cut")
+    bug_cut(d / f"{BLOCK}.gds", d / f"{BLOCK}.gds", 0.6)
+    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / "gds_cut_drc", record=False)
+    print(r.line())
+    assert not r.ok and all("error" in r.data[k] for k in ("magic", "klayout", "views")), r.reason
+    r = _lvs(d, tmp_path, "gds_cut")
+    print(r.line())
+    assert not r.ok and "Magic" in r.reason
+    r = flow.pex(BLOCK, layout_dir=d, out_dir=tmp_path / "gds_cut_pex", record=False)
+    assert not r.ok and not (tmp_path / "gds_cut_pex" / f"{BLOCK}.spice").exists()
+
+
+@pytest.mark.parametrize("missing", [".gds", ".mag", "all"])
+def test_fault_layout_files_missing(built, tmp_path, missing):
+    """The GDS, the top .mag, or every file removed: DRC fails in the part that reads it; LVS fails without the GDS."""
+    d = _copy(built, tmp_path, "missing")
+    for f in list(d.iterdir()):
+        if missing == "all" or f.name == f"{BLOCK}{missing}":
+            f.unlink()
+    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / "missing_drc", record=False)
+    print(r.line())
+    assert not r.ok
+    assert "error" in r.data["views"]
+    if missing == ".mag":       # the decks read the GDS alone, and find it clean
+        assert r.data["magic"]["total"] == 0 and r.data["klayout"]["total"] == 0
+        assert r.reason.startswith("views: no layout")
+    else:
+        assert "error" in r.data["magic"] and "error" in r.data["klayout"]
+        assert not _lvs(d, tmp_path, "missing").ok
+
+
+def test_fault_schematic_netlist_cut(built, tmp_path):
+    """The schematic's LVS netlist cut to half: LVS fails (the port order check still reads its .subckt line)."""
+    d = _copy(built, tmp_path, "net_cut")
+    sch = bug_cut(block_netlist(BLOCK), tmp_path / f"{BLOCK}_cut.spice", 0.5)
+    r = flow.lvs(BLOCK, layout_dir=d, schematic=sch, out_dir=tmp_path / "net_cut_lvs", record=False)
+    print(r.line())
+    assert not r.ok
