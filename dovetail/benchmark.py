@@ -187,7 +187,7 @@ def main(argv=None) -> int:
         label = f"grid ({n} points)" if kind == "grid" else f"MC {n} samples x 9 points"
         lines.append(f"| {label} | {lib} | {w} | {tt:.2f} | {sp:.2f} | {sp / w:.2f} | {vs} |")
     mc_sp = t("mc", "trimmed", 1) / t("mc", "trimmed", workers)
-    eff = max(k for k, tp in probe if tp / probe[0][1] <= 1.25)
+    eff = usable_parallelism(probe)
     mc_eff = next((t("mc", "trimmed", 1) / r[3] for r in rows if r[0] == "mc" and r[1] == "trimmed" and r[2] == eff),
                   None)
     lines += [
@@ -227,6 +227,13 @@ def main(argv=None) -> int:
         f.write("\n".join(lines))
     print("\n".join(lines))
     return 0 if same else 1
+
+
+def usable_parallelism(probe, slack: float = 1.25) -> int:
+    """The largest k of the scaling probe [(k copies side by side, wall time)] whose copies each run within `slack` x
+    the time of one copy alone (k = 1)."""
+    alone = dict(probe)[1]
+    return max(k for k, tp in probe if tp / alone <= slack)
 
 
 def _close(a, b, rel=1e-6) -> bool:

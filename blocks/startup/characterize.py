@@ -40,10 +40,11 @@ N_STEP_CHECK = 3                    # the slowest points run again with the step
 
 
 def settle_time(t, v, t_from: float, tol: float = 0.01) -> float:
-    """Time after t_from until v stays within tol of its final value (0 if it never leaves the band)."""
+    """Time after t_from until v stays within tol of its final value (0 if it never leaves the band).  A sample
+    that is not a number is outside the band (a NaN final value: never settled in the window)."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     vf = v[-1]
-    out = np.nonzero((np.abs(v - vf) > tol * abs(vf)) & (t >= t_from))[0]
+    out = np.nonzero(~(np.abs(v - vf) <= tol * abs(vf)) & (t >= t_from))[0]
     if len(out) == 0:
         return 0.0
     k = out[-1]
@@ -73,7 +74,7 @@ def diagnose(t, vref, pg, pb, ik, t_from: float) -> dict:
     whole run, ramp included."""
     t, vref, pg, pb, ik = (np.asarray(x, float) for x in (t, vref, pg, pb, ik))
     after = t >= t_from
-    on = np.nonzero((np.abs(ik) > 0.1e-6) & after)[0]
+    on = np.nonzero(~(np.abs(ik) <= 0.1e-6) & after)[0]        # a sample that is not a number: still drawing
     return {"vmax": float(vref[after].max()), "t_release": float(t[on[-1]] - t_from) * 1e6 if len(on) else 0.0,
             "ik_peak": float(np.abs(ik).max()),
             "pg_min": float(pg[after].min()), "pb_min": float(pb[after].min()),
