@@ -328,9 +328,9 @@ def _default_layout_dir(block: str) -> Path:
     return BUILD / "layout" / block
 
 
-def need_layout(block: str, layout_dir: Path, gds: bool = False) -> None:
-    """FlowError unless layout_dir holds <block>.mag (and <block>.gds)."""
-    for suffix in (".mag", ".gds") if gds else (".mag",):
+def need_layout(block: str, layout_dir: Path, suffixes: tuple[str, ...] = (".mag",)) -> None:
+    """FlowError unless layout_dir holds <block><suffix> for each suffix."""
+    for suffix in suffixes:
         f = Path(layout_dir) / f"{block}{suffix}"
         if not f.is_file():
             raise FlowError(f"no layout {f} (run `make layout BLOCK={block}` first)")
@@ -584,7 +584,7 @@ def layout(block: str, out_dir: Path | None = None, blocks_dir: Path | None = No
 def magic_drc(block: str, layout_dir: Path, out: Path) -> dict:
     """Magic drc(full) of <block>.gds, read by a fresh Magic in its own process (no .mag is read); parsed
     counts (ParseError / FlowError on failure, a read error or warning included)."""
-    need_layout(block, layout_dir, gds=True)
+    need_layout(block, layout_dir, (".gds",))
     out.mkdir(parents=True, exist_ok=True)
     report = out / "magic_drc.txt"
     report.unlink(missing_ok=True)
@@ -668,7 +668,7 @@ def views_verdict(d: dict) -> tuple[bool, str]:
 def views_check(block: str, layout_dir: Path, out: Path) -> dict:
     """The .mag held to the GDS: Magic loads <block>.mag and its cells (any read error or warning fails) and
     writes them as GDS (flow/magic_views.tcl); KLayout compares that with <block>.gds (flow/gds_compare.py)."""
-    need_layout(block, layout_dir, gds=True)
+    need_layout(block, layout_dir, (".mag", ".gds"))
     out.mkdir(parents=True, exist_ok=True)
     from_mag = out / f"{block}_from_mag.gds"
     from_mag.unlink(missing_ok=True)
@@ -736,7 +736,7 @@ def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
 def extract(block: str, layout_dir: Path, out_spice: Path, mode: str, ext_dir: Path) -> Path:
     """Magic extraction of <block>.gds in its own process (flow/magic_extract.tcl: a fresh Magic reads the GDS,
     no .mag); mode lvs | c | rc."""
-    need_layout(block, layout_dir, gds=True)
+    need_layout(block, layout_dir, (".gds",))
     out_spice = Path(out_spice).resolve()
     out_spice.parent.mkdir(parents=True, exist_ok=True)
     out_spice.unlink(missing_ok=True)

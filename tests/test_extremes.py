@@ -1,7 +1,7 @@
 """Every worst, least or greatest value that is judged or reported, on unequal inputs in both orders (no ngspice).
 
-The specification asks that each such value has a test on unequal inputs, in both orders, that fails if min and
-max change places.  Here each one is fed planted figures in which the extreme point stands FIRST and, in a second
+Each such value has a test on unequal inputs, in both orders, that fails if min and max change places: each one
+is fed planted figures in which the extreme point stands FIRST and, in a second
 case, LAST (in the order the code walks: the harness's corner, supply, temperature order for a grid, seed order for
 a Monte Carlo, the table's order for a table, the array's order for a wave), with every other figure on the other
 side of it.  Taking min for max (or max for min), or the first or the last element in place of the extreme, then
