@@ -607,6 +607,7 @@ def _magic_script(calls: list[GenCall], tsv: Path, gds: Path) -> str:
     lines += ["load dovetail_area_all",
               "foreach i $ok { box 0 0 0 0; getcell dovetail_area_$i }",
               f"gds write {{{gds}}}",
+              'puts $out "end"',                   # the table's closing line: a table without it was cut off
               "close $out",
               "quit -noprompt"]
     return "\n".join(lines) + "\n"
@@ -649,13 +650,23 @@ def _measure_in(run: Path, calls: list[GenCall], key: str) -> dict[GenCall, Foot
     if not tsv.is_file():
         raise AreaError(f"Magic wrote no table {tsv}:\n{log[-2000:]}")
     magic = {}
-    for row in tsv.read_text().splitlines():
+    rows = tsv.read_text().splitlines()
+    if rows[-1:] != ["end"]:
+        raise AreaError(f"Magic's table {tsv.name} is cut off (no closing line 'end'):\n{log[-2000:]}")
+    for row in rows[:-1]:
         f = row.split("\t")
-        i = int(f[0])
+        try:
+            i = int(f[0])
+            call = calls[i]
+            if f[1] == "ok":
+                x0, y0, x1, y1 = map(float, f[2].split())
+                if len(f) != 4 or len(f[3].split()) % 2:
+                    raise ValueError(row)
+        except (IndexError, ValueError):
+            raise AreaError(f"Magic's table {tsv.name} has a line that cannot be read: {row!r}") from None
         if f[1] != "ok":
-            raise AreaError(f"the kit generator failed on `{calls[i]}`: {f[2] if len(f) > 2 else ''}")
-        _check_used(calls[i], f[3] if len(f) > 3 else "")
-        x0, y0, x1, y1 = map(float, f[2].split())
+            raise AreaError(f"the kit generator failed on `{call}`: {f[2] if len(f) > 2 else ''}")
+        _check_used(call, f[3] if len(f) > 3 else "")
         magic[i] = (x1 - x0, y1 - y0)
     missing = [str(calls[i]) for i in range(len(calls)) if i not in magic]
     if missing:
@@ -688,12 +699,31 @@ def _measure_in(run: Path, calls: list[GenCall], key: str) -> dict[GenCall, Foot
 
 
 def _read_table(table: Path) -> dict[GenCall, Footprint]:
+    """A cached footprint table; AreaError if it is cut off (no final newline) or a line does not read as a
+    model, its parameters and five finite figures."""
+    text = table.read_text()
+    if not text.endswith("\n"):
+        raise AreaError(f"footprint table {table} is cut off (no final newline)")
     out = {}
-    for row in table.read_text().splitlines()[1:]:
+    for row in text.splitlines()[1:]:
         model, args, *nums = row.split("\t")
         t = args.split()
-        out[GenCall(model, tuple(zip(t[0::2], t[1::2])))] = Footprint(*map(float, nums))
+        try:
+            fig = [float(x) for x in nums]
+        except ValueError:
+            fig = []
+        if len(t) % 2 or len(fig) != 5 or not all(math.isfinite(x) for x in fig):
+            raise AreaError(f"footprint table {table}: a line that cannot be read: {row!r}")
+        out[GenCall(model, tuple(zip(t[0::2], t[1::2])))] = Footprint(*fig)
     return out
+
+
+def _read_cached(table: Path) -> dict[GenCall, Footprint] | None:
+    """A cached table, or None (a cache miss: measured again) when it cannot be read."""
+    try:
+        return _read_table(table)
+    except (OSError, UnicodeDecodeError, AreaError):
+        return None
 
 
 LAST_RUN: dict = {}          # what the last measure() did: cached or not, seconds, key
@@ -716,8 +746,8 @@ def _cached_superset(uniq: list, stamp: str) -> tuple[str, dict] | None:
             continue
         if not head.endswith(tag):
             continue
-        got = _read_table(table)
-        if want <= set(got):
+        got = _read_cached(table)
+        if got is not None and want <= set(got):
             return table.stem.split("-", 1)[1], {c: got[c] for c in uniq}
     return None
 
@@ -733,8 +763,8 @@ def measure(calls) -> dict[GenCall, Footprint]:
     table = AREA_DIR / f"footprints-{key}.tsv"
     t0 = time.monotonic()
     if table.is_file():
-        out = _read_table(table)
-        if set(out) == set(uniq):
+        out = _read_cached(table)
+        if out is not None and set(out) == set(uniq):
             LAST_RUN.update(key=key, cached=True, seconds=time.monotonic() - t0, devices=len(uniq))
             return out
     hit = _cached_superset(uniq, stamp)
@@ -1001,7 +1031,8 @@ def report_and_budget(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: 
 
 def main(argv=None) -> int:
     """`make area`: write reports/area.md, print it; exit 1 when the floorplan budget is not met (a block over its
-    line or its MIM over its share, or the lines over the tile limit)."""
+    line or its MIM over its share, or the lines over the tile limit); exit 2, with no verdict file, when it cannot
+    run (a floorplan or a table it cannot read, a tool missing)."""
     import argparse
     ap = argparse.ArgumentParser(description="device footprints per block and the tile's floorplan budget")
     ap.add_argument("--out", type=Path, default=ROOT / "reports" / "area.md")
@@ -1009,7 +1040,13 @@ def main(argv=None) -> int:
     ap.add_argument("--verdict", type=Path, default=None, help="verdict file (default build/area/budget.json)")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
-    text, verdict = report_and_budget(verdict_file=a.verdict, floorplan_file=a.floorplan)
+    from . import floorplan
+    (a.verdict or floorplan.VERDICT).unlink(missing_ok=True)      # a run that stops leaves no earlier verdict behind
+    try:
+        text, verdict = report_and_budget(verdict_file=a.verdict, floorplan_file=a.floorplan)
+    except (AreaError, floorplan.FloorplanError) as e:
+        print(f"make area: {e}", file=sys.stderr)
+        return 2
     out = a.out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

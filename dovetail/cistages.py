@@ -5,7 +5,9 @@ Each CLONE is a clone in which `.ci/run` ran under `/usr/bin/time -v` with its o
 (what the clean-clone runs here do); from it the section takes, per run: the wall time, the CPU time (user +
 sys), the pytest verdict, each stage's time (the tests of one file; the session's sign-off of every block with
 a layout, from build/flow/<block>/times.json, is its own stage and is taken out of the test that set it up),
-from build/test_durations.json (tests/conftest.py writes it)."""
+from build/test_durations.json (tests/conftest.py writes it).  A run whose files are missing, do not read, or lack a
+figure (a run.out cut off before /usr/bin/time's lines) stops it with exit 2 and nothing written: never a row of
+zeros."""
 from __future__ import annotations
 
 import json
@@ -27,12 +29,14 @@ def _time_v(text: str) -> dict:
     def hms(s):
         parts = [float(x) for x in s.split(":")]
         return sum(p * 60 ** i for i, p in enumerate(reversed(parts)))
-    return {"user": grab(r"User time \(seconds\): ([\d.]+)"), "sys": grab(r"System time \(seconds\): ([\d.]+)"),
-            "wall": grab(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([\d:.]+)", hms),
+    # each figure must fill the rest of its line: a garbled one (6O0.0) does not read as its first digits
+    return {"user": grab(r"User time \(seconds\): ([\d.]+)\s*$"),
+            "sys": grab(r"System time \(seconds\): ([\d.]+)\s*$"),
+            "wall": grab(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([\d:.]+)\s*$", hms),
             "verdict": (re.findall(r"^=*\s*(\d+ (?:passed|failed).*)$", text, re.M) or ["?"])[-1].strip("= "),
             # the run's own "EXIT n" line, else the exit status /usr/bin/time -v reports for .ci/run
-            "exit": grab(r"^EXIT (\d+)", int) if re.search(r"^EXIT \d+", text, re.M)
-            else grab(r"^\s*Exit status: (\d+)", int)}
+            "exit": grab(r"^EXIT (\d+)\s*$", int) if re.search(r"^EXIT \d+", text, re.M)
+            else grab(r"^\s*Exit status: (\d+)\s*$", int)}
 
 
 def stages(clone: Path) -> dict[str, float]:
@@ -52,8 +56,28 @@ def stages(clone: Path) -> dict[str, float]:
     return dict(out)
 
 
+class StagesError(ValueError):
+    """A run's files are missing or do not read: the section is not written (never a row of zeros)."""
+
+
+def _read_run(label: str, clone: Path) -> tuple[dict, dict]:
+    try:
+        st = stages(clone)
+        t = _time_v((clone.parent / "run.out").read_text())
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError) as e:
+        raise StagesError(f"run {label} ({clone}): {type(e).__name__}: {e}") from None
+    lacking = [k for k in ("user", "sys", "wall", "exit") if t[k] is None]
+    lacking += ["verdict"] if t["verdict"] == "?" else []
+    if lacking:
+        raise StagesError(f"run {label}: {clone.parent / 'run.out'} lacks /usr/bin/time -v's or pytest's "
+                          f"{', '.join(lacking)} (cut off?)")
+    if not st:
+        raise StagesError(f"run {label}: {clone / 'build' / 'test_durations.json'} holds no test")
+    return st, t
+
+
 def section(runs: dict[str, Path]) -> str:
-    got = {label: (stages(c), _time_v((c.parent / "run.out").read_text())) for label, c in runs.items()}
+    got = {label: _read_run(label, c) for label, c in runs.items()}
     labels = list(got)
     lines = [BEGIN, "## CI stages", "",
              "Clean-clone runs of `.ci/run` (empty HOME, `/usr/bin/time -v`); a stage is the tests of one file, the "
@@ -91,7 +115,14 @@ def main(argv=None) -> int:
             print(__doc__, file=sys.stderr)
             return 2
         runs[label] = Path(path)
-    print(write(runs))
+    if not runs:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        print(write(runs))
+    except StagesError as e:
+        print(f"cistages: {e}; nothing written", file=sys.stderr)
+        return 2
     return 0
 
 

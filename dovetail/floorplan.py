@@ -25,6 +25,7 @@ Magic run for all generator calls, `dovetail.area.measure_tile`), checks them (`
 from __future__ import annotations
 
 import json
+import math
 import os
 import tomllib
 from collections import defaultdict
@@ -37,6 +38,7 @@ from .netlist import BLOCKS_DIR
 
 FLOORPLAN = ROOT / "blocks" / "tile" / "floorplan.toml"
 VERDICT = BUILD / "area" / "budget.json"
+END_LINE = "# end of the floorplan"   # the file's last line (load() checks it is there)
 TILE_LINE = "tile"            # the line that holds no devices: rails, routing channels, spacing, pins
 _TOL_UM2 = 1e-6               # rounding of the factor's product, far below one um2
 
@@ -72,13 +74,25 @@ class Floorplan:
 
 
 def load(path: Path = FLOORPLAN) -> Floorplan:
-    d = tomllib.loads(Path(path).read_text())
+    """The floorplan file; it must end with END_LINE (a file cut off between two entries of a planned device list
+    still parses, with devices missing, and would be checked on the devices left)."""
+    try:
+        text = Path(path).read_text()
+        d = tomllib.loads(text)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
+        raise FloorplanError(f"cannot read the floorplan {path}: {e}") from None
+    if text.rstrip().splitlines()[-1:] != [END_LINE]:
+        raise FloorplanError(f"{path} does not end with its closing line {END_LINE!r} (cut off?)")
     try:
         lines = [Line(x["block"], float(x["budget_um2"]), x.get("holds", "")) for x in d["line"]]
         fl = Floorplan(float(d["tile_limit_um2"]), float(d["placement_factor"]), float(d["mim_fraction"]), lines,
                        dict(d.get("planned", {})), Path(path))
     except KeyError as e:
         raise FloorplanError(f"{path}: missing {e}") from None
+    except (TypeError, ValueError) as e:
+        raise FloorplanError(f"{path}: a figure that is not a number ({e})") from None
+    if not all(math.isfinite(x) for x in [fl.limit_um2, fl.factor, fl.mim_fraction] + [x.budget_um2 for x in lines]):
+        raise FloorplanError(f"{path}: a figure that is not finite")
     names = [x.block for x in lines]
     if len(set(names)) != len(names):
         raise FloorplanError(f"{path}: a block has two budget lines: {names}")

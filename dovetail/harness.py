@@ -87,7 +87,9 @@ Failures: a grid deck that fails or leaves a figure unprinted raises SimError na
 corner, vdd, temp and seed (None in a grid).  In MC, a sample that did not converge, printed no
 figure, or whose derive() raised is a FAILED sample (counted against yield, never skipped); an ngspice
 process that crashes or hits its count raises SimError (naming the seed) and writes
-nothing.  An unknown corner raises KitError before anything runs.
+nothing.  Every deck echoes END_MARK as its last control line: a log without it was cut off (its last figure
+line may be cut short and still read as a number) and raises SimError, as a crash does.  An unknown corner raises
+KitError before anything runs.
 """
 from __future__ import annotations
 
@@ -268,6 +270,18 @@ def _count_hit(bench: Bench, log: str, conds: list[dict], corner: str, view: str
                     _ctx(bench, corner, cond["vdd"], cond["temp"], seed, view), log)
 
 
+END_MARK = "dvt_end"      # echoed as a deck's last control line: its log holds every figure line whole
+_END = re.compile(rf"^{END_MARK}\s*$", re.M)
+
+
+def _check_end(res, ctx: dict) -> None:
+    """A log without the deck's end marker was cut off (its last figure line may be cut short and still read as a
+    number): an error, as a crash is."""
+    if not _END.search(res.log):
+        raise SimError(f"ngspice's log ends before the deck's end marker {END_MARK!r} (cut off; run folder "
+                       f"{res.workdir})", ctx, res.log)
+
+
 def _run(bench: Bench, deck: str, name: str, ctx: dict, keep: bool):
     base = BUILD / "runs" / bench.block / bench.name
     base.mkdir(parents=True, exist_ok=True)
@@ -432,7 +446,7 @@ def grid_deck(bench: Bench, corner: str, view: str, points: list[dict]) -> str:
     lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
     for j, cond in enumerate(points):
         lines += _point_block(bench, cond, f"__p{j}", f"__p{j}", j, states=bench.state_dir is not None)
-    lines += [".endc", ".end", ""]
+    lines += [f"echo {END_MARK}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -445,6 +459,7 @@ def _grid_job(bench, corner, view, points, keep):
     hit = _count_hit(bench, res.log, points, corner, view)
     if hit is not None:
         raise hit
+    _check_end(res, ctx)
     out = []
     for j, cond in enumerate(points):
         vals = {}
@@ -637,7 +652,8 @@ def mc_deck(bench: Bench, corner: str, view: str, seeds: Sequence[int], conds: l
     lines += [l.strip() for l in bench.setup.splitlines() if l.strip()]
     for j, cond in enumerate(conds):
         lines += _point_block(bench, cond, f"__p{j}__s$&dvt_seed", f"__p{j}__s{{$dvt_s}}", j, "$dvt_s")
-    lines += ["setplot const", "let dvt_done = dvt_seed", "print dvt_done", "let dvt_i = dvt_i + 1", "end", ".endc", ".end", ""]
+    lines += ["setplot const", "let dvt_done = dvt_seed", "print dvt_done", "let dvt_i = dvt_i + 1", "end",
+              f"echo {END_MARK}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -648,16 +664,19 @@ def _mc_job(bench, corner, view, seeds, conds, keep):
                c0["temp"] if len(conds) == 1 else [c["temp"] for c in conds], list(seeds), view)
     try:
         res = _run(bench, deck, f"mc_{corner}_{view}_s{seeds[0]}", ctx, keep)
+        hit = _count_hit(bench, res.log, conds, corner, view)
+        if hit is not None:             # a count hit is the bench's error, never a failed sample
+            raise hit
+        _check_end(res, ctx)
     except SimError as e:
-        # name the first seed of the chunk that did not finish
-        done = {int(float(m)) for m in re.findall(r"^\s*dvt_done\s*=\s*(\S+)", e.log, re.M)}
-        first = next((s for s in seeds if s not in done), seeds[0])
-        e.context["seed"] = first
-        e.context["chunk_seeds"] = f"{seeds[0]}..{seeds[-1]}"
-        raise SimError(str(e).split(" [")[0], e.context, e.log) from None
-    hit = _count_hit(bench, res.log, conds, corner, view)
-    if hit is not None:                 # a count hit is the bench's error, never a failed sample
-        raise hit
+        if e.context.get("seed") is None or isinstance(e.context.get("seed"), list):
+            # name the first seed of the chunk that did not finish
+            done = {int(float(m)) for m in re.findall(r"^\s*dvt_done\s*=\s*(\S+)", e.log, re.M)}
+            first = next((s for s in seeds if s not in done), seeds[0])
+            e.context["seed"] = first
+            e.context["chunk_seeds"] = f"{seeds[0]}..{seeds[-1]}"
+            raise SimError(str(e).split(" [")[0], e.context, e.log) from None
+        raise
     samples = []
     for s in seeds:
         pts, missing = [], []

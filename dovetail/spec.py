@@ -20,6 +20,7 @@ from . import BLOCKS, BUILD, ROOT
 SPEC_FILE = ROOT / "spec" / "spec.toml"
 MEASURED = BUILD / "measured"
 REQUIRED = ("id", "spec_row", "parameter", "blocks", "condition", "unit", "target")
+END_LINE = "# end of the specification table"      # the table's last line (load() checks it is there)
 
 
 class SpecError(ValueError):
@@ -106,10 +107,15 @@ def parse_rows(data: dict) -> list[Row]:
 
 
 def load(path: Path = SPEC_FILE) -> tuple[dict, list[Row]]:
+    """The table's [meta] and rows.  The file must end with END_LINE: a table cut off between two rows still
+    parses, with rows missing, and would be checked on the rows left."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as e:
+        text = Path(path).read_text()
+        data = tomllib.loads(text)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
         raise SpecError(f"cannot read spec table {path}: {e}") from e
+    if text.rstrip().splitlines()[-1:] != [END_LINE]:
+        raise SpecError(f"spec table {path} does not end with its closing line {END_LINE!r} (cut off?)")
     return data.get("meta", {}), parse_rows(data)
 
 
@@ -129,14 +135,19 @@ def load_measured(block: str, folder: Path = MEASURED, view: str = "schematic") 
     if not f.exists():
         return {}
     try:
-        return json.loads(f.read_text()).get("rows", {})
-    except json.JSONDecodeError as e:
+        data = json.loads(f.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
         raise SpecError(f"measured figures of block {block} unreadable ({f}): {e}") from e
+    if not isinstance(data, dict) or not isinstance(data.get("rows", {}), dict):
+        raise SpecError(f"measured figures of block {block} unreadable ({f}): not an object holding a table of rows")
+    return data.get("rows", {})
 
 
 def check_row(row: Row, entry: dict | None) -> Verdict:
     if not entry:
         return Verdict(row, None, "NO MEASUREMENT", note="no bench measured this row")
+    if not isinstance(entry, dict):
+        return Verdict(row, None, "NO MEASUREMENT", note=f"entry {entry!r} is not a table (a figure and its condition)")
     where = {k: entry[k] for k in ("bench", "corner", "vdd", "temp", "seed", "view") if k in entry}
     if entry.get("error"):
         return Verdict(row, None, "ERROR", where=where, note=str(entry["error"]))
