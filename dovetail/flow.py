@@ -51,6 +51,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -874,6 +875,8 @@ def wrap_extracted(text: str, block: str, ports: list[str], inner: str) -> str:
     if not tops:
         raise FlowError(f"extracted netlist has no .subckt {block} or {block}_flat")
     top = tops[-1]
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}\b.*?^\.ends\b", text, re.M | re.S | re.I):
+        raise FlowError(f"extracted netlist: .subckt {top} has no .ends (cut off?)")
     ext_ports = subckt_ports(text, top)
     ground = next((p for p in GROUND_PINS if p in ports), None)
     conns = []
@@ -908,6 +911,8 @@ def device_census(text: str) -> dict:
         if not t or t[0][0] in "*.+":
             continue
         k = t[0][0].upper()
+        if k in "RC" and len(t) < 4 or k == "X" and len([x for x in t[1:] if "=" not in x]) < 2:
+            raise FlowError(f"extracted element line cut short: {line.strip()}")
         if k == "R":
             nr += 1
         elif k == "C":
@@ -945,7 +950,10 @@ def topology(text: str, top: str) -> tuple:
     have equal topologies unless the resistor network left a device detached from its net."""
     joined = re.sub(r"\n\+", " ", text)
     ports = subckt_ports(joined, top)
-    body = re.search(rf"^\.subckt\s+{re.escape(top)}\b.*?^\.ends\b", joined, re.M | re.S | re.I).group(0)
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\b.*?^\.ends\b", joined, re.M | re.S | re.I)
+    if m is None:
+        raise FlowError(f"extracted netlist: .subckt {top} has no .ends (cut off?)")
+    body = m.group(0)
     parent: dict[str, str] = {}
 
     def find(n):
@@ -965,6 +973,8 @@ def topology(text: str, top: str) -> tuple:
         t = line.split()
         if not t or t[0][0] in "*.+":
             continue
+        if t[0][0] in "Rr" and len(t) < 4 or t[0][0] in "Xx" and len([x for x in t[1:] if "=" not in x]) < 2:
+            raise FlowError(f"extracted element line cut short: {line.strip()}")
         if t[0][0] in "Rr":
             union(t[1], t[2])
         elif t[0][0] in "Xx":
@@ -1003,7 +1013,10 @@ def ngspice_check(netlists: dict[str, Path], block: str, ports: list[str], run_d
     lines = [f"* load check of the extracted {block}", f".lib {lib} tt"]
     ctl = [".control", "op"]
     for tag, path in netlists.items():
-        text = Path(path).read_text()
+        try:
+            text = Path(path).read_text()
+        except (OSError, UnicodeDecodeError) as e:
+            raise FlowError(f"{block}: extracted netlist {path} unreadable: {e}") from None
         text = re.sub(rf"^(\.subckt\s+){re.escape(block)}(\s)", rf"\g<1>{block}__check_{tag}\g<2>", text, flags=re.M | re.I)
         text = re.sub(rf"^(\.ends\s+){re.escape(block)}\s*$", rf"\g<1>{block}__check_{tag}", text, flags=re.M | re.I)
         copy = run_dir / f"{block}__check_{tag}.spice"
@@ -1021,8 +1034,9 @@ def ngspice_check(netlists: dict[str, Path], block: str, ports: list[str], run_d
                                                     r"singular|timestep too small|no convergence", l)]
     out = {}
     for tag in netlists:
-        m = re.search(rf"^i\(vsup_{re.escape(tag.lower())}\)\s*=\s*(\S+)", text, re.M | re.I)
-        if m:
+        m = re.search(rf"^i\(vsup_{re.escape(tag.lower())}\)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)[ \t]*$",
+                      text, re.M | re.I)
+        if m and math.isfinite(float(m.group(1))):
             out[tag] = {"supply_current": -float(m.group(1))}
     if rc != 0 or bad or len(out) != len(netlists) or "FLOW_OP_DONE" not in text:
         raise FlowError(f"ngspice could not load/solve the extracted {block} (exit {rc}): "
@@ -1068,10 +1082,10 @@ def pex(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
         check, check_c = checks["rc"], checks["c"]
         tmp_c.replace(final_c)
         tmp_rc.replace(final_rc)
-        res.ok = True
+        inputs = digests([lay / f"{block}.gds", sch, final_rc, final_c])
         res.data.update({"rc": str(final_rc), "c": str(final_c), "ports": ports, "rc_census": rc_census,
-                         "c_census": c_census, "check": check, "check_c": check_c,
-                         "inputs": digests([lay / f"{block}.gds", sch, final_rc, final_c])})
+                         "c_census": c_census, "check": check, "check_c": check_c, "inputs": inputs})
+        res.ok = True
     except (FlowError, netlist_mod.NetlistError) as e:
         res.reason = str(e)
     res.seconds = time.monotonic() - t0

@@ -67,7 +67,7 @@ def _flow_ok(build: Path, block: str, step: str) -> tuple[bool, str]:
         return False, "not run in this session"
     try:
         d = json.loads(f.read_text())
-    except json.JSONDecodeError:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
         return False, f"{f.name} unreadable"
     if not isinstance(d, dict) or not isinstance(d.get("ok"), bool):
         return False, f"{f.name} holds no verdict"
@@ -136,7 +136,12 @@ def row_items(rows: list, root: Path = ROOT, build: Path = BUILD) -> list[Item]:
                                 "waiting for the view: " + ", ".join(r.id for r in brows), why))
                 continue
             f = spec.measured_file(b, view, build / "measured")
-            measured = spec.load_measured(b, build / "measured", view) if f.is_file() else {}
+            try:
+                measured = spec.load_measured(b, build / "measured", view) if f.is_file() else {}
+            except spec.SpecError as e:
+                out.append(Item("row", b, view, f"{len(brows)} rows unmeasured", f"measured figures unreadable: {e}",
+                                str(f)))
+                continue
             if view == "extracted":      # an extracted bench feeds only the rows it names
                 brows_v = [r for r in brows if r.id in measured] or brows
                 rest = [r for r in brows if r not in brows_v]
@@ -179,8 +184,23 @@ def _outcome(nodeid: str, outcomes: dict) -> str | None:
     return "passed" if all(o == "passed" for o in got) else next(o for o in got if o != "passed")
 
 
+FAULTS_END = "# end of the planted faults"      # spec/faults.toml's last line
+
+
 def fault_items(outcomes: dict | None, root: Path = ROOT, faults: Path | None = None) -> list[Item]:
-    data = tomllib.loads((faults or root / "spec" / "faults.toml").read_text())
+    path = faults or root / "spec" / "faults.toml"
+    try:
+        text = path.read_text()
+        data = tomllib.loads(text)
+        for f in data.get("fault", []):
+            f["id"], f["block"], f["view"], f["fault"], f["check"]
+        for g in data.get("generic", []):
+            [(b, name, fault, check) for b in g["blocks"] for name, fault, check in g["faults"]]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
+        return [Item("fault", "tile", "-", "spec/faults.toml", f"unreadable: {type(e).__name__}: {e}", str(path))]
+    if FAULTS_END not in text.splitlines() or not data.get("fault"):
+        return [Item("fault", "tile", "-", "spec/faults.toml", f"cut off: no fault, or no closing line {FAULTS_END!r}",
+                     str(path))]
     out, ids = [], set()
     for f in data.get("fault", []):
         ids.add(f["id"])
@@ -207,8 +227,11 @@ def fault_items(outcomes: dict | None, root: Path = ROOT, faults: Path | None = 
 def recorded_items(folder: Path = RECORDED) -> list[Item]:
     out = []
     for f in sorted(Path(folder).glob("*.json")) if Path(folder).is_dir() else []:
-        d = json.loads(f.read_text())
-        out.append(Item("recorded", d["block"], d["view"], d["item"], d["best"], d.get("where", "")))
+        try:
+            d = json.loads(f.read_text())
+            out.append(Item("recorded", d["block"], d["view"], d["item"], d["best"], d.get("where", "")))
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError):
+            out.append(Item("recorded", "?", "?", f.name, "a recorded note that does not read", str(f)))
     return out
 
 
@@ -230,15 +253,18 @@ def area_items(build: Path = BUILD) -> list[Item]:
         return [Item("area", "tile", "floorplan", "floorplan budget", "not checked in this session", where)]
     try:
         d = json.loads(f.read_text())
-    except json.JSONDecodeError:
+        lines = d.get("lines", [])
+        assert isinstance(lines, list) and all(isinstance(ln, dict) for ln in lines)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, AttributeError, AssertionError):
         return [Item("area", "tile", "floorplan", "floorplan budget", f"{f.name} unreadable", where)]
     out = []
-    for ln in d.get("lines", []):
-        if ln.get("ok") is False:
+    for ln in lines:
+        # a block's line passes only with "ok": true; the tile line (no devices) carries "ok": null
+        if ln.get("ok") is False or (ln.get("block") != "tile" and ln.get("ok") is not True):
             out.append(Item("area", ln["block"], ln.get("source", ""), "floorplan budget",
                             "; ".join(ln.get("reasons", [])) or "over its line",
                             f"{ln.get('where', '')}; its line in {where}"))
-    if not d.get("sum_ok", False):
+    if d.get("sum_ok") is not True:
         out.append(Item("area", "tile", "floorplan", "floorplan budget lines",
                         f"the lines add up to {d.get('total_um2', 0):.0f} um2, over the tile limit "
                         f"{d.get('limit_um2', 0):.0f} um2", where))
@@ -258,11 +284,29 @@ def render(items: list[Item]) -> str:
     return "\n".join([head, "-" * len(head)] + [i.line() for i in items]) + "\n"
 
 
+def read_outcomes(path: Path | None = None) -> tuple[dict, str]:
+    """The session's test outcomes, and why they are not there ("" when they are): a missing or unreadable file
+    gives no outcome, so that every planted fault's test stands as not run."""
+    path = path or OUTCOMES
+    if not path.is_file():
+        return {}, f"no {path.name}: no test session recorded its outcomes"
+    try:
+        d = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        d = None
+    if not isinstance(d, dict) or not all(isinstance(k, str) and isinstance(v, str) for k, v in d.items()):
+        return {}, f"{path.name} unreadable"
+    return d, ""
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="print the one list of what is not met")
     ap.parse_args(argv)
-    outcomes = json.loads(OUTCOMES.read_text()) if OUTCOMES.is_file() else None
-    text = render(collect(outcomes))
+    outcomes, why = read_outcomes()
+    items = collect(outcomes)
+    if why:
+        items.append(Item("fault", "tile", "-", "test outcomes", why, str(OUTCOMES)))
+    text = render(items)
     for f in sorted((BUILD / "flow").glob("*/times.json")):
         times = json.loads(f.read_text())
         text += f"sign-off of {f.parent.name}, seconds per step: " + \

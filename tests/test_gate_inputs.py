@@ -174,7 +174,13 @@ def _pex(tmp_path, monkeypatch, c: str, rc: str) -> flow.Result:
     _planted_extraction(monkeypatch, {"c": c, "rc": rc})
     sch = tmp_path / "devstart_lvs.spice"
     sch.write_text(".subckt devstart " + " ".join(PORTS) + "\n.ends\n")
-    return flow.pex("devstart", layout_dir=tmp_path, out_dir=tmp_path / "pex", schematic=sch, record=False)
+    (tmp_path / "devstart.gds").write_bytes(b"x")     # the layout the verdict names (Magic's run is replaced)
+    blocks = tmp_path / "blocks"            # the cell's symbol, whose pin order the extracted views must follow
+    (blocks / "devstart").mkdir(parents=True, exist_ok=True)
+    (blocks / "devstart" / "devstart.sym").write_text("".join(
+        f"B 5 0 {20 * i} 5 {20 * i + 5} {{name={p} dir=inout}}\n" for i, p in enumerate(PORTS)))
+    return flow.pex("devstart", layout_dir=tmp_path, out_dir=tmp_path / "pex", schematic=sch, record=False,
+                    blocks_dir=blocks)
 
 
 @pytest.fixture(scope="module")
@@ -272,18 +278,12 @@ def test_census_of_a_cut_off_extraction_fails(cut):
     ("rc", lambda t: t.replace(".subckt devstart_flat", ".subckt", 1)),   # the .subckt line garbled
 ], ids=["rc cut before .ends", "rc cut half way", "c cut in a device", "c empty", "rc .subckt garbled"])
 def test_pex_step_on_a_cut_off_or_garbled_extraction_fails(tmp_path, monkeypatch, which, garble):
-    """One extraction cut off or garbled: the PEX step fails and writes neither netlist (the R+C cut before its
-    `.ends` passes wrap_extracted and the census, whose devices are all there, and is stopped by the comparison of
-    the two topologies).  The R+C cut half way, inside a resistor line, stops topology with an IndexError today:
-    a crash of `make pex` (exit non-zero), not a pass, but no Result with a reason either; the fix proposed for
-    dovetail/flow.py makes it a FlowError (a failed step with its reason)."""
+    """One extraction cut off or garbled: the PEX step fails with its reason (no crash) and writes neither netlist
+    (an extraction cut before its `.ends`, or inside an element line, is named as such)."""
     raws = {"c": RAW_C, "rc": RAW_RC}
     raws[which] = garble(raws[which])
     assert raws[which] != {"c": RAW_C, "rc": RAW_RC}[which], "the planted garble did not apply"
-    try:
-        res = _pex(tmp_path, monkeypatch, raws["c"], raws["rc"])
-    except (IndexError, AttributeError, ValueError) as e:      # a crash: `make pex` exits non-zero
-        res = flow.Result("pex", "devstart", False, f"crashed: {type(e).__name__}: {e}")
+    res = _pex(tmp_path, monkeypatch, raws["c"], raws["rc"])
     assert not res.ok and res.reason
     assert not list((tmp_path / "pex").glob("devstart*.spice"))
 
@@ -815,3 +815,76 @@ def test_unmet_flow_verdict_of_the_wrong_shape(tmp_path):
     root, build, out = _tree(tmp_path)
     (build / "flow" / "core" / "lvs.json").write_text("[true]")
     _listed_or_crashed(lambda: unmet.collect(out, root, build), "core", "lvs")
+
+
+# ----------------------------------------------------------------------------------------- PEX readers: figures and lines that do not read
+
+
+@pytest.mark.parametrize("value", ["nan", "-inf", "garbage", "-2.8e-12V", ""], ids=["nan", "inf", "word", "unit", "none"])
+def test_load_check_on_a_figure_that_does_not_read_fails(whole_pex, monkeypatch, value):
+    out, _, (rc, text) = whole_pex
+    got = re.sub(r"(?m)^(i\(vsup_c\) = ).*$", lambda m: m.group(1) + value, text)
+    assert got != text
+    _replay(monkeypatch, rc, got)
+    with pytest.raises(flow.FlowError, match="could not load/solve"):
+        flow.ngspice_check(_nets(out), "devstart", PORTS, out.parent / "replay")
+
+
+def test_load_check_of_a_missing_netlist_is_a_flow_error(whole_pex):
+    out = whole_pex[0]
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.ngspice_check({"c": out / "nosuch.spice"}, "devstart", PORTS, out.parent / "missing")
+
+
+@pytest.mark.parametrize("line", ["X9", "R9 a", "C9 a b"])
+def test_census_of_a_line_cut_short_is_a_flow_error(line):
+    with pytest.raises(flow.FlowError, match="cut short"):
+        flow.device_census(RAW_C.replace(".ends", line + "\n.ends"))
+
+
+def test_wrap_of_an_extraction_cut_before_its_ends_is_a_flow_error():
+    with pytest.raises(flow.FlowError, match="no .ends"):
+        flow.wrap_extracted(RAW_RC[:RAW_RC.rindex(".ends")], "devstart", PORTS, "devstart__rc")
+
+
+def test_pex_step_on_an_rc_cut_half_way_fails_with_a_reason(tmp_path, monkeypatch):
+    res = _pex(tmp_path, monkeypatch, RAW_C, RAW_RC[:len(RAW_RC) // 2])
+    assert not res.ok and ("cut short" in res.reason or "no .ends" in res.reason)
+
+
+# ============================================================================ the README's gate table
+
+_TABLE_FILES = {"GI": "tests/test_gate_inputs.py", "SO": "tests/test_signoff.py", "FL": "tests/test_flow.py",
+                "UN": "tests/test_unmet.py", "EX": "tests/test_extremes.py"}
+
+
+def table_tests_missing(text: str) -> list[str]:
+    """The tests the README's gate tables name (`XX::test_...`, `tests/test_x.py::test_...` and `::test_...` after
+    one of them) that no test file defines."""
+    import ast
+    defined: dict[str, set] = {}
+
+    def names(path: str) -> set:
+        if path not in defined:
+            f = ROOT / path
+            defined[path] = {n.name for n in ast.parse(f.read_text()).body if isinstance(n, ast.FunctionDef)} \
+                if f.is_file() else set()
+        return defined[path]
+    missing, last = [], None
+    for m in re.finditer(r"(?:\b([A-Z]{2})|(tests/test_\w+\.py))?::(test_\w+)", text):
+        path = _TABLE_FILES.get(m.group(1)) if m.group(1) else m.group(2) or last
+        last = path or last
+        if path is None or m.group(3) not in names(path):
+            missing.append(f"{m.group(1) or m.group(2) or ''}::{m.group(3)}")
+    return missing
+
+
+def test_readme_gate_tables_name_tests_that_exist():
+    text = (ROOT / "README.md").read_text()
+    section = text[text.index("### Gates and the tests that hold them"):text.index("MIM over devices")]
+    assert section.count("::test_") > 80
+    assert table_tests_missing(section) == []
+    # a misspelt name, in each form, is found
+    for bad in ("`GI::test_no_such_gate`", "`tests/test_flow.py::test_no_such_gate`",
+                "`tests/test_flow.py::test_lyrdb_truncated`, `::test_no_such_gate`"):
+        assert table_tests_missing(section + bad) == [table_tests_missing(bad)[0]], bad

@@ -44,7 +44,7 @@ def _tree(tmp_path):
         '[[fault]]\nid = "fa"\nblock = "startup"\nview = "layout"\nfault = "f"\ncheck = "LVS"\n'
         'test = "tests/test_x.py::test_a"\n\n'
         '[[fault]]\nid = "fb"\nblock = "core"\nview = "layout"\nfault = "g"\ncheck = "DRC"\n'
-        'test = "tests/test_x.py::test_b"\n')
+        'test = "tests/test_x.py::test_b"\n\n# end of the planted faults\n')
     outcomes = {"tests/test_x.py::test_a": "passed", "tests/test_x.py::test_b[p1]": "passed"}
     return root, build, outcomes
 
@@ -235,3 +235,49 @@ def test_floorplan_sum_over_the_limit_or_not_checked(tmp_path):
     (build / unmet.BUDGET).unlink()
     items = _collect(root, build, out)
     assert [(i.kind, i.best) for i in items] == [("area", "not checked in this session")]
+
+
+# ----------------------------------------------------------------------------------------- garbled inputs
+
+
+@pytest.mark.parametrize("text", [None, "null", '{"tests/test_x.py::test_a": 1}'], ids=["missing", "null", "not text"])
+def test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run(tmp_path, text):
+    f = tmp_path / "test_outcomes.json"
+    if text is not None:
+        f.write_text(text)
+    outcomes, why = unmet.read_outcomes(f)
+    assert outcomes == {} and why
+    root, build, _ = _tree(tmp_path)
+    items = unmet.collect(outcomes, root, build)
+    assert sorted((i.item, i.best) for i in items) == [("fa", "its test did not run in this session"),
+                                                       ("fb", "its test did not run in this session")]
+
+
+@pytest.mark.parametrize("verdict", [{"ok": "false"}, {"ok": 1}, {"ok": None, "reason": "clean"}])
+def test_flow_verdict_without_a_boolean_ok_is_listed(tmp_path, verdict):
+    root, build, out = _tree(tmp_path)
+    (build / "flow" / "core" / "lvs.json").write_text(json.dumps(verdict))
+    assert [(i.block, i.view) for i in unmet.collect(out, root, build)] == [("core", "lvs")]
+
+
+@pytest.mark.parametrize("edit", [lambda d: d["lines"][0].pop("ok"), lambda d: d.update(sum_ok="false"),
+                                  lambda d: d.update(lines="core")], ids=["a line without ok", "sum_ok text", "lines text"])
+def test_floorplan_verdict_garbled_is_listed(tmp_path, edit):
+    root, build, out = _tree(tmp_path)
+    d = _budget()
+    edit(d)
+    (build / unmet.BUDGET).write_text(json.dumps(d))
+    assert [i.kind for i in unmet.collect(out, root, build)] == ["area"]
+
+
+@pytest.mark.parametrize("edit", [lambda t: "", lambda t: t[:t.index("[[fault]]", 10)]], ids=["empty", "cut between faults"])
+def test_faults_file_cut_off_is_listed(tmp_path, edit):
+    root, build, out = _tree(tmp_path)
+    ft = root / "spec" / "faults.toml"
+    ft.write_text(edit(ft.read_text()))
+    items = unmet.collect(out, root, build)
+    assert [(i.kind, i.item) for i in items] == [("fault", "spec/faults.toml")] and "cut off" in items[0].best
+
+
+def test_project_faults_file_has_its_closing_line():
+    assert unmet.fault_items(None) == [i for i in unmet.fault_items(None) if i.item != "spec/faults.toml"]

@@ -132,6 +132,61 @@ deck run with feol=0 (DRC: rules missing), an uncaught Tcl error in the layout s
 LVS, DRC). In CI the sign-off of every block with a layout runs once per session, before the
 characterisation (`tests/conftest.py`), so that the extracted view is characterised in the same run.
 
+### Gates and the tests that hold them
+
+Every gate has a test that removes or garbles its input and must fail (a missing tool or file, a crash, a hang or
+an undecided result is never a pass, a zero or a skip), and a case just past its limit on each side where it has
+one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copies of the start-up's layout), `FL`
+= `tests/test_flow.py` (on committed tool outputs), `UN` = `tests/test_unmet.py`.
+
+| gate | input removed | input garbled or cut short | just past its limit / the case named |
+|---|---|---|---|
+| layout step (`flow.layout`) | `SO::test_fault_layout_files_missing` (what the later steps then say) | `SO::test_fault_uncaught_tcl_error_in_the_layout_script`; `FL::test_read_problems_each_message_fails` | the script's files written, then an uncaught error: fails |
+| DRC, Magic deck (GDS) | `SO::test_fault_layout_files_missing[.gds, all]`; `FL::test_magic_drc_unreadable[empty]` | `SO::test_fault_gds_cut_short`; `SO::test_fault_uncaught_tcl_error_in_a_flow_script[magic_drc]`; `FL::test_magic_drc_unreadable` | `SO::test_fault_met1_spacing` (0.135 fails, 0.14 passes); `FL::test_magic_drc_one_error_without_rule_text_fails` |
+| DRC, KLayout deck (GDS) | `SO::test_fault_layout_files_missing`; `FL::test_lyrdb_missing_or_unreadable` | `SO::test_fault_gds_cut_short`; `FL::test_lyrdb_truncated`; `SO::test_fault_klayout_deck_with_feol_off`; `FL::test_report_with_one_group_switched_off_fails[FEOL, BEOL, OFFGRID]`; `FL::test_report_with_one_rule_missing_fails`; `FL::test_lyrdb_without_rules_is_not_a_pass` | `FL::test_lyrdb_one_item_fails_zero_passes`; `FL::test_lyrdb_met1_spacing_only_rule_of_many`; `SO::test_fault_met1_spacing` |
+| DRC, view check (.mag = GDS) | `SO::test_fault_layout_files_missing[.mag]`; `SO::test_fault_mag_unreadable[cell_missing]` | `SO::test_fault_mag_unreadable[top_cut]`; `SO::test_fault_in_the_gds_only`; `FL::test_gds_compare_unreadable_is_no_match` | `FL::test_gds_compare_verdict` (one polygon, one label, one layer alone) |
+| DRC verdict (all three) | `FL::test_drc_verdict_needs_both_decks_and_the_views` (a deck or the views not run) | as above | `FL::test_drc_verdict_needs_both_decks_and_the_views` |
+| tool messages (`read_problems`) | | `FL::test_read_problems_each_message_fails` (each message Magic printed on a damaged layout, alone); `FL::test_klayout_read_problems` | `FL::test_read_problems_of_a_clean_run_are_none` |
+| LVS (netgen's report) | `FL::test_netgen_missing_or_empty_report_fails`; `SO::test_fault_layout_files_missing` | `SO::test_fault_netgen_report_cut_after_final_result`; `FL::test_netgen_report_cut_after_its_final_result_fails`; `FL::test_netgen_report_without_final_result_fails`; `FL::test_netgen_error_in_console_fails`; `SO::test_fault_schematic_netlist_cut`; `SO::test_fault_uncaught_tcl_error_in_a_flow_script[magic_extract]` | `SO::test_fault_ms_width`, `SO::test_fault_length_past_tolerance` (1.5 % fails, 0.5 % passes); `FL::test_netgen_one_property_line_more_fails`; `FL::test_netgen_within_tolerance_passes` |
+| LVS, port order | `FL::test_port_order_unreadable_inputs_fail` (no symbol, no pin, no `.subckt` line) | `FL::test_port_order_instance_with_a_node_missing_or_extra_fails` | `SO::test_fault_ports_swapped_in_the_subckt_line`; `FL::test_port_order_two_ports_swapped_fails` (schematic, extracted view, bench; each alone) |
+| PEX load check | `GI::test_load_check_without_ngspice_on_path`; `GI::test_load_check_of_a_missing_netlist_is_a_flow_error`; `FL::test_wrap_rejects[no_top, missing_pin]` | `GI::test_load_check_of_a_cut_off_netlist_fails`; `GI::test_load_check_on_a_garbled_ngspice_output_fails`; `GI::test_load_check_on_a_figure_that_does_not_read_fails`; `GI::test_pex_step_on_a_cut_off_or_garbled_extraction_fails`; `GI::test_census_of_a_line_cut_short_is_a_flow_error`; `SO::test_fault_gds_cut_short` | `FL::test_topology_rc_equals_c_only` (one resistor dropped); `FL::test_device_census_rejects` |
+| verdict inputs (stale verdicts) | `FL::test_verdict_inputs_and_staleness` (a file gone); `UN::test_stale_verdict_is_no_verdict[removed]` | `UN::test_verdict_without_inputs_or_unreadable_is_listed`; `GI::test_unmet_flow_verdict_without_ok_or_cut_off_is_listed` | `SO::test_fault_stale_verdict`; `UN::test_stale_verdict_is_no_verdict` (GDS or script changed, one verdict alone) |
+| spec row checker (`make spec`) | `GI::test_spec_table_missing_is_an_error`; `GI::test_make_spec_fails_without_a_measured_file`; `tests/test_spec_gates.py::test_no_file_is_no_measurement` | `GI::test_spec_table_cut_off_or_garbled_is_an_error`; `GI::test_make_spec_exit_2_on_a_garbled_measured_file`; `tests/test_spec_gates.py::test_unreadable_file_is_an_error`; `GI::test_an_entry_that_is_not_a_table_is_no_measurement` | `tests/test_spec_gates.py::test_one_part_in_1e4_past_the_limit_fails` / `..._inside_the_limit_passes` (every row, each side) |
+| ring check (the core's pnp guard ring) | not built: the core has no layout yet; its faults stand on the unmet list | | |
+| area budget (`make area`) | `GI::test_floorplan_missing_is_an_error`; `GI::test_area_without_magic_on_path`; `GI::test_area_without_klayout` | `GI::test_floorplan_cut_off_or_garbled_is_an_error`; `GI::test_area_magic_table_cut_off_or_garbled`; `GI::test_a_cut_off_footprint_table_does_not_read`; `GI::test_make_area_exit_2_on_a_cut_off_floorplan_and_no_verdict_left` | `tests/test_floorplan.py::test_one_block_one_um2_past_its_line`, `::test_mim_one_um2_past_its_share`, `::test_layout_box_one_um2_past_its_line`, `::test_budget_sum_at_and_one_past_the_limit` |
+| CI CPU budget (`.ci/run`, `dovetail.cibudget`) | `GI::test_ci_budget_on_times_that_are_not_a_run` | `GI::test_ci_run_times_line_cut_off_or_garbled_fails` | `tests/test_cibudget.py::test_cpu_gate_just_past` (user and sys) |
+| CI stage table (`dovetail.cistages`) | `GI::test_ci_stage_table_on_a_missing_or_cut_off_run`; `GI::test_ci_stage_cli_exit_2` | `GI::test_ci_stage_table_on_a_cut_off_signoff_times`; `tests/test_cistages.py::test_exit_from_time_when_no_exit_line` | reports only (no limit) |
+| clean tree (`dovetail.cleantree`) | `GI::test_clean_tree_without_git_on_path`; `tests/test_clean_tree.py::test_main_check_exit_codes` | `GI::test_clean_tree_with_a_garbled_git_index`; `GI::test_clean_tree_snapshot_cut_off_or_garbled` | `tests/test_clean_tree.py::test_planted_change_fails` |
+| harness (counts, absurd points, crashes) | `GI::test_harness_without_ngspice_on_path`; `GI::test_ngspice_past_the_hang_guard` | `GI::test_grid_log_cut_inside_its_last_figure_fails`; `GI::test_grid_figure_line_that_does_not_read_fails`; `GI::test_mc_log_cut_inside_its_last_figure_fails`; `tests/test_harness.py::test_failed_point_names_context_and_keeps_good_results` | `tests/test_counts.py::test_deck_count_just_above_and_below`; `::test_absurd_both_ways_stays_absurd` |
+| the unmet list | `GI::test_unmet_flow_verdict_removed_is_listed`; `UN::test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run`; `UN::test_one_view_missing_is_listed` | `GI::test_unmet_outcomes_cut_off_or_garbled`; `GI::test_unmet_measured_file_cut_off_or_garbled`; `GI::test_unmet_recorded_note_cut_off_or_garbled`; `GI::test_unmet_faults_file_cut_off_garbled_or_missing`; `UN::test_faults_file_cut_off_is_listed`; `UN::test_floorplan_verdict_garbled_is_listed` | `UN::test_row_just_past_its_limit_is_listed` (lo, hi); `UN::test_block_over_its_floorplan_line_is_listed` |
+
+Every worst, least or greatest value that is judged or reported has a test on unequal inputs in both orders (the
+extreme first and last), which fails when min and max change places or the first or last element stands in for
+the extreme; most live in `tests/test_extremes.py` (`EX`), on planted figures run through the product's own
+aggregation:
+
+| value | computed in | test |
+|---|---|---|
+| box TC (max - min over the range), the steepest curve of `vref_tc_box` | `measures.tc_box_ppm`, `core/characterize._worst_curve` | `EX::test_tc_box_is_max_minus_min`, `EX::test_vref_tc_box_steepest_curve` |
+| line regulation (box), the steepest curve by magnitude | `measures.line_regulation_mv_per_v`, `core/characterize.op_rows` | `EX::test_line_regulation_box_is_max_minus_min`, `EX::test_vref_line_reg_largest_magnitude` |
+| worst corner of each core row (`core_current` greatest; `psrr_dc`, `psrr_1meg`, `pm_core` least; `noise_1k` greatest) | `core/characterize._worst`, `_ac_rows` | `EX::test_worst_helper_in_both_orders`, `EX::test_core_current_greatest`, `EX::test_ac_rows_least`, `EX::test_noise_1k_greatest_among_its_points` |
+| the lowest PSRR between the rows' frequencies, per curve and over the grid | `measures.psrr_min_db`, `core/characterize.psrr_sweep` | `EX::test_psrr_min_takes_the_lowest_of_two_dips`, `EX::test_psrr_sweep_lowest_point_and_per_corner_table` |
+| Monte Carlo: spread at its worst corner, its 95 % interval, yield counts | `core/characterize._spread`, `_yield`, `harness.yield_of`, `measures.spread_interval_pct` | `EX::test_vref_spread_worst_corner_and_its_interval`, `EX::test_vref_spread_failed_corner_wins`, `EX::test_spread_interval_on_either_side_of_vref`, `EX::test_core_mc_yield_counts_the_bad_sample_first_or_last`, `EX::test_yield_counts_a_failed_sample_wherever_it_stands` |
+| core information (tc1 table and its worst, pnp noise, sensitivity order, nearest kept state) | `core/characterize.tc_tc1`, `tc1_table`, `pnp_noise`, `sensitivity`, `_state_at` | `EX::test_tc_tc1_largest_of_the_table`, `EX::test_tc1_table_span_and_peak`, `EX::test_pnp_noise_greatest_at_the_core_current`, `EX::test_sensitivity_table_largest_first`, `EX::test_nearest_kept_state` |
+| amplifier: least gain, offset (the far sample), the amplifier-alone table | `amp/characterize.measure`, `alone` | `EX::test_amp_gain_least`, `EX::test_amp_offset_far_sample_first_or_last`, `EX::test_amp_alone_table_worst_cases` |
+| start-up: the slowest ramp point, greatest off current | `startup/characterize.ramp_rows` | `EX::test_startup_time_and_off_current_greatest` |
+| start-up: the slowest of the ramp grid, brown-out and 1 ms ramp | `startup/characterize.combine_time` | `tests/test_startup.py::test_startup_time_takes_the_slowest_of_three_benches` |
+| start-up: brown-out and slow-ramp figures, the step check's slowest points and verdict, the MC's slowest sample, the plotted point | `startup/characterize._info`, `step_check`, `step_verdict`, `mc_rows`, `plot_points` | `EX::test_brownout_and_slow_ramp_slowest`, `EX::test_step_check_runs_the_slowest_points`, `EX::test_step_verdict_slowest_of_each_column`, `EX::test_startup_mc_slowest_sample`, `EX::test_startup_plot_names_the_slowest` |
+| a wave's settling time (the last exit from the band; a sample that is not a number counts outside), overshoot, release and peaks | `startup/characterize.settle_time`, `diagnose`, `measures.settling_time`, `overshoot` | `EX::test_settle_time_counts_a_sample_that_is_not_a_number`, `EX::test_diagnose_extremes_in_either_place`, `EX::test_settling_time_is_the_last_exit`, `EX::test_overshoot_in_either_step_direction` |
+| a row's margin (the nearer limit) | `spec.Row.margin` | `EX::test_row_margin_is_the_nearer_limit` |
+| trade-off study: noise (the worse point), offset (the far sample) | `core/tradeoff.noise_tt`, `spread_tt` | `EX::test_tradeoff_noise_greatest_of_its_points`, `EX::test_tradeoff_offset_far_sample` |
+| CI stages (slowest first), usable parallelism, area report's largest calls, pnp array shape, fingers | `cistages.section`, `benchmark.usable_parallelism`, `area._class_line`, `area.pnp_array`, `area.mos_fingers` | `EX::test_ci_stages_slowest_stage_first`, `EX::test_usable_parallelism_largest_k`, `EX::test_area_report_largest_examples_first`, `EX::test_pnp_array_largest_divisor`, `tests/test_area.py::test_finger_rule` |
+| hand analysis: headroom window and worst margins, first-stage load, CM window | `analysis/headroom.k_window`, `conclude`, `analysis/budgets.load_summary`, `cm_margins` | `EX::test_headroom_window_and_worst_margins`, `EX::test_load_summary_worst_margins_and_gain`, `EX::test_cm_margins_least` |
+
+Not held this way: the extremes picked inside the milestone-1 analyses that run ngspice in the same function
+(`analysis/budgets.verdicts`, `analysis/sizing`, `analysis/headroom.margins`, `analysis/banba`'s box TC), which
+would need those functions split first.
+
 MIM over devices: rule capm.10 (the MIM outline must not straddle n-well, diffusion, tap, poly, li or met1
 edges) is checked by neither deck; layout scripts keep it by construction (`ll::rect` and `ll::mim_keepout` in
 `flow/layout_lib.tcl` refuse a shape that is neither wholly inside the MIM outline shrunk by a keep-out band
