@@ -8,12 +8,13 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 BLOCK ?= core
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterize test spec analysis bench mc corners tradeoff tradeoff-area area schematics clean help \
+.PHONY: all setup characterize test spec analysis bench mc corners datasheet tradeoff tradeoff-area area schematics clean help \
 	layout drc lvs pex signoff
 all: characterize
 
 help:
-	@echo "make characterize   characterise what exists, print the spec table, write the datasheet"
+	@echo "make characterize   every view of every block (sign-off first), the spec table, the reports, the datasheet"
+	@echo "make datasheet      reports/datasheet.md and its plots from the published block reports"
 	@echo "make test           all tests (what CI runs), then the one list of what is not met"
 	@echo "make spec BLOCK=b   one block's spec rows; non-zero exit if any row fails or is unmeasured"
 	@echo "make analysis       hand analysis as code -> reports/analysis.md"
@@ -39,8 +40,13 @@ $(STAMP): pyproject.toml
 setup: $(STAMP)
 	@$(RUN) -m dovetail.env
 
+# every view of every block (a block with a layout is signed off first, or its sign-off reused), in the full mode
+# whose block reports are published; then the spec table and the datasheet
 characterize: setup
-	$(RUN) -m dovetail.characterize
+	$(RUN) -m dovetail.characterize --full
+
+datasheet: setup
+	$(RUN) -m dovetail.datasheet
 
 # make test ends with the one list of what is not met (rows, views, planted faults), whatever pytest's verdict
 # and fails if the tests changed the working tree (everything they write lies under build/).

@@ -1174,15 +1174,17 @@ def plant(block: str, layout_dir: Path, ops: list[tuple]) -> dict:
 # --------------------------------------------------------------------------------------------- sign-off
 
 def characterize(block: str) -> Result:
-    """`python -m dovetail.characterize --block <block> --ci --view extracted`: the extracted benches (CI's short
-    form: tt and the two extreme corners); the schematic view is characterised by `make characterize`/`make spec`."""
+    """`python -m dovetail.characterize --block <block> --ci --view extracted --no-signoff`: the extracted benches
+    (CI's short form: tt and the two extreme corners) on the extraction just made; the schematic view is
+    characterised by `make characterize`/`make spec`.  Its report stays under build/reports/ (a short run is never
+    published: dovetail.characterize.publishable)."""
     t0 = time.monotonic()
     out = BUILD / "flow" / block
     out.mkdir(parents=True, exist_ok=True)
     env = {"PYTHONPATH": str(ROOT) + (os.pathsep + os.environ["PYTHONPATH"] if os.environ.get("PYTHONPATH") else "")}
     try:
         rc, text = _run([sys.executable, "-m", "dovetail.characterize", "--block", block, "--ci", "--view",
-                         "extracted"], ROOT,
+                         "extracted", "--no-signoff"], ROOT,
                         out / "characterize.log", env, f"characterisation of {block}", CHARACTERIZE_GUARD)
         errs = [l for l in text.splitlines() if l.startswith("ERROR ")]
         ok = rc == 0
