@@ -27,6 +27,7 @@ import argparse
 import datetime
 import importlib.util
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -146,10 +147,12 @@ def report_data(block: str, run: dict, extracted_note: str | None = None) -> dic
 
 
 def _fmt_info(v) -> str:
+    """An information entry's figure; one that is not a number reads "no figure" (its text says why)."""
     try:
-        return f"{float(v):.4g}"
+        x = float(v)
     except (TypeError, ValueError):
         return str(v)
+    return f"{x:.4g}" if math.isfinite(x) else "no figure"
 
 
 def render_report(data: dict, rows: list | None = None) -> str:
@@ -265,6 +268,7 @@ def fresh_extracted(block: str) -> bool:
 
 SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
 VIEWS_RUN: dict = {}        # {block: {view: how it ran}} of the last run()
+PUBLISHED_NOW: list = []    # the blocks whose reports the last run() published
 
 
 def signoff_stands(block: str) -> tuple[bool, str]:
@@ -320,6 +324,7 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
     views each block ran are in VIEWS_RUN afterwards."""
     measured, errors = {}, []
     VIEWS_RUN.clear()
+    PUBLISHED_NOW.clear()
     for b in blocks:
         mod = _load_block(b)
         if mod is None:
@@ -374,6 +379,7 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
             ok, why = publishable(b, mode, done, failed or any(e.startswith(f"{b}") for e in errors), mod)
             if ok:
                 out = publish(b)
+                PUBLISHED_NOW.append(b)
                 print(f"[{b}] report published: {out.relative_to(ROOT)}", file=sys.stderr)
             else:
                 print(f"[{b}] report: {out} (the committed blocks/{b}/report.md is kept: {why})", file=sys.stderr)
@@ -408,6 +414,9 @@ def main(argv=None) -> int:
     _, errors = run(mode, blocks, views, argv, signoff=not a.no_signoff)
     print(views_line(VIEWS_RUN))
     if a.block:
+        if PUBLISHED_NOW:           # the datasheet follows the published reports
+            from . import datasheet
+            print(f"datasheet rewritten from the published block reports: {datasheet.write().relative_to(ROOT)}")
         for e in errors:
             print("ERROR " + e, file=sys.stderr)
         return 1 if errors else 0
