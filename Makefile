@@ -43,10 +43,11 @@ characterize: setup
 	$(RUN) -m dovetail.characterize
 
 # make test ends with the one list of what is not met (rows, views, planted faults), whatever pytest's verdict
-# and fails if the tests changed the working tree (everything they write lies under build/).
+# and fails if the tests changed the working tree (everything they write lies under build/).  On the way pytest
+# prints one line per bench and corner as it finishes (tests/conftest.py) and at its end the 15 slowest tests.
 test: setup
 	@$(RUN) -m dovetail.cleantree snapshot build/tree_before_test.json
-	@rc=0; $(RUN) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	@rc=0; $(RUN) -m pytest -q -p no:cacheprovider --durations=15 tests || rc=$$?; \
 	  $(RUN) -m dovetail.unmet || rc=1; \
 	  $(RUN) -m dovetail.cleantree check build/tree_before_test.json || rc=1; exit $$rc
 

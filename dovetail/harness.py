@@ -66,6 +66,13 @@ dovetail.kit writes by default, 4-5 s with the full combined library under DOVET
 control-script `while` loop (`setseed N`, `reset`).  Decks/chunks run in parallel over `workers`
 (default os.cpu_count(), or $DOVETAIL_WORKERS) with a one-line progress display on stderr.
 
+Progress lines: as each corner (and view) of a grid, and each Monte Carlo run, finishes, one line goes to the
+console (progress_line): bench, block, corner, view, points or samples, and seconds, e.g.
+    bench <block>/<bench> grid: corner ss, view schematic, 9 points, T s since the bench started (its decks D s)
+A progress display of the callers' own (Progress) ends with one such line too.  The line goes to PROGRESS_SINK
+when set (tests/conftest.py sets it to pytest's terminal, past the output capture), else to the file
+$DOVETAIL_PROGRESS names (a subprocess's lines, relayed by whoever set it), else to sys.__stderr__; flushed.
+
 Results: one JSON per run at build/results/<block>/<bench>/<run>.json (run defaults to
 "grid_<view>" or "mc_<corner>_<view>"), written to a temporary file and renamed only when the run
 completed, so a crashed run never replaces the last good file.
@@ -196,11 +203,47 @@ def _ctx(bench: Bench, corner, vdd, temp, seed=None, view=None) -> dict:
     return ctx
 
 
-class Progress:
-    """One-line progress display on stderr (thread safe)."""
+PROGRESS_ENV = "DOVETAIL_PROGRESS"     # a file a subprocess's progress lines are appended to (tests/conftest.py)
+PROGRESS_SINK: Callable[[str], None] | None = None     # where progress lines go in this process, when set
+_PROGRESS_LOCK = threading.Lock()
 
-    def __init__(self, label: str, total: int, unit: str, enabled: bool = True):
-        self.label, self.total, self.unit, self.enabled = label, total, unit, enabled
+
+def progress_line(text: str) -> None:
+    """One line to the console, flushed: to PROGRESS_SINK when set, else appended to the file $DOVETAIL_PROGRESS
+    names, else to sys.__stderr__ (a carriage return first, over a progress display's line)."""
+    text = text.rstrip("\n")
+    sink = PROGRESS_SINK
+    if sink is not None:
+        sink(text)
+        return
+    with _PROGRESS_LOCK:
+        path = os.environ.get(PROGRESS_ENV)
+        if path:
+            try:
+                with open(path, "a") as f:
+                    f.write(text + "\n")
+                return
+            except OSError:
+                pass
+        err = sys.__stderr__
+        if err is not None:
+            err.write("\r" + text + "\n")
+            err.flush()
+
+
+def corner_line(bench: "Bench", kind: str, corner: str, view: str, n: int, unit: str, since_start: float,
+                decks: float) -> str:
+    """The progress line of one bench and corner (and view) finished: `kind` grid or mc."""
+    return (f"bench {bench.block}/{bench.name} {kind}: corner {corner}, view {view}, {n} {unit}, "
+            f"{since_start:.1f} s since the bench started (its decks {decks:.1f} s)")
+
+
+class Progress:
+    """One-line progress display on stderr (thread safe); closed, it writes one progress line (progress_line)
+    unless `line` is False (run_grid and run_mc write one per corner instead)."""
+
+    def __init__(self, label: str, total: int, unit: str, enabled: bool = True, line: bool = True):
+        self.label, self.total, self.unit, self.enabled, self.line = label, total, unit, enabled, line
         self.done = 0
         self.t0 = time.monotonic()
         self.lock = threading.Lock()
@@ -222,6 +265,15 @@ class Progress:
 
     def close(self):
         self._show("\n")
+        if self.enabled and self.line:
+            progress_line(f"{self.label}: {self.done}/{self.total} {self.unit}, {time.monotonic() - self.t0:.1f} s")
+
+
+def _timed(fn, *args):
+    """fn(*args) and the seconds it took."""
+    t = time.monotonic()
+    out = fn(*args)
+    return out, time.monotonic() - t
 
 
 def _write_json_atomic(path: Path, data: dict):
@@ -585,16 +637,25 @@ def run_grid(bench: Bench, corners: Sequence[str] = CORNERS, vdds: Sequence[floa
         jobs = [(c, view, pts[i * len(pts) // n:(i + 1) * len(pts) // n])
                 for c, view, pts in groups for n in (min(k, len(pts)),) for i in range(n)]
     total = sum(len(j[2]) for j in jobs)
-    prog = Progress(f"{bench.block}/{bench.name} grid", total, "points", progress)
+    prog = Progress(f"{bench.block}/{bench.name} grid", total, "points", progress, line=False)
     t0 = time.monotonic()
     points: list[dict] = []
+    # per corner and view: points still running, and the seconds its decks took (one line when it is done)
+    size = {(c, view): len(pts) for c, view, pts in groups}
+    left, decks = dict(size), {key: 0.0 for key in size}
     try:
         with ThreadPoolExecutor(max_workers=workers) as ex:
-            futs = {ex.submit(_grid_job, bench, c, view, pts, keep): (c, view) for c, view, pts in jobs}
+            futs = {ex.submit(_timed, _grid_job, bench, c, view, pts, keep): (c, view) for c, view, pts in jobs}
             for f in as_completed(futs):
-                got = f.result()
+                got, secs = f.result()
                 points += got
                 prog.add(len(got))
+                key = futs[f]
+                left[key] -= len(got)
+                decks[key] += secs
+                if progress and left[key] == 0:
+                    progress_line(corner_line(bench, "grid", *key, size[key], "points", time.monotonic() - t0,
+                                              decks[key]))
     finally:
         prog.close()
     order = {(c, v): i for i, (c, v, _) in enumerate(groups)}
@@ -757,19 +818,23 @@ def run_mc(bench: Bench, n: int = 40, corner: str = "tt", vdds: Sequence[float] 
     size = math.ceil(len(seeds) / nchunks)
     parts = [seeds[i:i + size] for i in range(0, len(seeds), size)]
     conds = [{"corner": corner, "vdd": float(v), "temp": float(t), "view": view} for v in vdds for t in temps]
-    prog = Progress(f"{bench.block}/{bench.name} mc {corner}", len(seeds), "samples", progress)
+    prog = Progress(f"{bench.block}/{bench.name} mc {corner}", len(seeds), "samples", progress, line=False)
     t0 = time.monotonic()
     got: dict[int, dict] = {}
+    decks = 0.0
     try:
         with ThreadPoolExecutor(max_workers=workers) as ex:
-            futs = [ex.submit(_mc_job, bench, corner, view, p, conds, keep) for p in parts]
+            futs = [ex.submit(_timed, _mc_job, bench, corner, view, p, conds, keep) for p in parts]
             for f in as_completed(futs):
-                res = f.result()
+                res, secs = f.result()
+                decks += secs
                 for s in res:
                     got[s["seed"]] = s
                 prog.add(len(res))
     finally:
         prog.close()
+    if progress:
+        progress_line(corner_line(bench, "mc", corner, view, len(seeds), "samples", time.monotonic() - t0, decks))
     samples = [got[s] for s in seeds]
     _second_method_mc(bench, corner, view, samples, conds, workers, keep)
     y = yield_of(samples, specs)
