@@ -4,6 +4,8 @@ It holds
 - every spec row, per block and view, that fails or has no measurement in this run (the best figure and where),
 - every block or view not built yet: per block its schematic, symbol, layout, DRC, LVS and extracted view;
   the tile adds LEF, Verilog-A and the datasheet,
+- every later cell of the specification not built yet (LATER_CELLS: the core's 4-bit resistor trim with its
+  trim-search script, the reference-good flag, the SG13G2 Brokaw cell), until the files that make it are there,
 - every planted fault of the specification (spec/faults.toml) not built yet, whose test failed, or whose
   test did not run in this session,
 - what a test recorded as not met although the test itself passed (build/unmet/*.json; e.g. a planted fault
@@ -158,6 +160,28 @@ def row_items(rows: list, root: Path = ROOT, build: Path = BUILD) -> list[Item]:
     return out
 
 
+# The specification's later cells: (block, what it is, the files whose presence makes it built).  Each stands in
+# the list as a cell not built until all its files are there; its views and rows are listed as every block's are
+# once it is one of BLOCKS.
+LATER_CELLS = (
+    ("trim", "the core's 4-bit resistor trim with its trim-search script",
+     ("blocks/trim/trim.sch", "blocks/trim/trim_search.py")),
+    ("refgood", "the reference-good flag", ("blocks/refgood/refgood.sch",)),
+    ("brokaw_sg13g2", "the SG13G2 Brokaw cell: the thesis's bandgap on the IHP SG13G2 kit, on the same spec table",
+     ("blocks/brokaw_sg13g2/brokaw_sg13g2.sch",)),
+)
+
+
+def later_cell_items(root: Path = ROOT) -> list[Item]:
+    """The later cells of the specification not built yet, each naming the files it lacks."""
+    out = []
+    for block, what, files in LATER_CELLS:
+        missing = [f for f in files if not (root / f).is_file()]
+        if missing:
+            out.append(Item("view", block, "cell", "not built", what, "no " + ", ".join(missing)))
+    return out
+
+
 def view_items(root: Path = ROOT, build: Path = BUILD) -> list[Item]:
     out = []
     for b in BLOCKS:
@@ -165,7 +189,7 @@ def view_items(root: Path = ROOT, build: Path = BUILD) -> list[Item]:
             built, why = view_status(b, view, root, build)
             if not built:
                 out.append(Item("view", b, view, "not built", why, ""))
-    return out
+    return out + later_cell_items(root)
 
 
 def _test_defined(nodeid: str, root: Path) -> bool:

@@ -10,8 +10,8 @@ from dovetail import BLOCKS, ROOT, flow, spec, unmet
 
 
 def _tree(tmp_path):
-    """A copy of the spec table and faults, every block with every view built, every row measured inside its
-    limit, every fault with a test that exists and passed: the list must be empty."""
+    """A copy of the spec table and faults, every block with every view built (and the specification's later cells),
+    every row measured inside its limit, every fault with a test that exists and passed: the list must be empty."""
     root, build = tmp_path / "root", tmp_path / "root" / "build"
     (root / "spec").mkdir(parents=True)
     shutil.copy(ROOT / "spec" / "spec.toml", root / "spec" / "spec.toml")
@@ -34,6 +34,10 @@ def _tree(tmp_path):
             f = spec.measured_file(b, view, build / "measured")
             f.parent.mkdir(parents=True, exist_ok=True)
             f.write_text(json.dumps({"rows": good}))
+    for _, _, files in unmet.LATER_CELLS:           # the specification's later cells, built
+        for f in files:
+            (root / f).parent.mkdir(parents=True, exist_ok=True)
+            (root / f).write_text("x")
     (root / "reports").mkdir()
     (root / "reports" / "datasheet.md").write_text("x")
     (build / "area").mkdir(parents=True)
@@ -121,6 +125,36 @@ def test_one_view_missing_is_listed(tmp_path, view, remove):
     # the GDS is an input of the DRC, LVS and PEX verdicts: with it gone they stand no more either
     want = [view] if view != "layout" else ["layout", "drc", "lvs", "extracted"]
     assert views == [("view", b, v) for v in want]
+
+
+LATER = {f: b for b, _, files in unmet.LATER_CELLS for f in files}
+
+
+@pytest.mark.parametrize("remove", sorted(LATER))
+def test_later_cell_missing_is_listed_alone(tmp_path, remove):
+    """Each later cell of the specification (the core's 4-bit trim and its trim-search script, the reference-good
+    flag, the SG13G2 Brokaw cell) stands as a cell not built while one of its files is missing, naming that file,
+    and alone: the other cells, built, are not listed."""
+    root, build, out = _tree(tmp_path)
+    (root / remove).unlink()
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.view, i.item) for i in items] == [("view", LATER[remove], "cell", "not built")]
+    assert items[0].where == f"no {remove}"
+    (root / remove).write_text("x")                 # built: gone from the list
+    assert _collect(root, build, out) == []
+
+
+def test_later_cells_all_missing_are_each_listed(tmp_path):
+    root, build, out = _tree(tmp_path)
+    for f in LATER:
+        (root / f).unlink()
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.view) for i in items] == [("view", b, "cell") for b in ("trim", "refgood",
+                                                                                         "brokaw_sg13g2")]
+    assert "4-bit resistor trim" in items[0].best and "trim-search script" in items[0].best
+    assert items[0].where == "no blocks/trim/trim.sch, blocks/trim/trim_search.py"
+    assert "reference-good flag" in items[1].best
+    assert "SG13G2" in items[2].best and "Brokaw" in items[2].best and "same spec table" in items[2].best
 
 
 @pytest.mark.parametrize("step", ["drc", "lvs"])

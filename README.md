@@ -158,7 +158,7 @@ one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copi
 | CI stage table (`dovetail.cistages`) | `GI::test_ci_stage_table_on_a_missing_or_cut_off_run`; `GI::test_ci_stage_cli_exit_2` | `GI::test_ci_stage_table_on_a_cut_off_signoff_times`; `tests/test_cistages.py::test_exit_from_time_when_no_exit_line` | reports only (no limit) |
 | clean tree (`dovetail.cleantree`) | `GI::test_clean_tree_without_git_on_path`; `tests/test_clean_tree.py::test_main_check_exit_codes` | `GI::test_clean_tree_with_a_garbled_git_index`; `GI::test_clean_tree_snapshot_cut_off_or_garbled` | `tests/test_clean_tree.py::test_planted_change_fails` |
 | harness (counts, absurd points, crashes) | `GI::test_harness_without_ngspice_on_path`; `GI::test_ngspice_past_the_hang_guard` | `GI::test_grid_log_cut_inside_its_last_figure_fails`; `GI::test_grid_figure_line_that_does_not_read_fails`; `GI::test_mc_log_cut_inside_its_last_figure_fails`; `tests/test_harness.py::test_failed_point_names_context_and_keeps_good_results` | `tests/test_counts.py::test_deck_count_just_above_and_below`; `::test_absurd_both_ways_stays_absurd` |
-| the unmet list | `GI::test_unmet_flow_verdict_removed_is_listed`; `UN::test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run`; `UN::test_one_view_missing_is_listed` | `GI::test_unmet_outcomes_cut_off_or_garbled`; `GI::test_unmet_measured_file_cut_off_or_garbled`; `GI::test_unmet_recorded_note_cut_off_or_garbled`; `GI::test_unmet_faults_file_cut_off_garbled_or_missing`; `UN::test_faults_file_cut_off_is_listed`; `UN::test_floorplan_verdict_garbled_is_listed` | `UN::test_row_just_past_its_limit_is_listed` (lo, hi); `UN::test_block_over_its_floorplan_line_is_listed` |
+| the unmet list | `GI::test_unmet_flow_verdict_removed_is_listed`; `UN::test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run`; `UN::test_one_view_missing_is_listed`; `UN::test_later_cell_missing_is_listed_alone` | `GI::test_unmet_outcomes_cut_off_or_garbled`; `GI::test_unmet_measured_file_cut_off_or_garbled`; `GI::test_unmet_recorded_note_cut_off_or_garbled`; `GI::test_unmet_faults_file_cut_off_garbled_or_missing`; `UN::test_faults_file_cut_off_is_listed`; `UN::test_floorplan_verdict_garbled_is_listed` | `UN::test_row_just_past_its_limit_is_listed` (lo, hi); `UN::test_block_over_its_floorplan_line_is_listed` |
 
 Every worst, least or greatest value that is judged or reported has a test on unequal inputs in both orders (the
 extreme first and last), which fails when min and max change places or the first or last element stands in for
@@ -197,7 +197,10 @@ nor wholly outside it grown by the band; nets leave from under the MIM on met2).
 `make test` ends by printing one list (`python -m dovetail.unmet`, also written to `build/unmet.md`): every
 spec row that fails or has no measurement, per block and view, with its best figure and where; every block or
 view not built yet (schematic, symbol, layout, DRC, LVS, extracted; the tile adds LEF, Verilog-A and the
-datasheet); every planted fault of `spec/faults.toml` that is not built, whose test failed or did not run in
+datasheet); the specification's later cells until they are built (`dovetail.unmet.LATER_CELLS`: the core's 4-bit
+resistor trim with its trim-search script, `blocks/trim/trim.sch` and `trim_search.py`; the reference-good flag,
+`blocks/refgood/refgood.sch`; the SG13G2 Brokaw cell, the thesis's bandgap on the IHP SG13G2 kit on the same spec
+table, `blocks/brokaw_sg13g2/brokaw_sg13g2.sch`); every planted fault of `spec/faults.toml` that is not built, whose test failed or did not run in
 the session; what a test measured but could not yet count as met (`build/unmet/`, e.g. the start-up's
 open-gate fault, which the core survives); and every block over its line of the floorplan budget, with its figure
 (`build/area/budget.json`, written by `make area` and the area tests). It is empty only when all of these are built and met. Nothing is
