@@ -14,12 +14,23 @@ empty HOME), and ends by printing the CPU work of the run (user + sys) beside it
 CPU-minutes (a failure past it) and the wall time; a pytest run that collects no tests fails.
 
 How long, and what each needs (measured on clean clones with an empty HOME; stage times in
-`reports/benchmark.md`, "CI stages", written by `python -m dovetail.cistages LABEL=CLONE ...`): `make test`
-on 2 cores (`taskset -c 0,1`, `DOVETAIL_WORKERS=2`, the machine kind's size) 31.3 min wall and 48.0 CPU-minutes
-with the preset start-up (its benches step 0.1 us at reltol 1e-4; the session's sign-off, whose extracted ramps
-dominate it, takes 10 min of it); 10.3 min and 15.5 CPU-minutes before it, 44.8 min and 71 CPU-minutes before the
-core's re-sizing; with 8 workers about 14 min. Besides the tools
-and the kit it needs the Python packages of `pyproject.toml` (from PyPI) and leaves about 17 MB under `build/`.
+`reports/benchmark.md`, "CI stages", written by `python -m dovetail.cistages LABEL=CLONE ...`, which records each
+run's label, commit, date, wall and CPU time and the size it left under `build/`; the block below is written from
+the newest of them by `python -m dovetail.cistages --readme`, and `tests/test_cistages.py` fails when it differs):
+
+<!-- cistages:begin -->
+`make test` in the newest clean-clone run that `reports/benchmark.md` records ("CI stages"), "2 cores: taskset -c
+0,1, DOVETAIL_WORKERS=2 (commit 6509efd)" (commit 6509efd, named in its label; date not recorded): 31.3 min wall
+and 48.0 CPU-minutes (user + sys), pytest "846 passed in 1843.43s (0:30:43)", exit 0; the size it left under
+`build/` was not recorded; its longest stages: tests/test_core_char.py 946 s, sign-off of startup (session fixture)
+600 s, tests/test_signoff.py 87 s. Written by `python -m dovetail.cistages --readme`.
+<!-- cistages:end -->
+
+Earlier runs (before the preset start-up, before the core's re-sizing) stand in the history of
+`reports/benchmark.md`. During `make test` pytest prints one line per bench and corner as it finishes (bench,
+block, corner, view, points or samples, seconds; `dovetail.harness.progress_line`) and the sign-off's step lines,
+and it ends with the 15 slowest tests. Besides the tools and the kit it needs the Python packages of
+`pyproject.toml` (from PyPI).
 `make characterize` (all five corners, the 40-sample Monte Carlo, both views of the start-up; it needs the
 start-up's extraction from `make signoff BLOCK=startup` for the extracted view): `make spec BLOCK=startup` alone
 takes 16 min with 7 workers (its degenerate-state bench 6 min of it), `make spec BLOCK=core` 5 min with 4. `make test` leaves the working
@@ -156,6 +167,7 @@ one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copi
 | area budget (`make area`) | `GI::test_floorplan_missing_is_an_error`; `GI::test_area_without_magic_on_path`; `GI::test_area_without_klayout` | `GI::test_floorplan_cut_off_or_garbled_is_an_error`; `GI::test_area_magic_table_cut_off_or_garbled`; `GI::test_a_cut_off_footprint_table_does_not_read`; `GI::test_make_area_exit_2_on_a_cut_off_floorplan_and_no_verdict_left` | `tests/test_floorplan.py::test_one_block_one_um2_past_its_line`, `::test_mim_one_um2_past_its_share`, `::test_layout_box_one_um2_past_its_line`, `::test_budget_sum_at_and_one_past_the_limit` |
 | CI CPU budget (`.ci/run`, `dovetail.cibudget`) | `GI::test_ci_budget_on_times_that_are_not_a_run` | `GI::test_ci_run_times_line_cut_off_or_garbled_fails` | `tests/test_cibudget.py::test_cpu_gate_just_past` (user and sys) |
 | CI stage table (`dovetail.cistages`) | `GI::test_ci_stage_table_on_a_missing_or_cut_off_run`; `GI::test_ci_stage_cli_exit_2` | `GI::test_ci_stage_table_on_a_cut_off_signoff_times`; `tests/test_cistages.py::test_exit_from_time_when_no_exit_line` | reports only (no limit) |
+| README run times (`python -m dovetail.cistages --readme`) | `tests/test_cistages.py::test_readme_command_rewrites_only_its_block` (no CI stages section, no markers: exit 2, nothing written) | `::test_readme_from_runs_recorded_before_the_new_columns` (a table cut in its columns; columns not recorded said so) | `::test_readme_block_is_what_the_command_writes` (a hand edit differs); `::test_readme_names_the_newest_run` (either order) |
 | clean tree (`dovetail.cleantree`) | `GI::test_clean_tree_without_git_on_path`; `tests/test_clean_tree.py::test_main_check_exit_codes` | `GI::test_clean_tree_with_a_garbled_git_index`; `GI::test_clean_tree_snapshot_cut_off_or_garbled` | `tests/test_clean_tree.py::test_planted_change_fails` |
 | harness (counts, absurd points, crashes) | `GI::test_harness_without_ngspice_on_path`; `GI::test_ngspice_past_the_hang_guard` | `GI::test_grid_log_cut_inside_its_last_figure_fails`; `GI::test_grid_figure_line_that_does_not_read_fails`; `GI::test_mc_log_cut_inside_its_last_figure_fails`; `tests/test_harness.py::test_failed_point_names_context_and_keeps_good_results` | `tests/test_counts.py::test_deck_count_just_above_and_below`; `::test_absurd_both_ways_stays_absurd` |
 | the unmet list | `GI::test_unmet_flow_verdict_removed_is_listed`; `UN::test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run`; `UN::test_one_view_missing_is_listed`; `UN::test_later_cell_missing_is_listed_alone` | `GI::test_unmet_outcomes_cut_off_or_garbled`; `GI::test_unmet_measured_file_cut_off_or_garbled`; `GI::test_unmet_recorded_note_cut_off_or_garbled`; `GI::test_unmet_faults_file_cut_off_garbled_or_missing`; `UN::test_faults_file_cut_off_is_listed`; `UN::test_floorplan_verdict_garbled_is_listed` | `UN::test_row_just_past_its_limit_is_listed` (lo, hi); `UN::test_block_over_its_floorplan_line_is_listed` |
