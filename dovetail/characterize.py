@@ -374,8 +374,9 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
         done = tuple(v for v, s in ran.items() if not s.startswith(("not run", "error")))
         if spec.measured_file(b, "schematic").is_file():
             rec = run_record(argv, mode, ran, time.monotonic() - t0)
-            out = block_report(b, rec, getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist")
-                               if "extracted" in done else None)
+            # the extracted figures are shown wherever they were measured on the extraction now in build/ (this
+            # run or the sign-off's); the report is published only when this run ran every view
+            out = block_report(b, rec, getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist"))
             ok, why = publishable(b, mode, done, failed or any(e.startswith(f"{b}") for e in errors), mod)
             if ok:
                 out = publish(b)

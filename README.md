@@ -1,7 +1,7 @@
 # dovetail-bias
 
 ```
-make characterize   # characterise the tile, print the spec table (measured | limit | target), write reports/datasheet.md
+make characterize   # every view of every block (layouts signed off first), the spec table, the block reports, reports/datasheet.md
 make test           # all tests (what .ci/run runs), ending with the one list of what is not met
 ```
 
@@ -31,9 +31,18 @@ Earlier runs (before the preset start-up, before the core's re-sizing) stand in 
 block, corner, view, points or samples, seconds; `dovetail.harness.progress_line`) and the sign-off's step lines,
 and it ends with the 15 slowest tests. Besides the tools and the kit it needs the Python packages of
 `pyproject.toml` (from PyPI).
-`make characterize` (all five corners, the 40-sample Monte Carlo, both views of the start-up; it needs the
-start-up's extraction from `make signoff BLOCK=startup` for the extracted view): `make spec BLOCK=startup` alone
-takes 16 min with 7 workers (its degenerate-state bench 6 min of it), `make spec BLOCK=core` 5 min with 4. `make test` leaves the working
+`make characterize` is the main job: every block with a layout is signed off first (layout, DRC, LVS, PEX; a
+sign-off whose verdicts all stand and whose judged files are unchanged is reused), then every view of every block
+is characterised in the full mode (all five corners, supplies and temperatures, the 40-sample Monte Carlo, the
+start-up's degenerate-state bench, the start-up's extracted view), one line says which views ran, the spec table is
+printed, and the block reports (`blocks/<b>/report.md` with `report.json`: every figure with the run that made it,
+command, commit and date) and `reports/datasheet.md` with its plots are written. Only a complete run publishes a
+block report: a cheaper one (`make spec FAST=1`, `make signoff`'s extracted benches, a run whose sign-off failed)
+writes under `build/reports/` and says so, so a committed report never loses a section. `make datasheet` builds
+the datasheet again from the published reports (a block run that publishes its report does it too);
+`tests/test_datasheet.py` holds every datasheet figure equal to the block report it names. How long each block's
+run took stands beside its run in the datasheet's list of runs (`report.json`'s `seconds`, measured by the run).
+`make test` leaves the working
 tree as it found it (everything lands under `build/`; it fails if a tracked file changed).
 
 ## Runs bounded by counts, not seconds
