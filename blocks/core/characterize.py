@@ -21,6 +21,14 @@ Benches (files in this folder, the same for every view and corner):
   tb_core.spice + tb_core_bias.ctl the NB/PB line currents, PG and A at tt, 27 C, 1.2 V: the amplifier-alone
                                   bench's stand-in figures are held to them (tests/test_schgen.py)
   blocks/startup tb_startup       the core with its start-up from a 10 us ramp    -> startup_time
+Every row entry also carries "typ": the same figure at tt, 1.2 V, 27 C where the row's grid has that point (the
+box TC of the tt curve at 1.2 V, the line regulation of the tt curve at 27 C, the spread of the tt corner's MC), and
+"typ_at" (None for a swept quantity); where the grid lacks that point, "typ_note" says so instead.  Plot data for
+the datasheet (information entries with a "data" dict of plain lists, read from the runs above, never a run of
+their own): info_vref_curves (Vref against temperature per corner at 1.2 V, the box of vref_tc_box's curve),
+info_psrr_curves (the kept PSRR curves at psrr_dc's and psrr_1meg's worst points and at tt, 1.2 V, 27 C),
+info_noise_spectrum (the kept noise spectra, noise_file(), at noise_1k's worst point and at tt, 1.2 V, 27 C),
+info_spread_samples (the spread MC's Vref samples at its worst corner and at tt).
 Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
 Every operating point is checked for physics (branch current 1..20 uA, Vref 0.3..0.7 V, settled): a point in
 the zero state or at an absurd voltage runs once more by the power-up from zero; if that fails too it is a
@@ -46,6 +54,80 @@ VDDS = (1.0, 1.2, 1.3)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid", "vdrift", "idrift")
+TYP = {"corner": "tt", "vdd": 1.2, "temp": 27.0}    # the point of every row's typical figure ("typ")
+MAX_DATA_POINTS = 400                               # points per curve of an information entry's plot data
+
+
+def is_typ(p) -> bool:
+    """The point is tt, 1.2 V, 27 C."""
+    return (p.get("corner") == TYP["corner"] and p.get("vdd") is not None and p.get("temp") is not None
+            and math.isclose(float(p["vdd"]), TYP["vdd"]) and math.isclose(float(p["temp"]), TYP["temp"]))
+
+
+def typ_point(points):
+    """The point at tt, 1.2 V, 27 C among `points`, or None."""
+    return next((p for p in points if is_typ(p)), None)
+
+
+def set_typ(entry: dict, value, why: str = "the grid has no tt, 1.2 V, 27 C point", **swept) -> dict:
+    """A row entry's typical figure: typ = `value` (the same figure at tt, 1.2 V, 27 C) and typ_at = that point,
+    with None for a swept quantity (swept = {"temp": None}, ...).  No figure (None, not finite): typ_note says
+    why, no typ.  An error entry stays as it is."""
+    if "error" in entry:
+        return entry
+    if value is None or not math.isfinite(float(value)):
+        entry["typ_note"] = why if value is None else f"the figure at tt, 1.2 V, 27 C is not finite ({value})"
+        return entry
+    entry["typ"] = float(value)
+    entry["typ_at"] = {**TYP, **swept}
+    return entry
+
+
+def info_data(name: str, fn, *args) -> dict:
+    """fn(*args), an information entry with plot data; one that fails is NaN naming why (plot data never hides or
+    replaces a figure, nor fails the block)."""
+    try:
+        return fn(*args)
+    except Exception as e:
+        return {"value": math.nan, "what": f"{name}: not drawn: {type(e).__name__}: {str(e)[:200]}"}
+
+
+def _near(p, where) -> bool:
+    """The point stands where a row entry names it (corner, supply, temperature)."""
+    return p.get("corner") == where.get("corner") and all(
+        where.get(k) is not None and math.isclose(float(p[k]), float(where[k])) for k in ("vdd", "temp"))
+
+
+def floats(x) -> list:
+    """Plain floats for an information entry's data (JSON)."""
+    return [float(v) for v in np.asarray(x, float).ravel()]
+
+
+def thin(n: int, keep: int = MAX_DATA_POINTS) -> np.ndarray:
+    """Indices of at most `keep` of n samples, evenly spread, first and last kept."""
+    if n <= keep:
+        return np.arange(n)
+    return np.unique(np.round(np.linspace(0, n - 1, keep)).astype(int))
+
+
+def read_kept(f: Path, keys, grid=None):
+    """A curve a bench kept (npz): ({key: array}, None), or (None, why) when it is missing, unreadable, empty, not
+    finite, or older than the run of `grid` (a file left by an earlier run: the run's results file, written when
+    it ended, dates the run's start by its elapsed time; a planted grid has none)."""
+    if not f.is_file():
+        return None, f"no kept curve {f.name}"
+    res, el = getattr(grid, "path", None), getattr(grid, "elapsed_s", None)
+    if res is not None and el is not None and Path(res).is_file():
+        if f.stat().st_mtime < Path(res).stat().st_mtime - float(el) - 2.0:
+            return None, f"the kept curve {f.name} is older than the run"
+    try:
+        with np.load(f) as d:
+            out = {k: np.asarray(d[k], float) for k in keys}
+    except Exception as e:          # a damaged file: no curve, never a crash
+        return None, f"the kept curve {f.name} does not read ({type(e).__name__})"
+    if any(v.size == 0 or not np.all(np.isfinite(v)) for v in out.values()) or len({v.size for v in out.values()}) != 1:
+        return None, f"the kept curve {f.name} is empty, not finite or ragged"
+    return out, None
 
 
 def _startup():
@@ -157,6 +239,29 @@ def psrr_file(cond, blocks_dir=None) -> Path:
                               f"{float(cond['temp']):g}.npz")
 
 
+NOISE_RANGE = (100.0, 10e3)     # Hz: the noise run of tb_core_ac.ctl (noise ... dec 10 100 10k)
+
+
+def noise_file(cond, blocks_dir=None) -> Path:
+    """Where the ac bench keeps a point's Vref noise spectrum over NOISE_RANGE (build/, for the datasheet)."""
+    tree = "main" if blocks_dir is None else Path(blocks_dir).parent.name
+    return WAVE_DIR / tree / (f"noise_{cond['view']}_{cond['corner']}_{float(cond['vdd']):g}_"
+                              f"{float(cond['temp']):g}.npz")
+
+
+def _keep_noise(cond, f, d, blocks_dir=None) -> None:
+    """Keep the point's noise spectrum (uV/rtHz) over NOISE_RANGE (noise_1k has been read from it: positive and
+    finite); a file that cannot be written leaves none of the point (never an older run's)."""
+    dst = noise_file(cond, blocks_dir)
+    f, d = np.asarray(f, float), np.abs(np.asarray(d))
+    keep = (f >= NOISE_RANGE[0] * (1 - 1e-9)) & (f <= NOISE_RANGE[1] * (1 + 1e-9))
+    try:
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        np.savez(dst, f=f[keep], uv_rthz=d[keep] * 1e6)
+    except OSError:                 # the spectrum is information: never a failed ac point
+        dst.unlink(missing_ok=True)
+
+
 def _post_ac(cond, w, blocks_dir=None):
     T = M.tian_loop_gain(w["tv1"][1], w["ti1"][1], w["tv2"][1], w["ti2"][1])
     try:
@@ -178,13 +283,15 @@ def _post_ac(cond, w, blocks_dir=None):
         dst = psrr_file(cond, blocks_dir)
         dst.parent.mkdir(parents=True, exist_ok=True)
         np.savez(dst, f=f[keep], psrr_db=-20 * np.log10(mag))
+    _keep_noise(cond, *w["nz"], blocks_dir)
     return out
 
 
 def ac_bench(blocks_dir=None):
     """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
     which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
-    source stepping and could land in the zero state.  Each point keeps its PSRR curve (psrr_file())."""
+    source stepping and could land in the zero state.  Each point keeps its PSRR curve (psrr_file()) and its Vref
+    noise spectrum (noise_file())."""
     # count: the longest analyses are the 161-point ac sweeps (20 per decade over 8 decades; the noise run 21):
     # 1000 (tests/test_core_info.py holds every analysis of tb_core_ac.ctl below it)
     return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
@@ -229,6 +336,8 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         a = None
     if a is not None:
         _ac_rows(a, rows)
+    rows["info_psrr_curves"] = info_data("PSRR curves", psrr_curves, a, rows, blocks_dir)
+    rows["info_noise_spectrum"] = info_data("noise spectra", noise_spectrum, a, rows, blocks_dir)
     _spread(mode, corners, view, rows, blocks_dir)
     _yield(mode, view, rows, blocks_dir)
     if a is None:
@@ -309,6 +418,7 @@ def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
     except SimError as e:
         for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
             rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core", **e.context}
+        rows["info_vref_curves"] = info_data("Vref curves", vref_curves, None, rows)
         return rows
     bad = [(p, physical(p["values"])) for p in g.points if physical(p["values"])]
     if bad:
@@ -321,16 +431,65 @@ def op_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS) -> dict:
         for r in ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current"):
             rows[r] = {"error": err, "bench": "core", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
     else:
-        p0 = next(p for p in g.points if p["corner"] == "tt" and p["vdd"] == 1.2 and p["temp"] == 27.0)
-        rows["vref_nom"] = _entry(p0["values"]["vref"], "core", p0)
+        p0 = next((p for p in g.points if p["corner"] == "tt" and p["vdd"] == 1.2 and p["temp"] == 27.0), None)
+        if p0 is None:                  # (vref_nom is read there: a grid without that point has no figure for it)
+            rows["vref_nom"] = {"error": "the op grid has no tt, 1.2 V, 27 C point", "bench": "core", **TYP}
+        else:
+            rows["vref_nom"] = set_typ(_entry(p0["values"]["vref"], "core", p0), p0["values"]["vref"])
         tc, where = _worst_curve(g.points, corners, "vdd", vdds, "temp", M.tc_box_ppm)
-        rows["vref_tc_box"] = _entry(tc, "core", where)
+        rows["vref_tc_box"] = set_typ(_entry(tc, "core", where),
+                                      *_typ_curve(g.points, "vdd", TYP["vdd"], "temp", M.tc_box_ppm), temp=None)
         if len(vdds) > 1:               # (a one-supply run, e.g. the R1 fault test, has no line regulation)
             lr, where = _worst_curve(g.points, corners, "temp", TEMPS_TC, "vdd", M.line_regulation_mv_per_v)
-            rows["vref_line_reg"] = _entry(abs(lr), "core", where)
+            typ, why = _typ_curve(g.points, "temp", TYP["temp"], "vdd", M.line_regulation_mv_per_v)
+            rows["vref_line_reg"] = set_typ(_entry(abs(lr), "core", where), None if typ is None else abs(typ), why,
+                                            vdd=None)
         p, i = _worst(g.points, lambda p: p["values"]["idd"])
-        rows["core_current"] = _entry(i * 1e6, "core", p)
+        rows["core_current"] = set_typ(_entry(i * 1e6, "core", p), None if p0 is None else p0["values"]["idd"] * 1e6)
+    rows["info_vref_curves"] = info_data("Vref curves", vref_curves, g, rows)
     return rows
+
+
+def _typ_curve(points, fixed, x, sweep, measure):
+    """(measure over the tt curve at fixed = x, None) by the rows' method (_worst_curve), or (None, why)."""
+    pts = [p for p in points if p["corner"] == TYP["corner"] and math.isclose(float(p[fixed]), x)]
+    if len({p[sweep] for p in pts}) < 2:
+        return None, f"the grid has no tt curve at {fixed} {x:g}"
+    try:
+        return _worst_curve(pts, (TYP["corner"],), fixed, (pts[0][fixed],), sweep, measure)[0], None
+    except M.MeasureError as e:
+        return None, f"the tt curve at {fixed} {x:g} gives no figure: {e}"
+
+
+def vref_curves(g, rows, vdd=TYP["vdd"]) -> dict:
+    """info_vref_curves: Vref against temperature per corner at `vdd` from the op grid (its 13 temperatures), and
+    the box of the curve vref_tc_box reports (its corner and supply, at whatever supply it lies: that curve is
+    given as worst_curve too when its supply is not `vdd`); the figure: that box's TC (vref_tc_box's figure)."""
+    what = (f"Vref against temperature per corner at VDD {vdd:g} V (the op grid's {len(TEMPS_TC)} temperatures) "
+            f"and the box of vref_tc_box's curve; the figure: its box TC")
+    row = rows.get("vref_tc_box", {})
+    if g is None or "error" in row or "value" not in row:
+        return {"value": math.nan, "bench": "core", "unit": "ppm/C",
+                "what": f"{what}: not drawn, the op grid has no figure ({str(row.get('error', 'no vref_tc_box'))[:160]})"}
+
+    def curve(c, v):
+        cur = sorted((p for p in g.points if p["corner"] == c and math.isclose(float(p["vdd"]), float(v))),
+                     key=lambda p: p["temp"])
+        return floats([p["temp"] for p in cur]), floats([p["values"]["vref"] for p in cur])
+    curves = []
+    for c in dict.fromkeys(p["corner"] for p in g.points):
+        t, v = curve(c, vdd)
+        if t:
+            curves.append({"corner": c, "temp": t, "vref": v})
+    wc, wv = row["corner"], row["vdd"]
+    t, v = curve(wc, wv)
+    box = {"corner": wc, "vdd": float(wv), "tmin": min(t), "tmax": max(t), "vmin": min(v), "vmax": max(v),
+           "tc_ppm": M.tc_box_ppm(t, v)}
+    data = {"vdd": float(vdd), "curves": curves, "box": box}
+    if not math.isclose(float(wv), vdd):
+        data["worst_curve"] = {"corner": wc, "vdd": float(wv), "temp": t, "vref": v}
+    return {"value": box["tc_ppm"], "bench": "core", "unit": "ppm/C", "corner": wc, "vdd": float(wv),
+            "what": what + ("" if curves else f" (the grid has no curve at {vdd:g} V)"), "data": data}
 
 
 def _ac_physical(p) -> bool:
@@ -348,13 +507,15 @@ def _ac_rows(a, rows):
                                 f"{p['vdd']} V {p['temp']} C (Vref {p['values']['vref_op']:.4g} V)",
                        "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
         return
+    t = typ_point(a.points)
+    tv = (lambda k: None) if t is None else (lambda k: t["values"][k])
     p, v = _worst(a.points, lambda p: p["values"]["psrr_dc"], min)
-    rows["psrr_dc"] = _entry(v, "core_ac", p)
+    rows["psrr_dc"] = set_typ(_entry(v, "core_ac", p), tv("psrr_dc"))
     p, v = _worst(a.points, lambda p: p["values"]["psrr_1meg"], min)
-    rows["psrr_1meg"] = _entry(v, "core_ac", p)
+    rows["psrr_1meg"] = set_typ(_entry(v, "core_ac", p), tv("psrr_1meg"))
     p, v = _worst(a.points, lambda p: p["values"]["noise_1k"], max,
                   pick=lambda p: p["vdd"] == 1.2 and p["temp"] in (27.0, 125.0))
-    rows["noise_1k"] = _entry(v, "core_ac", p)
+    rows["noise_1k"] = set_typ(_entry(v, "core_ac", p), tv("noise_1k"))
     nan = [p for p in a.points if math.isnan(p["values"]["pm"])]
     if nan:
         p = nan[0]
@@ -363,13 +524,72 @@ def _ac_rows(a, rows):
                            "temp": p["temp"]}
         return
     p, v = _worst(a.points, lambda p: p["values"]["pm"], min)
-    rows["pm_core"] = _entry(v, "core_ac", p)
+    rows["pm_core"] = set_typ(_entry(v, "core_ac", p), tv("pm"))
+
+
+def _kept_curves(a, picks, file, keys, blocks_dir=None):
+    """The kept curves (file(point, blocks_dir), arrays `keys`) of the labelled points of the ac grid `a`:
+    ([{"label", "corner", "vdd", "temp", key: [...]}], [{"label", ..., "why"}] for those without one)."""
+    curves, missing = [], []
+    for label, p in picks:
+        if p is None:
+            missing.append({"label": label, "why": "the ac grid has no such point"})
+            continue
+        at = {"label": label, "corner": p["corner"], "vdd": float(p["vdd"]), "temp": float(p["temp"])}
+        d, why = read_kept(file(p, blocks_dir), keys, a)
+        if d is None:
+            missing.append({**at, "why": why})
+            continue
+        k = thin(d[keys[0]].size)
+        curves.append({**at, **{key: floats(d[key][k]) for key in keys}})
+    return curves, missing
+
+
+def _curves_entry(a, rows, row_id, what, unit, picks, file, keys, blocks_dir=None) -> dict:
+    """An information entry of kept ac curves whose figure is row_id's worst (its point named)."""
+    row = rows.get(row_id, {})
+    if a is None or "error" in row or "value" not in row:
+        return {"value": math.nan, "bench": "core_ac", "unit": unit,
+                "what": f"{what}: not drawn, {row_id} has no figure ({str(row.get('error', 'not measured'))[:160]})"}
+    curves, missing = _kept_curves(a, picks, file, keys, blocks_dir)
+    data = {"curves": curves}
+    if missing:
+        data["missing"] = missing
+    return {"value": row["value"], "bench": "core_ac", "unit": unit, "corner": row["corner"], "vdd": row["vdd"],
+            "temp": row["temp"], "data": data,
+            "what": what + "".join(f"; no {m['label']} curve: {m['why']}" for m in missing)}
+
+
+def _row_point(a, rows, row_id):
+    """The ac grid's point where row_id names its worst, or None."""
+    row = rows.get(row_id, {})
+    return None if "error" in row or "value" not in row else next((p for p in a.points if _near(p, row)), None)
+
+
+def psrr_curves(a, rows, blocks_dir=None) -> dict:
+    """info_psrr_curves: PSRR against frequency over PSRR_RANGE (the ac bench's kept curves, psrr_file()) at
+    psrr_dc's worst point, psrr_1meg's worst point and tt, 1.2 V, 27 C; the figure: psrr_dc's worst."""
+    what = (f"PSRR against frequency, {PSRR_RANGE[0]:g} Hz..{PSRR_RANGE[1] / 1e6:g} MHz (the ac bench's kept "
+            f"curves) at psrr_dc's and psrr_1meg's worst points and at tt 1.2 V 27 C; the figure: psrr_dc's worst")
+    picks = [] if a is None else [("psrr_dc worst", _row_point(a, rows, "psrr_dc")),
+                                  ("psrr_1meg worst", _row_point(a, rows, "psrr_1meg")),
+                                  ("typical", typ_point(a.points))]
+    return _curves_entry(a, rows, "psrr_dc", what, "dB", picks, psrr_file, ("f", "psrr_db"), blocks_dir)
+
+
+def noise_spectrum(a, rows, blocks_dir=None) -> dict:
+    """info_noise_spectrum: Vref noise density against frequency over NOISE_RANGE (the ac bench's noise run, kept
+    as noise_file()) at noise_1k's worst point and at tt, 1.2 V, 27 C; the figure: noise_1k's worst."""
+    what = (f"Vref noise density against frequency, {NOISE_RANGE[0]:g} Hz..{NOISE_RANGE[1] / 1e3:g} kHz (the ac "
+            f"bench's noise run) at noise_1k's worst point and at tt 1.2 V 27 C; the figure: noise_1k's worst")
+    picks = [] if a is None else [("noise_1k worst", _row_point(a, rows, "noise_1k")), ("typical", typ_point(a.points))]
+    return _curves_entry(a, rows, "noise_1k", what, "uV/rtHz", picks, noise_file, ("f", "uv_rthz"), blocks_dir)
 
 
 def _spread(mode, corners, view, rows, blocks_dir=None):
     # Vref spread: mismatch MC at each corner, 27 C, 1.2 V; process shift and mismatch together
     vtt = rows.get("vref_nom", {}).get("value")
-    spreads = []
+    spreads, kept = [], {}
     for c in corners:
         n = mode.get("mc", 40)
         mc = spread_mc(c, n, mode.get("seed0", 1), view, blocks_dir)
@@ -391,10 +611,13 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
             continue
         mu, sd = statistics.fmean(vals), statistics.stdev(vals)
         spreads.append((max(abs(mu + 3 * sd - vtt), abs(mu - 3 * sd - vtt)) / vtt * 100, c, "", mu, sd, len(vals)))
+        kept[c] = vals
     sp, c, why, *stats = max(spreads, key=lambda s: s[0])
     if math.isfinite(sp):
-        rows["vref_spread_3s"] = _entry(sp, "core MC", {"corner": c, "vdd": 1.2, "temp": 27.0},
-                                        samples=mode.get("mc", 40), seed0=mode.get("seed0", 1))
+        tt = next((s for s in spreads if s[1] == TYP["corner"]), None)
+        rows["vref_spread_3s"] = set_typ(_entry(sp, "core MC", {"corner": c, "vdd": 1.2, "temp": 27.0},
+                                                samples=mode.get("mc", 40), seed0=mode.get("seed0", 1)),
+                                         None if tt is None else tt[0], "the spread ran no tt corner")
         mu, sd, n = stats
         lo, hi = M.spread_interval_pct(mu, sd, n, vtt)
         rows["info_spread_interval"] = {
@@ -403,6 +626,36 @@ def _spread(mode, corners, view, rows, blocks_dir=None):
                     f"measured), at its worst corner: {lo:.2f} .. {hi:.2f} % around {sp:.2f} % (the upper end given)"}
     else:
         rows["vref_spread_3s"] = {"error": why, "bench": "core MC", "corner": c}
+    rows["info_spread_samples"] = info_data("spread samples", spread_samples, rows, kept, vtt)
+
+
+def _limit(row_id: str, side: str):
+    """A row's limit from spec/spec.toml (dovetail.spec), or None when the table does not read."""
+    from dovetail import spec
+    try:
+        return getattr({r.id: r for r in spec.load()[1]}[row_id], side)
+    except (spec.SpecError, KeyError):
+        return None
+
+
+def spread_samples(rows, kept: dict, vtt) -> dict:
+    """info_spread_samples: the spread MC's Vref samples at vref_spread_3s's worst corner and at tt (27 C, 1.2 V),
+    beside Vref(tt, 27 C, 1.2 V) and the row's window (its limit, %); the figure: the row's spread."""
+    what = ("Vref of the spread's Monte Carlo samples (27 C, 1.2 V) at its worst corner and at tt, beside "
+            "Vref(tt, 27 C, 1.2 V) and the +- window of vref_spread_3s; the figure: the spread")
+    row = rows.get("vref_spread_3s", {})
+    if "error" in row or "value" not in row:
+        return {"value": math.nan, "bench": "core MC", "unit": "%", "corner": row.get("corner"),
+                "what": f"{what}: not drawn, vref_spread_3s has no figure ({str(row.get('error', 'not run'))[:160]})"}
+    c = row["corner"]
+    picked = [c] + [x for x in (TYP["corner"],) if x != c and x in kept]
+    window = _limit("vref_spread_3s", "hi")
+    return {"value": row["value"], "bench": "core MC", "unit": "%", "corner": c, "vdd": 1.2, "temp": 27.0,
+            "samples": len(kept[c]),
+            "what": what + ("" if TYP["corner"] in kept else "; the spread ran no tt corner")
+                    + ("" if window is not None else "; the spec table does not read: no window"),
+            "data": {"vtt": float(vtt), "window_pct": None if window is None else float(window),
+                     "samples": {x: floats(kept[x]) for x in picked}, "worst_corner": c}}
 
 
 def _per_device(ctl: str, sources) -> str:

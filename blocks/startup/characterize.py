@@ -17,6 +17,10 @@ DUT: this block's start-up together with the core it starts (tb_startup.spice in
                                               the same ramp grid -> startup_time, startup_off_current
 A point counts as started only when Vref ends in 0.3..0.7 V, settled (drift < 20 uV over the last 50 us)
 and the supply current is 1..20 uA; otherwise startup_time has no figure and the row fails with the point.
+Both rows carry "typ", the same figure at tt, 1.2 V, 27 C of the ramp grid, and "typ_at" (startup_time: the tt
+1.2 V 27 C ramp's settling time, whatever bench the worst comes from); a grid without that point gives
+"typ_note" instead.  info_startup_wave: Vref against time of the slowest ramp point and of tt, 1.2 V, 27 C (the
+waves the ramp bench kept, as the plot reads them), plot data for the datasheet, schematic view only.
 """
 from __future__ import annotations
 
@@ -108,6 +112,29 @@ def bench(ctl="startup", blocks_dir=None):
                    waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
+TYP = {"corner": "tt", "vdd": 1.2, "temp": 27.0}    # the point of every row's typical figure ("typ")
+WAVE_POINTS = 400                                   # samples per curve of info_startup_wave's data
+WAVE_WINDOW_US = 60.0                               # ... over 0..60 us at least (ramp and settling)
+
+
+def is_typ(p) -> bool:
+    return (p.get("corner") == TYP["corner"] and p.get("vdd") is not None and p.get("temp") is not None
+            and math.isclose(float(p["vdd"]), TYP["vdd"]) and math.isclose(float(p["temp"]), TYP["temp"]))
+
+
+def set_typ(entry: dict, value, why: str = "the grid has no tt, 1.2 V, 27 C point") -> dict:
+    """A row entry's typical figure: typ = `value` (the same figure at tt, 1.2 V, 27 C), typ_at = that point;
+    no figure (None, not finite): typ_note says why, no typ.  An error entry stays as it is."""
+    if "error" in entry:
+        return entry
+    if value is None or not math.isfinite(float(value)):
+        entry["typ_note"] = why if value is None else f"the figure at tt, 1.2 V, 27 C is not finite ({value})"
+        return entry
+    entry["typ"] = float(value)
+    entry["typ_at"] = dict(TYP)
+    return entry
+
+
 def _entry(value, benchname, p, **extra):
     e = {"value": float(value), "bench": benchname, "corner": p.get("corner"), "vdd": p.get("vdd"),
          "temp": p.get("temp"), "seed": p.get("seed"), "view": p.get("view", "schematic")}
@@ -136,10 +163,13 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
                         f"{p['corner']} {p['vdd']} V {p['temp']} C: {why}",
                "bench": "startup", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
         return {"startup_time": err, "startup_off_current": dict(err)}
+    t = next((q for q in g.points if is_typ(q)), None)
     p = max(g.points, key=lambda p: p["values"]["t_settle"])
-    rows["startup_time"] = _entry(p["values"]["t_settle"], "startup", p, points=len(g.points))
+    rows["startup_time"] = set_typ(_entry(p["values"]["t_settle"], "startup", p, points=len(g.points)),
+                                   None if t is None else t["values"]["t_settle"])
     p = max(g.points, key=lambda p: p["values"]["ioff"])
-    rows["startup_off_current"] = _entry(p["values"]["ioff"] * 1e9, "startup", p)
+    rows["startup_off_current"] = set_typ(_entry(p["values"]["ioff"] * 1e9, "startup", p),
+                                          None if t is None else t["values"]["ioff"] * 1e9)
     worst = max(q["values"]["t_settle"] for q in g.points)
     rows["info_startup_table"] = {
         "value": worst, "what": "10 us ramp, every point (the figure: the slowest settling): settling time "
@@ -156,7 +186,81 @@ def ramp_rows(corners, view="schematic", blocks_dir=None, vdds=VDDS, temps=TEMPS
         rows["info_startup_plot"] = plot_points(g.points, view)
     except Exception as e:          # a plot never hides or replaces a figure
         rows["info_startup_plot"] = {"value": math.nan, "what": f"start-up plot not written: {e}"}
+    try:
+        rows["info_startup_wave"] = wave_data(g.points, g)
+    except Exception as e:          # plot data never hides or replaces a figure
+        rows["info_startup_wave"] = {"value": math.nan, "what": f"start-up waves not drawn: {type(e).__name__}: {e}"}
     return rows
+
+
+def _limit(row_id: str, side: str):
+    """A row's limit from spec/spec.toml (dovetail.spec), or None when the table does not read."""
+    from dovetail import spec
+    try:
+        return getattr({r.id: r for r in spec.load()[1]}[row_id], side)
+    except (spec.SpecError, KeyError):
+        return None
+
+
+def wave_pick(t_us, n: int = WAVE_POINTS) -> np.ndarray:
+    """Indices of at most n samples of a wave (times t_us, rising), spread evenly in time: the sample nearest each
+    of n - 2 evenly spaced times, and the first and the last sample (samples are picked, never interpolated)."""
+    t_us = np.asarray(t_us, float)
+    if t_us.size <= n:
+        return np.arange(t_us.size)
+    grid = np.linspace(t_us[0], t_us[-1], n - 2)
+    k = np.clip(np.searchsorted(t_us, grid), 1, t_us.size - 1)
+    k = np.where(np.abs(t_us[k - 1] - grid) <= np.abs(t_us[k] - grid), k - 1, k)
+    return np.unique(np.concatenate(([0, t_us.size - 1], k)))
+
+
+def wave_data(points, grid=None) -> dict:
+    """info_startup_wave: Vref against time of the slowest ramp point and of tt, 1.2 V, 27 C (the waves the ramp
+    bench kept, as plot_points() reads them), over 0 .. WAVE_WINDOW_US (longer when the slowest settles later),
+    at most WAVE_POINTS samples each; the figure: the slowest settling.  A wave that is missing, unreadable or
+    older than the run of `grid` is named, never drawn."""
+    ramp_us = RAMP_END["startup"] * 1e6
+    slow = max(points, key=lambda p: p["values"]["t_settle"])
+    typ = next((p for p in points if is_typ(p)), None)
+    end_us = max(WAVE_WINDOW_US, ramp_us + 1.5 * slow["values"]["t_settle"] + 10.0)
+    limit = _limit("startup_time", "hi")
+    curves, missing = [], []
+    for label, p in (("slowest", slow), ("typical", typ)):
+        if p is None:
+            missing.append({"label": label, "why": "the ramp grid has no such point"})
+            continue
+        at = {"label": label, "corner": p["corner"], "vdd": float(p["vdd"]), "temp": float(p["temp"])}
+        tag = "_".join(str(p.get(k)) for k in ("corner", "vdd", "temp", "seed", "view"))
+        f = WAVE_DIR / f"startup_{tag}.npz"
+        why = None if f.is_file() else f"no kept wave {f.name}"
+        res, el = getattr(grid, "path", None), getattr(grid, "elapsed_s", None)
+        if why is None and res is not None and el is not None and Path(res).is_file() \
+                and f.stat().st_mtime < Path(res).stat().st_mtime - float(el) - 2.0:
+            why = f"the kept wave {f.name} is older than the run"
+        if why is None:
+            try:
+                with np.load(f) as d:
+                    t, v = np.asarray(d["t"], float) * 1e6, np.asarray(d["vref"], float)
+                if t.size != v.size or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+                    why = f"the kept wave {f.name} is empty or ragged"
+            except Exception as e:      # a damaged file: no curve, never a crash
+                why = f"the kept wave {f.name} does not read ({type(e).__name__})"
+        if why is not None:
+            missing.append({**at, "why": why})
+            continue
+        inside = t <= end_us
+        t, v = t[inside], v[inside]
+        k = wave_pick(t)
+        curves.append({**at, "t_us": [float(x) for x in t[k]], "vref": [float(x) for x in v[k]],
+                       "vfinal": float(p["values"]["vfin"]), "t_settle_us": float(p["values"]["t_settle"])})
+    return {"value": float(slow["values"]["t_settle"]), "unit": "us", "bench": "startup", "corner": slow["corner"],
+            "vdd": slow["vdd"], "temp": slow["temp"],
+            "what": f"Vref against time over 0..{end_us:g} us of the 10 us ramp's slowest point and of tt 1.2 V 27 C "
+                    f"(the kept waves, at most {WAVE_POINTS} samples each); the figure: the slowest settling"
+                    + "".join(f"; no {m['label']} wave: {m['why']}" for m in missing)
+                    + ("" if limit is not None else "; the spec table does not read: no limit"),
+            "data": {"ramp_end_us": ramp_us, "limit_us": None if limit is None else float(limit), "curves": curves,
+                     **({"missing": missing} if missing else {})}}
 
 
 def plot_points(points, view) -> dict:
@@ -269,6 +373,10 @@ def combine_time(ramp: dict, brown: dict, slow: dict, step: dict) -> dict:
         return {"error": f"the figure moved {step['value']:.3g} % with the step halved (limit {100 * STEP_TOL:g} %)",
                 "bench": "startup_half", "corner": ramp.get("corner"), "vdd": ramp.get("vdd"), "temp": ramp.get("temp")}
     out = dict(max((ramp, brown, slow), key=lambda e: e["value"]))
+    for k in ("typ", "typ_at", "typ_note"):     # the typical figure is the ramp grid's, whichever bench is worst
+        out.pop(k, None)
+        if k in ramp:
+            out[k] = ramp[k]
     out["what"] = (f"slowest of the 10 us ramp grid ({ramp['value']:.3g} us), the brown-out ({brown['value']:.3g} us) "
                    f"and the 1 ms ramp ({slow['value']:.3g} us); step halved: {step['value']:.2g} %")
     return out
