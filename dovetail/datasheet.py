@@ -189,7 +189,7 @@ def source_block(row, reports: dict) -> str | None:
 
 def spec_table(reports: dict) -> tuple[list[str], list[dict]]:
     """The specification table's lines and the figures in it ({row, block, view, key, text}) for the test that holds
-    them to the block reports."""
+    them to the block reports; each row names the report and the commit of the run its figures come from."""
     _, rows = spec.load()
     lines = ["| parameter | typical (tt, 1.2 V, 27 C) | worst, schematic | worst point | worst, extracted | "
              "worst point | limit | result sch / ext | from |", "|---|---|---|---|---|---|---|---|---|"]
@@ -213,7 +213,7 @@ def spec_table(reports: dict) -> tuple[list[str], list[dict]]:
                 figures.append({"row": r.id, "block": b, "view": view, "key": key, "text": text})
         res = v.status + (f" / {vx.status}" if vx is not None else "")
         lines.append(f"| {r.parameter} (`{r.id}`) | {typ} | {worst} | {_where(e) if e else '-'} | {xw} | "
-                     f"{_where(x) if x else '-'} | {r.limit_text()} | {res} | {b} report |")
+                     f"{_where(x) if x else '-'} | {r.limit_text()} | {res} | {b} report, {d['run']['commit']} |")
     lines += ["", f"{n_pass}/{len(rows)} rows pass in the published reports (schematic)."]
     return lines, figures
 

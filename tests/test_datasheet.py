@@ -67,9 +67,10 @@ def datasheet_figures_against_reports(sheet: str, reports: dict) -> list[str]:
     typical, schematic worst and extracted worst, row by row."""
     bad = []
     for rid, cells in _table_rows(sheet).items():
-        if len(cells) != 8 or not cells[7].endswith(" report"):
+        m = re.fullmatch(r"(\w+) report, \S+", cells[7]) if len(cells) == 8 else None
+        if m is None:
             continue
-        block = cells[7][:-len(" report")]
+        block = m.group(1)
         rep = _table_rows(reports[block]).get(rid)
         if rep is None:
             bad.append(f"{rid}: not in the {block} report")
@@ -169,7 +170,7 @@ def test_made_up_reports_land_in_their_columns(tmp_path):
     assert cells[1] == D.fig(su["schematic"]["startup_time"], r.unit)
     assert cells[3] == D.fig(su["extracted"]["startup_time"], r.unit)
     assert cells[0] != cells[1] != cells[3]           # typical, worst and extracted are three different figures
-    assert cells[7] == "startup report"               # startup_time: the row's first block that measured it
+    assert cells[7] == "startup report, abc1234"      # startup_time: the row's first block that measured it
     assert "96.56 x 41.62 um" in text or "96.56 x 41.63 um" in text
     reports = {b: C.render_report(json.loads((root / "blocks" / b / "report.json").read_text()))
                for b in ("core", "amp", "startup")}
