@@ -177,7 +177,7 @@ def test_ac_bench_counts_hold_every_analysis(core):
     ctl = (ROOT / "blocks" / "core" / "tb_core_ac.ctl").read_text()
     b = core.ac_bench()
     pts = sweep_points(ctl)
-    assert len(pts) == 4 and max(pts) == 161, pts
+    assert len(pts) == 5 and max(pts) == 161, pts
     assert max(pts) < b.max_points
     n, lo, hi = psrr_sweep_line(ctl)
     assert n >= core.PSRR_PER_DECADE and lo <= core.PSRR_RANGE[0] and hi >= core.PSRR_RANGE[1]

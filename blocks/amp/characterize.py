@@ -3,7 +3,10 @@
 Benches are the core's (blocks/core/tb_core.spice with tb_core.ctl / tb_core_ac.ctl, DUT = the core,
 whose amplifier is the instance XAMP of this block):
   pm_core        phase margin of the core loop the amplifier closes (Tian probe, same run as the core's)
-  amp_gain       low-frequency gain v(out)/v(inp - inn) from the Tian run, worst over corners, VDD, T
+  amp_gain       DC gain v(out)/v(inp - inn): tb_core_ac.ctl's ac run with the Tian voltage drive alone at 0.01
+                 and 0.1 Hz, more than a decade below the dominant pole (lowest about 1.45 Hz), read at 0.01 Hz;
+                 a point where the two readings differ by more than FLAT_DB (not flat: not below the pole) is
+                 an error, never a figure; worst (lowest) over corners, VDD, T
   amp_offset_3s  the input difference v(inp) - v(inn) the loop settles at (systematic + mismatch):
                  |mean| + 3 sigma over the 40-sample (CI) tt mismatch Monte Carlo, 27 C, 1.2 V
 """
@@ -22,6 +25,21 @@ core = importlib.util.module_from_spec(_s)
 _s.loader.exec_module(core)
 
 
+FLAT_DB = 0.1           # dB: the most the gain may change from 0.01 to 0.1 Hz (the 0.01 Hz reading is then the DC gain)
+GAIN_WHAT = ("amplifier DC gain in place: Tian voltage drive at the amplifier's output, v(out)/v(inp - inn) at "
+             "0.01 Hz, flat to 0.1 Hz within 0.1 dB at every point")
+
+
+def not_flat(values: dict) -> str | None:
+    """Why an ac point's gain reading is not the DC gain (the readings at 0.01 and 0.1 Hz differ by more than
+    FLAT_DB, or the droop is not a number), or None."""
+    d = values["amp_gain_droop_db"]
+    if not abs(d) <= FLAT_DB:
+        return (f"gain {values['amp_gain_db']:.4g} dB at 0.01 Hz changes by {d:+.3g} dB to 0.1 Hz (more than "
+                f"{FLAT_DB:g} dB): not below the dominant pole, no DC figure")
+    return None
+
+
 def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = core.CI_CORNERS if mode.get("ci") else core.ALL_CORNERS
     rows = {}
@@ -33,8 +51,17 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         if "error" in loop["psrr_dc"]:  # an ac point off the working point: its gain is no figure either
             rows["amp_gain"] = dict(loop["psrr_dc"], bench="core_ac (in place)")
         else:
-            p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
-            rows["amp_gain"] = core._entry(v, "core_ac (in place)", p)
+            bad = [(p, why) for p in a.points for why in (not_flat(p["values"]),) if why]
+            if bad:
+                p, why = bad[0]
+                rows["amp_gain"] = {"error": f"{len(bad)} of {len(a.points)} ac points not flat below the pole, first "
+                                             f"{p['corner']} {p['vdd']} V {p['temp']} C: {why}",
+                                    "bench": "core_ac (in place)", "corner": p["corner"], "vdd": p["vdd"],
+                                    "temp": p["temp"]}
+            else:
+                p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
+                rows["amp_gain"] = core._entry(v, "core_ac (in place)", p, what=GAIN_WHAT,
+                                               droop_db=p["values"]["amp_gain_droop_db"])
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
     rows.update(alone(corners, view, blocks_dir))

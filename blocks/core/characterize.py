@@ -9,6 +9,8 @@ Benches (files in this folder, the same for every view and corner):
   tb_core.spice + tb_core_ac.ctl  op from the DC op's state, then PSRR (ac on VDD), noise at Vref, Tian loop
                                   probe                                           -> psrr_dc, psrr_1meg,
                                                                                      noise_1k, pm_core
+                                  the amplifier's DC gain: the Tian voltage drive alone at 0.01 and 0.1 Hz,
+                                  below its dominant pole (blocks/amp checks the two agree) -> amp_gain
                                   the same PSRR run, 20 points per decade: its lowest value over 1 Hz..10 MHz
                                   and where (plot psrr_sweep.png)                 -> info_psrr_sweep
   tb_core.spice + tb_core_dc.ctl  the op at 1.2 V, 13 temperatures, with the xhigh_po body's tc1 at 0.75x and
@@ -185,9 +187,11 @@ def ac_bench(blocks_dir=None):
     """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
     which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
     source stepping and could land in the zero state.  Each point keeps its PSRR curve (psrr_file())."""
-    # count: the longest analyses are the 161-point ac sweeps (20 per decade over 8 decades; the noise run 21):
+    # count: the longest analyses are the 161-point ac sweeps (20 per decade over 8 decades; the noise run 21, the
+    # amplifier's DC gain run 2):
     # 1000 (tests/test_core_info.py holds every analysis of tb_core_ac.ctl below it)
-    return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "vref_op", "va_op"), blocks_dir=blocks_dir,
+    return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "amp_gain_droop_db", "vref_op",
+                                               "va_op"), blocks_dir=blocks_dir,
                    noise=True, nodeset=_state_at(blocks_dir, "dc"), max_points=1000,
                    waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
                           "nz": "{$np}.onoise_spectrum", "psg": "{$sp}.psg"},

@@ -23,12 +23,20 @@ noise v(vref) vdd dec 10 100 10k 1
 setplot previous
 set np = "$curplot"
 alter vdd ac=0
+* amp_gain, the amplifier's DC gain v(out)/v(inp - inn) in place: the Tian voltage drive alone, at 0.01 and 0.1 Hz,
+* more than a decade below the amplifier's dominant pole (lowest about 1.45 Hz over the grid).  The figure is the
+* 0.01 Hz reading; the droop from 0.01 to 0.1 Hz is kept beside it, and blocks/amp/characterize.py takes no figure
+* from a point where the two differ by more than 0.1 dB (not flat: the pole is not above them)
 alter @v.xdut.vi_tian[acmag]=1
+ac dec 1 0.01 0.1
+let again = db(v(xdut.pg_tian) / (v(b) - v(a)))
+meas ac ag_dc find again at=0.01
+meas ac ag_01 find again at=0.1
+keep amp_gain_db = ag_dc
+keep amp_gain_droop_db = ag_dc - ag_01
+* the loop probe (Tian): the voltage drive, then the current drive
 ac dec 20 10 1g
 set tp = "$curplot"
-let again = db(v(xdut.pg_tian) / (v(b) - v(a)))
-meas ac ag_lo find again at=10
-keep amp_gain_db = ag_lo
 let v1 = v(pg)
 let i1 = i(v.xdut.vi_tian)
 alter @v.xdut.vi_tian[acmag]=0

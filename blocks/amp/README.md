@@ -43,6 +43,18 @@ so the same cell can serve the sink servo.
 Benches:
 - In place (the core's benches): gain, and the offset from the loop's input difference over the Monte
   Carlo.
+  `amp_gain` is the DC gain v(out)/v(inp - inn) at the core's operating point: the core's ac bench
+  (`blocks/core/tb_core_ac.ctl`) drives the Tian voltage source at the amplifier's output alone and reads the
+  gain at 0.01 Hz and 0.1 Hz, more than a decade below the dominant pole (about 1.45 Hz at its lowest, ss, 1.3 V,
+  27 C; 10.8 Hz at fs, 1.0 V, 125 C, by a one-pole fit of the droop). The figure is the 0.01 Hz reading; a point
+  where the two readings differ by more than 0.1 dB is not below the pole and gives an error, never a figure
+  (`characterize.py`, `FLAT_DB`; the largest difference over the five corners is 0.021 dB). The row used to read
+  the same run at 10 Hz, above the pole: 79.25 dB at fs, 1.0 V, 125 C where the DC gain is 81.94 dB, and 83.0 dB
+  against 99.5 dB at tt, 1.2 V, 27 C. `tests/test_amp_gain.py` holds the figure at those two points to a second
+  method within 0.5 dB (the amplifier's DC transfer from a DC sweep of the Tian source, +-1 mV, the loop settling
+  at each step: 99.53 and 81.94 dB), and shows the 10 Hz reading off by more than that and rejected as not flat.
+  Worst over the five corners: 81.94 dB at fs, 1.0 V, 125 C (91.47 dB at ff, 1.0 V, 125 C over the short form's
+  tt, ss, ff).
 - Alone (`tb_amp.spice`/`.ctl`): open loop with the core's load on out and the core's bias currents
   (bench-only ideal currents at their tt 27 C values into copies of the core's NB and PB diodes; a bias
   core in the bench would need a DC operating point of the whole core, which with ~300 behavioural

@@ -54,7 +54,10 @@ Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` 
 - `tb_core_ac.spice` + `tb_core_ac.ctl`: the same circuit line for line (a test holds them equal) plus the op
   guess (`.nodeset`, the working state with the start-up off; the DC op's full state at the same point, when
   there, is included after it and takes over); PSRR, noise, and the Tian loop probe inserted at XAMP's output
-  pin. The PSRR run has 20 points per decade: the rows read it at 1 Hz and 1 MHz, and the information entry
+  pin. Before the loop probe's runs, a two-point ac run with the probe's voltage drive alone reads the
+  amplifier's gain v(out)/v(inp - inn) at 0.01 and 0.1 Hz, below its dominant pole: the amplifier's `amp_gain`
+  (its DC gain, the 0.01 Hz reading; `blocks/amp/characterize.py` rejects a point whose two readings differ by more
+  than 0.1 dB). The PSRR run has 20 points per decade: the rows read it at 1 Hz and 1 MHz, and the information entry
   `info_psrr_sweep` takes the lowest PSRR over 1 Hz..10 MHz from the whole curve, worst over the ac grid, with
   `psrr_sweep.png` (the worst point and tt, 1.2 V, 27 C);
 - `tb_core_dc.ctl` again for `info_tc_tc1`: the box TC at 1.2 V over the 13 temperatures with the xhigh_po body's
