@@ -771,3 +771,15 @@ def test_cm_margins_least(at):
     got = bd.cm_margins(fa, "cv", "av")
     assert got["lo"] == pytest.approx(0.05) and got["hi"] == pytest.approx(0.02)
     assert got["worst"] == pytest.approx(0.02) and got["vsd_cold"] == 0.05
+
+
+@pytest.mark.parametrize("at", ENDS)
+def test_amp_typ_is_the_tt_point_not_the_worst(amp, monkeypatch, at):
+    """The amplifier's typical figures: amp_gain's at tt, 1.2 V, 27 C (99 dB here), whichever end of the grid the
+    worst (61 dB) stands at; amp_offset_3s's Monte Carlo runs at that point, so its typical figure is the row's."""
+    p = end_point(at)
+    rows = amp_rows(amp, monkeypatch, fn=lambda c, v, t: {"amp_gain_db": 70.0 + 0.1 * index(c, v, t)},
+                    plant={p: {"amp_gain_db": 61.0}, ("tt", 1.2, 27.0): {"amp_gain_db": 99.0}})
+    assert rows["amp_gain"]["value"] == 61.0 and rows["amp_gain"]["typ"] == 99.0
+    assert rows["amp_gain"]["typ_at"] == {"corner": "tt", "vdd": 1.2, "temp": 27.0}
+    assert rows["amp_offset_3s"]["typ"] == rows["amp_offset_3s"]["value"]

@@ -62,6 +62,8 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
                 p, v = core._worst(a.points, lambda p: p["values"]["amp_gain_db"], min)
                 rows["amp_gain"] = core._entry(v, "core_ac (in place)", p, what=GAIN_WHAT,
                                                droop_db=p["values"]["amp_gain_droop_db"])
+                t = core.typ_point(a.points)
+                core.set_typ(rows["amp_gain"], None if t is None else t["values"]["amp_gain_db"])
     except SimError as e:
         rows["amp_gain"] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
     rows.update(alone(corners, view, blocks_dir))
@@ -84,6 +86,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         val = (abs(mu) + 3 * sd) * (1 if mu >= 0 else -1)
         rows["amp_offset_3s"] = core._entry(val, "core MC (in place)", {"corner": "tt", "vdd": 1.2, "temp": 27.0},
                                             samples=n, seed0=mode.get("seed0", 1), mean_mv=mu, sigma_mv=sd)
+        core.set_typ(rows["amp_offset_3s"], val)     # the row's Monte Carlo runs at tt, 1.2 V, 27 C itself
     return rows
 
 
