@@ -274,7 +274,7 @@ PUBLISHED_NOW: list = []    # the blocks whose reports the last run() published
 def signoff_stands(block: str) -> tuple[bool, str]:
     """Whether the block's sign-off can be reused: every step's verdict (build/flow/<block>/<step>.json) is clean
     and the files it judged are unchanged (dovetail.flow.stale_inputs), and the extracted view is there."""
-    from .flow import stale_inputs
+    from .flow import flow_files, stale_inputs
     for step in SIGNOFF_STEPS:
         f = BUILD / "flow" / block / f"{step}.json"
         if not f.is_file():
@@ -288,6 +288,8 @@ def signoff_stands(block: str) -> tuple[bool, str]:
         stale = stale_inputs(d.get("data"))
         if stale:
             return False, f"{step} verdict stale ({stale[0]})"
+        if any(str(f) not in d["data"]["inputs"] for f in flow_files()):
+            return False, f"{step} verdict given by another flow (it does not record this flow's files)"
     if not extracted_netlist(block).is_file():
         return False, "no extracted netlist"
     return True, ""

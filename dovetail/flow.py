@@ -283,6 +283,12 @@ def stale_inputs(data: dict) -> list[str]:
     return out
 
 
+def flow_files() -> list[Path]:
+    """The flow's own code (this module, the Magic scripts and the GDS comparison): an input of every verdict, so
+    that a verdict given by another flow is not reused as this one's."""
+    return [Path(__file__).resolve()] + sorted(FLOW_DIR.glob("magic_*.tcl")) + [FLOW_DIR / "gds_compare.py"]
+
+
 def layout_inputs(block: str, layout_dir: Path, blocks_dir: Path | None = None) -> list[Path]:
     """The files a layout verdict rests on: the layout folder's GDS and .mag files, the block's layout script
     and the shared layout procs it sources."""
@@ -570,7 +576,7 @@ def layout(block: str, out_dir: Path | None = None, blocks_dir: Path | None = No
                    if not (out / f"{block}{s}").is_file() or (out / f"{block}{s}").stat().st_mtime < start - 1]
         if missing:
             raise FlowError(f"the layout script wrote no {', '.join(missing)} in {out} (log {out / 'layout.log'})")
-        res.data["inputs"] = digests(layout_inputs(block, out, bd))
+        res.data["inputs"] = digests(layout_inputs(block, out, bd) + flow_files())
         res.ok = True
         res.data.update({"mag": str(out / f"{block}.mag"), "gds": str(out / f"{block}.gds"),
                          "marks": str(out / f"{block}.marks") if (out / f"{block}.marks").is_file() else None})
@@ -701,7 +707,7 @@ def drc(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
     out.mkdir(parents=True, exist_ok=True)
     res = Result("drc", block, False, "", {"layout_dir": str(lay)})
     try:
-        res.data["inputs"] = digests(layout_inputs(block, lay, blocks_dir))
+        res.data["inputs"] = digests(layout_inputs(block, lay, blocks_dir) + flow_files())
     except FlowError as e:
         res.data["inputs_error"] = str(e)
     for deck, fn in (("magic", lambda: magic_drc(block, lay, out)),
@@ -855,7 +861,8 @@ def lvs(block: str, layout_dir: Path | None = None, schematic: Path | None = Non
         res.data.update({"verdict": v, "port_order": order, "report": str(report), "layout_netlist": str(lay_sp),
                          "schematic_netlist": str(sch),
                          "inputs": digests([lay / f"{block}.gds", sch, lay_sp] + schematic_inputs(block, blocks_dir) +
-                                           [Path(f) for f in sorted({f for f, _, _ in positional_instances(block, blocks_dir)})])})
+                                           [Path(f) for f in sorted({f for f, _, _ in positional_instances(block, blocks_dir)})]
+                                           + flow_files())})
         res.ok = v["ok"] and not order
         res.reason = "; ".join(x for x in (("port order: " + "; ".join(order)) if order else "", v["reason"]) if x)
     except (FlowError, netlist_mod.NetlistError) as e:
@@ -1082,7 +1089,7 @@ def pex(block: str, layout_dir: Path | None = None, out_dir: Path | None = None,
         check, check_c = checks["rc"], checks["c"]
         tmp_c.replace(final_c)
         tmp_rc.replace(final_rc)
-        inputs = digests([lay / f"{block}.gds", sch, final_rc, final_c])
+        inputs = digests([lay / f"{block}.gds", sch, final_rc, final_c] + flow_files())
         res.data.update({"rc": str(final_rc), "c": str(final_c), "ports": ports, "rc_census": rc_census,
                          "c_census": c_census, "check": check, "check_c": check_c, "inputs": inputs})
         res.ok = True

@@ -292,3 +292,42 @@ def test_publish_copies_the_report_and_its_plots(tmp_path, monkeypatch):
 def test_views_line():
     line = C.views_line({"core": {"schematic": "run"}, "startup": {"schematic": "run", "extracted": "sign-off reused"}})
     assert line == "views characterised: core: schematic; startup: schematic, extracted (sign-off reused)"
+
+
+# ----------------------------------------------------------------------------------------- sign-off reuse
+
+def _verdicts(build, gds, flow_mod, ok=True):
+    for step in C.SIGNOFF_STEPS:
+        (build / "flow" / "startup").mkdir(parents=True, exist_ok=True)
+        (build / "flow" / "startup" / f"{step}.json").write_text(json.dumps(
+            {"ok": ok, "data": {"inputs": flow_mod.digests([gds] + flow_mod.flow_files())}}))
+    (build / "extract" / "startup").mkdir(parents=True, exist_ok=True)
+    (build / "extract" / "startup" / "startup.spice").write_text("x")
+
+
+@pytest.mark.parametrize("damage, ok", [(None, True), ("not clean", False), ("stale", False), ("other flow", False),
+                                        ("no extraction", False), ("no verdict", False)])
+def test_signoff_is_reused_only_when_every_verdict_stands(tmp_path, monkeypatch, damage, ok):
+    """Each step's verdict clean, its judged files unchanged, given by this flow, and the extraction there: the
+    sign-off is reused; one step not clean, one judged file changed, a verdict without the flow's files, no
+    extraction or a verdict missing: it runs again."""
+    from dovetail import flow
+    build = tmp_path / "build"
+    monkeypatch.setattr(C, "BUILD", build)
+    gds = tmp_path / "startup.gds"
+    gds.write_text("layout")
+    _verdicts(build, gds, flow)
+    f = build / "flow" / "startup" / "lvs.json"
+    if damage == "not clean":
+        f.write_text(json.dumps({**json.loads(f.read_text()), "ok": False}))
+    elif damage == "stale":
+        gds.write_text("a newer layout")
+    elif damage == "other flow":
+        f.write_text(json.dumps({"ok": True, "data": {"inputs": flow.digests([gds])}}))
+    elif damage == "no extraction":
+        (build / "extract" / "startup" / "startup.spice").unlink()
+    elif damage == "no verdict":
+        f.unlink()
+    got, why = C.signoff_stands("startup")
+    assert got is ok, why
+    assert ok or why
