@@ -27,7 +27,6 @@ from __future__ import annotations
 import json
 import math
 import os
-import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -76,13 +75,8 @@ class Floorplan:
 def load(path: Path = FLOORPLAN) -> Floorplan:
     """The floorplan file; it must end with END_LINE (a file cut off between two entries of a planned device list
     still parses, with devices missing, and would be checked on the devices left)."""
-    try:
-        text = Path(path).read_text()
-        d = tomllib.loads(text)
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
-        raise FloorplanError(f"cannot read the floorplan {path}: {e}") from None
-    if text.rstrip().splitlines()[-1:] != [END_LINE]:
-        raise FloorplanError(f"{path} does not end with its closing line {END_LINE!r} (cut off?)")
+    from .spec import read_closed_toml
+    d = read_closed_toml(path, END_LINE, FloorplanError, "floorplan")
     try:
         lines = [Line(x["block"], float(x["budget_um2"]), x.get("holds", "")) for x in d["line"]]
         fl = Floorplan(float(d["tile_limit_um2"]), float(d["placement_factor"]), float(d["mim_fraction"]), lines,

@@ -623,16 +623,24 @@ def klayout_drc(block: str, gds: Path, out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     rdb = out / "klayout.lyrdb"
     rdb.unlink(missing_ok=True)
-    exe = _tool("klayout")
-    rc, text = _run([exe, "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={block}",
-                     "-rd", f"report={rdb}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
-                    out, out / "klayout.log", None, f"KLayout DRC of {block}")
+    run_klayout(deck, {"input": Path(gds).resolve(), "top_cell": block, "report": rdb, "feol": 1, "beol": 1,
+                       "offgrid": 1}, out, out / "klayout.log", f"KLayout DRC of {block}")
+    return judge_lyrdb(rdb.read_text(errors="replace") if rdb.is_file() else None, block, deck.read_text(), rdb)
+
+
+def run_klayout(script: Path, defs: dict, cwd: Path, log: Path, what: str) -> str:
+    """KLayout in batch on a script (`klayout -b -r SCRIPT -rd key=value ...`); its messages.  A non-zero exit, or a
+    read error or warning in its messages but the harmless ones (read_problems), is a ParseError."""
+    args = [_tool("klayout"), "-b", "-r", str(script)]
+    for k, v in defs.items():
+        args += ["-rd", f"{k}={v}"]
+    rc, text = _run(args, cwd, log, None, what)
     if rc != 0:
-        raise FlowError(f"KLayout exited {rc} (log {out / 'klayout.log'})")
+        raise ParseError(f"{what}: KLayout exited {rc} (log {log})")
     bad = read_problems(text, KLAYOUT_HARMLESS)
     if bad:
-        raise ParseError(f"KLayout reported {len(bad)} error/warning line(s): {bad[0]} (log {out / 'klayout.log'})")
-    return judge_lyrdb(rdb.read_text(errors="replace") if rdb.is_file() else None, block, deck.read_text(), rdb)
+        raise ParseError(f"{what}: KLayout reported {len(bad)} error/warning line(s): {bad[0]} (log {log})")
+    return text
 
 
 def judge_lyrdb(text: str | None, block: str, deck_text: str, report: Path | str = "") -> dict:
@@ -684,14 +692,9 @@ def views_check(block: str, layout_dir: Path, out: Path) -> dict:
               f"the .mag of {block} read and written as GDS")
     if not from_mag.is_file():
         raise FlowError(f"Magic wrote no {from_mag}")
-    rc, text = _run([_tool("klayout"), "-b", "-r", str(FLOW_DIR / "gds_compare.py"), "-rd", f"a={from_mag}",
-                     "-rd", f"b={(Path(layout_dir) / f'{block}.gds').resolve()}", "-rd", f"top={block}"],
-                    out, out / "views_compare.log", None, f"GDS comparison of {block}")
-    if rc != 0:
-        raise ParseError(f"the GDS comparison exited {rc} (log {out / 'views_compare.log'})")
-    bad = read_problems(text, KLAYOUT_HARMLESS)
-    if bad:
-        raise ParseError(f"KLayout reported {len(bad)} error/warning line(s) comparing: {bad[0]}")
+    text = run_klayout(FLOW_DIR / "gds_compare.py", {"a": from_mag, "b": (Path(layout_dir) / f"{block}.gds").resolve(),
+                                                     "top": block}, out, out / "views_compare.log",
+                       f"GDS comparison of {block}")
     return parse_gds_compare(text)
 
 

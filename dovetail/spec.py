@@ -109,14 +109,21 @@ def parse_rows(data: dict) -> list[Row]:
 def load(path: Path = SPEC_FILE) -> tuple[dict, list[Row]]:
     """The table's [meta] and rows.  The file must end with END_LINE: a table cut off between two rows still
     parses, with rows missing, and would be checked on the rows left."""
+    data = read_closed_toml(path, END_LINE, SpecError, "spec table")
+    return data.get("meta", {}), parse_rows(data)
+
+
+def read_closed_toml(path: Path, end_line: str, error: type, what: str) -> dict:
+    """A TOML file that must end with `end_line` (a file cut off between two entries still parses, with entries
+    missing): its data, or `error` naming `what` when it cannot be read or lacks its closing line."""
     try:
         text = Path(path).read_text()
         data = tomllib.loads(text)
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
-        raise SpecError(f"cannot read spec table {path}: {e}") from e
-    if text.rstrip().splitlines()[-1:] != [END_LINE]:
-        raise SpecError(f"spec table {path} does not end with its closing line {END_LINE!r} (cut off?)")
-    return data.get("meta", {}), parse_rows(data)
+        raise error(f"cannot read the {what} {path}: {e}") from None
+    if text.rstrip().splitlines()[-1:] != [end_line]:
+        raise error(f"the {what} {path} does not end with its closing line {end_line!r} (cut off?)")
+    return data
 
 
 def rows_for(block: str, rows: list[Row]) -> list[Row]:

@@ -39,7 +39,8 @@ from dovetail.analysis import budgets as bd
 from dovetail.analysis import headroom as hd
 from dovetail.harness import state_file, yield_of
 
-from test_worst_case import AC, CI, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc, verdict, where
+from test_worst_case import AC, CI, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc, verdict, where  # noqa: F401
+from test_worst_case import amp, core, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 ENDS = ("first", "last")
 
@@ -53,21 +54,6 @@ def end_point(at, corners=CI, vdds=VDDS, temps=TEMPS):
 def index(c, v, t, corners=CI, vdds=VDDS, temps=TEMPS):
     """Position of a point in the harness's order (0 .. n-1): the background figures are made distinct with it."""
     return (corners.index(c) * len(vdds) + vdds.index(v)) * len(temps) + temps.index(t)
-
-
-@pytest.fixture(scope="module")
-def core():
-    return _load("core")
-
-
-@pytest.fixture(scope="module")
-def su():
-    return _load("startup")
-
-
-@pytest.fixture(scope="module")
-def amp():
-    return _load("amp")
 
 
 @pytest.fixture

@@ -99,7 +99,7 @@ def test_make_spec_exit_2_without_its_table(tmp_path, monkeypatch, capsys):
     m.mkdir()
     monkeypatch.setattr(spec.load, "__defaults__", (tmp_path / "nosuch.toml",))
     assert spec.main(["startup", "--measured", str(m)]) == 2
-    assert "cannot read spec table" in capsys.readouterr().err
+    assert "cannot read the spec table" in capsys.readouterr().err
     monkeypatch.setattr(spec.load, "__defaults__", (_spec_copy(tmp_path, lambda t: _cut_between(t, "[[row]]", 3)),))
     assert spec.main(["startup", "--measured", str(m)]) == 2
     assert "closing line" in capsys.readouterr().err

@@ -35,7 +35,8 @@ from dovetail import spec
 from dovetail import blockbench as bb
 from dovetail import measures as M
 
-from test_worst_case import AC, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc
+from test_worst_case import AC, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc  # noqa: F401
+from test_worst_case import core, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 ROWS = {r.id: r for r in spec.load()[1]}
 TYP_AT = {"corner": "tt", "vdd": 1.2, "temp": 27.0}
@@ -43,16 +44,6 @@ ORDERS = {"tt first": ("tt", "ss", "ff"), "tt last": ("ss", "ff", "tt")}
 ENDS = ("first", "last")
 
 pytestmark = pytest.mark.usefixtures("isolated_blocks")    # tests/conftest.py
-
-
-@pytest.fixture(scope="module")
-def core():
-    return _load("core")
-
-
-@pytest.fixture(scope="module")
-def su():
-    return _load("startup")
 
 
 def index(c, v, t, corners, vdds=VDDS, temps=TEMPS):

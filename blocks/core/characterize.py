@@ -44,6 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dovetail.typical import TYP, is_typ, set_typ, typ_point  # noqa: F401 (used by the amp's rows too)
 from dovetail import BUILD
 from dovetail import blockbench as bb
 from dovetail import measures as M
@@ -56,33 +57,7 @@ VDDS = (1.0, 1.2, 1.3)
 CI_CORNERS = ("tt", "ss", "ff")      # tt and the two process extremes (slow and fast for both devices)
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 OP_OUT = ("vref", "idd", "va", "vb", "vpg", "vid", "vdrift", "idrift")
-TYP = {"corner": "tt", "vdd": 1.2, "temp": 27.0}    # the point of every row's typical figure ("typ")
 MAX_DATA_POINTS = 400                               # points per curve of an information entry's plot data
-
-
-def is_typ(p) -> bool:
-    """The point is tt, 1.2 V, 27 C."""
-    return (p.get("corner") == TYP["corner"] and p.get("vdd") is not None and p.get("temp") is not None
-            and math.isclose(float(p["vdd"]), TYP["vdd"]) and math.isclose(float(p["temp"]), TYP["temp"]))
-
-
-def typ_point(points):
-    """The point at tt, 1.2 V, 27 C among `points`, or None."""
-    return next((p for p in points if is_typ(p)), None)
-
-
-def set_typ(entry: dict, value, why: str = "the grid has no tt, 1.2 V, 27 C point", **swept) -> dict:
-    """A row entry's typical figure: typ = `value` (the same figure at tt, 1.2 V, 27 C) and typ_at = that point,
-    with None for a swept quantity (swept = {"temp": None}, ...).  No figure (None, not finite): typ_note says
-    why, no typ.  An error entry stays as it is."""
-    if "error" in entry:
-        return entry
-    if value is None or not math.isfinite(float(value)):
-        entry["typ_note"] = why if value is None else f"the figure at tt, 1.2 V, 27 C is not finite ({value})"
-        return entry
-    entry["typ"] = float(value)
-    entry["typ_at"] = {**TYP, **swept}
-    return entry
 
 
 def info_data(name: str, fn, *args) -> dict:

@@ -29,6 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dovetail.typical import is_typ, set_typ     # the typical figure, as the core's rows
 from dovetail import BUILD
 from dovetail import blockbench as bb
 from dovetail.harness import run_grid, run_mc
@@ -112,27 +113,8 @@ def bench(ctl="startup", blocks_dir=None):
                    waves=dict(WAVES), post=_post(ctl, "" if blocks_dir is None else "_copy"))
 
 
-TYP = {"corner": "tt", "vdd": 1.2, "temp": 27.0}    # the point of every row's typical figure ("typ")
 WAVE_POINTS = 400                                   # samples per curve of info_startup_wave's data
 WAVE_WINDOW_US = 60.0                               # ... over 0..60 us at least (ramp and settling)
-
-
-def is_typ(p) -> bool:
-    return (p.get("corner") == TYP["corner"] and p.get("vdd") is not None and p.get("temp") is not None
-            and math.isclose(float(p["vdd"]), TYP["vdd"]) and math.isclose(float(p["temp"]), TYP["temp"]))
-
-
-def set_typ(entry: dict, value, why: str = "the grid has no tt, 1.2 V, 27 C point") -> dict:
-    """A row entry's typical figure: typ = `value` (the same figure at tt, 1.2 V, 27 C), typ_at = that point;
-    no figure (None, not finite): typ_note says why, no typ.  An error entry stays as it is."""
-    if "error" in entry:
-        return entry
-    if value is None or not math.isfinite(float(value)):
-        entry["typ_note"] = why if value is None else f"the figure at tt, 1.2 V, 27 C is not finite ({value})"
-        return entry
-    entry["typ"] = float(value)
-    entry["typ_at"] = dict(TYP)
-    return entry
 
 
 def _entry(value, benchname, p, **extra):
