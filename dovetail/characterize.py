@@ -88,11 +88,12 @@ def git_commit(root: Path = ROOT) -> str:
         return "unknown"
 
 
-def run_record(argv, mode: dict, views: dict, seconds: float) -> dict:
-    """The run a report's figures come from: the command, the commit, the date, the mode and the views run."""
+def run_record(argv, mode: dict, views: dict, seconds: float, commit: str | None = None) -> dict:
+    """The run a report's figures come from: the command, the commit (read when the run started: the reports it
+    publishes change tracked files), the date, the mode and the views run."""
     return {"command": "python -m dovetail.characterize" + ("" if not argv else " " + " ".join(argv)),
-            "commit": git_commit(), "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"), "mode": mode,
-            "views": views, "seconds": round(seconds)}
+            "commit": commit or git_commit(), "date": datetime.datetime.now().strftime("%Y-%m-%d %H:%M"),
+            "mode": mode, "views": views, "seconds": round(seconds)}
 
 
 def _load_block(block: str):
@@ -325,6 +326,7 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
     staging folder and is published where the run is complete (publishable()).  Returns (figures, errors); the
     views each block ran are in VIEWS_RUN afterwards."""
     measured, errors = {}, []
+    commit = git_commit()           # before anything is published (a published report is a tracked file)
     VIEWS_RUN.clear()
     PUBLISHED_NOW.clear()
     for b in blocks:
@@ -375,7 +377,7 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
         VIEWS_RUN[b] = ran
         done = tuple(v for v, s in ran.items() if not s.startswith(("not run", "error")))
         if spec.measured_file(b, "schematic").is_file():
-            rec = run_record(argv, mode, ran, time.monotonic() - t0)
+            rec = run_record(argv, mode, ran, time.monotonic() - t0, commit)
             # the extracted figures are shown wherever they were measured on the extraction now in build/ (this
             # run or the sign-off's); the report is published only when this run ran every view
             out = block_report(b, rec, getattr(mod, "EXTRACTED_NOTE", "the block's extracted netlist"))
