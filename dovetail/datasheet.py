@@ -157,8 +157,11 @@ def supply_and_area(reports: dict, root: Path = ROOT) -> list[str]:
                 lay = f"{la['w_um']:.2f} x {la['h_um']:.2f} um = {la['w_um'] * la['h_um']:.0f} um2"
         if b == "amp":
             cur = "inside the core's current"
-        lines.append(f"| {b} | {cur} | {budget.get(b, '-')} | {lay} | {src} |")
-    lines += ["", f"The tile's lines add up to {sum(budget.values()):.0f} um2 against the specification's tile area."]
+        line = budget.get(b, "within the core's line" if b == "amp" else "-")
+        lines.append(f"| {b} | {cur} | {line} | {lay} | {src} |")
+    area_row = next(r for r in spec.load()[1] if r.id == "tile_area")
+    lines += ["", f"The floorplan's lines (`blocks/tile/floorplan.toml`) add up to {sum(budget.values()):.0f} um2 against "
+                  f"the specification's tile area, {area_row.limit_text()} ({area_row.hi * 1e6:.0f} um2)."]
     return lines
 
 
