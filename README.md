@@ -99,7 +99,9 @@ Parallel runs use `nproc` workers by default; `DOVETAIL_WORKERS=N` overrides.
 | `dovetail/measures.py` | box TC, line regulation, PSRR, noise density, loop gain/PM (Tian probe), settling, overshoot/damping, mirror error, supply current |
 | `dovetail/netlist.py` | netlists from xschem schematics by command |
 | `dovetail/spec.py` | the spec table loader and checker (`make spec`) |
-| `dovetail/characterize.py` | `make characterize`: runs each block's `characterize.py`, prints the table, writes the datasheet |
+| `dovetail/characterize.py` | `make characterize`: signs off each block with a layout (or reuses its sign-off), runs each block's `characterize.py` on every view, prints the table, writes the block reports (published only by a complete run) |
+| `dovetail/datasheet.py` | `make datasheet`: `reports/datasheet.md` and its plots (`reports/datasheet/`) from the published block reports |
+| `dovetail/typical.py` | the typical figure (tt, 1.2 V, 27 C) the blocks put beside each row's worst one |
 | `dovetail/flow.py`, `flow/` | the sign-off flow (layout, DRC, LVS, extraction, planted faults) for every block; Magic Tcl and the shared layout procs |
 | `dovetail/unmet.py`, `spec/faults.toml` | the one list of what is not met, and the planted faults of the specification |
 | `dovetail/area.py` | `make area`: generator footprints per block |
@@ -180,6 +182,10 @@ one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copi
 | clean tree (`dovetail.cleantree`) | `GI::test_clean_tree_without_git_on_path`; `tests/test_clean_tree.py::test_main_check_exit_codes` | `GI::test_clean_tree_with_a_garbled_git_index`; `GI::test_clean_tree_snapshot_cut_off_or_garbled` | `tests/test_clean_tree.py::test_planted_change_fails` |
 | harness (counts, absurd points, crashes) | `GI::test_harness_without_ngspice_on_path`; `GI::test_ngspice_past_the_hang_guard` | `GI::test_grid_log_cut_inside_its_last_figure_fails`; `GI::test_grid_figure_line_that_does_not_read_fails`; `GI::test_mc_log_cut_inside_its_last_figure_fails`; `tests/test_harness.py::test_failed_point_names_context_and_keeps_good_results` | `tests/test_counts.py::test_deck_count_just_above_and_below`; `::test_absurd_both_ways_stays_absurd` |
 | the unmet list | `GI::test_unmet_flow_verdict_removed_is_listed`; `UN::test_outcomes_missing_or_of_the_wrong_shape_leave_faults_not_run`; `UN::test_one_view_missing_is_listed`; `UN::test_later_cell_missing_is_listed_alone` | `GI::test_unmet_outcomes_cut_off_or_garbled`; `GI::test_unmet_measured_file_cut_off_or_garbled`; `GI::test_unmet_recorded_note_cut_off_or_garbled`; `GI::test_unmet_faults_file_cut_off_garbled_or_missing`; `UN::test_faults_file_cut_off_is_listed`; `UN::test_floorplan_verdict_garbled_is_listed` | `UN::test_row_just_past_its_limit_is_listed` (lo, hi); `UN::test_block_over_its_floorplan_line_is_listed` |
+| the datasheet (`make datasheet`) and its figures | `tests/test_datasheet.py::test_missing_or_garbled_reports` (a report missing: its rows NO MEASUREMENT); `::test_plots_say_when_their_data_is_missing` | `tests/test_datasheet.py::test_missing_or_garbled_reports` (a report cut off, one of another block) | `tests/test_datasheet.py::test_one_changed_figure_is_found` (one figure's last digit, each of two rows alone); `::test_every_datasheet_figure_equals_its_block_report` |
+| publishing a block report | `tests/test_datasheet.py::test_publish_copies_the_report_and_its_plots` (a plot the report shows not written) | | `tests/test_datasheet.py::test_only_a_complete_run_is_published` (each missing condition alone: not full, the CI form, a view not run, an error); `::test_a_test_run_is_never_published` |
+| sign-off reuse (`make characterize`) | `tests/test_datasheet.py::test_signoff_is_reused_only_when_every_verdict_stands` (a verdict or the extraction missing) | `::test_signoff_is_reused_only_when_every_verdict_stands` (a verdict of another flow) | `::test_signoff_is_reused_only_when_every_verdict_stands` (a judged file changed, a step not clean) |
+| amp_gain's DC reading (flat to 0.1 dB) | `tests/test_amp_gain.py::test_flatness_rejects_one_point` (a droop that is not a number) | `tests/test_amp_gain.py::test_10hz_reading_is_caught` | `tests/test_amp_gain.py::test_flatness_rejects_one_point` (0.2 dB, either sign, one point) against `::test_flat_within_the_limit_passes` (0.09 dB) |
 
 Every worst, least or greatest value that is judged or reported has a test on unequal inputs in both orders (the
 extreme first and last), which fails when min and max change places or the first or last element stands in for
@@ -258,7 +264,8 @@ valid modelname" at L = 1 um).
 Each block folder holds its schematic and symbol (`<block>.sch`, `<block>.sym`, xschem), its benches
 (`tb_<name>.spice` with `.include {DUT}` where the device under test goes, and one or more ngspice control
 files `tb_<name>.ctl`), `characterize.py` (which benches run where and which rows they feed) and a generated
-`report.md` (every row: worst figure, where it was measured, limit, margin). `dovetail.blockbench` turns a
+`report.md` with `report.json` (every row: typical figure, worst figure, where it was measured, limit, margin; the run
+that made them; published by `make characterize` only from a complete run). `dovetail.blockbench` turns a
 bench's files into a harness bench: `{DUT}` is the xschem netlist of the schematic made by command (view
 `schematic`) or the extracted netlist (view `extracted`, from the block's layout); the bench text is the
 same for every view and corner. A loop probe is declared in the bench file (`*@tian core XAMP out`): the
