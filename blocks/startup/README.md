@@ -98,13 +98,17 @@ with the shared procs of `flow/layout_lib.tcl` and `flow/layout_rows.tcl`; it wr
 - `startup.marks` names the pins' metal, a piece of the kick MKZ's gate stub (`cut mkz_gate`), the gap between
   the VREF and PG pins (`short vref_pg`) and a piece of the KX line, for the planted faults.
 
-The sign-off (`make signoff BLOCK=startup`, and in CI once per session): DRC 0 in Magic drc(full) and in the
-KLayout deck, LVS clean with sizes, C-only and R+C extraction, and the ramp bench on the extracted start-up
-beside the core's schematic (`report.md`, side by side). Magic's check runs on a flattened copy of the cell
+The sign-off (`make signoff BLOCK=startup`, `make characterize`, and in CI once per session) reads the GDS: DRC 0 in
+Magic drc(full) and in the KLayout deck (every rule of its feol, beol and offgrid groups declared), the .mag held to
+the GDS shape by shape, LVS clean with sizes and with the port order of the symbol, the schematic netlist, the
+extracted view and the benches' instances in agreement, C-only and R+C extraction, and the ramp bench on the
+extracted start-up beside the core's schematic (`report.md`, side by side). Magic's check runs on a flattened copy of the cell
 (`flow/magic_drc.tcl`): a device cell drawn without its own taps would otherwise count, inside itself, the
 latch-up and well-tap rules that the rows' tap strips satisfy. The planted layout faults (MKZ's gate cut, VREF
-shorted to PG, the VREF label moved onto KX, MS's W at +1.5 % and +0.5 %, a met1 spacing one grid step below the
-rule and at it) are in `tests/test_signoff.py`, and so is the same gate cut extracted and re-simulated beside the
+shorted to PG, the VREF label moved onto KX, MS's W and MSL's L at +1.5 % and +0.5 %, a met1 spacing one grid step
+below the rule and at it, two ports swapped in the schematic netlist's `.subckt` line, a fault in the GDS only, a
+device cell's .mag missing or the top .mag cut short, stale verdicts, a netgen report cut after its final result,
+the KLayout deck with feol off, an uncaught Tcl error) are in `tests/test_signoff.py`, and so is the same gate cut extracted and re-simulated beside the
 core's schematic at ss, 1.0 V, -40 C: the core then starts only by itself, at 34.7 us, and `startup_time` fails
 (the signed-off layout: 13.4 us at that point).
 
