@@ -1,13 +1,15 @@
-# amp: generated report (`make spec BLOCK=amp` / `make characterize`; do not edit)
+# amp: generated report (`make characterize`, or `make spec BLOCK=amp`; do not edit)
 
-Generated 2026-12-17 20:59; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; run time 151 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Typical: the figure at tt, 1.2 V, 27 C where the row's grid has that point.
 
-| row | measured | worst at | limit | target | margin | result |
-|---|---|---|---|---|---|---|
-| pm_core | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
-| pm_sink | - |  | >= 55 deg | at least 55 deg | - | NO MEASUREMENT: no bench measured this row |
-| amp_gain | 79.25 dB | corner=fs, vdd=1.0, temp=125.0 | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +19.3 | PASS |
-| amp_offset_3s | 1.73 mV | corner=tt, vdd=1.2, temp=27.0 | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.73 | FAIL |
+Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 16 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+
+| row | typical | measured | worst at | limit | target | margin | result |
+|---|---|---|---|---|---|---|---|
+| pm_core | 66.81 deg | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
+| pm_sink | - | - |  | >= 55 deg | at least 55 deg | - | NO MEASUREMENT: no bench measured this row |
+| amp_gain | 99.52 dB | 81.94 dB | corner=fs, vdd=1.0, temp=125.0 | >= 60 dB | (added) needed so that the finite-gain Vref error stays below 0.1 % | +21.9 | PASS |
+| amp_offset_3s | 1.73 mV | 1.73 mV | corner=tt, vdd=1.2, temp=27.0 | -1 .. 1 mV | (added) from the Vref spread budget: 2 % of Vref at 3 sigma less mirror, resistor and pnp shares, over an offset gain of 4.8 (reports/analysis.md (d)) | -0.73 | FAIL |
 
 2/4 rows pass (schematic).
 

@@ -1,25 +1,31 @@
-# core: generated report (`make spec BLOCK=core` / `make characterize`; do not edit)
+# core: generated report (`make characterize`, or `make spec BLOCK=core`; do not edit)
 
-Generated 2026-12-17 20:53; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; run time 288 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Typical: the figure at tt, 1.2 V, 27 C where the row's grid has that point.
 
-| row | measured | worst at | limit | target | margin | result |
-|---|---|---|---|---|---|---|
-| vref_nom | 0.502 V | corner=tt, vdd=1.2, temp=27.0 | 0.49 .. 0.51 V | near 0.5 V | +0.00799 | PASS |
-| vref_spread_3s | 4.135 % | corner=sf, vdd=1.2, temp=27.0 | <= 2 % | within +-2 % | -2.13 | FAIL |
-| vref_tc_box | 50.58 ppm/C | corner=sf, vdd=1.0 | <= 60 ppm/C | at most 60 ppm/C | +9.42 | PASS |
-| vref_line_reg | 0.9612 mV/V | corner=ff, temp=125.0 | <= 5 mV/V | at most 5 mV/V | +4.04 | PASS |
-| psrr_dc | 51.08 dB | corner=fs, vdd=1.0, temp=-40.0 | >= 50 dB | at least 50 dB at DC | +1.08 | PASS |
-| psrr_1meg | 21.59 dB | corner=ff, vdd=1.3, temp=-40.0 | >= 20 dB | at least 20 dB at 1 MHz | +1.59 | PASS |
-| noise_1k | 0.6512 uV/rtHz | corner=ss, vdd=1.2, temp=125.0 | <= 1 uV/rtHz | at most 1 uV/sqrt(Hz) at 1 kHz | +0.349 | PASS |
-| core_current | 8.775 uA | corner=ff, vdd=1.3, temp=125.0 | <= 10 uA | at most 10 uA | +1.23 | PASS |
-| pm_core | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
-| startup_time | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | +2.77 | PASS |
+Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 199 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+
+| row | typical | measured | worst at | limit | target | margin | result |
+|---|---|---|---|---|---|---|---|
+| vref_nom | 0.502 V | 0.502 V | corner=tt, vdd=1.2, temp=27.0 | 0.49 .. 0.51 V | near 0.5 V | +0.00799 | PASS |
+| vref_spread_3s | 3.747 % | 4.135 % | corner=sf, vdd=1.2, temp=27.0 | <= 2 % | within +-2 % | -2.13 | FAIL |
+| vref_tc_box | 35.29 ppm/C | 50.58 ppm/C | corner=sf, vdd=1.0 | <= 60 ppm/C | at most 60 ppm/C | +9.42 | PASS |
+| vref_line_reg | 0.5473 mV/V | 0.9612 mV/V | corner=ff, temp=125.0 | <= 5 mV/V | at most 5 mV/V | +4.04 | PASS |
+| psrr_dc | 65.87 dB | 51.08 dB | corner=fs, vdd=1.0, temp=-40.0 | >= 50 dB | at least 50 dB at DC | +1.08 | PASS |
+| psrr_1meg | 21.86 dB | 21.59 dB | corner=ff, vdd=1.3, temp=-40.0 | >= 20 dB | at least 20 dB at 1 MHz | +1.59 | PASS |
+| noise_1k | 0.569 uV/rtHz | 0.6512 uV/rtHz | corner=ss, vdd=1.2, temp=125.0 | <= 1 uV/rtHz | at most 1 uV/sqrt(Hz) at 1 kHz | +0.349 | PASS |
+| core_current | 6.757 uA | 8.775 uA | corner=ff, vdd=1.3, temp=125.0 | <= 10 uA | at most 10 uA | +1.23 | PASS |
+| pm_core | 66.81 deg | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
+| startup_time | 14.91 us | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | +2.77 | PASS |
 
 9/10 rows pass (schematic).
 
 Information (not a row of this block):
 
+- Vref against temperature per corner at VDD 1.2 V (the op grid's 13 temperatures) and the box of vref_tc_box's curve; the figure: its box TC: 50.58 ppm/C (corner=sf, vdd=1.0)
+- PSRR against frequency, 1 Hz..10 MHz (the ac bench's kept curves) at psrr_dc's and psrr_1meg's worst points and at tt 1.2 V 27 C; the figure: psrr_dc's worst: 51.08 dB (corner=fs, vdd=1.0, temp=-40.0)
+- Vref noise density against frequency, 100 Hz..10 kHz (the ac bench's noise run) at noise_1k's worst point and at tt 1.2 V 27 C; the figure: noise_1k's worst: 0.6512 uV/rtHz (corner=ss, vdd=1.2, temp=125.0)
 - vref_spread_3s's 95 % interval from the chi-square interval of a 40-sample sigma (the mean as measured), at its worst corner: 3.46 .. 5.20 % around 4.13 % (the upper end given): 5.199 % (corner=sf, vdd=1.2, temp=27.0, samples=40)
+- Vref of the spread's Monte Carlo samples (27 C, 1.2 V) at its worst corner and at tt, beside Vref(tt, 27 C, 1.2 V) and the +- window of vref_spread_3s; the figure: the spread: 4.135 % (corner=sf, vdd=1.2, temp=27.0, samples=40)
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 82.5 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1); failures: {'Vref outside +-2 % of Vref(tt)': 7}
 - lowest PSRR over 1 Hz..10 MHz (20 points per decade; the rows read only 1 Hz and 1 MHz), worst point, at 125 kHz; the table: each corner's worst point, with its PSRR at 1 Hz and 1 MHz: -4.9 dB (corner=ss, vdd=1.0, temp=125.0)
 

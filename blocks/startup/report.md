@@ -1,13 +1,15 @@
-# startup: generated report (`make spec BLOCK=startup` / `make characterize`; do not edit)
+# startup: generated report (`make characterize`, or `make spec BLOCK=startup`; do not edit)
 
-Generated 2026-12-17 21:25; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; run time 854 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Typical: the figure at tt, 1.2 V, 27 C where the row's grid has that point.
+
+Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 04:16; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run), extracted (sign-off run); run time 1160 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 Extracted view: the start-up's layout (R+C extraction, `make pex BLOCK=startup`) beside the core's schematic (the core has no layout yet); the 10 us ramp over the same corners, supplies and temperatures as the schematic column (CI: tt, ss, ff). The Monte Carlo, brown-out and slow-ramp benches run on the schematic only.
 
-| row | schematic | worst at | extracted | worst at | limit | margin sch / ext | result sch / ext |
-|---|---|---|---|---|---|---|---|
-| startup_time | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | 17.22 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | +2.77 / +2.78 | PASS / PASS |
-| startup_off_current | 76.33 nA | corner=fs, vdd=1.3, temp=125.0 | 79.97 nA | corner=fs, vdd=1.3, temp=125.0 | <= 100 nA | +23.7 / +20 | PASS / PASS |
+| row | typical | schematic | worst at | extracted | worst at | limit | margin sch / ext | result sch / ext |
+|---|---|---|---|---|---|---|---|---|
+| startup_time | 14.91 us | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | 17.14 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | +2.77 / +2.86 | PASS / PASS |
+| startup_off_current | 17.09 nA | 76.33 nA | corner=fs, vdd=1.3, temp=125.0 | 79.97 nA | corner=fs, vdd=1.3, temp=125.0 | <= 100 nA | +23.7 / +20 | PASS / PASS |
 
 2/2 rows pass (schematic); 2/2 (extracted).
 
@@ -67,6 +69,7 @@ Information (not a row of this block):
 
 ![info_startup_plot](startup_ramp.png)
 
+- Vref against time over 0..60 us of the 10 us ramp's slowest point and of tt 1.2 V 27 C (the kept waves, at most 400 samples each); the figure: the slowest settling: 17.23 us (corner=sf, vdd=1.3, temp=-40.0)
 - start-up MC (ramp at ss, 1.0 V, -40 C): samples that reach the working point; slowest settling 17.01 us (seed 24): 100 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1)
 - brown-out (VDD to 0.5 V for 10 us and back): recovery time after VDD returns; all 20 points recovered: 13.94 us (corner=fs, vdd=1.3, temp=-40.0)
 - 1 ms supply ramp: settling time after the ramp ends; all 20 points recovered: 2.1 us (corner=sf, vdd=1.3, temp=-40.0)
