@@ -39,6 +39,7 @@ from pathlib import Path
 from . import BLOCKS, BUILD, ROOT, spec
 
 DATASHEET = ROOT / "reports" / "datasheet.md"
+GIT_HANG_GUARD = 60         # s: a hang guard for one git command (each takes milliseconds), not a limit on a run
 
 
 def staging_dir(block: str) -> Path:
@@ -78,11 +79,11 @@ def git_commit(root: Path = ROOT) -> str:
     outside a git checkout (said, never guessed)."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True,
-                              timeout=30)
+                              timeout=GIT_HANG_GUARD)
         if head.returncode != 0:
             return "unknown"
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, timeout=30)
+                               capture_output=True, text=True, timeout=GIT_HANG_GUARD)
         return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
     except (OSError, subprocess.TimeoutExpired):
         return "unknown"
