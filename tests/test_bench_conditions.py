@@ -173,7 +173,7 @@ def _mode(monkeypatch, argv):
     """The mode dovetail.characterize builds from a command line (its run() replaced by a recorder)."""
     got = {}
 
-    def run(mode, blocks=None, views=None):
+    def run(mode, blocks=None, views=None, argv=None, signoff=False):
         got.update(mode=mode, blocks=blocks, views=views)
         return {}, []
     monkeypatch.setattr(characterize, "run", run)
@@ -271,7 +271,7 @@ MODES = {   # name: (how it is asked for, what the mode must be)
                          {"mc": C.mc_ci, "full": False, "ci": True}),
     "make spec": (_make_args("spec", BLOCK="core"), {"mc": C.mc_ci, "full": True, "ci": False}),
     "make characterize": (_make_args("characterize") + ["--block", "core"],
-                          {"mc": C.mc_ci, "full": False, "ci": False}),
+                          {"mc": C.mc_ci, "full": True, "ci": False}),
     "make corners": (_make_args("corners") + ["--block", "core"],
                      {"mc": C.mc_ci, "full": True, "ci": False}),
     "make mc": (_make_args("mc") + ["--block", "core"], {"mc": C.mc_full, "full": False, "ci": False}),
@@ -304,7 +304,7 @@ def test_extracted_view_conditions(monkeypatch, recorded, tmp_path):
     (cmd,) = cmds
     argv = cmd[cmd.index("dovetail.characterize") + 1:]
     got = _mode(monkeypatch, argv)
-    assert got["views"] == ("extracted",) and got["blocks"] == ["startup"]
+    assert got["views"] == ("extracted",) and tuple(got["blocks"]) == ("startup",)
     assert got["mode"] == {"mc": C.mc_ci, "full": False, "ci": True, "seed0": C.seed0}
     calls = recorded("startup", got["mode"], view="extracted")
     assert mismatches(expected("startup", got["mode"], "extracted"), calls) == []
