@@ -64,6 +64,7 @@ C = table_conditions(*spec.load())
 FIGURES = {  # planted figures, inside every limit and physical check (the values matter only for running)
     "vref": 0.5, "idd": 5e-6, "va": 0.6, "vb": 0.6, "vpg": 0.5, "vid": 0.0, "vdrift": 0.0, "idrift": 0.0,
     "psrr_dc": 70.0, "psrr_1meg": 30.0, "amp_gain_db": 80.0, "amp_gain_droop_db": 0.01, "vref_op": 0.5, "va_op": 0.6,
+    "vmin_op": 0.0, "vmax_op": 1.0, "vid_op": 0.0, "op_moved": 0.0,
     "noise_1k": 0.5, "pm": 65.0, "ugf": 1e6, "loop_dc_db": 80.0, "psrr_min": 10.0, "f_psrr_min": 3e4,
     "vfin": 0.5, "vbefore": 0.5, "ioff": 1e-9, "t_settle": 5.0, "vmax": 0.52, "t_release": 3.0, "ik_peak": 2e-6,
     "pg_min": 0.3, "pb_min": 0.3, "pg_fin": 0.5, "pb_fin": 0.5,

@@ -113,7 +113,8 @@ def test_post_ac_reads_the_written_curve(core, monkeypatch, tmp_path):
     assert math.isnan(out["psrr_min"])
 
 
-AC = {"psrr_dc": 70.0, "psrr_1meg": 33.0, "vref_op": 0.5, "va_op": 0.63, "psrr_min": -5.0, "f_psrr_min": 3e4}
+AC = {"psrr_dc": 70.0, "psrr_1meg": 33.0, "vref_op": 0.5, "va_op": 0.63, "vmin_op": 0.0, "vmax_op": 1.0,
+      "vid_op": 0.0, "op_moved": 0.0, "amp_gain_db": 80.0, "loop_dc_db": 80.0, "psrr_min": -5.0, "f_psrr_min": 3e4}
 
 
 def ac_grid(plant=None):

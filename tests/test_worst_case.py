@@ -192,7 +192,7 @@ def test_op_rows_one_point_not_physical(core, monkeypatch, bad, word):
 # ------------------------------------------------------------------------------------------ core ac grid
 
 AC = {"psrr_dc": 70.0, "psrr_1meg": 30.0, "amp_gain_db": 80.0, "amp_gain_droop_db": 0.01, "vref_op": 0.5, "va_op": 0.6,
-      "noise_1k": 0.5, "pm": 65.0}
+      "vmin_op": 0.0, "vmax_op": 1.0, "vid_op": 0.0, "op_moved": 0.0, "loop_dc_db": 80.0, "noise_1k": 0.5, "pm": 65.0}
 AC_MID = ("ss", 1.2, 27.0)
 AC_ROWS = ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core")
 

@@ -7,6 +7,8 @@ whose amplifier is the instance XAMP of this block):
                  and 0.1 Hz, more than a decade below the dominant pole (lowest about 1.45 Hz), read at 0.01 Hz;
                  a point where the two readings differ by more than FLAT_DB (not flat: not below the pole) is
                  an error, never a figure; worst (lowest) over corners, VDD, T
+  (an ac point whose op is not the working point, checked whole by the core's ac_unphysical: every node within
+   the rails, this gain and the loop gain in range, makes amp_gain an error as it does the core's ac rows)
   amp_offset_3s  the input difference v(inp) - v(inn) the loop settles at (systematic + mismatch):
                  |mean| + 3 sigma over the 40-sample (CI) tt mismatch Monte Carlo, 27 C, 1.2 V
 """

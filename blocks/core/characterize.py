@@ -34,11 +34,18 @@ info_spread_samples (the spread MC's Vref samples at its worst corner and at tt)
 Every core bench includes the start-up cell (blocks/startup) beside the core, as the tile does.
 Every operating point is checked for physics (branch current 1..20 uA, Vref 0.3..0.7 V, settled): a point in
 the zero state or at an absurd voltage runs once more by the power-up from zero; if that fails too it is a
-failed point, never a figure.
+failed point, never a figure.  The ac bench's op is checked whole (ac_unphysical): Vref and node A in range, every
+node of the circuit within the rails (its lowest and highest node voltage, kept by tb_core_ac.ctl from sensing
+sources over every node, node_range_sources), the op the one under every figure (each ac and noise analysis runs
+an op of its own: tb_core_ac.ctl keeps how far any of them moved from the checked op, op_moved), the loop settled
+(the amplifier's input difference within 1 mV), the amplifier's DC gain and the loop gain at low frequency in
+range; a point that fails any of them makes every ac row an error naming the point and why, never a figure.
 """
 from __future__ import annotations
 
+import dataclasses
 import math
+import re
 import statistics
 from pathlib import Path
 
@@ -246,9 +253,11 @@ def _post_ac(cond, w, blocks_dir=None):
     except M.MeasureError:
         # e.g. the op in the zero state (no loop to probe): _ac_rows reports the point's operating point as
         # unphysical; a physical point with no loop metrics is reported as a failed probe, never a figure
-        m = {"pm_deg": math.nan, "ugf_hz": math.nan, "dc_gain_db": math.nan}
+        m = {"pm_deg": math.nan, "ugf_hz": math.nan}
+    # the loop gain at the probe's lowest frequency (10 Hz), read whether or not the metrics above were found: part
+    # of the whole-op check (ac_unphysical), which takes a loop gain outside LOOP_GAIN_DB as no working loop
     out = {"noise_1k": M.noise_density_at(w["nz"][0], w["nz"][1], 1e3) * 1e6, "pm": m["pm_deg"],
-           "ugf": m["ugf_hz"], "loop_dc_db": m["dc_gain_db"]}
+           "ugf": m["ugf_hz"], "loop_dc_db": float(20 * np.log10(np.abs(T[0])))}
     f, h = w["psg"]
     try:
         out["psrr_min"], out["f_psrr_min"] = M.psrr_min_db(f, h, *PSRR_RANGE, PSRR_PER_DECADE)
@@ -264,6 +273,144 @@ def _post_ac(cond, w, blocks_dir=None):
     return out
 
 
+# ------------------------------------------------------------------ the ac op's node range
+
+_TWO_NODES = set("rcldvib")         # element letters with two nodes first (B: the behavioural source)
+_FOUR_NODES = set("meg")            # MOSFET (d g s b), controlled sources E and G (out+ out- in+ in-)
+
+
+def _logical_lines(text: str) -> list[list[str]]:
+    """The tokens of each line of a netlist, continuation lines (+) joined, comments and blank lines left out."""
+    out: list[list[str]] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += s[1:].split()
+        else:
+            out.append(s.split())
+    return out
+
+
+def _subckts(text: str) -> dict:
+    """{name: (ports, element lines)} of the .subckt definitions of a netlist (lower case, as ngspice names)."""
+    subs, cur = {}, None
+    for toks in _logical_lines(text):
+        head = toks[0].lower()
+        if head == ".subckt":
+            cur = (toks[1].lower(), [t.lower() for t in toks[2:] if "=" not in t], [])
+        elif head == ".ends" and cur is not None:
+            subs[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur is not None and not head.startswith("."):
+            cur[2].append([t.lower() for t in toks])
+    return subs
+
+
+def _element_nodes(toks: list[str], subs: dict) -> tuple[list[str], str | None]:
+    """(the nodes of one element line, the subcircuit it instantiates when that is one of `subs`, else None)."""
+    kind = toks[0][0]
+    if kind == "x":
+        pos = [t for t in toks[1:] if "=" not in t]
+        return pos[:-1], (pos[-1] if pos[-1] in subs else None)
+    if kind in _TWO_NODES:
+        return toks[1:3], None
+    if kind in _FOUR_NODES:
+        return toks[1:5], None
+    if kind in "fhq":                   # current-controlled sources (2 nodes), a bipolar (c b e)
+        return toks[1:3 if kind in "fh" else 4], None
+    if kind == "k":                     # mutual inductance: no node
+        return [], None
+    raise SimError(f"node range: element {toks[0]!r} of unknown kind", {"bench": "core_ac"})
+
+
+GROUND = ("0", "gnd")
+
+
+def circuit_nodes(text: str) -> list[str]:
+    """Every node of a bench circuit as ngspice names it (e.g. xdut.xamp.cz): the top level's elements and, through
+    the netlists the circuit includes, every level of the project's own subcircuits (a kit device's inner nodes
+    are its own, between its terminals); ground left out.  Sorted."""
+    subs: dict = {}
+    for inc in re.findall(r"^\.include\s+(\S+)\s*$", text, re.M | re.I):
+        f = Path(inc.strip("'\""))
+        if f.is_file():
+            subs.update(_subckts(f.read_text()))
+    nodes: set = set()
+
+    def walk(lines, prefix, ports):
+        for toks in lines:
+            if toks[0].startswith("."):
+                continue
+            names, sub = _element_nodes(toks, subs)
+            here = [n if n in GROUND else ports.get(n, prefix + n) for n in names]
+            nodes.update(n for n in here if n not in GROUND)
+            if sub is not None:
+                sports, body = subs[sub]
+                if len(sports) != len(here):
+                    raise SimError(f"node range: {toks[0]} gives {len(here)} nodes to {sub}'s {len(sports)} ports",
+                                   {"bench": "core_ac"})
+                walk(body, prefix + toks[0] + ".", dict(zip(sports, here)))
+    top, depth = [], 0
+    for toks in _logical_lines(text):
+        head = toks[0].lower()
+        depth += head == ".subckt"
+        if depth == 0 and not head.startswith("."):
+            top.append([t.lower() for t in toks])
+        depth -= head == ".ends"
+    walk(top, "", {})
+    return sorted(nodes)
+
+
+def _fold(fn: str, terms: list[str]) -> str:
+    """fn over every term as a balanced tree of two-argument calls (min/max of a B source)."""
+    while len(terms) > 1:
+        terms = [f"{fn}({a},{b})" for a, b in zip(terms[::2], terms[1::2])] + terms[len(terms) - len(terms) % 2:]
+    return terms[0]
+
+
+def _wrapped(line: str, width: int = 200) -> str:
+    """A long netlist line split after commas and before plus signs into continuation lines."""
+    out, cur = [], ""
+    for part in re.split(r"(?<=,)|(?=\+)", line):
+        if cur and len(cur) + len(part) > width:
+            out.append(cur)
+            cur = "+ "
+        cur += part
+    return "\n".join(out + [cur])
+
+
+NODE_MIN, NODE_MAX, NODE_SUM = "dvt_vmin", "dvt_vmax", "dvt_vsum"
+
+
+def node_range_sources(text: str) -> str:
+    """Three behavioural sources whose voltages are the lowest, the highest and the sum of the node voltages of the
+    circuit `text` (circuit_nodes()): tb_core_ac.ctl keeps the first two after its op (vmin_op, vmax_op) and holds
+    all three, with the core's nets, to the op of each of its analyses (op_moved).  They only sense: each drives a
+    node of its own that nothing else touches, so the circuit's solution is the same with them."""
+    nodes = circuit_nodes(text)
+    if not nodes:
+        raise SimError("node range: the bench circuit has no node", {"bench": "core_ac"})
+    terms = [f"v({n})" for n in nodes]
+    return (f"* the op's node range over its {len(nodes)} nodes (blocks/core/characterize.py node_range_sources)\n"
+            + _wrapped(f"B{NODE_MIN} {NODE_MIN} 0 V={_fold('min', terms)}") + "\n"
+            + _wrapped(f"B{NODE_MAX} {NODE_MAX} 0 V={_fold('max', terms)}") + "\n"
+            + _wrapped(f"B{NODE_SUM} {NODE_SUM} 0 V={'+'.join(terms)}") + "\n")
+
+
+def with_node_range(circuit):
+    """A bench's circuit(view) with node_range_sources() after it."""
+    def text(view):
+        t = circuit(view) if callable(circuit) else circuit
+        return t.rstrip("\n") + "\n" + node_range_sources(t)
+    return text
+
+
+AC_OUT = ("psrr_dc", "psrr_1meg", "amp_gain_db", "amp_gain_droop_db", "vref_op", "va_op", "vmin_op", "vmax_op",
+          "vid_op", "op_moved")
+
+
 def ac_bench(blocks_dir=None):
     """The ac bench; each point's op starts from the op grid's settled state at that point (every node set),
     which converges in a few Newton iterations where the op from a few guessed nodes took minutes of gmin and
@@ -272,12 +419,14 @@ def ac_bench(blocks_dir=None):
     # count: the longest analyses are the 161-point ac sweeps (20 per decade over 8 decades; the noise run 21, the
     # amplifier's DC gain run 2):
     # 1000 (tests/test_core_info.py holds every analysis of tb_core_ac.ctl below it)
-    return bb.load("core", "core_ac", outputs=("psrr_dc", "psrr_1meg", "amp_gain_db", "amp_gain_droop_db", "vref_op",
-                                               "va_op"), blocks_dir=blocks_dir,
-                   noise=True, nodeset=_state_at(blocks_dir, "dc"), max_points=1000,
-                   waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
-                          "nz": "{$np}.onoise_spectrum", "psg": "{$sp}.psg"},
-                   post=lambda cond, w: _post_ac(cond, w, blocks_dir))
+    b = bb.load("core", "core_ac", outputs=AC_OUT, blocks_dir=blocks_dir,
+                noise=True, nodeset=_state_at(blocks_dir, "dc"), max_points=1000,
+                waves={"tv1": "{$tp}.v1", "ti1": "{$tp}.i1", "tv2": "v(pg)", "ti2": "i(v.xdut.vi_tian)",
+                       "nz": "{$np}.onoise_spectrum", "psg": "{$sp}.psg"},
+                post=lambda cond, w: _post_ac(cond, w, blocks_dir))
+    # the op's lowest, highest and summed node voltage come from three sensing sources over every node (vmin_op,
+    # vmax_op; op_moved compares them, with the core's nets, to the op of each analysis)
+    return dataclasses.replace(b, circuit=with_node_range(b.circuit))
 
 
 def _worst(points, key, fn=max, pick=None):
@@ -471,19 +620,65 @@ def vref_curves(g, rows, vdd=TYP["vdd"]) -> dict:
             "what": what + ("" if curves else f" (the grid has no curve at {vdd:g} V)"), "data": data}
 
 
-def _ac_physical(p) -> bool:
-    """An ac point's operating point is the working point (Vref and node A in range)."""
+RAIL_MARGIN = 0.05                  # V: every node of an ac op lies within -RAIL_MARGIN .. VDD + RAIL_MARGIN
+AMP_GAIN_DB = (40.0, 160.0)         # dB: the amplifier's DC gain (amp_gain_db) of an op where it works
+LOOP_GAIN_DB = (40.0, 160.0)        # dB: the loop gain at the probe's lowest frequency (loop_dc_db) of such an op
+OP_MOVED_MAX = 1e-3                 # V: the most the op of any ac or noise analysis may differ from the bench's op
+                                    # (op_moved: the core's nets, the lowest, highest and summed node voltage)
+VID_MAX = 1e-3                      # V: the amplifier's input difference V(B) - V(A) the loop settles at (vid_op):
+                                    # its systematic offset is tens of uV over the grid; more means the amplifier
+                                    # does not set its output alone (e.g. the start-up's kick still on)
+
+
+def ac_unphysical(p) -> str | None:
+    """Why an ac point's operating point is not the working point, or None: the op is checked whole, not by two
+    nodes alone: Vref and node A in range, every node of the circuit within the rails (vmin_op, vmax_op, with
+    RAIL_MARGIN), the loop settled (the amplifier's input difference vid_op within VID_MAX), the amplifier's DC gain
+    (amp_gain_db) and the loop gain at low frequency (loop_dc_db) in their ranges; and the op is the one under every
+    figure: each ac and noise analysis runs an op of its own, which must be this op (op_moved within OP_MOVED_MAX).
+    A figure the bench did not record (missing or not a number) fails its term."""
     v = p["values"]
-    return 0.3 <= v["vref_op"] <= 0.7 and 0.3 <= v["va_op"] <= 1.0
+    g = lambda k: v.get(k, math.nan)        # noqa: E731
+    vdd = float(p["vdd"])
+    if not 0.3 <= g("vref_op") <= 0.7:
+        return f"Vref {g('vref_op'):.4g} V out of the physical range 0.3..0.7 V"
+    if not 0.3 <= g("va_op") <= 1.0:
+        return f"V(A) {g('va_op'):.4g} V out of the physical range 0.3..1 V"
+    lo, hi = g("vmin_op"), g("vmax_op")
+    if not (lo >= -RAIL_MARGIN and hi <= vdd + RAIL_MARGIN):
+        return (f"a node past a rail: node voltages {lo:.4g} .. {hi:.4g} V, the rails 0 .. {vdd:g} V "
+                f"(+-{RAIL_MARGIN * 1e3:g} mV)")
+    m = g("op_moved")
+    if not m <= OP_MOVED_MAX:
+        return (f"the analyses ran at other ops: their ops differ from the checked op by up to {m * 1e3:.4g} mV (at "
+                f"most {OP_MOVED_MAX * 1e3:g} mV)")
+    d = g("vid_op")
+    if not abs(d) <= VID_MAX:
+        return (f"the loop not settled: the amplifier's input difference V(B) - V(A) is {d * 1e3:.4g} mV (at most "
+                f"{VID_MAX * 1e3:g} mV)")
+    a = g("amp_gain_db")
+    if not AMP_GAIN_DB[0] <= a <= AMP_GAIN_DB[1]:
+        return (f"amplifier DC gain {a:.4g} dB, not {AMP_GAIN_DB[0]:g}..{AMP_GAIN_DB[1]:g} dB: the amplifier is "
+                f"not in its working range")
+    t = g("loop_dc_db")
+    if not LOOP_GAIN_DB[0] <= t <= LOOP_GAIN_DB[1]:
+        return (f"loop gain {t:.4g} dB at low frequency, not {LOOP_GAIN_DB[0]:g}..{LOOP_GAIN_DB[1]:g} dB: "
+                f"no working loop")
+    return None
+
+
+def _ac_physical(p) -> bool:
+    """An ac point's operating point is the working point (ac_unphysical finds nothing)."""
+    return ac_unphysical(p) is None
 
 
 def _ac_rows(a, rows):
-    bad = [p for p in a.points if not _ac_physical(p)]
+    bad = [(p, why) for p in a.points for why in (ac_unphysical(p),) if why]
     if bad:
-        p = bad[0]
+        p, why = bad[0]
         for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
             rows[r] = {"error": f"{len(bad)} ac points at an unphysical operating point, first {p['corner']} "
-                                f"{p['vdd']} V {p['temp']} C (Vref {p['values']['vref_op']:.4g} V)",
+                                f"{p['vdd']} V {p['temp']} C: {why}",
                        "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
         return
     t = typ_point(a.points)
@@ -795,11 +990,11 @@ def psrr_sweep(a, view="schematic", blocks_dir=None) -> dict:
     what = (f"lowest PSRR over {lo:g} Hz..{hi / 1e6:g} MHz ({PSRR_PER_DECADE} points per decade; the rows read "
             f"only 1 Hz and 1 MHz), worst point")
     pts = list(a.points)
-    bad = [p for p in pts if not _ac_physical(p)]
+    bad = [(p, why) for p in pts for why in (ac_unphysical(p),) if why]
     if bad:
-        p = bad[0]
+        p, why = bad[0]
         return {"value": math.nan, "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"],
-                "what": f"{what}: {len(bad)} ac points at an unphysical operating point, first this one"}
+                "what": f"{what}: {len(bad)} ac points at an unphysical operating point, first this one: {why}"}
     nan = [p for p in pts if not math.isfinite(p["values"].get("psrr_min", math.nan))]
     if nan:
         p = nan[0]
