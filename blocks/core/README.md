@@ -59,7 +59,21 @@ Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` 
   (its DC gain, the 0.01 Hz reading; `blocks/amp/characterize.py` rejects a point whose two readings differ by more
   than 0.1 dB). The PSRR run has 20 points per decade: the rows read it at 1 Hz and 1 MHz, and the information entry
   `info_psrr_sweep` takes the lowest PSRR over 1 Hz..10 MHz from the whole curve, worst over the ac grid, with
-  `psrr_sweep.png` (the worst point and tt, 1.2 V, 27 C);
+  `psrr_sweep.png` (the worst point and tt, 1.2 V, 27 C). Every ac point's op is checked whole before any of its
+  figures counts (`characterize.py` `ac_unphysical`): Vref and V(A) in range, every node of the circuit within
+  -50 mV .. VDD + 50 mV (the lowest and highest node voltage, from sensing sources over every node of the bench's
+  circuit that the ac bench adds, `node_range_sources`), the op the one under every figure (each ac and noise
+  analysis runs an op of its own; with `keepopinfo` each leaves it as a plot, and `op_moved` is the largest change
+  of the core's nets and of the lowest, highest and summed node voltage from the checked op: at most 1 mV), the loop
+  settled (V(B) - V(A) within 1 mV; tens of uV over the grid), the amplifier's DC gain and the loop gain at the
+  probe's 10 Hz within 40..160 dB. A point that fails is an error naming it and the term, in every ac row,
+  `amp_gain` and `info_psrr_sweep`. The check once read Vref and V(A) alone: with R2 25 % long, the ac op at tt,
+  1.3 V, -40 C started from the op guess (as a point without a settled state starts) has Vref 0.322 V and V(A)
+  0.738 V, and gave PSRR 21.0 dB at DC and -2.6 dB at 1 MHz as figures; its loop is open (V(B) - V(A) -31 mV,
+  loop gain -17.6 dB). The op bench from the power-up state there finds Vref 0.436 V, and the ac bench from that
+  op 65.2 and 23.6 dB (`tests/test_crosscheck_ac.py`). On the design as drawn every figure of the tt grid is the
+  same as before the check (within 2e-7). `psrr_1meg` is held to a transient of the same deck from its op with a
+  1 mV, 1 MHz sine on VDD (tt, 1.2 V, 27 C: 21.84 dB from the ripples' amplitudes against 21.86 dB);
 - `tb_core_dc.ctl` again for `info_tc_tc1`: the box TC at 1.2 V over the 13 temperatures with the xhigh_po body's
   tc1 at 0.75x and 1.25x the kit's card (the scaled copy of "Resistor temperature coefficient" in the top-level
   README; 1x is the op grid's own points), at tt and at the corner `vref_tc_box` finds worst, under run names
