@@ -14,12 +14,14 @@ psrr_dc, psrr_1meg, noise_1k, pm_core, amp_gain and info_psrr_sweep errors namin
   the node list: every node of the schematic's circuit at every level (the core's, the amplifier's, the start-up's,
   the Tian probe's node), ground left out, each read by the three sources; it is the list of nodes ngspice solves
   at the op (the op bench's state) but a kit device's inner nodes; planted, the list cut at the top level is not;
-  the planted fault: R2 25 % long (every strip of R2a and R2b, a copy of core.sch) at tt, 1.3 V, -40 C, the ac op
-  started from the bench's op guess, as a grid point without a settled state starts (over the ac grid from the
-  guess, this point and ss, 1.0 V, -40 C passed the old check at an op that is not the working point): the old
-  check passes it (Vref 0.322 V, V(A) 0.738 V) and its PSRR would have been figures (21.0 dB at DC, -2.6 dB at
-  1 MHz); the whole check finds its loop open, so every ac row is an error; the op bench from the power-up state (a
-  fresh op) there finds Vref 0.436 V, and the ac bench from that op passes the check with PSRR 65.2 and 23.6 dB.
+  the planted fault: R2 25 % long (every strip of R2a and R2b, a copy of core.sch), the ac op started from the
+  bench's op guess, as a grid point without a settled state starts.  Over the whole ac grid from the guess, three
+  points passed the old check (Vref and V(A) in range) with figures that are not the working point's; two are run:
+  fs, 1.3 V, 27 C, whose checked op is the working point but whose analyses each ran at an op of their own
+  (amp_gain -55.8 dB, PSRR 0.50 dB at DC and 7.5 dB at 1 MHz, phase margin 105 degrees), and tt, 1.3 V, -40 C,
+  whose loop is open (V(B) - V(A) -31 mV, loop gain -17.6 dB; PSRR 21.0 and -2.6 dB).  The whole check makes each
+  an error in every ac row, amp_gain and the PSRR sweep entry; a fresh op there (the op bench from the power-up
+  state) is physical, and the ac bench from it passes the check with PSRR 66.6 and 23.2 dB, and 65.2 and 23.6 dB.
 
 PSRR at 1 MHz against a transient (tt, 1.2 V, 27 C): the same deck as the ac figure's (the ac bench's circuit and op
 start, the dc op's settled state) with a 1 mV, 1 MHz sine on VDD, started from its op; after 4 us of settling the
@@ -38,7 +40,7 @@ import pytest
 from dovetail import ROOT, characterize
 from dovetail.harness import run_grid, state_file
 
-from test_worst_case import AC, AC_MID, CI, TEMPS, VDDS, amp_rows, grid, verdict, where
+from test_worst_case import AC, AC_MID, CI, TEMPS, VDDS, amp_rows, grid, mc, verdict, where
 
 AC_ROWS = ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core")
 
@@ -103,8 +105,8 @@ def test_each_term_alone_fails_the_point(core, amp, monkeypatch, term):
 @pytest.mark.usefixtures("isolated_blocks")
 def test_clean_grid_and_range_edges_pass(core, amp, monkeypatch):
     """Every term just inside its range at every point (nodes 49 mV past each rail, the input difference 0.99 mV
-    either way, the analyses' ops 0.99 mV from the checked op, the loop gain at 40 dB): the rows are figures, the
-    worst named."""
+    either way, the analyses' ops 0.99 mV from the checked op, the loop gain at 40 dB; the amplifier's gain at 40 dB
+    on a point of its own): the rows are figures, the worst named."""
     edge = lambda c, v, t: {"vmin_op": -MARGIN + 1e-3, "vmax_op": v + MARGIN - 1e-3,     # noqa: E731
                             "vid_op": 0.99e-3 * (-1) ** TEMPS.index(t), "op_moved": 0.99e-3,
                             "amp_gain_db": 60.0 + CI.index(c),
@@ -153,7 +155,13 @@ def test_node_list_reaches_every_level(core):
 
 # ------------------------------------------------------------------------------- the planted fault: R2 25 % long
 
-R2_AT = ("tt", 1.3, -40.0)      # an ac grid point where the fault's ac op fooled the old check (found over the grid)
+# the ac grid's points where the fault's ac op from the guess passed the old check with figures that are not the
+# working point's (found by running the whole grid from the guess): (point, the term of the whole check that finds
+# it first, a figure whose range term finds it too, whether the checked op itself is another op than the fresh one)
+R2_POINTS = {
+    "analyses elsewhere": (("fs", 1.3, 27.0), "other ops", "amp_gain_db", False),
+    "loop open": (("tt", 1.3, -40.0), "not settled", "loop_dc_db", True),
+}
 
 
 def plant_r2(blocks_dir, factor=1.25):
@@ -173,57 +181,77 @@ def old_check(values) -> bool:
 
 
 @pytest.fixture(scope="module")
-def r2_point(core, tmp_path_factory):
-    """R2 25 % long at R2_AT: the ac bench's point started from the bench's op guess (as a grid point without a
-    settled state starts); then a fresh op there: the power-up state, the op bench from it, and the ac bench from
-    that op's state."""
+def r2_copy(tmp_path_factory):
     copy = tmp_path_factory.mktemp("r2_fault") / "blocks"
     shutil.copytree(ROOT / "blocks", copy)
     plant_r2(copy)
-    c, v, t = R2_AT
-    at = {"corners": (c,), "vdds": (v,), "temps": (t,), "progress": False}
-    guess = dataclasses.replace(core.ac_bench(copy), nodeset=lambda cond: None)
-    (g,) = run_grid(guess, run="test_crosscheck_ac_r2_guess", **at).points
+    return copy
+
+
+@pytest.fixture(scope="module", params=R2_POINTS)
+def r2_point(core, r2_copy, request):
+    """R2 25 % long at one of R2_POINTS: the ac bench's point started from the bench's op guess (as a grid point
+    without a settled state starts); then a fresh op there: the power-up state, the op bench from it, and the ac
+    bench from that op's state."""
+    at, word, also, moved = R2_POINTS[request.param]
+    c, v, t = at
+    grid_at = {"corners": (c,), "vdds": (v,), "temps": (t,), "progress": False}
+    guess = dataclasses.replace(core.ac_bench(r2_copy), nodeset=lambda cond: None)
+    (g,) = run_grid(guess, run="test_crosscheck_ac_r2_guess", **grid_at).points
     start = min(core.POWERUP_TEMPS, key=lambda x: abs(x - t))
-    run_grid(core.powerup_bench(copy, states=True), run="test_crosscheck_ac_r2_powerup", **{**at, "temps": (start,)})
-    (op,) = run_grid(core.op_bench(copy, states=True), run="test_crosscheck_ac_r2_op", **at).points
-    (a,) = run_grid(core.ac_bench(copy), run="test_crosscheck_ac_r2_ac", **at).points
-    return {"guess": g, "op": op, "ac": a}
+    run_grid(core.powerup_bench(r2_copy, states=True), run="test_crosscheck_ac_r2_powerup",
+             **{**grid_at, "temps": (start,)})
+    (op,) = run_grid(core.op_bench(r2_copy, states=True), run="test_crosscheck_ac_r2_op", **grid_at).points
+    (a,) = run_grid(core.ac_bench(r2_copy), run="test_crosscheck_ac_r2_ac", **grid_at).points
+    return {"at": at, "word": word, "also": also, "moved": moved, "guess": g, "op": op, "ac": a}
 
 
 @pytest.mark.usefixtures("isolated_blocks")
 def test_r2_fault_point_is_an_error(core, amp, monkeypatch, r2_point):
     """The fault's ac op from the guess passes the old check, and its PSRR would have been figures; the whole check
-    finds it unphysical (the loop not settled and no loop gain), so every ac row, amp_gain and the PSRR sweep entry
-    are errors naming the point, with the other points of the grid clean."""
-    g = r2_point["guess"]
+    finds it unphysical (the analyses at other ops, or the loop open; a figure's range finds it too), so every
+    ac row, amp_gain and the PSRR sweep entry are errors naming the point, the other points of the grid clean."""
+    g, at = r2_point["guess"], r2_point["at"]
     assert old_check(g["values"]), g["values"]
     why = core.ac_unphysical(g)
-    assert why and "not settled" in why, (why, g["values"])
-    assert g["values"]["loop_dc_db"] < core.LOOP_GAIN_DB[0], g["values"]
-    plant = {R2_AT: g["values"]}
-    rows = ac_rows(core, plant)
+    assert why and r2_point["word"] in why, (why, g["values"])
+    key = r2_point["also"]
+    assert g["values"][key] < {"amp_gain_db": core.AMP_GAIN_DB, "loop_dc_db": core.LOOP_GAIN_DB}[key][0], g["values"]
+    plant = {at: g["values"]}
+    corners = core.ALL_CORNERS           # the grid the point lies on: every corner (the fault's points are fs and tt)
+    rows = {}
+    core._ac_rows(grid(corners, VDDS, TEMPS, AC, plant=plant), rows)
     for r in AC_ROWS:
         v = verdict(r, rows[r])
-        assert v.status == "ERROR" and "value" not in rows[r] and where(rows[r]) == R2_AT, (r, rows[r])
-    e = amp_rows(amp, monkeypatch, ac={"plant": plant})["amp_gain"]
-    assert verdict("amp_gain", e).status == "ERROR" and where(e) == R2_AT, e
-    s = core.psrr_sweep(grid(CI, VDDS, TEMPS, {**AC, "psrr_min": -5.0, "f_psrr_min": 1e5}, plant=plant),
+        assert v.status == "ERROR" and "value" not in rows[r] and where(rows[r]) == at, (r, rows[r])
+        assert r2_point["word"] in v.note, v.note
+    g_all = grid(corners, VDDS, TEMPS, AC, plant=plant)
+    monkeypatch.setattr(amp.core, "ac_grid", lambda corners, view="schematic", blocks_dir=None: g_all)
+    monkeypatch.setattr(amp, "alone", lambda corners, view="schematic", blocks_dir=None: {})
+    monkeypatch.setattr(amp.core, "spread_mc", lambda c, n, seed0, view="schematic", blocks_dir=None:
+                        mc(c, 1.2, 27.0, lambda k: {"vref": 0.5, "idd": 5e-6, "vid": 0.0}, n=n, seed0=seed0))
+    e = amp.measure({"mc": 40, "seed0": 1, "ci": False})["amp_gain"]
+    assert verdict("amp_gain", e).status == "ERROR" and where(e) == at, e
+    s = core.psrr_sweep(grid(corners, VDDS, TEMPS, {**AC, "psrr_min": -5.0, "f_psrr_min": 1e5}, plant=plant),
                         blocks_dir="planted")
-    assert math.isnan(s["value"]) and where(s) == R2_AT, s
+    assert math.isnan(s["value"]) and where(s) == at, s
 
 
 def test_r2_fault_fresh_op_is_another_point(core, r2_point):
-    """A fresh op at the same point (the op bench from the power-up state) is physical and is not the guess's op:
-    Vref differs by more than 50 mV; the ac bench from its state passes the whole check, with its analyses at its
-    op, and its PSRR differs from the guess's by more than 10 dB at DC and at 1 MHz."""
+    """A fresh op at the same point (the op bench from the power-up state) is physical; the ac bench from its state
+    passes the whole check with every analysis at that op, and its PSRR differs from the guess's by more than 10 dB
+    at DC and at 1 MHz: the guess's figures were not the working point's.  Where the loop was open, the guess's own
+    op is another op too (Vref more than 50 mV off); where the analyses went elsewhere, it is the fresh op."""
     g, op, a = (r2_point[k]["values"] for k in ("guess", "op", "ac"))
     assert core.physical(op) is None, op
-    assert abs(op["vref"] - g["vref_op"]) > 0.05, (op["vref"], g["vref_op"])
     assert core.ac_unphysical(r2_point["ac"]) is None, a
     assert abs(a["vref_op"] - op["vref"]) < 1e-4 and a["op_moved"] < 1e-6, a
     for k in ("psrr_dc", "psrr_1meg"):
         assert abs(a[k] - g[k]) > 10.0, (k, a[k], g[k])
+    if r2_point["moved"]:
+        assert abs(op["vref"] - g["vref_op"]) > 0.05, (op["vref"], g["vref_op"])
+    else:
+        assert abs(op["vref"] - g["vref_op"]) < 1e-3 and g["op_moved"] > 0.1, (op["vref"], g)
 
 
 # ------------------------------------------------------------------------------- PSRR at 1 MHz against a transient
