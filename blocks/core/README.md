@@ -67,13 +67,16 @@ Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` 
   of the core's nets and of the lowest, highest and summed node voltage from the checked op: at most 1 mV), the loop
   settled (V(B) - V(A) within 1 mV; tens of uV over the grid), the amplifier's DC gain and the loop gain at the
   probe's 10 Hz within 40..160 dB. A point that fails is an error naming it and the term, in every ac row,
-  `amp_gain` and `info_psrr_sweep`. The check once read Vref and V(A) alone: with R2 25 % long, the ac op at tt,
-  1.3 V, -40 C started from the op guess (as a point without a settled state starts) has Vref 0.322 V and V(A)
-  0.738 V, and gave PSRR 21.0 dB at DC and -2.6 dB at 1 MHz as figures; its loop is open (V(B) - V(A) -31 mV,
-  loop gain -17.6 dB). The op bench from the power-up state there finds Vref 0.436 V, and the ac bench from that
-  op 65.2 and 23.6 dB (`tests/test_crosscheck_ac.py`). On the design as drawn every figure of the tt grid is the
-  same as before the check (within 2e-7). `psrr_1meg` is held to a transient of the same deck from its op with a
-  1 mV, 1 MHz sine on VDD (tt, 1.2 V, 27 C: 21.84 dB from the ripples' amplitudes against 21.86 dB);
+  `amp_gain` and `info_psrr_sweep`. The check once read Vref and V(A) alone. With R2 25 % long and the ac ops
+  started from the op guess (as a point without a settled state starts), points of the grid passed it with figures
+  that are not the working point's: at fs, 1.3 V, 27 C the checked op is the working point, but the analyses each
+  ran at an op of their own (`amp_gain` -55.8 dB, PSRR 0.50 dB at DC and 7.5 dB at 1 MHz, phase margin 105
+  degrees); at tt, 1.3 V, -40 C the loop is open (Vref 0.322 V, V(B) - V(A) -31 mV, loop gain -17.6 dB; PSRR 21.0
+  and -2.6 dB). The op bench from the power-up state, and the ac bench from its op, give 66.6 and 23.2 dB, and 65.2
+  and 23.6 dB there (`tests/test_crosscheck_ac.py`). On the design as drawn all 45 points of the ac grid pass
+  (V(B) - V(A) at most 39 uV, every analysis at the checked op), and every figure is the same as before the check
+  (within 2e-7). `psrr_1meg` is held to a transient of the same deck from its op with a 1 mV, 1 MHz sine on VDD
+  (tt, 1.2 V, 27 C: 21.84 dB from the ripples' amplitudes against 21.86 dB);
 - `tb_core_dc.ctl` again for `info_tc_tc1`: the box TC at 1.2 V over the 13 temperatures with the xhigh_po body's
   tc1 at 0.75x and 1.25x the kit's card (the scaled copy of "Resistor temperature coefficient" in the top-level
   README; 1x is the op grid's own points), at tt and at the corner `vref_tc_box` finds worst, under run names
