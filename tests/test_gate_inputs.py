@@ -855,7 +855,7 @@ def test_pex_step_on_an_rc_cut_half_way_fails_with_a_reason(tmp_path, monkeypatc
 # ============================================================================ the README's gate table
 
 _TABLE_FILES = {"GI": "tests/test_gate_inputs.py", "SO": "tests/test_signoff.py", "FL": "tests/test_flow.py",
-                "UN": "tests/test_unmet.py", "EX": "tests/test_extremes.py", "XC": "tests/test_crosscheck_op.py",
+                "UN": "tests/test_unmet.py", "EX": "tests/test_extremes.py", "XC": "tests/test_crosscheck_op.py", "XA": "tests/test_crosscheck_ac.py",
                 "XN": "tests/test_crosscheck_noise_pm.py", "XS": "tests/test_crosscheck_startup_mc.py"}
 
 

@@ -218,14 +218,16 @@ would need those functions split first.
 
 Each figure kind the blocks report is computed again in CI by another method at one point at least, with a
 tolerance that catches a factor of 2, a swapped edge or sign, and min reported for max; each check has a planted
-case that must fail. `XC` = `tests/test_crosscheck_op.py`, `XN` = `tests/test_crosscheck_noise_pm.py`, `XS` =
-`tests/test_crosscheck_startup_mc.py`.
+case that must fail. `XC` = `tests/test_crosscheck_op.py`, `XA` = `tests/test_crosscheck_ac.py`, `XN` = `tests/test_crosscheck_noise_pm.py`,
+`XS` = `tests/test_crosscheck_startup_mc.py`.
 
 | figure | second method (point) | test | planted case that fails |
 |---|---|---|---|
 | `vref_nom`, `core_current` | the power-up transient from zero against the DC op from the settled state (tt, 1.2 V; the current at the row's own point), 5 uV and 0.5 % | `XC::test_vref_nom_and_core_current_are_the_power_up`; `tests/test_core_dc.py::test_dc_op_equals_settled_power_up` | `XC::test_wrong_unit_is_caught`; `tests/test_core_dc.py::test_loose_reltol_is_caught` |
 | `vref_tc_box` | power-up transients at the curve's end points and its extreme: Vref within 5 uV, the box within 1 % | `XC::test_tc_box_is_the_power_up_box`; the box over the range, not the end points: `tests/test_extremes.py::test_tc_box_is_max_minus_min` | `XC::test_wrong_box_is_caught` |
 | `vref_line_reg`, `psrr_dc` | DC sweeps of VDD from the 1.2 V state against the op grid (1 %), and the small-signal slope at 1.2 V against the ac figure at 1 Hz (0.5 dB) | `XC::test_line_reg_and_psrr_dc_are_the_dc_sweep` | `XC::test_line_reg_in_v_per_v_is_caught`, `XC::test_psrr_at_ac_2_is_caught` |
+| the op under every ac figure (`psrr_dc`, `psrr_1meg`, `noise_1k`, `pm_core`, `amp_gain`) | checked whole: every node within the rails, every ac and noise analysis at the checked op (`keepopinfo`), the loop settled, the amplifier's and the loop's gain within 40..160 dB; R2 25 % long, whose ac op from the guess passed the old check, is an error where a fresh op is another point | `XA::test_clean_grid_and_range_edges_pass`, `XA::test_node_list_is_the_ops_own`, `XA::test_r2_fault_fresh_op_is_another_point` | `XA::test_each_term_alone_fails_the_point`, `XA::test_r2_fault_point_is_an_error` |
+| `psrr_1meg` | a transient with a 1 mV, 1 MHz sine on VDD from the ac bench's op: the ripple ratio within 1 dB (tt, 1.2 V, 27 C) | `XA::test_psrr_1meg_is_the_transients` | `XA::test_peak_to_peak_reading_is_caught` |
 | `noise_1k` | the noise analysis's per-device contributions summed in power at 1 kHz (every device, and the dominant ones within 2 %); every strip's thermal-noise twin present and non-zero | `XN::test_noise_1k_is_the_sum_of_the_device_contributions`, `XN::test_every_strip_carries_its_thermal_noise` | `XN::test_sum_without_the_strips_falls_short`, `XN::test_deck_without_the_twins_is_caught` |
 | `pm_core` | the loop broken at the amplifier's output (1e15 H break, 1 F injection, a replica load), 2 deg and 10 % of the unity-gain frequency; the sink loop has no bench yet (`XN::test_sink_loop_has_no_bench_yet` fails when it gets one) | `XN::test_broken_loop_matches_the_tian_probe` | `XN::test_unterminated_break_is_caught`, `XN::test_flipped_sign_is_caught`, `XN::test_break_at_1e9_henry_is_caught` |
 | `amp_gain` | a DC sweep with the loop held against the 0.01 Hz reading, 0.5 dB (tt, and fs 1.0 V 125 C) | `tests/test_amp_gain.py::test_bench_gain_is_the_dc_transfer` | `tests/test_amp_gain.py::test_10hz_reading_is_caught` |
