@@ -24,6 +24,7 @@ from dovetail import characterize, spec
 from dovetail.harness import run_grid
 
 from test_worst_case import AC, AC_MID, CI, TEMPS, VDDS, amp_rows, grid, mc, verdict, where
+from test_worst_case import amp, core  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 ROW = {r.id: r for r in spec.load()[1]}["amp_gain"]
 TOL_DB = 0.5                    # dB: the bench's figure against the DC transfer
@@ -52,14 +53,6 @@ def read_at_10hz(text: str) -> str:
     return out
 
 
-@pytest.fixture(scope="module")
-def core():
-    return characterize._load_block("core")
-
-
-@pytest.fixture(scope="module")
-def amp():
-    return characterize._load_block("amp")
 
 
 @pytest.fixture(scope="module", params=POINTS, ids=lambda p: f"{p[0]}-{p[1]:g}V-{p[2]:g}C")

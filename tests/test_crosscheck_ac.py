@@ -41,18 +41,11 @@ from dovetail import ROOT, characterize
 from dovetail.harness import run_grid, state_file
 
 from test_worst_case import AC, AC_MID, CI, TEMPS, VDDS, amp_rows, grid, mc, verdict, where
+from test_worst_case import amp, core  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 AC_ROWS = ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core")
 
 
-@pytest.fixture(scope="module")
-def core():
-    return characterize._load_block("core")
-
-
-@pytest.fixture(scope="module")
-def amp():
-    return characterize._load_block("amp")
 
 
 # ------------------------------------------------------------------------------- the whole-op check, planted values

@@ -40,7 +40,7 @@ from dovetail.analysis import headroom as hd
 from dovetail.harness import state_file, yield_of
 
 from test_worst_case import AC, CI, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc, verdict, where  # noqa: F401
-from test_worst_case import amp, core, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
+from test_worst_case import amp, core, spread_gauss, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 ENDS = ("first", "last")
 
@@ -251,17 +251,7 @@ def test_noise_1k_greatest_among_its_points(core, at):
     assert (rows["noise_1k"]["value"], where(rows["noise_1k"])) == (0.9, p)
 
 
-def spread(core, monkeypatch, per_corner, vtt=0.5):
-    """per_corner[c] = (mean, sd) of a 40-sample MC, or None for a corner whose sample 17 failed."""
-    def run(c, n, seed0, view="schematic", blocks_dir=None):
-        if per_corner[c] is None:
-            return mc(c, 1.2, 27.0, lambda k: dict(OP), n=n, seed0=seed0, ok=lambda k: k != 17)
-        vals = _gauss(*per_corner[c])
-        return mc(c, 1.2, 27.0, lambda k: {**OP, "vref": vals[k]}, n=n, seed0=seed0)
-    monkeypatch.setattr(core, "spread_mc", run)
-    rows = {"vref_nom": {"value": vtt}}
-    core._spread({"mc": 40, "seed0": 1}, CI, "schematic", rows)
-    return rows
+spread = spread_gauss          # the planted spread runs (tests/test_worst_case.py)
 
 
 @pytest.mark.parametrize("at", ENDS)

@@ -36,7 +36,7 @@ from dovetail import blockbench as bb
 from dovetail import measures as M
 
 from test_worst_case import AC, OP, ST, TEMPS, VDDS, _gauss, _load, grid, mc  # noqa: F401
-from test_worst_case import core, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
+from test_worst_case import core, spread_gauss, su  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
 ROWS = {r.id: r for r in spec.load()[1]}
 TYP_AT = {"corner": "tt", "vdd": 1.2, "temp": 27.0}
@@ -372,16 +372,8 @@ def test_kept_noise_spectrum_is_the_figures_curve(core, waves):
 # ============================================================================================ core spread MC
 
 def spread(core, monkeypatch, corners, per_corner, vtt=0.5):
-    """per_corner[c] = (mean, sd) of a 40-sample MC (exact), or None for a corner whose sample 17 failed."""
-    def run(c, n, seed0, view="schematic", blocks_dir=None):
-        if per_corner[c] is None:
-            return mc(c, 1.2, 27.0, lambda k: dict(OP), n=n, seed0=seed0, ok=lambda k: k != 17)
-        vals = _gauss(*per_corner[c])
-        return mc(c, 1.2, 27.0, lambda k: {**OP, "vref": vals[k]}, n=n, seed0=seed0)
-    monkeypatch.setattr(core, "spread_mc", run)
-    rows = {"vref_nom": {"value": vtt}}
-    core._spread({"mc": 40, "seed0": 1}, corners, "schematic", rows)
-    return rows
+    """The planted spread runs (tests/test_worst_case.py) over `corners` in their order."""
+    return spread_gauss(core, monkeypatch, per_corner, vtt, tuple(corners))
 
 
 def spread_of(mean, sd, vtt=0.5):

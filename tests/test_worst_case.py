@@ -248,6 +248,20 @@ def test_loop_probe_failed_at_one_point(core):
 
 # ------------------------------------------------------------------------------------------ core spread MC
 
+def spread_gauss(core, monkeypatch, per_corner, vtt=0.5, corners=CI):
+    """The core's spread row on planted Monte Carlo runs: per_corner[c] = (mean, sd) of a 40-sample run (exact), or
+    None for a corner whose sample 17 failed."""
+    def run(c, n, seed0, view="schematic", blocks_dir=None):
+        if per_corner[c] is None:
+            return mc(c, 1.2, 27.0, lambda k: dict(OP), n=n, seed0=seed0, ok=lambda k: k != 17)
+        vals = _gauss(*per_corner[c])
+        return mc(c, 1.2, 27.0, lambda k: {**OP, "vref": vals[k]}, n=n, seed0=seed0)
+    monkeypatch.setattr(core, "spread_mc", run)
+    rows = {"vref_nom": {"value": vtt}}
+    core._spread({"mc": 40, "seed0": 1}, corners, "schematic", rows)
+    return rows
+
+
 def spread(core, monkeypatch, per_corner, n_mode=40, vtt=0.5):
     """per_corner[c] = (values(k), n, ok(k)): the planted MC of corner c."""
     monkeypatch.setattr(core, "spread_mc", lambda c, n, seed0, view="schematic", blocks_dir=None:
