@@ -367,9 +367,9 @@ characterisation runs against the table.
   `reports/benchmark.md`).
 - Start-up: the preset start-up (`blocks/startup/README.md`) sits beside the core in every core bench; it
   presets the core's slow nodes (PG held by an OTA at the working point, X, PB and GC) during the ramp and lets
-  go once Vref is up. `startup_time` passes at all 45 points (worst 17.2 us at sf, 1.3 V, -40 C, schematic and
-  extracted alike), with the step halved, after a brown-out and on a 1 ms ramp, and on the 40-sample Monte
-  Carlo; `startup_off_current` 76 nA (fs, 1.3 V, 125 C). Its ramp, brown-out, slow-ramp, step-check, Monte Carlo
+  go once Vref is up. `startup_time` and `startup_off_current` pass at all 45 points, schematic and extracted, with
+  the step halved, after a brown-out and on a 1 ms ramp, and on the 40-sample Monte Carlo (figures and points in
+  `blocks/startup/report.md` and the datasheet, with the run that made them). Its ramp, brown-out, slow-ramp, step-check, Monte Carlo
   and DC benches are in place; the open-gate fault (the kick MKZ) is caught in the schematic, in LVS and in the
   extracted view. The cell's layout (`blocks/startup/startup.tcl`, 96.7 x 41.6 um) is signed off in CI: DRC 0 in
   both decks, LVS clean with sizes, extracted and re-simulated beside the core's schematic.
@@ -377,7 +377,8 @@ characterisation runs against the table.
   the sink). The schematics are written from size tables
   (`blocks/core/core_sch.py`, `blocks/amp/amp_sch.py`, `make schematics`); the amplifier cell takes size parameters
   per instance. Every core and amplifier row passes at all five corners except the untrimmed spread
-  (`vref_spread_3s` 4.1 %) and the amplifier offset that is its share (`amp_offset_3s` 1.45 mV): the rows the
+  (`vref_spread_3s`) and the amplifier offset that is its share (`amp_offset_3s`), both over their limits in the
+  published reports (`blocks/core/report.md`, `blocks/amp/report.md`, with the run that made them): the rows the
   re-sizing gives, with the attempts and the measured trade-off in `blocks/core/README.md` and
   `blocks/core/tradeoff_area.md`. Figures: `blocks/core/report.md`, `blocks/amp/report.md` (`make spec BLOCK=core`,
   FAST=1 for tt/ss/ff, or `make characterize`).
