@@ -20,10 +20,10 @@ the newest of them by `python -m dovetail.cistages --readme`, and `tests/test_ci
 
 <!-- cistages:begin -->
 `make test` in the newest clean-clone run that `reports/benchmark.md` records ("CI stages"), "2 cores: taskset -c
-0,1, DOVETAIL_WORKERS=2 (commit b39fd85)" (commit b39fd85; date 2026-12-18 03:47 UTC): 37.6 min wall and 57.0
-CPU-minutes (user + sys), pytest "1174 passed in 2227.18s (0:37:07)", exit 0; it left 23.1 MB under `build/`; its
-longest stages: tests/test_core_char.py 1178 s, sign-off of startup (session fixture) 638 s, tests/test_signoff.py
-181 s. Written by `python -m dovetail.cistages --readme`.
+0,1, DOVETAIL_WORKERS=2 (commit 30ef303)" (commit 30ef303; date 2026-12-18 05:49 UTC): 42.2 min wall and 61.7
+CPU-minutes (user + sys), pytest "1359 passed in 2511.75s (0:41:51)", exit 0; it left 23.5 MB under `build/`; its
+longest stages: tests/test_core_char.py 1179 s, sign-off of startup (session fixture) 542 s, tests/test_signoff.py
+257 s. Written by `python -m dovetail.cistages --readme`.
 <!-- cistages:end -->
 
 Earlier runs (before the preset start-up, before the core's re-sizing) stand in the history of

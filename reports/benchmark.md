@@ -58,44 +58,52 @@ Clean-clone runs of `.ci/run` (empty HOME, `/usr/bin/time -v`); a stage is the t
 
 | run | wall (min) | CPU user + sys (min) | pytest | exit | build/ (MB) | commit | date |
 |---|---|---|---|---|---|---|---|
-| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit b39fd85) | 37.6 | 57.0 | 1174 passed in 2227.18s (0:37:07) | 0 | 23.1 | b39fd85 | 2026-12-18 03:47 UTC |
+| 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 30ef303) | 42.2 | 61.7 | 1359 passed in 2511.75s (0:41:51) | 0 | 23.5 | 30ef303 | 2026-12-18 05:49 UTC |
 
-| stage | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit b39fd85) (s) |
+| stage | 2 cores: taskset -c 0,1, DOVETAIL_WORKERS=2 (commit 30ef303) (s) |
 |---|---|
-| tests/test_core_char.py | 1178 |
-| sign-off of startup (session fixture) | 638 |
-| tests/test_signoff.py | 181 |
-| tests/test_startup.py | 43 |
-| tests/test_core_faults.py | 39 |
-| tests/test_core_dc.py | 27 |
-| tests/test_sizing.py | 23 |
-| tests/test_gate_inputs.py | 19 |
-| tests/test_headroom.py | 17 |
-| tests/test_trimmed_lib.py | 14 |
-| tests/test_schgen.py | 11 |
+| tests/test_core_char.py | 1179 |
+| sign-off of startup (session fixture) | 542 |
+| tests/test_signoff.py | 257 |
+| tests/test_startup.py | 89 |
+| tests/test_crosscheck_ac.py | 72 |
+| tests/test_typ_data.py | 44 |
+| tests/test_crosscheck_startup_mc.py | 37 |
+| tests/test_crosscheck_op.py | 34 |
+| tests/test_sizing.py | 33 |
+| tests/test_core_faults.py | 31 |
+| tests/test_core_dc.py | 28 |
+| tests/test_amp_gain.py | 26 |
+| tests/test_gate_inputs.py | 22 |
+| tests/test_trimmed_lib.py | 19 |
+| tests/test_headroom.py | 19 |
+| tests/test_schgen.py | 18 |
+| tests/test_crosscheck_noise_pm.py | 13 |
 | tests/test_area.py | 7 |
+| tests/test_progress.py | 7 |
 | tests/test_banba.py | 4 |
 | tests/test_budgets.py | 4 |
+| tests/test_datasheet.py | 4 |
 | tests/test_floorplan.py | 3 |
-| tests/test_unmet.py | 2 |
 | tests/test_bench_conditions.py | 2 |
-| tests/test_blocks.py | 2 |
+| tests/test_unmet.py | 2 |
 | tests/test_core_info.py | 2 |
-| tests/test_harness.py | 1 |
+| tests/test_harness.py | 2 |
+| tests/test_blocks.py | 2 |
 | tests/test_flow.py | 1 |
 | tests/test_extremes.py | 1 |
 | tests/test_kit_models.py | 1 |
 | tests/test_counts.py | 1 |
+| tests/test_spec.py | 1 |
 | tests/test_spec_gates.py | 0 |
-| tests/test_spec.py | 0 |
-| tests/test_worst_case.py | 0 |
 | tests/test_measures.py | 0 |
+| tests/test_worst_case.py | 0 |
 | tests/test_layout_lib.py | 0 |
 | tests/test_clean_tree.py | 0 |
-| tests/test_thesis.py | 0 |
 | tests/test_cistages.py | 0 |
-| tests/test_benches.py | 0 |
+| tests/test_thesis.py | 0 |
 | tests/test_cibudget.py | 0 |
-| **all tests** | **2224** |
+| tests/test_benches.py | 0 |
+| **all tests** | **2509** |
 
 <!-- /ci-stages -->
