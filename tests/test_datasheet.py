@@ -26,16 +26,19 @@ PUBLISHED = [b for b in ("core", "amp", "startup", "mirrors", "sink", "tile")
 # ----------------------------------------------------------------------------------------- the committed files
 
 @pytest.mark.parametrize("block", PUBLISHED)
-def test_committed_report_is_its_data(block):
+def test_committed_report_is_its_data(block, monkeypatch):
     f = ROOT / "blocks" / block / "report.json"
     assert f.is_file(), f"blocks/{block}/report.md has no report.json beside it: publish it with make characterize"
     data = json.loads(f.read_text())
     assert (ROOT / "blocks" / block / "report.md").read_text() == C.render_report(data)
     run = data["run"]
     assert run["command"].startswith("python -m dovetail.characterize") and run["commit"] and run["date"]
+    # the run that made the committed report was a complete one (judged as outside the tests, where
+    # $DOVETAIL_REPORTS alone would refuse every run)
+    monkeypatch.delenv("DOVETAIL_REPORTS", raising=False)
     ok, why = C.publishable(block, run["mode"], tuple(v for v, s in run["views"].items()
                                                       if not s.startswith(("not run", "error"))), False)
-    assert ok or why == "a test run ($DOVETAIL_REPORTS set)", why
+    assert ok, why
     # every plot the report shows is committed beside it
     for rows in data["views"].values():
         for e in rows.values():
