@@ -6,8 +6,8 @@ template="name=x1 WPR=48 LPR=10 WFO=31.5 LFO=14 WMI=8 LMI=10 WLD=22.5 LLD=5 WN3=
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 100 -60 100 -60 -10 {}
-T {amp: two-stage Miller} -30 105 0 0 0.3 0.3 {}
+P 4 5 -60 -10 60 -10 60 140 -60 140 -60 -10 {}
+T {amp: two-stage Miller} -30 145 0 0 0.3 0.3 {}
 T {@name} -30 -30 0 0 0.3 0.3 {}
 L 7 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=inp dir=in}
@@ -33,3 +33,9 @@ T {VSS} 55 44 0 1 0.2 0.2 {}
 L 7 60 70 80 70 {}
 B 5 77.5 67.5 82.5 72.5 {name=x dir=out}
 T {x} 55 64 0 1 0.2 0.2 {}
+L 7 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=CH1N dir=in}
+T {CH1N} -55 84 0 0 0.2 0.2 {}
+L 7 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=CH2N dir=in}
+T {CH2N} -55 104 0 0 0.2 0.2 {}

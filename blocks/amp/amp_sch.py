@@ -38,7 +38,13 @@ NULL = "res_xhigh_po_0p35"      # nulling strip (about 146 kohm at l = 20)
 N_SF = 2          # strips per fold-source degeneration (the PB devices MPB : MF : MP3 = 3 : 2 : 1 strips)
 N_SN = 5          # strips per NMOS-mirror degeneration
 N_SP3 = 1         # strips of MP3's degeneration
-PORTS = [("inp", "i"), ("inn", "i"), ("out", "o"), ("VDD", "io"), ("VSS", "io"), ("PB", "i"), ("NB", "i"), ("x", "o")]
+PORTS = [("inp", "i"), ("inn", "i"), ("out", "o"), ("VDD", "io"), ("VSS", "io"), ("PB", "i"), ("NB", "i"), ("x", "o"),
+         ("CH1N", "i"), ("CH2N", "i")]
+# chopper switches, pfet_01v8_lvt (W, L) um, bulk on VDD: the input chopper (gates only: no DC current) and the fold
+# chopper (the fold current, a fraction of a uA).  A switch is on while its line is low: CH1N the phase with the
+# pair's gates on (inn, inp) as drawn, CH2N the swapped phase; the clock cell keeps the two never low together.
+SW_IN = (1, 0.35)
+SW_FOLD = (2, 0.35)
 
 
 def build() -> Sch:
@@ -46,14 +52,24 @@ def build() -> Sch:
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
     s.mos(n, "MT", "T", "NB", "VSS", "VSS", "WTA", "LTA")
     sides = ((1, "inn", "D1"), (2, "inp", "x"))    # (half, pair gate, cascode drain): D1 the mirror's diode side
+    # input chopper: CH1N puts inn on M1's gate G1 and inp on M2's gate G2 (as drawn before), CH2N swaps them
     for k, g, _ in sides:
-        s.mos(n, f"M{k}", f"F{k}", g, "T", "VSS", "WPR", "LPR")
+        s.mos(n, f"M{k}", f"F{k}", f"G{k}", "T", "VSS", "WPR", "LPR")
+    for k, g1, g2 in ((1, "inn", "inp"), (2, "inp", "inn")):
+        s.mos(p, f"SI{k}a", f"G{k}", "CH1N", g1, "VDD", *SW_IN)
+        s.mos(p, f"SI{k}b", f"G{k}", "CH2N", g2, "VDD", *SW_IN)
+    # fold chopper: the fold node F (pair drain and fold source) meets the cascode's source K of the same side in
+    # phase 1 and of the other side in phase 2, so the pair's and the fold sources' offsets reach the output with a
+    # sign that alternates, while the signal keeps its sign (its input is swapped too)
+    for k, k2 in ((1, 2), (2, 1)):
+        s.mos(p, f"SK{k}a", f"F{k}", "CH1N", f"K{k}", "VDD", *SW_FOLD)
+        s.mos(p, f"SK{k}b", f"F{k}", "CH2N", f"K{k2}", "VDD", *SW_FOLD)
     for k, _, _ in sides:
         s.mos(p, f"MF{k}", f"SF{k}", "PB", f"F{k}", "VDD", "WFO", "LFO")
     for k, _, _ in sides:
         s.string(f"RSF{k}", N_SF, "VDD", f"SF{k}", model=DEGEN, L="LRF")
     for k, _, d in sides:
-        s.mos(p, f"MC{k}", f"F{k}", "PC", d, "VDD", "WCA", "LCA")
+        s.mos(p, f"MC{k}", f"K{k}", "PC", d, "VDD", "WCA", "LCA")
     for k, _, d in sides:
         s.mos(n, f"MN{k}", d, "D1", f"SN{k}", "VSS", "WMI", "LMI")
     for k, _, _ in sides:

@@ -150,8 +150,9 @@ def powerup_bench(blocks_dir=None, states=False):
 
 
 def _powerup_text(_measure: str) -> str:
-    """The DC op bench's second method: the power-up transient from zero (tb_core.ctl)."""
-    return bb.bench_files("core", "core")[1].read_text()
+    """The DC op bench's second method: the power-up transient from zero once per clock phase, averaged as the
+    ops are (tb_core_avg.ctl)."""
+    return bb.bench_files("core", "core_avg")[1].read_text()
 
 
 POWERUP_TEMPS = (27.0, -40.0)   # the power-up states the DC ops start from: Newton from the 27 C state fails at

@@ -14,6 +14,11 @@ C {devices/opin.sym} -400 240 0 0 {name=p6 lab=A}
 C {devices/opin.sym} -400 280 0 0 {name=p7 lab=B}
 C {devices/opin.sym} -400 320 0 0 {name=p8 lab=X}
 C {devices/opin.sym} -400 360 0 0 {name=p9 lab=GC}
+C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=CH1N}
+C {devices/ipin.sym} -400 440 0 0 {name=p11 lab=CH2N}
+C {devices/ipin.sym} -400 480 0 0 {name=p12 lab=RT0N}
+C {devices/ipin.sym} -400 520 0 0 {name=p13 lab=RT1N}
+C {devices/ipin.sym} -400 560 0 0 {name=p14 lab=RT2N}
 C {sky130_fd_pr/pnp_05v5.sym} 0 0 0 0 {name=Q1 model=pnp_05v5_W0p68L0p68 m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -230,160 +235,207 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 800 0 0 {name=R3b_7 L=28 model=res_x
 C {devices/lab_pin.sym} 1000 830 0 0 {name=l160 sig_type=std_logic lab=R3b_7}
 C {devices/lab_pin.sym} 1000 770 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l162 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MA W=114 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l163 sig_type=std_logic lab=SA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MM0 W=100 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l163 sig_type=std_logic lab=DM0}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l164 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l165 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l165 sig_type=std_logic lab=SM0}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l166 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 800 0 0 {name=RSAa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 800 0 0 {name=RSM0a_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l167 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1400 770 0 0 {name=l168 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 1400 770 0 0 {name=l168 sig_type=std_logic lab=SM0}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 800 0 0 {name=RSAb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 800 0 0 {name=RSM0b_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l170 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l171 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 1600 770 0 0 {name=l171 sig_type=std_logic lab=SM0}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 800 0 0 {name=RSAc_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 800 0 0 {name=RSM0c_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l173 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l174 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l174 sig_type=std_logic lab=SM0}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 800 0 0 {name=RSAd_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 800 0 0 {name=RSM0d_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 830 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l177 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l177 sig_type=std_logic lab=SM0}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l178 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 800 0 0 {name=MB W=96 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 830 0 0 {name=l179 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 2180 800 0 0 {name=l180 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2220 770 0 0 {name=l181 sig_type=std_logic lab=B}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 800 0 0 {name=SW0A W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 830 0 0 {name=l179 sig_type=std_logic lab=DM0}
+C {devices/lab_pin.sym} 2180 800 0 0 {name=l180 sig_type=std_logic lab=RT0N}
+C {devices/lab_pin.sym} 2220 770 0 0 {name=l181 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 2220 800 0 0 {name=l182 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1000 0 0 {name=RSBa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l183 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l184 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1000 0 0 {name=RSBb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l186 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l187 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1000 0 0 {name=RSBc_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l189 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l190 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1000 0 0 {name=RSBd_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l193 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MO W=90.2 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 1030 0 0 {name=l195 sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l196 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 820 970 0 0 {name=l197 sig_type=std_logic lab=OD}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l198 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 1000 0 0 {name=RSOa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1000 970 0 0 {name=l200 sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l201 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 1000 0 0 {name=RSOb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l202 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l203 sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 1000 0 0 {name=RSOc_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l205 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l206 sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 1000 0 0 {name=RSOd_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l208 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l209 sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=MOC W=84 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1030 0 0 {name=l211 sig_type=std_logic lab=OD}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l212 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 1820 970 0 0 {name=l213 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1820 1000 0 0 {name=l214 sig_type=std_logic lab=OD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MRA W=2.3 L=6.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1030 0 0 {name=l215 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l216 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 2020 970 0 0 {name=l217 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 2020 1000 0 0 {name=l218 sig_type=std_logic lab=A}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1000 0 0 {name=MRB W=2.3 L=6.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 1030 0 0 {name=l219 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 2180 1000 0 0 {name=l220 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 2220 970 0 0 {name=l221 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 2220 1000 0 0 {name=l222 sig_type=std_logic lab=B}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MNS W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l223 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l224 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l225 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MPN W=8 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l227 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l228 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 220 1170 0 0 {name=l229 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l230 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1200 0 0 {name=RSNa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l231 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l232 sig_type=std_logic lab=RSNa_1}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l233 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1200 0 0 {name=RSNa_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l234 sig_type=std_logic lab=RSNa_1}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l235 sig_type=std_logic lab=RSNa_2}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l236 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1200 0 0 {name=RSNa_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l237 sig_type=std_logic lab=RSNa_2}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l238 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l239 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 1200 0 0 {name=RSNb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 1230 0 0 {name=l240 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1000 1170 0 0 {name=l241 sig_type=std_logic lab=RSNb_1}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l242 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 1200 0 0 {name=RSNb_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l243 sig_type=std_logic lab=RSNb_1}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l244 sig_type=std_logic lab=RSNb_2}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 1200 0 0 {name=RSNb_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1230 0 0 {name=l246 sig_type=std_logic lab=RSNb_2}
-C {devices/lab_pin.sym} 1400 1170 0 0 {name=l247 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l248 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MNB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 1170 0 0 {name=l249 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l250 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1620 1230 0 0 {name=l251 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 1200 0 0 {name=l252 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MNPB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 1170 0 0 {name=l253 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l254 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1820 1230 0 0 {name=l255 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1200 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MPB W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l257 sig_type=std_logic lab=SPB}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l258 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l259 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1200 0 0 {name=RSPB_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1230 0 0 {name=l261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2200 1170 0 0 {name=l262 sig_type=std_logic lab=RSPB_1}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l263 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1400 0 0 {name=RSPB_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l264 sig_type=std_logic lab=RSPB_1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l265 sig_type=std_logic lab=RSPB_2}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l266 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1400 0 0 {name=RSPB_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1430 0 0 {name=l267 sig_type=std_logic lab=RSPB_2}
-C {devices/lab_pin.sym} 200 1370 0 0 {name=l268 sig_type=std_logic lab=SPB}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l270 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l271 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=l272 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l274 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 800 1430 0 0 {name=l275 sig_type=std_logic lab=VDD}
-C {amp/amp.sym} 1000 1400 0 0 {name=XAMP WCC=62}
-C {devices/lab_pin.sym} 920 1410 0 0 {name=l276 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 920 1430 0 0 {name=l277 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 920 1450 0 0 {name=l278 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 920 1470 0 0 {name=l279 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1080 1410 0 0 {name=l280 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1080 1430 0 0 {name=l281 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 1450 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 1470 0 0 {name=l283 sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=SW0B W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l183 sig_type=std_logic lab=DM0}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l184 sig_type=std_logic lab=RT1N}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l185 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l186 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=SW0O W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l187 sig_type=std_logic lab=DM0}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l188 sig_type=std_logic lab=RT2N}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l189 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l190 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MM1 W=100 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l191 sig_type=std_logic lab=DM1}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l192 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l193 sig_type=std_logic lab=SM1}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l194 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1000 0 0 {name=RSM1a_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l196 sig_type=std_logic lab=SM1}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l197 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1000 0 0 {name=RSM1b_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l198 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l199 sig_type=std_logic lab=SM1}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 1000 0 0 {name=RSM1c_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1030 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 970 0 0 {name=l202 sig_type=std_logic lab=SM1}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 1000 0 0 {name=RSM1d_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l205 sig_type=std_logic lab=SM1}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=SW1A W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l207 sig_type=std_logic lab=DM1}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l208 sig_type=std_logic lab=RT2N}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l209 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=SW1B W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l211 sig_type=std_logic lab=DM1}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l212 sig_type=std_logic lab=RT0N}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l213 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=SW1O W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l215 sig_type=std_logic lab=DM1}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l216 sig_type=std_logic lab=RT1N}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l217 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l218 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MM2 W=100 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1030 0 0 {name=l219 sig_type=std_logic lab=DM2}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l220 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2020 970 0 0 {name=l221 sig_type=std_logic lab=SM2}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=l222 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1000 0 0 {name=RSM2a_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1030 0 0 {name=l223 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2200 970 0 0 {name=l224 sig_type=std_logic lab=SM2}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1200 0 0 {name=RSM2b_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l226 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l227 sig_type=std_logic lab=SM2}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l228 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1200 0 0 {name=RSM2c_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l230 sig_type=std_logic lab=SM2}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1200 0 0 {name=RSM2d_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l232 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l233 sig_type=std_logic lab=SM2}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=SW2A W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l235 sig_type=std_logic lab=DM2}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l236 sig_type=std_logic lab=RT1N}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l237 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l238 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=SW2B W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l239 sig_type=std_logic lab=DM2}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l240 sig_type=std_logic lab=RT2N}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l241 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l242 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=SW2O W=16 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1230 0 0 {name=l243 sig_type=std_logic lab=DM2}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l244 sig_type=std_logic lab=RT0N}
+C {devices/lab_pin.sym} 1020 1170 0 0 {name=l245 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MOC W=84 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l247 sig_type=std_logic lab=OD}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l248 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l249 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l250 sig_type=std_logic lab=OD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MRA W=2.3 L=6.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1230 0 0 {name=l251 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l252 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1420 1170 0 0 {name=l253 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l254 sig_type=std_logic lab=A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MRB W=2.3 L=6.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l255 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l256 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l257 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l258 sig_type=std_logic lab=B}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1200 0 0 {name=MNS W=1 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1170 0 0 {name=l259 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l260 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1820 1230 0 0 {name=l261 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MPN W=8 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l263 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l264 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l265 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l266 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1200 0 0 {name=RSNa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1230 0 0 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2200 1170 0 0 {name=l268 sig_type=std_logic lab=RSNa_1}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l269 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1400 0 0 {name=RSNa_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l270 sig_type=std_logic lab=RSNa_1}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l271 sig_type=std_logic lab=RSNa_2}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1400 0 0 {name=RSNa_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1430 0 0 {name=l273 sig_type=std_logic lab=RSNa_2}
+C {devices/lab_pin.sym} 200 1370 0 0 {name=l274 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l275 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1400 0 0 {name=RSNb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1430 0 0 {name=l276 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 1370 0 0 {name=l277 sig_type=std_logic lab=RSNb_1}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1400 0 0 {name=RSNb_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1430 0 0 {name=l279 sig_type=std_logic lab=RSNb_1}
+C {devices/lab_pin.sym} 600 1370 0 0 {name=l280 sig_type=std_logic lab=RSNb_2}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l281 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1400 0 0 {name=RSNb_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l282 sig_type=std_logic lab=RSNb_2}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l283 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l284 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1400 0 0 {name=MNB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 1370 0 0 {name=l285 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l286 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1020 1430 0 0 {name=l287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1400 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MNPB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l289 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l290 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l291 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l292 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MPB W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1430 0 0 {name=l293 sig_type=std_logic lab=SPB}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l294 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1420 1370 0 0 {name=l295 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l296 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 1400 0 0 {name=RSPB_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1430 0 0 {name=l297 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 1370 0 0 {name=l298 sig_type=std_logic lab=RSPB_1}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l299 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 1400 0 0 {name=RSPB_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l300 sig_type=std_logic lab=RSPB_1}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l301 sig_type=std_logic lab=RSPB_2}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 1400 0 0 {name=RSPB_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1430 0 0 {name=l303 sig_type=std_logic lab=RSPB_2}
+C {devices/lab_pin.sym} 2000 1370 0 0 {name=l304 sig_type=std_logic lab=SPB}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l305 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1400 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1370 0 0 {name=l306 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2200 1430 0 0 {name=l307 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l308 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l309 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l310 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 200 1630 0 0 {name=l311 sig_type=std_logic lab=VDD}
+C {amp/amp.sym} 400 1600 0 0 {name=XAMP WCC=62}
+C {devices/lab_pin.sym} 320 1610 0 0 {name=l312 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l313 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 1650 0 0 {name=l314 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 320 1670 0 0 {name=l315 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 480 1610 0 0 {name=l316 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 480 1630 0 0 {name=l317 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 1650 0 0 {name=l318 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 1670 0 0 {name=l319 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 320 1690 0 0 {name=l320 sig_type=std_logic lab=CH1N}
+C {devices/lab_pin.sym} 320 1710 0 0 {name=l321 sig_type=std_logic lab=CH2N}

@@ -6,8 +6,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 140 -60 140 -60 -10 {}
-T {core: Banba bandgap} -30 145 0 0 0.3 0.3 {}
+P 4 5 -60 -10 60 -10 60 200 -60 200 -60 -10 {}
+T {core: Banba bandgap} -30 205 0 0 0.3 0.3 {}
 T {@name} -30 -30 0 0 0.3 0.3 {}
 L 7 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=VREF dir=out}
@@ -39,3 +39,18 @@ T {VDD} 55 84 0 1 0.2 0.2 {}
 L 7 60 110 80 110 {}
 B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
 T {VSS} 55 104 0 1 0.2 0.2 {}
+L 7 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=CH1N dir=in}
+T {CH1N} -55 84 0 0 0.2 0.2 {}
+L 7 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=CH2N dir=in}
+T {CH2N} -55 104 0 0 0.2 0.2 {}
+L 7 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=RT0N dir=in}
+T {RT0N} -55 124 0 0 0.2 0.2 {}
+L 7 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=RT1N dir=in}
+T {RT1N} -55 144 0 0 0.2 0.2 {}
+L 7 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=RT2N dir=in}
+T {RT2N} -55 164 0 0 0.2 0.2 {}

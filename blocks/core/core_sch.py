@@ -25,11 +25,13 @@ PNP = dict(model="pnp_05v5_W0p68L0p68", m=16)     # one unit = m parallel device
 SIZES = {
     # resistors: (parallel strings, strips per string) of UNIT
     "R1": (3, 3), "R2a": (1, 10), "R2b": (1, 10), "R3": (2, 8),
+    "LR1": 28,                          # R1's strip length (um): the TC's fine setting (R2 / R1)
     "RS": (4, 1),                       # degeneration of each mirror branch (SA, SB, SO from VDD): 0.25 unit
     "RSN": (2, 3), "RSPB": (1, 3),      # the NB and PB lines' degeneration
     # MOS (W, L) um.  MA : MB = 1.19 sets the branch-current ratio that centres the TC with the integer strip
     # ratios; MO : MB = 0.94 centres Vref (Vref = I_O R3).
-    "MA": (114, 6), "MB": (96, 6), "MO": (90.2, 6),
+    "MM": (100, 6),                     # each of the three rotated mirror units MM0..MM2
+    "SWM": (16, 0.35),                  # the rotation switches (pfet_01v8_lvt, bulk on VDD), three per unit
     "MOC": (84, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
     "MPN": (8, 3), "MNB": (2, 8), "MNPB": (2, 8), "MPB": (7.5, 5),
     "CT": 50,                           # VREF filter, CT x CT um cap_mim_m3_1 (R3 x CT sets the start-up settling)
@@ -40,13 +42,15 @@ SIZES = {
 # the core's amplifier instance: its size parameters (blocks/amp/amp_sch.py PARAMS; the others keep the defaults)
 AMP = {"WCC": 62}
 PORTS = [("VDD", "io"), ("VSS", "io"), ("VREF", "o"), ("PG", "o"), ("NB", "o"), ("PB", "o"), ("A", "o"), ("B", "o"),
-         ("X", "o"), ("GC", "o")]
+         ("X", "o"), ("GC", "o"), ("CH1N", "i"), ("CH2N", "i"), ("RT0N", "i"), ("RT1N", "i"), ("RT2N", "i")]
+BRANCHES = ("A", "B", "OD")         # the mirror's three outputs: Q1's branch, Q2's branch, the output cascode
 LETTERS = "abcdefghijklmnopqrstuvwxyz"
 
 
-def resistor(s: Sch, name: str, top: str, bot: str, n_par: int, n_ser: int) -> None:
+def resistor(s: Sch, name: str, top: str, bot: str, n_par: int, n_ser: int, L=None) -> None:
     for k in range(n_par):
-        s.string(f"{name}{LETTERS[k] if n_par > 1 else ''}", n_ser, top, bot, **UNIT)
+        s.string(f"{name}{LETTERS[k] if n_par > 1 else ''}", n_ser, top, bot,
+                 **dict(UNIT, **({} if L is None else {"L": L})))
 
 
 def build(sizes=None, amp=None) -> Sch:
@@ -56,14 +60,18 @@ def build(sizes=None, amp=None) -> Sch:
     s.pnp("Q1", "A", "VSS", "VSS", **PNP)
     for k in range(8):
         s.pnp(f"Q2_{k}", "BQ", "VSS", "VSS", **PNP)
-    resistor(s, "R1", "B", "BQ", *z["R1"])
+    resistor(s, "R1", "B", "BQ", *z["R1"], L=z["LR1"])
     resistor(s, "R2a", "A", "VSS", *z["R2a"])
     resistor(s, "R2b", "B", "VSS", *z["R2b"])
     resistor(s, "R3", "VREF", "VSS", *z["R3"])
     p, n = "pfet_01v8_lvt", "nfet_01v8_lvt"
-    for br, drain in (("A", "A"), ("B", "B"), ("O", "OD")):
-        s.mos(p, f"M{br}", f"S{br}", "PG", drain, "VDD", *z[f"M{br}"])
-        resistor(s, f"RS{br}", "VDD", f"S{br}", *z["RS"])
+    # the mirror: three equal units, rotated: in phase r (RTrN low) unit j feeds branch (j + r) mod 3 of A, B, OD, so
+    # over the three phases every unit feeds every branch for the same time and their mismatch averages out
+    for j in range(3):
+        s.mos(p, f"MM{j}", f"DM{j}", "PG", f"SM{j}", "VDD", *z["MM"])
+        resistor(s, f"RSM{j}", "VDD", f"SM{j}", *z["RS"])
+        for b, br in enumerate(BRANCHES):
+            s.mos(p, f"SW{j}{br[0]}", f"DM{j}", f"RT{(b - j) % 3}N", br, "VDD", *z["SWM"])
     s.mos(p, "MOC", "OD", "GC", "VREF", "OD", *z["MOC"])
     s.mos(p, "MRA", "A", "GC", "GC", "A", *z["MR"])
     s.mos(p, "MRB", "B", "GC", "GC", "B", *z["MR"])
@@ -78,7 +86,8 @@ def build(sizes=None, amp=None) -> Sch:
     s.mim("CPG", "PG", "VDD", z["CPG"], z["CPG"])
     s.mim("CGC", "GC", "VDD", z["CGC"], z["CGC"])
     s.device("amp/amp.sym", "XAMP",
-             {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS", "x": "X"},
+             {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS", "x": "X",
+              "CH1N": "CH1N", "CH2N": "CH2N"},
              " ".join(f"{k}={v}" for k, v in a.items()))
     return s
 

@@ -8,14 +8,78 @@
 * reltol 1e-6: with ngspice's default (1e-3, about 0.5 mV on Vref) Newton from another temperature's state
 * stops short; measured at tt 1.0 V 110 C: 0.4970952 V, against the power-up transient's 0.4974936 V; with
 * 1e-5 or 1e-6 0.4974954 V, at no extra cost.
+* The clocked core: the figures are the average over the six clock phases (chop phase 1/2 x rotation phase 0/1/2,
+* the combinations the clock cell steps through equally often), one DC op per phase, each from the same start.
+* The first op is the phase the clock cell holds while the start-up runs; its node voltages are the kept state.
 option reltol=1e-6
+alter @ech1[gain]=0
+alter @ech2[gain]=1
+alter @ert0[gain]=0
+alter @ert1[gain]=1
+alter @ert2[gain]=1
 op
 state
-keep vref = v(vref)
-keep idd = -i(vdd)
-keep va = v(a)
-keep vb = v(b)
-keep vpg = v(pg)
-keep vid = v(b) - v(a)
+set dvt_ph = "$curplot"
+alter @ech1[gain]=1
+alter @ech2[gain]=0
+alter @ert0[gain]=1
+alter @ert1[gain]=0
+alter @ert2[gain]=1
+op
+set dvt_ph = ( $dvt_ph $curplot )
+alter @ech1[gain]=0
+alter @ech2[gain]=1
+alter @ert0[gain]=1
+alter @ert1[gain]=1
+alter @ert2[gain]=0
+op
+set dvt_ph = ( $dvt_ph $curplot )
+alter @ech1[gain]=1
+alter @ech2[gain]=0
+alter @ert0[gain]=0
+alter @ert1[gain]=1
+alter @ert2[gain]=1
+op
+set dvt_ph = ( $dvt_ph $curplot )
+alter @ech1[gain]=0
+alter @ech2[gain]=1
+alter @ert0[gain]=1
+alter @ert1[gain]=0
+alter @ert2[gain]=1
+op
+set dvt_ph = ( $dvt_ph $curplot )
+alter @ech1[gain]=1
+alter @ech2[gain]=0
+alter @ert0[gain]=1
+alter @ert1[gain]=1
+alter @ert2[gain]=0
+op
+set dvt_ph = ( $dvt_ph $curplot )
+* back to the held phase, so that a following point starts as the first
+alter @ech1[gain]=0
+alter @ech2[gain]=1
+alter @ert0[gain]=0
+alter @ert1[gain]=1
+alter @ert2[gain]=1
+let dvt_sv = 0
+let dvt_si = 0
+let dvt_sa = 0
+let dvt_sb = 0
+let dvt_sg = 0
+let dvt_hi = -1e9
+let dvt_lo = 1e9
+foreach dvt_p $dvt_ph
+  let dvt_sv = dvt_sv + {$dvt_p}.vref
+  let dvt_si = dvt_si - {$dvt_p}.vdd#branch
+  let dvt_sa = dvt_sa + {$dvt_p}.a
+  let dvt_sb = dvt_sb + {$dvt_p}.b
+  let dvt_sg = dvt_sg + {$dvt_p}.pg
+end
+keep vref = dvt_sv / 6
+keep idd = dvt_si / 6
+keep va = dvt_sa / 6
+keep vb = dvt_sb / 6
+keep vpg = dvt_sg / 6
+keep vid = (dvt_sb - dvt_sa) / 6
 keep vdrift = 0
 keep idrift = 0

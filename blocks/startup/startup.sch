@@ -14,6 +14,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=NB}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=PB}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=VSS}
+C {devices/opin.sym} -400 400 0 0 {name=p10 lab=EN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MU0 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=U1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VSS}

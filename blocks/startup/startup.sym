@@ -39,3 +39,6 @@ T {VDD} 55 84 0 1 0.2 0.2 {}
 L 7 60 110 80 110 {}
 B 5 77.5 107.5 82.5 112.5 {name=VSS dir=inout}
 T {VSS} 55 104 0 1 0.2 0.2 {}
+L 7 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=EN dir=out}
+T {EN} -55 84 0 0 0.2 0.2 {}

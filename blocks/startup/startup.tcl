@@ -82,7 +82,7 @@ set ROWS {
 set LINES {VDD KX VSS E D0 VREF PG A B X GC NB PB KXB EN DA DB DN Z}
 set PORTS {{VREF 1 input signal} {PG 2 inout signal} {A 3 input signal} {B 4 input signal}
            {X 5 inout signal} {GC 6 inout signal} {NB 7 input signal} {PB 8 inout signal}
-           {VDD 9 inout power} {VSS 10 inout ground}}
+           {VDD 9 inout power} {VSS 10 inout ground} {EN 11 output signal}}
 
 proc build_startup {out t_start} {
     global DEVICES ROWS LINES PORTS

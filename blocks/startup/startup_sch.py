@@ -56,7 +56,7 @@ SIZES = {
     "MGC": (0.42, 2),                       # GC switch
 }
 PORTS = [("VREF", "i"), ("PG", "io"), ("A", "i"), ("B", "i"), ("X", "io"), ("GC", "io"), ("NB", "i"),
-         ("PB", "io"), ("VDD", "io"), ("VSS", "io")]
+         ("PB", "io"), ("VDD", "io"), ("VSS", "io"), ("EN", "o")]
 
 
 def build(sizes=None) -> Sch:

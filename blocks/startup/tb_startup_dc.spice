@@ -18,11 +18,11 @@
 VDD vdd 0 dc 1.2 pwl(0 0 10u 1.2)
 Va vdd vdd_a 0
 Vs vdd vdd_s 0
-XA vref_a pg_a nb_a pb_a a_a b_a x_a gc_a vdd_a 0 core
+XA vref_a pg_a nb_a pb_a a_a b_a x_a gc_a vdd_a 0 0 vdd_a 0 vdd_a vdd_a core
 CLA vref_a 0 1p
-XS vref_s pg_s nb_s pb_s a_s b_s x_s gc_s vdd_s 0 core
+XS vref_s pg_s nb_s pb_s a_s b_s x_s gc_s vdd_s 0 0 vdd_s 0 vdd_s vdd_s core
 CLS vref_s 0 1p
-XSU vref_s pg_s a_s b_s x_s gc_s nb_s pb_s vdd_s 0 startup
+XSU vref_s pg_s a_s b_s x_s gc_s nb_s pb_s vdd_s 0 en_s startup
 * hold targets and holds (bench-only ideal elements)
 EHI hi 0 vdd 0 1
 EMID mid 0 vdd 0 0.5
