@@ -129,7 +129,7 @@ def test_gate_sources_take_the_instance_sizes():
     _, devs = bb.gate_sources(text, "core")
     size = {d["device"]: (d["w"], d["l"]) for d in devs}
     assert size["xdut.xamp.xm1"] == (48.0, 10.0) and size["xdut.xamp.xmf1"] == (31.5, 14.0)
-    assert size["xdut.xma"] == (114.0, 6.0) and size["xdut.xmb"] == (96.0, 6.0)
+    assert size["xdut.xmm0"] == (100.0, 6.0) and size["xdut.xmm2"] == (100.0, 6.0)
     planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=48", r"\1WPR=24", text, count=1, flags=re.M)
     assert planted != text
     _, devs2 = bb.gate_sources(planted, "core")

@@ -37,7 +37,7 @@ def test_committed_schematics_are_the_generators_output():
     assert STARTUP.build({"MKZ": (0.42, 8)}).text() != STARTUP.build().text()
     sym = (ROOT / "blocks" / "amp" / "amp.sym").read_text()
     assert AMP.symbol_text(sym) == sym
-    assert CORE.build({"MB": (96, 6.5)}).text() != CORE.build().text()
+    assert CORE.build({"MM": (100, 6.5)}).text() != CORE.build().text()
 
 
 def test_generator_joins_pins_to_their_nets(tmp_path):
@@ -81,7 +81,7 @@ def test_bench_copies_hold_the_core_sizes():
     tb = _tb_devices((ROOT / "blocks" / "amp" / "tb_amp.spice").read_text())
     wl = lambda name: (float(tb[name][1]["W"]), float(tb[name][1]["L"]))  # noqa: E731
     assert wl("XMNB") == tuple(map(float, z["MNB"])) and wl("XMPB") == tuple(map(float, z["MPB"]))
-    assert [wl(n) for n in ("XLA", "XLB", "XLO", "XL2")] == [tuple(map(float, z[k])) for k in ("MA", "MB", "MO", "MPN")]
+    assert [wl(n) for n in ("XLA", "XLB", "XLO", "XL2")] == [tuple(map(float, z[k])) for k in ("MM", "MM", "MM", "MPN")]
     strips = [d for n, d in tb.items() if n.startswith("XRPB")]
     n_par, n_ser = z["RSPB"]
     assert n_par == 1 and len(strips) == n_ser

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname WPR=@WPR LPR=@LPR WFO=@WFO LFO=@LFO WMI=@WMI LMI=@LMI WLD=@WLD LLD=@LLD WN3=@WN3 LN3=@LN3 WTA=@WTA LTA=@LTA WCA=@WCA LCA=@LCA WCC=@WCC LRF=@LRF LRN=@LRN LRP=@LRP LRZ=@LRZ"
-template="name=x1 WPR=48 LPR=10 WFO=31.5 LFO=14 WMI=8 LMI=10 WLD=22.5 LLD=5 WN3=8 LN3=2 WTA=4 LTA=8 WCA=10 LCA=1 WCC=56 LRF=28 LRN=28 LRP=28 LRZ=20"
+template="name=x1 WPR=12 LPR=2.5 WFO=7.9 LFO=3.5 WMI=8 LMI=10 WLD=22.5 LLD=5 WN3=8 LN3=2 WTA=4 LTA=8 WCA=10 LCA=1 WCC=56 LRF=28 LRN=28 LRP=28 LRZ=20"
 }
 V {}
 S {}

@@ -22,8 +22,9 @@ from dovetail.schgen import Sch  # noqa: E402
 # size parameters of the cell and their defaults (the core's instance); um.  Names avoid ngspice's function names
 # (`ln` is the logarithm: a parameter LN breaks every device that uses it).
 PARAMS = {
-    "WPR": 48, "LPR": 10,       # input pair M1/M2, each
-    "WFO": 31.5, "LFO": 14,     # fold sources MF1/MF2, each
+    "WPR": 12, "LPR": 2.5,      # input pair M1/M2, each (chopped: its offset averages out; a small gate keeps the
+                                # charge the input chopper moves between A and B small)
+    "WFO": 7.9, "LFO": 3.5,     # fold sources MF1/MF2, each (chopped likewise; the W/L of the static design)
     "WMI": 8, "LMI": 10,        # NMOS mirror MN1 (diode) / MN2, each
     "WLD": 22.5, "LLD": 5,      # second-stage load MP3 (on PB)
     "WN3": 8, "LN3": 2,         # second stage MN3

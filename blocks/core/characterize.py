@@ -833,6 +833,38 @@ def spread_samples(rows, kept: dict, vtt) -> dict:
                      "samples": {x: floats(kept[x]) for x in picked}, "worst_corner": c}}
 
 
+# the six clock phases (chop phase 0/1, rotation phase 0/1/2) in the order the DC op bench runs them (tb_core_dc.ctl);
+# the first is the phase the clock cell holds while the start-up runs
+PHASES = ((0, 0), (1, 1), (0, 2), (1, 0), (0, 1), (1, 2))
+
+
+def phase_alters(c: int, r: int) -> list[str]:
+    """Control lines that set the bench's clock-phase sources (tb_core.spice) to chop phase c, rotation phase r: a
+    line's VDD-following source has gain 0 (the line low: its switches on) or 1."""
+    gains = {"ech1": c, "ech2": 1 - c, **{f"ert{k}": int(k != r) for k in range(3)}}
+    return [f"alter @{n}[gain]={g}" for n, g in gains.items()]
+
+
+def phase_ops(line: str) -> list[str]:
+    """`*phase-op NAME=EXPR ...`: one op per clock phase, each NAME the average of its EXPR over the six phases (in the
+    last op's plot), the sources left in the held phase."""
+    pairs = [a.split("=", 1) for a in line.split()[1:]]
+    out = []
+    for k, (c, r) in enumerate(PHASES):
+        out += phase_alters(c, r) + ["op"] + [f"let ph_{n} = {e}" for n, e in pairs]
+        out.append('set dvt_ph = "$curplot"' if k == 0 else "set dvt_ph = ( $dvt_ph $curplot )")
+    out += phase_alters(*PHASES[0])
+    for n, _ in pairs:
+        out += [f"let {n} = 0", "foreach dvt_p $dvt_ph", f"  let {n} = {n} + {{$dvt_p}}.ph_{n}", "end",
+                f"let {n} = {n} / {len(PHASES)}"]
+    return out
+
+
+def _expand_phase_ops(ctl: str) -> str:
+    return "\n".join(l for x in ctl.splitlines()
+                     for l in (phase_ops(x) if x.startswith("*phase-op ") else [x]))
+
+
 def _per_device(ctl: str, sources) -> str:
     """Repeat every *begin-per-device .. *end-per-device block once per gate source, {DEV} replaced."""
     out = ctl
@@ -880,7 +912,7 @@ def sensitivity(view="schematic", blocks_dir=None, n_avt=200, seed0=1) -> dict:
     circuit = bb.join_duts(cir.read_text().replace("{DUT}", str(gnet)), view, blocks_dir)
     deck = ("* core gate sensitivities\n" + model_header("tt") + circuit
             .replace("*@tian", "* (no probe)") + f"\n.include {_tt_state(view, blocks_dir)}\n.control\noption temp=27\n"
-            + _per_device(sctl.read_text(), [d["source"] for d in devs]) + "\n.endc\n.end\n")
+            + _per_device(_expand_phase_ops(sctl.read_text()), [d["source"] for d in devs]) + "\n.endc\n.end\n")
     log = run_deck(deck, name="core_sens", context={"bench": "core_sens"}).log
 
     def got(name):
@@ -1150,3 +1182,56 @@ def tc_tc1(rows, corners, view="schematic", blocks_dir=None, scales=TC1_SCALES) 
                                         else ", where vref_tc_box is also worst")
                     + "; at tt " + ", ".join(f"{k:g}x: {v:.1f}" for k, v in tt.items())
                     + f" ppm/C; the figure: the largest of the table, at {worst['tc1_x']:g}x"}
+
+
+# ------------------------------------------------------------------------------------------------ the clocked core
+# tb_core_clk: the core, its start-up and its clock cell from VDD (the tile's three cells); the spot check of the
+# clocked core against the phase-averaged DC benches, and the vref_ripple row.
+CLK_WAVES = {"vr": "v(vref)", "r0": "v(rt0n)", "c1": "v(ch1n)", "id": "-i(vdd)"}
+CLK_PERIODS = 8                 # whole clock periods (six steps each) averaged at the end of the run
+CLK_POINTS = ((1.0, -40.0), (1.3, 125.0))   # (VDD, T) of the spot check at each corner: the clock's slowest and fastest
+CLK_SEEDS = 3                   # mismatch samples per spot point besides the nominal run (seeds seed0 ..)
+
+
+def _falls(t, v, level):
+    """Times where v falls through level (linear interpolation)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    k = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[k] + (v[k] - level) / (v[k] - v[k + 1]) * (t[k + 1] - t[k])
+
+
+def clk_figures(t, vr, r0, c1, idd, vdd, n_periods=CLK_PERIODS, t_ramp=10e-6) -> dict:
+    """The clocked core's figures from its waves: the last n_periods whole clock periods (a period starts where RT0N
+    falls while CH1N is low: rotation phase 0 with chop phase 1).  vavg: Vref's time average over them; ripple: Vref's
+    peak to peak over them after the least-squares straight line is taken out (V); idd: the supply current's average;
+    f_step: the step rate (six steps a period, Hz); t_settle: the time after the ramp until Vref stays within 1 % of
+    vavg.  Raises when fewer whole periods than asked were run (the clock did not run, or not long enough)."""
+    t, vr, r0, c1, idd = (np.asarray(x, float) for x in (t, vr, r0, c1, idd))
+    if not (np.all(np.isfinite(vr)) and np.all(np.isfinite(idd))):
+        raise ValueError("the clocked run's waves hold values that are not numbers")
+    falls = _falls(t, r0, vdd / 2)
+    starts = [x for x in falls if np.interp(x, t, c1) < vdd / 2]
+    if len(starts) < n_periods + 1:
+        raise ValueError(f"{len(starts)} clock period starts in the run: fewer than the {n_periods + 1} needed")
+    ta, tb = starts[-n_periods - 1], starts[-1]
+    inside = (t >= ta) & (t <= tb)
+    tt_, vv = np.concatenate(([ta], t[inside], [tb])), np.concatenate(([np.interp(ta, t, vr)], vr[inside], [np.interp(tb, t, vr)]))
+    vavg = float(np.trapezoid(vv, tt_) / (tb - ta))
+    ii = np.concatenate(([np.interp(ta, t, idd)], idd[inside], [np.interp(tb, t, idd)]))
+    iavg = float(np.trapezoid(ii, tt_) / (tb - ta))
+    res = vv - np.polyval(np.polyfit(tt_, vv, 1), tt_)
+    out_band = np.nonzero(~(np.abs(vr - vavg) <= 0.01 * abs(vavg)) & (t >= t_ramp))[0]
+    t_settle = 0.0 if len(out_band) == 0 else float(t[min(out_band[-1] + 1, len(t) - 1)] - t_ramp)
+    return {"vavg": vavg, "ripple": float(res.max() - res.min()), "idd": iavg,
+            "f_step": 6.0 * n_periods / (tb - ta), "t_settle": t_settle}
+
+
+def _clk_post(cond, w):
+    t, vr = w["vr"]
+    return clk_figures(t, vr, w["r0"][1], w["c1"][1], w["id"][1], float(cond["vdd"]))
+
+
+def clk_bench(blocks_dir=None):
+    # accepted points: about 180 us at <= 20 ns steps with the clock's edges, under 40000
+    return bb.load("core", "core_clk", outputs=("vfin",), blocks_dir=blocks_dir, max_points=40000,
+                   waves=dict(CLK_WAVES), post=_clk_post)

@@ -55,39 +55,39 @@ C {sky130_fd_pr/pnp_05v5.sym} 1600 0 0 0 {name=Q2_7 model=pnp_05v5_W0p68L0p68 m=
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l27 sig_type=std_logic lab=BQ}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 0 0 0 {name=R1a_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 0 0 0 {name=R1a_0 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l28 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l29 sig_type=std_logic lab=R1a_1}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 0 0 0 {name=R1a_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 0 0 0 {name=R1a_1 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l31 sig_type=std_logic lab=R1a_1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l32 sig_type=std_logic lab=R1a_2}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 0 0 0 {name=R1a_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 0 0 0 {name=R1a_2 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l34 sig_type=std_logic lab=R1a_2}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l35 sig_type=std_logic lab=BQ}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 200 0 0 {name=R1b_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 200 0 0 {name=R1b_0 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l37 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l38 sig_type=std_logic lab=R1b_1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 200 0 0 {name=R1b_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 200 0 0 {name=R1b_1 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l40 sig_type=std_logic lab=R1b_1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l41 sig_type=std_logic lab=R1b_2}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 200 0 0 {name=R1b_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 200 0 0 {name=R1b_2 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l43 sig_type=std_logic lab=R1b_2}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l44 sig_type=std_logic lab=BQ}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 200 0 0 {name=R1c_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 200 0 0 {name=R1c_0 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l46 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l47 sig_type=std_logic lab=R1c_1}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 200 0 0 {name=R1c_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 200 0 0 {name=R1c_1 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l49 sig_type=std_logic lab=R1c_1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l50 sig_type=std_logic lab=R1c_2}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 200 0 0 {name=R1c_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 200 0 0 {name=R1c_2 L=27.3 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l52 sig_type=std_logic lab=R1c_2}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l53 sig_type=std_logic lab=BQ}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l54 sig_type=std_logic lab=VSS}

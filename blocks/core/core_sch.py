@@ -25,7 +25,7 @@ PNP = dict(model="pnp_05v5_W0p68L0p68", m=16)     # one unit = m parallel device
 SIZES = {
     # resistors: (parallel strings, strips per string) of UNIT
     "R1": (3, 3), "R2a": (1, 10), "R2b": (1, 10), "R3": (2, 8),
-    "LR1": 28,                          # R1's strip length (um): the TC's fine setting (R2 / R1)
+    "LR1": 27.3,                          # R1's strip length (um): the TC's fine setting (R2 / R1)
     "RS": (4, 1),                       # degeneration of each mirror branch (SA, SB, SO from VDD): 0.25 unit
     "RSN": (2, 3), "RSPB": (1, 3),      # the NB and PB lines' degeneration
     # MOS (W, L) um.  MA : MB = 1.19 sets the branch-current ratio that centres the TC with the integer strip

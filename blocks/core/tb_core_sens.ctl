@@ -5,22 +5,18 @@
 * Vref(device) - Vref(base), the same difference the settled loop shows after a 1 mV gate step.  The last op
 * repeats the base: it must give the base again (`vquiet`, checked by the characterisation).
 * The block between the markers is repeated once per gate source, {DEV} replaced (ngspice does not substitute
-* variables inside @...[]).
+* variables inside @...[]).  The core is clocked: each `*phase-op` line is one op per clock phase, its names the
+* averages over the six phases (blocks/core/characterize.py phase_ops), as the DC op bench averages its figures.
 alter VDD dc=1.2
-op
-let vbase = v(vref)
-let dbase = v(b) - v(a)
+*phase-op vbase=v(vref) dbase=v(b)-v(a)
 print vbase
 print dbase
 *begin-per-device
 alter @{DEV}[dc] = 1m
-op
-let vr = v(vref)
-let vd = v(b) - v(a)
+*phase-op vr=v(vref) vd=v(b)-v(a)
 print vr
 print vd
 alter @{DEV}[dc] = 0
 *end-per-device
-op
-let vagain = v(vref)
+*phase-op vagain=v(vref)
 print vagain

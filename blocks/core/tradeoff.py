@@ -34,15 +34,15 @@ _s.loader.exec_module(core)
 
 VARIANTS = (  # (label, {block: (instance regex, area factor)})
     ("as drawn", {}),
-    ("core mirror area x0.5", {"core": (r"M[ABO]", 0.5)}),
-    ("core mirror area x2", {"core": (r"M[ABO]", 2.0)}),
-    ("core mirror area x4", {"core": (r"M[ABO]", 4.0)}),
+    ("core mirror area x0.5", {"core": (r"MM[0-2]", 0.5)}),
+    ("core mirror area x2", {"core": (r"MM[0-2]", 2.0)}),
+    ("core mirror area x4", {"core": (r"MM[0-2]", 4.0)}),
     ("amp pair + fold area x4", {"amp": (r"M[12]|MF[12]", 4.0)}),
-    ("mirror x2 and amp pair + fold x4", {"core": (r"M[ABO]", 2.0), "amp": (r"M[12]|MF[12]", 4.0)}),
+    ("mirror x2 and amp pair + fold x4", {"core": (r"MM[0-2]", 2.0), "amp": (r"M[12]|MF[12]", 4.0)}),
 )
 
 
-MATCHED = {"core": r"M[ABO]|MPN|MPB", "amp": r"M[12]|MF[12]|MN[12]|MP3"}
+MATCHED = {"core": r"MM[0-2]|MPN|MPB", "amp": r"M[12]|MF[12]|MN[12]|MP3"}
 AREA_VARIANTS = (("as drawn", 1.0), ("matched devices x0.5", 0.5), ("matched devices x2", 2.0))   # x4 puts the fold sources past L = 20 um, the kit model's longest bin
 
 

@@ -4,7 +4,7 @@ Footprint: each kit device of the block's LVS netlist drawn alone by the kit's M
 
 Generator call per class (the finger rule):
 
-- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 9.5 l 6 nf 12 m 1`, `w 9.6 l 6 nf 10 m 1`, `w 9.02 l 6 nf 10 m 1` and 34 more.
+- MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 10 l 6 nf 10 m 1`, `w 9.6 l 10 nf 5 m 1`, `w 7.875 l 14 nf 4 m 1` and 35 more.
 - xhigh_po: one strip per instance, `l L nx 1`. Here: `l 28 nx 1`, `l 28 nx 1`, `l 20 nx 1`.
 - pnp: the kit's model cell, m units as one `nx a ny b` array (a x b = m, as square as m allows). Here: `nx 4 ny 4`.
 - MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 21.665 l 21.665 nx 3 ny 3`, `w 20.665 l 20.665 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2` and 3 more.
@@ -13,11 +13,11 @@ Generator call per class (the finger rule):
 
 | block | class | devices | bodies (um2) | footprint (um2) | footprint / bodies |
 |---|---|---|---|---|---|
-| core | mos | 24 | 4472 | 6233 | 1.39 |
+| core | mos | 41 | 4526 | 6546 | 1.45 |
 | core | xhigh_po | 82 | 1572 | 6165 | 3.92 |
 | core | pnp | 144 | 67 | 2063 | 30.98 |
 | core | mim | 4 | 11593 | 13993 | 1.21 |
-| amp | mos | 13 | 2196 | 3057 | 1.39 |
+| amp | mos | 21 | 2201 | 3125 | 1.42 |
 | amp | xhigh_po | 16 | 297 | 1182 | 3.98 |
 | amp | mim | 1 | 3136 | 3606 | 1.15 |
 | startup | mos | 49 | 463 | 1751 | 3.78 |
@@ -28,8 +28,8 @@ Generator call per class (the finger rule):
 
 | block | footprint without MIM (um2) | MIM (um2) | footprint with MIM beside (um2) | bodies without MIM (um2) | footprint / bodies | xhigh_po as arrays: without MIM (um2) | layout bbox |
 |---|---|---|---|---|---|---|---|
-| core | 14461 | 13993 | 28453 | 6111 | 2.37 | 11611 | no layout yet |
-| amp | 4238 | 3606 | 7845 | 2493 | 1.70 | 3733 | no layout yet |
+| core | 14774 | 13993 | 28767 | 6164 | 2.40 | 11924 | no layout yet |
+| amp | 4307 | 3606 | 7913 | 2498 | 1.72 | 3802 | no layout yet |
 | startup | 1943 | 455 | 2398 | 492 | 3.95 | 1871 | 96.7 x 41.6 um = 4025 um2 (`build/layout/startup/startup.gds`): 1.68x the footprints with MIM beside, 2.07x without |
 
 xhigh_po strips side by side share the array's guard ring (each keeps its own heads); the column "xhigh_po as arrays" draws the strips of each cell instance and strip size as one `nx n` array. Lone devices against arrays:
@@ -43,13 +43,13 @@ The tile's area limit is 40000 um2 (`tile_area`, spec/spec.toml) for all five bl
 
 | sum (core with its amplifier + the sink's amplifier + start-up) | um2 | % of the limit |
 |---|---|---|
-| bodies without MIM | 9096 | 23 % |
-| footprints without MIM | 20642 | 52 % |
-| footprints without MIM, xhigh_po as arrays | 17216 | 43 % |
+| bodies without MIM | 9154 | 23 % |
+| footprints without MIM | 21024 | 53 % |
+| footprints without MIM, xhigh_po as arrays | 17597 | 44 % |
 | MIM | 18054 | 45 % |
-| footprints with MIM beside the devices | 38697 | 97 % |
+| footprints with MIM beside the devices | 39078 | 98 % |
 
-The core without its amplifier: 10222 um2 of footprints without MIM (MOS 3176, xhigh_po 4984, pnp 2063); with the xhigh_po strips as arrays 7878 um2 (xhigh_po 2639). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
+The core without its amplifier: 10467 um2 of footprints without MIM (MOS 3420, xhigh_po 4984, pnp 2063); with the xhigh_po strips as arrays 8123 um2 (xhigh_po 2639). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
 
 ## Floorplan budget
 
@@ -57,10 +57,10 @@ The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/RE
 
 | line | budget (um2) | device footprints (um2) | x 1.4 placed (um2) | margin (um2) | MIM (um2) | 0.8 x budget (um2) | MIM margin (um2) | verdict | source |
 |---|---|---|---|---|---|---|---|---|---|
-| core | 17,500 | 11,611 | 16,256 | 1,244 | 13,993 | 14,000 | 7 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
+| core | 17,500 | 11,924 | 16,694 | 806 | 13,993 | 14,000 | 7 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
 | startup | 4,100 | 1,871 | 2,619 | 1,481 | 455 | 3,280 | 2,825 | PASS | blocks/startup/startup.sch (LVS netlist) |
-| mirrors | 6,000 | 2,857 | 4,000 | 2,000 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
-| sink | 3,700 | 1,183 | 1,656 | 2,044 | 2,656 | 2,960 | 304 | PASS | planned device list, blocks/tile/floorplan.toml |
+| mirrors | 6,000 | 2,925 | 4,095 | 1,905 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
+| sink | 3,700 | 1,251 | 1,752 | 1,948 | 2,656 | 2,960 | 304 | PASS | planned device list, blocks/tile/floorplan.toml |
 | tile | 8,700 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
 | **sum of the lines** | **40,000** | | | 0 | | | | PASS | against the tile limit 40,000 um2 (tile_area) |
 
@@ -70,7 +70,7 @@ Planned device list of mirrors (no schematic yet; the assumptions are in the flo
 
 | entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
 |---|---|---|---|---|
-| XAMP | the reference generator's amplifier: forces the pnp's V_BE across R_ref (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 712 | 682 |
+| XAMP | the reference generator's amplifier: forces the pnp's V_BE across R_ref (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 780 | 682 |
 | MO | eight 10 uA outputs, the reference device and a dummy at each end: one column of 11 devices of 18/3 um (2 fingers of 9 um) | `sky130_fd_pr__nfet_01v8_lvt w 9 l 3 nf 2 m 11` | 911 | - |
 | RO | their source degeneration: 11 strips of 2.85 x 11 um as one array (8 outputs, the reference, two dummies), 7.9 kohm each | `sky130_fd_pr__res_xhigh_po_2p85 l 11 nx 11` | 630 | - |
 | MCR | level shift above the reference device: keeps its drain inside the outputs' 0.2 V .. VDD - 0.2 V range | `sky130_fd_pr__nfet_01v8_lvt w 4 l 1 nf 1 m 1` | 17 | - |
@@ -84,7 +84,7 @@ Planned device list of sink (no schematic yet; the assumptions are in the floorp
 
 | entry | what | generator call | footprint (um2; strips as arrays) | MIM (um2) |
 |---|---|---|---|---|
-| XAMP | the servo amplifier (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 712 | 682 |
+| XAMP | the servo amplifier (the small amplifier) | `amp WPR=34 LPR=1 WTA=7 LTA=2 WFO=22.4 LFO=1 WCA=35 LCA=0.5 WMI=2 LMI=1.43 WN3=14 LN3=0.5 WLD=26.25 LLD=0.5 LRF=2 LRP=2 LRN=2 LRZ=2 WCC=25` | 780 | 682 |
 | MS | the sink device for 300 uA, 40/1 um (4 fingers of 10 um) | `sky130_fd_pr__nfet_01v8_lvt w 10 l 1 nf 4 m 1` | 81 | - |
 | CF | loop-filter capacitor: two 30 x 30 um MIM units, 3.6 pF | `sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 2 ny 1` | 0 | 1,974 |
 | RF | loop-filter zero resistor: 17 strips of 0.35 x 20 um in series as one array, 2.49 Mohm | `sky130_fd_pr__res_xhigh_po_0p35 l 20 nx 17` | 390 | - |

@@ -4,7 +4,7 @@ A bias tile for low-speed photoreceiver test front ends on SKY130: a current-mod
 
 Every figure below is copied by `python -m dovetail.datasheet` from a published block report (`blocks/<block>/report.md`, `report.json`); the runs that made them:
 
-- core: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 199 s
+- core: `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 354 s
 - amp: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 16 s
 - startup: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 1160 s
 
@@ -40,11 +40,16 @@ All blocks share VDD and VSS.  core holds amp.
 | GC | out |
 | VDD | inout |
 | VSS | inout |
+| CH1N | in |
+| CH2N | in |
+| RT0N | in |
+| RT1N | in |
+| RT2N | in |
 
 ```spice
-.subckt core VREF PG NB PB A B X GC VDD VSS
+.subckt core VREF PG NB PB A B X GC VDD VSS CH1N CH2N RT0N RT1N RT2N
 * an instance (nodes named after the pins, as the benches do):
-Xcore vref pg nb pb a b x gc vdd 0 core
+Xcore vref pg nb pb a b x gc vdd 0 ch1n ch2n rt0n rt1n rt2n core
 ```
 
 ### amp
@@ -59,11 +64,13 @@ Xcore vref pg nb pb a b x gc vdd 0 core
 | VDD | inout |
 | VSS | inout |
 | x | out |
+| CH1N | in |
+| CH2N | in |
 
 ```spice
-.subckt amp inp inn PB NB out VDD VSS x  WPR=48 LPR=10 WFO=31.5 LFO=14 WMI=8 LMI=10 WLD=22.5 LLD=5 WN3=8 LN3=2 WTA=4 LTA=8 WCA=10 LCA=1 WCC=56 LRF=28 LRN=28 LRP=28 LRZ=20
+.subckt amp inp inn PB NB out VDD VSS x CH1N CH2N  WPR=12 LPR=2.5 WFO=7.9 LFO=3.5 WMI=8 LMI=10 WLD=22.5 LLD=5 WN3=8 LN3=2 WTA=4 LTA=8 WCA=10 LCA=1 WCC=56 LRF=28 LRN=28 LRP=28 LRZ=20
 * an instance (nodes named after the pins, as the benches do):
-Xamp inp inn pb nb out vdd 0 x amp
+Xamp inp inn pb nb out vdd 0 x ch1n ch2n amp
 ```
 
 ### startup
@@ -80,11 +87,12 @@ Xamp inp inn pb nb out vdd 0 x amp
 | PB | inout |
 | VDD | inout |
 | VSS | inout |
+| EN | out |
 
 ```spice
-.subckt startup VREF PG A B X GC NB PB VDD VSS
+.subckt startup VREF PG A B X GC NB PB VDD VSS EN
 * an instance (nodes named after the pins, as the benches do):
-Xstartup vref pg a b x gc nb pb vdd 0 startup
+Xstartup vref pg a b x gc nb pb vdd 0 en startup
 ```
 
 ### mirrors
@@ -103,7 +111,7 @@ Not drawn yet (no `blocks/tile/tile.sym`): no pins to list.
 
 | block | supply current (worst, point) | floorplan line (um2) | drawn layout box | from |
 |---|---|---|---|---|
-| core | 8.775 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56 |
+| core | 8.302 uA (fs 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29 |
 | amp | inside the core's current | within the core's line | not drawn yet | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56 |
 | startup | 76.33 nA (fs 1.3 V 125 C) | 4100 | 96.69 x 41.62 um = 4025 um2 | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16 |
 | mirrors | - | 6000 | not drawn yet | - |
@@ -118,17 +126,17 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 | parameter | typical (tt, 1.2 V, 27 C) | worst, schematic | worst point | worst, extracted | worst point | limit | result sch / ext | from |
 |---|---|---|---|---|---|---|---|---|
-| Vref, nominal (`vref_nom`) | 0.502 V | 0.502 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, 8903f76 |
-| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 3.747 % | 4.135 % | sf 1.2 V 27 C | - | - | <= 2 % | FAIL | core report, 8903f76 |
-| Vref temperature coefficient (box method) (`vref_tc_box`) | 35.29 ppm/C | 50.58 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, 8903f76 |
-| Vref line regulation (`vref_line_reg`) | 0.5473 mV/V | 0.9612 mV/V | ff 125 C | - | - | <= 5 mV/V | PASS | core report, 8903f76 |
-| Vref PSRR at DC (`psrr_dc`) | 65.87 dB | 51.08 dB | fs 1 V -40 C | - | - | >= 50 dB | PASS | core report, 8903f76 |
-| Vref PSRR at 1 MHz (`psrr_1meg`) | 21.86 dB | 21.59 dB | ff 1.3 V -40 C | - | - | >= 20 dB | PASS | core report, 8903f76 |
-| Vref output noise density at 1 kHz (`noise_1k`) | 0.569 uV/rtHz | 0.6512 uV/rtHz | ss 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, 8903f76 |
-| core supply current (core, its amplifier, start-up) (`core_current`) | 6.757 uA | 8.775 uA | ff 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, 8903f76 |
+| Vref, nominal (`vref_nom`) | 0.5018 V | 0.5018 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, 796084d+changes |
+| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 1.435 % | 1.62 % | ff 1.2 V 27 C | - | - | <= 2 % | PASS | core report, 796084d+changes |
+| Vref temperature coefficient (box method) (`vref_tc_box`) | 31.1 ppm/C | 44.14 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, 796084d+changes |
+| Vref line regulation (`vref_line_reg`) | 0.6337 mV/V | 1.3 mV/V | fs -40 C | - | - | <= 5 mV/V | PASS | core report, 796084d+changes |
+| Vref PSRR at DC (`psrr_dc`) | 65.07 dB | 46.55 dB | fs 1 V -40 C | - | - | >= 50 dB | FAIL | core report, 796084d+changes |
+| Vref PSRR at 1 MHz (`psrr_1meg`) | 22.13 dB | 21.73 dB | ff 1.3 V -40 C | - | - | >= 20 dB | PASS | core report, 796084d+changes |
+| Vref output noise density at 1 kHz (`noise_1k`) | 0.7292 uV/rtHz | 0.8944 uV/rtHz | sf 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, 796084d+changes |
+| core supply current (core, its amplifier, start-up) (`core_current`) | 6.406 uA | 8.302 uA | fs 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, 796084d+changes |
 | bias mirror ratio error, 3 sigma, each of the eight outputs (`mirror_error_3s`) | - | - | - | - | - | -5 .. 5 % | NO MEASUREMENT | no published report measured it |
 | lowest output voltage with the ratio error still within +-5 % (`mirror_compliance`) | - | - | - | - | - | <= 0.2 V | NO MEASUREMENT | no published report measured it |
-| phase margin, core loop (`pm_core`) | 66.81 deg | 63.6 deg | ss 1 V -40 C | - | - | >= 55 deg | PASS | core report, 8903f76 |
+| phase margin, core loop (`pm_core`) | 86.85 deg | 83.45 deg | ss 1 V 27 C | - | - | >= 55 deg | PASS | core report, 796084d+changes |
 | phase margin, sink loop (`pm_sink`) | - | - | - | - | - | >= 55 deg | NO MEASUREMENT | no published report measured it |
 | start-up: Vref within 1 % of final (`startup_time`) | 14.91 us | 17.23 us | sf 1.3 V -40 C | 17.14 us | sf 1.3 V -40 C | <= 20 us | PASS / PASS | startup report, 8903f76 |
 | sink input node error from its set point (`sink_hold`) | - | - | - | - | - | -10 .. 10 mV | NO MEASUREMENT | no published report measured it |
@@ -149,19 +157,19 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 ![Vref against temperature](datasheet/vref_temperature.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29.
 
 ### PSRR against frequency
 
 ![PSRR against frequency](datasheet/psrr.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29.
 
 ### Noise spectrum
 
 ![Noise spectrum](datasheet/noise.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29.
 
 ### Start-up waveform
 
@@ -173,5 +181,5 @@ From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16.
 
 ![Monte Carlo histogram](datasheet/mc_histogram.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 796084d+changes, 2026-12-18 08:29.
 
