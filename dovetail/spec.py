@@ -30,7 +30,7 @@ class SpecError(ValueError):
 @dataclass
 class Row:
     id: str
-    spec_row: int          # the specification's numbered row (1..12); 0: a row added at milestone 1
+    spec_row: int          # the specification's numbered row (1..12); 0: a row added (at milestone 1 or later)
     parameter: str
     blocks: list[str]
     condition: str

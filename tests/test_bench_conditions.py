@@ -213,7 +213,7 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
     if block == "core":
         return ([g("core", k, c.vdd, (27.0, -40.0)),          # the power-up states every DC op starts from
                  g("core_dc", k, c.vdd, SWEEP),               # vref_nom, vref_tc_box, vref_line_reg, core_current
-                 g("core_ac", k, c.vdd, c.temps)]             # psrr_dc, psrr_1meg, noise_1k, pm_core
+                 g("core_ac", k, c.vdd, c.temps)]             # psrr_dc, psrr_1meg, psrr_min_band, noise_1k, pm_core
                 + [m("core_dc", {**c.spread, "corner": x}) for x in k]               # vref_spread_3s
                 + [m("core_dc", c.yield_),                                           # mc_yield (the core's share)
                    g("startup", k, c.vdd, c.temps),                                  # startup_time

@@ -10,7 +10,7 @@ import pytest
 
 from dovetail import ROOT, characterize, spec
 
-CORE_ROWS = ("vref_nom", "vref_spread_3s", "vref_tc_box", "vref_line_reg", "psrr_dc", "psrr_1meg",
+CORE_ROWS = ("vref_nom", "vref_spread_3s", "vref_tc_box", "vref_line_reg", "psrr_dc", "psrr_1meg", "psrr_min_band",
              "noise_1k", "core_current", "pm_core", "startup_time")
 AMP_ROWS = ("amp_gain", "amp_offset_3s")
 STARTUP_ROWS = ("startup_time", "startup_off_current")
@@ -39,6 +39,15 @@ def test_row_measured(measured, block, row):
                                              "samples failed")), e
     else:
         assert math.isfinite(e["value"]), (row, e)
+
+
+def test_vref_ripple_has_no_bench_yet(measured):
+    """vref_ripple waits for the clocked core and its clock cell: the core's characterisation gives it no entry, so
+    `make spec BLOCK=core`, the report and the unmet list say NO MEASUREMENT.  When its bench lands this test fails
+    and goes (the row then joins CORE_ROWS)."""
+    assert "vref_ripple" not in measured["core"]
+    (v,) = [v for v in spec.check("core", measured["core"]) if v.row.id == "vref_ripple"]
+    assert v.status == "NO MEASUREMENT" and v.value is None
 
 
 def test_reports_written(measured):

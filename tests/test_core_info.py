@@ -1,6 +1,7 @@
-"""Two information figures of the core's characterisation (not rows of the specification, no limit).
+"""Two information figures of the core's characterisation.
 
-info_psrr_sweep: the lowest PSRR over 1 Hz..10 MHz and where, from the ac bench's PSRR run (tb_core_ac.ctl, 20
+info_psrr_sweep (the figure of the row psrr_min_band, with a per-corner table and a plot): the lowest PSRR over
+1 Hz..10 MHz and where, from the ac bench's PSRR run (tb_core_ac.ctl, 20
 points per decade), worst over the ac grid, with a plot.  Checked on synthetic curves (no ngspice): a supply-gain
 peak between the rows' two frequencies, which both rows pass, is found and placed; a sweep of 10 points per
 decade, or one that stops short of 10 MHz, gives no figure; the aggregation names the worst point and the plot is
@@ -139,6 +140,39 @@ def test_sweep_entry_names_the_worst_point_and_plots(core, monkeypatch, tmp_path
     assert {r["corner"]: r["psrr_min_db"] for r in e["table"]} == {"tt": -5.0, "ss": -7.5, "ff": -6.0}
     png = characterize.report_dir("core") / e["image"]
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and "build" in png.parts
+
+
+@pytest.mark.usefixtures("isolated_blocks")
+@pytest.mark.parametrize("coarse", [None, ("ff", 1.2, -40.0)], ids=["every curve whole", "one curve coarse"])
+def test_band_row_through_the_bench_post_processing(core, monkeypatch, tmp_path, coarse):
+    """psrr_min_band from the bench's own post-processing (_post_ac on synthetic PSRR runs at 20 points per decade,
+    each point's supply-gain peak planted): the row's figure, point and frequency are info_psrr_sweep's (one figure
+    read two ways); a supply gain of 0.2 dB in band fails the row.  One point's run at 10 points per decade (a garbled
+    bench: too coarse for the figure) makes the row an error naming that point, never the least of the others."""
+    monkeypatch.setattr(core, "WAVE_DIR", tmp_path)
+    plant = {("ss", 1.0, 125.0): {"psrr_min": -0.2, "f_psrr_min": 126e3},
+             ("tt", 1.3, 27.0): {"psrr_min": 4.0, "f_psrr_min": 60e3}}
+    g = ac_grid(plant)
+    for p in g.points:
+        v = p["values"]
+        if (p["corner"], p["vdd"], p["temp"]) not in plant:       # the background: 6 dB at 30 kHz
+            v.update(psrr_min=6.0, f_psrr_min=30e3)
+        f = sweep(10 if (p["corner"], p["vdd"], p["temp"]) == coarse else 20)
+        out = core._post_ac(p, _waves(f, supply_gain(f, f0=v["f_psrr_min"], peak_db=-v["psrr_min"])))
+        v.update(psrr_min=out["psrr_min"], f_psrr_min=out["f_psrr_min"], noise_1k=0.5, pm=65.0)
+    rows = {}
+    core._ac_rows(g, rows)
+    e = rows["psrr_min_band"]
+    if coarse:
+        assert "value" not in e and "no lowest in-band PSRR at 1 of 27" in e["error"], e
+        assert (e["corner"], e["vdd"], e["temp"]) == coarse
+        return
+    s = core.psrr_sweep(g, blocks_dir="planted")
+    assert (e["value"], e["corner"], e["vdd"], e["temp"], e["f_hz"]) == \
+        (s["value"], s["corner"], s["vdd"], s["temp"], s["f_hz"])
+    assert (e["corner"], e["vdd"], e["temp"]) == ("ss", 1.0, 125.0)
+    assert e["value"] == pytest.approx(-0.2, abs=0.02) and e["f_hz"] == pytest.approx(126e3, rel=0.01)
+    assert spec.check_row(ROWS["psrr_min_band"], e).status == "FAIL"
 
 
 @pytest.mark.parametrize("bad,word", [({"psrr_min": math.nan}, "no figure"), ({"vref_op": 0.02}, "unphysical")])

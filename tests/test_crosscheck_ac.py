@@ -43,7 +43,7 @@ from dovetail.harness import run_grid, state_file
 from test_worst_case import AC, AC_MID, CI, TEMPS, VDDS, amp_rows, grid, mc, verdict, where
 from test_worst_case import amp, core  # noqa: F401 (the blocks' characterize.py as module fixtures)
 
-AC_ROWS = ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core")
+AC_ROWS = ("psrr_dc", "psrr_1meg", "psrr_min_band", "noise_1k", "pm_core")
 
 
 

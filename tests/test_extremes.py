@@ -11,7 +11,7 @@ extreme is negative and larger signed figures of smaller magnitude stand beside 
 Covered here: the measures (box TC, line regulation's box, lowest PSRR over frequency, overshoot in either step
 direction, the last exit from the settling band, the spread figure and its interval), the spec row's margin, the
 harness's yield, the core's rows and information (core_current, vref_tc_box, vref_line_reg, psrr_dc, psrr_1meg,
-noise_1k, pm_core, vref_spread_3s and info_spread_interval, the MC yield count, info_psrr_sweep with its per-corner
+psrr_min_band with its frequency, noise_1k, pm_core, vref_spread_3s and info_spread_interval, the MC yield count, info_psrr_sweep with its per-corner
 table, info_tc_tc1 and its table, info_pnp_noise, the sensitivity table's order, the nearest kept state), the
 amplifier's (amp_gain, amp_offset_3s, the amplifier-alone table), the start-up's (startup_time and
 startup_off_current over the ramp grid, info_startup_table, the slowest point of the plot, the brown-out and slow
@@ -232,7 +232,7 @@ def ac_rows(core, **kw):
 
 @pytest.mark.parametrize("at", ENDS)
 @pytest.mark.parametrize("row,key,low", [("psrr_dc", "psrr_dc", 51.0), ("psrr_1meg", "psrr_1meg", 21.0),
-                                         ("pm_core", "pm", 56.0)])
+                                         ("psrr_min_band", "psrr_min", 2.0), ("pm_core", "pm", 56.0)])
 def test_ac_rows_least(core, at, row, key, low):
     """The lowest point first or last; the others above it, each different."""
     p = end_point(at)
@@ -289,6 +289,20 @@ def test_core_mc_yield_counts_the_bad_sample_first_or_last(core, monkeypatch, at
     core._yield({"mc": 40, "seed0": 1}, "schematic", rows)
     assert rows["info_core_mc_yield"]["value"] == pytest.approx(97.5)
     assert rows["info_core_mc_yield"]["fails"] == {"core current > 10 uA": 1}
+
+
+@pytest.mark.parametrize("at", ENDS)
+def test_psrr_min_band_least_with_its_frequency(core, at):
+    """psrr_min_band: the lowest in-band PSRR at the grid's first or last point, below 0 dB (a supply gain), every
+    other point higher and each different, and the frequencies different at every point: the row's figure, point
+    and frequency are the lowest point's (max for min, or the first or last point for the least, read another)."""
+    p = end_point(at)
+    rows = ac_rows(core, fn=lambda c, v, t: {"psrr_min": 1.0 + 0.1 * index(c, v, t),
+                                             "f_psrr_min": 1e4 * (1 + index(c, v, t))},
+                   plant={p: {"psrr_min": -4.9, "f_psrr_min": 1.26e5}})
+    e = rows["psrr_min_band"]
+    assert (e["value"], where(e), e["f_hz"]) == (-4.9, p, 1.26e5)
+    assert verdict("psrr_min_band", e).status == "FAIL"
 
 
 PSRR_INFO = {**AC, "psrr_min": -5.0, "f_psrr_min": 3e4}

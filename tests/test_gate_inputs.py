@@ -72,17 +72,17 @@ def _spec_copy(tmp_path, edit) -> Path:
 def test_spec_table_whole_copy_loads(tmp_path):
     """The control of the cases below: an unchanged copy loads with every row."""
     _, rows = spec.load(_spec_copy(tmp_path, lambda t: t + "\n"))
-    assert len(rows) == len(spec.load()[1]) == 22
+    assert len(rows) == len(spec.load()[1]) == 24
 
 
 @pytest.mark.parametrize("edit,why", [
     (lambda t: _cut_between(t, "[[row]]"), "closing line"),                     # the last row gone, still TOML
-    (lambda t: _cut_between(t, "[[row]]", 6), "closing line"),                  # the yield row and the added rows gone
-    (lambda t: t[:t.rindex("hi = 11.0")], "closing line"),                     # the last row's upper limit gone
+    (lambda t: _cut_between(t, "[[row]]", 8), "closing line"),                  # the yield row and the added rows gone
+    (lambda t: t[:t.rindex("hi = 1.0\n")], "closing line"),                    # the last row's upper limit gone
     (lambda t: t[:t.index('target = "near 0.5 V"') + 12], "cannot read"),       # cut inside a string
     (lambda t: "", "closing line"),                                               # empty
     (lambda t: t.replace("lo = 0.490\n", "lo = 0.490.1\n", 1), "cannot read"),  # an unparsable line
-], ids=["last row gone", "last six rows gone", "a limit gone", "cut in a string", "empty", "unparsable line"])
+], ids=["last row gone", "last eight rows gone", "a limit gone", "cut in a string", "empty", "unparsable line"])
 def test_spec_table_cut_off_or_garbled_is_an_error(tmp_path, edit, why):
     with pytest.raises(spec.SpecError, match=why):
         spec.load(_spec_copy(tmp_path, edit))

@@ -20,6 +20,16 @@ SPEC_ROWS = {1: "Vref", 2: "temperature coefficient", 3: "line regulation", 4: "
 PINNED_LIMITS = ROOT / "tests" / "cases" / "spec_limits_m1.json"
 PINNED_META = {"vdd": [1.0, 1.2, 1.3], "temps": [-40, 27, 125], "corners": ["tt", "ss", "ff", "sf", "fs"],
                "mc_samples_ci": 40, "mc_samples_full": 500, "mc_seed0": 1}
+# Rows added after milestone 1 (the specification allows added rows), pinned by value the same way from the day
+# they were added: the milestone-1 file stays as it was written, and a later row's limit never changes either.
+PINNED_ADDED = {"psrr_min_band": [0.0, None], "vref_ripple": [None, 1.0]}
+
+
+def pinned_limits() -> dict:
+    """Every pinned row: the milestone-1 file's and the rows added since (no id in both)."""
+    m1 = json.loads(PINNED_LIMITS.read_text())
+    assert not set(m1) & set(PINNED_ADDED), "a row pinned twice"
+    return {**m1, **PINNED_ADDED}
 
 
 def pin_mismatches(meta: dict, rows: list, limits: dict, pinned_meta: dict) -> list[str]:
@@ -52,8 +62,10 @@ def test_limits_pinned_at_milestone_1():
     """After milestone 1 a limit never changes: every row's id, lo and hi and the [meta] conditions equal the
     pinned values (no digest: a renamed or reworded descriptive field does not touch the pin)."""
     meta, rows = spec.load()
-    limits = json.loads(PINNED_LIMITS.read_text())
-    assert len(limits) == 22 and all(isinstance(v, list) and len(v) == 2 for v in limits.values())
+    m1 = json.loads(PINNED_LIMITS.read_text())
+    assert len(m1) == 22 and all(isinstance(v, list) and len(v) == 2 for v in m1.values())
+    limits = pinned_limits()
+    assert len(limits) == 24 and all(isinstance(v, list) and len(v) == 2 for v in limits.values())
     assert pin_mismatches(meta, rows, limits, PINNED_META) == []
 
 
@@ -77,6 +89,12 @@ def _mutated_table(tmp_path, edit):
     (lambda t: t[:t.index('[[row]]\nid = "mc_yield"')] + t[t.index("# ------", t.index('id = "mc_yield"')):],
      "spec row mc_yield dropped"),
     (lambda t: t.replace('id = "amp_gain"', 'id = "amp_gain_dc"', 1), "spec row amp_gain dropped"),
+    # the rows added after milestone 1: a limit moved by 1e-4 (in the row's unit at a limit of 0) or the row dropped
+    (lambda t: t.replace('anywhere in band"\nlo = 0.0\n', 'anywhere in band"\nlo = -0.0001\n', 1),
+     "limit of psrr_min_band changed"),
+    (lambda t: t.replace('below 1 mV"\nhi = 1.0\n', 'below 1 mV"\nhi = 1.0001\n', 1), "limit of vref_ripple changed"),
+    (lambda t: t[:t.index('[[row]]\nid = "vref_ripple"')] + t[t.rindex("# end of the specification table"):],
+     "spec row vref_ripple dropped"),
     (lambda t: t.replace("mc_samples_ci = 40", "mc_samples_ci = 39", 1), "[meta] mc_samples_ci changed"),
     (lambda t: t.replace('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "ss", "ff"]', 1),
      "[meta] corners changed"),
@@ -87,7 +105,7 @@ def test_pin_catches_a_planted_change(tmp_path, edit, expect):
     """The pin's comparison can fail: a limit moved by one part in 10^4, a side removed or added, a row dropped
     or renamed, a global condition changed, each on a copy of the table."""
     meta, rows = _mutated_table(tmp_path, edit)
-    got = pin_mismatches(meta, rows, json.loads(PINNED_LIMITS.read_text()), PINNED_META)
+    got = pin_mismatches(meta, rows, pinned_limits(), PINNED_META)
     assert any(expect in m for m in got), got
 
 
@@ -95,7 +113,7 @@ def test_pin_ignores_descriptive_fields(tmp_path):
     """A reworded condition or target figure leaves the pin satisfied (the pin is by value, not a digest)."""
     meta, rows = _mutated_table(tmp_path, lambda t: t.replace('target = "near 0.5 V"', 'target = "about 0.5 V"')
                                 .replace('condition = "tt, 27 C, VDD 1.2 V"', 'condition = "tt, 27 C, 1.2 V"'))
-    assert pin_mismatches(meta, rows, json.loads(PINNED_LIMITS.read_text()), PINNED_META) == []
+    assert pin_mismatches(meta, rows, pinned_limits(), PINNED_META) == []
 
 
 def test_no_limit_revised():

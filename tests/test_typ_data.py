@@ -197,8 +197,8 @@ def test_unphysical_op_point_no_typ_no_curves(core, monkeypatch):
 
 # ============================================================================================ core ac grid
 
-AC_ROWS = {"psrr_dc": ("psrr_dc", min), "psrr_1meg": ("psrr_1meg", min), "pm_core": ("pm", min),
-           "noise_1k": ("noise_1k", max)}
+AC_ROWS = {"psrr_dc": ("psrr_dc", min), "psrr_1meg": ("psrr_1meg", min), "psrr_min_band": ("psrr_min", min),
+           "pm_core": ("pm", min), "noise_1k": ("noise_1k", max)}
 
 
 def ac_grid(corners, fn=None, plant=None):
@@ -548,8 +548,8 @@ def test_startup_wave_missing_or_not_drawn(su, monkeypatch, su_waves, tmp_path):
 
 # ============================================================================================ through measure()
 
-CORE_ROWS = ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current", "psrr_dc", "psrr_1meg", "noise_1k", "pm_core",
-             "vref_spread_3s", "startup_time")
+CORE_ROWS = ("vref_nom", "vref_tc_box", "vref_line_reg", "core_current", "psrr_dc", "psrr_1meg", "psrr_min_band",
+             "noise_1k", "pm_core", "vref_spread_3s", "startup_time")
 SWEPT = {"vref_tc_box": {"temp": None}, "vref_line_reg": {"vdd": None}}
 
 
@@ -577,9 +577,11 @@ def test_measure_rows_carry_typ_and_data(monkeypatch, tmp_path):
     mode = {"mc": 40, "seed0": 1, "ci": True, "full": False}
     rows = core.measure(mode)
     json.dumps(rows)
+    assert "vref_ripple" not in rows        # no bench yet: NO MEASUREMENT, never a figure made up
     for r in CORE_ROWS:
         assert "error" not in rows[r] and rows[r]["typ_at"] == {**TYP_AT, **SWEPT.get(r, {})}, r
-    want = {"vref_nom": 0.5, "core_current": 5.0, "psrr_dc": 70.0, "psrr_1meg": 30.0, "noise_1k": 0.5, "pm_core": 65.0,
+    want = {"vref_nom": 0.5, "core_current": 5.0, "psrr_dc": 70.0, "psrr_1meg": 30.0, "psrr_min_band": 10.0,
+            "noise_1k": 0.5, "pm_core": 65.0,
             "vref_tc_box": 0.0, "vref_line_reg": 0.0, "startup_time": planted_settle("tt", 1.2, 27.0)}
     assert {r: rows[r]["typ"] for r in want} == pytest.approx(want)
     assert rows["startup_time"]["value"] == planted_settle("ss", 1.0, -40.0) > rows["startup_time"]["typ"]

@@ -91,6 +91,20 @@ def test_row_just_past_its_limit_is_listed(tmp_path, side):
     assert "FAIL" in items[0].best
 
 
+def test_row_without_a_bench_is_listed_unmeasured(tmp_path):
+    """vref_ripple has no bench yet (the clocked core and its clock cell are being built): the core's measured file
+    carries no entry for it, and the list names the row as NO MEASUREMENT, with no figure, as it does any row no
+    bench measured."""
+    root, build, out = _tree(tmp_path)
+    f = spec.measured_file("core", "schematic", build / "measured")
+    d = json.loads(f.read_text())
+    del d["rows"]["vref_ripple"]
+    f.write_text(json.dumps(d))
+    items = _collect(root, build, out)
+    assert [(i.kind, i.block, i.view, i.item) for i in items] == [("row", "core", "schematic", "vref_ripple")]
+    assert items[0].best.startswith("NO MEASUREMENT (no bench measured this row)") and " mV " not in items[0].best
+
+
 def test_row_missing_or_error_in_one_view(tmp_path):
     root, build, out = _tree(tmp_path)
     f = spec.measured_file("startup", "extracted", build / "measured")

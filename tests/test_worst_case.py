@@ -3,7 +3,8 @@
 The figures written to build/measured/<block>.json are aggregated over corners, supplies, temperatures and
 Monte Carlo samples by the blocks' characterize.py:
   core     op_rows (vref_nom, vref_tc_box, vref_line_reg, core_current; physical() on every point),
-           _ac_rows (psrr_dc, psrr_1meg, noise_1k, pm_core; operating point of every ac point, loop probe),
+           _ac_rows (psrr_dc, psrr_1meg, psrr_min_band, noise_1k, pm_core; operating point of every ac point,
+           loop probe, the lowest in-band PSRR of every point),
            _spread (vref_spread_3s over the per-corner MC), _yield (info_core_mc_yield, feeding mc_yield)
   amp      measure (amp_gain over the ac grid, amp_offset_3s over the tt MC)
   startup  ramp_rows (startup_time, startup_off_current; started() on every point), mc_rows and measure (a
@@ -90,9 +91,11 @@ def where(entry):
 
 
 def past(row_id, side):
-    """A figure one part in 10^4 past the row's limit on `side`."""
+    """A figure one part in 10^4 past the row's limit on `side` (1e-4 in the row's unit at a limit of 0, as
+    tests/test_spec_gates.py steps)."""
     lim = getattr(ROWS[row_id], side)
-    return lim - 1e-4 * abs(lim) if side == "lo" else lim + 1e-4 * abs(lim)
+    step = 1e-4 * abs(lim) if lim else 1e-4
+    return lim - step if side == "lo" else lim + step
 
 
 # ------------------------------------------------------------------------------------------ core op grid
@@ -192,9 +195,10 @@ def test_op_rows_one_point_not_physical(core, monkeypatch, bad, word):
 # ------------------------------------------------------------------------------------------ core ac grid
 
 AC = {"psrr_dc": 70.0, "psrr_1meg": 30.0, "amp_gain_db": 80.0, "amp_gain_droop_db": 0.01, "vref_op": 0.5, "va_op": 0.6,
-      "vmin_op": 0.0, "vmax_op": 1.0, "vid_op": 0.0, "op_moved": 0.0, "loop_dc_db": 80.0, "noise_1k": 0.5, "pm": 65.0}
+      "vmin_op": 0.0, "vmax_op": 1.0, "vid_op": 0.0, "op_moved": 0.0, "loop_dc_db": 80.0, "noise_1k": 0.5, "pm": 65.0,
+      "psrr_min": 10.0, "f_psrr_min": 3e4}
 AC_MID = ("ss", 1.2, 27.0)
-AC_ROWS = ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core")
+AC_ROWS = ("psrr_dc", "psrr_1meg", "psrr_min_band", "noise_1k", "pm_core")
 
 
 def ac_rows(core, **kw):
@@ -209,19 +213,25 @@ def test_ac_rows_all_pass_worst_named(core):
     condition (VDD 1.2 V, 27 C and 125 C): a higher noise at 1.0 V or at -40 C is outside the row."""
     def fn(c, v, t):
         k = CI.index(c) * 9 + VDDS.index(v) * 3 + TEMPS.index(t)
-        return {"psrr_dc": 60.0 + k % 7, "psrr_1meg": 25.0 + k % 5, "pm": 58.0 + k % 4, "noise_1k": 0.3 + 0.01 * k}
+        return {"psrr_dc": 60.0 + k % 7, "psrr_1meg": 25.0 + k % 5, "pm": 58.0 + k % 4, "noise_1k": 0.3 + 0.01 * k,
+                "psrr_min": 2.0 + k % 6, "f_psrr_min": 1e4 * (1 + k)}
     rows = ac_rows(core, fn=fn, plant={("ss", 1.2, 125.0): {"noise_1k": 0.95}, ("ff", 1.0, 27.0): {"noise_1k": 1.5},
                                        ("ff", 1.2, -40.0): {"noise_1k": 1.4}, AC_MID: {"psrr_dc": 51.0},
-                                       ("tt", 1.3, 125.0): {"psrr_1meg": 21.0}, ("ss", 1.0, -40.0): {"pm": 56.0}})
+                                       ("tt", 1.3, 125.0): {"psrr_1meg": 21.0}, ("ss", 1.0, -40.0): {"pm": 56.0},
+                                       ("ss", 1.0, 125.0): {"psrr_min": 0.0, "f_psrr_min": 1.1e5}})
     for r in AC_ROWS:
         assert verdict(r, rows[r]).status == "PASS", (r, rows[r])
     assert (where(rows["psrr_dc"]), rows["psrr_dc"]["value"]) == (AC_MID, 51.0)
     assert (where(rows["psrr_1meg"]), rows["psrr_1meg"]["value"]) == (("tt", 1.3, 125.0), 21.0)
+    # the in-band row at its limit (0 dB: inclusive) passes, its point and frequency named
+    assert (where(rows["psrr_min_band"]), rows["psrr_min_band"]["value"], rows["psrr_min_band"]["f_hz"]) == \
+        (("ss", 1.0, 125.0), 0.0, 1.1e5)
     assert (where(rows["pm_core"]), rows["pm_core"]["value"]) == (("ss", 1.0, -40.0), 56.0)
     assert (where(rows["noise_1k"]), rows["noise_1k"]["value"]) == (("ss", 1.2, 125.0), 0.95)
 
 
 @pytest.mark.parametrize("row,key,side", [("psrr_dc", "psrr_dc", "lo"), ("psrr_1meg", "psrr_1meg", "lo"),
+                                          ("psrr_min_band", "psrr_min", "lo"),
                                           ("pm_core", "pm", "lo"), ("noise_1k", "noise_1k", "hi")])
 def test_ac_rows_one_point_past(core, row, key, side):
     rows = ac_rows(core, plant={AC_MID: {key: past(row, side)}})
@@ -238,6 +248,37 @@ def test_ac_rows_one_point_not_physical(core, bad):
         v = verdict(r, rows[r])
         assert v.status == "ERROR" and "1 ac points at an unphysical operating point" in v.note
         assert where(rows[r]) == AC_MID
+
+
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_psrr_min_band_just_past_and_inside_at_one_point(core, side):
+    """One point alone, in the middle of the grid, 1e-4 dB below the row's 0 dB (a supply gain of 1e-4 dB in band)
+    fails the row there; 1e-4 dB above passes; the other rows are untouched either way."""
+    lim = ROWS["psrr_min_band"].lo
+    v = lim - 1e-4 if side == "past" else lim + 1e-4
+    rows = ac_rows(core, plant={AC_MID: {"psrr_min": v, "f_psrr_min": 1.26e5}})
+    e = rows["psrr_min_band"]
+    assert verdict("psrr_min_band", e).status == ("FAIL" if side == "past" else "PASS")
+    assert (where(e), e["value"], e["f_hz"]) == (AC_MID, v, 1.26e5)
+    for other in set(AC_ROWS) - {"psrr_min_band"}:
+        assert verdict(other, rows[other]).status == "PASS"
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "missing"])
+def test_psrr_min_band_no_figure_at_one_point(core, bad):
+    """One point whose PSRR run gave no lowest in-band figure (a sweep too coarse or short: measures.psrr_min_db
+    raised and _post_ac recorded NaN; a figure that is not finite; none recorded): the row is an error naming that
+    point, never the least of the others; the rows read at 1 Hz and 1 MHz keep their figures."""
+    g = grid(CI, VDDS, TEMPS, AC, plant=None if bad == "missing" else {AC_MID: {"psrr_min": bad}})
+    if bad == "missing":
+        next(p for p in g.points if where(p) == AC_MID)["values"].pop("psrr_min")
+    rows = {}
+    core._ac_rows(g, rows)
+    v = verdict("psrr_min_band", rows["psrr_min_band"])
+    assert v.status == "ERROR" and "value" not in rows["psrr_min_band"]
+    assert "no lowest in-band PSRR at 1 of 27 ac points" in v.note and where(rows["psrr_min_band"]) == AC_MID
+    for other in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+        assert verdict(other, rows[other]).status == "PASS"
 
 
 def test_loop_probe_failed_at_one_point(core):

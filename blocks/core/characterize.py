@@ -12,7 +12,11 @@ Benches (files in this folder, the same for every view and corner):
                                   the amplifier's DC gain: the Tian voltage drive alone at 0.01 and 0.1 Hz,
                                   below its dominant pole (blocks/amp checks the two agree) -> amp_gain
                                   the same PSRR run, 20 points per decade: its lowest value over 1 Hz..10 MHz
-                                  and where (plot psrr_sweep.png)                 -> info_psrr_sweep
+                                  and where                                       -> psrr_min_band, and
+                                  beside it per corner, with plot psrr_sweep.png  -> info_psrr_sweep
+  (no bench yet)                  the clocked core (chopped amplifier, rotated mirror) with its clock cell is
+                                  being built: vref_ripple gets no entry, so it stands as NO MEASUREMENT (the
+                                  spec check, the report, the unmet list), never a figure made up here
   tb_core.spice + tb_core_dc.ctl  the op at 1.2 V, 13 temperatures, with the xhigh_po body's tc1 at 0.75x and
                                   1.25x the kit's card (dovetail.kit tc1_scale; 1x: the op grid's own points),
                                   at tt and the corner vref_tc_box finds worst     -> info_tc_tc1
@@ -459,7 +463,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     try:
         a = ac_grid(corners, view, blocks_dir)
     except SimError as e:           # a point without a working core (no loop gain) fails these rows
-        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+        for r in AC_ROWS:
             rows[r] = {"error": str(e).splitlines()[0][:300], "bench": "core_ac", **e.context}
         a = None
     if a is not None:
@@ -672,11 +676,31 @@ def _ac_physical(p) -> bool:
     return ac_unphysical(p) is None
 
 
+AC_ROWS = ("psrr_dc", "psrr_1meg", "psrr_min_band", "noise_1k", "pm_core")     # the rows the ac grid feeds
+
+
+def _psrr_band_row(points, tv) -> dict:
+    """psrr_min_band: the lowest PSRR over PSRR_RANGE of each point's whole PSRR run (20 points per decade, the
+    lowest sample refined by a parabola: measures.psrr_min_db, in _post_ac), the least over the ac grid, its point
+    and frequency named.  A point without that figure (its sweep too coarse or not covering the range) makes the
+    row an error naming it, never a figure from the other points."""
+    nan = [p for p in points if not math.isfinite(p["values"].get("psrr_min", math.nan))]
+    if nan:
+        p = nan[0]
+        return {"error": f"no lowest in-band PSRR at {len(nan)} of {len(points)} ac points (the PSRR run too coarse "
+                         f"or not covering {PSRR_RANGE[0]:g} Hz..{PSRR_RANGE[1] / 1e6:g} MHz), first {p['corner']} "
+                         f"{p['vdd']} V {p['temp']} C", "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"],
+                "temp": p["temp"]}
+    p, v = _worst(points, lambda p: p["values"]["psrr_min"], min)
+    f = p["values"]["f_psrr_min"]
+    return set_typ(_entry(v, "core_ac", p, f_hz=f), tv("psrr_min"))
+
+
 def _ac_rows(a, rows):
     bad = [(p, why) for p in a.points for why in (ac_unphysical(p),) if why]
     if bad:
         p, why = bad[0]
-        for r in ("psrr_dc", "psrr_1meg", "noise_1k", "pm_core"):
+        for r in AC_ROWS:
             rows[r] = {"error": f"{len(bad)} ac points at an unphysical operating point, first {p['corner']} "
                                 f"{p['vdd']} V {p['temp']} C: {why}",
                        "bench": "core_ac", "corner": p["corner"], "vdd": p["vdd"], "temp": p["temp"]}
@@ -687,6 +711,7 @@ def _ac_rows(a, rows):
     rows["psrr_dc"] = set_typ(_entry(v, "core_ac", p), tv("psrr_dc"))
     p, v = _worst(a.points, lambda p: p["values"]["psrr_1meg"], min)
     rows["psrr_1meg"] = set_typ(_entry(v, "core_ac", p), tv("psrr_1meg"))
+    rows["psrr_min_band"] = _psrr_band_row(a.points, tv)
     p, v = _worst(a.points, lambda p: p["values"]["noise_1k"], max,
                   pick=lambda p: p["vdd"] == 1.2 and p["temp"] in (27.0, 125.0))
     rows["noise_1k"] = set_typ(_entry(v, "core_ac", p), tv("noise_1k"))
@@ -983,12 +1008,13 @@ def pnp_noise(corners, view="schematic", blocks_dir=None) -> dict:
 def psrr_sweep(a, view="schematic", blocks_dir=None) -> dict:
     """info_psrr_sweep: the lowest PSRR over PSRR_RANGE (the ac bench's PSRR run at 20 points per decade, the
     lowest sample refined by a parabola, measures.psrr_min_db) and the frequency where it lies, worst over the
-    ac grid's corners, supplies and temperatures (the point named); the table gives each corner's worst point
-    beside its PSRR at the rows' two frequencies; the plot (psrr_sweep.png beside the report) shows the curve
-    at the worst point and at tt, 1.2 V, 27 C."""
+    ac grid's corners, supplies and temperatures (the point named): the figure of the row psrr_min_band
+    (_psrr_band_row, from the same points), shown here with what the row does not carry: the table gives each
+    corner's worst point beside its PSRR at psrr_dc's and psrr_1meg's frequencies; the plot (psrr_sweep.png beside
+    the report) shows the curve at the worst point and at tt, 1.2 V, 27 C."""
     lo, hi = PSRR_RANGE
-    what = (f"lowest PSRR over {lo:g} Hz..{hi / 1e6:g} MHz ({PSRR_PER_DECADE} points per decade; the rows read "
-            f"only 1 Hz and 1 MHz), worst point")
+    what = (f"lowest PSRR over {lo:g} Hz..{hi / 1e6:g} MHz ({PSRR_PER_DECADE} points per decade; psrr_min_band's "
+            f"figure), worst point")
     pts = list(a.points)
     bad = [(p, why) for p in pts for why in (ac_unphysical(p),) if why]
     if bad:
@@ -1037,7 +1063,7 @@ def plot_psrr(worst, typical, view="schematic") -> str:
     import matplotlib.pyplot as plt
     from dovetail import spec
     from dovetail.characterize import report_dir
-    limits = {r.id: r.lo for r in spec.load()[1] if r.id in ("psrr_dc", "psrr_1meg")}
+    limits = {r.id: r.lo for r in spec.load()[1] if r.id in ("psrr_dc", "psrr_1meg", "psrr_min_band")}
     fig, ax = plt.subplots(figsize=(8, 4.2))
     picks = [(worst, "worst")] + ([(typical, "typical")] if typical is not None and typical is not worst else [])
     for p, label in picks:
@@ -1052,11 +1078,15 @@ def plot_psrr(worst, typical, view="schematic") -> str:
             ax.plot([f0], [limits[rid]], "^", color="red", ms=7, clip_on=False)
             ax.annotate(f"{rid} >= {limits[rid]:g} dB", (f0, limits[rid]), textcoords="offset points",
                         xytext=(dx, 6), ha=ha, fontsize=7, color="red")
+    if limits.get("psrr_min_band") is not None:        # the band row's limit holds over the whole range
+        ax.plot(PSRR_RANGE, [limits["psrr_min_band"]] * 2, "--", color="red", lw=0.9,
+                label=f"psrr_min_band >= {limits['psrr_min_band']:g} dB over the band")
     ax.axhline(0, color="grey", lw=0.6)
     ax.set_xlim(*PSRR_RANGE)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR = -20 log10 |v(vref)/v(vdd)| (dB)")
-    ax.set_title(f"core PSRR ({view}): worst point and tt 1.2 V 27 C; red: the spec rows' limits", fontsize=9)
+    ax.set_title(f"core PSRR ({view}): psrr_min_band's worst point and tt 1.2 V 27 C; red: the spec rows' limits",
+                 fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

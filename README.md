@@ -186,6 +186,7 @@ one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copi
 | publishing a block report | `tests/test_datasheet.py::test_publish_copies_the_report_and_its_plots` (a plot the report shows not written) | | `tests/test_datasheet.py::test_only_a_complete_run_is_published` (each missing condition alone: not full, the CI form, a view not run, an error); `::test_a_test_run_is_never_published` |
 | sign-off reuse (`make characterize`) | `tests/test_datasheet.py::test_signoff_is_reused_only_when_every_verdict_stands` (a verdict or the extraction missing) | `::test_signoff_is_reused_only_when_every_verdict_stands` (a verdict of another flow) | `::test_signoff_is_reused_only_when_every_verdict_stands` (a judged file changed, a step not clean) |
 | amp_gain's DC reading (flat to 0.1 dB) | `tests/test_amp_gain.py::test_flatness_rejects_one_point` (a droop that is not a number) | `tests/test_amp_gain.py::test_10hz_reading_is_caught` | `tests/test_amp_gain.py::test_flatness_rejects_one_point` (0.2 dB, either sign, one point) against `::test_flat_within_the_limit_passes` (0.09 dB) |
+| psrr_min_band's reading (the lowest in-band PSRR of each ac point, the least over the grid) | `tests/test_worst_case.py::test_psrr_min_band_no_figure_at_one_point` (one point's figure not recorded) | `tests/test_worst_case.py::test_psrr_min_band_no_figure_at_one_point` (NaN, inf at one point); `tests/test_core_info.py::test_band_row_through_the_bench_post_processing` (one point's PSRR run at 10 points per decade: an error naming it) | `tests/test_worst_case.py::test_psrr_min_band_just_past_and_inside_at_one_point` (1e-4 dB below 0 dB at one point alone fails, 1e-4 dB above passes); `tests/test_worst_case.py::test_ac_rows_one_point_past` |
 
 Every worst, least or greatest value that is judged or reported has a test on unequal inputs in both orders (the
 extreme first and last), which fails when min and max change places or the first or last element stands in for
@@ -196,7 +197,7 @@ aggregation:
 |---|---|---|
 | box TC (max - min over the range), the steepest curve of `vref_tc_box` | `measures.tc_box_ppm`, `core/characterize._worst_curve` | `EX::test_tc_box_is_max_minus_min`, `EX::test_vref_tc_box_steepest_curve` |
 | line regulation (box), the steepest curve by magnitude | `measures.line_regulation_mv_per_v`, `core/characterize.op_rows` | `EX::test_line_regulation_box_is_max_minus_min`, `EX::test_vref_line_reg_largest_magnitude` |
-| worst corner of each core row (`core_current` greatest; `psrr_dc`, `psrr_1meg`, `pm_core` least; `noise_1k` greatest) | `core/characterize._worst`, `_ac_rows` | `EX::test_worst_helper_in_both_orders`, `EX::test_core_current_greatest`, `EX::test_ac_rows_least`, `EX::test_noise_1k_greatest_among_its_points` |
+| worst corner of each core row (`core_current` greatest; `psrr_dc`, `psrr_1meg`, `psrr_min_band`, `pm_core` least; `noise_1k` greatest) | `core/characterize._worst`, `_ac_rows`, `_psrr_band_row` | `EX::test_worst_helper_in_both_orders`, `EX::test_core_current_greatest`, `EX::test_ac_rows_least`, `EX::test_psrr_min_band_least_with_its_frequency`, `EX::test_noise_1k_greatest_among_its_points` |
 | the lowest PSRR between the rows' frequencies, per curve and over the grid | `measures.psrr_min_db`, `core/characterize.psrr_sweep` | `EX::test_psrr_min_takes_the_lowest_of_two_dips`, `EX::test_psrr_sweep_lowest_point_and_per_corner_table` |
 | Monte Carlo: spread at its worst corner, its 95 % interval, yield counts | `core/characterize._spread`, `_yield`, `harness.yield_of`, `measures.spread_interval_pct` | `EX::test_vref_spread_worst_corner_and_its_interval`, `EX::test_vref_spread_failed_corner_wins`, `EX::test_spread_interval_on_either_side_of_vref`, `EX::test_core_mc_yield_counts_the_bad_sample_first_or_last`, `EX::test_yield_counts_a_failed_sample_wherever_it_stands` |
 | core information (tc1 table and its worst, pnp noise, sensitivity order, nearest kept state) | `core/characterize.tc_tc1`, `tc1_table`, `pnp_noise`, `sensitivity`, `_state_at` | `EX::test_tc_tc1_largest_of_the_table`, `EX::test_tc1_table_span_and_peak`, `EX::test_pnp_noise_greatest_at_the_core_current`, `EX::test_sensitivity_table_largest_first`, `EX::test_nearest_kept_state` |
@@ -353,7 +354,9 @@ reasonable design within 0.04 mm2 and 10 uA, so **no limit is revised**; rows it
 spread, line regulation, noise, area) are design work on the blocks, not reasons to loosen a
 limit. Rows added at milestone 1 (amplifier gain and offset, start-up off current, sink settling, output
 current over temperature) carry their reason in `spec/spec.toml`. `tests/cases/spec_limits_m1.json`
-pins every row's id and limits by value, and `tests/test_spec.py` the table's global conditions (`[meta]`):
+pins every row's id and limits by value, and `tests/test_spec.py` the table's global conditions (`[meta]`) and
+the limits of the rows added after milestone 1 (`PINNED_ADDED`: `psrr_min_band`, the lowest PSRR from 1 Hz to
+10 MHz, at least 0 dB; `vref_ripple`, the clocked core's ripple at the clock and its harmonics, at most 1 mV):
 after milestone 1 a changed limit, a dropped row or a changed condition fails the tests; a reworded
 description does not. `tests/test_spec_gates.py` gates every row one part in 10^4 past and inside each of its limits
 and checks each kind of verdict that is not a pass; `tests/test_worst_case.py` feeds the blocks' aggregation
@@ -380,7 +383,10 @@ characterisation runs against the table.
   (`vref_spread_3s`) and the amplifier offset that is its share (`amp_offset_3s`), both over their limits in the
   published reports (`blocks/core/report.md`, `blocks/amp/report.md`, with the run that made them): the rows the
   re-sizing gives, with the attempts and the measured trade-off in `blocks/core/README.md` and
-  `blocks/core/tradeoff_area.md`. Figures: `blocks/core/report.md`, `blocks/amp/report.md` (`make spec BLOCK=core`,
+  `blocks/core/tradeoff_area.md`; and the two rows added after milestone 1: `psrr_min_band` fails (the supply
+  reaches Vref amplified near 125 kHz at 1.0 V, 125 C: the figure and its point in `blocks/core/report.md`), and
+  `vref_ripple` has no bench yet (the clocked core, its chopped amplifier and rotated mirror, and the clock cell
+  are being built): it stands as NO MEASUREMENT, with no figure, in `make spec`, the report and the unmet list. Figures: `blocks/core/report.md`, `blocks/amp/report.md` (`make spec BLOCK=core`,
   FAST=1 for tt/ss/ff, or `make characterize`).
   - pnp units: 16 x pnp_05v5_W0p68L0p68 each (the kit gives the small device a larger flicker exponent AF:
     `noise_1k`). The power-up benches start from zero: `tests/test_benches.py` fails if a `uic` bench's circuit

@@ -140,8 +140,10 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 | start-up branch current once disconnected (`startup_off_current`) | 17.09 nA | 76.33 nA | fs 1.3 V 125 C | 79.97 nA | fs 1.3 V 125 C | <= 100 nA | PASS / PASS | startup report, 8903f76 |
 | sink settling to within 1 mV after a 0-to-300 uA step (`sink_settling`) | - | - | - | - | - | <= 50 us | NO MEASUREMENT | no published report measured it |
 | bias output current over temperature, supply and corner (`mirror_iout_temp`) | - | - | - | - | - | 9 .. 11 uA | NO MEASUREMENT | no published report measured it |
+| lowest Vref PSRR from 1 Hz to 10 MHz (`psrr_min_band`) | - | - | - | - | - | >= 0 dB | NO MEASUREMENT | no published report measured it |
+| VREF ripple at the clock and its harmonics, peak to peak (`vref_ripple`) | - | - | - | - | - | <= 1 mV | NO MEASUREMENT | no published report measured it |
 
-11/22 rows pass in the published reports (schematic).
+11/24 rows pass in the published reports (schematic).
 
 ## Plots
 

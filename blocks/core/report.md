@@ -16,8 +16,10 @@ Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 03:5
 | core_current | 6.757 uA | 8.775 uA | corner=ff, vdd=1.3, temp=125.0 | <= 10 uA | at most 10 uA | +1.23 | PASS |
 | pm_core | 66.81 deg | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
 | startup_time | 14.91 us | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | +2.77 | PASS |
+| psrr_min_band | - | - |  | >= 0 dB | (added) Vref must not amplify supply ripple anywhere in band | - | NO MEASUREMENT: no bench measured this row |
+| vref_ripple | - | - |  | <= 1 mV | (added) the chopping and rotation ripple stays below 1 mV | - | NO MEASUREMENT: no bench measured this row |
 
-9/10 rows pass (schematic).
+9/12 rows pass (schematic).
 
 Information (not a row of this block):
 
