@@ -4,7 +4,7 @@ A bias tile for low-speed photoreceiver test front ends on SKY130: a current-mod
 
 Every figure below is copied by `python -m dovetail.datasheet` from a published block report (`blocks/<block>/report.md`, `report.json`); the runs that made them:
 
-- core: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 199 s
+- core: `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 649 s
 - amp: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 16 s
 - startup: `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 1160 s
 
@@ -103,7 +103,7 @@ Not drawn yet (no `blocks/tile/tile.sym`): no pins to list.
 
 | block | supply current (worst, point) | floorplan line (um2) | drawn layout box | from |
 |---|---|---|---|---|
-| core | 8.775 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56 |
+| core | 8.775 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14 |
 | amp | inside the core's current | within the core's line | not drawn yet | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56 |
 | startup | 76.33 nA (fs 1.3 V 125 C) | 4100 | 96.69 x 41.62 um = 4025 um2 | `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16 |
 | mirrors | - | 6000 | not drawn yet | - |
@@ -118,17 +118,17 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 | parameter | typical (tt, 1.2 V, 27 C) | worst, schematic | worst point | worst, extracted | worst point | limit | result sch / ext | from |
 |---|---|---|---|---|---|---|---|---|
-| Vref, nominal (`vref_nom`) | 0.502 V | 0.502 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, 8903f76 |
-| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 3.747 % | 4.135 % | sf 1.2 V 27 C | - | - | <= 2 % | FAIL | core report, 8903f76 |
-| Vref temperature coefficient (box method) (`vref_tc_box`) | 35.29 ppm/C | 50.58 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, 8903f76 |
-| Vref line regulation (`vref_line_reg`) | 0.5473 mV/V | 0.9612 mV/V | ff 125 C | - | - | <= 5 mV/V | PASS | core report, 8903f76 |
-| Vref PSRR at DC (`psrr_dc`) | 65.87 dB | 51.08 dB | fs 1 V -40 C | - | - | >= 50 dB | PASS | core report, 8903f76 |
-| Vref PSRR at 1 MHz (`psrr_1meg`) | 21.86 dB | 21.59 dB | ff 1.3 V -40 C | - | - | >= 20 dB | PASS | core report, 8903f76 |
-| Vref output noise density at 1 kHz (`noise_1k`) | 0.569 uV/rtHz | 0.6512 uV/rtHz | ss 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, 8903f76 |
-| core supply current (core, its amplifier, start-up) (`core_current`) | 6.757 uA | 8.775 uA | ff 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, 8903f76 |
+| Vref, nominal (`vref_nom`) | 0.502 V | 0.502 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, 61c6baf |
+| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 3.747 % | 4.135 % | sf 1.2 V 27 C | - | - | <= 2 % | FAIL | core report, 61c6baf |
+| Vref temperature coefficient (box method) (`vref_tc_box`) | 35.29 ppm/C | 50.58 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, 61c6baf |
+| Vref line regulation (`vref_line_reg`) | 0.5473 mV/V | 0.9612 mV/V | ff 125 C | - | - | <= 5 mV/V | PASS | core report, 61c6baf |
+| Vref PSRR at DC (`psrr_dc`) | 65.87 dB | 51.08 dB | fs 1 V -40 C | - | - | >= 50 dB | PASS | core report, 61c6baf |
+| Vref PSRR at 1 MHz (`psrr_1meg`) | 21.86 dB | 21.59 dB | ff 1.3 V -40 C | - | - | >= 20 dB | PASS | core report, 61c6baf |
+| Vref output noise density at 1 kHz (`noise_1k`) | 0.569 uV/rtHz | 0.6512 uV/rtHz | ss 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, 61c6baf |
+| core supply current (core, its amplifier, start-up) (`core_current`) | 6.757 uA | 8.775 uA | ff 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, 61c6baf |
 | bias mirror ratio error, 3 sigma, each of the eight outputs (`mirror_error_3s`) | - | - | - | - | - | -5 .. 5 % | NO MEASUREMENT | no published report measured it |
 | lowest output voltage with the ratio error still within +-5 % (`mirror_compliance`) | - | - | - | - | - | <= 0.2 V | NO MEASUREMENT | no published report measured it |
-| phase margin, core loop (`pm_core`) | 66.81 deg | 63.6 deg | ss 1 V -40 C | - | - | >= 55 deg | PASS | core report, 8903f76 |
+| phase margin, core loop (`pm_core`) | 66.81 deg | 63.6 deg | ss 1 V -40 C | - | - | >= 55 deg | PASS | core report, 61c6baf |
 | phase margin, sink loop (`pm_sink`) | - | - | - | - | - | >= 55 deg | NO MEASUREMENT | no published report measured it |
 | start-up: Vref within 1 % of final (`startup_time`) | 14.91 us | 17.23 us | sf 1.3 V -40 C | 17.14 us | sf 1.3 V -40 C | <= 20 us | PASS / PASS | startup report, 8903f76 |
 | sink input node error from its set point (`sink_hold`) | - | - | - | - | - | -10 .. 10 mV | NO MEASUREMENT | no published report measured it |
@@ -140,7 +140,7 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 | start-up branch current once disconnected (`startup_off_current`) | 17.09 nA | 76.33 nA | fs 1.3 V 125 C | 79.97 nA | fs 1.3 V 125 C | <= 100 nA | PASS / PASS | startup report, 8903f76 |
 | sink settling to within 1 mV after a 0-to-300 uA step (`sink_settling`) | - | - | - | - | - | <= 50 us | NO MEASUREMENT | no published report measured it |
 | bias output current over temperature, supply and corner (`mirror_iout_temp`) | - | - | - | - | - | 9 .. 11 uA | NO MEASUREMENT | no published report measured it |
-| lowest Vref PSRR from 1 Hz to 10 MHz (`psrr_min_band`) | - | - | - | - | - | >= 0 dB | NO MEASUREMENT | no published report measured it |
+| lowest Vref PSRR from 1 Hz to 10 MHz (`psrr_min_band`) | -3.583 dB | -4.9 dB | ss 1 V 125 C | - | - | >= 0 dB | FAIL | core report, 61c6baf |
 | VREF ripple at the clock and its harmonics, peak to peak (`vref_ripple`) | - | - | - | - | - | <= 1 mV | NO MEASUREMENT | no published report measured it |
 
 11/24 rows pass in the published reports (schematic).
@@ -151,19 +151,19 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 ![Vref against temperature](datasheet/vref_temperature.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14.
 
 ### PSRR against frequency
 
 ![PSRR against frequency](datasheet/psrr.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14.
 
 ### Noise spectrum
 
 ![Noise spectrum](datasheet/noise.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14.
 
 ### Start-up waveform
 
@@ -175,5 +175,5 @@ From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 04:16.
 
 ![Monte Carlo histogram](datasheet/mc_histogram.png)
 
-From `python -m dovetail.characterize --full` at 8903f76, 2026-12-18 03:56.
+From `python -m dovetail.characterize --block core --full` at 61c6baf, 2026-12-18 08:14.
 

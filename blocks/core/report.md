@@ -2,7 +2,7 @@
 
 Typical: the figure at tt, 1.2 V, 27 C where the row's grid has that point.
 
-Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 03:56; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 199 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Run: `python -m dovetail.characterize --block core --full` at commit 61c6baf, 2026-12-18 08:14; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 649 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | typical | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ Run: `python -m dovetail.characterize --full` at commit 8903f76, 2026-12-18 03:5
 | core_current | 6.757 uA | 8.775 uA | corner=ff, vdd=1.3, temp=125.0 | <= 10 uA | at most 10 uA | +1.23 | PASS |
 | pm_core | 66.81 deg | 63.6 deg | corner=ss, vdd=1.0, temp=-40.0 | >= 55 deg | at least 55 deg | +8.6 | PASS |
 | startup_time | 14.91 us | 17.23 us | corner=sf, vdd=1.3, temp=-40.0 | <= 20 us | within 1 % in 20 us after a 10 us supply ramp, at every corner | +2.77 | PASS |
-| psrr_min_band | - | - |  | >= 0 dB | (added) Vref must not amplify supply ripple anywhere in band | - | NO MEASUREMENT: no bench measured this row |
+| psrr_min_band | -3.583 dB | -4.9 dB | corner=ss, vdd=1.0, temp=125.0 | >= 0 dB | (added) Vref must not amplify supply ripple anywhere in band | -4.9 | FAIL |
 | vref_ripple | - | - |  | <= 1 mV | (added) the chopping and rotation ripple stays below 1 mV | - | NO MEASUREMENT: no bench measured this row |
 
 9/12 rows pass (schematic).
@@ -29,7 +29,7 @@ Information (not a row of this block):
 - vref_spread_3s's 95 % interval from the chi-square interval of a 40-sample sigma (the mean as measured), at its worst corner: 3.46 .. 5.20 % around 4.13 % (the upper end given): 5.199 % (corner=sf, vdd=1.2, temp=27.0, samples=40)
 - Vref of the spread's Monte Carlo samples (27 C, 1.2 V) at its worst corner and at tt, beside Vref(tt, 27 C, 1.2 V) and the +- window of vref_spread_3s; the figure: the spread: 4.135 % (corner=sf, vdd=1.2, temp=27.0, samples=40)
 - core MC yield (working point, <= 10 uA, Vref within +-2 % of Vref(tt)); feeds the tile's mc_yield row: 82.5 % (corner=ss, vdd=1.0, temp=-40.0, samples=40, seed0=1); failures: {'Vref outside +-2 % of Vref(tt)': 7}
-- lowest PSRR over 1 Hz..10 MHz (20 points per decade; the rows read only 1 Hz and 1 MHz), worst point, at 125 kHz; the table: each corner's worst point, with its PSRR at 1 Hz and 1 MHz: -4.9 dB (corner=ss, vdd=1.0, temp=125.0)
+- lowest PSRR over 1 Hz..10 MHz (20 points per decade; psrr_min_band's figure), worst point, at 125 kHz; the table: each corner's worst point, with its PSRR at 1 Hz and 1 MHz: -4.9 dB (corner=ss, vdd=1.0, temp=125.0)
 
 ![info_psrr_sweep](psrr_sweep.png)
 
