@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 1020 1230 0 0 {name=l243 sig_type=std_logic lab=DM2}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l244 sig_type=std_logic lab=RT0N}
 C {devices/lab_pin.sym} 1020 1170 0 0 {name=l245 sig_type=std_logic lab=OD}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l246 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MOC W=84 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MOC W=90 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l247 sig_type=std_logic lab=OD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l248 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l249 sig_type=std_logic lab=VREF}

@@ -32,7 +32,7 @@ SIZES = {
     # ratios; MO : MB = 0.94 centres Vref (Vref = I_O R3).
     "MM": (100, 6),                     # each of the three rotated mirror units MM0..MM2
     "SWM": (16, 0.35),                  # the rotation switches (pfet_01v8_lvt, bulk on VDD), three per unit
-    "MOC": (84, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
+    "MOC": (90, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
     "MPN": (8, 3), "MNB": (2, 8), "MNPB": (2, 8), "MPB": (7.5, 5),
     "CT": 50,                           # VREF filter, CT x CT um cap_mim_m3_1 (R3 x CT sets the start-up settling)
     "CPG": 65,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
