@@ -480,6 +480,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         rows["info_psrr_sweep"] = psrr_sweep(a, view, blocks_dir)
     rows["info_tc_tc1"] = tc_tc1(rows, corners, view, blocks_dir)
     rows["startup_time"] = _startup().ramp_rows(corners, view, blocks_dir)["startup_time"]
+    clk_rows(mode, corners, view, rows, blocks_dir)
     rows["info_pnp_noise"] = pnp_noise(corners, view, blocks_dir)
     rows["info_strip_mismatch"] = strip_mismatch(view, blocks_dir, seed0=mode.get("seed0", 1))
     try:
@@ -1265,3 +1266,89 @@ def clk_bench(blocks_dir=None):
     # accepted points: about 180 us at <= 20 ns steps with the clock's edges, under 40000
     return bb.load("core", "core_clk", outputs=("vfin",), blocks_dir=blocks_dir, max_points=40000,
                    waves=dict(CLK_WAVES), post=_clk_post)
+
+
+CLK_MC_POINT = (1.2, 27.0)      # the mismatch samples of the spot check: the spread Monte Carlo's point, same seeds
+
+
+def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
+    """The clocked spot check: at each corner the nominal run at CLK_POINTS and CLK_SEEDS mismatch samples at
+    CLK_MC_POINT (seeds seed0 ..).  Each run: {corner, vdd, temp, seed, view, values | error}."""
+    def run():
+        out = []
+        for vdd, temp in CLK_POINTS:
+            try:
+                g = run_grid(clk_bench(blocks_dir), corners=corners, vdds=(vdd,), temps=(temp,), views=(view,),
+                             run=f"clk_{view}_{vdd}_{temp}" if blocks_dir is None else f"clk_copy_{vdd}_{temp}")
+                out += [dict(p) for p in g.points]
+            except SimError as e:
+                out.append({"corner": e.context.get("corner"), "vdd": vdd, "temp": temp, "seed": None,
+                            "error": str(e).splitlines()[0][:300]})
+        vdd, temp = CLK_MC_POINT
+        for c in corners:
+            mc = run_mc(clk_bench(blocks_dir), n=CLK_SEEDS, corner=c, vdds=(vdd,), temps=(temp,), view=view,
+                        run=f"clk_mc_{c}_{view}", seed0=mode.get("seed0", 1), progress=False)
+            for s in mc.samples:
+                p = {"corner": c, "vdd": vdd, "temp": temp, "seed": s["seed"], "view": view}
+                if s["ok"] and s.get("points"):
+                    p["values"] = s["points"][0]["values"]
+                else:
+                    p["error"] = str(s.get("error", "the sample failed"))[:300]
+                out.append(p)
+        return out
+    return bb.memo(("core_clk", tuple(corners), view, str(blocks_dir), mode.get("seed0", 1)), run)
+
+
+def clk_rows(mode, corners, view, rows, blocks_dir=None) -> None:
+    """vref_ripple (the worst ripple of the clocked spot check), info_clk_average (the clocked runs' Vref average
+    against the DC benches' phase average at the same point and seed), and the clocked runs' supply current and
+    start-up settling into core_current and startup_time (the worse of those rows' benches and the clocked runs)."""
+    runs = clk_runs(corners, mode, view, blocks_dir)
+    bad = [r for r in runs if "values" not in r or not math.isfinite(r["values"].get("ripple", math.nan))]
+    if bad:
+        r = bad[0]
+        err = f"{len(bad)} of {len(runs)} clocked runs without figures, first {r['corner']} {r['vdd']} V {r['temp']} C " \
+              f"seed {r.get('seed')}: {r.get('error', 'no ripple')}"
+        rows["vref_ripple"] = {"error": err, "bench": "core_clk", "corner": r["corner"], "vdd": r["vdd"],
+                               "temp": r["temp"]}
+        rows["info_clk_average"] = {"value": math.nan, "bench": "core_clk", "what": "clocked average: " + err[:200]}
+        return
+    w = max(runs, key=lambda r: r["values"]["ripple"])
+    tt = next((r for r in runs if is_typ(r) and r.get("seed") is None), None)
+    rows["vref_ripple"] = _entry(w["values"]["ripple"] * 1e3, "core_clk", w, samples=CLK_SEEDS,
+                                 f_step_mhz=w["values"]["f_step"] / 1e6)
+    set_typ(rows["vref_ripple"], None if tt is None else tt["values"]["ripple"] * 1e3,
+            "the spot check runs tt, 1.2 V, 27 C with mismatch samples only (its nominal runs are at "
+            + " and ".join(f"{v} V, {t:g} C" for v, t in CLK_POINTS) + ")")
+    # the DC phase average at the same point: the op grid (nominal) or the spread Monte Carlo's sample (same seed)
+    diffs = []
+    g = op_grid(corners, view, blocks_dir)
+    for r in runs:
+        if r.get("seed") is None:
+            ref = next((p["values"]["vref"] for p in g.points if p["corner"] == r["corner"]
+                        and p["vdd"] == r["vdd"] and p["temp"] == r["temp"]), None)
+        else:
+            mc = spread_mc(r["corner"], mode.get("mc", 40), mode.get("seed0", 1), view, blocks_dir)
+            ref = next((s["points"][0]["values"]["vref"] for s in mc.samples
+                        if s["seed"] == r["seed"] and s["ok"] and s.get("points")), None)
+        if ref is not None:
+            diffs.append((r["values"]["vavg"] - ref, r, ref))
+    if diffs:
+        d, r, ref = max(diffs, key=lambda x: abs(x[0]))
+        rows["info_clk_average"] = _entry(d * 1e3, "core_clk", r, unit="mV", compared=len(diffs),
+                                          what=f"the clocked runs' Vref average against the DC benches' phase average "
+                                               f"at the same point and seed: the largest difference over {len(diffs)} "
+                                               f"runs ({ref:.5f} V phase average); step rates "
+                                               f"{min(x['values']['f_step'] for x in runs) / 1e6:.2f} .. "
+                                               f"{max(x['values']['f_step'] for x in runs) / 1e6:.2f} MHz")
+    # the clock and its switches' gate charge are in the clocked runs' supply current
+    cw = max(runs, key=lambda r: r["values"]["idd"])
+    cur = rows.get("core_current")
+    if cur is not None and "error" not in cur and cw["values"]["idd"] * 1e6 > cur["value"]:
+        rows["core_current"] = {**_entry(cw["values"]["idd"] * 1e6, "core_clk", cw),
+                                **{k: cur[k] for k in ("typ", "typ_at", "typ_note") if k in cur}}
+    sw = max(runs, key=lambda r: r["values"]["t_settle"])
+    st = rows.get("startup_time")
+    if st is not None and "error" not in st and sw["values"]["t_settle"] * 1e6 > st["value"]:
+        rows["startup_time"] = {**_entry(sw["values"]["t_settle"] * 1e6, "core_clk", sw),
+                                **{k: st[k] for k in ("typ", "typ_at", "typ_note") if k in st}}
