@@ -363,79 +363,84 @@ C {devices/lab_pin.sym} 1820 1170 0 0 {name=l259 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l260 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l261 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l262 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MPN W=8 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1230 0 0 {name=l263 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l264 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2020 1170 0 0 {name=l265 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2020 1200 0 0 {name=l266 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1200 0 0 {name=RSNa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2200 1230 0 0 {name=l267 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2200 1170 0 0 {name=l268 sig_type=std_logic lab=RSNa_1}
-C {devices/lab_pin.sym} 2180 1200 0 0 {name=l269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1400 0 0 {name=RSNa_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l270 sig_type=std_logic lab=RSNa_1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l271 sig_type=std_logic lab=RSNa_2}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l272 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1400 0 0 {name=RSNa_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1430 0 0 {name=l273 sig_type=std_logic lab=RSNa_2}
-C {devices/lab_pin.sym} 200 1370 0 0 {name=l274 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l275 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1400 0 0 {name=RSNb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l276 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l277 sig_type=std_logic lab=RSNb_1}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l278 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1400 0 0 {name=RSNb_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=l279 sig_type=std_logic lab=RSNb_1}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=l280 sig_type=std_logic lab=RSNb_2}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l281 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1400 0 0 {name=RSNb_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 1430 0 0 {name=l282 sig_type=std_logic lab=RSNb_2}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l283 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l284 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1400 0 0 {name=MNB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 1370 0 0 {name=l285 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 980 1400 0 0 {name=l286 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1020 1430 0 0 {name=l287 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 1400 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MNPB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l289 sig_type=std_logic lab=PB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MXR W=0.42 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l263 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l264 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l265 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l266 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1200 0 0 {name=MPN W=8 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 1230 0 0 {name=l267 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 2180 1200 0 0 {name=l268 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2220 1170 0 0 {name=l269 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 2220 1200 0 0 {name=l270 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1400 0 0 {name=RSNa_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l271 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l272 sig_type=std_logic lab=RSNa_1}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l273 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1400 0 0 {name=RSNa_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1430 0 0 {name=l274 sig_type=std_logic lab=RSNa_1}
+C {devices/lab_pin.sym} 200 1370 0 0 {name=l275 sig_type=std_logic lab=RSNa_2}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 1400 0 0 {name=RSNa_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1430 0 0 {name=l277 sig_type=std_logic lab=RSNa_2}
+C {devices/lab_pin.sym} 400 1370 0 0 {name=l278 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 1400 0 0 {name=RSNb_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1430 0 0 {name=l280 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 1370 0 0 {name=l281 sig_type=std_logic lab=RSNb_1}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l282 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1400 0 0 {name=RSNb_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l283 sig_type=std_logic lab=RSNb_1}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l284 sig_type=std_logic lab=RSNb_2}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l285 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 1400 0 0 {name=RSNb_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1430 0 0 {name=l286 sig_type=std_logic lab=RSNb_2}
+C {devices/lab_pin.sym} 1000 1370 0 0 {name=l287 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MNB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l289 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l290 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l291 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l292 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1400 0 0 {name=MPB W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 1430 0 0 {name=l293 sig_type=std_logic lab=SPB}
-C {devices/lab_pin.sym} 1380 1400 0 0 {name=l294 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1420 1370 0 0 {name=l295 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1420 1400 0 0 {name=l296 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 1400 0 0 {name=RSPB_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 1430 0 0 {name=l297 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1600 1370 0 0 {name=l298 sig_type=std_logic lab=RSPB_1}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=l299 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 1400 0 0 {name=RSPB_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1430 0 0 {name=l300 sig_type=std_logic lab=RSPB_1}
-C {devices/lab_pin.sym} 1800 1370 0 0 {name=l301 sig_type=std_logic lab=RSPB_2}
-C {devices/lab_pin.sym} 1780 1400 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 1400 0 0 {name=RSPB_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1430 0 0 {name=l303 sig_type=std_logic lab=RSPB_2}
-C {devices/lab_pin.sym} 2000 1370 0 0 {name=l304 sig_type=std_logic lab=SPB}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l305 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1400 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1370 0 0 {name=l306 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 2200 1430 0 0 {name=l307 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l308 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l309 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l310 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l311 sig_type=std_logic lab=VDD}
-C {amp/amp.sym} 400 1600 0 0 {name=XAMP WCC=62}
-C {devices/lab_pin.sym} 320 1610 0 0 {name=l312 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 320 1630 0 0 {name=l313 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 320 1650 0 0 {name=l314 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 1670 0 0 {name=l315 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 480 1610 0 0 {name=l316 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 480 1630 0 0 {name=l317 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 1650 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 1670 0 0 {name=l319 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 320 1690 0 0 {name=l320 sig_type=std_logic lab=CH1N}
-C {devices/lab_pin.sym} 320 1710 0 0 {name=l321 sig_type=std_logic lab=CH2N}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1400 0 0 {name=MNPB W=2 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1370 0 0 {name=l293 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l294 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1420 1430 0 0 {name=l295 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1400 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MPB W=7.5 L=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l297 sig_type=std_logic lab=SPB}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l298 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l299 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 1400 0 0 {name=RSPB_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1430 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l302 sig_type=std_logic lab=RSPB_1}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 1400 0 0 {name=RSPB_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1430 0 0 {name=l304 sig_type=std_logic lab=RSPB_1}
+C {devices/lab_pin.sym} 2000 1370 0 0 {name=l305 sig_type=std_logic lab=RSPB_2}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1400 0 0 {name=RSPB_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1430 0 0 {name=l307 sig_type=std_logic lab=RSPB_2}
+C {devices/lab_pin.sym} 2200 1370 0 0 {name=l308 sig_type=std_logic lab=SPB}
+C {devices/lab_pin.sym} 2180 1400 0 0 {name=l309 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l310 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1570 0 0 {name=l312 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 200 1630 0 0 {name=l313 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l314 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {amp/amp.sym} 600 1600 0 0 {name=XAMP WCC=62}
+C {devices/lab_pin.sym} 520 1610 0 0 {name=l316 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 520 1630 0 0 {name=l317 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 520 1650 0 0 {name=l318 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 520 1670 0 0 {name=l319 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 680 1610 0 0 {name=l320 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 680 1630 0 0 {name=l321 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 1650 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 1670 0 0 {name=l323 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 520 1690 0 0 {name=l324 sig_type=std_logic lab=CH1N}
+C {devices/lab_pin.sym} 520 1710 0 0 {name=l325 sig_type=std_logic lab=CH2N}

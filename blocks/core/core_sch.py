@@ -5,7 +5,9 @@ output.
 Banba current-mode core (README): nine pnp units (Q1 one unit at A, Q2 eight units at BQ), R1 from B to BQ, R2a and
 R2b from A and B to VSS, the degenerated PMOS mirror MA/MB/MO on PG, the output cascode MOC whose gate GC comes from
 the replica diodes MRA/MRB, R3 from VREF to VSS with the filter capacitor CT, CPG from PG to VDD, the NB and PB bias
-lines, CGC from GC to VDD, and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its size parameters.
+lines, CGC from GC to VDD, the release device MXR (X to PG, gate VREF: it pulls the amplifier's first-stage output down
+to PG in the false high-current state, README), and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its
+size parameters.
 
 Every strip is one unit, UNIT; a resistor is `n_par` parallel strings of `n_ser` strips.
 """
@@ -34,6 +36,10 @@ SIZES = {
     "SWM": (16, 0.35),                  # the rotation switches (pfet_01v8_lvt, bulk on VDD), three per unit
     "MOC": (90, 4), "MR": (2.3, 6.3), "MNS": (1, 16),
     "MPN": (8, 3), "MNB": (2, 8), "MNPB": (2, 8), "MPB": (7.5, 5),
+    "MXR": (0.42, 16),                  # release of the false high state (README): X to PG, gate VREF; conducts
+                                        # only while VREF is above PG or X by an NMOS threshold; weak (L 16) so that
+                                        # the amplifier's first stage always out-pulls it on X (at L 4 it held X at
+                                        # PG and made a state of its own at sf, 1.3 V, 125 C)
     "CT": 50,                           # VREF filter, CT x CT um cap_mim_m3_1 (R3 x CT sets the start-up settling)
     "CPG": 65,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
     "CGC": 32,                          # GC to VDD, CGC x CGC um: holds the output cascode's V_SG at high
@@ -76,6 +82,7 @@ def build(sizes=None, amp=None) -> Sch:
     s.mos(p, "MRA", "A", "GC", "GC", "A", *z["MR"])
     s.mos(p, "MRB", "B", "GC", "GC", "B", *z["MR"])
     s.mos(n, "MNS", "GC", "NB", "VSS", "VSS", *z["MNS"])
+    s.mos(n, "MXR", "X", "VREF", "PG", "VSS", *z["MXR"])
     s.mos(p, "MPN", "SN", "PG", "NB", "VDD", *z["MPN"])
     resistor(s, "RSN", "VDD", "SN", *z["RSN"])
     s.mos(n, "MNB", "NB", "NB", "VSS", "VSS", *z["MNB"])

@@ -39,6 +39,10 @@ about 11,600 um2 of generator footprints (x 1.4 placed against its line), its th
 - **Amplifier:** instance XAMP of `blocks/amp` (inp = B, inn = A, out = PG) with the cell's default sizes and a
   56 x 56 um Miller MIM.
 - **VREF filter:** CT, cap_mim_m3_1 70 x 70 um.
+- **False-high release:** MXR, nfet_01v8_lvt 0.42/16, drain X (the amplifier's first-stage output, the `x` pin),
+  gate VREF, source PG. It conducts only while VREF is above PG (or X) by an NMOS threshold, which the working point
+  never gives (Vref 0.5 V; VREF - PG at most 0.27 V, at sf, 1.0 V, -40 C) and the false high state always does
+  (VREF - PG about 1.0 V): it then pulls X down to PG, MN3 lets go of PG and the loop leaves the state (below).
 
 Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` ngspice starts the nodes a
 `.nodeset` names from its values, so the power-up benches would not start from zero) with
@@ -93,6 +97,82 @@ plus `tb_avt.spice/.ctl`, the kit's A_VT measured. `characterize.py` says which 
 Every core bench includes the start-up cell (`blocks/startup`) beside the core, as the tile will; the
 bench-only kick of earlier sessions is gone. `startup_time` is measured by the start-up block's ramp bench
 (the same run feeds the core's row).
+
+## False high-current state (PG held at 0) and the release device MXR
+
+`tb_startup_dc` (blocks/startup), PG held at 0 through the power-up and let go at 20 us, state read at 420 us, before
+MXR (grid of the five corners x 1.0/1.2/1.3 V x -40/27/125 C): the core WITH its start-up ended in a false state
+at ss, 1.2 V, -40 C (Vref 1.111 V, 21.4 uA), ss, 1.3 V, -40 C (1.209 V, 26.9 uA), tt, 1.3 V, -40 C (1.209 V,
+29.5 uA), sf, 1.3 V, -40 C (1.208 V, 24.9 uA) and sf, 1.3 V, 27 C (1.206 V, 33.7 uA); the core alone reached the
+working point at all of them (its only other end is the known false low state at ss, 1.0 V, -40 C). The state is
+the core's own, not the start-up's: the start-up is disabled in it (KX 0, EN 0: MS sees Vref at 1.2 V), and the
+core alone started from its node voltages (`.ic`, no start-up cell) holds it (Vref 1.2086 V, 26.7 uA after 200 us).
+What differs is X: the start-up presets X to D0 (0.46 V) during the ramp and leaves it there when MS disables it,
+while in the core alone X sits near 0 during the hold. The core alone with PG held at 0 AND X held at 0.37-0.7 V
+reaches the same state (`tests/test_false_high.py`); with X held at 0.2 V it reaches the working point.
+
+The state, at ss, 1.3 V, -40 C (false / working, V): VREF 1.209 / 0.499, PG 0.208 / 0.578, A 0.841 / 0.785,
+B 1.153 / 0.785, BQ 0.779 / 0.736, OD 1.217 / 0.788, GC 0.324 / 0.128, NB 0.696 / 0.560, PB 0.085 / 0.506,
+X 0.568 / 0.497, the mirror sources SA 1.055 / 1.265, SB 1.169 / 1.268, SO 1.224 / 1.269, SN (NB line) 1.061 / 1.267,
+SPB 0.971 / 1.234; in the amplifier T 0.168 / 0.298, F1 0.174 / 0.995, F2 0.169 / 0.995, D1 0.225 / 0.498,
+PC 0.077 / 0.367, SF1 = SF2 0.974 / 1.237, SN1 = SN2 8 uV / 37 mV, SP3 0.970 / 1.233; supply 26.9 / 5.6 uA. Currents
+from the strips' drops (unit strip 103.5 kohm at ss, -40 C), false / working, uA: MA 9.4 / 1.37, MB 5.1 / 1.25, MO
+2.9 / 1.20; pnps Q1 8.6 / 0.61 (A's current less R2a's), Q2 (eight units) 3.6 / 0.47 (R1's); NB line 1.53 / 0.216;
+PB line 1.06 / 0.214; each fold source 1.57 / 0.307 (the tail takes both: 3.1 / 0.43); MP3 3.2 / 0.65. The loop that
+holds it:
+- PG low turns the mirror fully on: the branch currents are set by the degeneration strips and the pnps alone (MB is
+  in triode, V_SD 16 mV: B at VDD - 0.15 V; A 56 mV above its working level), about 7x the working current; Vref =
+  I_O R3 rides at VDD - 0.09 V.
+- The NB line (MPN on PG) carries about 7x its working current too: NB 0.696 V. The tail MT (on NB, undegenerated)
+  asks 2 I_NB, while PB, pulled by MNPB into MPB's degenerated diode, bottoms out at 0.085 V (MNPB in triode), so the
+  fold sources MF1/MF2 give only what their 2-strip degeneration allows (SF at 0.974 V). Tail >= both fold currents:
+  T, F1 and F2 all sit at 0.17 V, the input pair in triode with both gates far above T, the PMOS cascodes MC1/MC2
+  off (V_SG 0.09 V, PC 0.077 V), the NMOS mirror without current (D1 0.225 V, SN1/SN2 at 0). The first stage drives
+  X with nothing, though its inputs are 0.31 V apart in the direction that would raise PG.
+- X is left floating at the level the start-up left on it (0.37 V) plus what PG's release coupled through the Miller
+  capacitor (to 0.568 V). MN3 (gate X) out-pulls MP3 (PB at 0.085 V: fully on, limited by its strip) and holds PG at
+  0.21 V: the loop closes.
+The pnps are not off (Q1 carries 14x its working current) and the amplifier's input common mode is not the cause (A
+and B are 0.46 and 0.15 V below VDD, the pair is on, only its tail outruns its fold sources); every node is within the
+rails, and the state is a plain current balance, held the same from `.ic` (the start-up README records it unchanged
+with 0.5 and 0.05 us steps), so nothing points at the xhigh_po voltage coefficient. It needs the tail's 2 I_NB to
+reach the fold sources' sum with PB at its floor, which is why it appears at the higher supplies, cold, and at ss,
+tt and sf.
+
+The release device MXR (nfet_01v8_lvt 0.42/16, X to PG, gate VREF) acts on X, the one node the state leaves undriven:
+with VREF - PG about 1.0 V it pulls X down to PG (in the state only leakage balances X), MN3 turns off, MP3 raises PG,
+the mirror and NB currents fall until the fold sources out-carry the tail, the first stage comes back with B > A and
+finishes the recovery (from the state's node voltages the core is back at its working point within 15 us). It relies on
+node levels, not on the amplifier's sizes: VREF at 0.5 V in the working point against about VDD - 0.1 V in the state, PG
+at least 0.22 V in the working point (VREF - PG at most 0.27 V, at sf, 1.0 V, -40 C), and X being the node whose rise
+turns the output device MN3 on (the `x` pin the start-up presets; an amplifier that replaces this one, the chopped
+version included, has to keep a node with that role, a high-impedance first-stage output that drives an NMOS output
+device on PG, for MXR to work, whatever its input pair's size). It is weak on purpose: at L = 4 um it conducted from PG
+into X in a trajectory of sf, 1.3 V, 125 C (Vref high while PG was above X) and held X up against the first stage, a new
+state at Vref 1.127 V, 20.7 uA; at L = 16 um (and at 2 x 16 in series) the first stage out-pulls it and the same start
+(its node voltages, `.ic`) returns to the working point.
+
+Measured with MXR (0.42/16), against the same runs before it:
+- `tb_startup_dc`, PG held at 0, the five corners x 1.0/1.2/1.3 V x -40/27/125 C: the core with its start-up ends at the
+  working point at all 45 points (the five false states above are gone: ss, 1.3 V, -40 C 0.4989 V, 5.62 uA; ss, 1.2 V,
+  -40 C 0.4988 V; tt, 1.3 V, -40 C, sf, 1.3 V, -40 and 27 C likewise), and the core alone at 43 (the other two are the
+  low state at 1.0 V, -40 C that the start-up leaves: ss 66 mV, 0.78 uA, settled (78 mV, still moving, before MXR); sf
+  64 mV, still moving at 420 us (before MXR: Vref 0.497 V, the current still settling, 5.32 uA)). At ss, 1.3 V, -40 C
+  the other four initial conditions (PG at VDD, at VDD/2, Vref at 0.05 V, none) end at the working point in both copies.
+- The DC op (tb_core_dc from the power-up states) at tt, ss, ff, sf, fs x 1.0/1.3 V x -40/125 C and at tt, 1.2 V,
+  27 C: Vref moves by at most +11.0 uV (sf, 1.3 V, 125 C: 0.495733 -> 0.495744 V; +9.9 uV at sf, 1.0 V, 125 C,
+  +8.6 uV at ff, 1.3 V, 125 C; within 2.3 uV at every -40 C point), the supply current by at most +0.18 nA;
+  tt, 1.2 V, 27 C: 0.502008 V, 6.757 uA, unchanged. The shift at 125 C is MXR's sub-threshold current from PG into X
+  (VREF - X about 0.15 V there).
+- The start-up's ramp bench (the start-up cell unchanged) at its slowest points: sf, 1.3 V, -40 C 17.23 -> 17.19 us,
+  ff, 1.3 V, -40 C 16.45 -> 16.68 us, sf, 1.3 V, 27 C 16.19 -> 16.79 us, ss, 1.0 V, -40 C 15.95 -> 16.03 us, tt,
+  1.2 V, 27 C 14.91 -> 14.99 us (limit 20 us; the rest of the 45-point grid was not run again); brown-out at fs,
+  1.3 V, -40 C 13.94 -> 13.95 us; 1 ms ramp at sf, 1.3 V, -40 C 2.10 us, unchanged.
+- `tests/test_false_high.py`: the core alone, PG held at 0 and X at 0.5 V through the power-up (ss, 1.3 V, -40 C):
+  before MXR it ends at Vref 1.212 V, 31.1 uA (the test fails), with MXR at the working point (passes); a planted
+  copy of the netlist without MXR must reach the false state. About 10 s for both.
+
+The committed `report.md` files of the core and the start-up predate MXR (their next `make characterize` includes it).
 
 Rows not met (`report.md`, five corners; its figures, worst points and margins come from the run it names):
 `vref_spread_3s` with the amplifier's `amp_offset_3s` (`blocks/amp/report.md`): the rows the re-sizing gives,

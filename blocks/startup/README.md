@@ -361,12 +361,12 @@ The extracted view (the start-up's layout, R+C, beside the core's schematic; `ma
 corners): `startup_time` 17.22 us (sf, 1.3 V, -40 C), `startup_off_current` 80.0 nA (fs, 1.3 V, 125 C), both
 passing.
 
-The false high-current state from PG held at 0 (ss, 1.3 V, -40 C) is left as it is: the start-up lets go once Vref
-is up, and with PG forced low during the ramp Vref rises past its working level (to 1.2 V) with the first stage
-collapsed, so MS disables the start-up in that state. Nothing in the tile drives PG but the core and the
-start-up, and no supply ramp, brown-out or Monte Carlo sample reaches it; the way out would be in the core (fold
-sources that carry at least the tail's current, which cost 6 dB of PSRR at DC when tried as a tail strip) or a
-start-up that also stays enabled while Vref is above a window.
+The false high-current state from PG held at 0 (ss, 1.3 V, -40 C; also ss 1.2 V -40 C, tt 1.3 V -40 C, sf 1.3 V
+-40 and 27 C in a grid of the five corners) was a state of the core that the start-up cannot leave: with PG forced
+low during the ramp Vref rises past its working level (to 1.2 V) with the amplifier's first stage collapsed, MS
+disables the start-up, and X keeps the level the start-up's preset left on it. It is now removed in the core, not
+here: the release device MXR (X to PG, gate VREF; `blocks/core/README.md`, "False high-current state"), with the
+start-up cell unchanged. The committed `report.md` and `startup_dc.png` predate MXR until `make spec` runs again.
 
 Tests: the schematic test holds startup.sch equal to startup_sch.py's output; the open-gate test plants MKZ's gate
 open and checks that startup_time fails at the cold corner while the same point without the fault passes; the
