@@ -19,11 +19,12 @@ from dovetail.harness import Bench, run_grid
 POINT = {"corners": ("ss",), "vdds": (1.3,), "temps": (-40.0,)}
 OUT = ("vref", "vref0", "idd", "va", "vb", "vpg")
 
-CIRCUIT = """* the core alone; PG held at 0 and X at 0.5 V (10 mS each) through the power-up, let go at 20-21 us
+CIRCUIT = """* the core alone, its clock lines in the held phase (CH1N and RT0N low); PG held at 0 and X at 0.5 V (10 mS each)
+* through the power-up, let go at 20-21 us
 .include {net}
 VDD vdd 0 dc 1.3 pwl(0 0 10u 1.3)
 Vi vdd vdd_c 0
-XC ref pg nb pb a b x gc vdd_c 0 core
+XC ref pg nb pb a b x gc vdd_c 0 0 vdd_c 0 vdd_c vdd_c core
 CL ref 0 1p
 VXH xh 0 dc 0.5
 VC c 0 dc 0 pwl(0 1 20u 1 21u 0)
