@@ -1241,7 +1241,10 @@ def clk_figures(t, vr, r0, c1, idd, vdd, n_periods=CLK_PERIODS, t_ramp=10e-6) ->
     if not (np.all(np.isfinite(vr)) and np.all(np.isfinite(idd))):
         raise ValueError("the clocked run's waves hold values that are not numbers")
     falls = _falls(t, r0, vdd / 2)
-    starts = [x for x in falls if np.interp(x, t, c1) < vdd / 2]
+    if len(falls) < 2:
+        raise ValueError(f"{len(falls)} falling edges of RT0N in the run: the clock did not run")
+    half = float(np.median(np.diff(falls))) / 6      # half a step (RT0N falls once every three steps)
+    starts = [x for x in falls if np.interp(x + half, t, c1) < vdd / 2]   # the chop line read mid-step
     if len(starts) < n_periods + 1:
         raise ValueError(f"{len(starts)} clock period starts in the run: fewer than the {n_periods + 1} needed")
     ta, tb = starts[-n_periods - 1], starts[-1]
