@@ -1265,9 +1265,68 @@ def _clk_post(cond, w):
     return clk_figures(t, vr, w["r0"][1], w["c1"][1], w["id"][1], float(cond["vdd"]))
 
 
-def clk_bench(blocks_dir=None):
-    # accepted points: about 180 us at <= 20 ns steps with the clock's edges, under 40000
-    return bb.load("core", "core_clk", outputs=("vfin",), blocks_dir=blocks_dir, max_points=40000,
+CLK_RELEASE = 40e-6             # tb_core_clk: the clock lines leave the held phase here (the start-up is done by then)
+CLK_SETTLE = 30e-6              # ... and the clocked core settles for this long before the periods that are read
+
+
+def clk_line_pulses(t_step, dead, brk, edge, t0=CLK_RELEASE) -> dict:
+    """The pulse (V1 V2 TD TR TF PW PER, 0..1 of VDD) of each clock line of tb_core_clk: step k lasts t_step from
+    t0 + k t_step; step 0 is the held phase (CH1N and RT0N low); at every step the chop phase toggles (a line falls
+    `dead` after the other rose: non-overlapping) and the rotation advances (the next line falls `brk` after the
+    previous rose: break before make); `edge` is every edge's time."""
+    T, d, b, tr = float(t_step), float(dead), float(brk), float(edge)
+    if not (0 < tr and 0 <= d and 0 <= b and d + tr < T and b + tr < T):
+        raise ValueError(f"clock line timing that is not a clock: step {T:.4g} s, dead {d:.4g} s, break {b:.4g} s, "
+                         f"edge {tr:.4g} s")
+    return {"vpc1": (0, 1, t0 + T, tr, tr, T + d - tr, 2 * T),
+            "vpc2": (1, 0, t0 + T + d, tr, tr, T - d - tr, 2 * T),
+            "vpr0": (0, 1, t0 + T, tr, tr, 2 * T + b - tr, 3 * T),
+            "vpr1": (1, 0, t0 + T + b, tr, tr, T - b - tr, 3 * T),
+            "vpr2": (1, 0, t0 + 2 * T + b, tr, tr, T - b - tr, 3 * T)}
+
+
+def clk_measure_text(timing: dict) -> str:
+    """tb_core_clk's control text for one point: the power-up (VDD ramps in 10 us as in tb_core.ctl), the clock lines
+    released at CLK_RELEASE with the clock cell's timing at that point, and a run long enough for CLK_SETTLE and the
+    CLK_PERIODS whole periods that clk_figures reads (and one more).  The step is at most a tenth of the shortest
+    interval of the lines (the dead time, the break or the edge) and at most 50 ns."""
+    pulses = clk_line_pulses(timing["t_step"], timing["dead"], timing["brk"], timing["edge"])
+    t_end = CLK_RELEASE + CLK_SETTLE + (CLK_PERIODS + 2) * 6 * timing["t_step"]
+    tmax = min(50e-9, max(timing["edge"], 1e-9))
+    lines = ["* tb_core_clk (blocks/core/characterize.py clk_measure_text): the clock lines timed as the clock cell at "
+             f"this point: step {timing['t_step'] * 1e9:.1f} ns, dead time {timing['dead'] * 1e9:.2f} ns, break "
+             f"{timing['brk'] * 1e9:.2f} ns, edges {timing['edge'] * 1e9:.2f} ns",
+             "alter @vdd[pwl] = [ 0 0 10u {vdd} ]"]
+    for src, p in pulses.items():
+        lines.append(f"alter @{src}[pulse] = [ " + " ".join(f"{x:.6g}" for x in p) + " ]")
+    lines += ["option method=gear reltol=1e-4", f"tran {tmax:.4g} {t_end:.6g} 0 {tmax:.4g} uic",
+              "let nlast = length(v(vref)) - 1", "keep vfin = v(vref)[nlast]"]
+    return "\n".join(lines) + "\n"
+
+
+def clk_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
+    """The clock cell's line timing at one point (blocks/clk/characterize.py line_timing): t_step, dead, brk, edge."""
+    import importlib.util
+    f = (Path(blocks_dir) if blocks_dir else Path(__file__).parent.parent) / "clk" / "characterize.py"
+    sp = importlib.util.spec_from_file_location("clk_characterize", f)
+    m = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(m)
+    return m.line_timing(corner, vdd, temp, view, blocks_dir)
+
+
+def clk_bench(blocks_dir=None, view="schematic"):
+    """tb_core_clk with each point's clock-line timing from the clock cell's bench at that point."""
+    def measure(cond):
+        return clk_measure_text(clk_timing(cond["corner"], float(cond["vdd"]), float(cond["temp"]), view, blocks_dir))
+    # accepted points: about 140 us at <= 50 ns steps with 10 edges a step, under 40000
+    b = bb.load("core", "core_clk", outputs=("vfin",), blocks_dir=blocks_dir, max_points=40000,
+                waves=dict(CLK_WAVES), post=_clk_post, ctl="core")
+    return dataclasses.replace(b, measure=measure)
+
+
+def clkcell_bench(blocks_dir=None):
+    """tb_core_clkcell: the same power-up with the clock cell itself in place (biased from NB, held by EN)."""
+    return bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=60000,
                    waves=dict(CLK_WAVES), post=_clk_post)
 
 

@@ -8,7 +8,7 @@
 * is the ripple at the clock and its harmonics), the average supply current, the step frequency, and the start-up
 * settling (Vref within 1 % of that average after the ramp).
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-option reltol=1e-4
-tran 0.02u 180u 0 0.02u uic
+option method=gear trtol=1 reltol=1e-4
+tran 0.01u 120u 0 0.01u uic
 let nlast = length(v(vref)) - 1
 keep vfin = v(vref)[nlast]
