@@ -1,0 +1,229 @@
+"""The clock cell over corners x supplies x temperatures (tb_clk.spice + tb_clk.ctl through dovetail.harness.run_grid).
+
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py                 # 5 corners x 1.0/1.2/1.3 V x -40/27/125 C
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --quick         # tt 1.2 V 27 C only
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --inb 0.15u     # the same grid at another NB current
+
+At most 2 ngspice processes (DOVETAIL_WORKERS=2 unless set lower), one thread each (dovetail.sim).  Per point,
+from the waves of the five lines, the latch node Q and the cell's supply current (after the 30 us release):
+  f_step     steps per second (one RT line falls at every step), mean over the run after the first step
+  dead_ns    chop dead time, min over edges: the falling CH line's VDD/2 crossing minus the other line's last
+             rising VDD/2 crossing; dead90_ns the same with both crossings at 0.9 VDD (both switches surely off)
+  dead_pct   dead_ns as a percentage of the mean step period (the largest over edges)
+  ovl_ns     rotation overlap, min over steps: the previous RT line's rising VDD/2 crossing minus the next line's
+             falling VDD/2 crossing; ovl10_ns the same at 0.1 VDD (the next switch fully on before the previous
+             begins to turn off)
+  bad        samples after the ramp (t >= 10 us) in a forbidden state (both CH below VDD/2; all RT above VDD/2;
+             all RT below VDD/2), plus sequence errors (a step that is not chop toggle + rotation 0->1->2->0)
+  idd_ua     average supply current over whole 6-step cycles (from the first step's RT1N fall, an even number of
+             RT1N falls)
+  hold_ok    1 when, from the end of the ramp to the release, CH1N and RT0N stay below 0.1 VDD, CH2N, RT1N and RT2N
+             above 0.9 VDD and Q does not move (oscillator stopped)
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+os.environ["DOVETAIL_WORKERS"] = str(min(2, int(os.environ.get("DOVETAIL_WORKERS", "2"))))
+
+from dovetail import blockbench as bb  # noqa: E402
+from dovetail.harness import run_grid  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+VDDS = (1.0, 1.2, 1.3)
+TEMPS = (-40.0, 27.0, 125.0)
+T_RAMP, T_REL = 10e-6, 30e-6
+WAVES = {"ch1": "v(ch1n)", "ch2": "v(ch2n)", "rt0": "v(rt0n)", "rt1": "v(rt1n)", "rt2": "v(rt2n)",
+         "q": "v(xdut.q)", "idd": "i(vid)"}
+OUTS = ("hold_ch1", "hold_ch2", "hold_rt0", "hold_rt1", "hold_rt2")
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    a, b = v[:-1] - level, v[1:] - level
+    k = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
+
+
+def analyse(vdd, w) -> dict:
+    t = w["ch1"][0]
+    ch = [w["ch1"][1], w["ch2"][1]]
+    rt = [w[f"rt{k}"][1] for k in range(3)]
+    q = w["q"][1]
+    i = w["idd"][1]                           # current into the cell's VDD pin (Vid: vdd -> the cell)
+    half, hi90, lo10 = vdd / 2, 0.9 * vdd, 0.1 * vdd
+    out = {}
+    # hold state from the end of the ramp (+0.5 us) to the release
+    hm = (t >= T_RAMP + 0.5e-6) & (t <= T_REL)
+    ok = (ch[0][hm].max() < lo10 and rt[0][hm].max() < lo10 and ch[1][hm].min() > hi90 and
+          rt[1][hm].min() > hi90 and rt[2][hm].min() > hi90 and np.ptp(q[hm]) < 0.05 * vdd)
+    out["hold_ok"] = 1.0 if ok else 0.0
+    # forbidden states after the ramp
+    am = t >= T_RAMP
+    lo = [x[am] < half for x in ch]
+    rlo = [x[am] < half for x in rt]
+    bad = int(np.sum(lo[0] & lo[1]) + np.sum(~rlo[0] & ~rlo[1] & ~rlo[2]) + np.sum(rlo[0] & rlo[1] & rlo[2]))
+    if os.environ.get("CLK_DEBUG"):
+        for name, m in (("both CH low", lo[0] & lo[1]), ("all RT high", ~rlo[0] & ~rlo[1] & ~rlo[2]),
+                        ("all RT low", rlo[0] & rlo[1] & rlo[2])):
+            if m.any():
+                print(f"  {name}: {m.sum()} samples, first at {t[am][m][0] * 1e6:.4f} us, last {t[am][m][-1] * 1e6:.4f} us")
+    # steps: RT falls after the release (each step one line falls)
+    falls = sorted((tt, k) for k in range(3) for tt in crossings(t, rt[k], half, False) if tt > T_REL)
+    rises = {k: crossings(t, rt[k], half, True) for k in range(3)}
+    if len(falls) < 13:
+        out.update(f_step=math.nan, dead_ns=math.nan, dead90_ns=math.nan, dead_pct=math.nan, ovl_ns=math.nan,
+                   ovl10_ns=math.nan, idd_ua=math.nan, bad=float(bad + 1000), steps=float(len(falls)))
+        return out
+    ts = np.array([f[0] for f in falls])
+    seq = [f[1] for f in falls]
+    bad += sum(1 for a, b in zip(seq, seq[1:]) if b != (a + 1) % 3) + (seq[0] != 1)
+    period = (ts[-1] - ts[0]) / (len(ts) - 1)
+    out["f_step"] = 1.0 / period
+    out["steps"] = float(len(ts))
+    # overlap: previous line's rise minus next line's fall, at VDD/2 and at 0.1 VDD
+    ovl, ovl10 = [], []
+    rises10 = {k: crossings(t, rt[k], lo10, True) for k in range(3)}
+    for tf, k in falls:
+        prev = (k - 1) % 3
+        r = rises[prev][rises[prev] > tf - 0.5 * period]
+        if len(r) and r[0] < tf + 0.5 * period:
+            ovl.append(r[0] - tf)
+        else:
+            bad += 1
+        f10 = crossings(t, rt[k], lo10, False)
+        f10 = f10[(f10 > tf) & (f10 < tf + 0.5 * period)]
+        r10 = rises10[prev][(rises10[prev] > tf - 0.5 * period) & (rises10[prev] < tf + 0.5 * period)]
+        if len(f10) and len(r10):
+            ovl10.append(r10[0] - f10[0])
+    out["ovl_ns"] = min(ovl) * 1e9 if ovl else math.nan
+    out["ovl10_ns"] = min(ovl10) * 1e9 if ovl10 else math.nan
+    # chop: at each step one CH line falls; dead time from the other line's last rise
+    dead, dead90 = [], []
+    chf = sorted((tt, k) for k in range(2) for tt in crossings(t, ch[k], half, False) if tt > T_REL)
+    chseq = [k for _, k in chf]
+    bad += sum(1 for a, b in zip(chseq, chseq[1:]) if a == b) + (chseq[0] != 1 if chseq else 1)
+    for tf, k in chf:
+        o = 1 - k
+        r = crossings(t, ch[o], half, True)
+        r = r[(r < tf) & (r > tf - period)]
+        f90 = crossings(t, ch[k], hi90, False)
+        f90 = f90[(f90 <= tf) & (f90 > tf - period)]
+        r90 = crossings(t, ch[o], hi90, True)
+        r90 = r90[(r90 < tf) & (r90 > tf - period)]
+        if len(r):
+            dead.append(tf - r[-1])
+        else:
+            bad += 1
+        if len(f90) and len(r90):
+            dead90.append(f90[-1] - r90[-1])
+    # each CH fall must come with an RT step: as many CH falls as RT falls (within one)
+    bad += max(0, abs(len(chf) - len(falls)) - 1)
+    out["dead_ns"] = min(dead) * 1e9 if dead else math.nan
+    out["dead90_ns"] = min(dead90) * 1e9 if dead90 else math.nan
+    out["dead_pct"] = max(dead) / period * 100 if dead else math.nan
+    out["bad"] = float(bad)
+    # supply current over whole 6-step cycles: between RT1N falls 2n apart
+    t1 = [tt for tt, k in falls if k == 1]
+    n = (len(t1) - 1) // 2 * 2
+    if n >= 2:
+        a, b = t1[0], t1[n]
+        m = (t >= a) & (t <= b)
+        out["idd_ua"] = float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6
+        out["cycles"] = n / 2
+    else:
+        out["idd_ua"] = math.nan
+    return out
+
+
+WAVE_DIR = HERE.parent.parent / "build" / "clk_waves"
+
+
+def post(cond, w):
+    if os.environ.get("CLK_KEEP_WAVES"):
+        WAVE_DIR.mkdir(parents=True, exist_ok=True)
+        tag = f"{cond['corner']}_{cond['vdd']:g}_{cond['temp']:g}"
+        np.savez(WAVE_DIR / f"{tag}.npz", t=w["ch1"][0], **{k: v[1] for k, v in w.items()})
+    return analyse(float(cond["vdd"]), w)
+
+
+def bench(inb: str | None = None):
+    b = bb.load("clk", "clk", outputs=OUTS, waves=dict(WAVES), post=post, max_points=400000)
+    if inb:
+        base = b.circuit
+
+        def circuit(view, base=base):
+            return base(view).replace(".param inb=0.261u", f".param inb={inb}")
+        b.circuit = circuit
+    return b
+
+
+COLS = ("f_step", "dead_ns", "dead90_ns", "dead_pct", "ovl_ns", "ovl10_ns", "idd_ua", "bad", "hold_ok")
+
+
+def table(points) -> str:
+    head = f"{'corner':6} {'vdd':>4} {'temp':>5} | {'f_MHz':>6} {'dead':>6} {'dead90':>6} {'dead%':>5} " \
+           f"{'ovl':>6} {'ovl10':>6} {'idd_uA':>6} {'bad':>4} {'hold':>4}"
+    lines = [head, "-" * len(head)]
+    for p in points:
+        v = p["values"]
+        lines.append(f"{p['corner']:6} {p['vdd']:4.1f} {p['temp']:5.0f} | {v['f_step'] / 1e6:6.3f} {v['dead_ns']:6.1f} "
+                     f"{v['dead90_ns']:6.1f} {v['dead_pct']:5.2f} {v['ovl_ns']:6.1f} {v['ovl10_ns']:6.1f} "
+                     f"{v['idd_ua']:6.3f} {v['bad']:4.0f} {v['hold_ok']:4.0f}")
+    return "\n".join(lines)
+
+
+def worst(points) -> str:
+    def at(p):
+        return f"{p['corner']} {p['vdd']:g} V {p['temp']:g} C"
+    rows = []
+    for key, fn, unit, scale in (("f_step", min, "MHz", 1e-6), ("f_step", max, "MHz", 1e-6),
+                                 ("dead_ns", min, "ns", 1), ("dead90_ns", min, "ns", 1), ("dead_pct", max, "%", 1),
+                                 ("ovl_ns", min, "ns", 1), ("ovl10_ns", min, "ns", 1), ("idd_ua", max, "uA", 1),
+                                 ("bad", max, "", 1), ("hold_ok", min, "", 1)):
+        vals = [p for p in points if math.isfinite(p["values"][key])]
+        if not vals:
+            rows.append(f"{fn.__name__} {key}: no figure")
+            continue
+        p = fn(vals, key=lambda p: p["values"][key])
+        rows.append(f"{fn.__name__} {key:9}: {p['values'][key] * scale:8.3f} {unit:3}  at {at(p)}")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--quick", action="store_true", help="tt 1.2 V 27 C only")
+    ap.add_argument("--inb", default=None, help="NB current (e.g. 0.15u); default 0.261u")
+    ap.add_argument("--corners", default=None)
+    ap.add_argument("--vdds", default=None)
+    ap.add_argument("--temps", default=None)
+    a = ap.parse_args(argv)
+    corners = ("tt",) if a.quick else CORNERS
+    vdds = (1.2,) if a.quick else VDDS
+    temps = (27.0,) if a.quick else TEMPS
+    if a.corners:
+        corners = tuple(a.corners.split(","))
+    if a.vdds:
+        vdds = tuple(float(x) for x in a.vdds.split(","))
+    if a.temps:
+        temps = tuple(float(x) for x in a.temps.split(","))
+    g = run_grid(bench(a.inb), corners=corners, vdds=vdds, temps=temps,
+                 workers=int(os.environ["DOVETAIL_WORKERS"]), run="grid" + ("" if not a.inb else "_inb_" + a.inb))
+    print(f"NB current {a.inb or '0.261u'}; results {g.path}")
+    print(table(g.points))
+    print()
+    print(worst(g.points))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
