@@ -67,6 +67,8 @@ def analyse(vdd, w) -> dict:
     ok = (ch[0][hm].max() < lo10 and rt[0][hm].max() < lo10 and ch[1][hm].min() > hi90 and
           rt[1][hm].min() > hi90 and rt[2][hm].min() > hi90 and np.ptp(q[hm]) < 0.05 * vdd)
     out["hold_ok"] = 1.0 if ok else 0.0
+    hm2 = (t >= 20e-6) & (t <= T_REL - 0.1e-6)
+    out["ihold_ua"] = float(np.trapezoid(i[hm2], t[hm2]) / (t[hm2][-1] - t[hm2][0])) * 1e6
     # forbidden states after the ramp
     am = t >= T_RAMP
     lo = [x[am] < half for x in ch]
@@ -87,6 +89,8 @@ def analyse(vdd, w) -> dict:
     ts = np.array([f[0] for f in falls])
     seq = [f[1] for f in falls]
     bad += sum(1 for a, b in zip(seq, seq[1:]) if b != (a + 1) % 3) + (seq[0] != 1)
+    if os.environ.get("CLK_DEBUG"):
+        print("  RT sequence", seq[:8], "bad so far", bad)
     period = (ts[-1] - ts[0]) / (len(ts) - 1)
     out["f_step"] = 1.0 / period
     out["steps"] = float(len(ts))
@@ -94,6 +98,8 @@ def analyse(vdd, w) -> dict:
     ovl, ovl10 = [], []
     rises10 = {k: crossings(t, rt[k], lo10, True) for k in range(3)}
     for tf, k in falls:
+        if tf > t[-1] - 0.5 * period:        # the run ends before this step's previous line could rise
+            continue
         prev = (k - 1) % 3
         r = rises[prev][rises[prev] > tf - 0.5 * period]
         if len(r) and r[0] < tf + 0.5 * period:
@@ -112,6 +118,8 @@ def analyse(vdd, w) -> dict:
     chf = sorted((tt, k) for k in range(2) for tt in crossings(t, ch[k], half, False) if tt > T_REL)
     chseq = [k for _, k in chf]
     bad += sum(1 for a, b in zip(chseq, chseq[1:]) if a == b) + (chseq[0] != 1 if chseq else 1)
+    if os.environ.get("CLK_DEBUG"):
+        print("  CH sequence", chseq[:8], "bad so far", bad, "CH falls", len(chf), "RT falls", len(falls))
     for tf, k in chf:
         o = 1 - k
         r = crossings(t, ch[o], half, True)
@@ -167,18 +175,18 @@ def bench(inb: str | None = None):
     return b
 
 
-COLS = ("f_step", "dead_ns", "dead90_ns", "dead_pct", "ovl_ns", "ovl10_ns", "idd_ua", "bad", "hold_ok")
+COLS = ("ihold_ua", "f_step", "dead_ns", "dead90_ns", "dead_pct", "ovl_ns", "ovl10_ns", "idd_ua", "bad", "hold_ok")
 
 
 def table(points) -> str:
     head = f"{'corner':6} {'vdd':>4} {'temp':>5} | {'f_MHz':>6} {'dead':>6} {'dead90':>6} {'dead%':>5} " \
-           f"{'ovl':>6} {'ovl10':>6} {'idd_uA':>6} {'bad':>4} {'hold':>4}"
+           f"{'ovl':>6} {'ovl10':>6} {'idd_uA':>6} {'ihold':>6} {'bad':>4} {'hold':>4}"
     lines = [head, "-" * len(head)]
     for p in points:
         v = p["values"]
         lines.append(f"{p['corner']:6} {p['vdd']:4.1f} {p['temp']:5.0f} | {v['f_step'] / 1e6:6.3f} {v['dead_ns']:6.1f} "
                      f"{v['dead90_ns']:6.1f} {v['dead_pct']:5.2f} {v['ovl_ns']:6.1f} {v['ovl10_ns']:6.1f} "
-                     f"{v['idd_ua']:6.3f} {v['bad']:4.0f} {v['hold_ok']:4.0f}")
+                     f"{v['idd_ua']:6.3f} {v['ihold_ua']:6.3f} {v['bad']:4.0f} {v['hold_ok']:4.0f}")
     return "\n".join(lines)
 
 
@@ -188,7 +196,7 @@ def worst(points) -> str:
     rows = []
     for key, fn, unit, scale in (("f_step", min, "MHz", 1e-6), ("f_step", max, "MHz", 1e-6),
                                  ("dead_ns", min, "ns", 1), ("dead90_ns", min, "ns", 1), ("dead_pct", max, "%", 1),
-                                 ("ovl_ns", min, "ns", 1), ("ovl10_ns", min, "ns", 1), ("idd_ua", max, "uA", 1),
+                                 ("ovl_ns", min, "ns", 1), ("ovl10_ns", min, "ns", 1), ("idd_ua", max, "uA", 1), ("ihold_ua", max, "uA", 1),
                                  ("bad", max, "", 1), ("hold_ok", min, "", 1)):
         vals = [p for p in points if math.isfinite(p["values"][key])]
         if not vals:

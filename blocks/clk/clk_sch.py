@@ -37,18 +37,20 @@ SIZES = {
     # (W, L) um
     "MB1": (0.42, 16),      # bias sink from NB (a 0.42/16 copy of the core's 2/8 diode)
     "MPD": (0.84, 4),       # PB diode
-    "MPC": (1.68, 4),       # timing-cell charging source (PB copy)
+    "MPC": (1.0, 4),        # timing-cell charging source (PB copy)
     "MPL": (0.84, 4),       # comparator load (PB copy)
     "MC": (0.42, 16),       # comparator: MB1's copy, trips at about the NB voltage
-    "CT": (2.0, 2.0),       # timing MIM, W x L um
+    "CT": None,             # timing MIM (W, L) um; None: the comparator's gate is the timing capacitance
     "MS": (1.0, 0.2),       # charging switch
     "MR": (0.42, 0.15),     # capacitor reset
-    "MT": (0.42, 8),        # delay-cell tails (gate NB)
-    "LP": (1.0, 0.2),       # logic PMOS
+    "MTC": (0.42, 4),       # chop delay-cell tails (gate NB): the dead time
+    "MTR": (0.42, 4),       # rotation delay-cell tails (gate NB): the overlap
+    "LP": (0.42, 0.2),      # logic PMOS
+    "TP": (0.42, 0.15),     # transmission-gate PMOS
     "LN": (0.42, 0.15),     # logic NMOS
     "DP": (1.0, 0.2),       # delay-cell PMOS
     "DN": (0.42, 0.15),     # delay-cell NMOS
-    "OP": (1.0, 0.2),       # output-driver PMOS (CH NANDs, RT inverters)
+    "OP": (2.0, 0.18),      # output-driver PMOS (CH NANDs, RT inverters)
     "ON": (0.84, 0.15),     # output-driver NMOS
     "MH": (0.42, 0.15),     # hold clamps
 }
@@ -93,7 +95,7 @@ class Cell:
     def tg(self, name, a, b, on_n, on_p):
         """Transmission gate a-b, on when on_n is high (its PMOS gate on_p low)."""
         self.n(f"{name}N", a, on_n, b)
-        self.p(f"{name}P", a, on_p, b)
+        self.p(f"{name}P", a, on_p, b, "TP")
 
     def dff(self, name, d, q, qn, kind):
         """Positive-edge static master-slave flip-flop on the non-overlapping phases K1/K2 with an asynchronous reset (kind 'r': Q = 0 while
@@ -114,17 +116,17 @@ class Cell:
         self.inv(f"{name}G4", qn, q)
         self.tg(f"{name}T4", qn, sl, "K2", "K2B")          # slave feedback in phase 2
 
-    def dly(self, name, a, out, hold_high=False):
+    def dly(self, name, a, out, tail, hold_high=False):
         """Delay cell: two NMOS-starved inverters (tails on NB).  A rising input reaches `out` as a rising edge
         delayed by the middle node's fall (tail current into its capacitance); a falling input gives a prompt
         falling output.  hold_high: an NMOS on HOLD pulls the middle node low (out high) without NB."""
         mid = f"{name}_x"
         self.p(f"{name}P1", mid, a, "VDD", "DP")
         self.n(f"{name}N1", mid, a, f"{name}_t1", "DN")
-        self.n(f"{name}T1", f"{name}_t1", "NB", "VSS", "MT", NL)
+        self.n(f"{name}T1", f"{name}_t1", "NB", "VSS", tail, NL)
         self.p(f"{name}P2", out, mid, "VDD", "DP")
         self.n(f"{name}N2", out, mid, f"{name}_t2", "DN")
-        self.n(f"{name}T2", f"{name}_t2", "NB", "VSS", "MT", NL)
+        self.n(f"{name}T2", f"{name}_t2", "NB", "VSS", tail, NL)
         if hold_high:
             self.n(f"{name}H", mid, "HOLD", "VSS", "MH")
 
@@ -142,7 +144,8 @@ def build(sizes=None) -> Sch:
         s.mos(PL, f"MPC{cell}", f"X{cell}", "PB", "VDD", "VDD", *z["MPC"])
         s.mos(P, f"MS{cell}", v, gate, f"X{cell}", "VDD", *z["MS"])
         s.mos(N, f"MR{cell}", v, gate, "VSS", "VSS", *z["MR"])
-        s.mim(f"CT{cell}", v, "VSS", *z["CT"])
+        if z["CT"]:
+            s.mim(f"CT{cell}", v, "VSS", *z["CT"])
         s.mos(NL, f"MC{cell}", out, v, "VSS", "VSS", *z["MC"])
         s.mos(PL, f"MPL{cell}", out, "PB", "VDD", "VDD", *z["MPL"])
     s.mos(N, "MHB", "VB", "HOLD", "VSS", "VSS", *z["MH"])
@@ -165,13 +168,13 @@ def build(sizes=None) -> Sch:
     c.dff("F1", "A0", "A1", "A1B", "r")
     c.dff("F2", "A1", "A2", "A2B", "r")
     # chopper lines: non-overlapping
-    c.dly("D1", "CH1N", "E1")
-    c.dly("D2", "CH2N", "E2", hold_high=True)
+    c.dly("D1", "CH1N", "E1", "MTC")
+    c.dly("D2", "CH2N", "E2", "MTC", hold_high=True)
     c.nand("O1", "CH1N", ["C", "E2"], ps="OP", ns="ON")
     c.nand("O2", "CH2N", ["CB", "E1"], ps="OP", ns="ON")
     # rotation lines: make-before-break
     for k in range(3):
-        c.dly(f"DR{k}", f"A{k}B", f"ER{k}", hold_high=(k != 0))
+        c.dly(f"DR{k}", f"A{k}B", f"ER{k}", "MTR", hold_high=(k != 0))
         c.nand(f"GR{k}", f"HR{k}", [f"A{k}B", f"ER{k}"])
         c.inv(f"OR{k}", f"RT{k}N", f"HR{k}", ps="OP", ns="ON")
     return s
