@@ -3,6 +3,9 @@
     PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py                 # 5 corners x 1.0/1.2/1.3 V x -40/27/125 C
     PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --quick         # tt 1.2 V 27 C only
     PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --inb 0.15u     # the same grid at another NB current
+    ... --nb-late      no NB current until 25 us (the hold state must not need NB)
+    ... --half-step    the maximum time step halved (a figure that moves is a step artefact)
+    ... --corners ff,ss --vdds 1.3 --temps=-40,125                            # a subset
 
 At most 2 ngspice processes (DOVETAIL_WORKERS=2 unless set lower), one thread each (dovetail.sim).  Per point,
 from the waves of the five lines, the latch node Q and the cell's supply current (after the 30 us release):
@@ -164,14 +167,27 @@ def post(cond, w):
     return analyse(float(cond["vdd"]), w)
 
 
-def bench(inb: str | None = None):
-    b = bb.load("clk", "clk", outputs=OUTS, waves=dict(WAVES), post=post, max_points=400000)
-    if inb:
-        base = b.circuit
+TRAN = "tran 2n 80u 0 4n uic"
 
-        def circuit(view, base=base):
-            return base(view).replace(".param inb=0.261u", f".param inb={inb}")
-        b.circuit = circuit
+
+def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False):
+    """inb: another NB current; nb_late: no NB current until 25 us (ramped in by 26 us, before the release): the hold
+    state must not need NB; half_step: the maximum time step halved (the figures must not move)."""
+    b = bb.load("clk", "clk", outputs=OUTS, waves=dict(WAVES), post=post, max_points=400000)
+    base = b.circuit
+
+    def circuit(view, base=base):
+        text = base(view)
+        if inb:
+            text = text.replace(".param inb=0.261u", f".param inb={inb}")
+        if nb_late:
+            text = text.replace("Inb vdd nb dc {inb}", "Inb vdd nb dc 0 pwl(0 0 25u 0 26u {inb})")
+        return text
+    b.circuit = circuit
+    if half_step:
+        if TRAN not in b.measure:
+            raise ValueError(f"tb_clk.ctl has no line {TRAN!r}")
+        b.measure = b.measure.replace(TRAN, "tran 1n 80u 0 2n uic")
     return b
 
 
@@ -211,6 +227,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true", help="tt 1.2 V 27 C only")
     ap.add_argument("--inb", default=None, help="NB current (e.g. 0.15u); default 0.261u")
+    ap.add_argument("--nb-late", action="store_true", help="no NB current until 25 us (hold without NB)")
+    ap.add_argument("--half-step", action="store_true", help="maximum time step halved (step check)")
     ap.add_argument("--corners", default=None)
     ap.add_argument("--vdds", default=None)
     ap.add_argument("--temps", default=None)
@@ -224,9 +242,12 @@ def main(argv=None) -> int:
         vdds = tuple(float(x) for x in a.vdds.split(","))
     if a.temps:
         temps = tuple(float(x) for x in a.temps.split(","))
-    g = run_grid(bench(a.inb), corners=corners, vdds=vdds, temps=temps,
-                 workers=int(os.environ["DOVETAIL_WORKERS"]), run="grid" + ("" if not a.inb else "_inb_" + a.inb))
-    print(f"NB current {a.inb or '0.261u'}; results {g.path}")
+    run = "grid" + ("" if not a.inb else "_inb_" + a.inb) + ("_nblate" if a.nb_late else "") + \
+        ("_half" if a.half_step else "")
+    g = run_grid(bench(a.inb, a.nb_late, a.half_step), corners=corners, vdds=vdds, temps=temps,
+                 workers=int(os.environ["DOVETAIL_WORKERS"]), run=run)
+    print(f"NB current {a.inb or '0.261u'}{' (from 25 us)' if a.nb_late else ''}"
+          f"{'; maximum step halved' if a.half_step else ''}; results {g.path}")
     print(table(g.points))
     print()
     print(worst(g.points))
