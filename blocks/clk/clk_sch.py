@@ -6,7 +6,8 @@ and overlap (rotation) from NB-starved delay cells, so both scale with the perio
 
 - Bias: MB1 (nfet_01v8_lvt, gate NB) sinks IB from the PMOS diode MPD: the line PB.  This and the charging
   current of one timing cell are the only currents that flow all the time.
-- Oscillator: two timing cells A and B.  Cell A charges its MIM capacitor VA with the PB copy MPCA through the
+- Oscillator: two timing cells A and B.  Cell A charges its node VA (McA's gate is the timing capacitance; CT adds
+  a MIM when set) with the PB copy MPCA through the
   switch MSA while Q is low; MRA holds VA at VSS while Q is high.  McA (a copy of MB1) compares VA with NB's level:
   its load MPLA is a PB copy, so SAN falls once VA reaches about the NB voltage.  Cell B times the high half from
   QB.  The NAND latch Q = NAND(SAN, QB, HOLDB), QB = NAND(RBN, Q) regenerates the slow comparator edges into

@@ -1,0 +1,217 @@
+# clk: the clock of the chopped amplifier and the rotated mirror
+
+`clk.sch` / `clk.sym` (pins VDD, VSS, NB, HOLD, CH1N, CH2N, RT0N, RT1N, RT2N), kit devices only
+(nfet/pfet_01v8_lvt for bias and timing, nfet/pfet_01v8 for the logic; no resistor, no MIM, no ideal element),
+written by `clk_sch.py` from its size table (`PYTHONPATH=. .venv/bin/python blocks/clk/clk_sch.py`). Schematic level
+only: no layout yet.
+
+One step clock, biased from the core's NB line, advances at every step the chopper phase (a toggle flip-flop) and
+the mirror rotation (a one-hot ring counter of three flip-flops), so the six (chop, rotation) combinations repeat
+every six steps. The five lines drive PMOS switch gates (low = on): CH1N/CH2N never low together (dead time),
+RT0N/RT1N/RT2N one-hot low with a make-before-break overlap. While HOLD is high the cell rests in CH1N low, CH2N
+high, RT0N low, RT1N and RT2N high, with the oscillator stopped; the first step comes one period after HOLD falls.
+
+## Design
+
+**Bias.** MB1 (nfet_01v8_lvt 0.42/16, gate NB) copies the core's NB diode (2/8) at about 1/10 of its current
+(about 27 nA at tt 27 C) into the PMOS diode MPD (pfet_01v8_lvt 0.84/4): the line PB. The cell draws no current
+from NB (gates only). MB1's branch and the charging current of one timing cell are the only currents that flow
+all the time (`ihold` below: 0.04-0.14 uA with the leakage).
+
+**Oscillator: two timing cells and a NAND latch.** Cell A charges its node VA from MPCA (a PB copy, 1.0/4, about
+1.2x MB1's current) through the switch MSA while Q is low; MRA holds VA at VSS while Q is high. The comparator McA is a copy of
+MB1 (0.42/16) loaded by MPLA (a PB copy): SAN falls when VA reaches about the NB voltage, i.e. the level at which
+McA carries MB1's current. The half period is therefore C·V_NB/I: independent of VDD (measured: 1.0 -> 1.3 V moves
+it by 3-28 %), and the current ratio is set by mirrors of NB.
+The timing capacitance is McA's own gate (0.42 x 16 um); a MIM (`CT` in the table) was tried and dropped: the
+same frequency with one third more static current, or a larger cell. Cell B times the high half from QB. The
+latch Q = NAND3(SAN, QB, HOLDB), QB = NAND2(RBN, Q) turns the comparators' slow edges into sharp ones; each
+comparator's slow return (through its PB load) arrives while the NAND it drives is blocked by the latch's other
+input, so it costs no crossbar current.
+HOLD: HOLDB forces Q = 1 and MHB holds VB at VSS, so the latch rests in Q = 1, QB = 0 with both cells idle. On
+release cell B times one half period, then cell A: the first step (Q rising) comes one period after release.
+
+**Clock phases and counters.** K1 (Q high) and K2 (Q low) are non-overlapping: K1 = NOR(QN, K2D), K2 = NOR(Q, K1D),
+with K1B/K2B (the transmission gates' PMOS phases) and K1D/K2D one inverter further, so a phase rises only after
+the other phase's complement has switched. The first version used a plain inverter pair for CK/CKB; its
+flip-flops raced through at the clock edges in simulation (two ring bits set at one edge). Four static
+transmission-gate master-slave flip-flops (masters transparent in K2, slaves in K1), with asynchronous set or
+reset from HOLD in both latches (a NAND/NOR in each loop): FT toggles (D = its own QN; set: C = 1), F0 (set),
+F1, F2 (reset) form the ring A0 -> A1 -> A2 -> A0.
+
+**Lines.** CH1N = NAND(C, DLY(CH2N)), CH2N = NAND(CB, DLY(CH1N)): a CH line falls only after the other line has
+been high for one delay (dead time). RTkN = INV(NAND(AkB, DLY(AkB))): a line falls with its ring bit and rises one
+delay after the bit falls, after the next line (set by the same clock edge) has fallen (overlap). DLY is two
+NMOS-starved inverters with tails on NB (nfet_01v8_lvt 0.42/4): a rising input reaches the output after the
+middle node has been discharged by the tail current to the second stage's PMOS threshold; a falling input passes
+promptly. The starved stages' crossbar current is bounded by the tail, and the slow falling edge of a DLY output
+always arrives while the NAND it drives is blocked by its other input. Because the delay is a current into a
+capacitance from the same NB line as the oscillator, the dead time moves with the period (1-3.5 % of it). The
+cells that must sit high in the hold (DLY(CH2N), DLY(A1B), DLY(A2B)) have an NMOS on HOLD on their middle node,
+and every other hold level comes from the flip-flops' set/reset and the latch: the hold state does not need NB
+(checked with NB absent until 25 us, below).
+
+**Sizes (why).**
+- Logic: nfet_01v8 0.42/0.15 (minimum), pfet_01v8 0.42/0.20, transmission-gate PMOS 0.42/0.15. Regular-Vt
+  logic: pfet_01v8_lvt 0.42/0.35 leaks 0.54 uA at ff 125 C (1.3 V) against 2 nA for pfet_01v8 0.42/0.20;
+  0.20 um instead of 0.15 um cuts the regular PMOS's leakage about 7x (15 -> 2 nA at fs 125 C) while it still
+  drives 0.15 uA at sf -40 C 1.0 V, plenty for internal nodes at a 1 us step.
+- Line drivers (CH NANDs, RT inverters): pfet_01v8 2/0.18 and nfet_01v8 0.84/0.15: the CH line's rise at
+  sf 1.0 V -40 C (the weakest PMOS) sets the dead time's upper end; wider or shorter PMOS leak more at 125 C.
+- Delay-cell PMOS 1/0.20, NMOS 0.42/0.15; tails 0.42/4 (shorter tails gave a smaller spread of the delay over
+  temperature than 0.42/8: at 0.42/2 the CH line's 90 % crossing came after the other line's 10 % fall at
+  sf 1.0 V -40 C).
+- Bias/timing: MB1 and the comparators 0.42/16 (a tenth of the NB diode's W/L: small static current; the
+  comparators match MB1 so that the trip is the NB voltage); PMOS mirrors 0.84/4 (MPD, MPL), 1.0/4 (MPC).
+
+Device count and area: see "Measured".
+
+## Benches
+
+`tb_clk.spice` (the cell with bench-only parts: NB from an ideal 0.261 uA into a copy of the core's NB diode,
+nfet_01v8_lvt 2/8, as `blocks/amp/tb_amp.spice` makes it; HOLD following the supply; 40 fF on each CH line and
+60 fF on each RT line; a 0 V ammeter in the cell's VDD pin) with `tb_clk.ctl`: VDD ramps 0 -> VDD in 10 us with
+HOLD following it (`uic`), HOLD falls at 30 us (10 ns), 80 us in all. `option method=gear trtol=1 reltol=1e-4`,
+maximum step 4 ns: at the default reltol and trapezoidal integration the solver crossed a latch's regenerative
+edge in one step and flipped the flip-flops' stored bits (a numerical race; the same circuit at reltol 1e-4
+counts correctly).
+
+`characterize.py` runs the bench through `dovetail.harness.run_grid` (at most 2 ngspice processes, one thread
+each) and reads, per point, the waves of the five lines, the latch node Q and the supply current:
+- `f_step`: steps per second (each step one RT line falls), mean after the release;
+- `dead`: min over edges of (falling CH line's VDD/2 crossing - the other line's last rising VDD/2 crossing);
+  `dead90`: the same with both crossings at 0.9 VDD (both switches surely off); `dead%`: the largest dead time
+  over edges as a percentage of the mean step period;
+- `ovl`: min over steps of (previous RT line's rising VDD/2 crossing - next line's falling VDD/2 crossing);
+  `ovl10`: the same at 0.1 VDD (the next switch fully on before the previous begins to turn off);
+- `bad`: samples after the ramp in a forbidden state (both CH below VDD/2; all RT above; all RT below) plus
+  sequence errors (a step that is not chop toggle + rotation 0 -> 1 -> 2 -> 0; a first step that is not
+  RT1N and CH2N falling; as many CH steps as RT steps);
+- `idd`: average supply current over whole 6-step cycles (between RT1N falls an even number apart);
+  `ihold`: average supply current in the hold, 20-29.9 us (static branches and leakage);
+- `hold`: 1 when from 10.5 us to the release CH1N and RT0N stay below 0.1 VDD, CH2N, RT1N, RT2N above 0.9 VDD and
+  Q does not move.
+
+## Measured
+
+Measured on the design of commit ab14cd0 on wip-clk (`clk_sch.py`, `clk.sch`, `tb_clk.*` unchanged since; the
+run's results are under `build/results/clk/clk/`, not committed).
+
+**Device count and area:** 182 MOS (84 nfet_01v8, 80 pfet_01v8, 13 nfet_01v8_lvt, 5 pfet_01v8_lvt), no resistor,
+no capacitor; sum of W x L = 70.5 um2, of which 55 um2 are the 18 long bias/timing/tail devices (MB1 and the two
+comparators 0.42/16: 20.2 um2; ten delay-cell tails 0.42/4: 16.8 um2; the PMOS mirrors: 18.1 um2) and 15.4 um2 the
+164 logic devices.
+
+**Grid** (5 corners x VDD 1.0/1.2/1.3 V x -40/27/125 C, NB 0.261 uA; 45 points, 26 min on 2 cores):
+
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py
+
+```
+corner  vdd  temp |  f_MHz   dead dead90 dead%    ovl  ovl10 idd_uA  ihold  bad hold
+------------------------------------------------------------------------------------
+tt      1.0   -40 |  0.885   28.9   21.9  2.77   27.7   21.3  0.199  0.046    0    1
+tt      1.0    27 |  0.950   18.7   16.3  1.95   17.0   14.9  0.215  0.046    0    1
+tt      1.0   125 |  1.002   11.6   10.1  1.29    9.9    8.6  0.246  0.059    0    1
+tt      1.2   -40 |  0.973   23.3   21.8  2.47   22.3   21.0  0.253  0.048    0    1
+tt      1.2    27 |  0.994   17.9   16.7  1.95   16.7   15.8  0.262  0.048    0    1
+tt      1.2   125 |  1.026   12.1   11.1  1.37   11.0   10.3  0.303  0.062    0    1
+tt      1.3   -40 |  0.998   23.0   21.8  2.50   22.0   21.2  0.278  0.049    0    1
+tt      1.3    27 |  1.012   17.9   16.9  1.98   16.9   16.3  0.287  0.049    0    1
+tt      1.3   125 |  1.036   12.7   11.7  1.43   11.6   11.0  0.337  0.063    0    1
+ss      1.0   -40 |  0.711   42.4   28.9  3.25   42.6   29.2  0.159  0.037    0    1
+ss      1.0    27 |  0.775   24.2   20.8  2.06   22.5   19.2  0.174  0.038    0    1
+ss      1.0   125 |  0.812   14.5   12.6  1.32   12.6   11.0  0.190  0.042    0    1
+ss      1.2   -40 |  0.799   29.9   27.9  2.62   28.9   27.2  0.205  0.039    0    1
+ss      1.2    27 |  0.817   22.5   21.0  2.03   21.2   20.1  0.213  0.040    0    1
+ss      1.2   125 |  0.837   14.7   13.5  1.36   13.6   12.7  0.231  0.043    0    1
+ss      1.3   -40 |  0.822   29.4   28.0  2.65   28.4   27.3  0.227  0.040    0    1
+ss      1.3    27 |  0.833   22.5   21.2  2.06   21.4   20.5  0.233  0.040    0    1
+ss      1.3   125 |  0.846   15.2   14.1  1.42   14.2   13.5  0.255  0.044    0    1
+ff      1.0   -40 |  1.079   21.0   17.2  2.45   19.4   16.2  0.244  0.055    0    1
+ff      1.0    27 |  1.146   14.8   13.0  1.85   13.3   11.8  0.261  0.055    0    1
+ff      1.0   125 |  1.227    9.5    8.3  1.28    8.0    7.0  0.340  0.102    0    1
+ff      1.2   -40 |  1.165   18.4   17.2  2.32   17.4   16.5  0.305  0.057    0    1
+ff      1.2    27 |  1.192   14.4   13.4  1.87   13.4   12.7  0.318  0.057    0    1
+ff      1.2   125 |  1.253   10.3    9.4  1.39    9.1    8.5  0.422  0.112    0    1
+ff      1.3   -40 |  1.191   18.2   17.2  2.35   17.3   16.7  0.335  0.058    0    1
+ff      1.3    27 |  1.210   14.5   13.7  1.91   13.7   13.2  0.349  0.058    0    1
+ff      1.3   125 |  1.264   10.8   10.0  1.47    9.7    9.1  0.465  0.118    0    1
+sf      1.0   -40 |  0.860   36.6    7.9  3.36   36.8   11.1  0.198  0.049    0    1
+sf      1.0    27 |  1.018   19.9   16.0  2.19   18.3   14.6  0.230  0.050    0    1
+sf      1.0   125 |  1.095   12.5   10.9  1.49   10.6    9.3  0.255  0.053    0    1
+sf      1.2   -40 |  1.060   23.3   21.1  2.66   22.1   20.2  0.274  0.052    0    1
+sf      1.2    27 |  1.091   18.4   17.0  2.17   17.0   15.9  0.285  0.052    0    1
+sf      1.2   125 |  1.124   13.2   12.1  1.60   11.7   11.0  0.314  0.055    0    1
+sf      1.3   -40 |  1.100   22.7   21.3  2.69   21.6   20.5  0.304  0.053    0    1
+sf      1.3    27 |  1.113   18.4   17.3  2.21   17.2   16.4  0.313  0.053    0    1
+sf      1.3   125 |  1.135   13.7   12.8  1.68   12.3   11.6  0.346  0.055    0    1
+fs      1.0   -40 |  0.828   27.0   23.3  2.46   25.5   22.1  0.186  0.042    0    1
+fs      1.0    27 |  0.871   19.1   16.9  1.85   17.5   15.5  0.199  0.043    0    1
+fs      1.0   125 |  0.981   11.6    9.8  1.27    9.6    8.2  0.317  0.127    0    1
+fs      1.2   -40 |  0.878   23.8   22.5  2.31   23.2   22.2  0.230  0.043    0    1
+fs      1.2    27 |  0.906   18.1   16.9  1.81   17.4   16.5  0.241  0.045    0    1
+fs      1.2   125 |  1.002   11.7   10.6  1.30   10.7   10.0  0.383  0.139    0    1
+fs      1.3   -40 |  0.899   23.6   22.5  2.34   23.3   22.5  0.252  0.044    0    1
+fs      1.3    27 |  0.920   18.1   17.1  1.84   17.7   17.0  0.264  0.046    0    1
+fs      1.3   125 |  1.012   12.2   11.2  1.36   11.3   10.7  0.423  0.144    0    1
+```
+Worst of each (dead, ovl, idd in ns / ns / uA):
+```
+min f_step   :    0.711 MHz  at ss 1 V -40 C
+max f_step   :    1.264 MHz  at ff 1.3 V 125 C
+min dead_ns  :    9.527 ns   at ff 1 V 125 C
+min dead90_ns:    7.870 ns   at sf 1 V -40 C
+max dead_pct :    3.365 %    at sf 1 V -40 C
+min ovl_ns   :    8.037 ns   at ff 1 V 125 C
+min ovl10_ns :    7.044 ns   at ff 1 V 125 C
+max idd_ua   :    0.465 uA   at ff 1.3 V 125 C
+max ihold_ua :    0.144 uA   at fs 1.3 V 125 C
+max bad      :    0.000      at tt 1 V -40 C
+min hold_ok  :    1.000      at tt 1 V -40 C
+```
+At tt 1.2 V 27 C: 0.994 MHz, dead time 17.9 ns (1.95 %), overlap 16.7 ns, 0.262 uA. The supply moves the
+frequency by 3-28 % between 1.0 and 1.3 V (the most at sf -40 C), the corners and temperatures by 0.71-1.26 MHz.
+The supply current is about 0.04-0.14 uA of static branches and leakage (`ihold`) plus the switched charge, of
+which the loads' (100 fF x VDD per step) are a third to a half.
+
+**NB current moved** (the frequency follows it; the dead time and overlap follow the period):
+
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --inb 0.15u --corners ss,sf --vdds 1.0,1.2 --temps=-40,27
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --inb 0.45u --corners ff,fs,tt --vdds 1.3 --temps=-40,125
+
+- 0.15 uA (the slow corners): 0.449 MHz (ss 1.0 V -40 C) .. 0.702 MHz; dead time >= 31.1 ns, <= 3.31 % of the
+  period; overlap >= 28.8 ns; 0.097-0.180 uA; no forbidden state, hold correct.
+- 0.45 uA (the fast corners, 1.3 V): 1.43 .. 1.92 MHz (ff 1.3 V 125 C); dead time >= 6.6 ns, <= 2.27 %; overlap
+  >= 5.7 ns; no forbidden state, hold correct; but the supply current is 0.41-0.66 uA: over the 0.5 uA target
+  at ff 1.3 V -40 C (0.527), ff 1.3 V 125 C (0.659), fs 1.3 V 125 C (0.586) and tt 1.3 V 125 C (0.510).
+  So 0.5 uA holds at the nominal NB current everywhere, not at 0.45 uA and 1.3 V.
+
+**Hold without NB** (NB current zero until 25 us, in by 26 us; the hold is checked from 10.5 us):
+
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --nb-late --corners tt,ss,ff --vdds 1.0,1.3 --temps=-40,125
+
+12 of 12 points hold correctly, and run afterwards with the same figures as the grid (0.711-1.264 MHz,
+dead >= 9.5 ns, overlap >= 8.0 ns, <= 0.465 uA, no forbidden state).
+
+**Step check** (maximum step 4 -> 2 ns at the extreme points):
+
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --half-step --corners sf,ff --vdds 1.0 --temps=-40,125
+    PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --half-step --corners ff --vdds 1.3 --temps=125
+
+Every figure within 1 % (overlap at sf 1.0 V -40 C 36.8 -> 37.1 ns), except the supply current at ff 1.3 V 125 C:
+0.465 -> 0.474 uA (+2 %).
+
+
+## Not done
+
+- Layout, extraction, LVS (schematic only). No spec rows, no report.md, no tests (as asked).
+- No mismatch Monte Carlo: the dead time and overlap are differences of delays in one cell (tens of ns), the
+  period a ratio of matched mirrors; a Monte Carlo of the ring at ss 1.0 V -40 C and ff 1.3 V 125 C is the next
+  check.
+- The bench's NB current is fixed (0.261 uA) over temperature; the core's moves with temperature and corner.
+  The 0.15 / 0.45 uA runs below bound that; the supply current scales with the frequency, so at 0.45 uA and
+  the fast hot corners the cell exceeds the 0.5 uA target.
+- The oscillator's timing capacitance is a MOS gate (the comparator's), whose value moves with the corner
+  (the frequency spread over corners is mostly that); a MIM would tighten it at the cost of static current
+  (the charging current must grow with the capacitance at a fixed period).
+- The bench loads the lines with ideal capacitors; the real switch gates add their Miller and overlap charge.
