@@ -3,4 +3,4 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-BLOCKS = ("core", "amp", "startup", "mirrors", "sink", "tile")
+BLOCKS = ("core", "amp", "startup", "clk", "mirrors", "sink", "tile")

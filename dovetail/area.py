@@ -57,7 +57,7 @@ from .netlist import BLOCKS_DIR, block_netlist
 from . import spec
 
 CLASSES = ("mos", "xhigh_po", "mim", "pnp")
-DRAWN = ("core", "amp", "startup")          # blocks with a schematic so far
+DRAWN = ("core", "amp", "startup", "clk")   # blocks with a schematic so far
 FINGER_MAX_UM = 10.0                         # MOS finger width limit (layout rule of this project)
 MIM_UNIT_MAX_UM = 30.0                       # the cap_mim_m3_1 generator clamps a unit side to 30 um
 GRID_UM = 0.005                              # SKY130 manufacturing grid

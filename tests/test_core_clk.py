@@ -79,9 +79,10 @@ def _runs(ripples, idds=None, settles=None):
     return runs
 
 
-def _rows(core, monkeypatch, runs, current=8.0, startup=17.0):
+def _rows(core, monkeypatch, runs, current=8.0, startup=17.0, clk_idd=0.0):
     monkeypatch.setattr(core, "clk_runs", lambda *a, **k: runs)
     monkeypatch.setattr(core, "op_grid", lambda *a, **k: type("G", (), {"points": []})())
+    monkeypatch.setattr(core, "clk_timing", lambda *a, **k: {"idd": clk_idd})
     rows = {"core_current": {"value": current, "corner": "tt", "vdd": 1.2, "temp": 27.0},
             "startup_time": {"value": startup, "corner": "ss", "vdd": 1.0, "temp": -40.0}}
     core.clk_rows({"ci": True}, ("tt", "ss", "ff"), "schematic", rows)
@@ -129,7 +130,14 @@ def test_clocked_current_and_settling_join_their_rows(core, monkeypatch, order):
     if order == "last":
         idds, settles = idds[::-1], settles[::-1]
     rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles), current=8.0, startup=17.0)
-    assert rows["core_current"]["value"] == pytest.approx(9.5) and rows["core_current"]["bench"] == "core_clk"
+    assert rows["core_current"]["value"] == pytest.approx(9.5) and rows["core_current"]["bench"] == "core_clk + clk"
     assert rows["startup_time"]["value"] == pytest.approx(18.5) and rows["startup_time"]["bench"] == "core_clk"
     rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles), current=10.0, startup=19.0)
     assert rows["core_current"]["value"] == 10.0 and rows["startup_time"]["value"] == 19.0
+
+
+def test_the_clock_cells_current_is_added(core, monkeypatch):
+    """The clocked runs' supply current is the core's with bench-driven lines: the clock cell's own current at the same
+    point is added (0.6 uA here): 9.0 + 0.6 uA against an op-grid worst of 9.5 uA sets the row at 9.6 uA."""
+    rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, [7e-6, 9.0e-6, 8e-6, 7.5e-6]), current=9.5, clk_idd=0.6e-6)
+    assert rows["core_current"]["value"] == pytest.approx(9.6)

@@ -36,7 +36,6 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-os.environ["DOVETAIL_WORKERS"] = str(min(2, int(os.environ.get("DOVETAIL_WORKERS", "2"))))
 
 from dovetail import blockbench as bb  # noqa: E402
 from dovetail.harness import run_grid  # noqa: E402
@@ -76,7 +75,8 @@ def analyse(vdd, w) -> dict:
     am = t >= T_RAMP
     lo = [x[am] < half for x in ch]
     rlo = [x[am] < half for x in rt]
-    bad = int(np.sum(lo[0] & lo[1]) + np.sum(~rlo[0] & ~rlo[1] & ~rlo[2]) + np.sum(rlo[0] & rlo[1] & rlo[2]))
+    # (all RT lines high is the break of each rotation step, measured below: not counted here)
+    bad = int(np.sum(lo[0] & lo[1]) + np.sum(rlo[0] & rlo[1] & rlo[2]))
     if os.environ.get("CLK_DEBUG"):
         for name, m in (("both CH low", lo[0] & lo[1]), ("all RT high", ~rlo[0] & ~rlo[1] & ~rlo[2]),
                         ("all RT low", rlo[0] & rlo[1] & rlo[2])):
@@ -114,6 +114,15 @@ def analyse(vdd, w) -> dict:
         r10 = rises10[prev][(rises10[prev] > tf - 0.5 * period) & (rises10[prev] < tf + 0.5 * period)]
         if len(f10) and len(r10):
             ovl10.append(r10[0] - f10[0])
+    # edge time: the slowest 10-90 % fall of an RT line after the release
+    edges = []
+    for k in range(3):
+        f90, f10 = crossings(t, rt[k], hi90, False), crossings(t, rt[k], lo10, False)
+        for a in f90[f90 > T_REL]:
+            b = f10[f10 > a]
+            if len(b) and b[0] - a < 0.5 * period:
+                edges.append(b[0] - a)
+    out["edge_ns"] = max(edges) * 1e9 if edges else math.nan
     out["ovl_ns"] = min(ovl) * 1e9 if ovl else math.nan
     out["ovl10_ns"] = min(ovl10) * 1e9 if ovl10 else math.nan
     # chop: at each step one CH line falls; dead time from the other line's last rise
@@ -167,7 +176,7 @@ def post(cond, w):
     return analyse(float(cond["vdd"]), w)
 
 
-TRAN = "tran 2n 80u 0 4n uic"
+TRAN = "tran 2n 50u 0 4n uic"
 
 
 def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False):
@@ -187,11 +196,35 @@ def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False
     if half_step:
         if TRAN not in b.measure:
             raise ValueError(f"tb_clk.ctl has no line {TRAN!r}")
-        b.measure = b.measure.replace(TRAN, "tran 1n 80u 0 2n uic")
+        b.measure = b.measure.replace(TRAN, "tran 1n 50u 0 2n uic")
     return b
 
 
-COLS = ("ihold_ua", "f_step", "dead_ns", "dead90_ns", "dead_pct", "ovl_ns", "ovl10_ns", "idd_ua", "bad", "hold_ok")
+COLS = ("ihold_ua", "f_step", "dead_ns", "dead90_ns", "dead_pct", "ovl_ns", "ovl10_ns", "edge_ns", "idd_ua", "bad",
+        "hold_ok")
+
+
+def line_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
+    """The clock lines' timing at one point, from this cell's bench (the core's clocked spot check drives its lines
+    with it, blocks/core/characterize.py clk_bench): t_step (s), dead (the shortest chop dead time), brk (the longest
+    rotation break: the previous line's rise before the next line's fall, VDD/2 crossings; negative: an overlap), edge (the slowest 10-90 %
+    fall of an RT line), idd (the cell's average supply current, its lines loaded by the switch gates' capacitance).
+    Raises when the cell's run at that point is not a clean clock (a forbidden state, a
+    sequence error, a wrong hold, or an overlap where a break is drawn)."""
+    from dovetail import blockbench as _bb
+
+    def run():
+        return run_grid(bench(), corners=(corner,), vdds=(float(vdd),), temps=(float(temp),), views=(view,),
+                        run=f"timing_{corner}_{vdd}_{temp}", progress=False)
+    g = _bb.memo(("clk_timing", corner, float(vdd), float(temp), view, str(blocks_dir)), run)
+    (p,) = g.points
+    v = p["values"]
+    if v.get("bad", 1) != 0 or v.get("hold_ok") != 1.0 or not all(
+            math.isfinite(v.get(k, math.nan)) for k in ("f_step", "dead_ns", "ovl_ns", "edge_ns")):
+        raise ValueError(f"clock cell at {corner} {vdd} V {temp} C is not a clean clock: bad {v.get('bad')}, hold "
+                         f"{v.get('hold_ok')}, timing {[v.get(k) for k in ('f_step', 'dead_ns', 'ovl_ns', 'edge_ns')]}")
+    return {"t_step": 1.0 / v["f_step"], "dead": v["dead_ns"] * 1e-9, "brk": -v["ovl_ns"] * 1e-9,
+            "edge": v["edge_ns"] * 1e-9, "idd": v["idd_ua"] * 1e-6}
 
 
 def table(points) -> str:
@@ -224,6 +257,7 @@ def worst(points) -> str:
 
 
 def main(argv=None) -> int:
+    os.environ["DOVETAIL_WORKERS"] = str(min(2, int(os.environ.get("DOVETAIL_WORKERS", "2"))))
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true", help="tt 1.2 V 27 C only")
     ap.add_argument("--inb", default=None, help="NB current (e.g. 0.15u); default 0.261u")
@@ -256,3 +290,45 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ------------------------------------------------------------------------------------------------ the project's view
+SPOT = ((1.0, -40.0), (1.2, 27.0), (1.3, 125.0))   # the points the core's clocked spot check runs at (its timing)
+
+
+def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
+    """Information entries (the cell has no spec row of its own; the core's rows carry its effect): the clock's line
+    timing at the points the core's clocked spot check runs at, each corner (line_timing, shared with the core's
+    run): the step frequency's range, the shortest chop dead time, the longest rotation break and overlap, the
+    slowest edge, the largest supply current.  A point that is not a clean clock makes every entry an error naming
+    it."""
+    corners = ("tt", "ss", "ff") if mode.get("ci") else CORNERS
+    got, err = [], None
+    for c in corners:
+        for vdd, temp in SPOT:
+            try:
+                got.append(({"corner": c, "vdd": vdd, "temp": temp, "view": view},
+                            line_timing(c, vdd, temp, view, blocks_dir)))
+            except Exception as e:           # a failed run or an unclean clock: an error entry, never a figure
+                err = err or {"error": f"{c} {vdd} V {temp} C: {str(e).splitlines()[0][:240]}", "bench": "clk",
+                              "corner": c, "vdd": vdd, "temp": temp}
+    keys = ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current")
+    if err:
+        return {k: dict(err, value=math.nan) for k in keys}
+
+    def entry(key, fn, scale, unit, what):
+        p, v = fn(got, key=lambda x: x[1][key])
+        return {"value": v[key] * scale, "unit": unit, "bench": "clk", **p, "what": what, "points": len(got)}
+    f_hi, f_lo = min(got, key=lambda x: x[1]["t_step"]), max(got, key=lambda x: x[1]["t_step"])
+    return {
+        "info_clk_f_step": {"value": 1e-6 / f_hi[1]["t_step"], "unit": "MHz", "bench": "clk", **f_hi[0],
+                            "low": 1e-6 / f_lo[1]["t_step"], "low_at": f_lo[0], "points": len(got),
+                            "what": "step frequency (one step per chop half-period and rotation step): the highest, "
+                                    "with the lowest beside it (low, low_at)"},
+        "info_clk_dead": entry("dead", min, 1e9, "ns", "the shortest chop dead time (both CH lines high), VDD/2"),
+        "info_clk_break": entry("brk", max, 1e9, "ns", "the longest rotation break (the previous RT line's rise "
+                                                       "before the next one's fall, VDD/2; negative: an overlap)"),
+        "info_clk_edge": entry("edge", max, 1e9, "ns", "the slowest 10-90 % fall of an RT line (200 fF load)"),
+        "info_clk_current": entry("idd", max, 1e6, "uA", "the cell's average supply current, its lines loaded by "
+                                                         "the switch gates (40 fF per CH line, 200 fF per RT line)"),
+    }

@@ -38,21 +38,22 @@ SIZES = {
     # (W, L) um
     "MB1": (0.42, 16),      # bias sink from NB (a 0.42/16 copy of the core's 2/8 diode)
     "MPD": (0.84, 4),       # PB diode
-    "MPC": (1.0, 4),        # timing-cell charging source (PB copy)
+    "MPC": (2.0, 4),        # timing-cell charging source (PB copy): a step of about 0.5 us at tt
     "MPL": (0.84, 4),       # comparator load (PB copy)
     "MC": (0.42, 16),       # comparator: MB1's copy, trips at about the NB voltage
     "CT": None,             # timing MIM (W, L) um; None: the comparator's gate is the timing capacitance
     "MS": (1.0, 0.2),       # charging switch
     "MR": (0.42, 0.15),     # capacitor reset
-    "MTC": (0.42, 4),       # chop delay-cell tails (gate NB): the dead time
-    "MTR": (0.42, 4),       # rotation delay-cell tails (gate NB): the overlap
+    "MTC": (0.84, 4),       # chop delay-cell tails (gate NB): the dead time
     "LP": (0.42, 0.2),      # logic PMOS
     "TP": (0.42, 0.15),     # transmission-gate PMOS
     "LN": (0.42, 0.15),     # logic NMOS
     "DP": (1.0, 0.2),       # delay-cell PMOS
     "DN": (0.42, 0.15),     # delay-cell NMOS
     "OP": (2.0, 0.18),      # output-driver PMOS (CH NANDs, RT inverters)
-    "ON": (0.84, 0.15),     # output-driver NMOS
+    "ON": (0.84, 0.15),     # output-driver NMOS (CH NANDs)
+    "OPR": (4.0, 0.15),     # RT line drivers: edges of a few ns into three 16/0.35 switch gates
+    "ONR": (2.0, 0.15),
     "MH": (0.42, 0.15),     # hold clamps
 }
 PORTS = [("VDD", "io"), ("VSS", "io"), ("NB", "i"), ("HOLD", "i"), ("CH1N", "o"), ("CH2N", "o"),
@@ -173,11 +174,16 @@ def build(sizes=None) -> Sch:
     c.dly("D2", "CH2N", "E2", "MTC", hold_high=True)
     c.nand("O1", "CH1N", ["C", "E2"], ps="OP", ns="ON")
     c.nand("O2", "CH2N", ["CB", "E1"], ps="OP", ns="ON")
-    # rotation lines: make-before-break
+    # rotation lines: RTkN = AkB through two inverters, the same path for every line, so at a step the line that rises
+    # (the unit leaves its branch) and the line that falls (it joins the next) move together off the same flip-flop
+    # edge: a PMOS switch conducts only below about 0.25 V on its gate, so edges that cross VDD/2 together leave a
+    # break of about half an edge at the switches.  Measured with bench-driven lines (blocks/core/README.md, "The
+    # clock"): an overlap of 5 ns or more shorts the output branch OD to A and B through the switches at every step
+    # (-2.5 mV on Vref's average), a break of 8 ns or more lets the unit's drain fly (-0.4 mV and worse); within
+    # about 1 ns of overlap to 3 ns of break with 2 ns edges the average is within 0.2 mV of the phases' average
     for k in range(3):
-        c.dly(f"DR{k}", f"A{k}B", f"ER{k}", "MTR", hold_high=(k != 0))
-        c.nand(f"GR{k}", f"HR{k}", [f"A{k}B", f"ER{k}"])
-        c.inv(f"OR{k}", f"RT{k}N", f"HR{k}", ps="OP", ns="ON")
+        c.inv(f"BR{k}", f"HR{k}", f"A{k}B")
+        c.inv(f"OR{k}", f"RT{k}N", f"HR{k}", ps="OPR", ns="ONR")
     return s
 
 

@@ -1273,9 +1273,9 @@ def clk_line_pulses(t_step, dead, brk, edge, t0=CLK_RELEASE) -> dict:
     """The pulse (V1 V2 TD TR TF PW PER, 0..1 of VDD) of each clock line of tb_core_clk: step k lasts t_step from
     t0 + k t_step; step 0 is the held phase (CH1N and RT0N low); at every step the chop phase toggles (a line falls
     `dead` after the other rose: non-overlapping) and the rotation advances (the next line falls `brk` after the
-    previous rose: break before make); `edge` is every edge's time."""
+    previous rose: a break; negative, an overlap); `edge` is every edge's time."""
     T, d, b, tr = float(t_step), float(dead), float(brk), float(edge)
-    if not (0 < tr and 0 <= d and 0 <= b and d + tr < T and b + tr < T):
+    if not (0 < tr and 0 <= d and -0.25 * T < b and d + tr < T and b + tr < T):
         raise ValueError(f"clock line timing that is not a clock: step {T:.4g} s, dead {d:.4g} s, break {b:.4g} s, "
                          f"edge {tr:.4g} s")
     return {"vpc1": (0, 1, t0 + T, tr, tr, T + d - tr, 2 * T),
@@ -1288,11 +1288,11 @@ def clk_line_pulses(t_step, dead, brk, edge, t0=CLK_RELEASE) -> dict:
 def clk_measure_text(timing: dict) -> str:
     """tb_core_clk's control text for one point: the power-up (VDD ramps in 10 us as in tb_core.ctl), the clock lines
     released at CLK_RELEASE with the clock cell's timing at that point, and a run long enough for CLK_SETTLE and the
-    CLK_PERIODS whole periods that clk_figures reads (and one more).  The step is at most a tenth of the shortest
-    interval of the lines (the dead time, the break or the edge) and at most 50 ns."""
+    CLK_PERIODS whole periods that clk_figures reads (and one more).  The step is at most 50 ns; ngspice puts a time
+    point on every corner of the pulses and shortens its steps there by itself."""
     pulses = clk_line_pulses(timing["t_step"], timing["dead"], timing["brk"], timing["edge"])
     t_end = CLK_RELEASE + CLK_SETTLE + (CLK_PERIODS + 2) * 6 * timing["t_step"]
-    tmax = min(50e-9, max(timing["edge"], 1e-9))
+    tmax = 50e-9
     lines = ["* tb_core_clk (blocks/core/characterize.py clk_measure_text): the clock lines timed as the clock cell at "
              f"this point: step {timing['t_step'] * 1e9:.1f} ns, dead time {timing['dead'] * 1e9:.2f} ns, break "
              f"{timing['brk'] * 1e9:.2f} ns, edges {timing['edge'] * 1e9:.2f} ns",
@@ -1403,12 +1403,24 @@ def clk_rows(mode, corners, view, rows, blocks_dir=None) -> None:
                                                f"runs ({ref:.5f} V phase average); step rates "
                                                f"{min(x['values']['f_step'] for x in runs) / 1e6:.2f} .. "
                                                f"{max(x['values']['f_step'] for x in runs) / 1e6:.2f} MHz")
-    # the clock and its switches' gate charge are in the clocked runs' supply current
-    cw = max(runs, key=lambda r: r["values"]["idd"])
+    # the core's supply current clocked (tb_core_clk: its lines are bench sources, so their charge is not in it) plus
+    # the clock cell's own at the same point (its bench loads each line with the switch gates' capacitance)
+    tot = []
+    for r in runs:
+        try:
+            tot.append((r["values"]["idd"] + clk_timing(r["corner"], r["vdd"], r["temp"], view, blocks_dir)["idd"], r))
+        except Exception as e:          # no clock figure at that point: the row has no figure either
+            rows["core_current"] = {"error": f"clock cell at {r['corner']} {r['vdd']} V {r['temp']} C: "
+                                             f"{str(e).splitlines()[0][:200]}", "bench": "clk", "corner": r["corner"],
+                                    "vdd": r["vdd"], "temp": r["temp"]}
+            tot = []
+            break
     cur = rows.get("core_current")
-    if cur is not None and "error" not in cur and cw["values"]["idd"] * 1e6 > cur["value"]:
-        rows["core_current"] = {**_entry(cw["values"]["idd"] * 1e6, "core_clk", cw),
-                                **{k: cur[k] for k in ("typ", "typ_at", "typ_note") if k in cur}}
+    if tot and cur is not None and "error" not in cur:
+        i, cw = max(tot, key=lambda x: x[0])
+        if i * 1e6 > cur["value"]:
+            rows["core_current"] = {**_entry(i * 1e6, "core_clk + clk", cw),
+                                    **{k: cur[k] for k in ("typ", "typ_at", "typ_note") if k in cur}}
     sw = max(runs, key=lambda r: r["values"]["t_settle"])
     st = rows.get("startup_time")
     if st is not None and "error" not in st and sw["values"]["t_settle"] * 1e6 > st["value"]:
