@@ -11,7 +11,7 @@ import pytest
 from dovetail import ROOT, characterize, spec
 
 CORE_ROWS = ("vref_nom", "vref_spread_3s", "vref_tc_box", "vref_line_reg", "psrr_dc", "psrr_1meg", "psrr_min_band",
-             "noise_1k", "core_current", "pm_core", "startup_time")
+             "noise_1k", "core_current", "pm_core", "startup_time", "vref_ripple")
 AMP_ROWS = ("amp_gain", "amp_offset_3s")
 STARTUP_ROWS = ("startup_time", "startup_off_current")
 
@@ -23,7 +23,7 @@ def measured(signed_off):
     assert signed_off["startup"]["signoff"].ok, signed_off["startup"]["signoff"].reason
     meta, _ = spec.load()
     mode = {"mc": meta["mc_samples_ci"], "full": False, "ci": True, "seed0": meta["mc_seed0"]}
-    got, errors = characterize.run(mode, ("core", "amp", "startup"), views=("schematic",))
+    got, errors = characterize.run(mode, ("core", "amp", "startup", "clk"), views=("schematic",))
     assert not errors, errors
     return got
 
@@ -41,13 +41,14 @@ def test_row_measured(measured, block, row):
         assert math.isfinite(e["value"]), (row, e)
 
 
-def test_vref_ripple_has_no_bench_yet(measured):
-    """vref_ripple waits for the clocked core and its clock cell: the core's characterisation gives it no entry, so
-    `make spec BLOCK=core`, the report and the unmet list say NO MEASUREMENT.  When its bench lands this test fails
-    and goes (the row then joins CORE_ROWS)."""
-    assert "vref_ripple" not in measured["core"]
-    (v,) = [v for v in spec.check("core", measured["core"]) if v.row.id == "vref_ripple"]
-    assert v.status == "NO MEASUREMENT" and v.value is None
+def test_clocked_spot_check_ran(measured):
+    """The clocked core's spot check gave vref_ripple from runs at every short-form corner, and the clock cell its
+    timing entries (the same runs feed both: blocks/clk/characterize.py line_timing)."""
+    e = measured["core"]["vref_ripple"]
+    assert "error" not in e and math.isfinite(e["value"]) and e["value"] > 0, e
+    assert math.isfinite(measured["core"]["info_clk_average"]["value"])
+    for k in ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current"):
+        assert math.isfinite(measured["clk"][k]["value"]), (k, measured["clk"][k])
 
 
 def test_reports_written(measured):
