@@ -1,9 +1,71 @@
-# core: Banba current-mode bandgap with its two-stage amplifier (not signed off)
+# core: Banba current-mode bandgap with its chopped amplifier, rotated mirror and clock (not signed off)
 
-`core.sch` / `core.sym` (pins VREF, PG, NB, PB, VDD, VSS), drawn from kit devices only. `core.sch` is written by
-`core_sch.py` (`make schematics`) from its size table; a test holds the committed file equal to the script's output.
-Sized to the core's line of the floorplan budget (`blocks/tile/README.md`): the core with its amplifier instance is
-about 11,600 um2 of generator footprints (x 1.4 placed against its line), its three MIMs over the devices.
+`core.sch` / `core.sym` (pins VREF, PG, NB, PB, A, B, X, GC, VDD, VSS and the clock lines CH1N, CH2N, RT0N, RT1N,
+RT2N), drawn from kit devices only. `core.sch` is written by `core_sch.py` (`make schematics`) from its size table; a
+test holds the committed file equal to the script's output. Its clock lines come from the clock cell `blocks/clk`
+(biased from NB, held by the start-up's EN); the amplifier is `blocks/amp` with its chopper.
+
+## The clocked core: why it is clocked
+
+The static core (its record is below, "Re-sizing to the floorplan budget") met every row but two: `vref_spread_3s`
+(3.5-4.1 %) and `amp_offset_3s` (1.45-1.73 mV). No static split of the area reached +-2 %: sigma(Vref) at tt was
+5.3 mV, the PMOS mirror 46 % of its variance (MB 2.92, MO 2.08, MA 0.79 mV), its degeneration strips 14 %, the
+amplifier's FETs 15 % and strips 7 %, the core's resistors 15 %. The mirror and the amplifier's pair and fold sources
+are now matched in time instead of in area:
+
+- **Rotated mirror:** three equal units MM0..MM2 (pfet_01v8_lvt 100/6, each degenerated to VDD by 4 parallel unit
+  strips, about 35 mV), each with three switches SWjA/SWjB/SWjO (pfet_01v8_lvt 16/0.35, bulk on VDD) to the
+  branches A, B and OD. In rotation phase r (RTrN low) unit j feeds branch (j + r) mod 3, so over the three phases
+  each unit feeds each branch for the same time: the units' mismatch and their strips' average out of the branch
+  currents (dynamic element matching). The branch currents are now equal (the static design had MA : MB : MO =
+  1.19 : 1 : 0.94 to centre the TC and Vref with integer strip ratios), so the TC is centred by R1's strip length
+  instead: R1 is 3 x 3 strips of res_xhigh_po_0p69 27.3 um long (the unit strip is 28 um; measured on copies at
+  26.5 / 27.3 / 28 / 29 / 30 um: `vref_tc_box` 58.0 / 44.7 / 68.9 / 113 / 166 ppm/C, the strip length that centres
+  the dV_BE term with the 1:8 ratio alone), and Vref is centred by it too (0.5016 V at 27.3 um). MOC is 90/4 (84/4
+  with the former MO current): it puts OD at V(A) with the equal output current (OD - A: +6.2 mV at 84/4, -4.4 mV at
+  101/4, tt, 1.2 V, 27 C), which `psrr_dc` needs (46.6 dB at 84/4 against 54.5 dB at 90/4, fs, 1.0 V, -40 C).
+- **Chopped amplifier:** PMOS choppers (pfet_01v8_lvt) at the pair's gates (1/0.35: they carry no DC current) and at
+  the fold nodes (2/0.35: F1/F2, the pair's and fold sources' drains, to the cascodes' sources K1/K2), both on CH1N /
+  CH2N: in chop phase 2 the pair's inputs are swapped and so are the fold nodes, so the signal keeps its sign while
+  the pair's and the fold sources' offsets change theirs. The NMOS mirror MN1/MN2 after the fold chopper stays
+  unchopped (an NMOS switch at its 0.45 V nodes does not turn on at -40 C), sized for its share. The pair is 12/2.5
+  and the fold sources 7.9/3.5, a sixteenth of their static area at the same W/L: their mismatch no longer needs
+  area, and the smaller pair's gate (about 0.25 pF against 4 pF) keeps the charge the input chopper moves between A
+  and B small.
+- **False-high release MXR** (below), unchanged by the clocking.
+- **The clock** (`blocks/clk`, its README): a relaxation oscillator biased from NB, a toggle for the chop and a
+  one-hot ring for the rotation, stepping both at once, so the six (chop, rotation) combinations come equally often
+  (a period of six steps). It is held in chop phase 1, rotation phase 0 (the phase the DC benches call the held one)
+  while the start-up's EN is high, so the start-up and its 20 us see the static core.
+
+### The clock lines: measured with bench-driven lines
+
+The average of Vref under the clock is not the average of the six phases' DC ops unless the switching itself moves
+no charge. Measured with the core's transient (tt, 1.2 V, 27 C, no mismatch, lines driven by bench pulses with 2 ns
+edges at a 1 us step; the phases' DC average there is 0.50176 V; runs on copies of this block at 796084d..a96f38c):
+- chopping alone: +0.09 mV on the average, 0.02 mV of ripple;
+- rotation with an overlap (make before break: the next line low before the previous one rises) of 5, 20 and 50 ns:
+  -2.46, -2.7 and -3.35 mV, and 0.7-1.3 mV of ripple without any mismatch. In the overlap all three branches are
+  joined through the switches; OD, which the cascode holds 6 mV above A, is pulled to A and B and recovers from the
+  output current: the output loses C_OD (V_OD - V_A) per step (-0.2 mV of average per mV of OD - A at 1 MHz: MOC
+  101/4 and 115/4 put OD 4.4 and 11.7 mV below A and the average moved to -0.55 and +0.94 mV). Slower edges (50-100
+  ns) changed it but did not remove it;
+- rotation with a break (break before make) of 1, 3 and 5 ns with 2 ns edges, or no gap at all: +0.2 mV, 0.1 mV of
+  ripple, whatever OD - A (MOC 84/4 and 101/4 alike); a break of 8 ns -0.39 mV, of 12 ns with 5 ns edges -1.4 mV (the
+  unit's drain node, about 0.1 pF, rises 14 mV per ns without a branch and the unit leaves saturation).
+The issue that asked for this design prescribed make-before-break rotation from ideal switches; with the kit's
+switches the measurement above says the opposite, so the clock cell drives the three RT lines together off its
+counter (the rising and the falling line cross VDD/2 within 0.1-1.5 ns of each other; a PMOS switch conducts only
+below about 0.25 V on its gate, so at the switches that is a break of about half an edge).
+
+Ripple against charge injection: the ripple on VREF comes from the units' mismatch (each rotation phase puts another
+unit's current into R3 || CT), so it falls with the step rate (the filter R3 CT, about 1.8 us, averages the steps),
+while the charge the switching moves per step rises with it. Measured with mismatch (seeds 1, 3, 4, tt, 1.2 V, 27 C,
+bench lines): 1.0-1.5 mV peak to peak at a 1 us step, 0.6-0.9 mV at 0.5 us, with the average within +0.2 mV of the
+phases' at no mismatch. The clock cell's step is 0.5-0.95 us over the corners (1.06-1.97 MHz, `blocks/clk`); a larger
+CT would lower the ripple but lengthens the start-up (below, `psrr_min_band`).
+
+## The rest of the core
 
 - **pnp:** 1:8 as nine unit instances, each unit 16 pnp_05v5_W0p68L0p68 in parallel (`m=16`): Q1 (1 unit) at
   A, Q2 (8 units) at BQ. The small device has the kit's AF 1.61 against 1.30 for W3p40L3p40 (same kf), so its
@@ -18,27 +80,23 @@ about 11,600 um2 of generator footprints (x 1.4 placed against its line), its th
   (the array footprint per strip is 41 um2 for 0.69 x 28 against 38 um2 for 1.41 x 14). A resistor is parallel strings
   of series strips: R1 3 x 3 (1 unit, B to BQ), R2a and R2b 10 in series (A and B to VSS), R3 two strings of 8
   (4 units, VREF to VSS). Vref = R3 (V_BE/R2 + dV_BE/R1) depends on the ratios only.
-- **Mirror:** pfet_01v8_lvt MA 114/6, MB 96/6, MO 90.2/6, gates on PG, each branch's source degenerated to VDD by
-  4 parallel strips (0.25 unit, about 35 mV). MA : MB = 1.19 is a branch-current ratio on top of the fixed 1:8
-  emitter ratio: it raises dV_BE by VT ln 1.19 and centres the TC with integer strip ratios; MO : MB = 0.94
-  centres Vref (= I_O R3). The degeneration is set by headroom: at VDD 1.0 V, -40 C, V(A) is 0.78 V, so 35 mV of
-  drop leaves each mirror device about 0.18 V of V_SD; with 62 mV (0.5 unit) it was 0.15 V, where g_ds/I_D is
-  0.3-0.4 /V at L = 6 and `psrr_dc` fell to 43-50 dB at the corners where the cascode's drain missed V(A) by a
-  few mV (README section on the re-sizing).
-- **Output cascode:** MOC 84/4 between MO and VREF. Its gate GC comes from the replica PMOS diodes MRA and MRB
+- **Mirror:** the three rotated units above (the static design's MA 114/6, MB 96/6, MO 90.2/6 are in its record
+  below). The degeneration is set by headroom: at VDD 1.0 V, -40 C, V(A) is 0.78 V, so 35 mV of drop (a quarter unit
+  strip) leaves each mirror device about 0.18 V of V_SD; the rotation switch takes a few mV more at the branch
+  current.
+- **Output cascode:** MOC 90/4 between OD (the output branch) and VREF. Its gate GC comes from the replica PMOS diodes MRA and MRB
   (2.3/6.3) from A and B, pulled down by MNS (nfet_01v8_lvt 1/16 on NB), so that MO's drain tracks V(A) and the
-  three mirror devices see the same V_SD. Its width sets where OD sits against V(A) (-1.7 .. +2.2 mV over the
-  corners at 1.0 V, -40 C).
-- **PG to VDD:** CPG, cap_mim_m3_1 45 x 45 um (4 pF), holds the mirror's V_SG at high frequency: with the mirror's
+  unit in each branch sees the same V_SD. Its width sets where OD sits against V(A) (above).
+- **PG to VDD:** CPG, cap_mim_m3_1 65 x 65 um, holds the mirror's V_SG at high frequency: with the mirror's
   gate capacitance down from about 19 pF to 5 pF, PG no longer followed VDD above the loop's bandwidth and
   `psrr_1meg` fell to 15-19 dB.
 - **Bias lines:** NB (MPN 8/3 on PG, degenerated by 2 parallel strings of 3 strips, into the MNB diode 2/8) and PB
   (MNPB 2/8 into the MPB diode 7.5/5, degenerated by 3 strips). PB biases the amplifier's fold sources and its
   second-stage load: MPB : MF : MP3 = 1 : 1.5 : 3 in W/L and current, 3 : 2 : 1 strips, so every PB device sees
   the same source drop.
-- **Amplifier:** instance XAMP of `blocks/amp` (inp = B, inn = A, out = PG) with the cell's default sizes and a
-  56 x 56 um Miller MIM.
-- **VREF filter:** CT, cap_mim_m3_1 70 x 70 um.
+- **Amplifier:** instance XAMP of `blocks/amp` (inp = B, inn = A, out = PG, its chopper on CH1N/CH2N) with the
+  cell's default sizes and a 62 x 62 um Miller MIM (WCC).
+- **VREF filter:** CT, cap_mim_m3_1 50 x 50 um (R3 CT about 1.8 us); CGC 32 x 32 um from GC to VDD.
 - **False-high release:** MXR, nfet_01v8_lvt 0.42/16, drain X (the amplifier's first-stage output, the `x` pin),
   gate VREF, source PG. It conducts only while VREF is above PG (or X) by an NMOS threshold, which the working point
   never gives (Vref 0.5 V; VREF - PG at most 0.27 V, at sf, 1.0 V, -40 C) and the false high state always does
