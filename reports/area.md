@@ -63,9 +63,9 @@ The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/RE
 | core | 17,500 | 9,832 | 13,765 | 3,735 | 13,993 | 14,000 | 7 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
 | startup | 4,100 | 1,871 | 2,619 | 1,481 | 455 | 3,280 | 2,825 | PASS | blocks/startup/startup.sch (LVS netlist) |
 | clk | 1,700 | 1,105 | 1,548 | 152 | 0 | 1,360 | 1,360 | PASS | blocks/clk/clk.sch (LVS netlist) |
-| mirrors | 6,000 | 2,925 | 4,095 | 1,905 | 682 | 4,800 | 4,118 | PASS | planned device list, blocks/tile/floorplan.toml |
+| mirrors | 4,500 | 2,925 | 4,095 | 405 | 682 | 3,600 | 2,918 | PASS | planned device list, blocks/tile/floorplan.toml |
 | sink | 3,700 | 1,251 | 1,752 | 1,948 | 2,656 | 2,960 | 304 | PASS | planned device list, blocks/tile/floorplan.toml |
-| tile | 7,000 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
+| tile | 8,500 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |
 | **sum of the lines** | **40,000** | | | 0 | | | | PASS | against the tile limit 40,000 um2 (tile_area) |
 
 Every block fits its line.

@@ -8,8 +8,50 @@ only: no layout yet.
 One step clock, biased from the core's NB line, advances at every step the chopper phase (a toggle flip-flop) and
 the mirror rotation (a one-hot ring counter of three flip-flops), so the six (chop, rotation) combinations repeat
 every six steps. The five lines drive PMOS switch gates (low = on): CH1N/CH2N never low together (dead time),
-RT0N/RT1N/RT2N one-hot low with a make-before-break overlap. While HOLD is high the cell rests in CH1N low, CH2N
+RT0N/RT1N/RT2N one-hot low, switched together (below). While HOLD is high the cell rests in CH1N low, CH2N
 high, RT0N low, RT1N and RT2N high, with the oscillator stopped; the first step comes one period after HOLD falls.
+
+## Revision at 34b3c20: the rotation lines switched together, twice the step rate
+
+The first design (its measurements are kept below, "Measured", at ab14cd0) drove the rotation lines make before break
+through NB-starved delays (an overlap of 8-43 ns). The core's transient with bench-driven lines showed what an overlap
+costs: the three branches are joined through the switches at every step and Vref's average moves by -2.5 to -3.4 mV
+(an overlap of 5 to 50 ns), while lines that switch together, or with a break of up to about 5 ns, keep it within
+0.2 mV (`blocks/core/README.md`, "The clock lines"). So:
+- RTkN = AkB through two inverters (BRk, then the line driver ORk: pfet_01v8 4/0.15, nfet_01v8 2/0.15, into three
+  16/0.35 switch gates, 200 fF in the bench): the rising and the falling line leave the same flip-flop edge through
+  the same path. The starved delays of the rotation lines are gone.
+- The timing cells' charging source MPC is 2.0/4 (1.0/4 before): a step of about 0.65 us at tt, 1.2 V, 27 C (the
+  ripple the rotation leaves on VREF falls with the step).
+- The chop delay tails MTC are 0.84/4 (0.42/4): the dead time halves with the period.
+- The bench's "forbidden state" count no longer counts all three RT lines high (each step's break), and the bench
+  reads the RT lines' slowest 10-90 % fall (`edge_ns`); `line_timing` gives the core's spot check its per-point
+  timing and `measure` the project's information entries (`make characterize`).
+
+Measured at 34b3c20 (`PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --corners tt,ss,ff --vdds 1.0,1.3
+--temps=-40,125`, 2 workers; ovl is the previous line's rise minus the next line's fall at VDD/2, negative a break):
+
+| corner | vdd | temp | f_step (MHz) | dead (ns) | ovl (ns) | ovl at 0.1 VDD (ns) | idd (uA) | hold idd (uA) | bad | hold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0 | -40 | 1.282 | 14.9 | -1.5 | -6.5 | 0.457 | 0.058 | 0 | ok |
+| tt | 1.0 | 125 | 1.592 | 3.1 | -0.5 | -2.0 | 0.607 | 0.092 | 0 | ok |
+| tt | 1.3 | -40 | 1.479 | 7.5 | -0.2 | -1.1 | 0.668 | 0.063 | 0 | ok |
+| tt | 1.3 | 125 | 1.654 | 2.7 | -0.2 | -1.0 | 0.828 | 0.108 | 0 | ok |
+| ss | 1.0 | -40 | 1.061 | 23.3 | -0.1 | -10.4 | 0.376 | 0.049 | 0 | ok |
+| ss | 1.0 | 125 | 1.331 | 4.0 | -0.5 | -2.4 | 0.485 | 0.059 | 0 | ok |
+| ss | 1.3 | -40 | 1.267 | 8.5 | -0.1 | -1.3 | 0.568 | 0.053 | 0 | ok |
+| ss | 1.3 | 125 | 1.393 | 2.8 | -0.2 | -1.1 | 0.654 | 0.064 | 0 | ok |
+| ff | 1.0 | -40 | 1.519 | 10.5 | -1.5 | -4.1 | 0.544 | 0.068 | 0 | ok |
+| ff | 1.0 | 125 | 1.896 | 2.6 | -0.5 | -1.6 | 0.831 | 0.208 | 0 | ok |
+| ff | 1.3 | -40 | 1.705 | 6.7 | -0.2 | -0.9 | 0.775 | 0.073 | 0 | ok |
+| ff | 1.3 | 125 | 1.969 | 2.6 | -0.2 | -0.8 | 1.156 | 0.294 | 0 | ok |
+
+Over these points: 1.06-1.97 MHz, dead time at least
+2.6 ns (ff, 1.0 V, 125 C), the break at VDD/2 0.1-1.5 ns, supply current at most 1.156 uA (ff, 1.3 V, 125 C) with
+the lines loaded as the switch gates load them. The cell's current is about twice the first design's (the step rate
+and the loads): the core's `core_current` adds it at each clocked spot point (`blocks/core/characterize.py`
+`clk_rows`). The information entries of `make characterize` (`report.md`) give the same figures at the core's spot
+points over the five corners.
 
 ## Design
 
@@ -92,7 +134,7 @@ each) and reads, per point, the waves of the five lines, the latch node Q and th
 - `hold`: 1 when from 10.5 us to the release CH1N and RT0N stay below 0.1 VDD, CH2N, RT1N, RT2N above 0.9 VDD and
   Q does not move.
 
-## Measured
+## Measured (the first design, ab14cd0)
 
 Measured on the design of commit ab14cd0 on wip-clk (`clk_sch.py`, `clk.sch`, `tb_clk.*` unchanged since; the
 run's results are under `build/results/clk/clk/`, not committed).

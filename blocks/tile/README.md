@@ -15,11 +15,14 @@ specification's `tile_area` (the check stops otherwise):
   capacitor CPG and the amplifier's Miller capacitor) lie over the devices, between met3 and met4.
 - **startup, 4,100 um2**: the preset start-up (drawn and signed off): its hold-off MIM over part of its
   pull-up chain. The line holds the layout's bounding box, 96.7 x 41.6 um = 4,025 um2.
-- **mirrors, 6,000 um2**: the eight 10 uA outputs with source degeneration, and the reference-current
-  generator (V_BE/R) with an amplifier instance.
+- **clk, 1,700 um2**: the clock cell of the chopped amplifier and the rotated mirror (`blocks/clk`: 170 small MOS,
+  1,105 um2 of generator footprints, 1,548 placed). Its line came from the mirrors' (1,500) and the tile's reserve
+  (200).
+- **mirrors, 4,500 um2**: the eight 10 uA outputs with source degeneration, and the reference-current
+  generator (V_BE/R) with an amplifier instance (4,095 um2 placed by their planned list).
 - **sink, 3,700 um2**: an amplifier instance with small size parameters, the nfet_01v8_lvt sink device for
   300 uA, and the loop filter.
-- **tile, 8,700 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
+- **tile, 8,500 um2**: what belongs to no block: the power rails, the routing channels between the blocks,
   the spacing between blocks and the pins (22 % of the tile). It gave the start-up's line 2,700 um2 and the
   core's 500 um2.
 
@@ -38,11 +41,12 @@ stands on the one list of what is not met with its figure):
 
 | block | what it holds | budget (um2) | today: 1.4 x footprints (um2) | today: MIM / 0.8 x budget (um2) | source |
 |---|---|---|---|---|---|
-| core | Banba core, its amplifier instance, VREF filter MIM, PG MIM, Miller MIM | 17,500 | 16,256 (1.4 x 11,611) | 11,849 / 14,000 | the schematics (LVS netlist) |
+| core | Banba core (rotated mirror), its chopped amplifier instance, VREF filter MIM, PG MIM, GC MIM, Miller MIM | 17,500 | 13,765 (1.4 x 9,832) | 13,993 / 14,000 | the schematics (LVS netlist) |
 | startup | pull-up chain, enable, reference, OTA on PG, presets, hold-off MIM | 4,100 | 2,619 (1.4 x 1,871) | 455 / 3,280 | the schematic; its layout's bounding box is 4,025 um2 |
-| mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 6,000 | 4,000 (1.4 x 2,857) | 682 / 4,800 | planned device list |
+| clk | relaxation oscillator on NB, chop toggle, rotation ring, line drivers | 1,700 | 1,548 (1.4 x 1,105) | 0 / 1,360 | the schematic (LVS netlist) |
+| mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 4,500 | 4,095 (1.4 x 2,925) | 682 / 3,600 | planned device list |
 | sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 3,700 | 1,656 (1.4 x 1,183) | 2,656 / 2,960 | planned device list |
-| tile | rails, routing channels, spacing, pins | 8,700 | no devices | - | - |
+| tile | rails, routing channels, spacing, pins | 8,500 | no devices | - | - |
 | **sum** | | **40,000** (limit 40,000) | | | |
 
 Every block fits its line today and `make area` exits 0 (a block over its line would stand on the one list of
@@ -140,11 +144,12 @@ straight onto the south-edge pins); the sink takes the east column under the sta
 it. The west column is 136 um wide: the core 136 x 128.7, the 8 um channel and the mirrors 136 x 44.3 fill its
 181 um between the rails (13 to 194); the 8 um channel (x 141 to 149) leaves the east column 49 um (x 149 to
 198), which holds the start-up turned by 90 degrees (41.6 x 96.7 um), an 8 um channel and the sink 49 x 76.3.
-The tile line's 8,700 um2 is the VDD and VSS rails (2 x 200 x 6 = 2,400), the pin row (200 x 6 = 1,200), the
+The tile line's 8,500 um2 is the VDD and VSS rails (2 x 200 x 6 = 2,400), the pin row (200 x 6 = 1,200), the
 channels (2,928: core to mirrors 136 x 8 = 1,088, the vertical channel 8 x 181 = 1,448, start-up to sink
 49 x 8 = 392), the edge margins (1,467: west 5 x 181 = 905, east 2 x 181 = 362, the 1 um above the VSS rail
-200 x 1 = 200) and the tile's reserve (705: the strip beside the start-up, 7.4 x 96.7 = 716, less the 11 um2 by
-which the blocks' boxes fall short of their lines in sum): 2,400 + 1,200 + 2,928 + 1,467 + 705 = 8,700. The
+200 x 1 = 200) and the tile's reserve (505: the strip beside the start-up, 7.4 x 96.7 = 716, less the 11 um2 by
+which the blocks' boxes fall short of their lines in sum, less the 200 um2 the clock cell's line took): 2,400 + 1,200 +
+2,928 + 1,467 + 505 = 8,500. The clock cell's place in this plan is not drawn yet (its layout is the next issue's). The
 reserve is small: the next block that outgrows its line takes from another block's line, not from the tile's.
 
 ## Why 1.4
