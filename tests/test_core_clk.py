@@ -141,3 +141,68 @@ def test_the_clock_cells_current_is_added(core, monkeypatch):
     point is added (0.6 uA here): 9.0 + 0.6 uA against an op-grid worst of 9.5 uA sets the row at 9.6 uA."""
     rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, [7e-6, 9.0e-6, 8e-6, 7.5e-6]), current=9.5, clk_idd=0.6e-6)
     assert rows["core_current"]["value"] == pytest.approx(9.6)
+
+
+def _crossings(pulse, t_end):
+    """Times where a 0..1 PULSE(V1 V2 TD TR TF PW PER) crosses 0.5, rising and falling (linear edges)."""
+    v1, v2, td, tr, tf, pw, per = pulse
+    up, down, k = [], [], 0
+    while td + k * per < t_end:
+        s = td + k * per
+        first, second = (s + tr / 2, s + tr + pw + tf / 2)
+        (up if v2 > v1 else down).append(first)
+        (down if v2 > v1 else up).append(second)
+        k += 1
+    return up, down
+
+
+@pytest.mark.parametrize("brk", [2e-9, -1e-9])
+def test_line_pulses_cross_where_the_clock_cell_does(core, brk):
+    """tb_core_clk's lines from clk_line_pulses: at each step the rising RT line crosses VDD/2 at the step's start and
+    the falling one `brk` later (an overlap when negative), the falling CH line `dead` after the rising one; the held
+    phase before the release; each line low one step in three (RT) or two (CH); unequal rise and fall times keep
+    those crossings (a swapped TR/TF would move them by half their difference)."""
+    T, d, t0 = 0.6e-6, 7e-9, 40e-6
+    p = core.clk_line_pulses(T, d, brk, 2e-9, 9e-9, 3e-9, 5e-9, t0=t0)
+    t_end = t0 + 13 * T
+    ups = {k: _crossings(v, t_end)[0] for k, v in p.items()}
+    downs = {k: _crossings(v, t_end)[1] for k, v in p.items()}
+    for k in range(1, 12):
+        s = t0 + k * T
+        rise_rt = [x for n in ("vpr0", "vpr1", "vpr2") for x in ups[n] if abs(x - s) < T / 4]
+        fall_rt = [x for n in ("vpr0", "vpr1", "vpr2") for x in downs[n] if abs(x - s) < T / 4]
+        assert rise_rt == [pytest.approx(s, abs=1e-12)] and fall_rt == [pytest.approx(s + brk, abs=1e-12)], k
+        rise_ch = [x for n in ("vpc1", "vpc2") for x in ups[n] if abs(x - s) < T / 4]
+        fall_ch = [x for n in ("vpc1", "vpc2") for x in downs[n] if abs(x - s) < T / 4]
+        assert rise_ch == [pytest.approx(s, abs=1e-12)] and fall_ch == [pytest.approx(s + d, abs=1e-12)], k
+    # held phase: CH1N and RT0N low (pulses from 0), the others high (from 1), until the first step
+    assert [p[n][0] for n in ("vpc1", "vpc2", "vpr0", "vpr1", "vpr2")] == [0, 1, 0, 1, 1]
+    assert min(min(ups[n] + downs[n]) for n in p) > t0 + T / 2
+    # mid-step k: RTrN low for r = k mod 3 alone, CH1N low for even k and CH2N for odd k
+    for k in range(0, 12):
+        mid = t0 + (k + 0.5) * T
+        rt_low = [r for r, n in enumerate(("vpr0", "vpr1", "vpr2")) if _level(p[n], mid) < 0.5]
+        ch_low = [c for c, n in enumerate(("vpc1", "vpc2")) if _level(p[n], mid) < 0.5]
+        assert rt_low == [k % 3] and ch_low == [k % 2], k
+
+
+def _level(pulse, t):
+    """A PULSE's value at t (linear edges)."""
+    v1, v2, td, tr, tf, pw, per = pulse
+    if t < td:
+        return v1
+    x = (t - td) % per
+    if x < tr:
+        return v1 + (v2 - v1) * x / tr
+    if x < tr + pw:
+        return v2
+    if x < tr + pw + tf:
+        return v2 + (v1 - v2) * (x - tr - pw) / tf
+    return v1
+
+
+def test_line_timing_that_is_not_a_clock_is_refused(core):
+    with pytest.raises(ValueError):
+        core.clk_line_pulses(0.5e-6, 5e-9, -0.2e-6, 2e-9, 2e-9, 2e-9, 2e-9)     # an overlap of 40 % of a step
+    with pytest.raises(ValueError):
+        core.clk_line_pulses(0.5e-6, 0.6e-6, 1e-9, 2e-9, 2e-9, 2e-9, 2e-9)      # a dead time longer than a step

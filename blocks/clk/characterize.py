@@ -114,15 +114,20 @@ def analyse(vdd, w) -> dict:
         r10 = rises10[prev][(rises10[prev] > tf - 0.5 * period) & (rises10[prev] < tf + 0.5 * period)]
         if len(f10) and len(r10):
             ovl10.append(r10[0] - f10[0])
-    # edge time: the slowest 10-90 % fall of an RT line after the release
-    edges = []
-    for k in range(3):
-        f90, f10 = crossings(t, rt[k], hi90, False), crossings(t, rt[k], lo10, False)
-        for a in f90[f90 > T_REL]:
-            b = f10[f10 > a]
-            if len(b) and b[0] - a < 0.5 * period:
-                edges.append(b[0] - a)
-    out["edge_ns"] = max(edges) * 1e9 if edges else math.nan
+    # edge times: the slowest 10-90 % fall and rise of the RT lines and of the CH lines after the release
+    def slowest(lines, rising):
+        got = []
+        for x in lines:
+            a_, b_ = (crossings(t, x, lo10, True), crossings(t, x, hi90, True)) if rising else \
+                     (crossings(t, x, hi90, False), crossings(t, x, lo10, False))
+            for a in a_[a_ > T_REL]:
+                b = b_[b_ > a]
+                if len(b) and b[0] - a < 0.5 * period:
+                    got.append(b[0] - a)
+        return max(got) * 1e9 if got else math.nan
+    out["edge_ns"] = slowest(rt, False)
+    out["rt_rise_ns"], out["rt_fall_ns"] = slowest(rt, True), slowest(rt, False)
+    out["ch_rise_ns"], out["ch_fall_ns"] = slowest(ch, True), slowest(ch, False)
     out["ovl_ns"] = min(ovl) * 1e9 if ovl else math.nan
     out["ovl10_ns"] = min(ovl10) * 1e9 if ovl10 else math.nan
     # chop: at each step one CH line falls; dead time from the other line's last rise
@@ -220,11 +225,14 @@ def line_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
     (p,) = g.points
     v = p["values"]
     if v.get("bad", 1) != 0 or v.get("hold_ok") != 1.0 or not all(
-            math.isfinite(v.get(k, math.nan)) for k in ("f_step", "dead_ns", "ovl_ns", "edge_ns")):
+            math.isfinite(v.get(k, math.nan)) for k in ("f_step", "dead_ns", "ovl_ns", "edge_ns", "rt_rise_ns",
+                                                        "rt_fall_ns", "ch_rise_ns", "ch_fall_ns")):
         raise ValueError(f"clock cell at {corner} {vdd} V {temp} C is not a clean clock: bad {v.get('bad')}, hold "
                          f"{v.get('hold_ok')}, timing {[v.get(k) for k in ('f_step', 'dead_ns', 'ovl_ns', 'edge_ns')]}")
     return {"t_step": 1.0 / v["f_step"], "dead": v["dead_ns"] * 1e-9, "brk": -v["ovl_ns"] * 1e-9,
-            "edge": v["edge_ns"] * 1e-9, "idd": v["idd_ua"] * 1e-6}
+            "edge": v["edge_ns"] * 1e-9, "idd": v["idd_ua"] * 1e-6,
+            "rt_rise": v["rt_rise_ns"] * 1e-9, "rt_fall": v["rt_fall_ns"] * 1e-9,
+            "ch_rise": v["ch_rise_ns"] * 1e-9, "ch_fall": v["ch_fall_ns"] * 1e-9}
 
 
 def table(points) -> str:

@@ -52,8 +52,10 @@ SIZES = {
     "DN": (0.42, 0.15),     # delay-cell NMOS
     "OP": (2.0, 0.18),      # output-driver PMOS (CH NANDs, RT inverters)
     "ON": (0.84, 0.15),     # output-driver NMOS (CH NANDs)
-    "OPR": (4.0, 0.15),     # RT line drivers: edges of a few ns into three 16/0.35 switch gates
-    "ONR": (2.0, 0.15),
+    "OPR": (8.0, 0.15),     # RT line drivers: edges of a few ns into three 16/0.35 switch gates; the pull-down is
+    "ONR": (1.0, 0.15),     # nfet_01v8_lvt: a PMOS switch turns on only below about 0.25 V, late in a line's fall,
+                            # so a regular-Vt pull-down at 1.0 V, -40 C (sf) left a break of about 10 ns at the
+                            # switches and Vref 9 mV low (the core with the cell in place, tb_core_clkcell)
     "MH": (0.42, 0.15),     # hold clamps
 }
 PORTS = [("VDD", "io"), ("VSS", "io"), ("NB", "i"), ("HOLD", "i"), ("CH1N", "o"), ("CH2N", "o"),
@@ -72,9 +74,9 @@ class Cell:
     def p(self, name, d, g, src, size="LP", model=P):
         self.s.mos(model, name, d, g, src, "VDD", *self.z[size])
 
-    def inv(self, name, out, a, ps="LP", ns="LN"):
+    def inv(self, name, out, a, ps="LP", ns="LN", nmodel=N):
         self.p(f"{name}P", out, a, "VDD", ps)
-        self.n(f"{name}N", out, a, "VSS", ns)
+        self.n(f"{name}N", out, a, "VSS", ns, nmodel)
 
     def nand(self, name, out, ins, ps="LP", ns="LN"):
         for k, a in enumerate(ins):
@@ -166,7 +168,11 @@ def build(sizes=None) -> Sch:
     c.inv("IC6", "K2D", "K2B")
     # counters: chop toggle T (C / CB) and the one-hot ring A0 -> A1 -> A2 -> A0
     c.dff("FT", "CB", "C", "CB", "s")
-    c.dff("F0", "A2", "A0", "A0B", "s")
+    # the ring corrects itself: A0 takes NOR(A0, A1) (with A1 <- A0, A2 <- A1: 100 -> 010 -> 001 -> 100), so a state
+    # with no bit or two bits set (a disturbance) returns to the one-hot sequence within two steps instead of
+    # circulating for good (the core with the cell in place ran into such a state at sf, 1.0 V, -40 C with A0 <- A2)
+    c.nor("RN", "A0D", ["A0", "A1"])
+    c.dff("F0", "A0D", "A0", "A0B", "s")
     c.dff("F1", "A0", "A1", "A1B", "r")
     c.dff("F2", "A1", "A2", "A2B", "r")
     # chopper lines: non-overlapping
@@ -182,8 +188,8 @@ def build(sizes=None) -> Sch:
     # (-2.5 mV on Vref's average), a break of 8 ns or more lets the unit's drain fly (-0.4 mV and worse); within
     # about 1 ns of overlap to 3 ns of break with 2 ns edges the average is within 0.2 mV of the phases' average
     for k in range(3):
-        c.inv(f"BR{k}", f"HR{k}", f"A{k}B")
-        c.inv(f"OR{k}", f"RT{k}N", f"HR{k}", ps="OPR", ns="ONR")
+        c.inv(f"BR{k}", f"HR{k}", f"A{k}B", ps="OP", ns="ON")     # strong: the drivers' own edges set the timing
+        c.inv(f"OR{k}", f"RT{k}N", f"HR{k}", ps="OPR", ns="ONR", nmodel=NL)
     return s
 
 

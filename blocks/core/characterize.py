@@ -1269,20 +1269,25 @@ CLK_RELEASE = 40e-6             # tb_core_clk: the clock lines leave the held ph
 CLK_SETTLE = 30e-6              # ... and the clocked core settles for this long before the periods that are read
 
 
-def clk_line_pulses(t_step, dead, brk, edge, t0=CLK_RELEASE) -> dict:
-    """The pulse (V1 V2 TD TR TF PW PER, 0..1 of VDD) of each clock line of tb_core_clk: step k lasts t_step from
-    t0 + k t_step; step 0 is the held phase (CH1N and RT0N low); at every step the chop phase toggles (a line falls
-    `dead` after the other rose: non-overlapping) and the rotation advances (the next line falls `brk` after the
-    previous rose: a break; negative, an overlap); `edge` is every edge's time."""
-    T, d, b, tr = float(t_step), float(dead), float(brk), float(edge)
-    if not (0 < tr and 0 <= d and -0.25 * T < b and d + tr < T and b + tr < T):
+def clk_line_pulses(t_step, dead, brk, rt_rise, rt_fall, ch_rise, ch_fall, t0=CLK_RELEASE) -> dict:
+    """The pulse (V1 V2 TD TR TF PW PER, 0..1 of VDD) of each clock line of tb_core_clk: step k starts at t0 + k t_step
+    (where the lines that rise cross VDD/2); step 0 is the held phase (CH1N and RT0N low).  At every step the chop
+    phase toggles (the falling CH line crosses VDD/2 `dead` after the rising one) and the rotation advances (the
+    falling RT line crosses VDD/2 `brk` after the rising one: a break; negative, an overlap); each kind of edge takes
+    its own 10-90 % time, as the clock cell's (line_timing): a PMOS switch conducts only near the bottom of its line's
+    swing, so unequal rise and fall times move the break the switches see."""
+    T, d, b = float(t_step), float(dead), float(brk)
+    rr, rf, cr, cf = (float(x) for x in (rt_rise, rt_fall, ch_rise, ch_fall))
+    pw = {"vpc1": T + d - cf / 2 - cr / 2, "vpc2": T - d - cr / 2 - cf / 2,
+          "vpr0": 2 * T + b - rf / 2 - rr / 2, "vpr1": T - b - rr / 2 - rf / 2}
+    if not (min(rr, rf, cr, cf) > 0 and d >= 0 and -0.25 * T < b and min(pw.values()) > 0):
         raise ValueError(f"clock line timing that is not a clock: step {T:.4g} s, dead {d:.4g} s, break {b:.4g} s, "
-                         f"edge {tr:.4g} s")
-    return {"vpc1": (0, 1, t0 + T, tr, tr, T + d - tr, 2 * T),
-            "vpc2": (1, 0, t0 + T + d, tr, tr, T - d - tr, 2 * T),
-            "vpr0": (0, 1, t0 + T, tr, tr, 2 * T + b - tr, 3 * T),
-            "vpr1": (1, 0, t0 + T + b, tr, tr, T - b - tr, 3 * T),
-            "vpr2": (1, 0, t0 + 2 * T + b, tr, tr, T - b - tr, 3 * T)}
+                         f"edges {rr:.3g}/{rf:.3g}/{cr:.3g}/{cf:.3g} s")
+    return {"vpc1": (0, 1, t0 + T - cr / 2, cr, cf, pw["vpc1"], 2 * T),
+            "vpc2": (1, 0, t0 + T + d - cf / 2, cf, cr, pw["vpc2"], 2 * T),
+            "vpr0": (0, 1, t0 + T - rr / 2, rr, rf, pw["vpr0"], 3 * T),
+            "vpr1": (1, 0, t0 + T + b - rf / 2, rf, rr, pw["vpr1"], 3 * T),
+            "vpr2": (1, 0, t0 + 2 * T + b - rf / 2, rf, rr, pw["vpr1"], 3 * T)}
 
 
 def clk_measure_text(timing: dict) -> str:
@@ -1290,12 +1295,14 @@ def clk_measure_text(timing: dict) -> str:
     released at CLK_RELEASE with the clock cell's timing at that point, and a run long enough for CLK_SETTLE and the
     CLK_PERIODS whole periods that clk_figures reads (and one more).  The step is at most 50 ns; ngspice puts a time
     point on every corner of the pulses and shortens its steps there by itself."""
-    pulses = clk_line_pulses(timing["t_step"], timing["dead"], timing["brk"], timing["edge"])
+    pulses = clk_line_pulses(timing["t_step"], timing["dead"], timing["brk"], timing["rt_rise"], timing["rt_fall"],
+                             timing["ch_rise"], timing["ch_fall"])
     t_end = CLK_RELEASE + CLK_SETTLE + (CLK_PERIODS + 2) * 6 * timing["t_step"]
     tmax = 50e-9
     lines = ["* tb_core_clk (blocks/core/characterize.py clk_measure_text): the clock lines timed as the clock cell at "
              f"this point: step {timing['t_step'] * 1e9:.1f} ns, dead time {timing['dead'] * 1e9:.2f} ns, break "
-             f"{timing['brk'] * 1e9:.2f} ns, edges {timing['edge'] * 1e9:.2f} ns",
+             f"{timing['brk'] * 1e9:.2f} ns, RT rise/fall {timing['rt_rise'] * 1e9:.2f}/{timing['rt_fall'] * 1e9:.2f} ns, "
+             f"CH rise/fall {timing['ch_rise'] * 1e9:.2f}/{timing['ch_fall'] * 1e9:.2f} ns",
              "alter @vdd[pwl] = [ 0 0 10u {vdd} ]"]
     for src, p in pulses.items():
         lines.append(f"alter @{src}[pulse] = [ " + " ".join(f"{x:.6g}" for x in p) + " ]")
@@ -1326,11 +1333,14 @@ def clk_bench(blocks_dir=None, view="schematic"):
 
 def clkcell_bench(blocks_dir=None):
     """tb_core_clkcell: the same power-up with the clock cell itself in place (biased from NB, held by EN)."""
-    return bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=60000,
+    # accepted points: 80 us at <= 4 ns with the cell's edges, about 60000 at sf, 1.0 V, -40 C: 200000 is the count
+    return bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=200000,
                    waves=dict(CLK_WAVES), post=_clk_post)
 
 
 CLK_MC_POINT = (1.2, 27.0)      # the mismatch samples of the spot check: the spread Monte Carlo's point, same seeds
+CLKCELL_POINT = ("sf", 1.0, -40.0)  # full form: the core with the clock cell itself in place (tb_core_clkcell), at the
+                                    # start-up's slowest point
 
 
 def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
@@ -1345,6 +1355,15 @@ def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
                 out += [dict(p) for p in g.points]
             except SimError as e:
                 out.append({"corner": e.context.get("corner"), "vdd": vdd, "temp": temp, "seed": None,
+                            "error": str(e).splitlines()[0][:300]})
+        if not mode.get("ci"):          # the full form: the clock cell itself in place at the start-up's slowest point
+            c, vdd, temp = CLKCELL_POINT
+            try:
+                g = run_grid(clkcell_bench(blocks_dir), corners=(c,), vdds=(vdd,), temps=(temp,), views=(view,),
+                             run=f"clkcell_{view}" if blocks_dir is None else "clkcell_copy")
+                out += [dict(p, bench="core_clkcell") for p in g.points]
+            except SimError as e:
+                out.append({"corner": c, "vdd": vdd, "temp": temp, "seed": None, "bench": "core_clkcell",
                             "error": str(e).splitlines()[0][:300]})
         vdd, temp = CLK_MC_POINT
         for c in corners:
@@ -1377,7 +1396,7 @@ def clk_rows(mode, corners, view, rows, blocks_dir=None) -> None:
         return
     w = max(runs, key=lambda r: r["values"]["ripple"])
     tt = next((r for r in runs if is_typ(r) and r.get("seed") is None), None)
-    rows["vref_ripple"] = _entry(w["values"]["ripple"] * 1e3, "core_clk", w, samples=CLK_SEEDS,
+    rows["vref_ripple"] = _entry(w["values"]["ripple"] * 1e3, w.get("bench", "core_clk"), w, samples=CLK_SEEDS,
                                  f_step_mhz=w["values"]["f_step"] / 1e6)
     set_typ(rows["vref_ripple"], None if tt is None else tt["values"]["ripple"] * 1e3,
             "the spot check runs tt, 1.2 V, 27 C with mismatch samples only (its nominal runs are at "
