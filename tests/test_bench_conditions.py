@@ -6,7 +6,7 @@ corners, supplies, temperatures, view) and every Monte Carlo (bench, corner, sup
 first seed) a block's measure() asks the harness for, with the harness replaced by a recorder that returns
 planted, passing figures.  The record must equal the list derived from the table: the [meta] corners,
 supplies, temperatures, sample counts and seed, and the conditions the rows name (the MC yield point, the
-spread and offset points, the noise row's points, the ramp), and the start-up's step check: the ramp bench with
+spread and offset points, the noise row's points, the ramp, the clocked spot check's points and samples of vref_ripple with the clock cell's timing runs at them), and the start-up's step check: the ramp bench with
 its maximum step halved, run alone at each of the three slowest points of the ramp grid (the recorder plants a
 settling time that differs from point to point, so that the slowest are definite points of the grid).  The short
 form (CI, `--ci`) is tt and the two process extremes, ss and ff.  A list changed anywhere, in the code or in the table, fails: planted changes
@@ -44,6 +44,9 @@ def table_conditions(meta: dict, rows: list) -> SimpleNamespace:
     s = _cond(rows, "vref_spread_3s", r"mismatch MC at each corner, (-?\d+) C, VDD ([\d.]+) V")
     o = _cond(rows, "amp_offset_3s", r"mismatch MC, (\w+), (-?\d+) C, VDD ([\d.]+) V")
     n = _cond(rows, "noise_1k", r"at (-?\d+) C and (-?\d+) C, VDD ([\d.]+) V")
+    k = _cond(rows, "vref_ripple", r"every corner: without mismatch at VDD ([\d.]+) V, (-?\d+) C \(the slowest clock\) "
+                                   r"and ([\d.]+) V, (-?\d+) C \(the fastest\), and mismatch samples \(seeds (\d+)\.\.(\d+), "
+                                   r"the spread Monte Carlo's\) at ([\d.]+) V, (-?\d+) C")
     return SimpleNamespace(
         corners=tuple(meta["corners"]), vdd=vdd, temps=temps, extremes=((min(vdd), max(vdd)), (min(temps), max(temps))),
         mc_ci=meta["mc_samples_ci"], mc_full=meta["mc_samples_full"], seed0=meta["mc_seed0"],
@@ -51,6 +54,8 @@ def table_conditions(meta: dict, rows: list) -> SimpleNamespace:
         spread={"temp": float(s[0]), "vdd": float(s[1])},
         offset={"corner": o[0], "temp": float(o[1]), "vdd": float(o[2])},
         noise={"temps": (float(n[0]), float(n[1])), "vdd": float(n[2])},
+        clk={"points": ((float(k[0]), float(k[1])), (float(k[2]), float(k[3]))), "seed0": int(k[4]),
+             "samples": int(k[5]) - int(k[4]) + 1, "mc": (float(k[6]), float(k[7]))},
         ramp_us=float(_cond(rows, "startup_time", r"end of a (\d+) us 0-to-VDD ramp")[0]),
         band_pct=float(_cond(rows, "startup_time", r"within (\d+) % of final", "parameter")[0]),
         limits={r.id: (r.lo, r.hi) for r in rows.values()})
@@ -68,6 +73,8 @@ FIGURES = {  # planted figures, inside every limit and physical check (the value
     "noise_1k": 0.5, "pm": 65.0, "ugf": 1e6, "loop_dc_db": 80.0, "psrr_min": 10.0, "f_psrr_min": 3e4,
     "vfin": 0.5, "vbefore": 0.5, "ioff": 1e-9, "t_settle": 5.0, "vmax": 0.52, "t_release": 3.0, "ik_peak": 2e-6,
     "pg_min": 0.3, "pb_min": 0.3, "pg_fin": 0.5, "pb_fin": 0.5,
+    "ripple": 1e-4, "vavg": 0.5, "f_step": 1.5e6,                                   # the clocked core (tb_core_clk)
+    "bad": 0.0, "hold_ok": 1.0, "dead_ns": 5.0, "ovl_ns": -5.0, "edge_ns": 2.0, "idd_ua": 1.0,   # the clock cell
     "vos_sys": 1e-4, "gain_db": 80.0, "gbw": 1e6, "cm_lo": 0.3, "cm_hi": 0.9, "out_lo": 0.1, "out_hi": 1.0,
 }
 
@@ -110,9 +117,24 @@ class Recorder:
         with self._lock:
             self.calls.append(call)
 
+    @staticmethod
+    def _name(bench, conds) -> str:
+        """The bench's name; a bench whose control text is made per point (its measure a function) is run at each
+        point as the harness does, and named by the tb_ file its text says it is (tb_core_clk borrows
+        tb_core.ctl's name)."""
+        name = bench.name
+        if callable(getattr(bench, "measure", None)):
+            tags = {re.match(r"\*\s*tb_(\w+)", bench.measure(dict(c)) + " ") for c in conds}
+            tags = {m.group(1) if m else name for m in tags}
+            assert len(tags) == 1, f"bench {name}: per-point texts of several benches {tags}"
+            name = tags.pop()
+        return name
+
     def run_grid(self, bench, corners=harness.CORNERS, vdds=harness.VDDS, temps=harness.TEMPS,
                  views=("schematic",), **kw):
-        name = bench.name + (f"@tc1x{bench.res_tc1_scale:g}" if getattr(bench, "res_tc1_scale", 1.0) != 1.0 else "")
+        name = self._name(bench, [{"corner": c, "vdd": float(v), "temp": float(t), "view": w}
+                                  for w in views for c in corners for v in vdds for t in temps])
+        name += (f"@tc1x{bench.res_tc1_scale:g}" if getattr(bench, "res_tc1_scale", 1.0) != 1.0 else "")
         self._add(("grid", name, tuple(corners), tuple(float(v) for v in vdds), _temps(temps), tuple(views)))
         vals = {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs}}
         return SimpleNamespace(points=[{"corner": c, "vdd": float(v), "temp": float(t), "view": w,
@@ -121,7 +143,8 @@ class Recorder:
 
     def run_mc(self, bench, n=40, corner="tt", vdds=(1.2,), temps=(27.0,), view="schematic", seeds=None, seed0=1,
                **kw):
-        self._add(("mc", bench.name, corner, tuple(float(v) for v in vdds), _temps(temps), view, n, seed0))
+        name = self._name(bench, [{"corner": corner, "vdd": float(vdds[0]), "temp": float(temps[0]), "view": view}])
+        self._add(("mc", name, corner, tuple(float(v) for v in vdds), _temps(temps), view, n, seed0))
         samples = [{"seed": seed0 + k, "ok": True, "error": None, "figures": {},
                     "points": [{"corner": corner, "vdd": float(vdds[0]), "temp": float(temps[0]), "view": view,
                                 "values": {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs},
@@ -222,7 +245,14 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                    ("strip_mismatch", view, s0)]                                     # information
                 # information: TC with the xhigh_po body's tc1 scaled, at tt (the planted figures give every
                 # corner the same TC, so tt is also the worst); 1x is the op grid's own points
-                + [g(f"core_dc@tc1x{x:g}", ("tt",), (1.2,), SWEEP) for x in (0.75, 1.25)])
+                + [g(f"core_dc@tc1x{x:g}", ("tt",), (1.2,), SWEEP) for x in (0.75, 1.25)]
+                # vref_ripple: the clocked spot check at each corner, nominal at the row's two points and its mismatch
+                # samples (the spread Monte Carlo's seeds) at its third; the clock lines timed by the clock cell's own
+                # bench at each of those points (blocks/clk/characterize.py line_timing, one run a point)
+                + [g("core_clk", k, (v,), (t,)) for v, t in c.clk["points"]]
+                + [("mc", "core_clk", x, (c.clk["mc"][0],), (c.clk["mc"][1],), view, c.clk["samples"], c.clk["seed0"])
+                   for x in k]
+                + [g("clk", (x,), (v,), (t,)) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])])
     if block == "amp":
         return [g("core", k, c.vdd, (27.0, -40.0)),           # the power-up states every DC op starts from
                 g("core_dc", k, c.vdd, SWEEP),                # the settled states the ac ops start from
@@ -264,6 +294,11 @@ def test_table_conditions_read():
     assert C.yield_["corner"] in SHORT and C.yield_["vdd"] in C.vdd and C.yield_["temp"] in C.temps
     assert C.spread["vdd"] in C.vdd and C.spread["temp"] in C.temps and C.offset["corner"] in SHORT
     assert C.noise["vdd"] in C.vdd and set(C.noise["temps"]) <= set(C.temps)
+    # the clocked spot check: its points are the core module's and the clock cell's timing points, on the grid
+    core, clk = _load("core"), _load("clk")
+    assert core.CLK_POINTS == C.clk["points"] and core.CLK_MC_POINT == C.clk["mc"] and core.CLK_SEEDS == C.clk["samples"]
+    assert C.clk["seed0"] == C.seed0 and set(clk.SPOT) == {*C.clk["points"], C.clk["mc"]}
+    assert all(v in C.vdd and t in C.temps for v, t in clk.SPOT)
 
 
 MODES = {   # name: (how it is asked for, what the mode must be)
@@ -354,6 +389,8 @@ def test_comparison_fails_on_a_changed_list(change):
     ("ac temperatures without 125 C", lambda m: setattr(m, "TEMPS_AC", (-40.0, 27.0)), CI_MODE),
     ("TC sweep without 125 C", lambda m: setattr(m, "TEMPS_TC", m.TEMPS_TC[:-1]), CI_MODE),
     ("supplies without 1.3 V", lambda m: setattr(m, "VDDS", (1.0, 1.2)), CI_MODE),
+    ("two clocked mismatch samples", lambda m: setattr(m, "CLK_SEEDS", 2), CI_MODE),
+    ("clocked spot check without 125 C", lambda m: setattr(m, "CLK_POINTS", ((1.0, -40.0), (1.3, 27.0))), CI_MODE),
     ("39 Monte Carlo samples", None, {**CI_MODE, "mc": C.mc_ci - 1}),
     ("seed 2", None, {**CI_MODE, "seed0": C.seed0 + 1}),
 ])
@@ -371,7 +408,10 @@ def test_comparison_fails_on_a_planted_code_change(recorded, what, patch, mode):
     lambda t: t.replace("VDD 1.0 V, ss, -40 C, fixed seeds", "VDD 1.0 V, ff, -40 C, fixed seeds", 1),
     lambda t: t.replace("at each corner, 27 C, VDD 1.2 V", "at each corner, 27 C, VDD 1.0 V", 1),
     lambda t: t.replace("at 27 C and 125 C, VDD 1.2 V", "at 27 C and 125 C, VDD 1.3 V", 1),
-], ids=["vdd", "temps", "corners", "seed", "yield point", "spread supply", "noise supply"])
+    lambda t: t.replace("and 1.3 V, 125 C (the fastest)", "and 1.3 V, 27 C (the fastest)", 1),
+    lambda t: t.replace("(seeds 1..3, the spread", "(seeds 1..4, the spread", 1),
+], ids=["vdd", "temps", "corners", "seed", "yield point", "spread supply", "noise supply", "clocked point",
+        "clocked samples"])
 @pytest.mark.parametrize("name", ["ci", "make corners"])
 def test_comparison_fails_on_a_changed_table(monkeypatch, recorded, tmp_path, edit, name):
     """A copy of the table with one condition changed: what the code runs (in the mode the real table gives)
