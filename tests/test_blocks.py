@@ -40,9 +40,11 @@ def test_ideal_scan_can_fail():
 
 def test_core_pins_and_amp_instance():
     text = re.sub(r"\n\+", " ", block_netlist("core").read_text())         # continuation lines joined
-    assert re.search(r"^\.subckt core VREF PG NB PB A B X GC VDD VSS\s*$", text, re.M)
-    assert re.search(r"^XAMP\s.*\samp(\s+\w+=\S+)*\s*$", text, re.M), "the core's amplifier is an instance of blocks/amp"
-    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS x(\s+\w+=\S+)*\s*$", text, re.M)
+    # the clock lines after VSS: the amplifier's chopper (CH1N, CH2N) and the mirror's rotation (RT0N..RT2N)
+    assert re.search(r"^\.subckt core VREF PG NB PB A B X GC VDD VSS CH1N CH2N RT0N RT1N RT2N\s*$", text, re.M)
+    assert re.search(r"^XAMP\s.*\sCH1N CH2N amp(\s+\w+=\S+)*\s*$", text, re.M), \
+        "the core's amplifier is an instance of blocks/amp, its chopper on the core's CH lines"
+    assert re.search(r"^\.subckt amp inp inn PB NB out VDD VSS x CH1N CH2N(\s+\w+=\S+)*\s*$", text, re.M)
     # 1:8 pnp as nine equal unit instances (each 16 pnp_05v5_W0p68L0p68 in parallel), the kit's mult = m on each
     units = re.findall(r"^XQ\S*\s.*sky130_fd_pr__pnp_05v5_W0p68L0p68 m=(\d+) mult=(\d+)\s*$", text, re.M)
     assert len(units) == 9 and set(units) == {("16", "16")}, units
@@ -50,8 +52,14 @@ def test_core_pins_and_amp_instance():
 
 def test_resistor_strips_one_size():
     """Every strip of the core is one unit (so that one interdigitated array holds R1, R2a, R2b, R3 and the
-    degenerations, and LVS compares every strip); the amplifier instance's degeneration strips are that unit too,
-    its nulling resistor one narrower strip.  Sizes with the instance's parameters evaluated."""
+    degenerations, and LVS compares every strip), with one exception: R1's strips are SIZES["LR1"] long (the TC's
+    fine setting, R2 / R1), the same width, every one of them.  The amplifier instance's degeneration strips are the
+    unit too, its nulling resistor one narrower strip.  Sizes with the instance's parameters evaluated."""
+    import importlib.util
+    from dovetail import ROOT
+    sp = importlib.util.spec_from_file_location("core_sch", ROOT / "blocks" / "core" / "core_sch.py")
+    core_sch = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(core_sch)
     from dovetail.area import _device_lines, split_line
     strips: dict = {}
     for path, line, _k in _device_lines(block_netlist("core").read_text(), "core"):
@@ -59,9 +67,12 @@ def test_resistor_strips_one_size():
         if "res_xhigh_po" in line:
             cell = "amp" if len(path) > 1 else "core"
             name = pos[0].upper().split("_")[0]
-            strips.setdefault((cell, name == "XRZ"), set()).add((pos[-1], float(dict((k.lower(), v) for k, v in params)["l"])))
+            odd = name == "XRZ" if cell == "amp" else re.fullmatch(r"XR1[A-Z]", name) is not None
+            strips.setdefault((cell, odd), set()).add((pos[-1], float(dict((k.lower(), v) for k, v in params)["l"])))
     unit = {("sky130_fd_pr__res_xhigh_po_0p69", 28.0)}
     assert strips[("core", False)] == unit and strips[("amp", False)] == unit, strips
+    assert core_sch.SIZES["LR1"] != 28.0       # the exception is one (the strips below are not the unit)
+    assert strips[("core", True)] == {("sky130_fd_pr__res_xhigh_po_0p69", core_sch.SIZES["LR1"])}, strips
     assert strips[("amp", True)] == {("sky130_fd_pr__res_xhigh_po_0p35", 20.0)}, strips
 
 
@@ -79,9 +90,9 @@ def test_pnp_mult_added():
 
 
 def test_tian_split():
-    net = ".subckt core VREF PG NB VDD VSS\nXAMP B A PG NB PG VDD VSS X amp\nXM1 a PG VDD VDD x\n.ends\n"
+    net = ".subckt core VREF PG NB VDD VSS CH1N CH2N\nXAMP B A PG NB PG VDD VSS X CH1N CH2N amp\nXM1 a PG VDD VDD x\n.ends\n"
     out = bb.tian_split(net, "core", "XAMP", "out")
-    assert "XAMP B A PG NB PG_tian VDD VSS X amp" in out     # only the output pin moves; PB stays on PG
+    assert "XAMP B A PG NB PG_tian VDD VSS X CH1N CH2N amp" in out     # only the output pin moves; PB stays on PG
     assert "Vi_tian PG PG_tian dc 0 ac 0" in out and "Ii_tian 0 PG dc 0 ac 0" in out
     assert "XM1 a PG VDD VDD x" in out
     with pytest.raises(Exception):
@@ -128,13 +139,13 @@ def test_gate_sources_take_the_instance_sizes():
     text = block_netlist("core").read_text()
     _, devs = bb.gate_sources(text, "core")
     size = {d["device"]: (d["w"], d["l"]) for d in devs}
-    assert size["xdut.xamp.xm1"] == (48.0, 10.0) and size["xdut.xamp.xmf1"] == (31.5, 14.0)
-    assert size["xdut.xmm0"] == (100.0, 6.0) and size["xdut.xmm2"] == (100.0, 6.0)
-    planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=48", r"\1WPR=24", text, count=1, flags=re.M)
+    assert size["xdut.xamp.xm1"] == (12.0, 2.5) and size["xdut.xamp.xmf1"] == (7.9, 3.5)
+    assert size["xdut.xmm0"] == (100.0, 6.0) and size["xdut.xmm1"] == (100.0, 6.0) and size["xdut.xmm2"] == (100.0, 6.0)
+    planted = re.sub(r"^(XAMP .*?\bamp\b.*?)WPR=12", r"\1WPR=24", text, count=1, flags=re.M)
     assert planted != text
     _, devs2 = bb.gate_sources(planted, "core")
     size2 = {d["device"]: (d["w"], d["l"]) for d in devs2}
-    assert size2["xdut.xamp.xm1"] == (24.0, 10.0) and size2["xdut.xamp.xm2"] == (24.0, 10.0)
+    assert size2["xdut.xamp.xm1"] == (24.0, 2.5) and size2["xdut.xamp.xm2"] == (24.0, 2.5)
     assert {k: v for k, v in size2.items() if "xamp.xm1" not in k and "xamp.xm2" not in k} == \
            {k: v for k, v in size.items() if "xamp.xm1" not in k and "xamp.xm2" not in k}
 
@@ -148,7 +159,7 @@ def test_cell_alone_carries_its_parameter_defaults(tmp_path):
     inside = re.sub(r"\n\+", " ", block_netlist("core").read_text())
     core_head = next(l for l in inside.splitlines() if l.startswith(".subckt amp"))
     assert head.split() == core_head.split() and "WPR=" in head
-    assert re.search(r"^\*\.PININFO inp:I inn:I out:O VDD:B VSS:B PB:I NB:I x:O$", text, re.M)
+    assert re.search(r"^\*\.PININFO inp:I inn:I out:O VDD:B VSS:B PB:I NB:I x:O CH1N:I CH2N:I$", text, re.M)
     from dovetail.netlist import _cell_defaults
     bare = tmp_path / "x.sch"
     (tmp_path / "x.sym").write_text('v {xschem version=3.4.7 file_version=1.2}\nK {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n')
