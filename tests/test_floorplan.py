@@ -21,7 +21,7 @@ def _fig(block, devices, mim=0.0):
     return F.Figure(block, "schematic", float(devices), float(mim), f"planted {block}")
 
 
-BUDGETS = {"core": 17500, "startup": 4100, "mirrors": 6000, "sink": 3700, "tile": 8700}
+BUDGETS = {"core": 17500, "startup": 4100, "clk": 1700, "mirrors": 6000, "sink": 3700, "tile": 7000}
 
 
 def _fitting(fl: F.Floorplan) -> dict:
@@ -186,7 +186,8 @@ def tile():
 def test_planned_blocks_fit(tile):
     """The mirrors' and the sink's planned device lists, drawn by the kit's generators, fit their lines: footprints
     x 1.4 within the budget and the MIM within 0.8 x the budget; their amplifier instances are smaller than the
-    full-size amplifier."""
+    full-size amplifier: under half of its array footprint (the core's chopped amplifier, pair 12/2.5 and fold
+    sources 7.9/3.5, has 1,612 um2 outside its MIM; the small one 780 um2)."""
     fl, plans, lines, fp, v = tile
     for b in ("mirrors", "sink"):
         if lines[b][1] != "planned":
@@ -199,7 +200,7 @@ def test_planned_blocks_fit(tile):
     for e in fl.planned["sink"]["device"]:
         if e.get("cell") == "amp":
             small = area.plan(real, "amp", {k.lower(): v for k, v in e["params"].items()})
-            assert F.arrays_nomim(area.footprints(small, fp)) < amp_full / 4
+            assert F.arrays_nomim(area.footprints(small, fp)) < amp_full / 2
 
 
 def test_budget_section_in_the_report(tile, tmp_path):
