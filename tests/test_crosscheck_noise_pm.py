@@ -243,13 +243,14 @@ def broken_netlist(view: str, dst) -> str:
     for probe in ("Vi_tian PG PG_tian dc 0 ac 0\n", "Ii_tian 0 PG dc 0 ac 0\n"):
         assert text.count(probe) == 1, probe
         text = text.replace(probe, "")
-    text, n = re.subn(r"^\.subckt core (.*\bVSS)\s*$", r".subckt core_brk \1 PG_tian", text, flags=re.M)
+    text, n = re.subn(r"^\.subckt core (.*\bVSS CH1N CH2N RT0N RT1N RT2N)\s*$", r".subckt core_brk \1 PG_tian", text,
+                      flags=re.M)
     assert n == 1
     dst.write_text(text)
     return str(dst)
 
 
-XDUT = "Xdut vref pg nb pb a b x gc vdd 0 core"
+XDUT = "Xdut vref pg nb pb a b x gc vdd 0 ch1n ch2n rt0n rt1n rt2n core"
 
 
 def broken_circuit(workdir, terminated=True, l_break=L_BREAK):
@@ -260,16 +261,20 @@ def broken_circuit(workdir, terminated=True, l_break=L_BREAK):
     def circuit(view):
         text = cir.read_text()
         assert text.count(XDUT) == 1 and "*@tian core XAMP out" in text
-        lines = ["Xdut vref pg nb pb a b x gc vdd 0 ret core_brk", f"Lbrk ret pg {l_break}",
+        lines = ["Xdut vref pg nb pb a b x gc vdd 0 ch1n ch2n rt0n rt1n rt2n ret core_brk", f"Lbrk ret pg {l_break}",
                  f"Cinj pg inj {C_BREAK}", "Vinj inj 0 dc 0 ac 1"]
         if terminated:
             lines += ["* the replica: the same core and start-up, broken the same way; its PG terminates the return",
-                      "Xrep vref_r pg_r nb_r pb_r a_r b_r x_r gc_r vdd 0 ret_r core_brk", "CL_r vref_r 0 1p",
-                      "Xsu_r vref_r pg_r a_r b_r x_r gc_r nb_r pb_r vdd 0 startup",
+                      "* (its clock lines the bench's: held in the same phase)",
+                      "Xrep vref_r pg_r nb_r pb_r a_r b_r x_r gc_r vdd 0 ch1n ch2n rt0n rt1n rt2n ret_r core_brk",
+                      "CL_r vref_r 0 1p", "Xsu_r vref_r pg_r a_r b_r x_r gc_r nb_r pb_r vdd 0 en_r startup",
                       f"Lbrk_r ret_r pg_r {l_break}", f"Cterm ret pg_r {C_BREAK}"]
         text = text.replace(XDUT, "\n".join(lines)).replace("{DUT}", broken_netlist(view, workdir / "core_brk.spice"))
         return bb.join_duts(text, view)
     return circuit
+
+
+SHARED = {"vdd", "ch1n", "ch2n", "rt0n", "rt1n", "rt2n"}     # bench nodes the replica shares with the core
 
 
 def replica_nodeset(core, workdir, replica=True):
@@ -286,7 +291,7 @@ def replica_nodeset(core, workdir, replica=True):
                 continue
             n, v = m.groups()
             out.append(f"+ v({'ret' if n == 'xdut.pg_tian' else n})={v}")
-            if n == "vdd" or not replica:
+            if n in SHARED or not replica:          # the supply and the clock lines: the replica's are the core's
                 continue
             r = ("ret_r" if n == "xdut.pg_tian" else "xrep." + n[5:] if n.startswith("xdut.")
                  else "xsu_r." + n[4:] if n.startswith("xsu.") else n + "_r")
