@@ -130,12 +130,14 @@ def top_level_only(core):
 
 def test_node_list_reaches_every_level(core):
     """The ac bench's circuit (schematic) as its deck holds it: the node list has the top level's nets, the core's,
-    the amplifier's and the start-up's inner nodes and the Tian probe's node, no ground; the three sources read them."""
+    the amplifier's and the start-up's inner nodes and the Tian probe's node, no ground; the three sources read them.
+    The top level holds the clock lines the bench holds in one phase and the start-up's EN output."""
     text = core.ac_bench().circuit_text("schematic")
     nodes = core.circuit_nodes(text.split("* the op's node range")[0])
-    top = {"vref", "pg", "nb", "pb", "a", "b", "x", "gc", "vdd"}
+    top = {"vref", "pg", "nb", "pb", "a", "b", "x", "gc", "vdd", "ch1n", "ch2n", "rt0n", "rt1n", "rt2n", "en"}
     assert top <= set(nodes) and not set(core.GROUND) & set(nodes)
-    for inner in ("xdut.bq", "xdut.pg_tian", "xdut.xamp.cz", "xdut.xamp.d1", "xsu.kx", "xsu.u15"):
+    for inner in ("xdut.bq", "xdut.pg_tian", "xdut.dm0", "xdut.sm2", "xdut.xamp.cz", "xdut.xamp.d1", "xdut.xamp.g1",
+                  "xsu.kx", "xsu.u15"):
         assert inner in nodes, inner
     assert len(nodes) > 100
     src = text.split("* the op's node range")[1]
