@@ -510,10 +510,10 @@ def test_hang_guard_stops_the_whole_process_group(tmp_path):
 
 # ----------------------------------------------------------------------------------------- port order
 
-SU_PINS = ["VREF", "PG", "A", "B", "X", "GC", "NB", "PB", "VDD", "VSS"]
+SU_PINS = ["VREF", "PG", "A", "B", "X", "GC", "NB", "PB", "VDD", "VSS", "EN"]     # EN: the clock cell's hold, after VSS
 
 
-def _port_tree(tmp_path, bench_line="Xsu vref pg_su a b x gc nb pb vdd_su 0 startup"):
+def _port_tree(tmp_path, bench_line="Xsu vref pg_su a b x gc nb pb vdd_su 0 en startup"):
     """A blocks tree holding the start-up's committed symbol and one bench instance of it."""
     bd = tmp_path / "blocks"
     (bd / "startup").mkdir(parents=True)
@@ -543,14 +543,14 @@ def test_port_order_agrees(tmp_path):
     assert flow.port_order("startup", _subckt(SU_PINS)) == []
 
 
-@pytest.mark.parametrize("a, b", [("VREF", "PG"), ("VDD", "VSS"), ("A", "B")])
+@pytest.mark.parametrize("a, b", [("VREF", "PG"), ("VDD", "VSS"), ("A", "B"), ("VSS", "EN")])
 @pytest.mark.parametrize("where", ["schematic", "extracted", "bench"])
 def test_port_order_two_ports_swapped_fails(tmp_path, a, b, where):
     """Two ports swapped in the schematic netlist's `.subckt` line, in the extracted view's, or in a bench's
     positional instance: each alone is found."""
     swapped = _swap(SU_PINS, a, b)
     nodes = {"VREF": "vref", "PG": "pg_su", "A": "a", "B": "b", "X": "x", "GC": "gc", "NB": "nb", "PB": "pb",
-             "VDD": "vdd_su", "VSS": "0"}
+             "VDD": "vdd_su", "VSS": "0", "EN": "en"}
     bench = "Xsu " + " ".join(nodes[p] for p in (swapped if where == "bench" else SU_PINS)) + " startup"
     bd = _port_tree(tmp_path, bench)
     got = flow.port_order("startup", _subckt(swapped if where == "schematic" else SU_PINS), bd,
@@ -559,8 +559,8 @@ def test_port_order_two_ports_swapped_fails(tmp_path, a, b, where):
     assert {"schematic": "the schematic netlist", "extracted": "the extracted view", "bench": "tb_x.spice Xsu"}[where] in got[0]
 
 
-@pytest.mark.parametrize("line", ["Xsu vref pg_su a b x gc nb pb vdd_su startup",
-                                  "Xsu vref pg_su a b x gc nb pb vdd_su 0 extra startup"])
+@pytest.mark.parametrize("line", ["Xsu vref pg_su a b x gc nb pb vdd_su 0 startup",
+                                  "Xsu vref pg_su a b x gc nb pb vdd_su 0 en extra startup"])
 def test_port_order_instance_with_a_node_missing_or_extra_fails(tmp_path, line):
     assert len(flow.port_order("startup", _subckt(SU_PINS), _port_tree(tmp_path, line))) == 1
 
