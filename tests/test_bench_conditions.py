@@ -89,6 +89,12 @@ def planted_settle(corner: str, vdd: float, temp: float) -> float:
     return FIGURES["t_settle"] + 0.1 * CORNER_SLOWNESS[corner] + 0.1 * (1.3 - vdd) + 1e-4 * (125.0 - temp)
 
 
+def planted_clk_settle(corner: str, vdd: float, temp: float) -> float:
+    """The clocked core's planted settling time (tb_core_clk reads it in s, from its own ramp's end): half the ramp
+    bench's at the point, so that startup_time stays the ramp's."""
+    return 0.5e-6 * planted_settle(corner, vdd, temp)
+
+
 STEP_POINTS = 3         # the start-up's step check: the three slowest ramp points, each again with the step halved
 
 
@@ -137,8 +143,9 @@ class Recorder:
         name += (f"@tc1x{bench.res_tc1_scale:g}" if getattr(bench, "res_tc1_scale", 1.0) != 1.0 else "")
         self._add(("grid", name, tuple(corners), tuple(float(v) for v in vdds), _temps(temps), tuple(views)))
         vals = {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs}}
+        settle = planted_clk_settle if name == "core_clk" else planted_settle
         return SimpleNamespace(points=[{"corner": c, "vdd": float(v), "temp": float(t), "view": w,
-                                        "values": {**vals, "t_settle": planted_settle(c, float(v), float(t))}}
+                                        "values": {**vals, "t_settle": settle(c, float(v), float(t))}}
                                        for w in views for c in corners for v in vdds for t in temps])
 
     def run_mc(self, bench, n=40, corner="tt", vdds=(1.2,), temps=(27.0,), view="schematic", seeds=None, seed0=1,
@@ -148,7 +155,9 @@ class Recorder:
         samples = [{"seed": seed0 + k, "ok": True, "error": None, "figures": {},
                     "points": [{"corner": corner, "vdd": float(vdds[0]), "temp": float(temps[0]), "view": view,
                                 "values": {**FIGURES, **{o: FIGURES.get(o, 1.0) for o in bench.outputs},
-                                           "vref": 0.5 + 1e-4 * (-1) ** k, "vid": 5e-5 * (-1) ** k}}]}
+                                           "vref": 0.5 + 1e-4 * (-1) ** k, "vid": 5e-5 * (-1) ** k,
+                                           **({"t_settle": planted_clk_settle(corner, float(vdds[0]), float(temps[0]))}
+                                              if name == "core_clk" else {})}}]}
                    for k in range(n)]
         return SimpleNamespace(samples=samples, seeds=[s["seed"] for s in samples])
 

@@ -556,11 +556,11 @@ SWEPT = {"vref_tc_box": {"temp": None}, "vref_line_reg": {"vdd": None}}
 def test_measure_rows_carry_typ_and_data(monkeypatch, tmp_path):
     """Both blocks' measure() with the harness replaced by tests/test_bench_conditions.py's recorder (figures equal
     at every point but the ramp's settling time, slowest at ss, 1.0 V, -40 C): every row has its typ at tt, 1.2 V,
-    27 C (startup_time's the tt ramp's, in the core's rows and after the start-up's combination of its three
+    27 C but vref_ripple, whose note says why (the clocked spot check runs no nominal point there) (startup_time's the tt ramp's, in the core's rows and after the start-up's combination of its three
     benches), every information entry with plot data is there, without kept waves each curve is named missing,
     and the rows write as JSON."""
     from dovetail import harness
-    from test_bench_conditions import Recorder, planted_settle
+    from test_bench_conditions import FIGURES, Recorder, planted_settle
     rec = Recorder()
     monkeypatch.setattr(harness, "run_grid", rec.run_grid)
     monkeypatch.setattr(harness, "run_mc", rec.run_mc)
@@ -577,7 +577,13 @@ def test_measure_rows_carry_typ_and_data(monkeypatch, tmp_path):
     mode = {"mc": 40, "seed0": 1, "ci": True, "full": False}
     rows = core.measure(mode)
     json.dumps(rows)
-    assert "vref_ripple" not in rows        # no bench yet: NO MEASUREMENT, never a figure made up
+    # the clocked spot check: a figure without a typ (no nominal run at tt, 1.2 V, 27 C: its note says so); the
+    # clocked current (the core's and the clock cell's) is the worst of core_current, its typ the op grid's
+    rip = rows["vref_ripple"]
+    assert rip["value"] == pytest.approx(FIGURES["ripple"] * 1e3) and "typ" not in rip and "typ_at" not in rip, rip
+    assert "mismatch samples only" in rip["typ_note"], rip
+    assert rows["core_current"]["value"] == pytest.approx((FIGURES["idd"] + FIGURES["idd_ua"] * 1e-6) * 1e6)
+    assert rows["core_current"]["bench"] == "core_clk + clk"
     for r in CORE_ROWS:
         assert "error" not in rows[r] and rows[r]["typ_at"] == {**TYP_AT, **SWEPT.get(r, {})}, r
     want = {"vref_nom": 0.5, "core_current": 5.0, "psrr_dc": 70.0, "psrr_1meg": 30.0, "psrr_min_band": 10.0,
