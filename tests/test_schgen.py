@@ -96,7 +96,7 @@ def test_amp_bench_bias_is_the_core_op():
     """The amplifier-alone bench's ideal bias currents (into the copies of the core's NB and PB diodes), its output
     level (PG) and its input common mode (node A) are the core's, measured by a core op at tt, 27 C, 1.2 V
     (tb_core_bias.ctl): currents within 3 %, levels within 15 mV.  A copied figure that drifted from the design
-    (the former core's 0.246 uA, say) fails."""
+    (the unclocked core's 0.261 uA, say) fails."""
     import importlib.util as iu
     from dovetail import blockbench as bb
     from dovetail.harness import run_grid
@@ -112,4 +112,4 @@ def test_amp_bench_bias_is_the_core_op():
     par = dict(re.findall(r"(vcm|vout)=([\d.]+)", re.search(r"^\.param .*$", tb, re.M).group(0)))
     assert cur("Inb") == pytest.approx(v["inb"], rel=0.03) and cur("Ipb") == pytest.approx(v["ipb"], rel=0.03), v
     assert abs(float(par["vout"]) - v["vpg"]) < 0.015 and abs(float(par["vcm"]) - v["va"]) < 0.015, (par, v)
-    assert not 0.246e-6 == pytest.approx(v["inb"], rel=0.03)        # the former core's copy would fail
+    assert not 0.261e-6 == pytest.approx(v["inb"], rel=0.03)        # the unclocked core's copy would fail

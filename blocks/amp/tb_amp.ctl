@@ -192,7 +192,7 @@ foreach vk 1.200 1.175 1.150 1.125 1.100 1.075 1.050 1.025 1.000 0.975 0.950 0.9
     end
   end
 end
-alter vset dc = 0.68
+alter vset dc = 0.69
 keep cm_lo = $cm_lo
 keep cm_hi = $cm_hi
 keep out_lo = $out_lo
