@@ -206,3 +206,20 @@ def test_line_timing_that_is_not_a_clock_is_refused(core):
         core.clk_line_pulses(0.5e-6, 5e-9, -0.2e-6, 2e-9, 2e-9, 2e-9, 2e-9)     # an overlap of 40 % of a step
     with pytest.raises(ValueError):
         core.clk_line_pulses(0.5e-6, 0.6e-6, 1e-9, 2e-9, 2e-9, 2e-9, 2e-9)      # a dead time longer than a step
+
+
+def test_control_text_needs_its_placeholders(core):
+    """tb_core_clk.ctl is a template: the lines' pulses, the step and the run's end go in; a template without one of
+    them is refused (a run would keep the held phase or the harness's default step), and the filled text holds every
+    line's pulse and the run's end."""
+    timing = {"t_step": 0.6e-6, "dead": 5e-9, "brk": 1e-9, "rt_rise": 2e-9, "rt_fall": 3e-9, "ch_rise": 2e-9,
+              "ch_fall": 2e-9}
+    text = core.clk_measure_text(timing)
+    assert all(f"alter @{s}[pulse]" in text for s in ("vpc1", "vpc2", "vpr0", "vpr1", "vpr2"))
+    assert "{" not in text.replace("{vdd}", "")
+    t_end = core.CLK_RELEASE + core.CLK_SETTLE + (core.CLK_PERIODS + 2) * 6 * timing["t_step"]
+    assert f"tran 5e-08 {t_end:.6g} 0 5e-08 uic" in text
+    for key in ("{PULSES}", "{TMAX}", "{TEND}"):
+        with pytest.raises(ValueError):
+            core.clk_measure_text(timing, text.replace(key, "") if key in text else
+                                  (core.bb.bench_files("core", "core_clk")[1].read_text().replace(key, "")))

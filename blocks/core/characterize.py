@@ -1290,25 +1290,26 @@ def clk_line_pulses(t_step, dead, brk, rt_rise, rt_fall, ch_rise, ch_fall, t0=CL
             "vpr2": (1, 0, t0 + 2 * T + b - rf / 2, rf, rr, pw["vpr1"], 3 * T)}
 
 
-def clk_measure_text(timing: dict) -> str:
-    """tb_core_clk's control text for one point: the power-up (VDD ramps in 10 us as in tb_core.ctl), the clock lines
-    released at CLK_RELEASE with the clock cell's timing at that point, and a run long enough for CLK_SETTLE and the
-    CLK_PERIODS whole periods that clk_figures reads (and one more).  The step is at most 50 ns; ngspice puts a time
-    point on every corner of the pulses and shortens its steps there by itself."""
+def clk_measure_text(timing: dict, template: str | None = None) -> str:
+    """tb_core_clk's control text for one point: tb_core_clk.ctl with its placeholders filled: the clock lines
+    released at CLK_RELEASE with the clock cell's timing at that point, a run long enough for CLK_SETTLE and the
+    CLK_PERIODS whole periods that clk_figures reads (and two more), at most 50 ns a step (ngspice puts a time point on
+    every corner of the pulses and shortens its steps there by itself)."""
+    if template is None:
+        template = bb.bench_files("core", "core_clk")[1].read_text()
     pulses = clk_line_pulses(timing["t_step"], timing["dead"], timing["brk"], timing["rt_rise"], timing["rt_fall"],
                              timing["ch_rise"], timing["ch_fall"])
     t_end = CLK_RELEASE + CLK_SETTLE + (CLK_PERIODS + 2) * 6 * timing["t_step"]
-    tmax = 50e-9
-    lines = ["* tb_core_clk (blocks/core/characterize.py clk_measure_text): the clock lines timed as the clock cell at "
-             f"this point: step {timing['t_step'] * 1e9:.1f} ns, dead time {timing['dead'] * 1e9:.2f} ns, break "
+    lines = ["* the clock lines timed as the clock cell at this point: step "
+             f"{timing['t_step'] * 1e9:.1f} ns, dead time {timing['dead'] * 1e9:.2f} ns, break "
              f"{timing['brk'] * 1e9:.2f} ns, RT rise/fall {timing['rt_rise'] * 1e9:.2f}/{timing['rt_fall'] * 1e9:.2f} ns, "
-             f"CH rise/fall {timing['ch_rise'] * 1e9:.2f}/{timing['ch_fall'] * 1e9:.2f} ns",
-             "alter @vdd[pwl] = [ 0 0 10u {vdd} ]"]
+             f"CH rise/fall {timing['ch_rise'] * 1e9:.2f}/{timing['ch_fall'] * 1e9:.2f} ns"]
     for src, p in pulses.items():
         lines.append(f"alter @{src}[pulse] = [ " + " ".join(f"{x:.6g}" for x in p) + " ]")
-    lines += ["option method=gear reltol=1e-4", f"tran {tmax:.4g} {t_end:.6g} 0 {tmax:.4g} uic",
-              "let nlast = length(v(vref)) - 1", "keep vfin = v(vref)[nlast]"]
-    return "\n".join(lines) + "\n"
+    for key in ("{PULSES}", "{TMAX}", "{TEND}"):
+        if template.count(key) < 1:
+            raise ValueError(f"tb_core_clk.ctl has no {key}")
+    return template.replace("{PULSES}", "\n".join(lines)).replace("{TMAX}", "5e-08").replace("{TEND}", f"{t_end:.6g}")
 
 
 def clk_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
@@ -1323,11 +1324,14 @@ def clk_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
 
 def clk_bench(blocks_dir=None, view="schematic"):
     """tb_core_clk with each point's clock-line timing from the clock cell's bench at that point."""
+    template = bb.bench_files("core", "core_clk")[1].read_text()
+
     def measure(cond):
-        return clk_measure_text(clk_timing(cond["corner"], float(cond["vdd"]), float(cond["temp"]), view, blocks_dir))
+        return clk_measure_text(clk_timing(cond["corner"], float(cond["vdd"]), float(cond["temp"]), view, blocks_dir),
+                                template)
     # accepted points: about 140 us at <= 50 ns steps with 10 edges a step, under 40000
     b = bb.load("core", "core_clk", outputs=("vfin",), blocks_dir=blocks_dir, max_points=40000,
-                waves=dict(CLK_WAVES), post=_clk_post, ctl="core")
+                waves=dict(CLK_WAVES), post=_clk_post)
     return dataclasses.replace(b, measure=measure)
 
 

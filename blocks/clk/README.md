@@ -11,16 +11,25 @@ every six steps. The five lines drive PMOS switch gates (low = on): CH1N/CH2N ne
 RT0N/RT1N/RT2N one-hot low, switched together (below). While HOLD is high the cell rests in CH1N low, CH2N
 high, RT0N low, RT1N and RT2N high, with the oscillator stopped; the first step comes one period after HOLD falls.
 
-## Revision at 34b3c20: the rotation lines switched together, twice the step rate
+## Revision: the rotation lines switched together, twice the step rate
 
 The first design (its measurements are kept below, "Measured", at ab14cd0) drove the rotation lines make before break
 through NB-starved delays (an overlap of 8-43 ns). The core's transient with bench-driven lines showed what an overlap
 costs: the three branches are joined through the switches at every step and Vref's average moves by -2.5 to -3.4 mV
 (an overlap of 5 to 50 ns), while lines that switch together, or with a break of up to about 5 ns, keep it within
 0.2 mV (`blocks/core/README.md`, "The clock lines"). So:
-- RTkN = AkB through two inverters (BRk, then the line driver ORk: pfet_01v8 4/0.15, nfet_01v8 2/0.15, into three
-  16/0.35 switch gates, 200 fF in the bench): the rising and the falling line leave the same flip-flop edge through
-  the same path. The starved delays of the rotation lines are gone.
+- RTkN = AkB through two inverters (BRk 2.0/0.18 and 0.84/0.15, then the line driver ORk: pfet_01v8 8/0.15 and
+  nfet_01v8_lvt 1/0.15, into three 16/0.35 switch gates, 200 fF in the bench): the rising and the falling line leave
+  the same flip-flop edge through the same path. The starved delays of the rotation lines are gone. A PMOS switch
+  conducts only below about 0.25 V on its gate, so what the switches see is the crossings near the bottom of the
+  swing: with a regular-Vt pull-down and a small first inverter the falling line reached it 18-35 ns after the rising
+  one at sf, 1.0 V, -40 C (a break: the core with the cell in place then sat 8 mV low with 2.6 mV of ripple); with a
+  strong first inverter and a 4/0.15 pull-up the rising line was 18 ns late there (an overlap); the drawn sizes
+  leave 7-9 ns of overlap at VDD/2 and 2 ns or less at 0.1 VDD at sf, 1.0 V, -40 C and within about 1.5 ns elsewhere
+  (the run of 2 x 16 points below at OPR 8/0.15, ONR 1/0.15; 6/0.15 and 1.2/0.15 gave 12.7 / 3.4 ns there).
+- The ring corrects itself: A0 takes NOR(A0, A1) (A1 <- A0, A2 <- A1), so a state with no bit or two bits set
+  returns to the one-hot sequence within two steps. With A0 <- A2 the core with the cell in place at sf, 1.0 V,
+  -40 C settled, then at 51 us left the sequence for good (RT0N held low for 15 us, Vref drifting to 0.56 V).
 - The timing cells' charging source MPC is 2.0/4 (1.0/4 before): a step of about 0.65 us at tt, 1.2 V, 27 C (the
   ripple the rotation leaves on VREF falls with the step).
 - The chop delay tails MTC are 0.84/4 (0.42/4): the dead time halves with the period.
@@ -28,8 +37,10 @@ costs: the three branches are joined through the switches at every step and Vref
   reads the RT lines' slowest 10-90 % fall (`edge_ns`); `line_timing` gives the core's spot check its per-point
   timing and `measure` the project's information entries (`make characterize`).
 
-Measured at 34b3c20 (`PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --corners tt,ss,ff --vdds 1.0,1.3
---temps=-40,125`, 2 workers; ovl is the previous line's rise minus the next line's fall at VDD/2, negative a break):
+Measured at 34b3c20, the first revision (drivers 4/0.15 and regular-Vt 2/0.15, the ring A0 <- A2), with
+`PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --corners tt,ss,ff --vdds 1.0,1.3 --temps=-40,125`, 2
+workers; ovl is the previous line's rise minus the next line's fall at VDD/2, negative a break (the drawn cell's
+figures at the core's spot points over the five corners are the information entries of `blocks/clk/report.md`):
 
 | corner | vdd | temp | f_step (MHz) | dead (ns) | ovl (ns) | ovl at 0.1 VDD (ns) | idd (uA) | hold idd (uA) | bad | hold |
 |---|---|---|---|---|---|---|---|---|---|---|
