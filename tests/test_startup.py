@@ -172,9 +172,12 @@ def test_dc_state_classes():
 
 def test_dc_degenerate_state_cold():
     """tb_startup_dc at the cold slow point (ss, 1.0 V, -40 C), PG held at VDD then let go: the same core with its
-    start-up reaches the working point; the core alone either stays in a low-current state (the former core: a false
-    low state, Vref about 70 mV, 0.8 uA) or, as the re-sized core does from all five initial conditions, reaches the
-    same working point by itself: then its Vref must be the start-up case's (one working point, no second one)."""
+    start-up reaches the working point; the core alone either stays at a low current (a zero or false low state,
+    settled or still crawling: the chopped core with the rotated mirror is at Vref 80 mV, 0.86 uA at 420 us, up
+    1.1 mV and 1.4 % over the last 50 us, and still below the working range at 2,420 us, 173 mV and 1.8 uA; the
+    unchopped core before the re-sizing settled at about 70 mV, 0.8 uA) or, as the re-sized unchopped core did from
+    all five initial conditions, reaches the same working point by itself: then its Vref must be the start-up case's
+    (one working point, no second one)."""
     m = _char()
     n = 1                                       # condition 1: PG held at VDD
     assert m.DC_ICS[n - 1][0] == "PG at VDD"
@@ -184,7 +187,8 @@ def test_dc_degenerate_state_cold():
     if alone == "working":
         assert abs(v["a1_vr"] - v["s1_vr"]) < 1e-3, (v["a1_vr"], v["s1_vr"])
     else:
-        assert alone in ("zero", "false low"), (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
+        assert alone in ("zero", "false low", "zero (moving)", "false low (moving)"), \
+            (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
         assert v["a1_id"] < 0.2 * v["s1_id"], "the core alone's state is not a low-current one"
 
 
