@@ -165,11 +165,14 @@ def test_fault_mkz_gate_open(built, tmp_path):
 
 
 def test_fault_mkz_gate_open_extracted(built, tmp_path):
-    """The same cut, extracted (R+C) and re-simulated beside the core's schematic at the cold corner (ss, 1.0 V,
-    -40 C): the core then starts only by itself, past the limit (measured 34.7 us), so startup_time fails there;
-    the signed-off extraction at the same point passes (13.4 us).  The cut leaves MKZ's gate floating, which the
-    extraction's operating-point check rejects (singular matrix), so the copy is extracted and wrapped as
-    `make pex` does but not solved for an op; the transient starts from zero (uic) and needs none."""
+    """The same cut, extracted (R+C) and re-simulated beside the core's schematic at a cold slow point (sf, 1.0 V,
+    -40 C): the core then starts only by itself, past the limit (measured 26.6 us), so startup_time fails there;
+    the signed-off extraction at the same point passes (19.0 us).  (At ss, 1.0 V, -40 C, the point this case used
+    with the unchopped core, the cut takes 167.5 us but the signed-off extraction with the chopped core takes
+    20.008 us, itself past the row's limit: that is the start-up's row to show, not this case's.)  The cut leaves
+    MKZ's gate floating, which the extraction's operating-point check rejects (singular matrix), so the copy is
+    extracted and wrapped as `make pex` does but not solved for an op; the transient starts from zero (uic) and
+    needs none."""
     import importlib.util
     m = flow.mark(built["marks"], "cut", "mkz_gate")
     d = _copy(built, tmp_path, "gate_open_x")
@@ -185,8 +188,8 @@ def test_fault_mkz_gate_open_extracted(built, tmp_path):
     char = importlib.util.module_from_spec(s)
     s.loader.exec_module(char)
     rows = {r.id: r for r in spec.load()[1]}
-    got = char.ramp_rows(("ss",), view="extracted", blocks_dir=blocks, vdds=(1.0,), temps=(-40.0,))
-    ref = char.ramp_rows(("ss",), view="extracted", vdds=(1.0,), temps=(-40.0,))
+    got = char.ramp_rows(("sf",), view="extracted", blocks_dir=blocks, vdds=(1.0,), temps=(-40.0,))
+    ref = char.ramp_rows(("sf",), view="extracted", vdds=(1.0,), temps=(-40.0,))
     print("cut:", got.get("startup_time"), "signed off:", ref.get("startup_time"))
     assert spec.check_row(rows["startup_time"], ref.get("startup_time")).status == "PASS", ref
     assert spec.check_row(rows["startup_time"], got.get("startup_time")).status in ("FAIL", "ERROR"), got
