@@ -14,14 +14,16 @@ psrr_dc, psrr_1meg, noise_1k, pm_core, amp_gain and info_psrr_sweep errors namin
   the node list: every node of the schematic's circuit at every level (the core's, the amplifier's, the start-up's,
   the Tian probe's node), ground left out, each read by the three sources; it is the list of nodes ngspice solves
   at the op (the op bench's state) but a kit device's inner nodes; planted, the list cut at the top level is not;
-  the planted fault: R2 25 % long (every strip of R2a and R2b, a copy of core.sch), the ac op started from the
-  bench's op guess, as a grid point without a settled state starts.  Over the whole ac grid from the guess, three
-  points passed the old check (Vref and V(A) in range) with figures that are not the working point's; two are run:
-  fs, 1.3 V, 27 C, whose checked op is the working point but whose analyses each ran at an op of their own
-  (amp_gain -55.8 dB, PSRR 0.50 dB at DC and 7.5 dB at 1 MHz, phase margin 105 degrees), and tt, 1.3 V, -40 C,
-  whose loop is open (V(B) - V(A) -31 mV, loop gain -17.6 dB; PSRR 21.0 and -2.6 dB).  The whole check makes each
+  the planted fault: R2 long (every strip of R2a and R2b, a copy of core.sch), the ac op started from the bench's op
+  guess, as a grid point without a settled state starts.  With the chopped core, over the ac grid from the guess
+  (the whole grid at 1.25x, its 1.3 V points at 1.15x and 1.35x), two points passed the old check (Vref and V(A) in
+  range) with figures that are not the working point's, and both are run: at 1.15x fs, 1.3 V, -40 C, whose checked
+  op is the working point but whose analyses each ran at an op of their own (82.6 V away; amp_gain 46.2 dB, loop
+  gain -46.7 dB, PSRR 29.4 dB at DC and 23.4 dB at 1 MHz), and at 1.25x ss, 1.3 V, -40 C, whose loop is open and
+  whose op runs far past the rails (V(B) - V(A) 319 mV, loop gain -179.8 dB, nodes at +-2e15 V; PSRR 22.9 and
+  16.0 dB).  (The unchopped core's were fs, 1.3 V, 27 C and tt, 1.3 V, -40 C at 1.25x.)  The whole check makes each
   an error in every ac row, amp_gain and the PSRR sweep entry; a fresh op there (the op bench from the power-up
-  state) is physical, and the ac bench from it passes the check with PSRR 66.6 and 23.2 dB, and 65.2 and 23.6 dB.
+  state) is physical, and the ac bench from it passes the check with a PSRR at DC more than 10 dB from the guess's.
 
 PSRR at 1 MHz against a transient (tt, 1.2 V, 27 C): the same deck as the ac figure's (the ac bench's circuit and op
 start, the dc op's settled state) with a 1 mV, 1 MHz sine on VDD, started from its op; after 4 us of settling the
@@ -151,11 +153,14 @@ def test_node_list_reaches_every_level(core):
 # ------------------------------------------------------------------------------- the planted fault: R2 25 % long
 
 # the ac grid's points where the fault's ac op from the guess passed the old check with figures that are not the
-# working point's (found by running the whole grid from the guess): (point, the term of the whole check that finds
-# it first, a figure whose range term finds it too, whether the checked op itself is another op than the fresh one)
+# working point's (found by running the grid from the guess, R2 1.15x, 1.25x and 1.35x long): (R2's factor, point,
+# the term of the whole check that finds it first, a figure whose range term finds it too, whether the checked op
+# itself is another op than the fresh one, the PSRR figures that differ from the fresh op's by more than 10 dB).
+# With the chopped core no such point has an open loop within the rails (the unchopped core's tt, 1.3 V, -40 C at
+# 1.25x, V(B) - V(A) -31 mV): at 1.25x the loop-open point runs to nodes far past the rails.
 R2_POINTS = {
-    "analyses elsewhere": (("fs", 1.3, 27.0), "other ops", "amp_gain_db", False),
-    "loop open": (("tt", 1.3, -40.0), "not settled", "loop_dc_db", True),
+    "analyses elsewhere": (1.15, ("fs", 1.3, -40.0), "other ops", "loop_dc_db", False, ("psrr_dc",)),
+    "loop open": (1.25, ("ss", 1.3, -40.0), "past a rail", "loop_dc_db", True, ("psrr_dc",)),
 }
 
 
@@ -177,18 +182,26 @@ def old_check(values) -> bool:
 
 @pytest.fixture(scope="module")
 def r2_copy(tmp_path_factory):
-    copy = tmp_path_factory.mktemp("r2_fault") / "blocks"
-    shutil.copytree(ROOT / "blocks", copy)
-    plant_r2(copy)
-    return copy
+    """r2_copy(factor): a copy of the blocks with every R2 strip `factor` times longer (one copy per factor)."""
+    copies = {}
+
+    def get(factor):
+        if factor not in copies:
+            copy = tmp_path_factory.mktemp(f"r2_fault_{factor:g}") / "blocks"
+            shutil.copytree(ROOT / "blocks", copy)
+            plant_r2(copy, factor)
+            copies[factor] = copy
+        return copies[factor]
+    return get
 
 
 @pytest.fixture(scope="module", params=R2_POINTS)
 def r2_point(core, r2_copy, request):
-    """R2 25 % long at one of R2_POINTS: the ac bench's point started from the bench's op guess (as a grid point
-    without a settled state starts); then a fresh op there: the power-up state, the op bench from it, and the ac
-    bench from that op's state."""
-    at, word, also, moved = R2_POINTS[request.param]
+    """R2 long (R2_POINTS' factor) at one of R2_POINTS: the ac bench's point started from the bench's op guess (as a
+    grid point without a settled state starts); then a fresh op there: the power-up state, the op bench from it, and
+    the ac bench from that op's state."""
+    factor, at, word, also, moved, psrr = R2_POINTS[request.param]
+    r2_copy = r2_copy(factor)
     c, v, t = at
     grid_at = {"corners": (c,), "vdds": (v,), "temps": (t,), "progress": False}
     guess = dataclasses.replace(core.ac_bench(r2_copy), nodeset=lambda cond: None)
@@ -198,7 +211,7 @@ def r2_point(core, r2_copy, request):
              **{**grid_at, "temps": (start,)})
     (op,) = run_grid(core.op_bench(r2_copy, states=True), run="test_crosscheck_ac_r2_op", **grid_at).points
     (a,) = run_grid(core.ac_bench(r2_copy), run="test_crosscheck_ac_r2_ac", **grid_at).points
-    return {"at": at, "word": word, "also": also, "moved": moved, "guess": g, "op": op, "ac": a}
+    return {"at": at, "word": word, "also": also, "moved": moved, "psrr": psrr, "guess": g, "op": op, "ac": a}
 
 
 @pytest.mark.usefixtures("isolated_blocks")
@@ -213,7 +226,7 @@ def test_r2_fault_point_is_an_error(core, amp, monkeypatch, r2_point):
     key = r2_point["also"]
     assert g["values"][key] < {"amp_gain_db": core.AMP_GAIN_DB, "loop_dc_db": core.LOOP_GAIN_DB}[key][0], g["values"]
     plant = {at: g["values"]}
-    corners = core.ALL_CORNERS           # the grid the point lies on: every corner (the fault's points are fs and tt)
+    corners = core.ALL_CORNERS           # the grid the point lies on: every corner (the fault's points are fs and ss)
     rows = {}
     core._ac_rows(grid(corners, VDDS, TEMPS, AC, plant=plant), rows)
     for r in AC_ROWS:
@@ -235,13 +248,16 @@ def test_r2_fault_point_is_an_error(core, amp, monkeypatch, r2_point):
 def test_r2_fault_fresh_op_is_another_point(core, r2_point):
     """A fresh op at the same point (the op bench from the power-up state) is physical; the ac bench from its state
     passes the whole check with every analysis at that op, and its PSRR differs from the guess's by more than 10 dB
-    at DC and at 1 MHz: the guess's figures were not the working point's.  Where the loop was open, the guess's own
-    op is another op too (Vref more than 50 mV off); where the analyses went elsewhere, it is the fresh op."""
+    at DC: the guess's figures were not the working point's (at 1 MHz, where the capacitive path sets PSRR, the
+    chopped core's guess figures lie nearer: 16.0 against 24.2 dB where the loop was open).  Where the loop was open,
+    the guess's own op is another op too (Vref more than 50 mV off); where the analyses went elsewhere, it is the
+    fresh op."""
     g, op, a = (r2_point[k]["values"] for k in ("guess", "op", "ac"))
     assert core.physical(op) is None, op
     assert core.ac_unphysical(r2_point["ac"]) is None, a
     assert abs(a["vref_op"] - op["vref"]) < 1e-4 and a["op_moved"] < 1e-6, a
-    for k in ("psrr_dc", "psrr_1meg"):
+    assert "psrr_dc" in r2_point["psrr"]
+    for k in r2_point["psrr"]:
         assert abs(a[k] - g[k]) > 10.0, (k, a[k], g[k])
     if r2_point["moved"]:
         assert abs(op["vref"] - g["vref_op"]) > 0.05, (op["vref"], g["vref_op"])
