@@ -21,7 +21,7 @@ def _fig(block, devices, mim=0.0):
     return F.Figure(block, "schematic", float(devices), float(mim), f"planted {block}")
 
 
-BUDGETS = {"core": 17500, "startup": 4100, "clk": 1700, "mirrors": 6000, "sink": 3700, "tile": 7000}
+BUDGETS = {"core": 17500, "startup": 4100, "clk": 1700, "mirrors": 4500, "sink": 3700, "tile": 8500}
 
 
 def _fitting(fl: F.Floorplan) -> dict:
