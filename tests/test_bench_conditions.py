@@ -75,6 +75,7 @@ FIGURES = {  # planted figures, inside every limit and physical check (the value
     "pg_min": 0.3, "pb_min": 0.3, "pg_fin": 0.5, "pb_fin": 0.5,
     "ripple": 1e-4, "vavg": 0.5, "f_step": 1.5e6,                                   # the clocked core (tb_core_clk)
     "bad": 0.0, "hold_ok": 1.0, "dead_ns": 5.0, "ovl_ns": -5.0, "edge_ns": 2.0, "idd_ua": 1.0,   # the clock cell
+    "rt_rise_ns": 2.0, "rt_fall_ns": 2.0, "ch_rise_ns": 2.0, "ch_fall_ns": 2.0,
     "vos_sys": 1e-4, "gain_db": 80.0, "gbw": 1e6, "cm_lo": 0.3, "cm_hi": 0.9, "out_lo": 0.1, "out_hi": 1.0,
 }
 
@@ -261,7 +262,9 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                 + [g("core_clk", k, (v,), (t,)) for v, t in c.clk["points"]]
                 + [("mc", "core_clk", x, (c.clk["mc"][0],), (c.clk["mc"][1],), view, c.clk["samples"], c.clk["seed0"])
                    for x in k]
-                + [g("clk", (x,), (v,), (t,)) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])])
+                + [g("clk", (x,), (v,), (t,)) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])]
+                # the full form: the core with the clock cell itself in place at the start-up's slowest point
+                + ([] if mode["ci"] else [g("core_clkcell", ("sf",), (1.0,), (-40.0,))]))
     if block == "amp":
         return [g("core", k, c.vdd, (27.0, -40.0)),           # the power-up states every DC op starts from
                 g("core_dc", k, c.vdd, SWEEP),                # the settled states the ac ops start from
@@ -306,6 +309,7 @@ def test_table_conditions_read():
     # the clocked spot check: its points are the core module's and the clock cell's timing points, on the grid
     core, clk = _load("core"), _load("clk")
     assert core.CLK_POINTS == C.clk["points"] and core.CLK_MC_POINT == C.clk["mc"] and core.CLK_SEEDS == C.clk["samples"]
+    assert core.CLKCELL_POINT == ("sf", 1.0, -40.0)      # the full form's run with the clock cell in place
     assert C.clk["seed0"] == C.seed0 and set(clk.SPOT) == {*C.clk["points"], C.clk["mc"]}
     assert all(v in C.vdd and t in C.temps for v, t in clk.SPOT)
 
