@@ -188,6 +188,10 @@ def tian_loop_gain(v1, i1, v2, i2) -> np.ndarray:
     return t
 
 
+PHASE_LAG_MAX = 120.0      # deg: the most a negative-feedback loop may lag at the sweep's first point
+PHASE_LEAD_TOL = 10.0      # deg: the most it may lead there (numerical)
+
+
 def loop_metrics(freqs, T) -> dict:
     """Unity-gain frequency, DC gain and phase margin of a loop gain T (complex, increasing freqs).
 
@@ -205,7 +209,10 @@ def loop_metrics(freqs, T) -> dict:
     db = 20 * np.log10(mag)
     ph = np.degrees(np.unwrap(np.angle(t)))
     ph0 = (ph[0] + 180) % 360 - 180
-    if abs(ph0) > 90:
+    # a negative-feedback loop lags from 0 deg at DC: at the sweep's first point its phase lies between 0 and the lag
+    # of the poles below it (one dominant pole below the first point, and a little of the next: about -95 deg at
+    # sf, 1.0 V, 125 C with the chopped core's amplifier); a loop of the other sign lies 180 deg from there
+    if not -PHASE_LAG_MAX <= ph0 <= PHASE_LEAD_TOL:
         raise MeasureError(f"loop_metrics: phase of T at {fr[0]:g} Hz is {ph0:.1f} deg: positive feedback "
                            "or a reversed probe")
     ph = ph - (ph[0] - ph0)

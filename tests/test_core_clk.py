@@ -69,13 +69,16 @@ def test_garbled_waves_give_no_figures(core, bad):
         core.clk_figures(t, vr, r0, c1, idd, 1.2)
 
 
-def _runs(ripples, idds=None, settles=None):
+def _runs(ripples, idds=None, settles=None, cell=(2,)):
+    """Planted clocked runs; those at the indices in `cell` are the clock cell itself in place (tb_core_clkcell)."""
     runs = []
     for k, r in enumerate(ripples):
         runs.append({"corner": ("tt", "ss", "ff")[k % 3], "vdd": 1.0 if k < 3 else 1.2, "temp": -40.0 if k < 3 else 27.0,
                      "seed": None if k < 3 else k, "view": "schematic",
                      "values": {"vavg": 0.5, "ripple": r, "idd": (idds or [7e-6] * len(ripples))[k],
                                 "f_step": 2e6, "t_settle": (settles or [15e-6] * len(ripples))[k]}})
+        if k in cell:
+            runs[-1]["bench"] = "core_clkcell"
     return runs
 
 
@@ -123,16 +126,18 @@ def test_a_run_without_figures_fails_the_row(core, monkeypatch, bad):
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_clocked_current_and_settling_join_their_rows(core, monkeypatch, order):
     """A clocked run drawing more than the op grid's worst (the clock and its switches' gate charge) sets core_current,
-    and one settling later than the ramp grid sets startup_time; in both orders of the runs; a lower figure leaves
-    the row as it was."""
+    and the run with the clock cell in place settling later than the ramp grid sets startup_time; in both orders of
+    the runs; a lower figure leaves the row as it was.  A bench-driven run settling later does not count (its lines
+    are released at a fixed time, not by the start-up)."""
     idds = [7e-6, 9.5e-6, 8e-6, 7.5e-6]
-    settles = [15e-6, 16e-6, 18.5e-6, 14e-6]
+    settles = [15e-6, 16e-6, 18.5e-6, 30e-6]        # index 2: the cell in place; index 3: bench lines, released late
+    cell = (2,)
     if order == "last":
-        idds, settles = idds[::-1], settles[::-1]
-    rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles), current=8.0, startup=17.0)
+        idds, settles, cell = idds[::-1], settles[::-1], (1,)
+    rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles, cell), current=8.0, startup=17.0)
     assert rows["core_current"]["value"] == pytest.approx(9.5) and rows["core_current"]["bench"] == "core_clk + clk"
     assert rows["startup_time"]["value"] == pytest.approx(18.5) and rows["startup_time"]["bench"] == "core_clk"
-    rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles), current=10.0, startup=19.0)
+    rows = _rows(core, monkeypatch, _runs([0.2e-3] * 4, idds, settles, cell), current=10.0, startup=19.0)
     assert rows["core_current"]["value"] == 10.0 and rows["startup_time"]["value"] == 19.0
 
 

@@ -364,12 +364,19 @@ def test_flipped_sign_is_caught(bench, loops):
         M.loop_metrics(f, tf)
 
 
-def test_break_at_1e9_henry_is_caught(loops):
-    """Planted (the breaks at 1e9 H): at 10 Hz the replica's loop still drives its PG through its break, the loop gain
-    seen at the return shows positive feedback there and measures.loop_metrics rejects it."""
+def test_break_at_1e9_henry_is_caught(bench, loops):
+    """Planted (the breaks at 1e9 H): at 10 Hz the replica's loop still drives its PG through its break: the loop gain
+    seen at the return is not the bench's: measures.loop_metrics rejects it (positive feedback at 10 Hz), or the
+    figures it gives miss the bench's by more than the cross-check's tolerances (margin, unity-gain frequency or DC
+    loop gain within 0.5 dB)."""
     _vals, f, ret, inj = loops["1e9"]
-    with pytest.raises(M.MeasureError, match="positive feedback"):
-        M.loop_metrics(f, -ret / inj)
+    try:
+        m = M.loop_metrics(f, -ret / inj)
+    except M.MeasureError as e:
+        assert "positive feedback" in str(e)
+        return
+    assert (abs(m["pm_deg"] - bench["pm"]) > PM_TOL_DEG or abs(m["ugf_hz"] / bench["ugf"] - 1) > UGF_TOL
+            or abs(m["dc_gain_db"] - bench["loop_dc_db"]) > 0.5), (m, bench)
 
 
 def test_sink_loop_has_no_bench_yet():

@@ -210,3 +210,18 @@ def test_spread_interval_from_the_sigma_chi_square():
     assert lo < lo5 < point < hi5 < hi
     with pytest.raises(MeasureError):
         spread_interval_pct(mu, sd, 1, vtt)
+
+
+def test_loop_metrics_dominant_pole_below_the_sweep():
+    """A negative-feedback loop whose dominant pole lies below the sweep's first point (0.5 Hz against 10 Hz, a second
+    pole at 300 kHz: about -93 deg there) has its margin measured; the same loop of the other sign (+87 deg) and one
+    lagging past PHASE_LAG_MAX are refused as positive feedback."""
+    f = np.logspace(1, 8, 141)
+    s = 1j * f
+    T = 1e5 / ((1 + s / 0.5) * (1 + s / 3e5))
+    m = M.loop_metrics(f, T)
+    assert 40 < m["pm_deg"] < 90 and m["ugf_hz"] == pytest.approx(5e4, rel=0.05)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        M.loop_metrics(f, -T)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        M.loop_metrics(f, T * np.exp(-1j * np.radians(M.PHASE_LAG_MAX)))

@@ -1444,7 +1444,13 @@ def clk_rows(mode, corners, view, rows, blocks_dir=None) -> None:
         if i * 1e6 > cur["value"]:
             rows["core_current"] = {**_entry(i * 1e6, "core_clk + clk", cw),
                                     **{k: cur[k] for k in ("typ", "typ_at", "typ_note") if k in cur}}
-    sw = max(runs, key=lambda r: r["values"]["t_settle"])
+    # the start-up's settling with the clock: only a run whose clock is released by the start-up itself (the cell in
+    # place); the bench-driven lines are released at a fixed 40 us, so a mismatch sample's settling from the held
+    # phase to the phases' average there is not a start-up figure
+    cell = [r for r in runs if r.get("bench") == "core_clkcell"]
+    if not cell:
+        return
+    sw = max(cell, key=lambda r: r["values"]["t_settle"])
     st = rows.get("startup_time")
     if st is not None and "error" not in st and sw["values"]["t_settle"] * 1e6 > st["value"]:
         rows["startup_time"] = {**_entry(sw["values"]["t_settle"] * 1e6, "core_clk", sw),
