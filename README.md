@@ -376,18 +376,16 @@ characterisation runs against the table.
   and DC benches are in place; the open-gate fault (the kick MKZ) is caught in the schematic, in LVS and in the
   extracted view. The cell's layout (`blocks/startup/startup.tcl`, 96.7 x 41.6 um) is signed off in CI: DRC 0 in
   both decks, LVS clean with sizes, extracted and re-simulated beside the core's schematic.
-- Core and amplifier: re-sized to the floorplan budget and characterised; not laid out yet (`pm_sink` waits for
-  the sink). The schematics are written from size tables
-  (`blocks/core/core_sch.py`, `blocks/amp/amp_sch.py`, `make schematics`); the amplifier cell takes size parameters
-  per instance. Every core and amplifier row passes at all five corners except the untrimmed spread
-  (`vref_spread_3s`) and the amplifier offset that is its share (`amp_offset_3s`), both over their limits in the
-  published reports (`blocks/core/report.md`, `blocks/amp/report.md`, with the run that made them): the rows the
-  re-sizing gives, with the attempts and the measured trade-off in `blocks/core/README.md` and
-  `blocks/core/tradeoff_area.md`; and the two rows added after milestone 1: `psrr_min_band` fails (the supply
-  reaches Vref amplified near 125 kHz at 1.0 V, 125 C: the figure and its point in `blocks/core/report.md`), and
-  `vref_ripple` has no bench yet (the clocked core, its chopped amplifier and rotated mirror, and the clock cell
-  are being built): it stands as NO MEASUREMENT, with no figure, in `make spec`, the report and the unmet list. Figures: `blocks/core/report.md`, `blocks/amp/report.md` (`make spec BLOCK=core`,
-  FAST=1 for tt/ss/ff, or `make characterize`).
+- Core and amplifier: clocked at schematic level (not laid out yet): the amplifier chopped and the mirror as three
+  rotated units, clocked by the clock cell `blocks/clk` (held by the start-up's new EN port), with the release
+  device MXR against the false high-current state (`tests/test_false_high.py`). The DC benches average one op per
+  clock phase; the clocked spot check (`tb_core_clk`, lines timed as the cell drives them, and in the full form the
+  cell itself in place) gives `vref_ripple` and holds the average to the phases'. In the published report (its run
+  named there): `vref_spread_3s` 1.92 % and `amp_offset_3s` 0.48 mV now pass; `psrr_min_band` (-4.5 dB near 85 kHz
+  at 1.0 V, 125 C) and `vref_ripple` (1.51 mV with mismatch) do not; the reasons, the recorded attempts and two
+  entries of that report that the code has since corrected (`pm_core`, `startup_time`) are in
+  `blocks/core/README.md`, "Where the clocked core stands". `make spec BLOCK=core` (FAST=1 for tt/ss/ff) or
+  `make characterize` regenerates the figures.
   - pnp units: 16 x pnp_05v5_W0p68L0p68 each (the kit gives the small device a larger flicker exponent AF:
     `noise_1k`). The power-up benches start from zero: `tests/test_benches.py` fails if a `uic` bench's circuit
     sets an initial state (ngspice starts a `tran ... uic` from .nodeset values).
