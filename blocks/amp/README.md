@@ -35,7 +35,9 @@ is the logarithm and breaks every device that uses it). The sink and the mirrors
 be instances with their own values (their planned footprints are in `blocks/tile/floorplan.toml`); the area and
 sensitivity tools evaluate the parameters per instance.
 
-**`amp_offset_3s` (1 mV) is not met.** Its limit is a share of the Vref spread budget (2 % of Vref at 3 sigma over
+**`amp_offset_3s` (1 mV) is met by the chopped amplifier:** 0.48 mV (|mean| + 3 sigma, 40 samples, tt, 27 C, 1.2 V,
+the phases' average; `blocks/amp/report.md`, `python -m dovetail.characterize --full` at faed025). The static
+record follows. Its limit is a share of the Vref spread budget (2 % of Vref at 3 sigma over
 an offset gain of 4.8), and it gives with that row (`blocks/core/README.md`, re-sizing record). Figures of the
 input offset |mean| + 3 sigma from the core's 40-sample Monte Carlo at tt, 27 C, 1.2 V, each with the core's placed
 area: 0.93 mV with the former pair 96/20, fold sources 64/20 and 11 + 30 degeneration strips of 1.41 x 14 um per
