@@ -77,11 +77,6 @@ def analyse(vdd, w) -> dict:
     rlo = [x[am] < half for x in rt]
     # (all RT lines high is the break of each rotation step, measured below: not counted here)
     bad = int(np.sum(lo[0] & lo[1]) + np.sum(rlo[0] & rlo[1] & rlo[2]))
-    if os.environ.get("CLK_DEBUG"):
-        for name, m in (("both CH low", lo[0] & lo[1]), ("all RT high", ~rlo[0] & ~rlo[1] & ~rlo[2]),
-                        ("all RT low", rlo[0] & rlo[1] & rlo[2])):
-            if m.any():
-                print(f"  {name}: {m.sum()} samples, first at {t[am][m][0] * 1e6:.4f} us, last {t[am][m][-1] * 1e6:.4f} us")
     # steps: RT falls after the release (each step one line falls)
     falls = sorted((tt, k) for k in range(3) for tt in crossings(t, rt[k], half, False) if tt > T_REL)
     rises = {k: crossings(t, rt[k], half, True) for k in range(3)}
@@ -92,8 +87,6 @@ def analyse(vdd, w) -> dict:
     ts = np.array([f[0] for f in falls])
     seq = [f[1] for f in falls]
     bad += sum(1 for a, b in zip(seq, seq[1:]) if b != (a + 1) % 3) + (seq[0] != 1)
-    if os.environ.get("CLK_DEBUG"):
-        print("  RT sequence", seq[:8], "bad so far", bad)
     period = (ts[-1] - ts[0]) / (len(ts) - 1)
     out["f_step"] = 1.0 / period
     out["steps"] = float(len(ts))
@@ -135,8 +128,6 @@ def analyse(vdd, w) -> dict:
     chf = sorted((tt, k) for k in range(2) for tt in crossings(t, ch[k], half, False) if tt > T_REL)
     chseq = [k for _, k in chf]
     bad += sum(1 for a, b in zip(chseq, chseq[1:]) if a == b) + (chseq[0] != 1 if chseq else 1)
-    if os.environ.get("CLK_DEBUG"):
-        print("  CH sequence", chseq[:8], "bad so far", bad, "CH falls", len(chf), "RT falls", len(falls))
     for tf, k in chf:
         o = 1 - k
         r = crossings(t, ch[o], half, True)
@@ -170,14 +161,9 @@ def analyse(vdd, w) -> dict:
     return out
 
 
-WAVE_DIR = HERE.parent.parent / "build" / "clk_waves"
 
 
 def post(cond, w):
-    if os.environ.get("CLK_KEEP_WAVES"):
-        WAVE_DIR.mkdir(parents=True, exist_ok=True)
-        tag = f"{cond['corner']}_{cond['vdd']:g}_{cond['temp']:g}"
-        np.savez(WAVE_DIR / f"{tag}.npz", t=w["ch1"][0], **{k: v[1] for k, v in w.items()})
     return analyse(float(cond["vdd"]), w)
 
 
