@@ -8,7 +8,9 @@ repository: ~/.cache/dovetail-bias/models, or $DOVETAIL_MODEL_DIR), in
 which the body card's tc1/tc2 (read from the kit file, not typed here) multiply the body's resistance
 through `temper` (the heads are linear resistors, whose card's tc1/tc2 ngspice applies itself).  ngspice keeps the first definition of a subcircuit name, so this copy
 replaces the kit's one while everything else (mismatch, voltage coefficients, parasitic caps) stays the
-kit's.
+kit's, with one guard: the body's field factor, which in the kit's expression turns negative a few hundred volts
+across a strip, is held at or above FIELD_FLOOR (identical below about 160 V across a 28 um strip; see
+res_tc_model).
 
 For a sensitivity study the copy can be generated with the body's tc1 scaled (res_tc_model(tc1_scale=k),
 model_header(..., tc1_scale=k)): the kit's own tc1 expression, read as above, multiplied by k, in a copy of its
@@ -135,6 +137,11 @@ def _clean(block: str) -> str:
     return "\n".join(out)
 
 
+# the kit's field (voltage coefficient) term of the xhigh_po body, and the least value the copy lets it take
+FIELD_TERM = re.compile(r"\(1-bp2\+bp2\*sqrt\(1\+\(bq2\*abs\(v\(t1,t2\)\)\*Efac\)\*\*2\)\)")
+FIELD_FLOOR = 0.5
+
+
 def tc1_tag(tc1_scale: float) -> str:
     """The file-name tag of a tc1 scale ('' for the kit's own tc1; 1.25 -> '_tc1x1p25')."""
     k = _check_scale(tc1_scale)
@@ -172,6 +179,15 @@ def res_tc_model(noise: bool = False, tc1_scale: float = 1.0) -> Path:
     # a 0.35 x 0.5 um strip's current at -40/27/125 C equal to 12 digits with the tc written through temper),
     # and a linear resistor costs far less per Newton iteration than a behavioural one.
     new, n_body = re.subn(r"(rbody\s+t1\s+t2\s+)resbody(\s+r\s*=\s*\{)", rf"\1resbody_tc\2{fac('resbody')}*", block)
+    # the field term: the kit's body factor (1-bp2+bp2*sqrt(1+(bq2*|V|*Efac)^2)), bp2 < 0, falls with the strip's
+    # voltage and turns negative past a few hundred volts across a strip (about 300 V for a 28 um x 0.35 um one).
+    # A Newton step of a power-up transient can land there, and a strip of negative resistance holds the circuit
+    # in an absurd solution (measured: the start-up's R0 at -4.6e8 V, Vref 0.93 V, 470 uA at ss, 1.0 V, -40 C,
+    # Monte Carlo seed 24).  The factor is held at or above FIELD_FLOOR; it reaches that value only past about
+    # 160 V across such a strip, so every figure at the supply's 1.3 V is unchanged.
+    new, n_field = re.subn(FIELD_TERM, rf"max(\g<0>,{FIELD_FLOOR!r})", new)
+    if n_field != 1:
+        raise KitError("the kit's xhigh_po subcircuit changed shape: cannot floor the body's field term")
     n_head = len(re.findall(r"^rend[12]\s+\S+\s+\S+\s+reshead\s+r\s*=\s*\{\s*rhead\s*\}\s*$", new, re.M))
     if n_body != 1 or n_head != 2 or not re.search(r"^\.model\s+reshead\s+r\s+tc1", new, re.M):
         raise KitError("the kit's xhigh_po subcircuit changed shape: cannot apply the resistor TC treatment")

@@ -26,6 +26,7 @@ from dovetail import ROOT, characterize, flow, harness, kit, spec
 from dovetail import blockbench as bb
 
 SHORT = ("tt", "ss", "ff")          # the short form: tt and the two process extremes
+SHORT_CLK_MC = ("tt",)              # ... where it runs the clocked spot check's mismatch samples
 SWEEP = "sweep"                     # a fine temperature sweep through every table temperature, same extremes
 
 
@@ -260,9 +261,11 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                 # samples (the spread Monte Carlo's seeds) at its third; the clock lines timed by the clock cell's own
                 # bench at each of those points (blocks/clk/characterize.py line_timing, one run a point)
                 + [g("core_clk", k, (v,), (t,)) for v, t in c.clk["points"]]
+                # (the short form: the mismatch samples at tt only, SHORT_CLK_MC)
                 + [("mc", "core_clk", x, (c.clk["mc"][0],), (c.clk["mc"][1],), view, c.clk["samples"], c.clk["seed0"])
-                   for x in k]
-                + [g("clk", (x,), (v,), (t,)) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])]
+                   for x in k if not mode["ci"] or x in SHORT_CLK_MC]
+                + [g("clk", (x,), (v,), (t,)) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])
+                   if not mode["ci"] or x in SHORT_CLK_MC or (v, t) != c.clk["mc"]]
                 # the full form: the core with the clock cell itself in place at the start-up's slowest point
                 + ([] if mode["ci"] else [g("core_clkcell", ("sf",), (1.0,), (-40.0,))]))
     if block == "amp":
@@ -404,6 +407,8 @@ def test_comparison_fails_on_a_changed_list(change):
     ("supplies without 1.3 V", lambda m: setattr(m, "VDDS", (1.0, 1.2)), CI_MODE),
     ("two clocked mismatch samples", lambda m: setattr(m, "CLK_SEEDS", 2), CI_MODE),
     ("clocked spot check without 125 C", lambda m: setattr(m, "CLK_POINTS", ((1.0, -40.0), (1.3, 27.0))), CI_MODE),
+    ("clocked mismatch samples at ss too", lambda m: setattr(m, "CLK_MC_CORNERS_CI", ("tt", "ss")), CI_MODE),
+    ("clocked mismatch samples at no corner", lambda m: setattr(m, "CLK_MC_CORNERS_CI", ()), CI_MODE),
     ("39 Monte Carlo samples", None, {**CI_MODE, "mc": C.mc_ci - 1}),
     ("seed 2", None, {**CI_MODE, "seed0": C.seed0 + 1}),
 ])

@@ -79,13 +79,20 @@ def datasheet_figures_against_reports(sheet: str, reports: dict) -> list[str]:
             bad.append(f"{rid}: not in the {block} report")
             continue
         typ, worst, xworst = cells[0], cells[1], cells[3]
+        verdicts = rep[-1].split(" / ")
         if "extracted" in reports[block].split("\n| row |", 1)[1].splitlines()[0]:
-            want = (rep[0], rep[1], rep[3])
+            want = (rep[0], _err(rep[1], verdicts[0]), _err(rep[3], verdicts[-1]))
         else:
-            want = (rep[0], rep[1], "-")
+            want = (rep[0], _err(rep[1], verdicts[0]), "-")
         if (typ, worst, xworst) != want:
             bad.append(f"{rid}: datasheet {(typ, worst, xworst)} against the {block} report {want}")
     return bad
+
+
+def _err(figure: str, verdict: str) -> str:
+    """What the datasheet prints for a report's worst figure: ERROR where the report has none ('-') because that
+    view's verdict is an error; the report's figure otherwise."""
+    return "ERROR" if figure == "-" and verdict.startswith("ERROR") else figure
 
 
 def test_every_datasheet_figure_equals_its_block_report():
@@ -190,6 +197,32 @@ def bug_change_one_figure(text: str, rid: str) -> str:
     m = re.match(r"\s*([-\d.]+)(.*)", cells[3])
     cells[3] = f" {m.group(1)[:-1]}{(int(m.group(1)[-1]) + 1) % 10}{m.group(2)}"
     return text.replace(line, "|".join(cells))
+
+
+def bug_error_figure(text: str, rid: str) -> str:
+    """Deliberate test bug: the worst schematic figure of one row of a datasheet printed as ERROR."""
+    line = next(l for l in text.splitlines() if f"(`{rid}`)" in l)
+    cells = line.split("|")
+    cells[3] = " ERROR "
+    return text.replace(line, "|".join(cells))
+
+
+def test_error_figure_matches_only_an_error_verdict():
+    """A datasheet's ERROR stands for a report's '-' whose verdict for that view is an error, never for a measured
+    figure nor for a '-' that passed or was not run."""
+    assert _err("-", "ERROR: loop probe failed") == "ERROR"
+    assert _err("-", "PASS") == "-" and _err("-", "") == "-"
+    assert _err("1.5 mV", "ERROR: x") == "1.5 mV"
+
+
+@pytest.mark.parametrize("rid", ["vref_nom", "startup_off_current"])
+def test_error_in_place_of_a_figure_is_found(tmp_path, rid):
+    root = _made_up_root(tmp_path)
+    text, _ = D.build(root, plots_dir=None)
+    reports = {b: C.render_report(json.loads((root / "blocks" / b / "report.json").read_text()))
+               for b in ("core", "amp", "startup")}
+    bad = datasheet_figures_against_reports(bug_error_figure(text, rid), reports)
+    assert len(bad) == 1 and bad[0].startswith(rid), bad
 
 
 @pytest.mark.parametrize("rid", ["vref_nom", "startup_off_current"])

@@ -301,7 +301,7 @@ def _fl_copy(tmp_path, edit) -> Path:
 
 def test_floorplan_whole_copy_loads(tmp_path):
     fl = F.load(_fl_copy(tmp_path, lambda t: t + "\n"))
-    assert {x.block for x in fl.lines} == {"core", "startup", "mirrors", "sink", "tile"}
+    assert {x.block for x in fl.lines} == {"core", "startup", "clk", "mirrors", "sink", "tile"}
     assert len(fl.planned["sink"]["device"]) == len(F.load().planned["sink"]["device"]) > 1
 
 

@@ -89,3 +89,29 @@ def test_noise_copy_only_where_declared():
     cc = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(cc)
     assert cc.ac_bench().noise and not cc.op_bench().noise
+
+
+@pytest.mark.parametrize("volts", [0.5, 1.3, 100.0])
+def test_field_floor_leaves_a_strip_unchanged(volts):
+    """The copy's floor on the body's field factor changes nothing up to far past the supply: a 28 um strip has
+    the kit's own resistance at 0.5 V, 1.3 V (the supply's top) and 100 V, to the printed digits."""
+    assert kc.res_field(volts, True) == pytest.approx(kc.res_field(volts, False), rel=1e-6)
+
+
+def test_field_floor_keeps_a_strip_positive():
+    """The kit's expression turns a strip's resistance negative past about 300 V across it (the state a power-up
+    transient once jumped into: start-up Monte Carlo seed 24); the copy keeps it positive and no lower than the
+    floor's share of its low-field value, on both sides of the kit's sign change."""
+    r0 = kc.res_field(1.3, True)
+    assert kc.res_field(400.0, False) < 0 < kc.res_field(300.0, False)       # the kit's own: the sign change
+    for v in (300.0, 400.0, 1000.0):
+        assert kit.FIELD_FLOOR * 0.99 * r0 < kc.res_field(v, True) < r0, v
+
+
+def test_field_floor_missing_is_refused(monkeypatch):
+    """A kit file whose body lacks the field term in the expected form stops the copy (never a silent copy
+    without the floor)."""
+    monkeypatch.setattr(kit, "_xhigh_block", lambda: kit.pdk_root().joinpath(*kit._RES_SRC).read_text().replace(
+        "bq2*abs(v(t1,t2))", "bq2*abs(v(t2,t1))"))
+    with pytest.raises(kit.KitError, match="field term"):
+        kit.res_tc_model()

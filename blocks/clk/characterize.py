@@ -288,6 +288,15 @@ if __name__ == "__main__":
 
 # ------------------------------------------------------------------------------------------------ the project's view
 SPOT = ((1.0, -40.0), (1.2, 27.0), (1.3, 125.0))   # the points the core's clocked spot check runs at (its timing)
+SPOT_MC = (1.2, 27.0)           # ... of which its mismatch samples' point, run at tt only in the short form (CI)
+
+
+def spot_points(corner: str, mode: dict) -> tuple:
+    """The spot points of one corner: all of SPOT, but in the short form the mismatch point at tt only (as the
+    core's clocked spot check: blocks/core/characterize.py CLK_MC_CORNERS_CI)."""
+    if mode.get("ci") and corner != "tt":
+        return tuple(p for p in SPOT if p != SPOT_MC)
+    return SPOT
 
 
 def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
@@ -299,7 +308,7 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
     corners = ("tt", "ss", "ff") if mode.get("ci") else CORNERS
     got, err = [], None
     for c in corners:
-        for vdd, temp in SPOT:
+        for vdd, temp in spot_points(c, mode):
             try:
                 got.append(({"corner": c, "vdd": vdd, "temp": temp, "view": view},
                             line_timing(c, vdd, temp, view, blocks_dir)))

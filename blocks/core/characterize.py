@@ -1343,13 +1343,16 @@ def clkcell_bench(blocks_dir=None):
 
 
 CLK_MC_POINT = (1.2, 27.0)      # the mismatch samples of the spot check: the spread Monte Carlo's point, same seeds
+CLK_MC_CORNERS_CI = ("tt",)     # the short form (CI) runs the mismatch samples at tt only; the nominal runs at every
+                                # short-form corner (each clocked run costs 1-5 CPU-minutes)
 CLKCELL_POINT = ("sf", 1.0, -40.0)  # full form: the core with the clock cell itself in place (tb_core_clkcell), at the
                                     # start-up's slowest point
 
 
 def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
     """The clocked spot check: at each corner the nominal run at CLK_POINTS and CLK_SEEDS mismatch samples at
-    CLK_MC_POINT (seeds seed0 ..).  Each run: {corner, vdd, temp, seed, view, values | error}."""
+    CLK_MC_POINT (seeds seed0 ..; in the short form at CLK_MC_CORNERS_CI only).  Each run: {corner, vdd, temp, seed,
+    view, values | error}."""
     def run():
         out = []
         for vdd, temp in CLK_POINTS:
@@ -1370,7 +1373,7 @@ def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
                 out.append({"corner": c, "vdd": vdd, "temp": temp, "seed": None, "bench": "core_clkcell",
                             "error": str(e).splitlines()[0][:300]})
         vdd, temp = CLK_MC_POINT
-        for c in corners:
+        for c in (x for x in corners if not mode.get("ci") or x in CLK_MC_CORNERS_CI):
             mc = run_mc(clk_bench(blocks_dir), n=CLK_SEEDS, corner=c, vdds=(vdd,), temps=(temp,), view=view,
                         run=f"clk_mc_{c}_{view}", seed0=mode.get("seed0", 1), progress=False)
             for s in mc.samples:

@@ -160,6 +160,22 @@ def res_bench(corner: str = "tt", res_tc: bool = True) -> dict:
             "log": r.log}
 
 
+FIELD_L = 28.0          # um: the 0.35 um strip length the blocks draw most
+
+
+@lru_cache(maxsize=None)
+def res_field(volts: float, res_tc: bool = True, corner: str = "tt") -> float:
+    """The resistance (V/I, ohm) of one 0.35 x FIELD_L um strip with `volts` across it, at 25 C (where the copy's
+    temperature factor is 1): the kit's own subcircuit (res_tc=False) or the generated copy with its field floor."""
+    deck = "\n".join([f"* xhigh_po_0p35 strip at {volts:g} V, corner {corner}, res_tc={res_tc}",
+                      kit.model_header(corner, res_tc=res_tc).rstrip(),
+                      f"vs p 0 dc {volts!r}", f"xr p 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={FIELD_L:g}",
+                      ".control", "option temp=25", "op", f"let rfield = -{volts!r}/i(vs)", "print rfield",
+                      ".endc", ".end"]) + "\n"
+    ctx = {"block": "analysis", "bench": "res_field", "corner": corner, "res_tc": res_tc, "volts": volts}
+    return float(run_deck(deck, "res_field", context=ctx)["rfield"])
+
+
 def res_noise_deck(corner: str = "tt", res_tc: bool = True, temp_c: float = 27.0) -> str:
     """One 1.41 x 14 um strip fed by a small bench current: its resistance (op) and its noise density at 1 kHz."""
     return "\n".join([f"* xhigh_po_1p41 thermal noise bench, corner {corner}, res_tc={res_tc}",
