@@ -312,7 +312,14 @@ the kit's body card, through ngspice's `temper`, and that card is neutralised so
 The heads stay the kit's linear resistors (`r = {rhead}`, a constant once parsed), whose card's tc1/tc2
 ngspice applies itself: measured on a 0.35 x 0.5 um strip at -40, 27 and 125 C, equal to 12 digits to
 the heads' tc written through `temper`, and a linear resistor costs far less per Newton iteration than a
-behavioural one (the strips' loads are most of every core bench's run time). Mismatch, voltage coefficients and parasitic capacitances stay the kit's. ngspice keeps the
+behavioural one (the strips' loads are most of every core bench's run time). Mismatch, voltage coefficients and parasitic capacitances stay the kit's,
+with one guard: the body's field factor `1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)` (bp2 < 0) turns negative
+a few hundred volts across a strip (a 28 um x 0.35 um strip: positive at 300 V, -72 kohm at 400 V, measured by
+`kitchecks.res_field`), and a Newton step of a power-up transient once landed there and stayed: the start-up's
+Monte Carlo sample 24 (ss, 1.0 V, -40 C) ended with a strip of R0 at -4.6e8 V, Vref 0.93 V and 470 uA. The copy
+holds the factor at or above `FIELD_FLOOR` (0.5), which it reaches only past about 160 V across such a strip:
+a strip's resistance at 0.5 V, 1.3 V and 100 V is the kit's to the printed digits, and the sample starts
+(Vref 0.487 V, 5.1 uA); `tests/test_kit_models.py` holds both. ngspice keeps the
 first definition of a subcircuit name, so the copy (and the width wrappers `_0p35` ... `_5p73` that point
 to it) replace the kit's. The kit-model tests check that the measured R(T) of a strip follows the card's
 tc1/tc2 and fail if the treatment is not in effect. Note: `libs.tech/ngspice` gives a different slope
