@@ -73,7 +73,11 @@ def test_resistor_strips_one_size():
     assert strips[("core", False)] == unit and strips[("amp", False)] == unit, strips
     assert core_sch.SIZES["LR1"] != 28.0       # the exception is one (the strips below are not the unit)
     assert strips[("core", True)] == {("sky130_fd_pr__res_xhigh_po_0p69", core_sch.SIZES["LR1"])}, strips
-    assert strips[("amp", True)] == {("sky130_fd_pr__res_xhigh_po_0p35", 20.0)}, strips
+    sp = importlib.util.spec_from_file_location("amp_sch", ROOT / "blocks" / "amp" / "amp_sch.py")
+    amp_sch = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(amp_sch)
+    lrz = float(core_sch.AMP.get("LRZ", amp_sch.PARAMS["LRZ"]))      # the core's instance's nulling strip
+    assert strips[("amp", True)] == {("sky130_fd_pr__res_xhigh_po_0p35", lrz)}, strips
 
 
 def test_resistor_m_fix():

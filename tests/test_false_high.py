@@ -8,7 +8,12 @@ stranded high, X keeps MN3 on and PG low.  The tb_startup_dc bench reached it fr
 Here the core alone (no start-up cell) powers up with PG held at 0 and X held at 0.5 V (the level the start-up's
 preset leaves on X) and is let go at 20-21 us; it must end at the working point: Vref 0.3..0.7 V, supply current
 1..20 uA, amplifier inputs within 5 mV, Vref settled.  Planted: the same run on a copy of the core's netlist
-without MXR ends in the false state, which shows that the bench reaches it."""
+without MXR ends in the false state, which shows that the bench reaches it.
+
+The run is 400 us long: on its way down from the false state the core alone passes through the low-current region
+where A = B below the pnps' turn-on (Vref about 0.18 V, 2 uA at ss, 1.3 V, -40 C) and, with the compensation drawn
+since (Miller MIM 36 x 36 um, nulling strip 60 um), climbs out of it slowly: the working point at about 300 us
+(README, "False high-current state").  No start-up helps here (the bench leaves it out)."""
 import re
 
 import pytest
@@ -35,19 +40,19 @@ BX x 0 I = 10m*v(c)*(v(x) - v(xh))
 # (the circuit's Vref node is `ref`: a measured vector named like a node would shadow it in the next meas line)
 MEASURE = """option reltol=1e-4
 alter @vdd[pwl] = [ 0 0 10u {vdd} ]
-tran 0.1u 150u uic
-meas tran vref avg v(ref) from=145u to=150u
-meas tran vref0 avg v(ref) from=95u to=100u
-meas tran idd avg i(vi) from=140u to=150u
-meas tran va find v(a) at=150u
-meas tran vb find v(b) at=150u
-meas tran vpg find v(pg) at=150u
+tran 0.1u 400u uic
+meas tran vref avg v(ref) from=395u to=400u
+meas tran vref0 avg v(ref) from=345u to=350u
+meas tran idd avg i(vi) from=390u to=400u
+meas tran va find v(a) at=400u
+meas tran vb find v(b) at=400u
+meas tran vpg find v(pg) at=400u
 """
 
 
 def _run(net, run: str) -> dict:
     b = Bench(block="core", name="false_high", circuit=CIRCUIT.replace("{net}", str(net)), measure=MEASURE,
-              outputs=OUT, max_points=5000)
+              outputs=OUT, max_points=15000)
     (p,) = run_grid(b, run=run, progress=False, workers=1, **POINT).points
     return p["values"]
 

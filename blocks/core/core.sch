@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 200 630 0 0 {name=l112 sig_type=std_logic lab=R2b_9}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 400 600 0 0 {name=R3a_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l115 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l115 sig_type=std_logic lab=VRI}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l116 sig_type=std_logic lab=R3a_1}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 600 600 0 0 {name=R3a_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 1800 630 0 0 {name=l136 sig_type=std_logic lab=R3a_7}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 600 0 0 {name=R3b_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l139 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2000 630 0 0 {name=l139 sig_type=std_logic lab=VRI}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l140 sig_type=std_logic lab=R3b_1}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l141 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 600 0 0 {name=R3b_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1020 1200 0 0 {name=l246 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MOC W=90 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l247 sig_type=std_logic lab=OD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l248 sig_type=std_logic lab=GC}
-C {devices/lab_pin.sym} 1220 1170 0 0 {name=l249 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l249 sig_type=std_logic lab=VRI}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l250 sig_type=std_logic lab=OD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MRA W=2.3 L=6.3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l251 sig_type=std_logic lab=A}
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} 1820 1230 0 0 {name=l261 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MXR W=0.42 L=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l263 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l264 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l264 sig_type=std_logic lab=VRI}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l265 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1200 0 0 {name=MPN W=8 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -424,16 +424,16 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1400 0 0 {name=RSPB_2 L=28 model=res
 C {devices/lab_pin.sym} 2200 1430 0 0 {name=l307 sig_type=std_logic lab=RSPB_2}
 C {devices/lab_pin.sym} 2200 1370 0 0 {name=l308 sig_type=std_logic lab=SPB}
 C {devices/lab_pin.sym} 2180 1400 0 0 {name=l309 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l310 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=CT model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l310 sig_type=std_logic lab=VRI}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CPG model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=CPG model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1570 0 0 {name=l312 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 200 1630 0 0 {name=l313 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=CGC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l314 sig_type=std_logic lab=GC}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l315 sig_type=std_logic lab=VDD}
-C {amp/amp.sym} 600 1600 0 0 {name=XAMP WCC=62}
+C {amp/amp.sym} 600 1600 0 0 {name=XAMP WCC=36 LRZ=60}
 C {devices/lab_pin.sym} 520 1610 0 0 {name=l316 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 520 1630 0 0 {name=l317 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 520 1650 0 0 {name=l318 sig_type=std_logic lab=PB}
@@ -444,3 +444,43 @@ C {devices/lab_pin.sym} 680 1650 0 0 {name=l322 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 1670 0 0 {name=l323 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 520 1690 0 0 {name=l324 sig_type=std_logic lab=CH1N}
 C {devices/lab_pin.sym} 520 1710 0 0 {name=l325 sig_type=std_logic lab=CH2N}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 1600 0 0 {name=RF_0 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l326 sig_type=std_logic lab=VRI}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l327 sig_type=std_logic lab=RF_1}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 1600 0 0 {name=RF_1 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l329 sig_type=std_logic lab=RF_1}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l330 sig_type=std_logic lab=RF_2}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=l331 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1200 1600 0 0 {name=RF_2 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l332 sig_type=std_logic lab=RF_2}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l333 sig_type=std_logic lab=RF_3}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l334 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 1600 0 0 {name=RF_3 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1630 0 0 {name=l335 sig_type=std_logic lab=RF_3}
+C {devices/lab_pin.sym} 1400 1570 0 0 {name=l336 sig_type=std_logic lab=RF_4}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l337 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1600 1600 0 0 {name=RF_4 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1630 0 0 {name=l338 sig_type=std_logic lab=RF_4}
+C {devices/lab_pin.sym} 1600 1570 0 0 {name=l339 sig_type=std_logic lab=RF_5}
+C {devices/lab_pin.sym} 1580 1600 0 0 {name=l340 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1800 1600 0 0 {name=RF_5 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1630 0 0 {name=l341 sig_type=std_logic lab=RF_5}
+C {devices/lab_pin.sym} 1800 1570 0 0 {name=l342 sig_type=std_logic lab=RF_6}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l343 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2000 1600 0 0 {name=RF_6 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l344 sig_type=std_logic lab=RF_6}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l345 sig_type=std_logic lab=RF_7}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2200 1600 0 0 {name=RF_7 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 1630 0 0 {name=l347 sig_type=std_logic lab=RF_7}
+C {devices/lab_pin.sym} 2200 1570 0 0 {name=l348 sig_type=std_logic lab=RF_8}
+C {devices/lab_pin.sym} 2180 1600 0 0 {name=l349 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 1800 0 0 {name=RF_8 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l350 sig_type=std_logic lab=RF_8}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l351 sig_type=std_logic lab=RF_9}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l352 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 1800 0 0 {name=RF_9 L=28 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1830 0 0 {name=l353 sig_type=std_logic lab=RF_9}
+C {devices/lab_pin.sym} 200 1770 0 0 {name=l354 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l355 sig_type=std_logic lab=VSS}

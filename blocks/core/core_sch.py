@@ -4,10 +4,11 @@ output.
 
 Banba current-mode core (README): nine pnp units (Q1 one unit at A, Q2 eight units at BQ), R1 from B to BQ, R2a and
 R2b from A and B to VSS, the degenerated PMOS mirror MA/MB/MO on PG, the output cascode MOC whose gate GC comes from
-the replica diodes MRA/MRB, R3 from VREF to VSS with the filter capacitor CT, CPG from PG to VDD, the NB and PB bias
-lines, CGC from GC to VDD, the release device MXR (X to PG, gate VREF: it pulls the amplifier's first-stage output down
-to PG in the false high-current state, README), and the amplifier instance XAMP (inp = B, inn = A, out = PG) with its
-size parameters.
+the replica diodes MRA/MRB, R3 from the cascode's drain VRI to VSS with the filter capacitor CT, the second filter
+section RF from VRI to the VREF port (no DC current: every load of VREF is a gate), CPG from PG to VDD, the NB and PB
+bias lines, CGC from GC to VDD, the release device MXR (X to PG, gate VRI: it pulls the amplifier's first-stage output
+down to PG in the false high-current state, README), and the amplifier instance XAMP (inp = B, inn = A, out = PG) with
+its size parameters.
 
 Every strip is one unit, UNIT; a resistor is `n_par` parallel strings of `n_ser` strips.
 """
@@ -40,13 +41,22 @@ SIZES = {
                                         # only while VREF is above PG or X by an NMOS threshold; weak (L 16) so that
                                         # the amplifier's first stage always out-pulls it on X (at L 4 it held X at
                                         # PG and made a state of its own at sf, 1.3 V, 125 C)
-    "CT": 50,                           # VREF filter, CT x CT um cap_mim_m3_1 (R3 x CT sets the start-up settling)
-    "CPG": 65,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
+    "CT": 38,                           # VREF filter, CT x CT um cap_mim_m3_1 at VRI (with R3 the first pole)
+    "RF": (1, 10),                      # second filter section (README, "the VREF filter"): (parallel strings, strips
+                                        # per string) of UNIT from the cascode's drain VRI (R3, CT, MXR's gate) to
+                                        # the VREF port, about 0.88 Mohm into VREF's load (1 pF on the benches) and the
+                                        # start-up's sense gate; None: VRI is VREF itself (one pole, CT 50 before)
+    "CT2": 0,                           # CT2 x CT2 um cap_mim_m3_1 at the VREF port (0: none; any size measured
+                                        # lengthened the start-up, README)
+    "CPG": 80,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
     "CGC": 32,                          # GC to VDD, CGC x CGC um: holds the output cascode's V_SG at high
                                         # frequency (its gate ripple reached Vref through C_gs: PSRR at 1 MHz)
 }
 # the core's amplifier instance: its size parameters (blocks/amp/amp_sch.py PARAMS; the others keep the defaults)
-AMP = {"WCC": 62}
+# WCC 36 / LRZ 60 with CPG 80: the loop crosses higher (250-600 kHz) with the nulling zero's lead, which lifts the
+# PSRR near 85 kHz (psrr_min_band, README); a longer RZ (LRZ 95) held the start-up MC's seed 13 at ss, 1.0 V, -40 C for
+# 126 us (and did not start with WCC 62): keep LRZ <= 60
+AMP = {"WCC": 36, "LRZ": 60}
 PORTS = [("VDD", "io"), ("VSS", "io"), ("VREF", "o"), ("PG", "o"), ("NB", "o"), ("PB", "o"), ("A", "o"), ("B", "o"),
          ("X", "o"), ("GC", "o"), ("CH1N", "i"), ("CH2N", "i"), ("RT0N", "i"), ("RT1N", "i"), ("RT2N", "i")]
 BRANCHES = ("A", "B", "OD")         # the mirror's three outputs: Q1's branch, Q2's branch, the output cascode
@@ -69,7 +79,8 @@ def build(sizes=None, amp=None) -> Sch:
     resistor(s, "R1", "B", "BQ", *z["R1"], L=z["LR1"])
     resistor(s, "R2a", "A", "VSS", *z["R2a"])
     resistor(s, "R2b", "B", "VSS", *z["R2b"])
-    resistor(s, "R3", "VREF", "VSS", *z["R3"])
+    vr = "VRI" if z["RF"] else "VREF"       # the output branch's node: R3, CT, MXR's gate
+    resistor(s, "R3", vr, "VSS", *z["R3"])
     p, n = "pfet_01v8_lvt", "nfet_01v8_lvt"
     # the mirror: three equal units, rotated: in phase r (RTrN low) unit j feeds branch (j + r) mod 3 of A, B, OD, so
     # over the three phases every unit feeds every branch for the same time and their mismatch averages out
@@ -78,24 +89,30 @@ def build(sizes=None, amp=None) -> Sch:
         resistor(s, f"RSM{j}", "VDD", f"SM{j}", *z["RS"])
         for b, br in enumerate(BRANCHES):
             s.mos(p, f"SW{j}{br[0]}", f"DM{j}", f"RT{(b - j) % 3}N", br, "VDD", *z["SWM"])
-    s.mos(p, "MOC", "OD", "GC", "VREF", "OD", *z["MOC"])
+    s.mos(p, "MOC", "OD", "GC", vr, "OD", *z["MOC"])
     s.mos(p, "MRA", "A", "GC", "GC", "A", *z["MR"])
     s.mos(p, "MRB", "B", "GC", "GC", "B", *z["MR"])
     s.mos(n, "MNS", "GC", "NB", "VSS", "VSS", *z["MNS"])
-    s.mos(n, "MXR", "X", "VREF", "PG", "VSS", *z["MXR"])
+    s.mos(n, "MXR", "X", vr, "PG", "VSS", *z["MXR"])
     s.mos(p, "MPN", "SN", "PG", "NB", "VDD", *z["MPN"])
     resistor(s, "RSN", "VDD", "SN", *z["RSN"])
     s.mos(n, "MNB", "NB", "NB", "VSS", "VSS", *z["MNB"])
     s.mos(n, "MNPB", "PB", "NB", "VSS", "VSS", *z["MNPB"])
     s.mos(p, "MPB", "SPB", "PB", "PB", "VDD", *z["MPB"])
     resistor(s, "RSPB", "VDD", "SPB", *z["RSPB"])
-    s.mim("CT", "VREF", "VSS", z["CT"], z["CT"])
+    s.mim("CT", vr, "VSS", z["CT"], z["CT"])
     s.mim("CPG", "PG", "VDD", z["CPG"], z["CPG"])
     s.mim("CGC", "GC", "VDD", z["CGC"], z["CGC"])
     s.device("amp/amp.sym", "XAMP",
              {"inp": "B", "inn": "A", "PB": "PB", "NB": "NB", "out": "PG", "VDD": "VDD", "VSS": "VSS", "x": "X",
               "CH1N": "CH1N", "CH2N": "CH2N"},
              " ".join(f"{k}={v}" for k, v in a.items()))
+    # the second filter section last (the devices above keep their places in the netlist; a mismatch seed still draws
+    # other values than without it: README, "the VREF filter")
+    if z["RF"]:
+        resistor(s, "RF", vr, "VREF", *z["RF"])
+    if z["CT2"]:
+        s.mim("CT2", "VREF", "VSS", z["CT2"], z["CT2"])
     return s
 
 

@@ -5,39 +5,39 @@ Footprint: each kit device of the block's LVS netlist drawn alone by the kit's M
 Generator call per class (the finger rule):
 
 - MOS: `w W/nf l L nf nf m m`, nf = max(nf, ceil(W / 10 um)), i.e. fingers of at most 10 um (xschem's W is the total, the generator's w is per finger), w on the 0.005 um grid. Here: `w 10 l 6 nf 10 m 1`, `w 10 l 4 nf 9 m 1`, `w 7.5 l 5 nf 3 m 1` and 46 more.
-- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 28 nx 1`, `l 27.3 nx 1`, `l 28 nx 1` and 1 more.
+- xhigh_po: one strip per instance, `l L nx 1`. Here: `l 60 nx 1`, `l 28 nx 1`, `l 27.3 nx 1` and 2 more.
 - pnp: the kit's model cell, m units as one `nx a ny b` array (a x b = m, as square as m allows). Here: `nx 4 ny 4`.
-- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 21.665 l 21.665 nx 3 ny 3`, `w 20.665 l 20.665 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2` and 3 more.
+- MIM: `w W/nx l L/ny nx ceil(W/30) ny ceil(L/30)` (the generator clamps a unit to 30 x 30 um). Here: `w 26.665 l 26.665 nx 3 ny 3`, `w 28 l 28 nx 2 ny 2`, `w 19 l 19 nx 2 ny 2` and 3 more.
 
 ## Per block and class
 
 | block | class | devices | bodies (um2) | footprint (um2) | footprint / bodies |
 |---|---|---|---|---|---|
 | core | mos | 42 | 2830 | 4426 | 1.56 |
-| core | xhigh_po | 82 | 1568 | 6151 | 3.92 |
+| core | xhigh_po | 92 | 1775 | 6982 | 3.93 |
 | core | pnp | 144 | 67 | 2063 | 30.98 |
-| core | mim | 4 | 11593 | 13993 | 1.21 |
+| core | mim | 4 | 10164 | 12134 | 1.19 |
 | amp | mos | 21 | 474 | 936 | 1.97 |
 | amp | xhigh_po | 16 | 297 | 1182 | 3.98 |
 | amp | mim | 1 | 3136 | 3606 | 1.15 |
 | startup | mos | 49 | 463 | 1751 | 3.78 |
 | startup | xhigh_po | 3 | 29 | 192 | 6.54 |
 | startup | mim | 1 | 410 | 455 | 1.11 |
-| clk | mos | 156 | 74 | 1105 | 14.89 |
+| clk | mos | 160 | 77 | 1158 | 15.06 |
 
 ## Per block
 
 | block | footprint without MIM (um2) | MIM (um2) | footprint with MIM beside (um2) | bodies without MIM (um2) | footprint / bodies | xhigh_po as arrays: without MIM (um2) | layout bbox |
 |---|---|---|---|---|---|---|---|
-| core | 12640 | 13993 | 26633 | 4464 | 2.83 | 9832 | no layout yet |
+| core | 13471 | 12134 | 25605 | 4671 | 2.88 | 10303 | no layout yet |
 | amp | 2117 | 3606 | 5724 | 771 | 2.75 | 1612 | no layout yet |
 | startup | 1943 | 455 | 2398 | 492 | 3.95 | 1871 | 96.7 x 41.6 um = 4025 um2 (`build/layout/startup/startup.gds`): 1.68x the footprints with MIM beside, 2.07x without |
-| clk | 1105 | 0 | 1105 | 74 | 14.89 | 1105 | no layout yet |
+| clk | 1158 | 0 | 1158 | 77 | 15.06 | 1158 | no layout yet |
 
 xhigh_po strips side by side share the array's guard ring (each keeps its own heads); the column "xhigh_po as arrays" draws the strips of each cell instance and strip size as one `nx n` array. Lone devices against arrays:
 - res_xhigh_po_0p35 l 28: a lone strip 1.90 x 33.71 um = 64.0 um2 (6.5x its body 9.8 um2); in an array of 3 the pitch is 0.83 um, 40.0 um2 per strip (4.1x the body; 28.0 um2 per added strip).
 - res_xhigh_po_0p69 l 27.3: a lone strip 2.24 x 33.01 um = 73.9 um2 (3.9x its body 18.8 um2); in an array of 9 the pitch is 1.17 um, 42.5 um2 per strip (2.3x the body; 38.6 um2 per added strip).
-- res_xhigh_po_0p69 l 28: a lone strip 2.24 x 33.71 um = 75.5 um2 (3.9x its body 19.3 um2); in an array of 57 the pitch is 1.17 um, 40.1 um2 per strip (2.1x the body; 39.4 um2 per added strip).
+- res_xhigh_po_0p69 l 28: a lone strip 2.24 x 33.71 um = 75.5 um2 (3.9x its body 19.3 um2); in an array of 67 the pitch is 1.17 um, 40.0 um2 per strip (2.1x the body; 39.4 um2 per added strip).
 - pnp_05v5_W0p68L0p68: a lone unit 3.98 x 3.98 um = 15.8 um2; in the `nx 4 ny 4` array 14.3 um2 per unit (shared collector rings).
 
 ## Tile
@@ -46,13 +46,13 @@ The tile's area limit is 40000 um2 (`tile_area`, spec/spec.toml) for all five bl
 
 | sum (core with its amplifier + the sink's amplifier + start-up) | um2 | % of the limit |
 |---|---|---|
-| bodies without MIM | 5727 | 14 % |
-| footprints without MIM | 16700 | 42 % |
-| footprints without MIM, xhigh_po as arrays | 13316 | 33 % |
-| MIM | 18054 | 45 % |
-| footprints with MIM beside the devices | 34755 | 87 % |
+| bodies without MIM | 5934 | 15 % |
+| footprints without MIM | 17532 | 44 % |
+| footprints without MIM, xhigh_po as arrays | 13786 | 34 % |
+| MIM | 16196 | 40 % |
+| footprints with MIM beside the devices | 33728 | 84 % |
 
-The core without its amplifier: 10523 um2 of footprints without MIM (MOS 3490, xhigh_po 4970, pnp 2063); with the xhigh_po strips as arrays 8220 um2 (xhigh_po 2667). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
+The core without its amplifier: 11354 um2 of footprints without MIM (MOS 3490, xhigh_po 5801, pnp 2063); with the xhigh_po strips as arrays 8691 um2 (xhigh_po 3138). The MIM may sit over the other devices (between met3 and met4), so the sum without it is the floor and the sum with it beside the devices the ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan budget below counts them from their planned device lists, with small amplifier instances in place of the full-size second amplifier summed here.
 
 ## Floorplan budget
 
@@ -60,9 +60,9 @@ The tile's floorplan (`blocks/tile/floorplan.toml`, described in `blocks/tile/RE
 
 | line | budget (um2) | device footprints (um2) | x 1.4 placed (um2) | margin (um2) | MIM (um2) | 0.8 x budget (um2) | MIM margin (um2) | verdict | source |
 |---|---|---|---|---|---|---|---|---|---|
-| core | 17,500 | 9,832 | 13,765 | 3,735 | 13,993 | 14,000 | 7 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
+| core | 17,500 | 10,303 | 14,424 | 3,076 | 12,134 | 14,000 | 1,866 | PASS | blocks/core/core.sch (LVS netlist, with its amplifier instance) |
 | startup | 4,100 | 1,871 | 2,619 | 1,481 | 455 | 3,280 | 2,825 | PASS | blocks/startup/startup.sch (LVS netlist) |
-| clk | 1,700 | 1,105 | 1,548 | 152 | 0 | 1,360 | 1,360 | PASS | blocks/clk/clk.sch (LVS netlist) |
+| clk | 1,700 | 1,158 | 1,621 | 79 | 0 | 1,360 | 1,360 | PASS | blocks/clk/clk.sch (LVS netlist) |
 | mirrors | 4,500 | 2,925 | 4,095 | 405 | 682 | 3,600 | 2,918 | PASS | planned device list, blocks/tile/floorplan.toml |
 | sink | 3,700 | 1,251 | 1,752 | 1,948 | 2,656 | 2,960 | 304 | PASS | planned device list, blocks/tile/floorplan.toml |
 | tile | 8,500 | - | - | - | - | - | - | - | no devices: rails, routing channels, spacing between blocks, pins |

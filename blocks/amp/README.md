@@ -2,7 +2,8 @@
 
 `amp.sch` / `amp.sym`. Pins, in symbol order: inp, inn, PB, NB, out, VDD, VSS, x, CH1N, CH2N. `amp.sch` and the parameter list of
 `amp.sym` are written by `amp_sch.py` (`make schematics`); a test holds the committed files equal to its output.
-Sizes below are the defaults, i.e. the core's instance (except its Miller MIM, 56 x 56 um).
+Sizes below are the defaults, i.e. the core's instance except its compensation: the core draws a 36 x 36 um Miller
+MIM and a 60 um nulling strip (WCC, LRZ; `blocks/core/README.md`, "The loop's compensation").
 
 - **Chopper:** PMOS switches (pfet_01v8_lvt, bulk on VDD) on the clock lines CH1N / CH2N (active low, never low
   together: the clock cell `blocks/clk`): SI1a/SI1b/SI2a/SI2b (1/0.35) put inn and inp on the pair's gates G1/G2 as

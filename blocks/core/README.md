@@ -63,7 +63,53 @@ unit's current into R3 || CT), so it falls with the step rate (the filter R3 CT,
 while the charge the switching moves per step rises with it. Measured with mismatch (seeds 1, 3, 4, tt, 1.2 V, 27 C,
 bench lines): 1.0-1.5 mV peak to peak at a 1 us step, 0.6-0.9 mV at 0.5 us, with the average within +0.2 mV of the
 phases' at no mismatch. The clock cell's step is 0.5-0.95 us over the corners (1.06-1.97 MHz, `blocks/clk`); a larger
-CT would lower the ripple but lengthens the start-up (below, `psrr_min_band`).
+CT would lower the ripple but lengthens the start-up (below, `psrr_min_band`). The VREF filter is therefore second
+order now (next section).
+
+### The VREF filter: second order
+
+The output branch's node VRI (the cascode MOC's drain) carries R3 (352 kohm) and CT (38 x 38 um, about 2.9 pF); RF,
+10 unit strips in series (about 0.88 Mohm, res_xhigh_po_0p69 x 28 um, no DC current: every load of VREF is a gate),
+joins it to the VREF port, whose capacitance is the load (1 pF on every bench) and the start-up's sense gate MS. The
+release device MXR reads VRI (same DC level as VREF, and no RF delay in a power-up); the start-up still senses the
+VREF port (its cell is unchanged). Before, R3 || CT (50 x 50 um) sat at VREF itself.
+
+Measured (schematic, `blocks/core/characterize.py` clk_bench, run_mc, and the start-up's ramp bench, on copies of this
+block; the numbers before the arrow are the published report's or the same bench on the design before):
+- `vref_ripple`, mismatch seeds 1, 2, 3 at 1.2 V, 27 C: fs 0.83 / 1.06 / 1.51 -> 0.19 / 0.25 / 0.45 mV, ss 0.57 /
+  0.83 / 1.30 -> 0.21 / 0.25 / 0.50, sf 0.48 / 0.68 / 1.09 -> 0.14 / 0.15 / 0.37, ff 0.64 / 0.83 / 1.21 -> 0.13 /
+  0.14 / 0.34 mV, tt seed 3 1.21 -> 0.41 mV; without mismatch at 1.0 V, -40 C fs 0.60 -> 0.09, ff 0.44 -> 0.05 mV, at 1.3 V, 125 C fs 0.47 ->
+  0.04, ff 0.45 -> 0.04 mV. The worst, 0.50 mV (ss, seed 3), leaves half the limit. Adding devices changes what a
+  seed draws (seed 3's clocked average at fs moved from 0.5014 to 0.5046 V with the strips placed last in the
+  netlist), so a seed is not the same sample before and after; the comparison is over the seeds.
+- The load: with the load 0.5 pF instead of 1 pF the ripple is 0.69 mV (fs, seed 3), with 0.2 pF 1.07 mV: the second
+  pole is RF against VREF's load. A load of at least 0.5 pF is part of the figure.
+- `startup_time` (the start-up's ramp bench, ss and sf x 1.0 / 1.2 / 1.3 V x -40 / 27 / 125 C): worst 17.54 us at
+  sf, 1.0 V, -40 C (17.55 before), ss, 1.0 V, -40 C 16.83 us (17.08); with the step halved 17.44 and 16.79 us.
+  The start-up's slow tail there is the loop's, not the filter's: the filter's Elmore delay, R3 (CT + C_VREF) +
+  RF C_VREF, is about what it was.
+- The ac grid (five corners x 3 supplies x 3 temperatures): `psrr_1meg` 21.8 -> 31.0 dB (fs, 1.0 V, 27 C),
+  `psrr_dc` 54.1 dB (sf, 1.0 V, -40 C, unchanged), `psrr_min_band` -4.75 dB at 85 kHz (ss, 1.0 V, 125 C; -4.53 in
+  the report), `noise_1k` 0.903 uV/rtHz (sf, 1.2 V, 125 C; 0.894: RF's thermal noise), `pm_core` 83.4 deg (ss,
+  1.0 V, 27 C), `vref_nom` 0.50182 V, `vref_tc_box` 44.6 ppm/C (unchanged).
+- Area (`make area`): the core's placed line 14,318 um2 of 17,500 (13,765 before: ten strips), MIM 12,839 um2 of
+  14,000 (13,993 before: the MIM margin is 1,161 um2 instead of 7).
+
+Attempts recorded on the way (same benches, fs seed 3 ripple at 1.2 V, 27 C, start-up at sf and ss, 1.0 V, -40 C):
+| attempt | VRI: CT | RF | at VREF | ripple (mV) | start-up sf / ss (us) |
+|---|---|---|---|---|---|
+| before | (CT 50 at VREF) | - | load | 1.51 | 17.55 / 17.08 |
+| drawn | 38 | 10 strips | load | 0.45 (0.2 pF load: 1.07) | 17.54 / 16.83 |
+| f2 | 38 | 6 strips | CT2 20 x 20 um | 0.47 | 18.67 / 17.45 |
+| g1 | 38 | 10 strips | CT2 14 x 14 um | - | 19.14 / 17.60 |
+| g2 | 36 | 8 strips | CT2 16 x 16 um | - | 18.44 / 17.26 |
+| g3 | 34 | 6 strips | CT2 20 x 20 um | 0.56 (0.2 pF load: 0.89) | 18.05 / 17.17 |
+| g4 | 40 | 12 strips | CT2 12 x 12 um | - | 19.85 / 17.80 |
+
+A MIM at the VREF port makes the ripple less dependent on the load but adds (R3 + RF) CT2 to the filter's delay,
+and every size tried lengthened the start-up by 0.5-2.3 us at sf, 1.0 V, -40 C, where the extracted start-up already
+reaches 20.0 us; hence none. A first copy with RF drawn beside R3 (earlier in the netlist) gave 0.23 mV for seed 3
+at fs: a different draw, not a better filter.
 
 ## The rest of the core
 
@@ -87,19 +133,55 @@ CT would lower the ripple but lengthens the start-up (below, `psrr_min_band`).
 - **Output cascode:** MOC 90/4 between OD (the output branch) and VREF. Its gate GC comes from the replica PMOS diodes MRA and MRB
   (2.3/6.3) from A and B, pulled down by MNS (nfet_01v8_lvt 1/16 on NB), so that MO's drain tracks V(A) and the
   unit in each branch sees the same V_SD. Its width sets where OD sits against V(A) (above).
-- **PG to VDD:** CPG, cap_mim_m3_1 65 x 65 um, holds the mirror's V_SG at high frequency: with the mirror's
+- **PG to VDD:** CPG, cap_mim_m3_1 80 x 80 um, holds the mirror's V_SG at high frequency: with the mirror's
   gate capacitance down from about 19 pF to 5 pF, PG no longer followed VDD above the loop's bandwidth and
-  `psrr_1meg` fell to 15-19 dB.
+  `psrr_1meg` fell to 15-19 dB (65 x 65 um before the compensation's re-sizing, below).
 - **Bias lines:** NB (MPN 8/3 on PG, degenerated by 2 parallel strings of 3 strips, into the MNB diode 2/8) and PB
   (MNPB 2/8 into the MPB diode 7.5/5, degenerated by 3 strips). PB biases the amplifier's fold sources and its
   second-stage load: MPB : MF : MP3 = 1 : 1.5 : 3 in W/L and current, 3 : 2 : 1 strips, so every PB device sees
   the same source drop.
 - **Amplifier:** instance XAMP of `blocks/amp` (inp = B, inn = A, out = PG, its chopper on CH1N/CH2N) with the
-  cell's default sizes and a 62 x 62 um Miller MIM (WCC).
-- **VREF filter:** CT, cap_mim_m3_1 50 x 50 um (R3 CT about 1.8 us); CGC 32 x 32 um from GC to VDD.
+  cell's default sizes but a 36 x 36 um Miller MIM (WCC) and a 60 um nulling strip (LRZ): "The loop's compensation
+  and `psrr_min_band`" below.
+
+### The loop's compensation and `psrr_min_band`
+
+With the Miller MIM at 62 x 62 um, a 20 um nulling strip and CPG 65 x 65 um the loop crossed near 110 kHz, and
+between that crossover and the VREF filter's pole the supply reached Vref amplified: `psrr_min_band` -4.53 dB at 85
+kHz (ss, 1.0 V, 125 C; every corner -4.1 to -4.5 dB at 1.0 V, 125 C). A smaller Miller MIM with a longer nulling
+strip moves the crossover to 250-600 kHz with the nulling zero's lead, and a larger CPG keeps PG on VDD above it:
+WCC 36, LRZ 60, CPG 80. The same loop also settles the start-up faster (the start-up's ramp bench at ss and sf, 1.0
+V, -40 C: 12.4 and 12.8 us against 17.1 and 17.5 us). Measured on copies of this block with the core's ac bench over
+five corners x 1.0/1.2/1.3 V x -40/27/125 C, and again on this folder with the second-order VREF filter (above) in
+place: `psrr_min_band` +1.62 dB at 126 kHz (ss, 1.0 V, 125 C), `pm_core` 60.1 deg (sf, 1.3 V, 125 C), `psrr_1meg`
+32.3 dB, `psrr_dc` 54.1 dB, `noise_1k` 0.903 uV/rtHz (the figures of record are the report's). Both margins are
+thin: the phase margin trades directly against the PSRR dip.
+
+Recorded attempts (ac figures at ss, 1.0 V, 125 C unless named; standalone decks of the core's ac bench with edited
+netlists and the op grid's states, which reproduced the flow's figures at ten points checked):
+1. Ahuja (cascode) compensation, the Miller MIM into K2 (the x side's PMOS cascode source): the PSRR from 1 to 100
+   kHz rose (+17 dB at 85 kHz) but the loop was unstable (a resonance near 0.4-1 MHz): the cascode carries 0.16 uA,
+   its gm of 2.8 uS puts the zero gm / CC near 57 kHz, below the crossover. Re-tuning the nulling strip (1-80 um),
+   a cap or a series R-C damper from x to VSS, a series strip on CPG, or half the tail current: unstable, or
+   stable with PSRR -11.7 to +6.1 dB and a peak near 1 MHz, or (half tail) `psrr_dc` 38.6 dB and noise 1.28
+   uV/rtHz.
+2. Miller to x with RZ plus a second MIM into K2: -8.35 dB at 50.6 deg (50 + 50 um), -9.8 dB (40 + 47 um); a
+   small K2 MIM (10-22 um) on the final sizing cost phase margin (43.9-21.5 deg) for no PSRR.
+3. The second stage's load MP3 referred to VDD (its gate RC-filtered): -4.1 to -3.8 dB at 70-75 deg with kit parts;
+   even an ideal filter only -3.6 dB, with `psrr_dc` 47 dB and 52 deg.
+4. The Miller re-sizing over CPG {65, 75, 85} x WCC {36, 40, 45} x LRZ {70, 95, 120}: the dip trades against the
+   phase margin; CPG 80, WCC 40, LRZ 95 passed every ac row (+3.57 dB, 61.3 deg) and the ramp grid (17.03 us), but
+   the start-up Monte Carlo's seed 13 (ss, 1.0 V, -40 C) settled only at 136.5 us: a long nulling strip (LRZ 90-95)
+   holds that sample 126-143 us (at WCC 62, LRZ 95 it does not start), LRZ 60 settles it in 14.5 us. Within LRZ <=
+   60, WCC 28-32 gave 42-53 deg, WCC 36 with CPG 90 +1.37 dB at 57.5 deg; WCC 36 with CPG 80 is drawn.
+5. A smaller second stage (WN3 5): about 1 dB more at the same phase margin, `psrr_dc` 52.6 dB, and X's level moves
+   against the start-up's preset of D0: not taken.
+- **VREF filter:** second order (above): R3 and CT (cap_mim_m3_1 38 x 38 um) at VRI, RF (10 unit strips, about
+  0.88 Mohm) from VRI to VREF into VREF's load; CGC 32 x 32 um from GC to VDD.
 - **False-high release:** MXR, nfet_01v8_lvt 0.42/16, drain X (the amplifier's first-stage output, the `x` pin),
-  gate VREF, source PG. It conducts only while VREF is above PG (or X) by an NMOS threshold, which the working point
-  never gives (Vref 0.5 V; VREF - PG at most 0.27 V, at sf, 1.0 V, -40 C) and the false high state always does
+  gate VRI (VREF before RF; the same DC level), source PG. It conducts only while VREF is above PG (or X) by an NMOS
+  threshold, which the working point never gives (Vref 0.5 V; VREF - PG at most 0.27 V, at sf, 1.0 V, -40 C) and the
+  false high state always does
   (VREF - PG about 1.0 V): it then pulls X down to PG, MN3 lets go of PG and the loop leaves the state (below).
 
 Benches: `tb_core.spice` (`.include {DUT}`; no `.nodeset`: under `tran ... uic` ngspice starts the nodes a
@@ -197,8 +279,9 @@ with 0.5 and 0.05 us steps), so nothing points at the xhigh_po voltage coefficie
 reach the fold sources' sum with PB at its floor, which is why it appears at the higher supplies, cold, and at ss,
 tt and sf.
 
-The release device MXR (nfet_01v8_lvt 0.42/16, X to PG, gate VREF) acts on X, the one node the state leaves undriven:
-with VREF - PG about 1.0 V it pulls X down to PG (in the state only leakage balances X), MN3 turns off, MP3 raises PG,
+The release device MXR (nfet_01v8_lvt 0.42/16, X to PG, gate VREF; now VRI, the same DC level) acts on X, the one node
+the state leaves undriven: with VREF - PG about 1.0 V it pulls X down to PG (in the state only leakage balances X),
+MN3 turns off, MP3 raises PG,
 the mirror and NB currents fall until the fold sources out-carry the tail, the first stage comes back with B > A and
 finishes the recovery (from the state's node voltages the core is back at its working point within 15 us). It relies on
 node levels, not on the amplifier's sizes: VREF at 0.5 V in the working point against about VDD - 0.1 V in the state, PG
@@ -229,6 +312,14 @@ Measured with MXR (0.42/16), against the same runs before it:
 - `tests/test_false_high.py`: the core alone, PG held at 0 and X at 0.5 V through the power-up (ss, 1.3 V, -40 C):
   before MXR it ends at Vref 1.212 V, 31.1 uA (the test fails), with MXR at the working point (passes); a planted
   copy of the netlist without MXR must reach the false state. About 10 s for both.
+- With the compensation re-sized for `psrr_min_band` (Miller MIM 36 x 36 um, nulling strip 60 um, CPG 80 x 80 um)
+  the same run leaves the false state as before but then passes through the low-current region where A = B below
+  the pnps' turn-on (Vref 0.18 V, A = B 0.44 V, GC at 0, 2 uA from 40 us) and climbs out of it slowly: Vref 0.187 V
+  at 150 us, 0.216 V at 250 us, the working point (0.4988 V) by 300 us (with WCC 62 and the 20 um strip it was back
+  within 15 us). The test now reads the end of a 400 us run. That region is the same as the low state the start-up's
+  1 ms ramp leaves at sf, 1.0 V, -40 C (Vref 0.137 V; the start-up report's slow-ramp entry, before and after this
+  re-sizing): the start-up's OTA compares A and B, which are equal there, and its kick on A does not act at A 0.44 V
+  cold. Not solved here.
 
 The committed `report.md` files of the core and the start-up predate MXR (their next `make characterize` includes it).
 
@@ -252,7 +343,8 @@ Not met, with the measured reasons:
 - `vref_ripple` 1.51 mV peak to peak (fs, 1.2 V, 27 C, mismatch seed 3; nominal runs 0.1 mV and less; with the cell
   itself in place at sf, 1.0 V, -40 C 0.69 mV): the units' mismatch stepped through R3 || CT at the cell's 1.06-1.96
   MHz. A faster step lowers it and raises the clock's current (`core_current` has 0.3 uA left); a larger CT lowers it
-  and lengthens the start-up (above).
+  and lengthens the start-up (above). Since that report the filter is second order ("The VREF filter" above): at
+  most 0.50 mV over the seeds and corners measured; the report is regenerated by the next `make characterize`.
 - `pm_core`: no figure in that report: at sf, 1.0-1.3 V, 125 C the loop's dominant pole lies below the probe's first
   point (10 Hz) and the loop gain's phase there is -95 deg, which `measures.loop_metrics` refused as positive
   feedback (it took anything beyond +-90 deg); the margin there is 87 deg (`PYTHONPATH=. python` of the ac bench at
