@@ -248,3 +248,26 @@ def test_half_step_bench_is_the_ramp_bench():
     with pytest.raises(ValueError):
         import dataclasses
         m.half_step(dataclasses.replace(a, measure=a.measure.replace(m.RAMP_TRAN, "tran 0.2u 250u uic")))
+
+
+def test_slow_ramp_at_sf_cold_runs_and_its_miss_is_listed():
+    """The 1 ms supply ramp at sf, 1.0 V, -40 C (the one point of the slow-ramp bench where the core has not started
+    since the clocked core: it stays in the low-current region where A = B below the pnps' turn-on, Vref about
+    0.14 V; blocks/core/README.md, "False high-current state").  The run must give its figures (a crash or a missing
+    figure fails here); whether the core started is the design's verdict: a core that did not start stands in the
+    unmet list (`dovetail.unmet.record`), one that started takes the note out."""
+    from dovetail import unmet
+    from dovetail.harness import run_grid
+    m = _char()
+    (p,) = run_grid(m.bench("startup_slow"), corners=("sf",), vdds=(1.0,), temps=(-40.0,), run="test_slow_sf",
+                    progress=False, workers=1).points
+    v = p.get("values") or {}
+    assert all(np.isfinite(v.get(k, np.nan)) for k in ("vfin", "vdrift", "idd")), p
+    why = m.started(v)
+    note = unmet.RECORDED / "startup_slow_ramp_sf_cold.json"
+    if why:
+        unmet.record("startup_slow_ramp_sf_cold", "startup", "schematic", "1 ms supply ramp at sf, 1.0 V, -40 C",
+                     why, "blocks/startup/characterize.py info_slow_ramp; blocks/core/README.md")
+        assert note.is_file()
+    else:
+        note.unlink(missing_ok=True)
