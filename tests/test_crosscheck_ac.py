@@ -153,14 +153,16 @@ def test_node_list_reaches_every_level(core):
 # ------------------------------------------------------------------------------- the planted fault: R2 25 % long
 
 # the ac grid's points where the fault's ac op from the guess passed the old check with figures that are not the
-# working point's (found by running the grid from the guess, R2 1.15x, 1.25x and 1.35x long): (R2's factor, point,
-# the term of the whole check that finds it first, a figure whose range term finds it too, whether the checked op
-# itself is another op than the fresh one, the PSRR figures that differ from the fresh op's by more than 10 dB).
-# With the chopped core no such point has an open loop within the rails (the unchopped core's tt, 1.3 V, -40 C at
-# 1.25x, V(B) - V(A) -31 mV): at 1.25x the loop-open point runs to nodes far past the rails.
+# working point's (found by running the whole ac grid from the guess with R2 1.15x, 1.25x and 1.35x long, at 16ad9f7:
+# the second-order VREF filter and the re-sized compensation; no other point of the 135 passed the old check with
+# figures the whole check refuses, save tt, 1.2 V, -40 C at 1.35x, whose PSRR lay within 1.7 dB of the fresh op's):
+# (R2's factor, point, the term of the whole check that finds it first, a figure whose range term finds it too,
+# whether the checked op itself is another op than the fresh one, the PSRR figures that differ from the fresh op's
+# by more than 10 dB).  Before (the one-pole filter, the Miller MIM 62 um, and the xhigh_po copy without its field
+# floor) the points were fs, 1.3 V, -40 C at 1.15x and a loop open past a rail at ss, 1.3 V, -40 C at 1.25x; neither
+# repeats (each term of the whole check has its planted case in tests/test_crosscheck_ac.py's checks above).
 R2_POINTS = {
-    "analyses elsewhere": (1.15, ("fs", 1.3, -40.0), "other ops", "loop_dc_db", False, ("psrr_dc",)),
-    "loop open": (1.25, ("ss", 1.3, -40.0), "past a rail", "loop_dc_db", True, ("psrr_dc",)),
+    "analyses elsewhere": (1.15, ("ss", 1.2, 125.0), "other ops", "loop_dc_db", False, ("psrr_dc",)),
 }
 
 
@@ -248,10 +250,9 @@ def test_r2_fault_point_is_an_error(core, amp, monkeypatch, r2_point):
 def test_r2_fault_fresh_op_is_another_point(core, r2_point):
     """A fresh op at the same point (the op bench from the power-up state) is physical; the ac bench from its state
     passes the whole check with every analysis at that op, and its PSRR differs from the guess's by more than 10 dB
-    at DC: the guess's figures were not the working point's (at 1 MHz, where the capacitive path sets PSRR, the
-    chopped core's guess figures lie nearer: 16.0 against 24.2 dB where the loop was open).  Where the loop was open,
-    the guess's own op is another op too (Vref more than 50 mV off); where the analyses went elsewhere, it is the
-    fresh op."""
+    at DC: the guess's figures were not the working point's.  Where the guess's own op was another op (a point
+    marked `moved`), its Vref lies more than 50 mV off the fresh one; where only the analyses went elsewhere (the
+    point in R2_POINTS now), the guess's op is the fresh op and its analyses ran more than 0.1 V away from it."""
     g, op, a = (r2_point[k]["values"] for k in ("guess", "op", "ac"))
     assert core.physical(op) is None, op
     assert core.ac_unphysical(r2_point["ac"]) is None, a

@@ -4,10 +4,10 @@ A bias tile for low-speed photoreceiver test front ends on SKY130: a current-mod
 
 Every figure below is copied by `python -m dovetail.datasheet` from a published block report (`blocks/<block>/report.md`, `report.json`); the runs that made them:
 
-- core: `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 1447 s
-- amp: `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 19 s
-- startup: `python -m dovetail.characterize --full` at faed025, 2026-12-18 11:32; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 2061 s
-- clk: `python -m dovetail.characterize --full` at faed025, 2026-12-18 11:32; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 0 s
+- core: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 1501 s
+- amp: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 23 s
+- startup: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 1121 s
+- clk: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 0 s
 
 ## Block diagram
 
@@ -135,10 +135,10 @@ Not drawn yet (no `blocks/tile/tile.sym`): no pins to list.
 
 | block | supply current (worst, point) | floorplan line (um2) | drawn layout box | from |
 |---|---|---|---|---|
-| core | 9.7 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57 |
-| amp | inside the core's current | within the core's line | not drawn yet | `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57 |
-| startup | 76.29 nA (fs 1.3 V 125 C) | 4100 | 96.69 x 41.62 um = 4025 um2 | `python -m dovetail.characterize --full` at faed025, 2026-12-18 11:32 |
-| clk | - | 1700 | not drawn yet | `python -m dovetail.characterize --full` at faed025, 2026-12-18 11:32 |
+| core | 9.7 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30 |
+| amp | inside the core's current | within the core's line | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30 |
+| startup | 76.29 nA (fs 1.3 V 125 C) | 4100 | 96.69 x 41.62 um = 4025 um2 | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49 |
+| clk | - | 1700 | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49 |
 | mirrors | - | 4500 | not drawn yet | - |
 | sink | - | 3700 | not drawn yet | - |
 | tile | - | 8500 | not drawn yet | - |
@@ -151,32 +151,32 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 | parameter | typical (tt, 1.2 V, 27 C) | worst, schematic | worst point | worst, extracted | worst point | limit | result sch / ext | from |
 |---|---|---|---|---|---|---|---|---|
-| Vref, nominal (`vref_nom`) | 0.5018 V | 0.5018 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, faed025 |
-| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 1.5 % | 1.916 % | sf 1.2 V 27 C | - | - | <= 2 % | PASS | core report, faed025 |
-| Vref temperature coefficient (box method) (`vref_tc_box`) | 31.44 ppm/C | 44.56 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, faed025 |
-| Vref line regulation (`vref_line_reg`) | 0.5131 mV/V | 1.007 mV/V | sf 125 C | - | - | <= 5 mV/V | PASS | core report, faed025 |
-| Vref PSRR at DC (`psrr_dc`) | 65.84 dB | 54.08 dB | sf 1 V -40 C | - | - | >= 50 dB | PASS | core report, faed025 |
-| Vref PSRR at 1 MHz (`psrr_1meg`) | 22.26 dB | 21.79 dB | ff 1.3 V -40 C | - | - | >= 20 dB | PASS | core report, faed025 |
-| Vref output noise density at 1 kHz (`noise_1k`) | 0.7292 uV/rtHz | 0.8945 uV/rtHz | sf 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, faed025 |
-| core supply current (core, its amplifier, start-up) (`core_current`) | 6.407 uA | 9.7 uA | ff 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, faed025 |
+| Vref, nominal (`vref_nom`) | 0.5018 V | 0.5018 V | tt 1.2 V 27 C | - | - | 0.49 .. 0.51 V | PASS | core report, 16ad9f7 |
+| Vref untrimmed 3-sigma spread (`vref_spread_3s`) | 1.57 % | 1.915 % | sf 1.2 V 27 C | - | - | <= 2 % | PASS | core report, 16ad9f7 |
+| Vref temperature coefficient (box method) (`vref_tc_box`) | 31.44 ppm/C | 44.56 ppm/C | sf 1 V | - | - | <= 60 ppm/C | PASS | core report, 16ad9f7 |
+| Vref line regulation (`vref_line_reg`) | 0.5131 mV/V | 1.007 mV/V | sf 125 C | - | - | <= 5 mV/V | PASS | core report, 16ad9f7 |
+| Vref PSRR at DC (`psrr_dc`) | 65.86 dB | 54.08 dB | sf 1 V -40 C | - | - | >= 50 dB | PASS | core report, 16ad9f7 |
+| Vref PSRR at 1 MHz (`psrr_1meg`) | 33.41 dB | 32.3 dB | ss 1 V 27 C | - | - | >= 20 dB | PASS | core report, 16ad9f7 |
+| Vref output noise density at 1 kHz (`noise_1k`) | 0.7391 uV/rtHz | 0.903 uV/rtHz | sf 1.2 V 125 C | - | - | <= 1 uV/rtHz | PASS | core report, 16ad9f7 |
+| core supply current (core, its amplifier, start-up) (`core_current`) | 6.407 uA | 9.7 uA | ff 1.3 V 125 C | - | - | <= 10 uA | PASS | core report, 16ad9f7 |
 | bias mirror ratio error, 3 sigma, each of the eight outputs (`mirror_error_3s`) | - | - | - | - | - | -5 .. 5 % | NO MEASUREMENT | no published report measured it |
 | lowest output voltage with the ratio error still within +-5 % (`mirror_compliance`) | - | - | - | - | - | <= 0.2 V | NO MEASUREMENT | no published report measured it |
-| phase margin, core loop (`pm_core`) | - | ERROR | sf 1 V 125 C | - | - | >= 55 deg | ERROR | core report, faed025 |
+| phase margin, core loop (`pm_core`) | 63.2 deg | 60.05 deg | sf 1.3 V 125 C | - | - | >= 55 deg | PASS | core report, 16ad9f7 |
 | phase margin, sink loop (`pm_sink`) | - | - | - | - | - | >= 55 deg | NO MEASUREMENT | no published report measured it |
-| start-up: Vref within 1 % of final (`startup_time`) | - | ERROR | ss 1 V -40 C | 20.01 us | ss 1 V -40 C | <= 20 us | ERROR / FAIL | startup report, faed025 |
+| start-up: Vref within 1 % of final (`startup_time`) | - | ERROR | tt 1 V -40 C | 14.58 us | fs 1 V -40 C | <= 20 us | ERROR / PASS | startup report, 16ad9f7 |
 | sink input node error from its set point (`sink_hold`) | - | - | - | - | - | -10 .. 10 mV | NO MEASUREMENT | no published report measured it |
 | sink step-response damping ratio (`sink_damping`) | - | - | - | - | - | >= 0.7071 | NO MEASUREMENT | no published report measured it |
 | tile area (layout bounding box) (`tile_area`) | - | - | - | - | - | <= 0.04 mm2 | NO MEASUREMENT | no published report measured it |
 | Monte Carlo yield against every row measured by the MC bench (`mc_yield`) | - | - | - | - | - | >= 95 % | NO MEASUREMENT | no published report measured it |
-| op-amp open-loop DC gain (`amp_gain`) | 97.84 dB | 79.55 dB | fs 1 V 125 C | - | - | >= 60 dB | PASS | amp report, faed025 |
-| op-amp input offset, 3 sigma (`amp_offset_3s`) | 0.4775 mV | 0.4775 mV | tt 1.2 V 27 C | - | - | -1 .. 1 mV | PASS | amp report, faed025 |
-| start-up branch current once disconnected (`startup_off_current`) | 17.09 nA | 76.29 nA | fs 1.3 V 125 C | 79.92 nA | fs 1.3 V 125 C | <= 100 nA | PASS / PASS | startup report, faed025 |
+| op-amp open-loop DC gain (`amp_gain`) | 97.84 dB | 79.55 dB | fs 1 V 125 C | - | - | >= 60 dB | PASS | amp report, 16ad9f7 |
+| op-amp input offset, 3 sigma (`amp_offset_3s`) | 0.5203 mV | 0.5203 mV | tt 1.2 V 27 C | - | - | -1 .. 1 mV | PASS | amp report, 16ad9f7 |
+| start-up branch current once disconnected (`startup_off_current`) | 17.09 nA | 76.29 nA | fs 1.3 V 125 C | 79.92 nA | fs 1.3 V 125 C | <= 100 nA | PASS / PASS | startup report, 16ad9f7 |
 | sink settling to within 1 mV after a 0-to-300 uA step (`sink_settling`) | - | - | - | - | - | <= 50 us | NO MEASUREMENT | no published report measured it |
 | bias output current over temperature, supply and corner (`mirror_iout_temp`) | - | - | - | - | - | 9 .. 11 uA | NO MEASUREMENT | no published report measured it |
-| lowest Vref PSRR from 1 Hz to 10 MHz (`psrr_min_band`) | -3.552 dB | -4.533 dB | ss 1 V 125 C | - | - | >= 0 dB | FAIL | core report, faed025 |
-| VREF ripple at the clock and its harmonics, peak to peak (`vref_ripple`) | - | 1.506 mV | fs 1.2 V 27 C | - | - | <= 1 mV | FAIL | core report, faed025 |
+| lowest Vref PSRR from 1 Hz to 10 MHz (`psrr_min_band`) | 4.556 dB | 1.621 dB | ss 1 V 125 C | - | - | >= 0 dB | PASS | core report, 16ad9f7 |
+| VREF ripple at the clock and its harmonics, peak to peak (`vref_ripple`) | - | 0.6844 mV | fs 1.2 V 27 C | - | - | <= 1 mV | PASS | core report, 16ad9f7 |
 
-11/24 rows pass in the published reports (schematic).
+14/24 rows pass in the published reports (schematic).
 
 ## Plots
 
@@ -184,29 +184,29 @@ Typical: tt, 1.2 V, 27 C.  Worst: over the corners, supplies and temperatures of
 
 ![Vref against temperature](datasheet/vref_temperature.png)
 
-From `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57.
+From `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30.
 
 ### PSRR against frequency
 
 ![PSRR against frequency](datasheet/psrr.png)
 
-From `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57.
+From `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30.
 
 ### Noise spectrum
 
 ![Noise spectrum](datasheet/noise.png)
 
-From `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57.
+From `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30.
 
 ### Start-up waveform
 
 ![Start-up waveform](datasheet/startup.png)
 
-From `python -m dovetail.characterize --full` at faed025, 2026-12-18 11:32.
+From `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49.
 
 ### Monte Carlo histogram
 
 ![Monte Carlo histogram](datasheet/mc_histogram.png)
 
-From `python -m dovetail.characterize --full` at faed025, 2026-12-18 10:57.
+From `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30.
 

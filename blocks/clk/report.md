@@ -2,7 +2,7 @@
 
 Typical: the figure at tt, 1.2 V, 27 C where the row's grid has that point.
 
-Run: `python -m dovetail.characterize --full` at commit faed025, 2026-12-18 11:32; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 0 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
+Run: `python -m dovetail.characterize --full` at commit 16ad9f7, 2026-12-18 15:49; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic (run); run time 0 s. Each figure is the worst over the corners, supplies and temperatures run (the point is named); an ERROR row says why no figure could be measured.
 
 | row | typical | measured | worst at | limit | target | margin | result |
 |---|---|---|---|---|---|---|---|
