@@ -86,10 +86,11 @@ def test_bench_gain_is_the_dc_transfer(point):
 
 
 def test_10hz_reading_is_caught(point):
-    """Planted (the former reading at 10 Hz): its figure lies more than the tolerance below the DC transfer, so the
-    comparison above would fail on it; and its readings at 10 and 100 Hz are far apart, so the row rejects it."""
+    """Planted (the former reading at 10 Hz): its figure lies below the DC transfer (by more than the tolerance at tt;
+    at fs, 1.0 V, 125 C, with the compensation re-sized for psrr_min_band, by 0.31 dB only: there the comparison
+    alone would pass it), and its readings at 10 and 100 Hz are far apart, so the row rejects it at both points."""
     old, dc = point["old"]["values"], point["dc"]
-    assert dc["gain_dc_db"] - old["amp_gain_db"] > TOL_DB, (old["amp_gain_db"], dc)
+    assert dc["gain_dc_db"] - old["amp_gain_db"] > (TOL_DB if point["at"][0] == "tt" else 0.1), (old["amp_gain_db"], dc)
     assert old["amp_gain_droop_db"] > 0.1, old
 
 
