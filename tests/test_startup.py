@@ -177,7 +177,10 @@ def test_dc_degenerate_state_cold():
     1.1 mV and 1.4 % over the last 50 us, and still below the working range at 2,420 us, 173 mV and 1.8 uA; the
     unchopped core before the re-sizing settled at about 70 mV, 0.8 uA) or, as the re-sized unchopped core did from
     all five initial conditions, reaches the same working point by itself: then its Vref must be the start-up case's
-    (one working point, no second one)."""
+    (one working point, no second one).  With the compensation re-sized for psrr_min_band (Miller MIM 36 um, nulling
+    strip 60 um) the core alone sits in the low-current region where A = B below the pnps' turn-on at 1.98 uA against
+    the working point's 5.26 uA (blocks/core/README.md, "False high-current state"): a low-current state is one below
+    half the working point's current."""
     m = _char()
     n = 1                                       # condition 1: PG held at VDD
     assert m.DC_ICS[n - 1][0] == "PG at VDD"
@@ -189,7 +192,7 @@ def test_dc_degenerate_state_cold():
     else:
         assert alone in ("zero", "false low", "zero (moving)", "false low (moving)"), \
             (alone, {k: x for k, x in v.items() if k.startswith("a1_")})
-        assert v["a1_id"] < 0.2 * v["s1_id"], "the core alone's state is not a low-current one"
+        assert v["a1_id"] < 0.5 * v["s1_id"], "the core alone's state is not a low-current one"
 
 
 def test_dc_stairs():
