@@ -45,9 +45,8 @@ SIZES = {
     "RF": (1, 10),                      # second filter section (README, "the VREF filter"): (parallel strings, strips
                                         # per string) of UNIT from the cascode's drain VRI (R3, CT, MXR's gate) to
                                         # the VREF port, about 0.88 Mohm into VREF's load (1 pF on the benches) and the
-                                        # start-up's sense gate; None: VRI is VREF itself (one pole, CT 50 before)
-    "CT2": 0,                           # CT2 x CT2 um cap_mim_m3_1 at the VREF port (0: none; any size measured
-                                        # lengthened the start-up, README)
+                                        # start-up's sense gate; no MIM at VREF (every size tried lengthened the
+                                        # start-up, README)
     "CPG": 80,                          # PG to VDD, CPG x CPG um: holds the mirror's V_SG at high frequency
     "CGC": 32,                          # GC to VDD, CGC x CGC um: holds the output cascode's V_SG at high
                                         # frequency (its gate ripple reached Vref through C_gs: PSRR at 1 MHz)
@@ -79,8 +78,7 @@ def build(sizes=None, amp=None) -> Sch:
     resistor(s, "R1", "B", "BQ", *z["R1"], L=z["LR1"])
     resistor(s, "R2a", "A", "VSS", *z["R2a"])
     resistor(s, "R2b", "B", "VSS", *z["R2b"])
-    vr = "VRI" if z["RF"] else "VREF"       # the output branch's node: R3, CT, MXR's gate
-    resistor(s, "R3", vr, "VSS", *z["R3"])
+    resistor(s, "R3", "VRI", "VSS", *z["R3"])          # VRI: the output branch's node (R3, CT, MXR's gate)
     p, n = "pfet_01v8_lvt", "nfet_01v8_lvt"
     # the mirror: three equal units, rotated: in phase r (RTrN low) unit j feeds branch (j + r) mod 3 of A, B, OD, so
     # over the three phases every unit feeds every branch for the same time and their mismatch averages out
@@ -89,18 +87,18 @@ def build(sizes=None, amp=None) -> Sch:
         resistor(s, f"RSM{j}", "VDD", f"SM{j}", *z["RS"])
         for b, br in enumerate(BRANCHES):
             s.mos(p, f"SW{j}{br[0]}", f"DM{j}", f"RT{(b - j) % 3}N", br, "VDD", *z["SWM"])
-    s.mos(p, "MOC", "OD", "GC", vr, "OD", *z["MOC"])
+    s.mos(p, "MOC", "OD", "GC", "VRI", "OD", *z["MOC"])
     s.mos(p, "MRA", "A", "GC", "GC", "A", *z["MR"])
     s.mos(p, "MRB", "B", "GC", "GC", "B", *z["MR"])
     s.mos(n, "MNS", "GC", "NB", "VSS", "VSS", *z["MNS"])
-    s.mos(n, "MXR", "X", vr, "PG", "VSS", *z["MXR"])
+    s.mos(n, "MXR", "X", "VRI", "PG", "VSS", *z["MXR"])
     s.mos(p, "MPN", "SN", "PG", "NB", "VDD", *z["MPN"])
     resistor(s, "RSN", "VDD", "SN", *z["RSN"])
     s.mos(n, "MNB", "NB", "NB", "VSS", "VSS", *z["MNB"])
     s.mos(n, "MNPB", "PB", "NB", "VSS", "VSS", *z["MNPB"])
     s.mos(p, "MPB", "SPB", "PB", "PB", "VDD", *z["MPB"])
     resistor(s, "RSPB", "VDD", "SPB", *z["RSPB"])
-    s.mim("CT", vr, "VSS", z["CT"], z["CT"])
+    s.mim("CT", "VRI", "VSS", z["CT"], z["CT"])
     s.mim("CPG", "PG", "VDD", z["CPG"], z["CPG"])
     s.mim("CGC", "GC", "VDD", z["CGC"], z["CGC"])
     s.device("amp/amp.sym", "XAMP",
@@ -109,10 +107,7 @@ def build(sizes=None, amp=None) -> Sch:
              " ".join(f"{k}={v}" for k, v in a.items()))
     # the second filter section last (the devices above keep their places in the netlist; a mismatch seed still draws
     # other values than without it: README, "the VREF filter")
-    if z["RF"]:
-        resistor(s, "RF", vr, "VREF", *z["RF"])
-    if z["CT2"]:
-        s.mim("CT2", "VREF", "VSS", z["CT2"], z["CT2"])
+    resistor(s, "RF", "VRI", "VREF", *z["RF"])
     return s
 
 
