@@ -30,6 +30,7 @@ from __future__ import annotations
 import argparse
 import ast
 import json
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -192,17 +193,37 @@ def view_items(root: Path = ROOT, build: Path = BUILD) -> list[Item]:
     return out + later_cell_items(root)
 
 
+_TEST_NAME = re.compile(r"^(\w+)(?:\[([^\[\]]+)\])?$")
+
+
 def _test_defined(nodeid: str, root: Path) -> bool:
+    """The test a fault names exists: `file::function`, or `file::function[selection]` (one block's cases of a
+    parametrized test, see _outcome), the function defined at the top level of the file."""
     path, _, func = nodeid.partition("::")
     f = root / path
-    if not func or not f.is_file():
+    m = _TEST_NAME.match(func)
+    if not m or not f.is_file():
         return False
     tree = ast.parse(f.read_text())
-    return any(isinstance(n, ast.FunctionDef) and n.name == func for n in tree.body)
+    return any(isinstance(n, ast.FunctionDef) and n.name == m.group(1) for n in tree.body)
+
+
+def _selected(nodeid: str, key: str) -> bool:
+    """Whether the session's node id `key` is one of the cases `nodeid` names: `file::function` names every case
+    of the function (`key` equal, or the function with any parameters); `file::function[a-b]` names the cases whose
+    parameter ids include each of a and b (tests/test_signoff.py::test_fault_met1_spacing[clk] names
+    test_fault_met1_spacing[clk-0.135-True] and [clk-0.14-False], not the start-up's)."""
+    base, _, sel = nodeid.partition("[")
+    if not sel:
+        return key == nodeid or key.startswith(nodeid + "[")
+    kbase, _, kids = key.partition("[")
+    if kbase != base or not kids.endswith("]"):
+        return False
+    return set(sel[:-1].split("-")) <= set(kids[:-1].split("-"))
 
 
 def _outcome(nodeid: str, outcomes: dict) -> str | None:
-    got = [o for k, o in outcomes.items() if k == nodeid or k.startswith(nodeid + "[")]
+    got = [o for k, o in outcomes.items() if _selected(nodeid, k)]
     if not got:
         return None
     return "passed" if all(o == "passed" for o in got) else next(o for o in got if o != "passed")

@@ -236,6 +236,32 @@ def test_faults_not_built_failed_or_not_run(tmp_path):
     assert [(i.item, i.best) for i in items] == [("fb", "its test did not run in this session")]
 
 
+def test_fault_naming_one_blocks_cases_of_a_parametrized_test(tmp_path):
+    """`file::function[clk]` names only the clk cases of a test parametrized over the signed-off blocks (ids
+    `[clk-...]`): a failed start-up case lists the start-up's fault alone, a missing clk case lists clk's as not run;
+    a selection of a function that does not exist, or a malformed one, is a test that does not exist."""
+    root, build, out = _tree(tmp_path)
+    ft = root / "spec" / "faults.toml"
+    text = ft.read_text().replace('test = "tests/test_x.py::test_a"', 'test = "tests/test_x.py::test_a[startup]"')
+    text = text.replace('test = "tests/test_x.py::test_b"', 'test = "tests/test_x.py::test_a[clk]"')
+    ft.write_text(text)
+    both = {"tests/test_x.py::test_a[startup-0.135-True]": "passed", "tests/test_x.py::test_a[startup-0.14-False]":
+            "passed", "tests/test_x.py::test_a[clk-0.135-True]": "passed", "tests/test_x.py::test_a[clk-0.14-False]":
+            "passed"}
+    assert _collect(root, build, both) == []
+    items = _collect(root, build, dict(both, **{"tests/test_x.py::test_a[startup-0.14-False]": "failed"}))
+    assert [(i.item, i.best) for i in items] == [("fa", "its test failed")]
+    items = _collect(root, build, {k: v for k, v in both.items() if "[clk" not in k})
+    assert [(i.item, i.best) for i in items] == [("fb", "its test did not run in this session")]
+    # the bare name of a parametrized test names every case, a case of another function none
+    assert unmet._selected("f.py::t", "f.py::t[clk-1]") and not unmet._selected("f.py::t", "f.py::tt[clk]")
+    assert unmet._selected("f.py::t[clk]", "f.py::t[clk]") and not unmet._selected("f.py::t[clk]", "f.py::t[startup]")
+    assert not unmet._selected("f.py::t[clk]", "f.py::t") and not unmet._selected("f.py::t[clk]", "f.py::tt[clk]")
+    for bad in ("tests/test_x.py::test_nope[clk]", "tests/test_x.py::test_a[clk", "tests/test_x.py::test_a[]"):
+        ft.write_text(text.replace("tests/test_x.py::test_a[clk]", bad))
+        assert [(i.item, i.best) for i in _collect(root, build, both)] == [("fb", f"its test {bad} does not exist")]
+
+
 def test_generic_layout_faults_stand_until_built(tmp_path):
     root, build, out = _tree(tmp_path)
     ft = root / "spec" / "faults.toml"
