@@ -29,7 +29,7 @@ from dovetail import BUILD, flow, harness, unmet
 os.environ["DOVETAIL_REPORTS"] = str(BUILD / "reports")
 
 _OUTCOMES: dict[str, str] = {}
-SIGNED_OFF = ("startup",)      # blocks with a layout script
+SIGNED_OFF = ("startup", "clk")      # blocks with a layout script (tests/test_signoff.py holds every such block here)
 
 
 def pytest_sessionstart(session):

@@ -1,34 +1,39 @@
-"""Sign-off of the start-up cell's layout with the real tools, and the planted layout faults.
+"""Sign-off of every block with a layout (tests/conftest.py SIGNED_OFF: the start-up and the clock cell) with the
+real tools, and the planted layout faults, each on every such block.
 
-The layout is built, checked and extracted once per session (tests/conftest.py, before the characterisation
-tests, so that the extracted view is characterised in the same run).  The
-unmodified layout must pass both DRC decks (Magic drc(full) and the kit's KLayout deck) and LVS (netgen,
-with W/L compared), and its extraction must load in ngspice; these verdicts are recorded in
-build/flow/startup/ like `make drc|lvs|pex BLOCK=startup` would.  Each planted fault edits a copy of the
-layout in tmp_path (dovetail.flow.plant, flow/magic_fault.tcl), following the marks file that the layout
-script writes beside the .mag, and must be caught by the check named in spec/faults.toml; their verdicts
-are never recorded.  Faults:
-  1. the kick MKZ's gate opened (the `cut mkz_gate` box erased)       -> LVS: netlists do not match; and
-     the same copy extracted and re-simulated at ss, 1.0 V, -40 C    -> spec: startup_time fails
-  2. VREF shorted to PG (the `short vref_pg` box painted)             -> LVS fails
-  3. VREF's pin label moved onto net KX (the `net KX` box)            -> LVS: pins fail to match
-  4. MS's W x1.015 (past netgen's 1 % tolerance in the kit's setup)   -> LVS: property error only;
-     W x1.005 (within it)                                             -> LVS clean
+The layouts are built, checked and extracted once per session (tests/conftest.py, before the characterisation
+tests, so that the extracted views are characterised in the same run).  Each unmodified layout must pass both DRC
+decks (Magic drc(full) and the kit's KLayout deck) and LVS (netgen, with W/L compared), and its extraction must load
+in ngspice; these verdicts are recorded in build/flow/<block>/ like `make drc|lvs|pex BLOCK=<block>` would.  Every
+test that takes the fixture `block` runs once per signed-off block (node ids `test_x[startup...]`,
+`test_x[clk...]`; spec/faults.toml names one block's cases as `test_x[clk]`, dovetail.unmet._selected).  Each
+planted fault edits a copy of the block's layout in tmp_path (dovetail.flow.plant, flow/magic_fault.tcl), following
+the marks file that the layout script writes beside the .mag (the marks each block's faults use: FAULTS below), and
+must be caught by the check named in spec/faults.toml; their verdicts are never recorded.  Faults, per block:
+  1. a net opened (the `cut` mark erased: the start-up's kick MKZ's gate, the clock's RT1N line between its driver
+     and the pin)                                                     -> LVS: netlists do not match; and, for the
+     start-up, the same copy extracted and re-simulated at sf, 1.0 V, -40 C -> spec: startup_time fails
+     (the clock's extracted case, the core's ripple or spread beside the cut clock, is not built here:
+     fault_extracted_view is its hook)
+  2. two ports shorted (the `short` mark painted: VREF-PG, CH1N-CH2N) -> LVS fails (Magic: ports shorted)
+  3. a pin label moved onto another net (the `net` mark's box: VREF onto KX, RT2N onto the RT1N line) -> LVS fails
+  4. a key device's W x1.015 (past netgen's 1 % tolerance in the kit's setup: MS, MPCA) -> LVS: property error
+     only; W x1.005 (within it)                                       -> LVS clean
   5. two met1 rectangles 0.135 um apart (met1 spacing 0.14 um)        -> both DRC decks fail on met1
      spacing and nothing else; the same at exactly 0.14 um            -> both decks clean
 Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
-  6. MSL's L x1.015                                                   -> LVS: l property error only;
+  6. a key device's L x1.015 (MSL, MB1)                               -> LVS: l property error only;
      L x1.005                                                         -> LVS clean
-  7. two ports swapped in the schematic netlist's .subckt line (VREF/PG, VDD/VSS, A/B; netgen itself still
-     matches)                                                         -> LVS: port order
-  8. the gate opened or VREF shorted to PG in the GDS only            -> LVS (it reads the GDS) and DRC (the
+  7. two ports swapped in the schematic netlist's .subckt line (netgen itself still matches) -> LVS: port order
+  8. the net opened or the ports shorted in the GDS only              -> LVS (it reads the GDS) and DRC (the
      view check: .mag against GDS)
   9. a device cell's .mag removed; the top .mag cut to 40 %           -> DRC: Magic's read error
- 10. clean DRC/LVS verdicts beside a newer layout (gate opened)       -> unmet list: both stale
+ 10. clean DRC/LVS verdicts beside a newer layout (net opened)        -> unmet list: both stale
  11. netgen's report cut after its final result, console lost        -> LVS reader: the property line (L 1.5 %);
      the same cut of the 0.5 % report                                 -> passes
  12. the KLayout deck run with feol=0                                 -> DRC: rules of the deck missing
  13. an uncaught Tcl error in the layout script / a flow script       -> layout / LVS, DRC
+ 14. the GDS cut to 60 %, layout files missing, the schematic netlist cut to half -> DRC, LVS, PEX fail
 """
 import re
 import shutil
@@ -38,48 +43,100 @@ import sys
 
 import pytest
 
-from dovetail import BUILD, ROOT, flow, spec
+from conftest import SIGNED_OFF
+from dovetail import BLOCKS, BUILD, ROOT, flow, spec
 from dovetail.netlist import block_netlist
 
-BLOCK = "startup"
+# Per signed-off block: the marks its faults use (the layout script writes them into <block>.marks), the two ports
+# the `short` mark joins, the pin label moved onto the `net` mark's box, and the port pairs swapped in the
+# schematic netlist's .subckt line.
+FAULTS = {
+    "startup": {"open": "mkz_gate", "short": "vref_pg", "shorted": ("PG", "VREF"), "net": "KX", "moved": "VREF",
+                "swaps": (("VREF", "PG"), ("VDD", "VSS"), ("A", "B"))},
+    "clk": {"open": "rt1_line", "short": "ch1_ch2", "shorted": ("CH1N", "CH2N"), "net": "RT1N", "moved": "RT2N",
+            "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD"))},
+}
+KEY_DEVICES = {"startup": {"w": "MS", "l": "MSL"},      # per signed-off block: the devices whose W and L are scaled
+               "clk": {"w": "MPCA", "l": "MB1"}}
+
+
+def pytest_generate_tests(metafunc):
+    """Every test that takes `block` runs once per signed-off block (module scope: one block's cases together);
+    the port swaps are each block's own pairs."""
+    if "block" not in metafunc.fixturenames:
+        return
+    if "swap" in metafunc.fixturenames:
+        # each swap carries its block, so that pytest keeps one block's cases together (it groups equal values)
+        cases = [(b, (b, *s)) for b in SIGNED_OFF for s in FAULTS[b]["swaps"]]
+        metafunc.parametrize("block, swap", cases, ids=[f"{b}-{x}-{y}" for b, (_, x, y) in cases], scope="module")
+    else:
+        metafunc.parametrize("block", SIGNED_OFF, scope="module")
+
+
+def built_of(block: str, signed_off) -> dict:
+    lay = BUILD / "layout" / block
+    res = signed_off[block]
+    assert res["layout"] is not None and res["layout"].ok, f"{block}: no layout: {res['signoff'].reason}"
+    return {"block": block, "dir": lay, "marks": flow.read_marks(lay / f"{block}.marks"), **res}
 
 
 @pytest.fixture(scope="module")
-def built(signed_off):
-    """The sign-off of the session (tests/conftest.py: layout, DRC, LVS, PEX of the start-up, once)."""
-    lay = BUILD / "layout" / BLOCK
-    return {"dir": lay, "marks": flow.read_marks(lay / f"{BLOCK}.marks"), **signed_off[BLOCK]}
+def built(block, signed_off):
+    """The block's sign-off of the session (tests/conftest.py: layout, DRC, LVS, PEX, once)."""
+    return built_of(block, signed_off)
 
 
 def _copy(built, tmp_path, name):
     return flow.copy_layout(built["dir"], tmp_path / name)
 
 
-def _lvs(block_dir, tmp_path, name):
-    return flow.lvs(BLOCK, layout_dir=block_dir, out_dir=tmp_path / f"{name}_lvs", record=False)
+def _lvs(block, block_dir, tmp_path, name):
+    return flow.lvs(block, layout_dir=block_dir, out_dir=tmp_path / f"{name}_lvs", record=False)
+
+
+def _mark(built, kind):
+    """The block's mark of a fault kind: ("cut", name) for "open", ("short", name), ("net", name)."""
+    return flow.mark(built["marks"], {"open": "cut", "short": "short", "net": "net"}[kind],
+                     FAULTS[built["block"]][kind])
+
+
+def _shorted_message(built) -> str:
+    """Magic's warning when it extracts the block's two ports joined (its order of the two names either way)."""
+    a, b = FAULTS[built["block"]]["shorted"]
+    return rf'Ports "({a}|{b})" and "({b}|{a})" are electrically shorted'
+
+
+def test_every_signed_off_block_has_its_faults():
+    """The faults run on every block with a layout: a block signed off without its marks and key devices named
+    fails, and so does a block with a layout script that is not signed off."""
+    assert set(SIGNED_OFF) <= set(KEY_DEVICES), set(SIGNED_OFF) - set(KEY_DEVICES)
+    assert set(SIGNED_OFF) <= set(FAULTS), set(SIGNED_OFF) - set(FAULTS)
+    assert set(SIGNED_OFF) <= set(BLOCKS)
+    scripts = {b for b in BLOCKS if (ROOT / "blocks" / b / f"{b}.tcl").is_file()}
+    assert scripts <= set(SIGNED_OFF), scripts - set(SIGNED_OFF)
 
 
 # ----------------------------------------------------------------------------------------- sign-off
 
-def test_marks_complete(built):
+def test_marks_complete(built, block):
     m = built["marks"]
     pins = sorted(x["name"] for x in m if x["kind"] == "pin")
-    sch_ports = flow.subckt_ports(block_netlist(BLOCK).read_text(), BLOCK)
+    sch_ports = flow.subckt_ports(block_netlist(block).read_text(), block)
     assert pins == sorted(sch_ports)
-    for kind, name in (("cut", "mkz_gate"), ("short", "vref_pg"), ("net", "KX")):
-        flow.mark(m, kind, name)
+    for kind in ("open", "short", "net"):
+        _mark(built, kind)
 
 
-def test_drc_clean(built):
+def test_drc_clean(built, block):
     r = built["drc"]
     print(r.line())
     assert r.ok, r.reason
     assert r.data["magic"]["total"] == 0 and r.data["klayout"]["total"] == 0
     assert r.data["klayout"]["categories"] > 0          # the deck ran its rules
-    assert (BUILD / "flow" / BLOCK / "drc.json").is_file()
+    assert (BUILD / "flow" / block / "drc.json").is_file()
 
 
-def test_lvs_clean(built):
+def test_lvs_clean(built, block):
     r = built["lvs"]
     print(r.line())
     assert r.ok, r.reason
@@ -97,15 +154,15 @@ def test_lvs_clean(built):
     assert mos and all(re.search(r"\bw=", l) and re.search(r"\bl=", l) for l in mos)
 
 
-def test_pex_loads_in_ngspice(built):
+def test_pex_loads_in_ngspice(built, block):
     r = built["pex"]
     assert r is not None, "no extraction: LVS was not clean"
     print(r.line())
     assert r.ok, r.reason
-    sch = block_netlist(BLOCK).read_text()
-    ports = flow.subckt_ports(sch, BLOCK)
+    sch = block_netlist(block).read_text()
+    ports = flow.subckt_ports(sch, block)
     text = open(r.data["rc"]).read()
-    assert flow.subckt_ports(text, BLOCK) == ports
+    assert flow.subckt_ports(text, block) == ports
     # the schematic's kit devices, all of them: per MOS model and gate length the summed W (the layout draws wide
     # devices as parallel fingers, so the extraction holds more, narrower devices), per other kit model the count
     want, got = _kit_devices(sch), _kit_devices(open(r.data["rc"]).read())
@@ -145,46 +202,60 @@ def test_kit_devices_reader_counts_fingers_as_width():
     assert _kit_devices(one_finger_lost) != _kit_devices(sch)
 
 
-def test_cli_lvs_exit_code(built):
-    p = subprocess.run([sys.executable, "-m", "dovetail.flow", "lvs", "--block", BLOCK], cwd=ROOT,
+def test_cli_lvs_exit_code(built, block):
+    p = subprocess.run([sys.executable, "-m", "dovetail.flow", "lvs", "--block", block], cwd=ROOT,
                        capture_output=True, text=True, timeout=flow.HANG_GUARD)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert re.search(rf"^lvs {BLOCK}: PASS", p.stdout, re.M)
+    assert re.search(rf"^lvs {block}: PASS", p.stdout, re.M)
 
 
 # ----------------------------------------------------------------------------------------- faults
 
-def test_fault_mkz_gate_open(built, tmp_path):
-    m = flow.mark(built["marks"], "cut", "mkz_gate")
-    d = _copy(built, tmp_path, "gate_open")
-    flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
-    r = _lvs(d, tmp_path, "gate_open")
+def test_fault_net_opened(built, block, tmp_path):
+    """The `cut` mark erased (the start-up: the kick MKZ's gate cut off from its drive Z; the clock: the RT1N line cut
+    between its driver and the pin): LVS finds the netlists different."""
+    m = _mark(built, "open")
+    d = _copy(built, tmp_path, "net_open")
+    flow.plant(block, d, [("erase", m["layer"], *m["box"])])
+    r = _lvs(block, d, tmp_path, "net_open")
     print(r.line())
     assert not r.ok
-    assert r.data["verdict"]["final"] not in (None, "Circuits match uniquely.")
+    assert r.data["verdict"]["final"] not in (None, "Circuits match uniquely."), r.reason
 
 
-def test_fault_mkz_gate_open_extracted(built, tmp_path):
-    """The same cut, extracted (R+C) and re-simulated beside the core's schematic at a cold slow point (sf, 1.0 V,
-    -40 C): the core then starts only by itself, past the limit (measured 26.6 us), so startup_time fails there;
-    the signed-off extraction at the same point passes (19.0 us).  (At ss, 1.0 V, -40 C, the point this case used
-    with the unchopped core, the cut takes 167.5 us but the signed-off extraction with the chopped core takes
+def fault_extracted_view(built, tmp_path, op, name: str) -> Path:
+    """A copy of blocks/ whose <block>/extracted/<block>.spice is the R+C extraction of the block's layout with the
+    fault `op` planted, wrapped as `make pex` wraps it (the `.subckt` line in the schematic's port order), for a bench's
+    `extracted` view with `blocks_dir` (dovetail.blockbench).  No operating-point check: a cut can leave a gate
+    floating, which an op rejects (singular matrix), where a `uic` transient runs.  The start-up's cut gate below uses
+    it; it is the hook for the clock's cut RT1N line beside the core (its ripple or spread), not built here."""
+    block = built["block"]
+    d = _copy(built, tmp_path, name)
+    flow.plant(block, d, [op])
+    blocks = tmp_path / "blocks"
+    shutil.copytree(ROOT / "blocks", blocks)
+    ports = flow.subckt_ports(block_netlist(block, lvs=True, blocks_dir=blocks).read_text(), block)
+    raw = flow.extract(block, d, tmp_path / f"{name}_x" / "rc_raw.spice", "rc", tmp_path / f"{name}_x" / "ext_rc")
+    (blocks / block / "extracted").mkdir(exist_ok=True)
+    (blocks / block / "extracted" / f"{block}.spice").write_text(
+        flow.wrap_extracted(raw.read_text(), block, ports, f"{block}__rc"))
+    return blocks
+
+
+def test_fault_mkz_gate_open_extracted(signed_off, tmp_path):
+    """The start-up's cut, extracted (R+C) and re-simulated beside the core's schematic at a cold slow point (sf,
+    1.0 V, -40 C): the core then starts only by itself, past the limit (measured 26.6 us), so startup_time fails
+    there; the signed-off extraction at the same point passes (19.0 us).  (At ss, 1.0 V, -40 C, the point this case
+    used with the unchopped core, the cut takes 167.5 us but the signed-off extraction with the chopped core takes
     20.008 us, itself past the row's limit: that is the start-up's row to show, not this case's.)  The cut leaves
     MKZ's gate floating, which the extraction's operating-point check rejects (singular matrix), so the copy is
     extracted and wrapped as `make pex` does but not solved for an op; the transient starts from zero (uic) and
     needs none."""
     import importlib.util
-    m = flow.mark(built["marks"], "cut", "mkz_gate")
-    d = _copy(built, tmp_path, "gate_open_x")
-    flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
-    blocks = tmp_path / "blocks"
-    shutil.copytree(ROOT / "blocks", blocks)
-    ports = flow.subckt_ports(block_netlist(BLOCK, lvs=True, blocks_dir=blocks).read_text(), BLOCK)
-    raw = flow.extract(BLOCK, d, tmp_path / "x" / "rc_raw.spice", "rc", tmp_path / "x" / "ext_rc")
-    (blocks / BLOCK / "extracted").mkdir()
-    (blocks / BLOCK / "extracted" / f"{BLOCK}.spice").write_text(
-        flow.wrap_extracted(raw.read_text(), BLOCK, ports, f"{BLOCK}__rc"))
-    s = importlib.util.spec_from_file_location("startup_char_x", ROOT / "blocks" / BLOCK / "characterize.py")
+    built = built_of("startup", signed_off)
+    m = _mark(built, "open")
+    blocks = fault_extracted_view(built, tmp_path, ("erase", m["layer"], *m["box"]), "gate_open_x")
+    s = importlib.util.spec_from_file_location("startup_char_x", ROOT / "blocks" / "startup" / "characterize.py")
     char = importlib.util.module_from_spec(s)
     s.loader.exec_module(char)
     rows = {r.id: r for r in spec.load()[1]}
@@ -195,59 +266,81 @@ def test_fault_mkz_gate_open_extracted(built, tmp_path):
     assert spec.check_row(rows["startup_time"], got.get("startup_time")).status in ("FAIL", "ERROR"), got
 
 
-def test_fault_vref_pg_short(built, tmp_path):
-    m = flow.mark(built["marks"], "short", "vref_pg")
+def test_fault_pins_shorted(built, block, tmp_path):
+    """The `short` mark painted (VREF to PG; CH1N to CH2N): Magic's extraction warns of the two ports shorted, which
+    fails the step before netgen compares."""
+    m = _mark(built, "short")
     d = _copy(built, tmp_path, "short")
-    flow.plant(BLOCK, d, [("paint", m["layer"], *m["box"])])
-    r = _lvs(d, tmp_path, "short")
+    flow.plant(block, d, [("paint", m["layer"], *m["box"])])
+    r = _lvs(block, d, tmp_path, "short")
     print(r.line())
     assert not r.ok
-    # Magic's extraction warns of the two ports shorted, which fails the step before netgen compares
-    assert 'Ports "PG" and "VREF" are electrically shorted' in r.reason, r.reason
+    assert re.search(_shorted_message(built), r.reason), r.reason
 
 
-def test_fault_label_moved(built, tmp_path):
-    m = flow.mark(built["marks"], "net", "KX")
+def test_fault_label_moved(built, block, tmp_path):
+    """A pin label moved onto another net (the `net` mark's box) while the other pins stay: LVS fails, on the pins
+    (the start-up's VREF onto its inner net KX), or on two ports joined (the clock's RT2N onto the RT1N line, whose
+    own label stays)."""
+    m = _mark(built, "net")
+    moved = FAULTS[block]["moved"]
     d = _copy(built, tmp_path, "label")
-    flow.plant(BLOCK, d, [("relabel", "VREF", m["layer"], *m["box"])])
-    r = _lvs(d, tmp_path, "label")
+    flow.plant(block, d, [("relabel", moved, m["layer"], *m["box"])])
+    r = _lvs(block, d, tmp_path, "label")
     print(r.line())
     assert not r.ok
-    assert r.data["verdict"]["pins_failed"], r.reason
+    pins = {x["name"] for x in built["marks"] if x["kind"] == "pin"}
+    if m["name"] in pins:       # two port labels on one net: Magic's warning fails extraction, or the pins differ
+        assert (r.data.get("verdict") or {}).get("pins_failed") or re.search(
+            rf'Ports "({moved}|{m["name"]})" and "({moved}|{m["name"]})" are electrically shorted', r.reason), r.reason
+    else:
+        assert r.data["verdict"]["pins_failed"], r.reason
 
 
-def _ms_width(built, tmp_path, name, factor):
+def _scaled_lvs(built, tmp_path, name, inst, key, factor):
+    block = built["block"]
     d = _copy(built, tmp_path, name)
-    info = flow.plant(BLOCK, d, [("scale", "MS", "w", factor, 0.005)])
-    (inst, key, old, new), = info["scaled"]
-    r = _lvs(d, tmp_path, name)
-    print(f"MS w {old} -> {new} (x{new / old:.4f}): {r.line()}")
+    info = flow.plant(block, d, [("scale", inst, key, factor, 0.005)])
+    (_, _, old, new), = info["scaled"]
+    r = _lvs(block, d, tmp_path, name)
+    print(f"{block} {inst} {key} {old} -> {new} (x{new / old:.4f}): {r.line()}")
     lay = open(r.data["layout_netlist"]).read()
-    assert re.search(rf"\bw={new:g}\b", lay), f"w={new:g} not in the extracted layout"
+    assert re.search(rf"\b{key}={new:g}\b", lay), f"{key}={new:g} not in the extracted layout"
     return old, new, r
 
 
-def test_fault_ms_width(built, tmp_path):
-    """Past the tolerance the only difference is the property: the circuits still match uniquely, with
-    the pins, and a W property error is reported; within it LVS is clean."""
-    old, new, r = _ms_width(built, tmp_path, "w_past", 1.015)
+def _size_past_and_within(built, tmp_path, key):
+    """A key device's W or L 1.5 % past (the kit setup's tolerance is 1 %): the circuits still match uniquely, with
+    the pins, and the only complaint is a property error on that key; 0.5 % passes."""
+    inst = KEY_DEVICES[built["block"]][key]
+    old, new, r = _scaled_lvs(built, tmp_path, f"{key}_past", inst, key, 1.015)
     assert new / old > 1.01
     v = r.data["verdict"]
     assert not r.ok
     assert v["final"] == "Circuits match uniquely." and not v["pins_failed"] and not v["black_boxes"]
-    assert v["property_errors"] and all(p.startswith("w ") for p in v["property_errors"]), v["property_errors"]
-    old, new, r = _ms_width(built, tmp_path, "w_within", 1.005)
+    assert v["property_errors"] and all(p.startswith(f"{key} ") for p in v["property_errors"]), v["property_errors"]
+    old, new, r = _scaled_lvs(built, tmp_path, f"{key}_within", inst, key, 1.005)
     assert 1.0 < new / old < 1.01
     assert r.ok, r.reason
 
 
+def test_fault_width_past_tolerance(built, tmp_path):
+    """W of the key device (the start-up's MS, the clock's MPCA) 1.5 % past: a w property error only; 0.5 %: clean."""
+    _size_past_and_within(built, tmp_path, "w")
+
+
+def test_fault_length_past_tolerance(built, tmp_path):
+    """L of the key device (the start-up's MSL, the clock's MB1) 1.5 % past: an l property error only; 0.5 %: clean."""
+    _size_past_and_within(built, tmp_path, "l")
+
+
 @pytest.mark.parametrize("gap, caught", [(0.135, True), (0.14, False)])
-def test_fault_met1_spacing(built, tmp_path, gap, caught):
+def test_fault_met1_spacing(built, block, tmp_path, gap, caught):
     d = _copy(built, tmp_path, f"gap{gap}")
-    info = flow.plant(BLOCK, d, [("pair", "met1", gap, 1.0, 1.0, 2.0)])
+    info = flow.plant(block, d, [("pair", "met1", gap, 1.0, 1.0, 2.0)])
     (x1, y1, x2, y2, x3, y3, x4, y4), = info["pairs"]
     assert x3 - x2 == pytest.approx(gap, abs=1e-6)
-    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / f"gap{gap}_drc", record=False)
+    r = flow.drc(block, layout_dir=d, out_dir=tmp_path / f"gap{gap}_drc", record=False)
     print(r.line())
     magic, klayout = r.data["magic"]["rules"], r.data["klayout"]["rules"]
     if caught:
@@ -260,62 +353,29 @@ def test_fault_met1_spacing(built, tmp_path, gap, caught):
 
 
 # ----------------------------------------------------------------------------------------- damaged inputs
-# Each case damages a copy of the start-up's layout, of its netlist or of a tool's report, and the step named
+# Each case damages a copy of the block's layout, of its netlist or of a tool's report, and the step named
 # must fail; where the case has a limit, a twin just inside it passes.
 
-KEY_DEVICES = {"startup": {"w": "MS", "l": "MSL"}}     # per signed-off block: the devices whose W and L are scaled
-
-
-def test_every_signed_off_block_has_its_size_faults():
-    """The W/L faults run on every block with a layout: a block signed off without its key devices named fails."""
-    from conftest import SIGNED_OFF
-    assert set(SIGNED_OFF) <= set(KEY_DEVICES), set(SIGNED_OFF) - set(KEY_DEVICES)
-
-
-def _scaled_lvs(built, tmp_path, name, inst, key, factor):
-    d = _copy(built, tmp_path, name)
-    info = flow.plant(BLOCK, d, [("scale", inst, key, factor, 0.005)])
-    (_, _, old, new), = info["scaled"]
-    r = _lvs(d, tmp_path, name)
-    print(f"{inst} {key} {old} -> {new} (x{new / old:.4f}): {r.line()}")
-    return old, new, r
-
-
-def test_fault_length_past_tolerance(built, tmp_path):
-    """A device's L 1.5 % past (the kit setup's tolerance is 1 %): the circuits still match uniquely and the only
-    complaint is an l property error; 0.5 % passes."""
-    inst = KEY_DEVICES[BLOCK]["l"]
-    old, new, r = _scaled_lvs(built, tmp_path, "l_past", inst, "l", 1.015)
-    assert new / old > 1.01
-    v = r.data["verdict"]
-    assert not r.ok
-    assert v["final"] == "Circuits match uniquely." and not v["pins_failed"] and not v["black_boxes"]
-    assert v["property_errors"] and all(p.startswith("l ") for p in v["property_errors"]), v["property_errors"]
-    old, new, r = _scaled_lvs(built, tmp_path, "l_within", inst, "l", 1.005)
-    assert 1.0 < new / old < 1.01
-    assert r.ok, r.reason
-
-
-def bug_swap_ports(netlist: Path, out: Path, a: str, b: str) -> Path:
+def bug_swap_ports(netlist: Path, out: Path, a: str, b: str, block: str) -> Path:
     """Deliberate test bug: a copy of the schematic's LVS netlist with ports `a` and `b` swapped in the cell's
     `.subckt` line (the devices' connections untouched)."""
     text = netlist.read_text()
-    ports = flow.subckt_ports(text, BLOCK)
+    ports = flow.subckt_ports(text, block)
     i, j = ports.index(a), ports.index(b)
     ports[i], ports[j] = ports[j], ports[i]
-    new, n = re.subn(rf"^\.subckt {BLOCK} .*$", f".subckt {BLOCK} {' '.join(ports)}", text, count=1, flags=re.M)
+    new, n = re.subn(rf"^\.subckt {block} .*$", f".subckt {block} {' '.join(ports)}", text, count=1, flags=re.M)
     assert n == 1 and new != text
     out.write_text(new)
     return out
 
 
-@pytest.mark.parametrize("a, b", [("VREF", "PG"), ("VDD", "VSS"), ("A", "B")])
-def test_fault_ports_swapped_in_the_subckt_line(built, tmp_path, a, b):
+def test_fault_ports_swapped_in_the_subckt_line(built, block, swap, tmp_path):
     """netgen matches pins by name and still finds the circuits equal; LVS fails on the port order, which the
     symbol, the benches' positional instances and the extracted view all follow."""
+    _, a, b = swap
     d = _copy(built, tmp_path, "ports")
-    sch = bug_swap_ports(block_netlist(BLOCK), tmp_path / f"{BLOCK}_swapped.spice", a, b)
-    r = flow.lvs(BLOCK, layout_dir=d, schematic=sch, out_dir=tmp_path / "ports_lvs", record=False)
+    sch = bug_swap_ports(block_netlist(block), tmp_path / f"{block}_swapped.spice", a, b, block)
+    r = flow.lvs(block, layout_dir=d, schematic=sch, out_dir=tmp_path / "ports_lvs", record=False)
     print(r.line())
     assert not r.ok
     assert r.data["verdict"]["final"] == "Circuits match uniquely."       # netgen alone would pass it
@@ -326,29 +386,30 @@ def test_fault_ports_swapped_in_the_subckt_line(built, tmp_path, a, b):
 def _gds_only(built, tmp_path, name, op):
     """Deliberate test bug: a copy whose GDS carries a fault that its .mag does not (the fault planted in a second
     copy, whose GDS replaces the first copy's)."""
+    block = built["block"]
     clean = _copy(built, tmp_path, name)
     faulty = _copy(built, tmp_path, name + "_src")
-    flow.plant(BLOCK, faulty, [op])
-    shutil.copy(faulty / f"{BLOCK}.gds", clean / f"{BLOCK}.gds")
-    assert (clean / f"{BLOCK}.mag").read_text() == (built["dir"] / f"{BLOCK}.mag").read_text()
+    flow.plant(block, faulty, [op])
+    shutil.copy(faulty / f"{block}.gds", clean / f"{block}.gds")
+    assert (clean / f"{block}.mag").read_text() == (built["dir"] / f"{block}.mag").read_text()
     return clean
 
 
-@pytest.mark.parametrize("kind", ["gate_open", "short"])
-def test_fault_in_the_gds_only(built, tmp_path, kind):
-    """The file handed over is the GDS: a gate opened or two pins shorted in it alone fails LVS (extraction reads
+@pytest.mark.parametrize("kind", ["opened", "short"])
+def test_fault_in_the_gds_only(built, block, tmp_path, kind):
+    """The file handed over is the GDS: a net opened or two pins shorted in it alone fails LVS (extraction reads
     the GDS, not the .mag) and the DRC step's view check (.mag against GDS)."""
-    m = flow.mark(built["marks"], *{"gate_open": ("cut", "mkz_gate"), "short": ("short", "vref_pg")}[kind])
-    op = ("erase" if kind == "gate_open" else "paint", m["layer"], *m["box"])
+    m = _mark(built, "open" if kind == "opened" else "short")
+    op = ("erase" if kind == "opened" else "paint", m["layer"], *m["box"])
     d = _gds_only(built, tmp_path, kind, op)
-    r = _lvs(d, tmp_path, kind)
+    r = _lvs(block, d, tmp_path, kind)
     print(r.line())
     assert not r.ok
-    if kind == "gate_open":
+    if kind == "opened":
         assert r.data["verdict"]["final"] == "Netlists do not match."
     else:       # Magic's extraction of the GDS already warns of the short, which fails the step
-        assert 'Ports "PG" and "VREF" are electrically shorted' in r.reason, r.reason
-    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
+        assert re.search(_shorted_message(built), r.reason), r.reason
+    r = flow.drc(block, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
     print(r.line())
     assert not r.ok
     assert not r.data["views"]["ok"] and "the .mag and the GDS differ" in r.reason
@@ -361,98 +422,98 @@ def bug_remove_device_cell(d: Path) -> str:
     return cell.stem
 
 
-def bug_cut_top_mag(d: Path) -> None:
+def bug_cut_top_mag(d: Path, block: str) -> None:
     """Deliberate test bug: the top cell's .mag of a copy cut to 40 % of its lines."""
-    f = d / f"{BLOCK}.mag"
+    f = d / f"{block}.mag"
     lines = f.read_text().splitlines(keepends=True)
     f.write_text("".join(lines[: len(lines) * 4 // 10]))
 
 
 @pytest.mark.parametrize("kind, says", [("cell_missing", "couldn't be read"), ("top_cut", "format error")])
-def test_fault_mag_unreadable(built, tmp_path, kind, says):
+def test_fault_mag_unreadable(built, block, tmp_path, kind, says):
     """A device cell's .mag missing, or the top .mag cut short: Magic says so, and `make drc` fails (its view
     check reads the .mag)."""
     d = _copy(built, tmp_path, kind)
-    bug_remove_device_cell(d) if kind == "cell_missing" else bug_cut_top_mag(d)
-    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
+    bug_remove_device_cell(d) if kind == "cell_missing" else bug_cut_top_mag(d, block)
+    r = flow.drc(block, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
     print(r.line())
     assert not r.ok
     assert says in r.data["views"].get("error", ""), r.data["views"]
 
 
-def test_fault_stale_verdict(built, tmp_path):
-    """Verdicts given on a copy stand while the copy is unchanged; a newer layout in their place (the kick's gate
-    opened) makes both stale, and the unmet list takes them for no verdict."""
+def test_fault_stale_verdict(built, block, tmp_path):
+    """Verdicts given on a copy stand while the copy is unchanged; a newer layout in their place (the `cut` mark's
+    net opened) makes both stale, and the unmet list takes them for no verdict."""
     from dovetail import unmet
     d = _copy(built, tmp_path, "stale")
     build = tmp_path / "build"
-    (build / "flow" / BLOCK).mkdir(parents=True)
+    (build / "flow" / block).mkdir(parents=True)
     for step, fn in (("drc", flow.drc), ("lvs", flow.lvs)):
-        r = fn(BLOCK, layout_dir=d, out_dir=tmp_path / f"stale_{step}", record=False)
+        r = fn(block, layout_dir=d, out_dir=tmp_path / f"stale_{step}", record=False)
         assert r.ok, r.reason
-        flow._save(r, build / "flow" / BLOCK)
-    assert unmet.view_status(BLOCK, "drc", ROOT, build)[0] and unmet.view_status(BLOCK, "lvs", ROOT, build)[0]
-    m = flow.mark(built["marks"], "cut", "mkz_gate")
-    flow.plant(BLOCK, d, [("erase", m["layer"], *m["box"])])
+        flow._save(r, build / "flow" / block)
+    assert unmet.view_status(block, "drc", ROOT, build)[0] and unmet.view_status(block, "lvs", ROOT, build)[0]
+    m = _mark(built, "open")
+    flow.plant(block, d, [("erase", m["layer"], *m["box"])])
     for step in ("drc", "lvs"):
-        ok, why = unmet.view_status(BLOCK, step, ROOT, build)
+        ok, why = unmet.view_status(block, step, ROOT, build)
         print(step, why)
-        assert not ok and why.startswith(f"stale {step} verdict") and f"{BLOCK}.gds (changed)" in why
+        assert not ok and why.startswith(f"stale {step} verdict") and f"{block}.gds (changed)" in why
 
 
-def test_fault_netgen_report_cut_after_final_result(built, tmp_path):
+def test_fault_netgen_report_cut_after_final_result(built, block, tmp_path):
     """The report of an L 1.5 % past, cut right after its final result, with the console output lost: its property
     line still fails LVS's reader; the 0.5 % report cut the same way passes."""
-    inst = KEY_DEVICES[BLOCK]["l"]
+    inst = KEY_DEVICES[block]["l"]
     for name, factor, ok in (("cut_past", 1.015, False), ("cut_within", 1.005, True)):
         _, _, r = _scaled_lvs(built, tmp_path, name, inst, "l", factor)
         text = Path(r.data["report"]).read_text()
         end = re.search(r"^Final result: .*\n", text, re.M).end()
         cut = text[:end]
         assert "Property errors were found" not in cut
-        v = flow.parse_netgen(cut, "", top=BLOCK)
+        v = flow.parse_netgen(cut, "", top=block)
         assert v["ok"] is ok, v["reason"]
 
 
-def _klayout_deck(gds: Path, out: Path, feol: int, beol: int, offgrid: int) -> str:
+def _klayout_deck(gds: Path, out: Path, block: str, feol: int, beol: int, offgrid: int) -> str:
     """The kit's KLayout deck run on a GDS with the switches given (a damaged run when one is 0)."""
     deck = flow.kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
     out.mkdir(parents=True, exist_ok=True)
     rdb = out / "k.lyrdb"
-    subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={BLOCK}", "-rd",
+    subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={block}", "-rd",
                     f"report={rdb}", "-rd", f"feol={feol}", "-rd", f"beol={beol}", "-rd", f"offgrid={offgrid}"],
                    cwd=out, capture_output=True, timeout=flow.HANG_GUARD, check=True)
     return rdb.read_text()
 
 
-def test_fault_klayout_deck_with_feol_off(built, tmp_path):
+def test_fault_klayout_deck_with_feol_off(built, block, tmp_path):
     """The deck run with feol=0 writes a well-formed report of fewer rules and no item: not a pass."""
     d = _copy(built, tmp_path, "feol")
     deck = (flow.kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc").read_text()
-    text = _klayout_deck(d / f"{BLOCK}.gds", tmp_path / "feol_off", 0, 1, 1)
+    text = _klayout_deck(d / f"{block}.gds", tmp_path / "feol_off", block, 0, 1, 1)
     got = flow.parse_lyrdb(text)
     print("categories with feol=0:", got["categories"], "items:", got["total"])
     assert got["total"] == 0 and got["categories"] > 100
     with pytest.raises(flow.ParseError, match="feol"):
-        flow.judge_lyrdb(text, BLOCK, deck)
+        flow.judge_lyrdb(text, block, deck)
 
 
-def test_fault_uncaught_tcl_error_in_the_layout_script(built, tmp_path):
+def test_fault_uncaught_tcl_error_in_the_layout_script(built, block, tmp_path):
     """An error raised after the layout script has written its files: Magic exits 0, the layout step fails."""
     root = tmp_path / "repo"
     shutil.copytree(ROOT / "blocks", root / "blocks")
     shutil.copytree(ROOT / "flow", root / "flow")
-    script = root / "blocks" / BLOCK / f"{BLOCK}.tcl"
+    script = root / "blocks" / block / f"{block}.tcl"
     script.write_text(script.read_text() + '\n# Deliberate test bug: an uncaught error once the files are written\n'
                       'error "deliberate test bug"\n')
-    r = flow.layout(BLOCK, out_dir=tmp_path / "lay", blocks_dir=root / "blocks")
+    r = flow.layout(block, out_dir=tmp_path / "lay", blocks_dir=root / "blocks")
     print(r.line())
-    assert (tmp_path / "lay" / f"{BLOCK}.gds").is_file()          # the files were written all the same
+    assert (tmp_path / "lay" / f"{block}.gds").is_file()          # the files were written all the same
     assert not r.ok and "deliberate test bug" in r.reason
 
 
 @pytest.mark.parametrize("script, step", [("magic_extract.tcl", "lvs"), ("magic_drc.tcl", "drc")])
-def test_fault_uncaught_tcl_error_in_a_flow_script(built, tmp_path, monkeypatch, script, step):
+def test_fault_uncaught_tcl_error_in_a_flow_script(built, block, tmp_path, monkeypatch, script, step):
     """A flow script that stops on an uncaught error (outside its own catch) fails its step."""
     fd = tmp_path / "flow"
     shutil.copytree(ROOT / "flow", fd)
@@ -461,7 +522,7 @@ def test_fault_uncaught_tcl_error_in_a_flow_script(built, tmp_path, monkeypatch,
                  + f.read_text())
     monkeypatch.setattr(flow, "FLOW_DIR", fd)
     d = _copy(built, tmp_path, "tcl")
-    r = (flow.lvs if step == "lvs" else flow.drc)(BLOCK, layout_dir=d, out_dir=tmp_path / f"tcl_{step}", record=False)
+    r = (flow.lvs if step == "lvs" else flow.drc)(block, layout_dir=d, out_dir=tmp_path / f"tcl_{step}", record=False)
     print(r.line())
     assert not r.ok
     if step == "drc":
@@ -475,28 +536,28 @@ def bug_cut(src: Path, dst: Path, fraction: float) -> Path:
     return dst
 
 
-def test_fault_gds_cut_short(built, tmp_path):
+def test_fault_gds_cut_short(built, block, tmp_path):
     """The GDS cut to 60 % of its bytes: Magic and KLayout report the read error, and DRC, LVS and PEX all fail."""
     d = _copy(built, tmp_path, "gds_cut")
-    bug_cut(d / f"{BLOCK}.gds", d / f"{BLOCK}.gds", 0.6)
-    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / "gds_cut_drc", record=False)
+    bug_cut(d / f"{block}.gds", d / f"{block}.gds", 0.6)
+    r = flow.drc(block, layout_dir=d, out_dir=tmp_path / "gds_cut_drc", record=False)
     print(r.line())
     assert not r.ok and all("error" in r.data[k] for k in ("magic", "klayout", "views")), r.reason
-    r = _lvs(d, tmp_path, "gds_cut")
+    r = _lvs(block, d, tmp_path, "gds_cut")
     print(r.line())
     assert not r.ok and "Magic" in r.reason
-    r = flow.pex(BLOCK, layout_dir=d, out_dir=tmp_path / "gds_cut_pex", record=False)
-    assert not r.ok and not (tmp_path / "gds_cut_pex" / f"{BLOCK}.spice").exists()
+    r = flow.pex(block, layout_dir=d, out_dir=tmp_path / "gds_cut_pex", record=False)
+    assert not r.ok and not (tmp_path / "gds_cut_pex" / f"{block}.spice").exists()
 
 
 @pytest.mark.parametrize("missing", [".gds", ".mag", "all"])
-def test_fault_layout_files_missing(built, tmp_path, missing):
+def test_fault_layout_files_missing(built, block, tmp_path, missing):
     """The GDS, the top .mag, or every file removed: DRC fails in the part that reads it; LVS fails without the GDS."""
     d = _copy(built, tmp_path, "missing")
     for f in list(d.iterdir()):
-        if missing == "all" or f.name == f"{BLOCK}{missing}":
+        if missing == "all" or f.name == f"{block}{missing}":
             f.unlink()
-    r = flow.drc(BLOCK, layout_dir=d, out_dir=tmp_path / "missing_drc", record=False)
+    r = flow.drc(block, layout_dir=d, out_dir=tmp_path / "missing_drc", record=False)
     print(r.line())
     assert not r.ok
     assert "error" in r.data["views"]
@@ -505,13 +566,13 @@ def test_fault_layout_files_missing(built, tmp_path, missing):
         assert r.reason.startswith("views: no layout")
     else:
         assert "error" in r.data["magic"] and "error" in r.data["klayout"]
-        assert not _lvs(d, tmp_path, "missing").ok
+        assert not _lvs(block, d, tmp_path, "missing").ok
 
 
-def test_fault_schematic_netlist_cut(built, tmp_path):
+def test_fault_schematic_netlist_cut(built, block, tmp_path):
     """The schematic's LVS netlist cut to half: LVS fails (the port order check still reads its .subckt line)."""
     d = _copy(built, tmp_path, "net_cut")
-    sch = bug_cut(block_netlist(BLOCK), tmp_path / f"{BLOCK}_cut.spice", 0.5)
-    r = flow.lvs(BLOCK, layout_dir=d, schematic=sch, out_dir=tmp_path / "net_cut_lvs", record=False)
+    sch = bug_cut(block_netlist(block), tmp_path / f"{block}_cut.spice", 0.5)
+    r = flow.lvs(block, layout_dir=d, schematic=sch, out_dir=tmp_path / "net_cut_lvs", record=False)
     print(r.line())
     assert not r.ok

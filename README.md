@@ -140,8 +140,9 @@ undoable" note, the kit generator's `snap` note, the DRC's "No errors found.", t
 switches).
 
 The layout script also writes `<b>.marks`: the pins' metal, and the places where the planted faults go (a gate
-cut, a pin-to-pin short, an internal net's metal). `tests/test_signoff.py` plants each fault on a copy of the
-layout (`dovetail.flow.plant`, `flow/magic_fault.tcl`) and asserts the check that catches it: a net opened
+cut, a pin-to-pin short, a net's metal). `tests/test_signoff.py` plants each fault on a copy of the
+layout of every block signed off (`tests/conftest.py` `SIGNED_OFF`: the start-up and the clock cell; each block's marks
+and key devices in the test's `FAULTS` and `KEY_DEVICES`) (`dovetail.flow.plant`, `flow/magic_fault.tcl`) and asserts the check that catches it: a net opened
 and two pins shorted fail LVS, a pin label moved to another net fails LVS's pin matching, a device's W and
 (another device's) L changed by 1.5 % are LVS property errors while 0.5 % passes (the kit's setup compares W and
 L to 1 %), and two met1 shapes 0.005 um closer than the met1 spacing rule fail both DRC decks on that rule alone,
@@ -158,7 +159,7 @@ characterisation (`tests/conftest.py`), so that the extracted view is characteri
 
 Every gate has a test that removes or garbles its input and must fail (a missing tool or file, a crash, a hang or
 an undecided result is never a pass, a zero or a skip), and a case just past its limit on each side where it has
-one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copies of the start-up's layout), `FL`
+one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copies of each signed-off block's layout: the start-up's and the clock's, one case per block), `FL`
 = `tests/test_flow.py` (on committed tool outputs), `UN` = `tests/test_unmet.py`.
 
 | gate | input removed | input garbled or cut short | just past its limit / the case named |
@@ -169,7 +170,7 @@ one. `GI` = `tests/test_gate_inputs.py`, `SO` = `tests/test_signoff.py` (on copi
 | DRC, view check (.mag = GDS) | `SO::test_fault_layout_files_missing[.mag]`; `SO::test_fault_mag_unreadable[cell_missing]` | `SO::test_fault_mag_unreadable[top_cut]`; `SO::test_fault_in_the_gds_only`; `FL::test_gds_compare_unreadable_is_no_match` | `FL::test_gds_compare_verdict` (one polygon, one label, one layer alone) |
 | DRC verdict (all three) | `FL::test_drc_verdict_needs_both_decks_and_the_views` (a deck or the views not run) | as above | `FL::test_drc_verdict_needs_both_decks_and_the_views` |
 | tool messages (`read_problems`) | | `FL::test_read_problems_each_message_fails` (each message Magic printed on a damaged layout, alone); `FL::test_klayout_read_problems` | `FL::test_read_problems_of_a_clean_run_are_none` |
-| LVS (netgen's report) | `FL::test_netgen_missing_or_empty_report_fails`; `SO::test_fault_layout_files_missing` | `SO::test_fault_netgen_report_cut_after_final_result`; `FL::test_netgen_report_cut_after_its_final_result_fails`; `FL::test_netgen_report_without_final_result_fails`; `FL::test_netgen_error_in_console_fails`; `SO::test_fault_schematic_netlist_cut`; `SO::test_fault_uncaught_tcl_error_in_a_flow_script[magic_extract]` | `SO::test_fault_ms_width`, `SO::test_fault_length_past_tolerance` (1.5 % fails, 0.5 % passes); `FL::test_netgen_one_property_line_more_fails`; `FL::test_netgen_within_tolerance_passes` |
+| LVS (netgen's report) | `FL::test_netgen_missing_or_empty_report_fails`; `SO::test_fault_layout_files_missing` | `SO::test_fault_netgen_report_cut_after_final_result`; `FL::test_netgen_report_cut_after_its_final_result_fails`; `FL::test_netgen_report_without_final_result_fails`; `FL::test_netgen_error_in_console_fails`; `SO::test_fault_schematic_netlist_cut`; `SO::test_fault_uncaught_tcl_error_in_a_flow_script[magic_extract]` | `SO::test_fault_width_past_tolerance`, `SO::test_fault_length_past_tolerance` (1.5 % fails, 0.5 % passes); `FL::test_netgen_one_property_line_more_fails`; `FL::test_netgen_within_tolerance_passes` |
 | LVS, port order | `FL::test_port_order_unreadable_inputs_fail` (no symbol, no pin, no `.subckt` line) | `FL::test_port_order_instance_with_a_node_missing_or_extra_fails` | `SO::test_fault_ports_swapped_in_the_subckt_line`; `FL::test_port_order_two_ports_swapped_fails` (schematic, extracted view, bench; each alone) |
 | PEX load check | `GI::test_load_check_without_ngspice_on_path`; `GI::test_load_check_of_a_missing_netlist_is_a_flow_error`; `FL::test_wrap_rejects[no_top, missing_pin]` | `GI::test_load_check_of_a_cut_off_netlist_fails`; `GI::test_load_check_on_a_garbled_ngspice_output_fails`; `GI::test_load_check_on_a_figure_that_does_not_read_fails`; `GI::test_pex_step_on_a_cut_off_or_garbled_extraction_fails`; `GI::test_census_of_a_line_cut_short_is_a_flow_error`; `SO::test_fault_gds_cut_short` | `FL::test_topology_rc_equals_c_only` (one resistor dropped); `FL::test_device_census_rejects` |
 | verdict inputs (stale verdicts) | `FL::test_verdict_inputs_and_staleness` (a file gone); `UN::test_stale_verdict_is_no_verdict[removed]` | `UN::test_verdict_without_inputs_or_unreadable_is_listed`; `GI::test_unmet_flow_verdict_without_ok_or_cut_off_is_listed` | `SO::test_fault_stale_verdict`; `UN::test_stale_verdict_is_no_verdict` (GDS or script changed, one verdict alone) |
