@@ -810,6 +810,18 @@ def layout_bbox(block: str, layout_dir: Path | None = None) -> tuple[float, floa
     return None
 
 
+def hold_layout_boxes(figs: dict, lays: dict | None = None, layout_dir: Path | None = None) -> dict:
+    """A drawn block's layout box is held to its budget line as well: each figure of a block with a layout
+    (`lays` {block: layout_bbox(...)}, or read from `layout_dir`, build/layout/ by default) gets its box's area as
+    `drawn_um2`.  Returns `figs`."""
+    if lays is None:
+        lays = {b: layout_bbox(b, layout_dir) for b in figs}
+    for b, lay in lays.items():
+        if lay and b in figs:
+            figs[b].drawn_um2 = lay[0] * lay[1]
+    return figs
+
+
 # ----------------------------------------------------------------------------------------------- per block
 
 @dataclass
@@ -1019,10 +1031,7 @@ def report_and_budget(blocks=DRAWN, blocks_dir: Path | None = None, budget_um2: 
               "ceiling; neither counts the mirrors, the sink, spacing between devices or routing. The floorplan "
               "budget below counts them from their planned device lists, with small amplifier instances in place "
               "of the full-size second amplifier summed here."]
-    figs = floorplan.figures(fl, line_plans, fp)
-    for b, lay in lays.items():                 # a drawn block's layout box is held to its line as well
-        if lay and b in figs:
-            figs[b].drawn_um2 = lay[0] * lay[1]
+    figs = hold_layout_boxes(floorplan.figures(fl, line_plans, fp), lays)
     verdict = floorplan.check(fl, figs, budget_um2)
     floorplan.write_verdict(verdict, verdict_file or floorplan.VERDICT)
     L += floorplan.section(fl, verdict, {b: n for b, (_, _, n) in line_plans.items() if n}, fp)

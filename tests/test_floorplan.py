@@ -65,7 +65,7 @@ def test_budget_sum_at_and_one_past_the_limit():
     assert all(x.ok is not False for x in v.lines)                    # only the sum fails
 
 
-@pytest.mark.parametrize("block", ["core", "startup", "mirrors", "sink"])
+@pytest.mark.parametrize("block", ["core", "startup", "clk", "mirrors", "sink"])
 def test_one_block_one_um2_past_its_line(block):
     """Footprints x 1.4 = budget + 1 fails that block alone; = budget passes."""
     fl = _fl(BUDGETS)
@@ -81,7 +81,7 @@ def test_one_block_one_um2_past_its_line(block):
     assert v.ok and not v.failures()
 
 
-@pytest.mark.parametrize("block", ["core", "startup", "mirrors", "sink"])
+@pytest.mark.parametrize("block", ["core", "startup", "clk", "mirrors", "sink"])
 def test_mim_one_um2_past_its_share(block):
     """MIM = 0.8 x budget + 1 fails that block alone (its devices fit); = 0.8 x budget passes."""
     fl = _fl(BUDGETS)
@@ -95,7 +95,7 @@ def test_mim_one_um2_past_its_share(block):
     assert F.check(fl, figs, LIMIT).ok
 
 
-@pytest.mark.parametrize("block", ["core", "startup"])
+@pytest.mark.parametrize("block", ["core", "startup", "clk"])
 def test_layout_box_one_um2_past_its_line(block):
     """A drawn block's layout bounding box = budget + 1 fails that block alone (its footprints and MIM fit);
     = budget passes."""
@@ -243,14 +243,20 @@ def test_make_area_exit_code(tmp_path):
 
 # ----------------------------------------------------------------------------------------------- the drawn blocks
 
-def test_drawn_blocks_fit_or_stand_on_the_unmet_list(tile):
-    """Every block drawn from its schematic fits its line (footprints x 1.4 and MIM within 0.8 x the budget), or
-    its shortfall stands on the one list of what is not met, with its figure: the verdict written for the list
-    names exactly the blocks over their lines (none today: the re-sized core with its amplifier fits its line).
-    The verdict is written where the list looks for it, so that CI's closing list carries the figure."""
-    fl, plans, lines, fp, v = tile
+def test_drawn_blocks_fit_or_stand_on_the_unmet_list(tile, signed_off):
+    """Every block drawn from its schematic fits its line (footprints x 1.4 and MIM within 0.8 x the budget, and
+    the layout's bounding box of every block signed off in this session: the start-up, the clock), or its shortfall
+    stands on the one list of what is not met, with its figure: the verdict written for the list names exactly the
+    blocks over their lines (none today: the re-sized core with its amplifier fits its line).  The verdict is written
+    where the list looks for it, so that CI's closing list carries the figure."""
+    fl, plans, lines, fp, _ = tile
+    figs = area.hold_layout_boxes(F.figures(fl, lines, fp))        # the session's layouts, build/layout/<block>/
+    for b, res in signed_off.items():
+        if res["layout"] is not None and res["layout"].ok:
+            assert figs[b].drawn_um2 is not None, b                   # its layout box is held to its line
+    v = F.check(fl, figs)
     drawn = [x for x in v.lines if x.figure.source == "schematic"]
-    assert {x.line.block for x in drawn} >= {"core", "startup"}
+    assert {x.line.block for x in drawn} >= {"core", "startup", "clk"}
     F.write_verdict(v)                      # build/area/budget.json, which `make test`'s closing list reads
     items = {i.block: i for i in unmet.area_items()}
     for x in drawn:
@@ -259,3 +265,26 @@ def test_drawn_blocks_fit_or_stand_on_the_unmet_list(tile):
         else:
             assert x.line.block in items and x.reasons, (x.line.block, x.reasons)
             assert any(r in items[x.line.block].best for r in x.reasons)
+
+@pytest.mark.parametrize("h_units, over", [(6804, True), (6800, False)])
+def test_drawn_clk_box_past_its_line_stands_on_the_unmet_list(tmp_path, h_units, over):
+    """The clock cell's drawn layout box is held to its 1,700 um2 line through `make area`'s own path (the box read
+    from build/layout/clk/, dovetail.area.layout_bbox, into the verdict the list reads): a planted clk.mag of one met1
+    rectangle 50 x 34.02 um (1,701 um2) stands on the one list of what is not met with its figure; 50 x 34 um
+    (1,700 um2, at the line) does not.  The cell's footprints (1.4 x about 1,105 um2) fit the line, so the box alone
+    decides."""
+    assert BUDGETS["clk"] == 1700
+    lay = tmp_path / "layout"
+    (lay / "clk").mkdir(parents=True)
+    (lay / "clk" / "clk.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\n"
+                                         f"rect 0 0 10000 {h_units}\n<< end >>\n")     # internal units of 0.005 um
+    build = tmp_path / "build"
+    _, v = area.report_and_budget(layout_dir=lay, verdict_file=build / unmet.BUDGET)
+    x = next(x for x in v.lines if x.line.block == "clk")
+    assert x.figure.drawn_um2 == pytest.approx(50 * h_units * 0.005)
+    items = [i for i in unmet.area_items(build) if i.block == "clk"]
+    if over:
+        assert not x.ok and x.reasons == ["layout bounding box 1701 um2 over its budget 1700 um2 by 1"]
+        assert [i.best for i in items] == x.reasons, items
+    else:
+        assert x.ok and not items, items
