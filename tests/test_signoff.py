@@ -9,7 +9,9 @@ test that takes the fixture `block` runs once per signed-off block (node ids `te
 `test_x[clk...]`; spec/faults.toml names one block's cases as `test_x[clk]`, dovetail.unmet._selected).  Each
 planted fault edits a copy of the block's layout in tmp_path (dovetail.flow.plant, flow/magic_fault.tcl), following
 the marks file that the layout script writes beside the .mag (the marks each block's faults use: FAULTS below), and
-must be caught by the check named in spec/faults.toml; their verdicts are never recorded.  Faults, per block:
+must be caught by the check named in spec/faults.toml; their verdicts are never recorded.  The extraction is checked
+at a defined operating point: the flow's own load check for the start-up, the cell at rest (HOLD high, NB biased)
+for the clock, whose latches have no one operating point with open inputs (FAULTS[...]["rest"], _at_rest).  Faults, per block:
   1. a net opened (the `cut` mark erased: the start-up's kick MKZ's gate, the clock's RT1N line between its driver
      and the pin)                                                     -> LVS: netlists do not match; and, for the
      start-up, the same copy extracted and re-simulated at sf, 1.0 V, -40 C -> spec: startup_time fails
@@ -18,7 +20,9 @@ must be caught by the check named in spec/faults.toml; their verdicts are never 
   2. two ports shorted (the `short` mark painted: VREF-PG, CH1N-CH2N) -> LVS fails (Magic: ports shorted)
   3. a pin label moved onto another net (the `net` mark's box: VREF onto KX, RT2N onto the RT1N line) -> LVS fails
   4. a key device's W x1.015 (past netgen's 1 % tolerance in the kit's setup: MS, MPCA) -> LVS: property error
-     only; W x1.005 (within it)                                       -> LVS clean
+     only; W x1.005 (within it)                                       -> LVS clean.  The start-up's device is made
+     again by the kit's generator (flow.plant `scale`); the clock's devices are drawn by its own generator, whose
+     patched copy draws the device's fingers re-sized (bug_layout_generator_size; the layout drawn again, ~30 s)
   5. two met1 rectangles 0.135 um apart (met1 spacing 0.14 um)        -> both DRC decks fail on met1
      spacing and nothing else; the same at exactly 0.14 um            -> both decks clean
 Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
@@ -27,7 +31,8 @@ Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
   7. two ports swapped in the schematic netlist's .subckt line (netgen itself still matches) -> LVS: port order
   8. the net opened or the ports shorted in the GDS only              -> LVS (it reads the GDS) and DRC (the
      view check: .mag against GDS)
-  9. a device cell's .mag removed; the top .mag cut to 40 %           -> DRC: Magic's read error
+  9. a device cell's .mag removed (the start-up's; the clock has none); the top .mag cut to 40 % -> DRC: Magic's
+     read error
  10. clean DRC/LVS verdicts beside a newer layout (net opened)        -> unmet list: both stale
  11. netgen's report cut after its final result, console lost        -> LVS reader: the property line (L 1.5 %);
      the same cut of the 0.5 % report                                 -> passes
@@ -48,29 +53,44 @@ from dovetail import BLOCKS, BUILD, ROOT, flow, spec
 from dovetail.netlist import block_netlist
 
 # Per signed-off block: the marks its faults use (the layout script writes them into <block>.marks), the two ports
-# the `short` mark joins, the pin label moved onto the `net` mark's box, and the port pairs swapped in the
-# schematic netlist's .subckt line.
+# the `short` mark joins, the pin label moved onto the `net` mark's box, the port pairs swapped in the schematic
+# netlist's .subckt line, how a device is re-sized in a copy ("gencell": the kit's generator re-run on the instance,
+# flow.plant's `scale`; "generator": the layout drawn again from a patched copy of the block's own layout generator,
+# blocks/<b>/<b>_layout.py, bug_layout_generator_size) and whether the layout has device cells of its own (the
+# clock's devices are drawn in its top cell: no device cell to remove).
 FAULTS = {
     "startup": {"open": "mkz_gate", "short": "vref_pg", "shorted": ("PG", "VREF"), "net": "KX", "moved": "VREF",
-                "swaps": (("VREF", "PG"), ("VDD", "VSS"), ("A", "B"))},
+                "swaps": (("VREF", "PG"), ("VDD", "VSS"), ("A", "B")), "resize": "gencell", "device_cells": True},
     "clk": {"open": "rt1_line", "short": "ch1_ch2", "shorted": ("CH1N", "CH2N"), "net": "RT1N", "moved": "RT2N",
-            "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD"))},
+            "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD")), "resize": "generator",
+            "device_cells": False, "rest": {
+                # the cell's latches have no one operating point with its inputs left on 1 Gohm (the flow's load
+                # check): the R+C and C-only extractions settled in different states there (139 and 41 nA, a
+                # preview of the layout).  At rest (HOLD high, NB made as tb_clk makes it) the state is defined.
+                "lines": ["Inb_{t} vdd nb_{t} 0.261u",
+                          "XMNB_{t} nb_{t} nb_{t} 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1"],
+                "nodes": {"NB": "nb_{t}", "HOLD": "vdd"},
+                "low": ("CH1N", "RT0N"), "high": ("CH2N", "RT1N", "RT2N")}},
 }
+MAG_CASES = (("cell_missing", "couldn't be read"), ("top_cut", "format error"))
 KEY_DEVICES = {"startup": {"w": "MS", "l": "MSL"},      # per signed-off block: the devices whose W and L are scaled
                "clk": {"w": "MPCA", "l": "MB1"}}
 
 
 def pytest_generate_tests(metafunc):
     """Every test that takes `block` runs once per signed-off block (module scope: one block's cases together);
-    the port swaps are each block's own pairs."""
+    the port swaps are each block's own pairs, and a device cell is removed only where the layout has one."""
     if "block" not in metafunc.fixturenames:
         return
-    if "swap" in metafunc.fixturenames:
-        # each swap carries its block, so that pytest keeps one block's cases together (it groups equal values)
-        cases = [(b, (b, *s)) for b in SIGNED_OFF for s in FAULTS[b]["swaps"]]
-        metafunc.parametrize("block, swap", cases, ids=[f"{b}-{x}-{y}" for b, (_, x, y) in cases], scope="module")
-    else:
+    per_block = {"swap": lambda b: FAULTS[b]["swaps"],
+                 "mag_case": lambda b: [c for c in MAG_CASES if c[0] != "cell_missing" or FAULTS[b]["device_cells"]]}
+    arg = next((a for a in per_block if a in metafunc.fixturenames), None)
+    if arg is None:
         metafunc.parametrize("block", SIGNED_OFF, scope="module")
+        return
+    # each case carries its block, so that pytest keeps one block's cases together (it groups equal values)
+    cases = [(b, (b, *c)) for b in SIGNED_OFF for c in per_block[arg](b)]
+    metafunc.parametrize(f"block, {arg}", cases, ids=["-".join(c) for _, c in cases], scope="module")
 
 
 def built_of(block: str, signed_off) -> dict:
@@ -154,7 +174,7 @@ def test_lvs_clean(built, block):
     assert mos and all(re.search(r"\bw=", l) and re.search(r"\bl=", l) for l in mos)
 
 
-def test_pex_loads_in_ngspice(built, block):
+def test_pex_loads_in_ngspice(built, block, tmp_path):
     r = built["pex"]
     assert r is not None, "no extraction: LVS was not clean"
     print(r.line())
@@ -171,7 +191,47 @@ def test_pex_loads_in_ngspice(built, block):
         assert got[k] == pytest.approx(want[k], rel=1e-6), (k, got[k], want[k])
     assert r.data["rc_census"]["devices"] == r.data["c_census"]["devices"]
     assert r.data["rc_census"]["resistors"] > 0 and r.data["rc_census"]["capacitors"] > 0
-    assert r.data["check"]["supply_current"] == pytest.approx(r.data["check_c"]["supply_current"], rel=0.05, abs=1e-12)
+    rest = FAULTS[block].get("rest")
+    if rest is None:        # the flow's load check (pins on 1 Gohm) finds the block's one operating point
+        assert r.data["check"]["supply_current"] == pytest.approx(r.data["check_c"]["supply_current"], rel=0.05,
+                                                                  abs=1e-12)
+        return
+    got = _at_rest(block, ports, {"rc": r.data["rc"], "c": r.data["c"]}, rest, tmp_path)
+    print("at rest:", got)
+    assert got["rc"]["i"] == pytest.approx(got["c"]["i"], rel=0.05, abs=1e-12) and got["rc"]["i"] > 0
+    for tag, g in got.items():
+        assert all(g[p] < 0.1 * flow.CHECK_VDD for p in rest["low"]), (tag, g)
+        assert all(g[p] > 0.9 * flow.CHECK_VDD for p in rest["high"]), (tag, g)
+
+
+def _at_rest(block: str, ports: list[str], netlists: dict, rest: dict, run: Path) -> dict:
+    """One ngspice `op` (the kit's combined library, tt) of each netlist ({tag: path}, a `.subckt <block>` in the
+    schematic's port order) at CHECK_VDD with the pins named in rest["nodes"] driven (the rest's own lines) and the
+    other pins open: {tag: {"i": supply current, pin: voltage of each low and high pin}}."""
+    shutil.copy(flow._kit_file("libs.tech", "ngspice", "spinit"), run / ".spiceinit")
+    lines = [f"* {block} at rest", f".lib {flow._kit_file('libs.tech', 'combined', 'sky130.lib.spice')} tt",
+             f"VDD vdd 0 {flow.CHECK_VDD}"]
+    ctl = [".control", "set num_threads=1", "op"]
+    for tag, path in netlists.items():
+        text = re.sub(rf"^(\.subckt\s+){block}(\s)", rf"\g<1>{block}_{tag}\g<2>", Path(path).read_text(), flags=re.M | re.I)
+        text = re.sub(rf"^(\.ends\s+){block}\s*$", rf"\g<1>{block}_{tag}", text, flags=re.M | re.I)
+        (run / f"{block}_{tag}.spice").write_text(text)
+        nodes = {p: {"VDD": f"vdd_{tag}", "VSS": "0"}.get(p) or rest["nodes"].get(p, f"{p.lower()}_{{t}}").format(t=tag)
+                 for p in ports}
+        lines += [f".include {block}_{tag}.spice", f"Vi_{tag} vdd vdd_{tag} 0"] + \
+            [ln.format(t=tag) for ln in rest["lines"]] + \
+            [f"X{tag} {' '.join(nodes[p] for p in ports)} {block}_{tag}"]
+        ctl += [f"print i(Vi_{tag})"] + [f"print v({nodes[p]})" for p in rest["low"] + rest["high"]]
+    (run / "rest.cir").write_text("\n".join(lines + ctl + [".endc", ".end"]) + "\n")
+    p = subprocess.run([flow._tool("ngspice"), "-b", "rest.cir"], cwd=run, capture_output=True, text=True, timeout=flow.HANG_GUARD)
+    vals = {k.lower(): float(v) for k, v in re.findall(r"^(\S+) = ([-+0-9.eE]+)\s*$", p.stdout, re.M)}
+    out = {}
+    for tag in netlists:
+        nodes = {q: rest["nodes"].get(q, f"{q.lower()}_{{t}}").format(t=tag) for q in rest["low"] + rest["high"]}
+        want = [f"i(vi_{tag})"] + [f"v({nodes[q]})".lower() for q in nodes]
+        assert all(w in vals for w in want), f"ngspice gave no {want} (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}"
+        out[tag] = {"i": vals[f"i(vi_{tag})"], **{q: vals[f"v({nodes[q]})".lower()] for q in nodes}}
+    return out
 
 
 def _kit_devices(text: str) -> dict:
@@ -297,11 +357,77 @@ def test_fault_label_moved(built, block, tmp_path):
         assert r.data["verdict"]["pins_failed"], r.reason
 
 
-def _scaled_lvs(built, tmp_path, name, inst, key, factor):
+def bug_layout_generator_size(src: Path, dst: Path, inst: str, key: str, factor: float, grid: float = 0.005) -> Path:
+    """Deliberate test bug: a copy of a layout generator (blocks/clk/clk_layout.py) that draws the fingers of device
+    `inst` with their width (key "w") or length ("l") x factor, rounded away from the drawn value to `grid`, and
+    prints "FLOW: scaled INST KEY OLD NEW" (per finger) on stderr.  It wraps the generator's `fingers(d)` (a device
+    `d` with "name", as its list of finger dicts with "w", "L" and "k", the columns a finger spans: span_cols(L))."""
+    text = src.read_text()
+    main = "\nif __name__ == \"__main__\":"
+    assert text.count(main) == 1 and "\ndef fingers(" in text and "\ndef span_cols(" in text, src
+    field = {"w": "w", "l": "L"}[key]
+    patch = f'''
+
+# Deliberate test bug (tests/test_signoff.py): {inst}'s {key} drawn x{factor}
+_bug_fingers = fingers
+
+
+def fingers(d):
+    out = _bug_fingers(d)
+    if d["name"] == {inst!r}:
+        old = out[0][{field!r}]
+        n = math.ceil(old * {factor!r} / {grid!r} - 1e-9) if {factor!r} >= 1 else math.floor(old * {factor!r} / {grid!r} + 1e-9)
+        new = round(n * {grid!r}, 4)
+        for f in out:
+            f[{field!r}] = new
+            if {field!r} == "L":
+                f["k"] = span_cols(new)
+        print(f"FLOW: scaled {inst} {key} {{old:g}} {{new:g}}", file=sys.stderr)
+    return out
+'''
+    dst.write_text(text.replace(main, patch + main))
+    return dst
+
+
+def _resized(built, tmp_path_factory, inst, key, factor) -> tuple[Path, float, float]:
+    """A copy of the block's layout with device `inst`'s `key` x factor (FAULTS[block]["resize"]): (its folder, the
+    drawn value, the new one); per finger where the device is drawn as fingers."""
     block = built["block"]
-    d = _copy(built, tmp_path, name)
-    info = flow.plant(block, d, [("scale", inst, key, factor, 0.005)])
-    (_, _, old, new), = info["scaled"]
+    d = tmp_path_factory.mktemp(f"{block}_{inst}_{key}_{factor}")
+    if FAULTS[block]["resize"] == "gencell":
+        lay = flow.copy_layout(built["dir"], d / "lay")
+        info = flow.plant(block, lay, [("scale", inst, key, factor, 0.005)])
+        (_, _, old, new), = info["scaled"]
+        return lay, old, new
+    blocks = d / "blocks"
+    shutil.copytree(ROOT / "blocks", blocks)
+    shutil.copytree(ROOT / "flow", d / "flow")            # the layout script sources the layout procs beside blocks/
+    gen = blocks / block / f"{block}_layout.py"
+    bug_layout_generator_size(gen, gen, inst, key, factor)
+    r = flow.layout(block, out_dir=d / "lay", blocks_dir=blocks)
+    assert r.ok, r.reason
+    got = re.findall(rf"^FLOW: scaled {inst} {key} (\S+) (\S+)\s*$", (d / "lay" / "layout.log").read_text(), re.M)
+    assert len(set(got)) == 1, f"the patched generator scaled {inst}: {got}"      # (it may ask for the fingers twice)
+    return d / "lay", float(got[0][0]), float(got[0][1])
+
+
+@pytest.fixture(scope="module")
+def resized(tmp_path_factory):
+    """Re-sized copies of a layout, each made once per module (the clock's is drawn again by its generator, about
+    half a minute): {(block, inst, key, factor): (folder, old, new)} through get(built, inst, key, factor)."""
+    cache = {}
+
+    def get(built, inst, key, factor):
+        k = (built["block"], inst, key, factor)
+        if k not in cache:
+            cache[k] = _resized(built, tmp_path_factory, inst, key, factor)
+        return cache[k]
+    return get
+
+
+def _scaled_lvs(built, resized, tmp_path, name, inst, key, factor):
+    block = built["block"]
+    d, old, new = resized(built, inst, key, factor)
     r = _lvs(block, d, tmp_path, name)
     print(f"{block} {inst} {key} {old} -> {new} (x{new / old:.4f}): {r.line()}")
     lay = open(r.data["layout_netlist"]).read()
@@ -309,29 +435,29 @@ def _scaled_lvs(built, tmp_path, name, inst, key, factor):
     return old, new, r
 
 
-def _size_past_and_within(built, tmp_path, key):
+def _size_past_and_within(built, resized, tmp_path, key):
     """A key device's W or L 1.5 % past (the kit setup's tolerance is 1 %): the circuits still match uniquely, with
     the pins, and the only complaint is a property error on that key; 0.5 % passes."""
     inst = KEY_DEVICES[built["block"]][key]
-    old, new, r = _scaled_lvs(built, tmp_path, f"{key}_past", inst, key, 1.015)
+    old, new, r = _scaled_lvs(built, resized, tmp_path, f"{key}_past", inst, key, 1.015)
     assert new / old > 1.01
     v = r.data["verdict"]
     assert not r.ok
     assert v["final"] == "Circuits match uniquely." and not v["pins_failed"] and not v["black_boxes"]
     assert v["property_errors"] and all(p.startswith(f"{key} ") for p in v["property_errors"]), v["property_errors"]
-    old, new, r = _scaled_lvs(built, tmp_path, f"{key}_within", inst, key, 1.005)
+    old, new, r = _scaled_lvs(built, resized, tmp_path, f"{key}_within", inst, key, 1.005)
     assert 1.0 < new / old < 1.01
     assert r.ok, r.reason
 
 
-def test_fault_width_past_tolerance(built, tmp_path):
+def test_fault_width_past_tolerance(built, resized, tmp_path):
     """W of the key device (the start-up's MS, the clock's MPCA) 1.5 % past: a w property error only; 0.5 %: clean."""
-    _size_past_and_within(built, tmp_path, "w")
+    _size_past_and_within(built, resized, tmp_path, "w")
 
 
-def test_fault_length_past_tolerance(built, tmp_path):
+def test_fault_length_past_tolerance(built, resized, tmp_path):
     """L of the key device (the start-up's MSL, the clock's MB1) 1.5 % past: an l property error only; 0.5 %: clean."""
-    _size_past_and_within(built, tmp_path, "l")
+    _size_past_and_within(built, resized, tmp_path, "l")
 
 
 @pytest.mark.parametrize("gap, caught", [(0.135, True), (0.14, False)])
@@ -429,10 +555,10 @@ def bug_cut_top_mag(d: Path, block: str) -> None:
     f.write_text("".join(lines[: len(lines) * 4 // 10]))
 
 
-@pytest.mark.parametrize("kind, says", [("cell_missing", "couldn't be read"), ("top_cut", "format error")])
-def test_fault_mag_unreadable(built, block, tmp_path, kind, says):
-    """A device cell's .mag missing, or the top .mag cut short: Magic says so, and `make drc` fails (its view
-    check reads the .mag)."""
+def test_fault_mag_unreadable(built, block, mag_case, tmp_path):
+    """A device cell's .mag missing (where the layout has device cells), or the top .mag cut short: Magic says so,
+    and `make drc` fails (its view check reads the .mag)."""
+    _, kind, says = mag_case
     d = _copy(built, tmp_path, kind)
     bug_remove_device_cell(d) if kind == "cell_missing" else bug_cut_top_mag(d, block)
     r = flow.drc(block, layout_dir=d, out_dir=tmp_path / f"{kind}_drc", record=False)
@@ -461,12 +587,12 @@ def test_fault_stale_verdict(built, block, tmp_path):
         assert not ok and why.startswith(f"stale {step} verdict") and f"{block}.gds (changed)" in why
 
 
-def test_fault_netgen_report_cut_after_final_result(built, block, tmp_path):
+def test_fault_netgen_report_cut_after_final_result(built, block, resized, tmp_path):
     """The report of an L 1.5 % past, cut right after its final result, with the console output lost: its property
     line still fails LVS's reader; the 0.5 % report cut the same way passes."""
     inst = KEY_DEVICES[block]["l"]
     for name, factor, ok in (("cut_past", 1.015, False), ("cut_within", 1.005, True)):
-        _, _, r = _scaled_lvs(built, tmp_path, name, inst, "l", factor)
+        _, _, r = _scaled_lvs(built, resized, tmp_path, name, inst, "l", factor)
         text = Path(r.data["report"]).read_text()
         end = re.search(r"^Final result: .*\n", text, re.M).end()
         cut = text[:end]
