@@ -290,14 +290,17 @@ def flow_files() -> list[Path]:
 
 
 def layout_inputs(block: str, layout_dir: Path, blocks_dir: Path | None = None) -> list[Path]:
-    """The files a layout verdict rests on: the layout folder's GDS and .mag files, the block's layout script
-    and the shared layout procs it sources."""
+    """The files a layout verdict rests on: the layout folder's GDS and .mag files, the block's layout script,
+    the generator it runs (<block>_layout.py, where there is one) and the shared layout procs it sources."""
     lay = Path(layout_dir)
     bd = Path(blocks_dir or netlist_mod.BLOCKS_DIR)
     files = [lay / f"{block}.gds"] + sorted(lay.glob("*.mag"))
     script = bd / block / f"{block}.tcl"
     if script.is_file():
         files.append(script)
+        gen = bd / block / f"{block}_layout.py"         # a generator the script runs (blocks/clk)
+        if gen.is_file():
+            files.append(gen)
         for lib in re.findall(r"\[file join \$repo flow (\S+)\]", script.read_text()):
             if (FLOW_DIR / lib).is_file():
                 files.append(FLOW_DIR / lib)

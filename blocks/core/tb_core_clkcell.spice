@@ -11,4 +11,7 @@ CL vref 0 1p
 .include {DUT:startup}
 Xsu vref pg a b x gc nb pb vdd 0 en startup
 .include {DUT:clk}
-Xclk vdd 0 nb en ch1n ch2n rt0n rt1n rt2n clk
+* the clock cell's HOLD on the start-up's EN (a 0 V source joins the two names: each instance names its nodes after
+* the ports it ties, which the sign-off's port-order check reads)
+Vhold hold en dc 0
+Xclk vdd 0 nb hold ch1n ch2n rt0n rt1n rt2n clk
