@@ -5,9 +5,18 @@
 # The shapes come from blocks/clk/clk_layout.py (placement on a 0.46 um grid and a maze router, devices drawn
 # from the kit's layers: its docstring gives the scheme), which this script runs with python3 and whose paint
 # commands it sources.  Output folder: $DOVETAIL_LAYOUT_OUT, default build/layout/clk under the repository root.
-# Written there: clk_paint.tcl (the generated commands), clk.mag, clk.gds and clk.marks (the pins; an RT1N met2
-# segment whose removal opens that phase line, the gap between the CH1N and CH2N port pads, a box on the RT1N port
-# pad: the sites of the planted faults).
+# Written there: clk_paint.tcl (the generated commands), clk.mag, clk.gds and clk.marks, the sites of the planted
+# faults (KIND NAME LAYER x1 y1 x2 y2, microns):
+#   pin <port> met2 ...         each port's pad
+#   cut rt1_line met2 ...       erasing met2 there opens the RT1N phase line (a segment of its route)
+#   short ch1_ch2 met2 ...      painting met2 there joins the CH1N and CH2N port pads (nothing else lies between)
+#   net RT1N met2 ...           a box on the RT1N port pad
+#   gate <dev> <gate type> ...  the gate of the size faults' devices (OR0N for W, MB1 for L; one finger each, on a
+#   diff <dev> <diff type> ...  diffusion of its own): the channel rectangle, L along x and W along y; the device's
+#   far <dev> <diff type> x1 y x2 y   diffusion; its edge away from the rail (y1 = y2), where a wider finger grows.
+# The cell is flat (no generator cells: the generator's "scale" fault does not apply); a size fault paints: W + dW
+# is the diffusion type over the diffusion's width and the gate type over the gate's x range, dW beyond the far
+# edge; L + dL is the gate type dL/2 beyond each side of the gate over its y range.
 #
 # Where the phase lines run: the five lines leave the cell on met2 pads along its top edge, between the NB and HOLD
 # inputs; inside the cell they run on met1/met2 from the line drivers (the right-hand end of the top pair of rows) to

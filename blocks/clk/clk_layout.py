@@ -42,6 +42,7 @@ DIFF0 = 0.48        # rail centre to the diffusion's near edge
 GAP = 8             # routing rows between a pair's gate-pin rows (at least 2: poly heads)
 MARGIN_BOT = 2      # routing rows below the first rail
 MARGIN_TOP = 3      # routing rows above the last rail (the port pads on the top one)
+KEY_DEVICES = {"w": "OR0N", "l": "MB1"}     # the devices of the W and L faults (nfet_01v8_lvt 1.0/0.15, 0.42/16)
 TOP_PORTS = ("NB", "HOLD", "CH1N", "CH2N", "RT0N", "RT1N", "RT2N")
 
 
@@ -131,6 +132,7 @@ class Layout:
         self.pins = {}              # (layer, i, j) -> net  (layer 0 met1, 1 met2)
         self.blocked = {}           # (layer, i, j) -> net owning it (rails, straps)
         self.gate_of = {}           # device name -> (i, j) of its first gate pin
+        self.devgeom = {}           # device name -> its fingers' gate and diffusion rectangles
         nd = [d for d in devs if d["model"].startswith("nfet")]
         pd = [d for d in devs if d["model"].startswith("pfet")]
         self.nrows = split_rows(nd, npairs)
@@ -221,7 +223,7 @@ class Layout:
                 contacts.append([col, f["a"], f["w"], False])
             else:
                 contacts[-1][3] = segs[n - 1]["dev"] != f["dev"]
-            gates.append((col + f["k"] // 2, f["g"], f["L"], f["w"], f["model"], grows[n], f["dev"]))
+            gates.append((col + f["k"] // 2, f["g"], f["L"], f["w"], f["model"], grows[n], f["dev"], len(diffs)))
             col += f["k"]
             contacts.append([col, f["b"], f["w"], False])
         diffs.append((start, col, segs[-1]["w"]))
@@ -247,7 +249,7 @@ class Layout:
                 self.rect("li", x - 0.085, Y(G - 0.085), x + 0.085, Y(top))
                 self.pin_mcon(i, jr + sgn, net)
         # gates
-        for i, net, L, w, model, jg, dev in gates:
+        for i, net, L, w, model, jg, dev, run in gates:
             x = self.x(i)
             yg = jg * G
             self.rect("poly", x - L / 2, Y(DIFF0 - 0.13), x + L / 2, Y(yg))
@@ -255,6 +257,12 @@ class Layout:
             gtype = {"nfet_01v8": "nmos", "nfet_01v8_lvt": "nmoslvt",
                      "pfet_01v8": "pmos", "pfet_01v8_lvt": "pmoslvt"}[model]
             self.rect(gtype, x - L / 2, Y(DIFF0), x + L / 2, Y(DIFF0 + w))
+            i1, i2, _ = diffs[run]
+            self.devgeom.setdefault(dev, []).append(dict(
+                gtype=gtype, diff=diff, far=snap(Y(DIFF0 + w)), sgn=sgn,
+                gate=(snap(x - L / 2), snap(min(Y(DIFF0), Y(DIFF0 + w))), snap(x + L / 2), snap(max(Y(DIFF0), Y(DIFF0 + w)))),
+                run=(snap(self.x(i1) - 0.145), snap(min(Y(DIFF0), Y(DIFF0 + w))), snap(self.x(i2) + 0.145),
+                     snap(max(Y(DIFF0), Y(DIFF0 + w))))))
             self.sq("polycont", x, Y(yg), 0.17)
             self.rect("li", x - 0.185, Y(yg) - 0.085, x + 0.185, Y(yg) + 0.085)
             self.pin_mcon(i, jr + sgn * jg, net)
@@ -461,6 +469,17 @@ class Layout:
         out.append(("short", "ch1_ch2", "met2", self.x(i1), self.y(j) - 0.1, self.x(i2), self.y(j) + 0.1))
         i, j = self.port_at["RT1N"]
         out.append(("net", "RT1N", "met2", self.x(i) - 0.1, self.y(j) - 0.1, self.x(i) + 0.1, self.y(j) + 0.1))
+        # the size faults' devices (one finger, a diffusion of their own): the gate (its type as the layer), the
+        # diffusion, and the diffusion's edge away from the rail (a line: y1 = y2) where a wider device grows
+        for dev in KEY_DEVICES.values():
+            fs = self.devgeom[dev]
+            if len(fs) != 1 or fs[0]["run"][0] > fs[0]["gate"][0] - 0.4 or fs[0]["run"][2] < fs[0]["gate"][2] + 0.4:
+                raise RuntimeError(f"{dev}: a size-fault device must be one finger on a diffusion of its own")
+            f = fs[0]
+            x1, y1, x2, y2 = f["run"]
+            out.append(("gate", dev, f["gtype"], *f["gate"]))
+            out.append(("diff", dev, f["diff"], *f["run"]))
+            out.append(("far", dev, f["diff"], x1, f["far"], x2, f["far"]))
         return out
 
     # ------------------------------------------------------------------ output
