@@ -79,7 +79,10 @@ CHECK_VDD = 1.2                         # V, the tile's nominal rail (the specif
 # Magic paint names of the layers a marks file may name
 MAGIC_LAYERS = {"li": "locali", "li1": "locali", "met1": "metal1", "met2": "metal2", "met3": "metal3",
                 "met4": "metal4", "met5": "metal5", "poly": "poly", "locali": "locali",
-                "metal1": "metal1", "metal2": "metal2", "metal3": "metal3", "metal4": "metal4", "metal5": "metal5"}
+                "metal1": "metal1", "metal2": "metal2", "metal3": "metal3", "metal4": "metal4", "metal5": "metal5",
+                # diffusion and the MOS gate types (a size fault on a cell drawn from the kit's layers: blocks/clk)
+                "ndiff": "ndiff", "pdiff": "pdiff", "nmos": "nmos", "pmos": "pmos", "nmoslvt": "nmoslvt",
+                "pmoslvt": "pmoslvt"}
 
 
 class FlowError(RuntimeError):
