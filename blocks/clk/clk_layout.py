@@ -112,7 +112,7 @@ def chain(devs: list[dict]) -> list[dict]:
 
 def split_rows(seq: list[dict], n: int) -> list[list[dict]]:
     """Cut a device sequence into n runs of about equal column count (a device is never split)."""
-    cost = [sum(len(fingers(d)) * (span_cols(d["L"]) + 1) for _ in [0]) for d in seq]
+    cost = [len(fingers(d)) * (span_cols(d["L"]) + 1) for d in seq]
     total = sum(cost)
     rows, cur, acc = [], [], 0.0
     for d, c in zip(seq, cost):
@@ -207,15 +207,13 @@ class Layout:
         rail = "VSS" if kind == "n" else "VDD"
         # contact columns
         col = 2
-        contacts = []           # (i, net, w, model)
-        gates = []              # (i, net, L, w, model, jg, dev)
+        contacts = []           # [i, net, w, the two terminals of a two-terminal net meet here]
+        gates = []              # (i, net, L, w, model, jg, dev, diffusion run)
         diffs = []              # (i1, i2, w)
         start = col
         for n, f in enumerate(segs):
             if n:
-                if f["share"]:
-                    col = col
-                else:
+                if not f["share"]:
                     diffs.append((start, col, segs[n - 1]["w"]))
                     col += 2
                     start = col
@@ -285,8 +283,6 @@ class Layout:
 
     def draw_rails(self):
         x1, x2 = self.x(0), self.x(self.ni - 1)
-        for jr, net in self.rails:
-            pass
         seen = set()
         for jr, net in self.rails:
             if jr in seen:
@@ -344,7 +340,6 @@ class Layout:
 
     def route(self, max_iter=60):
         nets = self.nets()
-        single = sorted(n for n, p in self.pins.items() if False)
         fixed = {}
         for k, n in self.pins.items():
             fixed[k] = n
@@ -421,8 +416,6 @@ class Layout:
                     o = fixed.get(nb)
                     if o is not None and o != net:
                         continue
-                    if o == net and nb not in tgt and nb not in tree and nb[0] == 0 and (0, nb[1], nb[2]) in self.pins:
-                        pass
                     others = len(use.get(nb, ())) - (1 if net in use.get(nb, ()) else 0)
                     cost = (c + hist.get(nb, 0.0)) * (1 + pres * others)
                     nd = d + cost
@@ -504,8 +497,6 @@ class Layout:
         pins = [("VDD", self.x(i), self.y(self.nj - 1)), ("VSS", self.x(0), self.y(self.nj - 1))]
         pins += [(n, self.x(p[0]), self.y(p[1])) for n, p in self.port_at.items()]
         lines.append(f"set ::clk_pins {{{' '.join(f'{{{n} {x:.3f} {y:.3f}}}' for n, x, y in pins)}}}")
-        bb = (self.x(0) - 0.5, self.y(0) - 0.4, self.x(self.ni - 1) + 0.5, self.y(self.nj - 1) + 0.4)
-        lines.append(f"# bounding grid: {bb[2] - bb[0]:.2f} x {bb[3] - bb[1]:.2f} um")
         return "\n".join(lines) + "\n"
 
 
@@ -523,9 +514,8 @@ def main(argv=None) -> int:
     out = Path(argv[0]) if argv else None
     lay, n = build()
     text = lay.tcl()
-    w, h = lay.x(lay.ni - 1) + 1.0, lay.y(lay.nj - 1) + 0.8
-    print(f"clk_layout: {lay.ni} x {lay.nj} grid, {w:.1f} x {h:.1f} um ({w * h:.0f} um2), routed in {n} passes",
-          file=sys.stderr)
+    print(f"clk_layout: {lay.ni} x {lay.nj} grid nodes ({lay.x(lay.ni - 1):.2f} x {lay.y(lay.nj - 1):.2f} um between the "
+          f"outer nodes), {len(lay.routes)} nets routed in {n} passes", file=sys.stderr)
     if out:
         out.write_text(text)
     else:
