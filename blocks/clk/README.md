@@ -2,8 +2,8 @@
 
 `clk.sch` / `clk.sym` (pins VDD, VSS, NB, HOLD, CH1N, CH2N, RT0N, RT1N, RT2N), kit devices only
 (nfet/pfet_01v8_lvt for bias and timing, nfet/pfet_01v8 for the logic; no resistor, no MIM, no ideal element),
-written by `clk_sch.py` from its size table (`PYTHONPATH=. .venv/bin/python blocks/clk/clk_sch.py`). Schematic level
-only: no layout yet.
+written by `clk_sch.py` from its size table (`PYTHONPATH=. .venv/bin/python blocks/clk/clk_sch.py`). Laid out by
+`clk.tcl` with `clk_layout.py` and signed off by `make signoff BLOCK=clk` (below, "Layout").
 
 One step clock, biased from the core's NB line, advances at every step the chopper phase (a toggle flip-flop) and
 the mirror rotation (a one-hot ring counter of three flip-flops), so the six (chop, rotation) combinations repeat
@@ -118,6 +118,61 @@ and every other hold level comes from the flip-flops' set/reset and the latch: t
   comparators match MB1 so that the trip is the NB voltage); PMOS mirrors 0.84/4 (MPD, MPL), 1.0/4 (MPC).
 
 Device count and area: see "Measured".
+
+## Layout
+
+`make layout BLOCK=clk` runs `clk.tcl` in Magic, which runs `clk_layout.py` (python3, standard library only) and
+sources the paint commands it writes to `build/layout/clk/clk_paint.tcl`; then `make drc|lvs|pex BLOCK=clk`.
+
+**Why not the kit's generator cells.** The start-up's scheme (one generator cell per device, a routing channel above
+each row, a corridor of met3 lines) gave its 51 devices 4,025 um2. The clock cell has 160 MOS and 78 nets, most of
+which join an NMOS row to a PMOS row; in that scheme nearly every net needs its own channel track and corridor line,
+which would put the cell near ten times its 1,700 um2 line of the tile's floorplan budget. The cell is therefore drawn
+from the kit's layers (diffusion, poly, the MOS gate types, licon, li, mcon, met1, via1, met2), on a grid:
+
+- **Grid.** Every contact column, gate and route lies on a 0.46 um grid. A MOS finger spans an even number of
+  columns (2 for L up to 0.64 um, 10 for 4 um, 36 for 16 um): contacts on its end columns, the gate on the middle
+  one. Fingers that follow each other on one diffusion share a contact column where the nets, the width and the
+  model agree (series stacks, parallel fingers); otherwise two empty columns keep 0.63 um between diffusions.
+  Fingers are at most 1.0 um wide: the 8 um line drivers are eight fingers, the 2 um devices two.
+- **Rows.** The schematic's device order (oscillator, latch, phases, flip-flops, lines) is cut into four NMOS and
+  four PMOS runs of about equal length. An NMOS row and a PMOS row face each other across eight routing rows
+  between their gate pins; the four pairs stack and share their rails (PMOS rows back to back in one n-well, NMOS
+  rows back to back on one p-tap). Each rail is met1 on a tap strip that runs the cell's width. A source on the
+  row's rail joins the tap through its li column; every other contact has a pin (mcon and met1 pad) one grid row
+  from the rail, and every gate a pin over its poly contact. A two-terminal net whose two terminals share a contact
+  gets no pin.
+- **Routing.** met1 (preferred along x) and met2 (along y) on the grid, with a negotiated-congestion maze router:
+  every pass re-routes every net's connections, and a node that two nets share costs more at each pass, until no
+  node has two nets. With 0.2 um wires and 0.32 um via pads on a 0.46 um pitch, shapes of different nets keep the
+  met1/met2 spacing by construction. VSS rails join a met2 strap on the left-hand column, VDD rails one on the
+  right-hand column; the signal ports are met2 pads along the top edge, NB and HOLD first, then CH1N, CH2N, RT0N,
+  RT1N, RT2N, two columns apart with nothing between neighbouring pads (the planted short's site).
+- The router is deterministic (no random draw): the same inputs give the same layout.
+
+**Figures** (`make layout|drc|lvs|pex BLOCK=clk` at commit cb065f1):
+
+| what | figure |
+|---|---|
+| bounding box | 55.74 x 30.22 um = 1,684.5 um2 (line 1,700 um2) |
+| grid | 120 x 66 nodes; 69 nets routed in 25 passes; 160 MOS, 12,479 painted rectangles |
+| DRC | 0 in Magic drc(full), 0 in the kit's KLayout deck (feol, beol, offgrid) |
+| LVS | circuits match uniquely, 160 devices, no property error |
+| step times | layout 26 s (nearly all of it the router), DRC 6 s, LVS 1 s, extraction 14 s |
+
+Attempts on the grid (all with the same router): a routing gap of 6 or 7 rows between a pair's gate pins did not
+converge in 60 passes (20 to 70 nodes still shared); 8 rows converged in 40 passes with three routing rows below the
+first rail and above the last (1,710 um2, over the line by 10 um2); two rows below and three above converged in 25
+passes at 1,684.5 um2; two above and three below did not converge.
+
+**Where the phase lines run.** Inside the cell, from the line drivers (the right-hand part of the top two rows of
+pairs) on met1/met2 to the pads on the top edge. The core's floorplan (its layout issue) is to place the cell with
+that edge towards the core's switch arrays (the rotated mirror's PMOS switches and the amplifier's choppers), so
+that the five lines enter the core beside their switches and cross none of VREF, PG or the amplifier's inputs;
+the only core node inside the cell is NB. In the C-only extraction (`build/extract/clk/clk_c.spice`) the lines
+couple to NB by 2.07 fF (CH2N), 1.06 fF (CH1N), 0.31 fF (RT0N), 0.13 fF (RT2N) and 0.10 fF (RT1N); each line has
+8-16 fF to everything. Their coupling into VREF, PG and the amplifier's inputs can be extracted only once the core
+is drawn: the extracted re-run here has the cell's own parasitics, the core at its schematic.
 
 ## Benches
 
@@ -257,7 +312,8 @@ Every figure within 1 % (overlap at sf 1.0 V -40 C 36.8 -> 37.1 ns), except the 
 
 ## Not done
 
-- Layout, extraction, LVS (schematic only). No spec rows, no report.md, no tests (as asked).
+- The layout's coupling into the core's VREF, PG and amplifier inputs: the core has no layout yet (above, "Where
+  the phase lines run").
 - No mismatch Monte Carlo: the dead time and overlap are differences of delays in one cell (tens of ns), the
   period a ratio of matched mirrors; a Monte Carlo of the ring at ss 1.0 V -40 C and ff 1.3 V 125 C is the next
   check.
