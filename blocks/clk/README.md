@@ -160,10 +160,11 @@ from the kit's layers (diffusion, poly, the MOS gate types, licon, li, mcon, met
 | LVS | circuits match uniquely, 160 devices, no property error |
 | step times | layout 26 s (nearly all of it the router), DRC 6 s, LVS 1 s, extraction 14 s |
 
-Attempts on the grid (all with the same router): a routing gap of 6 or 7 rows between a pair's gate pins did not
-converge in 60 passes (20 to 70 nodes still shared); 8 rows converged in 40 passes with three routing rows below the
-first rail and above the last (1,710 um2, over the line by 10 um2); two rows below and three above converged in 25
-passes at 1,684.5 um2; two above and three below did not converge.
+Attempts on the grid (all with the same router, 60 passes at most; run by `python3 blocks/clk/clk_layout.py` with
+the constants changed): a routing gap of 6 rows between a pair's gate pins left 88 nodes shared, 7 rows 27; 8 rows
+converged with three routing rows below the first rail and three above the last (1,710 um2, over the line by
+10 um2), and with two below and three above (25 passes, 1,684.5 um2); three below and two above left 16 nodes
+shared.
 
 **Where the phase lines run.** Inside the cell, from the line drivers (the right-hand part of the top two rows of
 pairs) on met1/met2 to the pads on the top edge. The core's floorplan (its layout issue) is to place the cell with
