@@ -32,7 +32,7 @@ Generator call per class (the finger rule):
 | core | 13471 | 12134 | 25605 | 4671 | 2.88 | 10303 | no layout yet |
 | amp | 2117 | 3606 | 5724 | 771 | 2.75 | 1612 | no layout yet |
 | startup | 1943 | 455 | 2398 | 492 | 3.95 | 1871 | 96.7 x 41.6 um = 4025 um2 (`build/layout/startup/startup.gds`): 1.68x the footprints with MIM beside, 2.07x without |
-| clk | 1158 | 0 | 1158 | 77 | 15.06 | 1158 | no layout yet |
+| clk | 1158 | 0 | 1158 | 77 | 15.06 | 1158 | 55.7 x 30.2 um = 1684 um2 (`build/layout/clk/clk.gds`): 1.45x the footprints with MIM beside, 1.45x without |
 
 xhigh_po strips side by side share the array's guard ring (each keeps its own heads); the column "xhigh_po as arrays" draws the strips of each cell instance and strip size as one `nx n` array. Lone devices against arrays:
 - res_xhigh_po_0p35 l 28: a lone strip 1.90 x 33.71 um = 64.0 um2 (6.5x its body 9.8 um2); in an array of 3 the pitch is 0.83 um, 40.0 um2 per strip (4.1x the body; 28.0 um2 per added strip).
