@@ -16,7 +16,7 @@ specification's `tile_area` (the check stops otherwise):
 - **startup, 4,100 um2**: the preset start-up (drawn and signed off): its hold-off MIM over part of its
   pull-up chain. The line holds the layout's bounding box, 96.7 x 41.6 um = 4,025 um2.
 - **clk, 1,700 um2**: the clock cell of the chopped amplifier and the rotated mirror (`blocks/clk`: 160 small MOS,
-  1,105 um2 of generator footprints, 1,548 placed; drawn from the kit's layers on a routing grid, its layout's
+  1,158 um2 of generator footprints, 1,621 placed; drawn from the kit's layers on a routing grid, its layout's
   bounding box is 55.74 x 30.22 um = 1,684.5 um2, `make layout BLOCK=clk` at cb065f1). Its line came from the mirrors' (1,500) and the tile's reserve
   (200).
 - **mirrors, 4,500 um2**: the eight 10 uA outputs with source degeneration, and the reference-current
@@ -44,7 +44,7 @@ stands on the one list of what is not met with its figure):
 |---|---|---|---|---|---|
 | core | Banba core (rotated mirror), its chopped amplifier instance, VREF filter MIM, PG MIM, GC MIM, Miller MIM | 17,500 | 13,765 (1.4 x 9,832) | 13,993 / 14,000 | the schematics (LVS netlist) |
 | startup | pull-up chain, enable, reference, OTA on PG, presets, hold-off MIM | 4,100 | 2,619 (1.4 x 1,871) | 455 / 3,280 | the schematic; its layout's bounding box is 4,025 um2 |
-| clk | relaxation oscillator on NB, chop toggle, rotation ring, line drivers | 1,700 | 1,548 (1.4 x 1,105) | 0 / 1,360 | the schematic; its layout's bounding box is 1,684.5 um2 |
+| clk | relaxation oscillator on NB, chop toggle, rotation ring, line drivers | 1,700 | 1,621 (1.4 x 1,158) | 0 / 1,360 | the schematic; its layout's bounding box is 1,684.5 um2 |
 | mirrors | 8 outputs + reference + 2 dummies (nfet_01v8_lvt 18/3), degeneration strips, V_BE/R generator with a small amplifier | 4,500 | 4,095 (1.4 x 2,925) | 682 / 3,600 | planned device list |
 | sink | small amplifier, sink device nfet_01v8_lvt 40/1 for 300 uA, loop filter (R_F strips, C_F MIM) | 3,700 | 1,656 (1.4 x 1,183) | 2,656 / 2,960 | planned device list |
 | tile | rails, routing channels, spacing, pins | 8,500 | no devices | - | - |
