@@ -19,10 +19,10 @@ for the clock, whose latches have no one operating point with open inputs (FAULT
      fault_extracted_view is its hook)
   2. two ports shorted (the `short` mark painted: VREF-PG, CH1N-CH2N) -> LVS fails (Magic: ports shorted)
   3. a pin label moved onto another net (the `net` mark's box: VREF onto KX, RT2N onto the RT1N line) -> LVS fails
-  4. a key device's W x1.015 (past netgen's 1 % tolerance in the kit's setup: MS, MPCA) -> LVS: property error
+  4. a key device's W x1.015 (past netgen's 1 % tolerance in the kit's setup: MS, OR0N) -> LVS: property error
      only; W x1.005 (within it)                                       -> LVS clean.  The start-up's device is made
-     again by the kit's generator (flow.plant `scale`); the clock's devices are drawn by its own generator, whose
-     patched copy draws the device's fingers re-sized (bug_layout_generator_size; the layout drawn again, ~30 s)
+     again by the kit's generator (flow.plant `scale`); the clock's, drawn from the kit's layers, grows by paint
+     past the edges its layout script marks (size_ops)
   5. two met1 rectangles 0.135 um apart (met1 spacing 0.14 um)        -> both DRC decks fail on met1
      spacing and nothing else; the same at exactly 0.14 um            -> both decks clean
 Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
@@ -40,6 +40,7 @@ Damaged inputs (each a deliberate test bug on a copy; the step named must fail):
  13. an uncaught Tcl error in the layout script / a flow script       -> layout / LVS, DRC
  14. the GDS cut to 60 %, layout files missing, the schematic netlist cut to half -> DRC, LVS, PEX fail
 """
+import math
 import re
 import shutil
 import subprocess
@@ -55,14 +56,14 @@ from dovetail.netlist import block_netlist
 # Per signed-off block: the marks its faults use (the layout script writes them into <block>.marks), the two ports
 # the `short` mark joins, the pin label moved onto the `net` mark's box, the port pairs swapped in the schematic
 # netlist's .subckt line, how a device is re-sized in a copy ("gencell": the kit's generator re-run on the instance,
-# flow.plant's `scale`; "generator": the layout drawn again from a patched copy of the block's own layout generator,
-# blocks/<b>/<b>_layout.py, bug_layout_generator_size) and whether the layout has device cells of its own (the
-# clock's devices are drawn in its top cell: no device cell to remove).
+# flow.plant's `scale`; "marks": the device's diffusion or gate type painted past its marked edges, size_ops) and
+# whether the layout has device cells of its own (the clock's devices are drawn in its top cell from the kit's
+# layers: no device cell to remove).
 FAULTS = {
     "startup": {"open": "mkz_gate", "short": "vref_pg", "shorted": ("PG", "VREF"), "net": "KX", "moved": "VREF",
                 "swaps": (("VREF", "PG"), ("VDD", "VSS"), ("A", "B")), "resize": "gencell", "device_cells": True},
     "clk": {"open": "rt1_line", "short": "ch1_ch2", "shorted": ("CH1N", "CH2N"), "net": "RT1N", "moved": "RT2N",
-            "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD")), "resize": "generator",
+            "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD")), "resize": "marks",
             "device_cells": False, "rest": {
                 # the cell's latches have no one operating point with its inputs left on 1 Gohm (the flow's load
                 # check): the R+C and C-only extractions settled in different states there (139 and 41 nA, a
@@ -74,7 +75,7 @@ FAULTS = {
 }
 MAG_CASES = (("cell_missing", "couldn't be read"), ("top_cut", "format error"))
 KEY_DEVICES = {"startup": {"w": "MS", "l": "MSL"},      # per signed-off block: the devices whose W and L are scaled
-               "clk": {"w": "MPCA", "l": "MB1"}}
+               "clk": {"w": "OR0N", "l": "MB1"}}       # (the clock's: one finger each, marked by its layout script)
 
 
 def pytest_generate_tests(metafunc):
@@ -357,64 +358,70 @@ def test_fault_label_moved(built, block, tmp_path):
         assert r.data["verdict"]["pins_failed"], r.reason
 
 
-def bug_layout_generator_size(src: Path, dst: Path, inst: str, key: str, factor: float, grid: float = 0.005) -> Path:
-    """Deliberate test bug: a copy of a layout generator (blocks/clk/clk_layout.py) that draws the fingers of device
-    `inst` with their width (key "w") or length ("l") x factor, rounded away from the drawn value to `grid`, and
-    prints "FLOW: scaled INST KEY OLD NEW" (per finger) on stderr.  It wraps the generator's `fingers(d)` (a device
-    `d` with "name", as its list of finger dicts with "w", "L" and "k", the columns a finger spans: span_cols(L))."""
-    text = src.read_text()
-    main = "\nif __name__ == \"__main__\":"
-    assert text.count(main) == 1 and "\ndef fingers(" in text and "\ndef span_cols(" in text, src
-    field = {"w": "w", "l": "L"}[key]
-    patch = f'''
+def size_ops(marks: list[dict], inst: str, key: str, factor: float, grid: float = 0.005) -> tuple[list, float, float]:
+    """flow.plant operations that re-size device `inst` of a layout drawn from the kit's layers (blocks/clk), from its
+    marks (`gate`, `diff`: the channel and the diffusion rectangles; `far`: the diffusion's edge away from the rail,
+    a line y1 = y2): W x factor paints the diffusion type over the diffusion's width and the gate type over the gate's
+    width, dW beyond the far edge; L x factor paints the gate type dL/2 beyond each side of the gate over its height.
+    The new value is rounded away from the drawn one to `grid` (twice the grid for L: dL/2 on the grid).  Returns
+    (ops, old, new), W or L of the one finger the marks give."""
+    gate, diff, far = (flow.mark(marks, k, inst) for k in ("gate", "diff", "far"))
+    gx1, gy1, gx2, gy2 = gate["box"]
+    step = grid if key == "w" else 2 * grid
+    old = round((gy2 - gy1) if key == "w" else (gx2 - gx1), 4)
+    n = math.ceil(old * factor / step - 1e-9) if factor >= 1 else math.floor(old * factor / step + 1e-9)
+    new = round(n * step, 4)
+    d = new - old
+    if key == "w":
+        dx1, _, dx2, _ = diff["box"]
+        y = far["box"][1]
+        assert far["box"][1] == far["box"][3] and y in (gy1, gy2), far
+        y1, y2 = (y, y + d) if y == gy2 else (y - d, y)
+        ops = [("paint", diff["layer"], dx1, y1, dx2, y2), ("paint", gate["layer"], gx1, y1, gx2, y2)]
+    else:
+        ops = [("paint", gate["layer"], gx1 - d / 2, gy1, gx1, gy2), ("paint", gate["layer"], gx2, gy1, gx2 + d / 2, gy2)]
+    return ops, old, new
 
-# Deliberate test bug (tests/test_signoff.py): {inst}'s {key} drawn x{factor}
-_bug_fingers = fingers
 
-
-def fingers(d):
-    out = _bug_fingers(d)
-    if d["name"] == {inst!r}:
-        old = out[0][{field!r}]
-        n = math.ceil(old * {factor!r} / {grid!r} - 1e-9) if {factor!r} >= 1 else math.floor(old * {factor!r} / {grid!r} + 1e-9)
-        new = round(n * {grid!r}, 4)
-        for f in out:
-            f[{field!r}] = new
-            if {field!r} == "L":
-                f["k"] = span_cols(new)
-        print(f"FLOW: scaled {inst} {key} {{old:g}} {{new:g}}", file=sys.stderr)
-    return out
-'''
-    dst.write_text(text.replace(main, patch + main))
-    return dst
+def test_size_ops_on_planted_marks():
+    """size_ops on marks like the clock's: W grows beyond the far edge (above or below, whichever the marks name),
+    L by half the change on each side; 1.5 % and 0.5 % of 1.0 um and 16 um land on the grid."""
+    marks = [{"kind": "gate", "name": "D", "layer": "nmoslvt", "box": [1.0, 2.0, 1.15, 3.0]},
+             {"kind": "diff", "name": "D", "layer": "ndiff", "box": [0.5, 2.0, 1.65, 3.0]},
+             {"kind": "far", "name": "D", "layer": "ndiff", "box": [0.5, 2.0, 1.65, 2.0]}]
+    ops, old, new = size_ops(marks, "D", "w", 1.015)
+    assert (old, new) == (1.0, 1.015)
+    assert ops == [("paint", "ndiff", 0.5, pytest.approx(1.985), 1.65, 2.0),
+                   ("paint", "nmoslvt", 1.0, pytest.approx(1.985), 1.15, 2.0)]
+    marks[2]["box"] = [0.5, 3.0, 1.65, 3.0]
+    ops, old, new = size_ops(marks, "D", "w", 1.005)
+    assert (old, new) == (1.0, 1.005) and ops[0][2:] == (0.5, 3.0, 1.65, pytest.approx(3.005))
+    marks[0]["box"] = [1.2, 2.0, 17.2, 3.0]
+    ops, old, new = size_ops(marks, "D", "l", 1.015)
+    assert (old, new) == (16.0, 16.24)
+    assert ops == [("paint", "nmoslvt", pytest.approx(1.08), 2.0, 1.2, 3.0),
+                   ("paint", "nmoslvt", 17.2, 2.0, pytest.approx(17.32), 3.0)]
+    assert size_ops(marks, "D", "l", 1.005)[1:] == (16.0, 16.08)
 
 
 def _resized(built, tmp_path_factory, inst, key, factor) -> tuple[Path, float, float]:
     """A copy of the block's layout with device `inst`'s `key` x factor (FAULTS[block]["resize"]): (its folder, the
     drawn value, the new one); per finger where the device is drawn as fingers."""
     block = built["block"]
-    d = tmp_path_factory.mktemp(f"{block}_{inst}_{key}_{factor}")
+    lay = flow.copy_layout(built["dir"], tmp_path_factory.mktemp(f"{block}_{inst}_{key}_{factor}") / "lay")
     if FAULTS[block]["resize"] == "gencell":
-        lay = flow.copy_layout(built["dir"], d / "lay")
         info = flow.plant(block, lay, [("scale", inst, key, factor, 0.005)])
         (_, _, old, new), = info["scaled"]
         return lay, old, new
-    blocks = d / "blocks"
-    shutil.copytree(ROOT / "blocks", blocks)
-    shutil.copytree(ROOT / "flow", d / "flow")            # the layout script sources the layout procs beside blocks/
-    gen = blocks / block / f"{block}_layout.py"
-    bug_layout_generator_size(gen, gen, inst, key, factor)
-    r = flow.layout(block, out_dir=d / "lay", blocks_dir=blocks)
-    assert r.ok, r.reason
-    got = re.findall(rf"^FLOW: scaled {inst} {key} (\S+) (\S+)\s*$", (d / "lay" / "layout.log").read_text(), re.M)
-    assert len(set(got)) == 1, f"the patched generator scaled {inst}: {got}"      # (it may ask for the fingers twice)
-    return d / "lay", float(got[0][0]), float(got[0][1])
+    ops, old, new = size_ops(built["marks"], inst, key, factor)
+    flow.plant(block, lay, ops)
+    return lay, old, new
 
 
 @pytest.fixture(scope="module")
 def resized(tmp_path_factory):
-    """Re-sized copies of a layout, each made once per module (the clock's is drawn again by its generator, about
-    half a minute): {(block, inst, key, factor): (folder, old, new)} through get(built, inst, key, factor)."""
+    """Re-sized copies of a layout, each made once per module (the L faults serve two tests): {(block, inst, key,
+    factor): (folder, old, new)} through get(built, inst, key, factor)."""
     cache = {}
 
     def get(built, inst, key, factor):
@@ -451,7 +458,7 @@ def _size_past_and_within(built, resized, tmp_path, key):
 
 
 def test_fault_width_past_tolerance(built, resized, tmp_path):
-    """W of the key device (the start-up's MS, the clock's MPCA) 1.5 % past: a w property error only; 0.5 %: clean."""
+    """W of the key device (the start-up's MS, the clock's OR0N) 1.5 % past: a w property error only; 0.5 %: clean."""
     _size_past_and_within(built, resized, tmp_path, "w")
 
 
