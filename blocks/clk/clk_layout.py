@@ -457,7 +457,7 @@ class Layout:
             raise RuntimeError("RT1N has no vertical met2 segment to mark")
         a, b = segs[0]
         x, ym = self.x(a[1]), (self.y(a[2]) + self.y(b[2])) / 2
-        out.append(("cut", "rt1_line", "met2", x - 0.15, ym - 0.05, x + 0.15, ym + 0.05))
+        out.append(("cut", "rt1_line", "met2", x - 0.15, ym - 0.07, x + 0.15, ym + 0.07))   # 0.14: the met2 spacing
         (i1, j), (i2, _) = self.port_at["CH1N"], self.port_at["CH2N"]
         out.append(("short", "ch1_ch2", "met2", self.x(i1), self.y(j) - 0.1, self.x(i2), self.y(j) + 0.1))
         i, j = self.port_at["RT1N"]
