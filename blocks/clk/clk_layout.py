@@ -491,6 +491,14 @@ class Layout:
                 lines.append(f"box values {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}; paint {layer}")
         if by:
             raise ValueError(f"layers without a paint order: {sorted(by)}")
+        # every routed net but the ports carries its schematic name on one of its pins (the extracted view's nodes
+        # are then named as the schematic's: Q, K1, FT_m, ...)
+        for net in sorted(self.routes):
+            if net in TOP_PORTS:
+                continue
+            l, i, j = min(k for k, n in self.pins.items() if n == net and k[0] == 0)
+            lines.append(f"box values {self.x(i):.3f} {self.y(j):.3f} {self.x(i):.3f} {self.y(j):.3f}; "
+                         f"label {net} center metal1")
         for kind, name, layer, x1, y1, x2, y2 in self.marks():
             lines.append(f"ll::mark {kind} {name} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}")
         i = self.ni - 1
