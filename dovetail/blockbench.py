@@ -26,7 +26,9 @@ from .sim import SimError
 VIEWS = ("schematic", "extracted")
 # The view a bench runs on is the view of its device under test ({DUT}); the blocks it is joined with
 # ({DUT:<block>}, e.g. the core beside the start-up it is started by) stay at their schematic, so an extracted
-# figure tells what the block's own layout changes.  Reports say which view each joined block had.
+# figure tells what the block's own layout changes.  Reports say which view each joined block had.  A bench may
+# name a joined block's view itself (load(joined=...)): the core clocked by the clock cell's extracted netlist while
+# the core and its start-up stay at their schematics (blocks/core/characterize.py clkcell_bench).
 JOINED_VIEW = {"schematic": "schematic", "extracted": "schematic"}
 
 
@@ -101,9 +103,10 @@ def tian_split(text: str, sub: str, inst: str, pin: str) -> str:
 _DUT_REF = re.compile(r"\{DUT:([^{}]*)\}")
 
 
-def join_duts(text: str, view: str, blocks_dir: Path | None = None) -> str:
+def join_duts(text: str, view: str, blocks_dir: Path | None = None, joined: dict | None = None) -> str:
     """A bench that joins blocks (e.g. the start-up with the core it starts) names the others as
-    {DUT:<block>}: every such name is replaced by the path of that block's netlist at JOINED_VIEW[view].
+    {DUT:<block>}: every such name is replaced by the path of that block's netlist at JOINED_VIEW[view], or at
+    joined[block] where `joined` names that block's view (a view with no netlist raises SimError, as for {DUT}).
     Used by load() and by any code that builds a deck from a bench file itself (e.g. the core's
     sensitivity run).  Raises SimError for a name that is not a block of the tree (no
     <blocks>/<block>/<block>.sch), before anything is netlisted."""
@@ -113,13 +116,20 @@ def join_duts(text: str, view: str, blocks_dir: Path | None = None) -> str:
         if not re.fullmatch(r"\w+", name) or not (bd / name / f"{name}.sch").is_file():
             raise SimError(f"bench names {{DUT:{name}}}, which is not a block with a schematic in {bd}",
                            {"block": name, "view": view})
-    return _DUT_REF.sub(lambda m: str(dut_netlist(m.group(1), JOINED_VIEW[view], blocks_dir)), text)
+    joined = joined or {}
+    unknown = sorted(set(joined) - set(names))
+    if unknown:
+        raise SimError(f"a joined view is given for {unknown}, which the bench does not name as {{DUT:<block>}}",
+                       {"block": unknown[0], "view": view})
+    return _DUT_REF.sub(lambda m: str(dut_netlist(m.group(1), joined.get(m.group(1), JOINED_VIEW[view]), blocks_dir)),
+                        text)
 
 
 def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str | None = None,
-         blocks_dir: Path | None = None, **kw) -> Bench:
+         blocks_dir: Path | None = None, joined: dict | None = None, **kw) -> Bench:
     """Bench `name` of `block` (tb_<name>.spice with tb_<ctl or name>.ctl); the DUT is `dut_block`
-    (default: the block itself)."""
+    (default: the block itself); `joined` ({block: view}) sets the view of a joined block ({DUT:<block>}) whatever
+    the bench's own view is."""
     cir, _ = bench_files(block, name)
     _, ctl = bench_files(block, ctl or name)
     bench_name = ctl.stem
@@ -143,7 +153,8 @@ def load(block: str, name: str, outputs, dut_block: str | None = None, ctl: str 
                 if not out.is_file() or out.read_text() != text:
                     out.write_text(text)
             net = out
-        return join_duts(circuit_text.replace("{DUT}", str(net)), view, blocks_dir)
+        text = circuit_text.replace("{DUT}", str(net))
+        return join_duts(text, view, blocks_dir, joined) if joined else join_duts(text, view, blocks_dir)
 
     return Bench(block=block, name=ctl.stem[3:], circuit=circuit, measure=ctl.read_text(), outputs=outputs, **kw)
 

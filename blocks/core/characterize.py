@@ -1335,11 +1335,14 @@ def clk_bench(blocks_dir=None, view="schematic"):
     return dataclasses.replace(b, measure=measure)
 
 
-def clkcell_bench(blocks_dir=None):
-    """tb_core_clkcell: the same power-up with the clock cell itself in place (biased from NB, held by EN)."""
+def clkcell_bench(blocks_dir=None, clk_view="schematic"):
+    """tb_core_clkcell: the same power-up with the clock cell itself in place (biased from NB, held by EN).  clk_view:
+    the clock cell's view ({DUT:clk}: "extracted", its R+C extraction, whose edges reach the core through the
+    extracted parasitics); the core and the start-up stay at the bench's view."""
     # accepted points: 80 us at <= 4 ns with the cell's edges, about 60000 at sf, 1.0 V, -40 C: 200000 is the count
     return bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=200000,
-                   waves=dict(CLK_WAVES), post=_clk_post)
+                   waves=dict(CLK_WAVES), post=_clk_post,
+                   joined=None if clk_view == "schematic" else {"clk": clk_view})
 
 
 CLK_MC_POINT = (1.2, 27.0)      # the mismatch samples of the spot check: the spread Monte Carlo's point, same seeds
@@ -1347,6 +1350,26 @@ CLK_MC_CORNERS_CI = ("tt",)     # the short form (CI) runs the mismatch samples 
                                 # short-form corner (each clocked run costs 1-5 CPU-minutes)
 CLKCELL_POINT = ("sf", 1.0, -40.0)  # full form: the core with the clock cell itself in place (tb_core_clkcell), at the
                                     # start-up's slowest point
+CLKCELL_TYP = ("tt", 1.2, 27.0)     # ... and the typical point: the two where the clock cell's report sets the core
+                                    # clocked by its extracted netlist beside the one clocked by its schematic
+
+
+def clkcell_point(corner, vdd, temp, view="schematic", clk_view="schematic", blocks_dir=None) -> dict:
+    """One run of tb_core_clkcell (once per process, bb.memo): the core and its start-up at `view`, the clock cell at
+    `clk_view`.  {corner, vdd, temp, seed, view, clk_view, bench, values | error}: a failed run is an error entry."""
+    def run():
+        name = (f"clkcell_{view}" if blocks_dir is None else "clkcell_copy") \
+            + ("" if (corner, float(vdd), float(temp)) == CLKCELL_POINT else f"_{corner}_{float(vdd):g}_{float(temp):g}") \
+            + ("" if clk_view == "schematic" else f"_clk_{clk_view}")
+        try:
+            g = run_grid(clkcell_bench(blocks_dir, clk_view), corners=(corner,), vdds=(float(vdd),),
+                         temps=(float(temp),), views=(view,), run=name)
+            (p,) = g.points
+            return dict(p, bench="core_clkcell", clk_view=clk_view)
+        except SimError as e:
+            return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "seed": None, "view": view,
+                    "clk_view": clk_view, "bench": "core_clkcell", "error": str(e).splitlines()[0][:300]}
+    return bb.memo(("core_clkcell", corner, float(vdd), float(temp), view, clk_view, str(blocks_dir)), run)
 
 
 def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
@@ -1364,14 +1387,8 @@ def clk_runs(corners, mode, view="schematic", blocks_dir=None) -> list[dict]:
                 out.append({"corner": e.context.get("corner"), "vdd": vdd, "temp": temp, "seed": None,
                             "error": str(e).splitlines()[0][:300]})
         if not mode.get("ci"):          # the full form: the clock cell itself in place at the start-up's slowest point
-            c, vdd, temp = CLKCELL_POINT
-            try:
-                g = run_grid(clkcell_bench(blocks_dir), corners=(c,), vdds=(vdd,), temps=(temp,), views=(view,),
-                             run=f"clkcell_{view}" if blocks_dir is None else "clkcell_copy")
-                out += [dict(p, bench="core_clkcell") for p in g.points]
-            except SimError as e:
-                out.append({"corner": c, "vdd": vdd, "temp": temp, "seed": None, "bench": "core_clkcell",
-                            "error": str(e).splitlines()[0][:300]})
+            out.append({k: v for k, v in clkcell_point(*CLKCELL_POINT, view, "schematic", blocks_dir).items()
+                        if k != "clk_view"})
         vdd, temp = CLK_MC_POINT
         for c in (x for x in corners if not mode.get("ci") or x in CLK_MC_CORNERS_CI):
             mc = run_mc(clk_bench(blocks_dir), n=CLK_SEEDS, corner=c, vdds=(vdd,), temps=(temp,), view=view,
