@@ -157,9 +157,52 @@ def _fmt_info(v) -> str:
     return f"{x:.4g}" if math.isfinite(x) else "no figure"
 
 
+def _info_at(e: dict) -> str:
+    return ", ".join(f"{x}={e[x]}" for x in ("corner", "vdd", "temp") if e.get(x) is not None)
+
+
+def _info_figure(e: dict | None) -> tuple[str, str]:
+    """(figure, where) of an information entry for the side-by-side table: "ERROR: why" for an entry without a
+    figure; an entry with a lowest value beside its highest ("low", "low_at") reads as a range."""
+    if not isinstance(e, dict):
+        return "-", "-"
+    if "error" in e:
+        return "ERROR: " + str(e["error"])[:200].replace("|", "/"), _info_at(e) or "-"
+    unit = e.get("unit", "")
+    fig, at = _fmt_info(e.get("value")), _info_at(e)
+    if isinstance(e.get("low"), (int, float)):
+        low_at = e.get("low_at") or {}
+        fig = f"{_fmt_info(e['low'])} .. {fig}"
+        at = f"low {_info_at(low_at)}; high {at}" if low_at else at
+    n = f" ({e['points']} points)" if e.get("points") else ""
+    return f"{fig} {unit}".strip(), (at or "-") + n
+
+
+def info_side_by_side(info: dict, xinfo: dict) -> list[str]:
+    """The information entries the extracted view gives, beside the schematic view's (the schematic column: the
+    schematic view's entry, or, where the extracted entry carries one, its "schematic" figure measured beside it in
+    the same run), then the per-point tables the extracted entries carry."""
+    lines = ["Information, schematic and extracted side by side (not a row of this block):", "",
+             "| entry | schematic | at | extracted | at |", "|---|---|---|---|---|"]
+    for k, x in xinfo.items():
+        sfig, sat = _info_figure(info.get(k) or (x.get("schematic") and {**x, **x["schematic"]}
+                                                 if isinstance(x, dict) and "error" not in x else None))
+        xfig, xat = _info_figure(x)
+        what = (x.get("what") or (info.get(k) or {}).get("what") or k).replace("|", "/")
+        lines.append(f"| {what} | {sfig} | {sat} | {xfig} | {xat} |".replace("\n", " "))
+    for k, x in xinfo.items():
+        if isinstance(x, dict) and x.get("table"):
+            cols = list(x["table"][0])
+            lines += ["", f"{k}, per point:", "", "| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+            lines += ["| " + " | ".join(f"{r[c]:.4g}" if isinstance(r[c], float) else str(r[c]) for c in cols) + " |"
+                      for r in x["table"]]
+    return lines + [""]
+
+
 def render_report(data: dict, rows: list | None = None) -> str:
     """report.md from a report's data (report_data): the block's rows with measured figure, worst point, limit and
-    margin, the extracted figures beside the schematic ones where there are any, then the information entries.  A
+    margin, the extracted figures beside the schematic ones where there are any, then the information entries (those
+    the extracted view gives in a table beside the schematic ones, info_side_by_side).  A
     pure function of the data and the specification: the committed report.md is this of the committed report.json."""
     block, run = data["block"], data["run"]
     if rows is None:
@@ -193,6 +236,10 @@ def render_report(data: dict, rows: list | None = None) -> str:
     lines += ["", f"{n}/{len(verdicts)} rows pass (schematic)"
               + (f"; {sum(x.passed for x in ext)}/{len(ext)} (extracted)." if ext is not None else "."), ""]
     info = {k: e for k, e in data["views"].get("schematic", {}).items() if k.startswith("info_")}
+    xinfo = {k: e for k, e in data["views"].get("extracted", {}).items() if k.startswith("info_")}
+    if xinfo:
+        lines += info_side_by_side(info, xinfo)
+        info = {k: e for k, e in info.items() if k not in xinfo}
     if info:
         lines += ["Information (not a row of this block):", ""]
         for k, e in info.items():
@@ -370,8 +417,9 @@ def run(mode: dict, blocks=BLOCKS, views=("schematic", "extracted"), argv=None,
                     _write(b, "extracted", mode, xrows)
                     measured[b + ".extracted"] = xrows
                     ran["extracted"] = note
-            elif not failed:
+            elif not failed:        # an extracted view asked for and not measured is an error, never a silent skip
                 note = "no extracted netlist (run `make signoff BLOCK=" + b + "`)"
+                errors.append(f"{b} (extracted): {note}")
             if "extracted" not in ran:
                 ran["extracted"] = "not run: " + note
                 failed = True

@@ -22,6 +22,11 @@ from the waves of the five lines, the latch node Q and the cell's supply current
              RT1N falls)
   hold_ok    1 when, from the end of the ramp to the release, CH1N and RT0N stay below 0.1 VDD, CH2N, RT1N and RT2N
              above 0.9 VDD and Q does not move (oscillator stopped)
+
+The project's view (dovetail.characterize): measure() gives the information entries of the schematic, and
+measure_extracted() those of the extracted cell (build/extract/clk/clk.spice, R+C, where `make pex BLOCK=clk` writes
+it; Q read at Q_NODE["extracted"], the node the layout labels Q) with the core clocked by the extracted cell beside the
+core clocked by the schematic one (tb_core_clkcell, the core and its start-up at their schematics).
 """
 from __future__ import annotations
 
@@ -46,6 +51,9 @@ TEMPS = (-40.0, 27.0, 125.0)
 T_RAMP, T_REL = 10e-6, 30e-6
 WAVES = {"ch1": "v(ch1n)", "ch2": "v(ch2n)", "rt0": "v(rt0n)", "rt1": "v(rt1n)", "rt2": "v(rt2n)",
          "q": "v(xdut.q)", "idd": "i(vid)"}
+# the latch node Q (the hold check: the oscillator stopped) inside the cell: the extracted view wraps the extracted cell
+# as instance Xext (dovetail.flow.wrap_extracted), where Q is the node the layout labels Q
+Q_NODE = {"schematic": "v(xdut.q)", "extracted": "v(xdut.xext.q)"}
 OUTS = ("hold_ch1", "hold_ch2", "hold_rt0", "hold_rt1", "hold_rt2")
 
 
@@ -170,10 +178,14 @@ def post(cond, w):
 TRAN = "tran 2n 50u 0 4n uic"
 
 
-def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False):
+def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False, view: str = "schematic",
+          blocks_dir=None):
     """inb: another NB current; nb_late: no NB current until 25 us (ramped in by 26 us, before the release): the hold
-    state must not need NB; half_step: the maximum time step halved (the figures must not move)."""
-    b = bb.load("clk", "clk", outputs=OUTS, waves=dict(WAVES), post=post, max_points=400000)
+    state must not need NB; half_step: the maximum time step halved (the figures must not move); view: the view the
+    bench runs on (where the latch node Q is read, Q_NODE: a node the netlist lacks fails the run); blocks_dir: a copy
+    of the blocks (its cell, and its extraction in clk/extracted/)."""
+    b = bb.load("clk", "clk", outputs=OUTS, waves={**WAVES, "q": Q_NODE[view]}, post=post, max_points=400000,
+                blocks_dir=blocks_dir)
     base = b.circuit
 
     def circuit(view, base=base):
@@ -205,8 +217,10 @@ def line_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
     from dovetail import blockbench as _bb
 
     def run():
-        return run_grid(bench(), corners=(corner,), vdds=(float(vdd),), temps=(float(temp),), views=(view,),
-                        run=f"timing_{corner}_{vdd}_{temp}", progress=False)
+        return run_grid(bench(view=view, blocks_dir=blocks_dir), corners=(corner,), vdds=(float(vdd),),
+                        temps=(float(temp),), views=(view,),
+                        run=f"timing_{corner}_{vdd}_{temp}" + ("" if view == "schematic" else f"_{view}")
+                        + ("" if blocks_dir is None else "_copy"), progress=False)
     g = _bb.memo(("clk_timing", corner, float(vdd), float(temp), view, str(blocks_dir)), run)
     (p,) = g.points
     v = p["values"]
@@ -299,26 +313,30 @@ def spot_points(corner: str, mode: dict) -> tuple:
     return SPOT
 
 
-def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
-    """Information entries (the cell has no spec row of its own; the core's rows carry its effect): the clock's line
-    timing at the points the core's clocked spot check runs at, each corner (line_timing, shared with the core's
-    run): the step frequency's range, the shortest chop dead time, the longest rotation break and overlap, the
-    slowest edge, the largest supply current.  A point that is not a clean clock makes every entry an error naming
-    it."""
-    corners = ("tt", "ss", "ff") if mode.get("ci") else CORNERS
-    got, err = [], None
-    for c in corners:
-        for vdd, temp in spot_points(c, mode):
-            try:
-                got.append(({"corner": c, "vdd": vdd, "temp": temp, "view": view},
-                            line_timing(c, vdd, temp, view, blocks_dir)))
-            except Exception as e:           # a failed run or an unclean clock: an error entry, never a figure
-                err = err or {"error": f"{c} {vdd} V {temp} C: {str(e).splitlines()[0][:240]}", "bench": "clk",
-                              "corner": c, "vdd": vdd, "temp": temp}
-    keys = ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current")
-    if err:
-        return {k: dict(err, value=math.nan) for k in keys}
+TIMING_KEYS = ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current")
+CORE_KEYS = ("info_clk_core_ripple", "info_clk_core_startup")
+# the extracted view's short form (CI): tt at the typical point and the two extreme points of the schematic's short
+# form, the slowest clock (ss, 1.0 V, -40 C) and the fastest and hungriest (ff, 1.3 V, 125 C); the full form runs the
+# schematic's points (every corner at SPOT)
+EXTRACTED_CI = (("tt", 1.2, 27.0), ("ss", 1.0, -40.0), ("ff", 1.3, 125.0))
 
+
+def timing_points(mode: dict) -> list[tuple]:
+    """The schematic view's points: the core's clocked spot check's (every corner at SPOT; short form: tt, ss, ff,
+    the mismatch point at tt only)."""
+    corners = ("tt", "ss", "ff") if mode.get("ci") else CORNERS
+    return [(c, vdd, temp) for c in corners for vdd, temp in spot_points(c, mode)]
+
+
+def extracted_points(mode: dict) -> list[tuple]:
+    """The extracted view's points: EXTRACTED_CI in the short form, the schematic's in the full form."""
+    return list(EXTRACTED_CI) if mode.get("ci") else timing_points(mode)
+
+
+def timing_entries(got: list, view: str) -> dict:
+    """The information entries of the line timing from [(point, line_timing)]: the step frequency's range, the
+    shortest chop dead time, the longest rotation break (negative: the shortest overlap), the slowest edge, the largest
+    supply current, each with its point."""
     def entry(key, fn, scale, unit, what):
         p, v = fn(got, key=lambda x: x[1][key])
         return {"value": v[key] * scale, "unit": unit, "bench": "clk", **p, "what": what, "points": len(got)}
@@ -335,3 +353,114 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
         "info_clk_current": entry("idd", max, 1e6, "uA", "the cell's average supply current, its lines loaded by "
                                                          "the switch gates (40 fF per CH line, 200 fF per RT line)"),
     }
+
+
+def timing(points, view: str = "schematic", blocks_dir=None) -> dict:
+    """timing_entries over `points` [(corner, vdd, temp)] at `view`.  A point that is not a clean clock (or whose run
+    failed: a missing or cut extracted netlist) makes every entry an error naming it, never a figure."""
+    got, err = [], None
+    for c, vdd, temp in points:
+        try:
+            got.append(({"corner": c, "vdd": vdd, "temp": temp, "view": view},
+                        line_timing(c, vdd, temp, view, blocks_dir)))
+        except Exception as e:           # a failed run or an unclean clock: an error entry, never a figure
+            err = err or {"error": f"{c} {vdd} V {temp} C ({view}): {str(e).splitlines()[0][:240]}", "bench": "clk",
+                          "corner": c, "vdd": vdd, "temp": temp, "view": view}
+    if err or not got:
+        err = err or {"error": "no point to run", "bench": "clk", "view": view}
+        return {k: dict(err, value=math.nan) for k in TIMING_KEYS}
+    return timing_entries(got, view)
+
+
+def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
+    """Information entries (the cell has no spec row of its own; the core's rows carry its effect): the clock's line
+    timing at the points the core's clocked spot check runs at, each corner (line_timing, shared with the core's
+    run): the step frequency's range, the shortest chop dead time, the longest rotation break and overlap, the
+    slowest edge, the largest supply current.  A point that is not a clean clock makes every entry an error naming
+    it."""
+    return timing(timing_points(mode), view, blocks_dir)
+
+
+# ------------------------------------------------------------------------------------------------ the extracted view
+EXTRACTED_NOTE = ("the clock cell's layout (R+C extraction, `make pex BLOCK=clk`) in the cell's own bench (tb_clk); the "
+                  "short form (CI) runs it at tt, 1.2 V, 27 C, ss, 1.0 V, -40 C and ff, 1.3 V, 125 C, the full form "
+                  "at the schematic column's points. The core clocked by the cell (tb_core_clkcell: the core and its "
+                  "start-up at their schematics, the clock cell's R+C netlist in place, so its edges reach the core "
+                  "through the extracted parasitics) at sf, 1.0 V, -40 C (and, in the full form, tt, 1.2 V, 27 C), "
+                  "beside the same bench with the cell's schematic.")
+
+
+def _core_module(blocks_dir=None):
+    """blocks/core/characterize.py (its tb_core_clkcell runs, shared with the core's own run in one process)."""
+    import importlib.util
+    f = (Path(blocks_dir) if blocks_dir else HERE.parent) / "core" / "characterize.py"
+    sp = importlib.util.spec_from_file_location("core_characterize_for_clk", f)
+    m = importlib.util.module_from_spec(sp)
+    sp.loader.exec_module(m)
+    return m
+
+
+def core_entries(runs: dict, clk_view: str) -> dict:
+    """The core clocked by the cell at its view `clk_view`, beside the same with the cell's schematic: from
+    runs {clock view: [tb_core_clkcell runs]} (blocks/core/characterize.py clkcell_point; each {corner, vdd, temp,
+    values | error}).  info_clk_core_ripple: the largest Vref ripple (mV peak to peak, the core's vref_ripple
+    figure); info_clk_core_startup: the longest settling after the ramp (us, the core's startup_time figure).  Each
+    entry's figure is the `clk_view` runs' worst, its "schematic" the schematic-clock runs' worst over the same points,
+    "table" both per point.  A run without figures makes both entries errors naming it."""
+    keys = {"info_clk_core_ripple": ("ripple", 1e3, "mV", "Vref ripple peak to peak of the core clocked by the cell "
+                                                          "(tb_core_clkcell, the core's vref_ripple figure): the largest"),
+            "info_clk_core_startup": ("t_settle", 1e6, "us", "settling of Vref within 1 % after the 10 us ramp of the core "
+                                                             "with its start-up, clocked by the cell (tb_core_clkcell, "
+                                                             "the core's startup_time figure): the longest")}
+    bad = [(v, r) for v, rs in runs.items() for r in rs
+           if "values" not in r or not all(math.isfinite(r["values"].get(k, math.nan)) for k, *_ in keys.values())]
+    if bad or not runs.get(clk_view):
+        v, r = bad[0] if bad else (clk_view, {})
+        err = {"error": f"core clocked by the cell ({v}) at {r.get('corner')} {r.get('vdd')} V {r.get('temp')} C: "
+                        + str(r.get("error", "no figures" if r else "no run"))[:240],
+               "bench": "core_clkcell", "corner": r.get("corner"), "vdd": r.get("vdd"), "temp": r.get("temp"),
+               "clk_view": v, "value": math.nan}
+        return {k: dict(err, what=keys[k][3]) for k in keys}
+    out = {}
+    for k, (fig, scale, unit, what) in keys.items():
+        def worst(rs):
+            r = max(rs, key=lambda r: r["values"][fig])
+            return {"value": r["values"][fig] * scale, "corner": r["corner"], "vdd": r["vdd"], "temp": r["temp"]}
+        w = worst(runs[clk_view])
+        e = {**w, "unit": unit, "bench": "core_clkcell", "view": "schematic", "clk_view": clk_view,
+             "points": len(runs[clk_view]), "what": what + "; the core and its start-up at their schematics, the "
+                                                          f"clock cell at its {clk_view} netlist"}
+        if clk_view != "schematic" and runs.get("schematic"):
+            e["schematic"] = {**worst(runs["schematic"]), "clk_view": "schematic"}
+            e["table"] = [{"corner": a["corner"], "vdd": a["vdd"], "temp": a["temp"],
+                           f"{unit} (clock schematic)": a["values"][fig] * scale,
+                           f"{unit} (clock {clk_view})": b["values"][fig] * scale}
+                          for a in runs["schematic"] for b in runs[clk_view]
+                          if (a["corner"], a["vdd"], a["temp"]) == (b["corner"], b["vdd"], b["temp"])]
+        out[k] = e
+    return out
+
+
+def core_points(mode: dict, core) -> tuple:
+    """Where the core clocked by the cell runs: the core's CLKCELL_POINT (sf, 1.0 V, -40 C, the start-up's slowest
+    point) and CLKCELL_TYP (tt, 1.2 V, 27 C); the short form (CI) at CLKCELL_POINT only (each run takes several
+    CPU-minutes: the measured times stand in the clock cell's README, "The extracted view")."""
+    return (core.CLKCELL_POINT,) if mode.get("ci") else (core.CLKCELL_POINT, core.CLKCELL_TYP)
+
+
+def core_runs(mode: dict, clk_views=("schematic", "extracted"), blocks_dir=None) -> dict:
+    """tb_core_clkcell at core_points with the clock cell at each of `clk_views` (the core and the start-up at their
+    schematics): {clock view: [runs]} (blocks/core/characterize.py clkcell_point: once per process, so the full
+    form's schematic run at CLKCELL_POINT is the core's own)."""
+    core = _core_module(blocks_dir)
+    return {v: [core.clkcell_point(*p, "schematic", v, blocks_dir) for p in core_points(mode, core)]
+            for v in clk_views}
+
+
+def measure_extracted(mode: dict, blocks_dir=None) -> dict:
+    """The clock cell's extracted view: its line timing entries (timing, at extracted_points) and the core clocked by
+    the extracted cell beside the core clocked by the schematic cell (core_entries).  A missing or cut extracted
+    netlist makes every entry an error."""
+    rows = timing(extracted_points(mode), "extracted", blocks_dir)
+    rows.update(core_entries(core_runs(mode, blocks_dir=blocks_dir), "extracted"))
+    return rows
