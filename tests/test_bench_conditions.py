@@ -276,6 +276,17 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
                 m("core_dc", c.offset)]                                              # amp_offset_3s
     if block == "startup" and view == "extracted":
         return [g("startup", k, c.vdd, c.temps)]
+    if block == "clk" and view == "extracted":
+        # the cell's own bench, one run a point: the short form at tt at the clocked spot check's mismatch point and at
+        # the two extreme points, ss at the slowest clock's and ff at the fastest's; the full form at the schematic's
+        # points (every corner at the three); then the core clocked by the cell (tb_core_clkcell, the core at its
+        # schematic: twice, with the schematic and with the extracted cell) at sf, 1.0 V, -40 C, in the full form also
+        # at tt, 1.2 V, 27 C
+        pts = ([("tt", *c.clk["mc"]), (SHORT[1], *c.clk["points"][0]), (SHORT[2], *c.clk["points"][1])] if mode["ci"]
+               else [(x, v, t) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])])
+        cells = [("sf", 1.0, -40.0)] + ([] if mode["ci"] else [("tt", 1.2, 27.0)])
+        return ([g("clk", (x,), (v,), (t,)) for x, v, t in pts]
+                + [("grid", "core_clkcell", (x,), (v,), (t,), ("schematic",)) for x, v, t in cells for _ in range(2)])
     if block == "startup":
         out = [g("startup", k, c.vdd, c.temps),                                      # startup_time, off current
                m("startup", c.yield_),                                               # MC: every sample starts
@@ -361,6 +372,14 @@ def test_extracted_view_conditions(monkeypatch, recorded, tmp_path):
     assert got["mode"] == {"mc": C.mc_ci, "full": False, "ci": True, "seed0": C.seed0}
     calls = recorded("startup", got["mode"], view="extracted")
     assert mismatches(expected("startup", got["mode"], "extracted"), calls) == []
+
+
+@pytest.mark.parametrize("name", ["ci", "make spec"])
+def test_clk_extracted_view_conditions(monkeypatch, recorded, name):
+    """The clock cell's extracted view runs the points the table's clocked spot check names (short form: three)."""
+    mode = _mode(monkeypatch, MODES[name][0])["mode"]
+    calls = recorded("clk", mode, view="extracted")
+    assert mismatches(expected("clk", mode, "extracted"), calls) == []
 
 
 def test_harness_defaults_are_the_table():
