@@ -274,7 +274,12 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=None)
     ap.add_argument("--vdds", default=None)
     ap.add_argument("--temps", default=None)
+    ap.add_argument("--extracted", action="store_true", help="the extracted view's entries (measure_extracted, its "
+                    "short form; with --full the full form) beside the schematic at the same points, with run times")
+    ap.add_argument("--full", action="store_true", help="with --extracted: the full form")
     a = ap.parse_args(argv)
+    if a.extracted:
+        return extracted_main({"ci": not a.full, "full": a.full})
     corners = ("tt",) if a.quick else CORNERS
     vdds = (1.2,) if a.quick else VDDS
     temps = (27.0,) if a.quick else TEMPS
@@ -295,9 +300,6 @@ def main(argv=None) -> int:
     print(worst(g.points))
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # ------------------------------------------------------------------------------------------------ the project's view
@@ -355,17 +357,29 @@ def timing_entries(got: list, view: str) -> dict:
     }
 
 
+def side_by_side(fn, items) -> list:
+    """fn over items, as many at once as the harness has workers (DOVETAIL_WORKERS): each item one ngspice run."""
+    from concurrent.futures import ThreadPoolExecutor
+    from dovetail.harness import default_workers
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, min(len(items), default_workers()))) as ex:
+        return list(ex.map(fn, items))
+
+
 def timing(points, view: str = "schematic", blocks_dir=None) -> dict:
     """timing_entries over `points` [(corner, vdd, temp)] at `view`.  A point that is not a clean clock (or whose run
-    failed: a missing or cut extracted netlist) makes every entry an error naming it, never a figure."""
-    got, err = [], None
-    for c, vdd, temp in points:
+    failed: a missing or cut extracted netlist) makes every entry an error naming it (the first such point in the
+    order given), never a figure."""
+    def one(p):
+        c, vdd, temp = p
         try:
-            got.append(({"corner": c, "vdd": vdd, "temp": temp, "view": view},
-                        line_timing(c, vdd, temp, view, blocks_dir)))
+            return ({"corner": c, "vdd": vdd, "temp": temp, "view": view}, line_timing(c, vdd, temp, view, blocks_dir)), None
         except Exception as e:           # a failed run or an unclean clock: an error entry, never a figure
-            err = err or {"error": f"{c} {vdd} V {temp} C ({view}): {str(e).splitlines()[0][:240]}", "bench": "clk",
+            return None, {"error": f"{c} {vdd} V {temp} C ({view}): {str(e).splitlines()[0][:240]}", "bench": "clk",
                           "corner": c, "vdd": vdd, "temp": temp, "view": view}
+    done = side_by_side(one, points)
+    got = [g for g, _ in done if g is not None]
+    err = next((e for _, e in done if e is not None), None)
     if err or not got:
         err = err or {"error": "no point to run", "bench": "clk", "view": view}
         return {k: dict(err, value=math.nan) for k in TIMING_KEYS}
@@ -453,8 +467,9 @@ def core_runs(mode: dict, clk_views=("schematic", "extracted"), blocks_dir=None)
     schematics): {clock view: [runs]} (blocks/core/characterize.py clkcell_point: once per process, so the full
     form's schematic run at CLKCELL_POINT is the core's own)."""
     core = _core_module(blocks_dir)
-    return {v: [core.clkcell_point(*p, "schematic", v, blocks_dir) for p in core_points(mode, core)]
-            for v in clk_views}
+    jobs = [(v, p) for v in clk_views for p in core_points(mode, core)]
+    done = side_by_side(lambda j: core.clkcell_point(*j[1], "schematic", j[0], blocks_dir), jobs)
+    return {v: [r for (w, _), r in zip(jobs, done) if w == v] for v in clk_views}
 
 
 def measure_extracted(mode: dict, blocks_dir=None) -> dict:
@@ -464,3 +479,42 @@ def measure_extracted(mode: dict, blocks_dir=None) -> dict:
     rows = timing(extracted_points(mode), "extracted", blocks_dir)
     rows.update(core_entries(core_runs(mode, blocks_dir=blocks_dir), "extracted"))
     return rows
+
+
+def extracted_main(mode: dict) -> int:
+    """`characterize.py --extracted [--full]`: measure_extracted(mode) and the schematic's timing at the same points,
+    side by side, then each run's seconds (one ngspice process a run, one thread: its wall time is its CPU time)."""
+    import time
+    t0 = time.monotonic()
+    pts = extracted_points(mode)
+    sch = timing(pts, "schematic")
+    ext = measure_extracted(mode)
+    print(f"clock cell, {'full' if mode.get('full') else 'short'} form: {len(pts)} points of the cell's bench "
+          f"({', '.join(f'{c} {v:g} V {t:g} C' for c, v, t in pts)}); the core clocked by it at "
+          f"{', '.join(f'{c} {v:g} V {t:g} C' for c, v, t in core_points(mode, _core_module()))}")
+    for k, x in ext.items():
+        s = sch.get(k) or ({**x, **x["schematic"]} if "schematic" in x else {})
+        def fig(e):
+            if "error" in e:
+                return "ERROR " + e["error"][:200]
+            lo = f"{e['low']:.4g} .. " if isinstance(e.get("low"), float) else ""
+            return f"{lo}{e['value']:.4g} {e.get('unit', '')} at {e.get('corner')} {e.get('vdd')} V {e.get('temp')} C"
+        print(f"{k:22} schematic {fig(s) if s else '-':48} extracted {fig(x)}")
+        for r in x.get("table", []):
+            print("    " + ", ".join(f"{c} {v:.4g}" if isinstance(v, float) else f"{c} {v}" for c, v in r.items()))
+    print("run seconds (one ngspice process each):")
+    for (c, v, t) in pts:
+        for view in ("schematic", "extracted"):
+            g = bb.MEMO.get(("clk_timing", c, float(v), float(t), view, "None"))
+            print(f"  tb_clk {c} {v:g} V {t:g} C {view}: {getattr(g, 'elapsed_s', math.nan):.1f} s")
+    core = _core_module()
+    for p in core_points(mode, core):
+        for cv in ("schematic", "extracted"):
+            r = bb.MEMO.get(("core_clkcell", *p, "schematic", cv, "None"), {})
+            print(f"  tb_core_clkcell {p[0]} {p[1]:g} V {p[2]:g} C, clock {cv}: {r.get('seconds', math.nan)} s")
+    print(f"wall {time.monotonic() - t0:.0f} s")
+    return 1 if any("error" in e for e in ext.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

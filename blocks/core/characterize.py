@@ -1365,7 +1365,7 @@ def clkcell_point(corner, vdd, temp, view="schematic", clk_view="schematic", blo
             g = run_grid(clkcell_bench(blocks_dir, clk_view), corners=(corner,), vdds=(float(vdd),),
                          temps=(float(temp),), views=(view,), run=name)
             (p,) = g.points
-            return dict(p, bench="core_clkcell", clk_view=clk_view)
+            return dict(p, bench="core_clkcell", clk_view=clk_view, seconds=round(g.elapsed_s, 1))
         except SimError as e:
             return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "seed": None, "view": view,
                     "clk_view": clk_view, "bench": "core_clkcell", "error": str(e).splitlines()[0][:300]}
