@@ -33,6 +33,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -52,8 +53,35 @@ T_RAMP, T_REL = 10e-6, 30e-6
 WAVES = {"ch1": "v(ch1n)", "ch2": "v(ch2n)", "rt0": "v(rt0n)", "rt1": "v(rt1n)", "rt2": "v(rt2n)",
          "q": "v(xdut.q)", "idd": "i(vid)"}
 # the latch node Q (the hold check: the oscillator stopped) inside the cell: the extracted view wraps the extracted cell
-# as instance Xext (dovetail.flow.wrap_extracted), where Q is the node the layout labels Q
+# as instance Xext (dovetail.flow.wrap_extracted), where Q is the node the layout labels Q.  An extraction without a
+# node Q (a layout that labels none) is run with the hold check on the five lines alone, and says so (hold_q 0, and
+# the entry info_clk_hold); the schematic always has Q.
 Q_NODE = {"schematic": "v(xdut.q)", "extracted": "v(xdut.xext.q)"}
+
+
+def has_node(text: str, node: str) -> bool:
+    """Whether a netlist's element lines name `node` (a whole token, any case; continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", text)
+    want = node.lower()
+    return any(want in (t.lower() for t in line.split()[1:] if "=" not in t)
+               for line in text.splitlines() if line[:1] not in ("*", ".", "") and line.strip())
+
+
+def q_wave(view: str, blocks_dir=None) -> dict:
+    """{"q": vector} where the view's netlist has the latch node Q, else {} (the extracted cell without a label Q).  A
+    missing extracted netlist gives the vector: the run then fails on the netlist itself."""
+    if view == "extracted":
+        from dovetail.sim import SimError
+        try:
+            text = bb.dut_netlist("clk", view, blocks_dir).read_text(errors="replace")
+        except SimError:
+            return {"q": Q_NODE[view]}
+        m = re.search(r"^Xext\s.*\s(\S+)\s*$", text, re.M | re.I)
+        inner = m.group(1) if m else None
+        body = re.search(rf"^\.subckt\s+{re.escape(inner)}\b.*?^\.ends\b", text, re.M | re.S | re.I) if inner else None
+        if body is not None and not has_node(body.group(0), "q"):
+            return {}
+    return {"q": Q_NODE[view]}
 OUTS = ("hold_ch1", "hold_ch2", "hold_rt0", "hold_rt1", "hold_rt2")
 
 
@@ -68,15 +96,16 @@ def analyse(vdd, w) -> dict:
     t = w["ch1"][0]
     ch = [w["ch1"][1], w["ch2"][1]]
     rt = [w[f"rt{k}"][1] for k in range(3)]
-    q = w["q"][1]
+    q = w["q"][1] if "q" in w else None       # the latch node; an extraction whose layout labels none has no Q
     i = w["idd"][1]                           # current into the cell's VDD pin (Vid: vdd -> the cell)
     half, hi90, lo10 = vdd / 2, 0.9 * vdd, 0.1 * vdd
     out = {}
     # hold state from the end of the ramp (+0.5 us) to the release
     hm = (t >= T_RAMP + 0.5e-6) & (t <= T_REL)
     ok = (ch[0][hm].max() < lo10 and rt[0][hm].max() < lo10 and ch[1][hm].min() > hi90 and
-          rt[1][hm].min() > hi90 and rt[2][hm].min() > hi90 and np.ptp(q[hm]) < 0.05 * vdd)
+          rt[1][hm].min() > hi90 and rt[2][hm].min() > hi90 and (q is None or np.ptp(q[hm]) < 0.05 * vdd))
     out["hold_ok"] = 1.0 if ok else 0.0
+    out["hold_q"] = 0.0 if q is None else 1.0  # 1: the hold check read Q (the oscillator stopped) besides the lines
     hm2 = (t >= 20e-6) & (t <= T_REL - 0.1e-6)
     out["ihold_ua"] = float(np.trapezoid(i[hm2], t[hm2]) / (t[hm2][-1] - t[hm2][0])) * 1e6
     # forbidden states after the ramp
@@ -184,7 +213,8 @@ def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False
     state must not need NB; half_step: the maximum time step halved (the figures must not move); view: the view the
     bench runs on (where the latch node Q is read, Q_NODE: a node the netlist lacks fails the run); blocks_dir: a copy
     of the blocks (its cell, and its extraction in clk/extracted/)."""
-    b = bb.load("clk", "clk", outputs=OUTS, waves={**WAVES, "q": Q_NODE[view]}, post=post, max_points=400000,
+    waves = {k: v for k, v in WAVES.items() if k != "q"}
+    b = bb.load("clk", "clk", outputs=OUTS, waves={**waves, **q_wave(view, blocks_dir)}, post=post, max_points=400000,
                 blocks_dir=blocks_dir)
     base = b.circuit
 
@@ -231,6 +261,7 @@ def line_timing(corner, vdd, temp, view="schematic", blocks_dir=None) -> dict:
                          f"{v.get('hold_ok')}, timing {[v.get(k) for k in ('f_step', 'dead_ns', 'ovl_ns', 'edge_ns')]}")
     return {"t_step": 1.0 / v["f_step"], "dead": v["dead_ns"] * 1e-9, "brk": -v["ovl_ns"] * 1e-9,
             "edge": v["edge_ns"] * 1e-9, "idd": v["idd_ua"] * 1e-6,
+            "hold_q": v.get("hold_q", 1.0),
             "rt_rise": v["rt_rise_ns"] * 1e-9, "rt_fall": v["rt_fall_ns"] * 1e-9,
             "ch_rise": v["ch_rise_ns"] * 1e-9, "ch_fall": v["ch_fall_ns"] * 1e-9}
 
@@ -315,7 +346,8 @@ def spot_points(corner: str, mode: dict) -> tuple:
     return SPOT
 
 
-TIMING_KEYS = ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current")
+TIMING_KEYS = ("info_clk_f_step", "info_clk_dead", "info_clk_break", "info_clk_edge", "info_clk_current",
+               "info_clk_hold")
 CORE_KEYS = ("info_clk_core_ripple", "info_clk_core_startup")
 # the extracted view's short form (CI): tt at the typical point and the two extreme points of the schematic's short
 # form, the slowest clock (ss, 1.0 V, -40 C) and the fastest and hungriest (ff, 1.3 V, 125 C); the full form runs the
@@ -354,7 +386,21 @@ def timing_entries(got: list, view: str) -> dict:
         "info_clk_edge": entry("edge", max, 1e9, "ns", "the slowest 10-90 % fall of an RT line (200 fF load)"),
         "info_clk_current": entry("idd", max, 1e6, "uA", "the cell's average supply current, its lines loaded by "
                                                          "the switch gates (40 fF per CH line, 200 fF per RT line)"),
+        "info_clk_hold": hold_entry(got),
     }
+
+
+def hold_entry(got: list) -> dict:
+    """How many points rested in the hold state (every point run: line_timing refuses one that did not), and what the
+    check read: the five lines and the latch node Q, or, at a point whose netlist has no node Q, the lines alone."""
+    no_q = [p for p, v in got if v.get("hold_q", 1.0) != 1.0]
+    what = ("points where the cell rested in the hold state until the release (CH1N, RT0N below 0.1 VDD, the other "
+            "lines above 0.9 VDD, ") + (
+        "the latch node Q still)" if not no_q else
+        f"read on the lines alone at {len(no_q)} of {len(got)} points: the netlist has no node Q, the layout labels "
+        "none)")
+    return {"value": float(len(got)), "unit": "", "bench": "clk", **(no_q[0] if no_q else got[0][0]),
+            "points": len(got), "q_read": len(got) - len(no_q), "what": what}
 
 
 def side_by_side(fn, items) -> list:
