@@ -221,3 +221,39 @@ def test_joined_view_of_a_block_the_bench_does_not_join():
     from dovetail.sim import SimError
     with pytest.raises(SimError, match="does not name"):
         bb.join_duts(".include {DUT:core}\n", "schematic", joined={"clk": "extracted"})
+
+
+# ------------------------------------------------------------------------------------- the latch node Q
+
+def test_has_node():
+    clk = _clk()
+    text = "* q\nX1 a Q b c sky130_fd_pr__nfet_01v8 w=1 l=q\nC1 qb 0 1f\n.ends q\n"
+    assert clk.has_node(text, "q") and clk.has_node(text.replace("X1 a Q", "X1 a\n+ Q"), "q")
+    assert not clk.has_node(text.replace(" Q ", " Q.n1 "), "q")        # a split node's part is not the node
+
+
+@pytest.mark.parametrize("case", ["labelled", "unlabelled", "missing"])
+def test_q_wave_follows_the_extraction(tmp_path, case):
+    """The extracted bench reads Q where the extracted cell has a node Q; without one it reads no Q (the hold check
+    on the lines alone, said by info_clk_hold); with no netlist it asks for Q (the run fails on the netlist)."""
+    clk = _clk()
+    bd = tmp_path / "blocks"
+    (bd / "clk" / "extracted").mkdir(parents=True)
+    node = {"labelled": "Q", "unlabelled": "a_10_20#"}[case] if case != "missing" else None
+    if node:
+        (bd / "clk" / "extracted" / "clk.spice").write_text(
+            f".subckt clk__rc VDD VSS\nX0 {node} VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends clk__rc\n"
+            ".subckt clk VDD VSS\nXext VDD VSS clk__rc\n.ends clk\n")
+    want = {} if case == "unlabelled" else {"q": clk.Q_NODE["extracted"]}
+    assert clk.q_wave("extracted", bd) == want
+    assert clk.q_wave("schematic", bd) == {"q": clk.Q_NODE["schematic"]}
+
+
+def test_hold_entry_says_what_it_read():
+    clk = _clk()
+    p = [({"corner": c, "vdd": 1.2, "temp": 27.0, "view": "extracted"}, _timing()) for c in ("tt", "ss")]
+    e = clk.hold_entry(p)
+    assert e["value"] == 2 and e["q_read"] == 2 and "the latch node Q still" in e["what"]
+    p[1][1]["hold_q"] = 0.0
+    e = clk.hold_entry(p)
+    assert e["q_read"] == 1 and "lines alone at 1 of 2 points" in e["what"] and e["corner"] == "ss"
