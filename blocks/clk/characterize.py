@@ -205,6 +205,9 @@ def post(cond, w):
 
 
 TRAN = "tran 2n 50u 0 4n uic"
+# the extracted cell runs slower than its schematic (its wiring loads the timing nodes): 60 us in all, so that at the
+# slowest point at least the 13 steps after the release that analyse() reads fit in (fewer: no figure, an error)
+TRAN_EXTRACTED = "tran 2n 60u 0 4n uic"
 
 
 def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False, view: str = "schematic",
@@ -226,10 +229,11 @@ def bench(inb: str | None = None, nb_late: bool = False, half_step: bool = False
             text = text.replace("Inb vdd nb dc {inb}", "Inb vdd nb dc 0 pwl(0 0 25u 0 26u {inb})")
         return text
     b.circuit = circuit
-    if half_step:
+    if half_step or view == "extracted":
         if TRAN not in b.measure:
             raise ValueError(f"tb_clk.ctl has no line {TRAN!r}")
-        b.measure = b.measure.replace(TRAN, "tran 1n 50u 0 2n uic")
+        tran = TRAN_EXTRACTED if view == "extracted" else TRAN
+        b.measure = b.measure.replace(TRAN, tran.replace(" 2n ", " 1n ").replace(" 4n ", " 2n ") if half_step else tran)
     return b
 
 
