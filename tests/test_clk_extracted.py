@@ -257,3 +257,14 @@ def test_hold_entry_says_what_it_read():
     p[1][1]["hold_q"] = 0.0
     e = clk.hold_entry(p)
     assert e["q_read"] == 1 and "lines alone at 1 of 2 points" in e["what"] and e["corner"] == "ss"
+
+
+def test_extracted_bench_runs_longer():
+    """The extracted cell's bench runs TRAN_EXTRACTED (60 us: its slower clock still gives the steps the analysis
+    reads), the schematic's the bench file's 50 us; the step check halves the steps of either."""
+    clk = _clk()
+    def tran(**kw):
+        return [l for l in clk.bench(**kw).measure.splitlines() if l.startswith("tran ")]
+    assert tran() == [clk.TRAN] and tran(view="extracted") == [clk.TRAN_EXTRACTED]
+    assert tran(half_step=True) == ["tran 1n 50u 0 2n uic"]
+    assert tran(view="extracted", half_step=True) == ["tran 1n 60u 0 2n uic"]
