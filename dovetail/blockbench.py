@@ -8,7 +8,7 @@
 The view decides what {DUT} is: "schematic" = the xschem netlist of blocks/<block>/<block>.sch made by
 command (dovetail.netlist.block_netlist); "extracted" = build/extract/<block>/<block>.spice written by
 the layout flow (`make pex BLOCK=b`: R+C extraction of the layout, wrapped in the schematic's port order; an
-error until that exists).  The bench text is the same for both.
+error until that exists), or the C-only <block>_c.spice where EXTRACTED_FILE names it (the clock cell).  The bench text is the same for both.
 """
 from __future__ import annotations
 
@@ -30,6 +30,15 @@ VIEWS = ("schematic", "extracted")
 # name a joined block's view itself (load(joined=...)): the core clocked by the clock cell's extracted netlist while
 # the core and its start-up stay at their schematics (blocks/core/characterize.py clkcell_bench).
 JOINED_VIEW = {"schematic": "schematic", "extracted": "schematic"}
+# The netlist a block's extracted view simulates, where it is not the R+C one (<block>.spice).  The clock cell's is
+# its C-only extraction: its currents are below 1 uA and its wires short, so their resistance (at most a few hundred
+# ohms into tens of fF: below 0.1 ns) is far below its edges (1 ns and more), while the R+C network's thousands of
+# small resistors made one 60 us run of its bench take over six minutes against 83 s (blocks/clk/README.md).
+EXTRACTED_FILE = {"clk": "clk_c.spice"}
+
+
+def extracted_file(block: str) -> str:
+    return EXTRACTED_FILE.get(block, f"{block}.spice")
 
 
 _lock = threading.Lock()
@@ -55,7 +64,7 @@ def _dut_netlist(block: str, view: str, blocks_dir: Path | None) -> Path:
     if view == "extracted":
         # a copy of the blocks (a layout fault planted in a test) carries its own extraction in <block>/extracted/
         p = (Path(blocks_dir) / block / "extracted" / f"{block}.spice" if blocks_dir is not None
-             else BUILD / "extract" / block / f"{block}.spice")
+             else BUILD / "extract" / block / extracted_file(block))
         if not p.is_file():
             raise SimError(f"no extracted netlist for {block}: {p} (run the layout and extraction first)",
                            {"block": block, "view": view})

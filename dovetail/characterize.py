@@ -37,6 +37,7 @@ import traceback
 from pathlib import Path
 
 from . import BLOCKS, BUILD, ROOT, spec
+from .blockbench import extracted_file
 
 DATASHEET = ROOT / "reports" / "datasheet.md"
 GIT_HANG_GUARD = 60         # s: a hang guard for one git command (each takes milliseconds), not a limit on a run
@@ -108,8 +109,8 @@ def _load_block(block: str):
 
 
 def extracted_netlist(block: str) -> Path:
-    """The extracted view the layout flow writes (`make pex BLOCK=b`)."""
-    return BUILD / "extract" / block / f"{block}.spice"
+    """The extracted view the layout flow writes (`make pex BLOCK=b`) that the block's extracted benches simulate."""
+    return BUILD / "extract" / block / extracted_file(block)
 
 
 def _typ(e, unit: str) -> str:

@@ -24,8 +24,8 @@ from the waves of the five lines, the latch node Q and the cell's supply current
              above 0.9 VDD and Q does not move (oscillator stopped)
 
 The project's view (dovetail.characterize): measure() gives the information entries of the schematic, and
-measure_extracted() those of the extracted cell (build/extract/clk/clk.spice, R+C, where `make pex BLOCK=clk` writes
-it; Q read at Q_NODE["extracted"], the node the layout labels Q) with the core clocked by the extracted cell beside the
+measure_extracted() those of the extracted cell (build/extract/clk/clk_c.spice, the C-only extraction that `make pex
+BLOCK=clk` writes beside the R+C one: dovetail.blockbench.EXTRACTED_FILE says why; Q read at Q_NODE["extracted"], the node the layout labels Q) with the core clocked by the extracted cell beside the
 core clocked by the schematic one (tb_core_clkcell, the core and its start-up at their schematics).
 """
 from __future__ import annotations
