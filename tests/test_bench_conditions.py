@@ -279,12 +279,12 @@ def expected(block: str, mode: dict, view: str = "schematic", c: SimpleNamespace
     if block == "clk" and view == "extracted":
         # the cell's own bench, one run a point: the short form at tt at the clocked spot check's mismatch point and at
         # the two extreme points, ss at the slowest clock's and ff at the fastest's; the full form at the schematic's
-        # points (every corner at the three); then the core clocked by the cell (tb_core_clkcell, the core at its
-        # schematic: twice, with the schematic and with the extracted cell) at sf, 1.0 V, -40 C, in the full form also
-        # at tt, 1.2 V, 27 C
+        # points (every corner at the three); then, in the full form only, the core clocked by the cell
+        # (tb_core_clkcell, the core at its schematic: twice, with the schematic and with the extracted cell) at sf,
+        # 1.0 V, -40 C and tt, 1.2 V, 27 C
         pts = ([("tt", *c.clk["mc"]), (SHORT[1], *c.clk["points"][0]), (SHORT[2], *c.clk["points"][1])] if mode["ci"]
                else [(x, v, t) for x in k for v, t in (c.clk["points"][0], c.clk["mc"], c.clk["points"][1])])
-        cells = [("sf", 1.0, -40.0)] + ([] if mode["ci"] else [("tt", 1.2, 27.0)])
+        cells = [] if mode["ci"] else [("sf", 1.0, -40.0), ("tt", 1.2, 27.0)]
         return ([g("clk", (x,), (v,), (t,)) for x, v, t in pts]
                 + [("grid", "core_clkcell", (x,), (v,), (t,), ("schematic",)) for x, v, t in cells for _ in range(2)])
     if block == "startup":

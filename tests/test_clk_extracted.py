@@ -16,6 +16,7 @@ from dovetail import blockbench as bb
 pytestmark = pytest.mark.usefixtures("isolated_blocks")    # tests/conftest.py
 
 CI = {"mc": 40, "full": False, "ci": True, "seed0": 1}
+FULL = {"mc": 40, "full": True, "ci": False, "seed0": 1}
 
 
 def _clk():
@@ -34,10 +35,13 @@ def _run(corner, vdd, temp, ripple, t_settle):
 
 # ------------------------------------------------------------------------------------- side by side in the report
 
-def test_extracted_rows_beside_schematic(monkeypatch):
-    """`characterize --block clk --ci` with an extracted netlist measures both views; the report sets every extracted
-    information entry beside the schematic one (the core clocked by the cell: its schematic-clock figure measured in
-    the same run), with the figures of each view and the point where each was taken."""
+@pytest.mark.parametrize("mode", ["full", "ci"])
+def test_extracted_rows_beside_schematic(monkeypatch, mode):
+    """`characterize --block clk` (`--full`, `--ci`) with an extracted netlist measures both views; the report sets
+    every extracted information entry beside the schematic one (the core clocked by the cell, full form only: its
+    schematic-clock figure measured in the same run), with the figures of each view and the point where each was
+    taken."""
+    mode = FULL if mode == "full" else CI
     clk = _clk()
     planted = {"schematic": _timing(), "extracted": _timing(t_step=700e-9, dead=4e-9, brk=0.5e-9, edge=1.5e-9,
                                                             idd=0.71e-6)}
@@ -55,12 +59,14 @@ def test_extracted_rows_beside_schematic(monkeypatch):
     else:
         created = False
     try:
-        _, errors = characterize.run(CI, ("clk",), signoff=False)
+        _, errors = characterize.run(mode, ("clk",), signoff=False)
         assert errors == []
         assert characterize.VIEWS_RUN["clk"] == {"schematic": "run", "extracted": "extraction left in build/"}
         xrows = spec.load_measured("clk", view="extracted")
         assert set(xrows) == set(clk.TIMING_KEYS) | set(clk.CORE_KEYS)
-        assert all(math.isfinite(e["value"]) for e in xrows.values()), xrows
+        assert all(math.isfinite(xrows[k]["value"]) for k in clk.TIMING_KEYS), xrows
+        for k in clk.CORE_KEYS:         # the short form says the clocked core is not run; the full form measures it
+            assert math.isfinite(xrows[k]["value"]) == mode["full"], xrows[k]
         text = (characterize.report_dir("clk") / "report.md").read_text()
     finally:
         if created:
@@ -72,16 +78,22 @@ def test_extracted_rows_beside_schematic(monkeypatch):
             "the slowest 10-90 % fall": ("1.1 ns", "1.5 ns"), "the cell's average supply current": ("0.66 uA", "0.71 uA"),
             "step frequency": ("1.538 .. 1.538 MHz", "1.429 .. 1.429 MHz"),
             "Vref ripple peak to peak": ("1.1 mV", "1.3 mV"), "settling of Vref": ("150 us", "155 us")}
+    if not mode["full"]:
+        want = {k: v for k, v in want.items() if k not in ("Vref ripple peak to peak", "settling of Vref")}
+        for k in ("the core clocked by the cell (the ripple", "the core clocked by the cell (the settling"):
+            (line,) = [v for w, v in lines.items() if w.startswith(k)]
+            assert "full form only" in line and "| - | - | no figure |" in line, line
     for what, (s, x) in want.items():
         (line,) = [v for k, v in lines.items() if k.startswith(what)]
         cells = [c.strip() for c in line.strip("|").split("|")]
         assert cells[1] == s and cells[3] == x, line
         assert "points" in cells[2] and "points" in cells[4], line
-    # the schematic column holds the schematic view's points (short form: 7), the extracted one its own (3)
-    assert "(7 points)" in lines["the shortest chop dead time (both CH lines high), VDD/2"]
-    assert "(3 points)" in lines["the shortest chop dead time (both CH lines high), VDD/2"]
-    # the clocked core per point, both clocks
-    assert "info_clk_core_ripple, per point:" in text and "| sf | 1 | -40 | 1.1 | 1.3 |" in text
+    # the schematic column holds the schematic view's points (short form: 7), the extracted one its own (3); the
+    # full form: the same 15 in both
+    dead = lines["the shortest chop dead time (both CH lines high), VDD/2"]
+    assert all(f"({n} points)" in dead for n in ((15,) if mode["full"] else (7, 3))), dead
+    # the clocked core per point, both clocks (full form)
+    assert ("info_clk_core_ripple, per point:" in text and "| sf | 1 | -40 | 1.1 | 1.3 |" in text) == mode["full"]
 
 
 # ------------------------------------------------------------------------------------- the worst end of each entry
@@ -150,7 +162,7 @@ def _plant_schematic_clock(clk, bd):
     """The schematic clock's clocked runs planted in the bench memo (they run minutes and are not in question here):
     only the extracted clock's runs go to ngspice."""
     core = clk._core_module(bd)
-    for p, rip in ((core.CLKCELL_POINT, 1e-3), (core.CLKCELL_TYP, 0.5e-3)):      # (the short form: the first only)
+    for p, rip in ((core.CLKCELL_POINT, 1e-3), (core.CLKCELL_TYP, 0.5e-3)):
         bb.MEMO[("core_clkcell", p[0], p[1], p[2], "schematic", "schematic", str(bd))] = \
             {**_run(*p, rip, 100e-6), "bench": "core_clkcell", "clk_view": "schematic"}
 
@@ -168,7 +180,7 @@ def test_damaged_extracted_netlist_is_an_error(tmp_path, damage):
         (bd / "clk" / "extracted").mkdir()
         (bd / "clk" / "extracted" / "clk.spice").write_text(full[:len(full) // 2])
     _plant_schematic_clock(clk, bd)
-    rows = clk.measure_extracted(CI, blocks_dir=bd)
+    rows = clk.measure_extracted(FULL, blocks_dir=bd)
     assert set(rows) == set(clk.TIMING_KEYS) | set(clk.CORE_KEYS)
     for k, e in rows.items():
         assert "error" in e and not math.isfinite(e["value"]), (k, e)
@@ -176,7 +188,7 @@ def test_damaged_extracted_netlist_is_an_error(tmp_path, damage):
     if damage == "missing":
         assert "no extracted netlist" in rows["info_clk_dead"]["error"]
         assert "no extracted netlist" in rows["info_clk_core_ripple"]["error"]
-    data = {"block": "clk", "run": {"command": "test", "commit": "-", "date": "-", "mode": CI, "views": {},
+    data = {"block": "clk", "run": {"command": "test", "commit": "-", "date": "-", "mode": FULL, "views": {},
                                     "seconds": 0},
             "views": {"schematic": {}, "extracted": rows}, "extracted_note": clk.EXTRACTED_NOTE}
     text = characterize.render_report(data)

@@ -312,9 +312,11 @@ def main(argv=None) -> int:
     ap.add_argument("--extracted", action="store_true", help="the extracted view's entries (measure_extracted, its "
                     "short form; with --full the full form) beside the schematic at the same points, with run times")
     ap.add_argument("--full", action="store_true", help="with --extracted: the full form")
+    ap.add_argument("--core", action="store_true", help="with --extracted: the core clocked by the cell (the full "
+                    "form's points) in the short form too")
     a = ap.parse_args(argv)
     if a.extracted:
-        return extracted_main({"ci": not a.full, "full": a.full})
+        return extracted_main({"ci": not a.full, "full": a.full}, a.core)
     corners = ("tt",) if a.quick else CORNERS
     vdds = (1.2,) if a.quick else VDDS
     temps = (27.0,) if a.quick else TEMPS
@@ -446,12 +448,13 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ the extracted view
-EXTRACTED_NOTE = ("the clock cell's layout (R+C extraction, `make pex BLOCK=clk`) in the cell's own bench (tb_clk); the "
+EXTRACTED_NOTE = ("the clock cell's layout (R+C extraction, `make pex BLOCK=clk`) in the cell's own bench (tb_clk, 60 us "
+                  "instead of 50 us, its clock being slower); the "
                   "short form (CI) runs it at tt, 1.2 V, 27 C, ss, 1.0 V, -40 C and ff, 1.3 V, 125 C, the full form "
                   "at the schematic column's points. The core clocked by the cell (tb_core_clkcell: the core and its "
                   "start-up at their schematics, the clock cell's R+C netlist in place, so its edges reach the core "
-                  "through the extracted parasitics) at sf, 1.0 V, -40 C (and, in the full form, tt, 1.2 V, 27 C), "
-                  "beside the same bench with the cell's schematic.")
+                  "through the extracted parasitics; 120 us instead of 80 us, its clock being slower) at sf, 1.0 V, "
+                  "-40 C and tt, 1.2 V, 27 C, beside the same bench with the cell's schematic, in the full form only.")
 
 
 def _core_module(blocks_dir=None):
@@ -507,9 +510,9 @@ def core_entries(runs: dict, clk_view: str) -> dict:
 
 def core_points(mode: dict, core) -> tuple:
     """Where the core clocked by the cell runs: the core's CLKCELL_POINT (sf, 1.0 V, -40 C, the start-up's slowest
-    point) and CLKCELL_TYP (tt, 1.2 V, 27 C); the short form (CI) at CLKCELL_POINT only (each run takes several
+    point) and CLKCELL_TYP (tt, 1.2 V, 27 C), in the full form only (a run with the extracted cell takes tens of
     CPU-minutes: the measured times stand in the clock cell's README, "The extracted view")."""
-    return (core.CLKCELL_POINT,) if mode.get("ci") else (core.CLKCELL_POINT, core.CLKCELL_TYP)
+    return () if mode.get("ci") else (core.CLKCELL_POINT, core.CLKCELL_TYP)
 
 
 def core_runs(mode: dict, clk_views=("schematic", "extracted"), blocks_dir=None) -> dict:
@@ -527,21 +530,31 @@ def measure_extracted(mode: dict, blocks_dir=None) -> dict:
     the extracted cell beside the core clocked by the schematic cell (core_entries).  A missing or cut extracted
     netlist makes every entry an error."""
     rows = timing(extracted_points(mode), "extracted", blocks_dir)
-    rows.update(core_entries(core_runs(mode, blocks_dir=blocks_dir), "extracted"))
+    if core_points(mode, _core_module(blocks_dir)):
+        rows.update(core_entries(core_runs(mode, blocks_dir=blocks_dir), "extracted"))
+    else:                   # the short form: said, not measured
+        rows.update({k: {"value": math.nan, "bench": "core_clkcell", "what": "the core clocked by the cell (the "
+                         f"{'ripple' if 'ripple' in k else 'settling'} of Vref): run in the full form only "
+                         "(make characterize)"} for k in CORE_KEYS})
     return rows
 
 
-def extracted_main(mode: dict) -> int:
-    """`characterize.py --extracted [--full]`: measure_extracted(mode) and the schematic's timing at the same points,
-    side by side, then each run's seconds (one ngspice process a run, one thread: its wall time is its CPU time)."""
+def extracted_main(mode: dict, core: bool = False) -> int:
+    """`characterize.py --extracted [--full] [--core]`: measure_extracted(mode) and the schematic's timing at the same
+    points, side by side (with --core the core clocked by the cell at the full form's points in the short form too),
+    then each run's seconds (one ngspice process a run, one thread: its wall time is its CPU time)."""
     import time
     t0 = time.monotonic()
     pts = extracted_points(mode)
     sch = timing(pts, "schematic")
     ext = measure_extracted(mode)
+    cmode = {**mode, "ci": False, "full": True} if core else mode
+    if core and mode.get("ci"):
+        ext.update(core_entries(core_runs(cmode), "extracted"))
+    cpts = core_points(cmode, _core_module())
     print(f"clock cell, {'full' if mode.get('full') else 'short'} form: {len(pts)} points of the cell's bench "
           f"({', '.join(f'{c} {v:g} V {t:g} C' for c, v, t in pts)}); the core clocked by it at "
-          f"{', '.join(f'{c} {v:g} V {t:g} C' for c, v, t in core_points(mode, _core_module()))}")
+          f"{', '.join(f'{c} {v:g} V {t:g} C' for c, v, t in cpts) or 'no point (full form only)'}")
     for k, x in ext.items():
         s = sch.get(k) or ({**x, **x["schematic"]} if "schematic" in x else {})
         def fig(e):
@@ -557,11 +570,10 @@ def extracted_main(mode: dict) -> int:
         for view in ("schematic", "extracted"):
             g = bb.MEMO.get(("clk_timing", c, float(v), float(t), view, "None"))
             print(f"  tb_clk {c} {v:g} V {t:g} C {view}: {getattr(g, 'elapsed_s', math.nan):.1f} s")
-    core = _core_module()
-    for p in core_points(mode, core):
+    for p in cpts:
         for cv in ("schematic", "extracted"):
             r = bb.MEMO.get(("core_clkcell", *p, "schematic", cv, "None"), {})
-            print(f"  tb_core_clkcell {p[0]} {p[1]:g} V {p[2]:g} C, clock {cv}: {r.get('seconds', math.nan)} s")
+            print(f"  tb_core_clkcell {p[0]} {p[1]:g} V {p[2]:g} C, clock {cv}: {r.get('seconds') or math.nan:.1f} s")
     print(f"wall {time.monotonic() - t0:.0f} s")
     return 1 if any("error" in e for e in ext.values()) else 0
 

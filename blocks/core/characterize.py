@@ -1340,9 +1340,19 @@ def clkcell_bench(blocks_dir=None, clk_view="schematic"):
     the clock cell's view ({DUT:clk}: "extracted", its R+C extraction, whose edges reach the core through the
     extracted parasitics); the core and the start-up stay at the bench's view."""
     # accepted points: 80 us at <= 4 ns with the cell's edges, about 60000 at sf, 1.0 V, -40 C: 200000 is the count
-    return bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=200000,
-                   waves=dict(CLK_WAVES), post=_clk_post,
-                   joined=None if clk_view == "schematic" else {"clk": clk_view})
+    b = bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=200000,
+                waves=dict(CLK_WAVES), post=_clk_post, joined=None if clk_view == "schematic" else {"clk": clk_view})
+    if clk_view != "schematic":
+        if CLKCELL_TRAN not in b.measure:
+            raise ValueError(f"tb_core_clkcell.ctl has no line {CLKCELL_TRAN!r}")
+        b = dataclasses.replace(b, measure=b.measure.replace(CLKCELL_TRAN, CLKCELL_TRAN_EXTRACTED))
+    return b
+
+
+CLKCELL_TRAN = "tran 4n 80u 0 4n uic"
+# the extracted clock cell steps slower than its schematic (its wiring loads the timing nodes): at sf, 1.0 V, -40 C the
+# 80 us run held 7 of the CLK_PERIODS + 1 period starts clk_figures reads; 120 us holds them
+CLKCELL_TRAN_EXTRACTED = "tran 4n 120u 0 4n uic"
 
 
 CLK_MC_POINT = (1.2, 27.0)      # the mismatch samples of the spot check: the spread Monte Carlo's point, same seeds
@@ -1365,7 +1375,7 @@ def clkcell_point(corner, vdd, temp, view="schematic", clk_view="schematic", blo
             g = run_grid(clkcell_bench(blocks_dir, clk_view), corners=(corner,), vdds=(float(vdd),),
                          temps=(float(temp),), views=(view,), run=name)
             (p,) = g.points
-            return dict(p, bench="core_clkcell", clk_view=clk_view, seconds=round(g.elapsed_s, 1))
+            return dict(p, bench="core_clkcell", clk_view=clk_view, seconds=getattr(g, "elapsed_s", None))
         except SimError as e:
             return {"corner": corner, "vdd": float(vdd), "temp": float(temp), "seed": None, "view": view,
                     "clk_view": clk_view, "bench": "core_clkcell", "error": str(e).splitlines()[0][:300]}
