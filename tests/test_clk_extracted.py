@@ -223,9 +223,12 @@ def test_clocked_core_joins_the_extracted_clock(tmp_path):
     ext.write_text("* planted: never simulated here\n")
     core = _clk()._core_module(bd)
     sch = {b: str(block_netlist(b, lvs=True, blocks_dir=bd)) for b in ("core", "startup", "clk")}
-    for clk_view, want in (("extracted", {sch["core"], sch["startup"], str(ext)}), ("schematic", set(sch.values()))):
-        text = core.clkcell_bench(bd, clk_view).circuit_text("schematic")
-        assert set(re.findall(r"^\.include (\S+)", text, re.M)) == want, clk_view
+    for clk_view, want, tran in (("extracted", {sch["core"], sch["startup"], str(ext)}, core.CLKCELL_TRAN_EXTRACTED),
+                                 ("schematic", set(sch.values()), core.CLKCELL_TRAN)):
+        b = core.clkcell_bench(bd, clk_view)
+        assert set(re.findall(r"^\.include (\S+)", b.circuit_text("schematic"), re.M)) == want, clk_view
+        # the slower extracted clock runs longer, so that the periods the figures read fit in
+        assert [l for l in b.measure.splitlines() if l.startswith("tran ")] == [tran], clk_view
 
 
 def test_joined_view_of_a_block_the_bench_does_not_join():
