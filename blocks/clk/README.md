@@ -175,6 +175,56 @@ couple to NB by 2.07 fF (CH2N), 1.06 fF (CH1N), 0.31 fF (RT0N), 0.13 fF (RT2N) a
 8-16 fF to everything. Their coupling into VREF, PG and the amplifier's inputs can be extracted only once the core
 is drawn: the extracted re-run here has the cell's own parasitics, the core at its schematic.
 
+## The extracted view
+
+`make signoff BLOCK=clk` (CI's short form) measures the cell's information entries on its extraction beside the
+schematic at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.3 V 125 C; `make characterize` over the five corners; the core
+clocked by the extracted cell (`tb_core_clkcell`, the core and its start-up at their schematics) runs in the full
+form and by `characterize.py --extracted --core`. The view simulated is the C-only extraction
+(`build/extract/clk/clk_c.spice`; `dovetail.blockbench.EXTRACTED_FILE`): the cell's currents are below a few uA and
+its wires at most some tens of um, so their resistance (at most a few hundred ohms into tens of fF: below 0.1 ns) is
+far below its edges (1 ns and more), while the R+C netlist's 4,953 resistors made the cell's 60 us bench take more
+than 7 minutes a point at tt 1.2 V 27 C and ss 1.0 V -40 C, and a run at ff 1.3 V 125 C was stopped after 18 minutes
+(`make signoff BLOCK=clk` at ebda0ae, before the C-only choice), against 55-91 s for the C-only netlist. The R+C
+netlist is made and checked by `make pex`; `tests/test_signoff.py` holds its operating point at rest (HOLD high, NB
+biased) against the C-only one.
+
+Measured with `DOVETAIL_WORKERS=4 PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --extracted --core` at
+1685a07 (the short form's three points; the core at sf 1.0 V -40 C and tt 1.2 V 27 C):
+
+| entry | schematic | extracted |
+|---|---|---|
+| step frequency, lowest .. highest | 1.061 .. 1.964 MHz | 0.481 .. 1.334 MHz |
+| chop dead time, shortest | 2.64 ns (ff 1.3 V 125 C) | 18.5 ns (ff 1.3 V 125 C) |
+| rotation break, longest (negative: overlap) | 0.24 ns (ff 1.3 V 125 C) | 14.8 ns (ss 1.0 V -40 C) |
+| slowest RT line fall | 2.80 ns (ss 1.0 V -40 C) | 3.37 ns (ss 1.0 V -40 C) |
+| supply current, highest | 1.38 uA (ff 1.3 V 125 C) | 2.02 uA (ff 1.3 V 125 C) |
+| hold state kept | 3 of 3 points | 3 of 3 points |
+| core: VREF ripple, sf 1.0 V -40 C | 0.134 mV | **1.307 mV** (the specification's `vref_ripple` limit is 1 mV) |
+| core: VREF ripple, tt 1.2 V 27 C | 0.029 mV | 0.750 mV |
+| core: start-up time, sf 1.0 V -40 C | 12.07 us | 11.58 us |
+| core: start-up time, tt 1.2 V 27 C | 9.89 us | 9.95 us |
+
+Run times (one ngspice process each): the cell's bench 27-36 s schematic, 55-91 s extracted; the core clocked by it
+393 s (sf) and 588 s (tt) with the schematic cell, 547 s and 997 s with the extracted one.
+
+**Not met: the core's VREF ripple with the drawn clock, 1.307 mV at sf 1.0 V -40 C, over the 1 mV limit.** The
+layout's wiring slows the clock and opens a break between the rotation lines:
+- The step frequency falls to 0.48 MHz at ss 1.0 V -40 C (1.06 MHz in the schematic). The comparators' outputs SAN
+  and RBN are driven by currents of tens of nA (a PB copy as the load); the extraction puts 9.7 and 14.4 fF of
+  wiring on them, against the few fF of gates the schematic has, and the timing nodes VA and VB carry 8.9 and
+  15.6 fF of wiring beside the comparator's gate. Both lengthen each half period.
+- The rotation lines break for up to 14.8 ns (0.24 ns in the schematic). The flip-flop outputs and the drivers'
+  inputs carry unequal wiring (A0B 20.2 fF, A1B 11.5 fF, A2B 14.7 fF; HR0 11.5, HR1 10.6, HR2 8.4 fF), driven by
+  minimum-size gates; "Revision" above gives the cost of a break of 8 ns or more (the unit's drain flies).
+- The five lines couple into NB inside the cell by 0.1-2.1 fF ("Where the phase lines run").
+Which of these sets the ripple was not separated in this session. The next design steps: place each comparator
+beside the latch it drives and the three line drivers beside their flip-flops with equal wiring (a placement
+constraint in `clk_layout.py`), a stronger comparator output stage, and a quiet-net cost in the router that keeps
+the switching lines a track away from NB (tried once: with a penalty of 3 per shared neighbour the routing did not
+converge in 60 passes, 5 nodes shared). The miss stands on the one list (`tests/test_clk_extracted_misses.py` reads
+the published report).
+
 ## Benches
 
 `tb_clk.spice` (the cell with bench-only parts: NB from an ideal 0.261 uA into a copy of the core's NB diode,
