@@ -212,8 +212,8 @@ def test_missing_netlist_fails_the_run(monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------------- which netlists the bench joins
 
 def test_clocked_core_joins_the_extracted_clock(tmp_path):
-    """tb_core_clkcell with the clock cell's extracted view includes the cell's extracted netlist (the R+C one, whose
-    edges couple through its parasitics) while the core and the start-up stay at their schematics; with the
+    """tb_core_clkcell with the clock cell's extracted view includes the cell's extracted netlist (whose edges couple
+    through its parasitics) while the core and the start-up stay at their schematics; with the
     schematic clock, all three are schematics."""
     import re
     from dovetail.netlist import block_netlist

@@ -25,7 +25,8 @@ from the waves of the five lines, the latch node Q and the cell's supply current
 
 The project's view (dovetail.characterize): measure() gives the information entries of the schematic, and
 measure_extracted() those of the extracted cell (build/extract/clk/clk_c.spice, the C-only extraction that `make pex
-BLOCK=clk` writes beside the R+C one: dovetail.blockbench.EXTRACTED_FILE says why; Q read at Q_NODE["extracted"], the node the layout labels Q) with the core clocked by the extracted cell beside the
+BLOCK=clk` writes beside the R+C one: dovetail.blockbench.EXTRACTED_FILE says why; Q read at Q_NODE["extracted"], the
+node the layout labels Q) with the core clocked by the extracted cell beside the
 core clocked by the schematic one (tb_core_clkcell, the core and its start-up at their schematics).
 """
 from __future__ import annotations
@@ -448,13 +449,13 @@ def measure(mode: dict, view: str = "schematic", blocks_dir=None) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ the extracted view
-EXTRACTED_NOTE = ("the clock cell's layout (R+C extraction, `make pex BLOCK=clk`) in the cell's own bench (tb_clk, 60 us "
-                  "instead of 50 us, its clock being slower); the "
-                  "short form (CI) runs it at tt, 1.2 V, 27 C, ss, 1.0 V, -40 C and ff, 1.3 V, 125 C, the full form "
-                  "at the schematic column's points. The core clocked by the cell (tb_core_clkcell: the core and its "
-                  "start-up at their schematics, the clock cell's R+C netlist in place, so its edges reach the core "
-                  "through the extracted parasitics; 120 us instead of 80 us, its clock being slower) at sf, 1.0 V, "
-                  "-40 C and tt, 1.2 V, 27 C, beside the same bench with the cell's schematic, in the full form only.")
+EXTRACTED_NOTE = ("the clock cell's layout (its C-only extraction, `make pex BLOCK=clk`: dovetail.blockbench.EXTRACTED_FILE) "
+                  "in the cell's own bench (tb_clk, 60 us instead of 50 us, its clock being slower); the short form "
+                  "(CI) runs it at tt, 1.2 V, 27 C, ss, 1.0 V, -40 C and ff, 1.3 V, 125 C, the full form at the "
+                  "schematic column's points. The core clocked by the cell (tb_core_clkcell: the core and its start-up "
+                  "at their schematics, the extracted cell in place, so its edges reach the core through its extracted "
+                  "capacitances; 120 us instead of 80 us, its clock being slower) at sf, 1.0 V, -40 C and tt, 1.2 V, "
+                  "27 C, beside the same bench with the cell's schematic, in the full form only.")
 
 
 def _core_module(blocks_dir=None):

@@ -1337,8 +1337,8 @@ def clk_bench(blocks_dir=None, view="schematic"):
 
 def clkcell_bench(blocks_dir=None, clk_view="schematic"):
     """tb_core_clkcell: the same power-up with the clock cell itself in place (biased from NB, held by EN).  clk_view:
-    the clock cell's view ({DUT:clk}: "extracted", its R+C extraction, whose edges reach the core through the
-    extracted parasitics); the core and the start-up stay at the bench's view."""
+    the clock cell's view ({DUT:clk}: "extracted", its extraction, whose edges reach the core through its extracted
+    parasitics); the core and the start-up stay at the bench's view."""
     # accepted points: 80 us at <= 4 ns with the cell's edges, about 60000 at sf, 1.0 V, -40 C: 200000 is the count
     b = bb.load("core", "core_clkcell", outputs=("vfin",), blocks_dir=blocks_dir, max_points=200000,
                 waves=dict(CLK_WAVES), post=_clk_post, joined=None if clk_view == "schematic" else {"clk": clk_view})
