@@ -7,7 +7,7 @@ Every figure below is copied by `python -m dovetail.datasheet` from a published 
 - core: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 1501 s
 - amp: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 23 s
 - startup: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 1121 s
-- clk: `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic; the block's run took 0 s
+- clk: `python -m dovetail.characterize --block clk --full` at 1685a07, 2026-12-18 22:51; mode {'mc': 40, 'full': True, 'ci': False, 'seed0': 1}; views schematic, extracted; the block's run took 1732 s
 
 ## Block diagram
 
@@ -138,7 +138,7 @@ Not drawn yet (no `blocks/tile/tile.sym`): no pins to list.
 | core | 9.7 uA (ff 1.3 V 125 C) | 17500 | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30 |
 | amp | inside the core's current | within the core's line | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:30 |
 | startup | 76.29 nA (fs 1.3 V 125 C) | 4100 | 96.69 x 41.62 um = 4025 um2 | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49 |
-| clk | - | 1700 | not drawn yet | `python -m dovetail.characterize --full` at 16ad9f7, 2026-12-18 15:49 |
+| clk | - | 1700 | 55.74 x 30.22 um = 1684 um2 | `python -m dovetail.characterize --block clk --full` at 1685a07, 2026-12-18 22:51 |
 | mirrors | - | 4500 | not drawn yet | - |
 | sink | - | 3700 | not drawn yet | - |
 | tile | - | 8500 | not drawn yet | - |
