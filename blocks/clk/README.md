@@ -181,13 +181,18 @@ is drawn: the extracted re-run here has the cell's own parasitics, the core at i
 schematic at tt 1.2 V 27 C, ss 1.0 V -40 C and ff 1.3 V 125 C; `make characterize` over the five corners; the core
 clocked by the extracted cell (`tb_core_clkcell`, the core and its start-up at their schematics) runs in the full
 form and by `characterize.py --extracted --core`. The view simulated is the C-only extraction
-(`build/extract/clk/clk_c.spice`; `dovetail.blockbench.EXTRACTED_FILE`): the cell's currents are below a few uA and
-its wires at most some tens of um, so their resistance (at most a few hundred ohms into tens of fF: below 0.1 ns) is
-far below its edges (1 ns and more), while the R+C netlist's 4,953 resistors made the cell's 60 us bench take more
-than 7 minutes a point at tt 1.2 V 27 C and ss 1.0 V -40 C, and a run at ff 1.3 V 125 C was stopped after 18 minutes
-(`make signoff BLOCK=clk` at ebda0ae, before the C-only choice), against 55-91 s for the C-only netlist. The R+C
-netlist is made and checked by `make pex`; `tests/test_signoff.py` holds its operating point at rest (HOLD high, NB
-biased) against the C-only one.
+(`build/extract/clk/clk_c.spice`; `dovetail.blockbench.EXTRACTED_FILE`), chosen for run time: the R+C netlist's
+4,953 resistors made the cell's 60 us bench take more than 7 minutes a point at tt 1.2 V 27 C and ss 1.0 V -40 C, and
+a run at ff 1.3 V 125 C was stopped after 18 minutes (`make signoff BLOCK=clk` at ebda0ae, before the C-only choice),
+against 55-91 s for the C-only netlist. The choice rested on an estimate (wire resistance of at most a few hundred
+ohms into tens of fF: below 0.1 ns, against edges of 1 ns and more) that the two netlists contradict: runs of tb_clk on the R+C netlist of the same
+shapes (the layout at efd510d; the cell's bench driven by a script kept outside the repository, not a committed
+run: `EXTRACTED_FILE` pointed at clk.spice and `characterize.py --extracted` reproduce it) gave 0.94 MHz (C-only) against 1.10 MHz (R+C) at tt 1.2 V 27 C, and at ss 1.0 V
+-40 C 0.48 against 0.58 MHz and a rotation break of 14.8 against 0.97 ns; a sum of each net's capacitors gives the
+R+C netlist about 1.8 times the C-only one's wiring capacitance (SAN 17.6 against 9.7 fF; the capacitor lines of both netlists of build/extract/clk summed per net), which would slow it, not
+speed it up. Which extraction is right is open: the figures below are the C-only view's, the more pessimistic. The
+R+C netlist is made and checked by `make pex`; `tests/test_signoff.py` holds its operating point at rest (HOLD high,
+NB biased) against the C-only one.
 
 Measured with `DOVETAIL_WORKERS=4 PYTHONPATH=. .venv/bin/python blocks/clk/characterize.py --extracted --core` at
 1685a07 (the short form's three points; the core at sf 1.0 V -40 C and tt 1.2 V 27 C):
