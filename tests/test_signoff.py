@@ -66,8 +66,8 @@ FAULTS = {
             "swaps": (("CH1N", "CH2N"), ("VDD", "VSS"), ("NB", "HOLD")), "resize": "marks",
             "device_cells": False, "rest": {
                 # the cell's latches have no one operating point with its inputs left on 1 Gohm (the flow's load
-                # check): the R+C and C-only extractions settled in different states there (139 and 41 nA, a
-                # preview of the layout).  At rest (HOLD high, NB made as tb_clk makes it) the state is defined.
+                # check): the R+C and C-only extractions settled in different states there (139 and 41 nA on an
+                # earlier draw of the layout).  At rest (HOLD high, NB made as tb_clk makes it) the state is defined.
                 "lines": ["Inb_{t} vdd nb_{t} 0.261u",
                           "XMNB_{t} nb_{t} nb_{t} 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1"],
                 "nodes": {"NB": "nb_{t}", "HOLD": "vdd"},
